@@ -1,0 +1,57 @@
+# ----------------------------------------------------------------------------
+# Makefile  Adaptive ring clock generator
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= /usr/bin/python3
+SIGNOFF ?= signoff
+CONFIG  := signoff/clockgen.toml
+TYPICAL := tt_0p70v_25c
+LOOP    := build/signoff/clockgen.sim.loop/spec/loop/$(TYPICAL)
+
+include rtl/rtl.mk
+
+.PHONY: all loop loop-whole test unit signoff ring droop counter clean
+
+# ----------------------------------------------------------------------------
+# Main job: closed loop at typical with its lock transient
+# ----------------------------------------------------------------------------
+all: loop
+
+loop:
+	$(SIGNOFF) sim $(CONFIG) loop --corner $(TYPICAL)
+	$(PYTHON) bench/plot_lock.py $(LOOP)/settle_log.txt build/lock_transient.png \
+	  "Lock at 3.0 GHz, behavioural settling run fitted at typical"
+	@echo "lock transient: build/lock_transient.png"
+
+# whole transistor deck from presets through lock and the hold window, about
+# an hour of CPU, outside CI
+WHOLE := build/signoff/clockgen.sim.loop_whole/spec/loop_whole/$(TYPICAL)
+
+loop-whole:
+	$(SIGNOFF) sim $(CONFIG) loop_whole --corner $(TYPICAL)
+	$(PYTHON) bench/plot_lock.py $(WHOLE)/whole_log.txt doc/lock_transient.png \
+	  "Lock at 3.0 GHz, whole transistor deck, typical corner"
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+test: unit rtl-test
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# ----------------------------------------------------------------------------
+# Sign-off, whole, with the list of what is still open
+# ----------------------------------------------------------------------------
+signoff:
+	@echo "---- signoff/pending ----"
+	@cat signoff/pending
+	@echo "-------------------------"
+	$(SIGNOFF) run $(CONFIG)
+
+# single benches at typical, for design work
+ring droop counter:
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(TYPICAL)
+
+clean:
+	rm -rf build

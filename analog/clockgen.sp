@@ -1,0 +1,117 @@
+* ----------------------------------------------------------------------------
+* clockgen.sp  Clock generator top level
+* ----------------------------------------------------------------------------
+* cn7..cn0 and fn30..fn0 are the logic's bank codes, active low: each passes
+* one kit inverter to its bank gate, so a 0 here closes a switch.
+
+.subckt clockgen ref_in
++ cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0
++ fn30 fn29 fn28 fn27 fn26 fn25 fn24 fn23 fn22 fn21 fn20 fn19 fn18 fn17 fn16
++ fn15 fn14 fn13 fn12 fn11 fn10 fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0
++ leaf15 leaf14 leaf13 leaf12 leaf11 leaf10 leaf9 leaf8 leaf7 leaf6 leaf5 leaf4 leaf3 leaf2 leaf1 leaf0
++ cg2 cg1 cg0 clk_ref vdd vss
+
+* ----------------------------------------------------------------------------
+* Reference and count path
+* ----------------------------------------------------------------------------
+Xrx   ref_in clk_ref vdd vss refrx
+Xpre  osc div4 vdd vss prescaler
+Xcnt  div4 g2 g1 g0 vdd vss graycnt
+Xsync clk_ref g2 g1 g0 cg2 cg1 cg0 vdd vss sync2
+
+* ----------------------------------------------------------------------------
+* Ring and spine
+* ----------------------------------------------------------------------------
+Xring c7 c6 c5 c4 c3 c2 c1 c0
++ f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16
++ f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
++ osc vdd vss ring
+Xspine osc leaf15 leaf14 leaf13 leaf12 leaf11 leaf10 leaf9 leaf8 leaf7 leaf6 leaf5 leaf4 leaf3 leaf2 leaf1 leaf0 vdd vss spine
+
+* ----------------------------------------------------------------------------
+* Bank drivers
+* ----------------------------------------------------------------------------
+* One INVx1 per code bit. Bit 7 drives 640 switch fins, so its gate moves in
+* about 0.2 ns, which the loop never sees at the reference rate.
+Xdc7 vss vdd cn7 c7 INVx1_ASAP7_75t_R
+Xdc6 vss vdd cn6 c6 INVx1_ASAP7_75t_R
+Xdc5 vss vdd cn5 c5 INVx1_ASAP7_75t_R
+Xdc4 vss vdd cn4 c4 INVx1_ASAP7_75t_R
+Xdc3 vss vdd cn3 c3 INVx1_ASAP7_75t_R
+Xdc2 vss vdd cn2 c2 INVx1_ASAP7_75t_R
+Xdc1 vss vdd cn1 c1 INVx1_ASAP7_75t_R
+Xdc0 vss vdd cn0 c0 INVx1_ASAP7_75t_R
+Xdf30 vss vdd fn30 f30 INVx1_ASAP7_75t_R
+Xdf29 vss vdd fn29 f29 INVx1_ASAP7_75t_R
+Xdf28 vss vdd fn28 f28 INVx1_ASAP7_75t_R
+Xdf27 vss vdd fn27 f27 INVx1_ASAP7_75t_R
+Xdf26 vss vdd fn26 f26 INVx1_ASAP7_75t_R
+Xdf25 vss vdd fn25 f25 INVx1_ASAP7_75t_R
+Xdf24 vss vdd fn24 f24 INVx1_ASAP7_75t_R
+Xdf23 vss vdd fn23 f23 INVx1_ASAP7_75t_R
+Xdf22 vss vdd fn22 f22 INVx1_ASAP7_75t_R
+Xdf21 vss vdd fn21 f21 INVx1_ASAP7_75t_R
+Xdf20 vss vdd fn20 f20 INVx1_ASAP7_75t_R
+Xdf19 vss vdd fn19 f19 INVx1_ASAP7_75t_R
+Xdf18 vss vdd fn18 f18 INVx1_ASAP7_75t_R
+Xdf17 vss vdd fn17 f17 INVx1_ASAP7_75t_R
+Xdf16 vss vdd fn16 f16 INVx1_ASAP7_75t_R
+Xdf15 vss vdd fn15 f15 INVx1_ASAP7_75t_R
+Xdf14 vss vdd fn14 f14 INVx1_ASAP7_75t_R
+Xdf13 vss vdd fn13 f13 INVx1_ASAP7_75t_R
+Xdf12 vss vdd fn12 f12 INVx1_ASAP7_75t_R
+Xdf11 vss vdd fn11 f11 INVx1_ASAP7_75t_R
+Xdf10 vss vdd fn10 f10 INVx1_ASAP7_75t_R
+Xdf9 vss vdd fn9 f9 INVx1_ASAP7_75t_R
+Xdf8 vss vdd fn8 f8 INVx1_ASAP7_75t_R
+Xdf7 vss vdd fn7 f7 INVx1_ASAP7_75t_R
+Xdf6 vss vdd fn6 f6 INVx1_ASAP7_75t_R
+Xdf5 vss vdd fn5 f5 INVx1_ASAP7_75t_R
+Xdf4 vss vdd fn4 f4 INVx1_ASAP7_75t_R
+Xdf3 vss vdd fn3 f3 INVx1_ASAP7_75t_R
+Xdf2 vss vdd fn2 f2 INVx1_ASAP7_75t_R
+Xdf1 vss vdd fn1 f1 INVx1_ASAP7_75t_R
+Xdf0 vss vdd fn0 f0 INVx1_ASAP7_75t_R
+
+* code wires
+Cwc7 c7 vss {wire_ff*1f*cap_scale}
+Cwc6 c6 vss {wire_ff*1f*cap_scale}
+Cwc5 c5 vss {wire_ff*1f*cap_scale}
+Cwc4 c4 vss {wire_ff*1f*cap_scale}
+Cwc3 c3 vss {wire_ff*1f*cap_scale}
+Cwc2 c2 vss {wire_ff*1f*cap_scale}
+Cwc1 c1 vss {wire_ff*1f*cap_scale}
+Cwc0 c0 vss {wire_ff*1f*cap_scale}
+Cwf30 f30 vss {wire_ff*1f*cap_scale}
+Cwf29 f29 vss {wire_ff*1f*cap_scale}
+Cwf28 f28 vss {wire_ff*1f*cap_scale}
+Cwf27 f27 vss {wire_ff*1f*cap_scale}
+Cwf26 f26 vss {wire_ff*1f*cap_scale}
+Cwf25 f25 vss {wire_ff*1f*cap_scale}
+Cwf24 f24 vss {wire_ff*1f*cap_scale}
+Cwf23 f23 vss {wire_ff*1f*cap_scale}
+Cwf22 f22 vss {wire_ff*1f*cap_scale}
+Cwf21 f21 vss {wire_ff*1f*cap_scale}
+Cwf20 f20 vss {wire_ff*1f*cap_scale}
+Cwf19 f19 vss {wire_ff*1f*cap_scale}
+Cwf18 f18 vss {wire_ff*1f*cap_scale}
+Cwf17 f17 vss {wire_ff*1f*cap_scale}
+Cwf16 f16 vss {wire_ff*1f*cap_scale}
+Cwf15 f15 vss {wire_ff*1f*cap_scale}
+Cwf14 f14 vss {wire_ff*1f*cap_scale}
+Cwf13 f13 vss {wire_ff*1f*cap_scale}
+Cwf12 f12 vss {wire_ff*1f*cap_scale}
+Cwf11 f11 vss {wire_ff*1f*cap_scale}
+Cwf10 f10 vss {wire_ff*1f*cap_scale}
+Cwf9 f9 vss {wire_ff*1f*cap_scale}
+Cwf8 f8 vss {wire_ff*1f*cap_scale}
+Cwf7 f7 vss {wire_ff*1f*cap_scale}
+Cwf6 f6 vss {wire_ff*1f*cap_scale}
+Cwf5 f5 vss {wire_ff*1f*cap_scale}
+Cwf4 f4 vss {wire_ff*1f*cap_scale}
+Cwf3 f3 vss {wire_ff*1f*cap_scale}
+Cwf2 f2 vss {wire_ff*1f*cap_scale}
+Cwf1 f1 vss {wire_ff*1f*cap_scale}
+Cwf0 f0 vss {wire_ff*1f*cap_scale}
+
+.ends clockgen

@@ -1,0 +1,144 @@
+* ----------------------------------------------------------------------------
+* ring.sp  Five-stage ring with coarse and fine banks
+* ----------------------------------------------------------------------------
+* Every node carries one coarse cell per bit, so the coarse code scales the
+* whole ring. The fine bank sits on node 0 alone, where a unit moves the period
+* a fifth as much as on every node.
+
+.subckt ring c7 c6 c5 c4 c3 c2 c1 c0
++ f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15
++ f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
++ osc vdd vss
+
+* lsb      effective coarse step on each node
+* fine_u   31 units on one node span 2.5 coarse steps
+.param lsb    = 0.2f
+.param fine_u = {2.5*5*lsb/31}
+.param cfix   = 3.2f
+.param cfix0  = 0.5f
+
+* ----------------------------------------------------------------------------
+* Stages
+* ----------------------------------------------------------------------------
+* 8/10 set fmax with all switches open near 4.3 GHz at typical, which
+* leaves the 5x closed-to-open ratio room at the fast and slow corners
+Nn0 n1 n0 vss vss nmos_rvt l=20n nfin=8
+Np0 n1 n0 vdd vdd pmos_rvt l=20n nfin=10
+Nn1 n2 n1 vss vss nmos_rvt l=20n nfin=8
+Np1 n2 n1 vdd vdd pmos_rvt l=20n nfin=10
+Nn2 n3 n2 vss vss nmos_rvt l=20n nfin=8
+Np2 n3 n2 vdd vdd pmos_rvt l=20n nfin=10
+Nn3 n4 n3 vss vss nmos_rvt l=20n nfin=8
+Np3 n4 n3 vdd vdd pmos_rvt l=20n nfin=10
+Nn4 n0 n4 vss vss nmos_rvt l=20n nfin=8
+Np4 n0 n4 vdd vdd pmos_rvt l=20n nfin=10
+
+* node wire and fixed load
+* cfix brings fmax down to about 5 GHz at typical, so the slow corner with
+* +10% capacitors still reaches 3 GHz. Node 0 gets less because the open fine
+* units and the tap buffer already load it.
+Cf0 n0 vss {cfix0*cap_scale}
+Cf1 n1 vss {cfix*cap_scale}
+Cf2 n2 vss {cfix*cap_scale}
+Cf3 n3 vss {cfix*cap_scale}
+Cf4 n4 vss {cfix*cap_scale}
+Cw0 n0 vss {wire_ff*1f*cap_scale}
+Cw1 n1 vss {wire_ff*1f*cap_scale}
+Cw2 n2 vss {wire_ff*1f*cap_scale}
+Cw3 n3 vss {wire_ff*1f*cap_scale}
+Cw4 n4 vss {wire_ff*1f*cap_scale}
+
+* ----------------------------------------------------------------------------
+* Tap buffer
+* ----------------------------------------------------------------------------
+* drives the prescaler and spine inputs, small so node 0 stays close to the
+* other nodes
+Nnt osc n0 vss vss nmos_rvt l=20n nfin=2
+Npt osc n0 vdd vdd pmos_rvt l=20n nfin=2
+Cwt osc vss {wire_ff*1f*cap_scale}
+
+* ----------------------------------------------------------------------------
+* Coarse bank, bit k: 2^k fins, 2^k LSB
+* ----------------------------------------------------------------------------
+* node 0
+Xc0_7 n0 c7 vdd vss cap_coarse fins=128 step={128*lsb}
+Xc0_6 n0 c6 vdd vss cap_coarse fins=64 step={64*lsb}
+Xc0_5 n0 c5 vdd vss cap_coarse fins=32 step={32*lsb}
+Xc0_4 n0 c4 vdd vss cap_coarse fins=16 step={16*lsb}
+Xc0_3 n0 c3 vdd vss cap_coarse fins=8 step={8*lsb}
+Xc0_2 n0 c2 vdd vss cap_coarse fins=4 step={4*lsb}
+Xc0_1 n0 c1 vdd vss cap_coarse fins=2 step={2*lsb}
+Xc0_0 n0 c0 vdd vss cap_coarse fins=1 step={1*lsb}
+* node 1
+Xc1_7 n1 c7 vdd vss cap_coarse fins=128 step={128*lsb}
+Xc1_6 n1 c6 vdd vss cap_coarse fins=64 step={64*lsb}
+Xc1_5 n1 c5 vdd vss cap_coarse fins=32 step={32*lsb}
+Xc1_4 n1 c4 vdd vss cap_coarse fins=16 step={16*lsb}
+Xc1_3 n1 c3 vdd vss cap_coarse fins=8 step={8*lsb}
+Xc1_2 n1 c2 vdd vss cap_coarse fins=4 step={4*lsb}
+Xc1_1 n1 c1 vdd vss cap_coarse fins=2 step={2*lsb}
+Xc1_0 n1 c0 vdd vss cap_coarse fins=1 step={1*lsb}
+* node 2
+Xc2_7 n2 c7 vdd vss cap_coarse fins=128 step={128*lsb}
+Xc2_6 n2 c6 vdd vss cap_coarse fins=64 step={64*lsb}
+Xc2_5 n2 c5 vdd vss cap_coarse fins=32 step={32*lsb}
+Xc2_4 n2 c4 vdd vss cap_coarse fins=16 step={16*lsb}
+Xc2_3 n2 c3 vdd vss cap_coarse fins=8 step={8*lsb}
+Xc2_2 n2 c2 vdd vss cap_coarse fins=4 step={4*lsb}
+Xc2_1 n2 c1 vdd vss cap_coarse fins=2 step={2*lsb}
+Xc2_0 n2 c0 vdd vss cap_coarse fins=1 step={1*lsb}
+* node 3
+Xc3_7 n3 c7 vdd vss cap_coarse fins=128 step={128*lsb}
+Xc3_6 n3 c6 vdd vss cap_coarse fins=64 step={64*lsb}
+Xc3_5 n3 c5 vdd vss cap_coarse fins=32 step={32*lsb}
+Xc3_4 n3 c4 vdd vss cap_coarse fins=16 step={16*lsb}
+Xc3_3 n3 c3 vdd vss cap_coarse fins=8 step={8*lsb}
+Xc3_2 n3 c2 vdd vss cap_coarse fins=4 step={4*lsb}
+Xc3_1 n3 c1 vdd vss cap_coarse fins=2 step={2*lsb}
+Xc3_0 n3 c0 vdd vss cap_coarse fins=1 step={1*lsb}
+* node 4
+Xc4_7 n4 c7 vdd vss cap_coarse fins=128 step={128*lsb}
+Xc4_6 n4 c6 vdd vss cap_coarse fins=64 step={64*lsb}
+Xc4_5 n4 c5 vdd vss cap_coarse fins=32 step={32*lsb}
+Xc4_4 n4 c4 vdd vss cap_coarse fins=16 step={16*lsb}
+Xc4_3 n4 c3 vdd vss cap_coarse fins=8 step={8*lsb}
+Xc4_2 n4 c2 vdd vss cap_coarse fins=4 step={4*lsb}
+Xc4_1 n4 c1 vdd vss cap_coarse fins=2 step={2*lsb}
+Xc4_0 n4 c0 vdd vss cap_coarse fins=1 step={1*lsb}
+
+* ----------------------------------------------------------------------------
+* Fine bank on node 0
+* ----------------------------------------------------------------------------
+Xf30 n0 f30 vdd vss cap_fine step={fine_u}
+Xf29 n0 f29 vdd vss cap_fine step={fine_u}
+Xf28 n0 f28 vdd vss cap_fine step={fine_u}
+Xf27 n0 f27 vdd vss cap_fine step={fine_u}
+Xf26 n0 f26 vdd vss cap_fine step={fine_u}
+Xf25 n0 f25 vdd vss cap_fine step={fine_u}
+Xf24 n0 f24 vdd vss cap_fine step={fine_u}
+Xf23 n0 f23 vdd vss cap_fine step={fine_u}
+Xf22 n0 f22 vdd vss cap_fine step={fine_u}
+Xf21 n0 f21 vdd vss cap_fine step={fine_u}
+Xf20 n0 f20 vdd vss cap_fine step={fine_u}
+Xf19 n0 f19 vdd vss cap_fine step={fine_u}
+Xf18 n0 f18 vdd vss cap_fine step={fine_u}
+Xf17 n0 f17 vdd vss cap_fine step={fine_u}
+Xf16 n0 f16 vdd vss cap_fine step={fine_u}
+Xf15 n0 f15 vdd vss cap_fine step={fine_u}
+Xf14 n0 f14 vdd vss cap_fine step={fine_u}
+Xf13 n0 f13 vdd vss cap_fine step={fine_u}
+Xf12 n0 f12 vdd vss cap_fine step={fine_u}
+Xf11 n0 f11 vdd vss cap_fine step={fine_u}
+Xf10 n0 f10 vdd vss cap_fine step={fine_u}
+Xf9 n0 f9 vdd vss cap_fine step={fine_u}
+Xf8 n0 f8 vdd vss cap_fine step={fine_u}
+Xf7 n0 f7 vdd vss cap_fine step={fine_u}
+Xf6 n0 f6 vdd vss cap_fine step={fine_u}
+Xf5 n0 f5 vdd vss cap_fine step={fine_u}
+Xf4 n0 f4 vdd vss cap_fine step={fine_u}
+Xf3 n0 f3 vdd vss cap_fine step={fine_u}
+Xf2 n0 f2 vdd vss cap_fine step={fine_u}
+Xf1 n0 f1 vdd vss cap_fine step={fine_u}
+Xf0 n0 f0 vdd vss cap_fine step={fine_u}
+
+.ends ring

@@ -1,0 +1,167 @@
+// ----------------------------------------------------------------------------
+// loop_cosim.sv  d_cosim wrapper of clockgen_ctrl for ngspice
+// ----------------------------------------------------------------------------
+`timescale 1ps/1ps
+
+// d_cosim ports in XSPICE order, vectors most significant bit first
+//   d_in   clk_ref  count_gray2 .. count_gray0
+//   d_out  coarse_n7 .. coarse_n0  fine_n30 .. fine_n0  locked  done
+// coarse_n and fine_n are the inverted codes, one inverter to each bank gate.
+module loop_cosim (
+    input  wire        clk_ref,
+    input  wire [2:0]  count_gray,
+    output wire [7:0]  coarse_n,
+    output wire [30:0] fine_n,
+    output wire        locked,
+    output reg         done = 1'b0
+);
+    localparam int RESTART_EDGE = 9;
+
+    reg         rst_n     = 1'b1;
+    reg  [3:0]  reg_addr  = 4'd0;
+    reg  [15:0] reg_wdata = 16'd0;
+    reg         reg_write = 1'b0;
+    wire [15:0] reg_rdata;
+    wire [7:0]  coarse;
+    wire [30:0] fine_therm;
+    wire        cal_fail;
+
+    // DUT
+    clockgen_ctrl u_ctrl (
+        .clk_ref    (clk_ref),
+        .rst_n      (rst_n),
+        .count_gray (count_gray),
+        .coarse     (coarse),
+        .fine_therm (fine_therm),
+        .locked     (locked),
+        .cal_fail   (cal_fail),
+        .reg_addr   (reg_addr),
+        .reg_wdata  (reg_wdata),
+        .reg_write  (reg_write),
+        .reg_rdata  (reg_rdata)
+    );
+
+    // inverted codes
+    assign coarse_n = ~coarse;
+    assign fine_n   = ~fine_therm;
+
+    // ---- Run settings ------------------------------------------------------
+    // Settings come from sim_args, and plusargs override the presets file.
+    //   +presets+FILE    "name value" lines, target to p0
+    //   +target=N        target word
+    //   +coarse=N        preset coarse code
+    //   +fine=N          preset fine code
+    //   +kp_m=N +kp_s=N  KP mantissa and shift
+    //   +ki_m=N +ki_s=N  KI mantissa and shift
+    //   +span=N          fine codes per coarse step
+    //   +p0=N            p deposited at the restart, 1/256 cycles
+    //   +hold=N          cycles from the first lock to done
+    //   +log+FILE        per-cycle log, default loop_log.txt
+    // File names take '+' or ':' after the key because ngspice's parameter
+    // pass breaks "key=name" strings inside a .model line. The '=' form also
+    // works from a plain vvp command line, and numbers may use '='.
+    // {param} expressions are not substituted inside sim_args strings, so
+    // loop_behav.sp writes its .param values to a presets file.
+    integer target = 768, coarse0 = 128, fine0 = 16;
+    integer kp_m = 40, kp_s = 6, ki_m = 51, ki_s = 14, span = 12, p0 = 0;
+    reg [8*256-1:0] fname;
+    reg [8*32-1:0]  key;
+    integer fd, logfd, nread, val;
+
+    // one setting by name
+    task automatic setting(input reg [8*32-1:0] k, input integer v);
+        if      (k == "target") target  = v;
+        else if (k == "coarse") coarse0 = v;
+        else if (k == "fine")   fine0   = v;
+        else if (k == "kp_m")   kp_m    = v;
+        else if (k == "kp_s")   kp_s    = v;
+        else if (k == "ki_m")   ki_m    = v;
+        else if (k == "ki_s")   ki_s    = v;
+        else if (k == "span")   span    = v;
+        else if (k == "p0")     p0      = v;
+        else $display("loop_cosim: unknown setting %0s", k);
+    endtask
+
+    initial begin
+        // presets file
+        if ($value$plusargs("presets=%s", fname) || $value$plusargs("presets+%s", fname) ||
+            $value$plusargs("presets:%s", fname)) begin
+            fd = $fopen(fname, "r");
+            if (fd == 0)
+                $display("loop_cosim: cannot open presets file %0s", fname);
+            else begin
+                while (!$feof(fd)) begin
+                    nread = $fscanf(fd, "%s %d\n", key, val);
+                    if (nread == 2) setting(key, val);
+                    else if (nread <= 0) break;
+                end
+                $fclose(fd);
+            end
+        end
+
+        // plusargs
+        if ($value$plusargs("target=%d", val)) target  = val;
+        if ($value$plusargs("coarse=%d", val)) coarse0 = val;
+        if ($value$plusargs("fine=%d", val))   fine0   = val;
+        if ($value$plusargs("kp_m=%d", val))   kp_m    = val;
+        if ($value$plusargs("kp_s=%d", val))   kp_s    = val;
+        if ($value$plusargs("ki_m=%d", val))   ki_m    = val;
+        if ($value$plusargs("ki_s=%d", val))   ki_s    = val;
+        if ($value$plusargs("span=%d", val))   span    = val;
+        if ($value$plusargs("p0=%d", val))     p0      = val;
+
+        // log file
+        if (!$value$plusargs("log=%s", fname) && !$value$plusargs("log+%s", fname) &&
+            !$value$plusargs("log:%s", fname))
+            fname = "loop_log.txt";
+        $display("loop_cosim: target %0d coarse %0d fine %0d kp %0d/%0d ki %0d/%0d span %0d p0 %0d log %0s",
+                 target, coarse0, fine0, kp_m, kp_s, ki_m, ki_s, span, p0, fname);
+        logfd = $fopen(fname, "w");
+        $fdisplay(logfd, "cycle time_ps count_gray c p pf u_int u fine coarse locked");
+        #1 rst_n = 1'b0;                   // asynchronous reset at 1 ps
+    end
+
+    // ---- Reset, register writes and restart --------------------------------
+    // rst_n is low for reference edges 0 and 1. TARGET, KP, KI, SPAN and
+    // PRESET are written at edges 4 to 8, and the loop restarts from the
+    // presets at edge 9 (RESTART_EDGE), where p0 is deposited 1 ps later.
+    integer edge_n = 0;
+
+    always @(posedge clk_ref) begin
+        edge_n    <= edge_n + 1;
+        reg_write <= 1'b0;
+        if (edge_n == 1) rst_n <= 1'b1;
+        case (edge_n)
+            3: begin reg_addr <= 4'd0; reg_wdata <= 16'(target); reg_write <= 1'b1; end
+            4: begin reg_addr <= 4'd2; reg_wdata <= {4'd0, 4'(kp_s), 2'd0, 6'(kp_m)}; reg_write <= 1'b1; end
+            5: begin reg_addr <= 4'd3; reg_wdata <= {4'd0, 4'(ki_s), 2'd0, 6'(ki_m)}; reg_write <= 1'b1; end
+            6: begin reg_addr <= 4'd4; reg_wdata <= 16'(span); reg_write <= 1'b1; end
+            7: begin reg_addr <= 4'd1; reg_wdata <= {3'd0, 5'(fine0), 8'(coarse0)}; reg_write <= 1'b1; end
+            default: ;
+        endcase
+        if (edge_n == RESTART_EDGE && p0 != 0) begin
+            #1 u_ctrl.u_phase.p = 14'(p0);
+        end
+    end
+
+    // ---- Done flag and log -------------------------------------------------
+    // done rises once the hold window after the first lock has passed. The
+    // transistor deck stops on it instead of running a fixed length.
+    integer hold = 100, lock_edge = -1;
+    initial if ($value$plusargs("hold=%d", val)) hold = val;
+
+    always @(posedge clk_ref) begin
+        if (lock_edge < 0 && locked) lock_edge <= edge_n;
+        if (lock_edge >= 0 && edge_n >= lock_edge + hold + 1) done <= 1'b1;
+    end
+
+    // per-cycle log, values 2 ps after the edge
+    integer t_edge;
+    always @(posedge clk_ref) begin
+        t_edge = $time;
+        #2 $fdisplay(logfd, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                     edge_n - 1, t_edge, u_ctrl.u_phase.gray_q, u_ctrl.u_phase.c,
+                     u_ctrl.u_phase.p, u_ctrl.u_filt.pf, u_ctrl.u_filt.u_int, u_ctrl.u_filt.u,
+                     u_ctrl.u_sdm.fine, coarse, locked);
+    end
+endmodule

@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------------
+# counter.py  Prescaler and Gray counter at the ring's top frequency
+# ----------------------------------------------------------------------------
+
+import sys
+import time
+
+import numpy as np
+
+import sim
+import waves
+
+STOP = 10e-9
+SKIP = 2e-9
+
+
+def deck(corner):
+    coarse = " ".join(f"c{bit}" for bit in range(7, -1, -1))
+    fine = " ".join(f"f{unit}" for unit in range(30, -1, -1))
+    lines = ["counter bench, ring at its highest code",
+             corner.includes(),
+             "vdd vdd 0 {vdd}",
+             "* every switch open",
+             "vcode code 0 0"]
+    lines += [f"rc{bit} code c{bit} 500\ncwc{bit} c{bit} 0 {{wire_ff*1f*cap_scale}}" for bit in range(8)]
+    lines += [f"rf{unit} code f{unit} 1k\ncwf{unit} f{unit} 0 {{wire_ff*1f*cap_scale}}" for unit in range(31)]
+    lines += [f"xr {coarse} {fine} osc vdd 0 ring",
+              "xpre osc div4 vdd 0 prescaler",
+              "xcnt div4 g2 g1 g0 vdd 0 graycnt",
+              "* spine input stage as load",
+              "Nns1 s1 osc 0 0 nmos_rvt l=20n nfin=1",
+              "Nps1 s1 osc vdd vdd pmos_rvt l=20n nfin=2",
+              "Cs2 s1 0 {0.5f*cap_scale}",
+              "* synchroniser inputs as load, two transmission gates each",
+              "Cg2 g2 0 {0.2f*cap_scale}",
+              "Cg1 g1 0 {0.2f*cap_scale}",
+              "Cg0 g0 0 {0.2f*cap_scale}",
+              ".ic v(xr.n0)=0 v(xr.n1)={vdd}",
+              ".save v(osc) v(div4) v(g2) v(g1) v(g0)",
+              ".option klu",
+              f".tran 2.4p {STOP:.3e} uic",
+              ".control", "run",
+              "wrdata counter.txt v(osc) v(div4) v(g2) v(g1) v(g0)",
+              "echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def count_check(t, wave, vdd):
+    """Errors of the divide-by-4 and of the Gray sequence after start-up."""
+    osc = waves.crossings(t, wave["osc"], vdd / 2, "rise")
+    div4 = waves.crossings(t, wave["div4"], vdd / 2, "rise")
+    div4 = div4[div4 > SKIP]
+    if len(div4) < 5:
+        raise waves.WaveError(f"only {len(div4)} prescaled edges after start-up")
+    ring_per_step = waves.edge_counts(div4, osc)[1:]
+
+    # Gray code halfway between prescaled edges
+    middle = (div4[:-1] + div4[1:]) / 2
+    bits = waves.sample_bits(t, [wave["g2"], wave["g1"], wave["g0"]], middle, vdd / 2)
+    count = waves.gray_decode(bits)
+    steps = np.diff(count) % 8
+
+    errors = int(np.sum(ring_per_step != 4)) + int(np.sum(steps != 1))
+    return errors, len(steps), osc
+
+
+def main():
+    corner = sim.Corner()
+    began = time.process_time()
+    sim.run(corner.folder, "counter", deck(corner))
+    t, wave = waves.read_wrdata(corner.folder / "counter.txt",
+                                ["osc", "div4", "g2", "g1", "g0"])
+    errors, steps, osc = count_check(t, wave, corner.vdd)
+    late = osc[osc > SKIP]
+    sim.figure("count_errors", errors)
+    sim.figure("steps_checked", steps)
+    sim.figure("ring_ghz", (len(late) - 1) / (late[-1] - late[0]) / 1e9)
+    sim.figure("cpu_s", sim.cpu_seconds() + time.process_time() - began)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (sim.SimError, waves.WaveError) as error:
+        print(f"counter: {error}", file=sys.stderr)
+        sys.exit(1)

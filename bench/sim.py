@@ -1,0 +1,143 @@
+# ----------------------------------------------------------------------------
+# sim.py  Corner settings and ngspice runs for command benches
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# log lines that void a run even when ngspice exits with 0
+FATAL = re.compile(r"timestep too small|simulation\(s\) aborted|"
+                   r"^error|fatal error|singular matrix|no such vector|"
+                   r"could not find|unknown subckt|unknown model",
+                   re.IGNORECASE | re.MULTILINE)
+
+
+class SimError(RuntimeError):
+    """A simulation that did not run to its end."""
+
+
+class Corner:
+    """The corner that signoff runs the bench at, from its environment."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        try:
+            self.name      = environ["SIGNOFF_CORNER"]
+            self.vdd       = float(environ["SIGNOFF_VDD"])
+            self.temp      = float(environ["SIGNOFF_TEMP"])
+            self.cap_scale = float(environ["SIGNOFF_CAP_SCALE"])
+            self.wire_ff   = float(environ["SIGNOFF_WIRE_FF"])
+            self.header    = Path(environ["SIGNOFF_HEADER"])
+            self.netlist   = Path(environ["SIGNOFF_NETLIST"])
+            self.folder    = Path(environ["SIGNOFF_DIR"])
+        except KeyError as missing:
+            raise SimError(f"not run by signoff: {missing} is not set") from None
+        except ValueError as garbled:
+            raise SimError(f"corner setting garbled: {garbled}") from None
+        self.params = {key[len("SIGNOFF_"):].lower(): value
+                       for key, value in environ.items() if key.startswith("SIGNOFF_")}
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise SimError(f"{path} is missing")
+
+    def includes(self, *extra):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {ROOT / name}" for name in extra]
+        return "\n".join(lines)
+
+
+def write_spiceinit(folder):
+    """One thread, the kit's compiled model, and enough digits for wrdata."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi = Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SimError(f"{osdi} is missing")
+    (Path(folder) / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+        f"set numdgt=14\nosdi {osdi}\n")
+
+
+def cpu_seconds():
+    """CPU time of the finished child processes (ngspice runs)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def start(folder, name, deck):
+    """Write a deck and start ngspice on it; returns the process."""
+    folder = Path(folder)
+    write_spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"],
+                            cwd=folder, stdin=subprocess.DEVNULL,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+
+
+def finish(folder, name, process):
+    """Wait for a run and fail on any sign that it stopped short."""
+    code = process.wait()
+    log_path = Path(folder) / f"{name}.log"
+    log = log_path.read_text(errors="replace") if log_path.is_file() else ""
+    bad = FATAL.search(log)
+    if bad:
+        raise SimError(f"{name}: '{bad.group(0)}' in {log_path}")
+    if code != 0:
+        raise SimError(f"{name}: ngspice exited with {code}; see {log_path}")
+    if "DONE" not in log:
+        raise SimError(f"{name}: the deck did not reach its end; see {log_path}")
+    return log
+
+
+TRAN = re.compile(r"^\.tran\s+(\S+)", re.MULTILINE)
+RETRIES = 2
+
+
+def run(folder, name, deck):
+    """Run a deck, and again with a 10% shorter step after a solver stall.
+
+    The BSIM-CMG model now and then stalls Newton at one time point ("timestep
+    too small") on an otherwise sound deck, and a slightly different step
+    passes it. Any other failure, or a stall on the last try, fails the run.
+    """
+    for attempt in range(RETRIES + 1):
+        try:
+            return finish(folder, name, start(folder, name, deck))
+        except SimError as error:
+            if "timestep too small" not in str(error).lower() or attempt == RETRIES:
+                raise
+            step = float(TRAN.search(deck).group(1))
+            deck = TRAN.sub(f".tran {0.9 * step:.4e}", deck, count=1)
+            print(f"note: {name} stalled, run again with a {0.9 * step:.3e} s step", flush=True)
+
+
+def run_all(folder, decks):
+    """Run several decks one after another.
+
+    signoff already runs one bench per core, so a bench keeps to one
+    ngspice process at a time.
+    """
+    return {name: run(folder, name, deck) for name, deck in decks.items()}
+
+
+def pwl(points):
+    """PWL source text from (time, value) pairs."""
+    return "pwl(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def code_wave(levels, times, vdd, edge=20e-12):
+    """PWL of a logic line that takes levels[k] from times[k] on."""
+    points = [(0.0, vdd * levels[0])]
+    for level, previous, when in zip(levels[1:], levels[:-1], times[1:]):
+        if level != previous:
+            points.append((when, vdd * previous))
+            points.append((when + edge, vdd * level))
+    return pwl(points)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)

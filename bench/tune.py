@@ -1,0 +1,98 @@
+# ----------------------------------------------------------------------------
+# tune.py  Ring codes for a target frequency at the bench corner
+# ----------------------------------------------------------------------------
+# Benches share no results, so each one that needs the 3.0 GHz codes finds
+# them here on its own ring, spine and leaves.
+
+import numpy as np
+
+import sim
+import waves
+
+SEARCH_STOP = 5e-9
+
+# 3 GHz lies below code 96 at every corner, which keeps the search runs short
+BRACKET = (0, 96)
+
+
+def ring_deck(corner, name, code, fine, supply="dc {vdd}", stop=SEARCH_STOP):
+    """Ring, spine, leaves and prescaler on one supply, codes held."""
+    coarse = " ".join(f"c{bit}" for bit in range(7, -1, -1))
+    units = " ".join(f"f{unit}" for unit in range(30, -1, -1))
+    leaves = " ".join(f"leaf{index}" for index in range(15, -1, -1))
+    lines = [f"ring and spine, coarse {code} fine {fine}",
+             corner.includes(),
+             f"vfab fab 0 {supply}",
+             "* code lines from a quiet supply, with their wire",
+             "vdd vdd 0 {vdd}"]
+    for bit in range(8):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines.append(f"vc{bit} cs{bit} 0 {level}\nrc{bit} cs{bit} c{bit} 500")
+        lines.append(f"cwc{bit} c{bit} 0 {{wire_ff*1f*cap_scale}}")
+    for unit in range(31):
+        level = "{vdd}" if unit < fine else "0"
+        lines.append(f"vf{unit} fs{unit} 0 {level}\nrf{unit} fs{unit} f{unit} 1k")
+        lines.append(f"cwf{unit} f{unit} 0 {{wire_ff*1f*cap_scale}}")
+    lines += [f"xr {coarse} {units} osc fab 0 ring",
+              f"xs osc {leaves} fab 0 spine",
+              "xpre osc div4 fab 0 prescaler"]
+    lines += [f"cl{index} leaf{index} 0 {{leaf_ff*1f*cap_scale}}" for index in range(16)]
+    lines += [".ic v(xr.n0)=0 v(xr.n1)={vdd}",
+              ".save v(osc) v(leaf0) v(leaf15) v(fab)",
+              ".option klu",
+              f".tran 5p {stop:.4e} uic",
+              ".control", "run",
+              f"wrdata {name}.txt v(osc) v(leaf0) v(leaf15) v(fab)",
+              "echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def leaf_frequency(corner, name, start=1.5e-9):
+    t, wave = waves.read_wrdata(corner.folder / f"{name}.txt", ["osc", "leaf0", "leaf15", "fab"])
+    rise = waves.crossings(t, wave["leaf0"], corner.vdd / 2, "rise")
+    rise = rise[rise > start]
+    if len(rise) < 3:
+        raise waves.WaveError(f"{name}: {len(rise)} leaf edges")
+    return (len(rise) - 1) / (rise[-1] - rise[0])
+
+
+class Tuner:
+    """Measured leaf frequency at (coarse, fine), each setting run once."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.seen = {}
+
+    def frequency(self, code, fine):
+        if (code, fine) not in self.seen:
+            name = f"tune_{code}_{fine}"
+            sim.run(self.corner.folder, name, ring_deck(self.corner, name, code, fine))
+            self.seen[(code, fine)] = leaf_frequency(self.corner, name)
+        return self.seen[(code, fine)]
+
+    def coarse_for(self, target, fine=16):
+        """Secant search on the period, which is close to linear in the code."""
+        period = lambda code: 1.0 / self.frequency(code, fine)
+        low, high = BRACKET
+        if not self.frequency(high, fine) < target < self.frequency(low, fine):
+            raise waves.WaveError(f"{target / 1e9:.3f} GHz is outside codes {low} to {high}")
+        for _ in range(5):
+            t_low, t_high = period(low), period(high)
+            guess = low + (1 / target - t_low) * (high - low) / (t_high - t_low)
+            code = int(np.clip(round(guess), low, high))
+            if period(code) > 1 / target:
+                high = code
+            else:
+                low = code
+            if high - low <= 1:
+                break
+        return min((code for code, f in self.seen if f == fine),
+                   key=lambda code: abs(self.frequency(code, fine) - target))
+
+    def fine_gain(self, code):
+        """Frequency change per fine code at this coarse code, in Hz."""
+        return (self.frequency(code, 0) - self.frequency(code, 31)) / 31
+
+    def coarse_step(self, code):
+        """Frequency change of one coarse step up from this code, in Hz."""
+        return self.frequency(code, 0) - self.frequency(code + 1, 0)

@@ -1,0 +1,90 @@
+// ----------------------------------------------------------------------------
+// ctrl_filter.sv  Loop filter, IIR proportional path and integrator
+// ----------------------------------------------------------------------------
+`timescale 1ns/1ps
+module ctrl_filter #(
+    parameter int PW = 14,
+    parameter int IF = 10
+) (
+    input  logic                 clk,
+    input  logic                 rst_n,
+    input  logic                 restart,
+    input  logic [4:0]           preset_fine,
+    input  logic signed [PW-1:0] p,
+    input  logic [5:0]           kp_mant,
+    input  logic [3:0]           kp_shift,
+    input  logic [5:0]           ki_mant,
+    input  logic [3:0]           ki_shift,
+    input  logic [4:0]           span,
+    input  logic                 carry_up,
+    input  logic                 carry_dn,
+    output logic signed [PW-1:0] pf,
+    output logic signed [15:0]   u_int,
+    output logic signed [15:0]   u
+);
+    localparam int FW = PW + 3;           // pf8 width
+    localparam int IW = 5 + 5 + IF + 2;   // integrator, with headroom
+    localparam int AW = PW + 8 + IF + 2;  // integrator arithmetic
+    localparam int PRW = FW + 8;          // proportional product
+
+    // integrator and proportional limits
+    localparam logic signed [AW-1:0]  I_MAX    = AW'((1 <<< (10 + IF)) - 1);
+    localparam logic signed [PRW-1:0] PROP_MAX = PRW'(32767);
+    localparam logic signed [PRW-1:0] PROP_MIN = -PRW'(32768);
+
+    logic signed [FW-1:0]  pf8;
+    logic signed [IW-1:0]  integ;
+    logic signed [PRW-1:0] prop_prod, prop;
+    logic signed [AW-1:0]  inc, adj, i_sum;
+    logic signed [AW-1:0]  pk;
+    logic signed [16:0]    u_sum;
+
+    // IIR, pole at 1 - 1/8
+    // pf8 = 8*pf,  pf8 += p - pf8/8
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            pf8 <= '0;
+        else if (restart)
+            pf8 <= '0;
+        else
+            pf8 <= pf8 + FW'(p) - (pf8 >>> 3);
+    end
+    assign pf = PW'(pf8 >>> 3);
+
+    // proportional path, 1/32 codes
+    // prop = (pf8 * kp_mant) >>> (kp_shift + 3)
+    assign prop_prod = PRW'(pf8) * $signed({1'b0, kp_mant});
+    assign prop      = prop_prod >>> ({1'b0, kp_shift} + 5'd3);
+
+    // integral path, 2^-(5+IF) codes
+    // integ += ((p * ki_mant) <<< IF) >>> ki_shift
+    assign pk    = AW'(p) * $signed({1'b0, ki_mant});
+    assign inc   = (pk <<< IF) >>> ki_shift;
+
+    // carry moves by span codes
+    assign adj   = $signed(AW'({span, 5'd0, IF'(0)}));
+    assign i_sum = AW'(integ) + inc + (carry_dn ? adj : '0) - (carry_up ? adj : '0);
+
+    // integ clamps to 0 .. 32 codes
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            integ <= IW'(16 <<< (5 + IF));
+        else if (restart)
+            integ <= $signed(IW'({preset_fine, 5'd0, IF'(0)}));
+        else if (i_sum < 0)
+            integ <= '0;
+        else if (i_sum > I_MAX)
+            integ <= I_MAX[IW-1:0];
+        else
+            integ <= i_sum[IW-1:0];
+    end
+
+    // output, 1/32 codes
+    // u = (integ >>> IF) + prop
+    // u is signed and left unclamped, ctrl_sdm clamps it to the fine range.
+    assign u_int = 16'(integ >>> IF);
+    assign u_sum = 17'(u_int) + ((prop > PROP_MAX) ? 17'sd32767 :
+                                 (prop < PROP_MIN) ? -17'sd32768 : 17'(prop));
+    assign u     = (u_sum > 17'sd32767) ? 16'sd32767 :
+                   (u_sum < -17'sd32768) ? -16'sd32768 : u_sum[15:0];
+endmodule

@@ -1,0 +1,115 @@
+// ----------------------------------------------------------------------------
+// ctrl_regs.sv  Register block of clockgen_ctrl, clk_ref domain
+// ----------------------------------------------------------------------------
+`timescale 1ns/1ps
+module ctrl_regs (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    input  logic        reg_write,
+    output logic [15:0] reg_rdata,
+    // status inputs
+    input  logic        locked,
+    input  logic        cal_fail,
+    input  logic [7:0]  loss_count,
+    input  logic [7:0]  coarse,
+    input  logic [4:0]  fine,
+    // configuration outputs
+    output logic [9:0]  target,
+    output logic [7:0]  preset_coarse,
+    output logic [4:0]  preset_fine,
+    output logic        restart,
+    output logic [5:0]  kp_mant,
+    output logic [3:0]  kp_shift,
+    output logic [5:0]  ki_mant,
+    output logic [3:0]  ki_shift,
+    output logic [4:0]  span
+);
+    // Register map, 16-bit data and 4-bit address
+    //   Addr  Name    Bits    Field                       Reset  Access
+    //   0     TARGET  [9:0]   target word, 384 .. 768     768    rw
+    //   1     PRESET  [7:0]   preset coarse               128    rw
+    //                 [12:8]  preset fine                 16     rw
+    //   2     KP      [5:0]   mantissa                    40     rw
+    //                 [11:8]  shift                       6      rw
+    //   3     KI      [5:0]   mantissa                    51     rw
+    //                 [11:8]  shift                       14     rw
+    //   4     SPAN    [4:0]   fine codes per coarse step  12     rw
+    //   5     STATUS  [0]     locked                      -      ro
+    //                 [1]     cal_fail                    -      ro
+    //                 [15:8]  loss count                  -      ro
+    //   6     CODES   [7:0]   coarse                      -      ro
+    //                 [12:8]  integer fine code           -      ro
+    // Unused bits read 0. A TARGET write outside 384 .. 768 is refused, and
+    // writes to read-only or unmapped addresses are ignored. A PRESET write
+    // also restarts the loop from the written codes.
+    localparam logic [3:0] A_TARGET = 4'd0;
+    localparam logic [3:0] A_PRESET = 4'd1;
+    localparam logic [3:0] A_KP     = 4'd2;
+    localparam logic [3:0] A_KI     = 4'd3;
+    localparam logic [3:0] A_SPAN   = 4'd4;
+    localparam logic [3:0] A_STATUS = 4'd5;
+    localparam logic [3:0] A_CODES  = 4'd6;
+
+    // TARGET range
+    localparam logic [9:0] TARGET_MIN = 10'd384;
+    localparam logic [9:0] TARGET_MAX = 10'd768;
+
+    // TARGET write check
+    logic target_ok;
+    assign target_ok = (reg_wdata[15:10] == 6'd0) &&
+                       (reg_wdata[9:0] >= TARGET_MIN) &&
+                       (reg_wdata[9:0] <= TARGET_MAX);
+
+    // writes and restart pulse
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            target        <= TARGET_MAX;
+            preset_coarse <= 8'd128;
+            preset_fine   <= 5'd16;
+            restart       <= 1'b0;
+            kp_mant       <= 6'd40;
+            kp_shift      <= 4'd6;
+            ki_mant       <= 6'd51;
+            ki_shift      <= 4'd14;
+            span          <= 5'd12;
+        end else begin
+            restart <= 1'b0;
+            if (reg_write) begin
+                case (reg_addr)
+                    A_TARGET: if (target_ok) target <= reg_wdata[9:0];
+                    A_PRESET: begin
+                        preset_coarse <= reg_wdata[7:0];
+                        preset_fine   <= reg_wdata[12:8];
+                        restart       <= 1'b1;
+                    end
+                    A_KP: begin
+                        kp_mant  <= reg_wdata[5:0];
+                        kp_shift <= reg_wdata[11:8];
+                    end
+                    A_KI: begin
+                        ki_mant  <= reg_wdata[5:0];
+                        ki_shift <= reg_wdata[11:8];
+                    end
+                    A_SPAN: span <= reg_wdata[4:0];
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    // read mux
+    always_comb begin
+        case (reg_addr)
+            A_TARGET: reg_rdata = {6'd0, target};
+            A_PRESET: reg_rdata = {3'd0, preset_fine, preset_coarse};
+            A_KP:     reg_rdata = {4'd0, kp_shift, 2'd0, kp_mant};
+            A_KI:     reg_rdata = {4'd0, ki_shift, 2'd0, ki_mant};
+            A_SPAN:   reg_rdata = {11'd0, span};
+            A_STATUS: reg_rdata = {loss_count, 6'd0, cal_fail, locked};
+            A_CODES:  reg_rdata = {3'd0, fine, coarse};
+            default:  reg_rdata = 16'd0;
+        endcase
+    end
+endmodule

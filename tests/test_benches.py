@@ -1,0 +1,483 @@
+# ----------------------------------------------------------------------------
+# test_benches.py  Unit tests of the command bench measurements
+# ----------------------------------------------------------------------------
+
+import re
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import counter  # noqa: E402
+import loop  # noqa: E402
+import ring  # noqa: E402
+import sim  # noqa: E402
+import waves  # noqa: E402
+from sim import SimError  # noqa: E402
+from waves import WaveError  # noqa: E402
+
+VDD = 0.7
+MID = VDD / 2
+
+
+# ----------------------------------------------------------------------------
+# Signal builders
+# ----------------------------------------------------------------------------
+
+def gray(value):
+    return value ^ (value >> 1)
+
+
+def write_wrdata(path, time, value):
+    # one vector as ngspice writes it with numdgt=14
+    path.write_text("".join(f" {t:.13e}  {v:.13e} \n"
+                            for t, v in zip(time, value)))
+
+
+def logic_wave(time, changes, levels, first, ramp=10e-12):
+    # takes levels[k] from changes[k] on, crossing mid level at changes[k]
+    corners_t, corners_v, level = [0.0], [VDD * first], first
+    for when, new in zip(changes, levels):
+        if new != level:
+            corners_t += [when - ramp / 2, when + ramp / 2]
+            corners_v += [VDD * level, VDD * new]
+            level = new
+    corners_t.append(time[-1] + 1.0)
+    corners_v.append(VDD * level)
+    return np.interp(time, corners_t, corners_v)
+
+
+def slow_period(code):
+    return 1e-9 * (ring.SLOW_T0 + ring.SLOW_SLOPE * code)
+
+
+def ring_plan(rows, startup=1e-9):
+    # setting starts as the ring deck lays them out
+    starts, t = [], startup
+    for code, _ in rows:
+        starts.append(t)
+        t += ring.dwell(code)
+    return starts, t
+
+
+def ring_wave(time, starts, frequencies, before):
+    # sine whose frequency steps at each start, phase continuous
+    edges = np.concatenate(([-np.inf], starts, [np.inf]))
+    values = np.concatenate(([before], frequencies))
+    middle = (time[:-1] + time[1:]) / 2
+    rate = values[np.searchsorted(edges, middle, side="right") - 1]
+    phase = np.concatenate(([0.0], np.cumsum(rate * np.diff(time))))
+    return MID + MID * np.sin(2 * np.pi * phase)
+
+
+# ----------------------------------------------------------------------------
+# ring.fine_span
+# ----------------------------------------------------------------------------
+
+F_TOP = 6.0e9
+STEP = 15e6
+
+
+def tuning(span=2.5 * STEP):
+    # coarse steps of STEP down from F_TOP, the same fine span at every code
+    freq = {}
+    for code in range(256):
+        freq[(code, 0)] = F_TOP - STEP * code
+        freq[(code, 31)] = F_TOP - STEP * code - span
+    return freq
+
+
+def test_fine_span_uniform_curve():
+    ratio, code = ring.fine_span(tuning(2.5 * STEP))
+    assert ratio == pytest.approx(2.5, rel=1e-9)
+    assert code in range(256)
+
+
+@pytest.mark.parametrize("worst", [0, 137, 255])
+def test_fine_span_finds_short_span(worst):
+    freq = tuning(2.5 * STEP)
+    freq[(worst, 31)] = freq[(worst, 0)] - 0.6 * STEP
+    assert ring.fine_span(freq) == (pytest.approx(0.6, rel=1e-9), worst)
+
+
+@pytest.mark.parametrize("side", ["below", "above"])
+def test_fine_span_uses_larger_adjacent_step(side):
+    # spans of 10 steps everywhere but code 100, and one coarse step of 4
+    # next to it: 0.5 with the larger step, 2.0 with the smaller
+    freq = tuning(10 * STEP)
+    freq[(100, 31)] = freq[(100, 0)] - 2 * STEP
+    lifted = range(100) if side == "below" else range(101)
+    for code in lifted:
+        freq[(code, 0)] += 3 * STEP
+        freq[(code, 31)] += 3 * STEP
+    assert ring.fine_span(freq) == (pytest.approx(0.5, rel=1e-9), 100)
+
+
+@pytest.mark.parametrize("setting", [(77, 0), (77, 31), (255, 0)])
+def test_fine_span_missing_setting_raises_key_error(setting):
+    freq = tuning()
+    del freq[setting]
+    with pytest.raises(KeyError):
+        ring.fine_span(freq)
+
+
+# ----------------------------------------------------------------------------
+# ring.settings and ring.split
+# ----------------------------------------------------------------------------
+
+def test_settings_every_code_at_both_fine_ends():
+    rows = ring.settings()
+    assert len(rows) == 512
+    assert rows[:3] == [(0, 0), (0, 31), (1, 0)]
+    assert rows == sorted(set(rows))
+
+
+@pytest.mark.parametrize("parts", [1, 2, ring.CHUNKS, 12])
+def test_split_keeps_order_and_count(parts):
+    rows = ring.settings()
+    chunks = ring.split(rows, parts)
+    assert len(chunks) == parts
+    assert all(chunks)
+    assert [row for chunk in chunks for row in chunk] == rows
+
+
+def test_split_never_leaves_a_chunk_empty():
+    # four settings of nearly equal cost in three chunks
+    rows = [(50, 0), (50, 31), (51, 0), (51, 31)]
+    chunks = ring.split(rows, 3)
+    assert len(chunks) == 3
+    assert all(chunks)
+    assert [row for chunk in chunks for row in chunk] == rows
+
+
+# ----------------------------------------------------------------------------
+# ring.measure
+# ----------------------------------------------------------------------------
+
+RING_ROWS = [(0, 0), (0, 31), (40, 0), (40, 31)]
+
+
+def ring_frequencies(rows):
+    # well above the slow model, fine 31 ten percent below fine 0
+    return [1 / (0.6 * slow_period(code)) / (1.1 if fine else 1.0)
+            for code, fine in rows]
+
+
+def test_measure_known_frequencies(tmp_path):
+    starts, stop = ring_plan(RING_ROWS)
+    expected = ring_frequencies(RING_ROWS)
+    time = np.arange(0.0, stop + 0.5e-12, 1e-12)
+    write_wrdata(tmp_path / "ring0.osc.txt", time,
+                 ring_wave(time, starts, expected, before=4e9))
+
+    freq = ring.measure(tmp_path / "ring0.osc.txt", RING_ROWS, starts, stop, VDD)
+    assert list(freq) == RING_ROWS
+    for row, value in zip(RING_ROWS, expected):
+        assert freq[row] == pytest.approx(value, rel=1e-4)
+
+
+def test_measure_too_few_edges(tmp_path):
+    starts, stop = ring_plan(RING_ROWS)
+    frequencies = ring_frequencies(RING_ROWS)
+    frequencies[2] = 0.2e9
+    time = np.arange(0.0, stop + 0.5e-12, 1e-12)
+    write_wrdata(tmp_path / "ring0.osc.txt", time,
+                 ring_wave(time, starts, frequencies, before=4e9))
+    with pytest.raises(WaveError, match="code 40 fine 0"):
+        ring.measure(tmp_path / "ring0.osc.txt", RING_ROWS, starts, stop, VDD)
+
+
+@pytest.mark.parametrize("code", [0, 255])
+def test_measure_window_holds_ring_at_slow_model(tmp_path, code):
+    # The dwell is sized on the slow period model, so a ring at that period
+    # must be measurable whatever its phase. The first rise here falls half
+    # a period after the settle time.
+    period = slow_period(code)
+    starts, stop = ring_plan([(code, 0)])
+    settle = starts[0] + 0.1e-9 + period
+    time = np.arange(0.0, stop + 1e-12, 2e-12)
+    osc = MID + MID * np.sin(2 * np.pi * (time - settle - period / 2) / period)
+    write_wrdata(tmp_path / "ring0.osc.txt", time, osc)
+
+    freq = ring.measure(tmp_path / "ring0.osc.txt", [(code, 0)], starts, stop, VDD)
+    assert freq[(code, 0)] == pytest.approx(1 / period, rel=1e-4)
+
+
+def test_measure_with_deck_plan_skips_start_up(tmp_path):
+    # ring 10 % slow during the start-up before the first setting
+    corner = SimpleNamespace(vdd=VDD, includes=lambda *extra: "")
+    rows = RING_ROWS[:2]
+    _, starts, stop = ring.deck(corner, "ring0", rows)
+    expected = ring_frequencies(rows)
+    time = np.arange(0.0, stop + 0.5e-12, 1e-12)
+    write_wrdata(tmp_path / "ring0.osc.txt", time,
+                 ring_wave(time, [1e-9, starts[1]], expected,
+                           before=expected[0] / 1.1))
+
+    freq = ring.measure(tmp_path / "ring0.osc.txt", rows, starts, stop, VDD)
+    assert freq[rows[0]] == pytest.approx(expected[0], rel=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# counter.count_check
+# ----------------------------------------------------------------------------
+
+OSC_PERIOD = 200e-12
+
+
+def counter_case(stop=10e-9, divide=4, code=gray, slip_at=None, first=5):
+    # osc at 5 GHz, div4 rising 30 ps after every divide-th osc rise, the
+    # count stepping 40 ps after each div4 rise
+    time = np.arange(0.0, stop + 0.5e-12, 1e-12)
+    rises = 0.1e-9 + OSC_PERIOD * np.arange(int(stop / OSC_PERIOD) + 2)
+    osc_changes = np.ravel(np.column_stack((rises, rises + OSC_PERIOD / 2)))
+    osc = logic_wave(time, osc_changes, [1, 0] * len(rises), 0)
+
+    div_rises = rises[::divide] + 30e-12
+    div_falls = rises[divide // 2::divide] + 30e-12
+    count = len(div_falls)
+    div_changes = np.ravel(np.column_stack((div_rises[:count], div_falls)))
+    div4 = logic_wave(time, div_changes, [1, 0] * count, 0)
+
+    values = first + 1 + np.arange(len(div_rises))
+    if slip_at is not None:
+        values[slip_at:] += 1
+    wave = {"osc": osc, "div4": div4}
+    for name, bit in (("g2", 2), ("g1", 1), ("g0", 0)):
+        levels = [(code(value % 8) >> bit) & 1 for value in values]
+        wave[name] = logic_wave(time, div_rises + 40e-12, levels,
+                                (code(first) >> bit) & 1)
+    return time, wave, rises, div_rises
+
+
+def test_count_check_clean_sequence():
+    time, wave, rises, div_rises = counter_case()
+    errors, steps, osc = counter.count_check(time, wave, VDD)
+    late = div_rises[(div_rises > counter.SKIP) & (div_rises < time[-1])]
+    assert errors == 0
+    assert steps == len(late) - 2
+    assert steps >= 8
+    assert osc == pytest.approx(rises[rises < time[-1]], abs=1e-15)
+
+
+def test_count_check_wrong_gray_step():
+    time, wave, _, div_rises = counter_case(slip_at=6)
+    assert div_rises[6] > counter.SKIP
+    errors, _, _ = counter.count_check(time, wave, VDD)
+    assert errors > 0
+
+
+def test_count_check_binary_count():
+    time, wave, _, _ = counter_case(code=lambda value: value)
+    errors, _, _ = counter.count_check(time, wave, VDD)
+    assert errors > 0
+
+
+def test_count_check_divide_by_three():
+    time, wave, _, _ = counter_case(divide=3)
+    errors, steps, _ = counter.count_check(time, wave, VDD)
+    assert errors >= steps > 0
+
+
+def test_count_check_short_record():
+    time, wave, _, _ = counter_case(stop=4e-9)
+    with pytest.raises(WaveError, match="prescaled"):
+        counter.count_check(time, wave, VDD)
+
+
+# ----------------------------------------------------------------------------
+# loop.read_log
+# ----------------------------------------------------------------------------
+
+LOG_HEADER = "cycle time_ps count_gray c p pf u_int u fine coarse locked\n"
+LOG_ROWS = ("0 1000 0 0 0 0 0 0 16 64 0\n"
+            "1 5000 3 -2 -130 -125 -7 -40 15 64 0\n"
+            "2 9000 6 1 12 -20 -9 -11 16 64 1\n")
+
+
+def test_read_log(tmp_path):
+    (tmp_path / "loop_log.txt").write_text(LOG_HEADER + LOG_ROWS)
+    log = loop.read_log(tmp_path / "loop_log.txt")
+    assert list(log) == LOG_HEADER.split()
+    assert list(log["cycle"]) == [0, 1, 2]
+    assert list(log["time_ps"]) == [1000, 5000, 9000]
+    assert list(log["pf"]) == [0, -125, -20]
+    assert list(log["locked"]) == [0, 0, 1]
+    assert np.issubdtype(log["u"].dtype, np.integer)
+
+
+@pytest.mark.parametrize("header", [
+    LOG_HEADER.replace(" locked", ""),
+    LOG_HEADER.replace("u_int u", "u u_int"),
+    "\n",
+])
+def test_read_log_wrong_header(tmp_path, header):
+    (tmp_path / "loop_log.txt").write_text(header + LOG_ROWS)
+    with pytest.raises(WaveError, match="header"):
+        loop.read_log(tmp_path / "loop_log.txt")
+
+
+@pytest.mark.parametrize("row", [
+    "3 13000 5 0 4 2 -9 -7 16 64 x\n",
+    "3 13000 5 0 4 2.5 -9 -7 16 64 1\n",
+])
+def test_read_log_garbled_number(tmp_path, row):
+    # Icarus writes an unknown value as x; the bench reports only its own
+    # error types cleanly
+    (tmp_path / "loop_log.txt").write_text(LOG_HEADER + LOG_ROWS + row)
+    with pytest.raises(WaveError):
+        loop.read_log(tmp_path / "loop_log.txt")
+
+
+def test_read_log_short_row(tmp_path):
+    (tmp_path / "loop_log.txt").write_text(LOG_HEADER + LOG_ROWS + "3 13000 5\n")
+    with pytest.raises(WaveError, match="garbled"):
+        loop.read_log(tmp_path / "loop_log.txt")
+
+
+def test_read_log_empty(tmp_path):
+    (tmp_path / "loop_log.txt").write_text(LOG_HEADER)
+    with pytest.raises(WaveError, match="empty"):
+        loop.read_log(tmp_path / "loop_log.txt")
+
+
+# ----------------------------------------------------------------------------
+# loop.mantissa_shift
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("value, expected", [
+    (0.625, (40, 6)),
+    (1.0, (32, 5)),
+    (32.0, (32, 0)),
+    (63.0, (63, 0)),
+    (0.001, (33, 15)),
+])
+def test_mantissa_shift_known(value, expected):
+    assert loop.mantissa_shift(value) == expected
+
+
+def test_mantissa_shift_whole_range():
+    for value in np.geomspace(31.5 / 2**15, 63.4, 500):
+        mantissa, shift = loop.mantissa_shift(value)
+        assert 32 <= mantissa <= 63 and 0 <= shift <= 15
+        assert mantissa / 2**shift == pytest.approx(value, rel=1 / 32)
+
+
+@pytest.mark.parametrize("value", [0.0, -0.5, 1e-4, 100.0, 1000.0])
+def test_mantissa_shift_out_of_range(value):
+    with pytest.raises(SimError):
+        loop.mantissa_shift(value)
+
+
+# ----------------------------------------------------------------------------
+# sim.Corner
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def environ(tmp_path):
+    (tmp_path / "header.sp").write_text("* header\n")
+    (tmp_path / "ring.sp").write_text("* netlist\n")
+    return {"SIGNOFF_CORNER": "ss_0p63v_100c", "SIGNOFF_VDD": "0.63",
+            "SIGNOFF_TEMP": "100", "SIGNOFF_CAP_SCALE": "1.1",
+            "SIGNOFF_WIRE_FF": "0.15", "SIGNOFF_FREF": "250e6",
+            "SIGNOFF_HEADER": str(tmp_path / "header.sp"),
+            "SIGNOFF_NETLIST": str(tmp_path / "ring.sp"),
+            "SIGNOFF_DIR": str(tmp_path / "run"), "HOME": "/root"}
+
+
+def test_corner_reads_environment(environ, tmp_path):
+    corner = sim.Corner(environ)
+    assert corner.name == "ss_0p63v_100c"
+    assert (corner.vdd, corner.temp) == (0.63, 100.0)
+    assert (corner.cap_scale, corner.wire_ff) == (1.1, 0.15)
+    assert corner.folder == tmp_path / "run"
+    assert corner.params["fref"] == "250e6"
+    assert "home" not in corner.params
+    lines = corner.includes("analog/clockgen.sp").splitlines()
+    assert lines[:2] == [f".include {tmp_path / 'header.sp'}",
+                         f".include {tmp_path / 'ring.sp'}"]
+    assert lines[2] == f".include {sim.ROOT / 'analog/clockgen.sp'}"
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+                                  "SIGNOFF_CAP_SCALE", "SIGNOFF_WIRE_FF",
+                                  "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"])
+def test_corner_missing_variable(environ, name):
+    del environ[name]
+    with pytest.raises(SimError, match=name):
+        sim.Corner(environ)
+
+
+@pytest.mark.parametrize("name, text", [("SIGNOFF_VDD", "0.63V"), ("SIGNOFF_TEMP", ""),
+                                        ("SIGNOFF_CAP_SCALE", "1,1")])
+def test_corner_garbled_number(environ, name, text):
+    environ[name] = text
+    with pytest.raises(SimError, match="garbled"):
+        sim.Corner(environ)
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST"])
+def test_corner_missing_file(environ, tmp_path, name):
+    environ[name] = str(tmp_path / "absent.sp")
+    with pytest.raises(SimError, match="missing"):
+        sim.Corner(environ)
+
+
+# ----------------------------------------------------------------------------
+# sim.FATAL and sim.code_wave
+# ----------------------------------------------------------------------------
+
+CLEAN_LOG = """
+Note: No compatibility mode selected!
+
+Circuit: ring bench, codes 0 to 42
+
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using KLU as Direct Linear Solver
+
+Total analysis time (seconds) = 812.4
+No. of Data Rows : 1204113
+DONE
+"""
+
+
+@pytest.mark.parametrize("line", [
+    "Error: measure  tper  trig(TRIG) : failed",
+    "Error: measure tper failed!",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1.25e-22",
+    "run simulation(s) aborted",
+])
+def test_fatal_matches_failed_run(line):
+    log = CLEAN_LOG.replace("DONE\n", line + "\nDONE\n")
+    assert sim.FATAL.search(log)
+
+
+def test_fatal_passes_clean_log():
+    assert sim.FATAL.search(CLEAN_LOG) is None
+
+
+def parse_pwl(text):
+    match = re.fullmatch(r"pwl\((.*)\)", text)
+    assert match
+    numbers = [float(field) for field in match.group(1).split()]
+    return numbers[0::2], numbers[1::2]
+
+
+def test_code_wave_breakpoints_at_switching_times():
+    levels = [0, 1, 1, 0, 1]
+    times = [0.0, 1.11e-9, 2.22e-9, 3.33e-9, 5.123456e-9]
+    when, value = parse_pwl(sim.code_wave(levels, times, VDD, edge=20e-12))
+    expected = [0.0, 1.11e-9, 1.13e-9, 3.33e-9, 3.35e-9, 5.123456e-9,
+                5.143456e-9]
+    assert when == pytest.approx(expected, rel=1e-6, abs=1e-18)
+    assert value == pytest.approx([0, 0, VDD, VDD, 0, 0, VDD])
+    assert all(np.diff(when) > 0)
+
+
+def test_code_wave_steady_line():
+    when, value = parse_pwl(sim.code_wave([1, 1, 1], [0.0, 1e-9, 2e-9], VDD))
+    assert when == [0.0] and value == pytest.approx([VDD])
