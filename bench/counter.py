@@ -2,7 +2,6 @@
 # counter.py  Prescaler and Gray counter at the ring's top frequency
 # ----------------------------------------------------------------------------
 
-import sys
 import time
 
 import numpy as np
@@ -38,7 +37,7 @@ def deck(corner):
               ".ic v(xr.n0)=0 v(xr.n1)={vdd}",
               ".save v(osc) v(div4) v(g2) v(g1) v(g0)",
               ".option klu",
-              f".tran 2.4p {STOP:.3e} uic",
+              f".tran 2.4e-12 {STOP:.3e} uic",
               ".control", "run",
               "wrdata counter.txt v(osc) v(div4) v(g2) v(g1) v(g0)",
               "echo DONE", ".endc", ".end"]
@@ -79,8 +78,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimError, waves.WaveError) as error:
-        print(f"counter: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.entry("counter", main)

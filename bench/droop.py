@@ -2,7 +2,6 @@
 # droop.py  Leaf period stretch under a supply droop at 3.0 GHz
 # ----------------------------------------------------------------------------
 
-import sys
 import time
 
 import sim
@@ -38,8 +37,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimError, waves.WaveError) as error:
-        print(f"droop: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.entry("droop", main)

@@ -21,16 +21,17 @@ HOLD         = 100
 BUDGET       = 260          # reference cycles before the run gives up
 LOOP_GAIN    = 0.015        # fine gain times proportional gain
 ZERO_HZ      = 0.2e6
-GUARD        = 20e-12
+GUARD        = 100e-12      # div4 to Gray output plus the synchroniser clock buffer, slow corner
 LATENCY      = 2
 CHECKED      = 10
-STEP         = 6.6e-12      # 50 steps a 3 GHz cycle
+STEP         = 3.3e-12      # 100 steps a 3 GHz cycle, see doc/failures.rst
 RESTART      = 9            # reference edge at which the wrapper restarts the loop
 IN_LOCK      = 16           # reference cycles of the transistor run started in lock
 
 PROBES = {"clk_ref": "clk_ref", "cg2": "cg2", "cg1": "cg1", "cg0": "cg0", "div4": "xdut.div4",
-          "locked": "locked", "done": "done", "fine_at_bank": "fine_at_bank",
-          "coarse_at_bank": "coarse_at_bank"}
+          "locked": "locked", "done": "done"}
+PROBES.update({f"c{bit}": f"xdut.c{bit}" for bit in range(8)})
+PROBES.update({f"f{unit}": f"xdut.f{unit}" for unit in range(31)})
 
 
 def build_logic(folder):
@@ -120,8 +121,6 @@ def deck(corner, settings, log_name, cycles):
                        [f"dfn{unit}" for unit in range(30, -1, -1)])
     leaves = " ".join(f"leaf{index}" for index in range(15, -1, -1))
     args = " ".join(f'"+{key}={value}"' for key, value in settings.items())
-    fine_sum = " + ".join(f"v(xdut.f{unit})" for unit in range(31))
-    coarse_sum = " + ".join(f"{1 << bit}*v(xdut.c{bit})" for bit in range(8))
     lines = ["loop bench, whole transistor deck",
              corner.includes("analog/clockgen.sp"),
              "vdd vdd 0 {vdd}",
@@ -143,9 +142,6 @@ def deck(corner, settings, log_name, cycles):
               ".model drive dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p"]
     lines += [f"r{name} a{name} {name} 200" for name in codes_n.split()]
     lines += ["",
-              "* bench probes of the codes at the bank gates, in codes",
-              f"bfine fine_at_bank 0 v = ({fine_sum}) / {{vdd}}",
-              f"bcoarse coarse_at_bank 0 v = ({coarse_sum}) / {{vdd}}",
               ".ic v(xdut.xring.n0)=0 v(xdut.xring.n1)={vdd}",
               ".save " + " ".join(f"v({node})" for node in PROBES.values()),
               ".option klu",
@@ -204,11 +200,16 @@ def transistor_checks(corner, log, t, wave):
     tail = slice(len(log["cycle"]) - CHECKED, None)
     wrong = waves.wrong_sign(log["pf"][tail], (log["u"] - log["u_int"])[tail])
 
-    # codes at the bank gates against the logic's, mid-cycle
+    # codes at the bank gates against the logic's, mid-cycle, each gate
+    # against half supply because the ring kicks the large gates by 0.1 V
     mid = log["time_ps"][tail] * 1e-12 + 2e-9
     mid = mid[mid < t[-1]]
-    fine_bank = np.rint(np.interp(mid, t, wave["fine_at_bank"]))
-    coarse_bank = np.rint(np.interp(mid, t, wave["coarse_at_bank"]))
+    coarse_bits = waves.sample_bits(t, [wave[f"c{bit}"] for bit in range(7, -1, -1)],
+                                    mid, corner.vdd / 2)
+    fine_bits = waves.sample_bits(t, [wave[f"f{unit}"] for unit in range(31)],
+                                  mid, corner.vdd / 2)
+    coarse_bank = coarse_bits @ (1 << np.arange(7, -1, -1))
+    fine_bank = fine_bits.sum(axis=1)
     code_errors = int(np.sum(fine_bank != log["fine"][tail][:len(mid)]) +
                       np.sum(coarse_bank != log["coarse"][tail][:len(mid)]))
     return count_errors, wrong, code_errors
@@ -247,7 +248,7 @@ def main(whole):
 
         # transistors alone, started from the settled codes
         in_lock = dict(settings, coarse=int(settle["coarse"][-1]),
-                       fine=int(round(settle["u_int"][-1] / 32)), p0=0)
+                       fine=int(round(settle["u_int"][-1] / 32)))
         print("run 2: whole transistor deck started in lock (" +
               " ".join(f"{key} {value}" for key, value in in_lock.items()) + ")", flush=True)
         log, t, wave = transistor_run(corner, in_lock, "in_lock", RESTART + IN_LOCK)
@@ -267,8 +268,4 @@ def main(whole):
 
 
 if __name__ == "__main__":
-    try:
-        main(whole="--whole" in sys.argv[1:])
-    except (sim.SimError, waves.WaveError) as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.entry("loop", main, "--whole" in sys.argv[1:])

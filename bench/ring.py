@@ -2,7 +2,6 @@
 # ring.py  Ring tuning range and fine span over every code
 # ----------------------------------------------------------------------------
 
-import sys
 import time
 
 import numpy as np
@@ -50,7 +49,7 @@ def split(rows, parts):
 
 def max_step(code):
     """50 steps in the shortest period the code can have at any corner."""
-    return min(5e-12, 1e-9 * (FAST_T0 + FAST_SLOPE * code) / 50)
+    return min(3.3e-12, 1e-9 * (FAST_T0 + FAST_SLOPE * code) / 50)
 
 
 def deck(corner, name, rows, startup=1.0e-9):
@@ -156,8 +155,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (sim.SimError, waves.WaveError) as error:
-        print(f"ring: {error}", file=sys.stderr)
-        sys.exit(1)
+    sim.entry("ring", main)

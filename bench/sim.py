@@ -94,7 +94,7 @@ def finish(folder, name, process):
 
 
 TRAN = re.compile(r"^\.tran\s+(\S+)", re.MULTILINE)
-RETRIES = 2
+RETRIES = 3
 
 
 def run(folder, name, deck):
@@ -141,3 +141,14 @@ def code_wave(levels, times, vdd, edge=20e-12):
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def entry(bench, main, *args):
+    """Run a bench's main and exit non-zero with its reason on a failure."""
+    import sys
+    from waves import WaveError
+    try:
+        main(*args)
+    except (SimError, WaveError) as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        sys.exit(1)

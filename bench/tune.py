@@ -40,7 +40,7 @@ def ring_deck(corner, name, code, fine, supply="dc {vdd}", stop=SEARCH_STOP):
     lines += [".ic v(xr.n0)=0 v(xr.n1)={vdd}",
               ".save v(osc) v(leaf0) v(leaf15) v(fab)",
               ".option klu",
-              f".tran 5p {stop:.4e} uic",
+              f".tran 3.3e-12 {stop:.4e} uic",
               ".control", "run",
               f"wrdata {name}.txt v(osc) v(leaf0) v(leaf15) v(fab)",
               "echo DONE", ".endc", ".end"]

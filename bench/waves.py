@@ -318,7 +318,11 @@ def count_errors(ref_rise, sync_gray_samples, div4_rise, latency, guard,
 # ----------------------------------------------------------------------------
 
 def wrong_sign(errors, corrections):
-    """Cycles whose correction opposes the error, or is zero on an error."""
+    """Cycles whose correction has the opposite sign to the error.
+
+    A zero correction opposes nothing. The proportional path rounds a small
+    error to zero, so zero is not counted as a wrong sign.
+    """
     errors = np.asarray(errors, dtype=float)
     corrections = np.asarray(corrections, dtype=float)
     if errors.ndim != 1 or corrections.shape != errors.shape:
@@ -328,7 +332,7 @@ def wrong_sign(errors, corrections):
     if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(corrections))):
         raise WaveError("errors and corrections must be finite")
 
-    bad = (errors != 0) & (np.sign(corrections) != np.sign(errors))
+    bad = np.sign(corrections) * np.sign(errors) < 0
     return int(np.count_nonzero(bad))
 
 

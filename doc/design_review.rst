@@ -67,8 +67,12 @@ signoff/pending until then.
      - high
      - The transistor loop shows lock, count and correction sign. The mean
        frequency error comes from the model over 8000 ring cycles.
-     - loop bench unlocked_cycles, count_errors and wrong_sign on the whole
-       transistor deck. The model rows are pending.
+     - loop bench at every corner, in the two-run form: unlocked_cycles
+       from a settling run on a behavioural ring fitted at the corner,
+       count_errors and wrong_sign from the whole transistor deck started in
+       lock. The whole deck measured 3 to 10 s of CPU per nanosecond, so a
+       run from presets through the hold window is a make target outside
+       CI. The model rows are pending.
    * - R6
      - One threshold offset per device gives 0.74% rms duty error at the
        ring tap and about 3% worst leaf over a 13-stage spine.

@@ -49,3 +49,19 @@ The ring bench stopped with "timestep too small" on node c0 at the fast
 corner when bit 0 switched. The bench drove the bank gates through 500 ohm
 with no capacitance on the line but the five one-fin gates. The code lines
 now carry their wire estimate, as they do in analog/clockgen.sp.
+
+5. Newton Stalls in Long Transients
+===================================
+
+Long runs stopped now and then with "timestep too small" at a point that
+depends on the exact time steps: the ring bench at the fast corner near
+1 ns, and the closed-loop deck at typical after 25 to 100 ns, reported at a
+code line, the reference squarer or a synchroniser transmission gate. The
+same deck stalls at the same point every time, and a slightly different
+step passes it, so the cause lies in the solver's path through the
+BSIM-CMG model rather than in the circuit. Damping trapezoidal ringing
+(xmu), node shunts (rshunt, cshunt), looser tolerances and the other
+solver did not cure it. A run that stalls is now run again with a step 10%
+shorter, at most twice, and the bench log says so. The closed-loop
+transistor runs use a shorter step from the start, which no stall was seen
+at over 130 ns.

@@ -454,9 +454,10 @@ def test_count_rejects_bad_input():
 def test_wrong_sign():
     errors = [2.0, -3.0, 1.0, 0.0, -1.0, 4.0]
     corrections = [1, -2, -1, 0, 0, 3]
-    assert waves.wrong_sign(errors, corrections) == 2
-    assert waves.wrong_sign(errors, [-c for c in corrections]) == 4
+    assert waves.wrong_sign(errors, corrections) == 1
+    assert waves.wrong_sign(errors, [-c for c in corrections]) == 3
     assert waves.wrong_sign([0.0, 0.0], [5, -5]) == 0
+    assert waves.wrong_sign([3.0, -3.0], [0, 0]) == 0
 
 
 def test_wrong_sign_rejects_bad_input():
