@@ -10,8 +10,11 @@
 + f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
 + osc vdd vss
 
-* lsb      effective coarse step on each node
+* lsb      effective coarse step on each node, 255 of them give the 5x
+*          closed-to-open ratio over the fixed node load
 * fine_u   31 units on one node span 2.5 coarse steps
+* cfix     fixed load, fmax near 5.3 GHz at typical
+* cfix0    node 0 already holds the open fine units and the tap buffer
 .param lsb    = 0.2f
 .param fine_u = {2.5*5*lsb/31}
 .param cfix   = 3.2f
@@ -20,8 +23,9 @@
 * ----------------------------------------------------------------------------
 * Stages
 * ----------------------------------------------------------------------------
-* 8/10 set fmax with all switches open near 4.3 GHz at typical, which
-* leaves the 5x closed-to-open ratio room at the fast and slow corners
+* 8 n-fins against 10 p-fins balance rise and fall. The stage is wider than
+* the range needs, and cfix takes up the rest, because a larger node charge
+* lowers thermal jitter at little power.
 Nn0 n1 n0 vss vss nmos_rvt l=20n nfin=8
 Np0 n1 n0 vdd vdd pmos_rvt l=20n nfin=10
 Nn1 n2 n1 vss vss nmos_rvt l=20n nfin=8

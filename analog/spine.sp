@@ -28,6 +28,7 @@ Cw3 s3 vss {wire_ff*1f*cap_scale}
 * ----------------------------------------------------------------------------
 * Level 1, each drives four leaf drivers
 * ----------------------------------------------------------------------------
+* 16/20 fins, fanout 4
 Nnb0 b0 s3 vss vss nmos_rvt l=20n nfin=16
 Npb0 b0 s3 vdd vdd pmos_rvt l=20n nfin=20
 Cwb0 b0 vss {wire_ff*1f*cap_scale}
@@ -44,7 +45,7 @@ Cwb3 b3 vss {wire_ff*1f*cap_scale}
 * ----------------------------------------------------------------------------
 * Leaf drivers
 * ----------------------------------------------------------------------------
-* 16/20 fins give about 20 ps edges into 20 fF
+* 16/20 fins, fanout about 11 into 20 fF of fabric load
 Nnl0 l0 b0 vss vss nmos_rvt l=20n nfin=16
 Npl0 l0 b0 vdd vdd pmos_rvt l=20n nfin=20
 Cwl0 l0 vss {wire_ff*1f*cap_scale}

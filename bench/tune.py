@@ -15,8 +15,12 @@ SEARCH_STOP = 5e-9
 BRACKET = (0, 96)
 
 
-def ring_deck(corner, name, code, fine, supply="dc {vdd}", stop=SEARCH_STOP):
-    """Ring, spine, leaves and prescaler on one supply, codes held."""
+def ring_deck(corner, name, code, fine, supply="dc {vdd}", stop=SEARCH_STOP, drive=None):
+    """Ring, spine, leaves and prescaler on one supply.
+
+    The coarse code is held by sources unless drive gives the lines that
+    make nets c7..c0 instead.
+    """
     coarse = " ".join(f"c{bit}" for bit in range(7, -1, -1))
     units = " ".join(f"f{unit}" for unit in range(30, -1, -1))
     leaves = " ".join(f"leaf{index}" for index in range(15, -1, -1))
@@ -26,9 +30,11 @@ def ring_deck(corner, name, code, fine, supply="dc {vdd}", stop=SEARCH_STOP):
              "* code lines from a quiet supply, with their wire",
              "vdd vdd 0 {vdd}"]
     for bit in range(8):
-        level = "{vdd}" if (code >> bit) & 1 else "0"
-        lines.append(f"vc{bit} cs{bit} 0 {level}\nrc{bit} cs{bit} c{bit} 500")
+        if drive is None:
+            level = "{vdd}" if (code >> bit) & 1 else "0"
+            lines.append(f"vc{bit} cs{bit} 0 {level}\nrc{bit} cs{bit} c{bit} 500")
         lines.append(f"cwc{bit} c{bit} 0 {{wire_ff*1f*cap_scale}}")
+    lines += drive or []
     for unit in range(31):
         level = "{vdd}" if unit < fine else "0"
         lines.append(f"vf{unit} fs{unit} 0 {level}\nrf{unit} fs{unit} f{unit} 1k")

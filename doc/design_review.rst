@@ -127,9 +127,10 @@ below with its state in the design.
      - high
      - Bank drivers that close switches before any opens, so that a carry
        can only lengthen a period.
-     - Still open. The bank drivers are single INVx1 cells. Listed in
-       signoff/pending with the leaf-period bench across 63/64 and
-       127/128 that will show it.
+     - Still open, and shown: the carry bench steps the code through the
+       kit inverters and finds the worst leaf period 5.3% short at tt
+       (63 to 64), 2.6% short at ff and 0.4% long at ss. The project row
+       carry_period (at least -0.5%) stands in signoff/pending.
    * - C3
      - A 7 mV supply step between the fine-0 and fine-31 trim counts at
        1.5 GHz makes the measured span 2 edges instead of 10, so the gain

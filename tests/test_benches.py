@@ -11,6 +11,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import carry  # noqa: E402
 import counter  # noqa: E402
 import loop  # noqa: E402
 import ring  # noqa: E402
@@ -481,3 +482,46 @@ def test_code_wave_breakpoints_at_switching_times():
 def test_code_wave_steady_line():
     when, value = parse_pwl(sim.code_wave([1, 1, 1], [0.0, 1e-9, 2e-9], VDD))
     assert when == [0.0] and value == pytest.approx([VDD])
+
+
+# ----------------------------------------------------------------------------
+# carry.shortest_pct
+# ----------------------------------------------------------------------------
+
+def clock_with_periods(periods, start=0.2e-9, points=40):
+    """Square-ish clock whose rising edges are spaced by the given periods."""
+    edges = start + np.concatenate([[0.0], np.cumsum(periods)])
+    t, v = [], []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        span = np.linspace(begin, end, points, endpoint=False)
+        t.append(span)
+        v.append(np.where(span - begin < (end - begin) / 2, 1.0, 0.0))
+    t = np.concatenate(t)
+    v = np.concatenate(v)
+    # soften the edges so crossings interpolate inside one sample
+    v = np.convolve(v, np.ones(3) / 3, mode="same")
+    return t, v
+
+
+def test_carry_short_period_known_answer():
+    periods = [0.4e-9] * 12 + [0.36e-9] + [0.42e-9] * 12
+    t, v = clock_with_periods(periods)
+    step = 0.2e-9 + 12 * 0.4e-9
+    value = carry.shortest_pct(t, v, 0.5, step)
+    assert value == pytest.approx(-10.0, abs=0.3)
+
+
+@pytest.mark.parametrize("first, second", [(0.4e-9, 0.42e-9), (0.42e-9, 0.4e-9)])
+def test_carry_settled_period_is_the_shorter_side(first, second):
+    periods = [first] * 12 + [second] * 12
+    t, v = clock_with_periods(periods)
+    step = 0.2e-9 + 12 * first
+    value = carry.shortest_pct(t, v, 0.5, step)
+    # no short period: the shortest around the step is one of the settled ones
+    assert value == pytest.approx(0.0, abs=0.3)
+
+
+def test_carry_too_few_periods_fails():
+    t, v = clock_with_periods([0.4e-9] * 4)
+    with pytest.raises(waves.WaveError):
+        carry.shortest_pct(t, v, 0.5, 1.0e-9)

@@ -33,7 +33,24 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-RESULTS_TABLE
+All figures below come from the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), made by `signoff run signoff/clockgen.toml` on this version, one run per bench and corner. The loop figures name their run. Rows of the specification that are not built yet are listed in section 6.
+
+| Row | Limit | tt 0.70 V 25 °C | ss 0.665 V 105 °C | ff 0.735 V 0 °C | Run |
+|---|---|---|---|---|---|
+| Ring frequency, all switches open | ≥ 3.0 GHz | 5.28 | 3.54 | 7.58 | ring bench |
+| Ring frequency, all switches closed | ≤ 1.5 GHz | 0.743 | 0.462 | 1.168 | ring bench |
+| Fine span over the adjacent coarse step, worst code | ≥ 1.5 steps | 2.07 | 2.13 | 2.10 | ring bench, 512 settings |
+| Leaf period stretch, 35 mV droop with 1 ns fall | ≥ 3% (goal 4%) | 9.33% | 9.82% | 8.09% | droop bench |
+| Hold-window cycles with the lock flag low | 0 | 0 | 0 | 0 | loop bench, run 1: settling on a behavioural ring fitted at the corner |
+| Count errors, last ten reference cycles | 0 | 0 | 0 | 0 | loop bench, run 2: whole transistor deck started in lock |
+| Corrections of the wrong sign, last ten cycles | 0 | 0 | 0 | 0 | loop bench, run 2 |
+| Bank gates differing from the logic's code, last ten cycles | (project) | 0 | 0 | 0 | loop bench, run 2 |
+| Prescaler and counter errors at the ring's top frequency | 0 (project) | 0 at 5.28 GHz | 0 at 3.54 GHz | 0 at 7.58 GHz | counter bench |
+| Shortest leaf period across a coarse carry | ≥ −0.5% (project) | −5.26% | +0.35% | −2.59% | carry bench, not met |
+
+The ring reaches 3.0 GHz at coarse code 31 (tt), 6 (ss) and 71 (ff) with fine code 16. The fine gain measured by the loop bench at 3.0 GHz is 0.0032 (tt), 0.0051 (ss) and 0.0020 (ff) prescaled edges per reference cycle per fine code. Each ring bench run takes about 37 minutes of CPU, and each loop bench run about 11 minutes.
+
+The tuning curves of the ring bench are plotted in doc/tuning.png, and the lock transient of the typical settling run in doc/lock_transient.png.
 
 ## 3. Use
 
@@ -80,6 +97,7 @@ Every bench is a Python command run by signoff at each corner. It writes plain n
 | ring | fmax_ghz, fmin_ghz, fine_span_steps, cpu_s | Ring loaded by the prescaler and the spine input stages, all 256 coarse codes at fine 0 and 31, stepped inside six transients |
 | counter | count_errors | Ring at its highest code driving prescaler and Gray counter, every Gray step and every divide-by-4 checked (project row) |
 | droop | stretch_pct | Ring, spine, 16 leaves and prescaler at 3.0 GHz with codes found by a secant search, 35 mV droop with a 1 ns fall |
+| carry | shortest_pct | Ring, spine and leaves with the coarse code stepped 63 to 64 and 127 to 128 through the kit inverters, shortest leaf period against the settled one (project row) |
 | loop | unlocked_cycles, count_errors, wrong_sign, code_errors | Two runs: a settling run on a behavioural ring fitted at the corner, then the whole transistor deck started in lock for 16 reference cycles |
 | loop_whole | the same | Whole transistor deck from presets through lock and a 100-cycle hold (make loop-whole, outside CI) |
 
