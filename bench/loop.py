@@ -100,12 +100,16 @@ def behavioural_deck(corner, settings, fit):
                   fine0=settings["fine"], p0=settings["p0"], span=settings["span"],
                   kp_m=settings["kp_m"], kp_s=settings["kp_s"],
                   ki_m=settings["ki_m"], ki_s=settings["ki_s"])
-    lines = []
+    lines, found = [], set()
     for line in text.splitlines():
         if line.startswith(".param"):
             for key, value in values.items():
-                line = re.sub(rf"(\s{key}=)\S+", rf"\g<1>{value:.6g}", line)
+                line, count = re.subn(rf"(\s{key}=)(\{{[^}}]*\}}|\S+)", rf"\g<1>{value:.6g}", line)
+                if count:
+                    found.add(key)
         lines.append(line)
+    if found != set(values):
+        raise sim.SimError(f"loop_behav.sp has no .param for {sorted(set(values) - found)}")
     text = "\n".join(lines) + "\n"
     text = text.replace('"../cosim/loop_cosim.vvp"', '"loop_cosim.vvp"')
     return text.replace('"+log+loop_log.txt"', '"+log+settle_log.txt"')

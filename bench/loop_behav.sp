@@ -8,7 +8,7 @@ Behavioural closed loop of the adaptive ring clock, logic through d_cosim
 * the ring half a prescaled cycle ahead. osc_phase is in degrees of a ring
 * cycle and div_count is the initial prescaler count.
 .param vdd=0.7 fref=250e6 tref={1/fref} tdref=1n tedge=40p
-.param tmin={1/4.3e9} kc={(1/0.95e9 - 1/4.3e9)/255} kf=0.33p
+.param tmin={1/4.3e9} kc={(1/0.95e9-1/4.3e9)/255} kf=0.33p
 .param target=768 coarse0=30 fine0=19 p0=128
 .param kp_m=40 kp_s=6 ki_m=51 ki_s=14 span=12
 .param osc_phase=0 div_count=0

@@ -70,9 +70,10 @@ signoff/pending until then.
      - loop bench at every corner, in the two-run form: unlocked_cycles
        from a settling run on a behavioural ring fitted at the corner,
        count_errors and wrong_sign from the whole transistor deck started in
-       lock. The whole deck measured 3 to 10 s of CPU per nanosecond, so a
-       run from presets through the hold window is a make target outside
-       CI. The model rows are pending.
+       lock. The whole deck from presets through the hold window took 57
+       minutes of CPU at typical and locked at reference cycle 73 with no
+       unlocked cycle (make loop-whole, outside CI). The model rows are
+       pending.
    * - R6
      - One threshold offset per device gives 0.74% rms duty error at the
        ring tap and about 3% worst leaf over a 13-stage spine.

@@ -2,9 +2,9 @@
 .. failures.rst  Design failures met, with cause and fix
 .. ---------------------------------------------------------------------------
 
-==============================
+===============================
 Design Failures and Their Fixes
-==============================
+===============================
 
 Each note gives the failure as it was seen, its cause and the fix now in the
 design. Figures are from schematic runs with the bench and corner named.
@@ -30,9 +30,10 @@ causes added up: the synchroniser used the kit's DFFHQNx1, whose extracted
 netlist brings 24 devices and a large parasitic network per flop, the
 default sparse solver, and a 5 ps step. The synchroniser was rewritten as
 own static master-slave flops (100 devices for six flops and their clock
-phases), the decks use KLU, and the loop runs at 6.6 ps, which is still 50
-steps a 3 GHz cycle. The cost fell to about 3.3 s per nanosecond (40 ns
-open-loop runs of analog/clockgen.sp at typical).
+phases) and the decks use KLU. At a 6.6 ps step, still 50 steps a 3 GHz
+cycle, the cost fell to about 3.3 s per nanosecond (40 ns open-loop runs of
+analog/clockgen.sp at typical). Note 5 later halved the step, and the whole
+loop at typical then took 57 minutes of CPU for 700 ns (make loop-whole).
 
 3. No Operating Point for the Whole Deck
 ========================================
@@ -61,7 +62,8 @@ same deck stalls at the same point every time, and a slightly different
 step passes it, so the cause lies in the solver's path through the
 BSIM-CMG model rather than in the circuit. Damping trapezoidal ringing
 (xmu), node shunts (rshunt, cshunt), looser tolerances and the other
-solver did not cure it. A run that stalls is now run again with a step 10%
-shorter, at most twice, and the bench log says so. The closed-loop
-transistor runs use a shorter step from the start, which no stall was seen
-at over 130 ns.
+solver did not cure it. Every transistor deck of the benches now runs at
+3.3 ps or less, and a run that stalls is run again with a step 10%
+shorter, at most three times, with a note in the bench log. No stall was
+seen at these steps in the sign-off runs of every bench and corner, nor in
+the 700 ns whole-loop run.

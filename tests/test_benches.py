@@ -525,3 +525,40 @@ def test_carry_too_few_periods_fails():
     t, v = clock_with_periods([0.4e-9] * 4)
     with pytest.raises(waves.WaveError):
         carry.shortest_pct(t, v, 0.5, 1.0e-9)
+
+
+# ----------------------------------------------------------------------------
+# loop.behavioural_deck
+# ----------------------------------------------------------------------------
+
+BEHAVIOURAL = {"target": 700, "coarse": 41, "fine": 9, "p0": 128, "span": 13,
+               "kp_m": 37, "kp_s": 6, "ki_m": 47, "ki_s": 14}
+
+
+def behavioural_params(text):
+    values = {}
+    for line in text.splitlines():
+        if line.startswith(".param"):
+            for field in line.split()[1:]:
+                key, value = field.split("=", 1)
+                values[key] = value
+    return values
+
+
+def test_behavioural_deck_takes_every_setting():
+    corner = SimpleNamespace(vdd=0.665, params={"fref": "250e6"})
+    fit = {"tmin": 2.5e-10, "kc": 6.5e-12, "kf": 4.1e-13}
+    values = behavioural_params(loop.behavioural_deck(corner, BEHAVIOURAL, fit))
+    assert float(values["kc"]) == pytest.approx(6.5e-12)
+    assert float(values["kf"]) == pytest.approx(4.1e-13)
+    assert float(values["tmin"]) == pytest.approx(2.5e-10)
+    assert float(values["vdd"]) == pytest.approx(0.665)
+    assert int(float(values["coarse0"])) == 41 and int(float(values["fine0"])) == 9
+    assert int(float(values["target"])) == 700
+
+
+def test_behavioural_deck_fails_on_an_unknown_setting():
+    corner = SimpleNamespace(vdd=0.7, params={"fref": "250e6"})
+    fit = {"tmin": 2.5e-10, "kc": 6.5e-12, "kf": 4.1e-13, "nokey": 1.0}
+    with pytest.raises(sim.SimError):
+        loop.behavioural_deck(corner, BEHAVIOURAL, fit)

@@ -45,12 +45,13 @@ All figures below come from the schematic (kit devices, ideal capacitors with ca
 | Count errors, last ten reference cycles | 0 | 0 | 0 | 0 | loop bench, run 2: whole transistor deck started in lock |
 | Corrections of the wrong sign, last ten cycles | 0 | 0 | 0 | 0 | loop bench, run 2 |
 | Bank gates differing from the logic's code, last ten cycles | (project) | 0 | 0 | 0 | loop bench, run 2 |
+| Whole transistor deck: hold-window cycles unlocked, count errors, wrong signs | 0, 0, 0 | 0, 0, 0 | not run | not run | make loop-whole, locked at reference cycle 73, 57 minutes of CPU |
 | Prescaler and counter errors at the ring's top frequency | 0 (project) | 0 at 5.28 GHz | 0 at 3.54 GHz | 0 at 7.58 GHz | counter bench |
 | Shortest leaf period across a coarse carry | ≥ −0.5% (project) | −5.26% | +0.35% | −2.59% | carry bench, not met |
 
-The ring reaches 3.0 GHz at coarse code 31 (tt), 6 (ss) and 71 (ff) with fine code 16. The fine gain measured by the loop bench at 3.0 GHz is 0.0032 (tt), 0.0051 (ss) and 0.0020 (ff) prescaled edges per reference cycle per fine code. Each ring bench run takes about 37 minutes of CPU, and each loop bench run about 11 minutes.
+The ring reaches 3.0 GHz at coarse code 31 (tt), 6 (ss) and 71 (ff) with fine code 16. The fine gain measured by the loop bench at 3.0 GHz is 0.0032 (tt), 0.0051 (ss) and 0.0020 (ff) prescaled edges per reference cycle per fine code. Each ring bench run takes about 37 minutes of CPU, and each loop bench run about 10 minutes.
 
-The tuning curves of the ring bench are plotted in doc/tuning.png, and the lock transient of the typical settling run in doc/lock_transient.png.
+The tuning curves of the ring bench are plotted in doc/tuning.png. The lock transient in doc/lock_transient.png is the whole transistor deck at typical (make loop-whole): the loop starts from coarse 31 and fine 13, six codes above its lock point, with half a prescaled cycle of phase error, and the lock flag rises at reference cycle 73 and stays high through the 100-cycle hold.
 
 ## 3. Use
 
@@ -101,7 +102,7 @@ Every bench is a Python command run by signoff at each corner. It writes plain n
 | loop | unlocked_cycles, count_errors, wrong_sign, code_errors | Two runs: a settling run on a behavioural ring fitted at the corner, then the whole transistor deck started in lock for 16 reference cycles |
 | loop_whole | the same | Whole transistor deck from presets through lock and a 100-cycle hold (make loop-whole, outside CI) |
 
-The whole transistor deck holds about 410 devices and costs 3 to 4 s of CPU per simulated nanosecond at a 6.6 ps step, so a run from presets through lock and the hold window (about 700 ns) takes 40 minutes or more. The specification lets two runs stand in for such a run, so the loop bench at every corner prints its lock figures from the behavioural settling run and its count and sign figures from the transistor run, and says which run each figure came from.
+The whole transistor deck holds about 410 devices and costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step, so a run from presets through lock and the hold window (700 ns) takes about an hour. The specification lets two runs stand in for such a run, so the loop bench at every corner prints its lock figures from the behavioural settling run and its count and sign figures from the transistor run, and says which run each figure came from.
 
 The review findings and the cases of the second review are kept in doc/design_review.rst, and the design failures met so far in doc/failures.rst.
 
