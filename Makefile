@@ -17,20 +17,29 @@ include rtl/rtl.mk
 # ----------------------------------------------------------------------------
 all: loop
 
+# signoff sim exits non-zero while the loop bench prints no model agreement,
+# so the lock figures themselves decide whether this job passed
+LOCKED := ^(unlocked_cycles|count_errors|wrong_sign|code_errors) = 0$$
+
 loop:
-	$(SIGNOFF) sim $(CONFIG) loop --corner $(TYPICAL)
+	-$(SIGNOFF) sim $(CONFIG) loop --corner $(TYPICAL)
 	$(PYTHON) bench/plot_lock.py $(LOOP)/settle_log.txt build/lock_transient.png \
 	  "Lock at 3.0 GHz, behavioural settling run fitted at typical"
 	@echo "lock transient: build/lock_transient.png"
+	@test "$$(grep -cE '$(LOCKED)' $(LOOP)/command.log)" = 4 \
+	  || { echo "loop: not locked, see $(LOOP)/command.log"; exit 1; }
+	@echo "loop: locked, with no count error, wrong sign or code error"
 
 # whole transistor deck from presets through lock and the hold window, about
 # an hour of CPU, outside CI
 WHOLE := build/signoff/clockgen.sim.loop_whole/spec/loop_whole/$(TYPICAL)
 
 loop-whole:
-	$(SIGNOFF) sim $(CONFIG) loop_whole --corner $(TYPICAL)
+	-$(SIGNOFF) sim $(CONFIG) loop_whole --corner $(TYPICAL)
 	$(PYTHON) bench/plot_lock.py $(WHOLE)/whole_log.txt doc/lock_transient.png \
-	  "Lock at 3.0 GHz, whole transistor deck, typical corner"
+	  "Lock at 3.0 GHz, whole transistor deck, typical corner (make loop-whole)"
+	@test "$$(grep -cE '$(LOCKED)' $(WHOLE)/command.log)" = 4 \
+	  || { echo "loop-whole: not locked, see $(WHOLE)/command.log"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Tests
