@@ -31,8 +31,9 @@ Xspine osc leaf15 leaf14 leaf13 leaf12 leaf11 leaf10 leaf9 leaf8 leaf7 leaf6 lea
 * ----------------------------------------------------------------------------
 * Bank drivers
 * ----------------------------------------------------------------------------
-* One INVx1 per code bit. Bit 7 drives 640 switch fins, so its gate moves in
-* about 0.2 ns, which the loop never sees at the reference rate.
+* One INVx1 per code bit. Bit 7 drives 640 switch fins and moves slowly,
+* which is harmless at the loop's rate of at most one carry in 16 reference
+* cycles, but lets low bits open before it closes (review case C2, pending).
 Xdc7 vss vdd cn7 c7 INVx1_ASAP7_75t_R
 Xdc6 vss vdd cn6 c6 INVx1_ASAP7_75t_R
 Xdc5 vss vdd cn5 c5 INVx1_ASAP7_75t_R
