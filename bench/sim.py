@@ -6,7 +6,10 @@ import os
 import re
 import resource
 import subprocess
+import sys
 from pathlib import Path
+
+from waves import WaveError
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -145,8 +148,6 @@ def figure(name, value):
 
 def entry(bench, main, *args):
     """Run a bench's main and exit non-zero with its reason on a failure."""
-    import sys
-    from waves import WaveError
     try:
         main(*args)
     except (SimError, WaveError) as error:
