@@ -15,9 +15,23 @@
 * s1 is small to keep the tap buffer load light
 Nn1 s1 osc vss vss nmos_rvt l=20n nfin=1
 Np1 s1 osc vdd vdd pmos_rvt l=20n nfin=2
-* fanout 3 from s1
-Nn2 s2 s1  vss vss nmos_rvt l=20n nfin=4
-Np2 s2 s1  vdd vdd pmos_rvt l=20n nfin=5
+* fanout 4 from s1, skewed 3/9 to set the leaf duty. The weak s1 pull-down,
+* the leaf drivers and the tap leave the leaves about 2.5% high with a
+* balanced s2. A strong s2 pull-up and a weak pull-down move the falling leaf
+* edge earlier and the rising one later, to 49.8-50.4% at the three corners.
+* One-fin instances, so that mismatch averages over the fins.
+Nn2_0 s2 s1  vss vss nmos_rvt l=20n nfin=1
+Nn2_1 s2 s1  vss vss nmos_rvt l=20n nfin=1
+Nn2_2 s2 s1  vss vss nmos_rvt l=20n nfin=1
+Np2_0 s2 s1  vdd vdd pmos_rvt l=20n nfin=1
+Np2_1 s2 s1  vdd vdd pmos_rvt l=20n nfin=1
+Np2_2 s2 s1  vdd vdd pmos_rvt l=20n nfin=1
+Np2_3 s2 s1  vdd vdd pmos_rvt l=20n nfin=1
+Np2_4 s2 s1  vdd vdd pmos_rvt l=20n nfin=1
+Np2_5 s2 s1  vdd vdd pmos_rvt l=20n nfin=1
+Np2_6 s2 s1  vdd vdd pmos_rvt l=20n nfin=1
+Np2_7 s2 s1  vdd vdd pmos_rvt l=20n nfin=1
+Np2_8 s2 s1  vdd vdd pmos_rvt l=20n nfin=1
 * fanout 4, drives the four level-1 inputs
 Nn3 s3 s2  vss vss nmos_rvt l=20n nfin=16
 Np3 s3 s2  vdd vdd pmos_rvt l=20n nfin=20

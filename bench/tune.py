@@ -14,12 +14,16 @@ SEARCH_STOP = 5e-9
 # 3 GHz lies below code 96 at every corner, which keeps the search runs short
 BRACKET = (0, 96)
 
+PROBES = ["osc", "leaf0", "leaf15", "fab"]
+LEAVES = [f"leaf{index}" for index in range(16)]
+
 
 def ring_deck(corner, name, code, fine, supply="dc {vdd}", stop=SEARCH_STOP, drive=None):
     """Ring, spine, leaves and prescaler on one supply.
 
     The coarse code is held by sources unless drive gives the lines that
-    make nets c7..c0 instead.
+    make nets c7..c0 instead. The run writes osc, leaf0, leaf15 and fab to
+    name.txt and every leaf to name.leaves.txt.
     """
     coarse = " ".join(f"c{bit}" for bit in range(7, -1, -1))
     units = " ".join(f"f{unit}" for unit in range(30, -1, -1))
@@ -43,18 +47,22 @@ def ring_deck(corner, name, code, fine, supply="dc {vdd}", stop=SEARCH_STOP, dri
               f"xs osc {leaves} fab 0 spine",
               "xpre osc div4 fab 0 prescaler"]
     lines += [f"cl{index} leaf{index} 0 {{leaf_ff*1f*cap_scale}}" for index in range(16)]
+    probes = " ".join(f"v({net})" for net in PROBES)
+    every_leaf = " ".join(f"v({net})" for net in LEAVES)
+    saved = " ".join(f"v({net})" for net in ["osc", *LEAVES, "fab"])
     lines += [".ic v(xr.n0)=0 v(xr.n1)={vdd}",
-              ".save v(osc) v(leaf0) v(leaf15) v(fab)",
+              f".save {saved}",
               ".option klu",
               f".tran 3.3e-12 {stop:.4e} uic",
               ".control", "run",
-              f"wrdata {name}.txt v(osc) v(leaf0) v(leaf15) v(fab)",
+              f"wrdata {name}.txt {probes}",
+              f"wrdata {name}.leaves.txt {every_leaf}",
               "echo DONE", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def leaf_frequency(corner, name, start=1.5e-9):
-    t, wave = waves.read_wrdata(corner.folder / f"{name}.txt", ["osc", "leaf0", "leaf15", "fab"])
+    t, wave = waves.read_wrdata(corner.folder / f"{name}.txt", PROBES)
     rise = waves.crossings(t, wave["leaf0"], corner.vdd / 2, "rise")
     rise = rise[rise > start]
     if len(rise) < 3:
