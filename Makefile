@@ -23,8 +23,8 @@ LOCKED := ^(unlocked_cycles|count_errors|wrong_sign|code_errors) = 0$$
 
 loop:
 	-$(SIGNOFF) sim $(CONFIG) loop --corner $(TYPICAL)
-	$(PYTHON) bench/plot_lock.py $(LOOP)/settle_log.txt build/lock_transient.png \
-	  "Lock at 3.0 GHz, behavioural settling run fitted at typical"
+	$(PYTHON) bench/plot_lock.py $(LOOP)/settle_acquire.log build/lock_transient.png \
+	  "Acquisition at 3.0 GHz, model fitted at typical (loop bench, settle_acquire)"
 	@echo "lock transient: build/lock_transient.png"
 	@test "$$(grep -cE '$(LOCKED)' $(LOOP)/command.log)" = 4 \
 	  || { echo "loop: not locked, see $(LOOP)/command.log"; exit 1; }

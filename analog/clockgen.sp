@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * clockgen.sp  Clock generator top level
 * ----------------------------------------------------------------------------
-* cn7..cn0 and fn30..fn0 are the logic's bank codes, active low: each passes
-* one kit inverter to its bank gate, so a 0 here closes a switch.
+* cn7..cn0 and fn30..fn0 are the logic's bank codes, active low, so a 0 here
+* closes a switch.
 
 .subckt clockgen ref_in
 + cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0
@@ -31,17 +31,9 @@ Xspine osc leaf15 leaf14 leaf13 leaf12 leaf11 leaf10 leaf9 leaf8 leaf7 leaf6 lea
 * ----------------------------------------------------------------------------
 * Bank drivers
 * ----------------------------------------------------------------------------
-* One INVx1 per code bit. Bit 7 drives 640 switch fins and moves slowly,
-* which is harmless at the loop's rate of at most one carry in 16 reference
-* cycles, but lets low bits open before it closes (review case C2, pending).
-Xdc7 vss vdd cn7 c7 INVx1_ASAP7_75t_R
-Xdc6 vss vdd cn6 c6 INVx1_ASAP7_75t_R
-Xdc5 vss vdd cn5 c5 INVx1_ASAP7_75t_R
-Xdc4 vss vdd cn4 c4 INVx1_ASAP7_75t_R
-Xdc3 vss vdd cn3 c3 INVx1_ASAP7_75t_R
-Xdc2 vss vdd cn2 c2 INVx1_ASAP7_75t_R
-Xdc1 vss vdd cn1 c1 INVx1_ASAP7_75t_R
-Xdc0 vss vdd cn0 c0 INVx1_ASAP7_75t_R
+* The coarse bits close at once and open late, so a carry cannot shorten a
+* period. The fine units move one at a time and keep one INVx1 each.
+Xdc cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss bankdrv
 Xdf30 vss vdd fn30 f30 INVx1_ASAP7_75t_R
 Xdf29 vss vdd fn29 f29 INVx1_ASAP7_75t_R
 Xdf28 vss vdd fn28 f28 INVx1_ASAP7_75t_R
