@@ -19,10 +19,21 @@ module clockgen_ctrl (
     localparam int IF = 10;   // integrator bits below 1/32 code
 
     logic                 rst_sync_n;
-    logic [9:0]           target;
+    logic [9:0]           target_reg, target;
+    logic                 target_write;
     logic [7:0]           preset_coarse;
     logic [4:0]           preset_fine;
     logic                 restart;
+    logic [3:0]           state;
+    logic                 held, open, bound, pinned, int_hold, loss;
+    logic                 seq_load, load;
+    logic [7:0]           seq_coarse, load_coarse;
+    logic [4:0]           seq_fine, load_fine;
+    logic                 cal_write, cal_span_write;
+    logic [5:0]           cal_kp_mant, cal_ki_mant;
+    logic [3:0]           cal_kp_shift, cal_ki_shift;
+    logic [4:0]           cal_span;
+    logic [15:0]          gain;
     logic [5:0]           kp_mant, ki_mant;
     logic [3:0]           kp_shift, ki_shift;
     logic [4:0]           span;
@@ -33,8 +44,11 @@ module clockgen_ctrl (
     logic [4:0]           fine;
     logic                 carry_up, carry_dn, carry_fail;
 
-    // calibration flag tied low
-    assign cal_fail = 1'b0;
+    // A PRESET write takes the datapath over in the cycle the sequencer
+    // would load its own codes.
+    assign load        = restart || seq_load;
+    assign load_coarse = restart ? preset_coarse : seq_coarse;
+    assign load_fine   = restart ? preset_fine : seq_fine;
 
     // reset synchroniser
     ctrl_rst_sync u_rst (
@@ -56,7 +70,18 @@ module clockgen_ctrl (
         .loss_count    (loss_count),
         .coarse        (coarse),
         .fine          (fine),
-        .target        (target),
+        .state         (state),
+        .held          (held),
+        .gain          (gain),
+        .cal_write     (cal_write),
+        .cal_span_write(cal_span_write),
+        .cal_kp_mant   (cal_kp_mant),
+        .cal_kp_shift  (cal_kp_shift),
+        .cal_ki_mant   (cal_ki_mant),
+        .cal_ki_shift  (cal_ki_shift),
+        .cal_span      (cal_span),
+        .target        (target_reg),
+        .target_write  (target_write),
         .preset_coarse (preset_coarse),
         .preset_fine   (preset_fine),
         .restart       (restart),
@@ -67,24 +92,59 @@ module clockgen_ctrl (
         .span          (span)
     );
 
+    // start-up sequencer
+    ctrl_seq u_seq (
+        .clk            (clk_ref),
+        .rst_n          (rst_sync_n),
+        .c              (c),
+        .target_reg     (target_reg),
+        .target_write   (target_write),
+        .restart        (restart),
+        .locked         (locked),
+        .loss           (loss),
+        .coarse         (coarse),
+        .state          (state),
+        .held           (held),
+        .target         (target),
+        .load           (seq_load),
+        .load_coarse    (seq_coarse),
+        .load_fine      (seq_fine),
+        .open           (open),
+        .bound          (bound),
+        .cal_fail       (cal_fail),
+        .cal_write      (cal_write),
+        .cal_span_write (cal_span_write),
+        .kp_mant        (cal_kp_mant),
+        .kp_shift       (cal_kp_shift),
+        .ki_mant        (cal_ki_mant),
+        .ki_shift       (cal_ki_shift),
+        .span           (cal_span),
+        .gain           (gain)
+    );
+
     // phase detector
     ctrl_phase #(.PW(PW)) u_phase (
         .clk        (clk_ref),
         .rst_n      (rst_sync_n),
-        .restart    (restart),
+        .restart    (load),
+        .open       (open),
+        .bound      (bound),
         .count_gray (count_gray),
         .target     (target),
         .gray_q     (gray_q),
         .c          (c),
-        .p          (p)
+        .p          (p),
+        .pinned     (pinned)
     );
 
     // loop filter
     ctrl_filter #(.PW(PW), .IF(IF)) u_filt (
         .clk         (clk_ref),
         .rst_n       (rst_sync_n),
-        .restart     (restart),
-        .preset_fine (preset_fine),
+        .restart     (load),
+        .open        (open),
+        .int_hold    (int_hold),
+        .preset_fine (load_fine),
         .p           (p),
         .kp_mant     (kp_mant),
         .kp_shift    (kp_shift),
@@ -102,20 +162,25 @@ module clockgen_ctrl (
     ctrl_sdm u_sdm (
         .clk         (clk_ref),
         .rst_n       (rst_sync_n),
-        .restart     (restart),
-        .preset_fine (preset_fine),
+        .restart     (load),
+        .open        (open),
+        .preset_fine (load_fine),
         .u           (u),
         .fine        (fine),
         .fine_therm  (fine_therm)
     );
 
     // coarse carry
-    ctrl_carry u_carry (
+    ctrl_carry #(.PW(PW)) u_carry (
         .clk           (clk_ref),
         .rst_n         (rst_sync_n),
-        .restart       (restart),
-        .preset_coarse (preset_coarse),
-        .fine          (fine),
+        .restart       (load),
+        .open          (open),
+        .locked        (locked),
+        .pinned        (pinned),
+        .preset_coarse (load_coarse),
+        .u_int         (u_int),
+        .pf            (pf),
         .coarse        (coarse),
         .carry_up      (carry_up),
         .carry_dn      (carry_dn),
@@ -126,10 +191,16 @@ module clockgen_ctrl (
     ctrl_lock #(.PW(PW)) u_lock (
         .clk        (clk_ref),
         .rst_n      (rst_sync_n),
-        .restart    (restart),
+        .restart    (load),
+        .enable     (!open),
+        .target     (target),
         .pf         (pf),
+        .pinned     (pinned),
+        .carry      (carry_up || carry_dn),
         .carry_fail (carry_fail),
         .locked     (locked),
+        .int_hold   (int_hold),
+        .loss       (loss),
         .loss_count (loss_count)
     );
 endmodule

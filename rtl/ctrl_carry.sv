@@ -2,47 +2,98 @@
 // ctrl_carry.sv  Fine-to-coarse carry and coarse code register
 // ----------------------------------------------------------------------------
 `timescale 1ns/1ps
-module ctrl_carry (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       restart,
-    input  logic [7:0] preset_coarse,
-    input  logic [4:0] fine,
-    output logic [7:0] coarse,
-    output logic       carry_up,
-    output logic       carry_dn,
-    output logic       carry_fail
+module ctrl_carry #(
+    parameter int PW = 14
+) (
+    input  logic                 clk,
+    input  logic                 rst_n,
+    input  logic                 restart,
+    input  logic                 open,
+    input  logic                 locked,
+    input  logic                 pinned,
+    input  logic [7:0]           preset_coarse,
+    input  logic signed [15:0]   u_int,
+    input  logic signed [PW-1:0] pf,
+    output logic [7:0]           coarse,
+    output logic                 carry_up,
+    output logic                 carry_dn,
+    output logic                 carry_fail
 );
+    localparam logic signed [15:0]   INT_HI = 16'sd992;   // 31 codes
+    localparam logic signed [15:0]   INT_LO = 16'sd32;    // below 1 code
+    localparam logic signed [PW-1:0] IN_WIN = PW'(512);
+
     logic [3:0] hi_cnt, lo_cnt;
+    logic [4:0] calm_cnt;
+    logic [6:0] wait_cnt;
+    logic       int_hi, int_lo, in_win, ready, enable;
     logic       req_up, req_dn;
     logic       pend_up, pend_dn;
 
+    // integrator at a rail
+    assign int_hi = (u_int >= INT_HI);
+    assign int_lo = (u_int < INT_LO);
+    assign in_win = (pf <= IN_WIN) && (pf >= -IN_WIN);
+
+    // Carries only with the loop closed, and never while p sits at its bound
+    // in lock, where a droop would otherwise walk the coarse code.
+    assign enable = !open && !(locked && pinned);
+
+    // After a carry the next one waits until pf has stayed inside the lock
+    // window for 32 cycles. Unlocked, it may also go after 128 cycles, so an
+    // offset of several codes from a PRESET write still converges.
+    assign ready  = (calm_cnt == 5'd31) || (!locked && wait_cnt == 7'd127);
+
     // requests after 16 cycles at a rail
-    assign req_up     = (fine == 5'd31) && (hi_cnt == 4'd15);
-    assign req_dn     = (fine == 5'd0)  && (lo_cnt == 4'd15);
+    assign req_up     = enable && ready && int_hi && (hi_cnt == 4'd15);
+    assign req_dn     = enable && ready && int_lo && (lo_cnt == 4'd15);
 
     // refused at the coarse limits
     assign carry_up   = req_up && (coarse != 8'd255);
     assign carry_dn   = req_dn && (coarse != 8'd0);
     assign carry_fail = (req_up && (coarse == 8'd255)) || (req_dn && (coarse == 8'd0));
 
-    // rail counters and coarse code
+    // rail counters, settling counters and coarse code
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            hi_cnt  <= 4'd0;
-            lo_cnt  <= 4'd0;
-            pend_up <= 1'b0;
-            pend_dn <= 1'b0;
-            coarse  <= 8'd128;
+            hi_cnt   <= 4'd0;
+            lo_cnt   <= 4'd0;
+            calm_cnt <= 5'd31;
+            wait_cnt <= 7'd127;
+            pend_up  <= 1'b0;
+            pend_dn  <= 1'b0;
+            coarse   <= 8'd128;
         end else if (restart) begin
-            hi_cnt  <= 4'd0;
-            lo_cnt  <= 4'd0;
-            pend_up <= 1'b0;
-            pend_dn <= 1'b0;
-            coarse  <= preset_coarse;
+            hi_cnt   <= 4'd0;
+            lo_cnt   <= 4'd0;
+            calm_cnt <= 5'd31;
+            wait_cnt <= 7'd127;
+            pend_up  <= 1'b0;
+            pend_dn  <= 1'b0;
+            coarse   <= preset_coarse;
         end else begin
-            hi_cnt  <= (fine == 5'd31 && !req_up) ? hi_cnt + 4'd1 : 4'd0;
-            lo_cnt  <= (fine == 5'd0  && !req_dn) ? lo_cnt + 4'd1 : 4'd0;
+            // rail counters saturate until a request is taken
+            if (!enable || !int_hi || req_up)
+                hi_cnt <= 4'd0;
+            else if (hi_cnt != 4'd15)
+                hi_cnt <= hi_cnt + 4'd1;
+            if (!enable || !int_lo || req_dn)
+                lo_cnt <= 4'd0;
+            else if (lo_cnt != 4'd15)
+                lo_cnt <= lo_cnt + 4'd1;
+
+            // settling after a carry
+            if (req_up || req_dn) begin
+                calm_cnt <= 5'd0;
+                wait_cnt <= 7'd0;
+            end else begin
+                if (!in_win)
+                    calm_cnt <= 5'd0;
+                else if (calm_cnt != 5'd31)
+                    calm_cnt <= calm_cnt + 5'd1;
+                if (wait_cnt != 7'd127)
+                    wait_cnt <= wait_cnt + 7'd1;
+            end
 
             // An accepted carry moves the integrator at once and the coarse
             // code one cycle later, when the moved integrator reaches the

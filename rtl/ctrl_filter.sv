@@ -9,6 +9,8 @@ module ctrl_filter #(
     input  logic                 clk,
     input  logic                 rst_n,
     input  logic                 restart,
+    input  logic                 open,
+    input  logic                 int_hold,
     input  logic [4:0]           preset_fine,
     input  logic signed [PW-1:0] p,
     input  logic [5:0]           kp_mant,
@@ -44,7 +46,7 @@ module ctrl_filter #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             pf8 <= '0;
-        else if (restart)
+        else if (restart || open)
             pf8 <= '0;
         else
             pf8 <= pf8 + FW'(p) - (pf8 >>> 3);
@@ -65,12 +67,15 @@ module ctrl_filter #(
     assign adj   = $signed(AW'({span, 5'd0, IF'(0)}));
     assign i_sum = AW'(integ) + inc + (carry_dn ? adj : '0) - (carry_up ? adj : '0);
 
-    // integ clamps to 0 .. 32 codes
+    // integ clamps to 0 .. 32 codes, holds while the loop is open or p
+    // has just reached its bound in lock
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             integ <= IW'(16 <<< (5 + IF));
         else if (restart)
             integ <= $signed(IW'({preset_fine, 5'd0, IF'(0)}));
+        else if (open || int_hold)
+            integ <= integ;
         else if (i_sum < 0)
             integ <= '0;
         else if (i_sum > I_MAX)

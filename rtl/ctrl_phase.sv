@@ -8,11 +8,14 @@ module ctrl_phase #(
     input  logic                 clk,
     input  logic                 rst_n,
     input  logic                 restart,
+    input  logic                 open,
+    input  logic                 bound,
     input  logic [2:0]           count_gray,
     input  logic [9:0]           target,
     output logic [2:0]           gray_q,
     output logic [2:0]           c,
-    output logic signed [PW-1:0] p
+    output logic signed [PW-1:0] p,
+    output logic                 pinned
 );
     // sum width and saturation limits
     localparam int SW = PW + 4;
@@ -22,7 +25,9 @@ module ctrl_phase #(
     logic [2:0] gray_prev;
     logic [1:0] hold;
     logic [2:0] bin_q, bin_prev;
-    logic signed [SW-1:0] p_sum;
+    logic signed [SW-1:0] p_sum, b_max, b_min;
+    logic                 at_bound;
+    logic [4:0]           touch;
 
     // Gray to binary
     function automatic logic [2:0] gray2bin(input logic [2:0] g);
@@ -38,6 +43,16 @@ module ctrl_phase #(
     // cycles, and positive p means the ring is fast.
     assign p_sum = SW'(p) + $signed(SW'({c, 8'd0})) - $signed(SW'(target));
 
+    // bound of +-T/2 while locked, and in ACQUIRE after a retarget or a loss
+    assign b_max    = $signed(SW'(target[9:1]));
+    assign b_min    = -b_max;
+    assign at_bound = bound && ((SW'(p) >= b_max) || (SW'(p) <= b_min));
+
+    // Count quantisation lifts a pinned p off its bound for a cycle or
+    // more, so p counts as held at the bound until it has stayed clear of it
+    // for 32 cycles.
+    assign pinned   = at_bound || (bound && touch != 5'd0);
+
     // sample register and accumulator
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -45,7 +60,15 @@ module ctrl_phase #(
             gray_prev <= 3'd0;
             hold      <= 2'd3;
             p         <= '0;
+            touch     <= 5'd0;
         end else begin
+            if (restart || open)
+                touch <= 5'd0;
+            else if (at_bound)
+                touch <= 5'd31;
+            else if (touch != 5'd0)
+                touch <= touch - 5'd1;
+
             gray_q    <= count_gray;
             gray_prev <= gray_q;
 
@@ -55,8 +78,14 @@ module ctrl_phase #(
             if (restart) begin
                 hold <= 2'd3;
                 p    <= '0;
-            end else if (hold != 2'd0)
+            end else if (open)
+                p    <= '0;
+            else if (hold != 2'd0)
                 hold <= hold - 2'd1;
+            else if (bound && p_sum > b_max)
+                p <= b_max[PW-1:0];
+            else if (bound && p_sum < b_min)
+                p <= b_min[PW-1:0];
             else if (p_sum > P_MAX)
                 p <= P_MAX[PW-1:0];
             else if (p_sum < P_MIN)

@@ -15,8 +15,20 @@ module ctrl_regs (
     input  logic [7:0]  loss_count,
     input  logic [7:0]  coarse,
     input  logic [4:0]  fine,
+    input  logic [3:0]  state,
+    input  logic        held,
+    input  logic [15:0] gain,
+    // trim results
+    input  logic        cal_write,
+    input  logic        cal_span_write,
+    input  logic [5:0]  cal_kp_mant,
+    input  logic [3:0]  cal_kp_shift,
+    input  logic [5:0]  cal_ki_mant,
+    input  logic [3:0]  cal_ki_shift,
+    input  logic [4:0]  cal_span,
     // configuration outputs
     output logic [9:0]  target,
+    output logic        target_write,
     output logic [7:0]  preset_coarse,
     output logic [4:0]  preset_fine,
     output logic        restart,
@@ -41,9 +53,13 @@ module ctrl_regs (
     //                 [15:8]  loss count                  -      ro
     //   6     CODES   [7:0]   coarse                      -      ro
     //                 [12:8]  integer fine code           -      ro
+    //   7     STATE   [3:0]   sequencer state             0      ro
+    //                 [4]     target change held          0      ro
+    //   8     GAIN    [15:0]  fine-0 minus fine-31 count  0      ro
     // Unused bits read 0. A TARGET write outside 384 .. 768 is refused, and
     // writes to read-only or unmapped addresses are ignored. A PRESET write
-    // also restarts the loop from the written codes.
+    // also restarts the loop from the written codes. The trim writes KP, KI
+    // and SPAN, and a register write in the same cycle wins.
     localparam logic [3:0] A_TARGET = 4'd0;
     localparam logic [3:0] A_PRESET = 4'd1;
     localparam logic [3:0] A_KP     = 4'd2;
@@ -51,6 +67,8 @@ module ctrl_regs (
     localparam logic [3:0] A_SPAN   = 4'd4;
     localparam logic [3:0] A_STATUS = 4'd5;
     localparam logic [3:0] A_CODES  = 4'd6;
+    localparam logic [3:0] A_STATE  = 4'd7;
+    localparam logic [3:0] A_GAIN   = 4'd8;
 
     // TARGET range
     localparam logic [9:0] TARGET_MIN = 10'd384;
@@ -69,16 +87,32 @@ module ctrl_regs (
             preset_coarse <= 8'd128;
             preset_fine   <= 5'd16;
             restart       <= 1'b0;
+            target_write  <= 1'b0;
             kp_mant       <= 6'd40;
             kp_shift      <= 4'd6;
             ki_mant       <= 6'd51;
             ki_shift      <= 4'd14;
             span          <= 5'd12;
         end else begin
-            restart <= 1'b0;
+            restart      <= 1'b0;
+            target_write <= 1'b0;
+
+            // trim results
+            if (cal_write) begin
+                kp_mant  <= cal_kp_mant;
+                kp_shift <= cal_kp_shift;
+                ki_mant  <= cal_ki_mant;
+                ki_shift <= cal_ki_shift;
+                if (cal_span_write)
+                    span <= cal_span;
+            end
+
             if (reg_write) begin
                 case (reg_addr)
-                    A_TARGET: if (target_ok) target <= reg_wdata[9:0];
+                    A_TARGET: if (target_ok) begin
+                        target       <= reg_wdata[9:0];
+                        target_write <= 1'b1;
+                    end
                     A_PRESET: begin
                         preset_coarse <= reg_wdata[7:0];
                         preset_fine   <= reg_wdata[12:8];
@@ -109,6 +143,8 @@ module ctrl_regs (
             A_SPAN:   reg_rdata = {11'd0, span};
             A_STATUS: reg_rdata = {loss_count, 6'd0, cal_fail, locked};
             A_CODES:  reg_rdata = {3'd0, fine, coarse};
+            A_STATE:  reg_rdata = {11'd0, held, state};
+            A_GAIN:   reg_rdata = gain;
             default:  reg_rdata = 16'd0;
         endcase
     end

@@ -6,6 +6,7 @@ module ctrl_sdm (
     input  logic               clk,
     input  logic               rst_n,
     input  logic               restart,
+    input  logic               open,
     input  logic [4:0]         preset_fine,
     input  logic signed [15:0] u,
     output logic [4:0]         fine,
@@ -41,7 +42,7 @@ module ctrl_sdm (
             acc        <= 5'd0;
             fine       <= preset_fine;
             fine_therm <= therm(preset_fine);
-        end else begin
+        end else if (!open) begin
             acc        <= sum[4:0];
             fine       <= code;
             fine_therm <= therm(code);

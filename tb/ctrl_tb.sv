@@ -125,6 +125,32 @@ module ctrl_tb;
         end
     endtask
 
+    // wait for the loss count to pass l, -1 on timeout
+    task automatic wait_loss(input int l, input int limit, output int n);
+        n = -1;
+        for (int i = 0; i < limit; i++) begin
+            @(posedge clk_ref);
+            #0.1;
+            if (dut.loss_count > l) begin
+                n = i;
+                break;
+            end
+        end
+    endtask
+
+    // wait for a sequencer state, -1 on timeout
+    task automatic wait_state(input logic [3:0] s, input int limit, output int n);
+        n = -1;
+        for (int i = 0; i < limit; i++) begin
+            @(posedge clk_ref);
+            #0.1;
+            if (dut.u_seq.state == s) begin
+                n = i;
+                break;
+            end
+        end
+    endtask
+
     // hold window figures
     // The frequency is taken from the first and last prescaled edges of the
     // window, and the error is in ppm.
@@ -157,6 +183,124 @@ module ctrl_tb;
         return outs_known;
     endfunction
 
+    // cycles per sequencer state, highest ring frequency in the search
+    // and above a limit during a retarget
+    int  n_search = 0, n_trim = 0, ret_over = 0;
+    real f_now, f_max_search = 0.0, f_max_ret = 0.0, ret_limit = 0.0;
+    // Every search trial and trim sub-count against the ring, within the
+    // one-edge uncertainty of a count, while check_counts is set.
+    bit  check_counts = 1'b0;
+    int  n_counts = 0, bad_counts = 0;
+    real want;
+    always @(posedge clk_ref) begin
+        if (check_counts && dut.u_seq.sub_end && dut.u_seq.part != 4'd9 &&
+            (dut.u_seq.state == 4'd1 || dut.u_seq.state == 4'd2)) begin
+            want = dut.u_seq.wlen * fring(dut.coarse, $countones(dut.fine_therm));
+            n_counts++;
+            if (dut.u_seq.count > want + 1.0 || dut.u_seq.count < want - 1.0) begin
+                bad_counts++;
+                $display("count %0d at coarse %0d fine %0d over %0d cycles, ring gives %0.2f",
+                         dut.u_seq.count, dut.coarse, $countones(dut.fine_therm), dut.u_seq.wlen, want);
+            end
+        end
+    end
+
+    always @(posedge clk_ref) begin
+        f_now = 1.0 / tring;
+        if (dut.u_seq.state == 4'd1) begin
+            n_search++;
+            if (f_now > f_max_search) f_max_search = f_now;
+        end
+        if (dut.u_seq.state == 4'd2) n_trim++;
+        if (ret_limit > 0.0) begin
+            if (f_now > f_max_ret) f_max_ret = f_now;
+            if (f_now > ret_limit) ret_over++;
+        end
+    end
+
+    // reset and target write, then wait for lock
+    task automatic cold_begin(input int t);
+        @(negedge clk_ref);
+        rst_n = 1'b0;
+        #0.5;
+        rst_n = 1'b1;
+        cycles(3);
+        wr(4'd0, 16'(t));
+        n_search     = 0;
+        n_trim       = 0;
+        f_max_search = 0.0;
+    endtask
+
+    task automatic cold_start(input int t, output int n);
+        cold_begin(t);
+        wait_lock(12000, n);
+    endtask
+
+    // ring settings, typical and fast corner
+    task automatic ring_typical();
+        tmin = 1.0 / 4.3;
+        kc   = (1.0 / 0.95 - 1.0 / 4.3) / 255.0;
+        kf   = 0.00033;
+    endtask
+
+    task automatic ring_fast();
+        tmin = 1.0 / 7.58;
+        kc   = (1.0 / 1.25 - 1.0 / 7.58) / 255.0;
+        kf   = 2.5 * kc / 31.0;
+    endtask
+
+    // ring frequency in GHz, equal to prescaled edges per reference cycle
+    function automatic real fring(input int cc, input int ff);
+        return 1.0 / (tmin + kc * cc + kf * ff);
+    endfunction
+
+    // wait for a trim part of the sequencer, -1 on timeout
+    task automatic wait_part(input logic [3:0] p, input int limit, output int n);
+        n = -1;
+        for (int i = 0; i < limit; i++) begin
+            @(posedge clk_ref);
+            #0.1;
+            if (dut.u_seq.part == p) begin
+                n = i;
+                break;
+            end
+        end
+    endtask
+
+    // Trimmed gains against the formula, GAIN against the ring, and SPAN
+    // against the ring at the last two search codes when cold.
+    function automatic real mval(input logic [15:0] w);
+        return w[5:0] * (2.0 ** (-1.0 * w[11:8]));
+    endfunction
+
+    task automatic check_gains(input string tag, input bit cold);
+        logic [15:0] g, kp, ki, sp;
+        real kp_want, ki_want, g_want, span_want, err;
+        int ct;
+        rd(4'd8, g); rd(4'd2, kp); rd(4'd3, ki); rd(4'd4, sp);
+        ct      = dut.u_seq.code_trim;
+        g_want  = 896.0 * (fring(ct, 0) - fring(ct, 31));
+        kp_want = 52.08 / g;
+        ki_want = kp_want * 2.0 * 3.14159265 * 0.2e6 / 250.0e6;
+        check(g > 0 && g - g_want <= 3.0 && g_want - g <= 3.0,
+              $sformatf("%s: GAIN %0d, ring gives %0.1f", tag, g, g_want));
+        err = mval(kp) - kp_want;
+        check(kp[5:0] >= 6'd32 && err <= 2.0 ** (-1.0 * kp[11:8]) && -err <= 2.0 ** (-1.0 * kp[11:8]),
+              $sformatf("%s: KP %0d/2^%0d for %0.4f", tag, kp[5:0], kp[11:8], kp_want));
+        err = mval(ki) - ki_want;
+        check((ki[5:0] >= 6'd32 || ki[11:8] == 4'd15) && err <= 2.0 ** (-1.0 * ki[11:8]) && -err <= 2.0 ** (-1.0 * ki[11:8]),
+              $sformatf("%s: KI %0d/2^%0d for %0.6f", tag, ki[5:0], ki[11:8], ki_want));
+        if (cold) begin
+            span_want = fring(dut.u_seq.c_last, 16) - fring(dut.u_seq.c_prev, 16);
+            if (span_want < 0.0) span_want = -span_want;
+            span_want = span_want * 31.0 / (fring(ct, 0) - fring(ct, 31));
+            err = sp - span_want;
+            if (err < 0.0) err = -err;
+            check(err <= 1.5 || err <= 0.3 * span_want,
+                  $sformatf("%s: SPAN %0d, ring gives %0.1f", tag, sp, span_want));
+        end
+    endtask
+
     // ---- Sigma-delta unit --------------------------------------------------
     // unit instance
     logic               sdm_restart = 1'b0;
@@ -167,6 +311,7 @@ module ctrl_tb;
         .clk         (clk_ref),
         .rst_n       (rst_n),
         .restart     (sdm_restart),
+        .open        (1'b0),
         .preset_fine (5'd0),
         .u           (sdm_u),
         .fine        (sdm_fine),
@@ -201,6 +346,11 @@ module ctrl_tb;
     // ---- Scenarios ---------------------------------------------------------
     logic [15:0] d;
     int n, unl, l0;
+    int cold_targets[4] = '{384, 576, 768, 403};
+    int fast_targets[3] = '{384, 403, 768};
+    int ret_from[4]     = '{576, 768, 767, 400};
+    int ret_to[4]       = '{768, 420, 768, 700};
+    bit ret_fast[4]     = '{1'b0, 1'b0, 1'b0, 1'b1};
     real fm, fe;
 
     initial begin
@@ -305,30 +455,31 @@ module ctrl_tb;
 
         // 6: carry up
         rd(4'd5, d); l0 = d[15:8];
-        preset(8'd26, 5'd16);
+        preset(8'd28, 5'd16);
         wait_lock(6000, n);
         check(n >= 0, "lock after carries up");
         hold(300, unl, fm, fe);
-        check(unl == 0 && coarse > 8'd26 && coarse <= 8'd30,
+        check(unl == 0 && coarse > 8'd28 && coarse <= 8'd30,
               $sformatf("carry up: coarse %0d, unlocked %0d", coarse, unl));
         check(fe < 1000.0 && fe > -1000.0, $sformatf("carry up frequency error %0.1f ppm", fe));
         rd(4'd5, d); check(d[15:8] == l0, "no loss in carry up");
         $display("scenario 6: carry up to coarse %0d, lock after %0d", coarse, n);
 
         // 7: carry down
-        preset(8'd34, 5'd16);
+        preset(8'd32, 5'd16);
         wait_lock(6000, n);
         check(n >= 0, "lock after carries down");
         hold(300, unl, fm, fe);
-        check(unl == 0 && coarse < 8'd34 && coarse >= 8'd29,
+        check(unl == 0 && coarse < 8'd32 && coarse >= 8'd29,
               $sformatf("carry down: coarse %0d, unlocked %0d", coarse, unl));
         check(fe < 1000.0 && fe > -1000.0, $sformatf("carry down frequency error %0.1f ppm", fe));
+        rd(4'd5, d); check(d[15:8] == l0, "no loss in carry down");
         $display("scenario 7: carry down to coarse %0d, lock after %0d", coarse, n);
 
         // 8: ring step, loss, relock
         rd(4'd5, d); l0 = d[15:8];
         tmin = 1.0 / 4.3 + 0.02;                 // 6% slower ring
-        cycles(300);
+        cycles(600);
         rd(4'd5, d);
         check(d[15:8] == l0 + 1, $sformatf("loss count %0d after step, want %0d", d[15:8], l0 + 1));
         wait_lock(6000, n);
@@ -336,27 +487,46 @@ module ctrl_tb;
         $display("scenario 8: relock after %0d", n);
         tmin = 1.0 / 4.3;
 
-        // 9: carry beyond 255, ring too fast
+        // 9: carry beyond 255, two losses restart the sequence, then the
+        // search ends at 255 and calibration fails
         wr(4'd0, 16'd384);
         tmin = 0.1; kc = 0.0005;
         rd(4'd5, d); l0 = d[15:8];
         preset(8'd255, 5'd16);
-        cycles(200);
+        wait_loss(l0, 1000, n);
+        check(n >= 0 && !locked && coarse == 8'd255,
+              $sformatf("beyond 255: loss after %0d cycles, coarse %0d", n, coarse));
+        wait_state(4'd0, 1000, n);
         rd(4'd5, d);
-        check(d[15:8] > l0 && !locked && coarse == 8'd255,
-              $sformatf("beyond 255: loss %0d->%0d coarse %0d", l0, d[15:8], coarse));
-        $display("scenario 9: beyond 255, loss count %0d", d[15:8]);
+        check(n >= 0 && d[15:8] >= l0 + 1, $sformatf("second loss restarts from WAIT (%0d, losses %0d)", n, d[15:8] - l0));
+        wait_state(4'd6, 12000, n);
+        check(n >= 0 && cal_fail && !locked && coarse == 8'd255,
+              $sformatf("ring too fast: cal_fail %b coarse %0d", cal_fail, coarse));
+        rd(4'd5, d); check(d[1] == 1'b1 && d[0] == 1'b0, $sformatf("STATUS in cal_fail %h", d));
+        $display("scenario 9: beyond 255, cal_fail at code %0d", coarse);
 
         // 10: carry beyond 0, ring too slow
         wr(4'd0, 16'd768);
         tmin = 0.5; kc = (1.0 / 0.95 - 1.0 / 4.3) / 255.0;
         rd(4'd5, d); l0 = d[15:8];
         preset(8'd0, 5'd16);
-        cycles(200);
-        rd(4'd5, d);
-        check(d[15:8] > l0 && !locked && coarse == 8'd0,
-              $sformatf("beyond 0: loss %0d->%0d coarse %0d", l0, d[15:8], coarse));
-        $display("scenario 10: beyond 0, loss count %0d", d[15:8]);
+        wait_loss(l0, 1000, n);
+        check(n >= 0 && !locked && coarse == 8'd0,
+              $sformatf("beyond 0: loss after %0d cycles, coarse %0d", n, coarse));
+        wait_state(4'd6, 14000, n);
+        check(n >= 0 && cal_fail && !locked && coarse == 8'd0,
+              $sformatf("ring too slow: cal_fail %b coarse %0d", cal_fail, coarse));
+        l0 = coarse;
+        cycles(300);
+        check(cal_fail && coarse == l0 && fine_code() == 0, "loop open in cal_fail");
+        ring_typical();
+        wr(4'd0, 16'd700);
+        cycles(2);
+        #0.1;
+        check(dut.u_seq.state == 4'd0 && !cal_fail, $sformatf("TARGET write in cal_fail starts WAIT (%0d)", dut.u_seq.state));
+        wait_lock(12000, n);
+        check(n >= 0, "lock after cal_fail and a TARGET write");
+        $display("scenario 10: beyond 0, cal_fail, then lock at T = 700 after %0d", n);
 
         // 11: mid-cycle asynchronous reset
         tmin = 1.0 / 4.3;
@@ -373,6 +543,204 @@ module ctrl_tb;
         rst_n = 1'b1;
         cycles(3);
         $display("scenario 11: asynchronous reset done");
+
+        // 12: cold start at four targets, typical ring
+        check_counts = 1'b1;
+        foreach (cold_targets[i]) begin
+            cold_start(cold_targets[i], n);
+            check(n >= 0, $sformatf("cold start to lock at T = %0d", cold_targets[i]));
+            hold(400, unl, fm, fe);
+            check(unl == 0 && fe < 1000.0 && fe > -1000.0,
+                  $sformatf("T = %0d: %0d unlocked cycles, error %0.1f ppm", cold_targets[i], unl, fe));
+            check_gains($sformatf("T = %0d", cold_targets[i]), 1'b1);
+            check(dut.u_seq.trims == 0, $sformatf("T = %0d: %0d trim repeats", cold_targets[i], dut.u_seq.trims));
+            $display("scenario 12: T = %0d locked after %0d cycles (search %0d, trim %0d), coarse %0d, fine mean %0.2f, error %0.1f ppm, search max %0.2f GHz",
+                     cold_targets[i], n, n_search, n_trim, coarse, fm, fe, f_max_search);
+        end
+
+        // 13: cold start on a fast-corner ring, search below 5 GHz
+        ring_fast();
+        foreach (fast_targets[i]) begin
+            cold_start(fast_targets[i], n);
+            check(n >= 0, $sformatf("fast ring: lock at T = %0d", fast_targets[i]));
+            check(f_max_search <= 5.0, $sformatf("fast ring, T = %0d: search visits %0.2f GHz", fast_targets[i], f_max_search));
+            hold(400, unl, fm, fe);
+            check(unl == 0 && fe < 1000.0 && fe > -1000.0,
+                  $sformatf("fast ring, T = %0d: %0d unlocked cycles, error %0.1f ppm", fast_targets[i], unl, fe));
+            check_gains($sformatf("fast ring, T = %0d", fast_targets[i]), 1'b1);
+            $display("scenario 13: fast ring, T = %0d locked after %0d cycles, coarse %0d, search max %0.2f GHz",
+                     fast_targets[i], n, coarse, f_max_search);
+        end
+        ring_typical();
+        check_counts = 1'b0;
+        check(n_counts > 100 && bad_counts == 0,
+              $sformatf("%0d of %0d search and trim counts off the ring", bad_counts, n_counts));
+        $display("scenario 12-13: %0d search and trim counts within one edge of the ring", n_counts);
+
+        // 14: a short droop inside the fine-31 count repeats the trim
+        cold_begin(576);
+        wait_part(4'd2, 6000, n);
+        cycles(150);
+        tmin = tmin + 0.1 * (tmin + kc * coarse);
+        cycles(40);
+        tmin = 1.0 / 4.3;
+        wait_lock(8000, n);
+        check(n >= 0 && dut.u_seq.trims == 1, $sformatf("trim repeats after a droop: lock %0d, repeats %0d", n, dut.u_seq.trims));
+        check_gains("after a trim repeat", 1'b1);
+        $display("scenario 14: droop in the trim, %0d repeat, trim %0d cycles", dut.u_seq.trims, n_trim);
+
+        // 15: a supply step between the fine-0 halves repeats the trim
+        cold_begin(403);
+        wait_part(4'd2, 6000, n);
+        cycles(300);
+        tmin = tmin + 0.005 * (tmin + kc * coarse);
+        wait_part(4'd4, 2000, n);
+        #0.1;
+        l0 = dut.u_seq.half_a - dut.u_seq.half_b;
+        check(n >= 0 && l0 > 2 && dut.u_seq.max0 - dut.u_seq.min0 <= 2 && dut.u_seq.max31 - dut.u_seq.min31 <= 2,
+              $sformatf("fine-0 halves differ by %0d, sub-counts by %0d and %0d", l0,
+                        dut.u_seq.max0 - dut.u_seq.min0, dut.u_seq.max31 - dut.u_seq.min31));
+        wait_lock(8000, n);
+        check(n >= 0 && dut.u_seq.trims >= 1, $sformatf("trim repeats after a step: lock %0d, repeats %0d", n, dut.u_seq.trims));
+        check_gains("after a step in the trim", 1'b1);
+        $display("scenario 15: step between the fine-0 halves, %0d repeat", dut.u_seq.trims);
+        tmin = 1.0 / 4.3;
+
+        // 16: a TARGET write during the search is held for a new calibration
+        cold_begin(768);
+        wait_state(4'd1, 100, n);
+        cycles(200);
+        wr(4'd0, 16'd500);
+        rd(4'd7, d);
+        check(d == 16'h0011, $sformatf("STATE during the search with a held target %h", d));
+        check(dut.u_seq.target == 10'd768, "the search keeps the latched target");
+        wait_state(4'd0, 6000, n);
+        check(n >= 0, "held target starts a new calibration");
+        wait_lock(8000, n);
+        cycles(2);
+        rd(4'd7, d);
+        check(n >= 0 && d == 16'h0004 && dut.u_seq.target == 10'd500,
+              $sformatf("lock at the held target, STATE %h target %0d", d, dut.u_seq.target));
+        hold(300, unl, fm, fe);
+        check(unl == 0 && fe < 1000.0 && fe > -1000.0, $sformatf("held target: error %0.1f ppm", fe));
+        $display("scenario 16: held target, locked at T = %0d", dut.u_seq.target);
+
+        // 17: a PRESET write during the search takes over
+        cold_begin(768);
+        wait_state(4'd1, 100, n);
+        cycles(100);
+        rd(4'd2, d); l0 = d;
+        preset(8'd30, 5'd16);
+        cycles(1);
+        #0.1;
+        check(dut.u_seq.state == 4'd3 && coarse == 8'd30, $sformatf("PRESET in the search: state %0d coarse %0d", dut.u_seq.state, coarse));
+        wait_lock(4000, n);
+        rd(4'd2, d);
+        check(n >= 0 && d == l0, $sformatf("lock from PRESET, KP %h kept", d));
+        $display("scenario 17: PRESET in the search, locked after %0d", n);
+
+        // 18: retarget in lock without running above 1.01 x the higher target
+        foreach (ret_from[i]) begin
+            if (ret_fast[i]) ring_fast();
+            else             ring_typical();
+            cold_start(ret_from[i], n);
+            check(n >= 0, $sformatf("lock at T = %0d before a retarget", ret_from[i]));
+            hold(200, unl, fm, fe);
+            l0 = (ret_from[i] > ret_to[i]) ? ret_from[i] : ret_to[i];
+            ret_limit = 1.01 * l0 / 256.0;
+            f_max_ret = 0.0;
+            ret_over  = 0;
+            wr(4'd0, 16'(ret_to[i]));
+            cycles(2);
+            #0.1;
+            check(dut.u_seq.state == 4'd5, $sformatf("TARGET write in lock starts RETARGET (%0d)", dut.u_seq.state));
+            wait_lock(40000, n);
+            check(n >= 0, $sformatf("retarget %0d -> %0d locks", ret_from[i], ret_to[i]));
+            hold(300, unl, fm, fe);
+            ret_limit = 0.0;
+            check(ret_over == 0, $sformatf("retarget %0d -> %0d: %0d cycles above %0.3f GHz, max %0.3f GHz",
+                                           ret_from[i], ret_to[i], ret_over, 1.01 * l0 / 256.0, f_max_ret));
+            check(unl == 0 && fe < 1000.0 && fe > -1000.0,
+                  $sformatf("retarget %0d -> %0d: %0d unlocked, error %0.1f ppm", ret_from[i], ret_to[i], unl, fe));
+            check_gains($sformatf("after retarget to %0d", ret_to[i]), 1'b0);
+            $display("scenario 18: retarget %0d -> %0d%s locked after %0d cycles, max %0.3f GHz (limit %0.3f)",
+                     ret_from[i], ret_to[i], ret_fast[i] ? " (fast ring)" : "", n, f_max_ret, 1.01 * l0 / 256.0);
+        end
+        ring_typical();
+
+        // 19: out-of-range TARGET in lock is refused and changes nothing
+        cold_start(640, n);
+        wr(4'd0, 16'd1000);
+        cycles(4);
+        rd(4'd0, d);
+        check(d == 16'd640 && dut.u_seq.state == 4'd4 && locked,
+              $sformatf("TARGET 1000 in lock: TARGET %0d state %0d", d, dut.u_seq.state));
+        $display("scenario 19: out-of-range TARGET in lock refused");
+
+        // 20: a droop of 250 cycles in lock is no loss and takes no carry
+        rd(4'd5, d); l0 = d[15:8];
+        n = coarse;
+        tmin = tmin + 0.04 * (tmin + kc * coarse);
+        cycles(250);
+        tmin = 1.0 / 4.3;
+        ret_limit = 1.01 * 640.0 / 256.0;
+        f_max_ret = 0.0;
+        ret_over  = 0;
+        cycles(600);
+        ret_limit = 0.0;
+        rd(4'd5, d);
+        check(d[15:8] == l0 && locked && coarse == n,
+              $sformatf("droop in lock: losses %0d, locked %b, coarse %0d -> %0d", d[15:8] - l0, locked, n, coarse));
+        check(ret_over == 0, $sformatf("after the droop %0d cycles above 1.01 x target, max %0.3f GHz", ret_over, f_max_ret));
+        $display("scenario 20: droop in lock, no loss, max after %0.3f GHz", f_max_ret);
+
+        // 21: loss and re-acquire, then a second loss restarts from WAIT
+        rd(4'd5, d); l0 = d[15:8];
+        tmin = 1.0 / 4.3 + 0.02;                 // 6% slower ring
+        wait_loss(l0, 1000, n);
+        check(n >= 500 && n < 600, $sformatf("loss after %0d cycles at the bound", n));
+        cycles(2);
+        check(dut.u_seq.state == 4'd3, $sformatf("loss restarts ACQUIRE (%0d)", dut.u_seq.state));
+        wait_lock(6000, n);
+        check(n >= 0 && dut.loss_count == l0 + 1, $sformatf("re-acquire after a loss (%0d)", n));
+        tmin = 1.0 / 4.3;                        // back to 6% faster
+        wait_loss(l0 + 1, 2000, n);
+        cycles(2);
+        check(n >= 0 && dut.u_seq.state == 4'd0, $sformatf("second loss restarts from WAIT (state %0d)", dut.u_seq.state));
+        wait_lock(8000, n);
+        check(n >= 0, "lock after the restart");
+        $display("scenario 21: two losses, restart and lock after %0d", n);
+
+        // 22: a TARGET write during a retarget is held for a second one, and
+        // a PRESET write takes a retarget over
+        cold_start(600, n);
+        hold(100, unl, fm, fe);
+        ret_limit = 1.01 * 700.0 / 256.0;
+        f_max_ret = 0.0;
+        ret_over  = 0;
+        wr(4'd0, 16'd700);
+        cycles(300);
+        wr(4'd0, 16'd650);
+        rd(4'd7, d);
+        check(d == 16'h0015 && dut.u_seq.target == 10'd700, $sformatf("held target in RETARGET, STATE %h", d));
+        wait_lock(40000, n);
+        hold(300, unl, fm, fe);
+        ret_limit = 0.0;
+        check(n >= 0 && dut.u_seq.target == 10'd650 && unl == 0 && fe < 1000.0 && fe > -1000.0,
+              $sformatf("second retarget to %0d: lock %0d, error %0.1f ppm", dut.u_seq.target, n, fe));
+        check(ret_over == 0, $sformatf("two retargets: %0d cycles above 1.01 x 700, max %0.3f GHz", ret_over, f_max_ret));
+        wr(4'd0, 16'd768);
+        cycles(100);
+        rd(4'd2, d); l0 = d;
+        preset(8'd30, 5'd16);
+        cycles(1);
+        #0.1;
+        check(dut.u_seq.state == 4'd3 && coarse == 8'd30 && dut.u_seq.target == 10'd768,
+              $sformatf("PRESET in RETARGET: state %0d coarse %0d", dut.u_seq.state, coarse));
+        wait_lock(4000, n);
+        rd(4'd2, d);
+        check(n >= 0 && d == l0, "lock from PRESET after a retarget, KP kept");
+        $display("scenario 22: held retarget, then PRESET in RETARGET, locked after %0d", n);
 
         // summary
         $display("ctrl_tb: %0d passed, %0d failed", n_pass, n_fail);

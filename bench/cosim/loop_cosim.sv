@@ -125,6 +125,8 @@ module loop_cosim (
     // rst_n is low for reference edges 0 and 1. TARGET, KP, KI, SPAN and
     // PRESET are written at edges 4 to 8, and the loop restarts from the
     // presets at edge 9 (RESTART_EDGE), where p0 is deposited 1 ps later.
+    // The sequencer is still in its 16-cycle WAIT step then, and the PRESET
+    // write takes it straight to ACQUIRE, so no search or trim runs.
     integer edge_n = 0;
 
     always @(posedge clk_ref) begin

@@ -1,0 +1,608 @@
+// ----------------------------------------------------------------------------
+// ctrl_seq.sv  Start-up sequencer, band search, trim and retarget
+// ----------------------------------------------------------------------------
+`timescale 1ns/1ps
+module ctrl_seq (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [2:0]  c,
+    input  logic [9:0]  target_reg,
+    input  logic        target_write,
+    input  logic        restart,
+    input  logic        locked,
+    input  logic        loss,
+    input  logic [7:0]  coarse,
+    output logic [3:0]  state,
+    output logic        held,
+    output logic [9:0]  target,
+    output logic        load,
+    output logic [7:0]  load_coarse,
+    output logic [4:0]  load_fine,
+    output logic        open,
+    output logic        bound,
+    output logic        cal_fail,
+    output logic        cal_write,
+    output logic        cal_span_write,
+    output logic [5:0]  kp_mant,
+    output logic [3:0]  kp_shift,
+    output logic [5:0]  ki_mant,
+    output logic [3:0]  ki_shift,
+    output logic [4:0]  span,
+    output logic [15:0] gain
+);
+    // ---- Constants ---------------------------------------------------------
+    // sequencer states, read in STATE[3:0]
+    localparam logic [3:0] S_WAIT   = 4'd0;
+    localparam logic [3:0] S_SEARCH = 4'd1;
+    localparam logic [3:0] S_TRIM   = 4'd2;
+    localparam logic [3:0] S_ACQ    = 4'd3;
+    localparam logic [3:0] S_LOCK   = 4'd4;
+    localparam logic [3:0] S_RET    = 4'd5;
+    localparam logic [3:0] S_FAIL   = 4'd6;
+
+    // steps inside a state
+    localparam logic [3:0] P_NONE   = 4'd0;
+    localparam logic [3:0] P_TRIM0A = 4'd1;
+    localparam logic [3:0] P_TRIM31 = 4'd2;
+    localparam logic [3:0] P_TRIM0B = 4'd3;
+    localparam logic [3:0] P_EVAL   = 4'd4;
+    localparam logic [3:0] P_KP     = 4'd5;
+    localparam logic [3:0] P_KI     = 4'd6;
+    localparam logic [3:0] P_SPAN   = 4'd7;
+    localparam logic [3:0] P_FINE   = 4'd8;
+    localparam logic [3:0] P_WALK   = 4'd9;
+
+    // timing, cycles
+    localparam int WAIT_CYCLES = 16;
+    localparam int SUB_CYCLES  = 112;     // trim sub-count
+    localparam int WALK_CYCLES = 128;     // retarget trial
+    localparam int TRIM_TRIES  = 4;
+    localparam int LOSS_SPAN   = 25000;   // two losses inside restart from WAIT
+
+    // Gain numerators. Kp = 52.08/GAIN in 2^-16 and Ki = Kp*2*pi*0.2 MHz/fref
+    // in 2^-24. SPAN = dcount*27776/(600*GAIN) in 2^-8, dcount being the
+    // count step between the last two search trials.
+    localparam logic [27:0] KP_NUM   = 28'd3413115;
+    localparam logic [27:0] KI_NUM   = 28'd4391984;
+    localparam logic [13:0] SPAN_NUM = 14'd11851;
+
+    // search steps and windows
+    function automatic logic [7:0] search_step(input logic [3:0] trial);
+        case (trial)
+            4'd0:    search_step = 8'd72;
+            4'd1:    search_step = 8'd40;
+            4'd2:    search_step = 8'd22;
+            4'd3:    search_step = 8'd12;
+            4'd4:    search_step = 8'd7;
+            4'd5:    search_step = 8'd4;
+            4'd6:    search_step = 8'd2;
+            default: search_step = 8'd1;
+        endcase
+    endfunction
+
+    function automatic logic [9:0] search_window(input logic [3:0] trial);
+        case (trial)
+            4'd0:    search_window = 10'd8;
+            4'd1:    search_window = 10'd20;
+            4'd2:    search_window = 10'd34;
+            4'd3:    search_window = 10'd57;
+            4'd4:    search_window = 10'd170;
+            4'd5:    search_window = 10'd150;
+            4'd6:    search_window = 10'd300;
+            default: search_window = 10'd600;
+        endcase
+    endfunction
+
+    // Mantissa and shift nearest to q*2^-frac, the smallest shift with a
+    // mantissa of 32 or more. Gains below 32*2^-15 keep shift 15.
+    function automatic logic [9:0] normalise(input logic [27:0] q, input int frac);
+        logic [27:0] m;
+        logic [3:0]  s_best;
+        logic [27:0] m_best;
+        s_best = 4'd15;
+        m_best = ((q >> (frac - 16)) + 28'd1) >> 1;
+        for (int s = 14; s >= 0; s--) begin
+            m = ((q >> (frac - s - 1)) + 28'd1) >> 1;
+            if (m >= 28'd32) begin
+                s_best = 4'(s);
+                m_best = m;
+            end
+        end
+        if (m_best > 28'd63)
+            m_best = 28'd63;
+        normalise = {s_best, m_best[5:0]};
+    endfunction
+
+    // ---- Registers ---------------------------------------------------------
+    logic [3:0]  part;
+    logic        cold, retry, acq_bounded, recent;
+    logic [4:0]  wait_cnt;
+    logic [14:0] loss_timer;
+    logic [2:0]  trims;
+
+    // measurement engine
+    logic        measuring;
+    logic [2:0]  settle;
+    logic [9:0]  wlen, wleft;
+    logic [3:0]  sleft;
+    logic [12:0] acc, count;
+    logic        sub_end, meas_end;
+
+    // search and walk
+    logic [3:0]  trial;
+    logic [7:0]  code, code_fin, code_trim;
+    logic [12:0] n_last, n_prev;
+    logic [7:0]  c_last, c_prev;
+    logic        probe, dir_slow, have_prev;
+
+    // trim
+    logic [9:0]  min0, max0, min31, max31;
+    logic [11:0] half_a, half_b;
+    logic [12:0] n31;
+    logic [13:0] n0;
+    logic signed [14:0] gain_s;
+    logic        spread_bad, outside;
+    logic [4:0]  fine_start;
+    logic [9:0]  kp_word, ki_word, norm16, norm24;
+    logic        span_valid, span_over;
+
+    // divider
+    logic        div_start, div_done;
+    logic [27:0] dividend, quotient;
+    logic [15:0] divisor, gain2;
+    logic [12:0] dcount;
+    logic [19:0] span_full;
+    logic [20:0] fine_num;
+
+    // ---- Combinational -----------------------------------------------------
+    // The trim and search run with the loop open. While locked, and in
+    // ACQUIRE after a retarget or a loss, p is bounded.
+    assign open     = !(state == S_ACQ || state == S_LOCK);
+    assign bound    = locked || (state == S_ACQ && acq_bounded);
+    assign cal_fail = (state == S_FAIL);
+
+    // count of the current sub-window, including this cycle
+    assign count    = acc + 13'(c);
+    assign sub_end  = measuring && (settle == 3'd0) && (wleft == 10'd1);
+    assign meas_end = sub_end && (sleft == 4'd0);
+
+    // trim results
+    assign n0         = 14'(half_a) + 14'(half_b);
+    assign gain_s     = $signed({1'b0, n0}) - $signed({2'b0, n31});
+    assign spread_bad = (max0 - min0 > 10'd2) || (max31 - min31 > 10'd2) ||
+                        (half_a > half_b + 12'd2) || (half_b > half_a + 12'd2);
+    assign outside    = (15'(n31) * 15'd2 > 15'(target) * 15'd7) ||
+                        (15'(n0) * 15'd2 < 15'(target) * 15'd7);
+
+    // divider operands
+    assign dcount   = (n_last > n_prev) ? n_last - n_prev : n_prev - n_last;
+    assign fine_num = (15'(n0) * 15'd2 > 15'(target) * 15'd7) ?
+                      21'(15'(n0) * 15'd2 - 15'(target) * 15'd7) * 21'd31 : 21'd0;
+    assign gain2    = {gain[14:0], 1'b0};
+    always_comb begin
+        case (part)
+            P_KP:    begin dividend = KP_NUM;                          divisor = gain;          end
+            P_KI:    begin dividend = KI_NUM;                          divisor = gain;          end
+            P_SPAN:  begin dividend = 28'(dcount) * 28'(SPAN_NUM);     divisor = gain;          end
+            default: begin dividend = 28'(fine_num) + 28'(gain);       divisor = gain2;         end
+        endcase
+    end
+    assign span_full  = 20'((quotient + 28'd128) >> 8);
+    assign fine_start = (quotient > 28'd31) ? 5'd31 : 5'(quotient);
+    assign norm16     = normalise(quotient, 16);
+    assign norm24     = normalise(quotient, 24);
+
+    ctrl_div #(.DW(28), .VW(16)) u_div (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (div_start),
+        .dividend (dividend),
+        .divisor  (divisor),
+        .done     (div_done),
+        .quotient (quotient)
+    );
+
+    // ---- Sequencer ---------------------------------------------------------
+    // a measurement: new codes, four cycles until the count shows them,
+    // then subs windows of win cycles
+    task automatic measure(input logic [7:0] code_in, input logic [4:0] fine_in,
+                           input logic [9:0] win, input logic [3:0] subs);
+        load        <= 1'b1;
+        load_coarse <= code_in;
+        load_fine   <= fine_in;
+        measuring   <= 1'b1;
+        settle      <= 3'd4;
+        wlen        <= win;
+        wleft       <= win;
+        sleft       <= subs - 4'd1;
+        acc         <= '0;
+    endtask
+
+    // the trim at code_in
+    task automatic trim(input logic [7:0] code_in);
+        part      <= P_TRIM0A;
+        code_trim <= code_in;
+        min0      <= '1;
+        max0      <= '0;
+        min31     <= '1;
+        max31     <= '0;
+        half_a    <= '0;
+        half_b    <= '0;
+        n31       <= '0;
+        measure(code_in, 5'd0, 10'(SUB_CYCLES), 4'd4);
+    endtask
+
+    // a new calibration from code 128
+    task automatic cold_start(input logic fresh);
+        state       <= S_WAIT;
+        part        <= P_NONE;
+        cold        <= 1'b1;
+        wait_cnt    <= '0;
+        measuring   <= 1'b0;
+        load        <= 1'b1;
+        load_coarse <= 8'd128;
+        load_fine   <= 5'd16;
+        if (fresh)
+            retry <= 1'b0;
+    endtask
+
+    // a retarget walk from code_in at fine 31, first one code slower to
+    // learn the step size
+    task automatic retarget(input logic [7:0] code_in);
+        state     <= S_RET;
+        part      <= P_WALK;
+        cold      <= 1'b0;
+        retry     <= 1'b0;
+        trims     <= '0;
+        held      <= 1'b0;
+        target    <= target_reg;
+        dir_slow  <= 1'b0;
+        have_prev <= 1'b0;
+        probe     <= (code_in != 8'd255);
+        code      <= (code_in != 8'd255) ? code_in + 8'd1 : code_in;
+        measure((code_in != 8'd255) ? code_in + 8'd1 : code_in, 5'd31, 10'(WALK_CYCLES), 4'd1);
+    endtask
+
+    // a failed calibration repeats once
+    task automatic cal_failed();
+        if (held) begin
+            if (cold) cold_start(1'b1);
+            else      retarget(code_fin);
+        end else if (!retry) begin
+            retry <= 1'b1;
+            trims <= '0;
+            if (cold) cold_start(1'b0);
+            else      trim(code_trim);
+        end else begin
+            state <= S_FAIL;
+            part  <= P_NONE;
+        end
+    endtask
+
+    // calibration done, close the loop
+    task automatic cal_done(input logic [4:0] fine_in);
+        if (held) begin
+            if (cold) cold_start(1'b1);
+            else      retarget(code_fin);
+        end else begin
+            cal_write      <= 1'b1;
+            cal_span_write <= cold && span_valid;
+            state          <= S_ACQ;
+            part           <= P_NONE;
+            acq_bounded    <= !cold;
+            retry          <= 1'b0;
+            load           <= 1'b1;
+            load_coarse    <= code_fin;
+            load_fine      <= fine_in;
+        end
+    endtask
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= S_WAIT;
+            part           <= P_NONE;
+            held           <= 1'b0;
+            target         <= 10'd768;
+            load           <= 1'b0;
+            load_coarse    <= 8'd128;
+            load_fine      <= 5'd16;
+            cal_write      <= 1'b0;
+            cal_span_write <= 1'b0;
+            kp_mant        <= 6'd40;
+            kp_shift       <= 4'd6;
+            ki_mant        <= 6'd51;
+            ki_shift       <= 4'd14;
+            span           <= 5'd12;
+            gain           <= '0;
+            cold           <= 1'b1;
+            retry          <= 1'b0;
+            acq_bounded    <= 1'b0;
+            recent         <= 1'b0;
+            wait_cnt       <= '0;
+            loss_timer     <= '0;
+            trims          <= '0;
+            measuring      <= 1'b0;
+            settle         <= '0;
+            wlen           <= '0;
+            wleft          <= '0;
+            sleft          <= '0;
+            acc            <= '0;
+            trial          <= '0;
+            code           <= 8'd128;
+            code_fin       <= 8'd128;
+            code_trim      <= 8'd128;
+            n_last         <= '0;
+            n_prev         <= '0;
+            c_last         <= '0;
+            c_prev         <= '0;
+            probe          <= 1'b0;
+            dir_slow       <= 1'b0;
+            have_prev      <= 1'b0;
+            min0           <= '0;
+            max0           <= '0;
+            min31          <= '0;
+            max31          <= '0;
+            half_a         <= '0;
+            half_b         <= '0;
+            n31            <= '0;
+            span_valid     <= 1'b0;
+            span_over      <= 1'b0;
+            kp_word        <= '0;
+            ki_word        <= '0;
+            div_start      <= 1'b0;
+        end else begin
+            load      <= 1'b0;
+            cal_write <= 1'b0;
+            div_start <= 1'b0;
+
+            // two losses inside LOSS_SPAN cycles
+            if (recent) begin
+                if (loss_timer == 15'(LOSS_SPAN - 1))
+                    recent <= 1'b0;
+                else
+                    loss_timer <= loss_timer + 15'd1;
+            end
+
+            // measurement engine
+            if (measuring) begin
+                if (settle != 3'd0)
+                    settle <= settle - 3'd1;
+                else if (wleft != 10'd1) begin
+                    acc   <= count;
+                    wleft <= wleft - 10'd1;
+                end else if (sleft != 4'd0) begin
+                    acc   <= '0;
+                    wleft <= wlen;
+                    sleft <= sleft - 4'd1;
+                end else
+                    measuring <= 1'b0;
+            end
+
+            // trim sub-counts
+            if (sub_end) begin
+                case (part)
+                    P_TRIM0A, P_TRIM0B: begin
+                        if (count[9:0] < min0) min0 <= count[9:0];
+                        if (count[9:0] > max0) max0 <= count[9:0];
+                        if (part == P_TRIM0A) half_a <= half_a + 12'(count);
+                        else                  half_b <= half_b + 12'(count);
+                    end
+                    P_TRIM31: begin
+                        if (count[9:0] < min31) min31 <= count[9:0];
+                        if (count[9:0] > max31) max31 <= count[9:0];
+                        n31 <= n31 + count;
+                    end
+                    default: ;
+                endcase
+            end
+
+            if (restart) begin
+                // PRESET write, the loop runs from the written codes
+                state       <= S_ACQ;
+                part        <= P_NONE;
+                measuring   <= 1'b0;
+                held        <= 1'b0;
+                target      <= target_reg;
+                acq_bounded <= 1'b0;
+                retry       <= 1'b0;
+                cold        <= 1'b1;
+            end else if (loss && (state == S_ACQ || state == S_LOCK)) begin
+                // a loss restarts ACQUIRE, a second one the whole sequence
+                if (recent) begin
+                    recent <= 1'b0;
+                    cold_start(1'b1);
+                end else begin
+                    recent      <= 1'b1;
+                    loss_timer  <= '0;
+                    state       <= S_ACQ;
+                    acq_bounded <= acq_bounded || (state == S_LOCK);
+                end
+            end else if (target_write && state != S_WAIT) begin
+                // target change
+                case (state)
+                    S_SEARCH, S_TRIM, S_RET: held <= 1'b1;
+                    S_LOCK:                  retarget(coarse);
+                    S_ACQ: begin
+                        if (acq_bounded) retarget(coarse);
+                        else             cold_start(1'b1);
+                    end
+                    default:                 cold_start(1'b1);
+                endcase
+            end else begin
+                case (state)
+                    // ring start, synchroniser fill
+                    S_WAIT: begin
+                        if (wait_cnt == 5'(WAIT_CYCLES - 1)) begin
+                            state  <= S_SEARCH;
+                            held   <= 1'b0;
+                            target <= target_reg;
+                            trial  <= '0;
+                            code   <= 8'd128;
+                            measure(8'd128, 5'd16, search_window(4'd0), 4'd1);
+                        end else
+                            wait_cnt <= wait_cnt + 5'd1;
+                    end
+
+                    // Redundant band search, a fast ring moves to a larger
+                    // code. The last two trials sit on adjacent codes.
+                    S_SEARCH: begin
+                        if (meas_end) begin
+                            logic [7:0] next;
+                            if ({count, 8'd0} > 21'(target) * 21'(search_window(trial)))
+                                next = (code > 8'd255 - search_step(trial)) ? 8'd255 : code + search_step(trial);
+                            else
+                                next = (code < search_step(trial)) ? 8'd0 : code - search_step(trial);
+                            n_prev <= n_last;
+                            n_last <= count;
+                            c_prev <= c_last;
+                            c_last <= code;
+                            code   <= next;
+                            if (trial == 4'd8) begin
+                                state    <= S_TRIM;
+                                code_fin <= next;
+                                trims    <= '0;
+                                trim(next);
+                            end else begin
+                                trial <= trial + 4'd1;
+                                measure(next, 5'd16, search_window(trial + 4'd1), 4'd1);
+                            end
+                        end
+                    end
+
+                    // trim, then gains, in TRIM or RETARGET
+                    S_TRIM, S_RET: begin
+                        case (part)
+                            // Walk at fine 31 from the slow side. A trial of
+                            // 128 cycles holds 192 to 384 edges. A faster step
+                            // is taken only while the count, the last step and
+                            // 3 edges of count uncertainty stay under
+                            // T*(1 + 1/128), so the next code runs at most
+                            // 0.8% above the new target, which is never above
+                            // the higher of the two targets.
+                            P_WALK: if (meas_end) begin
+                                logic [12:0] delta;
+                                logic        step_ok;
+                                delta   = !have_prev ? count >> 5 :
+                                          (count > n_last) ? count - n_last : 13'd0;
+                                step_ok = (code != 8'd0) &&
+                                          (15'(count + delta + 13'd3) * 15'd2 <=
+                                           15'(target) + 15'(target >> 7));
+                                n_last    <= count;
+                                have_prev <= 1'b1;
+                                if (probe) begin
+                                    // the slower probe done, back to the
+                                    // starting code
+                                    probe <= 1'b0;
+                                    code  <= code - 8'd1;
+                                    measure(code - 8'd1, 5'd31, 10'(WALK_CYCLES), 4'd1);
+                                end else if ({count, 1'b0} > 14'(target)) begin
+                                    // fast at fine 31, one code slower
+                                    dir_slow <= 1'b1;
+                                    if (code == 8'd255) begin
+                                        code_fin <= code;
+                                        trim(code);
+                                    end else begin
+                                        code <= code + 8'd1;
+                                        measure(code + 8'd1, 5'd31, 10'(WALK_CYCLES), 4'd1);
+                                    end
+                                end else if (!dir_slow && step_ok) begin
+                                    code <= code - 8'd1;
+                                    measure(code - 8'd1, 5'd31, 10'(WALK_CYCLES), 4'd1);
+                                end else begin
+                                    // final code, trim two codes slower
+                                    code_fin <= code;
+                                    trim((code > 8'd253) ? 8'd255 : code + 8'd2);
+                                end
+                            end
+
+                            P_TRIM0A: if (meas_end) begin
+                                part <= P_TRIM31;
+                                measure(code_trim, 5'd31, 10'(SUB_CYCLES), 4'd8);
+                            end
+
+                            P_TRIM31: if (meas_end) begin
+                                part <= P_TRIM0B;
+                                measure(code_trim, 5'd0, 10'(SUB_CYCLES), 4'd4);
+                            end
+
+                            P_TRIM0B: if (meas_end)
+                                part <= P_EVAL;
+
+                            P_EVAL: begin
+                                gain <= gain_s[14] ? 16'd0 : 16'(gain_s);
+                                if (spread_bad) begin
+                                    // a disturbed count repeats the trim
+                                    if (trims == 3'(TRIM_TRIES - 1))
+                                        cal_failed();
+                                    else begin
+                                        trims <= trims + 3'd1;
+                                        trim(code_trim);
+                                    end
+                                end else if (gain_s <= 0)
+                                    cal_failed();
+                                else if (cold && outside && (!retry ||
+                                         code_trim == 8'd0 || code_trim == 8'd255))
+                                    cal_failed();
+                                else begin
+                                    part      <= P_KP;
+                                    div_start <= 1'b1;
+                                end
+                            end
+
+                            P_KP: if (div_done) begin
+                                kp_word   <= norm16;
+                                part      <= P_KI;
+                                div_start <= 1'b1;
+                            end
+
+                            P_KI: if (div_done) begin
+                                ki_word <= norm24;
+                                if (cold) begin
+                                    part      <= P_SPAN;
+                                    div_start <= 1'b1;
+                                end else begin
+                                    // retarget keeps SPAN
+                                    kp_mant  <= kp_word[5:0];
+                                    kp_shift <= kp_word[9:6];
+                                    ki_mant  <= norm24[5:0];
+                                    ki_shift <= norm24[9:6];
+                                    cal_done(5'd31);
+                                end
+                            end
+
+                            P_SPAN: if (div_done) begin
+                                // clamped search codes give no step
+                                part       <= P_FINE;
+                                div_start  <= 1'b1;
+                                span_valid <= (c_last != c_prev);
+                                span_over  <= (span_full > 20'd31);
+                                span       <= (span_full == 20'd0) ? 5'd1 :
+                                              (span_full > 20'd31) ? 5'd31 : 5'(span_full);
+                            end
+
+                            P_FINE: if (div_done) begin
+                                kp_mant    <= kp_word[5:0];
+                                kp_shift   <= kp_word[9:6];
+                                ki_mant    <= ki_word[5:0];
+                                ki_shift   <= ki_word[9:6];
+                                // a span over 31 codes is a fine range under one
+                                // coarse step
+                                if (span_valid && span_over)
+                                    cal_failed();
+                                else
+                                    cal_done(fine_start);
+                            end
+
+                            default: ;
+                        endcase
+                    end
+
+                    // acquire until the lock detector is satisfied
+                    S_ACQ: if (locked) state <= S_LOCK;
+
+                    default: ;
+                endcase
+            end
+        end
+    end
+endmodule
