@@ -11,7 +11,6 @@ RTL_MK_SAVED_GOAL := $(.DEFAULT_GOAL)
 # tools
 IVERILOG ?= iverilog
 VVP      ?= vvp
-NGSPICE  ?= ngspice
 YOSYS    ?= yosys
 
 # sources and outputs
@@ -20,9 +19,8 @@ RTL_TB        := tb/ctrl_tb.sv
 RTL_COSIM_SV  := bench/cosim/loop_cosim.sv
 RTL_COSIM_VVP := build/cosim/loop_cosim.vvp
 RTL_TB_VVP    := build/rtl/ctrl_tb.vvp
-RTL_BEHAV_SP  := bench/loop_behav.sp
 
-.PHONY: cosim rtl-test behav-loop rtl-lint
+.PHONY: cosim rtl-test rtl-lint
 
 # cosim wrapper
 cosim: $(RTL_COSIM_VVP)
@@ -42,15 +40,6 @@ rtl-test: $(RTL_TB_VVP)
 # lint and synthesis
 rtl-lint:
 	$(YOSYS) -q -p "read_slang $(RTL_SRCS) --top clockgen_ctrl; synth -top clockgen_ctrl"
-
-# ngspice runs in build/behav; the deck finds ../cosim/loop_cosim.vvp and
-# writes loop_presets.txt and loop_log.txt there.
-behav-loop: $(RTL_COSIM_VVP)
-	@mkdir -p build/behav
-	@cd build/behav && $(NGSPICE) -b ../../$(RTL_BEHAV_SP) > loop_behav.log 2>&1 \
-	  || { tail -20 loop_behav.log; echo "behav-loop: ngspice failed, see build/behav/loop_behav.log"; exit 1; }
-	@grep -E '^(unlocked_cycles|lock_cycle|final_coarse|fine_mean|freq_error_pct) = ' build/behav/loop_behav.log \
-	  || { echo "behav-loop: no figures in build/behav/loop_behav.log"; exit 1; }
 
 # restore the default goal
 .DEFAULT_GOAL := $(RTL_MK_SAVED_GOAL)

@@ -60,8 +60,8 @@ module loop_cosim (
     // File names take '+' or ':' after the key because ngspice's parameter
     // pass breaks "key=name" strings inside a .model line. The '=' form also
     // works from a plain vvp command line, and numbers may use '='.
-    // {param} expressions are not substituted inside sim_args strings, so
-    // loop_behav.sp writes its .param values to a presets file.
+    // {param} expressions are not substituted inside sim_args strings, so a
+    // deck that takes its settings from .param values writes a presets file.
     integer target = 768, coarse0 = 128, fine0 = 16;
     integer kp_m = 40, kp_s = 6, ki_m = 51, ki_s = 14, span = 12, p0 = 0;
     reg [8*256-1:0] fname;
