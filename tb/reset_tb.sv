@@ -1,0 +1,94 @@
+// ----------------------------------------------------------------------------
+// reset_tb.sv  Unknown outputs of clockgen_ctrl after reset
+// ----------------------------------------------------------------------------
+`timescale 1ns/1ps
+module reset_tb;
+    // ---- DUT ---------------------------------------------------------------
+    logic        clk_ref    = 1'b0;
+    logic        rst_n      = 1'b1;
+    logic [2:0]  count_gray = 3'd0;
+    logic [3:0]  reg_addr   = 4'd0;
+    logic [15:0] reg_wdata  = 16'd0;
+    logic        reg_write  = 1'b0;
+    logic [7:0]  coarse;
+    logic [30:0] fine_therm;
+    logic        locked, cal_fail;
+    logic [15:0] reg_rdata;
+
+    always #2.0 clk_ref = ~clk_ref;
+
+    clockgen_ctrl dut (
+        .clk_ref    (clk_ref),
+        .rst_n      (rst_n),
+        .count_gray (count_gray),
+        .coarse     (coarse),
+        .fine_therm (fine_therm),
+        .locked     (locked),
+        .cal_fail   (cal_fail),
+        .reg_addr   (reg_addr),
+        .reg_wdata  (reg_wdata),
+        .reg_write  (reg_write),
+        .reg_rdata  (reg_rdata)
+    );
+
+    // ---- Count input -------------------------------------------------------
+    // three prescaled edges a cycle once counting, as a ring near 3 GHz
+    logic [2:0] count   = 3'd0;
+    bit         running = 1'b0;
+
+    always @(negedge clk_ref)
+        if (running) begin
+            count      = count + 3'd3;
+            count_gray = count ^ (count >> 1);
+        end
+
+    // ---- Unknown bits ------------------------------------------------------
+    int unknown = 0;
+    int checked = 0;
+
+    task automatic tally(input string when, input string name, input logic [31:0] value,
+                         input int width);
+        for (int i = 0; i < width; i++) begin
+            checked++;
+            if (value[i] === 1'bx || value[i] === 1'bz) begin
+                unknown++;
+                $display("unknown: %s %s[%0d] = %b", when, name, i, value[i]);
+            end
+        end
+    endtask
+
+    // Each address is held for a whole cycle, so a registered read is
+    // counted as well as a combinational one.
+    task automatic sweep(input string when);
+        tally(when, "coarse", 32'(coarse), 8);
+        tally(when, "fine_therm", 32'(fine_therm), 31);
+        tally(when, "locked", 32'(locked), 1);
+        tally(when, "cal_fail", 32'(cal_fail), 1);
+        for (int addr = 0; addr < 16; addr++) begin
+            @(negedge clk_ref);
+            reg_addr = 4'(addr);
+            @(negedge clk_ref);
+            tally(when, $sformatf("reg_rdata@%0d", addr), 32'(reg_rdata), 16);
+        end
+    endtask
+
+    // ---- Sequence ----------------------------------------------------------
+    initial begin
+        // asynchronous assert with the clock running
+        #1.0;
+        rst_n = 1'b0;
+        repeat (4) @(posedge clk_ref);
+        sweep("in reset");
+
+        // release, count running
+        @(negedge clk_ref);
+        running = 1'b1;
+        rst_n   = 1'b1;
+        repeat (8) @(posedge clk_ref);
+        sweep("after release");
+
+        $display("checked_bits = %0d", checked);
+        $display("unknown_outputs = %0d", unknown);
+        $finish(0);
+    end
+endmodule
