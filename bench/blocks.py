@@ -1,0 +1,425 @@
+# ----------------------------------------------------------------------------
+# blocks.py  Transistor block measurements for the model fit
+# ----------------------------------------------------------------------------
+
+import json
+
+import numpy as np
+
+import sim
+import waves
+
+FINE_UNITS = 31
+
+# ring settings as (coarse, fine)
+FIT = ([(code, 0) for code in (0, 1, 2, 4, 8, 16, 32, 64, 85, 128, 170, 255)] +
+       [(code, 31) for code in (0, 64, 128, 192)])
+SUPPLY = [(0, 0), (32, 0), (64, 31), (128, 0), (192, 31)]
+SPREAD = [(6, 24), (31, 8), (52, 20), (71, 4), (105, 28), (150, 16), (189, 12), (240, 16)]
+EDGE_HZ = (3.0e9, 1.5e9)
+
+STEP     = 3.3e-12
+STARTUP  = 1.0e-9
+SETTLE   = 0.8          # periods after a code change
+WINDOW   = 3.1          # periods measured, at least three rising edges
+MARGIN   = 1.25         # on a fitted period estimate
+
+# pessimistic period bounds in ns, linear in the coarse code
+SLOW_T0, SLOW_SLOPE = 0.30, 0.0075
+FAST_T0, FAST_SLOPE = 0.12, 0.0026
+
+# reference and synchroniser runs
+REF_PERIOD   = 4e-9
+REF_DELAY    = 1e-9
+CHAIN_STOP   = 9.6e-9
+SKIP         = 2e-9
+SETUP_DELAY  = 0.3e-9
+SETUP_LOOK   = 0.35e-9
+SETUP_STOP   = 0.75e-9
+SETUP_STEP   = 2e-12
+SETUP_SPAN   = (-100e-12, 120e-12)
+SETUP_COPIES = 8
+
+
+# ----------------------------------------------------------------------------
+# Ring periods
+# ----------------------------------------------------------------------------
+
+def slow_period(code, fine=0):
+    return 1e-9 * (SLOW_T0 + SLOW_SLOPE * code)
+
+
+def fast_period(code, fine=0):
+    return 1e-9 * (FAST_T0 + FAST_SLOPE * code)
+
+
+def code_lines(rows, starts, vdd):
+    lines = []
+    for bit in range(8):
+        levels = [(code >> bit) & 1 for code, _ in rows]
+        lines.append(f"vc{bit} cs{bit} 0 {sim.code_wave(levels, starts, vdd)}")
+        lines.append(f"rc{bit} cs{bit} c{bit} 500")
+        lines.append(f"cwc{bit} c{bit} 0 {{wire_ff*1f*cap_scale}}")
+    for unit in range(FINE_UNITS):
+        levels = [1 if unit < fine else 0 for _, fine in rows]
+        lines.append(f"vf{unit} fs{unit} 0 {sim.code_wave(levels, starts, vdd)}")
+        lines.append(f"rf{unit} fs{unit} f{unit} 1k")
+        lines.append(f"cwf{unit} f{unit} 0 {{wire_ff*1f*cap_scale}}")
+    return lines
+
+
+def ring_deck(corner, name, rows, supply, slow, fast):
+    """Ring with its real loads, settings stepped inside one transient.
+
+    slow and fast bound the period of a setting: slow sets its dwell, fast
+    the time step.
+    """
+    starts, t = [], STARTUP
+    for code, fine in rows:
+        starts.append(t)
+        t += (SETTLE + WINDOW) * slow(code, fine)
+    stop = t
+    step = min(STEP, min(fast(code, fine) for code, fine in rows) / 50)
+    coarse = " ".join(f"c{bit}" for bit in range(7, -1, -1))
+    fine = " ".join(f"f{unit}" for unit in range(FINE_UNITS - 1, -1, -1))
+    lines = [f"ring periods at {len(rows)} settings, supply {supply:.4f} V",
+             corner.includes(),
+             f"vdd vdd 0 {supply:.6g}"]
+    lines += code_lines(rows, starts, supply)
+    lines += [f"xr {coarse} {fine} osc vdd 0 ring",
+              "* loads: prescaler and the spine's first two stages",
+              "xpre osc div4 vdd 0 prescaler",
+              "Nns1 s1 osc 0 0 nmos_rvt l=20n nfin=1",
+              "Nps1 s1 osc vdd vdd pmos_rvt l=20n nfin=2",
+              "Nns2 s2 s1 0 0 nmos_rvt l=20n nfin=4",
+              "Nps2 s2 s1 vdd vdd pmos_rvt l=20n nfin=5",
+              "Cws1 s1 0 {wire_ff*1f*cap_scale}",
+              "* gate of the spine's third stage, 36 fins",
+              "Cs3 s2 0 {2f*cap_scale}",
+              f".ic v(xr.n0)=0 v(xr.n1)={supply:.6g}",
+              ".save v(osc)",
+              ".option klu method=trap",
+              f".tran {step:.3e} {stop:.4e} uic",
+              ".control", "run", f"wrdata {name}.txt v(osc)",
+              "echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n", starts, stop
+
+
+def ring_periods(path, rows, starts, stop, supply, slow):
+    """Mean period of each setting over its window, in seconds."""
+    t, wave = waves.read_wrdata(path, ["osc"])
+    rise = waves.crossings(t, wave["osc"], supply / 2, "rise")
+    ends = list(starts[1:]) + [stop]
+    periods = []
+    for (code, fine), begin, end in zip(rows, starts, ends):
+        inside = rise[(rise > begin + SETTLE * slow(code, fine)) & (rise < end)]
+        if len(inside) < 3:
+            raise waves.WaveError(f"coarse {code} fine {fine}: {len(inside)} edges in its window")
+        periods.append((inside[-1] - inside[0]) / (len(inside) - 1))
+    return periods
+
+
+def run_ring(corner, folder, name, rows, supply, slow, fast):
+    rows = sorted(set(rows))
+    text, starts, stop = ring_deck(corner, name, rows, supply, slow, fast)
+    sim.run(folder, name, text)
+    periods = ring_periods(folder / f"{name}.txt", rows, starts, stop, supply, slow)
+    return dict(zip(rows, periods))
+
+
+def design_row(code, fine):
+    return [1.0] + [float((code >> bit) & 1) for bit in range(8)] + [float(fine)]
+
+
+def linear_fit(periods):
+    """Least-squares t0, w0..w7, kf; returns a period function."""
+    settings = list(periods)
+    matrix = np.array([design_row(code, fine) for code, fine in settings])
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise waves.WaveError("ring settings do not fix every bank weight")
+    values = np.array([periods[setting] for setting in settings])
+    weights, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    return lambda code, fine: float(np.dot(design_row(code, fine), weights))
+
+
+def code_for(period, frequency, fine=16):
+    """Coarse code whose period at this fine code is nearest 1/frequency."""
+    return min(range(256), key=lambda code: abs(period(code, fine) - 1 / frequency))
+
+
+def held_out(period, extra=()):
+    rows = [(code_for(period, frequency), 16) for frequency in EDGE_HZ]
+    rows += SPREAD + [tuple(setting) for setting in extra]
+    for code, fine in rows:
+        if not (0 <= code <= 255 and 0 <= fine <= FINE_UNITS):
+            raise waves.WaveError(f"ring setting coarse {code} fine {fine} is out of range")
+    return sorted(set(rows) - set(FIT))
+
+
+# ----------------------------------------------------------------------------
+# Delays along the count path and the spine
+# ----------------------------------------------------------------------------
+
+def reference_lines(corner):
+    return [f"vref refs 0 pulse(0 {corner.vdd:.6g} {REF_DELAY:.3e} 40p 40p "
+            f"{REF_PERIOD / 2 - 40e-12:.6e} {REF_PERIOD:.6e})",
+            "rref refs ref_in 100",
+            "cref ref_in 0 30f"]
+
+
+def chain_deck(corner, name, code, fine):
+    """Reference, ring, prescaler, counter, synchroniser and spine at one setting."""
+    coarse = " ".join(f"c{bit}" for bit in range(7, -1, -1))
+    units = " ".join(f"f{unit}" for unit in range(FINE_UNITS - 1, -1, -1))
+    leaves = " ".join(f"leaf{index}" for index in range(15, -1, -1))
+    lines = [f"block delays, coarse {code} fine {fine}",
+             corner.includes(),
+             "vdd vdd 0 {vdd}"]
+    lines += reference_lines(corner)
+    lines += code_lines([(code, fine)], [0.0], corner.vdd)
+    lines += ["xrx ref_in clk_ref vdd 0 refrx",
+              f"xr {coarse} {units} osc vdd 0 ring",
+              f"xs osc {leaves} vdd 0 spine",
+              "xpre osc div4 vdd 0 prescaler",
+              "xcnt div4 g2 g1 g0 vdd 0 graycnt",
+              "xsync clk_ref g2 g1 g0 cg2 cg1 cg0 vdd 0 sync2"]
+    lines += [f"cl{index} leaf{index} 0 {{leaf_ff*1f*cap_scale}}" for index in range(16)]
+    probes = "v(refs) v(clk_ref) v(osc) v(div4) v(g2) v(g1) v(g0) v(cg2) v(cg1) v(cg0) v(leaf0)"
+    lines += [".ic v(xr.n0)=0 v(xr.n1)={vdd}",
+              f".save {probes}",
+              ".option klu method=trap",
+              f".tran {STEP:.3e} {CHAIN_STOP:.4e} uic",
+              ".control", "set wr_singlescale", "run", f"wrdata {name}.txt {probes}",
+              "echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+CHAIN = ["refs", "clk_ref", "osc", "div4", "g2", "g1", "g0", "cg2", "cg1", "cg0", "leaf0"]
+
+
+def latest_before(causes, effects):
+    """Delay from the latest cause at or before each effect."""
+    causes = np.asarray(causes)
+    index = np.searchsorted(causes, effects, side="right") - 1
+    if np.any(index < 0):
+        raise waves.WaveError("an effect comes before any cause")
+    return np.asarray(effects) - causes[index]
+
+
+def bit_changes(t, wave, names, level, after):
+    times = np.concatenate([np.concatenate([waves.crossings(t, wave[name], level, edge)
+                                            for edge in ("rise", "fall")]) for name in names])
+    return np.sort(times[times > after])
+
+
+def consistent(values, what, spread=0.25):
+    """Mean of repeated delays that must agree with each other."""
+    values = np.asarray(values, dtype=float)
+    if len(values) == 0:
+        raise waves.WaveError(f"{what}: no edges measured")
+    mean = float(np.mean(values))
+    if mean <= 0 or np.ptp(values) > spread * mean + 2e-12:
+        raise waves.WaveError(f"{what}: delays {values * 1e12} ps disagree")
+    return mean
+
+
+def chain_delays(t, wave, vdd):
+    level = vdd / 2
+    rise = {name: waves.crossings(t, wave[name], level, "rise") for name in CHAIN}
+    fall = {name: waves.crossings(t, wave[name], level, "fall") for name in CHAIN}
+
+    # reference edges: source to clk_ref, both rising
+    clock = rise["clk_ref"][rise["clk_ref"] > REF_DELAY / 2]
+    t_rx = consistent(latest_before(rise["refs"], clock), "refrx")
+
+    osc = rise["osc"]
+    div4 = rise["div4"][rise["div4"] > SKIP]
+    t_pre = consistent(latest_before(osc, div4), "prescaler")
+
+    # each Gray bit and sense has its own delay, so the mean of those seen
+    gray = bit_changes(t, wave, ["g2", "g1", "g0"], level, SKIP)
+    counts = latest_before(rise["div4"], gray)
+    if len(counts) < 2 or counts.min() <= 0 or counts.max() > 0.5 * np.diff(div4).min():
+        raise waves.WaveError(f"graycnt: delays {counts * 1e12} ps out of range")
+    t_cnt = float(np.mean(counts))
+
+    # synchroniser output, first change after each clk_ref edge past start-up
+    sync = bit_changes(t, wave, ["cg2", "cg1", "cg0"], level, SKIP)
+    delays = []
+    for edge in clock[clock > SKIP]:
+        after = sync[(sync > edge) & (sync < edge + 1e-9)]
+        if len(after):
+            delays.append(after[0] - edge)
+    t_sync = consistent(delays, "sync2")
+
+    # leaf edges against the latest osc edge of either sense; one sense must
+    # pair with every leaf edge, which holds while the spine delay stays under
+    # half a ring period
+    leaf = np.sort(np.concatenate([rise["leaf0"], fall["leaf0"]]))
+    leaf = leaf[leaf > SKIP]
+    osc_edges = np.concatenate([osc, fall["osc"]])
+    sense = np.concatenate([np.ones(len(osc)), -np.ones(len(fall["osc"]))])
+    order = np.argsort(osc_edges)
+    osc_edges, sense = osc_edges[order], sense[order]
+    index = np.searchsorted(osc_edges, leaf, side="right") - 1
+    if np.any(index < 0):
+        raise waves.WaveError("spine: a leaf edge before any osc edge")
+    leaf_sense = np.where(np.isin(leaf, rise["leaf0"]), 1, -1)
+    inverting = sense[index] != leaf_sense
+    if inverting.any() and not inverting.all():
+        raise waves.WaveError("spine: leaf edges pair with osc edges of both senses")
+    t_leaf = consistent(leaf - osc_edges[index], "spine")
+    delays = {"t_rx_ps": t_rx, "t_pre_ps": t_pre, "t_cnt_ps": t_cnt,
+              "t_sync_ps": t_sync, "t_leaf_ps": t_leaf}
+    return delays, bool(inverting[0]), (counts.min(), counts.max())
+
+
+# ----------------------------------------------------------------------------
+# Synchroniser sampling offset
+# ----------------------------------------------------------------------------
+# Several copies of refrx and sync2 share one reference source, each bit with
+# its own data edge. A bit captured by the first flop had its edge before the
+# sampling point, so the boundary between captured and missed offsets is the
+# setup time.
+
+def setup_deck(corner, name, edges):
+    """edges: one (time, rising) pair per bit, three bits a copy."""
+    if len(edges) % 3:
+        raise waves.WaveError("setup edges must fill whole synchroniser copies")
+    copies = len(edges) // 3
+    vdd = corner.vdd
+    lines = [f"synchroniser sampling offset, {len(edges)} data edges",
+             corner.includes(),
+             "vdd vdd 0 {vdd}",
+             f"vref refs 0 pulse(0 {vdd:.6g} {SETUP_DELAY:.3e} 40p 40p "
+             f"{REF_PERIOD / 2 - 40e-12:.6e} {REF_PERIOD:.6e})"]
+    probes = []
+    for copy in range(copies):
+        lines += [f"rref{copy} refs ref{copy} 100",
+                  f"cref{copy} ref{copy} 0 30f",
+                  f"xrx{copy} ref{copy} ck{copy} vdd 0 refrx",
+                  f"xsy{copy} ck{copy} d{copy}_2 d{copy}_1 d{copy}_0 "
+                  f"q{copy}_2 q{copy}_1 q{copy}_0 vdd 0 sync2"]
+        probes.append(f"ck{copy}")
+        for bit in (2, 1, 0):
+            slot = 3 * copy + (2 - bit)
+            when, rising = edges[slot]
+            old, new = (0.0, vdd) if rising else (vdd, 0.0)
+            wave = sim.pwl([(0.0, old), (when - 10e-12, old), (when + 10e-12, new)])
+            lines += [f"vd{copy}_{bit} ds{copy}_{bit} 0 {wave}",
+                      f"rd{copy}_{bit} ds{copy}_{bit} d{copy}_{bit} 1k",
+                      f"cwd{copy}_{bit} d{copy}_{bit} 0 {{wire_ff*1f*cap_scale}}"]
+            probes += [f"d{copy}_{bit}", f"xsy{copy}.s{bit}"]
+    saved = " ".join(f"v({probe})" for probe in probes)
+    lines += [f".save {saved}",
+              ".option klu method=trap",
+              f".tran {SETUP_STEP:.1e} {SETUP_STOP:.4e} uic",
+              ".control", "set wr_singlescale", "run", f"wrdata {name}.txt {saved}",
+              "echo DONE", ".endc", ".end"]
+    return "\n".join(lines) + "\n", probes
+
+
+def captured(t, wave, probes, edges, vdd):
+    """Offsets (clock minus data edge) and whether the first flop took the new value."""
+    results = []
+    for slot, (_, rising) in enumerate(edges):
+        copy, bit = slot // 3, 2 - slot % 3
+        clock = waves.crossings(t, wave[f"ck{copy}"], vdd / 2, "rise")
+        data = waves.crossings(t, wave[f"d{copy}_{bit}"], vdd / 2, "rise" if rising else "fall")
+        if len(clock) != 1 or len(data) != 1:
+            raise waves.WaveError(f"setup copy {copy} bit {bit}: {len(clock)} clock and "
+                                  f"{len(data)} data edges")
+        held = waves.sample_bits(t, [wave[f"xsy{copy}.s{bit}"]], [clock[0] + SETUP_LOOK], vdd / 2)[0, 0]
+        results.append((clock[0] - data[0], rising, bool(held) == rising))
+    return results
+
+
+def boundary(results, rising):
+    """Setup time of one data sense from (offset, rising, taken) results."""
+    points = sorted((offset, taken) for offset, sense, taken in results if sense == rising)
+    missed = [offset for offset, taken in points if not taken]
+    taken = [offset for offset, taken in points if taken]
+    if not missed or not taken:
+        raise waves.WaveError("setup: the data edges do not bracket the sampling point")
+    if max(missed) > min(taken):
+        raise waves.WaveError("setup: captured and missed offsets interleave")
+    return max(missed), min(taken)
+
+
+def setup_time(corner, folder, clock_estimate):
+    """Two rounds: a wide sweep, then a fine one inside each bracket."""
+    per_sense = 3 * SETUP_COPIES // 2
+    brackets = {True: SETUP_SPAN, False: SETUP_SPAN}
+    for round_index in range(2):
+        edges = []
+        for rising in (True, False):
+            low, high = brackets[rising]
+            for offset in np.linspace(low, high, per_sense):
+                edges.append((clock_estimate - offset, rising))
+        name = f"setup{round_index}"
+        text, probes = setup_deck(corner, name, edges)
+        sim.run(folder, name, text)
+        t, wave = waves.read_wrdata(folder / f"{name}.txt", probes)
+        results = captured(t, wave, probes, edges, corner.vdd)
+        brackets = {rising: boundary(results, rising) for rising in (True, False)}
+    return {rising: sum(bracket) / 2 for rising, bracket in brackets.items()}
+
+
+# ----------------------------------------------------------------------------
+# Whole measurement
+# ----------------------------------------------------------------------------
+
+def measure(corner, folder, extra=()):
+    """Block measurement table at this corner and notes for the log.
+
+    extra adds ring settings of the caller's own, measured as held-out rows.
+    """
+    vdd = corner.vdd
+    droop = float(corner.params.get("droop_v", "nan"))
+    if not droop > 0:
+        raise sim.SimError("corner parameter droop_v is missing or not positive")
+
+    # fit settings, then the held-out ones chosen from a first fit
+    fit = run_ring(corner, folder, "ring_fit", FIT, vdd, slow_period, fast_period)
+    period = linear_fit(fit)
+    estimate = lambda code, fine: MARGIN * period(code, fine)
+    quick = lambda code, fine: period(code, fine) / MARGIN
+    rows = held_out(period, extra)
+    check = run_ring(corner, folder, "ring_held", rows, vdd, estimate, quick)
+    lowered = vdd - droop
+    supply_scale = lambda code, fine: 1.2 * estimate(code, fine)
+    low = run_ring(corner, folder, "ring_supply", SUPPLY, lowered, supply_scale, quick)
+
+    ring = [{"coarse": code, "fine": fine, "vdd": vdd, "period_ps": value * 1e12, "role": "fit"}
+            for (code, fine), value in sorted(fit.items())]
+    ring += [{"coarse": code, "fine": fine, "vdd": lowered, "period_ps": value * 1e12,
+              "role": "fit"} for (code, fine), value in sorted(low.items())]
+    ring += [{"coarse": code, "fine": fine, "vdd": vdd, "period_ps": value * 1e12,
+              "role": "held_out"} for (code, fine), value in sorted(check.items())]
+
+    # delays at the 1.5 GHz setting, where half a ring period exceeds the spine delay
+    code = code_for(period, EDGE_HZ[1])
+    sim.run(folder, "chain", chain_deck(corner, "chain", code, 16))
+    t, wave = waves.read_wrdata(folder / "chain.txt", CHAIN)
+    delays, inverting, count_range = chain_delays(t, wave, vdd)
+    clock_estimate = SETUP_DELAY + 20e-12 + delays["t_rx_ps"]
+    setup = setup_time(corner, folder, clock_estimate)
+    delays["t_setup_ps"] = (setup[True] + setup[False]) / 2
+
+    notes = [f"ring: {len(fit)} fit settings, {len(low)} at {lowered:.4f} V, {len(check)} held out",
+             f"delays at coarse {code} fine 16; spine {'inverts' if inverting else 'keeps'} the osc sense",
+             f"graycnt delays {count_range[0] * 1e12:.1f} to {count_range[1] * 1e12:.1f} ps "
+             "by bit and sense, mean taken",
+             f"refrx from the 50% point of the source before 100 ohm and 30 fF",
+             f"sync2 setup {setup[True] * 1e12:.2f} ps for rising data, "
+             f"{setup[False] * 1e12:.2f} ps for falling data, by two sweeps of "
+             f"{3 * SETUP_COPIES // 2} edges each"]
+    table = {"corner": corner.name, "vdd": vdd, "temp": corner.temp,
+             "cap_scale": corner.cap_scale, "wire_ff": corner.wire_ff,
+             "ring": ring,
+             "delays_ps": {key: value * 1e12 for key, value in delays.items()}}
+    return table, notes
+
+
+def write(table, path):
+    path.write_text(json.dumps(table, indent=1) + "\n")

@@ -1,0 +1,335 @@
+# ----------------------------------------------------------------------------
+# model.py  Block fit and real-number model runs of the loop
+# ----------------------------------------------------------------------------
+
+import math
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+import blocks
+import loopmath
+import modelrun
+import sim
+
+TARGETS      = (384, 385, 403, 512, 577, 704, 767, 768)
+LOCK_BUDGET  = 6250          # reference cycles, 25 us
+MARGIN       = 1.02          # on the ring cycles of the frequency window
+
+# bandwidth runs
+DITHER_RUNS  = 12
+SETTLE       = 800           # cycles from PRESET to the first step
+P_SHARE      = 1 / 8         # linear p peak against the target word
+FINE_SWING   = 8             # fine codes between the two step levels
+PERIOD_MIN   = 512
+
+# droop and retarget runs
+DROOP_TARGETS = (384, 768)
+DROOP_PCT     = (3, 4)
+DROOP_HOLD    = (50, 250)
+DROOP_AT      = 1500
+AFTER         = 1500
+RETARGETS     = ((767, 768), (768, 384), (384, 768))
+RETARGET_GAP  = 500
+RELOCK_BUDGET = 25000         # cycles, 100 us: a walk across the range takes about 75 trials
+
+FAILED = object()
+
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+
+def fit(folder):
+    """model/fit.py on the table; returns its figures."""
+    result = subprocess.run([sys.executable, str(sim.ROOT / "model/fit.py"),
+                             str(folder / "blocks.json"), str(folder / "params.txt")],
+                            capture_output=True, text=True)
+    (folder / "fit.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise sim.SimError(f"model/fit.py failed: {(result.stdout + result.stderr).strip()}")
+    return fit_figures(result.stdout)
+
+
+def fit_figures(text):
+    figures = {}
+    for name in ("fit_error_pct", "fit_rms_pct"):
+        found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise sim.SimError(f"model/fit.py printed {len(found)} {name} lines")
+        try:
+            figures[name] = float(found[0])
+        except ValueError:
+            raise sim.SimError(f"model/fit.py printed a garbled {name}") from None
+        if not math.isfinite(figures[name]):
+            raise sim.SimError(f"model/fit.py printed a non-finite {name}")
+    return figures
+
+
+def read_params(path):
+    params = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            name, value = fields
+            params[name] = float(value)
+        except ValueError:
+            raise sim.SimError(f"{path}:{number}: garbled line {line!r}") from None
+    for name in ("vnom", "ks"):
+        if not params.get(name, 0) > 0:
+            raise sim.SimError(f"{path} has no positive {name}")
+    return params
+
+
+def droop_mv(params, pct):
+    """Supply drop that stretches the ring period by pct."""
+    return 1000 * params["vnom"] * pct / 100 / params["ks"]
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def window_cycles(target):
+    """Reference cycles that hold the frequency window's ring cycles."""
+    return math.ceil(MARGIN * modelrun.RING_CYCLES / (4 * target / 256))
+
+
+def search_code(log):
+    """Coarse code on the first cycle after the search ends."""
+    state = log["state"]
+    searched = np.flatnonzero(state == modelrun.SEARCH)
+    if len(searched) == 0 or searched[-1] + 1 >= len(state):
+        raise modelrun.RunError("the search did not end")
+    return int(log["coarse"][searched[-1] + 1])
+
+
+def settled_codes(log):
+    """Coarse code and mean fine code over the last 256 cycles."""
+    tail = slice(-256, None)
+    if np.ptp(log["coarse"][tail]) != 0:
+        raise modelrun.RunError("the coarse code moved in the last 256 cycles")
+    return int(log["coarse"][-1]), int(round(float(np.mean(log["fine"][tail]))))
+
+
+def cold_start(folder, params, target):
+    cycles = LOCK_BUDGET + window_cycles(target)
+    log = modelrun.run(folder, f"cold_{target}", params, target=target, cycles=cycles)
+    result = {"log": log, "cycles": cycles, "end": log["end"]}
+    try:
+        result["lock_us"] = modelrun.lock_time_us(log)
+        result["locked"] = True
+    except modelrun.RunError:
+        result["lock_us"] = cycles / 250e6 * 1e6
+        result["locked"] = False
+    try:
+        result["error_pct"] = modelrun.freq_error_pct(log)
+        result["error_source"] = "in lock"
+    except modelrun.RunError as error:
+        result["error_pct"] = modelrun.tail_error_pct(log)
+        result["error_source"] = f"over the last ring cycles of the run ({error})"
+    result["max_search_ghz"] = modelrun.max_search_ghz(log)
+    result["search_code"] = search_code(log)
+    return result
+
+
+def step_plan(target, loop):
+    """Step size (ppm) and half period (cycles) from the linear loop."""
+    x = np.ones(4 * 2048)
+    p, y = loopmath.step(target, x, **loop)
+    ppm = 1e6 * min(P_SHARE * target / (2 * np.max(np.abs(p))),
+                    FINE_SWING * loop["G"] * 256 / target / 2)
+    outside = np.flatnonzero(np.abs(y - 1) > 0.02)
+    settle = int(outside[-1]) + 1 if len(outside) else 0
+    period = max(PERIOD_MIN, 64 * math.ceil(1.5 * settle / 64))
+    if period > 2048:
+        raise modelrun.RunError(f"the linear step response takes {settle} cycles to settle")
+    return max(1, int(round(ppm))), period
+
+
+def dither(target, runs=DITHER_RUNS):
+    """p0 of each run, spread over one prescaled cycle in steps of the phase
+    lattice gcd(256, T).
+
+    p only takes values on that lattice, so an offset off it would never be
+    met in operation. A locked loop parks its phase at one place in the
+    count's quantization step, and every step of one run meets that state, so
+    the runs differ in p0 and in their PRESET cycle to spread it.
+    """
+    lattice = math.gcd(256, target)
+    return [lattice * math.floor((-128 + 256 * (k + 0.5) / runs) / lattice)
+            for k in range(runs)]
+
+
+def bandwidth_runs(folder, params, target, cold):
+    end = cold["end"]
+    loop = loopmath.gains(end)
+    coarse, fine = settled_codes(cold["log"])
+    ppm, period = step_plan(target, loop)
+    carries = 0
+    logs = []
+    for index, p0 in enumerate(dither(target)):
+        preset_at = 16 + 5 * index
+        start = preset_at + SETTLE
+        log = modelrun.run(folder, f"fstep_{target}_{index}", params, target=target,
+                           cycles=start + 2 * period + 2, preset=(coarse, fine, p0),
+                           preset_at=preset_at, kp=(end["kp_m"], end["kp_s"]),
+                           ki=(end["ki_m"], end["ki_s"]), span=end["span"],
+                           fstep_ppm=ppm, fstep_period=period, fstep_at=start)
+        carries += modelrun.step_responses(log, target, period)[1]
+        logs.append(log)
+    measured, alpha, misfit, count = modelrun.bandwidth_mhz(logs, loop, target, period)
+    return {"measured": measured, "alpha": alpha, "misfit": misfit, "ppm": ppm,
+            "period": period, "responses": count, "carries": carries}
+
+
+def droop_run(folder, params, target, cold, pct, hold):
+    end = cold["end"]
+    coarse, fine = settled_codes(cold["log"])
+    millivolts = droop_mv(read_params(params), pct)
+    stop = DROOP_AT + hold + AFTER
+    log = modelrun.run(folder, f"droop_{target}_{pct}_{hold}", params, target=target,
+                       cycles=stop, preset=(coarse, fine, 0), kp=(end["kp_m"], end["kp_s"]),
+                       ki=(end["ki_m"], end["ki_s"]), span=end["span"],
+                       droop_mv=f"{millivolts:.3f}", droop_at=DROOP_AT, droop_hold=hold)
+    # the supply is back one reference cycle after the rise starts
+    back = DROOP_AT + hold + 1
+    return (millivolts, modelrun.droop_overshoot_pct(log, back),
+            modelrun.droop_losses(log, DROOP_AT, back))
+
+
+def retarget_run(folder, params, old, new, lock_cycle):
+    write = lock_cycle + RETARGET_GAP
+    log = modelrun.run(folder, f"retarget_{old}_{new}", params, target=old,
+                       cycles=write + RELOCK_BUDGET, retarget=[(write, new)])
+    return modelrun.retarget_overshoot_pct(log, write, old, new)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def worst(values, key=abs):
+    """Value of largest key; FAILED if any is missing."""
+    values = list(values)
+    if not values or any(value is FAILED for value in values):
+        return FAILED
+    return max(values, key=key)
+
+
+def lowest(values):
+    values = list(values)
+    if not values or any(value is FAILED for value in values):
+        return FAILED
+    return min(values)
+
+
+def report(name, value, why):
+    if value is FAILED:
+        print(f"{name} not printed: {why}", flush=True)
+    else:
+        sim.figure(name, value)
+
+
+def main():
+    corner = sim.Corner()
+    began = time.process_time()
+    folder = corner.folder
+
+    # block table and fit
+    table, notes = blocks.measure(corner, folder)
+    for note in notes:
+        print(f"blocks: {note}", flush=True)
+    blocks.write(table, folder / "blocks.json")
+    fitted = fit(folder)
+    params = folder / "params.txt"
+    modelrun.build(folder)
+
+    # cold starts and bandwidth
+    colds, bands, lines = {}, {}, {}
+    for target in TARGETS:
+        cold = colds[target] = cold_start(folder, params, target)
+        end = cold["end"]
+        if not cold["locked"]:
+            print(f"T={target}: the loop did not lock in {cold['cycles']} cycles; "
+                  f"lock_time_us is the run length, a lower bound", flush=True)
+        try:
+            linear = lines[target] = loopmath.bandwidth_mhz(250e6, **loopmath.gains(end))
+            linear = f"{linear:.3f} MHz"
+        except loopmath.LoopError as error:
+            lines[target] = FAILED
+            linear = f"not computed ({error})"
+        try:
+            band = bands[target] = bandwidth_runs(folder, params, target, cold)
+            measured = f"{band['measured']:.3f} MHz (loop gain {band['alpha']:.2f} times the " \
+                       f"trim, rms misfit {band['misfit']:.3f}) from {band['responses']} steps " \
+                       f"of {band['ppm']} ppm every {band['period']} cycles, " \
+                       f"{band['carries']} carries"
+        except (modelrun.RunError, loopmath.LoopError) as error:
+            bands[target] = None
+            measured = f"not measured ({error})"
+        print(f"T={target}: search code {cold['search_code']}, GAIN {end.get('gain')}, "
+              f"KP {end.get('kp_m')}/2^{end.get('kp_s')}, KI {end.get('ki_m')}/2^{end.get('ki_s')}, "
+              f"SPAN {end.get('span')}, lock {cold['lock_us']:.3f} us, "
+              f"error {cold['error_pct']:+.4f}% {cold['error_source']}, "
+              f"bandwidth {measured}, linear {linear}", flush=True)
+
+    # droops
+    droops = []
+    for target in DROOP_TARGETS:
+        for pct in DROOP_PCT:
+            for hold in DROOP_HOLD:
+                try:
+                    millivolts, overshoot, losses = droop_run(folder, params, target,
+                                                              colds[target], pct, hold)
+                except modelrun.RunError as error:
+                    print(f"droop T={target} {pct}% {hold} cycles: {error}", flush=True)
+                    droops.append((FAILED, FAILED))
+                    continue
+                print(f"droop T={target} {pct}% ({millivolts:.2f} mV) held {hold} cycles: "
+                      f"overshoot {overshoot:+.3f}%, losses and carries {losses}", flush=True)
+                droops.append((overshoot, losses))
+
+    # retargets
+    overshoots = []
+    for old, new in RETARGETS:
+        if not colds[old]["locked"]:
+            print(f"retarget {old} to {new}: no lock at {old} to start from", flush=True)
+            overshoots.append(FAILED)
+            continue
+        lock_cycle = int(round(colds[old]["lock_us"] * 250))
+        try:
+            overshoot = retarget_run(folder, params, old, new, lock_cycle)
+        except modelrun.RunError as error:
+            print(f"retarget {old} to {new}: {error}", flush=True)
+            overshoots.append(FAILED)
+            continue
+        print(f"retarget {old} to {new}: overshoot {overshoot:+.3f}%", flush=True)
+        overshoots.append(overshoot)
+
+    values = [band for band in bands.values()]
+    measured = [FAILED if band is None else band["measured"] for band in values]
+    linear = list(lines.values())
+    missing = "a target gave no value, see the lines above"
+    report("freq_error_pct", worst(abs(cold["error_pct"]) for cold in colds.values()), missing)
+    report("lock_time_us", worst(cold["lock_us"] for cold in colds.values()), missing)
+    report("bw_min_mhz", lowest(measured), missing)
+    report("bw_max_mhz", worst(measured), missing)
+    report("bw_lin_min_mhz", lowest(linear), missing)
+    report("bw_lin_max_mhz", worst(linear), missing)
+    report("max_search_ghz", worst(cold["max_search_ghz"] for cold in colds.values()), missing)
+    sim.figure("fit_error_pct", fitted["fit_error_pct"])
+    sim.figure("fit_rms_pct", fitted["fit_rms_pct"])
+    report("droop_overshoot_pct", worst((value for value, _ in droops), key=lambda v: v), missing)
+    report("droop_losses", worst(losses for _, losses in droops), missing)
+    report("retarget_overshoot_pct", worst(overshoots, key=lambda v: v), missing)
+    sim.figure("cpu_s", sim.cpu_seconds() + time.process_time() - began)
+
+
+if __name__ == "__main__":
+    sim.entry("model", main)

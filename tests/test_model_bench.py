@@ -1,0 +1,588 @@
+# ----------------------------------------------------------------------------
+# test_model_bench.py  Unit tests of the model bench measurements
+# ----------------------------------------------------------------------------
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import blocks  # noqa: E402
+import loopmath  # noqa: E402
+import model  # noqa: E402
+import modelrun  # noqa: E402
+import sim  # noqa: E402
+from loopmath import LoopError  # noqa: E402
+from modelrun import RunError  # noqa: E402
+from waves import WaveError  # noqa: E402
+
+FREF = 250e6
+PERIOD_PS = 4000.0
+END = {"kp_m": 37, "kp_s": 6, "ki_m": 47, "ki_s": 14, "span": 12, "gain": 91,
+       "target": 768, "losses": 0, "state": 4}
+TYPICAL = loopmath.gains(END)
+
+
+# ----------------------------------------------------------------------------
+# Log builders
+# ----------------------------------------------------------------------------
+
+def first_order_bandwidth(k, fref=FREF):
+    """-3 dB of y[n] = y[n-1] + k*(x[n-1] - y[n-1]), closed form."""
+    cosine = (1 + (1 - k) ** 2 - 2 * k ** 2) / (2 * (1 - k))
+    return math.acos(cosine) / (2 * math.pi) * fref
+
+
+def make_log(ring, reference=None, target=768, **columns):
+    """Log from ring cycles per reference cycle, one value per interval.
+
+    reference gives the reference frequency of each interval (default FREF).
+    Other columns take one value per row (len(ring) + 1 rows).
+    """
+    ring = np.asarray(ring, dtype=float)
+    rows = len(ring) + 1
+    reference = np.full(len(ring), FREF) if reference is None else np.asarray(reference)
+    time = np.concatenate([[9031.0], 9031.0 + np.cumsum(1e12 / reference)])
+    phase = np.concatenate([[10.0], 10.0 + np.cumsum(ring)])
+    log = {"cycle": np.arange(rows), "time_ps": time,
+           "state": np.full(rows, modelrun.LOCKED), "locked": np.ones(rows, dtype=int),
+           "cal_fail": np.zeros(rows, dtype=int), "coarse": np.full(rows, 31),
+           "fine": np.full(rows, 13), "p": np.zeros(rows, dtype=int),
+           "pf": np.zeros(rows, dtype=int), "u_int": np.full(rows, 416),
+           "ring_phase": phase, "leaf_phase": phase - 0.2,
+           "fref_hz": np.concatenate([reference, reference[-1:]])}
+    for name, values in columns.items():
+        log[name] = np.asarray(values)
+    log["end"] = dict(END, target=target)
+    return log
+
+
+def write_log(path, log):
+    lines = [" ".join(modelrun.COLUMNS)]
+    for row in range(len(log["cycle"])):
+        lines.append(" ".join(f"{log[name][row]:.6f}" if name in modelrun.REAL
+                              else str(int(log[name][row])) for name in modelrun.COLUMNS))
+    lines.append("# end " + " ".join(f"{key}={value}" for key, value in log["end"].items()))
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def square_reference(cycles, ppm, period, at):
+    reference = np.full(cycles, FREF)
+    for k in range(at, cycles):
+        sign = 1 if ((k - at) // period) % 2 == 0 else -1
+        reference[k] = FREF * (1 + sign * ppm * 1e-6)
+    return reference
+
+
+def loop_log(alpha, ppm=1250, period=896, at=300, steps=3, target=768):
+    """Ring frequency of the linear loop at alpha times the typical gain."""
+    cycles = at + steps * period
+    reference = square_reference(cycles, ppm, period, at)
+    _, y = loopmath.step(target, reference / FREF - 1, **dict(TYPICAL, G=alpha * TYPICAL["G"]))
+    ring = 4 * target / 256 * (1 + y) * FREF / reference
+    return make_log(ring, reference, target)
+
+
+def dft_bandwidth(response, fref=FREF):
+    impulse = np.diff(response, prepend=0.0)
+    f = np.linspace(1e4, fref / 2, 20000)
+    gain = np.abs(np.exp(-2j * np.pi * np.outer(f / fref, np.arange(len(impulse)))) @ impulse)
+    return loopmath.minus_3db(f, gain)
+
+
+# ----------------------------------------------------------------------------
+# Linear loop equations
+# ----------------------------------------------------------------------------
+
+def test_first_order_closed_form():
+    # proportional only, no IIR, one cycle: y = k z^-1/(1 - (1-k) z^-1), k = 8*G*kp
+    loop = {"G": 0.0025, "kp": 5.0, "ki": 0.0, "latency": 1, "iir_shift": 0}
+    k = 8 * 0.0025 * 5.0
+    assert loopmath.bandwidth_mhz(FREF, **loop) == pytest.approx(
+        first_order_bandwidth(k) / 1e6, rel=2e-3)
+
+
+def test_factor_two_gain_moves_bandwidth():
+    loop = {"G": 0.0025, "kp": 2.0, "ki": 0.0, "latency": 1, "iir_shift": 0}
+    single = loopmath.bandwidth_mhz(FREF, **loop)
+    double = loopmath.bandwidth_mhz(FREF, **dict(loop, G=0.005))
+    assert double / single == pytest.approx(2.0, rel=0.1)
+    typical = loopmath.bandwidth_mhz(FREF, **TYPICAL)
+    assert 0.7 < typical < 1.3
+    assert loopmath.bandwidth_mhz(FREF, **dict(TYPICAL, G=2 * TYPICAL["G"])) > 1.5 * typical
+
+
+def test_gains_from_end_line():
+    assert TYPICAL["kp"] == 37 / 64
+    assert TYPICAL["ki"] == 47 / 2 ** 14
+    assert TYPICAL["G"] == pytest.approx(91 / (31 * 896))
+
+
+@pytest.mark.parametrize("end", [
+    {key: value for key, value in END.items() if key != "gain"},
+    {key: value for key, value in END.items() if key != "kp_s"},
+    dict(END, ki_m="x"),
+    dict(END, gain=0),
+    None,
+])
+def test_gains_refuse_missing_or_garbled(end):
+    with pytest.raises(LoopError):
+        loopmath.gains(end)
+
+
+def test_bad_loop_settings_fail():
+    with pytest.raises(LoopError):
+        loopmath.bandwidth_mhz(FREF, **dict(TYPICAL, G=float("nan")))
+    with pytest.raises(LoopError):
+        loopmath.bandwidth_mhz(FREF, latency=0, **TYPICAL)
+    with pytest.raises(LoopError):
+        loopmath.bandwidth_mhz(-1.0, **TYPICAL)
+
+
+def test_step_sign_and_final_value():
+    # a faster reference leaves the ring slow, so p goes negative first
+    p, y = loopmath.step(768, np.full(3000, 1e-3), **TYPICAL)
+    assert p.min() < -10 and p.max() < 1
+    assert y[-1] == pytest.approx(1e-3, rel=1e-3)
+    assert y.max() > 1.05e-3
+
+
+def test_time_response_agrees_with_transfer():
+    p, y = loopmath.step(768, np.ones(2048), **TYPICAL)
+    assert dft_bandwidth(y) / 1e6 == pytest.approx(loopmath.bandwidth_mhz(FREF, **TYPICAL), rel=0.01)
+
+
+def test_longer_latency_lowers_margin():
+    short = np.abs(loopmath.closed_loop(np.linspace(1e5, 5e6, 200), FREF, latency=3, **TYPICAL))
+    long = np.abs(loopmath.closed_loop(np.linspace(1e5, 5e6, 200), FREF, latency=9, **TYPICAL))
+    assert long.max() > short.max()
+
+
+# ----------------------------------------------------------------------------
+# Log reading
+# ----------------------------------------------------------------------------
+
+def test_read_log_round_trip(tmp_path):
+    log = make_log(np.full(20, 12.0))
+    read = modelrun.read_log(write_log(tmp_path / "run.log", log))
+    assert read["end"] == END
+    assert read["coarse"].dtype.kind == "i"
+    assert np.allclose(read["ring_phase"], log["ring_phase"])
+
+
+@pytest.mark.parametrize("change", ["header", "field", "garble", "end", "fraction", "order"])
+def test_read_log_refuses_bad_logs(tmp_path, change):
+    path = write_log(tmp_path / "run.log", make_log(np.full(20, 12.0)))
+    lines = path.read_text().splitlines()
+    if change == "header":
+        lines[0] = lines[0].replace("fine", "fin")
+    elif change == "field":
+        lines[5] += " 7"
+    elif change == "garble":
+        lines[5] = lines[5].replace("31", "3x", 1)
+    elif change == "end":
+        lines = lines[:-1]
+    elif change == "fraction":
+        fields = lines[5].split()
+        fields[5] = "31.5"
+        lines[5] = " ".join(fields)
+    elif change == "order":
+        lines[5], lines[6] = lines[6], lines[5]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(RunError):
+        modelrun.read_log(path)
+
+
+def test_read_log_missing_file(tmp_path):
+    with pytest.raises(RunError):
+        modelrun.read_log(tmp_path / "none.log")
+
+
+def test_end_line_garbled():
+    with pytest.raises(RunError):
+        modelrun.parse_end("# end kp_m=37 gain")
+    with pytest.raises(RunError):
+        modelrun.parse_end("# end kp_m=3.5")
+
+
+def test_plusargs_and_missing_build(tmp_path, monkeypatch):
+    assert modelrun.plusarg("preset", (31, 13, -64)) == "+preset=31,13,-64"
+    assert modelrun.plusarg("retarget", [(100, 768), (900, 384)]) == "+retarget=100:768,900:384"
+    with pytest.raises(RunError):
+        modelrun.run(tmp_path, "cold", tmp_path / "params.txt")
+    monkeypatch.setattr(sim, "ROOT", tmp_path)
+    with pytest.raises(RunError):
+        modelrun.build(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Analyses
+# ----------------------------------------------------------------------------
+
+def test_lock_time():
+    locked = np.zeros(301, dtype=int)
+    locked[100:] = 1
+    log = make_log(np.full(300, 12.0), locked=locked)
+    assert modelrun.lock_time_us(log) == pytest.approx(101 * 4e-3)
+    with pytest.raises(RunError):
+        modelrun.lock_time_us(make_log(np.full(300, 12.0), locked=np.zeros(301, dtype=int)))
+
+
+@pytest.mark.parametrize("scale, error", [(1.001, 0.1), (0.998, -0.2)])
+def test_freq_error_known_answer(scale, error):
+    cycles = 7000
+    locked = np.zeros(cycles + 1, dtype=int)
+    locked[300:] = 1
+    ring = np.full(cycles, 12.0 * scale)
+    ring[:300] = 13.0
+    log = make_log(ring, locked=locked)
+    assert modelrun.freq_error_pct(log) == pytest.approx(error, abs=1e-6)
+
+
+def test_tail_error_takes_the_end_of_the_run():
+    ring = np.concatenate([np.full(3000, 13.0), np.full(7000, 12.0 * 0.999)])
+    log = make_log(ring, locked=np.zeros(10001, dtype=int))
+    assert modelrun.tail_error_pct(log) == pytest.approx(-0.1, abs=1e-6)
+    short = make_log(np.full(100, 12.0 * 1.002), locked=np.zeros(101, dtype=int))
+    assert modelrun.tail_error_pct(short) == pytest.approx(0.2, abs=1e-6)
+
+
+def test_freq_error_refuses_short_or_lost_lock():
+    with pytest.raises(RunError):
+        modelrun.freq_error_pct(make_log(np.full(6000, 12.0)))
+    locked = np.ones(7001, dtype=int)
+    locked[5000] = 0
+    with pytest.raises(RunError):
+        modelrun.freq_error_pct(make_log(np.full(7000, 12.0), locked=locked))
+    with pytest.raises(RunError):
+        modelrun.freq_error_pct(make_log(np.full(7000, 12.0)), target=900)
+
+
+@pytest.mark.parametrize("first, second", [(18.0, 17.0), (17.0, 18.0)])
+def test_max_search_both_orders(first, second):
+    ring = np.full(100, 12.0)
+    ring[20], ring[40] = first, second
+    ring[80] = 30.0
+    state = np.full(101, modelrun.TRIM)
+    state[10:50] = modelrun.SEARCH
+    log = make_log(ring, state=state)
+    assert modelrun.max_search_ghz(log) == pytest.approx(18.0 * FREF / 1e9)
+    with pytest.raises(RunError):
+        modelrun.max_search_ghz(make_log(ring))
+
+
+@pytest.mark.parametrize("alpha", [1.0, 2.0, 0.5])
+def test_bandwidth_known_loop(alpha):
+    bandwidth, fitted, misfit, count = modelrun.bandwidth_mhz([loop_log(alpha)], TYPICAL, length=896)
+    assert count == 3
+    assert fitted == pytest.approx(alpha, rel=0.02) and misfit < 0.01
+    truth = loopmath.bandwidth_mhz(FREF, **dict(TYPICAL, G=alpha * TYPICAL["G"]))
+    assert bandwidth == pytest.approx(truth, rel=0.02)
+    # the truth itself moves by the gain factor, so a wrong factor shows
+    if alpha != 1.0:
+        assert abs(math.log(bandwidth / loopmath.bandwidth_mhz(FREF, **TYPICAL))) > 0.4
+
+
+def test_bandwidth_averages_noise():
+    rng = np.random.default_rng(7)
+    logs = []
+    for _ in range(4):
+        log = loop_log(1.0)
+        log["ring_phase"] = log["ring_phase"] + rng.uniform(-0.3, 0.3, len(log["ring_phase"]))
+        logs.append(log)
+    bandwidth, alpha, _, count = modelrun.bandwidth_mhz(logs, TYPICAL, length=896)
+    assert count == 12
+    assert bandwidth == pytest.approx(loopmath.bandwidth_mhz(FREF, **TYPICAL), rel=0.1)
+
+
+def test_bandwidth_refuses_flat_or_unlocked_runs():
+    with pytest.raises(RunError):
+        modelrun.step_responses(make_log(np.full(2000, 12.0)))
+    log = loop_log(1.0)
+    log["locked"][700] = 0
+    with pytest.raises(RunError):
+        modelrun.step_responses(log, length=896)
+    with pytest.raises(RunError):
+        modelrun.effective_gain(np.linspace(0, 0.5, 256), 768, TYPICAL)
+    with pytest.raises(RunError):
+        modelrun.bandwidth_mhz([], TYPICAL)
+
+
+@pytest.mark.parametrize("first, second", [(1.006, 1.004), (1.004, 1.006)])
+def test_droop_overshoot_both_orders(first, second):
+    ring = np.full(600, 12.0)
+    ring[100:150] = 12.0 * 0.97
+    ring[140] = 12.0 * 1.05     # inside the droop, not counted
+    ring[200], ring[300] = 12.0 * first, 12.0 * second
+    log = make_log(ring)
+    log["leaf_phase"] = log["ring_phase"]
+    assert modelrun.droop_overshoot_pct(log, 150) == pytest.approx(0.6, abs=1e-6)
+
+
+def test_droop_losses_and_carries():
+    locked = np.ones(601, dtype=int)
+    locked[120:130] = 0
+    coarse = np.full(601, 31)
+    coarse[140:] = 32           # during the droop, not counted
+    coarse[300:] = 33
+    coarse[400:] = 32
+    log = make_log(np.full(600, 12.0), locked=locked, coarse=coarse)
+    assert modelrun.droop_losses(log, 100, 150) == 3
+    with pytest.raises(RunError):
+        modelrun.droop_losses(log, 125, 150)
+
+
+@pytest.mark.parametrize("old, new", [(768, 384), (384, 768)])
+def test_retarget_against_higher_target(old, new):
+    ring = np.full(800, 6.0)
+    ring[300:400] = 12.0 * 1.002
+    ring[600:] = 12.0 * 1.01    # after relock, not counted
+    state = np.full(801, modelrun.LOCKED)
+    state[105:500] = modelrun.RETARGET
+    log = make_log(ring, state=state)
+    log["leaf_phase"] = log["ring_phase"]
+    assert modelrun.retarget_overshoot_pct(log, 100, old, new) == pytest.approx(0.2, abs=1e-6)
+    state[105:] = modelrun.RETARGET
+    with pytest.raises(RunError):
+        modelrun.retarget_overshoot_pct(make_log(ring, state=state), 100, old, new)
+
+
+# ----------------------------------------------------------------------------
+# Block measurements
+# ----------------------------------------------------------------------------
+
+def known_period(code, fine):
+    weights = [4.8, 9.2, 18.0, 35.7, 71.4, 142.8, 286.2, 574.5]
+    return 1e-12 * (188.8 + sum(w for bit, w in enumerate(weights) if code >> bit & 1) + 0.356 * fine)
+
+
+def test_linear_fit_recovers_weights():
+    periods = {setting: known_period(*setting) for setting in blocks.FIT}
+    period = blocks.linear_fit(periods)
+    for setting in [(31, 16), (105, 7), (200, 30)]:
+        assert period(*setting) == pytest.approx(known_period(*setting), rel=1e-9)
+    assert blocks.code_for(period, 3.0e9) == min(
+        range(256), key=lambda code: abs(known_period(code, 16) - 1 / 3.0e9))
+    with pytest.raises(WaveError):
+        blocks.linear_fit({(0, 0): 1e-10, (1, 0): 2e-10})
+
+
+def test_held_out_settings():
+    period = blocks.linear_fit({setting: known_period(*setting) for setting in blocks.FIT})
+    rows = blocks.held_out(period, extra=[(77, 5)])
+    assert (77, 5) in rows and len(rows) >= 6
+    assert not set(rows) & set(blocks.FIT)
+    assert (blocks.code_for(period, 1.5e9), 16) in rows
+    with pytest.raises(WaveError):
+        blocks.held_out(period, extra=[(256, 0)])
+
+
+def test_latest_before():
+    assert np.allclose(blocks.latest_before([1.0, 2.0, 3.0], [1.5, 3.2]), [0.5, 0.2])
+    with pytest.raises(WaveError):
+        blocks.latest_before([1.0, 2.0], [0.5])
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_setup_boundary(reverse):
+    results = [(-20e-12, True, False), (-5e-12, True, False), (4e-12, True, True),
+               (30e-12, True, True), (10e-12, False, False), (12e-12, False, True)]
+    if reverse:
+        results = results[::-1]
+    assert blocks.boundary(results, True) == (-5e-12, 4e-12)
+    assert blocks.boundary(results, False) == (10e-12, 12e-12)
+    with pytest.raises(WaveError):
+        blocks.boundary(results + [(20e-12, True, False)], True)
+    with pytest.raises(WaveError):
+        blocks.boundary([(1e-12, True, True)], True)
+
+
+def square(t, rises, falls, vdd=0.7, edge=4e-12):
+    """Logic wave with linear edges centred on the given crossing times."""
+    level = np.zeros_like(t)
+    events = sorted([(time, 1) for time in rises] + [(time, 0) for time in falls])
+    for time, high in events:
+        ramp = np.clip((t - time) / edge + 0.5, 0, 1)
+        level = np.where(t >= time - edge / 2, ramp if high else 1 - ramp, level)
+    return vdd * level
+
+
+def write_wrdata(path, t, columns):
+    path.write_text("".join(" ".join(f"{v:.13e}" for v in (time, *row)) + "\n"
+                            for time, row in zip(t, np.column_stack(columns))))
+
+
+def test_ring_periods_known_answer(tmp_path):
+    rows = [(0, 0), (40, 0)]
+    slow = lambda code, fine: 1e-9 * (0.3 + 0.0075 * code)
+    starts, stop = [1e-9, 1e-9 + 4.2 * slow(0, 0)], 1e-9 + 4.2 * (slow(0, 0) + slow(40, 0))
+    t = np.arange(0, stop, 0.5e-12)
+    truth = [200e-12, 340e-12]
+    phase = np.where(t < starts[1], t / truth[0], starts[1] / truth[0] + (t - starts[1]) / truth[1])
+    osc = 0.35 + 0.35 * np.sin(2 * np.pi * phase)
+    write_wrdata(tmp_path / "osc.txt", t, [osc])
+    periods = blocks.ring_periods(tmp_path / "osc.txt", rows, starts, stop, 0.7, slow)
+    assert periods == pytest.approx(truth, rel=1e-4)
+    fast = lambda code, fine: 5 * slow(code, fine)
+    with pytest.raises(WaveError):
+        blocks.ring_periods(tmp_path / "osc.txt", rows, starts, stop, 0.7, fast)
+
+
+def chain_waves(inverting=True):
+    t = np.arange(0, blocks.CHAIN_STOP, 0.25e-12)
+    ref = [1.02e-9, 5.02e-9, 9.02e-9]
+    osc_rise = np.arange(0.1e-9, blocks.CHAIN_STOP, 667e-12)
+    osc_fall = osc_rise + 333e-12
+    div4_rise = osc_rise[::4] + 40e-12
+    div4_fall = osc_rise[2::4] + 40e-12
+    toggles = div4_rise + 37e-12
+    gray = {name: ([], []) for name in ("g2", "g1", "g0")}
+    count = 0
+    for when in toggles:
+        old, count = count ^ (count >> 1), (count + 1) % 8
+        new = count ^ (count >> 1)
+        for bit, name in zip((2, 1, 0), ("g2", "g1", "g0")):
+            if (old ^ new) >> bit & 1:
+                gray[name][0 if new >> bit & 1 else 1].append(when)
+    sync = {name: ([], []) for name in ("cg2", "cg1", "cg0")}
+    for index, clock in enumerate(ref[1:]):
+        sync[f"cg{index}"][0].append(clock + 19e-12 + 25e-12)
+    leaf = (osc_fall, osc_rise) if inverting else (osc_rise, osc_fall)
+    columns = {"refs": square(t, ref, [r + 2e-9 for r in ref]),
+               "clk_ref": square(t, [r + 19e-12 for r in ref], [r + 2e-9 for r in ref]),
+               "osc": square(t, osc_rise, osc_fall),
+               "div4": square(t, div4_rise, div4_fall),
+               "leaf0": square(t, leaf[0] + 57e-12, leaf[1] + 57e-12)}
+    columns.update({name: square(t, *edges) for name, edges in {**gray, **sync}.items()})
+    return t, {name: columns[name] for name in blocks.CHAIN}
+
+
+@pytest.mark.parametrize("inverting", [True, False])
+def test_chain_delays_known_answer(inverting):
+    t, wave = chain_waves(inverting)
+    delays, inverts, spread = blocks.chain_delays(t, wave, 0.7)
+    assert inverts == inverting
+    assert delays["t_rx_ps"] == pytest.approx(19e-12, abs=0.2e-12)
+    assert delays["t_pre_ps"] == pytest.approx(40e-12, abs=0.2e-12)
+    assert delays["t_cnt_ps"] == pytest.approx(37e-12, abs=0.2e-12)
+    assert delays["t_sync_ps"] == pytest.approx(25e-12, abs=0.2e-12)
+    assert delays["t_leaf_ps"] == pytest.approx(57e-12, abs=0.2e-12)
+
+
+def test_chain_delays_refuse_a_dead_counter():
+    t, wave = chain_waves()
+    wave["g2"] = wave["g1"] = wave["g0"] = np.zeros_like(t)
+    with pytest.raises(WaveError):
+        blocks.chain_delays(t, wave, 0.7)
+
+
+def test_consistent_delays():
+    assert blocks.consistent([20e-12, 21e-12], "x") == pytest.approx(20.5e-12)
+    with pytest.raises(WaveError):
+        blocks.consistent([20e-12, 40e-12], "x")
+    with pytest.raises(WaveError):
+        blocks.consistent([], "x")
+
+
+# ----------------------------------------------------------------------------
+# Bench figures
+# ----------------------------------------------------------------------------
+
+def test_fit_figures():
+    text = "fit: params.txt from 21 rows\nfit_error_pct = 0.4789\nfit_rms_pct = 0.0935\n"
+    assert model.fit_figures(text) == {"fit_error_pct": 0.4789, "fit_rms_pct": 0.0935}
+    with pytest.raises(sim.SimError):
+        model.fit_figures("fit_error_pct = 0.4789\n")
+    with pytest.raises(sim.SimError):
+        model.fit_figures("fit_error_pct = x\nfit_rms_pct = 0.1\n")
+
+
+def test_params_and_droop(tmp_path):
+    path = tmp_path / "params.txt"
+    path.write_text("# generated\nvnom 0.7\nks 2.0\nt0_ps 188\n")
+    params = model.read_params(path)
+    assert model.droop_mv(params, 3) == pytest.approx(10.5)
+    assert model.droop_mv(params, 4) == pytest.approx(14.0)
+    path.write_text("vnom 0.7\n")
+    with pytest.raises(sim.SimError):
+        model.read_params(path)
+    path.write_text("vnom 0.7 V\nks 2\n")
+    with pytest.raises(sim.SimError):
+        model.read_params(path)
+
+
+@pytest.mark.parametrize("values", [[0.02, -0.05, 0.01], [0.01, -0.05, 0.02]])
+def test_worst_both_orders(values):
+    assert model.worst(values) == -0.05
+    assert model.worst(values, key=lambda v: v) == 0.02
+    assert model.lowest(values) == -0.05
+    assert model.worst(values + [model.FAILED]) is model.FAILED
+    assert model.lowest([]) is model.FAILED
+
+
+def test_dither_stays_on_the_phase_lattice():
+    spread = model.dither(385, 16)
+    assert len(set(spread)) == 16 and -128 <= min(spread) and max(spread) < 128
+    assert abs(np.mean(spread)) < 1 and max(spread) - min(spread) > 224
+    assert set(model.dither(384, 16)) == {-128, 0}
+    assert set(model.dither(768, 16)) == {-256, 0}
+    assert all(p0 % 64 == 0 for p0 in model.dither(704, 16))
+
+
+def test_search_and_settled_codes():
+    state = np.full(401, modelrun.LOCKED)
+    state[10:100] = modelrun.SEARCH
+    coarse = np.full(401, 128)
+    coarse[60:] = 40
+    coarse[100:] = 31
+    fine = np.full(401, 13)
+    fine[::2] = 14
+    log = make_log(np.full(400, 12.0), state=state, coarse=coarse, fine=fine)
+    assert model.search_code(log) == 31
+    assert model.settled_codes(log) == (31, 14)
+    coarse[-10] = 32
+    with pytest.raises(RunError):
+        model.settled_codes(make_log(np.full(400, 12.0), coarse=coarse))
+    with pytest.raises(RunError):
+        model.search_code(make_log(np.full(400, 12.0)))
+
+
+def test_step_plan_keeps_p_inside_its_bound():
+    ppm, period = model.step_plan(768, TYPICAL)
+    p, _ = loopmath.step(768, np.full(4096, 2 * ppm * 1e-6), **TYPICAL)
+    assert np.max(np.abs(p)) <= 768 / 8 + 1
+    assert 512 <= period <= 2048 and period % 64 == 0
+    assert model.window_cycles(768) == 6800
+
+
+class FakeCorner:
+    name, vdd, temp, cap_scale, wire_ff = "tt_0p70v_25c", 0.7, 25.0, 1.0, 0.15
+    params = {"droop_v": "0.035"}
+
+    def includes(self):
+        return ".include header.spice\n.include cells.spice"
+
+
+def test_ring_deck_drives_codes_through_resistors():
+    rows = [(0, 0), (105, 16), (255, 31)]
+    text, starts, stop = blocks.ring_deck(FakeCorner(), "ring", rows, 0.7,
+                                          blocks.slow_period, blocks.fast_period)
+    assert text.count(" 500\n") == 8 and text.count(" 1k\n") == 31
+    step = float(text.split(".tran ")[1].split()[0])
+    assert step <= 3.3e-12 and "uic" in text and "klu" in text
+    assert starts[0] == blocks.STARTUP and stop > starts[-1] + 3 * blocks.slow_period(255)
+    # fine 16 closes units 0 to 15 only
+    assert "vf15 fs15 0 pwl(0.000000e+00 0" in text
+    assert blocks.ring_deck(FakeCorner(), "ring", rows, 0.7, blocks.slow_period,
+                            blocks.fast_period)[0] == text
+
+
+def test_setup_deck_needs_whole_copies():
+    text, probes = blocks.setup_deck(FakeCorner(), "setup", [(0.3e-9, True)] * 6)
+    assert "xsy1.s0" in probes and "xsy2" not in text
+    with pytest.raises(WaveError):
+        blocks.setup_deck(FakeCorner(), "setup", [(0.3e-9, True)] * 4)
