@@ -9,8 +9,12 @@ import numpy as np
 import sim
 import waves
 
-STOP = 10e-9
-SKIP = 2e-9
+SKIP      = 2e-9
+MIN_STEPS = 16
+
+# Long enough for 20 Gray steps after start-up from a ring at 3.0 GHz, the
+# lowest top frequency the ring may have, so every corner checks two wraps.
+STOP = SKIP + 22 * 4 / 3.0e9
 
 
 def deck(corner):
@@ -63,6 +67,12 @@ def count_check(t, wave, vdd):
     return errors, len(steps), osc
 
 
+def check_coverage(steps):
+    """Fail a record that holds fewer than two wraps of the counter."""
+    if steps < MIN_STEPS:
+        raise waves.WaveError(f"only {steps} Gray steps checked, need {MIN_STEPS}")
+
+
 def main():
     corner = sim.Corner()
     began = time.process_time()
@@ -73,6 +83,7 @@ def main():
     late = osc[osc > SKIP]
     sim.figure("count_errors", errors)
     sim.figure("steps_checked", steps)
+    check_coverage(steps)
     sim.figure("ring_ghz", (len(late) - 1) / (late[-1] - late[0]) / 1e9)
     sim.figure("cpu_s", sim.cpu_seconds() + time.process_time() - began)
 

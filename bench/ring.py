@@ -9,13 +9,37 @@ import numpy as np
 import sim
 import waves
 
-CHUNKS = 6
+CHUNKS      = 8
+SIGNALS     = ["osc", "n0", "n1", "n2", "n3", "n4"]
+EDGES       = ("rise", "fall")
 
-# pessimistic period models in ns, linear in the coarse code: slow for the
-# dwell, fast for the time step
+# schedule, in periods of the setting
+PERIODS     = 2       # whole periods measured
+SETTLE_OPEN = 1.0     # after a change that opens a coarse switch
+SETTLE      = 0.5     # after any other change
+STARTUP     = 3.0     # before the first setting of a transient
+WAIT        = 0.15    # for the first ring node crossing after settling
+MARGIN      = 1.03    # on the predicted period
+
+# A slow code would allow a longer step, but steps of 5 ps and more stall
+# Newton at the fast edges of the tap buffer and the prescaler, which do not
+# slow down with the ring.
+STEP_MAX    = 3.3e-12
+STEPS_CYCLE = 50
+
+# pessimistic period models in ns, linear in the coarse code, for the pilot
+# run only: slow for its dwell, fast for its time step
 SLOW_T0, SLOW_SLOPE = 0.30, 0.0075
-FAST_T0, FAST_SLOPE = 0.12, 0.0026
+FAST_T0             = 0.12
 
+# every coarse bit alone, all open and all closed, and both fine ends
+PILOT = ([(0, 0), (0, 31)] + [(1 << bit, 0) for bit in range(8)]
+         + [(255, 0), (255, 31)])
+
+
+# ----------------------------------------------------------------------------
+# Settings and schedule
+# ----------------------------------------------------------------------------
 
 def settings():
     """Every coarse code at fine 0 and at fine 31, in code order."""
@@ -26,39 +50,68 @@ def slow_period(code):
     return 1e-9 * (SLOW_T0 + SLOW_SLOPE * code)
 
 
-def dwell(code):
-    """Settling for 0.7 period, then a window that holds three rising edges."""
-    return 3.8 * slow_period(code)
+def settle_periods(previous, row):
+    """Settling before the window, in periods of the new setting.
+
+    A coarse switch that opens leaves its bottom plate floating, and the ring
+    takes about a period longer to settle than after a switch closes.
+    """
+    if previous is None:
+        return STARTUP
+    return SETTLE_OPEN if previous[0] & ~row[0] else SETTLE
 
 
-def settled(code, begin):
-    return begin + 0.7 * slow_period(code)
+def dwell(previous, row, period):
+    """Time a setting is held, from the predicted period of the setting."""
+    return (settle_periods(previous, row) + PERIODS + WAIT) * MARGIN * period
 
 
-def split(rows, parts):
-    """Contiguous, non-empty chunks of about equal simulation cost."""
+def schedule(rows, period):
+    """Start, settled time and end of every setting of one transient.
+
+    period maps a setting to its predicted period in seconds. The first
+    setting holds from time 0, where the ring starts from its initial
+    condition.
+    """
+    starts, settled, ends = [], [], []
+    t, previous = 0.0, None
+    for row in rows:
+        expected = MARGIN * period[row]
+        if not expected > 0:
+            raise waves.WaveError(f"setting {row}: predicted period {period[row]}")
+        starts.append(t)
+        settled.append(t + settle_periods(previous, row) * expected)
+        t += dwell(previous, row, period[row])
+        ends.append(t)
+        previous = row
+    return starts, settled, ends
+
+
+def max_step(rows, period):
+    """50 steps in the shortest predicted period, and never over 3.3 ps."""
+    return min(STEP_MAX, min(period[row] for row in rows) / STEPS_CYCLE)
+
+
+def split(rows, parts, cost=None):
+    """Contiguous, non-empty chunks of about equal cost (equal by default)."""
     parts = max(1, min(parts, len(rows)))
-    cost = np.cumsum([dwell(code) / max_step(code) for code, _ in rows])
+    cost = np.ones(len(rows)) if cost is None else np.asarray(cost, dtype=float)
+    if cost.shape != (len(rows),) or not np.all(cost > 0):
+        raise ValueError("one positive cost a setting is needed")
+    total = np.cumsum(cost)
     bounds = [0]
     for part in range(1, parts):
-        cut = int(np.searchsorted(cost, cost[-1] * part / parts)) + 1
+        cut = int(np.searchsorted(total, total[-1] * part / parts)) + 1
         bounds.append(min(max(cut, bounds[-1] + 1), len(rows) - (parts - part)))
     bounds.append(len(rows))
     return [rows[low:high] for low, high in zip(bounds[:-1], bounds[1:])]
 
 
-def max_step(code):
-    """50 steps in the shortest period the code can have at any corner."""
-    return min(3.3e-12, 1e-9 * (FAST_T0 + FAST_SLOPE * code) / 50)
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
 
-
-def deck(corner, name, rows, startup=1.0e-9):
-    starts, t = [], startup
-    for code, _ in rows:
-        starts.append(t)
-        t += dwell(code)
-    stop = t
-    step = min(max_step(code) for code, _ in rows)
+def deck(corner, name, rows, starts, stop, step):
     vdd = corner.vdd
     lines = [f"ring bench, codes {rows[0][0]} to {rows[-1][0]}",
              corner.includes(),
@@ -78,6 +131,7 @@ def deck(corner, name, rows, startup=1.0e-9):
 
     coarse = " ".join(f"c{bit}" for bit in range(7, -1, -1))
     fine = " ".join(f"f{unit}" for unit in range(30, -1, -1))
+    vectors = " ".join(["v(osc)"] + [f"v(xr.{node})" for node in SIGNALS[1:]])
     lines += [f"xr {coarse} {fine} osc vdd 0 ring",
               "* loads: prescaler and the spine's first two stages",
               "xpre osc div4 vdd 0 prescaler",
@@ -89,25 +143,83 @@ def deck(corner, name, rows, startup=1.0e-9):
               "* gate of the spine's third stage, 36 fins",
               "Cs3 s2 0 {2f*cap_scale}",
               ".ic v(xr.n0)=0 v(xr.n1)={vdd}",
-              ".save v(osc)",
+              f".save {vectors}",
               ".option klu",
-              f".tran {step:.3e} {stop:.4e} uic",
-              ".control", "run", f"wrdata {name}.osc.txt v(osc)",
+              f".tran {step:.4e} {stop:.4e} uic",
+              ".control", "set wr_singlescale", "run",
+              f"wrdata {name}.ring.txt {vectors}",
               "echo DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n", starts, stop
+    return "\n".join(lines) + "\n"
 
 
-def measure(path, rows, starts, stop, vdd):
-    t, w = waves.read_wrdata(path, ["osc"])
-    rise = waves.crossings(t, w["osc"], vdd / 2, "rise")
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def measure(path, rows, settled, ends, vdd, periods=PERIODS):
+    """Frequency of every setting from whole periods inside its window.
+
+    The window runs from the settled time to the end of the setting. Every
+    ring node and the tap, on either edge, gives one train of crossings
+    spaced a period apart. The train with the most whole periods, a multiple
+    of periods, is taken, and of equal ones the train that starts latest.
+    The prescaler loads alternate ring cycles differently, so an even count
+    of periods cancels its alternation.
+    """
+    t, wave = waves.read_wrdata(path, SIGNALS)
+    trains = [waves.crossings(t, wave[name], vdd / 2, edge)
+              for name in SIGNALS for edge in EDGES]
     freq = {}
-    ends = list(starts[1:]) + [stop]
-    for (code, fine), begin, end in zip(rows, starts, ends):
-        inside = rise[(rise > settled(code, begin)) & (rise < end)]
-        if len(inside) < 3:
-            raise waves.WaveError(f"code {code} fine {fine}: {len(inside)} edges in its window")
-        freq[(code, fine)] = (len(inside) - 1) / (inside[-1] - inside[0])
+    for row, begin, end in zip(rows, settled, ends):
+        best = None
+        for train in trains:
+            inside = train[(train > begin) & (train < end)]
+            count = (len(inside) - 1) // periods * periods
+            if count < periods:
+                continue
+            if best is None or (count, inside[0]) > (best[0], best[1][0]):
+                best = (count, inside)
+        if best is None:
+            raise waves.WaveError(f"code {row[0]} fine {row[1]}: fewer than "
+                                  f"{periods} whole periods in its window")
+        count, inside = best
+        freq[row] = count / (inside[count] - inside[0])
     return freq
+
+
+def check_schedule(freq, period):
+    """Largest measured period over its prediction, minus one.
+
+    A ring slower than the schedule allowed for would have settled for less
+    than its share of periods, so it fails the run.
+    """
+    worst = max(1 / (freq[row] * period[row]) for row in freq) - 1
+    if worst > MARGIN - 1:
+        raise waves.WaveError(f"a period exceeds its prediction by {100 * worst:.2f}%, "
+                              f"more than the {100 * (MARGIN - 1):.0f}% margin")
+    return worst
+
+
+def model_terms(code, fine):
+    return [1.0] + [(code >> bit) & 1 for bit in range(8)] + [fine / 31]
+
+
+def fit_periods(freq):
+    """Period of every setting from the pilot settings.
+
+    The period is taken as a constant, one weight per closed coarse bit and
+    one for the fine bank, fitted by least squares.
+    """
+    rows = sorted(freq)
+    matrix = np.array([model_terms(*row) for row in rows])
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise waves.WaveError("pilot settings do not fix every bit weight")
+    values = np.array([1 / freq[row] for row in rows])
+    weights = np.linalg.lstsq(matrix, values, rcond=None)[0]
+    period = {row: float(np.dot(model_terms(*row), weights)) for row in settings()}
+    if min(period.values()) <= 0:
+        raise waves.WaveError("pilot fit gives a non-positive period")
+    return period
 
 
 def fine_span(freq):
@@ -126,21 +238,36 @@ def fine_span(freq):
     return worst, where
 
 
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def simulate(corner, name, rows, period, step, periods=PERIODS):
+    starts, settled, ends = schedule(rows, period)
+    text = deck(corner, name, rows, starts, ends[-1], step)
+    sim.run(corner.folder, name, text)
+    return measure(corner.folder / f"{name}.ring.txt", rows, settled, ends,
+                   corner.vdd, periods)
+
+
 def main():
     corner = sim.Corner()
     began = time.process_time()
-    chunks = split(settings(), CHUNKS)
-    decks, plans = {}, {}
-    for index, rows in enumerate(chunks):
-        text, starts, stop = deck(corner, f"ring{index}", rows)
-        decks[f"ring{index}"] = text
-        plans[f"ring{index}"] = (rows, starts, stop)
-    sim.run_all(corner.folder, decks)
 
+    # pilot on the slow model, one period a setting is enough to predict
+    slow = {row: slow_period(row[0]) for row in PILOT}
+    pilot = simulate(corner, "pilot", PILOT, slow, min(STEP_MAX, FAST_T0 * 1e-9 / STEPS_CYCLE), 1)
+    check_schedule(pilot, slow)
+    period = fit_periods(pilot)
+
+    rows = settings()
+    cost = []
+    for previous, row in zip([None] + rows[:-1], rows):
+        cost.append(dwell(previous, row, period[row]) / max_step([row], period))
     freq = {}
-    for name, (rows, starts, stop) in plans.items():
-        # each chunk writes osc.txt in its own name
-        freq.update(measure(corner.folder / f"{name}.osc.txt", rows, starts, stop, corner.vdd))
+    for index, chunk in enumerate(split(rows, CHUNKS, cost)):
+        freq.update(simulate(corner, f"ring{index}", chunk, period, max_step(chunk, period)))
+    error = check_schedule(freq, period)
 
     span, code = fine_span(freq)
     lines = ["code fine0_ghz fine31_ghz"]
@@ -151,6 +278,7 @@ def main():
     sim.figure("fmin_ghz", freq[(255, 31)] / 1e9)
     sim.figure("fine_span_steps", span)
     sim.figure("fine_span_worst_code", code)
+    sim.figure("period_over_prediction_pct", 100 * error)
     sim.figure("cpu_s", sim.cpu_seconds() + time.process_time() - began)
 
 

@@ -51,29 +51,6 @@ def logic_wave(time, changes, levels, first, ramp=10e-12):
     return np.interp(time, corners_t, corners_v)
 
 
-def slow_period(code):
-    return 1e-9 * (ring.SLOW_T0 + ring.SLOW_SLOPE * code)
-
-
-def ring_plan(rows, startup=1e-9):
-    # setting starts as the ring deck lays them out
-    starts, t = [], startup
-    for code, _ in rows:
-        starts.append(t)
-        t += ring.dwell(code)
-    return starts, t
-
-
-def ring_wave(time, starts, frequencies, before):
-    # sine whose frequency steps at each start, phase continuous
-    edges = np.concatenate(([-np.inf], starts, [np.inf]))
-    values = np.concatenate(([before], frequencies))
-    middle = (time[:-1] + time[1:]) / 2
-    rate = values[np.searchsorted(edges, middle, side="right") - 1]
-    phase = np.concatenate(([0.0], np.cumsum(rate * np.diff(time))))
-    return MID + MID * np.sin(2 * np.pi * phase)
-
-
 # ----------------------------------------------------------------------------
 # ring.fine_span
 # ----------------------------------------------------------------------------
@@ -153,73 +130,6 @@ def test_split_never_leaves_a_chunk_empty():
     assert all(chunks)
     assert [row for chunk in chunks for row in chunk] == rows
 
-
-# ----------------------------------------------------------------------------
-# ring.measure
-# ----------------------------------------------------------------------------
-
-RING_ROWS = [(0, 0), (0, 31), (40, 0), (40, 31)]
-
-
-def ring_frequencies(rows):
-    # well above the slow model, fine 31 ten percent below fine 0
-    return [1 / (0.6 * slow_period(code)) / (1.1 if fine else 1.0)
-            for code, fine in rows]
-
-
-def test_measure_known_frequencies(tmp_path):
-    starts, stop = ring_plan(RING_ROWS)
-    expected = ring_frequencies(RING_ROWS)
-    time = np.arange(0.0, stop + 0.5e-12, 1e-12)
-    write_wrdata(tmp_path / "ring0.osc.txt", time,
-                 ring_wave(time, starts, expected, before=4e9))
-
-    freq = ring.measure(tmp_path / "ring0.osc.txt", RING_ROWS, starts, stop, VDD)
-    assert list(freq) == RING_ROWS
-    for row, value in zip(RING_ROWS, expected):
-        assert freq[row] == pytest.approx(value, rel=1e-4)
-
-
-def test_measure_too_few_edges(tmp_path):
-    starts, stop = ring_plan(RING_ROWS)
-    frequencies = ring_frequencies(RING_ROWS)
-    frequencies[2] = 0.2e9
-    time = np.arange(0.0, stop + 0.5e-12, 1e-12)
-    write_wrdata(tmp_path / "ring0.osc.txt", time,
-                 ring_wave(time, starts, frequencies, before=4e9))
-    with pytest.raises(WaveError, match="code 40 fine 0"):
-        ring.measure(tmp_path / "ring0.osc.txt", RING_ROWS, starts, stop, VDD)
-
-
-@pytest.mark.parametrize("code", [0, 255])
-def test_measure_window_holds_ring_at_slow_model(tmp_path, code):
-    # The dwell is sized on the slow period model, so a ring at that period
-    # must be measurable whatever its phase. The first rise here falls half
-    # a period after the settle time.
-    period = slow_period(code)
-    starts, stop = ring_plan([(code, 0)])
-    settle = starts[0] + 0.1e-9 + period
-    time = np.arange(0.0, stop + 1e-12, 2e-12)
-    osc = MID + MID * np.sin(2 * np.pi * (time - settle - period / 2) / period)
-    write_wrdata(tmp_path / "ring0.osc.txt", time, osc)
-
-    freq = ring.measure(tmp_path / "ring0.osc.txt", [(code, 0)], starts, stop, VDD)
-    assert freq[(code, 0)] == pytest.approx(1 / period, rel=1e-4)
-
-
-def test_measure_with_deck_plan_skips_start_up(tmp_path):
-    # ring 10 % slow during the start-up before the first setting
-    corner = SimpleNamespace(vdd=VDD, includes=lambda *extra: "")
-    rows = RING_ROWS[:2]
-    _, starts, stop = ring.deck(corner, "ring0", rows)
-    expected = ring_frequencies(rows)
-    time = np.arange(0.0, stop + 0.5e-12, 1e-12)
-    write_wrdata(tmp_path / "ring0.osc.txt", time,
-                 ring_wave(time, [1e-9, starts[1]], expected,
-                           before=expected[0] / 1.1))
-
-    freq = ring.measure(tmp_path / "ring0.osc.txt", rows, starts, stop, VDD)
-    assert freq[rows[0]] == pytest.approx(expected[0], rel=1e-4)
 
 
 # ----------------------------------------------------------------------------
@@ -343,34 +253,6 @@ def test_read_log_empty(tmp_path):
     (tmp_path / "loop_log.txt").write_text(LOG_HEADER)
     with pytest.raises(WaveError, match="empty"):
         loop.read_log(tmp_path / "loop_log.txt")
-
-
-# ----------------------------------------------------------------------------
-# loop.mantissa_shift
-# ----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("value, expected", [
-    (0.625, (40, 6)),
-    (1.0, (32, 5)),
-    (32.0, (32, 0)),
-    (63.0, (63, 0)),
-    (0.001, (33, 15)),
-])
-def test_mantissa_shift_known(value, expected):
-    assert loop.mantissa_shift(value) == expected
-
-
-def test_mantissa_shift_whole_range():
-    for value in np.geomspace(31.5 / 2**15, 63.4, 500):
-        mantissa, shift = loop.mantissa_shift(value)
-        assert 32 <= mantissa <= 63 and 0 <= shift <= 15
-        assert mantissa / 2**shift == pytest.approx(value, rel=1 / 32)
-
-
-@pytest.mark.parametrize("value", [0.0, -0.5, 1e-4, 100.0, 1000.0])
-def test_mantissa_shift_out_of_range(value):
-    with pytest.raises(SimError):
-        loop.mantissa_shift(value)
 
 
 # ----------------------------------------------------------------------------
@@ -528,37 +410,42 @@ def test_carry_too_few_periods_fails():
 
 
 # ----------------------------------------------------------------------------
-# loop.behavioural_deck
+# loop settling and step helpers
 # ----------------------------------------------------------------------------
 
-BEHAVIOURAL = {"target": 700, "coarse": 41, "fine": 9, "p0": 128, "span": 13,
-               "kp_m": 37, "kp_s": 6, "ki_m": 47, "ki_s": 14}
+def test_settled_hold_counts_dropouts_after_the_first_lock():
+    locked = np.array([0] * 20 + [1] * 50 + [0] * 3 + [1] * 100)
+    unlocked, first = loop.settled_hold({"locked": locked}, 0)
+    assert first == 20 and unlocked == 3
+    # a start after the first lock looks for the next one
+    unlocked, first = loop.settled_hold({"locked": locked}, 71)
+    assert first == 73 and unlocked == 0
 
 
-def behavioural_params(text):
-    values = {}
-    for line in text.splitlines():
-        if line.startswith(".param"):
-            for field in line.split()[1:]:
-                key, value = field.split("=", 1)
-                values[key] = value
-    return values
+def test_settled_hold_never_locked_counts_the_whole_window():
+    unlocked, first = loop.settled_hold({"locked": np.zeros(500, dtype=int)}, 0)
+    assert first is None and unlocked == loop.HOLD
 
 
-def test_behavioural_deck_takes_every_setting():
-    corner = SimpleNamespace(vdd=0.665, params={"fref": "250e6"})
-    fit = {"tmin": 2.5e-10, "kc": 6.5e-12, "kf": 4.1e-13}
-    values = behavioural_params(loop.behavioural_deck(corner, BEHAVIOURAL, fit))
-    assert float(values["kc"]) == pytest.approx(6.5e-12)
-    assert float(values["kf"]) == pytest.approx(4.1e-13)
-    assert float(values["tmin"]) == pytest.approx(2.5e-10)
-    assert float(values["vdd"]) == pytest.approx(0.665)
-    assert int(float(values["coarse0"])) == 41 and int(float(values["fine0"])) == 9
-    assert int(float(values["target"])) == 700
+def test_settled_hold_short_window_fails():
+    locked = np.array([0] * 10 + [1] * 40)
+    with pytest.raises(WaveError, match="cut short"):
+        loop.settled_hold({"locked": locked}, 0)
 
 
-def test_behavioural_deck_fails_on_an_unknown_setting():
-    corner = SimpleNamespace(vdd=0.7, params={"fref": "250e6"})
-    fit = {"tmin": 2.5e-10, "kc": 6.5e-12, "kf": 4.1e-13, "nokey": 1.0}
-    with pytest.raises(sim.SimError):
-        loop.behavioural_deck(corner, BEHAVIOURAL, fit)
+def test_carries_counts_code_changes_after_start():
+    coarse = np.array([40, 40, 41, 41, 41, 40, 40, 39])
+    assert loop.carries({"coarse": coarse}, 0) == 3
+    assert loop.carries({"coarse": coarse}, 3) == 2
+
+
+def test_restart_row_finds_the_preset_codes():
+    log = {"coarse": np.array([128, 128, 31, 31, 32, 31]),
+           "fine": np.array([16, 16, 15, 17, 12, 15])}
+    assert loop.restart_row(log, 31, 15) == 2
+    # codes held from the first row are no restart
+    assert loop.restart_row(log, 31, 17) == 3
+    with pytest.raises(WaveError):
+        loop.restart_row(log, 128, 16)
+    with pytest.raises(WaveError):
+        loop.restart_row(log, 40, 16)

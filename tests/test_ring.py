@@ -1,0 +1,321 @@
+# ----------------------------------------------------------------------------
+# test_ring.py  Unit tests of the ring bench schedule and measurement
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import ring  # noqa: E402
+from waves import WaveError  # noqa: E402
+
+VDD = 0.7
+MID = VDD / 2
+
+
+# ----------------------------------------------------------------------------
+# Signal builders
+# ----------------------------------------------------------------------------
+
+def write_ring(path, time, columns):
+    # single-scale wrdata: time, then one column a signal
+    table = np.column_stack([time] + list(columns))
+    path.write_text("".join(" " + "  ".join(f"{v:.13e}" for v in row) + " \n"
+                            for row in table))
+
+
+def ring_phase(time, changes, frequencies, alternation=0.0):
+    # cycles since time 0; the frequency steps at each change, and with an
+    # alternation a every other cycle lasts (1 + a) and the next (1 - a)
+    edges = np.concatenate(([-np.inf], changes, [np.inf]))
+    middle = (time[:-1] + time[1:]) / 2
+    rate = np.asarray(frequencies)[np.searchsorted(edges, middle, side="right") - 1]
+    phase = np.concatenate(([0.0], np.cumsum(rate * np.diff(time))))
+    if alternation:
+        # stretch time within each pair of cycles
+        whole, part = np.divmod(phase, 2.0)
+        first = part < 1 + alternation
+        part = np.where(first, part / (1 + alternation),
+                        1 + (part - 1 - alternation) / (1 - alternation))
+        phase = 2 * whole + part
+    return phase
+
+
+def ring_signals(phase):
+    # the tap and five nodes, each a tenth of a cycle apart
+    return [MID + MID * np.sin(2 * np.pi * (phase - 0.1 * index))
+            for index in range(len(ring.SIGNALS))]
+
+
+def predicted(rows, period):
+    return {row: period for row in rows}
+
+
+# ----------------------------------------------------------------------------
+# ring.settle_periods and ring.schedule
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("previous, row, expected", [
+    (None, (0, 0), ring.STARTUP),
+    ((0, 0), (0, 31), ring.SETTLE),
+    ((0, 31), (0, 0), ring.SETTLE),
+    ((126, 31), (127, 0), ring.SETTLE),
+    ((127, 31), (128, 0), ring.SETTLE_OPEN),
+    ((128, 0), (127, 31), ring.SETTLE_OPEN),
+    ((1, 0), (2, 0), ring.SETTLE_OPEN),
+    ((2, 0), (3, 0), ring.SETTLE),
+])
+def test_settle_longer_when_a_coarse_switch_opens(previous, row, expected):
+    assert ring.settle_periods(previous, row) == expected
+
+
+def test_schedule_known_times():
+    rows = [(10, 0), (10, 31), (11, 0), (11, 31), (12, 0)]
+    period = 1e-9
+    starts, settled, ends = ring.schedule(rows, predicted(rows, period))
+
+    scale = ring.MARGIN * period
+    settle = [ring.STARTUP, ring.SETTLE, ring.SETTLE, ring.SETTLE, ring.SETTLE_OPEN]
+    length = [(s + ring.PERIODS + ring.WAIT) * scale for s in settle]
+    assert starts[0] == 0.0
+    assert ends == pytest.approx(np.cumsum(length).tolist(), rel=1e-12)
+    assert starts[1:] == ends[:-1]
+    assert [b - a for a, b in zip(starts, settled)] == pytest.approx(
+        [s * scale for s in settle], rel=1e-12)
+
+
+def test_schedule_scales_with_period():
+    rows = [(0, 0), (255, 31)]
+    fast = ring.schedule(rows, {(0, 0): 0.2e-9, (255, 31): 1.3e-9})
+    slow = ring.schedule(rows, {(0, 0): 0.4e-9, (255, 31): 2.6e-9})
+    for short, long in zip(fast, slow):
+        assert long == pytest.approx([2 * value for value in short], rel=1e-12)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-9, float("nan")])
+def test_schedule_refuses_bad_period(bad):
+    rows = [(0, 0), (0, 31)]
+    with pytest.raises(WaveError, match="predicted period"):
+        ring.schedule(rows, {(0, 0): 1e-9, (0, 31): bad})
+
+
+def test_schedule_missing_period():
+    with pytest.raises(KeyError):
+        ring.schedule([(0, 0), (0, 31)], {(0, 0): 1e-9})
+
+
+# ----------------------------------------------------------------------------
+# ring.max_step and ring.split
+# ----------------------------------------------------------------------------
+
+def test_max_step_fifty_steps_in_shortest_period():
+    rows = [(0, 0), (1, 0)]
+    assert ring.max_step(rows, {(0, 0): 150e-12, (1, 0): 100e-12}) == pytest.approx(2e-12)
+    assert ring.max_step(rows, {(0, 0): 100e-12, (1, 0): 150e-12}) == pytest.approx(2e-12)
+    assert ring.max_step(rows, {(0, 0): 1e-9, (1, 0): 2e-9}) == ring.STEP_MAX
+
+
+def test_split_by_cost():
+    rows = ring.settings()[:8]
+    chunks = ring.split(rows, 2, [1, 1, 1, 1, 1, 1, 3, 3])
+    assert [len(chunk) for chunk in chunks] == [6, 2]
+    chunks = ring.split(rows, 2, [3, 3, 1, 1, 1, 1, 1, 1])
+    assert [len(chunk) for chunk in chunks] == [2, 6]
+    assert [row for chunk in chunks for row in chunk] == rows
+
+
+@pytest.mark.parametrize("cost", [[1.0] * 7, [1.0] * 7 + [0.0], [1.0] * 7 + [-1.0]])
+def test_split_refuses_bad_cost(cost):
+    with pytest.raises(ValueError):
+        ring.split(ring.settings()[:8], 2, cost)
+
+
+# ----------------------------------------------------------------------------
+# ring.measure
+# ----------------------------------------------------------------------------
+
+ROWS = [(0, 0), (0, 31), (128, 0), (128, 31)]
+FREQUENCIES = [5.0e9, 4.7e9, 1.3e9, 1.25e9]
+
+
+def measured_case(tmp_path, frequencies=FREQUENCIES, alternation=0.0, step=1e-12):
+    period = {row: 1 / value for row, value in zip(ROWS, frequencies)}
+    starts, settled, ends = ring.schedule(ROWS, period)
+    time = np.arange(0.0, ends[-1] + step / 2, step)
+    phase = ring_phase(time, starts[1:], frequencies, alternation)
+    path = tmp_path / "ring0.ring.txt"
+    write_ring(path, time, ring_signals(phase))
+    return path, settled, ends
+
+
+def test_measure_known_frequencies(tmp_path):
+    path, settled, ends = measured_case(tmp_path)
+    freq = ring.measure(path, ROWS, settled, ends, VDD)
+    assert list(freq) == ROWS
+    for row, value in zip(ROWS, FREQUENCIES):
+        assert freq[row] == pytest.approx(value, rel=2e-4)
+
+
+def test_measure_alternation_in_schedule(tmp_path):
+    path, settled, ends = measured_case(tmp_path, alternation=0.02)
+    freq = ring.measure(path, ROWS, settled, ends, VDD)
+    for row, value in zip(ROWS, FREQUENCIES):
+        assert freq[row] == pytest.approx(value, rel=2e-4)
+
+
+def test_measure_even_periods_cancel_alternation(tmp_path):
+    # square wave whose cycles are alternately 2 % long and short, in a
+    # window of 3.5 periods: every train holds two whole periods, some three,
+    # which would be 0.7 % off
+    frequency = 2e9
+    period = 1 / frequency
+    lengths = np.tile([1.02 * period, 0.98 * period], 6)
+    rises = np.concatenate(([0.1e-9], 0.1e-9 + np.cumsum(lengths)))
+    corners_t, corners_v = [0.0], [0.0]
+    for rise in rises:
+        corners_t += [rise - 5e-12, rise + 5e-12, rise + period / 2 - 5e-12, rise + period / 2 + 5e-12]
+        corners_v += [0.0, VDD, VDD, 0.0]
+    time = np.arange(0.0, rises[-1], 1e-12)
+    wave = np.interp(time, corners_t, corners_v)
+    write_ring(tmp_path / "ring0.ring.txt", time, [wave] * len(ring.SIGNALS))
+    window = ([1e-9], [1e-9 + 3.5 * period])
+
+    freq = ring.measure(tmp_path / "ring0.ring.txt", [(7, 0)], *window, VDD)
+    assert freq[(7, 0)] == pytest.approx(frequency, rel=2e-4)
+    single = ring.measure(tmp_path / "ring0.ring.txt", [(7, 0)], *window, VDD, periods=1)
+    assert abs(single[(7, 0)] / frequency - 1) > 0.005
+
+
+def test_measure_ignores_ring_before_settling(tmp_path):
+    # each setting starts 20 % fast and turns to its own frequency at its
+    # settled time
+    period = {row: 1 / value for row, value in zip(ROWS, FREQUENCIES)}
+    starts, settled, ends = ring.schedule(ROWS, period)
+    changes = [time for pair in zip(starts, settled) for time in pair][1:]
+    rates = [value for f in FREQUENCIES for value in (1.2 * f, f)]
+    time = np.arange(0.0, ends[-1] + 0.5e-12, 1e-12)
+    write_ring(tmp_path / "ring0.ring.txt", time, ring_signals(ring_phase(time, changes, rates)))
+    freq = ring.measure(tmp_path / "ring0.ring.txt", ROWS, settled, ends, VDD)
+    for row, value in zip(ROWS, FREQUENCIES):
+        assert freq[row] == pytest.approx(value, rel=2e-4)
+
+
+def test_measure_too_few_periods(tmp_path):
+    # code 128 fine 0 runs at half the frequency its window was planned for
+    frequencies = list(FREQUENCIES)
+    period = {row: 1 / value for row, value in zip(ROWS, frequencies)}
+    starts, settled, ends = ring.schedule(ROWS, period)
+    frequencies[2] /= 2
+    time = np.arange(0.0, ends[-1] + 0.5e-12, 1e-12)
+    write_ring(tmp_path / "ring0.ring.txt", time,
+               ring_signals(ring_phase(time, starts[1:], frequencies)))
+    with pytest.raises(WaveError, match="code 128 fine 0"):
+        ring.measure(tmp_path / "ring0.ring.txt", ROWS, settled, ends, VDD)
+
+
+def test_measure_missing_file(tmp_path):
+    with pytest.raises(WaveError, match="no such file"):
+        ring.measure(tmp_path / "ring0.ring.txt", ROWS, [0.0] * 4, [1e-9] * 4, VDD)
+
+
+def test_measure_missing_signal(tmp_path):
+    path, settled, ends = measured_case(tmp_path)
+    table = np.loadtxt(path)
+    np.savetxt(path, table[:, :-1])
+    with pytest.raises(WaveError, match="columns"):
+        ring.measure(path, ROWS, settled, ends, VDD)
+
+
+def test_measure_garbled_file(tmp_path):
+    path, settled, ends = measured_case(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveError):
+        ring.measure(path, ROWS, settled, ends, VDD)
+
+
+# ----------------------------------------------------------------------------
+# ring.check_schedule and ring.fit_periods
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_check_schedule_worst_in_either_order(order):
+    rows = [(5, 0), (9, 31)]
+    period = {rows[0]: 1e-9, rows[1]: 2e-9}
+    slower = [1.01, 1.02] if order == 0 else [1.02, 1.01]
+    freq = {row: 1 / (period[row] * factor) for row, factor in zip(rows, slower)}
+    assert ring.check_schedule(freq, period) == pytest.approx(0.02, rel=1e-9)
+
+
+def test_check_schedule_faster_ring_is_negative():
+    period = {(5, 0): 1e-9}
+    assert ring.check_schedule({(5, 0): 1.25e9}, period) == pytest.approx(-0.2, rel=1e-9)
+
+
+def test_check_schedule_fails_beyond_margin():
+    period = {(5, 0): 1e-9, (6, 0): 1e-9}
+    freq = {(5, 0): 1e9, (6, 0): 1 / (1e-9 * (ring.MARGIN + 0.01))}
+    with pytest.raises(WaveError, match="exceeds its prediction"):
+        ring.check_schedule(freq, period)
+
+
+def linear_ring(code, fine):
+    # 190 ps open, bit k adds 2^k * 4.5 ps, fine 31 adds 11 ps
+    return 190e-12 + 4.5e-12 * code + 11e-12 * fine / 31
+
+
+def test_fit_periods_known_model():
+    pilot = {row: 1 / linear_ring(*row) for row in ring.PILOT}
+    period = ring.fit_periods(pilot)
+    assert len(period) == 512
+    for row in [(0, 0), (77, 31), (128, 0), (200, 31), (255, 31)]:
+        assert period[row] == pytest.approx(linear_ring(*row), rel=1e-9)
+
+
+def test_fit_periods_missing_bit():
+    # all open and all closed alone cannot tell the bits apart
+    pilot = {row: 1 / linear_ring(*row) for row in [(0, 0), (0, 31), (255, 0), (255, 31)]}
+    with pytest.raises(WaveError, match="bit weight"):
+        ring.fit_periods(pilot)
+
+
+def test_fit_periods_non_positive():
+    # bits 0 to 6 take 0.8 ns off each and bit 7 adds 8 ns, so every pilot
+    # period is positive but code 127 comes out at -3.6 ns
+    def period(code, fine):
+        bits = [(code >> bit) & 1 for bit in range(8)]
+        return 2e-9 - 0.8e-9 * sum(bits[:7]) + 8e-9 * bits[7] + 0.1e-9 * fine / 31
+
+    pilot = {row: 1 / period(*row) for row in ring.PILOT}
+    assert min(pilot.values()) > 0
+    with pytest.raises(WaveError, match="non-positive"):
+        ring.fit_periods(pilot)
+
+
+# ----------------------------------------------------------------------------
+# ring.deck
+# ----------------------------------------------------------------------------
+
+def test_deck_writes_every_signal_and_step():
+    corner = SimpleNamespace(vdd=VDD, includes=lambda *extra: "* includes")
+    rows = [(0, 0), (0, 31), (1, 0)]
+    starts, _, ends = ring.schedule(rows, predicted(rows, 200e-12))
+    text = ring.deck(corner, "ring3", rows, starts, ends[-1], 3.3e-12)
+    lines = text.splitlines()
+
+    write = [line for line in lines if line.startswith("wrdata")]
+    assert write == ["wrdata ring3.ring.txt v(osc) v(xr.n0) v(xr.n1) v(xr.n2) v(xr.n3) v(xr.n4)"]
+    assert lines.index("set wr_singlescale") < lines.index("run")
+    assert f".tran 3.3000e-12 {ends[-1]:.4e} uic" in lines
+
+    # bit 0 rises with the third setting, the fine line with the second
+    bit0 = next(line for line in lines if line.startswith("vc0 "))
+    assert f"{starts[2]:.6e} 0 {starts[2] + 20e-12:.6e} 0.7" in bit0
+    fine = next(line for line in lines if line.startswith("vf "))
+    assert f"{starts[1]:.6e} 0 {starts[1] + 20e-12:.6e} 0.7" in fine
+    assert f"{starts[2]:.6e} 0.7 {starts[2] + 20e-12:.6e} 0" in fine
