@@ -66,7 +66,11 @@ module ctrl_seq (
     localparam logic [27:0] KI_NUM   = 28'd4391984;
     localparam logic [13:0] SPAN_NUM = 14'd11851;
 
-    // search steps and windows
+    // Search steps and windows. A count can be off by two edges, one from
+    // sampling and one from a slip, and at the fast corner near 1.5 GHz one
+    // code moves the count by only 0.0059 edges a cycle. Every window is
+    // long enough that a wrong step, plus the codes that two edges span,
+    // is still undone by the remaining steps.
     function automatic logic [7:0] search_step(input logic [3:0] trial);
         case (trial)
             4'd0:    search_step = 8'd72;
@@ -82,12 +86,12 @@ module ctrl_seq (
 
     function automatic logic [9:0] search_window(input logic [3:0] trial);
         case (trial)
-            4'd0:    search_window = 10'd8;
-            4'd1:    search_window = 10'd20;
-            4'd2:    search_window = 10'd34;
-            4'd3:    search_window = 10'd57;
+            4'd0:    search_window = 10'd12;
+            4'd1:    search_window = 10'd40;
+            4'd2:    search_window = 10'd57;
+            4'd3:    search_window = 10'd85;
             4'd4:    search_window = 10'd170;
-            4'd5:    search_window = 10'd150;
+            4'd5:    search_window = 10'd300;
             4'd6:    search_window = 10'd300;
             default: search_window = 10'd600;
         endcase
@@ -203,15 +207,17 @@ module ctrl_seq (
     );
 
     // ---- Sequencer ---------------------------------------------------------
-    // a measurement: new codes, four cycles until the count shows them,
-    // then subs windows of win cycles
+    // A measurement: new codes, five cycles until the count shows them,
+    // then subs windows of win cycles. The code reaches the ring one cycle
+    // after load, and with four cycles the first window cycle would still
+    // count part of a ring period at the old code.
     task automatic measure(input logic [7:0] code_in, input logic [4:0] fine_in,
                            input logic [9:0] win, input logic [3:0] subs);
         load        <= 1'b1;
         load_coarse <= code_in;
         load_fine   <= fine_in;
         measuring   <= 1'b1;
-        settle      <= 3'd4;
+        settle      <= 3'd5;
         wlen        <= win;
         wleft       <= win;
         sleft       <= subs - 4'd1;
@@ -444,11 +450,20 @@ module ctrl_seq (
                     end
 
                     // Redundant band search, a fast ring moves to a larger
-                    // code. The last two trials sit on adjacent codes.
+                    // code. The last two trials sit on adjacent codes. The
+                    // last trial keeps its code when its count lies within
+                    // two edges of the target count, because a step there
+                    // can be the wrong way and leave the target 1.6 codes
+                    // off, outside the fine span.
                     S_SEARCH: begin
                         if (meas_end) begin
-                            logic [7:0] next;
-                            if ({count, 8'd0} > 21'(target) * 21'(search_window(trial)))
+                            logic [7:0]         next;
+                            logic signed [22:0] excess;
+                            excess = $signed({2'b0, count, 8'd0}) -
+                                     $signed(23'(target) * 23'(search_window(trial)));
+                            if (trial == 4'd8 && excess <= 23'sd512 && excess >= -23'sd512)
+                                next = code;
+                            else if (excess > 0)
                                 next = (code > 8'd255 - search_step(trial)) ? 8'd255 : code + search_step(trial);
                             else
                                 next = (code < search_step(trial)) ? 8'd0 : code - search_step(trial);

@@ -254,6 +254,31 @@ module ctrl_tb;
         return 1.0 / (tmin + kc * cc + kf * ff);
     endfunction
 
+    // A slip moves the prescaled count by n edges at once, as a missed or
+    // doubled counter edge would.
+    task automatic slip(input int n);
+        bcnt = bcnt + 3'(n);
+    endtask
+
+    // wait for an open window of search trial k, -1 on timeout
+    task automatic wait_trial(input int k, input int limit, output int n);
+        n = -1;
+        for (int i = 0; i < limit; i++) begin
+            @(posedge clk_ref);
+            #0.1;
+            if (dut.u_seq.state == 4'd1 && dut.u_seq.trial == 4'(k) &&
+                dut.u_seq.measuring && dut.u_seq.settle == 3'd0) begin
+                n = i;
+                break;
+            end
+        end
+    endtask
+
+    // the fine span of a code holds the target
+    function automatic bit spans(input int cc, input int t);
+        return fring(cc, 31) <= t / 256.0 && fring(cc, 0) >= t / 256.0;
+    endfunction
+
     // wait for a trim part of the sequencer, -1 on timeout
     task automatic wait_part(input logic [3:0] p, input int limit, output int n);
         n = -1;
@@ -351,6 +376,9 @@ module ctrl_tb;
     int ret_from[4]     = '{576, 768, 767, 400};
     int ret_to[4]       = '{768, 420, 768, 700};
     bit ret_fast[4]     = '{1'b0, 1'b0, 1'b0, 1'b1};
+    int slip_targets[5] = '{384, 406, 485, 562, 440};
+    bit slip_fast[5]    = '{1'b1, 1'b1, 1'b1, 1'b1, 1'b0};
+    int slip_runs, slip_misses;
     real fm, fe;
 
     initial begin
@@ -741,6 +769,36 @@ module ctrl_tb;
         rd(4'd2, d);
         check(n >= 0 && d == l0, "lock from PRESET after a retarget, KP kept");
         $display("scenario 22: held retarget, then PRESET in RETARGET, locked after %0d", n);
+
+        // 23: a one-edge slip in any one search trial, either sign, still
+        // ends the search inside the fine span of the target
+        slip_runs   = 0;
+        slip_misses = 0;
+        foreach (slip_targets[i]) begin
+            if (slip_fast[i]) ring_fast();
+            else              ring_typical();
+            for (int k = 0; k < 9; k++) begin
+                for (int sign = -1; sign <= 1; sign += 2) begin
+                    cold_begin(slip_targets[i]);
+                    wait_trial(k, 4000, n);
+                    check(n >= 0, $sformatf("T = %0d: no window of trial %0d", slip_targets[i], k));
+                    cycles(dut.u_seq.wlen / 2);
+                    slip(sign);
+                    wait_state(4'd2, 4000, n);
+                    check(n >= 0, $sformatf("T = %0d: search with a slip in trial %0d does not end", slip_targets[i], k));
+                    slip_runs++;
+                    if (!spans(dut.u_seq.code_fin, slip_targets[i])) begin
+                        slip_misses++;
+                        $display("slip %0d in trial %0d at T = %0d: search ends at code %0d, outside the fine span",
+                                 sign, k, slip_targets[i], dut.u_seq.code_fin);
+                    end
+                end
+            end
+        end
+        ring_typical();
+        check(slip_misses == 0, $sformatf("%0d of %0d searches with a slip end outside the fine span",
+                                          slip_misses, slip_runs));
+        $display("scenario 23: %0d searches with a one-edge slip, %0d outside the fine span", slip_runs, slip_misses);
 
         // summary
         $display("ctrl_tb: %0d passed, %0d failed", n_pass, n_fail);
