@@ -91,8 +91,8 @@ def ring_deck(corner, name, rows, supply, slow, fast):
               "xpre osc div4 vdd 0 prescaler",
               "Nns1 s1 osc 0 0 nmos_rvt l=20n nfin=1",
               "Nps1 s1 osc vdd vdd pmos_rvt l=20n nfin=2",
-              "Nns2 s2 s1 0 0 nmos_rvt l=20n nfin=4",
-              "Nps2 s2 s1 vdd vdd pmos_rvt l=20n nfin=5",
+              "Nns2 s2 s1 0 0 nmos_rvt l=20n nfin=3",
+              "Nps2 s2 s1 vdd vdd pmos_rvt l=20n nfin=9",
               "Cws1 s1 0 {wire_ff*1f*cap_scale}",
               "* gate of the spine's third stage, 36 fins",
               "Cs3 s2 0 {2f*cap_scale}",
@@ -115,7 +115,11 @@ def ring_periods(path, rows, starts, stop, supply, slow):
         inside = rise[(rise > begin + SETTLE * slow(code, fine)) & (rise < end)]
         if len(inside) < 3:
             raise waves.WaveError(f"coarse {code} fine {fine}: {len(inside)} edges in its window")
-        periods.append((inside[-1] - inside[0]) / (len(inside) - 1))
+
+        # an even count of periods, because the prescaler's first stage
+        # loads every other ring cycle differently
+        whole = 2 * ((len(inside) - 1) // 2)
+        periods.append((inside[whole] - inside[0]) / whole)
     return periods
 
 

@@ -99,19 +99,24 @@ def finish(folder, name, process):
 TRAN = re.compile(r"^\.tran\s+(\S+)", re.MULTILINE)
 RETRIES = 3
 
+# solver failures that a slightly different step passes
+STALL = re.compile(r"timestep too small|singular matrix|simulation\(s\) aborted",
+                   re.IGNORECASE)
+
 
 def run(folder, name, deck):
     """Run a deck, and again with a 10% shorter step after a solver stall.
 
     The BSIM-CMG model now and then stalls Newton at one time point ("timestep
-    too small") on an otherwise sound deck, and a slightly different step
-    passes it. Any other failure, or a stall on the last try, fails the run.
+    too small", or a singular matrix that aborts the run) on an otherwise
+    sound deck, and a slightly different step passes it. Any other failure,
+    or a stall on the last try, fails the run.
     """
     for attempt in range(RETRIES + 1):
         try:
             return finish(folder, name, start(folder, name, deck))
         except SimError as error:
-            if "timestep too small" not in str(error).lower() or attempt == RETRIES:
+            if not STALL.search(str(error)) or attempt == RETRIES:
                 raise
             step = float(TRAN.search(deck).group(1))
             deck = TRAN.sub(f".tran {0.9 * step:.4e}", deck, count=1)

@@ -53,7 +53,7 @@ module model_run;
     string  params_file, log_file, text;
     integer target = 768, cycles = 20000;
     bit     preset = 1'b0;
-    integer preset_coarse = 0, preset_fine = 0, p0 = 0, preset_at = 16;
+    integer preset_coarse = 0, preset_fine = 0, p0 = 0, preset_at = 16, phase_at = -1;
     integer kp_m = 40, kp_s = 6, ki_m = 51, ki_s = 14, span = 12;
     real    droop_mv = 0.0, step_mv = 0.0, fstep_ppm = 0.0, ring_scale = 1.0;
     integer droop_at = 0, droop_hold = 0, step_at = 0;
@@ -107,6 +107,7 @@ module model_run;
             preset = 1'b1;
         end
         int_arg("preset_at", preset_at);
+        int_arg("phase_at", phase_at);
         pair_arg("kp", kp_m, kp_s);
         pair_arg("ki", ki_m, ki_s);
         int_arg("span", span);
@@ -224,8 +225,10 @@ module model_run;
 
             // The restart of a PRESET write clears p at the second edge after
             // the write went up, so p0 goes in just after that edge.
-            if (cycle == deposit_at)
-                u_model.u_ctrl.u_phase.p = p0;
+            // +phase_at moves p0 to a later cycle, where it is added to p
+            // as a phase step on a settled loop
+            if (cycle == (phase_at >= 0 ? phase_at : deposit_at))
+                u_model.u_ctrl.u_phase.p = u_model.u_ctrl.u_phase.p + p0;
 
             // writes
             if (cycle == 2)

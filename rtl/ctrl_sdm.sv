@@ -20,9 +20,10 @@ module ctrl_sdm (
     logic [4:0] code;
 
     // thermometer code
+    // a shift, not a loop, because the model runs spend a quarter of their
+    // time here
     function automatic logic [30:0] therm(input logic [4:0] k);
-        for (int i = 0; i < 31; i++)
-            therm[i] = (i < k);
+        therm = 31'h7fffffff >> (5'd31 - k);
     endfunction
 
     // clamp to 0 .. 31 codes

@@ -449,3 +449,81 @@ def test_restart_row_finds_the_preset_codes():
         loop.restart_row(log, 128, 16)
     with pytest.raises(WaveError):
         loop.restart_row(log, 40, 16)
+
+
+# ----------------------------------------------------------------------------
+# sim.run retries
+# ----------------------------------------------------------------------------
+
+def fake_runs(monkeypatch, failures):
+    # each call of finish raises the next failure, then succeeds
+    decks, queue = [], list(failures)
+    monkeypatch.setattr(sim, "start", lambda folder, name, deck: decks.append(deck))
+
+    def finish(folder, name, process):
+        if queue:
+            raise SimError(queue.pop(0))
+        return "DONE"
+    monkeypatch.setattr(sim, "finish", finish)
+    return decks
+
+
+@pytest.mark.parametrize("failure", [
+    "deck: 'timestep too small' in deck.log",
+    "deck: 'singular matrix' in deck.log",
+    "deck: 'simulation(s) aborted' in deck.log",
+])
+def test_run_retries_a_stall_with_a_shorter_step(monkeypatch, failure):
+    decks = fake_runs(monkeypatch, [failure])
+    assert sim.run("folder", "deck", "title\n.tran 3.3e-12 1e-9 uic\n.end\n") == "DONE"
+    assert len(decks) == 2
+    assert ".tran 2.9700e-12 1e-9" in decks[1]
+
+
+def test_run_fails_at_once_on_another_error(monkeypatch):
+    decks = fake_runs(monkeypatch, ["deck: 'unknown subckt' in deck.log"])
+    with pytest.raises(SimError, match="unknown subckt"):
+        sim.run("folder", "deck", "title\n.tran 3.3e-12 1e-9 uic\n.end\n")
+    assert len(decks) == 1
+
+
+def test_run_gives_up_after_the_last_retry(monkeypatch):
+    decks = fake_runs(monkeypatch, ["deck: 'timestep too small' in deck.log"] * 5)
+    with pytest.raises(SimError, match="timestep"):
+        sim.run("folder", "deck", "title\n.tran 3.3e-12 1e-9 uic\n.end\n")
+    assert len(decks) == sim.RETRIES + 1
+
+
+# ----------------------------------------------------------------------------
+# loop lock fine code on transistors
+# ----------------------------------------------------------------------------
+
+def test_fine_for_known_answer():
+    # 31 units add 31 ps, so 8 ps more than fine 0 is fine 8
+    assert loop.fine_for(325e-12, 356e-12, 333e-12) == pytest.approx(8.0)
+    assert loop.fine_for(325e-12, 356e-12, 325e-12) == pytest.approx(0.0)
+
+
+def test_fine_for_rejects_swapped_or_out_of_range():
+    with pytest.raises(WaveError):
+        loop.fine_for(356e-12, 325e-12, 333e-12)
+    with pytest.raises(WaveError):
+        loop.fine_for(325e-12, 356e-12, 320e-12)
+    with pytest.raises(WaveError):
+        loop.fine_for(325e-12, 356e-12, 360e-12)
+
+
+def test_model_period_sums_the_weights(tmp_path):
+    text = "# generated\nvnom 0.7\nt0_ps 100\nkf_ps 0.5\n"
+    text += "".join(f"w{bit}_ps {2 ** bit}\n" for bit in range(8))
+    (tmp_path / "params.txt").write_text(text)
+    params = loop.read_params(tmp_path / "params.txt")
+    assert loop.model_period(params, 0, 0) == pytest.approx(100e-12)
+    assert loop.model_period(params, 5, 2) == pytest.approx(106e-12)
+    assert loop.model_period(params, 128, 31) == pytest.approx(243.5e-12)
+
+
+def test_read_params_garbled_fails(tmp_path):
+    (tmp_path / "params.txt").write_text("t0_ps 100\nkf_ps x\n")
+    with pytest.raises(SimError):
+        loop.read_params(tmp_path / "params.txt")

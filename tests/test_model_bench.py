@@ -78,13 +78,23 @@ def square_reference(cycles, ppm, period, at):
     return reference
 
 
-def loop_log(alpha, ppm=1250, period=896, at=300, steps=3, target=768):
+def loop_log(alpha, ppm=2500, period=112, at=300, periods=24, target=768):
     """Ring frequency of the linear loop at alpha times the typical gain."""
-    cycles = at + steps * period
+    cycles = at + 2 * periods * period
     reference = square_reference(cycles, ppm, period, at)
     _, y = loopmath.step(target, reference / FREF - 1, **dict(TYPICAL, G=alpha * TYPICAL["G"]))
     ring = 4 * target / 256 * (1 + y) * FREF / reference
     return make_log(ring, reference, target)
+
+
+def linear_transfers(alpha, halves=model.TONE_HALVES):
+    transfers = {}
+    for half in halves:
+        periods = math.ceil(2048 / (2 * half))
+        log = loop_log(alpha, period=half, periods=periods + 4)
+        value, _ = modelrun.tone_transfer(log, 300 + 8 * half, half, periods)
+        transfers[FREF / (2 * half)] = [value]
+    return transfers
 
 
 def dft_bandwidth(response, fref=FREF):
@@ -275,41 +285,61 @@ def test_max_search_both_orders(first, second):
         modelrun.max_search_ghz(make_log(ring))
 
 
+@pytest.mark.parametrize("half", [448, 112, 56])
+def test_tone_transfer_known_loop(half):
+    log = loop_log(1.0, period=half, periods=40)
+    value, carries = modelrun.tone_transfer(log, 300 + 16 * half, half, 16)
+    truth = loopmath.closed_loop([FREF / (2 * half)], FREF, **TYPICAL)[0]
+    assert abs(value - truth) < 0.01 * abs(truth) and carries == 0
+    # a loop of twice the gain reads apart
+    double = modelrun.tone_transfer(loop_log(2.0, period=half, periods=40),
+                                    300 + 16 * half, half, 16)[0]
+    assert abs(abs(double) - abs(truth)) > 0.05
+
+
 @pytest.mark.parametrize("alpha", [1.0, 2.0, 0.5])
 def test_bandwidth_known_loop(alpha):
-    bandwidth, fitted, misfit, count = modelrun.bandwidth_mhz([loop_log(alpha)], TYPICAL, length=896)
-    assert count == 3
-    assert fitted == pytest.approx(alpha, rel=0.02) and misfit < 0.01
+    bandwidth, magnitude = modelrun.transfer_bandwidth_mhz(linear_transfers(alpha))
+    assert len(magnitude) == len(model.TONE_HALVES)
     truth = loopmath.bandwidth_mhz(FREF, **dict(TYPICAL, G=alpha * TYPICAL["G"]))
-    assert bandwidth == pytest.approx(truth, rel=0.02)
-    # the truth itself moves by the gain factor, so a wrong factor shows
+    assert bandwidth == pytest.approx(truth, rel=0.05)
     if alpha != 1.0:
         assert abs(math.log(bandwidth / loopmath.bandwidth_mhz(FREF, **TYPICAL))) > 0.4
 
 
 def test_bandwidth_averages_noise():
     rng = np.random.default_rng(7)
-    logs = []
-    for _ in range(4):
-        log = loop_log(1.0)
-        log["ring_phase"] = log["ring_phase"] + rng.uniform(-0.3, 0.3, len(log["ring_phase"]))
-        logs.append(log)
-    bandwidth, alpha, _, count = modelrun.bandwidth_mhz(logs, TYPICAL, length=896)
-    assert count == 12
+    transfers = {}
+    for half in (448, 224, 160, 112, 88):
+        values = transfers[FREF / (2 * half)] = []
+        for _ in range(4):
+            log = loop_log(1.0, period=half, periods=12)
+            log["ring_phase"] = log["ring_phase"] + rng.uniform(-0.3, 0.3, len(log["ring_phase"]))
+            values.append(modelrun.tone_transfer(log, 300 + 4 * half, half, 8)[0])
+    bandwidth, _ = modelrun.transfer_bandwidth_mhz(transfers)
     assert bandwidth == pytest.approx(loopmath.bandwidth_mhz(FREF, **TYPICAL), rel=0.1)
 
 
-def test_bandwidth_refuses_flat_or_unlocked_runs():
+def test_bandwidth_refuses_flat_wrong_or_unlocked_runs():
     with pytest.raises(RunError):
-        modelrun.step_responses(make_log(np.full(2000, 12.0)))
+        modelrun.tone_transfer(make_log(np.full(2000, 12.0)), 300, 112, 4)
     log = loop_log(1.0)
-    log["locked"][700] = 0
+    log["locked"][1000] = 0
     with pytest.raises(RunError):
-        modelrun.step_responses(log, length=896)
+        modelrun.tone_transfer(log, 300 + 4 * 112, 112, 8)
     with pytest.raises(RunError):
-        modelrun.effective_gain(np.linspace(0, 0.5, 256), 768, TYPICAL)
+        modelrun.tone_transfer(loop_log(1.0), 300 + 4 * 112, 112, 40)
+    # a window that is not whole periods of the modulation
     with pytest.raises(RunError):
-        modelrun.bandwidth_mhz([], TYPICAL)
+        modelrun.tone_transfer(loop_log(1.0), 300 + 4 * 112, 150, 4)
+    with pytest.raises(RunError):
+        modelrun.transfer_bandwidth_mhz({})
+    with pytest.raises(RunError):
+        modelrun.transfer_bandwidth_mhz({1e5: [1.0], 2e5: [1.0], 3e5: []})
+    with pytest.raises(RunError):
+        modelrun.transfer_bandwidth_mhz({1e5: [1.0], 2e5: [0.9], 3e5: [0.8]})
+    with pytest.raises(RunError):
+        modelrun.transfer_bandwidth_mhz({1e5: [-1.0], 2e5: [-0.9], 3e5: [-0.2]})
 
 
 @pytest.mark.parametrize("first, second", [(1.006, 1.004), (1.004, 1.006)])
@@ -432,6 +462,21 @@ def test_ring_periods_known_answer(tmp_path):
         blocks.ring_periods(tmp_path / "osc.txt", rows, starts, stop, 0.7, fast)
 
 
+def test_ring_periods_even_count_cancels_alternation(tmp_path):
+    # periods alternate 0.5% either side of 300 ps, and the window holds
+    # three of them, so an odd count would read 1 ps off
+    rows = [(0, 0)]
+    slow = lambda code, fine: 300e-12
+    starts, stop = [0.0], 4.3 * 300e-12
+    rises = np.cumsum([0.0] + [301.5e-12, 298.5e-12] * 4)
+    t = np.arange(0, stop, 0.25e-12)
+    phase = np.interp(t, rises, np.arange(len(rises)))
+    osc = 0.35 - 0.35 * np.cos(2 * np.pi * phase)
+    write_wrdata(tmp_path / "osc.txt", t, [osc])
+    periods = blocks.ring_periods(tmp_path / "osc.txt", rows, starts, stop, 0.7, slow)
+    assert periods[0] == pytest.approx(300e-12, rel=2e-4)
+
+
 def chain_waves(inverting=True):
     t = np.arange(0, blocks.CHAIN_STOP, 0.25e-12)
     ref = [1.02e-9, 5.02e-9, 9.02e-9]
@@ -524,15 +569,6 @@ def test_worst_both_orders(values):
     assert model.lowest([]) is model.FAILED
 
 
-def test_dither_stays_on_the_phase_lattice():
-    spread = model.dither(385, 16)
-    assert len(set(spread)) == 16 and -128 <= min(spread) and max(spread) < 128
-    assert abs(np.mean(spread)) < 1 and max(spread) - min(spread) > 224
-    assert set(model.dither(384, 16)) == {-128, 0}
-    assert set(model.dither(768, 16)) == {-256, 0}
-    assert all(p0 % 64 == 0 for p0 in model.dither(704, 16))
-
-
 def test_search_and_settled_codes():
     state = np.full(401, modelrun.LOCKED)
     state[10:100] = modelrun.SEARCH
@@ -551,11 +587,20 @@ def test_search_and_settled_codes():
         model.search_code(make_log(np.full(400, 12.0)))
 
 
-def test_step_plan_keeps_p_inside_its_bound():
-    ppm, period = model.step_plan(768, TYPICAL)
-    p, _ = loopmath.step(768, np.full(4096, 2 * ppm * 1e-6), **TYPICAL)
-    assert np.max(np.abs(p)) <= 768 / 8 + 1
-    assert 512 <= period <= 2048 and period % 64 == 0
+@pytest.mark.parametrize("target, loop", [
+    (768, TYPICAL),
+    (384, loopmath.gains({"kp_m": 35, "kp_s": 4, "ki_m": 45, "ki_s": 12, "gain": 24}))])
+def test_tone_plan_keeps_the_loop_linear(target, loop):
+    for half in (448, 56):
+        ppm = model.tone_plan(target, loop, half)
+        x = np.where((np.arange(8192) // half) % 2 == 0, ppm * 1e-6, -ppm * 1e-6)
+        p, y = loopmath.step(target, x, **loop)
+        p_peak = np.max(np.abs(p[4096:]))
+        fine = np.max(np.abs(y[4096:])) * target / (256 * loop["G"])
+        assert max(p_peak / (model.P_SHARE * target), fine / model.FINE_SWING) == pytest.approx(
+            1, abs=0.02)
+    # the loop follows slow modulation and lets fast modulation through to p
+    assert model.tone_plan(target, loop, 56) > 2 * model.tone_plan(target, loop, 448)
     assert model.window_cycles(768) == 6800
 
 

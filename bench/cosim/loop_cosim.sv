@@ -55,6 +55,8 @@ module loop_cosim (
     //   +ki_m=N +ki_s=N  KI mantissa and shift
     //   +span=N          fine codes per coarse step
     //   +p0=N            p deposited at the restart, 1/256 cycles
+    //   +phase_at=N      reference edge of the deposit instead, where p0 is
+    //                    added to p as a phase step on a settled loop
     //   +hold=N          cycles from the first lock to done
     //   +log+FILE        per-cycle log, default loop_log.txt
     // File names take '+' or ':' after the key because ngspice's parameter
@@ -64,6 +66,7 @@ module loop_cosim (
     // deck that takes its settings from .param values writes a presets file.
     integer target = 768, coarse0 = 128, fine0 = 16;
     integer kp_m = 40, kp_s = 6, ki_m = 51, ki_s = 14, span = 12, p0 = 0;
+    integer phase_at = RESTART_EDGE;
     reg [8*256-1:0] fname;
     reg [8*32-1:0]  key;
     integer fd, logfd, nread, val;
@@ -109,6 +112,7 @@ module loop_cosim (
         if ($value$plusargs("ki_s=%d", val))   ki_s    = val;
         if ($value$plusargs("span=%d", val))   span    = val;
         if ($value$plusargs("p0=%d", val))     p0      = val;
+        if ($value$plusargs("phase_at=%d", val)) phase_at = val;
 
         // log file
         if (!$value$plusargs("log=%s", fname) && !$value$plusargs("log+%s", fname) &&
@@ -141,8 +145,8 @@ module loop_cosim (
             7: begin reg_addr <= 4'd1; reg_wdata <= {3'd0, 5'(fine0), 8'(coarse0)}; reg_write <= 1'b1; end
             default: ;
         endcase
-        if (edge_n == RESTART_EDGE && p0 != 0) begin
-            #1 u_ctrl.u_phase.p = 14'(p0);
+        if (edge_n == phase_at && p0 != 0) begin
+            #1 u_ctrl.u_phase.p = u_ctrl.u_phase.p + 14'(p0);
         end
     end
 
