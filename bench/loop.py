@@ -2,34 +2,39 @@
 # loop.py  Closed loop on transistors with the logic through d_cosim
 # ----------------------------------------------------------------------------
 
-import math
-import re
 import subprocess
 import sys
 import time
 
 import numpy as np
 
+import blocks
+import model
+import modelrun
 import sim
-import tune
+import step
 import waves
 
 TARGET_WORD  = 768          # 3.0 prescaled edges per reference cycle
 FINE_OFFSET  = 6
 PHASE_ERROR  = 128          # half a prescaled cycle, in 1/256 cycles
+COARSE_AWAY  = 2            # acquiring start, coarse codes slower than lock
 HOLD         = 100
-BUDGET       = 260          # reference cycles before the run gives up
-LOOP_GAIN    = 0.015        # fine gain times proportional gain
-ZERO_HZ      = 0.2e6
+COLD_CYCLES  = 7000         # reference cycles of the model's cold start
+SETTLE       = 3000         # reference cycles of a settling run
+PRESET_AT    = 4            # model writes KP, KI, SPAN, PRESET at 4 to 7
+BUDGET       = 260          # reference cycles of the whole transistor run
 GUARD        = 100e-12      # div4 to Gray output plus the synchroniser clock buffer, slow corner
 LATENCY      = 2
 CHECKED      = 10
 STEP         = 3.3e-12      # 100 steps a 3 GHz cycle, see doc/failures.rst
 RESTART      = 9            # reference edge at which the wrapper restarts the loop
-IN_LOCK      = 16           # reference cycles of the transistor run started in lock
+STEP_P0      = 1024         # phase step of four prescaled cycles, in 1/256 cycles
+STEP_SETTLE  = 4            # cycles from the preset restart to the step
+STEP_CYCLES  = 32           # reference cycles compared after the step
 
 PROBES = {"clk_ref": "clk_ref", "cg2": "cg2", "cg1": "cg1", "cg0": "cg0", "div4": "xdut.div4",
-          "locked": "locked", "done": "done"}
+          "osc": "xdut.osc", "locked": "locked", "done": "done"}
 PROBES.update({f"c{bit}": f"xdut.c{bit}" for bit in range(8)})
 PROBES.update({f"f{unit}": f"xdut.f{unit}" for unit in range(31)})
 
@@ -45,74 +50,79 @@ def build_logic(folder):
         raise sim.SimError(f"iverilog failed: {result.stderr.strip()}")
 
 
-def mantissa_shift(value):
-    """6-bit mantissa and 4-bit shift nearest to value."""
-    for shift in range(16):
-        mantissa = round(value * (1 << shift))
-        if 32 <= mantissa <= 63:
-            return mantissa, shift
-        if mantissa > 63 and shift == 0:
-            break
-    raise sim.SimError(f"gain {value} is out of register range")
+def model_params(corner, folder):
+    """Block measurements at this corner and the model fitted to them."""
+    table, notes = blocks.measure(corner, folder)
+    blocks.write(table, folder / "blocks.json")
+    for note in notes:
+        print(f"blocks: {note}", flush=True)
+    return folder / "params.txt", model.fit(folder)
 
 
-def presets(corner, tuner):
-    """Codes for 3.0 GHz, then the fine offset and gains from the fine gain."""
-    fref = float(corner.params["fref"])
-    target = TARGET_WORD / 256 * 4 * fref
-    code = tuner.coarse_for(target)
-    for _ in range(3):
-        high, low = tuner.frequency(code, 0), tuner.frequency(code, 31)
-        fine = 31 * (high - target) / (high - low)
-        if fine > 29:
-            code += 1
-        elif fine < 2:
-            code -= 1
-        else:
-            break
-    gain = tuner.fine_gain(code) / (4 * fref)
-    proportional = LOOP_GAIN / gain * 32 / 256
-    integral = proportional * 2 * math.pi * ZERO_HZ / fref
-    start = int(round(fine)) + (FINE_OFFSET if fine < 16 else -FINE_OFFSET)
-    kp = mantissa_shift(proportional)
-    ki = mantissa_shift(integral)
-    settings = {"target": TARGET_WORD, "coarse": code, "fine": start, "p0": PHASE_ERROR,
-                "kp_m": kp[0], "kp_s": kp[1], "ki_m": ki[0], "ki_s": ki[1],
-                "span": int(round(tuner.coarse_step(code) / tuner.fine_gain(code))),
-                "hold": HOLD}
-    return settings, fine, gain
+def model_period(params, coarse, fine):
+    """Ring period of the model at its nominal supply, in seconds."""
+    ps = params["t0_ps"] + params["kf_ps"] * fine
+    ps += sum(params[f"w{bit}_ps"] for bit in range(8) if (coarse >> bit) & 1)
+    return ps * 1e-12
 
 
-def ring_fit(tuner, code):
-    """Local period model T = tmin + kc*coarse + kf*fine around the lock code."""
-    period = lambda coarse, fine: 1.0 / tuner.frequency(coarse, fine)
-    kf = (period(code, 31) - period(code, 0)) / 31
-    kc = period(code + 1, 0) - period(code, 0)
-    return {"tmin": period(code, 0) - kc * code, "kc": kc, "kf": kf}
+def fine_for(period_0, period_31, target):
+    """Fine code, as a real number, at which the ring period is target."""
+    if not period_31 > period_0 > 0:
+        raise waves.WaveError("the fine bank does not lengthen the period")
+    fine = 31 * (target - period_0) / (period_31 - period_0)
+    if not 0 <= fine <= 31:
+        raise waves.WaveError(f"the target needs fine code {fine:.1f}, outside 0 to 31")
+    return fine
 
 
-def behavioural_deck(corner, settings, fit):
-    """The settling run: behavioural ring and dividers fitted at this corner."""
-    text = (sim.ROOT / "bench/loop_behav.sp").read_text()
-    fref = float(corner.params["fref"])
-    values = dict(fit, vdd=corner.vdd, fref=fref, tstop=(BUDGET + 2) / fref, hold=HOLD,
-                  target=settings["target"], coarse0=settings["coarse"],
-                  fine0=settings["fine"], p0=settings["p0"], span=settings["span"],
-                  kp_m=settings["kp_m"], kp_s=settings["kp_s"],
-                  ki_m=settings["ki_m"], ki_s=settings["ki_s"])
-    lines, found = [], set()
-    for line in text.splitlines():
-        if line.startswith(".param"):
-            for key, value in values.items():
-                line, count = re.subn(rf"(\s{key}=)(\{{[^}}]*\}}|\S+)", rf"\g<1>{value:.6g}", line)
-                if count:
-                    found.add(key)
-        lines.append(line)
-    if found != set(values):
-        raise sim.SimError(f"loop_behav.sp has no .param for {sorted(set(values) - found)}")
-    text = "\n".join(lines) + "\n"
-    text = text.replace('"../cosim/loop_cosim.vvp"', '"loop_cosim.vvp"')
-    return text.replace('"+log+loop_log.txt"', '"+log+settle_log.txt"')
+def transistor_lock(corner, folder, params, coarse):
+    """Fine code at which the transistor ring runs at the target on this coarse code."""
+    estimate = lambda code, fine: 1.25 * model_period(params, code, fine)
+    quick = lambda code, fine: model_period(params, code, fine) / 1.25
+    periods = blocks.run_ring(corner, folder, "ring_lock", [(coarse, 0), (coarse, 31)],
+                              corner.vdd, estimate, quick)
+    target = 256 / (4 * TARGET_WORD * float(corner.params["fref"]))
+    return fine_for(periods[(coarse, 0)], periods[(coarse, 31)], target)
+
+
+def first_locked(log, after=0):
+    """Index of the first row at or after `after` with locked high, or None."""
+    rows = np.flatnonzero(log["locked"][after:] == 1)
+    return None if len(rows) == 0 else after + int(rows[0])
+
+
+def settled_hold(log, after):
+    """Hold-window cycles with locked low, and the lock row.
+
+    A run that never locks has its last HOLD cycles as the hold window, so
+    every one of them counts.
+    """
+    first = first_locked(log, after)
+    if first is None:
+        return HOLD, None
+    window = log["locked"][first:first + HOLD]
+    if len(window) < HOLD:
+        raise waves.WaveError(f"hold window cut short at {len(window)} cycles")
+    return waves.unlocked_cycles(window), first
+
+
+def carries(log, after):
+    """Coarse code changes from row `after` on."""
+    return int(np.count_nonzero(np.diff(log["coarse"][after:])))
+
+
+def restart_row(log, coarse, fine):
+    """First row that takes the preset codes after other codes.
+
+    The transistor wrapper and the model number their register writes
+    differently, so the two runs are aligned on the preset codes.
+    """
+    codes = list(zip(log["coarse"], log["fine"]))
+    for row in range(1, len(codes)):
+        if codes[row] == (coarse, fine) and codes[row - 1] != (coarse, fine):
+            return row
+    raise waves.WaveError(f"the preset codes {coarse}/{fine} never took over")
 
 
 def deck(corner, settings, log_name, cycles):
@@ -226,48 +236,127 @@ def transistor_run(corner, settings, name, cycles):
     return log, t, wave
 
 
+def cold_start(folder, params):
+    """The logic searches, trims and locks by itself in the model."""
+    log = modelrun.run(folder, "cold", params, target=TARGET_WORD, cycles=COLD_CYCLES)
+    first = first_locked(log)
+    if first is None:
+        raise waves.WaveError(f"the model did not lock from cold within {COLD_CYCLES} cycles")
+    end = log["end"]
+    lock = {"coarse": int(log["coarse"][-1]), "fine": int(round(log["u_int"][-1] / 32))}
+    gains = {key: int(end[key]) for key in ("kp_m", "kp_s", "ki_m", "ki_s", "span", "gain")}
+    print(f"model cold start at T = {TARGET_WORD}: locked at cycle {int(log['cycle'][first])}, "
+          f"codes {lock['coarse']}/{lock['fine']}, GAIN {gains['gain']}, "
+          f"KP {gains['kp_m']}/{gains['kp_s']}, KI {gains['ki_m']}/{gains['ki_s']}, "
+          f"SPAN {gains['span']}", flush=True)
+    return lock, gains
+
+
+def settling_run(folder, name, params, gains, coarse, fine, p0):
+    """A model run from preset codes with the trimmed gains."""
+    log = modelrun.run(folder, name, params, target=TARGET_WORD, cycles=SETTLE,
+                       preset=f"{coarse},{fine},{p0}", preset_at=PRESET_AT,
+                       kp=f"{gains['kp_m']},{gains['kp_s']}",
+                       ki=f"{gains['ki_m']},{gains['ki_s']}", span=gains["span"])
+    start = restart_row(log, coarse, fine)
+    unlocked, first = settled_hold(log, start)
+    moved = carries(log, start)
+    when = "never locked" if first is None else f"locked {first - start} cycles after the start"
+    print(f"{name}: from coarse {coarse} fine {fine} with p0 {p0}, {when}, "
+          f"{moved} carries, {unlocked} hold-window cycles unlocked", flush=True)
+    return unlocked, moved, log
+
+
 def main(whole):
     corner = sim.Corner()
     began = time.process_time()
     folder = corner.folder
     build_logic(folder)
-    tuner = tune.Tuner(corner)
-    settings, fine_lock, gain = presets(corner, tuner)
-    described = " ".join(f"{key} {value}" for key, value in settings.items())
+
+    # blocks, fit and the logic's own calibration in the model
+    params, fit = model_params(corner, folder)
+    modelrun.build(folder)
+    lock, gains = cold_start(folder, params)
+    settings = {"target": TARGET_WORD, "coarse": lock["coarse"], "fine": lock["fine"],
+                "kp_m": gains["kp_m"], "kp_s": gains["kp_s"], "ki_m": gains["ki_m"],
+                "ki_s": gains["ki_s"], "span": gains["span"], "hold": HOLD}
 
     if whole:
-        print(f"run: whole transistor deck from presets ({described})", flush=True)
-        log, t, wave = transistor_run(corner, settings, "whole", BUDGET)
+        start = dict(settings, fine=lock["fine"] + (FINE_OFFSET if lock["fine"] < 16 else -FINE_OFFSET),
+                     p0=PHASE_ERROR)
+        print("run: whole transistor deck from presets (" +
+              " ".join(f"{key} {value}" for key, value in start.items()) + ")", flush=True)
+        log, t, wave = transistor_run(corner, start, "whole", BUDGET)
         unlocked, lock_cycle = hold_window(log)
         count_errors, wrong, code_errors = transistor_checks(corner, log, t, wave)
-        source = "whole transistor run"
-    else:
-        # settling run on the fitted behavioural ring and dividers
-        fit = ring_fit(tuner, settings["coarse"])
-        print(f"run 1: settling, behavioural ring fitted here (tmin {fit['tmin']:.4e} "
-              f"kc {fit['kc']:.4e} kf {fit['kf']:.4e}), presets ({described})", flush=True)
-        sim.run(folder, "settle", behavioural_deck(corner, settings, fit))
-        settle = read_log(folder / "settle_log.txt")
-        unlocked, lock_cycle = hold_window(settle)
+        sim.figure("unlocked_cycles", unlocked)
+        sim.figure("lock_cycle", lock_cycle)
+        sim.figure("count_errors", count_errors)
+        sim.figure("wrong_sign", wrong)
+        sim.figure("code_errors", code_errors)
+        sim.figure("cpu_s", sim.cpu_seconds() + time.process_time() - began)
+        return
 
-        # transistors alone, started from the settled codes
-        in_lock = dict(settings, coarse=int(settle["coarse"][-1]),
-                       fine=int(round(settle["u_int"][-1] / 32)))
-        print("run 2: whole transistor deck started in lock (" +
-              " ".join(f"{key} {value}" for key, value in in_lock.items()) + ")", flush=True)
-        log, t, wave = transistor_run(corner, in_lock, "in_lock", RESTART + IN_LOCK)
-        count_errors, wrong, code_errors = transistor_checks(corner, log, t, wave)
-        source = "run 1 (behavioural settling)"
+    # run 1: settling in the model, a start in lock and one that must acquire
+    near = lock["fine"] + (FINE_OFFSET if lock["fine"] < 16 else -FINE_OFFSET)
+    held, _, _ = settling_run(folder, "settle_hold", params, gains, lock["coarse"], near,
+                              PHASE_ERROR)
+    acquired, moved, _ = settling_run(folder, "settle_acquire", params, gains,
+                                      min(lock["coarse"] + COARSE_AWAY, 255), 16, PHASE_ERROR)
 
-    print(f"unlocked_cycles and lock_cycle from {source}; count_errors, wrong_sign "
-          "and code_errors from the transistor run", flush=True)
-    sim.figure("unlocked_cycles", unlocked)
-    sim.figure("lock_cycle", lock_cycle)
+    # run 2: whole transistor deck in lock on the model's coarse code, at the
+    # fine code that the transistor ring needs there, with a phase step
+    # toward the fine bank's wider side
+    fine = transistor_lock(corner, folder, model.read_params(params), lock["coarse"])
+    p0 = STEP_P0 if fine < 16 else -STEP_P0
+    start = dict(settings, fine=int(round(fine)), p0=p0, phase_at=RESTART + STEP_SETTLE)
+    print(f"transistor ring at coarse {lock['coarse']}: target at fine {fine:.2f} "
+          f"(model {lock['fine']})", flush=True)
+    print("run 2: whole transistor deck in lock with a phase step (" +
+          " ".join(f"{key} {value}" for key, value in start.items()) + ")", flush=True)
+    log, t, wave = transistor_run(corner, start, "in_lock", RESTART + STEP_SETTLE + STEP_CYCLES + 1)
+    count_errors, wrong, code_errors = transistor_checks(corner, log, t, wave)
+
+    # the same step in the model, both compared on ring phase from edge times
+    stepped = modelrun.run(folder, "step_model", params, target=TARGET_WORD,
+                         cycles=PRESET_AT + 6 + STEP_SETTLE + STEP_CYCLES,
+                         preset=f"{lock['coarse']},{lock['fine']},{p0}", preset_at=PRESET_AT,
+                         phase_at=PRESET_AT + 5 + STEP_SETTLE,
+                         kp=f"{gains['kp_m']},{gains['kp_s']}",
+                         ki=f"{gains['ki_m']},{gains['ki_s']}", span=gains["span"])
+    osc = waves.crossings(t, wave["osc"], corner.vdd / 2, "rise")
+    first_t = restart_row(log, lock["coarse"], start["fine"]) + STEP_SETTLE
+    first_m = restart_row(stepped, lock["coarse"], lock["fine"]) + STEP_SETTLE
+    count = min(len(log["p"]) - first_t, len(stepped["p"]) - first_m)
+    if count < STEP_CYCLES:
+        raise waves.WaveError(f"only {count} cycles after the phase step, need {STEP_CYCLES}")
+    rows_t = np.arange(first_t, first_t + STEP_CYCLES)
+    rows_m = np.arange(first_m, first_m + STEP_CYCLES)
+    transistor = step.excess_phase(step.phase_at(osc, log["time_ps"][rows_t] * 1e-12),
+                                   4 * TARGET_WORD / 256)
+    modelled = step.excess_phase(stepped["ring_phase"][rows_m], 4 * TARGET_WORD / 256)
+    agreement = step.agreement_pct(modelled, transistor)
+    lines = ["cycle transistor_ring_cycles model_ring_cycles"]
+    lines += [f"{k} {a:.4f} {b:.4f}" for k, (a, b) in enumerate(zip(transistor, modelled))]
+    (folder / "step_response.txt").write_text("\n".join(lines) + "\n")
+    print(f"step: {p0 / 256:+.0f} prescaled cycles of phase, {STEP_SETTLE} cycles after "
+          "the restart in lock, "
+          f"{STEP_CYCLES} cycles compared; ring phase gained by the transistors "
+          f"{transistor[-1]:.2f} cycles, by the model {modelled[-1]:.2f}; "
+          "runs in_lock (transistors) and step_model (model)", flush=True)
+
+    print("unlocked_cycles from run 1 (model settling runs settle_hold and settle_acquire); "
+          "count_errors, wrong_sign and code_errors from run 2 (transistors); "
+          "step_agreement_pct from run 2 against the model run step_model", flush=True)
+    sim.figure("unlocked_cycles", held + acquired)
+    sim.figure("acquire_carries", moved)
     sim.figure("count_errors", count_errors)
     sim.figure("wrong_sign", wrong)
     sim.figure("code_errors", code_errors)
-    sim.figure("fine_gain_edges", gain)
-    sim.figure("fine_lock_estimate", fine_lock)
+    sim.figure("step_agreement_pct", agreement)
+    sim.figure("fit_error_pct", fit["fit_error_pct"])
+    sim.figure("lock_coarse", lock["coarse"])
+    sim.figure("lock_fine", lock["fine"])
     sim.figure("cpu_s", sim.cpu_seconds() + time.process_time() - began)
 
 

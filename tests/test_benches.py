@@ -513,17 +513,9 @@ def test_fine_for_rejects_swapped_or_out_of_range():
         loop.fine_for(325e-12, 356e-12, 360e-12)
 
 
-def test_model_period_sums_the_weights(tmp_path):
-    text = "# generated\nvnom 0.7\nt0_ps 100\nkf_ps 0.5\n"
-    text += "".join(f"w{bit}_ps {2 ** bit}\n" for bit in range(8))
-    (tmp_path / "params.txt").write_text(text)
-    params = loop.read_params(tmp_path / "params.txt")
+def test_model_period_sums_the_weights():
+    params = {"vnom": 0.7, "t0_ps": 100.0, "kf_ps": 0.5}
+    params.update({f"w{bit}_ps": float(2 ** bit) for bit in range(8)})
     assert loop.model_period(params, 0, 0) == pytest.approx(100e-12)
     assert loop.model_period(params, 5, 2) == pytest.approx(106e-12)
     assert loop.model_period(params, 128, 31) == pytest.approx(243.5e-12)
-
-
-def test_read_params_garbled_fails(tmp_path):
-    (tmp_path / "params.txt").write_text("t0_ps 100\nkf_ps x\n")
-    with pytest.raises(SimError):
-        loop.read_params(tmp_path / "params.txt")
