@@ -20,11 +20,12 @@ LOCK_BUDGET  = 6250          # reference cycles, 25 us
 MARGIN       = 1.02          # on the ring cycles of the frequency window
 
 # bandwidth runs
-DITHER_RUNS  = 12
-SETTLE       = 800           # cycles from PRESET to the first step
+TONE_HALVES  = (448, 224, 160, 112, 88, 72, 56)   # half periods, 0.28 to 2.23 MHz
+TONE_RUNS    = 8
+TONE_WINDOW  = 2048          # cycles, the longest phase sweep of the logic
+SETTLE       = 800           # cycles from PRESET to the modulation
 P_SHARE      = 1 / 8         # linear p peak against the target word
-FINE_SWING   = 8             # fine codes between the two step levels
-PERIOD_MIN   = 512
+FINE_SWING   = 4             # linear fine code peak
 
 # droop and retarget runs
 DROOP_TARGETS = (384, 768)
@@ -138,54 +139,56 @@ def cold_start(folder, params, target):
     return result
 
 
-def step_plan(target, loop):
-    """Step size (ppm) and half period (cycles) from the linear loop."""
-    x = np.ones(4 * 2048)
-    p, y = loopmath.step(target, x, **loop)
-    ppm = 1e6 * min(P_SHARE * target / (2 * np.max(np.abs(p))),
-                    FINE_SWING * loop["G"] * 256 / target / 2)
-    outside = np.flatnonzero(np.abs(y - 1) > 0.02)
-    settle = int(outside[-1]) + 1 if len(outside) else 0
-    period = max(PERIOD_MIN, 64 * math.ceil(1.5 * settle / 64))
-    if period > 2048:
-        raise modelrun.RunError(f"the linear step response takes {settle} cycles to settle")
-    return max(1, int(round(ppm))), period
+def tone_plan(target, loop, half):
+    """Modulation depth (ppm) of a square wave of half period half: as deep
+    as the linear loop allows with p within P_SHARE*T and the fine code
+    within FINE_SWING codes of its mean.
 
-
-def dither(target, runs=DITHER_RUNS):
-    """p0 of each run, spread over one prescaled cycle in steps of the phase
-    lattice gcd(256, T).
-
-    p only takes values on that lattice, so an offset off it would never be
-    met in operation. A locked loop parks its phase at one place in the
-    count's quantization step, and every step of one run meets that state, so
-    the runs differ in p0 and in their PRESET cycle to spread it.
+    The count adds up to half a prescaled cycle (128) to p and the logic's
+    phase sweep half a lattice step, so at T = 384 a linear peak of T/8 already
+    brings p near its bound of T/2. Touching the bound holds the integrator,
+    which is droop handling, not the linear loop.
     """
-    lattice = math.gcd(256, target)
-    return [lattice * math.floor((-128 + 256 * (k + 0.5) / runs) / lattice)
-            for k in range(runs)]
+    periods = max(4, math.ceil(4096 / (2 * half)))
+    x = np.where((np.arange(2 * half * periods) // half) % 2 == 0, 1.0, -1.0)
+    p, y = loopmath.step(target, x, **loop)
+    tail = slice(len(x) // 2, None)
+    fine = np.max(np.abs(y[tail])) * target / (256 * loop["G"])
+    depth = min(P_SHARE * target / np.max(np.abs(p[tail])), FINE_SWING / fine)
+    return max(1, int(round(1e6 * depth)))
 
 
 def bandwidth_runs(folder, params, target, cold):
+    """Transfer at each modulation frequency, the mean of TONE_RUNS runs.
+
+    Each run starts its modulation TONE_WINDOW/TONE_RUNS cycles after the one
+    before, so the logic's phase sweep and the count's own phase pattern meet
+    the modulation at a different place in every run and their lines average
+    out of the mean. The window of each run spans a whole sweep.
+    """
     end = cold["end"]
     loop = loopmath.gains(end)
     coarse, fine = settled_codes(cold["log"])
-    ppm, period = step_plan(target, loop)
-    carries = 0
-    logs = []
-    for index, p0 in enumerate(dither(target)):
-        preset_at = 16 + 5 * index
-        start = preset_at + SETTLE
-        log = modelrun.run(folder, f"fstep_{target}_{index}", params, target=target,
-                           cycles=start + 2 * period + 2, preset=(coarse, fine, p0),
-                           preset_at=preset_at, kp=(end["kp_m"], end["kp_s"]),
-                           ki=(end["ki_m"], end["ki_s"]), span=end["span"],
-                           fstep_ppm=ppm, fstep_period=period, fstep_at=start)
-        carries += modelrun.step_responses(log, target, period)[1]
-        logs.append(log)
-    measured, alpha, misfit, count = modelrun.bandwidth_mhz(logs, loop, target, period)
-    return {"measured": measured, "alpha": alpha, "misfit": misfit, "ppm": ppm,
-            "period": period, "responses": count, "carries": carries}
+    transfers, depths, carries = {}, [], 0
+    for half in TONE_HALVES:
+        ppm = tone_plan(target, loop, half)
+        depths.append(ppm)
+        periods = math.ceil(TONE_WINDOW / (2 * half))
+        values = transfers.setdefault(250e6 / (2 * half), [])
+        for index in range(TONE_RUNS):
+            start = 16 + SETTLE + index * TONE_WINDOW // TONE_RUNS
+            window = start + 2 * half
+            log = modelrun.run(folder, f"tone_{target}_{half}_{index}", params, target=target,
+                               cycles=window + 2 * half * periods + 2, preset=(coarse, fine, 0),
+                               preset_at=16, kp=(end["kp_m"], end["kp_s"]),
+                               ki=(end["ki_m"], end["ki_s"]), span=end["span"],
+                               fstep_ppm=ppm, fstep_period=half, fstep_at=start)
+            value, taken = modelrun.tone_transfer(log, window, half, periods, target)
+            values.append(value)
+            carries += taken
+    measured, magnitude = modelrun.transfer_bandwidth_mhz(transfers)
+    return {"measured": measured, "magnitude": magnitude, "depths": depths,
+            "carries": carries, "runs": TONE_RUNS * len(TONE_HALVES)}
 
 
 def droop_run(folder, params, target, cold, pct, hold):
@@ -236,19 +239,8 @@ def report(name, value, why):
         sim.figure(name, value)
 
 
-def main():
-    corner = sim.Corner()
-    began = time.process_time()
-    folder = corner.folder
-
-    # block table and fit
-    table, notes = blocks.measure(corner, folder)
-    for note in notes:
-        print(f"blocks: {note}", flush=True)
-    blocks.write(table, folder / "blocks.json")
-    fitted = fit(folder)
-    params = folder / "params.txt"
-    modelrun.build(folder)
+def loop_figures(folder, params):
+    """Model runs on a built folder; prints the loop figures."""
 
     # cold starts and bandwidth
     colds, bands, lines = {}, {}, {}
@@ -266,10 +258,11 @@ def main():
             linear = f"not computed ({error})"
         try:
             band = bands[target] = bandwidth_runs(folder, params, target, cold)
-            measured = f"{band['measured']:.3f} MHz (loop gain {band['alpha']:.2f} times the " \
-                       f"trim, rms misfit {band['misfit']:.3f}) from {band['responses']} steps " \
-                       f"of {band['ppm']} ppm every {band['period']} cycles, " \
-                       f"{band['carries']} carries"
+            magnitude = " ".join(f"{value:.2f}" for value in band["magnitude"])
+            measured = f"{band['measured']:.3f} MHz (|H| {magnitude} at " \
+                       f"{', '.join(f'{250 / (2 * half):.2f}' for half in TONE_HALVES)} MHz, " \
+                       f"{min(band['depths'])} to {max(band['depths'])} ppm, " \
+                       f"{band['runs']} runs, {band['carries']} carries)"
         except (modelrun.RunError, loopmath.LoopError) as error:
             bands[target] = None
             measured = f"not measured ({error})"
@@ -323,11 +316,28 @@ def main():
     report("bw_lin_min_mhz", lowest(linear), missing)
     report("bw_lin_max_mhz", worst(linear), missing)
     report("max_search_ghz", worst(cold["max_search_ghz"] for cold in colds.values()), missing)
-    sim.figure("fit_error_pct", fitted["fit_error_pct"])
-    sim.figure("fit_rms_pct", fitted["fit_rms_pct"])
     report("droop_overshoot_pct", worst((value for value, _ in droops), key=lambda v: v), missing)
     report("droop_losses", worst(losses for _, losses in droops), missing)
     report("retarget_overshoot_pct", worst(overshoots, key=lambda v: v), missing)
+
+
+def main():
+    corner = sim.Corner()
+    began = time.process_time()
+    folder = corner.folder
+
+    # block table and fit
+    table, notes = blocks.measure(corner, folder)
+    for note in notes:
+        print(f"blocks: {note}", flush=True)
+    blocks.write(table, folder / "blocks.json")
+    fitted = fit(folder)
+    params = folder / "params.txt"
+    modelrun.build(folder)
+
+    loop_figures(folder, params)
+    sim.figure("fit_error_pct", fitted["fit_error_pct"])
+    sim.figure("fit_rms_pct", fitted["fit_rms_pct"])
     sim.figure("cpu_s", sim.cpu_seconds() + time.process_time() - began)
 
 

@@ -20,8 +20,6 @@ END_INTEGER = {"kp_m", "kp_s", "ki_m", "ki_s", "span", "target", "losses", "stat
 WAIT, SEARCH, TRIM, ACQUIRE, LOCKED, RETARGET, CAL_FAIL = range(7)
 
 RING_CYCLES = 80000
-SETTLED     = 0.1        # largest tail error of an averaged step response
-ALPHA_RANGE = (0.05, 20.0)
 
 
 class RunError(sim.SimError):
@@ -242,97 +240,55 @@ def max_search_ghz(log):
     return float(np.max(cycle_rates(log)[search])) / 1e9
 
 
-def step_responses(log, target=None, length=None):
-    """Sign-normalised responses of the ring frequency to the reference
-    frequency steps of a +fstep run, one value per reference cycle, and the
-    coarse carries taken inside them.
+def tone_transfer(log, start, half, periods, target=None):
+    """Ring against reference frequency at the fundamental of a +fstep run,
+    as a complex ratio, and the coarse carries inside the window.
 
-    Each reference cycle's ring frequency is divided by 4*T/256, so it equals
-    the reference frequency once the loop has followed a step. Every response
-    is taken from the step to the next one and must stay in lock.
+    The window holds whole periods of 2*half reference cycles from cycle
+    start on, and lock must hold over it. Each reference cycle's ring
+    frequency is divided by 4*T/256, so the ratio is 1 where the loop follows.
     """
     target = _target(log, target)
+    half, periods = int(half), int(periods)
+    if half < 4 or periods < 1:
+        raise RunError(f"a window of {periods} periods of {2 * half} cycles is too short")
     ring = cycle_rates(log) / (4 * target / 256)
     reference = reference_rates(log)
     logged = _column(log, "fref_hz")
     if not np.isclose(np.median(logged), np.median(reference), rtol=0.01):
         raise RunError("fref_hz disagrees with the reference edge times")
-    spread = reference.max() - reference.min()
-    if spread < 1e-5 * np.median(reference):
-        raise RunError("the reference frequency never steps")
-    edges = np.flatnonzero(np.abs(np.diff(reference)) > spread / 4) + 1
-    if length is None:
-        if len(edges) < 2:
-            raise RunError("one reference step and no step length given")
-        length = int(np.min(np.diff(edges)))
-    length = int(length)
-    if length < 16 or (len(edges) > 1 and np.min(np.diff(edges)) < length):
-        raise RunError(f"reference steps closer than the response length {length}")
-    baseline = length // 4
-    locked = _column(log, "locked")
-    coarse = _column(log, "coarse")
-    responses, carries = [], 0
-    for edge in edges:
-        if edge - baseline < 0 or edge + length > len(ring):
-            continue
-        window = slice(edge - baseline, edge + length + 1)
-        if np.any(locked[window] != 1):
-            raise RunError(f"lock lost around the step at row {edge}")
-        carries += int(np.count_nonzero(np.diff(coarse[window])))
-        before = slice(edge - baseline, edge)
-        size = reference[edge:edge + length].mean() - reference[before].mean()
-        responses.append((ring[edge:edge + length] - ring[before].mean()) / size)
-    if not responses:
-        raise RunError("no whole step response in the log")
-    return responses, carries
+    row = _row_of_cycle(log, start)
+    length = 2 * half * periods
+    if row + length > len(ring):
+        raise RunError(f"the log ends inside the window from cycle {start}")
+    if np.any(_column(log, "locked")[row:row + length + 1] != 1):
+        raise RunError(f"lock lost in the window from cycle {start}")
+    carries = int(np.count_nonzero(np.diff(_column(log, "coarse")[row:row + length + 1])))
+    x, y = reference[row:row + length], ring[row:row + length]
+    basis = np.exp(-2j * np.pi * periods * np.arange(length) / length)
+    tone = np.sum((x - x.mean()) * basis)
+
+    # a square wave of peak-to-peak s puts s*length/pi on its fundamental
+    swing = float(np.ptp(x))
+    if swing < 1e-5 * np.median(x) or abs(tone) < 0.9 * swing * length / np.pi:
+        raise RunError(f"the reference is no square wave of period {2 * half} in the window")
+    return complex(np.sum((y - y.mean()) * basis) / tone), carries
 
 
-def effective_gain(response, target, loop):
-    """Loop gain factor alpha whose linear step response fits the measured
-    one best (least squares), and the rms misfit.
-
-    The count quantizes phase to one prescaled cycle, so a step that keeps p
-    inside its lock bound meets a dead zone or a limit cycle, and the mean
-    response is read as the linear loop at alpha times the trimmed gain.
-    """
-    response = np.asarray(response, dtype=float)
-    if response.ndim != 1 or len(response) < 64 or not np.all(np.isfinite(response)):
-        raise RunError("step response must be a finite 1-D array of at least 64 cycles")
-    tail = response[-len(response) // 10:].mean()
-    if abs(tail - 1) > SETTLED:
-        raise RunError(f"step response ends at {tail:.3f}, not settled to 1")
-    unit = np.ones(len(response))
-
-    def misfit(alpha):
-        _, linear = loopmath.step(target, unit, **dict(loop, G=alpha * loop["G"]))
-        return float(np.sqrt(np.mean((linear - response) ** 2)))
-
-    grid = np.exp(np.linspace(math.log(ALPHA_RANGE[0]), math.log(ALPHA_RANGE[1]), 161))
-    errors = [misfit(alpha) for alpha in grid]
-    best = int(np.argmin(errors))
-    if best in (0, len(grid) - 1):
-        raise RunError(f"the step response fits no loop gain from {ALPHA_RANGE[0]} "
-                       f"to {ALPHA_RANGE[1]} times the trim")
-    fine = np.linspace(grid[best - 1], grid[best + 1], 41)
-    errors = [misfit(alpha) for alpha in fine]
-    best = int(np.argmin(errors))
-    return float(fine[best]), errors[best]
-
-
-def bandwidth_mhz(logs, loop, target=None, length=None):
-    """-3 dB bandwidth of ring against reference frequency, MHz, from the mean
-    step response of one or more +fstep runs; also alpha, its rms misfit and
-    the number of steps."""
-    if not logs:
-        raise RunError("no +fstep runs")
-    target = _target(logs[0], target)
-    responses = []
-    for log in logs:
-        responses += step_responses(log, target, length)[0]
-    alpha, misfit = effective_gain(np.mean(responses, axis=0), target, loop)
-    fref = float(np.median(reference_rates(logs[0])))
-    scaled = dict(loop, G=alpha * loop["G"])
-    return loopmath.bandwidth_mhz(fref, **scaled), alpha, misfit, len(responses)
+def transfer_bandwidth_mhz(transfers):
+    """-3 dB frequency, MHz, of the mean complex transfer by modulation
+    frequency, {f_hz: [H, ...]}; also the magnitudes in frequency order."""
+    if len(transfers) < 3 or any(len(values) == 0 for values in transfers.values()):
+        raise RunError("the transfer needs at least three frequencies, each measured")
+    f = np.array(sorted(transfers), dtype=float)
+    means = [complex(np.mean(transfers[key])) for key in sorted(transfers)]
+    if means[0].real <= 0:
+        raise RunError(f"the ring moves against the reference at {f[0] / 1e6:.3f} MHz")
+    magnitude = np.abs(means)
+    try:
+        return loopmath.minus_3db(f, magnitude) / 1e6, magnitude
+    except loopmath.LoopError as error:
+        raise RunError(f"{error}: |H| {', '.join(f'{m:.2f}' for m in magnitude)}") from None
 
 
 def _after(log, cycle):

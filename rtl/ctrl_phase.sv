@@ -22,12 +22,18 @@ module ctrl_phase #(
     localparam logic signed [SW-1:0] P_MAX = SW'((1 <<< (PW - 1)) - 1);
     localparam logic signed [SW-1:0] P_MIN = -SW'(1 <<< (PW - 1));
 
+    // phase sweep counter
+    localparam int SWEEP_W = 11;
+
     logic [2:0] gray_prev;
     logic [1:0] hold;
     logic [2:0] bin_q, bin_prev;
     logic signed [SW-1:0] p_sum, b_max, b_min;
     logic                 at_bound;
     logic [4:0]           touch;
+    logic [SWEEP_W-1:0]   sweep;
+    logic signed [SW-1:0] nudge;
+    logic [3:0]           grain;
 
     // Gray to binary
     function automatic logic [2:0] gray2bin(input logic [2:0] g);
@@ -39,9 +45,25 @@ module ctrl_phase #(
     assign bin_prev = gray2bin(gray_prev);
     assign c        = bin_q - bin_prev;
 
+    // p only takes values on a lattice of gcd(256, T), so at T = 512 or 768
+    // the ring phase at the sampling edge stands still in lock and p sits on
+    // one value, a dead zone. In lock the phase the loop holds is therefore
+    // swept in a triangle of one lattice step, one unit every 4 cycles, which
+    // the ring follows, so the count's quantization step is crossed at every
+    // target. At T = 768 the triangle lasts 2048 cycles (0.12 MHz) and moves
+    // the ring frequency by 1/1024 edge per cycle, 0.033%.
+    always_comb begin
+        grain = 4'd8;
+        for (int i = 7; i >= 0; i--)
+            if (target[i])
+                grain = 4'(i);
+    end
+    assign nudge = (bound && sweep[1:0] == 2'd3) ?
+                   (sweep[grain + 4'd2] ? -SW'(1) : SW'(1)) : '0;
+
     // p += 256*c - target, saturating to PW bits. p is in 1/256 prescaled
     // cycles, and positive p means the ring is fast.
-    assign p_sum = SW'(p) + $signed(SW'({c, 8'd0})) - $signed(SW'(target));
+    assign p_sum = SW'(p) + $signed(SW'({c, 8'd0})) - $signed(SW'(target)) - nudge;
 
     // bound of +-T/2 while locked, and in ACQUIRE after a retarget or a loss
     assign b_max    = $signed(SW'(target[9:1]));
@@ -61,7 +83,10 @@ module ctrl_phase #(
             hold      <= 2'd3;
             p         <= '0;
             touch     <= 5'd0;
+            sweep     <= '0;
         end else begin
+            sweep <= sweep + 1'b1;
+
             if (restart || open)
                 touch <= 5'd0;
             else if (at_bound)
