@@ -10,7 +10,7 @@ LOOP    := build/signoff/clockgen.sim.loop/spec/loop/$(TYPICAL)
 
 include rtl/rtl.mk
 
-.PHONY: all loop loop-whole test unit signoff ring droop counter clean
+.PHONY: all loop loop-whole cold-start-plot test unit signoff ring droop counter clean
 
 # ----------------------------------------------------------------------------
 # Main job: closed loop at typical with its lock transient
@@ -40,6 +40,17 @@ loop-whole:
 	  "Lock at 3.0 GHz, whole transistor deck, typical corner (make loop-whole)"
 	@test "$$(grep -cE '$(LOCKED)' $(WHOLE)/command.log)" = 4 \
 	  || { echo "loop-whole: not locked, see $(WHOLE)/command.log"; exit 1; }
+
+# cold start of the model at typical: search, trim and lock at 3.0 GHz
+COLD := build/cold
+
+cold-start-plot:
+	@mkdir -p $(COLD)
+	$(IVERILOG) -g2012 -s model_run -o $(COLD)/model_run.vvp $(RTL_SRCS) $(sort $(wildcard model/*.sv))
+	cd $(COLD) && $(VVP) -n model_run.vvp +params=../../model/params_typical.txt \
+	  +log=cold.log +target=768 +cycles=4600 > cold.out
+	$(PYTHON) bench/plot_lock.py $(COLD)/cold.log doc/cold_start.png \
+	  "Cold start at 3.0 GHz, model at typical (make cold-start-plot)"
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -13,7 +13,9 @@ The plan was reviewed before design work against the specification alone.
 The table below lists each fault that the review could show with a failing
 case, the fix taken into the design, and the bench or test that covers it
 now. "Pending" names the bench that will cover it and stands in
-signoff/pending until then.
+signoff/pending until then. The runs named are signoff runs of the schematic
+(transistor benches) or of the real-number model fitted at the corner in
+the same bench run (model, loop and rtl benches).
 
 .. list-table::
    :header-rows: 1
@@ -40,9 +42,10 @@ signoff/pending until then.
        1.574 GHz about one start in five and ends 15 codes away.
      - high
      - Redundant two-sided search with windows of 600/step cycles and one
-       repeat.
-     - Pending: model bench at 1.5742 GHz and the logic bench cold-start
-       scenario. The search is not built yet.
+       repeat (rtl/ctrl_seq.sv). The windows were lengthened further for
+       R9.
+     - model bench, T = 403 (1.5742 GHz) among its eight targets at every
+       corner, cold start from reset; logic bench scenario cold_1574.
    * - R3
      - A fast-to-slow frequency ratio of 1.7 was assumed. The kit gives
        about 1.9, and more with the ±10% capacitor spread, so fmin fails
@@ -52,15 +55,20 @@ signoff/pending until then.
        from measured rings. The prescaler and counter are benched at the
        fast-corner top of the ring.
      - ring bench fmax_ghz and fmin_ghz at every corner; counter bench
-       (project row counter_top_frequency). The model's assertion that the
-       search stays below 5 GHz is pending.
+       (project row counter_top_frequency). The model bench prints
+       max_search_ghz, the highest ring frequency of any search trial over
+       its eight targets at every corner.
    * - R4
      - Proportional gain 0.025/G puts the closed-loop bandwidth at 1.5 to
        2.6 MHz once the IIR and three cycles of latency are counted.
      - high
      - Proportional gain 0.015/G, integral zero at 0.2 MHz, IIR in the
        phase budget (rtl/ctrl_filter.sv reset values).
-     - Pending: model bench bw_min_mhz and bw_max_mhz.
+     - model bench bw_min_mhz and bw_max_mhz at every target and corner,
+       printed beside bw_lin_min_mhz and bw_lin_max_mhz from the loop's
+       linear equations for the gains the trim set: 0.53 to 1.39 MHz
+       measured against 0.98 to 0.99 MHz linear over the three corners,
+       after the phase sweep of doc/failures.rst note 18.
    * - R5
      - A whole transistor loop long enough to read 0.1% would take over 30
        minutes, and its ±2 ring cycles of detector wander hide 0.1% anyway.
@@ -68,12 +76,13 @@ signoff/pending until then.
      - The transistor loop shows lock, count and correction sign. The mean
        frequency error comes from the model over 8000 ring cycles.
      - loop bench at every corner, in the two-run form: unlocked_cycles
-       from a settling run on a behavioural ring fitted at the corner,
-       count_errors and wrong_sign from the whole transistor deck started in
-       lock. The whole deck from presets through the hold window took 57
-       minutes of CPU at typical and locked at reference cycle 73 with no
-       unlocked cycle (make loop-whole, outside CI). The model rows are
-       pending.
+       from two settling runs of the model fitted at the corner (a start in
+       lock and one two coarse codes away that must carry), count_errors
+       and wrong_sign from the whole transistor deck started at the model's
+       lock codes with a phase step. model bench freq_error_pct over at
+       least 80,000 ring cycles in lock at every target. The whole deck
+       from presets through the hold window took 57 minutes of CPU at
+       typical with the first loop logic (make loop-whole, outside CI).
    * - R6
      - One threshold offset per device gives 0.74% rms duty error at the
        ring tap and about 3% worst leaf over a 13-stage spine.
@@ -81,14 +90,19 @@ signoff/pending until then.
      - Duty-critical devices as repeated one-fin instances, spine of two
        fanout-4 levels (analog/spine.sp).
      - Pending: spine bench duty_min_pct and duty_max_pct over 16 seeds.
+       The systematic part is held now: the droop bench prints the leaf
+       duty with no mismatch before the droop, against the project rows
+       leaf_duty_systematic_low and _high (49% to 51%), 49.8% to 50.4% over
+       the three corners after the spine's second stage was skewed
+       (doc/failures.rst note 7).
    * - R7
      - A droop inside the trim window reads the fine span short, and
        cal_fail then leaves the loop open until reset.
      - medium
      - Trim counts as eight sub-counts, repeated when two differ by more
        than two edges. cal_fail only after a repeated calibration fails.
-     - Pending: logic bench scenario with a droop in the trim window. The
-       trim is not built yet.
+     - logic bench scenario droop_in_trim: the trim repeats and ends with a
+       sound gain, no cal_fail.
    * - R8
      - 512 code settings of about 3 ns on the whole block take 15 to 40
        minutes a corner.
@@ -120,7 +134,10 @@ below with its state in the design.
      - high
      - Search and trim run again after every accepted target change,
        including one held during calibration.
-     - Not built yet (sequencer and trim). Listed in signoff/pending.
+     - logic bench scenario retarget_1500_3000: after a change from 1.5 to
+       3.0 GHz in lock the read-back KP matches 0.015/G for the new G within
+       the mantissa's resolution. A write during calibration is held and
+       starts a new calibration (ctrl_tb scenario 22).
    * - C2
      - A coarse carry from 63 to 64 in lock opens the low bits before the
        slow bit-6 gate closes, so the bank passes near code 0 and one leaf
@@ -128,10 +145,11 @@ below with its state in the design.
      - high
      - Bank drivers that close switches before any opens, so that a carry
        can only lengthen a period.
-     - Still open, and shown: the carry bench steps the code through the
-       kit inverters and finds the worst leaf period 5.3% short at tt
-       (63 to 64), 2.6% short at ff and 0.4% long at ss. The project row
-       carry_period (at least -0.5%) stands in signoff/pending.
+     - Fixed by analog/bankdrv.sp (doc/failures.rst note 6). The carry
+       bench steps five carries, up and down, through these drivers: worst
+       leaf period -0.38% (tt), -0.39% (ss), -0.49% (ff) against the
+       project row carry_period of at least -0.5%. The remaining figure is
+       the cycle-to-cycle alternation of the leaf period, not the carry.
    * - C3
      - A 7 mV supply step between the fine-0 and fine-31 trim counts at
        1.5 GHz makes the measured span 2 edges instead of 10, so the gain
@@ -139,4 +157,77 @@ below with its state in the design.
      - high
      - Split the fine-0 count around the fine-31 count and repeat the trim
        when the halves differ by more than two edges.
-     - Not built yet (trim). Listed in signoff/pending.
+     - logic bench scenario step_in_trim: a 7 mV step between the counts
+       makes the trim repeat, and the gain ends sound.
+
+3. Findings of the Third Review
+===============================
+
+The start-up, calibration and loop plan was read again against the
+measured tuning tables of all three corners and the loop logic as built,
+with a cycle-by-cycle model of that logic, and five faults were shown.
+A sixth point, that any loop on accumulated phase wins back the cycles a
+droop stretched, was added with R10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - A new code reaches the count three reference cycles later. With two
+       settling cycles the step-40 trial at the fast corner near 1.5 GHz
+       misreads about one start in ten and the search ends outside the
+       fine span.
+     - high
+     - Five settling cycles before each window (one register more than
+       the three of the plan), windows of 12, 40, 57, 85, 170, 300, 300,
+       600 and 600 cycles, and a last trial that keeps its code when its
+       count is within two edges of the target (rtl/ctrl_seq.sv,
+       doc/failures.rst note 11).
+     - model bench at T = 384 and 385 at every corner; logic bench
+       scenarios slip_plus and slip_minus, which move every trial's count
+       by one edge; ctrl_tb scenario 23, one slip of either sign in each of
+       the nine trials at five targets.
+   * - R10
+     - After a long droop at the fast corner near 1.5 GHz the carries hunt
+       and the loop wins back the lost cycles, running the fabric above
+       its target.
+     - high
+     - Carries from the integrator alone, none while the phase accumulator
+       sits at its bound; the accumulator bounded at ±T/2 in lock so a
+       droop's cycles are forgiven and the proportional term after it is at
+       most 0.75% of frequency; loss judged on the accumulator held at its
+       bound for 512 cycles (rtl/ctrl_phase.sv, rtl/ctrl_lock.sv).
+     - model bench project rows droop_overshoot (at most 1%) and
+       droop_losses (none) for 3% and 4% droops held 0.2 and 1 us at
+       T = 384 and 768; logic bench scenario droop_in_lock with the
+       fast-corner-like parameters.
+   * - R11
+     - The bench plan added to 189 CPU-minutes before any planted fault.
+     - high
+     - Ring bench timed on a pilot fit (doc/failures.rst note 13), one
+       transistor step run in the loop bench, model runs of a few seconds.
+     - Every bench prints cpu_s. The README keeps the CPU table by bench
+       and corner.
+   * - R12
+     - A target change in lock restarted the search from 128 and ran the
+       fabric at up to 3.77 GHz.
+     - medium
+     - Retarget from the current code approaching from the slow side, trim
+       two codes slower than the final code (rtl/ctrl_seq.sv).
+     - model bench project row retarget_overshoot (at most 1% above the
+       higher target) over 767 to 768, 768 to 384 and 384 to 768; logic
+       bench scenarios retarget_1500_3000 and retarget_767_768.
+   * - R13
+     - Sub-counts of 111 and 112 cycles differ by three edges at 3.0 GHz,
+       so the trim repeats for ever.
+     - medium
+     - Eight equal sub-counts of 112 cycles.
+     - model bench at T = 767 and 768 at every corner; ctrl_tb trim
+       checks.
+

@@ -67,3 +67,155 @@ solver did not cure it. Every transistor deck of the benches now runs at
 shorter, at most three times, with a note in the bench log. No stall was
 seen at these steps in the sign-off runs of every bench and corner, nor in
 the 700 ns whole-loop run.
+
+6. Short Leaf Period Across a Coarse Carry
+==========================================
+
+With one kit INVx1 from each code bit to its bank gates, the carry bench
+found the worst leaf period 5.26% short at tt and 2.59% short at ff (63 to
+64). The low bits opened before bit 6 or bit 7 had closed, so the bank sat
+briefly near a much smaller code (review case C2). The bank drivers are now
+analog/bankdrv.sp, whose first stage pulls up hard and pulls down through
+two stacked fins into a small capacitor, so a switch closes within about
+150 ps at ss and opens only 100 to 270 ps after the last closing gate has
+settled. A first version with a single pull-down fin into 15 fF left only
+35 ps between the last close and the first open at ff, because the delay
+capacitor scales with cap_scale and its charging slowed every close. The
+carry bench now gives -0.38%, -0.39% and -0.49% at tt, ss and ff, where
+the remaining figure is the cycle-to-cycle alternation of the leaf period
+(about ±0.45% at ff), not a short carry period.
+
+7. Leaf Duty Cycle Near 52.5% With No Mismatch
+==============================================
+
+The first spine ran its leaves at 52.2% to 52.9% while the ring tap was at
+49.2% to 49.4% (droop bench waveforms before the droop). The one-fin
+pull-down of the first taper stage and the leaf drivers made the path to
+the falling leaf edge 6 to 8 ps slower than the path to the rising edge.
+The second taper stage is now skewed to 3 n-fins and 9 p-fins, built as
+one-fin instances, which brings every leaf to 49.8% to 50.4% at the three
+corners with unchanged leaf edges, input load and droop stretch.
+
+8. Early Lock With a Bounded Phase Accumulator
+==============================================
+
+After a preset two codes off, or a carry during acquisition, the filtered
+phase error stayed inside ±512 for 64 cycles while the phase accumulator
+was still sweeping, so lock was declared about 1% off frequency. The
+accumulator was then bounded, the integrator held, and lock was lost 512
+cycles later (ctrl_tb). Lock now also needs the accumulator off its bound,
+the filtered error moving by at most 384 over the 64 cycles, and the error
+inside 3T/8 at the end, and a carry restarts the count.
+
+9. Phase Accumulator Flickering Off Its Bound
+=============================================
+
+Count quantisation moved a pinned accumulator on and off its bound every
+cycle or two, so a run of 512 cycles at the bound never happened and a 6%
+ring step was followed by carries while the lock flag stayed high
+(ctrl_tb). The accumulator now counts as at its bound when it has touched
+the bound within the last 32 cycles, which the no-carry rule and the
+512-cycle loss rule both use.
+
+10. Carry Rule Deadlock in Acquisition
+======================================
+
+With a further carry allowed only after the filtered phase error had
+settled inside the lock window, a start several codes away never settled,
+so the second carry never came and acquisition stalled (ctrl_tb). While
+unlocked a further carry is now also allowed 128 cycles after the last.
+
+11. Band Search Outside the Fine Span After a Count Slip
+========================================================
+
+With the fast-corner-like ring near 1.5 GHz, one edge in the 150-cycle
+window of the step-4 trial is 1.1 coarse codes. A count that read exactly
+the target because one edge slipped stepped the wrong way, the following
+steps of 2, 1 and 1 could not bring it back, and the repeated search pushed
+lock past 25 us (logic bench scenario slip_minus, 2 of 6 starts). The
+windows are now 12, 40, 57, 85, 170, 300, 300, 600 and 600 cycles, long
+enough that two edges of error plus a wrong step are undone by the later
+steps, the last trial keeps its code when its count is within two edges of
+the target count, and each window waits five cycles, because with four the
+first counted cycle still ran partly at the old code. Cold start now locks
+in 16.88 us in the model.
+
+12. Alternating Ring Periods
+============================
+
+The prescaler's first stage loads every other ring cycle differently, so
+successive ring periods differ by about 0.35%. The first ring bench counted
+odd or even numbers of periods as its window held them, which moved the
+worst fine span by up to 9% (code 32 at tt). Every setting is now measured
+over an even number of periods, and the ring bench gives a worst fine span
+of 2.12, 2.08 and 2.17 steps at tt, ss and ff.
+
+13. Solver Stalls at a Step Tied to the Ring Period
+===================================================
+
+Ring decks with a maximum step of 5 to 27 ps, sized on the period of slow
+codes, stopped with "timestep too small" within 0.1 to 20 ns at tt and ff,
+reported at node c0. The tap buffer and prescaler edges stay fast at every
+code and hold too little charge for the truncation check to shorten the
+step. The ring bench keeps the 3.3 ps cap and instead holds each setting
+for a time sized on its period predicted from a short pilot run, which took
+it from 32 to 15 CPU-minutes at tt.
+
+14. Singular Matrix Aborting the Transistor Loop at ff
+======================================================
+
+The loop bench's transistor run at ff aborted after about 80 ns with
+repeated "singular matrix" warnings at an internal node of a kit cell in the
+Gray counter's next-state logic, and then "simulation(s) aborted". The
+same deck had earlier stalled once with "timestep too small" at the 3.3 ps
+step. Like the stalls of note 5 it depends on the solver's path and not on
+the circuit, so bench/sim.py now treats an aborted run with a singular
+matrix as a stall and runs it again with a step 10% shorter, at most three
+times.
+
+15. Droop Ramp of the Model Harness Arriving as a Step
+======================================================
+
+The harness's ramp task took the supply level as an inout real, and a task
+argument is copied back only when the task returns, so the 1 ns droop fall
+reached the model as a step at its end. It showed as a cycle-average
+frequency drop too shallow at the droop edge. The ramp now writes the
+harness's droop and step variables directly.
+
+16. First Ring Model Too Slow
+=============================
+
+Icarus reads every real variable through its VPI layer, and the first ring
+model kept per-edge bookkeeping in an automatic function, at 12 us of CPU
+per ring period. The ring model now recomputes its half period only when the
+codes, the supply or the scale change, and keeps its phase as segments of
+constant period, at about 2.5 s of CPU per 10,000 reference cycles at
+3.0 GHz.
+
+17. Bandwidth Read Through a Dead Zone
+======================================
+
+The first bandwidth measurement took an averaged step of the reference
+frequency of 1250 ppm, which gave p a peak of T/16, about 0.19 prescaled
+cycle at T = 768, less than one count step. A one-parameter fit of the
+linear loop then read the dead zone or limit cycle as 0.31 to 7.25 times
+the trimmed gain (0.37 to 7.2 MHz, model bench, all corners), while the
+linear equations gave 0.98 to 0.99 MHz. The model bench now reads |H|
+directly at seven modulation frequencies from 0.28 to 2.23 MHz, averaged as
+complex values over eight runs each, with the depth set from the linear loop
+so that p stays within T/8 and the fine code within four codes.
+
+18. Dead Zone at Targets That Are Multiples of 128
+==================================================
+
+p only takes values on a lattice of gcd(256, T). In lock at T = 512 and 768
+the ring phase at the sampling edge stood still, p sat on one value, and
+|H| was zero from 0.78 MHz up, so the bandwidth read 0.33 MHz at T = 512
+(model bench, tt, with the measurement of note 17). While the accumulator is
+bounded, ctrl_phase now sweeps the phase the loop holds in a triangle of one
+lattice step, one unit every four cycles, which the ring follows, so the
+count's quantization step is crossed at every target. A sweep of one whole
+prescaled cycle at every target was tried first and caused two losses of
+lock in the logic bench's drift scenario at T = 384. The sweep raises the
+cycle-to-cycle frequency motion in lock at T = 768 from 0.050% to 0.136%
+rms (model, tt), the level that T = 767 already had.
