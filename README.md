@@ -35,7 +35,7 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-The figures below come from `signoff sim signoff/clockgen.toml BENCH --corner CORNER` runs of this version, one run per bench and corner (benches run one at a time at each corner in this session; the loop and model benches were run by the same commands with the header and netlist that signoff writes for each corner). The source of each row is named: the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net) or the real-number model fitted at the corner to block measurements of the schematic made in the same bench run. Rows of the specification that are not built or not met are listed in section 7.
+All figures below come from the whole `signoff run signoff/clockgen.toml` of `.ci/run` on a clean clone of commit 9299487 (one run per bench and corner, 27 minutes on 8 cores). The single-bench runs made while designing gave the same figures. The source of each row is named: the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net) or the real-number model fitted at the corner to block measurements of the schematic made in the same bench run. Rows of the specification that are not built yet are listed in section 7.
 
 The results are listed below, one row for each limit, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners.
 
@@ -66,7 +66,7 @@ The results are listed below, one row for each limit, at the typical (0.70 V, 25
 | Logic bench failures and scenarios | 0, ≥ 6 | 0 failures, 17 scenarios | | | model with model/params_typical.txt and tests/cases, rtl bench |
 | Unknown output bits after reset | 0 | 0 of 594 | | | Icarus, reset bench |
 
-At 3.0 GHz the model's cold start ends at coarse code 31 (tt), 5 (ss) and 71 (ff), and the trim sets GAIN to 90, 149 and 55 edges, which is G = 0.0032, 0.0054 and 0.0020 prescaled edges per reference cycle per fine code. The transistor ring needs fine code 19.0, 27.3 and 13.7 on those coarse codes (loop bench, ring_lock), against 15, 25 and 10 in the model. In the loop bench's acquiring start two coarse codes away the loop made 2, 1 and 3 carries before it locked. The ring and counter figures are from ring and counter bench runs of this version at each corner, the droop and carry figures from droop and carry bench runs before the model and logic work, on the same analog blocks. The loop figures are from loop bench runs of this version with the signoff header and netlist of each corner.
+At 3.0 GHz the model's cold start ends at coarse code 31 (tt), 5 (ss) and 71 (ff), and the trim sets GAIN to 90, 149 and 55 edges, which is G = 0.0032, 0.0054 and 0.0020 prescaled edges per reference cycle per fine code. The transistor ring needs fine code 19.0, 27.3 and 13.7 on those coarse codes (loop bench, ring_lock), against 15, 25 and 10 in the model. In the loop bench's acquiring start two coarse codes away the loop made 2, 1 and 3 carries before it locked.
 
 The tuning curves of the first ring bench are plotted in doc/tuning.png. doc/cold_start.png shows a cold start of the model at 3.0 GHz and typical (make cold-start-plot): the search, the two fine-code settings of the trim, and lock at 16.9 µs. doc/lock_transient.png is the whole transistor deck at typical with the first loop logic, which started from presets and gains written by the bench (make loop-whole, before the sequencer was built); it has not been run again with the self-calibrating logic.
 
@@ -149,21 +149,21 @@ Every bench is a Python command run by signoff. It writes plain ngspice decks or
 | reset | none | unknown_outputs | Icarus reset test tb/reset_tb.sv |
 | loop_whole | typical, outside CI | the loop figures | Whole transistor deck from presets through lock and a 100-cycle hold (make loop-whole) |
 
-The whole transistor deck holds about 460 devices and costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step, so a run from presets through lock and the hold window takes about an hour. The specification lets two runs stand in for such a run, so the loop bench prints its lock figures from the model's settling runs and its count and sign figures from a transistor run of 45 reference cycles started in lock, and says which run each figure came from. The step comparison uses that same transistor run: a phase step of four prescaled cycles is added to the accumulator four cycles after the restart, toward the wider side of the fine bank, and the ring phase gained against the target over the next 32 cycles, taken from the osc edge times, is compared with the model's.
+The whole transistor deck holds about 460 devices and costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step, so a run from presets through lock and the hold window takes about an hour. The specification lets two runs stand in for such a run, so the loop bench prints its lock figures from the model's settling runs and its count and sign figures from a transistor run of 46 reference cycles started in lock, and says which run each figure came from. The step comparison uses that same transistor run: a phase step of four prescaled cycles is added to the accumulator four cycles after the restart, toward the wider side of the fine bank, and the ring phase gained against the target over the next 32 cycles, taken from the osc edge times, is compared with the model's.
 
-The CPU time of each bench, as its cpu_s figure printed it (ngspice and Icarus children included), is listed below for the runs of section 2. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
+The CPU time of each bench, as its cpu_s figure printed it (ngspice and Icarus children included), is listed below for the run of section 2. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| ring | 890 | 1390 | 607 |
-| counter | 87 | 76 | 78 |
-| droop | 35 | 32 | 35 |
-| carry | 109 | 96 | 109 |
-| model | 509 | 521 | 514 |
-| loop | 1124 | 1127 | 1134 |
-| rtl | 27 | | |
+| ring | 882 | 1333 | 647 |
+| counter | 68 | 80 | 84 |
+| droop | 38 | 31 | 30 |
+| carry | 135 | 98 | 122 |
+| model | 606 | 658 | 619 |
+| loop | 1027 | 1075 | 999 |
+| rtl | 21 | | |
 | reset | 0.1 | | |
-| Total, all benches and corners | 8490 s, 141.5 CPU-minutes | | |
+| Total, all benches and corners | 8551 s, 142.5 CPU-minutes | | |
 
 The review findings are kept in doc/design_review.rst, and the design failures met so far in doc/failures.rst.
 
