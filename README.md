@@ -68,7 +68,7 @@ The results are listed below, one row for each limit, at the typical (0.70 V, 25
 
 At 3.0 GHz the model's cold start ends at coarse code 31 (tt), 5 (ss) and 71 (ff), and the trim sets GAIN to 90, 149 and 55 edges, which is G = 0.0032, 0.0054 and 0.0020 prescaled edges per reference cycle per fine code. The transistor ring needs fine code 19.0, 27.3 and 13.7 on those coarse codes (loop bench, ring_lock), against 15, 25 and 10 in the model. In the loop bench's acquiring start two coarse codes away the loop made 2, 1 and 3 carries before it locked.
 
-The tuning curves of the first ring bench are plotted in doc/tuning.png. doc/cold_start.png shows a cold start of the model at 3.0 GHz and typical (make cold-start-plot): the search, the two fine-code settings of the trim, and lock at 16.9 µs. doc/lock_transient.png is the whole transistor deck at typical with the first loop logic, which started from presets and gains written by the bench (make loop-whole, before the sequencer was built); it has not been run again with the self-calibrating logic.
+The tuning curves of the first ring bench are plotted in doc/tuning.png. doc/cold_start.png shows a cold start of the model at 3.0 GHz and typical (make cold-start-plot): the search, the two fine-code settings of the trim, and lock at 16.9 µs. doc/lock_transient.png is the whole transistor deck at typical (make loop-whole, outside CI, on commit d8ae461): it starts from the model's lock code 31 with fine code 21 and the gains that the model's trim set, with half a prescaled cycle of phase error, locks at reference cycle 73 and holds the 100-cycle window with no unlocked cycle, no count error, no wrong sign and no code error, in 3167 s of CPU.
 
 ## 3. Use
 
