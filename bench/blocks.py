@@ -6,6 +6,7 @@ import json
 
 import numpy as np
 
+import ring
 import sim
 import waves
 
@@ -86,17 +87,8 @@ def ring_deck(corner, name, rows, supply, slow, fast):
              corner.includes(),
              f"vdd vdd 0 {supply:.6g}"]
     lines += code_lines(rows, starts, supply)
-    lines += [f"xr {coarse} {fine} osc vdd 0 ring",
-              "* loads: prescaler and the spine's first two stages",
-              "xpre osc div4 vdd 0 prescaler",
-              "Nns1 s1 osc 0 0 nmos_rvt l=20n nfin=1",
-              "Nps1 s1 osc vdd vdd pmos_rvt l=20n nfin=2",
-              "Nns2 s2 s1 0 0 nmos_rvt l=20n nfin=3",
-              "Nps2 s2 s1 vdd vdd pmos_rvt l=20n nfin=9",
-              "Cws1 s1 0 {wire_ff*1f*cap_scale}",
-              "* gate of the spine's third stage, 36 fins",
-              "Cs3 s2 0 {2f*cap_scale}",
-              f".ic v(xr.n0)=0 v(xr.n1)={supply:.6g}",
+    lines += [f"xr {coarse} {fine} osc vdd 0 ring"] + ring.LOADS
+    lines += [f".ic v(xr.n0)=0 v(xr.n1)={supply:.6g}",
               ".save v(osc)",
               ".option klu method=trap",
               f".tran {step:.3e} {stop:.4e} uic",

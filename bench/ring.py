@@ -41,6 +41,19 @@ PILOT = ([(0, 0), (0, 31)] + [(1 << bit, 0) for bit in range(8)]
 # Settings and schedule
 # ----------------------------------------------------------------------------
 
+
+# ring loads, shared with the block measurements; the spine's second stage
+# follows analog/spine.sp
+LOADS = ["* loads: prescaler and the spine's first two stages",
+         "xpre osc div4 vdd 0 prescaler",
+         "Nns1 s1 osc 0 0 nmos_rvt l=20n nfin=1",
+         "Nps1 s1 osc vdd vdd pmos_rvt l=20n nfin=2",
+         "Nns2 s2 s1 0 0 nmos_rvt l=20n nfin=3",
+         "Nps2 s2 s1 vdd vdd pmos_rvt l=20n nfin=9",
+         "Cws1 s1 0 {wire_ff*1f*cap_scale}",
+         "* gate of the spine's third stage, 36 fins",
+         "Cs3 s2 0 {2f*cap_scale}"]
+
 def settings():
     """Every coarse code at fine 0 and at fine 31, in code order."""
     return [(code, fine) for code in range(256) for fine in (0, 31)]
@@ -132,17 +145,8 @@ def deck(corner, name, rows, starts, stop, step):
     coarse = " ".join(f"c{bit}" for bit in range(7, -1, -1))
     fine = " ".join(f"f{unit}" for unit in range(30, -1, -1))
     vectors = " ".join(["v(osc)"] + [f"v(xr.{node})" for node in SIGNALS[1:]])
-    lines += [f"xr {coarse} {fine} osc vdd 0 ring",
-              "* loads: prescaler and the spine's first two stages",
-              "xpre osc div4 vdd 0 prescaler",
-              "Nns1 s1 osc 0 0 nmos_rvt l=20n nfin=1",
-              "Nps1 s1 osc vdd vdd pmos_rvt l=20n nfin=2",
-              "Nns2 s2 s1 0 0 nmos_rvt l=20n nfin=3",
-              "Nps2 s2 s1 vdd vdd pmos_rvt l=20n nfin=9",
-              "Cws1 s1 0 {wire_ff*1f*cap_scale}",
-              "* gate of the spine's third stage, 36 fins",
-              "Cs3 s2 0 {2f*cap_scale}",
-              ".ic v(xr.n0)=0 v(xr.n1)={vdd}",
+    lines += [f"xr {coarse} {fine} osc vdd 0 ring"] + LOADS
+    lines += [".ic v(xr.n0)=0 v(xr.n1)={vdd}",
               f".save {vectors}",
               ".option klu",
               f".tran {step:.4e} {stop:.4e} uic",
