@@ -255,9 +255,8 @@ def cold_start(folder, params):
 def settling_run(folder, name, params, gains, coarse, fine, p0):
     """A model run from preset codes with the trimmed gains."""
     log = modelrun.run(folder, name, params, target=TARGET_WORD, cycles=SETTLE,
-                       preset=f"{coarse},{fine},{p0}", preset_at=PRESET_AT,
-                       kp=f"{gains['kp_m']},{gains['kp_s']}",
-                       ki=f"{gains['ki_m']},{gains['ki_s']}", span=gains["span"])
+                       preset=(coarse, fine, p0), preset_at=PRESET_AT,
+                       **modelrun.trimmed(gains))
     start = restart_row(log, coarse, fine)
     unlocked, first = settled_hold(log, start)
     moved = carries(log, start)
@@ -281,9 +280,11 @@ def main(whole):
                 "kp_m": gains["kp_m"], "kp_s": gains["kp_s"], "ki_m": gains["ki_m"],
                 "ki_s": gains["ki_s"], "span": gains["span"], "hold": HOLD}
 
+    # a start near lock, six fine codes toward the bank's middle
+    near = lock["fine"] + (FINE_OFFSET if lock["fine"] < 16 else -FINE_OFFSET)
+
     if whole:
-        start = dict(settings, fine=lock["fine"] + (FINE_OFFSET if lock["fine"] < 16 else -FINE_OFFSET),
-                     p0=PHASE_ERROR)
+        start = dict(settings, fine=near, p0=PHASE_ERROR)
         print("run: whole transistor deck from presets (" +
               " ".join(f"{key} {value}" for key, value in start.items()) + ")", flush=True)
         log, t, wave = transistor_run(corner, start, "whole", BUDGET)
@@ -298,7 +299,6 @@ def main(whole):
         return
 
     # run 1: settling in the model, a start in lock and one that must acquire
-    near = lock["fine"] + (FINE_OFFSET if lock["fine"] < 16 else -FINE_OFFSET)
     held, _, _ = settling_run(folder, "settle_hold", params, gains, lock["coarse"], near,
                               PHASE_ERROR)
     acquired, moved, _ = settling_run(folder, "settle_acquire", params, gains,
@@ -319,11 +319,9 @@ def main(whole):
 
     # the same step in the model, both compared on ring phase from edge times
     stepped = modelrun.run(folder, "step_model", params, target=TARGET_WORD,
-                         cycles=PRESET_AT + 6 + STEP_SETTLE + STEP_CYCLES,
-                         preset=f"{lock['coarse']},{lock['fine']},{p0}", preset_at=PRESET_AT,
-                         phase_at=PRESET_AT + 5 + STEP_SETTLE,
-                         kp=f"{gains['kp_m']},{gains['kp_s']}",
-                         ki=f"{gains['ki_m']},{gains['ki_s']}", span=gains["span"])
+                           cycles=PRESET_AT + 6 + STEP_SETTLE + STEP_CYCLES,
+                           preset=(lock["coarse"], lock["fine"], p0), preset_at=PRESET_AT,
+                           phase_at=PRESET_AT + 5 + STEP_SETTLE, **modelrun.trimmed(gains))
     osc = waves.crossings(t, wave["osc"], corner.vdd / 2, "rise")
     first_t = restart_row(log, lock["coarse"], start["fine"]) + STEP_SETTLE
     first_m = restart_row(stepped, lock["coarse"], lock["fine"]) + STEP_SETTLE

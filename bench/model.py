@@ -180,9 +180,8 @@ def bandwidth_runs(folder, params, target, cold):
             window = start + 2 * half
             log = modelrun.run(folder, f"tone_{target}_{half}_{index}", params, target=target,
                                cycles=window + 2 * half * periods + 2, preset=(coarse, fine, 0),
-                               preset_at=16, kp=(end["kp_m"], end["kp_s"]),
-                               ki=(end["ki_m"], end["ki_s"]), span=end["span"],
-                               fstep_ppm=ppm, fstep_period=half, fstep_at=start)
+                               preset_at=16, fstep_ppm=ppm, fstep_period=half,
+                               fstep_at=start, **modelrun.trimmed(end))
             value, taken = modelrun.tone_transfer(log, window, half, periods, target)
             values.append(value)
             carries += taken
@@ -197,9 +196,8 @@ def droop_run(folder, params, target, cold, pct, hold):
     millivolts = droop_mv(read_params(params), pct)
     stop = DROOP_AT + hold + AFTER
     log = modelrun.run(folder, f"droop_{target}_{pct}_{hold}", params, target=target,
-                       cycles=stop, preset=(coarse, fine, 0), kp=(end["kp_m"], end["kp_s"]),
-                       ki=(end["ki_m"], end["ki_s"]), span=end["span"],
-                       droop_mv=f"{millivolts:.3f}", droop_at=DROOP_AT, droop_hold=hold)
+                       cycles=stop, preset=(coarse, fine, 0), droop_mv=f"{millivolts:.3f}",
+                       droop_at=DROOP_AT, droop_hold=hold, **modelrun.trimmed(end))
     # the supply is back one reference cycle after the rise starts
     back = DROOP_AT + hold + 1
     return (millivolts, modelrun.droop_overshoot_pct(log, back),

@@ -58,6 +58,12 @@ def plusarg(key, value):
     return f"+{key}={value}"
 
 
+def trimmed(end):
+    """Plusargs that give a preset run the gains a trim set, from its end line."""
+    return {"kp": (end["kp_m"], end["kp_s"]), "ki": (end["ki_m"], end["ki_s"]),
+            "span": end["span"]}
+
+
 def run(folder, name, params, **plus):
     """Run model_run with its parameter file; returns the parsed log."""
     folder = Path(folder)

@@ -631,3 +631,12 @@ def test_setup_deck_needs_whole_copies():
     assert "xsy1.s0" in probes and "xsy2" not in text
     with pytest.raises(WaveError):
         blocks.setup_deck(FakeCorner(), "setup", [(0.3e-9, True)] * 4)
+
+
+def test_trimmed_gives_the_preset_gain_plusargs():
+    end = {"kp_m": 37, "kp_s": 6, "ki_m": 48, "ki_s": 14, "span": 13, "gain": 90.0}
+    plus = modelrun.trimmed(end)
+    assert [modelrun.plusarg(key, value) for key, value in plus.items()] == \
+        ["+kp=37,6", "+ki=48,14", "+span=13"]
+    with pytest.raises(KeyError):
+        modelrun.trimmed({"kp_m": 37, "kp_s": 6})
