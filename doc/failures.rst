@@ -218,4 +218,5 @@ count's quantization step is crossed at every target. A sweep of one whole
 prescaled cycle at every target was tried first and caused two losses of
 lock in the logic bench's drift scenario at T = 384. The sweep raises the
 cycle-to-cycle frequency motion in lock at T = 768 from 0.050% to 0.136%
-rms (model, tt), the level that T = 767 already had.
+rms (model at typical, model_run in lock while the sweep was designed),
+the level that T = 767 already had.

@@ -92,15 +92,15 @@ make test
 
 The ring inverters use 8 n-fins and 10 p-fins. Each node carries 3.2 fF of fixed capacitance (0.5 fF on node 0, which also holds the open fine units and the tap buffer) and one coarse cell per bit. Bit k has a switch of 2^k fins at the bottom plate and a capacitor solved from C²/(C+Cx) = 2^k × 0.2 fF, where Cx is the design bottom-plate wire (0.15 fF) plus the switch drain (0.0113 fF per fin). The fine unit is solved the same way for a span of 2.5 coarse steps over 31 units on node 0. Every ideal capacitor scales with cap_scale, and every local net carries wire_ff of wire.
 
-The coarse code reaches its bank gates through analog/bankdrv.sp. Each bit's first stage pulls up hard and pulls down through two stacked fins into a small capacitor, so a switch closes within about 150 ps at ss and opens only after every closing bit has settled. A carry then passes only through larger codes and can only lengthen a period. The fine units move one at a time and keep one kit INVx1 each.
+The coarse code reaches its bank gates through analog/bankdrv.sp. Each bit's first stage pulls up hard and pulls down through two stacked fins into a small capacitor, so a switch closes within about 150 ps at ss and opens only after every closing bit has settled (schematic, carry bench figures close_ps and margin_ps, run of section 2). A carry then passes only through larger codes and can only lengthen a period. The fine units move one at a time and keep one kit INVx1 each.
 
-The spine is a three-stage taper, four level-1 drivers and sixteen leaf drivers, five inversions from the ring tap to every leaf. Its second stage is skewed to 3 n-fins and 9 p-fins, built as one-fin instances, which balances the rise and fall delays of the path so the leaves run at 50 ± 0.5% duty with no mismatch.
+The spine is a three-stage taper, four level-1 drivers and sixteen leaf drivers, five inversions from the ring tap to every leaf. Its second stage is skewed to 3 n-fins and 9 p-fins, built as one-fin instances, which balances the rise and fall delays of the path so the leaves run at 50 ± 0.5% duty with no mismatch (schematic, droop bench, run of section 2).
 
 The loop is a count-based frequency loop. Each reference cycle the logic takes the modulo-8 difference c of two synchronised Gray samples and accumulates p = p + 256c − T in 1/256 prescaled cycles. A proportional path through a first-order IIR (pole near 5 MHz) and an integrator drive a fine code with five fractional bits, and a first-order sigma-delta modulator toggles between adjacent fine codes. The gains are a 6-bit mantissa and a shift each, set by the trim to Kp·G = 0.015 prescaled edges per reference cycle per prescaled cycle of phase, with the integral zero at 0.2 MHz.
 
 While locked, p saturates at ±T/2, so the cycles that a droop stretches are forgiven and the proportional term after a droop stays under 0.75% of frequency. While p sits at its bound the integrator holds and no carry is taken, and 512 cycles at the bound count as a loss of lock. The integrator alone requests a carry, after 16 cycles at 0 or 31.
 
-The sequencer runs the steps below after reset. The cycle counts are those of the logic as built, measured in the model.
+The sequencer runs the steps below after reset. The cycle counts are those of the logic as built, measured in the model at typical (make cold-start-plot, and the model bench's cold starts of section 2).
 
 | Step | Action | Reference cycles |
 |---|---|---|
@@ -171,4 +171,4 @@ The review findings are kept in doc/design_review.rst, and the design failures m
 
 Everything of the specification that is not built yet stands in signoff/pending with its reason: the spine bench of leaf duty under mismatch, the jitter bench with its Python budget and the ring's figure of merit, the power bench, the OpenROAD flow of the logic, the four planted faults, the wire study with wire_ff doubled, the corner crossings and the datasheet. Every row that the benches of this version print is met at every corner where it applies.
 
-Three points are close to their limits and are watched. The carry bench's −0.49% at ff is the cycle-to-cycle alternation of the leaf period, 0.01% inside the −0.5% row. The lowest measured bandwidth, 0.53 MHz at ff and T = 384, sits 6% above the 0.5 MHz row, because one prescaled cycle of proportional action spans nearly the whole fine bank there. The logic bench's repeated calibration after a droop inside the trim window locks in 24.1 µs against 25 µs. The phase sweep that removes the dead zone at T = 512 and 768 raises the cycle-to-cycle frequency motion in lock at T = 768 to 0.136% rms (model, tt), about the 0.45 ps that the jitter budget gives the loop, which the jitter bench has yet to judge.
+Three points are close to their limits and are watched. The carry bench's −0.49% at ff is the cycle-to-cycle alternation of the leaf period, 0.01% inside the −0.5% row. The lowest measured bandwidth, 0.53 MHz at ff and T = 384, sits 6% above the 0.5 MHz row, because one prescaled cycle of proportional action spans nearly the whole fine bank there. The logic bench's repeated calibration after a droop inside the trim window locks in 24.1 µs against 25 µs (model, logic bench scenario droop_in_trim, logic_tb.log of the rtl bench in the run of section 2). The phase sweep that removes the dead zone at T = 512 and 768 raises the cycle-to-cycle frequency motion in lock at T = 768 to 0.136% rms (model at typical, a model_run in lock made while the sweep was designed, not a bench figure), about the 0.45 ps that the jitter budget gives the loop, which the jitter bench has yet to judge.
