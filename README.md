@@ -165,6 +165,8 @@ The CPU time of each bench, as its cpu_s figure printed it (ngspice and Icarus c
 | reset | 0.1 | | |
 | Total, all benches and corners | 8551 s, 142.5 CPU-minutes | | |
 
+A second whole run of `.ci/run`, on a clean clone of commit 93af907 beside the locked limits, gave the same figures in 28 minutes but 149.5 CPU-minutes, because the CPU time of each bench grows when all eight cores are busy. The budget of 150 CPU-minutes therefore has no margin left, and the next benches must come with cuts (the ring bench at ss and the loop bench's transistor run are the largest items).
+
 The review findings are kept in doc/design_review.rst, and the design failures met so far in doc/failures.rst.
 
 ## 7. Open Items
