@@ -48,9 +48,16 @@ class Corner:
             if not path.is_file():
                 raise SimError(f"{path} is missing")
 
-    def includes(self, *extra):
-        lines = [f".include {self.header}", f".include {self.netlist}"]
+    def includes(self, *extra, seed=None):
+        """Header, netlist and extra files, with the threshold offsets off.
+
+        With a seed, every clock-path device draws its offset, and the seed
+        line goes first because the first .option seed of a deck wins.
+        """
+        lines = [] if seed is None else [f".option seed={int(seed)}"]
+        lines += [f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {ROOT / name}" for name in extra]
+        lines.append(f".param mismatch={0 if seed is None else 1}")
         return "\n".join(lines)
 
 

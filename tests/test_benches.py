@@ -283,6 +283,14 @@ def test_corner_reads_environment(environ, tmp_path):
     assert lines[:2] == [f".include {tmp_path / 'header.sp'}",
                          f".include {tmp_path / 'ring.sp'}"]
     assert lines[2] == f".include {sim.ROOT / 'analog/clockgen.sp'}"
+    assert lines[3] == ".param mismatch=0"
+
+
+def test_corner_mismatch_seed_first(environ, tmp_path):
+    lines = sim.Corner(environ).includes(seed=7).splitlines()
+    assert lines[0] == ".option seed=7"
+    assert lines[1] == f".include {tmp_path / 'header.sp'}"
+    assert lines[-1] == ".param mismatch=1"
 
 
 @pytest.mark.parametrize("name", ["SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP",
