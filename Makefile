@@ -10,7 +10,7 @@ LOOP    := build/signoff/clockgen.sim.loop/spec/loop/$(TYPICAL)
 
 include rtl/rtl.mk
 
-.PHONY: all loop loop-whole cold-start-plot test unit signoff ring droop counter clean
+.PHONY: all loop loop-whole cold-start-plot test unit signoff ring droop counter wire-study crossings clean
 
 # ----------------------------------------------------------------------------
 # Main job: closed loop at typical with its lock transient
@@ -68,6 +68,21 @@ signoff:
 	@cat signoff/pending
 	@echo "-------------------------"
 	$(SIGNOFF) run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Studies outside CI
+# ----------------------------------------------------------------------------
+# Every bench at every corner with the wire estimate doubled, and each block's
+# shortest bench at the crossings of the supply, temperature and capacitor
+# ranges. Each run keeps its own folder under build/study; bench/study.py
+# wires BASE and bench/study.py crossings print the tables.
+STUDY_JOBS ?= 8
+
+wire-study:
+	$(PYTHON) bench/study.py run wires --parallel $(STUDY_JOBS)
+
+crossings:
+	$(PYTHON) bench/study.py run crossings --parallel $(STUDY_JOBS)
 
 # single benches at typical, for design work
 ring droop counter:

@@ -1,0 +1,273 @@
+# ----------------------------------------------------------------------------
+# study.py  Wire-doubling and corner-crossing runs and their tables
+# ----------------------------------------------------------------------------
+# Runs benches through `signoff sim` outside CI, each in its own output
+# folder, and writes the tables of doc/margins.rst from the values.csv files
+# that signoff leaves.
+
+import argparse
+import csv
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT   = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/clockgen.toml"
+STUDY  = ROOT / "build" / "study"
+
+TYPICAL = "tt_0p70v_25c"
+SLOW    = "ss_0p665v_105c"
+FAST    = "ff_0p735v_0c"
+CORNERS = [TYPICAL, SLOW, FAST]
+
+# ----------------------------------------------------------------------------
+# Plans
+# ----------------------------------------------------------------------------
+
+# every bench with a row that wires can move, at the corners of its rows
+WIRE_BENCHES = {"ring": CORNERS, "counter": CORNERS, "droop": CORNERS,
+                "carry": CORNERS, "spine": CORNERS, "model": CORNERS,
+                "loop": CORNERS, "jitter": [TYPICAL], "power": [TYPICAL]}
+WIRE_AT = {"wire_ff": "0.30"}
+
+# the range's crossings, each on the shortest bench of every block
+CROSSINGS = {
+    "slow_cold":     (SLOW, {"temp": "0"}),
+    "fast_hot_low":  (FAST, {"temp": "105", "vdd": "0.665"}),
+    "slow_cap_low":  (SLOW, {"cap_scale": "0.9"}),
+    "fast_cap_high": (FAST, {"cap_scale": "1.1"}),
+}
+CROSSING_BENCHES = ["ring", "counter", "carry", "droop", "spine", "model"]
+
+# blocks that each crossing bench stands for
+BLOCKS = {"ring": "ring and banks", "counter": "prescaler and Gray counter",
+          "carry": "bank drivers", "droop": "spine, systematic duty and droop",
+          "spine": "spine under mismatch",
+          "model": "receiver and synchroniser delays, loop on the model"}
+
+
+def jobs(plan):
+    """(folder name, bench, corner, at) for a plan name."""
+    if plan == "wires":
+        return [(f"{corner}.{bench}", bench, corner, WIRE_AT)
+                for bench, corners in WIRE_BENCHES.items() for corner in corners]
+    if plan == "crossings":
+        return [(f"{name}.{bench}", bench, corner, at)
+                for name, (corner, at) in CROSSINGS.items() for bench in CROSSING_BENCHES]
+    raise ValueError(f"unknown plan {plan!r}")
+
+
+def command(bench, corner, at, out):
+    words = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    for name, value in at.items():
+        words += ["--at", f"{name}={value}"]
+    return words
+
+
+def run_one(folder, job):
+    name, bench, corner, at = job
+    out = folder / name
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        code = subprocess.call(command(bench, corner, at, out), cwd=ROOT,
+                               stdout=handle, stderr=subprocess.STDOUT)
+    return name, code
+
+
+def run(plan, parallel):
+    folder = STUDY / plan
+    folder.mkdir(parents=True, exist_ok=True)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True, check=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                           capture_output=True, text=True, check=True).stdout.strip()
+    (folder / "commit.txt").write_text(commit + (" with local changes" if dirty else "") + "\n")
+    # longest benches first, so the pool ends together
+    order = sorted(jobs(plan), key=lambda job: ["ring", "loop", "model"].index(job[1])
+                   if job[1] in ("ring", "loop", "model") else 3)
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        for name, code in pool.map(lambda job: run_one(folder, job), order):
+            print(f"{name}: signoff sim exit {code}", flush=True)
+
+
+# ----------------------------------------------------------------------------
+# Rows and values
+# ----------------------------------------------------------------------------
+
+class StudyError(RuntimeError):
+    """A missing or unreadable input of a table."""
+
+
+def rows(config=ROOT / CONFIG):
+    """Every [[spec]] row of the configuration and its include, by name."""
+    def load(path):
+        try:
+            data = tomllib.loads(Path(path).read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise StudyError(f"{path}: {error}") from None
+        found = list(data.get("spec", []))
+        if "include" in data:
+            found += load(ROOT / data["include"])
+        return found
+    return {row["name"]: row for row in load(config)}
+
+
+def read_values(path):
+    """{(row, corner): value} from a values.csv that signoff wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path} is missing")
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise StudyError(f"{path}: not a values table")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise StudyError(f"{path}: value {line['value']!r} of {line['row']} is not a number") from None
+            corner = line["where"].split()[0]
+            values[(line["row"], corner)] = value
+    return values
+
+
+def margin(row, value):
+    """Distance from the limit, positive when met; the nearer bar for two."""
+    bars = []
+    if "min" in row:
+        bars.append(value - row["min"])
+    if "max" in row:
+        bars.append(row["max"] - value)
+    if not bars:
+        raise StudyError(f"row {row['name']} has no limit")
+    return min(bars)
+
+
+def worst(row, values):
+    """(corner, value, margin) of the corner with the least margin."""
+    found = [(corner, value, margin(row, value))
+             for (name, corner), value in values.items() if name == row["name"]]
+    if not found:
+        return None
+    return min(found, key=lambda item: item[2])
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts) + f" {row.get('unit', '')}".rstrip()
+
+
+def short(corner):
+    return corner.split("_")[0]
+
+
+def wire_table(spec, base, doubled):
+    """Lines of the wire-doubling table, one per row with a figure in both."""
+    lines = []
+    for name, row in spec.items():
+        if "min" not in row and "max" not in row:
+            continue
+        at_base, at_doubled = worst(row, base), worst(row, doubled)
+        if at_base is None and at_doubled is None:
+            continue
+        cells = [name, limit_text(row)]
+        for found in (at_base, at_doubled):
+            cells.append("not run" if found is None else f"{found[1]:.4g} ({short(found[0])})")
+        if at_base is None or at_doubled is None:
+            cells.append("")
+        else:
+            cells.append(f"{at_doubled[2] - at_base[2]:+.3g}")
+        lines.append(cells)
+    return lines
+
+
+def crossing_table(spec, folder):
+    """Lines of the crossings record: crossing, bench, row, figure, status."""
+    lines = []
+    for name, (corner, at) in CROSSINGS.items():
+        for bench in CROSSING_BENCHES:
+            values_path = folder / f"{name}.{bench}" / "spec" / "values.csv"
+            log = folder / f"{name}.{bench}.log"
+            try:
+                values = read_values(values_path)
+            except StudyError:
+                values = {}
+            if not values:
+                reason = last_words(log)
+                lines.append([name, bench, "", "", f"no figure: {reason}"])
+                continue
+            for (row_name, _), value in sorted(values.items()):
+                row = spec.get(row_name)
+                if row is None or ("min" not in row and "max" not in row):
+                    continue
+                met = margin(row, value) >= 0
+                lines.append([name, bench, row_name, f"{value:.4g}",
+                              ("met" if met else "missed") + " (stretch)" * bool(row.get("stretch"))])
+    return lines
+
+
+def last_words(log):
+    if not Path(log).is_file():
+        return "not run"
+    text = [line for line in Path(log).read_text(errors="replace").splitlines() if line.strip()]
+    return text[-1][:120] if text else "empty log"
+
+
+def rst_table(header, lines):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *lines)]
+    rule = "  ".join("=" * width for width in widths)
+    out = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    out += ["  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines]
+    return out + [rule]
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    sub = parser.add_subparsers(dest="action", required=True)
+    start = sub.add_parser("run")
+    start.add_argument("plan", choices=["wires", "crossings"])
+    start.add_argument("--parallel", type=int, default=4)
+    table = sub.add_parser("wires")
+    table.add_argument("base", help="values.csv of the run at the corners' own wire estimate")
+    sub.add_parser("crossings")
+    args = parser.parse_args(argv)
+
+    if args.action == "run":
+        run(args.plan, args.parallel)
+        return 0
+    spec = rows()
+    if args.action == "wires":
+        folder = STUDY / "wires"
+        doubled = {}
+        for name, _, _, _ in jobs("wires"):
+            path = folder / name / "spec" / "values.csv"
+            try:
+                doubled.update(read_values(path))
+            except StudyError as error:
+                print(f"note: {error}", file=sys.stderr)
+        lines = wire_table(spec, read_values(args.base), doubled)
+        header = ["Row", "Limit", "Wire 0.15 fF", "Wire 0.30 fF", "Margin change"]
+    else:
+        lines = crossing_table(spec, STUDY / "crossings")
+        header = ["Crossing", "Bench", "Row", "Figure", "Status"]
+    print("\n".join(rst_table(header, lines)))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except StudyError as error:
+        print(f"study: {error}", file=sys.stderr)
+        sys.exit(1)

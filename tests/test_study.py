@@ -1,0 +1,119 @@
+# ----------------------------------------------------------------------------
+# test_study.py  Margin tables of the wire study and the crossings
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import study  # noqa: E402
+from study import StudyError  # noqa: E402
+
+LOW  = {"name": "low", "figure": "ring.fmax_ghz", "min": 3.0, "unit": "GHz"}
+HIGH = {"name": "high", "figure": "ring.fmin_ghz", "max": 1.5, "unit": "GHz"}
+BAND = {"name": "band", "figure": "spine.duty", "min": 47, "max": 53, "unit": "%"}
+
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def test_margin_signs():
+    assert study.margin(LOW, 3.5) == pytest.approx(0.5)
+    assert study.margin(LOW, 2.5) == pytest.approx(-0.5)
+    assert study.margin(HIGH, 1.2) == pytest.approx(0.3)
+    assert study.margin(HIGH, 1.8) == pytest.approx(-0.3)
+
+
+def test_margin_takes_nearer_bar():
+    assert study.margin(BAND, 52) == pytest.approx(1)
+    assert study.margin(BAND, 48.5) == pytest.approx(1.5)
+
+
+def test_margin_without_limit_fails():
+    with pytest.raises(StudyError):
+        study.margin({"name": "free"}, 1.0)
+
+
+@pytest.mark.parametrize("first, second", [("tt", "ss"), ("ss", "tt")])
+def test_worst_in_both_orders(first, second):
+    figures = {first: 3.6, second: 3.1}
+    values = {("low", corner): value for corner, value in figures.items()}
+    corner, value, left = study.worst(LOW, values)
+    assert (value, round(left, 6)) == (3.1, 0.1)
+    assert corner == ("ss" if first == "tt" else "tt")
+
+
+def test_worst_of_max_row_is_highest():
+    values = {("high", "tt"): 0.7, ("high", "ff"): 1.2}
+    assert study.worst(HIGH, values)[0] == "ff"
+
+
+def test_worst_absent():
+    assert study.worst(LOW, {("other", "tt"): 1.0}) is None
+
+
+def test_read_values(tmp_path):
+    path = write(tmp_path / "values.csv",
+                 "row,where,value,unit,netlist\n"
+                 "low,tt_0p70v_25c wire_ff=0.3,3.25,GHz,schematic\n"
+                 "low,ss_0p665v_105c,3.05,GHz,schematic\n")
+    values = study.read_values(path)
+    assert values == {("low", "tt_0p70v_25c"): 3.25, ("low", "ss_0p665v_105c"): 3.05}
+
+
+def test_read_values_missing(tmp_path):
+    with pytest.raises(StudyError, match="missing"):
+        study.read_values(tmp_path / "values.csv")
+
+
+@pytest.mark.parametrize("text", ["row,where,value\nlow,tt,fast\n", "just text\n", ""])
+def test_read_values_garbled(tmp_path, text):
+    with pytest.raises(StudyError):
+        study.read_values(write(tmp_path / "values.csv", text))
+
+
+def test_wire_table_margin_change():
+    spec = {"low": LOW, "high": HIGH}
+    base = {("low", "tt"): 5.2, ("low", "ss"): 3.5, ("high", "ff"): 1.2}
+    doubled = {("low", "tt"): 4.6, ("low", "ss"): 3.1, ("high", "ff"): 1.1}
+    lines = {line[0]: line for line in study.wire_table(spec, base, doubled)}
+    assert lines["low"][2:] == ["3.5 (ss)", "3.1 (ss)", "-0.4"]
+    assert lines["high"][2:] == ["1.2 (ff)", "1.1 (ff)", "+0.1"]
+
+
+def test_wire_table_row_not_run():
+    lines = study.wire_table({"low": LOW}, {("low", "tt"): 5.0}, {})
+    assert lines == [["low", "≥ 3 GHz", "5 (tt)", "not run", ""]]
+
+
+def test_jobs_cover_plans():
+    wires = study.jobs("wires")
+    assert ("tt_0p70v_25c.jitter", "jitter", "tt_0p70v_25c", study.WIRE_AT) in wires
+    assert not any(job[1] == "jitter" and job[2] != "tt_0p70v_25c" for job in wires)
+    crossings = study.jobs("crossings")
+    assert len(crossings) == len(study.CROSSINGS) * len(study.CROSSING_BENCHES)
+    with pytest.raises(ValueError):
+        study.jobs("nothing")
+
+
+def test_command_repeats_at():
+    words = study.command("ring", "ff_0p735v_0c", {"temp": "105", "vdd": "0.665"}, "out")
+    assert words[words.index("--corner") + 1] == "ff_0p735v_0c"
+    assert words.count("--at") == 2 and "temp=105" in words and "vdd=0.665" in words
+
+
+def test_rows_read_include():
+    spec = study.rows()
+    assert spec["ring_fmax"]["min"] == 3.0
+    assert spec["carry_period"]["min"] == -0.5
+
+
+def test_rst_table_aligned():
+    lines = study.rst_table(["A", "Bee"], [["long cell", "x"]])
+    assert lines[0] == lines[2] == lines[-1] == "=========  ==="
+    assert lines[3] == "long cell  x"
