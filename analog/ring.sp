@@ -26,16 +26,65 @@
 * 8 n-fins against 10 p-fins balance rise and fall. The stage is wider than
 * the range needs, and cfix takes up the rest, because a larger node charge
 * lowers thermal jitter at little power.
-Nn0 n1 n0 vss vss nmos_rvt l=20n nfin=8
-Np0 n1 n0 vdd vdd pmos_rvt l=20n nfin=10
-Nn1 n2 n1 vss vss nmos_rvt l=20n nfin=8
-Np1 n2 n1 vdd vdd pmos_rvt l=20n nfin=10
-Nn2 n3 n2 vss vss nmos_rvt l=20n nfin=8
-Np2 n3 n2 vdd vdd pmos_rvt l=20n nfin=10
-Nn3 n4 n3 vss vss nmos_rvt l=20n nfin=8
-Np3 n4 n3 vdd vdd pmos_rvt l=20n nfin=10
-Nn4 n0 n4 vss vss nmos_rvt l=20n nfin=8
-Np4 n0 n4 vdd vdd pmos_rvt l=20n nfin=10
+* Each stage is built from two-fin instances with their own threshold
+* offsets, which average as the fins of one wide device do and halve the tap
+* duty spread of single devices. One-fin instances would lower it only from
+* 0.38% to 0.31% rms at typical, for 40% more ring simulation time.
+
+* stage 0, n0 to n1
+Nn0_0 n1 n0 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nn0_1 n1 n0 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nn0_2 n1 n0 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nn0_3 n1 n0 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np0_0 n1 n0 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np0_1 n1 n0 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np0_2 n1 n0 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np0_3 n1 n0 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np0_4 n1 n0 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+
+* stage 1, n1 to n2
+Nn1_0 n2 n1 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nn1_1 n2 n1 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nn1_2 n2 n1 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nn1_3 n2 n1 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np1_0 n2 n1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np1_1 n2 n1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np1_2 n2 n1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np1_3 n2 n1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np1_4 n2 n1 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+
+* stage 2, n2 to n3
+Nn2_0 n3 n2 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nn2_1 n3 n2 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nn2_2 n3 n2 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nn2_3 n3 n2 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np2_0 n3 n2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np2_1 n3 n2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np2_2 n3 n2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np2_3 n3 n2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np2_4 n3 n2 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+
+* stage 3, n3 to n4
+Nn3_0 n4 n3 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nn3_1 n4 n3 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nn3_2 n4 n3 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nn3_3 n4 n3 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np3_0 n4 n3 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np3_1 n4 n3 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np3_2 n4 n3 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np3_3 n4 n3 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np3_4 n4 n3 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+
+* stage 4, n4 to n0
+Nn4_0 n0 n4 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nn4_1 n0 n4 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nn4_2 n0 n4 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nn4_3 n0 n4 vss vss nmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np4_0 n0 n4 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np4_1 n0 n4 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np4_2 n0 n4 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np4_3 n0 n4 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Np4_4 n0 n4 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
 
 * node wire and fixed load
 * cfix brings fmax down to about 5 GHz at typical, so the slow corner with
@@ -56,9 +105,12 @@ Cw4 n4 vss {wire_ff*1f*cap_scale}
 * Tap buffer
 * ----------------------------------------------------------------------------
 * drives the prescaler and spine inputs, small so node 0 stays close to the
-* other nodes
-Nnt osc n0 vss vss nmos_rvt l=20n nfin=2
-Npt osc n0 vdd vdd pmos_rvt l=20n nfin=2
+* other nodes. One-fin instances, because the slow ring edge at its input
+* makes the leaf duty sensitive to its offsets.
+Nnt_0 osc n0 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nnt_1 osc n0 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Npt_0 osc n0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Npt_1 osc n0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
 Cwt osc vss {wire_ff*1f*cap_scale}
 
 * ----------------------------------------------------------------------------
