@@ -22,8 +22,11 @@ MARGIN       = 1.02          # on the ring cycles of the frequency window
 # bandwidth runs
 TONE_HALVES  = (448, 224, 160, 112, 88, 72, 56)   # half periods, 0.28 to 2.23 MHz
 TONE_RUNS    = 8
+FIRST_RUNS   = 2             # runs whose bandwidths decide if more are needed
+AGREE        = 0.05          # spread of those bandwidths against their mean
 TONE_WINDOW  = 2048          # cycles, the longest phase sweep of the logic
 SETTLE       = 800           # cycles from PRESET to the modulation
+PRESET_AT    = 16
 P_SHARE      = 1 / 8         # linear p peak against the target word
 FINE_SWING   = 4             # linear fine code peak
 
@@ -36,6 +39,7 @@ AFTER         = 1500
 RETARGETS     = ((767, 768), (768, 384), (384, 768))
 RETARGET_GAP  = 500
 RELOCK_BUDGET = 25000         # cycles, 100 us: a walk across the range takes about 75 trials
+RELOCK_AFTER  = 16            # cycles logged after the relock
 
 FAILED = object()
 
@@ -158,56 +162,144 @@ def tone_plan(target, loop, half):
     return max(1, int(round(1e6 * depth)))
 
 
+def tone_branches(target, plan, indices):
+    """Branches of the modulation runs of these indices, one per frequency."""
+    branches = []
+    for index in indices:
+        start = PRESET_AT + SETTLE + index * TONE_WINDOW // TONE_RUNS
+        for half, ppm in plan.items():
+            periods = math.ceil(TONE_WINDOW / (2 * half))
+            window = start + 2 * half
+            branches.append({"name": f"tone_{target}_{half}_{index}", "at": start,
+                             "cycles": window + 2 * half * periods + 2,
+                             "fstep_ppm": ppm, "fstep_period": half, "index": index,
+                             "window": window, "periods": periods, "half": half})
+    return branches
+
+
+def run_bandwidth(transfers):
+    """Bandwidth of one run, {f_hz: H}, or None where |H| gives none."""
+    try:
+        return modelrun.transfer_bandwidth_mhz({f: [value] for f, value in transfers.items()})[0]
+    except modelrun.RunError:
+        return None
+
+
+def runs_agree(bandwidths, spread=AGREE):
+    """True when every run gave a bandwidth and they lie within spread of their mean."""
+    if not bandwidths or any(value is None or not math.isfinite(value) for value in bandwidths):
+        return False
+    mean = sum(bandwidths) / len(bandwidths)
+    return mean > 0 and (max(bandwidths) - min(bandwidths)) <= spread * mean
+
+
+def crossing_index(transfers):
+    """Index, in frequency order, of the first frequency whose mean |H| is
+    below -3 dB, or None."""
+    level = 1 / math.sqrt(2)
+    for index, key in enumerate(sorted(transfers)):
+        if transfers[key] and abs(complex(np.mean(transfers[key]))) < level:
+            return index
+    return None
+
+
 def bandwidth_runs(folder, params, target, cold):
-    """Transfer at each modulation frequency, the mean of TONE_RUNS runs.
+    """Transfer at each modulation frequency, the mean over the runs.
 
     Each run starts its modulation TONE_WINDOW/TONE_RUNS cycles after the one
     before, so the logic's phase sweep and the count's own phase pattern meet
     the modulation at a different place in every run and their lines average
     out of the mean. The window of each run spans a whole sweep.
+
+    Where the first FIRST_RUNS runs give bandwidths within AGREE of each
+    other, their mean is taken. Otherwise, as at the targets whose phase
+    lattice is 128 or 256, all TONE_RUNS runs are made, first at the
+    frequencies up to one past the -3 dB point of the first runs. Frequencies
+    above the first one below -3 dB do not move the bandwidth, so the later
+    runs cover the rest only when the -3 dB point of all runs lies beyond.
+    The runs of a target are branches of one preset run.
     """
     end = cold["end"]
     loop = loopmath.gains(end)
     coarse, fine = settled_codes(cold["log"])
-    transfers, depths, carries = {}, [], 0
-    for half in TONE_HALVES:
-        ppm = tone_plan(target, loop, half)
-        depths.append(ppm)
-        periods = math.ceil(TONE_WINDOW / (2 * half))
-        values = transfers.setdefault(250e6 / (2 * half), [])
-        for index in range(TONE_RUNS):
-            start = 16 + SETTLE + index * TONE_WINDOW // TONE_RUNS
-            window = start + 2 * half
-            log = modelrun.run(folder, f"tone_{target}_{half}_{index}", params, target=target,
-                               cycles=window + 2 * half * periods + 2, preset=(coarse, fine, 0),
-                               preset_at=16, fstep_ppm=ppm, fstep_period=half,
-                               fstep_at=start, **modelrun.trimmed(end))
-            value, taken = modelrun.tone_transfer(log, window, half, periods, target)
-            values.append(value)
+    plan = {half: tone_plan(target, loop, half) for half in TONE_HALVES}
+    transfers = {250e6 / (2 * half): [] for half in TONE_HALVES}
+    carries = 0
+
+    def measure(batch, indices, halves):
+        nonlocal carries
+        branches = tone_branches(target, {half: plan[half] for half in halves}, indices)
+        logs = modelrun.run_branches(folder, f"tones_{target}_{batch}", params, branches,
+                                     target=target, preset=(coarse, fine, 0),
+                                     preset_at=PRESET_AT, **modelrun.trimmed(end))
+        singles = {index: {} for index in indices}
+        for branch in branches:
+            value, taken = modelrun.tone_transfer(logs[branch["name"]], branch["window"],
+                                                  branch["half"], branch["periods"], target)
+            frequency = 250e6 / (2 * branch["half"])
+            singles[branch["index"]][frequency] = value
+            transfers[frequency].append(value)
             carries += taken
+        return [run_bandwidth(single) for single in singles.values()]
+
+    # first runs at every frequency
+    bandwidths = measure(0, range(FIRST_RUNS), TONE_HALVES)
+
+    # the other runs, in frequency order as far as the -3 dB point needs
+    if not runs_agree(bandwidths):
+        first = crossing_index(transfers)
+        count = len(TONE_HALVES) if first is None else min(first + 2, len(TONE_HALVES))
+        later = range(FIRST_RUNS, TONE_RUNS)
+        measure(1, later, TONE_HALVES[:count])
+        if count < len(TONE_HALVES):
+            crossing = crossing_index({key: transfers[key] for key in sorted(transfers)[:count]})
+            if crossing is None:
+                measure(2, later, TONE_HALVES[count:])
+
     measured, magnitude = modelrun.transfer_bandwidth_mhz(transfers)
-    return {"measured": measured, "magnitude": magnitude, "depths": depths,
-            "carries": carries, "runs": TONE_RUNS * len(TONE_HALVES)}
+    return {"measured": measured, "magnitude": magnitude, "depths": list(plan.values()),
+            "carries": carries, "counts": [len(transfers[key]) for key in sorted(transfers)]}
 
 
-def droop_run(folder, params, target, cold, pct, hold):
+def droop_runs(folder, params, target, cold):
+    """Every droop at one target, branches of one preset run at DROOP_AT.
+
+    Returns {(pct, hold): (millivolts, overshoot, losses)}, or the error of a
+    droop in place of its tuple.
+    """
     end = cold["end"]
     coarse, fine = settled_codes(cold["log"])
-    millivolts = droop_mv(read_params(params), pct)
-    stop = DROOP_AT + hold + AFTER
-    log = modelrun.run(folder, f"droop_{target}_{pct}_{hold}", params, target=target,
-                       cycles=stop, preset=(coarse, fine, 0), droop_mv=f"{millivolts:.3f}",
-                       droop_at=DROOP_AT, droop_hold=hold, **modelrun.trimmed(end))
-    # the supply is back one reference cycle after the rise starts
-    back = DROOP_AT + hold + 1
-    return (millivolts, modelrun.droop_overshoot_pct(log, back),
-            modelrun.droop_losses(log, DROOP_AT, back))
+    values = read_params(params)
+    branches = []
+    for pct in DROOP_PCT:
+        for hold in DROOP_HOLD:
+            branches.append({"name": f"droop_{target}_{pct}_{hold}", "at": DROOP_AT,
+                             "cycles": DROOP_AT + hold + AFTER,
+                             "droop_mv": f"{droop_mv(values, pct):.3f}", "droop_hold": hold,
+                             "pct": pct})
+    logs = modelrun.run_branches(folder, f"droops_{target}", params, branches, target=target,
+                                 preset=(coarse, fine, 0), preset_at=PRESET_AT,
+                                 **modelrun.trimmed(end))
+    results = {}
+    for branch in branches:
+        log, hold = logs[branch["name"]], branch["droop_hold"]
+
+        # the supply is back one reference cycle after the rise starts
+        back = DROOP_AT + hold + 1
+        try:
+            results[branch["pct"], hold] = (float(branch["droop_mv"]),
+                                            modelrun.droop_overshoot_pct(log, back),
+                                            modelrun.droop_losses(log, DROOP_AT, back))
+        except modelrun.RunError as error:
+            results[branch["pct"], hold] = error
+    return results
 
 
 def retarget_run(folder, params, old, new, lock_cycle):
     write = lock_cycle + RETARGET_GAP
     log = modelrun.run(folder, f"retarget_{old}_{new}", params, target=old,
-                       cycles=write + RELOCK_BUDGET, retarget=[(write, new)])
+                       cycles=write + RELOCK_BUDGET, retarget=[(write, new)],
+                       stop_relocked=RELOCK_AFTER)
     return modelrun.retarget_overshoot_pct(log, write, old, new)
 
 
@@ -260,7 +352,8 @@ def loop_figures(folder, params):
             measured = f"{band['measured']:.3f} MHz (|H| {magnitude} at " \
                        f"{', '.join(f'{250 / (2 * half):.2f}' for half in TONE_HALVES)} MHz, " \
                        f"{min(band['depths'])} to {max(band['depths'])} ppm, " \
-                       f"{band['runs']} runs, {band['carries']} carries)"
+                       f"runs {' '.join(str(count) for count in band['counts'])}, " \
+                       f"{band['carries']} carries)"
         except (modelrun.RunError, loopmath.LoopError) as error:
             bands[target] = None
             measured = f"not measured ({error})"
@@ -273,18 +366,21 @@ def loop_figures(folder, params):
     # droops
     droops = []
     for target in DROOP_TARGETS:
-        for pct in DROOP_PCT:
-            for hold in DROOP_HOLD:
-                try:
-                    millivolts, overshoot, losses = droop_run(folder, params, target,
-                                                              colds[target], pct, hold)
-                except modelrun.RunError as error:
-                    print(f"droop T={target} {pct}% {hold} cycles: {error}", flush=True)
-                    droops.append((FAILED, FAILED))
-                    continue
-                print(f"droop T={target} {pct}% ({millivolts:.2f} mV) held {hold} cycles: "
-                      f"overshoot {overshoot:+.3f}%, losses and carries {losses}", flush=True)
-                droops.append((overshoot, losses))
+        try:
+            results = droop_runs(folder, params, target, colds[target])
+        except modelrun.RunError as error:
+            print(f"droops T={target}: {error}", flush=True)
+            droops.append((FAILED, FAILED))
+            continue
+        for (pct, hold), result in results.items():
+            if isinstance(result, Exception):
+                print(f"droop T={target} {pct}% {hold} cycles: {result}", flush=True)
+                droops.append((FAILED, FAILED))
+                continue
+            millivolts, overshoot, losses = result
+            print(f"droop T={target} {pct}% ({millivolts:.2f} mV) held {hold} cycles: "
+                  f"overshoot {overshoot:+.3f}%, losses and carries {losses}", flush=True)
+            droops.append((overshoot, losses))
 
     # retargets
     overshoots = []

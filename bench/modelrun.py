@@ -21,6 +21,46 @@ WAIT, SEARCH, TRIM, ACQUIRE, LOCKED, RETARGET, CAL_FAIL = range(7)
 
 RING_CYCLES = 80000
 
+# VPI module with $branch_fork, which forks the simulation: 0 in the child,
+# and in the parent 1 once the child has ended well, -1 otherwise. Open files
+# are flushed first, so no buffered line is written twice.
+BRANCH_MODULE = r"""
+#include <stdio.h>
+#include <sys/types.h>
+#include <sys/wait.h>
+#include <unistd.h>
+#include <vpi_user.h>
+
+static PLI_INT32 branch_fork(PLI_BYTE8 *data)
+{
+    vpiHandle call = vpi_handle(vpiSysTfCall, NULL);
+    s_vpi_value value;
+    pid_t child;
+    int status, result = -1;
+
+    (void)data;
+    vpi_flush();
+    fflush(NULL);
+    child = fork();
+    if (child == 0)
+        result = 0;
+    else if (child > 0 && waitpid(child, &status, 0) == child)
+        result = (WIFEXITED(status) && WEXITSTATUS(status) == 0) ? 1 : -1;
+    value.format = vpiIntVal;
+    value.value.integer = result;
+    vpi_put_value(call, &value, NULL, vpiNoDelay);
+    return 0;
+}
+
+static void branch_register(void)
+{
+    s_vpi_systf_data call = {vpiSysFunc, vpiIntFunc, "$branch_fork", branch_fork, 0, 0, 0};
+    vpi_register_systf(&call);
+}
+
+void (*vlog_startup_routines[])(void) = {branch_register, 0};
+"""
+
 
 class RunError(sim.SimError):
     """A model run that failed or left a log that cannot be measured."""
@@ -39,13 +79,30 @@ def sources():
 
 
 def build(folder):
-    folder = Path(folder)
+    """model_run.vvp and the branch module it loads, in folder."""
+    folder = Path(folder).resolve()
     target = folder / "model_run.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-s", "model_run", "-o", str(target)]
-                            + sources(), capture_output=True, text=True)
-    (folder / "model_run.build.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not target.is_file():
-        raise RunError(f"iverilog failed: {result.stderr.strip()[-2000:]}")
+    module = folder / "branch.vpi"
+    for path in (target, module):
+        if path.exists():
+            path.unlink()
+    code = sources()
+    (folder / "branch.c").write_text(BRANCH_MODULE.lstrip())
+    log = []
+    for command in (["iverilog-vpi", "--name=branch", "branch.c"],
+                    ["iverilog", "-g2012", "-DBRANCHES", "-L", str(folder), "-m", "branch",
+                     "-s", "model_run", "-o", str(target)] + code):
+        try:
+            result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+        except OSError as error:
+            raise RunError(f"{command[0]} did not start: {error}") from None
+        log.append(result.stdout + result.stderr)
+        if result.returncode != 0:
+            (folder / "model_run.build.log").write_text("".join(log))
+            raise RunError(f"{command[0]} failed: {result.stderr.strip()[-2000:]}")
+    (folder / "model_run.build.log").write_text("".join(log))
+    if not target.is_file() or not module.is_file():
+        raise RunError(f"the build left no {target.name} or {module.name}")
     return target
 
 
@@ -64,18 +121,21 @@ def trimmed(end):
             "span": end["span"]}
 
 
-def run(folder, name, params, **plus):
-    """Run model_run with its parameter file; returns the parsed log."""
-    folder = Path(folder)
+def simulate(folder, name, params, plus, logs):
+    folder = Path(folder).resolve()
     vvp = folder / "model_run.vvp"
-    if not vvp.is_file():
-        raise RunError(f"{vvp} is missing; build first")
-    if not Path(params).is_file():
+    for path in (vvp, folder / "branch.vpi"):
+        if not path.is_file():
+            raise RunError(f"{path} is missing; build first")
+    params = Path(params).resolve()
+    if not params.is_file():
         raise RunError(f"parameter file {params} is missing")
-    log = folder / f"{name}.log"
-    if log.exists():
-        log.unlink()
-    command = ["vvp", "-n", str(vvp), f"+params={params}", f"+log={log}"]
+    logs = [Path(log).resolve() for log in logs]
+    for log in logs:
+        if log.exists():
+            log.unlink()
+    command = ["vvp", "-n", "-M", str(folder), "-m", "branch", str(vvp),
+               f"+params={params}", f"+log={logs[0]}"]
     command += [plusarg(key, value) for key, value in plus.items()]
     (folder / f"{name}.cmd").write_text(" ".join(command) + "\n")
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
@@ -84,7 +144,54 @@ def run(folder, name, params, **plus):
     if result.returncode != 0 or "FATAL" in text.upper():
         tail = text.strip().splitlines()[-3:]
         raise RunError(f"{name}: vvp failed ({result.returncode}): {' | '.join(tail)}")
+
+
+def run(folder, name, params, **plus):
+    """Run model_run with its parameter file; returns the parsed log."""
+    log = Path(folder) / f"{name}.log"
+    simulate(folder, name, params, plus, [log])
     return read_log(log)
+
+
+def branch_line(branch):
+    """One line of a branch file from a dict with name, at and cycles, and
+    optionally fstep_ppm, fstep_period, droop_mv and droop_hold."""
+    try:
+        name, at, cycles = str(branch["name"]), int(branch["at"]), int(branch["cycles"])
+        ppm = float(branch.get("fstep_ppm", 0))
+        period = int(branch.get("fstep_period", 0))
+        millivolts = float(branch.get("droop_mv", 0))
+        hold = int(branch.get("droop_hold", 0))
+    except (KeyError, TypeError, ValueError) as error:
+        raise RunError(f"branch {branch!r} is garbled: {error}") from None
+    if not name or any(character.isspace() for character in name):
+        raise RunError(f"branch name {name!r} is empty or holds a space")
+    if at < 1 or cycles <= at:
+        raise RunError(f"branch {name} from cycle {at} to {cycles} is empty")
+    if (ppm and period < 1) or (millivolts and hold < 1):
+        raise RunError(f"branch {name} has a modulation or droop without its length")
+    return f"{at} {cycles} {ppm:.10g} {period} {millivolts:.10g} {hold} {name}.log"
+
+
+def run_branches(folder, name, params, branches, **plus):
+    """One run that forks into branches (see model_run.sv); returns their
+    logs by name. Each log begins at the cycle of its branch."""
+    folder = Path(folder).resolve()
+    if not branches:
+        raise RunError(f"{name}: no branches")
+    lines = [branch_line(branch) for branch in branches]
+    order = sorted(range(len(branches)), key=lambda index: int(branches[index]["at"]))
+    lines = [lines[index] for index in order]
+    branches = [branches[index] for index in order]
+    names = [str(branch["name"]) for branch in branches]
+    if len(set(names)) != len(names) or name in names:
+        raise RunError(f"{name}: branch names repeat")
+    table = folder / f"{name}.branches"
+    table.write_text("\n".join(lines) + "\n")
+    logs = [folder / f"{item}.log" for item in [name] + names]
+    plus = dict(plus, cycles=int(branches[-1]["at"]), branches=table)
+    simulate(folder, name, params, plus, logs)
+    return {branch: read_log(log) for branch, log in zip(names, logs[1:])}
 
 
 def read_log(path):

@@ -16,6 +16,7 @@ module model_run;
     localparam logic [3:0] A_STATUS = 4'd5;
     localparam logic [3:0] A_STATE  = 4'd7;
     localparam logic [3:0] A_GAIN   = 4'd8;
+    localparam logic [3:0] S_LOCKED = 4'd4;   // sequencer state
 
     // ---- Model -------------------------------------------------------------
     logic        ref_in    = 1'b0;
@@ -60,7 +61,9 @@ module model_run;
     integer fstep_period = 0, fstep_at = 0;
     integer n_retarget = 0;
     integer retarget_at [0:3], retarget_to [0:3];
+    integer stop_relocked = -1;
     integer log_fd;
+    string  branch_file;
 
     // integer plusarg that must parse whole
     task automatic int_arg(input string key, inout integer value);
@@ -120,6 +123,7 @@ module model_run;
         int_arg("fstep_period", fstep_period);
         int_arg("fstep_at", fstep_at);
         real_arg("ring_scale", ring_scale);
+        int_arg("stop_relocked", stop_relocked);
         if ($value$plusargs("retarget=%s", text)) begin
             n_retarget = $sscanf(text, "%d:%d,%d:%d,%d:%d,%d:%d",
                                  retarget_at[0], retarget_to[0], retarget_at[1], retarget_to[1],
@@ -137,12 +141,105 @@ module model_run;
         if (!(ring_scale > 0.0))
             $fatal(1, "model_run: +ring_scale=%g", ring_scale);
 
+        if ($value$plusargs("branches=%s", branch_file))
+            read_branches(branch_file);
+
         u_model.ring_scale = ring_scale;
-        log_fd = $fopen(log_file, "w");
-        if (log_fd == 0)
-            $fatal(1, "model_run: cannot write %s", log_file);
-        $fdisplay(log_fd, "cycle time_ps state locked cal_fail coarse fine p pf u_int ring_phase leaf_phase fref_hz");
+        open_log(log_file);
     end
+
+    task automatic open_log(input string file);
+        log_fd = $fopen(file, "w");
+        if (log_fd == 0)
+            $fatal(1, "model_run: cannot write %s", file);
+        $fdisplay(log_fd, "cycle time_ps state locked cal_fail coarse fine p pf u_int ring_phase leaf_phase fref_hz");
+    endtask
+
+    // ---- Branches ----------------------------------------------------------
+    // A branch file holds one line per branch, in order of cycle:
+    //   at cycles fstep_ppm fstep_period droop_mv droop_hold log
+    // At cycle at - 1 the run forks. The child takes the branch's reference
+    // modulation and droop from cycle at on, runs to cycles and writes its own
+    // log from cycle at, while the parent waits for it and goes on. The start
+    // that the runs share is simulated once, and each branch logs exactly what
+    // a lone run with the same settings logs from cycle at on.
+    localparam int MAX_BRANCHES = 64;
+
+    integer n_branch = 0, next_branch = 0;
+    integer branch_at     [0:MAX_BRANCHES-1];
+    integer branch_cycles [0:MAX_BRANCHES-1];
+    integer branch_period [0:MAX_BRANCHES-1];
+    integer branch_hold   [0:MAX_BRANCHES-1];
+    real    branch_ppm    [0:MAX_BRANCHES-1];
+    real    branch_mv     [0:MAX_BRANCHES-1];
+    string  branch_log    [$];
+
+    task automatic read_branches(input string file);
+        integer fd, fields, line_no, at, stop, period, hold;
+        real    ppm, mv;
+        string  line, name, extra;
+`ifndef BRANCHES
+        $fatal(1, "model_run: +branches needs a build with the branch module");
+`endif
+        fd = $fopen(file, "r");
+        if (fd == 0)
+            $fatal(1, "model_run: cannot open branch file %s", file);
+        line_no = 0;
+        while ($fgets(line, fd)) begin
+            line_no++;
+            fields = $sscanf(line, "%d %d %f %d %f %d %s %s", at, stop, ppm, period, mv, hold,
+                             name, extra);
+            if (fields != 7)
+                $fatal(1, "model_run: %s line %0d garbled: %s", file, line_no, line);
+            if (n_branch == MAX_BRANCHES)
+                $fatal(1, "model_run: more than %0d branches in %s", MAX_BRANCHES, file);
+            if (at < 1 || stop <= at || (n_branch > 0 && at < branch_at[n_branch - 1]))
+                $fatal(1, "model_run: %s line %0d: branch at %0d to %0d is out of order",
+                       file, line_no, at, stop);
+            if ((ppm != 0.0 && period < 1) || (mv != 0.0 && hold < 1))
+                $fatal(1, "model_run: %s line %0d: a modulation or droop without its length",
+                       file, line_no);
+            branch_at[n_branch]     = at;
+            branch_cycles[n_branch] = stop;
+            branch_ppm[n_branch]    = ppm;
+            branch_period[n_branch] = period;
+            branch_mv[n_branch]     = mv;
+            branch_hold[n_branch]   = hold;
+            branch_log.push_back(name);
+            n_branch++;
+        end
+        $fclose(fd);
+        if (n_branch == 0)
+            $fatal(1, "model_run: no branches in %s", file);
+        if (cycles < branch_at[n_branch - 1])
+            $fatal(1, "model_run: +cycles=%0d ends before the last branch", cycles);
+    endtask
+
+    // the fork returns 0 in the child and, once the child has ended, 1 in the
+    // parent if the child ran to its end
+    task automatic take_branch();
+        integer forked;
+`ifdef BRANCHES
+        forked = $branch_fork();
+`else
+        forked = -1;
+`endif
+        if (forked < 0)
+            $fatal(1, "model_run: branch to %s failed", branch_log[next_branch]);
+        if (forked == 0) begin
+            fstep_at     = branch_at[next_branch];
+            fstep_ppm    = branch_ppm[next_branch];
+            fstep_period = branch_period[next_branch];
+            droop_at     = branch_at[next_branch];
+            droop_mv     = branch_mv[next_branch];
+            droop_hold   = branch_hold[next_branch];
+            cycles       = branch_cycles[next_branch];
+            $fclose(log_fd);
+            open_log(branch_log[next_branch]);
+            n_branch = 0;
+        end else
+            next_branch++;
+    endtask
 
     // ---- Reference ---------------------------------------------------------
     // Edge e of ref_in leads clk_ref edge e by t_rx, and cycle n of the log
@@ -220,8 +317,12 @@ module model_run;
             reg_addr  = A_STATE;
             #0.5;
             log_line();
+            while (next_branch < n_branch && branch_at[next_branch] == cycle + 1)
+                take_branch();
             if (cycle == cycles - 1)
                 finish_run();
+            if (stop_relocked >= 0)
+                watch_relock();
 
             // The restart of a PRESET write clears p at the second edge after
             // the write went up, so p0 goes in just after that edge.
@@ -268,6 +369,23 @@ module model_run;
             end
         end
     end
+
+    // ---- Relock stop -------------------------------------------------------
+    // +stop_relocked=N ends the run N cycles after the sequencer, having left
+    // LOCKED after the last TARGET write, is back in LOCKED with the lock flag
+    bit     left_lock = 1'b0;
+    integer relock_at = -1;
+
+    task automatic watch_relock();
+        if (n_retarget == 0 || cycle < retarget_at[n_retarget - 1])
+            return;
+        if (reg_rdata[3:0] != S_LOCKED)
+            left_lock = 1'b1;
+        else if (left_lock && locked && relock_at < 0)
+            relock_at = cycle;
+        if (relock_at >= 0 && cycle == relock_at + stop_relocked)
+            finish_run();
+    endtask
 
     // ---- Log ---------------------------------------------------------------
     task automatic log_line();

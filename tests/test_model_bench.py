@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -640,3 +641,143 @@ def test_trimmed_gives_the_preset_gain_plusargs():
         ["+kp=37,6", "+ki=48,14", "+span=13"]
     with pytest.raises(KeyError):
         modelrun.trimmed({"kp_m": 37, "kp_s": 6})
+
+
+# ----------------------------------------------------------------------------
+# Repeated modulation runs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("near, far", [((1.00, 1.04), (1.00, 1.06)),
+                                       ((1.04, 1.00), (1.06, 1.00))])
+def test_runs_agree_both_orders(near, far):
+    assert model.runs_agree(list(near)) and model.runs_agree(list(near) + [1.02])
+    assert not model.runs_agree(list(far)) and not model.runs_agree(list(far) + [1.03])
+    # a factor of two apart never agrees
+    assert not model.runs_agree([near[0], 2 * near[1]])
+
+
+@pytest.mark.parametrize("values", [[], [1.0, None], [None, 1.0], [1.0, float("nan")],
+                                    [0.0, 0.0]])
+def test_runs_agree_refuses_missing_values(values):
+    assert not model.runs_agree(values)
+
+
+def test_run_bandwidth_of_one_run():
+    transfers = {f: values[0] for f, values in linear_transfers(1.0).items()}
+    truth = loopmath.bandwidth_mhz(FREF, **TYPICAL)
+    assert model.run_bandwidth(transfers) == pytest.approx(truth, rel=0.05)
+    assert model.run_bandwidth({f: 0.5 * value for f, value in transfers.items()}) is None
+    assert model.run_bandwidth({f: 1.0 for f in transfers}) is None
+
+
+def test_tone_branches_stagger_the_runs():
+    plan = {448: 1300, 56: 3900}
+    branches = model.tone_branches(768, plan, range(2, 4))
+    assert [branch["name"] for branch in branches] == \
+        ["tone_768_448_2", "tone_768_56_2", "tone_768_448_3", "tone_768_56_3"]
+    assert [branch["at"] for branch in branches] == [1328, 1328, 1584, 1584]
+    first = branches[0]
+    assert first["window"] == 1328 + 896 and first["periods"] == 3
+    assert first["cycles"] == 1328 + 896 + 2688 + 2 and first["fstep_ppm"] == 1300
+    assert branches[1]["periods"] == 19 and branches[1]["fstep_period"] == 56
+
+
+def test_branch_lines():
+    assert modelrun.branch_line({"name": "tone_768_56_0", "at": 816, "cycles": 3058,
+                                 "fstep_ppm": 3937, "fstep_period": 56}) == \
+        "816 3058 3937 56 0 0 tone_768_56_0.log"
+    assert modelrun.branch_line({"name": "droop", "at": 1500, "cycles": 3050,
+                                 "droop_mv": "12.563", "droop_hold": 50}) == \
+        "1500 3050 0 0 12.563 50 droop.log"
+
+
+@pytest.mark.parametrize("branch", [
+    {"at": 816, "cycles": 900},
+    {"name": "a", "at": 816},
+    {"name": "a", "at": "x", "cycles": 900},
+    {"name": "a b", "at": 816, "cycles": 900},
+    {"name": "a", "at": 900, "cycles": 900},
+    {"name": "a", "at": 0, "cycles": 900},
+    {"name": "a", "at": 816, "cycles": 900, "fstep_ppm": 100},
+    {"name": "a", "at": 816, "cycles": 900, "droop_mv": 10}])
+def test_branch_lines_refuse_bad_branches(branch):
+    with pytest.raises(RunError):
+        modelrun.branch_line(branch)
+
+
+# ----------------------------------------------------------------------------
+# Branching model runs
+# ----------------------------------------------------------------------------
+
+PARAMS = Path(__file__).resolve().parents[1] / "model" / "params_typical.txt"
+PRESET = {"target": 768, "preset": (31, 15, 0), "preset_at": 16,
+          "kp": (37, 6), "ki": (48, 14), "span": 13}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    for tool in ("iverilog", "iverilog-vpi", "vvp"):
+        assert shutil.which(tool), f"{tool} is missing"
+    folder = tmp_path_factory.mktemp("branches")
+    modelrun.build(folder)
+    return folder
+
+
+def test_branches_repeat_the_lone_runs(built):
+    branches = [{"name": "tone", "at": 120, "cycles": 400, "fstep_ppm": 2000, "fstep_period": 56},
+                {"name": "droop", "at": 150, "cycles": 420, "droop_mv": 15, "droop_hold": 50}]
+    logs = modelrun.run_branches(built, "tree", PARAMS, branches, **PRESET)
+    tone = modelrun.run(built, "tone_alone", PARAMS, cycles=400, fstep_ppm=2000,
+                        fstep_period=56, fstep_at=120, **PRESET)
+    droop = modelrun.run(built, "droop_alone", PARAMS, cycles=420, droop_mv=15, droop_at=150,
+                         droop_hold=50, **PRESET)
+    for alone, branch, at in ((tone, logs["tone"], 120), (droop, logs["droop"], 150)):
+        assert branch["cycle"][0] == at and branch["end"] == alone["end"]
+        for column in modelrun.COLUMNS:
+            assert np.array_equal(branch[column], alone[column][at:]), column
+
+    # the modulation starts at its branch, the droop slows the ring
+    assert np.all(tone["fref_hz"][:120] == FREF) and np.ptp(logs["tone"]["fref_hz"]) > 900
+    rates = modelrun.cycle_rates(droop)
+    assert np.min(rates[152:200]) < 0.99 * np.median(rates[100:150])
+
+
+def test_failed_or_garbled_branches_fail_the_run(built):
+    # a supply step that stops the ring ends the child with a fatal error
+    with pytest.raises(RunError):
+        modelrun.run_branches(built, "dead", PARAMS, [
+            {"name": "dead_droop", "at": 100, "cycles": 300, "droop_mv": -2000,
+             "droop_hold": 50}], **PRESET)
+    table = built / "garbled.branches"
+    table.write_text("100 300 x 0 0 0 garbled.log\n")
+    with pytest.raises(RunError):
+        modelrun.run(built, "garbled", PARAMS, cycles=300, branches=table, **PRESET)
+    with pytest.raises(RunError):
+        modelrun.run_branches(built, "none", PARAMS, [], **PRESET)
+
+
+def test_relock_stop_keeps_the_overshoot(built):
+    write = 600
+    full = modelrun.run(built, "retarget_full", PARAMS, cycles=9000,
+                        retarget=[(write, 767)], **PRESET)
+    short = modelrun.run(built, "retarget_short", PARAMS, cycles=9000,
+                         retarget=[(write, 767)], stop_relocked=16, **PRESET)
+    state, locked = full["state"], full["locked"]
+    left = write + np.flatnonzero(state[write:] != modelrun.LOCKED)[0]
+    relock = left + np.flatnonzero((state[left:] == modelrun.LOCKED) & (locked[left:] == 1))[0]
+    assert relock + 16 < 9000 - 1
+    assert short["cycle"][-1] == relock + 16
+    assert np.array_equal(short["ring_phase"], full["ring_phase"][:relock + 17])
+    assert modelrun.retarget_overshoot_pct(short, write, 768, 767) == \
+        modelrun.retarget_overshoot_pct(full, write, 768, 767)
+
+
+def test_crossing_index_takes_the_first_frequency_below():
+    transfers = {3e5: [1.0, 0.9], 1e5: [1.2], 2e5: [0.8, 0.5j], 4e5: [0.3]}
+    assert model.crossing_index(transfers) == 1
+    transfers[2e5] = [0.8, 0.7]
+    assert model.crossing_index(transfers) == 3
+    assert model.crossing_index({1e5: [1.0], 2e5: [0.9]}) is None
+    assert model.crossing_index({1e5: [0.5], 2e5: [0.9]}) == 0
+    # the mean is complex, so runs of opposite phase cancel
+    assert model.crossing_index({1e5: [1.0], 2e5: [0.9, 0.9j]}) == 1
