@@ -76,7 +76,7 @@ def run_one(folder, job):
     return name, code
 
 
-def run(plan, parallel):
+def run(plan, parallel, benches=None):
     folder = STUDY / plan
     folder.mkdir(parents=True, exist_ok=True)
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
@@ -85,7 +85,8 @@ def run(plan, parallel):
                            capture_output=True, text=True, check=True).stdout.strip()
     (folder / "commit.txt").write_text(commit + (" with local changes" if dirty else "") + "\n")
     # longest benches first, so the pool ends together
-    order = sorted(jobs(plan), key=lambda job: ["ring", "loop", "model"].index(job[1])
+    chosen = [job for job in jobs(plan) if benches is None or job[1] in benches]
+    order = sorted(chosen, key=lambda job: ["ring", "loop", "model"].index(job[1])
                    if job[1] in ("ring", "loop", "model") else 3)
     with ThreadPoolExecutor(max_workers=parallel) as pool:
         for name, code in pool.map(lambda job: run_one(folder, job), order):
@@ -238,13 +239,14 @@ def main(argv=None):
     start = sub.add_parser("run")
     start.add_argument("plan", choices=["wires", "crossings"])
     start.add_argument("--parallel", type=int, default=4)
+    start.add_argument("--benches", help="only these benches, with commas between them")
     table = sub.add_parser("wires")
     table.add_argument("base", help="values.csv of the run at the corners' own wire estimate")
     sub.add_parser("crossings")
     args = parser.parse_args(argv)
 
     if args.action == "run":
-        run(args.plan, args.parallel)
+        run(args.plan, args.parallel, args.benches.split(",") if args.benches else None)
         return 0
     spec = rows()
     if args.action == "wires":
