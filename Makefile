@@ -10,7 +10,7 @@ LOOP    := build/signoff/clockgen.sim.loop/spec/loop/$(TYPICAL)
 
 include rtl/rtl.mk
 
-.PHONY: all loop loop-whole cold-start-plot test unit signoff ring droop counter wire-study crossings clean
+.PHONY: all loop loop-whole cold-start-plot test unit signoff ring droop counter wire-study crossings noise-plot clean
 
 # ----------------------------------------------------------------------------
 # Main job: closed loop at typical with its lock transient
@@ -51,6 +51,14 @@ cold-start-plot:
 	  +log=cold.log +target=768 +cycles=4600 > cold.out
 	$(PYTHON) bench/plot_lock.py $(COLD)/cold.log doc/cold_start.png \
 	  "Cold start at 3.0 GHz, model at typical (make cold-start-plot)"
+
+# phase noise by source at typical, from a jitter bench run
+JITTER := build/signoff/clockgen.sim.jitter/spec/jitter/$(TYPICAL)
+
+noise-plot:
+	-$(SIGNOFF) sim $(CONFIG) jitter --corner $(TYPICAL)
+	$(PYTHON) bench/plot_noise.py $(JITTER)/phase_noise.txt doc/phase_noise.png \
+	  "Phase noise at the leaf by source, typical, estimate (make noise-plot)"
 
 # ----------------------------------------------------------------------------
 # Tests

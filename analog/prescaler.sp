@@ -7,17 +7,30 @@
 .subckt prescaler osc div4 vdd vss
 
 * ----------------------------------------------------------------------------
-* Stage A, clocked by osc
+* Input buffer
 * ----------------------------------------------------------------------------
-* two fins on every clocked device: the tap buffer drives these four gates
+* The clock gates of a TSPC stage load their clock differently on alternate
+* cycles, because their channels and the nodes they couple to differ with
+* the stored state. On osc that alternation moved every other leaf edge by
+* 1.25 ps rms, so two inverters isolate osc and keep its polarity.
+Nni1 ck1 osc vss vss nmos_rvt l=20n nfin=1
+Npi1 ck1 osc vdd vdd pmos_rvt l=20n nfin=2
+* fanout near 3 into the eight fins of stage A clock gates
+Nni2 cka ck1 vss vss nmos_rvt l=20n nfin=2
+Npi2 cka ck1 vdd vdd pmos_rvt l=20n nfin=3
+
+* ----------------------------------------------------------------------------
+* Stage A, clocked by cka
+* ----------------------------------------------------------------------------
+* two fins on every clocked device, for the top of the fast corner
 NpA1 aa1 qa   vdd vdd pmos_rvt l=20n nfin=2
-NpA2 xa  osc  aa1 vdd pmos_rvt l=20n nfin=2
+NpA2 xa  cka  aa1 vdd pmos_rvt l=20n nfin=2
 NnA3 xa  qa   vss vss nmos_rvt l=20n nfin=1
-NpA4 ya  osc  vdd vdd pmos_rvt l=20n nfin=2
+NpA4 ya  cka  vdd vdd pmos_rvt l=20n nfin=2
 NnA5 ya  xa   ba1 vss nmos_rvt l=20n nfin=2
-NnA6 ba1 osc  vss vss nmos_rvt l=20n nfin=2
+NnA6 ba1 cka  vss vss nmos_rvt l=20n nfin=2
 NpA7 qa  ya   vdd vdd pmos_rvt l=20n nfin=2
-NnA8 qa  osc  ca1 vss nmos_rvt l=20n nfin=2
+NnA8 qa  cka  ca1 vss nmos_rvt l=20n nfin=2
 NnA9 ca1 ya   vss vss nmos_rvt l=20n nfin=2
 
 * buffer to the second stage clock
@@ -43,6 +56,8 @@ NnBb div4 qb vss vss nmos_rvt l=20n nfin=3
 NpBb div4 qb vdd vdd pmos_rvt l=20n nfin=3
 
 * local wire, stack nodes too
+Cwi1 ck1 vss {wire_ff*1f*cap_scale}
+Cwi2 cka vss {wire_ff*1f*cap_scale}
 Cw1 qa   vss {wire_ff*1f*cap_scale}
 Cw2 xa   vss {wire_ff*1f*cap_scale}
 Cw3 ya   vss {wire_ff*1f*cap_scale}

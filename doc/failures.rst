@@ -220,3 +220,62 @@ lock in the logic bench's drift scenario at T = 384. The sweep raises the
 cycle-to-cycle frequency motion in lock at T = 768 from 0.050% to 0.136%
 rms (model at typical, model_run in lock while the sweep was designed),
 the level that T = 767 already had.
+
+19. Leaf Duty Outside 47 to 53% Under Mismatch
+==============================================
+
+With one full-sigma threshold offset on every clock-path device, the first
+spine bench gave leaf duty from 48.08% to 53.03% over 16 seeds at typical
+(seed 1, leaf 1), outside the 53% limit. Switching the offsets on group by
+group showed where the 1.16% rms came from: the single-instance ring stages
+0.81%, the tap buffer 0.45%, the leaf drivers 0.36% and the taper stages
+0.15% to 0.28% each. At the slow corner the level-1 and leaf drivers counted
+for more. Each ring stage is now four two-fin n-instances and five two-fin
+p-instances, the tap buffer four one-fin instances, s3 four-fin instances,
+and the level-1 and leaf drivers two halves each, with the total fins of
+every stage unchanged. The leaves then stay within 48.39% to 51.73% at the
+three corners (spine bench, 16 seeds). One-fin ring instances gained 0.07%
+rms at the tap for 1.8 times the ring bench's simulation time, so two-fin
+instances were kept.
+
+20. Bandwidth Scatter at the Lattice Targets
+============================================
+
+At T = 384, 512 and 768 the phase accumulator moves on a lattice of 128 or
+256 units, and single bandwidth runs at one target scattered by ±30%. The
+eight-run mean at the fast corner and T = 384 read 0.530 MHz before the ring
+stages were split and 0.457 MHz after, with fitted parameters that differ by
+about 1e-5 and with both the old and the branching measurement, so the 6%
+margin of the earlier figure lay inside the measurement's own scatter.
+
+21. Alternate Leaf Periods From the Prescaler
+=============================================
+
+The first jitter bench found leaf periods alternating between 333.4 and
+330.9 ps at 3.0 GHz and typical (osc itself ±0.9 ps), 1.25 ps rms of period
+jitter from a noiseless transient, more than the whole random estimate. The
+clock gates of the prescaler's first TSPC stage hung on osc and load it
+differently on alternate cycles, because the channels and the nodes they
+couple to differ with the stored state. The prescaler now takes osc through
+two small inverters, so osc sees one constant three-fin gate.
+
+22. Accumulated Jitter From the Loop's Fine-Code Motion
+========================================================
+
+The sigma-delta modulator and the proportional path change the fine code at
+most once a reference cycle, so the twelve ring periods of one reference
+cycle all carry the same offset and eight of them add up: the loop's line in
+the 8-cycle accumulated jitter is 3.68 ps against 0.47 ps in the period
+jitter (jitter bench, tt). The 8-cycle stretch row of 2.5 ps is missed for
+this reason alone. Dithering the fine code once a prescaled cycle would cut
+it, and has not been done.
+
+23. Charge-Kick Runs Need 200 Steps a Period
+============================================
+
+At the 3.3 ps step of the other transistor decks, the edge shift from a
+charge kick on osc differed by up to 14% from a run at 1.65 ps. The kick
+transients of the jitter bench run at 1.65 ps, and the period that the kick
+grid is laid on is taken over eight periods after 4 ns, an even count, so the
+prescaler's alternation and the slow creep of the first nanoseconds do not
+shift the grid.
