@@ -21,9 +21,8 @@ MARGIN       = 1.02          # on the ring cycles of the frequency window
 
 # bandwidth runs
 TONE_HALVES  = (448, 224, 160, 112, 88, 72, 56)   # half periods, 0.28 to 2.23 MHz
-TONE_RUNS    = 8
-FIRST_RUNS   = 2             # runs whose bandwidths decide if more are needed
-AGREE        = 0.05          # spread of those bandwidths against their mean
+TONE_SETS    = (4, 8)       # runs per target, doubled once if the halves disagree
+SPLIT        = 0.03          # largest difference of the two halves against their mean
 TONE_WINDOW  = 2048          # cycles, the longest phase sweep of the logic
 SETTLE       = 800           # cycles from PRESET to the modulation
 PRESET_AT    = 16
@@ -151,7 +150,9 @@ def tone_plan(target, loop, half):
     The count adds up to half a prescaled cycle (128) to p and the logic's
     phase sweep half a lattice step, so at T = 384 a linear peak of T/8 already
     brings p near its bound of T/2. Touching the bound holds the integrator,
-    which is droop handling, not the linear loop.
+    which is droop handling, not the linear loop. A deeper tone of a few
+    count steps is therefore not used, since T/2 is under one count step
+    (256) at T = 384.
     """
     periods = max(4, math.ceil(4096 / (2 * half)))
     x = np.where((np.arange(2 * half * periods) // half) % 2 == 0, 1.0, -1.0)
@@ -162,35 +163,49 @@ def tone_plan(target, loop, half):
     return max(1, int(round(1e6 * depth)))
 
 
+def stagger(index, runs=TONE_SETS[-1]):
+    """Bit-reversed place of run index among runs (a power of two), so every
+    leading power of two of the runs spreads evenly over [0, 1)."""
+    bits = runs.bit_length() - 1
+    if runs < 1 or 1 << bits != runs or not 0 <= index < runs:
+        raise ValueError(f"run {index} of {runs}")
+    return int(format(index, f"0{bits}b")[::-1], 2) / runs if bits else 0.0
+
+
 def tone_branches(target, plan, indices):
-    """Branches of the modulation runs of these indices, one per frequency."""
+    """Branches of the modulation runs of these indices, one per frequency.
+
+    Run k starts at stagger(k) of a lattice sweep, and odd runs start on the
+    falling half of the square wave.
+    """
     branches = []
     for index in indices:
-        start = PRESET_AT + SETTLE + index * TONE_WINDOW // TONE_RUNS
+        start = PRESET_AT + SETTLE + int(round(stagger(index) * TONE_WINDOW))
+        sign = 1 if index % 2 == 0 else -1
         for half, ppm in plan.items():
             periods = math.ceil(TONE_WINDOW / (2 * half))
             window = start + 2 * half
             branches.append({"name": f"tone_{target}_{half}_{index}", "at": start,
                              "cycles": window + 2 * half * periods + 2,
-                             "fstep_ppm": ppm, "fstep_period": half, "index": index,
+                             "fstep_ppm": sign * ppm, "fstep_period": half, "index": index,
                              "window": window, "periods": periods, "half": half})
     return branches
 
 
-def run_bandwidth(transfers):
-    """Bandwidth of one run, {f_hz: H}, or None where |H| gives none."""
-    try:
-        return modelrun.transfer_bandwidth_mhz({f: [value] for f, value in transfers.items()})[0]
-    except modelrun.RunError:
-        return None
+def halves(runs):
+    """Run indices of the two halves of the first runs runs; each half is
+    spread evenly over the sweep and holds both signs."""
+    if runs < 4 or runs % 2:
+        raise ValueError(f"{runs} runs do not split into two halves")
+    return range(runs // 2), range(runs // 2, runs)
 
 
-def runs_agree(bandwidths, spread=AGREE):
-    """True when every run gave a bandwidth and they lie within spread of their mean."""
-    if not bandwidths or any(value is None or not math.isfinite(value) for value in bandwidths):
-        return False
-    mean = sum(bandwidths) / len(bandwidths)
-    return mean > 0 and (max(bandwidths) - min(bandwidths)) <= spread * mean
+def split_pct(first, second):
+    """Difference of two bandwidths against their mean, in %."""
+    values = (first, second)
+    if any(value is None or not math.isfinite(value) or value <= 0 for value in values):
+        raise modelrun.RunError(f"a half gave no bandwidth ({first}, {second})")
+    return 200 * abs(first - second) / (first + second)
 
 
 def crossing_index(transfers):
@@ -204,61 +219,73 @@ def crossing_index(transfers):
 
 
 def bandwidth_runs(folder, params, target, cold):
-    """Transfer at each modulation frequency, the mean over the runs.
+    """Transfer at each modulation frequency, the mean over staggered runs.
 
-    Each run starts its modulation TONE_WINDOW/TONE_RUNS cycles after the one
-    before, so the logic's phase sweep and the count's own phase pattern meet
-    the modulation at a different place in every run and their lines average
-    out of the mean. The window of each run spans a whole sweep.
-
-    Where the first FIRST_RUNS runs give bandwidths within AGREE of each
-    other, their mean is taken. Otherwise, as at the targets whose phase
-    lattice is 128 or 256, all TONE_RUNS runs are made, first at the
-    frequencies up to one past the -3 dB point of the first runs. Frequencies
-    above the first one below -3 dB do not move the bandwidth, so the later
-    runs cover the rest only when the -3 dB point of all runs lies beyond.
-    The runs of a target are branches of one preset run.
+    The runs are branches of one preset run. Their starts lie evenly over a
+    lattice sweep in bit-reversed order and alternate the sign of the square
+    wave, so the sweep and the modulation phase average out of the mean by
+    construction. Runs are added in sets (TONE_SETS) until the bandwidths of
+    the two halves, each spread evenly by itself, differ by at most SPLIT.
+    Later sets measure the frequencies up to one past the -3 dB point of every
+    mean so far, because higher ones do not move the first crossing.
     """
     end = cold["end"]
     loop = loopmath.gains(end)
     coarse, fine = settled_codes(cold["log"])
     plan = {half: tone_plan(target, loop, half) for half in TONE_HALVES}
-    transfers = {250e6 / (2 * half): [] for half in TONE_HALVES}
+    frequencies = sorted(250e6 / (2 * half) for half in TONE_HALVES)
+    singles = {}
     carries = 0
 
-    def measure(batch, indices, halves):
+    def measure(batch, indices, count):
         nonlocal carries
-        branches = tone_branches(target, {half: plan[half] for half in halves}, indices)
+        chosen = [half for half in TONE_HALVES[:count]
+                  if any((index, 250e6 / (2 * half)) not in singles for index in indices)]
+        if not chosen:
+            return
+        branches = tone_branches(target, {half: plan[half] for half in chosen}, indices)
         logs = modelrun.run_branches(folder, f"tones_{target}_{batch}", params, branches,
                                      target=target, preset=(coarse, fine, 0),
                                      preset_at=PRESET_AT, **modelrun.trimmed(end))
-        singles = {index: {} for index in indices}
         for branch in branches:
             value, taken = modelrun.tone_transfer(logs[branch["name"]], branch["window"],
                                                   branch["half"], branch["periods"], target)
-            frequency = 250e6 / (2 * branch["half"])
-            singles[branch["index"]][frequency] = value
-            transfers[frequency].append(value)
+            singles[branch["index"], 250e6 / (2 * branch["half"])] = value
             carries += taken
-        return [run_bandwidth(single) for single in singles.values()]
 
-    # first runs at every frequency
-    bandwidths = measure(0, range(FIRST_RUNS), TONE_HALVES)
+    def pooled(indices):
+        values = {f: [singles[index, f] for index in indices if (index, f) in singles]
+                  for f in frequencies}
+        return {f: found for f, found in values.items() if found}
 
-    # the other runs, in frequency order as far as the -3 dB point needs
-    if not runs_agree(bandwidths):
-        first = crossing_index(transfers)
-        count = len(TONE_HALVES) if first is None else min(first + 2, len(TONE_HALVES))
-        later = range(FIRST_RUNS, TONE_RUNS)
-        measure(1, later, TONE_HALVES[:count])
-        if count < len(TONE_HALVES):
-            crossing = crossing_index({key: transfers[key] for key in sorted(transfers)[:count]})
-            if crossing is None:
-                measure(2, later, TONE_HALVES[count:])
+    def needed(groups):
+        """Frequencies, from the lowest, that the -3 dB points of groups need."""
+        marks = [crossing_index(pooled(group)) for group in groups]
+        if any(mark is None for mark in marks):
+            return len(frequencies)
+        return min(max(marks) + 2, len(frequencies))
 
+    measure(0, range(TONE_SETS[0]), len(frequencies))
+    runs = TONE_SETS[0]
+    while True:
+        first, second = halves(runs)
+        parts = [modelrun.transfer_bandwidth_mhz(pooled(part))[0] for part in (first, second)]
+        split = split_pct(*parts)
+        if split <= 100 * SPLIT or runs == TONE_SETS[-1]:
+            break
+        more = TONE_SETS[TONE_SETS.index(runs) + 1]
+        later = range(runs, more)
+        count = needed([range(runs), first, second])
+        measure(len(singles), later, count)
+        if needed([range(more), *halves(more)]) > count:
+            measure(len(singles), later, len(frequencies))
+        runs = more
+
+    transfers = pooled(range(runs))
     measured, magnitude = modelrun.transfer_bandwidth_mhz(transfers)
     return {"measured": measured, "magnitude": magnitude, "depths": list(plan.values()),
-            "carries": carries, "counts": [len(transfers[key]) for key in sorted(transfers)]}
+            "carries": carries, "counts": [len(transfers.get(f, [])) for f in frequencies],
+            "halves": parts, "split_pct": split, "runs": runs}
 
 
 def droop_runs(folder, params, target, cold):
@@ -333,6 +360,13 @@ def loop_figures(folder, params):
     """Model runs on a built folder; prints the loop figures."""
 
     # cold starts and bandwidth
+    print(f"bandwidth: square-wave reference modulation, depth set so that the linear loop "
+          f"keeps p within T/{round(1 / P_SHARE)} and the fine code within {FINE_SWING} codes. "
+          f"A deeper tone of a few count steps (256 each) cannot stay linear, because p is "
+          f"bounded at T/2 in lock, below one count step for the target word 384. Runs are staggered "
+          f"evenly over the {TONE_WINDOW}-cycle lattice sweep, in sets of "
+          f"{', '.join(str(runs) for runs in TONE_SETS)} until the two halves agree within "
+          f"{100 * SPLIT:.0f}%", flush=True)
     colds, bands, lines = {}, {}, {}
     for target in TARGETS:
         cold = colds[target] = cold_start(folder, params, target)
@@ -353,7 +387,8 @@ def loop_figures(folder, params):
                        f"{', '.join(f'{250 / (2 * half):.2f}' for half in TONE_HALVES)} MHz, " \
                        f"{min(band['depths'])} to {max(band['depths'])} ppm, " \
                        f"runs {' '.join(str(count) for count in band['counts'])}, " \
-                       f"{band['carries']} carries)"
+                       f"halves {band['halves'][0]:.3f} and {band['halves'][1]:.3f} MHz, " \
+                       f"split {band['split_pct']:.1f}%, {band['carries']} carries)"
         except (modelrun.RunError, loopmath.LoopError) as error:
             bands[target] = None
             measured = f"not measured ({error})"
@@ -407,6 +442,8 @@ def loop_figures(folder, params):
     report("lock_time_us", worst(cold["lock_us"] for cold in colds.values()), missing)
     report("bw_min_mhz", lowest(measured), missing)
     report("bw_max_mhz", worst(measured), missing)
+    report("bw_split_pct", worst(FAILED if band is None else band["split_pct"] for band in values),
+           missing)
     report("bw_lin_min_mhz", lowest(linear), missing)
     report("bw_lin_max_mhz", worst(linear), missing)
     report("max_search_ghz", worst(cold["max_search_ghz"] for cold in colds.values()), missing)

@@ -21,45 +21,7 @@ WAIT, SEARCH, TRIM, ACQUIRE, LOCKED, RETARGET, CAL_FAIL = range(7)
 
 RING_CYCLES = 80000
 
-# VPI module with $branch_fork, which forks the simulation: 0 in the child,
-# and in the parent 1 once the child has ended well, -1 otherwise. Open files
-# are flushed first, so no buffered line is written twice.
-BRANCH_MODULE = r"""
-#include <stdio.h>
-#include <sys/types.h>
-#include <sys/wait.h>
-#include <unistd.h>
-#include <vpi_user.h>
-
-static PLI_INT32 branch_fork(PLI_BYTE8 *data)
-{
-    vpiHandle call = vpi_handle(vpiSysTfCall, NULL);
-    s_vpi_value value;
-    pid_t child;
-    int status, result = -1;
-
-    (void)data;
-    vpi_flush();
-    fflush(NULL);
-    child = fork();
-    if (child == 0)
-        result = 0;
-    else if (child > 0 && waitpid(child, &status, 0) == child)
-        result = (WIFEXITED(status) && WEXITSTATUS(status) == 0) ? 1 : -1;
-    value.format = vpiIntVal;
-    value.value.integer = result;
-    vpi_put_value(call, &value, NULL, vpiNoDelay);
-    return 0;
-}
-
-static void branch_register(void)
-{
-    s_vpi_systf_data call = {vpiSysFunc, vpiIntFunc, "$branch_fork", branch_fork, 0, 0, 0};
-    vpi_register_systf(&call);
-}
-
-void (*vlog_startup_routines[])(void) = {branch_register, 0};
-"""
+BRANCH_SOURCE = sim.ROOT / "model" / "branch_fork.c"
 
 
 class RunError(sim.SimError):
@@ -87,9 +49,10 @@ def build(folder):
         if path.exists():
             path.unlink()
     code = sources()
-    (folder / "branch.c").write_text(BRANCH_MODULE.lstrip())
+    if not BRANCH_SOURCE.is_file():
+        raise RunError(f"{BRANCH_SOURCE} is missing")
     log = []
-    for command in (["iverilog-vpi", "--name=branch", "branch.c"],
+    for command in (["iverilog-vpi", "--name=branch", str(BRANCH_SOURCE)],
                     ["iverilog", "-g2012", "-DBRANCHES", "-L", str(folder), "-m", "branch",
                      "-s", "model_run", "-o", str(target)] + code):
         try:

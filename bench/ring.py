@@ -14,7 +14,7 @@ SIGNALS     = ["osc", "n0", "n1", "n2", "n3", "n4"]
 EDGES       = ("rise", "fall")
 
 # schedule, in periods of the setting
-PERIODS     = 2       # whole periods measured
+PERIODS     = 1       # whole periods measured
 SETTLE_OPEN = 1.0     # after a change that opens a coarse switch
 SETTLE      = 0.5     # after any other change
 STARTUP     = 3.0     # before the first setting of a transient
@@ -167,8 +167,9 @@ def measure(path, rows, settled, ends, vdd, periods=PERIODS):
     ring node and the tap, on either edge, gives one train of crossings
     spaced a period apart. The train with the most whole periods, a multiple
     of periods, is taken, and of equal ones the train that starts latest.
-    The prescaler loads alternate ring cycles differently, so an even count
-    of periods cancels its alternation.
+    A count of periods that is a multiple of periods can cancel a load that
+    alternates from cycle to cycle. The prescaler's input buffer leaves osc
+    no such load, so one period a setting is measured.
     """
     t, wave = waves.read_wrdata(path, SIGNALS)
     trains = [waves.crossings(t, wave[name], vdd / 2, edge)

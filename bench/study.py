@@ -39,13 +39,9 @@ CROSSINGS = {
     "slow_cap_low":  (SLOW, {"cap_scale": "0.9"}),
     "fast_cap_high": (FAST, {"cap_scale": "1.1"}),
 }
-CROSSING_BENCHES = ["ring", "counter", "carry", "droop", "spine", "model"]
-
-# blocks that each crossing bench stands for
-BLOCKS = {"ring": "ring and banks", "counter": "prescaler and Gray counter",
-          "carry": "bank drivers", "droop": "spine, systematic duty and droop",
-          "spine": "spine under mismatch",
-          "model": "receiver and synchroniser delays, loop on the model"}
+# The counter bench runs the ring at code 0, so it gives the ring's top
+# frequency too, and the droop bench shows that 3.0 GHz is still reached.
+CROSSING_BENCHES = ["counter", "carry", "droop", "spine", "model"]
 
 
 def jobs(plan):

@@ -246,7 +246,32 @@ At T = 384, 512 and 768 the phase accumulator moves on a lattice of 128 or
 eight-run mean at the fast corner and T = 384 read 0.530 MHz before the ring
 stages were split and 0.457 MHz after, with fitted parameters that differ by
 about 1e-5 and with both the old and the branching measurement, so the 6%
-margin of the earlier figure lay inside the measurement's own scatter.
+margin of the earlier figure lay inside the measurement's own scatter. The
+row is not met at the fast corner, and three attempts are recorded below
+(model at ff, T = 384, fitted parameters of one model bench run after the
+ring stages were split).
+
+1. Runs placed evenly and deterministically over the 2048-cycle phase
+   sweep, bit-reversed so that every leading set of 4, 8 or 16 runs is
+   even, and doubled until two halves agree within 3%: 0.460 MHz after 16
+   runs, halves 0.486 and 0.445 MHz. At T = 512 and typical the halves
+   differed by 46%, because |H| sits on a plateau near 0.7 from 0.56 to
+   1.4 MHz and a few percent of scatter moves the -3 dB point far.
+2. Proportional gain raised 1.25 times over the trim's 0.015/G: 0.474 MHz.
+3. Proportional gain raised 1.5 times: 0.518 MHz, but with halves of 0.603
+   and 0.488 MHz, a higher top bandwidth and more proportional overshoot
+   after a droop, so it was not kept.
+
+The model bench now uses the evenly placed runs in sets of 4 and 8 and
+prints the half-to-half split (bw_split_pct). Its last figure is 0.497 MHz
+at ff and T = 384 with a split of 10.7% (model bench, single-bench run of
+the committed design). The cause is the count detector's resolution: at
+the fast corner near 1.5 GHz one count step of phase is about 30 fine codes
+of proportional action, the whole fine bank, and a modulation that the
+fine bank can follow is far below one step, so the small-signal response
+is carried by the phase sweep alone. A finer phase detector (counting both
+edges of the prescaled clock) or a sweep that dithers a whole count step
+without the losses of note 18 are the candidates, and neither is built.
 
 21. Alternate Leaf Periods From the Prescaler
 =============================================

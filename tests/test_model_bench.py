@@ -647,27 +647,45 @@ def test_trimmed_gives_the_preset_gain_plusargs():
 # Repeated modulation runs
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("near, far", [((1.00, 1.04), (1.00, 1.06)),
-                                       ((1.04, 1.00), (1.06, 1.00))])
-def test_runs_agree_both_orders(near, far):
-    assert model.runs_agree(list(near)) and model.runs_agree(list(near) + [1.02])
-    assert not model.runs_agree(list(far)) and not model.runs_agree(list(far) + [1.03])
-    # a factor of two apart never agrees
-    assert not model.runs_agree([near[0], 2 * near[1]])
+def test_stagger_spreads_every_leading_set_evenly():
+    for runs in (4, 8, 16):
+        places = sorted(model.stagger(index, 16) for index in range(runs))
+        assert places == [index / 16 * (16 // runs) for index in range(runs)]
+    for runs in (4, 8):
+        places = sorted(model.stagger(index) for index in range(runs))
+        assert places == [index / 8 * (8 // runs) for index in range(runs)]
+    for first, second in (model.halves(8),):
+        assert sorted(model.stagger(index) for index in first) == \
+            [index / len(first) for index in range(len(first))]
+        assert sorted(model.stagger(index) for index in second) == \
+            [(index + 0.5) / len(second) for index in range(len(second))]
+    assert model.stagger(1, 4) == 0.5 and model.stagger(2, 4) == 0.25
 
 
-@pytest.mark.parametrize("values", [[], [1.0, None], [None, 1.0], [1.0, float("nan")],
-                                    [0.0, 0.0]])
-def test_runs_agree_refuses_missing_values(values):
-    assert not model.runs_agree(values)
+@pytest.mark.parametrize("index, runs", [(4, 4), (-1, 4), (0, 6), (0, 0)])
+def test_stagger_refuses_bad_runs(index, runs):
+    with pytest.raises(ValueError):
+        model.stagger(index, runs)
 
 
-def test_run_bandwidth_of_one_run():
-    transfers = {f: values[0] for f, values in linear_transfers(1.0).items()}
-    truth = loopmath.bandwidth_mhz(FREF, **TYPICAL)
-    assert model.run_bandwidth(transfers) == pytest.approx(truth, rel=0.05)
-    assert model.run_bandwidth({f: 0.5 * value for f, value in transfers.items()}) is None
-    assert model.run_bandwidth({f: 1.0 for f in transfers}) is None
+def test_halves_hold_both_signs():
+    for runs in model.TONE_SETS:
+        for part in model.halves(runs):
+            assert {index % 2 for index in part} == {0, 1}
+    with pytest.raises(ValueError):
+        model.halves(6 // 2)
+
+
+@pytest.mark.parametrize("first, second", [(0.50, 0.515), (0.515, 0.50)])
+def test_split_both_orders(first, second):
+    assert model.split_pct(first, second) == pytest.approx(2.956, abs=0.01)
+    assert model.split_pct(first, 2 * second) > 60
+
+
+@pytest.mark.parametrize("first, second", [(None, 1.0), (1.0, float("nan")), (0.0, 1.0)])
+def test_split_refuses_missing_halves(first, second):
+    with pytest.raises(RunError):
+        model.split_pct(first, second)
 
 
 def test_tone_branches_stagger_the_runs():
@@ -675,11 +693,19 @@ def test_tone_branches_stagger_the_runs():
     branches = model.tone_branches(768, plan, range(2, 4))
     assert [branch["name"] for branch in branches] == \
         ["tone_768_448_2", "tone_768_56_2", "tone_768_448_3", "tone_768_56_3"]
-    assert [branch["at"] for branch in branches] == [1328, 1328, 1584, 1584]
+    # runs 2 and 3 sit a quarter and three quarters into the sweep
+    assert [branch["at"] for branch in branches] == [1328, 1328, 2352, 2352]
     first = branches[0]
     assert first["window"] == 1328 + 896 and first["periods"] == 3
     assert first["cycles"] == 1328 + 896 + 2688 + 2 and first["fstep_ppm"] == 1300
     assert branches[1]["periods"] == 19 and branches[1]["fstep_period"] == 56
+    assert branches[2]["fstep_ppm"] == -1300 and branches[3]["fstep_ppm"] == -3900
+
+
+def test_build_needs_the_branch_source(tmp_path, monkeypatch):
+    monkeypatch.setattr(modelrun, "BRANCH_SOURCE", tmp_path / "nokit.c")
+    with pytest.raises(RunError):
+        modelrun.build(tmp_path)
 
 
 def test_branch_lines():

@@ -160,9 +160,10 @@ def test_measure_known_frequencies(tmp_path):
         assert freq[row] == pytest.approx(value, rel=2e-4)
 
 
-def test_measure_alternation_in_schedule(tmp_path):
+def test_measure_alternation_in_schedule(tmp_path, monkeypatch):
+    monkeypatch.setattr(ring, "PERIODS", 2)
     path, settled, ends = measured_case(tmp_path, alternation=0.02)
-    freq = ring.measure(path, ROWS, settled, ends, VDD)
+    freq = ring.measure(path, ROWS, settled, ends, VDD, periods=2)
     for row, value in zip(ROWS, FREQUENCIES):
         assert freq[row] == pytest.approx(value, rel=2e-4)
 
@@ -184,7 +185,7 @@ def test_measure_even_periods_cancel_alternation(tmp_path):
     write_ring(tmp_path / "ring0.ring.txt", time, [wave] * len(ring.SIGNALS))
     window = ([1e-9], [1e-9 + 3.5 * period])
 
-    freq = ring.measure(tmp_path / "ring0.ring.txt", [(7, 0)], *window, VDD)
+    freq = ring.measure(tmp_path / "ring0.ring.txt", [(7, 0)], *window, VDD, periods=2)
     assert freq[(7, 0)] == pytest.approx(frequency, rel=2e-4)
     single = ring.measure(tmp_path / "ring0.ring.txt", [(7, 0)], *window, VDD, periods=1)
     assert abs(single[(7, 0)] / frequency - 1) > 0.005
