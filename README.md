@@ -55,6 +55,10 @@ The results are listed below, one row for each limit, at the typical (0.70 V, 25
 | Losses of lock and carries after those droops | 0 (project) | 0 | 0 | 0 | model, model bench |
 | Leaf frequency above the higher target during target changes | ≤ 1% (project) | +0.52% | -0.19% | +0.15% | model, model bench |
 | Leaf period stretch, 35 mV droop with 1 ns fall | ≥ 3% (goal 4%) | 9.29% | 9.78% | 8.00% | schematic, droop bench |
+| Leaf duty under mismatch, lowest and highest of 16 leaves × 16 seeds (this version) | 47% to 53% | 49.08% to 51.73% | 48.39% to 51.73% | 49.37% to 51.63% | schematic, spine bench, single-bench runs of commit 077fb81 |
+| Period jitter at 3.0 GHz, estimate (this version) | ≤ 1.2 ps | 0.59 ps | | | schematic and model, jitter bench, single-bench run with the buffered prescaler |
+| 8-cycle accumulated jitter, estimate (this version) | ≤ 2.5 ps (stretch) | 3.80 ps, missed | | | same run, 3.72 ps of it the loop's fine-code motion |
+| Power at 3.0 GHz (this version) | ≤ 3.0 mW | 0.685 mW | | | schematic, power bench, single-bench run |
 | Leaf duty with no mismatch, lowest and highest leaf | 49% to 51% (project) | 50.25% | 49.79% | 50.41% | schematic, droop bench |
 | Shortest leaf period across a coarse carry | ≥ −0.5% (project) | −0.38% | −0.39% | −0.49% | schematic, carry bench |
 | Prescaler and counter errors at the ring's top frequency | 0 (project) | 0 of 37 steps | 0 of 24 | 0 of 54 | schematic, counter bench |
@@ -170,6 +174,9 @@ A second whole run of `.ci/run`, on a clean clone of commit 93af907 beside the l
 The review findings are kept in doc/design_review.rst, and the design failures met so far in doc/failures.rst.
 
 ## 7. Open Items
+
+This version adds the spine mismatch bench, the jitter bench with its Python budget and the ring's figure of merit (phase noise −85.0 dBc/Hz at 1 MHz from the leaf at 3.01 GHz, ring power 0.111 mW, figure of merit −164.1 dB, jitter bench at typical), and the power bench (0.685 mW, of which 0.47 mW is the 16 leaf loads). The prescaler now takes osc through two inverters, which removed 1.25 ps of alternate-period jitter, and the ring bench measures one period a setting. The loop bandwidth at the fast corner and T = 384 reads 0.497 MHz under the 0.5 MHz row, and stands in signoff/pending with three recorded attempts (doc/failures.rst, note 20). The wire-doubling study and the corner crossings have make targets (make wire-study, make crossings, bench/study.py) but have not been run on this version, so they stay in signoff/pending. The figures of this version in the rows marked "this version" come from single-bench runs; the whole CI run of this version had not finished when this was written.
+
 
 Everything of the specification that is not built yet stands in signoff/pending with its reason: the spine bench of leaf duty under mismatch, the jitter bench with its Python budget and the ring's figure of merit, the power bench, the OpenROAD flow of the logic, the four planted faults, the wire study with wire_ff doubled, the corner crossings and the datasheet. Every row that the benches of this version print is met at every corner where it applies.
 
