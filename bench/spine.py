@@ -27,11 +27,7 @@ T_END     = 3.9e-9
 
 def seed_deck(corner, name, code, seed):
     """The tuning deck of tune.ring_deck with every offset drawn from seed."""
-    deck = tune.ring_deck(corner, name, code, FINE, stop=T_END)
-    plain = corner.includes()
-    if deck.count(plain) != 1:
-        raise sim.SimError(f"{name}: the ring deck does not hold its includes once")
-    return deck.replace(plain, corner.includes(seed=seed))
+    return tune.ring_deck(corner, name, code, FINE, stop=T_END, seed=seed)
 
 
 # ----------------------------------------------------------------------------

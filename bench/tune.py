@@ -18,18 +18,20 @@ PROBES = ["osc", "leaf0", "leaf15", "fab"]
 LEAVES = [f"leaf{index}" for index in range(16)]
 
 
-def ring_deck(corner, name, code, fine, supply="dc {vdd}", stop=SEARCH_STOP, drive=None):
+def ring_deck(corner, name, code, fine, supply="dc {vdd}", stop=SEARCH_STOP, drive=None,
+              seed=None):
     """Ring, spine, leaves and prescaler on one supply.
 
     The coarse code is held by sources unless drive gives the lines that
     make nets c7..c0 instead. The run writes osc, leaf0, leaf15 and fab to
-    name.txt and every leaf to name.leaves.txt.
+    name.txt and every leaf to name.leaves.txt. With a seed, every clock-path
+    device draws its threshold offset from it.
     """
     coarse = " ".join(f"c{bit}" for bit in range(7, -1, -1))
     units = " ".join(f"f{unit}" for unit in range(30, -1, -1))
     leaves = " ".join(f"leaf{index}" for index in range(15, -1, -1))
     lines = [f"ring and spine, coarse {code} fine {fine}",
-             corner.includes(),
+             corner.includes(seed=seed),
              f"vfab fab 0 {supply}",
              "* code lines from a quiet supply, with their wire",
              "vdd vdd 0 {vdd}"]

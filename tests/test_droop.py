@@ -200,7 +200,7 @@ def test_before_droop_missing_leaf_column_fails(tmp_path):
 
 def test_ring_deck_writes_every_leaf():
     class Corner:
-        def includes(self):
+        def includes(self, *extra, seed=None):
             return "* includes"
     deck = tune.ring_deck(Corner(), "run", 31, 16)
     leaves = " ".join(f"v(leaf{index})" for index in range(16))
