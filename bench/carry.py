@@ -14,6 +14,12 @@ CARRIES  = [(63, 64), (64, 63), (127, 128), (128, 127), (31, 32)]
 FINE     = 16
 T_STEP   = 6e-9
 T_END    = 12e-9
+SETTLE   = 1.5e-9       # after the start and after the carry
+LEAD     = 0.5e-9       # before the carry, still counted as around it
+# A ring slower than about 1 GHz (slow process at 0 C, codes above 100)
+# leaves fewer than three settled periods on a side of these windows, and
+# its carry runs again with every time above stretched by this factor.
+STRETCH  = 2.5
 BITS     = range(8)
 
 # gate levels of a closed and an open switch, in parts of the supply
@@ -21,12 +27,12 @@ CLOSED   = 0.9
 OPEN     = 0.1
 
 
-def drive(before, after, vdd):
-    """Active-low code through the bank drivers of clockgen."""
+def drive(before, after, vdd, t_step=T_STEP):
+    """Active-low code through the bank drivers of clockgen, changing at t_step."""
     lines = []
     for bit in BITS:
         levels = [0 if (code >> bit) & 1 else 1 for code in (before, after)]
-        lines.append(f"vcn{bit} cns{bit} 0 {sim.code_wave(levels, [0.0, T_STEP], vdd)}")
+        lines.append(f"vcn{bit} cns{bit} 0 {sim.code_wave(levels, [0.0, t_step], vdd)}")
         lines.append(f"rcn{bit} cns{bit} cn{bit} 200")
     codes = " ".join(f"cn{bit}" for bit in reversed(BITS))
     gates = " ".join(f"c{bit}" for bit in reversed(BITS))
@@ -48,16 +54,24 @@ def with_gate_dump(deck, name):
     return deck.replace(marker, f"wrdata {name}.gates.txt {vectors}\n{marker}")
 
 
-def shortest_pct(t, leaf, level, t_step):
-    """Shortest leaf period around the step against the shorter settled one."""
+class TooFewPeriods(waves.WaveError):
+    """The windows around the carry hold too few leaf periods."""
+
+
+def shortest_pct(t, leaf, level, t_step, scale=1.0):
+    """Shortest leaf period around the step against the shorter settled one.
+
+    scale stretches the settling and lead times with the run's windows.
+    """
     rise = waves.crossings(t, leaf, level, "rise")
     periods = np.diff(rise)
     starts = rise[:-1]
-    before = periods[(starts > 1.5e-9) & (starts < t_step - 0.5e-9)]
-    after = periods[starts > t_step + 1.5e-9]
-    around = periods[(starts > t_step - 0.5e-9) & (starts < t_step + 1.5e-9)]
+    settle, lead = scale * SETTLE, scale * LEAD
+    before = periods[(starts > settle) & (starts < t_step - lead)]
+    after = periods[starts > t_step + settle]
+    around = periods[(starts > t_step - lead) & (starts < t_step + settle)]
     if len(before) < 3 or len(after) < 3 or len(around) < 1:
-        raise waves.WaveError("too few leaf periods around the carry")
+        raise TooFewPeriods("too few leaf periods around the carry")
     settled = min(np.mean(before), np.mean(after))
     return 100.0 * (np.min(around) / settled - 1.0)
 
@@ -126,11 +140,21 @@ def main():
     shortest, margins, closes, opens = [], [], [], []
     for before, after in CARRIES:
         name = f"carry_{before}_{after}"
-        deck = tune.ring_deck(corner, name, before, FINE, stop=T_END,
-                              drive=drive(before, after, corner.vdd))
-        sim.run(corner.folder, name, with_gate_dump(deck, name))
-        t, wave = waves.read_wrdata(corner.folder / f"{name}.txt", ["osc", "leaf0", "leaf15", "fab"])
-        shortest.append(shortest_pct(t, wave["leaf0"], corner.vdd / 2, T_STEP))
+        for scale in (1.0, STRETCH):
+            deck = tune.ring_deck(corner, name, before, FINE, stop=scale * T_END,
+                                  drive=drive(before, after, corner.vdd, scale * T_STEP))
+            sim.run(corner.folder, name, with_gate_dump(deck, name))
+            t, wave = waves.read_wrdata(corner.folder / f"{name}.txt",
+                                        ["osc", "leaf0", "leaf15", "fab"])
+            try:
+                value = shortest_pct(t, wave["leaf0"], corner.vdd / 2, scale * T_STEP, scale)
+                break
+            except TooFewPeriods:
+                if scale != 1.0:
+                    raise
+                print(f"note: {name} has too few leaf periods in its windows, "
+                      f"run again with them {STRETCH:g} times as long", flush=True)
+        shortest.append(value)
         sim.figure(f"shortest_pct_{before}_{after}", shortest[-1])
 
         t, wave = waves.read_wrdata(corner.folder / f"{name}.gates.txt", gate_names())

@@ -411,6 +411,18 @@ def test_carry_settled_period_is_the_shorter_side(first, second):
     assert value == pytest.approx(0.0, abs=0.3)
 
 
+def test_carry_slow_ring_needs_the_stretched_windows():
+    # 1.25 ns periods, a little slower than the ring at code 127 on slow
+    # process at 0 C
+    periods = [1.25e-9] * 13 + [1.1e-9] + [1.26e-9] * 12
+    t, v = clock_with_periods(periods, start=0.9e-9)
+    step = 0.9e-9 + 13 * 1.25e-9
+    with pytest.raises(carry.TooFewPeriods):
+        carry.shortest_pct(t[t < 12e-9], v[t < 12e-9], 0.5, 6e-9)
+    value = carry.shortest_pct(t, v, 0.5, step, scale=carry.STRETCH)
+    assert value == pytest.approx(100 * (1.1 / 1.25 - 1), abs=0.3)
+
+
 def test_carry_too_few_periods_fails():
     t, v = clock_with_periods([0.4e-9] * 4)
     with pytest.raises(waves.WaveError):
