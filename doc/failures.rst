@@ -304,3 +304,13 @@ transients of the jitter bench run at 1.65 ps, and the period that the kick
 grid is laid on is taken over eight periods after 4 ns, an even count, so the
 prescaler's alternation and the slow creep of the first nanoseconds do not
 shift the grid.
+
+24. Carry Windows Too Short for a Slow Ring
+===========================================
+
+At slow process and 0 °C (a crossing of doc/margins.rst), the carry bench
+stopped with too few leaf periods around the 127 to 128 carry. The ring runs
+at 0.87 GHz at that code there, and the fixed 6 ns before and after the
+carry held only two settled periods on one side. A carry whose windows hold
+fewer than three settled periods on either side now runs again with every
+window 2.5 times as long, and the row is met at -0.09%.
