@@ -25,8 +25,9 @@ SETTLE   = 0.8          # periods after a code change
 WINDOW   = 3.1          # periods measured, at least three rising edges
 MARGIN   = 1.25         # on a fitted period estimate
 
-# pessimistic period bounds in ns, linear in the coarse code
-SLOW_T0, SLOW_SLOPE = 0.30, 0.0075
+# pessimistic period bounds in ns, linear in the coarse code; code 0 takes
+# 0.325 ns at ss with the wires doubled
+SLOW_T0, SLOW_SLOPE = 0.36, 0.0075
 FAST_T0, FAST_SLOPE = 0.12, 0.0026
 
 # reference and synchroniser runs

@@ -28,8 +28,9 @@ STEP_MAX    = 3.3e-12
 STEPS_CYCLE = 50
 
 # pessimistic period models in ns, linear in the coarse code, for the pilot
-# run only: slow for its dwell, fast for its time step
-SLOW_T0, SLOW_SLOPE = 0.30, 0.0075
+# run only: slow for its dwell, fast for its time step; code 0 takes 0.325 ns
+# at ss with the wires doubled
+SLOW_T0, SLOW_SLOPE = 0.36, 0.0075
 FAST_T0             = 0.12
 
 # every coarse bit alone, all open and all closed, and both fine ends
