@@ -314,3 +314,30 @@ at 0.87 GHz at that code there, and the fixed 6 ns before and after the
 carry held only two settled periods on one side. A carry whose windows hold
 fewer than three settled periods on either side now runs again with every
 window 2.5 times as long, and the row is met at -0.09%.
+
+25. Coarse Weights Lost to the Bottom-Plate Wire
+================================================
+
+With the wire estimate doubled (doc/margins.rst), the ring's fine span fell
+from 2.12 to 0.45 of the largest coarse step at tt and to 0.47 at ff, and the
+model bench, fitted to that ring, found no lock at T = 403 and 512 at tt,
+whose codes lie next to the 95/96 and 63/64 carries. Each coarse cell is
+sized so that its capacitor and the design value of its bottom-plate wire
+and switch drain give exactly its binary step. An open cell keeps C·Cx/(C+Cx)
+on the node, so a larger Cx makes every step smaller, and by a fraction that
+grows as the cell shrinks: the 0.2 fF cell of bit 0 loses 24% of its step
+when the wire goes from 0.15 to 0.30 fF, bit 7 loses 0.5%. The steps at the
+major carries then grow to 0.9, 1.1, 1.5, 2.0, 2.6, 3.2 and 3.8 LSB from bit
+1 to bit 7, while the 0.08 fF fine units lose 32% and the fine span falls
+from 2.5 to 1.7 LSB. The hand figures match the measured 0.45.
+
+No fix was found that keeps the other rows. A coarse bank of identical unit
+cells would scale every step alike, but its open residue of about 27 fF a
+node would take the top frequency far below 3.0 GHz. A fine span of 1.5
+times a 3.8 LSB carry after its own loss would make each fine code about 3.4
+times coarser, and the loop's fine-code motion, 0.47 ps of period jitter
+now, would then exceed the 1.2 ps row alone. Cells
+concentrated on fewer ring nodes lose less (largest carry about 2.6 LSB by
+hand) but still leave the span short of 1.5 steps. The bank therefore holds
+its row only while every bottom-plate net stays near its 0.15 fF estimate,
+which layout must keep or the bank must be redesigned.
