@@ -28,10 +28,10 @@ STEP_MAX    = 3.3e-12
 STEPS_CYCLE = 50
 
 # pessimistic period models in ns, linear in the coarse code, for the pilot
-# run only: slow for its dwell, fast for its time step; code 0 takes 0.325 ns
-# at ss with the wires doubled
-SLOW_T0, SLOW_SLOPE = 0.36, 0.0075
+# run only: slow for its dwell, fast for its time step
+SLOW_T0, SLOW_SLOPE = 0.30, 0.0075
 FAST_T0             = 0.12
+SLOWER              = 1.25    # for a ring slower still, as at ss with wires doubled
 
 # every coarse bit alone, all open and all closed, and both fine ends
 PILOT = ([(0, 0), (0, 31)] + [(1 << bit, 0) for bit in range(8)]
@@ -161,6 +161,10 @@ def deck(corner, name, rows, starts, stop, step):
 # Measurement
 # ----------------------------------------------------------------------------
 
+class ShortWindow(waves.WaveError):
+    """A setting's window holds too few whole periods."""
+
+
 def measure(path, rows, settled, ends, vdd, periods=PERIODS):
     """Frequency of every setting from whole periods inside its window.
 
@@ -186,7 +190,7 @@ def measure(path, rows, settled, ends, vdd, periods=PERIODS):
             if best is None or (count, inside[0]) > (best[0], best[1][0]):
                 best = (count, inside)
         if best is None:
-            raise waves.WaveError(f"code {row[0]} fine {row[1]}: fewer than "
+            raise ShortWindow(f"code {row[0]} fine {row[1]}: fewer than "
                                   f"{periods} whole periods in its window")
         count, inside = best
         freq[row] = count / (inside[count] - inside[0])
@@ -262,7 +266,14 @@ def main():
 
     # pilot on the slow model, one period a setting is enough to predict
     slow = {row: slow_period(row[0]) for row in PILOT}
-    pilot = simulate(corner, "pilot", PILOT, slow, min(STEP_MAX, FAST_T0 * 1e-9 / STEPS_CYCLE), 1)
+    step = min(STEP_MAX, FAST_T0 * 1e-9 / STEPS_CYCLE)
+    try:
+        pilot = simulate(corner, "pilot", PILOT, slow, step, 1)
+    except ShortWindow as error:
+        print(f"note: pilot: {error}; run again with every setting held {SLOWER:g} times as long",
+              flush=True)
+        slow = {row: SLOWER * period for row, period in slow.items()}
+        pilot = simulate(corner, "pilot", PILOT, slow, step, 1)
     check_schedule(pilot, slow)
     period = fit_periods(pilot)
 

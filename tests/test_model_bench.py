@@ -459,7 +459,7 @@ def test_ring_periods_known_answer(tmp_path):
     periods = blocks.ring_periods(tmp_path / "osc.txt", rows, starts, stop, 0.7, slow)
     assert periods == pytest.approx(truth, rel=1e-4)
     fast = lambda code, fine: 5 * slow(code, fine)
-    with pytest.raises(WaveError):
+    with pytest.raises(blocks.ShortWindow):
         blocks.ring_periods(tmp_path / "osc.txt", rows, starts, stop, 0.7, fast)
 
 

@@ -320,3 +320,15 @@ def test_deck_writes_every_signal_and_step():
     fine = next(line for line in lines if line.startswith("vf "))
     assert f"{starts[1]:.6e} 0 {starts[1] + 20e-12:.6e} 0.7" in fine
     assert f"{starts[2]:.6e} 0.7 {starts[2] + 20e-12:.6e} 0" in fine
+
+
+def test_measure_ring_slower_than_schedule_is_a_short_window(tmp_path):
+    # the ring runs at a quarter of the frequencies the schedule was sized for
+    period = {row: 1 / value for row, value in zip(ROWS, FREQUENCIES)}
+    starts, settled, ends = ring.schedule(ROWS, period)
+    time = np.arange(0.0, ends[-1], 1e-12)
+    phase = ring_phase(time, starts[1:], [f / 4 for f in FREQUENCIES], 0.0)
+    path = tmp_path / "ring0.ring.txt"
+    write_ring(path, time, ring_signals(phase))
+    with pytest.raises(ring.ShortWindow):
+        ring.measure(path, ROWS, settled, ends, VDD)
