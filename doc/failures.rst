@@ -200,7 +200,7 @@ frequency of 1250 ppm, which gave p a peak of T/16, about 0.19 prescaled
 cycle at T = 768, less than one count step. A one-parameter fit of the
 linear loop then read the dead zone or limit cycle as 0.31 to 7.25 times
 the trimmed gain (0.37 to 7.2 MHz, model bench, all corners), while the
-linear equations gave 0.98 to 0.99 MHz. The model bench now reads |H|
+linear equations gave 0.98 to 0.99 MHz. The model bench now reads \|H\|
 directly at seven modulation frequencies from 0.28 to 2.23 MHz, averaged as
 complex values over eight runs each, with the depth set from the linear loop
 so that p stays within T/8 and the fine code within four codes.
@@ -210,7 +210,7 @@ so that p stays within T/8 and the fine code within four codes.
 
 p only takes values on a lattice of gcd(256, T). In lock at T = 512 and 768
 the ring phase at the sampling edge stood still, p sat on one value, and
-|H| was zero from 0.78 MHz up, so the bandwidth read 0.33 MHz at T = 512
+\|H\| was zero from 0.78 MHz up, so the bandwidth read 0.33 MHz at T = 512
 (model bench, tt, with the measurement of note 17). While the accumulator is
 bounded, ctrl_phase now sweeps the phase the loop holds in a triangle of one
 lattice step, one unit every four cycles, which the ring follows, so the
@@ -255,7 +255,7 @@ ring stages were split).
    sweep, bit-reversed so that every leading set of 4, 8 or 16 runs is
    even, and doubled until two halves agree within 3%: 0.460 MHz after 16
    runs, halves 0.486 and 0.445 MHz. At T = 512 and typical the halves
-   differed by 46%, because |H| sits on a plateau near 0.7 from 0.56 to
+   differed by 46%, because \|H\| sits on a plateau near 0.7 from 0.56 to
    1.4 MHz and a few percent of scatter moves the -3 dB point far.
 2. Proportional gain raised 1.25 times over the trim's 0.015/G: 0.474 MHz.
 3. Proportional gain raised 1.5 times: 0.518 MHz, but with halves of 0.603
@@ -303,7 +303,9 @@ charge kick on osc differed by up to 14% from a run at 1.65 ps. The kick
 transients of the jitter bench run at 1.65 ps, and the period that the kick
 grid is laid on is taken over eight periods after 4 ns, an even count, so the
 prescaler's alternation and the slow creep of the first nanoseconds do not
-shift the grid.
+shift the grid. With five kicks on each buffer node, 50 in
+all, the linearity check at twice the charge read 6.6% against its 5%
+(jitter bench at tt), so eight a node are kept, 68 kicks in all.
 
 24. Carry Windows Too Short for a Slow Ring
 ===========================================
@@ -341,3 +343,20 @@ concentrated on fewer ring nodes lose less (largest carry about 2.6 LSB by
 hand) but still leave the span short of 1.5 steps. The bank therefore holds
 its row only while every bottom-plate net stays near its 0.15 fF estimate,
 which layout must keep or the bank must be redesigned.
+
+26. Droop Carry From a Lock Near the Fine Bank's Edge
+=====================================================
+
+A run of the model bench at ff whose ring fit used a 20% longer slow bound
+for its settling windows (.ci/run of commit d70cc8f, fitted periods within
+0.05% of the run before) locked at T = 384 on coarse code 190 with fine code
+3. After a 4% droop held for 50 cycles the integrator walked down through
+the bottom of the fine bank, and the loop carried to code 189 at cycle 1675,
+125 cycles after the droop ended, so droop_losses read 1 against 0. The cold
+start leaves the fine code wherever the trimmed search lands it, and a lock
+within a few codes of either end leaves no room for the recovery of a
+droop. The bound change was taken back (the bench now stretches its windows
+only when one holds too few periods), and the row reads 0 again, but the
+margin is not in the design. Re-centring the fine code by one carry after
+lock when it sits within a few codes of an end would remove it, and has not
+been done.

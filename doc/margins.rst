@@ -2,13 +2,13 @@
 .. margins.rst  Margins with wires doubled and at the range crossings
 .. ---------------------------------------------------------------------------
 
-=====================================
-Margins With Wires Doubled and Across
-=====================================
+=====================================================
+Margins With Wires Doubled and at the Range Crossings
+=====================================================
 
-Nothing analog of the clock generator is drawn on ASAP7, so every net of the
-schematics carries an estimate of its wire, wire_ff = 0.15 fF on the short
-nets and scaled from it on the long ones. Section 1 stands in for layout:
+Nothing analog of the clock generator is drawn on ASAP7, so every internal
+net of the schematics carries an estimate of its wire, wire_ff = 0.15 fF,
+and each leaf its 20 fF load. Section 1 stands in for layout:
 every bench was run again with the estimate doubled. Section 2 records the
 benches run at the crossings of the specification's supply, temperature and
 capacitor ranges, which the three sign-off corners do not reach.
@@ -16,7 +16,76 @@ capacitor ranges, which the three sign-off corners do not reach.
 1. Wires Doubled
 ================
 
-WIRES
+Every bench was run at every corner of its rows with wire_ff = 0.30 fF
+(make wire-study, which calls bench/study.py run wires, one ``signoff sim
+... --at wire_ff=0.30`` a bench and corner). The runs are of commit 72b59dc,
+except the ring, model and loop benches at ss, which are of commit a260dc5:
+at ss the ring at code 0 now runs slower than the benches' settling bound,
+and those benches first stopped there until they learnt to stretch their
+windows (same figures at the corners' own wires). The figures at 0.15 fF
+are those of the whole ``signoff run`` of ``.ci/run`` on a clean clone of
+commit a260dc5. Both come from the schematic, and from the model fitted to
+it for the model bench's rows.
+
+The table below gives each binding and project row at its worst corner at
+either wire estimate, and the change of its margin. It is printed by
+``bench/study.py wires`` from the two runs' values.csv files. "not run"
+marks a row with no figure at 0.30 fF: the model bench printed no bandwidth
+at any corner because some target did not lock, and the logic and reset
+benches do not depend on wires.
+
+=========================  ==================  =============  ============  =============
+Row                        Limit               Wire 0.15 fF   Wire 0.30 fF  Margin change
+=========================  ==================  =============  ============  =============
+counter_top_frequency      ≤ 0 edges           0 (tt)         0 (tt)        +0
+carry_period               ≥ -0.5 %            -0.09194 (ss)  -0.1151 (ff)  -0.0232
+leaf_duty_systematic_low   ≥ 49 %              49.63 (ss)     49.85 (ss)    +0.221
+leaf_duty_systematic_high  ≤ 51 %              50.37 (ff)     50.48 (ff)    -0.109
+droop_overshoot            ≤ 1 %               0.8933 (tt)    0.8674 (ss)   +0.0259
+droop_losses               ≤ 0 events          0 (tt)         0 (tt)        +0
+retarget_overshoot         ≤ 1 %               0.5197 (tt)    0.2723 (ss)   +0.247
+ring_fmax                  ≥ 3 GHz             3.541 (ss)     3.084 (ss)    -0.457
+ring_fmin                  ≤ 1.5 GHz           1.168 (ff)     1.165 (ff)    +0.0029
+fine_span                  ≥ 1.5 coarse steps  2.118 (ss)     0.4503 (ss)   -1.67
+lock_frequency_error       ≤ 0.1 %             0.00287 (ss)   3.189 (tt)    -3.19
+lock_time                  ≤ 25 us             16.88 (tt)     76.84 (tt)    -60
+bandwidth_low              ≥ 0.5 MHz           0.4969 (ff)    not run
+bandwidth_high             ≤ 2 MHz             1.274 (ff)     not run
+transistor_lock_typical    ≤ 0 cycles          0 (tt)         0 (tt)        +0
+transistor_lock            ≤ 0 cycles          0 (tt)         0 (tt)        +0
+lock_count                 ≤ 0 cycles          0 (tt)         0 (tt)        +0
+lock_correction_sign       ≤ 0 cycles          0 (tt)         0 (tt)        +0
+model_agreement            ≤ 20 %              14.84 (tt)     19.3 (ff)     -4.46
+droop_stretch              ≥ 3 %               8.451 (ff)     8.462 (ff)    +0.0118
+droop_stretch_goal         ≥ 4 %               8.451 (ff)     8.462 (ff)    +0.0118
+duty_low                   ≥ 47 %              48.26 (ss)     48.34 (ss)    +0.0809
+duty_high                  ≤ 53 %              51.6 (tt)      51.83 (ss)    -0.233
+period_jitter              ≤ 1.2 ps            0.5898 (tt)    0.5835 (tt)   +0.0063
+accumulated_jitter         ≤ 2.5 ps            3.799 (tt)     3.716 (tt)    +0.0828
+power                      ≤ 3 mW              0.6861 (tt)    0.6914 (tt)   -0.00535
+logic_bench_failures       ≤ 0 checks          0 (tt)         not run
+logic_bench_scenarios      ≥ 6 scenarios       17 (tt)        not run
+reset_unknown_outputs      ≤ 0 outputs         0 (tt)         not run
+=========================  ==================  =============  ============  =============
+
+Three binding rows fail with the wires doubled, and they share one cause.
+The fine span falls to 0.45 of the largest coarse step at every corner
+(0.454 tt, 0.450 ss, 0.467 ff), because the small coarse cells lose a large
+part of their step to the bottom-plate wire and the coarse steps at the
+major carries grow to several LSB (failure note 25). Targets whose codes lie
+beside such a carry then have no code that reaches them, and the model
+bench finds no lock at T = 403 and 512 at tt (error 3.19%, run length
+76.8 µs), locks late at T = 384 and 385 at ss (0.178%, 33.1 µs, codes
+beside the 47/48 carry) and finds no lock at T = 512 at ff (0.157%,
+65.8 µs, beside the 127/128 carry). No fix that keeps the other rows was found, so the bank
+holds these rows only while every bottom-plate net stays near its 0.15 fF
+estimate. The item stands in signoff/pending as bank_wires_doubled.
+
+The top frequency at ss falls from 3.54 to 3.08 GHz, 3% above its row, and
+3.0 GHz is then reached only at coarse code 0 (loop and spine benches at
+ss). Every other row holds with little change. The step agreement of the
+loop bench rises to 19.3% at ff, against 20%, with a lock on coarse code 67
+whose fine code 7 lies near the bank's end.
 
 2. Crossings
 ============
@@ -119,7 +188,7 @@ The ring's top frequency at code 0 was 3.76 GHz at slow_cold, 3.95 GHz at
 slow_cap_low, 6.04 GHz at fast_hot_low and 6.84 GHz at fast_cap_high, so
 3.0 GHz is reached at every crossing, at coarse code 9 on the slowest. The
 highest frequency of any search trial in the model was 4.87 GHz, at
-fast_cap_high, under the 5 GHz of the prescaler's project row. Every row is
+fast_cap_high, under the 5 GHz that the band search is held to. Every row is
 met at every crossing, and the lowest bandwidth, 0.610 MHz at fast_cap_high,
 is above the 0.5 MHz that the fast corner itself misses (signoff/pending).
 The ring bench, whose fmin and fine-span rows need all 256 codes, the loop

@@ -35,42 +35,42 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-All figures below come from the whole `signoff run signoff/clockgen.toml` of `.ci/run` on a clean clone of commit 9299487 (one run per bench and corner, 27 minutes on 8 cores). The single-bench runs made while designing gave the same figures. The source of each row is named: the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net) or the real-number model fitted at the corner to block measurements of the schematic made in the same bench run. Rows of the specification that are not built yet are listed in section 7.
+All figures below come from the whole `signoff run signoff/clockgen.toml` of `.ci/run` on a clean clone of commit a260dc5 (one run per bench and corner, 32 minutes on 8 cores), except the column of doubled wires, which comes from the wire study of doc/margins.rst (every bench at every corner with wire_ff = 0.30 fF, runs of commits 72b59dc and a260dc5, worst corner given). The source of each row is named: the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net) or the real-number model fitted at the corner to block measurements of the schematic made in the same bench run. Rows of the specification that are not built yet are listed in section 7.
 
-The results are listed below, one row for each limit, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners.
+The results are listed below, one row for each limit, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners, with the worst figure of the three corners when every local wire is doubled beside them. The rows that miss with doubled wires share one cause, the coarse cells' loss of weight to the bottom-plate wire (doc/failures.rst note 25), and stand in signoff/pending as bank_wires_doubled. The benches at the crossings of the supply, temperature and capacitor ranges met every row (doc/margins.rst section 2).
 
-| Row | Limit | tt | ss | ff | Source, run |
-|---|---|---|---|---|---|
-| Ring frequency, all switches open | ≥ 3.0 GHz | 5.28 | 3.54 | 7.59 | schematic, ring bench |
-| Ring frequency, all switches closed | ≤ 1.5 GHz | 0.743 | 0.462 | 1.168 | schematic, ring bench |
-| Fine span over the adjacent coarse step, worst of 256 codes | ≥ 1.5 steps | 2.12 | 2.08 | 2.17 | schematic, ring bench |
-| Mean frequency error in lock, worst of eight targets | ≤ 0.1% | 0.0027% | 0.0006% | 0.0012% | model, model bench |
-| Cold start to lock, worst of eight targets | ≤ 25 µs | 16.88 µs | 16.88 µs | 16.88 µs | model, model bench |
-| Loop bandwidth after trim, lowest of eight targets | ≥ 0.5 MHz | 0.660 | 0.735 | 0.530 | model, model bench |
-| Loop bandwidth after trim, highest of eight targets | ≤ 2 MHz | 1.215 | 1.245 | 1.391 | model, model bench |
-| Loop bandwidth from the linear equations, lowest and highest | (printed beside) | 0.984 to 0.994 | 0.986 to 0.994 | 0.978 to 0.994 | model bench, gains set by the trim |
-| Highest ring frequency of any search trial | (project, < 5 GHz) | 3.76 GHz | 3.44 GHz | 3.43 GHz | model, model bench |
-| Model fit, largest error at held-out settings | (printed) | 0.37% | 0.43% | 0.45% | model bench, 10 held-out ring settings |
-| Leaf frequency above target after a 3% or 4% droop in lock | ≤ 1% (project) | 0.79% | 0.85% | 0.72% | model, model bench |
-| Losses of lock and carries after those droops | 0 (project) | 0 | 0 | 0 | model, model bench |
-| Leaf frequency above the higher target during target changes | ≤ 1% (project) | +0.52% | -0.19% | +0.15% | model, model bench |
-| Leaf period stretch, 35 mV droop with 1 ns fall | ≥ 3% (goal 4%) | 9.29% | 9.78% | 8.00% | schematic, droop bench |
-| Leaf duty under mismatch, lowest and highest of 16 leaves × 16 seeds (this version) | 47% to 53% | 49.08% to 51.73% | 48.39% to 51.73% | 49.37% to 51.63% | schematic, spine bench, single-bench runs of commit 077fb81 |
-| Period jitter at 3.0 GHz, estimate (this version) | ≤ 1.2 ps | 0.59 ps | | | schematic and model, jitter bench, single-bench run with the buffered prescaler |
-| 8-cycle accumulated jitter, estimate (this version) | ≤ 2.5 ps (stretch) | 3.80 ps, missed | | | same run, 3.72 ps of it the loop's fine-code motion |
-| Power at 3.0 GHz (this version) | ≤ 3.0 mW | 0.685 mW | | | schematic, power bench, single-bench run |
-| Leaf duty with no mismatch, lowest and highest leaf | 49% to 51% (project) | 50.25% | 49.79% | 50.41% | schematic, droop bench |
-| Shortest leaf period across a coarse carry | ≥ −0.5% (project) | −0.38% | −0.39% | −0.49% | schematic, carry bench |
-| Prescaler and counter errors at the ring's top frequency | 0 (project) | 0 of 37 steps | 0 of 24 | 0 of 54 | schematic, counter bench |
-| Hold-window cycles with the lock flag low | 0 | 0 | 0 | 0 | model, loop bench run 1 (settle_hold and settle_acquire) |
-| Count errors, last ten reference cycles | 0 | 0 | 0 | 0 | schematic, loop bench run 2 (in_lock) |
-| Corrections of the wrong sign, last ten cycles | 0 | 0 | 0 | 0 | schematic, loop bench run 2 |
-| Bank gates differing from the logic's code, last ten cycles | 0 (project) | 0 | 0 | 0 | schematic, loop bench run 2 |
-| Model against transistors, ring phase after a phase step | ≤ 20% | 3.4% | 6.8% | 9.9% | loop bench, run 2 (in_lock) against step_model |
-| Logic bench failures and scenarios | 0, ≥ 6 | 0 failures, 17 scenarios | | | model with model/params_typical.txt and tests/cases, rtl bench |
-| Unknown output bits after reset | 0 | 0 of 594 | | | Icarus, reset bench |
+| Row | Limit | tt | ss | ff | Wires doubled, worst | Source, run |
+|---|---|---|---|---|---|---|
+| Ring frequency, all switches open | ≥ 3.0 GHz | 5.28 | 3.54 | 7.59 | 3.08 (ss) | schematic, ring bench |
+| Ring frequency, all switches closed | ≤ 1.5 GHz | 0.743 | 0.462 | 1.168 | 1.165 (ff) | schematic, ring bench |
+| Fine span over the adjacent coarse step, worst of 256 codes | ≥ 1.5 steps | 2.12 | 2.12 | 2.16 | 0.45 (ss), missed | schematic, ring bench |
+| Mean frequency error in lock, worst of eight targets | ≤ 0.1% | 0.0029% | 0.0029% | 0.0022% | 3.19% (tt), missed | model, model bench |
+| Cold start to lock, worst of eight targets | ≤ 25 µs | 16.88 µs | 16.88 µs | 16.88 µs | 76.8 µs (tt), missed | model, model bench |
+| Loop bandwidth after trim, lowest of eight targets | ≥ 0.5 MHz | 0.695 | 0.715 | 0.497, missed | not measured | model, model bench |
+| Loop bandwidth after trim, highest of eight targets | ≤ 2 MHz | 1.195 | 1.264 | 1.274 | not measured | model, model bench |
+| Loop bandwidth from the linear equations, lowest and highest | (printed beside) | 0.976 to 0.994 | 0.978 to 0.994 | 0.979 to 0.994 | | model bench, gains set by the trim |
+| Highest ring frequency of any search trial | (project, < 5 GHz) | 3.76 GHz | 3.44 GHz | 3.43 GHz | 3.48 GHz (tt) | model, model bench |
+| Model fit, largest error at held-out settings | (printed) | 0.39% | 0.42% | 0.47% | 0.47% (ff) | model bench, 10 held-out ring settings |
+| Leaf frequency above target after a 3% or 4% droop in lock | ≤ 1% (project) | 0.89% | 0.85% | 0.72% | 0.87% (ss) | model, model bench |
+| Losses of lock and carries after those droops | 0 (project) | 0 | 0 | 0 | 0 | model, model bench |
+| Leaf frequency above the higher target during target changes | ≤ 1% (project) | +0.52% | −0.04% | +0.22% | +0.27% (ss) | model, model bench |
+| Leaf period stretch, 35 mV droop with 1 ns fall | ≥ 3% (goal 4%) | 9.72% | 10.24% | 8.45% | 8.46% (ff) | schematic, droop bench |
+| Leaf duty under mismatch, lowest and highest of 16 leaves × 16 seeds | 47% to 53% | 48.99% to 51.60% | 48.26% to 51.54% | 49.34% to 51.51% | 48.34% to 51.83% (ss) | schematic, spine bench |
+| Period jitter at 3.0 GHz, estimate | ≤ 1.2 ps | 0.590 ps | | | 0.584 ps | schematic and model, jitter bench |
+| 8-cycle accumulated jitter, estimate | ≤ 2.5 ps (stretch) | 3.80 ps, missed | | | 3.72 ps | same run, 3.72 ps of it the loop's fine-code motion |
+| Power at 3.0 GHz | ≤ 3.0 mW | 0.686 mW | | | 0.691 mW | schematic, power bench |
+| Leaf duty with no mismatch, lowest and highest leaf | 49% to 51% (project) | 50.17% | 49.63% | 50.37% | 50.48% (ff) | schematic, droop bench |
+| Shortest leaf period across a coarse carry | ≥ −0.5% (project) | −0.05% | −0.09% | −0.08% | −0.12% (ff) | schematic, carry bench |
+| Prescaler and counter errors at the ring's top frequency | 0 (project) | 0 of 37 steps | 0 of 24 | 0 of 54 | 0 | schematic, counter bench |
+| Hold-window cycles with the lock flag low | 0 | 0 | 0 | 0 | 0 | model, loop bench run 1 (settle_hold and settle_acquire) |
+| Count errors, last ten reference cycles | 0 | 0 | 0 | 0 | 0 | schematic, loop bench run 2 (in_lock) |
+| Corrections of the wrong sign, last ten cycles | 0 | 0 | 0 | 0 | 0 | schematic, loop bench run 2 |
+| Bank gates differing from the logic's code, last ten cycles | 0 (project) | 0 | 0 | 0 | 0 | schematic, loop bench run 2 |
+| Model against transistors, ring phase after a phase step | ≤ 20% | 14.8% | 7.1% | 10.8% | 19.3% (ff) | loop bench, run 2 (in_lock) against step_model |
+| Logic bench failures and scenarios | 0, ≥ 6 | 0 failures, 17 scenarios | | | | model with model/params_typical.txt and tests/cases, rtl bench |
+| Unknown output bits after reset | 0 | 0 of 594 | | | | Icarus, reset bench |
 
-At 3.0 GHz the model's cold start ends at coarse code 31 (tt), 5 (ss) and 71 (ff), and the trim sets GAIN to 90, 149 and 55 edges, which is G = 0.0032, 0.0054 and 0.0020 prescaled edges per reference cycle per fine code. The transistor ring needs fine code 19.0, 27.3 and 13.7 on those coarse codes (loop bench, ring_lock), against 15, 25 and 10 in the model. In the loop bench's acquiring start two coarse codes away the loop made 2, 1 and 3 carries before it locked.
+At 3.0 GHz the model's cold start ends at coarse code 31 (tt), 5 (ss) and 71 (ff), and the trim sets GAIN to 91, 150 and 55 edges, which is G = 0.0033, 0.0054 and 0.0020 prescaled edges per reference cycle per fine code. The transistor ring needs fine code 19.0, 27.3 and 13.6 on those coarse codes (loop bench, ring_lock), against 15, 25 and 10 in the model. In the loop bench's acquiring start two coarse codes away the loop made 2, 1 and 3 carries before it locked.
 
 The tuning curves of the first ring bench are plotted in doc/tuning.png. doc/cold_start.png shows a cold start of the model at 3.0 GHz and typical (make cold-start-plot): the search, the two fine-code settings of the trim, and lock at 16.9 µs. doc/lock_transient.png is the whole transistor deck at typical (make loop-whole, outside CI, on commit d8ae461): it starts from the model's lock code 31 with fine code 21 and the gains that the model's trim set, with half a prescaled cycle of phase error, locks at reference cycle 73 and holds the 100-cycle window with no unlocked cycle, no count error, no wrong sign and no code error, in 3167 s of CPU.
 
@@ -143,12 +143,15 @@ Every bench is a Python command run by signoff. It writes plain ngspice decks or
 
 | Bench | Corners | Figures | Content |
 |---|---|---|---|
-| ring | all | fmax_ghz, fmin_ghz, fine_span_steps | Ring loaded by the prescaler and the spine input stages, all 256 coarse codes at fine 0 and 31, each held for its period predicted from a 12-setting pilot run and measured over an even number of periods |
+| ring | all | fmax_ghz, fmin_ghz, fine_span_steps | Ring loaded by the prescaler and the spine input stages, all 256 coarse codes at fine 0 and 31, each held for its period predicted from a 12-setting pilot run and measured over one period |
 | counter | all | count_errors, steps_checked | Ring at its highest code driving prescaler and Gray counter, at least 16 Gray steps and every divide-by-4 checked (project row) |
 | droop | all | stretch_pct, leaf_duty_min_pct, leaf_duty_max_pct | Ring, spine, 16 leaves and prescaler at 3.0 GHz with codes found by a secant search, leaf duty before the droop, then a 35 mV droop with a 1 ns fall |
-| carry | all | shortest_pct | Ring, spine and leaves with the coarse code stepped 31 to 32, 63 to 64 and 127 to 128 and back through bankdrv, shortest leaf period against the settled one (project row) |
+| carry | all | shortest_pct | Ring, spine and leaves with the coarse code stepped 31 to 32, 63 to 64 and 127 to 128 and back through bankdrv, shortest leaf period against the settled one, windows stretched 2.5 times for a ring under about 1 GHz (project row) |
 | model | all | freq_error_pct, lock_time_us, bw_min_mhz, bw_max_mhz, max_search_ghz, fit_error_pct, droop_overshoot_pct, droop_losses, retarget_overshoot_pct | Block measurements, fit, then the model with the logic from cold at T = 384, 385, 403, 512, 577, 704, 767 and 768, droops in lock, target changes in lock |
 | loop | all | unlocked_cycles, count_errors, wrong_sign, code_errors, step_agreement_pct | Block measurements and fit, the model's cold start at 3.0 GHz, two settling runs of the model (one in lock, one two coarse codes away that must carry), then the whole transistor deck in lock with a phase step, compared with the model on the same step |
+| spine | all | duty_min_pct, duty_max_pct | Ring, tap buffer, spine and 16 leaves of 20 fF at 3.0 GHz over 16 fixed mismatch seeds, every clock-path device with its own threshold offset |
+| jitter | typical | period_rms_ps, acc8_rms_ps, pn_1mhz_dbc_hz, fom_db | 68 charge kicks for the sensitivity of each node, .noise at 20 bias points along the cycle, the budget by source in bench/budget.py, the loop's line from the fitted model |
+| power | typical | total_mw and one figure a block | Every transistor block at 3.0 GHz in lock on its codes, leaves loaded, supply current over whole reference cycles |
 | rtl | none | failures, scenarios | Self-checking logic bench tb/logic_tb.sv around the model |
 | reset | none | unknown_outputs | Icarus reset test tb/reset_tb.sv |
 | loop_whole | typical, outside CI | the loop figures | Whole transistor deck from presets through lock and a 100-cycle hold (make loop-whole) |
@@ -159,25 +162,27 @@ The CPU time of each bench, as its cpu_s figure printed it (ngspice and Icarus c
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| ring | 882 | 1333 | 647 |
-| counter | 68 | 80 | 84 |
-| droop | 38 | 31 | 30 |
-| carry | 135 | 98 | 122 |
-| model | 606 | 658 | 619 |
-| loop | 1027 | 1075 | 999 |
-| rtl | 21 | | |
-| reset | 0.1 | | |
-| Total, all benches and corners | 8551 s, 142.5 CPU-minutes | | |
+| ring | 506 | 749 | 362 |
+| counter | 46 | 44 | 49 |
+| droop | 32 | 31 | 34 |
+| carry | 75 | 73 | 82 |
+| model | 208 | 220 | 206 |
+| loop | 710 | 701 | 1334 |
+| spine | 100 | 99 | 89 |
+| jitter | 367 | | |
+| power | 57 | | |
+| rtl | 10 | | |
+| reset | 0.04 | | |
+| Total, all benches and corners | 6183 s, 103 CPU-minutes | | |
 
-A second whole run of `.ci/run`, on a clean clone of commit 93af907 beside the locked limits, gave the same figures in 28 minutes but 149.5 CPU-minutes, because the CPU time of each bench grows when all eight cores are busy. The budget of 150 CPU-minutes therefore has no margin left, and the next benches must come with cuts (the ring bench at ss and the loop bench's transistor run are the largest items).
+The loop bench's transistor run at ff stalls at 61 ns at its 3.3 ps step ("timestep too small", failure notes 5 and 14) and runs again at 2.97 ps, which costs about 600 s. A step of 3.2 ps was tried on the same deck and stalled after 20 ns, so the retry stays. CPU time depends on the host as much as on the benches. The whole `.ci/run` of commit 4c17666, whose benches differ from these only in the carry bench's stretched windows and the slower bound that no nominal run uses, took 10,820 s (180 CPU-minutes) on another eight-core host, about 1.75 times as long a bench. The budget holds on the host of section 2 with 47 CPU-minutes to spare, and would not hold on a host of that speed.
 
 The review findings are kept in doc/design_review.rst, and the design failures met so far in doc/failures.rst.
 
 ## 7. Open Items
 
-This version adds the spine mismatch bench, the jitter bench with its Python budget and the ring's figure of merit (phase noise −85.0 dBc/Hz at 1 MHz from the leaf at 3.01 GHz, ring power 0.111 mW, figure of merit −164.1 dB, jitter bench at typical), and the power bench (0.685 mW, of which 0.47 mW is the 16 leaf loads). The prescaler now takes osc through two inverters, which removed 1.25 ps of alternate-period jitter, and the ring bench measures one period a setting. The loop bandwidth at the fast corner and T = 384 reads 0.497 MHz under the 0.5 MHz row, and stands in signoff/pending with three recorded attempts (doc/failures.rst, note 20). The wire-doubling study and the corner crossings have make targets (make wire-study, make crossings, bench/study.py) but have not been run on this version, so they stay in signoff/pending. The figures of this version in the rows marked "this version" come from single-bench runs; the whole CI run of this version had not finished when this was written.
+This version adds the wire study and the crossings (doc/margins.rst, make wire-study and make crossings) and mends what they found in the benches: the carry bench stretches its windows for a ring slower than about 1 GHz, and the ring pilot and the block fit stretch their settling windows when a setting holds too few periods. With every local wire doubled the coarse bank loses its binary weights, the fine span falls to 0.45 steps and the model finds no lock at some targets beside a major carry, so the ring's bank holds its rows only while the bottom-plate nets stay near their 0.15 fF estimate (doc/failures.rst note 25, signoff/pending bank_wires_doubled). At the four crossings every row was met. The loop bandwidth at the fast corner and T = 384 reads 0.497 MHz under the 0.5 MHz row, and stands in signoff/pending with three recorded attempts (doc/failures.rst note 20). The 8-cycle accumulated jitter, a stretch row, is missed at 3.80 ps (note 22).
 
+Everything of the specification that is not built yet stands in signoff/pending with its reason: the OpenROAD flow of the logic, the four planted faults and the datasheet.
 
-Everything of the specification that is not built yet stands in signoff/pending with its reason: the spine bench of leaf duty under mismatch, the jitter bench with its Python budget and the ring's figure of merit, the power bench, the OpenROAD flow of the logic, the four planted faults, the wire study with wire_ff doubled, the corner crossings and the datasheet. Every row that the benches of this version print is met at every corner where it applies.
-
-Three points are close to their limits and are watched. The carry bench's −0.49% at ff is the cycle-to-cycle alternation of the leaf period, 0.01% inside the −0.5% row. The lowest measured bandwidth, 0.53 MHz at ff and T = 384, sits 6% above the 0.5 MHz row, because one prescaled cycle of proportional action spans nearly the whole fine bank there. The logic bench's repeated calibration after a droop inside the trim window locks in 24.1 µs against 25 µs (model, logic bench scenario droop_in_trim, logic_tb.log of the rtl bench in the run of section 2). The phase sweep that removes the dead zone at T = 512 and 768 raises the cycle-to-cycle frequency motion in lock at T = 768 to 0.136% rms (model at typical, a model_run in lock made while the sweep was designed, not a bench figure), about the 0.45 ps that the jitter budget gives the loop, which the jitter bench has yet to judge.
+Four points are close to their limits and are watched. The model's droop runs at ff and T = 384 start on coarse code 189 and fine code 16 in the run of section 2, and a ring fit moved by under 0.05% once put them on code 190 and fine code 3, from which the recovery after a 4% droop carried once (doc/failures.rst note 26), so droop_losses has no margin in the design. The step agreement of the loop bench at typical, 14.8% against 20%, comes mostly from the model's lock four fine codes away from the transistor ring's (15 against 19.0). The logic bench's repeated calibration after a droop inside the trim window locks in 24.11 µs against 25 µs (model, logic bench scenario droop_in_trim, logic_tb.log of the rtl bench in the run of section 2). The top frequency at ss falls to 3.08 GHz with the wires doubled, so 3.0 GHz is then reached only at coarse code 0.
