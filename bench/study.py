@@ -166,7 +166,8 @@ def short(corner):
 
 
 def wire_table(spec, base, doubled):
-    """Lines of the wire-doubling table, one per row with a figure in both."""
+    """Lines of the wire-doubling table, one per row with a figure in either,
+    ending with the row's state at the doubled wires."""
     lines = []
     for name, row in spec.items():
         if "min" not in row and "max" not in row:
@@ -181,6 +182,11 @@ def wire_table(spec, base, doubled):
             cells.append("")
         else:
             cells.append(f"{at_doubled[2] - at_base[2]:+.3g}")
+        if at_doubled is None:
+            cells.append("")
+        else:
+            cells.append(("met" if at_doubled[2] >= 0 else "missed")
+                         + " (stretch)" * bool(row.get("stretch")))
         lines.append(cells)
     return lines
 
@@ -255,7 +261,8 @@ def main(argv=None):
             except StudyError as error:
                 print(f"note: {error}", file=sys.stderr)
         lines = wire_table(spec, read_values(args.base), doubled)
-        header = ["Row", "Limit", "Wire 0.15 fF", "Wire 0.30 fF", "Margin change"]
+        header = ["Row", "Limit", "Wire 0.15 fF", "Wire 0.30 fF", "Margin change",
+                  "At 0.30 fF"]
     else:
         lines = crossing_table(spec, STUDY / "crossings")
         header = ["Crossing", "Bench", "Row", "Figure", "Status"]

@@ -28,45 +28,46 @@ commit a260dc5. Both come from the schematic, and from the model fitted to
 it for the model bench's rows.
 
 The table below gives each binding and project row at its worst corner at
-either wire estimate, and the change of its margin. It is printed by
-``bench/study.py wires`` from the two runs' values.csv files. "not run"
-marks a row with no figure at 0.30 fF: the model bench printed no bandwidth
-at any corner because some target did not lock, and the logic and reset
-benches do not depend on wires.
+either wire estimate, the change of its margin, and whether it is met with
+the wires doubled. It is printed by ``bench/study.py wires`` from the two
+runs' values.csv files. "not run" marks a row with no figure at 0.30 fF. The
+model bench printed no bandwidth at any corner because some target did not
+lock, and the logic and reset benches do not depend on wires. At 0.15 fF
+bandwidth_low misses at ff and stands in signoff/pending (failure note 20).
 
-=========================  ==================  =============  ============  =============
-Row                        Limit               Wire 0.15 fF   Wire 0.30 fF  Margin change
-=========================  ==================  =============  ============  =============
-counter_top_frequency      ≤ 0 edges           0 (tt)         0 (tt)        +0
-carry_period               ≥ -0.5 %            -0.09194 (ss)  -0.1151 (ff)  -0.0232
-leaf_duty_systematic_low   ≥ 49 %              49.63 (ss)     49.85 (ss)    +0.221
-leaf_duty_systematic_high  ≤ 51 %              50.37 (ff)     50.48 (ff)    -0.109
-droop_overshoot            ≤ 1 %               0.8933 (tt)    0.8674 (ss)   +0.0259
-droop_losses               ≤ 0 events          0 (tt)         0 (tt)        +0
-retarget_overshoot         ≤ 1 %               0.5197 (tt)    0.2723 (ss)   +0.247
-ring_fmax                  ≥ 3 GHz             3.541 (ss)     3.084 (ss)    -0.457
-ring_fmin                  ≤ 1.5 GHz           1.168 (ff)     1.165 (ff)    +0.0029
-fine_span                  ≥ 1.5 coarse steps  2.118 (ss)     0.4503 (ss)   -1.67
-lock_frequency_error       ≤ 0.1 %             0.00287 (ss)   3.189 (tt)    -3.19
-lock_time                  ≤ 25 us             16.88 (tt)     76.84 (tt)    -60
+=========================  ==================  =============  ============  =============  ================
+Row                        Limit               Wire 0.15 fF   Wire 0.30 fF  Margin change  At 0.30 fF
+=========================  ==================  =============  ============  =============  ================
+counter_top_frequency      ≤ 0 edges           0 (tt)         0 (tt)        +0             met
+carry_period               ≥ -0.5 %            -0.09194 (ss)  -0.1151 (ff)  -0.0232        met
+leaf_duty_systematic_low   ≥ 49 %              49.63 (ss)     49.85 (ss)    +0.221         met
+leaf_duty_systematic_high  ≤ 51 %              50.37 (ff)     50.48 (ff)    -0.109         met
+droop_overshoot            ≤ 1 %               0.8933 (tt)    0.8674 (ss)   +0.0259        met
+droop_losses               ≤ 0 events          0 (tt)         0 (tt)        +0             met
+retarget_overshoot         ≤ 1 %               0.5197 (tt)    0.2723 (ss)   +0.247         met
+ring_fmax                  ≥ 3 GHz             3.541 (ss)     3.084 (ss)    -0.457         met
+ring_fmin                  ≤ 1.5 GHz           1.168 (ff)     1.165 (ff)    +0.0029        met
+fine_span                  ≥ 1.5 coarse steps  2.118 (ss)     0.4503 (ss)   -1.67          missed
+lock_frequency_error       ≤ 0.1 %             0.00287 (ss)   3.189 (tt)    -3.19          missed
+lock_time                  ≤ 25 us             16.88 (tt)     76.84 (tt)    -60            missed
 bandwidth_low              ≥ 0.5 MHz           0.4969 (ff)    not run
 bandwidth_high             ≤ 2 MHz             1.274 (ff)     not run
-transistor_lock_typical    ≤ 0 cycles          0 (tt)         0 (tt)        +0
-transistor_lock            ≤ 0 cycles          0 (tt)         0 (tt)        +0
-lock_count                 ≤ 0 cycles          0 (tt)         0 (tt)        +0
-lock_correction_sign       ≤ 0 cycles          0 (tt)         0 (tt)        +0
-model_agreement            ≤ 20 %              14.84 (tt)     19.3 (ff)     -4.46
-droop_stretch              ≥ 3 %               8.451 (ff)     8.462 (ff)    +0.0118
-droop_stretch_goal         ≥ 4 %               8.451 (ff)     8.462 (ff)    +0.0118
-duty_low                   ≥ 47 %              48.26 (ss)     48.34 (ss)    +0.0809
-duty_high                  ≤ 53 %              51.6 (tt)      51.83 (ss)    -0.233
-period_jitter              ≤ 1.2 ps            0.5898 (tt)    0.5835 (tt)   +0.0063
-accumulated_jitter         ≤ 2.5 ps            3.799 (tt)     3.716 (tt)    +0.0828
-power                      ≤ 3 mW              0.6861 (tt)    0.6914 (tt)   -0.00535
+transistor_lock_typical    ≤ 0 cycles          0 (tt)         0 (tt)        +0             met
+transistor_lock            ≤ 0 cycles          0 (tt)         0 (tt)        +0             met
+lock_count                 ≤ 0 cycles          0 (tt)         0 (tt)        +0             met
+lock_correction_sign       ≤ 0 cycles          0 (tt)         0 (tt)        +0             met
+model_agreement            ≤ 20 %              14.84 (tt)     19.3 (ff)     -4.46          met
+droop_stretch              ≥ 3 %               8.451 (ff)     8.462 (ff)    +0.0118        met
+droop_stretch_goal         ≥ 4 %               8.451 (ff)     8.462 (ff)    +0.0118        met (stretch)
+duty_low                   ≥ 47 %              48.26 (ss)     48.34 (ss)    +0.0809        met
+duty_high                  ≤ 53 %              51.6 (tt)      51.83 (ss)    -0.233         met
+period_jitter              ≤ 1.2 ps            0.5898 (tt)    0.5835 (tt)   +0.0063        met
+accumulated_jitter         ≤ 2.5 ps            3.799 (tt)     3.716 (tt)    +0.0828        missed (stretch)
+power                      ≤ 3 mW              0.6861 (tt)    0.6914 (tt)   -0.00535       met
 logic_bench_failures       ≤ 0 checks          0 (tt)         not run
 logic_bench_scenarios      ≥ 6 scenarios       17 (tt)        not run
 reset_unknown_outputs      ≤ 0 outputs         0 (tt)         not run
-=========================  ==================  =============  ============  =============
+=========================  ==================  =============  ============  =============  ================
 
 Three binding rows fail with the wires doubled, and they share one cause.
 The fine span falls to 0.45 of the largest coarse step at every corner

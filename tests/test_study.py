@@ -82,13 +82,21 @@ def test_wire_table_margin_change():
     base = {("low", "tt"): 5.2, ("low", "ss"): 3.5, ("high", "ff"): 1.2}
     doubled = {("low", "tt"): 4.6, ("low", "ss"): 3.1, ("high", "ff"): 1.1}
     lines = {line[0]: line for line in study.wire_table(spec, base, doubled)}
-    assert lines["low"][2:] == ["3.5 (ss)", "3.1 (ss)", "-0.4"]
-    assert lines["high"][2:] == ["1.2 (ff)", "1.1 (ff)", "+0.1"]
+    assert lines["low"][2:] == ["3.5 (ss)", "3.1 (ss)", "-0.4", "met"]
+    assert lines["high"][2:] == ["1.2 (ff)", "1.1 (ff)", "+0.1", "met"]
+
+
+@pytest.mark.parametrize("first, second", [(2.9, 3.2), (3.2, 2.9)])
+def test_wire_table_missed_at_doubled_wires(first, second):
+    # the worst corner decides, in either order of the corners
+    doubled = {("low", "tt"): first, ("low", "ss"): second}
+    lines = study.wire_table({"low": LOW}, {("low", "tt"): 5.0}, doubled)
+    assert lines[0][3:] == ["2.9 (tt)" if first < second else "2.9 (ss)", "-2.1", "missed"]
 
 
 def test_wire_table_row_not_run():
     lines = study.wire_table({"low": LOW}, {("low", "tt"): 5.0}, {})
-    assert lines == [["low", "≥ 3 GHz", "5 (tt)", "not run", ""]]
+    assert lines == [["low", "≥ 3 GHz", "5 (tt)", "not run", "", ""]]
 
 
 def test_jobs_cover_plans():
@@ -117,3 +125,9 @@ def test_rst_table_aligned():
     lines = study.rst_table(["A", "Bee"], [["long cell", "x"]])
     assert lines[0] == lines[2] == lines[-1] == "=========  ==="
     assert lines[3] == "long cell  x"
+
+
+def test_wire_table_stretch_row():
+    stretch = dict(HIGH, stretch=True)
+    lines = study.wire_table({"high": stretch}, {("high", "tt"): 1.4}, {("high", "tt"): 1.6})
+    assert lines[0][-1] == "missed (stretch)"
