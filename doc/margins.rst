@@ -78,9 +78,9 @@ beside such a carry then have no code that reaches them, and the model
 bench finds no lock at T = 403 and 512 at tt (error 3.19%, run length
 76.8 µs), locks late at T = 384 and 385 at ss (0.178%, 33.1 µs, codes
 beside the 47/48 carry) and finds no lock at T = 512 at ff (0.157%,
-65.8 µs, beside the 127/128 carry). No fix that keeps the other rows was found, so the bank
-holds these rows only while every bottom-plate net stays near its 0.15 fF
-estimate. The item stands in signoff/pending as bank_wires_doubled.
+65.8 µs, beside the 127/128 carry). No fix that keeps the other rows was
+found, so the bank holds these rows only while every bottom-plate net stays
+near its 0.15 fF estimate. The item stands in signoff/pending as bank_wires_doubled.
 
 The top frequency at ss falls from 3.54 to 3.08 GHz, 3% above its row, and
 3.0 GHz is then reached only at coarse code 0 (loop and spine benches at

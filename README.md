@@ -185,4 +185,4 @@ This version adds the wire study and the crossings (doc/margins.rst, make wire-s
 
 Everything of the specification that is not built yet stands in signoff/pending with its reason: the OpenROAD flow of the logic, the four planted faults and the datasheet.
 
-Four points are close to their limits and are watched. The model's droop runs at ff and T = 384 start on coarse code 189 and fine code 16 in the run of section 2, and a ring fit moved by under 0.05% once put them on code 190 and fine code 3, from which the recovery after a 4% droop carried once (doc/failures.rst note 26), so droop_losses has no margin in the design. The step agreement of the loop bench at typical, 14.8% against 20%, comes mostly from the model's lock four fine codes away from the transistor ring's (15 against 19.0). The logic bench's repeated calibration after a droop inside the trim window locks in 24.11 µs against 25 µs (model, logic bench scenario droop_in_trim, logic_tb.log of the rtl bench in the run of section 2). The top frequency at ss falls to 3.08 GHz with the wires doubled, so 3.0 GHz is then reached only at coarse code 0.
+Four points are close to their limits and are watched. The model's droop runs at ff and T = 384 start on coarse code 189 and fine code 16 in the run of section 2, and a ring fit moved by under 0.05% once put them on code 190 and fine code 3, from which the recovery after a 4% droop carried once (doc/failures.rst note 26), so droop_losses has no margin in the design. The step agreement of the loop bench at typical reads 14.8% against 20%: after the step the transistor loop gains ring phase about 19% faster than the model (0.238 against 0.199 ring cycles a reference cycle, step_response.txt of the loop bench), and the model locks four fine codes away from the transistor ring (15 against 19.0). The cause has not been found. The logic bench's repeated calibration after a droop inside the trim window locks in 24.11 µs against 25 µs (model, logic bench scenario droop_in_trim, logic_tb.log of the rtl bench in the run of section 2). The top frequency at ss falls to 3.08 GHz with the wires doubled, so 3.0 GHz is then reached only at coarse code 0.
