@@ -27,8 +27,6 @@ MARGIN   = 1.25         # on a fitted period estimate
 
 # pessimistic period bounds in ns, linear in the coarse code
 SLOW_T0, SLOW_SLOPE = 0.30, 0.0075
-# the bound's stretch for a ring slower than it, as at ss with the wires doubled
-SLOWER = 1.25
 FAST_T0, FAST_SLOPE = 0.12, 0.0026
 
 # reference and synchroniser runs
@@ -99,10 +97,6 @@ def ring_deck(corner, name, rows, supply, slow, fast):
     return "\n".join(lines) + "\n", starts, stop
 
 
-class ShortWindow(waves.WaveError):
-    """A setting's window, sized on the slow bound, holds too few edges."""
-
-
 def ring_periods(path, rows, starts, stop, supply, slow):
     """Mean period of each setting over its window, in seconds."""
     t, wave = waves.read_wrdata(path, ["osc"])
@@ -112,7 +106,7 @@ def ring_periods(path, rows, starts, stop, supply, slow):
     for (code, fine), begin, end in zip(rows, starts, ends):
         inside = rise[(rise > begin + SETTLE * slow(code, fine)) & (rise < end)]
         if len(inside) < 3:
-            raise ShortWindow(f"coarse {code} fine {fine}: {len(inside)} edges in its window")
+            raise waves.ShortWindow(f"coarse {code} fine {fine}: {len(inside)} edges in its window")
 
         # an even count of periods, because the prescaler's first stage
         # loads every other ring cycle differently
@@ -384,10 +378,10 @@ def measure(corner, folder, extra=()):
     # fit settings, then the held-out ones chosen from a first fit
     try:
         fit = run_ring(corner, folder, "ring_fit", FIT, vdd, slow_period, fast_period)
-    except ShortWindow as error:
-        print(f"note: ring_fit: {error}; run again with every window {SLOWER:g} times as long",
-              flush=True)
-        slower = lambda code, fine=0: SLOWER * slow_period(code, fine)
+    except waves.ShortWindow as error:
+        print(f"note: ring_fit: {error}; run again with every window "
+              f"{ring.SLOWER:g} times as long", flush=True)
+        slower = lambda code, fine=0: ring.SLOWER * slow_period(code, fine)
         fit = run_ring(corner, folder, "ring_fit", FIT, vdd, slower, fast_period)
     period = linear_fit(fit)
     estimate = lambda code, fine: MARGIN * period(code, fine)

@@ -54,10 +54,6 @@ def with_gate_dump(deck, name):
     return deck.replace(marker, f"wrdata {name}.gates.txt {vectors}\n{marker}")
 
 
-class TooFewPeriods(waves.WaveError):
-    """The windows around the carry hold too few leaf periods."""
-
-
 def shortest_pct(t, leaf, level, t_step, scale=1.0):
     """Shortest leaf period around the step against the shorter settled one.
 
@@ -71,7 +67,7 @@ def shortest_pct(t, leaf, level, t_step, scale=1.0):
     after = periods[starts > t_step + settle]
     around = periods[(starts > t_step - lead) & (starts < t_step + settle)]
     if len(before) < 3 or len(after) < 3 or len(around) < 1:
-        raise TooFewPeriods("too few leaf periods around the carry")
+        raise waves.ShortWindow("too few leaf periods around the carry")
     settled = min(np.mean(before), np.mean(after))
     return 100.0 * (np.min(around) / settled - 1.0)
 
@@ -149,7 +145,7 @@ def main():
             try:
                 value = shortest_pct(t, wave["leaf0"], corner.vdd / 2, scale * T_STEP, scale)
                 break
-            except TooFewPeriods:
+            except waves.ShortWindow:
                 if scale != 1.0:
                     raise
                 print(f"note: {name} has too few leaf periods in its windows, "

@@ -31,7 +31,8 @@ STEPS_CYCLE = 50
 # run only: slow for its dwell, fast for its time step
 SLOW_T0, SLOW_SLOPE = 0.30, 0.0075
 FAST_T0             = 0.12
-SLOWER              = 1.25    # for a ring slower still, as at ss with wires doubled
+SLOWER              = 1.25    # for a ring slower still, as at ss with wires doubled;
+                              # the block fit uses it too
 
 # every coarse bit alone, all open and all closed, and both fine ends
 PILOT = ([(0, 0), (0, 31)] + [(1 << bit, 0) for bit in range(8)]
@@ -161,10 +162,6 @@ def deck(corner, name, rows, starts, stop, step):
 # Measurement
 # ----------------------------------------------------------------------------
 
-class ShortWindow(waves.WaveError):
-    """A setting's window holds too few whole periods."""
-
-
 def measure(path, rows, settled, ends, vdd, periods=PERIODS):
     """Frequency of every setting from whole periods inside its window.
 
@@ -190,8 +187,8 @@ def measure(path, rows, settled, ends, vdd, periods=PERIODS):
             if best is None or (count, inside[0]) > (best[0], best[1][0]):
                 best = (count, inside)
         if best is None:
-            raise ShortWindow(f"code {row[0]} fine {row[1]}: fewer than "
-                                  f"{periods} whole periods in its window")
+            raise waves.ShortWindow(f"code {row[0]} fine {row[1]}: fewer than "
+                                    f"{periods} whole periods in its window")
         count, inside = best
         freq[row] = count / (inside[count] - inside[0])
     return freq
@@ -269,7 +266,7 @@ def main():
     step = min(STEP_MAX, FAST_T0 * 1e-9 / STEPS_CYCLE)
     try:
         pilot = simulate(corner, "pilot", PILOT, slow, step, 1)
-    except ShortWindow as error:
+    except waves.ShortWindow as error:
         print(f"note: pilot: {error}; run again with every setting held {SLOWER:g} times as long",
               flush=True)
         slow = {row: SLOWER * period for row, period in slow.items()}

@@ -16,6 +16,11 @@ class WaveError(ValueError):
     """A waveform file or signal that cannot be measured."""
 
 
+class ShortWindow(WaveError):
+    """A window sized on a predicted period holds too few periods, so the
+    run may be repeated with longer windows."""
+
+
 # ----------------------------------------------------------------------------
 # Reading wrdata files
 # ----------------------------------------------------------------------------

@@ -417,7 +417,7 @@ def test_carry_slow_ring_needs_the_stretched_windows():
     periods = [1.25e-9] * 13 + [1.1e-9] + [1.26e-9] * 12
     t, v = clock_with_periods(periods, start=0.9e-9)
     step = 0.9e-9 + 13 * 1.25e-9
-    with pytest.raises(carry.TooFewPeriods):
+    with pytest.raises(waves.ShortWindow):
         carry.shortest_pct(t[t < 12e-9], v[t < 12e-9], 0.5, 6e-9)
     value = carry.shortest_pct(t, v, 0.5, step, scale=carry.STRETCH)
     assert value == pytest.approx(100 * (1.1 / 1.25 - 1), abs=0.3)

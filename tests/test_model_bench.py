@@ -18,7 +18,7 @@ import modelrun  # noqa: E402
 import sim  # noqa: E402
 from loopmath import LoopError  # noqa: E402
 from modelrun import RunError  # noqa: E402
-from waves import WaveError  # noqa: E402
+from waves import ShortWindow, WaveError  # noqa: E402
 
 FREF = 250e6
 PERIOD_PS = 4000.0
@@ -459,7 +459,7 @@ def test_ring_periods_known_answer(tmp_path):
     periods = blocks.ring_periods(tmp_path / "osc.txt", rows, starts, stop, 0.7, slow)
     assert periods == pytest.approx(truth, rel=1e-4)
     fast = lambda code, fine: 5 * slow(code, fine)
-    with pytest.raises(blocks.ShortWindow):
+    with pytest.raises(ShortWindow):
         blocks.ring_periods(tmp_path / "osc.txt", rows, starts, stop, 0.7, fast)
 
 

@@ -11,7 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import ring  # noqa: E402
-from waves import WaveError  # noqa: E402
+from waves import ShortWindow, WaveError  # noqa: E402
 
 VDD = 0.7
 MID = VDD / 2
@@ -330,5 +330,5 @@ def test_measure_ring_slower_than_schedule_is_a_short_window(tmp_path):
     phase = ring_phase(time, starts[1:], [f / 4 for f in FREQUENCIES], 0.0)
     path = tmp_path / "ring0.ring.txt"
     write_ring(path, time, ring_signals(phase))
-    with pytest.raises(ring.ShortWindow):
+    with pytest.raises(ShortWindow):
         ring.measure(path, ROWS, settled, ends, VDD)
