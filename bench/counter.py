@@ -18,34 +18,7 @@ STOP = SKIP + 22 * 4 / 3.0e9
 
 
 def deck(corner):
-    coarse = " ".join(f"c{bit}" for bit in range(7, -1, -1))
-    fine = " ".join(f"f{unit}" for unit in range(30, -1, -1))
-    lines = ["counter bench, ring at its highest code",
-             corner.includes(),
-             "vdd vdd 0 {vdd}",
-             "* every switch open",
-             "vcode code 0 0"]
-    lines += [f"rc{bit} code c{bit} 500\ncwc{bit} c{bit} 0 {{wire_ff*1f*cap_scale}}" for bit in range(8)]
-    lines += [f"rf{unit} code f{unit} 1k\ncwf{unit} f{unit} 0 {{wire_ff*1f*cap_scale}}" for unit in range(31)]
-    lines += [f"xr {coarse} {fine} osc vdd 0 ring",
-              "xpre osc div4 vdd 0 prescaler",
-              "xcnt div4 g2 g1 g0 vdd 0 graycnt",
-              "* spine input stage as load",
-              "Nns1 s1 osc 0 0 nmos_rvt l=20n nfin=1",
-              "Nps1 s1 osc vdd vdd pmos_rvt l=20n nfin=2",
-              "Cs2 s1 0 {0.5f*cap_scale}",
-              "* synchroniser inputs as load, two transmission gates each",
-              "Cg2 g2 0 {0.2f*cap_scale}",
-              "Cg1 g1 0 {0.2f*cap_scale}",
-              "Cg0 g0 0 {0.2f*cap_scale}",
-              ".ic v(xr.n0)=0 v(xr.n1)={vdd}",
-              ".save v(osc) v(div4) v(g2) v(g1) v(g0)",
-              ".option klu",
-              f".tran 2.4e-12 {STOP:.3e} uic",
-              ".control", "run",
-              "wrdata counter.txt v(osc) v(div4) v(g2) v(g1) v(g0)",
-              "echo DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return sim.fill("counter.sp", {"tstop": f"{STOP:.3e}"}, corner=corner.includes())
 
 
 def count_check(t, wave, vdd):

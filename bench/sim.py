@@ -103,12 +103,71 @@ def finish(folder, name, process):
     return log
 
 
+# ----------------------------------------------------------------------------
+# Bench decks
+# ----------------------------------------------------------------------------
+# A deck under bench/ is a plain ngspice deck. The Python sets its .param
+# values and puts generated text in place of its .include lines of bare
+# NAME.spi files (corner.spi is the corner's header and netlist).
+
+BENCH = Path(__file__).resolve().parent
+PARAM = re.compile(r"^(\.param\s+(\w+)\s*=\s*)(\S+)[ \t]*$", re.MULTILINE)
+SLOT  = re.compile(r"^\.include\s+(\w+)\.spi[ \t]*$", re.MULTILINE)
+
+
+def fill(template, params=None, **slots):
+    """Deck text from bench/TEMPLATE with .param values and slots filled.
+
+    Every value and slot given must be in the deck exactly once, and every
+    slot in the deck must be given.
+    """
+    path = BENCH / template
+    if not path.is_file():
+        raise SimError(f"{path} is missing")
+    text = path.read_text()
+    params = params or {}
+
+    for key, value in params.items():
+        lines = [m for m in PARAM.finditer(text) if m.group(2) == key]
+        if len(lines) != 1:
+            raise SimError(f"{template}: .param {key} found {len(lines)} times")
+        line = lines[0]
+        text = text[:line.start(3)] + str(value) + text[line.end(3):]
+
+    named = [m.group(1) for m in SLOT.finditer(text)]
+    for key in slots:
+        if named.count(key) != 1:
+            raise SimError(f"{template}: slot {key}.spi found {named.count(key)} times")
+    missing = sorted(set(named) - set(slots))
+    if missing:
+        raise SimError(f"{template}: slot {missing[0]}.spi is not filled")
+    return SLOT.sub(lambda m: slots[m.group(1)].rstrip("\n"), text)
+
+
 TRAN = re.compile(r"^\.tran\s+(\S+)", re.MULTILINE)
 RETRIES = 3
 
 # solver failures that a slightly different step passes
 STALL = re.compile(r"timestep too small|singular matrix|simulation\(s\) aborted",
                    re.IGNORECASE)
+
+
+def shorter_step(deck):
+    """The deck with a 10% shorter .tran step, written inline or as a .param."""
+    found = TRAN.search(deck)
+    if not found:
+        raise SimError("the deck has no .tran line")
+    step = found.group(1)
+    if step.startswith("{") and step.endswith("}"):
+        key = step[1:-1]
+        lines = [m for m in PARAM.finditer(deck) if m.group(2) == key]
+        if len(lines) != 1:
+            raise SimError(f"the .tran step {step} is not one .param")
+        line = lines[0]
+        value = 0.9 * float(line.group(3))
+        return deck[:line.start(3)] + f"{value:.4e}" + deck[line.end(3):], value
+    value = 0.9 * float(step)
+    return TRAN.sub(f".tran {value:.4e}", deck, count=1), value
 
 
 def run(folder, name, deck):
@@ -125,9 +184,8 @@ def run(folder, name, deck):
         except SimError as error:
             if not STALL.search(str(error)) or attempt == RETRIES:
                 raise
-            step = float(TRAN.search(deck).group(1))
-            deck = TRAN.sub(f".tran {0.9 * step:.4e}", deck, count=1)
-            print(f"note: {name} stalled, run again with a {0.9 * step:.3e} s step", flush=True)
+            deck, step = shorter_step(deck)
+            print(f"note: {name} stalled, run again with a {step:.3e} s step", flush=True)
 
 
 def run_all(folder, decks):

@@ -500,6 +500,19 @@ def test_run_retries_a_stall_with_a_shorter_step(monkeypatch, failure):
     assert ".tran 2.9700e-12 1e-9" in decks[1]
 
 
+def test_run_retry_shortens_a_step_given_as_param(monkeypatch):
+    decks = fake_runs(monkeypatch, ["deck: 'timestep too small' in deck.log"])
+    deck = "title\n.param tstep=3.3e-12\n.tran {tstep} 1e-9 uic\n.end\n"
+    assert sim.run("folder", "deck", deck) == "DONE"
+    assert ".param tstep=2.9700e-12\n" in decks[1]
+    assert ".tran {tstep} 1e-9 uic" in decks[1]
+
+
+def test_run_retry_without_tran_fails():
+    with pytest.raises(SimError, match="no .tran"):
+        sim.shorter_step("title\n.op\n.end\n")
+
+
 def test_run_fails_at_once_on_another_error(monkeypatch):
     decks = fake_runs(monkeypatch, ["deck: 'unknown subckt' in deck.log"])
     with pytest.raises(SimError, match="unknown subckt"):
@@ -539,3 +552,55 @@ def test_model_period_sums_the_weights():
     assert loop.model_period(params, 0, 0) == pytest.approx(100e-12)
     assert loop.model_period(params, 5, 2) == pytest.approx(106e-12)
     assert loop.model_period(params, 128, 31) == pytest.approx(243.5e-12)
+
+
+# ----------------------------------------------------------------------------
+# Bench decks
+# ----------------------------------------------------------------------------
+
+DECK = """test deck
+.include corner.spi
+.param tstop=1e-9
+.param tstep=1e-12
+v1 a 0 1
+.include sources.spi
+.tran {tstep} {tstop}
+.end
+"""
+
+
+@pytest.fixture
+def template(tmp_path, monkeypatch):
+    monkeypatch.setattr(sim, "BENCH", tmp_path)
+    (tmp_path / "test.sp").write_text(DECK)
+    return "test.sp"
+
+
+def test_fill_sets_params_and_slots(template):
+    text = sim.fill(template, {"tstop": "2.5e-08"}, corner=".include /h.sp\n",
+                    sources="v2 b 0 0\nv3 c 0 0")
+    assert ".param tstop=2.5e-08\n" in text
+    assert ".param tstep=1e-12\n" in text
+    assert "v1 a 0 1\nv2 b 0 0\nv3 c 0 0\n.tran" in text
+    assert text.startswith("test deck\n.include /h.sp\n.param tstop")
+    assert ".spi" not in text
+
+
+def test_fill_unknown_param_fails(template):
+    with pytest.raises(SimError, match="tstart"):
+        sim.fill(template, {"tstart": 1}, corner="", sources="")
+
+
+def test_fill_slot_left_empty_fails(template):
+    with pytest.raises(SimError, match="sources"):
+        sim.fill(template, corner="")
+
+
+def test_fill_unknown_slot_fails(template):
+    with pytest.raises(SimError, match="drive"):
+        sim.fill(template, corner="", sources="", drive="")
+
+
+def test_fill_missing_deck_fails(template):
+    with pytest.raises(SimError, match="missing"):
+        sim.fill("nodeck.sp", corner="")

@@ -1,0 +1,121 @@
+counter bench, ring at its highest code
+* ----------------------------------------------------------------------------
+* counter.sp  Prescaler and Gray counter at the ring's top code
+* ----------------------------------------------------------------------------
+
+.include corner.spi
+
+* stop time, set by counter.py
+.param tstop=3.133e-08
+
+vdd vdd 0 {vdd}
+
+* every switch open
+vcode code 0 0
+rc0 code c0 500
+cwc0 c0 0 {wire_ff*1f*cap_scale}
+rc1 code c1 500
+cwc1 c1 0 {wire_ff*1f*cap_scale}
+rc2 code c2 500
+cwc2 c2 0 {wire_ff*1f*cap_scale}
+rc3 code c3 500
+cwc3 c3 0 {wire_ff*1f*cap_scale}
+rc4 code c4 500
+cwc4 c4 0 {wire_ff*1f*cap_scale}
+rc5 code c5 500
+cwc5 c5 0 {wire_ff*1f*cap_scale}
+rc6 code c6 500
+cwc6 c6 0 {wire_ff*1f*cap_scale}
+rc7 code c7 500
+cwc7 c7 0 {wire_ff*1f*cap_scale}
+rf0 code f0 1k
+cwf0 f0 0 {wire_ff*1f*cap_scale}
+rf1 code f1 1k
+cwf1 f1 0 {wire_ff*1f*cap_scale}
+rf2 code f2 1k
+cwf2 f2 0 {wire_ff*1f*cap_scale}
+rf3 code f3 1k
+cwf3 f3 0 {wire_ff*1f*cap_scale}
+rf4 code f4 1k
+cwf4 f4 0 {wire_ff*1f*cap_scale}
+rf5 code f5 1k
+cwf5 f5 0 {wire_ff*1f*cap_scale}
+rf6 code f6 1k
+cwf6 f6 0 {wire_ff*1f*cap_scale}
+rf7 code f7 1k
+cwf7 f7 0 {wire_ff*1f*cap_scale}
+rf8 code f8 1k
+cwf8 f8 0 {wire_ff*1f*cap_scale}
+rf9 code f9 1k
+cwf9 f9 0 {wire_ff*1f*cap_scale}
+rf10 code f10 1k
+cwf10 f10 0 {wire_ff*1f*cap_scale}
+rf11 code f11 1k
+cwf11 f11 0 {wire_ff*1f*cap_scale}
+rf12 code f12 1k
+cwf12 f12 0 {wire_ff*1f*cap_scale}
+rf13 code f13 1k
+cwf13 f13 0 {wire_ff*1f*cap_scale}
+rf14 code f14 1k
+cwf14 f14 0 {wire_ff*1f*cap_scale}
+rf15 code f15 1k
+cwf15 f15 0 {wire_ff*1f*cap_scale}
+rf16 code f16 1k
+cwf16 f16 0 {wire_ff*1f*cap_scale}
+rf17 code f17 1k
+cwf17 f17 0 {wire_ff*1f*cap_scale}
+rf18 code f18 1k
+cwf18 f18 0 {wire_ff*1f*cap_scale}
+rf19 code f19 1k
+cwf19 f19 0 {wire_ff*1f*cap_scale}
+rf20 code f20 1k
+cwf20 f20 0 {wire_ff*1f*cap_scale}
+rf21 code f21 1k
+cwf21 f21 0 {wire_ff*1f*cap_scale}
+rf22 code f22 1k
+cwf22 f22 0 {wire_ff*1f*cap_scale}
+rf23 code f23 1k
+cwf23 f23 0 {wire_ff*1f*cap_scale}
+rf24 code f24 1k
+cwf24 f24 0 {wire_ff*1f*cap_scale}
+rf25 code f25 1k
+cwf25 f25 0 {wire_ff*1f*cap_scale}
+rf26 code f26 1k
+cwf26 f26 0 {wire_ff*1f*cap_scale}
+rf27 code f27 1k
+cwf27 f27 0 {wire_ff*1f*cap_scale}
+rf28 code f28 1k
+cwf28 f28 0 {wire_ff*1f*cap_scale}
+rf29 code f29 1k
+cwf29 f29 0 {wire_ff*1f*cap_scale}
+rf30 code f30 1k
+cwf30 f30 0 {wire_ff*1f*cap_scale}
+
+* ring, prescaler and counter
+xr c7 c6 c5 c4 c3 c2 c1 c0
++ f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
++ osc vdd 0 ring
+xpre osc div4 vdd 0 prescaler
+xcnt div4 g2 g1 g0 vdd 0 graycnt
+
+* spine input stage as load
+Nns1 s1 osc 0 0 nmos_rvt l=20n nfin=1
+Nps1 s1 osc vdd vdd pmos_rvt l=20n nfin=2
+Cs2 s1 0 {0.5f*cap_scale}
+
+* synchroniser inputs as load, two transmission gates each
+Cg2 g2 0 {0.2f*cap_scale}
+Cg1 g1 0 {0.2f*cap_scale}
+Cg0 g0 0 {0.2f*cap_scale}
+
+.ic v(xr.n0)=0 v(xr.n1)={vdd}
+.save v(osc) v(div4) v(g2) v(g1) v(g0)
+.option klu
+.tran 2.4e-12 {tstop} uic
+
+.control
+run
+wrdata counter.txt v(osc) v(div4) v(g2) v(g1) v(g0)
+echo DONE
+.endc
+.end
