@@ -107,16 +107,18 @@ def finish(folder, name, process):
 # Bench decks
 # ----------------------------------------------------------------------------
 # A deck under bench/ is a plain ngspice deck. The Python sets its .param
-# values and puts generated text in place of its .include lines of bare
-# NAME.spi files (corner.spi is the corner's header and netlist).
+# values and the control variables of its set lines (output names), and puts
+# generated text in place of its .include lines of bare NAME.spi files
+# (corner.spi is the corner's header and netlist).
 
 BENCH = Path(__file__).resolve().parent
 PARAM = re.compile(r"^(\.param\s+(\w+)\s*=\s*)(\S+)[ \t]*$", re.MULTILINE)
+VALUE = re.compile(r"^((?:\.param|set)\s+(\w+)\s*=\s*)(\S+)[ \t]*$", re.MULTILINE)
 SLOT  = re.compile(r"^\.include\s+(\w+)\.spi[ \t]*$", re.MULTILINE)
 
 
 def fill(template, params=None, **slots):
-    """Deck text from bench/TEMPLATE with .param values and slots filled.
+    """Deck text from bench/TEMPLATE with values and slots filled.
 
     Every value and slot given must be in the deck exactly once, and every
     slot in the deck must be given.
@@ -128,9 +130,9 @@ def fill(template, params=None, **slots):
     params = params or {}
 
     for key, value in params.items():
-        lines = [m for m in PARAM.finditer(text) if m.group(2) == key]
+        lines = [m for m in VALUE.finditer(text) if m.group(2) == key]
         if len(lines) != 1:
-            raise SimError(f"{template}: .param {key} found {len(lines)} times")
+            raise SimError(f"{template}: value {key} found {len(lines)} times")
         line = lines[0]
         text = text[:line.start(3)] + str(value) + text[line.end(3):]
 

@@ -565,6 +565,11 @@ DECK = """test deck
 v1 a 0 1
 .include sources.spi
 .tran {tstep} {tstop}
+.control
+set run = test
+run
+wrdata {$run}.txt v(a)
+.endc
 .end
 """
 
@@ -577,12 +582,13 @@ def template(tmp_path, monkeypatch):
 
 
 def test_fill_sets_params_and_slots(template):
-    text = sim.fill(template, {"tstop": "2.5e-08"}, corner=".include /h.sp\n",
+    text = sim.fill(template, {"tstop": "2.5e-08", "run": "ring_3"}, corner=".include /h.sp\n",
                     sources="v2 b 0 0\nv3 c 0 0")
     assert ".param tstop=2.5e-08\n" in text
     assert ".param tstep=1e-12\n" in text
     assert "v1 a 0 1\nv2 b 0 0\nv3 c 0 0\n.tran" in text
     assert text.startswith("test deck\n.include /h.sp\n.param tstop")
+    assert "set run = ring_3\n" in text
     assert ".spi" not in text
 
 
