@@ -44,8 +44,8 @@ PILOT = ([(0, 0), (0, 31)] + [(1 << bit, 0) for bit in range(8)]
 # ----------------------------------------------------------------------------
 
 
-# ring loads, shared with the block measurements; the spine's second stage
-# follows analog/spine.sp
+# ring loads, shared with the block measurements and written out in
+# ring_codes.sp; the spine's second stage follows analog/spine.sp
 LOADS = ["* loads: prescaler and the spine's first two stages",
          "xpre osc div4 vdd 0 prescaler",
          "Nns1 s1 osc 0 0 nmos_rvt l=20n nfin=1",
@@ -127,35 +127,16 @@ def split(rows, parts, cost=None):
 # ----------------------------------------------------------------------------
 
 def deck(corner, name, rows, starts, stop, step):
+    """The ring_codes.sp deck through the settings rows, each from its start."""
     vdd = corner.vdd
-    lines = [f"ring bench, codes {rows[0][0]} to {rows[-1][0]}",
-             corner.includes(),
-             "vdd vdd 0 {vdd}"]
-
-    # code lines, 20 ps edges through 500 ohm
+    sources = {}
     for bit in range(8):
         levels = [(code >> bit) & 1 for code, _ in rows]
-        lines.append(f"vc{bit} cs{bit} 0 {sim.code_wave(levels, starts, vdd)}")
-        lines.append(f"rc{bit} cs{bit} c{bit} 500")
-        lines.append(f"cwc{bit} c{bit} 0 {{wire_ff*1f*cap_scale}}")
+        sources[f"coarse{bit}"] = f"vc{bit} cs{bit} 0 {sim.code_wave(levels, starts, vdd)}"
     levels = [1 if fine else 0 for _, fine in rows]
-    lines.append(f"vf fs 0 {sim.code_wave(levels, starts, vdd)}")
-    for unit in range(31):
-        lines.append(f"rf{unit} fs f{unit} 1k")
-        lines.append(f"cwf{unit} f{unit} 0 {{wire_ff*1f*cap_scale}}")
-
-    coarse = " ".join(f"c{bit}" for bit in range(7, -1, -1))
-    fine = " ".join(f"f{unit}" for unit in range(30, -1, -1))
-    vectors = " ".join(["v(osc)"] + [f"v(xr.{node})" for node in SIGNALS[1:]])
-    lines += [f"xr {coarse} {fine} osc vdd 0 ring"] + LOADS
-    lines += [".ic v(xr.n0)=0 v(xr.n1)={vdd}",
-              f".save {vectors}",
-              ".option klu",
-              f".tran {step:.4e} {stop:.4e} uic",
-              ".control", "set wr_singlescale", "run",
-              f"wrdata {name}.ring.txt {vectors}",
-              "echo DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    sources["fine"] = f"vf fs 0 {sim.code_wave(levels, starts, vdd)}"
+    values = {"tstep": f"{step:.4e}", "tstop": f"{stop:.4e}", "run": name}
+    return sim.fill("ring_codes.sp", values, corner=corner.includes(), **sources)
 
 
 # ----------------------------------------------------------------------------

@@ -20,47 +20,27 @@ LEAVES = [f"leaf{index}" for index in range(16)]
 
 def ring_deck(corner, name, code, fine, supply="dc {vdd}", stop=SEARCH_STOP, drive=None,
               seed=None):
-    """Ring, spine, leaves and prescaler on one supply.
+    """Ring, spine, leaves and prescaler on one supply, from tune_ring.sp.
 
     The coarse code is held by sources unless drive gives the lines that
     make nets c7..c0 instead. The run writes osc, leaf0, leaf15 and fab to
     name.txt and every leaf to name.leaves.txt. With a seed, every clock-path
     device draws its threshold offset from it.
     """
-    coarse = " ".join(f"c{bit}" for bit in range(7, -1, -1))
-    units = " ".join(f"f{unit}" for unit in range(30, -1, -1))
-    leaves = " ".join(f"leaf{index}" for index in range(15, -1, -1))
-    lines = [f"ring and spine, coarse {code} fine {fine}",
-             corner.includes(seed=seed),
-             f"vfab fab 0 {supply}",
-             "* code lines from a quiet supply, with their wire",
-             "vdd vdd 0 {vdd}"]
+    coarse = []
     for bit in range(8):
+        wire = f"cwc{bit} c{bit} 0 {{wire_ff*1f*cap_scale}}"
         if drive is None:
             level = "{vdd}" if (code >> bit) & 1 else "0"
-            lines.append(f"vc{bit} cs{bit} 0 {level}\nrc{bit} cs{bit} c{bit} 500")
-        lines.append(f"cwc{bit} c{bit} 0 {{wire_ff*1f*cap_scale}}")
-    lines += drive or []
-    for unit in range(31):
-        level = "{vdd}" if unit < fine else "0"
-        lines.append(f"vf{unit} fs{unit} 0 {level}\nrf{unit} fs{unit} f{unit} 1k")
-        lines.append(f"cwf{unit} f{unit} 0 {{wire_ff*1f*cap_scale}}")
-    lines += [f"xr {coarse} {units} osc fab 0 ring",
-              f"xs osc {leaves} fab 0 spine",
-              "xpre osc div4 fab 0 prescaler"]
-    lines += [f"cl{index} leaf{index} 0 {{leaf_ff*1f*cap_scale}}" for index in range(16)]
-    probes = " ".join(f"v({net})" for net in PROBES)
-    every_leaf = " ".join(f"v({net})" for net in LEAVES)
-    saved = " ".join(f"v({net})" for net in ["osc", *LEAVES, "fab"])
-    lines += [".ic v(xr.n0)=0 v(xr.n1)={vdd}",
-              f".save {saved}",
-              ".option klu",
-              f".tran 3.3e-12 {stop:.4e} uic",
-              ".control", "run",
-              f"wrdata {name}.txt {probes}",
-              f"wrdata {name}.leaves.txt {every_leaf}",
-              "echo DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+            coarse += [f"vc{bit} cs{bit} 0 {level}", f"rc{bit} cs{bit} c{bit} 500", wire]
+        else:
+            coarse.append(wire)
+    coarse += drive or []
+
+    values = {"tstop": f"{stop:.4e}", "run": name}
+    values.update({f"fine{unit}": "{vdd}" if unit < fine else "0" for unit in range(31)})
+    return sim.fill("tune_ring.sp", values, corner=corner.includes(seed=seed),
+                    supply=f"vfab fab 0 {supply}", coarse="\n".join(coarse))
 
 
 def leaf_frequency(corner, name, start=1.5e-9):

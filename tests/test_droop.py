@@ -202,9 +202,11 @@ def test_ring_deck_writes_every_leaf():
     class Corner:
         def includes(self, *extra, seed=None):
             return "* includes"
-    deck = tune.ring_deck(Corner(), "run", 31, 16)
+    deck = tune.ring_deck(Corner(), "droop", 31, 16)
+    lines = deck.splitlines()
     leaves = " ".join(f"v(leaf{index})" for index in range(16))
-    assert f"wrdata run.leaves.txt {leaves}" in deck
-    assert "wrdata run.txt v(osc) v(leaf0) v(leaf15) v(fab)" in deck
+    assert "set run = droop" in lines
+    assert f"wrdata {{$run}}.leaves.txt {leaves}" in lines
+    assert "wrdata {$run}.txt v(osc) v(leaf0) v(leaf15) v(fab)" in lines
     saved = next(line for line in deck.splitlines() if line.startswith(".save"))
     assert all(f"v(leaf{index})" in saved.split() for index in range(16))

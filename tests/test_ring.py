@@ -310,9 +310,12 @@ def test_deck_writes_every_signal_and_step():
     lines = text.splitlines()
 
     write = [line for line in lines if line.startswith("wrdata")]
-    assert write == ["wrdata ring3.ring.txt v(osc) v(xr.n0) v(xr.n1) v(xr.n2) v(xr.n3) v(xr.n4)"]
+    assert write == ["wrdata {$run}.ring.txt v(osc) v(xr.n0) v(xr.n1) v(xr.n2) v(xr.n3) v(xr.n4)"]
+    assert "set run = ring3" in lines
     assert lines.index("set wr_singlescale") < lines.index("run")
-    assert f".tran 3.3000e-12 {ends[-1]:.4e} uic" in lines
+    assert ".param tstep=3.3000e-12" in lines
+    assert f".param tstop={ends[-1]:.4e}" in lines
+    assert ".tran {tstep} {tstop} uic" in lines
 
     # bit 0 rises with the third setting, the fine line with the second
     bit0 = next(line for line in lines if line.startswith("vc0 "))
@@ -320,6 +323,16 @@ def test_deck_writes_every_signal_and_step():
     fine = next(line for line in lines if line.startswith("vf "))
     assert f"{starts[1]:.6e} 0 {starts[1] + 20e-12:.6e} 0.7" in fine
     assert f"{starts[2]:.6e} 0.7 {starts[2] + 20e-12:.6e} 0" in fine
+
+
+def test_deck_loads_match_block_loads():
+    # the block measurements load the ring with ring.LOADS
+    corner = SimpleNamespace(vdd=VDD, includes=lambda *extra: "* includes")
+    rows = [(0, 0), (255, 31)]
+    starts, _, ends = ring.schedule(rows, predicted(rows, 200e-12))
+    lines = ring.deck(corner, "ring0", rows, starts, ends[-1], 3.3e-12).splitlines()
+    first = lines.index(ring.LOADS[0])
+    assert lines[first:first + len(ring.LOADS)] == ring.LOADS
 
 
 def test_measure_ring_slower_than_schedule_is_a_short_window(tmp_path):

@@ -169,10 +169,12 @@ def corner(tmp_path, **extra):
 def test_seed_deck_draws_offsets_from_its_seed(tmp_path):
     deck = spine.seed_deck(corner(tmp_path), "seed7", 31, 7)
     lines = deck.splitlines()
-    assert lines[1] == ".option seed=7"
+    first = next(line for line in lines[1:] if line and not line.startswith("*"))
+    assert first == ".option seed=7"
     assert ".param mismatch=1" in lines
     assert ".param mismatch=0" not in lines
-    assert f".tran 3.3e-12 {spine.T_END:.4e} uic" in lines
+    assert f".param tstop={spine.T_END:.4e}" in lines
+    assert ".tran 3.3e-12 {tstop} uic" in lines
     assert lines.index(".option seed=7") < lines.index(f".include {tmp_path / 'header.spice'}")
 
 

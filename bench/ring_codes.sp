@@ -1,0 +1,131 @@
+ring bench over a schedule of codes
+* ----------------------------------------------------------------------------
+* ring_codes.sp  Ring and its loads through a schedule of codes
+* ----------------------------------------------------------------------------
+
+.include corner.spi
+
+* step and stop time, set from the schedule
+.param tstep=3.3000e-12
+.param tstop=2.0000e-08
+
+vdd vdd 0 {vdd}
+
+* code lines, 20 ps edges through 500 ohm
+.include coarse0.spi
+rc0 cs0 c0 500
+cwc0 c0 0 {wire_ff*1f*cap_scale}
+.include coarse1.spi
+rc1 cs1 c1 500
+cwc1 c1 0 {wire_ff*1f*cap_scale}
+.include coarse2.spi
+rc2 cs2 c2 500
+cwc2 c2 0 {wire_ff*1f*cap_scale}
+.include coarse3.spi
+rc3 cs3 c3 500
+cwc3 c3 0 {wire_ff*1f*cap_scale}
+.include coarse4.spi
+rc4 cs4 c4 500
+cwc4 c4 0 {wire_ff*1f*cap_scale}
+.include coarse5.spi
+rc5 cs5 c5 500
+cwc5 c5 0 {wire_ff*1f*cap_scale}
+.include coarse6.spi
+rc6 cs6 c6 500
+cwc6 c6 0 {wire_ff*1f*cap_scale}
+.include coarse7.spi
+rc7 cs7 c7 500
+cwc7 c7 0 {wire_ff*1f*cap_scale}
+
+* one line drives every fine unit
+.include fine.spi
+rf0 fs f0 1k
+cwf0 f0 0 {wire_ff*1f*cap_scale}
+rf1 fs f1 1k
+cwf1 f1 0 {wire_ff*1f*cap_scale}
+rf2 fs f2 1k
+cwf2 f2 0 {wire_ff*1f*cap_scale}
+rf3 fs f3 1k
+cwf3 f3 0 {wire_ff*1f*cap_scale}
+rf4 fs f4 1k
+cwf4 f4 0 {wire_ff*1f*cap_scale}
+rf5 fs f5 1k
+cwf5 f5 0 {wire_ff*1f*cap_scale}
+rf6 fs f6 1k
+cwf6 f6 0 {wire_ff*1f*cap_scale}
+rf7 fs f7 1k
+cwf7 f7 0 {wire_ff*1f*cap_scale}
+rf8 fs f8 1k
+cwf8 f8 0 {wire_ff*1f*cap_scale}
+rf9 fs f9 1k
+cwf9 f9 0 {wire_ff*1f*cap_scale}
+rf10 fs f10 1k
+cwf10 f10 0 {wire_ff*1f*cap_scale}
+rf11 fs f11 1k
+cwf11 f11 0 {wire_ff*1f*cap_scale}
+rf12 fs f12 1k
+cwf12 f12 0 {wire_ff*1f*cap_scale}
+rf13 fs f13 1k
+cwf13 f13 0 {wire_ff*1f*cap_scale}
+rf14 fs f14 1k
+cwf14 f14 0 {wire_ff*1f*cap_scale}
+rf15 fs f15 1k
+cwf15 f15 0 {wire_ff*1f*cap_scale}
+rf16 fs f16 1k
+cwf16 f16 0 {wire_ff*1f*cap_scale}
+rf17 fs f17 1k
+cwf17 f17 0 {wire_ff*1f*cap_scale}
+rf18 fs f18 1k
+cwf18 f18 0 {wire_ff*1f*cap_scale}
+rf19 fs f19 1k
+cwf19 f19 0 {wire_ff*1f*cap_scale}
+rf20 fs f20 1k
+cwf20 f20 0 {wire_ff*1f*cap_scale}
+rf21 fs f21 1k
+cwf21 f21 0 {wire_ff*1f*cap_scale}
+rf22 fs f22 1k
+cwf22 f22 0 {wire_ff*1f*cap_scale}
+rf23 fs f23 1k
+cwf23 f23 0 {wire_ff*1f*cap_scale}
+rf24 fs f24 1k
+cwf24 f24 0 {wire_ff*1f*cap_scale}
+rf25 fs f25 1k
+cwf25 f25 0 {wire_ff*1f*cap_scale}
+rf26 fs f26 1k
+cwf26 f26 0 {wire_ff*1f*cap_scale}
+rf27 fs f27 1k
+cwf27 f27 0 {wire_ff*1f*cap_scale}
+rf28 fs f28 1k
+cwf28 f28 0 {wire_ff*1f*cap_scale}
+rf29 fs f29 1k
+cwf29 f29 0 {wire_ff*1f*cap_scale}
+rf30 fs f30 1k
+cwf30 f30 0 {wire_ff*1f*cap_scale}
+
+xr c7 c6 c5 c4 c3 c2 c1 c0
++ f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
++ osc vdd 0 ring
+
+* loads: prescaler and the spine's first two stages
+xpre osc div4 vdd 0 prescaler
+Nns1 s1 osc 0 0 nmos_rvt l=20n nfin=1
+Nps1 s1 osc vdd vdd pmos_rvt l=20n nfin=2
+Nns2 s2 s1 0 0 nmos_rvt l=20n nfin=3
+Nps2 s2 s1 vdd vdd pmos_rvt l=20n nfin=9
+Cws1 s1 0 {wire_ff*1f*cap_scale}
+* gate of the spine's third stage, 36 fins
+Cs3 s2 0 {2f*cap_scale}
+
+.ic v(xr.n0)=0 v(xr.n1)={vdd}
+.save v(osc) v(xr.n0) v(xr.n1) v(xr.n2) v(xr.n3) v(xr.n4)
+.option klu
+.tran {tstep} {tstop} uic
+
+.control
+set wr_singlescale
+set run = ring
+run
+wrdata {$run}.ring.txt v(osc) v(xr.n0) v(xr.n1) v(xr.n2) v(xr.n3) v(xr.n4)
+echo DONE
+.endc
+.end
