@@ -20,9 +20,8 @@ import tune
 import waves
 
 TARGET      = 3.0e9
-FINE        = 16
+FINE        = 16            # written out in jitter_ring.sp
 TARGET_WORD = 768
-STEP        = 1.65e-12      # 200 steps a period, see the kick runs below
 SETTLE      = 2.0e-9
 TIMING_FROM = 4.0e-9         # the period still creeps up by 0.1 ps before this
 TIMING_PERIODS = 8
@@ -227,41 +226,23 @@ def ring_deck(corner, name, code, stop, saves, ic, kicks=(), power=False):
     time, charge). The ring takes its supply through a 0 V source from the
     fabric supply, so its current can be read.
     """
-    lines = [f"jitter bench, coarse {code} fine {FINE}",
-             corner.includes(),
-             "vfab fab 0 dc {vdd}",
-             "vring fab rvdd 0",
-             "* code lines from a quiet supply, with their wire"]
-    for bit in range(8):
-        level = "{vdd}" if (code >> bit) & 1 else "0"
-        lines += [f"vc{bit} cs{bit} 0 {level}", f"rc{bit} cs{bit} c{bit} 500",
-                  f"cwc{bit} c{bit} 0 {{wire_ff*1f*cap_scale}}"]
-    for unit in range(31):
-        level = "{vdd}" if unit < FINE else "0"
-        lines += [f"vf{unit} fs{unit} 0 {level}", f"rf{unit} fs{unit} f{unit} 1k",
-                  f"cwf{unit} f{unit} 0 {{wire_ff*1f*cap_scale}}"]
-    lines += [f"xr {' '.join(RING_CONNECTIONS)} ring",
-              f"xs {' '.join(SPINE_CONNECTIONS)} spine",
-              "xpre osc div4 fab 0 prescaler"]
-    lines += [f"cl{index} leaf{index} 0 {{leaf_ff*1f*cap_scale}}" for index in range(16)]
-
     by_node = {}
     for node, when, charge in kicks:
         by_node.setdefault((node, charge), []).append(when)
-    lines += [kick_source(f"ik{index}", node, times, charge)
-              for index, ((node, charge), times) in enumerate(by_node.items())]
+    sources = [kick_source(f"ik{index}", node, times, charge)
+               for index, ((node, charge), times) in enumerate(by_node.items())]
 
     vectors = [f"v({net})" for net in saves]
     if power:
         vectors.append("i(vring)")
-    lines += [f".ic v({ic[0]})=0 v({ic[1]})={{vdd}}",
-              f".save {' '.join(vectors)}",
-              ".option klu",
-              f".tran {STEP:.3e} {stop:.4e} uic",
-              ".control", "run", "set wr_singlescale",
-              f"wrdata {name}.txt {' '.join(vectors)}",
-              "echo DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    values = {f"code{bit}": "{vdd}" if (code >> bit) & 1 else "0" for bit in range(8)}
+    values.update({"tstop": f"{stop:.4e}", "run": name})
+    return sim.fill("jitter_ring.sp", values,
+                    corner=corner.includes(),
+                    kicks="\n".join(sources),
+                    ic=f".ic v({ic[0]})=0 v({ic[1]})={{vdd}}",
+                    save=f".save {' '.join(vectors)}",
+                    write=f"wrdata {{$run}}.txt {' '.join(vectors)}")
 
 
 # ----------------------------------------------------------------------------
@@ -476,13 +457,8 @@ def bias_phases(timing, group, path):
 
 def noise_deck(corner, name, entries):
     """Every device alone on DC sources, its drain current read by a 0 V
-    source into a 1 ohm CCVS, and one noise analysis per device.
-
-    KLU breaks .noise, so the deck keeps the default solver.
-    """
-    lines = [f"jitter bench, device noise {name}", corner.includes(),
-             "vin in 0 dc 0 ac 1"]
-    control = []
+    source into a 1 ohm CCVS, and one noise analysis per device."""
+    lines, analyses = [], []
     for index, (group, volts) in enumerate(entries):
         drain, gate, source, bulk = group.terminals
         nodes = []
@@ -497,12 +473,14 @@ def noise_deck(corner, name, entries):
         lines.append(f"vi{index} d{index}s d{index} 0")
         lines.append(f"N{index} {' '.join(nodes)} {group.model} l={group.length} nfin={group.fins}")
         lines.append(f"h{index} o{index} 0 vi{index} 1")
-        control.append(f"noise v(o{index}) vin dec {NOISE_PER_DEC} "
-                       f"{NOISE_START:.0e} {NOISE_STOP:.0e}")
+        analyses.append(f"noise v(o{index}) vin dec {NOISE_PER_DEC} "
+                        f"{NOISE_START:.0e} {NOISE_STOP:.0e}")
     spectra = " ".join(f"noise{2 * index + 1}.onoise_spectrum" for index in range(len(entries)))
-    lines += [".control", *control, "set wr_singlescale", f"wrdata {name}.txt {spectra}",
-              "echo DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return sim.fill("jitter_noise.sp", {"run": name},
+                    corner=corner.includes(),
+                    devices="\n".join(lines),
+                    analyses="\n".join(analyses),
+                    write=f"wrdata {{$run}}.txt {spectra}")
 
 
 def device_noise(corner, path, timing, t, wave):

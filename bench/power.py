@@ -40,14 +40,10 @@ BLOCKS = {"ring":              "ring",
           "refrx":             "sync"}
 SUPPLIES = ["ring", "bankdrv", "spine", "counter", "sync"]
 
-# a kit cell input stands in for the logic's flop on each count_gray bit
-GRAY_LOAD = "INVx1_ASAP7_75t_R"
-
+# columns of power.txt, as the wrdata line of power_top.sp writes them
 VOLTAGES = ["osc", "leaf0", "clk_ref", "div4", "g2", "g1", "g0", "cg2", "cg1", "cg0"]
 CURRENTS = ["total"] + SUPPLIES
 COLUMNS  = VOLTAGES + CURRENTS
-PROBES   = {"osc": "xdut.osc", "div4": "xdut.div4",
-            "g2": "xdut.g2", "g1": "xdut.g1", "g0": "xdut.g0"}
 
 
 # ----------------------------------------------------------------------------
@@ -132,47 +128,24 @@ def deck(corner, code, fine, top_text):
     ports, top = split_supplies(top_text)
     nets = {"vss": "0"}
     nets.update({f"vdd_{block}": f"vdd_{block}" for block in SUPPLIES})
+    dut = "xdut " + " ".join(nets.get(port, port) for port in ports) + " clockgen_power"
 
-    lines = [f"power bench, clock generator at coarse {code} fine {fine}",
-             corner.includes(),
-             top,
-             "",
-             "* one supply, a sense source for each block",
-             "vdd vdd 0 {vdd}"]
-    lines += [f"vs_{block} vdd vdd_{block} 0" for block in SUPPLIES]
-    lines += ["",
-              "* reference through 100 ohm and 30 fF, 40 ps edges",
-              f"vref refs 0 pulse(0 {{vdd}} {REF_DELAY:.4e} 40p 40p "
-              f"{period / 2 - 40e-12:.6e} {period:.6e})",
-              "rref refs ref_in 100",
-              "cref ref_in 0 30f",
-              "",
-              "* codes as the logic holds them, active low, from a quiet supply",
-              "vquiet quiet 0 {vdd}"]
+    codes = []
     for bit in range(8):
         level = "0" if (code >> bit) & 1 else "quiet"
-        lines.append(f"rcn{bit} {level} cn{bit} 200")
+        codes.append(f"rcn{bit} {level} cn{bit} 200")
     for unit in range(31):
         level = "0" if unit < fine else "quiet"
-        lines.append(f"rfn{unit} {level} fn{unit} 200")
-    lines += ["", "* count_gray into the logic's flop inputs"]
-    lines += [f"xload{bit} 0 quiet cg{bit} load{bit} {GRAY_LOAD}" for bit in range(3)]
-    lines += ["", "xdut " + " ".join(nets.get(port, port) for port in ports) + " clockgen_power"]
-    lines += [f"cl{index} leaf{index} 0 {{leaf_ff*1f*cap_scale}}" for index in range(16)]
+        codes.append(f"rfn{unit} {level} fn{unit} 200")
 
-    voltages = " ".join(f"v({PROBES.get(name, name)})" for name in VOLTAGES)
-    currents = " ".join(["i(vdd)"] + [f"i(vs_{block})" for block in SUPPLIES])
-    lines += ["",
-              ".ic v(xdut.xring.n0)=0 v(xdut.xring.n1)={vdd}",
-              f".save {voltages} {currents}",
-              ".option klu",
-              f".tran 3.3e-12 {stop + 0.1e-9:.4e} uic",
-              ".control",
-              "set wr_singlescale",
-              "run",
-              f"wrdata power.txt {voltages} {currents}",
-              "echo DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    reference = (f"vref refs 0 pulse(0 {{vdd}} {REF_DELAY:.4e} 40p 40p "
+                 f"{period / 2 - 40e-12:.6e} {period:.6e})")
+    return sim.fill("power_top.sp", {"tstop": f"{stop + 0.1e-9:.4e}"},
+                    corner=corner.includes(),
+                    top=top,
+                    reference=reference,
+                    codes="\n".join(codes),
+                    dut=dut)
 
 
 # ----------------------------------------------------------------------------

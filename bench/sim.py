@@ -136,6 +136,12 @@ def fill(template, params=None, **slots):
         line = lines[0]
         text = text[:line.start(3)] + str(value) + text[line.end(3):]
 
+        # ngspice prints a parameter with 15 digits and reads it back, which
+        # can move a time by one bit against the same number written in the
+        # line, so each use gets the value's own text as well
+        if line.group(1).startswith(".param"):
+            text = text.replace("{" + key + "}", str(value))
+
     named = [m.group(1) for m in SLOT.finditer(text)]
     for key in slots:
         if named.count(key) != 1:

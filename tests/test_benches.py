@@ -585,6 +585,7 @@ def test_fill_sets_params_and_slots(template):
     text = sim.fill(template, {"tstop": "2.5e-08", "run": "ring_3"}, corner=".include /h.sp\n",
                     sources="v2 b 0 0\nv3 c 0 0")
     assert ".param tstop=2.5e-08\n" in text
+    assert ".tran {tstep} 2.5e-08\n" in text
     assert ".param tstep=1e-12\n" in text
     assert "v1 a 0 1\nv2 b 0 0\nv3 c 0 0\n.tran" in text
     assert text.startswith("test deck\n.include /h.sp\n.param tstop")

@@ -321,3 +321,41 @@ def test_span_tail_in_either_order():
     assert jitter.span_tail(falling, ["a"]) == pytest.approx(0.3)
     with pytest.raises(WaveError):
         jitter.span_tail({"a": np.zeros((3, 3))}, ["a"])
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+class FakeCorner:
+    def includes(self):
+        return ".include /h.sp\n.include /n.sp\n.param mismatch=0"
+
+
+def test_ring_deck_fills_code_kicks_and_outputs():
+    path = jitter.ClockPath(netlist_text())
+    ic = (path.ring_nodes[0], path.ring_nodes[-1])
+    kicks = [(path.ring_nodes[1], 5e-9, jitter.Q_KICK), (path.ring_nodes[1], 6e-9, jitter.Q_KICK)]
+    text = jitter.ring_deck(FakeCorner(), "kick_1", 5, 2e-8, [jitter.LEAF], ic, kicks)
+    lines = text.splitlines()
+    assert ".param code0={vdd}" in lines and ".param code1=0" in lines
+    assert ".param code2={vdd}" in lines and ".param tstop=2.0000e-08" in lines
+    assert len([line for line in lines if line.startswith("ik")]) == 1
+    assert f".ic v({ic[0]})=0 v({ic[1]})={{vdd}}" in lines
+    assert ".save v(leaf0)" in lines
+    assert "set run = kick_1" in lines and "wrdata {$run}.txt v(leaf0)" in lines
+
+    powered = jitter.ring_deck(FakeCorner(), "bias", 5, 2e-8, ["osc"], ic, power=True)
+    lines = powered.splitlines()
+    assert ".save v(osc) i(vring)" in lines
+    assert not any(line.startswith("ik") for line in lines)
+
+
+def test_noise_deck_one_analysis_per_device():
+    path = jitter.ClockPath(netlist_text())
+    entries = [(group, {net: 0.35 for net in group.terminals}) for group in path.groups[:3]]
+    lines = jitter.noise_deck(FakeCorner(), "noise_04", entries).splitlines()
+    assert len([line for line in lines if line.startswith("noise ")]) == 3
+    assert "set run = noise_04" in lines
+    assert ("wrdata {$run}.txt noise1.onoise_spectrum noise3.onoise_spectrum "
+            "noise5.onoise_spectrum") in lines

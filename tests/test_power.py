@@ -265,3 +265,30 @@ def test_split_rejects_missing_block():
     text = text.replace("Cdecap vdd vss 1p\n", "").replace("Xpre osc div4 vdd vss prescaler\n", "")
     with pytest.raises(SimError, match="counter"):
         power.split_supplies(text)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+class FakeCorner:
+    params = {"fref": str(FREF)}
+
+    def includes(self):
+        return ".include /h.sp\n.include /n.sp\n.param mismatch=0"
+
+
+def test_deck_fills_codes_reference_and_top():
+    text = power.deck(FakeCorner(), 5, 16, (ROOT / "analog/clockgen.sp").read_text())
+    lines = text.splitlines()
+    assert [line for line in lines if line.startswith(".include")] == [".include /h.sp",
+                                                                        ".include /n.sp"]
+    assert ".subckt clockgen_power ref_in" in text
+    assert "rcn0 0 cn0 200" in lines and "rcn1 quiet cn1 200" in lines
+    assert "rfn15 0 fn15 200" in lines and "rfn16 quiet fn16 200" in lines
+    assert "vref refs 0 pulse(0 {vdd} 1.0000e-09 40p 40p 1.960000e-09 4.000000e-09)" in lines
+    assert ".param tstop=1.2100e-08" in lines
+    dut = next(line.split() for line in lines if line.startswith("xdut "))
+    assert dut[-7:] == [f"vdd_{block}" for block in power.SUPPLIES] + ["0", "clockgen_power"]
+    written = next(line.split() for line in lines if line.startswith("wrdata "))
+    assert written[1] == "power.txt" and len(written) == 2 + len(power.COLUMNS)

@@ -315,7 +315,7 @@ def test_deck_writes_every_signal_and_step():
     assert lines.index("set wr_singlescale") < lines.index("run")
     assert ".param tstep=3.3000e-12" in lines
     assert f".param tstop={ends[-1]:.4e}" in lines
-    assert ".tran {tstep} {tstop} uic" in lines
+    assert f".tran 3.3000e-12 {ends[-1]:.4e} uic" in lines
 
     # bit 0 rises with the third setting, the fine line with the second
     bit0 = next(line for line in lines if line.startswith("vc0 "))

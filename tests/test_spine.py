@@ -174,7 +174,7 @@ def test_seed_deck_draws_offsets_from_its_seed(tmp_path):
     assert ".param mismatch=1" in lines
     assert ".param mismatch=0" not in lines
     assert f".param tstop={spine.T_END:.4e}" in lines
-    assert ".tran 3.3e-12 {tstop} uic" in lines
+    assert f".tran 3.3e-12 {spine.T_END:.4e} uic" in lines
     assert lines.index(".option seed=7") < lines.index(f".include {tmp_path / 'header.spice'}")
 
 
