@@ -29,15 +29,14 @@ MARGIN   = 1.25         # on a fitted period estimate
 SLOW_T0, SLOW_SLOPE = 0.30, 0.0075
 FAST_T0, FAST_SLOPE = 0.12, 0.0026
 
-# reference and synchroniser runs
-REF_PERIOD   = 4e-9
+# reference and synchroniser runs, the reference delays as written in
+# blocks_chain.sp and blocks_setup.sp
 REF_DELAY    = 1e-9
 CHAIN_STOP   = 9.6e-9
 SKIP         = 2e-9
 SETUP_DELAY  = 0.3e-9
 SETUP_LOOK   = 0.35e-9
 SETUP_STOP   = 0.75e-9
-SETUP_STEP   = 2e-12
 SETUP_SPAN   = (-100e-12, 120e-12)
 SETUP_COPIES = 8
 
@@ -54,19 +53,16 @@ def fast_period(code, fine=0):
     return 1e-9 * (FAST_T0 + FAST_SLOPE * code)
 
 
-def code_lines(rows, starts, vdd):
-    lines = []
+def code_sources(rows, starts, vdd):
+    """Code line sources by deck slot, each line taking its level of every row."""
+    sources = {}
     for bit in range(8):
         levels = [(code >> bit) & 1 for code, _ in rows]
-        lines.append(f"vc{bit} cs{bit} 0 {sim.code_wave(levels, starts, vdd)}")
-        lines.append(f"rc{bit} cs{bit} c{bit} 500")
-        lines.append(f"cwc{bit} c{bit} 0 {{wire_ff*1f*cap_scale}}")
+        sources[f"coarse{bit}"] = f"vc{bit} cs{bit} 0 {sim.code_wave(levels, starts, vdd)}"
     for unit in range(FINE_UNITS):
         levels = [1 if unit < fine else 0 for _, fine in rows]
-        lines.append(f"vf{unit} fs{unit} 0 {sim.code_wave(levels, starts, vdd)}")
-        lines.append(f"rf{unit} fs{unit} f{unit} 1k")
-        lines.append(f"cwf{unit} f{unit} 0 {{wire_ff*1f*cap_scale}}")
-    return lines
+        sources[f"fine{unit}"] = f"vf{unit} fs{unit} 0 {sim.code_wave(levels, starts, vdd)}"
+    return sources
 
 
 def ring_deck(corner, name, rows, supply, slow, fast):
@@ -81,20 +77,11 @@ def ring_deck(corner, name, rows, supply, slow, fast):
         t += (SETTLE + WINDOW) * slow(code, fine)
     stop = t
     step = min(STEP, min(fast(code, fine) for code, fine in rows) / 50)
-    coarse = " ".join(f"c{bit}" for bit in range(7, -1, -1))
-    fine = " ".join(f"f{unit}" for unit in range(FINE_UNITS - 1, -1, -1))
-    lines = [f"ring periods at {len(rows)} settings, supply {supply:.4f} V",
-             corner.includes(),
-             f"vdd vdd 0 {supply:.6g}"]
-    lines += code_lines(rows, starts, supply)
-    lines += [f"xr {coarse} {fine} osc vdd 0 ring"] + ring.LOADS
-    lines += [f".ic v(xr.n0)=0 v(xr.n1)={supply:.6g}",
-              ".save v(osc)",
-              ".option klu method=trap",
-              f".tran {step:.3e} {stop:.4e} uic",
-              ".control", "run", f"wrdata {name}.txt v(osc)",
-              "echo DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n", starts, stop
+    values = {"supply": f"{supply:.6g}", "tstep": f"{step:.3e}", "tstop": f"{stop:.4e}",
+              "run": name}
+    text = sim.fill("blocks_ring.sp", values, corner=corner.includes(),
+                    **code_sources(rows, starts, supply))
+    return text, starts, stop
 
 
 def ring_periods(path, rows, starts, stop, supply, slow):
@@ -156,38 +143,11 @@ def held_out(period, extra=()):
 # Delays along the count path and the spine
 # ----------------------------------------------------------------------------
 
-def reference_lines(corner):
-    return [f"vref refs 0 pulse(0 {corner.vdd:.6g} {REF_DELAY:.3e} 40p 40p "
-            f"{REF_PERIOD / 2 - 40e-12:.6e} {REF_PERIOD:.6e})",
-            "rref refs ref_in 100",
-            "cref ref_in 0 30f"]
-
-
 def chain_deck(corner, name, code, fine):
     """Reference, ring, prescaler, counter, synchroniser and spine at one setting."""
-    coarse = " ".join(f"c{bit}" for bit in range(7, -1, -1))
-    units = " ".join(f"f{unit}" for unit in range(FINE_UNITS - 1, -1, -1))
-    leaves = " ".join(f"leaf{index}" for index in range(15, -1, -1))
-    lines = [f"block delays, coarse {code} fine {fine}",
-             corner.includes(),
-             "vdd vdd 0 {vdd}"]
-    lines += reference_lines(corner)
-    lines += code_lines([(code, fine)], [0.0], corner.vdd)
-    lines += ["xrx ref_in clk_ref vdd 0 refrx",
-              f"xr {coarse} {units} osc vdd 0 ring",
-              f"xs osc {leaves} vdd 0 spine",
-              "xpre osc div4 vdd 0 prescaler",
-              "xcnt div4 g2 g1 g0 vdd 0 graycnt",
-              "xsync clk_ref g2 g1 g0 cg2 cg1 cg0 vdd 0 sync2"]
-    lines += [f"cl{index} leaf{index} 0 {{leaf_ff*1f*cap_scale}}" for index in range(16)]
-    probes = "v(refs) v(clk_ref) v(osc) v(div4) v(g2) v(g1) v(g0) v(cg2) v(cg1) v(cg0) v(leaf0)"
-    lines += [".ic v(xr.n0)=0 v(xr.n1)={vdd}",
-              f".save {probes}",
-              ".option klu method=trap",
-              f".tran {STEP:.3e} {CHAIN_STOP:.4e} uic",
-              ".control", "set wr_singlescale", "run", f"wrdata {name}.txt {probes}",
-              "echo DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    values = {"ref_high": f"{corner.vdd:.6g}", "tstop": f"{CHAIN_STOP:.4e}", "run": name}
+    return sim.fill("blocks_chain.sp", values, corner=corner.includes(),
+                    **code_sources([(code, fine)], [0.0], corner.vdd))
 
 
 CHAIN = ["refs", "clk_ref", "osc", "div4", "g2", "g1", "g0", "cg2", "cg1", "cg0", "leaf0"]
@@ -284,12 +244,7 @@ def setup_deck(corner, name, edges):
         raise waves.WaveError("setup edges must fill whole synchroniser copies")
     copies = len(edges) // 3
     vdd = corner.vdd
-    lines = [f"synchroniser sampling offset, {len(edges)} data edges",
-             corner.includes(),
-             "vdd vdd 0 {vdd}",
-             f"vref refs 0 pulse(0 {vdd:.6g} {SETUP_DELAY:.3e} 40p 40p "
-             f"{REF_PERIOD / 2 - 40e-12:.6e} {REF_PERIOD:.6e})"]
-    probes = []
+    lines, probes = [], []
     for copy in range(copies):
         lines += [f"rref{copy} refs ref{copy} 100",
                   f"cref{copy} ref{copy} 0 30f",
@@ -307,12 +262,11 @@ def setup_deck(corner, name, edges):
                       f"cwd{copy}_{bit} d{copy}_{bit} 0 {{wire_ff*1f*cap_scale}}"]
             probes += [f"d{copy}_{bit}", f"xsy{copy}.s{bit}"]
     saved = " ".join(f"v({probe})" for probe in probes)
-    lines += [f".save {saved}",
-              ".option klu method=trap",
-              f".tran {SETUP_STEP:.1e} {SETUP_STOP:.4e} uic",
-              ".control", "set wr_singlescale", "run", f"wrdata {name}.txt {saved}",
-              "echo DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n", probes
+    values = {"ref_high": f"{vdd:.6g}", "tstop": f"{SETUP_STOP:.4e}", "run": name}
+    text = sim.fill("blocks_setup.sp", values, corner=corner.includes(),
+                    copies="\n".join(lines), probes=f".save {saved}",
+                    write=f"wrdata {{$run}}.txt {saved}")
+    return text, probes
 
 
 def captured(t, wave, probes, edges, vdd):

@@ -27,7 +27,6 @@ BUDGET       = 260          # reference cycles of the whole transistor run
 GUARD        = 100e-12      # div4 to Gray output plus the synchroniser clock buffer, slow corner
 LATENCY      = 2
 CHECKED      = 10
-STEP         = 3.3e-12      # 100 steps a 3 GHz cycle, see doc/failures.rst
 RESTART      = 9            # reference edge at which the wrapper restarts the loop
 STEP_P0      = 1024         # phase step of four prescaled cycles, in 1/256 cycles
 STEP_SETTLE  = 4            # cycles from the preset restart to the step
@@ -126,47 +125,14 @@ def restart_row(log, coarse, fine):
 
 
 def deck(corner, settings, log_name, cycles):
-    fref = float(corner.params["fref"])
-    period = 1 / fref
-    stop = (cycles + 2) * period
-    codes_n = " ".join([f"cn{bit}" for bit in range(7, -1, -1)] +
-                       [f"fn{unit}" for unit in range(30, -1, -1)])
-    digital = " ".join([f"dcn{bit}" for bit in range(7, -1, -1)] +
-                       [f"dfn{unit}" for unit in range(30, -1, -1)])
-    leaves = " ".join(f"leaf{index}" for index in range(15, -1, -1))
+    period = 1 / float(corner.params["fref"])
+    values = {"ref_width": f"{period / 2 - 40e-12:.6e}", "ref_period": f"{period:.6e}",
+              "tstop": f"{(cycles + 2) * period:.6e}", "run": log_name}
     args = " ".join(f'"+{key}={value}"' for key, value in settings.items())
-    lines = ["loop bench, whole transistor deck",
-             corner.includes("analog/clockgen.sp"),
-             "vdd vdd 0 {vdd}",
-             "",
-             "* reference through 100 ohm and 30 fF, 40 ps edges",
-             f"vref refs 0 pulse(0 {{vdd}} 1n 40p 40p {period / 2 - 40e-12:.6e} {period:.6e})",
-             "rref refs ref_in 100",
-             "cref ref_in 0 30f",
-             "",
-             f"xdut ref_in {codes_n} {leaves} cg2 cg1 cg0 clk_ref vdd 0 clockgen"]
-    lines += [f"cl{index} leaf{index} 0 {{leaf_ff*1f*cap_scale}}" for index in range(16)]
-    lines += ["",
-              "* logic through d_cosim, codes back through 200 ohm to the kit inverters",
-              "aref [clk_ref cg2 cg1 cg0] [dclk dg2 dg1 dg0] sense",
-              ".model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-              f"actrl [dclk dg2 dg1 dg0] [{digital} dlocked ddone] ctrl",
-              f'.model ctrl d_cosim simulation="ivlng" delay=1p sim_args=["loop_cosim.vvp" "+log+{log_name}" {args}]',
-              f"adrive [{digital} dlocked ddone] [{' '.join('a' + n for n in codes_n.split())} locked done] drive",
-              ".model drive dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p"]
-    lines += [f"r{name} a{name} {name} 200" for name in codes_n.split()]
-    lines += ["",
-              ".ic v(xdut.xring.n0)=0 v(xdut.xring.n1)={vdd}",
-              ".save " + " ".join(f"v({node})" for node in PROBES.values()),
-              ".option klu",
-              f".tran {STEP:.3e} {stop:.6e} uic",
-              ".control",
-              "set wr_singlescale",
-              "stop when v(done) > 0.35",
-              "run",
-              f"wrdata {log_name}.waves " + " ".join(f"v({node})" for node in PROBES.values()),
-              "echo DONE", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    cosim = (f'.model ctrl d_cosim simulation="ivlng" delay=1p '
+             f'sim_args=["loop_cosim.vvp" "+log+{log_name}" {args}]')
+    return sim.fill("loop_top.sp", values, corner=corner.includes("analog/clockgen.sp"),
+                    cosim=cosim)
 
 
 def read_log(path):

@@ -15,6 +15,7 @@ import blocks  # noqa: E402
 import loopmath  # noqa: E402
 import model  # noqa: E402
 import modelrun  # noqa: E402
+import ring  # noqa: E402
 import sim  # noqa: E402
 from loopmath import LoopError  # noqa: E402
 from modelrun import RunError  # noqa: E402
@@ -620,11 +621,30 @@ def test_ring_deck_drives_codes_through_resistors():
     assert text.count(" 500\n") == 8 and text.count(" 1k\n") == 31
     step = float(text.split(".tran ")[1].split()[0])
     assert step <= 3.3e-12 and "uic" in text and "klu" in text
+    assert f".tran {step:.3e} {stop:.4e} uic" in text and "set run = ring\n" in text
     assert starts[0] == blocks.STARTUP and stop > starts[-1] + 3 * blocks.slow_period(255)
     # fine 16 closes units 0 to 15 only
     assert "vf15 fs15 0 pwl(0.000000e+00 0" in text
     assert blocks.ring_deck(FakeCorner(), "ring", rows, 0.7, blocks.slow_period,
                             blocks.fast_period)[0] == text
+
+
+def test_ring_deck_loads_match_ring_loads():
+    lines = blocks.ring_deck(FakeCorner(), "ring", [(0, 0)], 0.7, blocks.slow_period,
+                             blocks.fast_period)[0].splitlines()
+    first = lines.index(ring.LOADS[0])
+    assert lines[first:first + len(ring.LOADS)] == ring.LOADS
+
+
+def test_reference_delays_match_the_decks():
+    chain = blocks.chain_deck(FakeCorner(), "chain", 105, 16).splitlines()
+    setup = blocks.setup_deck(FakeCorner(), "setup0", [(0.3e-9, True)] * 3)[0].splitlines()
+    for lines, delay in ((chain, blocks.REF_DELAY), (setup, blocks.SETUP_DELAY)):
+        source = next(line for line in lines if line.startswith("vref "))
+        assert source.split()[5] == f"{delay:.3e}"
+        assert ".param ref_high=0.7" in lines
+    assert f".param tstop={blocks.CHAIN_STOP:.4e}" in chain
+    assert f".param tstop={blocks.SETUP_STOP:.4e}" in setup and "set run = setup0" in setup
 
 
 def test_setup_deck_needs_whole_copies():

@@ -1,0 +1,180 @@
+block bench, delays along the count path and the spine
+* ----------------------------------------------------------------------------
+* blocks_chain.sp  Count path and spine delays at one setting
+* ----------------------------------------------------------------------------
+
+.include corner.spi
+
+* reference high level and stop time, set by blocks.py
+.param ref_high=0.7
+.param tstop=9.6000e-09
+
+vdd vdd 0 {vdd}
+
+* reference through 100 ohm and 30 fF, 40 ps edges
+vref refs 0 pulse(0 {ref_high} 1.000e-09 40p 40p 1.960000e-09 4.000000e-09)
+rref refs ref_in 100
+cref ref_in 0 30f
+
+* coarse lines at the setting, through 500 ohm
+.include coarse0.spi
+rc0 cs0 c0 500
+cwc0 c0 0 {wire_ff*1f*cap_scale}
+.include coarse1.spi
+rc1 cs1 c1 500
+cwc1 c1 0 {wire_ff*1f*cap_scale}
+.include coarse2.spi
+rc2 cs2 c2 500
+cwc2 c2 0 {wire_ff*1f*cap_scale}
+.include coarse3.spi
+rc3 cs3 c3 500
+cwc3 c3 0 {wire_ff*1f*cap_scale}
+.include coarse4.spi
+rc4 cs4 c4 500
+cwc4 c4 0 {wire_ff*1f*cap_scale}
+.include coarse5.spi
+rc5 cs5 c5 500
+cwc5 c5 0 {wire_ff*1f*cap_scale}
+.include coarse6.spi
+rc6 cs6 c6 500
+cwc6 c6 0 {wire_ff*1f*cap_scale}
+.include coarse7.spi
+rc7 cs7 c7 500
+cwc7 c7 0 {wire_ff*1f*cap_scale}
+
+* fine lines, one a unit
+.include fine0.spi
+rf0 fs0 f0 1k
+cwf0 f0 0 {wire_ff*1f*cap_scale}
+.include fine1.spi
+rf1 fs1 f1 1k
+cwf1 f1 0 {wire_ff*1f*cap_scale}
+.include fine2.spi
+rf2 fs2 f2 1k
+cwf2 f2 0 {wire_ff*1f*cap_scale}
+.include fine3.spi
+rf3 fs3 f3 1k
+cwf3 f3 0 {wire_ff*1f*cap_scale}
+.include fine4.spi
+rf4 fs4 f4 1k
+cwf4 f4 0 {wire_ff*1f*cap_scale}
+.include fine5.spi
+rf5 fs5 f5 1k
+cwf5 f5 0 {wire_ff*1f*cap_scale}
+.include fine6.spi
+rf6 fs6 f6 1k
+cwf6 f6 0 {wire_ff*1f*cap_scale}
+.include fine7.spi
+rf7 fs7 f7 1k
+cwf7 f7 0 {wire_ff*1f*cap_scale}
+.include fine8.spi
+rf8 fs8 f8 1k
+cwf8 f8 0 {wire_ff*1f*cap_scale}
+.include fine9.spi
+rf9 fs9 f9 1k
+cwf9 f9 0 {wire_ff*1f*cap_scale}
+.include fine10.spi
+rf10 fs10 f10 1k
+cwf10 f10 0 {wire_ff*1f*cap_scale}
+.include fine11.spi
+rf11 fs11 f11 1k
+cwf11 f11 0 {wire_ff*1f*cap_scale}
+.include fine12.spi
+rf12 fs12 f12 1k
+cwf12 f12 0 {wire_ff*1f*cap_scale}
+.include fine13.spi
+rf13 fs13 f13 1k
+cwf13 f13 0 {wire_ff*1f*cap_scale}
+.include fine14.spi
+rf14 fs14 f14 1k
+cwf14 f14 0 {wire_ff*1f*cap_scale}
+.include fine15.spi
+rf15 fs15 f15 1k
+cwf15 f15 0 {wire_ff*1f*cap_scale}
+.include fine16.spi
+rf16 fs16 f16 1k
+cwf16 f16 0 {wire_ff*1f*cap_scale}
+.include fine17.spi
+rf17 fs17 f17 1k
+cwf17 f17 0 {wire_ff*1f*cap_scale}
+.include fine18.spi
+rf18 fs18 f18 1k
+cwf18 f18 0 {wire_ff*1f*cap_scale}
+.include fine19.spi
+rf19 fs19 f19 1k
+cwf19 f19 0 {wire_ff*1f*cap_scale}
+.include fine20.spi
+rf20 fs20 f20 1k
+cwf20 f20 0 {wire_ff*1f*cap_scale}
+.include fine21.spi
+rf21 fs21 f21 1k
+cwf21 f21 0 {wire_ff*1f*cap_scale}
+.include fine22.spi
+rf22 fs22 f22 1k
+cwf22 f22 0 {wire_ff*1f*cap_scale}
+.include fine23.spi
+rf23 fs23 f23 1k
+cwf23 f23 0 {wire_ff*1f*cap_scale}
+.include fine24.spi
+rf24 fs24 f24 1k
+cwf24 f24 0 {wire_ff*1f*cap_scale}
+.include fine25.spi
+rf25 fs25 f25 1k
+cwf25 f25 0 {wire_ff*1f*cap_scale}
+.include fine26.spi
+rf26 fs26 f26 1k
+cwf26 f26 0 {wire_ff*1f*cap_scale}
+.include fine27.spi
+rf27 fs27 f27 1k
+cwf27 f27 0 {wire_ff*1f*cap_scale}
+.include fine28.spi
+rf28 fs28 f28 1k
+cwf28 f28 0 {wire_ff*1f*cap_scale}
+.include fine29.spi
+rf29 fs29 f29 1k
+cwf29 f29 0 {wire_ff*1f*cap_scale}
+.include fine30.spi
+rf30 fs30 f30 1k
+cwf30 f30 0 {wire_ff*1f*cap_scale}
+
+xrx ref_in clk_ref vdd 0 refrx
+xr c7 c6 c5 c4 c3 c2 c1 c0
++ f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
++ osc vdd 0 ring
+xs osc leaf15 leaf14 leaf13 leaf12 leaf11 leaf10 leaf9 leaf8 leaf7 leaf6 leaf5 leaf4 leaf3 leaf2 leaf1 leaf0
++ vdd 0 spine
+xpre osc div4 vdd 0 prescaler
+xcnt div4 g2 g1 g0 vdd 0 graycnt
+xsync clk_ref g2 g1 g0 cg2 cg1 cg0 vdd 0 sync2
+
+* leaf loads
+cl0 leaf0 0 {leaf_ff*1f*cap_scale}
+cl1 leaf1 0 {leaf_ff*1f*cap_scale}
+cl2 leaf2 0 {leaf_ff*1f*cap_scale}
+cl3 leaf3 0 {leaf_ff*1f*cap_scale}
+cl4 leaf4 0 {leaf_ff*1f*cap_scale}
+cl5 leaf5 0 {leaf_ff*1f*cap_scale}
+cl6 leaf6 0 {leaf_ff*1f*cap_scale}
+cl7 leaf7 0 {leaf_ff*1f*cap_scale}
+cl8 leaf8 0 {leaf_ff*1f*cap_scale}
+cl9 leaf9 0 {leaf_ff*1f*cap_scale}
+cl10 leaf10 0 {leaf_ff*1f*cap_scale}
+cl11 leaf11 0 {leaf_ff*1f*cap_scale}
+cl12 leaf12 0 {leaf_ff*1f*cap_scale}
+cl13 leaf13 0 {leaf_ff*1f*cap_scale}
+cl14 leaf14 0 {leaf_ff*1f*cap_scale}
+cl15 leaf15 0 {leaf_ff*1f*cap_scale}
+
+.ic v(xr.n0)=0 v(xr.n1)={vdd}
+.save v(refs) v(clk_ref) v(osc) v(div4) v(g2) v(g1) v(g0) v(cg2) v(cg1) v(cg0) v(leaf0)
+.option klu method=trap
+.tran 3.300e-12 {tstop} uic
+
+.control
+set wr_singlescale
+set run = chain
+run
+wrdata {$run}.txt v(refs) v(clk_ref) v(osc) v(div4) v(g2) v(g1) v(g0) v(cg2) v(cg1) v(cg0) v(leaf0)
+echo DONE
+.endc
+.end
