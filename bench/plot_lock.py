@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# plot_lock.py  Lock transient plot from a per-cycle loop log
+# plot_lock.py  Writes doc/lock_transient.png and doc/cold_start.png from loop logs
 # ----------------------------------------------------------------------------
 # Takes either a model run log (bench/modelrun.py) or the d_cosim log of a
 # transistor run (bench/loop.py), told apart by their header lines.

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# plot_tuning.py  Ring tuning curves from the ring bench
+# plot_tuning.py  Writes doc/tuning.png from the ring bench tuning tables
 # ----------------------------------------------------------------------------
 
 import sys

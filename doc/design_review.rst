@@ -36,7 +36,9 @@ the same bench run (model, loop and rtl benches).
        C²/(C+Cx) = step, with Cx the design bottom-plate wire plus the
        switch drain (analog/cap_coarse.sp, analog/cap_fine.sp).
      - ring bench, fine_span_steps over all 256 codes at every corner.
-       The wire study at wire_ff = 0.30 is pending.
+       The wire study at wire_ff = 0.30 (doc/margins.rst, section 1)
+       found the fine span at 0.45 steps, which stands open as
+       bank_wires_doubled (doc/failures.rst note 25).
    * - R2
      - A plain binary band search with short windows misreads code 128 at
        1.574 GHz about one start in five and ends 15 codes away.
@@ -66,9 +68,11 @@ the same bench run (model, loop and rtl benches).
        phase budget (rtl/ctrl_filter.sv reset values).
      - model bench bw_min_mhz and bw_max_mhz at every target and corner,
        printed beside bw_lin_min_mhz and bw_lin_max_mhz from the loop's
-       linear equations for the gains the trim set: 0.53 to 1.39 MHz
-       measured against 0.98 to 0.99 MHz linear over the three corners,
-       after the phase sweep of doc/failures.rst note 18.
+       linear equations for the gains the trim set: 0.497 to 1.274 MHz
+       measured against 0.976 to 0.994 MHz linear over the three corners
+       in the sign-off run of commit 256da1f, after the phase sweep of
+       doc/failures.rst note 18. The lowest, at ff and T = 384, misses
+       0.5 MHz (note 20).
    * - R5
      - A whole transistor loop long enough to read 0.1% would take over 30
        minutes, and its ±2 ring cycles of detector wander hide 0.1% anyway.
@@ -89,12 +93,13 @@ the same bench run (model, loop and rtl benches).
      - medium
      - Duty-critical devices as repeated one-fin instances, spine of two
        fanout-4 levels (analog/spine.sp).
-     - Pending: spine bench duty_min_pct and duty_max_pct over 16 seeds.
-       The systematic part is held now: the droop bench prints the leaf
+     - spine bench duty_min_pct and duty_max_pct over 16 seeds, 48.26% to
+       51.60% over the three corners in the sign-off run of commit 256da1f.
+       The systematic part is held too: the droop bench prints the leaf
        duty with no mismatch before the droop, against the project rows
-       leaf_duty_systematic_low and _high (49% to 51%), 49.8% to 50.4% over
-       the three corners after the spine's second stage was skewed
-       (doc/failures.rst note 7).
+       leaf_duty_systematic_low and _high (49% to 51%), 49.63% to 50.37%
+       over the three corners in that run, after the spine's second stage
+       was skewed (doc/failures.rst note 7).
    * - R7
      - A droop inside the trim window reads the fine span short, and
        cal_fail then leaves the loop open until reset.

@@ -1,0 +1,29 @@
+#!/usr/bin/env bash
+# ----------------------------------------------------------------------------
+# flow.sh  Loop logic through the stock ORFS flow
+# ----------------------------------------------------------------------------
+# usage: flow/flow.sh WORK_FOLDER
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+mkdir -p "$1"
+work=$(cd "$1" && pwd)
+
+# constraints with a 5% derate on every cell and net delay
+sdc=$work/clockgen_ctrl.sdc
+{
+  cat "$root/flow/clockgen_ctrl.sdc"
+  echo
+  echo "# derate of flow.sh"
+  echo "set_timing_derate -early 0.95"
+  echo "set_timing_derate -late 1.05"
+} > "$sdc"
+
+# one thread, so the routed block does not depend on the host
+make -C "$FLOW_HOME" \
+  DESIGN_CONFIG="$root/flow/config.mk" \
+  WORK_HOME="$work" \
+  PROJECT_ROOT="$root" \
+  CLOCKGEN_SDC="$sdc" \
+  NUM_CORES=1 \
+  finish

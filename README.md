@@ -76,7 +76,7 @@ The tuning curves of the first ring bench are plotted in doc/tuning.png. doc/col
 
 ## 3. Use
 
-The project needs the `signoff` command of this machine (`signoff help`), ngspice 45 with d_cosim and the ASAP7 OSDI model, Icarus Verilog 13, Yosys with read_slang, and Python 3 with NumPy, Matplotlib and pytest (Debian packages python3-numpy, python3-matplotlib and python3-pytest). Only `SIGNOFF PASS` on the last line of `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
+The project needs the `signoff` command of this machine (`signoff help`), ngspice 45 with d_cosim and the ASAP7 OSDI model, Icarus Verilog 13, Yosys with read_slang, the stock OpenROAD flow scripts with their ASAP7 platform in `$FLOW_HOME`, and Python 3 with NumPy, Matplotlib and pytest (Debian packages python3-numpy, python3-matplotlib and python3-pytest). doc/datasheet.rst is the datasheet of the IP, the document to read first. Only `SIGNOFF PASS` on the last line of `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
 The main job runs the loop bench at the typical corner (block measurements, fit, the model's cold start and settling runs, and the transistor step run) and plots the model's acquisition into build/lock_transient.png:
 
@@ -102,7 +102,7 @@ The spine is a three-stage taper, four level-1 drivers and sixteen leaf drivers,
 
 The loop is a count-based frequency loop. Each reference cycle the logic takes the modulo-8 difference c of two synchronised Gray samples and accumulates p = p + 256c − T in 1/256 prescaled cycles. A proportional path through a first-order IIR (pole near 5 MHz) and an integrator drive a fine code with five fractional bits, and a first-order sigma-delta modulator toggles between adjacent fine codes. The gains are a 6-bit mantissa and a shift each, set by the trim to Kp·G = 0.015 prescaled edges per reference cycle per prescaled cycle of phase, with the integral zero at 0.2 MHz.
 
-While locked, p saturates at ±T/2, so the cycles that a droop stretches are forgiven and the proportional term after a droop stays under 0.75% of frequency. While p sits at its bound the integrator holds and no carry is taken, and 512 cycles at the bound count as a loss of lock. The integrator alone requests a carry, after 16 cycles at 0 or 31.
+While locked, p saturates at ±T/2, so the cycles that a droop stretches are forgiven and the proportional term after a droop stays under 0.75% of frequency. While p sits at its bound no carry is taken, the integrator holds for the first 256 cycles, which covers a 1 µs droop, and integrates the bounded p again after that, and 512 cycles at the bound count as a loss of lock. The integrator alone requests a carry, after 16 cycles at 0 or 31.
 
 The sequencer runs the steps below after reset. The cycle counts are those of the logic as built, measured in the model at typical (make cold-start-plot, and the model bench's cold starts of section 2).
 
@@ -139,7 +139,7 @@ bench/blocks.py measures the blocks on the schematic at the bench's corner: ring
 
 ## 6. Verification
 
-Every bench is a Python command run by signoff. It writes plain ngspice decks or model runs into its run folder, runs them one at a time, and measures the results with bench/waves.py and bench/modelrun.py. The benches are listed below.
+Every bench is a Python command run by signoff. Its ngspice decks are plain decks under bench/ (bench/counter.sp, bench/ring_codes.sp, bench/tune_ring.sp, bench/blocks_*.sp, bench/loop_top.sp, bench/jitter_*.sp and bench/power_top.sp), each with a title line, an `.include corner.spi` line for the corner's header and netlist, and `.param` values. The Python sets the values, puts generated lines such as PWL code sources and kick sources in place of the `.include NAME.spi` lines, writes the filled deck into its run folder, runs the decks one at a time, and measures the results with bench/waves.py and bench/modelrun.py. A filled deck runs again in ngspice from its run folder. The benches are listed below.
 
 | Bench | Corners | Figures | Content |
 |---|---|---|---|
@@ -155,6 +155,7 @@ Every bench is a Python command run by signoff. It writes plain ngspice decks or
 | rtl | none | failures, scenarios | Self-checking logic bench tb/logic_tb.sv around the model |
 | reset | none | unknown_outputs | Icarus reset test tb/reset_tb.sv |
 | loop_whole | typical, outside CI | the loop figures | Whole transistor deck from presets through lock and a 100-cycle hold (make loop-whole) |
+| flow | none | route_violations, setup_slack_ns, hold_slack_ns, derate_pct, coarse_skew_ps | The stock OpenROAD flow on the logic through flow/flow.sh, slow and fast library corners, figures read from its reports 6_finish.rpt, 5_route_drc.rpt and 6_corners.rpt |
 
 The whole transistor deck holds about 460 devices and costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step, so a run from presets through lock and the hold window takes about an hour. The specification lets two runs stand in for such a run, so the loop bench prints its lock figures from the model's settling runs and its count and sign figures from a transistor run of 46 reference cycles started in lock, and says which run each figure came from. The step comparison uses that same transistor run: a phase step of four prescaled cycles is added to the accumulator four cycles after the restart, toward the wider side of the fine bank, and the ring phase gained against the target over the next 32 cycles, taken from the osc edge times, is compared with the model's.
 
