@@ -32,6 +32,12 @@ STEP_P0      = 1024         # phase step of four prescaled cycles, in 1/256 cycl
 STEP_SETTLE  = 4            # cycles from the preset restart to the step
 STEP_CYCLES  = 32           # reference cycles compared after the step
 
+# The run at the fast corner stalls at 61 ns with the 3.3 ps step ("timestep
+# too small", failure notes 5 and 14) and passes at the 2.97 ps of its retry,
+# so that corner starts there and saves the stalled run.
+STEP      = "3.300e-12"
+STEP_FAST = {"ff": "2.9700e-12"}
+
 PROBES = {"clk_ref": "clk_ref", "cg2": "cg2", "cg1": "cg1", "cg0": "cg0", "div4": "xdut.div4",
           "osc": "xdut.osc", "locked": "locked", "done": "done"}
 PROBES.update({f"c{bit}": f"xdut.c{bit}" for bit in range(8)})
@@ -127,7 +133,8 @@ def restart_row(log, coarse, fine):
 def deck(corner, settings, log_name, cycles):
     period = 1 / float(corner.params["fref"])
     values = {"ref_width": f"{period / 2 - 40e-12:.6e}", "ref_period": f"{period:.6e}",
-              "tstop": f"{(cycles + 2) * period:.6e}", "run": log_name}
+              "tstop": f"{(cycles + 2) * period:.6e}", "run": log_name,
+              "tstep": STEP_FAST.get(corner.params.get("process"), STEP)}
     args = " ".join(f'"+{key}={value}"' for key, value in settings.items())
     cosim = (f'.model ctrl d_cosim simulation="ivlng" delay=1p '
              f'sim_args=["loop_cosim.vvp" "+log+{log_name}" {args}]')

@@ -101,7 +101,8 @@ rfn0 afn0 fn0 200
 + v(xdut.f0) v(xdut.f1) v(xdut.f2) v(xdut.f3) v(xdut.f4) v(xdut.f5) v(xdut.f6) v(xdut.f7) v(xdut.f8) v(xdut.f9) v(xdut.f10) v(xdut.f11) v(xdut.f12) v(xdut.f13) v(xdut.f14) v(xdut.f15) v(xdut.f16) v(xdut.f17) v(xdut.f18) v(xdut.f19) v(xdut.f20) v(xdut.f21) v(xdut.f22) v(xdut.f23) v(xdut.f24) v(xdut.f25) v(xdut.f26) v(xdut.f27) v(xdut.f28) v(xdut.f29) v(xdut.f30)
 .option klu
 * 100 steps a 3 GHz cycle, see doc/failures.rst
-.tran 3.300e-12 {tstop} uic
+.param tstep=3.300e-12
+.tran {tstep} {tstop} uic
 
 .control
 set wr_singlescale

@@ -611,3 +611,16 @@ def test_fill_unknown_slot_fails(template):
 def test_fill_missing_deck_fails(template):
     with pytest.raises(SimError, match="missing"):
         sim.fill("nodeck.sp", corner="")
+
+
+# ----------------------------------------------------------------------------
+# Loop deck step
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("process, step", [("tt", "3.300e-12"), ("ss", "3.300e-12"),
+                                           ("ff", "2.9700e-12")])
+def test_loop_deck_step_by_process(process, step):
+    corner = SimpleNamespace(params={"fref": "250e6", "process": process},
+                             includes=lambda *extra, seed=None: ".include header.spice")
+    text = loop.deck(corner, {"coarse": 31}, "in_lock_log.txt", 46)
+    assert f".tran {step} 1.920000e-07 uic" in text.splitlines()

@@ -35,7 +35,7 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-All figures below come from the whole `signoff run signoff/clockgen.toml` of `.ci/run` on a clean clone of commit a260dc5 (one run per bench and corner, 32 minutes on 8 cores), except the column of doubled wires, which comes from the wire study of doc/margins.rst (every bench at every corner with wire_ff = 0.30 fF, runs of commits 72b59dc and a260dc5, worst corner given). The source of each row is named: the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net) or the real-number model fitted at the corner to block measurements of the schematic made in the same bench run. Rows of the specification that are not built yet are listed in section 7.
+All figures below come from run A, the whole `signoff run signoff/clockgen.toml` of commit 256da1f on an eight-core host (one run per bench and corner, 1487 s of wall time), whose values equal line for line those of the `.ci/run` of commit a260dc5, except the column of doubled wires, which comes from the wire study of doc/margins.rst (every bench at every corner with wire_ff = 0.30 fF, runs of commits 72b59dc and a260dc5, worst corner given), and the flow rows, which come from the flow bench run on its own (section 6). The source of each row is named: the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made in the same bench run, or the stock OpenROAD flow. doc/datasheet.rst gives the same results with the margin of each row.
 
 The results are listed below, one row for each limit, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners, with the worst figure of the three corners when every local wire is doubled beside them. The rows that miss with doubled wires share one cause, the coarse cells' loss of weight to the bottom-plate wire (doc/failures.rst note 25), and stand in signoff/pending as bank_wires_doubled. The benches at the crossings of the supply, temperature and capacitor ranges met every row (doc/margins.rst section 2).
 
