@@ -159,17 +159,38 @@ def figures(finish, drc, corners):
 # Bench
 # ----------------------------------------------------------------------------
 
-def run_flow(folder):
+def run_flow(folder, *target):
     log = folder / "flow.log"
-    with open(log, "w") as out:
+    with open(log, "a") as out:
         try:
-            done = subprocess.run([str(SCRIPT), str(folder)], cwd=ROOT,
+            done = subprocess.run([str(SCRIPT), str(folder), *target], cwd=ROOT,
                                   stdin=subprocess.DEVNULL, stdout=out,
                                   stderr=subprocess.STDOUT)
         except OSError as error:
             raise SimError(f"{SCRIPT} cannot run: {error}") from None
     if done.returncode != 0:
-        raise SimError(f"flow.sh exited with {done.returncode}; see {log}")
+        raise SimError(f"flow.sh {' '.join(target)} exited with {done.returncode}; see {log}")
+
+
+def read_floorplan_derate(folder):
+    """Derate in force on the floorplan, from 2_derate.rpt, in percent."""
+    path = folder / "reports" / DESIGN / "2_derate.rpt"
+    if not path.is_file():
+        raise SimError(f"{path} is missing")
+    derate = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.strip():
+            continue
+        found = DERATE.match(line)
+        if not found:
+            raise SimError(f"2_derate.rpt: unread line: {line}")
+        if found.group(1) in derate:
+            raise SimError(f"2_derate.rpt: {found.group(1)} derate printed twice")
+        derate[found.group(1)] = float(found.group(2))
+    for kind in ("late", "early"):
+        if kind not in derate:
+            raise SimError(f"2_derate.rpt: no {kind} derate")
+    return derate_pct(derate)
 
 
 def read_reports(folder):
@@ -192,9 +213,21 @@ def main():
     if "FLOW_HOME" not in os.environ:
         raise SimError("FLOW_HOME is not set")
     folder.mkdir(parents=True, exist_ok=True)
-    run_flow(folder)
-    for name, value in figures(*read_reports(folder)).items():
-        sim.figure(name, value)
+
+    # A flow timed without any derate is no sign-off, so the derate is
+    # measured on the floorplan first and the block is placed and routed
+    # only when one is in force.
+    run_flow(folder, "floorplan")
+    run_flow(folder, "run", f"RUN_SCRIPT={ROOT / 'flow/floorplan_derate.tcl'}")
+    early = read_floorplan_derate(folder)
+    if early <= 0:
+        print(f"flow: no derate in force on the floorplan ({early}%), not placed or routed",
+              flush=True)
+        sim.figure("derate_pct", early)
+    else:
+        run_flow(folder, "finish")
+        for name, value in figures(*read_reports(folder)).items():
+            sim.figure(name, value)
     sim.figure("cpu_s", sim.cpu_seconds() + time.process_time() - began)
 
 

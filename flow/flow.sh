@@ -2,10 +2,11 @@
 # ----------------------------------------------------------------------------
 # flow.sh  Loop logic through the stock ORFS flow
 # ----------------------------------------------------------------------------
-# usage: flow/flow.sh WORK_FOLDER
+# usage: flow/flow.sh WORK_FOLDER [MAKE_TARGET [VARIABLE=VALUE ...]]
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+[ $# -ge 2 ] || set -- "$1" finish
 mkdir -p "$1"
 work=$(cd "$1" && pwd)
 
@@ -17,7 +18,10 @@ sdc=$work/clockgen_ctrl.sdc
   echo "# derate of flow.sh"
   echo "set_timing_derate -early 0.95"
   echo "set_timing_derate -late 1.05"
-} > "$sdc"
+} > "$sdc.new"
+
+# an SDC rewritten with the same text would make the flow start again
+if cmp -s "$sdc.new" "$sdc"; then rm "$sdc.new"; else mv "$sdc.new" "$sdc"; fi
 
 # one thread, so the routed block does not depend on the host
 make -C "$FLOW_HOME" \
@@ -26,4 +30,4 @@ make -C "$FLOW_HOME" \
   PROJECT_ROOT="$root" \
   CLOCKGEN_SDC="$sdc" \
   NUM_CORES=1 \
-  finish
+  "${@:2}"

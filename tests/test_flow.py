@@ -171,3 +171,36 @@ def test_corners_report_repeated_line_fails():
 def test_missing_report_file_fails(tmp_path):
     with pytest.raises(SimError, match="missing"):
         flow.read_reports(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# Derate on the floorplan
+# ----------------------------------------------------------------------------
+
+def floorplan_report(tmp_path, body):
+    folder = tmp_path / "reports" / flow.DESIGN
+    folder.mkdir(parents=True)
+    (folder / "2_derate.rpt").write_text(body)
+    return tmp_path
+
+
+def test_floorplan_derate_known_answer(tmp_path):
+    body = "derate late 1.0500 from a/QN to b/D\nderate early 0.9500 from c/QN to d/D\n"
+    assert flow.read_floorplan_derate(floorplan_report(tmp_path, body)) == pytest.approx(5.0)
+
+
+def test_floorplan_without_derate_reads_zero(tmp_path):
+    body = "derate late 1.0000 from a/QN to b/D\nderate early 1.0000 from c/QN to d/D\n"
+    assert flow.read_floorplan_derate(floorplan_report(tmp_path, body)) == 0
+
+
+@pytest.mark.parametrize("body", ["", "derate late 1.0500 from a/QN to b/D\n",
+                                  "derate late 1.05 from a/QN to b/D\nearly 0.95\n"])
+def test_floorplan_derate_garbled_fails(tmp_path, body):
+    with pytest.raises(SimError):
+        flow.read_floorplan_derate(floorplan_report(tmp_path, body))
+
+
+def test_floorplan_derate_missing_fails(tmp_path):
+    with pytest.raises(SimError, match="missing"):
+        flow.read_floorplan_derate(tmp_path)

@@ -182,8 +182,6 @@ The review findings are kept in doc/design_review.rst, and the design failures m
 
 ## 7. Open Items
 
-This version adds the wire study and the crossings (doc/margins.rst, make wire-study and make crossings) and mends what they found in the benches: the carry bench stretches its windows for a ring slower than about 1 GHz, and the ring pilot and the block fit stretch their settling windows when a setting holds too few periods. With every local wire doubled the coarse bank loses its binary weights, the fine span falls to 0.45 steps and the model finds no lock at some targets beside a major carry, so the ring's bank holds its rows only while the bottom-plate nets stay near their 0.15 fF estimate (doc/failures.rst note 25, signoff/pending bank_wires_doubled). At the four crossings every row was met. The loop bandwidth at the fast corner and T = 384 reads 0.497 MHz under the 0.5 MHz row, and stands in signoff/pending with three recorded attempts (doc/failures.rst note 20). The 8-cycle accumulated jitter, a stretch row, is missed at 3.80 ps (note 22).
+This version adds the stock OpenROAD flow of the logic (flow/, the flow bench), the four planted faults (tests/faults/, the [[fault]] entries of signoff/clockgen.toml), the datasheet (doc/datasheet.rst), and moves every bench deck into a plain ngspice deck under bench/. Two items stay open in signoff/pending. The loop bandwidth at the fast corner and T = 384 reads 0.497 MHz under the 0.5 MHz row, with three recorded attempts (doc/failures.rst note 20). With every local wire doubled the coarse bank loses its binary weights, the fine span falls to 0.45 steps and the model finds no lock at some targets beside a major carry, so the ring's bank holds its rows only while the bottom-plate nets stay near their 0.15 fF estimate (doc/failures.rst note 25, bank_wires_doubled). The 8-cycle accumulated jitter, a stretch row, is missed at 3.80 ps (note 22). At the four crossings of doc/margins.rst section 2 every row was met.
 
-Everything of the specification that is not built yet stands in signoff/pending with its reason: the OpenROAD flow of the logic, the four planted faults and the datasheet.
-
-Four points are close to their limits and are watched. The model's droop runs at ff and T = 384 start on coarse code 189 and fine code 16 in the run of section 2, and a ring fit moved by under 0.05% once put them on code 190 and fine code 3, from which the recovery after a 4% droop carried once (doc/failures.rst note 26), so droop_losses has no margin in the design. The step agreement of the loop bench at typical reads 14.8% against 20%: after the step the transistor loop gains ring phase about 19% faster than the model (0.238 against 0.199 ring cycles a reference cycle, step_response.txt of the loop bench), and the model locks four fine codes away from the transistor ring (15 against 19.0). The cause has not been found. The logic bench's repeated calibration after a droop inside the trim window locks in 24.11 µs against 25 µs (model, logic bench scenario droop_in_trim, logic_tb.log of the rtl bench in the run of section 2). The top frequency at ss falls to 3.08 GHz with the wires doubled, so 3.0 GHz is then reached only at coarse code 0.
+Four points are close to their limits and are watched. The model's droop runs at ff and T = 384 start from coarse code 189 and fine code 19 in run A (the preset of droops_384.cmd), and a ring fit moved by under 0.05% once put them on code 190 and fine code 3, from which the recovery after a 4% droop carried once (doc/failures.rst note 26), so droop_losses has no margin in the design. The step agreement of the loop bench at typical reads 14.8% against 20%: after the step the transistor loop gains ring phase about 19% faster than the model (0.238 against 0.199 ring cycles a reference cycle, step_response.txt of the loop bench), and the model locks four fine codes away from the transistor ring (15 against 19.0). The cause has not been found. The logic bench's repeated calibration after a droop inside the trim window locks in 24.11 µs against 25 µs (model, logic bench scenario droop_in_trim, logic_tb.log of the rtl bench in the run of section 2). The top frequency at ss falls to 3.08 GHz with the wires doubled, so 3.0 GHz is then reached only at coarse code 0.
