@@ -110,8 +110,9 @@ listed below.
        section 2.
      - Sections 5 to 8 and 10, unless another run is named
    * - Flow run
-     - The flow bench (bench/flow.py) run on its own, because commit
-       256da1f has no flow bench and run A prints the four flow rows as not
+     - The flow bench (bench/flow.py) run on its own by ``signoff sim
+       signoff/clockgen.toml flow`` on commit e49b057, because commit
+       256da1f has no flow bench and run A prints the flow rows as not
        measured.
      - Flow rows of section 8, section 9
    * - Wire study
@@ -128,8 +129,11 @@ listed below.
      - ``make loop-whole`` of commit d8ae461 (README, section 2).
      - Sections 11 and 13
    * - Fault runs
-     - Single-bench runs (``signoff sim``) with one planted fault applied,
-       made separately from run A.
+     - Single-bench runs (``signoff sim``) with one planted fault applied
+       to a copy of the project, made separately from run A: the model
+       bench at tt and ff and the counter and logic benches on commit
+       af65ba0, and the flow bench on commit e49b057. The faults check of
+       the whole sign-off run repeats them at every corner of their rows.
      - Section 11
 
 2. Block Diagram
@@ -845,8 +849,10 @@ at 0.30 fF (Margins, section 1). The source is the schematic (kit devices,
 ideal capacitors scaled by cap_scale, wire on every local net), the model
 fitted at the corner to block measurements of the schematic in the same
 bench run, Icarus for the logic benches, or the OpenROAD flow. Rows marked
-"typical only" are stated at the typical corner alone. Every figure is of
-run A except the four flow rows, which come from the flow run.
+"typical only" are stated at the typical corner alone. The flow rows come
+from one run of the flow, which times the logic at the slow and fast corners
+of the kit's libraries, and are listed in the typical column. Every figure
+is of run A except the flow rows, which come from the flow run.
 
 .. list-table::
    :header-rows: 1
@@ -1039,34 +1045,42 @@ run A except the four flow rows, which come from the flow run.
    * - flow_route_violations
      - ≤ 0 violations
      - @ROUTE@
-     - typical only
-     - typical only
-     - −@ROUTE@
-     - not run
+     - one run
+     - one run
+     - @ROUTE_MARGIN@
+     - does not apply
      - OpenROAD, flow run
    * - flow_setup_slack, worst of slow and fast, 5% derate
      - ≥ 0 ns
      - @SETUP@
-     - typical only
-     - typical only
-     - @SETUP@
-     - not run
+     - one run
+     - one run
+     - @SETUP_MARGIN@
+     - does not apply
      - OpenROAD, flow run
    * - flow_hold_slack, worst of slow and fast, 5% derate
      - ≥ 0 ns
      - @HOLD@
-     - typical only
-     - typical only
-     - @HOLD@
-     - not run
+     - one run
+     - one run
+     - @HOLD_MARGIN@
+     - does not apply
      - OpenROAD, flow run
    * - flow_derate, early and late
      - ≥ 5%
      - @DERATE@
-     - typical only
-     - typical only
-     - @DERATE@ − 5
-     - not run
+     - one run
+     - one run
+     - @DERATE_MARGIN@
+     - does not apply
+     - OpenROAD, flow run
+   * - flow_coarse_skew (project), coarse code outputs, worst of slow and fast
+     - ≤ 170 ps
+     - @SKEW@
+     - one run
+     - one run
+     - @SKEW_MARGIN@
+     - does not apply
      - OpenROAD, flow run
    * - counter_top_frequency (project), Gray steps in error at the ring's top
      - ≤ 0 edges
@@ -1209,22 +1223,32 @@ The loop logic goes through the stock OpenROAD flow of the kit by one script,
 flow/flow.sh, with the configuration flow/config.mk and the constraints
 flow/clockgen_ctrl.sdc. The script appends a derate of 5% to the
 constraints, early 0.95 and late 1.05 on every cell and net delay, and runs
-the flow to the finished block on one thread, so that the routed block does
-not depend on the host. The design is read by the slang front end from
-every file of rtl/. Synthesis maps to the slow library, and every repair
-step and the final report time both the slow and the fast library corners.
-Hold is repaired with 20 ps of extra margin, so that a path repaired to zero
-in the flow's estimate keeps margin after detailed routing. The floorplan
-has a core utilisation of 40%, aspect ratio 1 and placement density 0.60.
-The flow bench reads the slack of each corner and the derate in force from
-a corner report (flow/corner_report.tcl), which divides the derated arrival
-on the worst register path by the arrival on the same path with the derate
-removed.
+the flow on one thread, so that the routed block does not depend on the
+host. The design is read by the slang front end from every file of rtl/.
+Synthesis maps to the slow library, and every repair step and the final
+report time both the slow and the fast library corners. Hold is repaired
+with 20 ps of extra margin, so that a path repaired to zero in the flow's
+estimate keeps margin after detailed routing. The floorplan has a core
+utilisation of 30%, aspect ratio 1 and placement density 0.50. The logic
+maps to about 9,900 cells (1,130 µm²) after synthesis, most of them below
+0.2 µm², and detailed routing takes most of the flow's CPU time.
+
+The flow bench (bench/flow.py) first runs the flow to the floorplan and
+measures the derate in force there (flow/floorplan_derate.tcl). A flow
+timed with no derate is no sign-off, so the bench then stops and prints
+only derate_pct. Otherwise it runs the flow to the finished block, and a
+script run after the flow's final report (flow/corner_report.tcl) writes the
+worst setup and hold slack of each corner, the skew of the coarse code
+outputs and the derate in force. The derate is measured as the arrival on
+the worst register-to-register path divided by the arrival on the same path
+with the derate removed (flow/derate.tcl). The bench reads the worst slack
+from the flow's own 6_finish.rpt, checks it against the corner report, and
+counts the router's violations in 5_route_drc.rpt, which is empty when the
+block is clean.
 
 The constraints time clk_ref at 4000 ps with 20 ps of uncertainty, which
 covers the receiver's cycle-to-cycle jitter and the clock skew between this
-block and sync2, which are placed apart. The interface delays and their
-reasons are listed below.
+block and sync2. The interface delays and their reasons are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1238,29 +1262,36 @@ reasons are listed below.
      - The count leaves the second flop of sync2 on the rising edge of
        clk_ref. Its clock-to-output is 25 ps at typical (model bench,
        t_sync_ps), and about twice that is allowed at the slow corner, with
-       the wire to this block on top. The early figure is the fast corner's clock-to-output
-       with no wire, which makes the flow protect the count against this
-       block's own clock insertion delay.
+       the wire to this block on top. The early figure is the fast corner's
+       clock-to-output with no wire, which makes the flow protect the count
+       against this block's own clock insertion delay.
    * - coarse[7:0], fine_therm[30:0], output
-     - max 3830, min 0
-     - The bank drivers close switches about 110 ps after a code edge and
-       open them about 280 ps after it at typical, so a carry passes only
-       through larger codes while every bit of a code word arrives within
-       about 170 ps of the others. Every code bit must therefore settle
-       within 170 ps of the reference edge (4000 − 170 ps). The drivers'
-       inputs hold no state, so the early bound only keeps a code from
-       changing ahead of the edge that launched it.
+     - max 3000, min 0
+     - The loop's latency of three reference cycles assumes that a new code
+       acts from early in the cycle after the edge that launched it, so
+       every code bit must settle within a quarter cycle (1000 ps) of that
+       edge. The drivers' inputs hold no state, so the early bound only
+       keeps a code from changing ahead of the edge that launched it.
    * - reg_addr, reg_wdata, reg_write, input
-     - max 2000, min 0
-     - The fabric's register port runs on clk_ref, and half a cycle each
-       way leaves the fabric's own logic the other half.
+     - max 1000, min 0
+     - The fabric's register port runs on clk_ref, and reg_rdata is a mux
+       on reg_addr. A quarter cycle each way for the fabric's own flops and
+       wire leaves half a cycle for the read mux.
    * - reg_rdata, locked, cal_fail, output
-     - max 2000, min 0
+     - max 1000, min 0
      - As for the register inputs
    * - rst_n
      - false path
      - Reset clears the logic at once and is released through the reset
        synchroniser, so its assertion has no timing to the clock.
+
+The skew between the bits of one coarse code word matters more than their
+delay, because the bank drivers order a carry only while the bits arrive
+within about 170 ps of each other (they close switches about 110 ps and
+open them about 280 ps after a code edge at typical). No SDC bound states a
+skew, so the corner report measures it as the latest late arrival less the
+earliest early arrival over the eight coarse outputs, and the project row
+flow_coarse_skew holds it to 170 ps.
 
 The figures of the flow run are listed below.
 
@@ -1283,6 +1314,11 @@ The figures of the flow run are listed below.
      - @HOLD_FAST@
      - @HOLD@
      - ≥ 0
+   * - Coarse code skew (ps)
+     - @SKEW_SLOW@
+     - @SKEW_FAST@
+     - @SKEW@
+     - ≤ 170 (project)
    * - Router violations
      -
      -
@@ -1293,10 +1329,15 @@ The figures of the flow run are listed below.
      -
      - @DERATE@
      - ≥ 5
-   * - Design area
+   * - Design area, routed
      -
      -
      - @AREA@
+     -
+   * - CPU time of the flow bench
+     -
+     -
+     - @FLOWCPU@
      -
 
 10. Ring Figure of Merit, Power and Jitter
@@ -1588,9 +1629,11 @@ with the patch applied, made separately from run A.
      - logic bench, logic_bench_failures
      - 23 failed checks, against 0
    * - fault_flow_derate
-     - The flow script runs without the 5% derate.
+     - The flow script copies the SDC without the 5% derate
+       (tests/faults/flow_derate.patch).
      - flow bench, flow_derate
-     - no figure recorded
+     - 0% measured on the floorplan, against at least 5%, and the block is
+       not placed or routed (77 CPU-s)
 
 With the coarse MSB fault the fit still holds, with a largest error of 2.4%
 at tt and 2.3% at ff at the held-out settings, and the retarget walk, which
@@ -1600,7 +1643,7 @@ weight (−4.29 ps at tt and −4.15 ps at ff), which stops the bench rather
 than missing a row, so the planted fault is the single cell on node 0.
 Taking div4 from the internal node of the second stage instead gives an
 inverted copy of its output and a correct count, so that slip would be no
-fault of the counter. No run of the flow derate fault is recorded here.
+fault of the counter.
 
 12. Design Review and Design Failures
 =====================================
@@ -1811,6 +1854,19 @@ each with its cause and fix. They are summarised below.
      - Droop carry from a lock near the fine bank's edge
      - Bound change taken back, the margin is not in the design
      - 8
+   * - 27
+     - Interface budgets that left no room in the logic
+     - Quarter-cycle register and code budgets, coarse skew measured on the
+       routed block
+     - 9
+   * - 28
+     - Planted faults that did not fail a row
+     - MSB slip on one cell, div4 from the first prescaler stage
+     - 11.3
+   * - 29
+     - Flow CPU too large to run twice
+     - Derate measured on the floorplan before placement and routing
+     - 9
 
 13. Plots
 =========

@@ -360,3 +360,44 @@ only when one holds too few periods), and the row reads 0 again, but the
 margin is not in the design. Re-centring the fine code by one carry after
 lock when it sits within a few codes of an end would remove it, and has not
 been done.
+
+27. Interface Budgets That Left No Room in the Logic
+====================================================
+
+The first flow run of the loop logic (flow/flow.sh, run by hand while the
+flow was written and before its first commit) missed setup by 358 ps at the slow corner on the path from
+reg_addr through the register read mux to reg_rdata. The SDC gave the fabric
+half a cycle on each side of the register port, which left the mux no time
+at all. The first SDC also asked every bank code bit to settle within 170 ps
+of the reference edge, which the clock tree alone spends at the slow corner
+(insertion delay about 190 ps). What the bank drivers need is that the bits
+of one code word arrive within 170 ps of each other, not of the edge. The
+register port now gets a quarter cycle on each side, the bank codes a
+quarter cycle to settle, and the skew of the coarse code outputs is measured
+on the routed block by flow/corner_report.tcl and held by the project row
+flow_coarse_skew.
+
+28. Planted Faults That Did Not Fail a Row
+==========================================
+
+With the MSB switch of all five coarse MSB cells one fin wide, the model
+bench stopped at the fit on a non-positive MSB weight (−4.29 ps at tt,
+−4.15 ps at ff), and a stopped bench is no catch for a planted fault. The
+planted slip is the MSB cell of ring node 0 alone, with which the fit holds
+(2.4% at the held-out settings) and retarget_overshoot misses at 2.10% (tt)
+and 1.04% (ff) against 1%. For the prescaler, div4 taken from the second
+stage's internal node yb gave 0 count errors at tt, because yb is an inverted
+copy of that stage's output. The planted slip takes div4 from the first
+stage instead, which gives 75 errors.
+
+29. Flow CPU Too Large to Run Twice
+===================================
+
+The flow of the logic takes about 29 CPU-minutes on one core (flow bench
+with the flow files of commit 986907f), 24 of them in detailed routing of about 9,900 cells. The
+planted fault that removes the derate reran the whole flow, so the two runs
+with the rest of the sign-off run came to about 160 CPU-minutes against
+150. The flow bench now runs the flow to the floorplan first, measures the
+derate in force there, and places and routes only when a derate is in
+force. The derate fault then costs 77 CPU-s, and the normal run is unchanged
+apart from one short timing session on the floorplan.

@@ -35,7 +35,7 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-All figures below come from run A, the whole `signoff run signoff/clockgen.toml` of commit 256da1f on an eight-core host (one run per bench and corner, 1487 s of wall time), whose values equal line for line those of the `.ci/run` of commit a260dc5, except the column of doubled wires, which comes from the wire study of doc/margins.rst (every bench at every corner with wire_ff = 0.30 fF, runs of commits 72b59dc and a260dc5, worst corner given), and the flow rows, which come from the flow bench run on its own (section 6). The source of each row is named: the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made in the same bench run, or the stock OpenROAD flow. doc/datasheet.rst gives the same results with the margin of each row.
+All figures below come from run A, the whole `signoff run signoff/clockgen.toml` of commit 256da1f on an eight-core host (one run per bench and corner, 1487 s of wall time), whose values equal line for line those of the `.ci/run` of commit a260dc5, except the column of doubled wires, which comes from the wire study of doc/margins.rst (every bench at every corner with wire_ff = 0.30 fF, runs of commits 72b59dc and a260dc5, worst corner given), and the flow rows, which come from the flow bench run on its own (`signoff sim signoff/clockgen.toml flow` on commit e49b057). The source of each row is named: the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made in the same bench run, or the stock OpenROAD flow. doc/datasheet.rst gives the same results with the margin of each row.
 
 The results are listed below, one row for each limit, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners, with the worst figure of the three corners when every local wire is doubled beside them. The rows that miss with doubled wires share one cause, the coarse cells' loss of weight to the bottom-plate wire (doc/failures.rst note 25), and stand in signoff/pending as bank_wires_doubled. The benches at the crossings of the supply, temperature and capacitor ranges met every row (doc/margins.rst section 2).
 
@@ -69,6 +69,11 @@ The results are listed below, one row for each limit, at the typical (0.70 V, 25
 | Model against transistors, ring phase after a phase step | ≤ 20% | 14.8% | 7.1% | 10.8% | 19.3% (ff) | loop bench, run 2 (in_lock) against step_model |
 | Logic bench failures and scenarios | 0, ≥ 6 | 0 failures, 17 scenarios | | | | model with model/params_typical.txt and tests/cases, rtl bench |
 | Unknown output bits after reset | 0 | 0 of 594 | | | | Icarus, reset bench |
+| Router violations of the logic's routed block | 0 | @ROUTE@ | | | | OpenROAD, flow bench run |
+| Worst setup slack, slow and fast libraries, 5% derate | ≥ 0 ns | @SETUP@ (slow) | | | | OpenROAD, flow bench run |
+| Worst hold slack, slow and fast libraries, 5% derate | ≥ 0 ns | @HOLD@ (fast) | | | | OpenROAD, flow bench run |
+| Derate in force, smaller of early and late | ≥ 5% | @DERATE@% | | | | OpenROAD, flow bench run |
+| Coarse code skew at the logic's outputs | ≤ 170 ps (project) | @SKEW@ ps (slow) | | | | OpenROAD, flow bench run |
 
 At 3.0 GHz the model's cold start ends at coarse code 31 (tt), 5 (ss) and 71 (ff), and the trim sets GAIN to 91, 150 and 55 edges, which is G = 0.0033, 0.0054 and 0.0020 prescaled edges per reference cycle per fine code. The transistor ring needs fine code 19.0, 27.3 and 13.6 on those coarse codes (loop bench, ring_lock), against 15, 25 and 10 in the model. In the loop bench's acquiring start two coarse codes away the loop made 2, 1 and 3 carries before it locked.
 
@@ -159,24 +164,25 @@ Every bench is a Python command run by signoff. Its ngspice decks are plain deck
 
 The whole transistor deck holds about 460 devices and costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step, so a run from presets through lock and the hold window takes about an hour. The specification lets two runs stand in for such a run, so the loop bench prints its lock figures from the model's settling runs and its count and sign figures from a transistor run of 46 reference cycles started in lock, and says which run each figure came from. The step comparison uses that same transistor run: a phase step of four prescaled cycles is added to the accumulator four cycles after the restart, toward the wider side of the fine bank, and the ring phase gained against the target over the next 32 cycles, taken from the osc edge times, is compared with the model's.
 
-The CPU time of each bench, as its cpu_s figure printed it (ngspice and Icarus children included), is listed below for the run of section 2. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
+The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below for run A, with the flow bench and the fault runs from their own runs. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| ring | 506 | 749 | 362 |
-| counter | 46 | 44 | 49 |
-| droop | 32 | 31 | 34 |
-| carry | 75 | 73 | 82 |
-| model | 208 | 220 | 206 |
-| loop | 710 | 701 | 1334 |
-| spine | 100 | 99 | 89 |
-| jitter | 367 | | |
-| power | 57 | | |
+| ring | 446 | 704 | 305 |
+| counter | 44 | 41 | 45 |
+| droop | 27 | 25 | 28 |
+| carry | 74 | 68 | 83 |
+| model | 182 | 194 | 184 |
+| loop | 641 | 632 | 1272, @LOOPFF@ from commit 31cf588 |
+| spine | 81 | 79 | 91 |
+| jitter | 352 | | |
+| power | 56 | | |
 | rtl | 10 | | |
 | reset | 0.04 | | |
-| Total, all benches and corners | 6183 s, 103 CPU-minutes | | |
+| flow | @FLOWCPU@ (one run) | | |
+| Total of run A, all benches and corners | 5666 s, 94 CPU-minutes | | |
 
-The loop bench's transistor run at ff stalls at 61 ns at its 3.3 ps step ("timestep too small", failure notes 5 and 14) and runs again at 2.97 ps, which costs about 600 s. A step of 3.2 ps was tried on the same deck and stalled after 20 ns, so the retry stays. CPU time depends on the host as much as on the benches. The whole `.ci/run` of commit 4c17666, whose benches differ from these only in the carry bench's stretched windows and the slower bound that no nominal run uses, took 10,820 s (180 CPU-minutes) on another eight-core host, about 1.75 times as long a bench. The budget holds on the host of section 2 with 47 CPU-minutes to spare, and would not hold on a host of that speed.
+The planted faults rerun their rows' benches in a copy: the model bench at three corners (about 620 s with the coarse MSB fault, 207 s and 208 s at tt and ff in their single runs), the counter bench at three corners (about 130 s), the logic bench (10 s) and the flow bench, which stops after the floorplan when no derate is in force (77 s). The flow bench itself adds @FLOWCPU@ s, almost all of it in detailed routing of about 9,900 cells. The loop bench's transistor run at ff stalled at 61 ns at its 3.3 ps step in run A ("timestep too small", failure notes 5 and 14) and ran again at 2.97 ps; from commit 31cf588 that corner starts at 2.97 ps, which gives the same figures from the same deck and saves the stalled run. With these, the whole run comes to about @TOTALCPU@ CPU-minutes on the host of run A. CPU time depends on the host as much as on the benches: the `.ci/run` of commit 4c17666 took about 1.75 times as long a bench on another eight-core host, and on a host of that speed the budget would not hold.
 
 The review findings are kept in doc/design_review.rst, and the design failures met so far in doc/failures.rst.
 
