@@ -10,7 +10,7 @@ LOOP    := build/signoff/clockgen.sim.loop/spec/loop/$(TYPICAL)
 
 include rtl/rtl.mk
 
-.PHONY: all loop loop-whole cold-start-plot test unit signoff ring droop counter wire-study crossings noise-plot clean
+.PHONY: all loop loop-whole cold-start-plot test unit signoff ring droop counter flow wire-study crossings noise-plot clean
 
 # ----------------------------------------------------------------------------
 # Main job: closed loop at typical with its lock transient
@@ -95,6 +95,10 @@ crossings:
 # single benches at typical, for design work
 ring droop counter:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(TYPICAL)
+
+# the stock OpenROAD flow of the logic, about half an hour on one core
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
 
 clean:
 	rm -rf build

@@ -86,7 +86,7 @@ sign-off corners unless a corner is named, and comes from run A (section
      - 16, 20 fF each
      - design
    * - Loop logic area, routed
-     - @AREA@
+     - 1207 µm² (32% of the core)
      - OpenROAD flow
 
 1.1 Runs
@@ -1044,42 +1044,42 @@ is of run A except the flow rows, which come from the flow run.
      - Icarus, reset
    * - flow_route_violations
      - ≤ 0 violations
-     - @ROUTE@
+     - 0
      - one run
      - one run
-     - @ROUTE_MARGIN@
+     - 0
      - does not apply
      - OpenROAD, flow run
    * - flow_setup_slack, worst of slow and fast, 5% derate
      - ≥ 0 ns
-     - @SETUP@
+     - 0.562
      - one run
      - one run
-     - @SETUP_MARGIN@
+     - +0.562
      - does not apply
      - OpenROAD, flow run
    * - flow_hold_slack, worst of slow and fast, 5% derate
      - ≥ 0 ns
-     - @HOLD@
+     - 0.0178
      - one run
      - one run
-     - @HOLD_MARGIN@
+     - +0.0178
      - does not apply
      - OpenROAD, flow run
    * - flow_derate, early and late
      - ≥ 5%
-     - @DERATE@
+     - 5
      - one run
      - one run
-     - @DERATE_MARGIN@
+     - 0
      - does not apply
      - OpenROAD, flow run
    * - flow_coarse_skew (project), coarse code outputs, worst of slow and fast
      - ≤ 170 ps
-     - @SKEW@
+     - 125.1
      - one run
      - one run
-     - @SKEW_MARGIN@
+     - +44.9
      - does not apply
      - OpenROAD, flow run
    * - counter_top_frequency (project), Gray steps in error at the ring's top
@@ -1305,39 +1305,39 @@ The figures of the flow run are listed below.
      - Worst
      - Limit
    * - Setup slack (ns)
-     - @SETUP_SLOW@
-     - @SETUP_FAST@
-     - @SETUP@
+     - 0.562
+     - 0.784
+     - 0.562
      - ≥ 0
    * - Hold slack (ns)
-     - @HOLD_SLOW@
-     - @HOLD_FAST@
-     - @HOLD@
+     - 0.0643
+     - 0.0178
+     - 0.0178
      - ≥ 0
    * - Coarse code skew (ps)
-     - @SKEW_SLOW@
-     - @SKEW_FAST@
-     - @SKEW@
+     - 125.1
+     - 51.5
+     - 125.1
      - ≤ 170 (project)
    * - Router violations
      -
      -
-     - @ROUTE@
+     - 0
      - 0
    * - Derate in force, smaller of early and late (%)
      -
      -
-     - @DERATE@
+     - 5
      - ≥ 5
    * - Design area, routed
      -
      -
-     - @AREA@
+     - 1207 µm² (32% of the core)
      -
    * - CPU time of the flow bench
      -
      -
-     - @FLOWCPU@
+     - 1882
      -
 
 10. Ring Figure of Merit, Power and Jitter
@@ -1496,9 +1496,13 @@ carry the same offset and eight of them add up in the accumulated figure
 11. Verification
 ================
 
-Every bench is a Python command run by signoff. It writes plain ngspice
-decks or model runs into its run folder, runs them one at a time and
-measures the results. The benches are listed below with their CPU time in
+Every bench is a Python command run by signoff. Its ngspice decks are
+plain decks under bench/, each with a title line, an ``.include
+corner.spi`` line for the corner's header and netlist, and ``.param``
+values. The bench sets the values, puts generated lines (PWL code sources,
+kick sources) in place of the ``.include NAME.spi`` lines, writes the filled
+deck or model run into its run folder, runs them one at a time and measures
+the results. A filled deck runs again in ngspice from its run folder. The benches are listed below with their CPU time in
 run A.
 
 .. list-table::
@@ -1537,7 +1541,8 @@ run A.
      - all
      - Model settling runs and the whole transistor deck in lock with a
        phase step
-     - 641, 632, 1272
+     - 641, 632, 1272 (758 at ff from commit 31cf588, which starts that
+       corner at the 2.97 ps step of its retry)
    * - spine
      - all
      - Ring, spine and 16 leaves over 16 mismatch seeds
@@ -1561,8 +1566,8 @@ run A.
      - 0.04
    * - flow
      - none
-     - Stock OpenROAD flow of the logic
-     - not in run A
+     - Stock OpenROAD flow of the logic, slow and fast library corners
+     - 1882 (flow run)
 
 The transistor loop was also run whole at typical from preset codes through
 lock and a 100-cycle hold window (make loop-whole of commit d8ae461, README,

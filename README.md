@@ -69,11 +69,11 @@ The results are listed below, one row for each limit, at the typical (0.70 V, 25
 | Model against transistors, ring phase after a phase step | ≤ 20% | 14.8% | 7.1% | 10.8% | 19.3% (ff) | loop bench, run 2 (in_lock) against step_model |
 | Logic bench failures and scenarios | 0, ≥ 6 | 0 failures, 17 scenarios | | | | model with model/params_typical.txt and tests/cases, rtl bench |
 | Unknown output bits after reset | 0 | 0 of 594 | | | | Icarus, reset bench |
-| Router violations of the logic's routed block | 0 | @ROUTE@ | | | | OpenROAD, flow bench run |
-| Worst setup slack, slow and fast libraries, 5% derate | ≥ 0 ns | @SETUP@ (slow) | | | | OpenROAD, flow bench run |
-| Worst hold slack, slow and fast libraries, 5% derate | ≥ 0 ns | @HOLD@ (fast) | | | | OpenROAD, flow bench run |
-| Derate in force, smaller of early and late | ≥ 5% | @DERATE@% | | | | OpenROAD, flow bench run |
-| Coarse code skew at the logic's outputs | ≤ 170 ps (project) | @SKEW@ ps (slow) | | | | OpenROAD, flow bench run |
+| Router violations of the logic's routed block | 0 | 0 | | | | OpenROAD, flow bench run |
+| Worst setup slack, slow and fast libraries, 5% derate | ≥ 0 ns | 0.562 (slow) | | | | OpenROAD, flow bench run |
+| Worst hold slack, slow and fast libraries, 5% derate | ≥ 0 ns | 0.0178 (fast) | | | | OpenROAD, flow bench run |
+| Derate in force, smaller of early and late | ≥ 5% | 5% | | | | OpenROAD, flow bench run |
+| Coarse code skew at the logic's outputs | ≤ 170 ps (project) | 125.1 ps (slow) | | | | OpenROAD, flow bench run |
 
 At 3.0 GHz the model's cold start ends at coarse code 31 (tt), 5 (ss) and 71 (ff), and the trim sets GAIN to 91, 150 and 55 edges, which is G = 0.0033, 0.0054 and 0.0020 prescaled edges per reference cycle per fine code. The transistor ring needs fine code 19.0, 27.3 and 13.6 on those coarse codes (loop bench, ring_lock), against 15, 25 and 10 in the model. In the loop bench's acquiring start two coarse codes away the loop made 2, 1 and 3 carries before it locked.
 
@@ -95,7 +95,7 @@ The tests of the measurement code and the logic testbench run with:
 make test
 ```
 
-`make signoff` prints signoff/pending and runs `signoff run signoff/clockgen.toml` whole, which is what CI does after `make test`. `make loop-whole` runs the whole transistor deck from preset codes through lock and the hold window, which takes about an hour and is left out of CI.
+`make signoff` prints signoff/pending and runs `signoff run signoff/clockgen.toml` whole, which is what CI does after `make test`. `make loop-whole` runs the whole transistor deck from preset codes through lock and the hold window, which takes about an hour and is left out of CI. `make flow` runs the flow bench alone: the logic through the stock OpenROAD flow by flow/flow.sh, about half an hour on one core.
 
 ## 4. Design
 
@@ -173,16 +173,25 @@ The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and 
 | droop | 27 | 25 | 28 |
 | carry | 74 | 68 | 83 |
 | model | 182 | 194 | 184 |
-| loop | 641 | 632 | 1272, @LOOPFF@ from commit 31cf588 |
+| loop | 641 | 632 | 1272, 758 from commit 31cf588 |
 | spine | 81 | 79 | 91 |
 | jitter | 352 | | |
 | power | 56 | | |
 | rtl | 10 | | |
 | reset | 0.04 | | |
-| flow | @FLOWCPU@ (one run) | | |
+| flow | 1882 (one run) | | |
 | Total of run A, all benches and corners | 5666 s, 94 CPU-minutes | | |
 
-The planted faults rerun their rows' benches in a copy: the model bench at three corners (about 620 s with the coarse MSB fault, 207 s and 208 s at tt and ff in their single runs), the counter bench at three corners (about 130 s), the logic bench (10 s) and the flow bench, which stops after the floorplan when no derate is in force (77 s). The flow bench itself adds @FLOWCPU@ s, almost all of it in detailed routing of about 9,900 cells. The loop bench's transistor run at ff stalled at 61 ns at its 3.3 ps step in run A ("timestep too small", failure notes 5 and 14) and ran again at 2.97 ps; from commit 31cf588 that corner starts at 2.97 ps, which gives the same figures from the same deck and saves the stalled run. With these, the whole run comes to about @TOTALCPU@ CPU-minutes on the host of run A. CPU time depends on the host as much as on the benches: the `.ci/run` of commit 4c17666 took about 1.75 times as long a bench on another eight-core host, and on a host of that speed the budget would not hold.
+The planted faults rerun their rows' benches in a copy: the model bench at three corners (about 620 s with the coarse MSB fault, 207 s and 208 s at tt and ff in their single runs), the counter bench at three corners (about 130 s), the logic bench (10 s) and the flow bench, which stops after the floorplan when no derate is in force (77 s). The flow bench itself adds 1882 s, almost all of it in detailed routing of about 9,900 cells. The loop bench's transistor run at ff stalled at 61 ns at its 3.3 ps step in run A ("timestep too small", failure notes 5 and 14) and ran again at 2.97 ps; from commit 31cf588 that corner starts at 2.97 ps, which gives the same figures from the same deck and saves the stalled run. With these, the whole run comes to about 131 CPU-minutes on the host of run A. CPU time depends on the host as much as on the benches: the `.ci/run` of commit 4c17666 took about 1.75 times as long a bench on another eight-core host, and on a host of that speed the budget would not hold.
+
+Four planted faults, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug, stand as [[fault]] entries in signoff/clockgen.toml, and the faults check of `signoff run` applies each to a copy of the project and needs its row to turn from met to missed. They are listed below with the figures of their single-bench runs (doc/datasheet.rst section 11.3).
+
+| Fault | Slip | Row that misses | Figure |
+|---|---|---|---|
+| fault_coarse_msb | Switch of the coarse MSB cell on ring node 0 one fin wide | retarget_overshoot (model bench) | 2.10% at tt, 1.04% at ff, against 1% |
+| fault_prescaler_node | div4 taken from the first toggle stage | counter_top_frequency (counter bench) | 75 count errors at tt |
+| fault_proportional_sign | Proportional term subtracted in rtl/ctrl_filter.sv | logic_bench_failures (rtl bench) | 23 failed checks |
+| fault_flow_derate | flow/flow.sh without the 5% derate | flow_derate (flow bench) | 0%, block not placed or routed |
 
 The review findings are kept in doc/design_review.rst, and the design failures met so far in doc/failures.rst.
 
