@@ -1607,8 +1607,9 @@ to 19.3% at ff against 20%, and the top frequency at ss fell to 3.084 GHz.
 
 Four faults, each a slip that a designer could make, are kept as patches
 that are applied to a copy of the project, and each must turn a met row into
-a miss. They are listed below. Their figures come from single-bench runs
-with the patch applied, made separately from run A.
+a miss. They are listed below with the figures of the faults check of the
+whole sign-off run of commit 8da54cc, which passed all four (the same as
+their single-bench runs, where those were made).
 
 .. list-table::
    :header-rows: 1
@@ -1622,12 +1623,12 @@ with the patch applied, made separately from run A.
      - The coarse MSB switch of the cell on ring node 0 is one fin wide
        instead of 128 (tests/faults/coarse_msb.patch).
      - model bench, retarget_overshoot
-     - 2.10% at tt and 1.04% at ff, against at most 1%
+     - 2.10% at tt, 0.32% at ss and 1.04% at ff, against at most 1%
    * - fault_prescaler_node
      - div4 is taken from the first toggle stage instead of the second
        (tests/faults/prescaler_node.patch).
      - counter bench, counter_top_frequency
-     - 75 count errors at tt, against 0
+     - 75, 50 and 109 count errors at tt, ss and ff, against 0
    * - fault_proportional_sign
      - The proportional term is subtracted from the integrator output
        (tests/faults/proportional_sign.patch).
