@@ -1260,11 +1260,11 @@ block and sync2. The interface delays and their reasons are listed below.
    * - count_gray[2:0], input
      - max 80, min 12
      - The count leaves the second flop of sync2 on the rising edge of
-       clk_ref. Its clock-to-output is 25 ps at typical (model bench,
-       t_sync_ps), and about twice that is allowed at the slow corner, with
-       the wire to this block on top. The early figure is the fast corner's
-       clock-to-output with no wire, which makes the flow protect the count
-       against this block's own clock insertion delay.
+       clk_ref. Its clock-to-output is 25, 36 and 19 ps at the typical,
+       slow and fast corners (model bench, t_sync_ps, run A). The late
+       figure allows over twice the slow one for the wire to this block.
+       The early figure is below the fast one, which makes the flow protect
+       the count against this block's own clock insertion delay.
    * - coarse[7:0], fine_therm[30:0], output
      - max 3000, min 0
      - The loop's latency of three reference cycles assumes that a new code

@@ -20,10 +20,11 @@ set_load 2 [all_outputs]
 # Count from the synchroniser
 # ----------------------------------------------------------------------------
 # count_gray leaves the second flop of sync2 on the rising edge of clk_ref.
-# Its clock-to-output is 25 ps at typical (model bench, t_sync_ps) and about
-# twice that at the slow corner, with wire to this block on top. The early
-# figure is the fast corner's clock-to-output with no wire, which makes the
-# flow protect the count against this block's own clock insertion delay.
+# Its clock-to-output is 25, 36 and 19 ps at the typical, slow and fast
+# corners (model bench, t_sync_ps). The late figure allows over twice the
+# slow one for the wire to this block. The early figure is below the fast
+# one, which makes the flow protect the count against this block's own
+# clock insertion delay.
 set_input_delay -max 80 -clock clk_ref [get_ports {count_gray[*]}]
 set_input_delay -min 12 -clock clk_ref [get_ports {count_gray[*]}]
 

@@ -182,7 +182,7 @@ The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and 
 | flow | 1882 (one run) | | |
 | Total of run A, all benches and corners | 5666 s, 94 CPU-minutes | | |
 
-The planted faults rerun their rows' benches in a copy: the model bench at three corners (about 620 s with the coarse MSB fault, 207 s and 208 s at tt and ff in their single runs), the counter bench at three corners (about 130 s), the logic bench (10 s) and the flow bench, which stops after the floorplan when no derate is in force (77 s). The flow bench itself adds 1882 s, almost all of it in detailed routing of about 9,900 cells. The loop bench's transistor run at ff stalled at 61 ns at its 3.3 ps step in run A ("timestep too small", failure notes 5 and 14) and ran again at 2.97 ps; from commit 31cf588 that corner starts at 2.97 ps, which gives the same figures from the same deck and saves the stalled run. The whole `signoff run` of commit 8da54cc, faults included, took 8309 CPU-s (138 CPU-minutes) on the host of run A, with the flow bench at 1757 s and the four faults at 882 s; it ran at a lower priority beside another flow run, and its figures equal those of run A and of the flow bench run line for line. CPU time depends on the host as much as on the benches: the `.ci/run` of commit 4c17666 took about 1.75 times as long a bench on another eight-core host, and on a host of that speed the budget would not hold.
+The planted faults rerun their rows' benches in a copy: the model bench at three corners (about 620 s with the coarse MSB fault, 207 s and 208 s at tt and ff in their single runs), the counter bench at three corners (about 130 s), the logic bench (10 s) and the flow bench, which stops after the floorplan when no derate is in force (77 s). The flow bench itself adds 1882 s, almost all of it in detailed routing of about 9,900 cells. The loop bench's transistor run at ff stalled at 61 ns at its 3.3 ps step in run A ("timestep too small", failure notes 5 and 14) and ran again at 2.97 ps; from commit 31cf588 that corner starts at 2.97 ps, which gives the same figures from the same deck and saves the stalled run. The whole `signoff run` of commit 8da54cc, faults included, took 8309 CPU-s (138 CPU-minutes) on the host of run A, with the flow bench at 1757 s and the four faults at 882 s; it ran at a lower priority beside another flow run, and its figures equal those of run A and of the flow bench run line for line. The `.ci/run` of commit 8944d0b on a clean clone took 45 minutes on 8 cores and 7614 CPU-s (127 CPU-minutes: the benches 6826 s with the flow bench at 1724 s, the faults 788 s), with the same figures. CPU time depends on the host as much as on the benches: the `.ci/run` of commit 4c17666 took about 1.75 times as long a bench on another eight-core host, and on a host of that speed the budget would not hold.
 
 Four planted faults, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug, stand as [[fault]] entries in signoff/clockgen.toml, and the faults check of `signoff run` applies each to a copy of the project and needs its row to turn from met to missed. They are listed below with the figures of the faults check of the whole `signoff run` of commit 8da54cc, which passed all four (doc/datasheet.rst section 11.3).
 
