@@ -138,12 +138,11 @@ def deck(corner, code, fine, top_text):
         level = "0" if unit < fine else "quiet"
         codes.append(f"rfn{unit} {level} fn{unit} 200")
 
-    reference = (f"vref refs 0 pulse(0 {{vdd}} {REF_DELAY:.4e} 40p 40p "
-                 f"{period / 2 - 40e-12:.6e} {period:.6e})")
-    return sim.fill("power_top.sp", {"tstop": f"{stop + 0.1e-9:.4e}"},
+    values = {"tstop": f"{stop + 0.1e-9:.4e}", "ref_delay": f"{REF_DELAY:.4e}",
+              "ref_width": f"{period / 2 - 40e-12:.6e}", "ref_period": f"{period:.6e}"}
+    return sim.fill("power_top.sp", values,
                     corner=corner.includes(),
                     top=top,
-                    reference=reference,
                     codes="\n".join(codes),
                     dut=dut)
 

@@ -8,8 +8,11 @@ power bench, clock generator on split supplies in lock
 * top level with each block on its own supply
 .include top.spi
 
-* stop time, set by power.py
+* stop time and reference timing, set by power.py
 .param tstop=1.2100e-08
+.param ref_delay=1.0000e-09
+.param ref_width=1.960000e-09
+.param ref_period=4.000000e-09
 
 * one supply, a sense source for each block
 vdd        vdd 0 {vdd}
@@ -20,9 +23,7 @@ vs_counter vdd vdd_counter 0
 vs_sync    vdd vdd_sync    0
 
 * reference through 100 ohm and 30 fF, 40 ps edges
-* The pulse times come from power.py as plain numbers. Passed through .param
-* they would reach the parser rounded one bit apart and move every time step.
-.include reference.spi
+vref refs 0 pulse(0 {vdd} {ref_delay} 40p 40p {ref_width} {ref_period})
 rref refs ref_in 100
 cref ref_in 0 30f
 
