@@ -101,24 +101,34 @@ def read_corners(text, corners=("slow", "fast")):
                 raise SimError(f"6_corners.rpt: coarse skew at {corner} printed twice")
             skew[corner] = float(value)
             continue
-        found = DERATE.match(line)
-        if found:
-            kind, value = found.group(1), found.group(2)
-            if kind in derate:
-                raise SimError(f"6_corners.rpt: {kind} derate printed twice")
-            derate[kind] = float(value)
-            continue
-        raise SimError(f"6_corners.rpt: unread line: {line}")
+        if not read_derate_line(line, derate, "6_corners.rpt"):
+            raise SimError(f"6_corners.rpt: unread line: {line}")
     for corner in corners:
         for kind in ("setup", "hold"):
             if (corner, kind) not in slack:
                 raise SimError(f"6_corners.rpt: no {kind} slack at {corner}")
         if corner not in skew:
             raise SimError(f"6_corners.rpt: no coarse skew at {corner}")
+    check_derates(derate, "6_corners.rpt")
+    return slack, derate, skew
+
+
+def read_derate_line(line, derate, report):
+    """Add a 'derate late|early' line's factor to derate; False for another line."""
+    found = DERATE.match(line)
+    if not found:
+        return False
+    kind, value = found.group(1), found.group(2)
+    if kind in derate:
+        raise SimError(f"{report}: {kind} derate printed twice")
+    derate[kind] = float(value)
+    return True
+
+
+def check_derates(derate, report):
     for kind in ("late", "early"):
         if kind not in derate:
-            raise SimError(f"6_corners.rpt: no {kind} derate")
-    return slack, derate, skew
+            raise SimError(f"{report}: no {kind} derate")
 
 
 def derate_pct(derate):
@@ -179,17 +189,9 @@ def read_floorplan_derate(folder):
         raise SimError(f"{path} is missing")
     derate = {}
     for line in path.read_text(errors="replace").splitlines():
-        if not line.strip():
-            continue
-        found = DERATE.match(line)
-        if not found:
+        if line.strip() and not read_derate_line(line, derate, "2_derate.rpt"):
             raise SimError(f"2_derate.rpt: unread line: {line}")
-        if found.group(1) in derate:
-            raise SimError(f"2_derate.rpt: {found.group(1)} derate printed twice")
-        derate[found.group(1)] = float(found.group(2))
-    for kind in ("late", "early"):
-        if kind not in derate:
-            raise SimError(f"2_derate.rpt: no {kind} derate")
+    check_derates(derate, "2_derate.rpt")
     return derate_pct(derate)
 
 
