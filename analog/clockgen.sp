@@ -9,15 +9,16 @@
 + fn30 fn29 fn28 fn27 fn26 fn25 fn24 fn23 fn22 fn21 fn20 fn19 fn18 fn17 fn16
 + fn15 fn14 fn13 fn12 fn11 fn10 fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0
 + leaf15 leaf14 leaf13 leaf12 leaf11 leaf10 leaf9 leaf8 leaf7 leaf6 leaf5 leaf4 leaf3 leaf2 leaf1 leaf0
-+ cg2 cg1 cg0 clk_ref vdd vss
++ ch2 ch1 ch0 cg2 cg1 cg0 cj1 cj0 clk_ref vdd vss
 
 * ----------------------------------------------------------------------------
 * Reference and count path
 * ----------------------------------------------------------------------------
 Xrx   ref_in clk_ref vdd vss refrx
-Xpre  osc div4 vdd vss prescaler
+Xpre  osc j1 j0 div4 vdd vss prescaler
 Xcnt  div4 g2 g1 g0 vdd vss graycnt
-Xsync clk_ref g2 g1 g0 cg2 cg1 cg0 vdd vss sync2
+Xshd  div4 g2 g1 g0 h2 h1 h0 vdd vss shadow
+Xsync clk_ref h2 h1 h0 g2 g1 g0 j1 j0 ch2 ch1 ch0 cg2 cg1 cg0 cj1 cj0 vdd vss sync2
 
 * ----------------------------------------------------------------------------
 * Ring and spine

@@ -11,7 +11,7 @@ Nn1 mid ref_in vss vss nmos_rvt l=20n nfin=2
 Np1 mid ref_in vdd vdd pmos_rvt l=20n nfin=2
 Cw1 mid vss {wire_ff*1f*cap_scale}
 
-* output stage, drives six synchroniser clocks and the logic input
+* output stage, drives the synchroniser's 16 clock fins and the logic input
 Nn2 clk_ref mid vss vss nmos_rvt l=20n nfin=4
 Np2 clk_ref mid vdd vdd pmos_rvt l=20n nfin=5
 Cw2 clk_ref vss {wire_ff*1f*cap_scale}

@@ -38,7 +38,9 @@ SETUP_DELAY  = 0.3e-9
 SETUP_LOOK   = 0.35e-9
 SETUP_STOP   = 0.75e-9
 SETUP_SPAN   = (-100e-12, 120e-12)
-SETUP_COPIES = 8
+SETUP_EDGES  = 24
+SYNC_BITS    = ["h2", "h1", "h0", "g2", "g1", "g0", "j1", "j0"]
+SYNC_OUTPUTS = ["c" + bit for bit in SYNC_BITS]
 
 
 # ----------------------------------------------------------------------------
@@ -150,7 +152,8 @@ def chain_deck(corner, name, code, fine):
                     **code_sources([(code, fine)], [0.0], corner.vdd))
 
 
-CHAIN = ["refs", "clk_ref", "osc", "div4", "g2", "g1", "g0", "cg2", "cg1", "cg0", "leaf0"]
+CHAIN = ["refs", "clk_ref", "osc", "div4", "j1", "j0", "g2", "g1", "g0", "h2", "h1", "h0",
+         "ch2", "ch1", "ch0", "cg2", "cg1", "cg0", "cj1", "cj0", "leaf0"]
 
 
 def latest_before(causes, effects):
@@ -192,6 +195,13 @@ def chain_delays(t, wave, vdd):
     div4 = rise["div4"][rise["div4"] > SKIP]
     t_pre = consistent(latest_before(osc, div4), "prescaler")
 
+    # j bits at the synchroniser inputs, one change every osc rise; each bit
+    # and sense has its own delay, so the mean of those seen
+    steps = latest_before(osc, bit_changes(t, wave, ["j1", "j0"], level, SKIP))
+    if len(steps) < 2 or steps.min() <= 0 or steps.max() > np.diff(osc).min():
+        raise waves.WaveError(f"prescaler j: delays {steps * 1e12} ps out of range")
+    t_j = float(np.mean(steps))
+
     # each Gray bit and sense has its own delay, so the mean of those seen
     gray = bit_changes(t, wave, ["g2", "g1", "g0"], level, SKIP)
     counts = latest_before(rise["div4"], gray)
@@ -199,8 +209,15 @@ def chain_delays(t, wave, vdd):
         raise waves.WaveError(f"graycnt: delays {counts * 1e12} ps out of range")
     t_cnt = float(np.mean(counts))
 
+    # shadow bits after the falls of div4, the same way
+    copies = bit_changes(t, wave, ["h2", "h1", "h0"], level, SKIP)
+    loads = latest_before(fall["div4"], copies)
+    if len(loads) < 2 or loads.min() <= 0 or loads.max() > 0.5 * np.diff(div4).min():
+        raise waves.WaveError(f"shadow: delays {loads * 1e12} ps out of range")
+    t_shd = float(np.mean(loads))
+
     # synchroniser output, first change after each clk_ref edge past start-up
-    sync = bit_changes(t, wave, ["cg2", "cg1", "cg0"], level, SKIP)
+    sync = bit_changes(t, wave, SYNC_OUTPUTS, level, SKIP)
     delays = []
     for edge in clock[clock > SKIP]:
         after = sync[(sync > edge) & (sync < edge + 1e-9)]
@@ -225,9 +242,11 @@ def chain_delays(t, wave, vdd):
     if inverting.any() and not inverting.all():
         raise waves.WaveError("spine: leaf edges pair with osc edges of both senses")
     t_leaf = consistent(leaf - osc_edges[index], "spine")
-    delays = {"t_rx_ps": t_rx, "t_pre_ps": t_pre, "t_cnt_ps": t_cnt,
-              "t_sync_ps": t_sync, "t_leaf_ps": t_leaf}
-    return delays, bool(inverting[0]), (counts.min(), counts.max())
+    delays = {"t_rx_ps": t_rx, "t_pre_ps": t_pre, "t_j_ps": t_j, "t_cnt_ps": t_cnt,
+              "t_shd_ps": t_shd, "t_sync_ps": t_sync, "t_leaf_ps": t_leaf}
+    spans = {"j": (steps.min(), steps.max()), "graycnt": (counts.min(), counts.max()),
+             "shadow": (loads.min(), loads.max())}
+    return delays, bool(inverting[0]), spans
 
 
 # ----------------------------------------------------------------------------
@@ -239,22 +258,23 @@ def chain_delays(t, wave, vdd):
 # setup time.
 
 def setup_deck(corner, name, edges):
-    """edges: one (time, rising) pair per bit, three bits a copy."""
-    if len(edges) % 3:
+    """edges: one (time, rising) pair per bit, eight bits a copy."""
+    width = len(SYNC_BITS)
+    if len(edges) % width:
         raise waves.WaveError("setup edges must fill whole synchroniser copies")
-    copies = len(edges) // 3
+    copies = len(edges) // width
     vdd = corner.vdd
     lines, probes = [], []
     for copy in range(copies):
+        inputs = " ".join(f"d{copy}_{bit}" for bit in SYNC_BITS)
+        outputs = " ".join(f"q{copy}_{bit}" for bit in SYNC_BITS)
         lines += [f"rref{copy} refs ref{copy} 100",
                   f"cref{copy} ref{copy} 0 30f",
                   f"xrx{copy} ref{copy} ck{copy} vdd 0 refrx",
-                  f"xsy{copy} ck{copy} d{copy}_2 d{copy}_1 d{copy}_0 "
-                  f"q{copy}_2 q{copy}_1 q{copy}_0 vdd 0 sync2"]
+                  f"xsy{copy} ck{copy} {inputs} {outputs} vdd 0 sync2"]
         probes.append(f"ck{copy}")
-        for bit in (2, 1, 0):
-            slot = 3 * copy + (2 - bit)
-            when, rising = edges[slot]
+        for slot, bit in enumerate(SYNC_BITS):
+            when, rising = edges[width * copy + slot]
             old, new = (0.0, vdd) if rising else (vdd, 0.0)
             wave = sim.pwl([(0.0, old), (when - 10e-12, old), (when + 10e-12, new)])
             lines += [f"vd{copy}_{bit} ds{copy}_{bit} 0 {wave}",
@@ -271,9 +291,10 @@ def setup_deck(corner, name, edges):
 
 def captured(t, wave, probes, edges, vdd):
     """Offsets (clock minus data edge) and whether the first flop took the new value."""
+    width = len(SYNC_BITS)
     results = []
     for slot, (_, rising) in enumerate(edges):
-        copy, bit = slot // 3, 2 - slot % 3
+        copy, bit = slot // width, SYNC_BITS[slot % width]
         clock = waves.crossings(t, wave[f"ck{copy}"], vdd / 2, "rise")
         data = waves.crossings(t, wave[f"d{copy}_{bit}"], vdd / 2, "rise" if rising else "fall")
         if len(clock) != 1 or len(data) != 1:
@@ -285,7 +306,7 @@ def captured(t, wave, probes, edges, vdd):
 
 
 def boundary(results, rising):
-    """Setup time of one data sense from (offset, rising, taken) results."""
+    """Setup bracket of one data sense from (offset, rising, taken) results."""
     points = sorted((offset, taken) for offset, sense, taken in results if sense == rising)
     missed = [offset for offset, taken in points if not taken]
     taken = [offset for offset, taken in points if taken]
@@ -296,9 +317,11 @@ def boundary(results, rising):
     return max(missed), min(taken)
 
 
-def setup_time(corner, folder, clock_estimate):
-    """Two rounds: a wide sweep, then a fine one inside each bracket."""
-    per_sense = 3 * SETUP_COPIES // 2
+def setup_brackets(corner, folder, clock_estimate):
+    """Latest missed and earliest taken offset of each data sense, pooled
+    over every bit of the copies. Two rounds: a wide sweep, then a fine one
+    inside each bracket."""
+    per_sense = SETUP_EDGES // 2
     brackets = {True: SETUP_SPAN, False: SETUP_SPAN}
     for round_index in range(2):
         edges = []
@@ -312,6 +335,12 @@ def setup_time(corner, folder, clock_estimate):
         t, wave = waves.read_wrdata(folder / f"{name}.txt", probes)
         results = captured(t, wave, probes, edges, corner.vdd)
         brackets = {rising: boundary(results, rising) for rising in (True, False)}
+    return brackets
+
+
+def setup_time(corner, folder, clock_estimate):
+    """Setup time of each data sense, the middle of its bracket."""
+    brackets = setup_brackets(corner, folder, clock_estimate)
     return {rising: sum(bracket) / 2 for rising, bracket in brackets.items()}
 
 
@@ -357,19 +386,19 @@ def measure(corner, folder, extra=()):
     code = code_for(period, EDGE_HZ[1])
     sim.run(folder, "chain", chain_deck(corner, "chain", code, 16))
     t, wave = waves.read_wrdata(folder / "chain.txt", CHAIN)
-    delays, inverting, count_range = chain_delays(t, wave, vdd)
+    delays, inverting, spans = chain_delays(t, wave, vdd)
     clock_estimate = SETUP_DELAY + 20e-12 + delays["t_rx_ps"]
     setup = setup_time(corner, folder, clock_estimate)
     delays["t_setup_ps"] = (setup[True] + setup[False]) / 2
 
     notes = [f"ring: {len(fit)} fit settings, {len(low)} at {lowered:.4f} V, {len(check)} held out",
              f"delays at coarse {code} fine 16; spine {'inverts' if inverting else 'keeps'} the osc sense",
-             f"graycnt delays {count_range[0] * 1e12:.1f} to {count_range[1] * 1e12:.1f} ps "
-             "by bit and sense, mean taken",
+             *[f"{block} delays {low * 1e12:.1f} to {high * 1e12:.1f} ps by bit and sense, "
+               "mean taken" for block, (low, high) in spans.items()],
              f"refrx from the 50% point of the source before 100 ohm and 30 fF",
              f"sync2 setup {setup[True] * 1e12:.2f} ps for rising data, "
              f"{setup[False] * 1e12:.2f} ps for falling data, by two sweeps of "
-             f"{3 * SETUP_COPIES // 2} edges each"]
+             f"{SETUP_EDGES // 2} edges each"]
     table = {"corner": corner.name, "vdd": vdd, "temp": corner.temp,
              "cap_scale": corner.cap_scale, "wire_ff": corner.wire_ff,
              "ring": ring,

@@ -143,9 +143,10 @@ xr c7 c6 c5 c4 c3 c2 c1 c0
 + osc vdd 0 ring
 xs osc leaf15 leaf14 leaf13 leaf12 leaf11 leaf10 leaf9 leaf8 leaf7 leaf6 leaf5 leaf4 leaf3 leaf2 leaf1 leaf0
 + vdd 0 spine
-xpre osc div4 vdd 0 prescaler
+xpre osc j1 j0 div4 vdd 0 prescaler
 xcnt div4 g2 g1 g0 vdd 0 graycnt
-xsync clk_ref g2 g1 g0 cg2 cg1 cg0 vdd 0 sync2
+xshd div4 g2 g1 g0 h2 h1 h0 vdd 0 shadow
+xsync clk_ref h2 h1 h0 g2 g1 g0 j1 j0 ch2 ch1 ch0 cg2 cg1 cg0 cj1 cj0 vdd 0 sync2
 
 * leaf loads
 cl0 leaf0 0 {leaf_ff*1f*cap_scale}
@@ -166,7 +167,8 @@ cl14 leaf14 0 {leaf_ff*1f*cap_scale}
 cl15 leaf15 0 {leaf_ff*1f*cap_scale}
 
 .ic v(xr.n0)=0 v(xr.n1)={vdd}
-.save v(refs) v(clk_ref) v(osc) v(div4) v(g2) v(g1) v(g0) v(cg2) v(cg1) v(cg0) v(leaf0)
+.save v(refs) v(clk_ref) v(osc) v(div4) v(j1) v(j0) v(g2) v(g1) v(g0) v(h2) v(h1) v(h0)
++ v(ch2) v(ch1) v(ch0) v(cg2) v(cg1) v(cg0) v(cj1) v(cj0) v(leaf0)
 .option klu method=trap
 .tran 3.300e-12 {tstop} uic
 
@@ -174,7 +176,7 @@ cl15 leaf15 0 {leaf_ff*1f*cap_scale}
 set wr_singlescale
 set run = chain
 run
-wrdata {$run}.txt v(refs) v(clk_ref) v(osc) v(div4) v(g2) v(g1) v(g0) v(cg2) v(cg1) v(cg0) v(leaf0)
+wrdata {$run}.txt v(refs) v(clk_ref) v(osc) v(div4) v(j1) v(j0) v(g2) v(g1) v(g0) v(h2) v(h1) v(h0) v(ch2) v(ch1) v(ch0) v(cg2) v(cg1) v(cg0) v(cj1) v(cj0) v(leaf0)
 echo DONE
 .endc
 .end

@@ -138,7 +138,9 @@ xr c7 c6 c5 c4 c3 c2 c1 c0
 + osc vdd 0 ring
 
 * loads: prescaler and the spine's first two stages
-xpre osc div4 vdd 0 prescaler
+xpre osc j1 j0 div4 vdd 0 prescaler
+* clock gates on div4, 27 fins of graycnt and shadow
+Cd4 div4 0 {1.5f*cap_scale}
 Nns1 s1 osc 0 0 nmos_rvt l=20n nfin=1
 Nps1 s1 osc vdd vdd pmos_rvt l=20n nfin=2
 Nns2 s2 s1 0 0 nmos_rvt l=20n nfin=3

@@ -1,12 +1,16 @@
-counter bench, ring at its highest code
+counter bench, ring-cycle count at the ring's highest code
 * ----------------------------------------------------------------------------
-* counter.sp  Prescaler and Gray counter at the ring's top code
+* counter.sp  Ring-cycle count path at the ring's top code
 * ----------------------------------------------------------------------------
 
 .include corner.spi
 
-* stop time, set by counter.py
-.param tstop=3.133e-08
+* reference, step and stop time, set by counter.py
+.param ref_delay=1.000e-09
+.param ref_period=4.000e-10
+.param ref_width=1.800e-10
+.param tstep=2.400e-12
+.param tstop=2.000e-08
 
 vdd vdd 0 {vdd}
 
@@ -91,31 +95,40 @@ cwf29 f29 0 {wire_ff*1f*cap_scale}
 rf30 code f30 1k
 cwf30 f30 0 {wire_ff*1f*cap_scale}
 
-* ring, prescaler and counter
+* reference through 100 ohm and 30 fF, 40 ps edges
+vref refs 0 pulse(0 {vdd} {ref_delay} 40p 40p {ref_width} {ref_period})
+rref refs ref_in 100
+cref ref_in 0 30f
+
+* ring and count path
 xr c7 c6 c5 c4 c3 c2 c1 c0
 + f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
 + osc vdd 0 ring
-xpre osc div4 vdd 0 prescaler
+xrx ref_in clk_ref vdd 0 refrx
+xpre osc j1 j0 div4 vdd 0 prescaler
 xcnt div4 g2 g1 g0 vdd 0 graycnt
+xshd div4 g2 g1 g0 h2 h1 h0 vdd 0 shadow
+xsync clk_ref h2 h1 h0 g2 g1 g0 j1 j0 ch2 ch1 ch0 cg2 cg1 cg0 cj1 cj0 vdd 0 sync2
 
 * spine input stage as load
 Nns1 s1 osc 0 0 nmos_rvt l=20n nfin=1
 Nps1 s1 osc vdd vdd pmos_rvt l=20n nfin=2
 Cs2 s1 0 {0.5f*cap_scale}
 
-* synchroniser inputs as load, two transmission gates each
-Cg2 g2 0 {0.2f*cap_scale}
-Cg1 g1 0 {0.2f*cap_scale}
-Cg0 g0 0 {0.2f*cap_scale}
-
+* power-up state of every flop, set by counter.py
 .ic v(xr.n0)=0 v(xr.n1)={vdd}
-.save v(osc) v(div4) v(g2) v(g1) v(g0)
+.include powerup.spi
+
+.save v(osc) v(refs) v(clk_ref) v(div4) v(j1) v(j0) v(g2) v(g1) v(g0) v(h2) v(h1) v(h0)
++ v(ch2) v(ch1) v(ch0) v(cg2) v(cg1) v(cg0) v(cj1) v(cj0)
 .option klu
-.tran 2.4e-12 {tstop} uic
+.tran {tstep} {tstop} uic
 
 .control
+set wr_singlescale
+set run = count0
 run
-wrdata counter.txt v(osc) v(div4) v(g2) v(g1) v(g0)
+wrdata {$run}.txt v(osc) v(refs) v(clk_ref) v(div4) v(j1) v(j0) v(g2) v(g1) v(g0) v(h2) v(h1) v(h0) v(ch2) v(ch1) v(ch0) v(cg2) v(cg1) v(cg0) v(cj1) v(cj0)
 echo DONE
 .endc
 .end

@@ -258,7 +258,8 @@ class Timing:
         if len(rise) < 4:
             raise waves.WaveError(f"{len(rise)} {LEAF} edges after the settling time")
 
-        # the prescaler alternates the period, so the grid takes an even count
+        # eight periods, two whole cycles of the prescaler state, so a load
+        # that follows the state cancels from the grid
         late = every[every > TIMING_FROM][:TIMING_PERIODS + 1]
         if len(late) < TIMING_PERIODS + 1:
             raise waves.WaveError(f"{len(late) - 1} {LEAF} periods after "
@@ -654,8 +655,11 @@ def main():
                         firsts[:linear], windows[:linear])
     linear_pct = linearity_pct(shifts[:linear], twice)
 
-    # deterministic period pattern of the noiseless run, mostly the
-    # prescaler's alternating load on the tap
+    # Deterministic period pattern of the noiseless run. Runs of the tuning
+    # deck at 3.0 GHz and this deck's step with the Johnson prescaler, with
+    # the former toggle divider and with no prescaler gave the same 15 to
+    # 19 fs rms and no two- or four-cycle part above 3 fs, so the pattern
+    # comes from the solver and not from a load.
     pattern_period, pattern_acc = budget.edge_motion(reference[reference > TIMING_FROM],
                                                      ACC_CYCLES)
     print(f"kicks: {len(plan)} of {Q_KICK * 1e15:.2f} fC, {RING_KICKS} on the ring nodes and "
@@ -718,7 +722,7 @@ def main():
           f"{1e12 * loop_acc:8.4f}   deterministic, model", flush=True)
     print(f"{'pattern':8s} {'':>8s} {'':>8s} {1e12 * pattern_period:8.4f} {'':>8s} {'':>8s} "
           f"{1e12 * pattern_acc:8.4f}   deterministic, {LEAF} edges of the noiseless run "
-          "kick_0 (alternate periods differ under the prescaler's load)", flush=True)
+          "kick_0", flush=True)
     print("totals are the root sum of squares of the random, loop and pattern lines",
           flush=True)
 

@@ -146,7 +146,9 @@ xr c7 c6 c5 c4 c3 c2 c1 c0
 + osc rvdd 0 ring
 xs osc leaf15 leaf14 leaf13 leaf12 leaf11 leaf10 leaf9 leaf8 leaf7 leaf6 leaf5 leaf4 leaf3 leaf2 leaf1 leaf0
 + fab 0 spine
-xpre osc div4 fab 0 prescaler
+xpre osc j1 j0 div4 fab 0 prescaler
+* clock gates on div4, 27 fins of graycnt and shadow
+cd4 div4 0 {1.5f*cap_scale}
 cl0 leaf0 0 {leaf_ff*1f*cap_scale}
 cl1 leaf1 0 {leaf_ff*1f*cap_scale}
 cl2 leaf2 0 {leaf_ff*1f*cap_scale}

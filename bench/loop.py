@@ -15,31 +15,43 @@ import sim
 import step
 import waves
 
-TARGET_WORD  = 768          # 3.0 prescaled edges per reference cycle
+TARGET_WORD  = 768          # 12 ring edges per reference cycle
 FINE_OFFSET  = 6
-PHASE_ERROR  = 128          # half a prescaled cycle, in 1/256 cycles
+PHASE_ERROR  = 128          # two ring cycles, in 1/64 ring cycles
 COARSE_AWAY  = 2            # acquiring start, coarse codes slower than lock
 HOLD         = 100
 COLD_CYCLES  = 7000         # reference cycles of the model's cold start
 SETTLE       = 3000         # reference cycles of a settling run
 PRESET_AT    = 4            # model writes KP, KI, SPAN, PRESET at 4 to 7
 BUDGET       = 260          # reference cycles of the whole transistor run
-GUARD        = 100e-12      # div4 to Gray output plus the synchroniser clock buffer, slow corner
+GUARD        = 100e-12      # osc edge to j plus the synchroniser clock buffer, slow corner
 LATENCY      = 2
 CHECKED      = 10
+LOG_SLIP     = 10e-12       # log edge time against the clk_ref crossing
 RESTART      = 9            # reference edge at which the wrapper restarts the loop
-STEP_P0      = 1024         # phase step of four prescaled cycles, in 1/256 cycles
+STEP_P0      = 1024         # phase step of 16 ring cycles, in 1/64 ring cycles
 STEP_SETTLE  = 4            # cycles from the preset restart to the step
 STEP_CYCLES  = 32           # reference cycles compared after the step
 
-# The run at the fast corner stalls at 61 ns with the 3.3 ps step ("timestep
-# too small", failure notes 5 and 14) and passes at the 2.97 ps of its retry,
-# so that corner starts there and saves the stalled run.
+# The in-lock run at the fast corner stops at 110 ns with the 3.3 ps step
+# ("timestep too small", failure notes 5 and 14) while the next-state kit
+# cells of counter A switch, with either solver, and passes at 2.97 ps, so
+# that corner starts there.
 STEP      = "3.300e-12"
 STEP_FAST = {"ff": "2.9700e-12"}
 
-PROBES = {"clk_ref": "clk_ref", "cg2": "cg2", "cg1": "cg1", "cg0": "cg0", "div4": "xdut.div4",
-          "osc": "xdut.osc", "locked": "locked", "done": "done"}
+# d_cosim places an output that comes more than its delay after the input
+# edge by cutting the analog step back to it, which at a 1 ps delay cut the
+# step to femtoseconds at every reference edge and once left the analog time
+# behind the logic's. Longer than the step, the delay never cuts one.
+COSIM_DELAY = "10p"
+
+# synchronised count bits, count_gray[7:0] of the logic
+COUNT_BITS = ["ch2", "ch1", "ch0", "cg2", "cg1", "cg0", "cj1", "cj0"]
+
+PROBES = {"clk_ref": "clk_ref"}
+PROBES.update({name: name for name in COUNT_BITS})
+PROBES.update({"osc": "xdut.osc", "locked": "locked", "done": "done"})
 PROBES.update({f"c{bit}": f"xdut.c{bit}" for bit in range(8)})
 PROBES.update({f"f{unit}": f"xdut.f{unit}" for unit in range(31)})
 
@@ -87,7 +99,7 @@ def transistor_lock(corner, folder, params, coarse):
     quick = lambda code, fine: model_period(params, code, fine) / 1.25
     periods = blocks.run_ring(corner, folder, "ring_lock", [(coarse, 0), (coarse, 31)],
                               corner.vdd, estimate, quick)
-    target = 256 / (4 * TARGET_WORD * float(corner.params["fref"]))
+    target = 64 / (TARGET_WORD * float(corner.params["fref"]))
     return fine_for(periods[(coarse, 0)], periods[(coarse, 31)], target)
 
 
@@ -136,14 +148,15 @@ def deck(corner, settings, log_name, cycles):
               "tstop": f"{(cycles + 2) * period:.6e}", "run": log_name,
               "tstep": STEP_FAST.get(corner.params.get("process"), STEP)}
     args = " ".join(f'"+{key}={value}"' for key, value in settings.items())
-    cosim = (f'.model ctrl d_cosim simulation="ivlng" delay=1p '
+    cosim = (f'.model ctrl d_cosim simulation="ivlng" delay={COSIM_DELAY} '
              f'sim_args=["loop_cosim.vvp" "+log+{log_name}" {args}]')
     return sim.fill("loop_top.sp", values, corner=corner.includes("analog/clockgen.sp"),
                     cosim=cosim)
 
 
 def read_log(path):
-    names = ["cycle", "time_ps", "count_gray", "c", "p", "pf", "u_int", "u", "fine", "coarse", "locked"]
+    names = ["cycle", "time_ps", "count_gray", "c", "mismatches", "p", "pf", "u_int", "u",
+             "fine", "coarse", "locked"]
     rows = []
     with open(path) as handle:
         header = handle.readline().split()
@@ -175,14 +188,98 @@ def hold_window(log):
     return waves.unlocked_cycles(window), int(log["cycle"][first])
 
 
+def ring_count_errors(ref_rise, index, osc_rise, latency, guard, cycles):
+    """Cycles among `cycles` whose decoded ring count the ring edges do not explain.
+
+    index[k] is the ring-cycle index, modulo 32, decoded from the
+    synchronised bits read just before ref_rise[k]. It holds the count as
+    sampled at ref_rise[k - latency]. Returns a bool array over cycles.
+    """
+    ref_rise = np.asarray(ref_rise, dtype=float)
+    osc_rise = np.asarray(osc_rise, dtype=float)
+    index = np.asarray(index)
+    for name, times in (("reference", ref_rise), ("ring", osc_rise)):
+        if times.ndim != 1 or len(times) < 2 or np.any(np.diff(times) <= 0):
+            raise waves.WaveError(f"{name} edges must be increasing, two or more")
+    if index.shape != ref_rise.shape or not np.issubdtype(index.dtype, np.integer):
+        raise waves.WaveError(f"{index.shape} ring indices for {len(ref_rise)} reference edges")
+    if np.any((index < 0) | (index >= waves.RING_MODULUS)):
+        raise waves.WaveError(f"ring indices outside 0 to {waves.RING_MODULUS - 1}")
+    cycles = np.asarray(cycles, dtype=int)
+    if cycles.ndim != 1 or len(cycles) == 0 or np.any(np.diff(cycles) <= 0):
+        raise waves.WaveError("cycles must be given, strictly increasing")
+    if cycles[0] - 1 - latency < 0 or cycles[-1] >= len(ref_rise):
+        raise waves.WaveError(f"cycles {cycles[0]} to {cycles[-1]} need reference "
+                              f"edges {cycles[0] - 1 - latency} to {cycles[-1]}")
+
+    # A ring edge within the guard of a sampling edge may fall either side.
+    nominal = np.searchsorted(osc_rise, ref_rise, side="right")
+    sure = np.searchsorted(osc_rise, ref_rise - guard, side="left")
+    possible = np.searchsorted(osc_rise, ref_rise + guard, side="right")
+
+    def offsets(k):
+        sampled = k - latency
+        residue = int(index[k]) - int(nominal[sampled])
+        return {(residue - shift) % waves.RING_MODULUS
+                for shift in range(sure[sampled] - nominal[sampled],
+                                   possible[sampled] - nominal[sampled] + 1)}
+
+    # One offset must explain every sample since the base, and a wrong
+    # cycle restarts the base, so a lasting slip counts once.
+    allowed = offsets(cycles[0] - 1)
+    wrong = []
+    for k in cycles:
+        explained = offsets(k)
+        wrong.append(not allowed & explained)
+        allowed = allowed & explained if allowed & explained else explained
+    return np.array(wrong)
+
+
+def log_rows(log, ref_rise, edges):
+    """Log row of each of the reference edges, matched on the row's edge time."""
+    times = np.asarray(log["time_ps"], dtype=float) * 1e-12
+    rows = []
+    for edge in edges:
+        slip = np.abs(times - ref_rise[edge])
+        row = int(np.argmin(slip))
+        if not slip[row] <= LOG_SLIP:
+            raise waves.WaveError(f"no log row for the clk_ref edge at "
+                                  f"{ref_rise[edge] * 1e9:.4f} ns")
+        rows.append(row)
+    return rows
+
+
+def count_check(log, t, wave, vdd):
+    """Of the last ten reference cycles, those whose count is wrong.
+
+    A cycle is wrong when the ring edges do not explain the index decoded
+    from the synchronised bits, when the bits show an A/B disagreement,
+    when the logic took another word than the bits, when its count of ring
+    edges differs from the decoded indices, or when its disagreement count
+    rose.
+    """
+    ref = waves.crossings(t, wave["clk_ref"], vdd / 2, "rise")
+    osc = waves.crossings(t, wave["osc"], vdd / 2, "rise")
+    bits = waves.sample_bits(t, [wave[name] for name in COUNT_BITS], ref - 2 * GUARD, vdd / 2)
+    index, mismatch = waves.ring_decode(bits)
+    last = np.arange(len(ref) - CHECKED, len(ref))
+    wrong = ring_count_errors(ref, index, osc, LATENCY, GUARD, last) | mismatch[last]
+
+    # the logic's rows of the same edges and of the edge before
+    rows = log_rows(log, ref, np.concatenate(([last[0] - 1], last)))
+    word = bits @ (1 << np.arange(7, -1, -1))
+    for position, k in enumerate(last):
+        row, before = rows[position + 1], rows[position]
+        step = (int(index[k]) - int(index[k - 1])) % waves.RING_MODULUS
+        if (log["count_gray"][row] != word[k] or log["c"][row] != step
+                or log["mismatches"][row] != log["mismatches"][before]):
+            wrong[position] = True
+    return int(np.count_nonzero(wrong))
+
+
 def transistor_checks(corner, log, t, wave):
     """Count, correction sign and bank codes over the last ten cycles."""
-    ref = waves.crossings(t, wave["clk_ref"], corner.vdd / 2, "rise")
-    div4 = waves.crossings(t, wave["div4"], corner.vdd / 2, "rise")
-    samples = waves.sample_bits(t, [wave["cg2"], wave["cg1"], wave["cg0"]],
-                                ref - 2 * GUARD, corner.vdd / 2)
-    last = range(len(ref) - CHECKED, len(ref))
-    count_errors = waves.count_errors(ref, samples, div4, LATENCY, GUARD, last)
+    count_errors = count_check(log, t, wave, corner.vdd)
 
     tail = slice(len(log["cycle"]) - CHECKED, None)
     wrong = waves.wrong_sign(log["pf"][tail], (log["u"] - log["u_int"])[tail])
@@ -304,13 +401,13 @@ def main(whole):
     rows_t = np.arange(first_t, first_t + STEP_CYCLES)
     rows_m = np.arange(first_m, first_m + STEP_CYCLES)
     transistor = step.excess_phase(step.phase_at(osc, log["time_ps"][rows_t] * 1e-12),
-                                   4 * TARGET_WORD / 256)
-    modelled = step.excess_phase(stepped["ring_phase"][rows_m], 4 * TARGET_WORD / 256)
+                                   TARGET_WORD / 64)
+    modelled = step.excess_phase(stepped["ring_phase"][rows_m], TARGET_WORD / 64)
     agreement = step.agreement_pct(modelled, transistor)
     lines = ["cycle transistor_ring_cycles model_ring_cycles"]
     lines += [f"{k} {a:.4f} {b:.4f}" for k, (a, b) in enumerate(zip(transistor, modelled))]
     (folder / "step_response.txt").write_text("\n".join(lines) + "\n")
-    print(f"step: {p0 / 256:+.0f} prescaled cycles of phase, {STEP_SETTLE} cycles after "
+    print(f"step: {p0 / 64:+.0f} ring cycles of phase, {STEP_SETTLE} cycles after "
           "the restart in lock, "
           f"{STEP_CYCLES} cycles compared; ring phase gained by the transistors "
           f"{transistor[-1]:.2f} cycles, by the model {modelled[-1]:.2f}; "
@@ -328,6 +425,9 @@ def main(whole):
     sim.figure("fit_error_pct", fit["fit_error_pct"])
     sim.figure("lock_coarse", lock["coarse"])
     sim.figure("lock_fine", lock["fine"])
+    # the model's lock fine code against the transistor ring's on the same
+    # coarse code (design review R18)
+    sim.figure("lock_fine_code_error", abs(fine - lock["fine"]))
     sim.figure("cpu_s", sim.cpu_seconds() + time.process_time() - began)
 
 

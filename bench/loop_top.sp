@@ -21,7 +21,7 @@ xdut ref_in
 + cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0
 + fn30 fn29 fn28 fn27 fn26 fn25 fn24 fn23 fn22 fn21 fn20 fn19 fn18 fn17 fn16 fn15 fn14 fn13 fn12 fn11 fn10 fn9 fn8 fn7 fn6 fn5 fn4 fn3 fn2 fn1 fn0
 + leaf15 leaf14 leaf13 leaf12 leaf11 leaf10 leaf9 leaf8 leaf7 leaf6 leaf5 leaf4 leaf3 leaf2 leaf1 leaf0
-+ cg2 cg1 cg0 clk_ref vdd 0 clockgen
++ ch2 ch1 ch0 cg2 cg1 cg0 cj1 cj0 clk_ref vdd 0 clockgen
 cl0 leaf0 0 {leaf_ff*1f*cap_scale}
 cl1 leaf1 0 {leaf_ff*1f*cap_scale}
 cl2 leaf2 0 {leaf_ff*1f*cap_scale}
@@ -40,9 +40,9 @@ cl14 leaf14 0 {leaf_ff*1f*cap_scale}
 cl15 leaf15 0 {leaf_ff*1f*cap_scale}
 
 * logic through d_cosim, codes back through 200 ohm to the kit inverters
-aref [clk_ref cg2 cg1 cg0] [dclk dg2 dg1 dg0] sense
+aref [clk_ref ch2 ch1 ch0 cg2 cg1 cg0 cj1 cj0] [dclk dh2 dh1 dh0 dg2 dg1 dg0 dj1 dj0] sense
 .model sense adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-actrl [dclk dg2 dg1 dg0]
+actrl [dclk dh2 dh1 dh0 dg2 dg1 dg0 dj1 dj0]
 + [dcn7 dcn6 dcn5 dcn4 dcn3 dcn2 dcn1 dcn0
 + dfn30 dfn29 dfn28 dfn27 dfn26 dfn25 dfn24 dfn23 dfn22 dfn21 dfn20 dfn19 dfn18 dfn17 dfn16 dfn15 dfn14 dfn13 dfn12 dfn11 dfn10 dfn9 dfn8 dfn7 dfn6 dfn5 dfn4 dfn3 dfn2 dfn1 dfn0
 + dlocked ddone] ctrl
@@ -96,7 +96,7 @@ rfn1 afn1 fn1 200
 rfn0 afn0 fn0 200
 
 .ic v(xdut.xring.n0)=0 v(xdut.xring.n1)={vdd}
-.save v(clk_ref) v(cg2) v(cg1) v(cg0) v(xdut.div4) v(xdut.osc) v(locked) v(done)
+.save v(clk_ref) v(ch2) v(ch1) v(ch0) v(cg2) v(cg1) v(cg0) v(cj1) v(cj0) v(xdut.osc) v(locked) v(done)
 + v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6) v(xdut.c7)
 + v(xdut.f0) v(xdut.f1) v(xdut.f2) v(xdut.f3) v(xdut.f4) v(xdut.f5) v(xdut.f6) v(xdut.f7) v(xdut.f8) v(xdut.f9) v(xdut.f10) v(xdut.f11) v(xdut.f12) v(xdut.f13) v(xdut.f14) v(xdut.f15) v(xdut.f16) v(xdut.f17) v(xdut.f18) v(xdut.f19) v(xdut.f20) v(xdut.f21) v(xdut.f22) v(xdut.f23) v(xdut.f24) v(xdut.f25) v(xdut.f26) v(xdut.f27) v(xdut.f28) v(xdut.f29) v(xdut.f30)
 .option klu
@@ -109,7 +109,7 @@ set wr_singlescale
 set run = whole_log.txt
 stop when v(done) > 0.35
 run
-wrdata {$run}.waves v(clk_ref) v(cg2) v(cg1) v(cg0) v(xdut.div4) v(xdut.osc) v(locked) v(done) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6) v(xdut.c7) v(xdut.f0) v(xdut.f1) v(xdut.f2) v(xdut.f3) v(xdut.f4) v(xdut.f5) v(xdut.f6) v(xdut.f7) v(xdut.f8) v(xdut.f9) v(xdut.f10) v(xdut.f11) v(xdut.f12) v(xdut.f13) v(xdut.f14) v(xdut.f15) v(xdut.f16) v(xdut.f17) v(xdut.f18) v(xdut.f19) v(xdut.f20) v(xdut.f21) v(xdut.f22) v(xdut.f23) v(xdut.f24) v(xdut.f25) v(xdut.f26) v(xdut.f27) v(xdut.f28) v(xdut.f29) v(xdut.f30)
+wrdata {$run}.waves v(clk_ref) v(ch2) v(ch1) v(ch0) v(cg2) v(cg1) v(cg0) v(cj1) v(cj0) v(xdut.osc) v(locked) v(done) v(xdut.c0) v(xdut.c1) v(xdut.c2) v(xdut.c3) v(xdut.c4) v(xdut.c5) v(xdut.c6) v(xdut.c7) v(xdut.f0) v(xdut.f1) v(xdut.f2) v(xdut.f3) v(xdut.f4) v(xdut.f5) v(xdut.f6) v(xdut.f7) v(xdut.f8) v(xdut.f9) v(xdut.f10) v(xdut.f11) v(xdut.f12) v(xdut.f13) v(xdut.f14) v(xdut.f15) v(xdut.f16) v(xdut.f17) v(xdut.f18) v(xdut.f19) v(xdut.f20) v(xdut.f21) v(xdut.f22) v(xdut.f23) v(xdut.f24) v(xdut.f25) v(xdut.f26) v(xdut.f27) v(xdut.f28) v(xdut.f29) v(xdut.f30)
 echo DONE
 .endc
 .end

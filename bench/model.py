@@ -23,7 +23,7 @@ MARGIN       = 1.02          # on the ring cycles of the frequency window
 TONE_HALVES  = (448, 224, 160, 112, 88, 72, 56)   # half periods, 0.28 to 2.23 MHz
 TONE_SETS    = (4, 8)       # runs per target, doubled once if the halves disagree
 SPLIT        = 0.03          # largest difference of the two halves against their mean
-TONE_WINDOW  = 2048          # cycles, the longest phase sweep of the logic
+TONE_WINDOW  = 1024          # cycles, the longest phase sweep of the logic (T = 768)
 SETTLE       = 800           # cycles from PRESET to the modulation
 PRESET_AT    = 16
 P_SHARE      = 1 / 8         # linear p peak against the target word
@@ -34,8 +34,17 @@ DROOP_TARGETS = (384, 768)
 DROOP_PCT     = (3, 4)
 DROOP_HOLD    = (50, 250)
 DROOP_AT      = 1500
+DROOP_ENDS    = (3, 28)      # fine codes near both ends of the bank (review R16)
 AFTER         = 1500
 RETARGETS     = ((767, 768), (768, 384), (384, 768))
+
+# persistent supply steps in lock (design review R15): +-10 mV with 1 ns and
+# 1 us edges must leave lock high, +-35 mV must lock again within 10 us
+STEP_TARGETS  = (384, 768)
+STEP_AT       = 1500
+STEP_SMALL    = ((10.0, 1e3), (-10.0, 1e3), (10.0, 1e6), (-10.0, 1e6))   # mV, edge ps
+STEP_LARGE    = ((35.0, 1e3), (-35.0, 1e3))
+STEP_AFTER    = 3500         # cycles after the step, 14 us
 RETARGET_GAP  = 500
 RELOCK_BUDGET = 25000         # cycles, 100 us: a walk across the range takes about 75 trials
 RELOCK_AFTER  = 16            # cycles logged after the relock
@@ -288,8 +297,23 @@ def bandwidth_runs(folder, params, target, cold):
             "halves": parts, "split_pct": split, "runs": runs}
 
 
-def droop_runs(folder, params, target, cold):
+def end_scale(params, coarse, fine, target):
+    """Ring scale that puts the lock at target on this coarse and fine code:
+    the target period over the fitted period there, at the nominal supply."""
+    bank = params["t0_ps"] + sum(params[f"w{k}_ps"] for k in range(8) if (coarse >> k) & 1)
+    period = bank + params["kf_ps"] * fine
+    if not period > 0:
+        raise sim.SimError(f"fitted period {period} ps at coarse {coarse} fine {fine}")
+    return 256e12 / (4 * target * 250e6) / period
+
+
+def droop_runs(folder, params, target, cold, fine_end=None):
     """Every droop at one target, branches of one preset run at DROOP_AT.
+
+    With fine_end the ring is scaled (by at most a few tenths of a percent)
+    so that the loop locks on the settled coarse code at that fine code, and
+    the run starts there: a lock near an end of the fine bank, which the
+    cold start may give (doc/failures.rst note 26).
 
     Returns {(pct, hold): (millivolts, overshoot, losses)}, or the error of a
     droop in place of its tuple.
@@ -297,16 +321,20 @@ def droop_runs(folder, params, target, cold):
     end = cold["end"]
     coarse, fine = settled_codes(cold["log"])
     values = read_params(params)
+    extra, tag = {}, ""
+    if fine_end is not None:
+        fine, tag = fine_end, f"_f{fine_end}"
+        extra["ring_scale"] = f"{end_scale(values, coarse, fine_end, target):.6f}"
     branches = []
     for pct in DROOP_PCT:
         for hold in DROOP_HOLD:
-            branches.append({"name": f"droop_{target}_{pct}_{hold}", "at": DROOP_AT,
+            branches.append({"name": f"droop_{target}{tag}_{pct}_{hold}", "at": DROOP_AT,
                              "cycles": DROOP_AT + hold + AFTER,
                              "droop_mv": f"{droop_mv(values, pct):.3f}", "droop_hold": hold,
                              "pct": pct})
-    logs = modelrun.run_branches(folder, f"droops_{target}", params, branches, target=target,
-                                 preset=(coarse, fine, 0), preset_at=PRESET_AT,
-                                 **modelrun.trimmed(end))
+    logs = modelrun.run_branches(folder, f"droops_{target}{tag}", params, branches,
+                                 target=target, preset=(coarse, fine, 0), preset_at=PRESET_AT,
+                                 **extra, **modelrun.trimmed(end))
     results = {}
     for branch in branches:
         log, hold = logs[branch["name"]], branch["droop_hold"]
@@ -319,6 +347,31 @@ def droop_runs(folder, params, target, cold):
                                             modelrun.droop_losses(log, DROOP_AT, back))
         except modelrun.RunError as error:
             results[branch["pct"], hold] = error
+    return results
+
+
+def step_runs(folder, params, target, cold):
+    """Every supply step at one target, each a preset run stepped at STEP_AT.
+
+    Returns {(mv, edge_ps): (unlocked, relock_us, overshoot)}, or the error
+    of a run in place of its tuple.
+    """
+    end = cold["end"]
+    coarse, fine = settled_codes(cold["log"])
+    results = {}
+    for mv, edge in STEP_SMALL + STEP_LARGE:
+        name = f"step_{target}_{mv:+.0f}mv_{edge / 1e3:.0f}ns"
+        try:
+            log = modelrun.run(folder, name, params, target=target,
+                               cycles=STEP_AT + STEP_AFTER, preset=(coarse, fine, 0),
+                               preset_at=PRESET_AT, step_mv=f"{mv:.3f}", step_at=STEP_AT,
+                               step_edge_ps=f"{edge:.1f}", **modelrun.trimmed(end))
+            results[mv, edge] = (modelrun.step_unlocked_cycles(log, STEP_AT),
+                                 modelrun.step_relock_us(log, STEP_AT),
+                                 modelrun.step_overshoot_pct(log, STEP_AT,
+                                                             math.ceil(edge * 250e6 * 1e-12)))
+        except modelrun.RunError as error:
+            results[mv, edge] = error
     return results
 
 
@@ -362,8 +415,8 @@ def loop_figures(folder, params):
     # cold starts and bandwidth
     print(f"bandwidth: square-wave reference modulation, depth set so that the linear loop "
           f"keeps p within T/{round(1 / P_SHARE)} and the fine code within {FINE_SWING} codes. "
-          f"A deeper tone of a few count steps (256 each) cannot stay linear, because p is "
-          f"bounded at T/2 in lock, below one count step for the target word 384. Runs are staggered "
+          f"A deeper tone cannot stay linear, because p is bounded at T/2 in lock, three count "
+          f"steps (64 each) for the target word 384. Runs are staggered "
           f"evenly over the {TONE_WINDOW}-cycle lattice sweep, in sets of "
           f"{', '.join(str(runs) for runs in TONE_SETS)} until the two halves agree within "
           f"{100 * SPLIT:.0f}%", flush=True)
@@ -401,21 +454,43 @@ def loop_figures(folder, params):
     # droops
     droops = []
     for target in DROOP_TARGETS:
-        try:
-            results = droop_runs(folder, params, target, colds[target])
-        except modelrun.RunError as error:
-            print(f"droops T={target}: {error}", flush=True)
-            droops.append((FAILED, FAILED))
-            continue
-        for (pct, hold), result in results.items():
-            if isinstance(result, Exception):
-                print(f"droop T={target} {pct}% {hold} cycles: {result}", flush=True)
+        for fine_end in (None,) + DROOP_ENDS:
+            start = "settled fine code" if fine_end is None else f"fine code {fine_end}"
+            try:
+                results = droop_runs(folder, params, target, colds[target], fine_end)
+            except (modelrun.RunError, sim.SimError) as error:
+                print(f"droops T={target} from {start}: {error}", flush=True)
                 droops.append((FAILED, FAILED))
                 continue
-            millivolts, overshoot, losses = result
-            print(f"droop T={target} {pct}% ({millivolts:.2f} mV) held {hold} cycles: "
-                  f"overshoot {overshoot:+.3f}%, losses and carries {losses}", flush=True)
-            droops.append((overshoot, losses))
+            for (pct, hold), result in results.items():
+                if isinstance(result, Exception):
+                    print(f"droop T={target} from {start} {pct}% {hold} cycles: {result}",
+                          flush=True)
+                    droops.append((FAILED, FAILED))
+                    continue
+                millivolts, overshoot, losses = result
+                print(f"droop T={target} from {start} {pct}% ({millivolts:.2f} mV) held {hold} "
+                      f"cycles: overshoot {overshoot:+.3f}%, losses and carries {losses}",
+                      flush=True)
+                droops.append((overshoot, losses))
+
+    # persistent supply steps
+    unlocked, relocks, step_over = [], [], []
+    for target in STEP_TARGETS:
+        for (mv, edge), result in step_runs(folder, params, target, colds[target]).items():
+            what = f"supply step T={target} {mv:+.0f} mV, {edge / 1e3:.0f} ns edge"
+            if isinstance(result, Exception):
+                print(f"{what}: {result}", flush=True)
+                failed = FAILED
+                result = (failed, failed, failed)
+            else:
+                print(f"{what}: {result[0]} unlocked cycles, locked again after "
+                      f"{result[1]:.3f} us, overshoot {result[2]:+.3f}%", flush=True)
+            if (mv, edge) in STEP_SMALL:
+                unlocked.append(result[0])
+            else:
+                relocks.append(result[1])
+            step_over.append(result[2])
 
     # retargets
     overshoots = []
@@ -450,6 +525,9 @@ def loop_figures(folder, params):
     report("droop_overshoot_pct", worst((value for value, _ in droops), key=lambda v: v), missing)
     report("droop_losses", worst(losses for _, losses in droops), missing)
     report("retarget_overshoot_pct", worst(overshoots, key=lambda v: v), missing)
+    report("supply_step_unlocked_cycles", worst(unlocked), missing)
+    report("supply_step_relock_us", worst(relocks), missing)
+    report("supply_step_overshoot_pct", worst(step_over, key=lambda v: v), missing)
 
 
 def main():

@@ -397,6 +397,52 @@ def droop_losses(log, droop_start, droop_end):
     return losses + carries
 
 
+def step_unlocked_cycles(log, step_at):
+    """Unlocked cycles from a persistent supply step to the end of the run.
+    The loop must be locked when the step starts."""
+    locked = _column(log, "locked")
+    row = _after(log, step_at)
+    if locked[row] != 1:
+        raise RunError(f"not locked when the supply step starts at cycle {step_at}")
+    return int(np.count_nonzero(locked[row:] != 1))
+
+
+def step_relock_us(log, step_at):
+    """Time from a supply step to the cycle after which the loop stays
+    locked to the end of the run, in microseconds; 0 when lock never drops.
+    The loop must be locked at the step and at the end."""
+    locked = _column(log, "locked")
+    row = _after(log, step_at)
+    if locked[row] != 1:
+        raise RunError(f"not locked when the supply step starts at cycle {step_at}")
+    if locked[-1] != 1:
+        raise RunError("not locked again by the end of the run")
+    unlocked = np.flatnonzero(locked[row:] != 1)
+    if len(unlocked) == 0:
+        return 0.0
+    time = _column(log, "time_ps")
+    back = row + int(unlocked[-1]) + 1
+    return float(time[back] - time[row]) * 1e-6
+
+
+def step_overshoot_pct(log, step_at, edge_cycles, target=None):
+    """Highest leaf frequency over a reference cycle above target after a
+    supply step, in % minus 100, counted from the first reference cycle at or
+    below target once the supply's edge (edge_cycles long) has ended: a rise
+    of the supply speeds the ring at once, which is the supply's own move,
+    and the overshoot is the loop's past it. A run that never comes back to
+    target fails."""
+    target = _target(log, target)
+    row = _after(log, step_at + edge_cycles + 1)
+    leaf = cycle_rates(log, "leaf_phase")[row:]
+    goal = 4 * target / 256 * reference_rates(log)[row:]
+    excess = 100 * leaf / goal - 100
+    back = np.flatnonzero(excess <= 0)
+    if len(back) == 0:
+        raise RunError("the leaf frequency stays above target after the step")
+    return float(np.max(excess[back[0]:]))
+
+
 def retarget_overshoot_pct(log, write, old, new):
     """Highest leaf frequency over a reference cycle from the TARGET write to
     relock, against the higher of the two targets, in % minus 100."""

@@ -26,6 +26,14 @@ CYCLES    = 2
 # a cycle's total may differ from the other cycles' by this much
 SETTLED   = 0.02
 
+# prescaler outputs at a quarter of the ring, count bits that must move in
+# the window, and the synchronised ones that must sit near a rail in the
+# middle of every reference cycle
+QUARTER   = ["div4", "j1", "j0"]
+MOVING    = [["g2", "g1", "g0"], ["h2", "h1", "h0"], ["cg2", "cg1", "cg0"], ["ch2", "ch1", "ch0"]]
+SAMPLED   = ["ch2", "ch1", "ch0", "cg2", "cg1", "cg0", "cj1", "cj0"]
+RAIL      = 0.1
+
 # block sum against the main supply, in parts of the total
 BALANCE   = 1e-3
 
@@ -36,12 +44,14 @@ BLOCKS = {"ring":              "ring",
           "spine":             "spine",
           "prescaler":         "counter",
           "graycnt":           "counter",
+          "shadow":            "counter",
           "sync2":             "sync",
           "refrx":             "sync"}
 SUPPLIES = ["ring", "bankdrv", "spine", "counter", "sync"]
 
 # columns of power.txt, as the wrdata line of power_top.sp writes them
-VOLTAGES = ["osc", "leaf0", "clk_ref", "div4", "g2", "g1", "g0", "cg2", "cg1", "cg0"]
+VOLTAGES = ["osc", "leaf0", "clk_ref", "div4", "j1", "j0", "g2", "g1", "g0", "h2", "h1", "h0",
+            "ch2", "ch1", "ch0", "cg2", "cg1", "cg0", "cj1", "cj0"]
 CURRENTS = ["total"] + SUPPLIES
 COLUMNS  = VOLTAGES + CURRENTS
 
@@ -234,9 +244,10 @@ def check_activity(t, wave, vdd, start, stop, fref):
     leaf = waves.mean_frequency(t, wave["leaf0"], vdd / 2, start, stop)
     if abs(leaf / osc - 1) > 1e-3:
         raise waves.WaveError(f"leaf0 at {leaf / 1e9:.4f} GHz against the ring's {osc / 1e9:.4f}")
-    div4 = waves.mean_frequency(t, wave["div4"], vdd / 2, start, stop)
-    if abs(4 * div4 / osc - 1) > 1e-3:
-        raise waves.WaveError(f"div4 at {div4 / 1e9:.4f} GHz is not a quarter of the ring")
+    for name in QUARTER:
+        quarter = waves.mean_frequency(t, wave[name], vdd / 2, start, stop)
+        if abs(4 * quarter / osc - 1) > 1e-3:
+            raise waves.WaveError(f"{name} at {quarter / 1e9:.4f} GHz is not a quarter of the ring")
 
     def rises(name):
         found = waves.crossings(t, wave[name], vdd / 2, "rise")
@@ -251,9 +262,21 @@ def check_activity(t, wave, vdd, start, stop, fref):
     if rises("clk_ref") != expected:
         raise waves.WaveError(f"clk_ref rises {rises('clk_ref')} times in the window, "
                               f"expected {expected}")
-    for group in (["g2", "g1", "g0"], ["cg2", "cg1", "cg0"]):
+    for group in MOVING:
         if sum(edges(name) for name in group) == 0:
             raise waves.WaveError(f"{', '.join(group)} hold still in the window")
+
+    # In lock at a whole number of ring cycles a reference cycle the
+    # synchronised j bits can rightly stay put, so every synchronised bit is
+    # checked for a clean level instead.
+    ref = waves.crossings(t, wave["clk_ref"], vdd / 2, "rise")
+    middle = ref[(ref >= start) & (ref <= stop)] + 0.5 / fref
+    middle = middle[middle <= t[-1]]
+    for name in SAMPLED:
+        level = np.interp(middle, t, wave[name]) / vdd
+        if np.any((level > RAIL) & (level < 1 - RAIL)):
+            raise waves.WaveError(f"{name} sits between the rails in the middle of a "
+                                  "reference cycle")
     return osc, leaf
 
 

@@ -32,9 +32,14 @@ vquiet quiet 0 {vdd}
 .include codes.spi
 
 * count_gray into the logic's flop inputs, a kit cell for each flop
-xload0 0 quiet cg0 load0 INVx1_ASAP7_75t_R
-xload1 0 quiet cg1 load1 INVx1_ASAP7_75t_R
-xload2 0 quiet cg2 load2 INVx1_ASAP7_75t_R
+xload0 0 quiet cj0 load0 INVx1_ASAP7_75t_R
+xload1 0 quiet cj1 load1 INVx1_ASAP7_75t_R
+xload2 0 quiet cg0 load2 INVx1_ASAP7_75t_R
+xload3 0 quiet cg1 load3 INVx1_ASAP7_75t_R
+xload4 0 quiet cg2 load4 INVx1_ASAP7_75t_R
+xload5 0 quiet ch0 load5 INVx1_ASAP7_75t_R
+xload6 0 quiet ch1 load6 INVx1_ASAP7_75t_R
+xload7 0 quiet ch2 load7 INVx1_ASAP7_75t_R
 
 .include dut.spi
 cl0 leaf0 0 {leaf_ff*1f*cap_scale}
@@ -55,15 +60,17 @@ cl14 leaf14 0 {leaf_ff*1f*cap_scale}
 cl15 leaf15 0 {leaf_ff*1f*cap_scale}
 
 .ic v(xdut.xring.n0)=0 v(xdut.xring.n1)={vdd}
-.save v(xdut.osc) v(leaf0) v(clk_ref) v(xdut.div4) v(xdut.g2) v(xdut.g1) v(xdut.g0)
-+ v(cg2) v(cg1) v(cg0) i(vdd) i(vs_ring) i(vs_bankdrv) i(vs_spine) i(vs_counter) i(vs_sync)
+.save v(xdut.osc) v(leaf0) v(clk_ref) v(xdut.div4) v(xdut.j1) v(xdut.j0)
++ v(xdut.g2) v(xdut.g1) v(xdut.g0) v(xdut.h2) v(xdut.h1) v(xdut.h0)
++ v(ch2) v(ch1) v(ch0) v(cg2) v(cg1) v(cg0) v(cj1) v(cj0)
++ i(vdd) i(vs_ring) i(vs_bankdrv) i(vs_spine) i(vs_counter) i(vs_sync)
 .option klu
 .tran 3.3e-12 {tstop} uic
 
 .control
 set wr_singlescale
 run
-wrdata power.txt v(xdut.osc) v(leaf0) v(clk_ref) v(xdut.div4) v(xdut.g2) v(xdut.g1) v(xdut.g0) v(cg2) v(cg1) v(cg0) i(vdd) i(vs_ring) i(vs_bankdrv) i(vs_spine) i(vs_counter) i(vs_sync)
+wrdata power.txt v(xdut.osc) v(leaf0) v(clk_ref) v(xdut.div4) v(xdut.j1) v(xdut.j0) v(xdut.g2) v(xdut.g1) v(xdut.g0) v(xdut.h2) v(xdut.h1) v(xdut.h0) v(ch2) v(ch1) v(ch0) v(cg2) v(cg1) v(cg0) v(cj1) v(cj0) i(vdd) i(vs_ring) i(vs_bankdrv) i(vs_spine) i(vs_counter) i(vs_sync)
 echo DONE
 .endc
 .end

@@ -45,9 +45,14 @@ PILOT = ([(0, 0), (0, 31)] + [(1 << bit, 0) for bit in range(8)]
 
 
 # ring loads, shared with the block measurements and written out in
-# ring_codes.sp; the spine's second stage follows analog/spine.sp
+# ring_codes.sp; the spine's second stage follows analog/spine.sp. div4
+# carries its counter clock load, because the prescaler's 4-fin div4 buffer
+# on bare wire overshot the supply within one 3.3 ps step and stalled Newton
+# at the fast corner.
 LOADS = ["* loads: prescaler and the spine's first two stages",
-         "xpre osc div4 vdd 0 prescaler",
+         "xpre osc j1 j0 div4 vdd 0 prescaler",
+         "* clock gates on div4, 27 fins of graycnt and shadow",
+         "Cd4 div4 0 {1.5f*cap_scale}",
          "Nns1 s1 osc 0 0 nmos_rvt l=20n nfin=1",
          "Nps1 s1 osc vdd vdd pmos_rvt l=20n nfin=2",
          "Nns2 s2 s1 0 0 nmos_rvt l=20n nfin=3",

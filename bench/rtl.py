@@ -23,9 +23,10 @@ PARAMS = {"typical":      ROOT / "model/params_typical.txt",
 
 # every scenario of tb/logic_tb.sv, in the order it runs them
 SCENARIOS = ("cold_1500", "retarget_1500_3000", "cold_2250", "loss_relock",
-             "loss_persistent", "cold_3000", "target_refused", "retarget_767_768",
+             "walk_slower", "walk_faster", "cold_3000", "target_refused", "retarget_767_768",
              "cold_1574", "drift_in_lock", "slip_plus", "slip_minus", "droop_in_lock",
-             "droop_in_trim", "step_in_trim", "cal_fail_range", "cal_fail_scale")
+             "droop_in_trim", "step_in_trim", "cal_fail_range", "cal_fail_scale",
+             "ab_disagree")
 
 SCENARIO = re.compile(r"^scenario (\S+): (pass|FAIL \(.*\))$")
 COUNT    = re.compile(r"^(failures|scenarios)\s*=\s*(.*)$")
@@ -130,6 +131,26 @@ def parse(text, expected=SCENARIOS):
     return counts["failures"], counts["scenarios"], failed
 
 
+LOCK_LINE = re.compile(r"^droop_trim_lock_us\s*=\s*(.*)$")
+
+
+def droop_trim_lock(text):
+    """Lock time in us of the droop-in-trim scenario, from its one line.
+
+    The line is printed once, with 'none' when the scenario found no lock;
+    none, a missing, repeated or garbled line all fail.
+    """
+    values = [LOCK_LINE.match(line.strip()).group(1) for line in text.splitlines()
+              if LOCK_LINE.match(line.strip())]
+    if len(values) != 1:
+        raise SimError(f"{len(values)} 'droop_trim_lock_us = ' lines, want one")
+    if values[0] == "none":
+        raise SimError("droop in the trim: no lock")
+    if not re.fullmatch(r"\d+(\.\d+)?", values[0]):
+        raise SimError(f"garbled droop_trim_lock_us: {values[0]!r}")
+    return float(values[0])
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -149,6 +170,7 @@ def main():
         print(f"failed: {name}", flush=True)
     sim.figure("failures", failures)
     sim.figure("scenarios", scenarios)
+    sim.figure("droop_trim_lock_us", droop_trim_lock(text))
     sim.figure("cpu_s", sim.cpu_seconds() + time.process_time() - began)
 
 

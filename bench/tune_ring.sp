@@ -150,7 +150,9 @@ xr c7 c6 c5 c4 c3 c2 c1 c0
 + f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
 + osc fab 0 ring
 xs osc leaf15 leaf14 leaf13 leaf12 leaf11 leaf10 leaf9 leaf8 leaf7 leaf6 leaf5 leaf4 leaf3 leaf2 leaf1 leaf0 fab 0 spine
-xpre osc div4 fab 0 prescaler
+xpre osc j1 j0 div4 fab 0 prescaler
+* clock gates on div4, 27 fins of graycnt and shadow
+cd4 div4 0 {1.5f*cap_scale}
 
 * leaf loads
 cl0 leaf0 0 {leaf_ff*1f*cap_scale}

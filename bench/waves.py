@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 GRAY_MODULUS = 8
+RING_MODULUS = 32
 
 
 class WaveError(ValueError):
@@ -221,6 +222,33 @@ def gray_to_binary(codes):
         binary ^= shifted
         shifted >>= 1
     return binary
+
+
+def ring_decode(bits):
+    """Ring-cycle index modulo 32 and the settled check of each count word.
+
+    bits holds one word a row, in the order h2 h1 h0 g2 g1 g0 j1 j0 (shadow
+    register B, counter A, prescaler state j). r = {j1, j1 ^ j0} counts ring
+    cycles since div4 fell. In r 2 and 3 A has just moved and B is read, in
+    r 0 and 1 B has just moved and A is read. B must equal A at r 1 and
+    A - 1 at r 3, and any other pair there is a mismatch.
+    """
+    bits = np.asarray(bits)
+    if bits.ndim != 2 or bits.shape[1] != 8 or bits.shape[0] == 0:
+        raise WaveError(f"count words must be rows of 8 bits, got {bits.shape}")
+    if not np.all((bits == 0) | (bits == 1)):
+        raise WaveError("count bits must be 0 or 1")
+    bits = bits.astype(int)
+
+    shadow = gray_decode(bits[:, 0:3])
+    counter = gray_decode(bits[:, 3:6])
+    j1, j0 = bits[:, 6], bits[:, 7]
+    r = 2 * j1 + (j1 ^ j0)
+
+    index = np.where(r >= 2, 4 * (shadow + 1) + r - 2, 4 * counter + r + 2) % RING_MODULUS
+    mismatch = (((r == 1) & (shadow != counter)) |
+                ((r == 3) & (shadow != (counter - 1) % GRAY_MODULUS)))
+    return index, mismatch
 
 
 def sample_bits(t, waves, sample_times, threshold):

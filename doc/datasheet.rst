@@ -540,8 +540,9 @@ Its equations, in the units of the logic, are these.
 
 ::
 
-   c[n]     = bin(count_gray[n]) − bin(count_gray[n−1])   modulo 8
-   p[n+1]   = p[n] + 256·c[n] − T                          1/256 prescaled cycle
+   N[n]     = ring-cycle index decoded from count_gray[n]  modulo 32
+   c[n]     = N[n] − N[n−1]                                modulo 32
+   p[n+1]   = p[n] + 64·c[n] − T                           1/64 ring cycle
    pf8[n+1] = pf8[n] + p[n] − pf8[n]/8,   pf = pf8/8       IIR, pole at z = 7/8
    I[n+1]   = I[n] + p[n]·KIm/2^KIs                        1/32 fine code
    u[n]     = I[n] + pf[n]·KPm/2^KPs                       1/32 fine code
@@ -673,24 +674,41 @@ The gains that the trim set at the two ends of the range are listed below
      - 0.744
      - 0.992
 
-6.3 Lock Detector and Phase Sweep
----------------------------------
+6.3 Ring-Cycle Count, Lock Detector and Phase Sweep
+---------------------------------------------------
+
+The count word holds eight bits {B, A, j}: the Johnson prescaler's state j,
+which steps once per ring cycle in Gray order 00, 01, 11, 10, the Gray
+counter A on the rise of div4 = j1, and the shadow register B that loads A on
+the fall of div4. With r = {j1, j1 ⊕ j0} the logic decodes
+
+::
+
+   r in {2, 3}:  N = 4·(bin(B) + 1) + r − 2     B read, A moved at r 1 → 2
+   r in {0, 1}:  N = 4·bin(A) + r + 2           A read, B loaded at r 3 → 0
+
+modulo 32, so the counter it reads moved at least two ring cycles before the
+sample. A j bit caught in transition reads either neighbour, and both read a
+settled counter, because A and B change at least 17.8 ps (counter bench,
+count_margin) after the sampling window of the synchroniser's first flops
+closes. At r = 1 B must equal A and at r = 3 it must be one behind; any other
+pair is counted in STATUS[7:2] (design review R14).
 
 Lock is declared when the filtered phase error pf has stayed within ±512
-(two prescaled cycles) for 64 cycles with p off its bound and no carry, has
+(eight ring cycles) for 64 cycles with p off its bound and no carry, has
 moved by no more than 384 over those cycles, and lies within ±3T/8 at their
 end. A carry restarts the count.
 
 While p is bounded, the phase that the loop holds is swept in a triangle of
-one lattice step of gcd(256, T), one unit every four cycles. At T = 512 and
-768 the ring phase at the sampling edge would otherwise stand still and
-leave a dead zone (Design Failures, note 18). At T = 768 the triangle lasts
-2048 cycles and moves the ring frequency by 0.033%.
+one lattice step of gcd(64, T), one unit every eight cycles. At every target
+that is a multiple of 64 the ring phase at the sampling edge would otherwise
+stand still and leave a dead zone (Design Failures, note 18). At T = 768 the
+triangle lasts 1024 cycles and moves the ring frequency by 0.016%.
 
 6.4 Droop Forgiveness
 ---------------------
 
-While locked, p is bounded to ±T/2, that is T/512 prescaled cycles. The
+While locked, p is bounded to ±T/2, that is T/128 ring cycles. The
 cycles that a droop stretches beyond that are dropped, so the loop never
 runs the fabric fast to win them back. The proportional term at the bound is
 Kp·G·T/512 prescaled edges per reference cycle, which is 0.75% of the target
@@ -699,11 +717,18 @@ touches the bound and for 32 cycles after it last did, because count
 quantisation lifts a pinned p off the bound now and then (Design Failures,
 note 9).
 
-While p is pinned in lock the integrator holds for the first 256 cycles,
-which covers a droop of 1 µs, and no carry is taken. After 256 cycles at
-the bound the integrator follows the bounded p again. After 512 cycles at
-the bound the logic declares a loss of lock (section 7.4), so a frequency
-error that lasts is not hidden by the bound.
+While p is pinned in lock the integrator holds for the first 384 cycles,
+which covers a droop of 1 µs with margin, and no carry is taken; after a
+shorter hold no carry goes for 500 cycles (2 µs), so an integrator that sits
+near a rail comes back from it first. A pin that lasts longer is a
+persistent move of the supply (design review R15): p stays bounded and the
+integrator held, and the integrator walks two fine codes every 8 cycles
+toward the side of the bound, with carries at its rails taken at once,
+until p leaves its bound. The walk moves the ring by at most 0.025% a cycle,
+so it ends within about 0.5% of balance although p leaves its bound only
+once the ring has gained one count edge. After 2048 cycles at the bound the
+logic declares a loss of lock (section 7.4), so a frequency error that lasts
+is not hidden by the bound.
 
 In the model bench, 3% and 4% droops held for 50 and 250 reference cycles
 (0.2 and 1 µs) in lock at T = 384 and 768 raised the leaf frequency,
@@ -716,10 +741,11 @@ loss of lock and no carry (section 8, droop_overshoot and droop_losses).
 The coarse code moves by one step only on a request of the integrator, never
 of the proportional term. A request is made after the integrator has stayed
 at or above 31 codes, or below one code, for 16 cycles. It is taken only
-with the loop closed and never while p is pinned in lock. After a carry the
-next one waits until pf has stayed within ±512 for 32 cycles, or, while
-unlocked, for 128 cycles after the last carry, so that a start several codes
-away still converges. A carry moves the integrator by SPAN fine codes at once
+with the loop closed and never while p is pinned in lock before the supply
+walk. After a carry the next one waits until pf has stayed within ±512 for
+32 cycles, or, while unlocked, for 128 cycles after the last carry, so that
+a start several codes away still converges; in the supply walk it goes at
+once, and after a pin shorter than the hold not for 500 cycles. A carry moves the integrator by SPAN fine codes at once
 and the coarse code one cycle later, when the moved integrator reaches the
 fine code. A request beyond code 0 or 255 is refused and counts as a loss
 of lock.
@@ -746,34 +772,36 @@ those of the logic as built, as measured in the model at typical.
      - 16
    * - Band search
      - Redundant two-sided search from code 128 with steps of 72, 40, 22,
-       12, 7, 4, 2, 1 and 1 and windows of 12, 40, 57, 85, 170, 300, 300,
-       600 and 600 cycles, each after five settling cycles. A fast ring
-       moves to a larger code. The last trial keeps its code when its count
-       lies within two edges of the target count.
-     - about 2210
+       12, 7, 4, 2, 1 and 1 and windows of 3, 10, 14, 21, 43, 75, 75, 150
+       and 300 cycles of ring-edge count, each after five settling cycles.
+       A fast ring moves to a larger code. The last trial keeps its code
+       when its count lies within one ring edge of the target count.
+     - about 890
    * - Trim
-     - Four sub-counts of 112 cycles at fine 0, eight at fine 31 and four
+     - Four sub-counts of 28 cycles at fine 0, eight at fine 31 and four
        more at fine 0. The trim repeats when two sub-counts of one setting,
-       or the two fine-0 halves, differ by more than two edges. A sequential
-       divider then sets KP, KI, SPAN and the starting fine code.
-     - about 1930
+       or the two fine-0 halves, differ by more than two ring edges. A
+       sequential divider then sets KP, KI, SPAN and the starting fine code.
+     - about 585
    * - Acquire and lock
      - Loop closed from the trimmed start until the lock detector of
        section 6.3 is satisfied
      - about 75
 
 The trim computes its results from GAIN, the fine-0 count minus the fine-31
-count over 896 cycles, as follows.
+count of ring edges over 224 cycles, as follows.
 
 ::
 
-   G    = GAIN / (31 × 896)
+   G    = GAIN / (31 × 896)                          prescaled edges a cycle
    KP   = KPm/2^KPs ≈ 52.08 / GAIN                  so that Kp·G = 0.015
    KI   = KIm/2^KIs ≈ KP · 2π · 0.2 MHz / 250 MHz
-   SPAN ≈ ΔN · 27776 / (600 · GAIN)                 fine codes per coarse step
+   SPAN ≈ ΔN · 6944 / (300 · GAIN)                  fine codes per coarse step
 
-ΔN is the count difference between the last two search trials, which sit on
-adjacent codes and count over 600 cycles each. The starting fine code is the
+ΔN is the ring-edge count difference between the last two search trials,
+which sit on adjacent codes and count over 300 cycles each. The counts keep
+the magnitudes of the prescaled counts over four times the windows, so GAIN
+and the gain numerators are unchanged. The starting fine code is the
 one that the fine-0 count and GAIN predict for the target.
 
 The model locked from cold in 16.88 µs at all eight targets (T = 384, 385,
@@ -783,7 +811,7 @@ The model locked from cold in 16.88 µs at all eight targets (T = 384, 385,
 -----------------
 
 A TARGET write in lock starts a retarget. The fine code goes to 31 and the
-coarse code walks toward the new target one code per trial of 128 cycles,
+coarse code walks toward the new target one code per trial of 64 cycles,
 after a first trial one code slower that measures the step size. A step
 toward a faster code is taken only while the count of the next code,
 predicted from the last step with three edges of uncertainty, stays under
@@ -813,9 +841,10 @@ at known codes.
 7.4 Loss of Lock
 ----------------
 
-Lock is lost when p stays pinned at its bound for 512 cycles in lock, or when
-a carry is refused at code 0 or 255. A loss clears locked, increments the
-loss count in STATUS and restarts acquisition from the current codes with p
+Lock is lost when p stays pinned at its bound for 2048 cycles in lock, the
+hold and the longest supply walk, or when a carry is refused at code 0 or
+255. A loss clears locked, increments the loss count in STATUS, puts the
+coarse code back where a supply walk began, and restarts acquisition with p
 bounded. A second loss within 25,000 cycles (100 µs) restarts the whole
 sequence from WAIT. Note that locked stays asserted for up to 512 cycles
 (2.05 µs) after a sudden frequency error. In the logic bench a forced ring

@@ -236,3 +236,78 @@ droop stretched, was added with R10.
      - model bench at T = 767 and 768 at every corner; ctrl_tb trim
        checks.
 
+
+4. Findings of the Fourth Review
+================================
+
+The design as landed was read against its sign-off run (26 of 31 items, the
+lowest bandwidth 0.497 MHz at ff and T = 384) and the plan of a second loop
+(architecture section 10). Five faults were shown. R14, R15, R17 and R18 are
+built in the ring-cycle count issue; R16 needs the node-staggered coarse
+codes of the next issue, and only its hold on carries after a droop is built
+here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Two free-running counters start with one of eight offsets, and every
+       sample taken from the wrong one is four ring cycles off.
+     - high
+     - Johnson divide-by-4 on osc, counter A on the rise of div4, shadow
+       register B loading A on its fall, eight bits synchronised, the logic
+       reading the counter that last moved at least two ring cycles before
+       the sample and counting A/B disagreements in STATUS[7:2]
+       (analog/prescaler.sp, analog/shadow.sp, analog/sync2.sp,
+       rtl/ctrl_phase.sv).
+     - counter bench from several power-up states of every flop, with the
+       reference edge stepped across the ring period (count_errors 0) and
+       the project row count_margin at every corner; logic bench scenario
+       ab_disagree; ctrl_tb scenario 24.
+   * - R15
+     - A persistent supply step in lock keeps p at its bound until a loss
+       is declared, and integrator carries take about 15 us for 35 mV.
+     - high
+     - Hold of 384 cycles, then a walk of the held integrator two fine codes
+       every 8 cycles toward the bound's side with carries at its rails,
+       p bounded; loss after 2048 cycles at the bound, the coarse code back
+       where the walk began (rtl/ctrl_lock.sv, rtl/ctrl_filter.sv,
+       rtl/ctrl_carry.sv; doc/failures.rst notes 32 and 33).
+     - model bench project rows supply_step_unlocked_cycles,
+       supply_step_relock and supply_step_overshoot at T = 384 and 768;
+       logic bench scenarios walk_slower, walk_faster and loss_relock;
+       ctrl_tb scenarios 8 and 21.
+   * - R16
+     - With staggered codes a one-step carry leaves the fine code beside its
+       rail, and a droop's recovery carries again.
+     - high
+     - Next issue: a carry of as many steps of C as bring the fine code to
+       the middle half of the bank. Built here: no carry for 2 us after p
+       was held at its bound for less than the hold (rtl/ctrl_carry.sv,
+       doc/failures.rst note 34).
+     - model bench droop runs from fine codes 3 and 28 at T = 384 and 768
+       (droop_losses, droop_overshoot); the carry to the middle half is
+       covered by the next issue.
+   * - R17
+     - The second loop adds about 190 devices to the transistor loop, about
+       2,900 CPU-s in the loop bench at the 3.3 ps step, on a run already
+       at 88 CPU-minutes on this host.
+     - medium
+     - Shadow register instead of a second counter; phase sweep and tone
+       window of the model bench halved (1024 cycles); the fast-corner loop
+       run at one step.
+     - every bench's cpu_s and the README's CPU table of the whole run.
+   * - R18
+     - The model locks up to four fine codes from the transistor ring at
+       3 GHz, an offset as large as the fit's held-out error.
+     - medium
+     - The loop bench compares the model's lock fine code with the
+       transistor ring's at the model's coarse code.
+     - loop bench project rows lock_fine_code_error (at most 2 codes) and
+       step_agreement_goal (at most 10%) at every corner.

@@ -401,3 +401,72 @@ with the rest of the sign-off run came to about 160 CPU-minutes against
 derate in force there, and places and routes only when a derate is in
 force. The derate fault then costs 77 CPU-s, and the normal run is unchanged
 apart from one short timing session on the floorplan.
+
+30. Retarget Trials Too Short for the Testbench Ring
+=====================================================
+
+With the ring-cycle count the retarget walk first kept its count per trial
+by shortening the trial to 32 cycles, a quarter of the 128 prescaled
+cycles. In the logic testbench (tb/ctrl_tb.sv scenario 22, a target change
+from 600 to 700 in lock) the walk ended on code 38, whose fine-31 frequency
+lay 0.2% above the target inside the count's one-edge uncertainty, and the
+trim's fine-0 count two codes slower ran at 2.769 GHz, 1.27% above the
+target, for 295 cycles, because the testbench ring's fine bank spans 3.2
+coarse steps. Trials of 64 cycles halve the count's uncertainty against the
+step, and the scenario then passes (ctrl_tb, 368 checks). A ring whose fine
+span exceeds about three coarse steps can still reach 1% above target in the
+fine-0 count of a retarget trim; the model bench's retarget_overshoot row
+judges the fitted ring.
+
+31. Last Search Trial That Left the Target Near a Fine Rail
+============================================================
+
+The last search trial kept its code when its count lay within two edges of
+the target, a tolerance that the prescaled count needed for a slip. On the
+ring-cycle count, with a last trial of 150 cycles, the logic bench's
+droop_in_lock scenario (fast-corner-like parameters, T = 384) locked on code
+190 at fine code 4, 0.57 codes from the middle of the bank, and a 35 mV droop
+of 250 cycles then carried once. A count of ring edges over a window is off
+by less than one edge, so the last trial now keeps its code only within one
+edge, over 300 cycles: a kept code holds the target within 0.3 codes of the
+middle, and a step it takes is never the wrong way. Cold start takes
+6.21 us on the typical model (logic bench), against 16.88 us before.
+
+32. Coarse Walk That Overshot the Supply Step
+=============================================
+
+The supply walk of architecture section 10.2 first stepped the coarse code
+every 8 cycles. On the model at typical (model runs of the working tree,
+typical parameter file), steps of -10 mV at T = 768 ran 1.1% to 1.7% above
+target after the walk and -35 mV at T = 384 2.2%. The phase accumulator
+leaves its bound only when the ring has gained one count edge, 64 units,
+which at a 1% excess takes 17 cycles at T = 384, so the walk took one or two
+steps past balance, and one coarse step is 1.4% of frequency at T = 768. The
+walk now moves the held integrator two fine codes every 8 cycles and carries
+at its rails, at most 0.025% a cycle; the same runs then overshoot by at most
+0.56%.
+
+33. Supply Walk Too Slow for a 35 mV Step
+=========================================
+
+With one fine code every 8 cycles and the usual 48 cycles of rail count and
+settling before each carry, a +35 mV step at T = 384 on the typical model
+needed more than the 2048 cycles after which a loss is declared, and ACQUIRE
+then carried back for tens of microseconds. The walk now moves two codes a
+step and carries at the rail with no wait, and the step is walked in lock
+(supply_step_relock_us 0 at typical). A walk that still ends in a loss puts
+the coarse code back where it began, so that with the supply back the loop
+locks again within 10 us (logic bench scenario loss_relock, 9.99 us).
+
+34. Carry After a Droop From Fine Code 3
+========================================
+
+Droop runs of the model bench that start locked at fine code 3 (ring scaled
+by a few tenths of a percent so that the lock sits there, design review R16)
+carried once after every droop at T = 384 on the typical model: with the fine
+code clipped at 0 the phase accumulator took about 250 cycles to come back
+from its bound, and the integrator integrated it down to the rail. No carry
+now goes for 500 cycles (2 us) after p was held at its bound for less than
+the hold, and the same runs read no losses and no carries. The carry that
+re-centres the fine code (design review R16, architecture section 10.3)
+comes with the staggered codes of the next issue.

@@ -12,13 +12,14 @@ module clockgen_model (
     output logic [15:0] reg_rdata,
     output logic        locked, cal_fail,
     output logic        clk_ref, osc, leaf, div4,
-    output logic [2:0]  count_gray,
+    output logic [7:0]  count_gray,
     output logic [7:0]  coarse,
     output logic [30:0] fine_therm
 );
     real ring_scale = 1.0;
 
-    logic [2:0] gray;
+    logic [1:0] j;
+    logic [2:0] gray, shadow;
 
     // ---- Blocks ------------------------------------------------------------
     refrx_model u_refrx (
@@ -41,6 +42,7 @@ module clockgen_model (
 
     prescaler_model u_pre (
         .osc  (osc),
+        .j    (j),
         .div4 (div4)
     );
 
@@ -49,9 +51,16 @@ module clockgen_model (
         .gray (gray)
     );
 
+    shadow_model u_shd (
+        .div4   (div4),
+        .gray   (gray),
+        .shadow (shadow)
+    );
+
+    // count bits {B, A, j}, in the order of the logic's count_gray
     sync2_model u_sync (
         .clk_ref    (clk_ref),
-        .gray       (gray),
+        .bits       ({shadow, gray, j}),
         .count_gray (count_gray)
     );
 
@@ -83,7 +92,7 @@ module clockgen_model (
     // name must appear exactly once, and anything else ends the run. Only
     // the setup time may be zero or negative, because a flop can sample
     // after its clock edge.
-    localparam int NPAR = 18;
+    localparam int NPAR = 20;
 
     function automatic string par_name(input int index);
         case (index)
@@ -93,10 +102,12 @@ module clockgen_model (
             11: return "ks";
             12: return "t_rx_ps";
             13: return "t_pre_ps";
-            14: return "t_cnt_ps";
-            15: return "t_sync_ps";
-            16: return "t_setup_ps";
-            17: return "t_leaf_ps";
+            14: return "t_j_ps";
+            15: return "t_cnt_ps";
+            16: return "t_shd_ps";
+            17: return "t_sync_ps";
+            18: return "t_setup_ps";
+            19: return "t_leaf_ps";
             default: return $sformatf("w%0d_ps", index - 2);
         endcase
     endfunction
@@ -152,10 +163,12 @@ module clockgen_model (
         // delays
         u_refrx.t_rx_ps   = values[12];
         u_pre.t_pre_ps    = values[13];
-        u_cnt.t_cnt_ps    = values[14];
-        u_sync.t_sync_ps  = values[15];
-        u_sync.t_setup_ps = values[16];
-        u_spine.t_leaf_ps = values[17];
+        u_pre.t_j_ps      = values[14];
+        u_cnt.t_cnt_ps    = values[15];
+        u_shd.t_shd_ps    = values[16];
+        u_sync.t_sync_ps  = values[17];
+        u_sync.t_setup_ps = values[18];
+        u_spine.t_leaf_ps = values[19];
 
         $display("clockgen_model: parameters from %s", file);
         u_ring.update_bank();

@@ -13,7 +13,8 @@ import numpy as np
 
 COARSE_BITS = 8
 RING_NAMES  = ["t0_ps"] + [f"w{k}_ps" for k in range(COARSE_BITS)] + ["kf_ps"]
-DELAY_NAMES = ["t_rx_ps", "t_pre_ps", "t_cnt_ps", "t_sync_ps", "t_setup_ps", "t_leaf_ps"]
+DELAY_NAMES = ["t_rx_ps", "t_pre_ps", "t_j_ps", "t_cnt_ps", "t_shd_ps", "t_sync_ps", "t_setup_ps",
+               "t_leaf_ps"]
 ROLES       = ("fit", "held_out")
 
 # A flop can sample after its clock edge, so only the setup time may be zero

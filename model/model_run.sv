@@ -27,7 +27,7 @@ module model_run;
     logic        reg_write = 1'b0;
     logic [15:0] reg_rdata;
     logic        locked, cal_fail, clk_ref, osc, leaf, div4;
-    logic [2:0]  count_gray;
+    logic [7:0]  count_gray;
     logic [7:0]  coarse;
     logic [30:0] fine_therm;
 
@@ -57,6 +57,7 @@ module model_run;
     integer preset_coarse = 0, preset_fine = 0, p0 = 0, preset_at = 16, phase_at = -1;
     integer kp_m = 40, kp_s = 6, ki_m = 51, ki_s = 14, span = 12;
     real    droop_mv = 0.0, step_mv = 0.0, fstep_ppm = 0.0, ring_scale = 1.0;
+    real    step_edge_ps = EDGE_PS;
     integer droop_at = 0, droop_hold = 0, step_at = 0;
     integer fstep_period = 0, fstep_at = 0;
     integer n_retarget = 0;
@@ -119,6 +120,7 @@ module model_run;
         int_arg("droop_hold", droop_hold);
         real_arg("step_mv", step_mv);
         int_arg("step_at", step_at);
+        real_arg("step_edge_ps", step_edge_ps);
         real_arg("fstep_ppm", fstep_ppm);
         int_arg("fstep_period", fstep_period);
         int_arg("fstep_at", fstep_at);
@@ -138,6 +140,8 @@ module model_run;
             $fatal(1, "model_run: +fstep_ppm needs +fstep_period of at least 1");
         if (droop_mv != 0.0 && droop_hold < 1)
             $fatal(1, "model_run: +droop_mv needs +droop_hold of at least 1");
+        if (!(step_edge_ps >= RAMP_PS))
+            $fatal(1, "model_run: +step_edge_ps=%g is under %g", step_edge_ps, RAMP_PS);
         if (!(ring_scale > 0.0))
             $fatal(1, "model_run: +ring_scale=%g", ring_scale);
 
@@ -274,15 +278,16 @@ module model_run;
     // ---- Supply ------------------------------------------------------------
     // droop: fall over 1 ns from the edge of cycle droop_at, rise over 1 ns
     // from the edge of cycle droop_at + droop_hold
-    // step: moves by step_mv over 1 ns from the edge of cycle step_at
+    // step: moves by step_mv over step_edge_ps (1 ns unless given) from the
+    // edge of cycle step_at, and stays
     real v_droop = 0.0, v_step = 0.0;
 
-    task automatic ramp(input bit step, input real to_mv);
+    task automatic ramp(input bit step, input real to_mv, input real edge_ps);
         real from_mv, level;
         from_mv = step ? v_step : v_droop;
-        for (int i = 1; i * RAMP_PS <= EDGE_PS; i++) begin
+        for (int i = 1; i * RAMP_PS <= edge_ps; i++) begin
             #(RAMP_PS);
-            level = from_mv + (to_mv - from_mv) * i * RAMP_PS / EDGE_PS;
+            level = from_mv + (to_mv - from_mv) * i * RAMP_PS / edge_ps;
             if (step) v_step  = level;
             else      v_droop = level;
         end
@@ -347,15 +352,15 @@ module model_run;
             // supply events
             if (droop_mv != 0.0 && cycle == droop_at)
                 fork
-                    ramp(1'b0, droop_mv);
+                    ramp(1'b0, droop_mv, EDGE_PS);
                 join_none
             if (droop_mv != 0.0 && cycle == droop_at + droop_hold)
                 fork
-                    ramp(1'b0, 0.0);
+                    ramp(1'b0, 0.0, EDGE_PS);
                 join_none
             if (step_mv != 0.0 && cycle == step_at)
                 fork
-                    ramp(1'b1, step_mv);
+                    ramp(1'b1, step_mv, step_edge_ps);
                 join_none
 
             // one write a cycle, taken at the next edge

@@ -1,36 +1,36 @@
 // ----------------------------------------------------------------------------
-// sync2_model.sv  Real-number two-flop synchroniser of the Gray count
+// sync2_model.sv  Real-number two-flop synchroniser of the ring-cycle count
 // ----------------------------------------------------------------------------
 `timescale 1ps/1fs
 module sync2_model (
     input  logic       clk_ref,
-    input  logic [2:0] gray,
-    output logic [2:0] count_gray
+    input  logic [7:0] bits,
+    output logic [7:0] count_gray
 );
     real t_setup_ps = 0.0;
     real t_sync_ps  = 0.0;
 
-    logic [2:0] gray_early = 3'd0;
-    logic [2:0] first      = 3'd0;
+    logic [7:0] bits_early = 8'd0;
+    logic [7:0] first      = 8'd0;
 
-    initial count_gray = 3'd0;
+    initial count_gray = 8'd0;
 
-    // Gray bits as they were t_setup before now
-    always @(gray)
+    // count bits as they were t_setup before now
+    always @(bits)
         if (t_setup_ps >= 0.0)
-            gray_early <= #(t_setup_ps) gray;
+            bits_early <= #(t_setup_ps) bits;
 
     // second flop, then first flop
     always @(posedge clk_ref) begin
         count_gray <= #(t_sync_ps) first;
         if (t_setup_ps >= 0.0)
-            first <= gray_early;
+            first <= bits_early;
     end
 
     // A negative setup time samples after the edge.
     always @(posedge clk_ref)
         if (t_setup_ps < 0.0) begin
             #(-t_setup_ps);
-            first = gray;
+            first = bits;
         end
 endmodule

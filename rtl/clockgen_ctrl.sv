@@ -5,7 +5,7 @@
 module clockgen_ctrl (
     input  logic        clk_ref,
     input  logic        rst_n,
-    input  logic [2:0]  count_gray,
+    input  logic [7:0]  count_gray,
     output logic [7:0]  coarse,
     output logic [30:0] fine_therm,
     output logic        locked,
@@ -25,7 +25,8 @@ module clockgen_ctrl (
     logic [4:0]           preset_fine;
     logic                 restart;
     logic [3:0]           state;
-    logic                 held, open, bound, pinned, int_hold, loss;
+    logic                 held, open, bound, pinned, at_bound, int_hold, loss;
+    logic                 walk_up, walk_dn, walking;
     logic                 seq_load, load;
     logic [7:0]           seq_coarse, load_coarse;
     logic [4:0]           seq_fine, load_fine;
@@ -38,7 +39,10 @@ module clockgen_ctrl (
     logic [3:0]           kp_shift, ki_shift;
     logic [4:0]           span;
     logic [7:0]           loss_count;
-    logic [2:0]           gray_q, c;
+    logic [7:0]           count_q;
+    logic [4:0]           c;
+    logic                 mismatch;
+    logic [5:0]           mismatches;
     logic signed [PW-1:0] p, pf;
     logic signed [15:0]   u_int, u;
     logic [4:0]           fine;
@@ -68,6 +72,7 @@ module clockgen_ctrl (
         .locked        (locked),
         .cal_fail      (cal_fail),
         .loss_count    (loss_count),
+        .mismatches    (mismatches),
         .coarse        (coarse),
         .fine          (fine),
         .state         (state),
@@ -131,10 +136,13 @@ module clockgen_ctrl (
         .bound      (bound),
         .count_gray (count_gray),
         .target     (target),
-        .gray_q     (gray_q),
+        .count_q    (count_q),
         .c          (c),
         .p          (p),
-        .pinned     (pinned)
+        .pinned     (pinned),
+        .at_bound   (at_bound),
+        .mismatch   (mismatch),
+        .mismatches (mismatches)
     );
 
     // loop filter
@@ -144,6 +152,8 @@ module clockgen_ctrl (
         .restart     (load),
         .open        (open),
         .int_hold    (int_hold),
+        .walk_up     (walk_up),
+        .walk_dn     (walk_dn),
         .preset_fine (load_fine),
         .p           (p),
         .kp_mant     (kp_mant),
@@ -178,6 +188,10 @@ module clockgen_ctrl (
         .open          (open),
         .locked        (locked),
         .pinned        (pinned),
+        .walk_up       (walk_up),
+        .walk_dn       (walk_dn),
+        .walking       (walking),
+        .loss          (loss),
         .preset_coarse (load_coarse),
         .u_int         (u_int),
         .pf            (pf),
@@ -196,10 +210,14 @@ module clockgen_ctrl (
         .target     (target),
         .pf         (pf),
         .pinned     (pinned),
+        .at_bound   (at_bound),
         .carry      (carry_up || carry_dn),
         .carry_fail (carry_fail),
         .locked     (locked),
         .int_hold   (int_hold),
+        .walk_up    (walk_up),
+        .walk_dn    (walk_dn),
+        .walking    (walking),
         .loss       (loss),
         .loss_count (loss_count)
     );

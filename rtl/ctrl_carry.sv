@@ -11,6 +11,10 @@ module ctrl_carry #(
     input  logic                 open,
     input  logic                 locked,
     input  logic                 pinned,
+    input  logic                 walk_up,
+    input  logic                 walk_dn,
+    input  logic                 walking,
+    input  logic                 loss,
     input  logic [7:0]           preset_coarse,
     input  logic signed [15:0]   u_int,
     input  logic signed [PW-1:0] pf,
@@ -29,6 +33,9 @@ module ctrl_carry #(
     logic       int_hi, int_lo, in_win, ready, enable;
     logic       req_up, req_dn;
     logic       pend_up, pend_dn;
+    logic [7:0] walk_base;
+    logic       walked;
+    logic [8:0] quiet;
 
     // integrator at a rail
     assign int_hi = (u_int >= INT_HI);
@@ -36,13 +43,23 @@ module ctrl_carry #(
     assign in_win = (pf <= IN_WIN) && (pf >= -IN_WIN);
 
     // Carries only with the loop closed, and never while p sits at its bound
-    // in lock, where a droop would otherwise walk the coarse code.
-    assign enable = !open && !(locked && pinned);
+    // in lock, where a droop would otherwise walk the coarse code, until the
+    // hold has ended and the supply walk moves the integrator (ctrl_lock).
+    assign enable = !open && (!(locked && pinned) || walking);
 
     // After a carry the next one waits until pf has stayed inside the lock
     // window for 32 cycles. Unlocked, it may also go after 128 cycles, so an
     // offset of several codes from a PRESET write still converges.
-    assign ready  = (calm_cnt == 5'd31) || (!locked && wait_cnt == 7'd127);
+    // In a supply walk p stays on its bound and the walk sets the pace, so
+    // a carry goes at the rail with no wait.
+    // After p was held at its bound for less than the hold, as by a droop,
+    // no carry goes for 500 cycles (2 us), so that an integrator that sits
+    // near a rail comes back from it first (design review R16). From fine
+    // code 3 at T = 384 p takes about 250 cycles to come back from its
+    // bound after a droop, the fine code clipped at 0, and the integrator
+    // as long again to leave the rail (model bench, doc/failures.rst).
+    assign ready  = ((calm_cnt == 5'd31) || (!locked && wait_cnt == 7'd127)) && (quiet == 9'd0)
+                    || walking;
 
     // requests after 16 cycles at a rail
     assign req_up     = enable && ready && int_hi && (hi_cnt == 4'd15);
@@ -63,6 +80,9 @@ module ctrl_carry #(
             pend_up  <= 1'b0;
             pend_dn  <= 1'b0;
             coarse   <= 8'd128;
+            walk_base <= 8'd128;
+            walked    <= 1'b0;
+            quiet     <= 9'd0;
         end else if (restart) begin
             hi_cnt   <= 4'd0;
             lo_cnt   <= 4'd0;
@@ -71,6 +91,9 @@ module ctrl_carry #(
             pend_up  <= 1'b0;
             pend_dn  <= 1'b0;
             coarse   <= preset_coarse;
+            walk_base <= preset_coarse;
+            walked   <= 1'b0;
+            quiet    <= 9'd0;
         end else begin
             // rail counters saturate until a request is taken
             if (!enable || !int_hi || req_up)
@@ -104,6 +127,21 @@ module ctrl_carry #(
                 coarse <= coarse + 8'd1;
             else if (pend_dn)
                 coarse <= coarse - 8'd1;
+            // A walk that ends in a loss did not find the supply, so the
+            // code goes back to where the walk began, and ACQUIRE starts
+            // from there.
+            else if (loss && walked)
+                coarse <= walk_base;
+            if (locked && pinned && !walking)
+                quiet <= 9'd499;
+            else if (quiet != 9'd0)
+                quiet <= quiet - 9'd1;
+            if (!walking || loss)
+                walked <= 1'b0;
+            else if ((walk_up || walk_dn) && !walked) begin
+                walked    <= 1'b1;
+                walk_base <= coarse;
+            end
         end
     end
 endmodule

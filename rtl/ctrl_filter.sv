@@ -11,6 +11,8 @@ module ctrl_filter #(
     input  logic                 restart,
     input  logic                 open,
     input  logic                 int_hold,
+    input  logic                 walk_up,
+    input  logic                 walk_dn,
     input  logic [4:0]           preset_fine,
     input  logic signed [PW-1:0] p,
     input  logic [5:0]           kp_mant,
@@ -37,7 +39,7 @@ module ctrl_filter #(
     logic signed [FW-1:0]  pf8;
     logic signed [IW-1:0]  integ;
     logic signed [PRW-1:0] prop_prod, prop;
-    logic signed [AW-1:0]  inc, adj, i_sum;
+    logic signed [AW-1:0]  inc, adj, walk, i_sum, h_sum;
     logic signed [AW-1:0]  pk;
     logic signed [16:0]    u_sum;
 
@@ -67,6 +69,12 @@ module ctrl_filter #(
     assign adj   = $signed(AW'({span, 5'd0, IF'(0)}));
     assign i_sum = AW'(integ) + inc + (carry_dn ? adj : '0) - (carry_up ? adj : '0);
 
+    // held integrator: a supply walk step moves it by two codes toward the
+    // side of p's bound (ctrl_lock), and a carry taken in the walk by span
+    assign walk  = walk_up ? $signed(AW'({5'd2, 5'd0, IF'(0)})) :
+                   walk_dn ? -$signed(AW'({5'd2, 5'd0, IF'(0)})) : '0;
+    assign h_sum = AW'(integ) + walk + (carry_dn ? adj : '0) - (carry_up ? adj : '0);
+
     // integ clamps to 0 .. 32 codes, holds while the loop is open or p
     // has just reached its bound in lock
     always_ff @(posedge clk or negedge rst_n) begin
@@ -74,8 +82,16 @@ module ctrl_filter #(
             integ <= IW'(16 <<< (5 + IF));
         else if (restart)
             integ <= $signed(IW'({preset_fine, 5'd0, IF'(0)}));
-        else if (open || int_hold)
+        else if (open)
             integ <= integ;
+        else if (int_hold) begin
+            if (h_sum < 0)
+                integ <= '0;
+            else if (h_sum > I_MAX)
+                integ <= I_MAX[IW-1:0];
+            else
+                integ <= h_sum[IW-1:0];
+        end
         else if (i_sum < 0)
             integ <= '0;
         else if (i_sum > I_MAX)

@@ -12,10 +12,14 @@ module ctrl_lock #(
     input  logic [9:0]           target,
     input  logic signed [PW-1:0] pf,
     input  logic                 pinned,
+    input  logic                 at_bound,
     input  logic                 carry,
     input  logic                 carry_fail,
     output logic                 locked,
     output logic                 int_hold,
+    output logic                 walk_up,
+    output logic                 walk_dn,
+    output logic                 walking,
     output logic                 loss,
     output logic [7:0]           loss_count
 );
@@ -24,7 +28,13 @@ module ctrl_lock #(
     localparam logic signed [PW:0]   DRIFT  = (PW+1)'(384);
 
     logic [5:0]           cnt;
-    logic [8:0]           bound_cnt;
+    // cycles of p at its bound in lock: integrator hold, then the walk,
+    // then a loss
+    localparam int HOLD_CYCLES = 384;
+    localparam int WALK_CYCLES = 8;
+    localparam int LOSS_CYCLES = 2048;
+    logic [10:0]          bound_cnt;
+    logic                 walk_step;
     logic                 in_win, steady;
     logic signed [PW-1:0] pf_start, win;
     logic signed [PW:0]   pf_moved;
@@ -36,8 +46,8 @@ module ctrl_lock #(
 
     // An unbounded p that sweeps through the window after a large start
     // error stays inside for 64 cycles with the ring still off frequency.
-    // Lock therefore also needs pf to have moved less than 1.5 prescaled
-    // cycles over the count, about 0.8% of frequency at T = 768.
+    // Lock therefore also needs pf to have moved less than six ring cycles
+    // over the count, about 0.8% of frequency at T = 768.
     // At the end of the count pf must also lie inside 3/4 of the bound of
     // +-T/2 that p gets in lock, or the bounded loop starts with p on its
     // bound.
@@ -45,20 +55,38 @@ module ctrl_lock #(
     assign win      = PW'((target * 3) >> 3);
     assign steady   = (pf_moved <= DRIFT) && (pf_moved >= -DRIFT) && (pf <= win) && (pf >= -win);
 
-    // Persistent frequency error is p at its bound for 512 cycles. A refused
-    // carry counts as a loss even while unlocked.
-    assign loss   = enable && (carry_fail || (locked && pinned && bound_cnt == 9'd511));
+    // With p at its bound in lock the integrator holds, so that a droop of
+    // up to 1 us (250 cycles) leaves it where it was. After 384 cycles the
+    // supply has moved for good: p stays bounded, the integrator stops
+    // integrating and walks two fine codes every 8 cycles toward the bound's
+    // side, and carries at its rails move the coarse code with no wait. The
+    // walk ends when p leaves its bound, which lags balance by the time the
+    // ring takes to gain one count edge (64 units) at its excess over
+    // target. A walk of 0.025% a cycle at T = 768 and 0.015% at T = 384
+    // therefore overshoots by about 0.5%, where one coarse step, 1.4% at
+    // T = 768, would overshoot the 1% of the droop row. A step is taken only while
+    // p is on its bound at that cycle, and p off its bound for 32 cycles
+    // ends the walk and frees the integrator. Integrating the bounded p instead
+    // takes about 15 us at ff and T = 384 for a 35 mV step, and releasing
+    // the bound lets p wind up (design review R15).
+    assign int_hold  = locked && pinned;
+    assign walking   = locked && pinned && (bound_cnt >= 11'(HOLD_CYCLES));
+    assign walk_step = enable && walking && at_bound &&
+                       (bound_cnt[2:0] == 3'(WALK_CYCLES - 1));
+    assign walk_up   = walk_step && !pf[PW-1];   // fast ring, a larger code
+    assign walk_dn   = walk_step && pf[PW-1];
 
-    // The integrator holds for the first 256 cycles of p at its bound, which
-    // covers a 1 us droop. Longer, it integrates the bounded p again, because
-    // a hold without end keeps a proportional-only balance near the bound
-    // after an early lock and turns it into a loss.
-    assign int_hold = locked && pinned && !bound_cnt[8];
+    // Persistent frequency error is p at its bound for 2048 cycles, the hold
+    // and a walk of 416 fine codes, longer than the walk across a 35 mV step
+    // (about 8% of frequency) takes. A refused carry counts as a loss even
+    // while unlocked.
+    assign loss   = enable && (carry_fail ||
+                               (locked && pinned && bound_cnt == 11'(LOSS_CYCLES - 1)));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cnt        <= 6'd0;
-            bound_cnt  <= 9'd0;
+            bound_cnt  <= 11'd0;
             locked     <= 1'b0;
             loss_count <= 8'd0;
             pf_start   <= '0;
@@ -69,9 +97,9 @@ module ctrl_lock #(
 
             // cycles at the bound in lock
             if (restart || loss || !locked || !pinned)
-                bound_cnt <= 9'd0;
+                bound_cnt <= 11'd0;
             else
-                bound_cnt <= bound_cnt + 9'd1;
+                bound_cnt <= bound_cnt + 11'd1;
 
             // 64 cycles inside to lock
             if (restart || loss || !enable) begin

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// ctrl_phase.sv  Frequency and phase detector on the Gray count
+// ctrl_phase.sv  Frequency and phase detector on the ring-cycle count
 // ----------------------------------------------------------------------------
 `timescale 1ns/1ps
 module ctrl_phase #(
@@ -10,12 +10,15 @@ module ctrl_phase #(
     input  logic                 restart,
     input  logic                 open,
     input  logic                 bound,
-    input  logic [2:0]           count_gray,
+    input  logic [7:0]           count_gray,
     input  logic [9:0]           target,
-    output logic [2:0]           gray_q,
-    output logic [2:0]           c,
+    output logic [7:0]           count_q,
+    output logic [4:0]           c,
     output logic signed [PW-1:0] p,
-    output logic                 pinned
+    output logic                 pinned,
+    output logic                 at_bound,
+    output logic                 mismatch,
+    output logic [5:0]           mismatches
 );
     // sum width and saturation limits
     localparam int SW = PW + 4;
@@ -23,47 +26,66 @@ module ctrl_phase #(
     localparam logic signed [SW-1:0] P_MIN = -SW'(1 <<< (PW - 1));
 
     // phase sweep counter
-    localparam int SWEEP_W = 11;
+    localparam int SWEEP_W = 10;
 
-    logic [2:0] gray_prev;
-    logic [1:0] hold;
-    logic [2:0] bin_q, bin_prev;
+    logic [1:0]           hold;
+    logic [1:0]           r;
+    logic [2:0]           a_bin, b_bin;
+    logic [4:0]           n, n_prev;
+    logic                 a_read;
     logic signed [SW-1:0] p_sum, b_max, b_min;
-    logic                 at_bound;
     logic [4:0]           touch;
     logic [SWEEP_W-1:0]   sweep;
     logic signed [SW-1:0] nudge;
-    logic [3:0]           grain;
+    logic [2:0]           grain;
 
     // Gray to binary
     function automatic logic [2:0] gray2bin(input logic [2:0] g);
         gray2bin = {g[2], g[2] ^ g[1], g[2] ^ g[1] ^ g[0]};
     endfunction
 
-    // edges per reference cycle, modulo 8
-    assign bin_q    = gray2bin(gray_q);
-    assign bin_prev = gray2bin(gray_prev);
-    assign c        = bin_q - bin_prev;
+    // Ring-cycle index modulo 32. count_q holds {B, A, j}: r counts ring
+    // cycles since the fall of div4. A moved at r 0 -> 2 (rise of div4) and
+    // B loaded A at r 3 -> 0 (fall of div4), so in r 2 and 3 B is read and
+    // in r 0 and 1 A is read, each at least two ring cycles after it moved.
+    // A j bit caught in transition reads either neighbour, and both read a
+    // settled counter.
+    assign r      = {count_q[1], count_q[1] ^ count_q[0]};
+    assign b_bin  = gray2bin(count_q[7:5]);
+    assign a_bin  = gray2bin(count_q[4:2]);
+    assign a_read = !r[1];
+    assign n      = a_read ? {a_bin, 2'd0} + 5'(r) + 5'd2
+                           : {b_bin + 3'd1, 2'd0} + 5'(r) - 5'd2;
 
-    // p only takes values on a lattice of gcd(256, T), so at T = 512 or 768
-    // the ring phase at the sampling edge stands still in lock and p sits on
-    // one value, a dead zone. In lock the phase the loop holds is therefore
-    // swept in a triangle of one lattice step, one unit every 4 cycles, which
-    // the ring follows, so the count's quantization step is crossed at every
-    // target. At T = 768 the triangle lasts 2048 cycles (0.12 MHz) and moves
-    // the ring frequency by 1/1024 edge per cycle, 0.033%.
+    // In r 1 B must equal A, in r 3 it must be one behind. Any other pair
+    // is an A/B disagreement, counted in the status register.
+    assign mismatch = (r == 2'd1 && b_bin != a_bin) ||
+                      (r == 2'd3 && b_bin != a_bin - 3'd1);
+
+    // ring edges per reference cycle, modulo 32
+    assign c = n - n_prev;
+
+    // p only takes values on a lattice of gcd(64, T), so at every target
+    // that is a multiple of 64 (the 250 MHz steps 1.5 to 3.0 GHz) the ring
+    // phase at the sampling edge stands still in lock and p sits on one
+    // value, a dead zone. In lock the phase the loop holds is therefore
+    // swept in a triangle of one lattice step, one unit every 8 cycles,
+    // which the ring follows, so the count's quantization step is crossed
+    // at every target. At T = 768 the triangle lasts 1024 cycles (0.24 MHz)
+    // and moves the ring frequency by 1/512 ring cycle a reference cycle,
+    // 0.016%.
     always_comb begin
-        grain = 4'd8;
-        for (int i = 7; i >= 0; i--)
+        grain = 3'd6;
+        for (int i = 5; i >= 0; i--)
             if (target[i])
-                grain = 4'(i);
+                grain = 3'(i);
     end
-    assign nudge = (bound && sweep[1:0] == 2'd3) ?
-                   (sweep[grain + 4'd2] ? -SW'(1) : SW'(1)) : '0;
+    assign nudge = (bound && sweep[2:0] == 3'd7) ?
+                   (sweep[4'(grain) + 4'd3] ? -SW'(1) : SW'(1)) : '0;
 
-    // p += 256*c - target, saturating to PW bits. p is in 1/256 prescaled
-    // cycles, and positive p means the ring is fast.
-    assign p_sum = SW'(p) + $signed(SW'({c, 8'd0})) - $signed(SW'(target)) - nudge;
+    // p += 64*c - target, saturating to PW bits. p is in 1/64 ring cycles,
+    // and positive p means the ring is fast.
+    assign p_sum = SW'(p) + $signed(SW'({c, 6'd0})) - $signed(SW'(target)) - nudge;
 
     // bound of +-T/2 while locked, and in ACQUIRE after a retarget or a loss
     assign b_max    = $signed(SW'(target[9:1]));
@@ -78,14 +100,18 @@ module ctrl_phase #(
     // sample register and accumulator
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            gray_q    <= 3'd0;
-            gray_prev <= 3'd0;
-            hold      <= 2'd3;
-            p         <= '0;
-            touch     <= 5'd0;
-            sweep     <= '0;
+            count_q    <= 8'd0;
+            n_prev     <= 5'd0;
+            hold       <= 2'd3;
+            p          <= '0;
+            touch      <= 5'd0;
+            sweep      <= '0;
+            mismatches <= 6'd0;
         end else begin
             sweep <= sweep + 1'b1;
+
+            if (mismatch && mismatches != 6'd63)
+                mismatches <= mismatches + 6'd1;
 
             if (restart || open)
                 touch <= 5'd0;
@@ -94,8 +120,8 @@ module ctrl_phase #(
             else if (touch != 5'd0)
                 touch <= touch - 5'd1;
 
-            gray_q    <= count_gray;
-            gray_prev <= gray_q;
+            count_q <= count_gray;
+            n_prev  <= n;
 
             // After reset or a restart p is cleared and held for three
             // updates. The counts still in the synchroniser were taken before

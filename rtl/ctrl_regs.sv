@@ -13,6 +13,7 @@ module ctrl_regs (
     input  logic        locked,
     input  logic        cal_fail,
     input  logic [7:0]  loss_count,
+    input  logic [5:0]  mismatches,
     input  logic [7:0]  coarse,
     input  logic [4:0]  fine,
     input  logic [3:0]  state,
@@ -50,6 +51,7 @@ module ctrl_regs (
     //   4     SPAN    [4:0]   fine codes per coarse step  12     rw
     //   5     STATUS  [0]     locked                      -      ro
     //                 [1]     cal_fail                    -      ro
+    //                 [7:2]   A/B count mismatches, to 63   0      ro
     //                 [15:8]  loss count                  -      ro
     //   6     CODES   [7:0]   coarse                      -      ro
     //                 [12:8]  integer fine code           -      ro
@@ -141,7 +143,7 @@ module ctrl_regs (
             A_KP:     reg_rdata = {4'd0, kp_shift, 2'd0, kp_mant};
             A_KI:     reg_rdata = {4'd0, ki_shift, 2'd0, ki_mant};
             A_SPAN:   reg_rdata = {11'd0, span};
-            A_STATUS: reg_rdata = {loss_count, 6'd0, cal_fail, locked};
+            A_STATUS: reg_rdata = {loss_count, mismatches, cal_fail, locked};
             A_CODES:  reg_rdata = {3'd0, fine, coarse};
             A_STATE:  reg_rdata = {11'd0, held, state};
             A_GAIN:   reg_rdata = gain;

@@ -5,7 +5,7 @@
 module ctrl_seq (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic [2:0]  c,
+    input  logic [4:0]  c,
     input  logic [9:0]  target_reg,
     input  logic        target_write,
     input  logic        restart,
@@ -54,23 +54,27 @@ module ctrl_seq (
 
     // timing, cycles
     localparam int WAIT_CYCLES = 16;
-    localparam int SUB_CYCLES  = 112;     // trim sub-count
-    localparam int WALK_CYCLES = 128;     // retarget trial
+    localparam int SUB_CYCLES  = 28;      // trim sub-count
+    localparam int WALK_CYCLES = 64;      // retarget trial
     localparam int TRIM_TRIES  = 4;
     localparam int LOSS_SPAN   = 25000;   // two losses inside restart from WAIT
 
     // Gain numerators. Kp = 52.08/GAIN in 2^-16 and Ki = Kp*2*pi*0.2 MHz/fref
-    // in 2^-24. SPAN = dcount*27776/(600*GAIN) in 2^-8, dcount being the
-    // count step between the last two search trials.
+    // in 2^-24. SPAN = dcount*6944/(300*GAIN) in 2^-8, dcount being the
+    // ring-edge count step between the last two search trials of 300 cycles
+    // and GAIN the fine-0 minus fine-31 count of 8 sub-counts of 28 cycles.
     localparam logic [27:0] KP_NUM   = 28'd3413115;
     localparam logic [27:0] KI_NUM   = 28'd4391984;
-    localparam logic [13:0] SPAN_NUM = 14'd11851;
+    localparam logic [13:0] SPAN_NUM = 14'd5926;
 
-    // Search steps and windows. A count can be off by two edges, one from
-    // sampling and one from a slip, and at the fast corner near 1.5 GHz one
-    // code moves the count by only 0.0059 edges a cycle. Every window is
+    // Search steps and windows. A count of ring edges can be off by one edge
+    // at each end of its window, and at the fast corner near 1.5 GHz one
+    // code moves the count by only 0.024 ring edges a cycle. Every window is
     // long enough that a wrong step, plus the codes that two edges span,
-    // is still undone by the remaining steps.
+    // is still undone by the remaining steps. The windows are a quarter of
+    // those of the prescaled count, for the same resolution in codes, but
+    // the last, which is half, so that the code it keeps puts the target
+    // within 0.3 codes of the middle of the fine bank.
     function automatic logic [7:0] search_step(input logic [3:0] trial);
         case (trial)
             4'd0:    search_step = 8'd72;
@@ -86,14 +90,14 @@ module ctrl_seq (
 
     function automatic logic [9:0] search_window(input logic [3:0] trial);
         case (trial)
-            4'd0:    search_window = 10'd12;
-            4'd1:    search_window = 10'd40;
-            4'd2:    search_window = 10'd57;
-            4'd3:    search_window = 10'd85;
-            4'd4:    search_window = 10'd170;
-            4'd5:    search_window = 10'd300;
-            4'd6:    search_window = 10'd300;
-            default: search_window = 10'd600;
+            4'd0:    search_window = 10'd3;
+            4'd1:    search_window = 10'd10;
+            4'd2:    search_window = 10'd14;
+            4'd3:    search_window = 10'd21;
+            4'd4:    search_window = 10'd43;
+            4'd5:    search_window = 10'd75;
+            4'd6:    search_window = 10'd75;
+            default: search_window = 10'd300;
         endcase
     endfunction
 
@@ -452,16 +456,17 @@ module ctrl_seq (
                     // Redundant band search, a fast ring moves to a larger
                     // code. The last two trials sit on adjacent codes. The
                     // last trial keeps its code when its count lies within
-                    // two edges of the target count, because a step there
-                    // can be the wrong way and leave the target 1.6 codes
-                    // off, outside the fine span.
+                    // one edge of the target count. The count of a window
+                    // is off by less than one edge, so a step taken is never
+                    // the wrong way, and a code kept holds the target within
+                    // two edges, 0.3 codes at the fast corner near 1.5 GHz.
                     S_SEARCH: begin
                         if (meas_end) begin
                             logic [7:0]         next;
                             logic signed [22:0] excess;
-                            excess = $signed({2'b0, count, 8'd0}) -
+                            excess = $signed({4'b0, count, 6'd0}) -
                                      $signed(23'(target) * 23'(search_window(trial)));
-                            if (trial == 4'd8 && excess <= 23'sd512 && excess >= -23'sd512)
+                            if (trial == 4'd8 && excess <= 23'sd64 && excess >= -23'sd64)
                                 next = code;
                             else if (excess > 0)
                                 next = (code > 8'd255 - search_step(trial)) ? 8'd255 : code + search_step(trial);
@@ -488,10 +493,11 @@ module ctrl_seq (
                     S_TRIM, S_RET: begin
                         case (part)
                             // Walk at fine 31 from the slow side. A trial of
-                            // 128 cycles holds 192 to 384 edges. A faster step
-                            // is taken only while the count, the last step and
-                            // 3 edges of count uncertainty stay under
-                            // T*(1 + 1/128), so the next code runs at most
+                            // 64 cycles holds 384 to 768 ring edges, T/64 a
+                            // cycle. A faster step is taken only while the
+                            // count, the last step and 3 edges of count
+                            // uncertainty stay under T*(1 + 1/128), so the next
+                            // code runs at most
                             // 0.8% above the new target, which is never above
                             // the higher of the two targets.
                             P_WALK: if (meas_end) begin
@@ -500,7 +506,7 @@ module ctrl_seq (
                                 delta   = !have_prev ? count >> 5 :
                                           (count > n_last) ? count - n_last : 13'd0;
                                 step_ok = (code != 8'd0) &&
-                                          (15'(count + delta + 13'd3) * 15'd2 <=
+                                          (15'(count + delta + 13'd3) <=
                                            15'(target) + 15'(target >> 7));
                                 n_last    <= count;
                                 have_prev <= 1'b1;
@@ -510,7 +516,7 @@ module ctrl_seq (
                                     probe <= 1'b0;
                                     code  <= code - 8'd1;
                                     measure(code - 8'd1, 5'd31, 10'(WALK_CYCLES), 4'd1);
-                                end else if ({count, 1'b0} > 14'(target)) begin
+                                end else if (count > 13'(target)) begin
                                     // fast at fine 31, one code slower
                                     dir_slow <= 1'b1;
                                     if (code == 8'd255) begin

@@ -10,7 +10,7 @@ module ctrl_tb;
 
     // DUT
     logic        rst_n = 1'b1;
-    logic [2:0]  count_gray;
+    logic [7:0]  count_gray;
     logic [7:0]  coarse;
     logic [30:0] fine_therm;
     logic        locked, cal_fail;
@@ -33,39 +33,56 @@ module ctrl_tb;
         .reg_rdata  (reg_rdata)
     );
 
-    // ring, prescaler, Gray count, synchroniser
+    // ring, Johnson prescaler, counter A, shadow B, synchroniser
     real tmin = 1.0 / 4.3;                         // ns
     real kc   = (1.0 / 0.95 - 1.0 / 4.3) / 255.0;  // ns per coarse code
     real kf   = 0.00033;                           // ns per fine code
     real tring = 0.3;
-    logic pclk = 1'b0;
+    logic rclk = 1'b0, pclk = 1'b0;
     logic ring_en = 1'b1;
-    logic [2:0] bcnt = 3'd0, man_gray = 3'd0, man_bin = 3'd0;
-    logic [2:0] sync1 = 3'd0, sync2 = 3'd0;
+    int ridx = 0, man_idx = 0, a_off = 0;
+    logic [7:0] sync1 = 8'd0, sync2 = 8'd0;
     longint pedges = 0;
     realtime pedge_t = 0.0;
     int man_step = 0;
 
-    // ring and prescaled edge count
+    // The eight count bits {B, A, j} at ring-cycle index n modulo 32, as
+    // the cells hold them: j steps 00, 01, 11, 10 with r = (n + 2) mod 4,
+    // A counts rises of j1 and B loads A at its falls. a_add moves A alone,
+    // an A/B disagreement.
+    function automatic logic [7:0] count_word(input int n, input int a_add);
+        int r, q, a, b;
+        logic [1:0] j;
+        r = (n + 2) & 3;
+        j = (r == 0) ? 2'b00 : (r == 1) ? 2'b01 : (r == 2) ? 2'b11 : 2'b10;
+        q = ((n - r - 2) & 31) >> 2;
+        b = q & 7;
+        a = (q + ((r >= 2) ? 1 : 0) + a_add) & 7;
+        return {3'(b ^ (b >> 1)), 3'(a ^ (a >> 1)), j};
+    endfunction
+
+    // ring edges, and the prescaled edge count every fourth one
     always @* tring = tmin + kc * coarse + kf * $countones(fine_therm);
     always begin
-        #(2.0 * tring);
-        pclk = ~pclk;
+        #(0.5 * tring);
+        rclk = ~rclk;
+    end
+    always @(posedge rclk) begin
+        ridx = ridx + 1;
+        if (ridx[0] == 1'b0)
+            pclk = ~pclk;
     end
     always @(posedge pclk) begin
-        bcnt    <= bcnt + 3'd1;
         pedges  <= pedges + 1;
         pedge_t <= $realtime;
     end
-    // count by hand while ring_en is low
+    // count by hand while ring_en is low, ring edges per cycle
     always @(negedge clk_ref)
-        if (!ring_en) begin
-            man_bin  = man_bin + 3'(man_step);
-            man_gray = man_bin ^ (man_bin >> 1);
-        end
+        if (!ring_en)
+            man_idx = man_idx + man_step;
     // two-flop synchroniser
     always @(posedge clk_ref) begin
-        sync1 <= ring_en ? (bcnt ^ (bcnt >> 1)) : man_gray;
+        sync1 <= count_word(ring_en ? ridx : man_idx, a_off);
         sync2 <= sync1;
     end
     assign count_gray = sync2;
@@ -195,7 +212,7 @@ module ctrl_tb;
     always @(posedge clk_ref) begin
         if (check_counts && dut.u_seq.sub_end && dut.u_seq.part != 4'd9 &&
             (dut.u_seq.state == 4'd1 || dut.u_seq.state == 4'd2)) begin
-            want = dut.u_seq.wlen * fring(dut.coarse, $countones(dut.fine_therm));
+            want = 4.0 * dut.u_seq.wlen * fring(dut.coarse, $countones(dut.fine_therm));
             n_counts++;
             if (dut.u_seq.count > want + 1.0 || dut.u_seq.count < want - 1.0) begin
                 bad_counts++;
@@ -254,10 +271,10 @@ module ctrl_tb;
         return 1.0 / (tmin + kc * cc + kf * ff);
     endfunction
 
-    // A slip moves the prescaled count by n edges at once, as a missed or
-    // doubled counter edge would.
+    // A slip moves the ring-cycle count by n edges at once, as a missed or
+    // doubled ring edge would.
     task automatic slip(input int n);
-        bcnt = bcnt + 3'(n);
+        ridx = ridx + n;
     endtask
 
     // wait for an open window of search trial k, -1 on timeout
@@ -370,7 +387,7 @@ module ctrl_tb;
 
     // ---- Scenarios ---------------------------------------------------------
     logic [15:0] d;
-    int n, unl, l0;
+    int n, unl, l0, l1;
     int cold_targets[4] = '{384, 576, 768, 403};
     int fast_targets[3] = '{384, 403, 768};
     int ret_from[4]     = '{576, 768, 767, 400};
@@ -421,39 +438,39 @@ module ctrl_tb;
         $display("scenario 1-2: reset and registers done");
 
         // 3: detector sign, count by hand
-        man_step = 3;
+        man_step = 12;
         ring_en  = 1'b0;
         cycles(4);
         preset(8'd30, 5'd16);
         cycles(8);
         #0.1;
-        check(dut.p == 0, $sformatf("p stays 0 at 3 edges a cycle, %0d", dut.p));
-        check(dut.c == 3'd3, $sformatf("c = %0d, want 3", dut.c));
-        man_step = 4;                               // ring fast
+        check(dut.p == 0, $sformatf("p stays 0 at 12 edges a cycle, %0d", dut.p));
+        check(dut.c == 5'd12, $sformatf("c = %0d, want 12", dut.c));
+        man_step = 13;                              // ring fast
         cycles(20);
         #0.1;
-        check(dut.c == 3'd4, $sformatf("c = %0d, want 4", dut.c));
+        check(dut.c == 5'd13, $sformatf("c = %0d, want 13", dut.c));
         check(dut.p > 0, $sformatf("fast ring gives positive p (%0d)", dut.p));
         check(fine_code() > 16, $sformatf("positive p raises fine (%0d)", fine_code()));
         l0 = dut.p;
         cycles(1);
         #0.1;
-        check(dut.p - l0 == 256, $sformatf("p step %0d, want 256", dut.p - l0));
-        man_step = 2;                               // ring slow
+        check(dut.p - l0 == 64, $sformatf("p step %0d, want 64", dut.p - l0));
+        man_step = 11;                              // ring slow
         cycles(80);
         #0.1;
-        check(dut.c == 3'd2, $sformatf("c = %0d, want 2", dut.c));
+        check(dut.c == 5'd11, $sformatf("c = %0d, want 11", dut.c));
         check(dut.p < 0, $sformatf("slow ring gives negative p (%0d)", dut.p));
         check(fine_code() < 16, $sformatf("negative p lowers fine (%0d)", fine_code()));
-        man_step = 7;                               // modulo-8 wrap
+        man_step = 31;                              // modulo-32 wrap
         cycles(6);
         #0.1;
-        check(dut.c == 3'd7, $sformatf("c = %0d, want 7", dut.c));
-        man_step = 4;
+        check(dut.c == 5'd31, $sformatf("c = %0d, want 31", dut.c));
+        man_step = 16;
         cycles(60);                                 // saturation
         #0.1;
         check(dut.p == 14'sd8191, $sformatf("p saturates high (%0d)", dut.p));
-        man_step = 2;
+        man_step = 8;
         cycles(100);
         #0.1;
         check(dut.p == -14'sd8192, $sformatf("p saturates low (%0d)", dut.p));
@@ -504,16 +521,24 @@ module ctrl_tb;
         rd(4'd5, d); check(d[15:8] == l0, "no loss in carry down");
         $display("scenario 7: carry down to coarse %0d, lock after %0d", coarse, n);
 
-        // 8: ring step, loss, relock
+        // 8: a persistent ring step in lock, as of the supply, is walked by
+        // the coarse code with lock held, both ways
         rd(4'd5, d); l0 = d[15:8];
+        n = coarse;
         tmin = 1.0 / 4.3 + 0.02;                 // 6% slower ring
-        cycles(600);
+        hold(1500, unl, fm, fe);
         rd(4'd5, d);
-        check(d[15:8] == l0 + 1, $sformatf("loss count %0d after step, want %0d", d[15:8], l0 + 1));
-        wait_lock(6000, n);
-        check(n >= 0, "relock after ring step");
-        $display("scenario 8: relock after %0d", n);
+        check(d[15:8] == l0 && unl == 0 && coarse + 2 <= n,
+              $sformatf("slower ring: losses %0d, %0d unlocked, coarse %0d -> %0d", d[15:8] - l0, unl, n, coarse));
+        hold(300, unl, fm, fe);
+        check(fe < 1000.0 && fe > -1000.0, $sformatf("after the walk to a slower ring: error %0.1f ppm", fe));
+        l1 = coarse;
         tmin = 1.0 / 4.3;
+        hold(1500, unl, fm, fe);
+        rd(4'd5, d);
+        check(d[15:8] == l0 && unl == 0 && coarse >= l1 + 2,
+              $sformatf("ring back: losses %0d, %0d unlocked, coarse %0d -> %0d", d[15:8] - l0, unl, l1, coarse));
+        $display("scenario 8: ring step walked from coarse %0d to %0d and back to %0d, no loss", n, l1, coarse);
 
         // 9: carry beyond 255, two losses restart the sequence, then the
         // search ends at 255 and calibration fails
@@ -620,7 +645,7 @@ module ctrl_tb;
         // 15: a supply step between the fine-0 halves repeats the trim
         cold_begin(403);
         wait_part(4'd2, 6000, n);
-        cycles(300);
+        cycles(200);
         tmin = tmin + 0.005 * (tmin + kc * coarse);
         wait_part(4'd4, 2000, n);
         #0.1;
@@ -722,19 +747,26 @@ module ctrl_tb;
         check(ret_over == 0, $sformatf("after the droop %0d cycles above 1.01 x target, max %0.3f GHz", ret_over, f_max_ret));
         $display("scenario 20: droop in lock, no loss, max after %0.3f GHz", f_max_ret);
 
-        // 21: loss and re-acquire, then a second loss restarts from WAIT
+        // 21: a ring step beyond the walk's reach is a loss after 2048
+        // cycles, the code back where the walk began; re-acquire, then a
+        // second loss restarts from WAIT
         rd(4'd5, d); l0 = d[15:8];
-        tmin = 1.0 / 4.3 + 0.02;                 // 6% slower ring
-        wait_loss(l0, 1000, n);
-        check(n >= 500 && n < 600, $sformatf("loss after %0d cycles at the bound", n));
+        l1 = coarse;
+        tmin = 1.0 / 4.3 + 0.4;                  // slower than code 0 reaches
+        wait_loss(l0, 3000, n);
+        check(n >= 2048 && n < 2200, $sformatf("loss after %0d cycles at the bound", n));
         cycles(2);
-        check(dut.u_seq.state == 4'd3, $sformatf("loss restarts ACQUIRE (%0d)", dut.u_seq.state));
+        check(dut.u_seq.state == 4'd3 && coarse == l1,
+              $sformatf("loss restarts ACQUIRE (%0d) at the code before the walk (%0d, was %0d)",
+                        dut.u_seq.state, coarse, l1));
+        tmin = 1.0 / 4.3;
         wait_lock(6000, n);
         check(n >= 0 && dut.loss_count == l0 + 1, $sformatf("re-acquire after a loss (%0d)", n));
-        tmin = 1.0 / 4.3;                        // back to 6% faster
-        wait_loss(l0 + 1, 2000, n);
+        tmin = 1.0 / 4.3 + 0.4;
+        wait_loss(l0 + 1, 3000, n);
         cycles(2);
         check(n >= 0 && dut.u_seq.state == 4'd0, $sformatf("second loss restarts from WAIT (state %0d)", dut.u_seq.state));
+        tmin = 1.0 / 4.3;
         wait_lock(8000, n);
         check(n >= 0, "lock after the restart");
         $display("scenario 21: two losses, restart and lock after %0d", n);
@@ -799,6 +831,32 @@ module ctrl_tb;
         check(slip_misses == 0, $sformatf("%0d of %0d searches with a slip end outside the fine span",
                                           slip_misses, slip_runs));
         $display("scenario 23: %0d searches with a one-edge slip, %0d outside the fine span", slip_runs, slip_misses);
+
+        // 24: counter A one step off its shadow B. The decode checks B
+        // against A in the two settled states of j, and counts each
+        // disagreement in STATUS[7:2], saturating at 63; a reset clears it.
+        rd(4'd5, d);
+        check(d[7:2] == 6'd0, $sformatf("A/B disagreements before scenario 24: %0d", d[7:2]));
+        a_off = 1;
+        cycles(20);
+        rd(4'd5, d);
+        l0 = d[7:2];
+        check(l0 >= 2 && l0 <= 20, $sformatf("A one step off B: %0d disagreements in 20 cycles", l0));
+        cycles(400);
+        rd(4'd5, d);
+        check(d[7:2] == 6'd63, $sformatf("disagreements saturate at 63 (%0d)", d[7:2]));
+        a_off = 0;
+        cycles(50);
+        rd(4'd5, d);
+        check(d[7:2] == 6'd63, $sformatf("disagreement count holds after A/B agree (%0d)", d[7:2]));
+        rst_n = 1'b0;
+        cycles(2);
+        @(negedge clk_ref);
+        rst_n = 1'b1;
+        cycles(3);
+        rd(4'd5, d);
+        check(d[7:2] == 6'd0, $sformatf("reset clears the disagreement count (%0d)", d[7:2]));
+        $display("scenario 24: A/B disagreement, %0d counted in 20 cycles, saturates at 63", l0);
 
         // summary
         $display("ctrl_tb: %0d passed, %0d failed", n_pass, n_fail);

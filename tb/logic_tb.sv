@@ -35,7 +35,7 @@ module logic_tb;
     logic [15:0] reg_rdata;
     logic        locked, cal_fail;
     logic        clk_ref, osc, leaf, div4;
-    logic [2:0]  count_gray;
+    logic [7:0]  count_gray;
     logic [7:0]  coarse;
     logic [30:0] fine_therm;
 
@@ -159,7 +159,7 @@ module logic_tb;
     // cycles first.
     task automatic slip_later();
         #(3.0 * REF_PS + REF_PS / 2.0);
-        u_model.u_cnt.slip(slip_n);
+        u_model.u_pre.slip(slip_n);
         slip_count++;
     endtask
 
@@ -541,11 +541,49 @@ module logic_tb;
         wait_lock(3 * LOCK_MAX, at);
         $display("info: %0d fine-31 counts, lock at %.2f us", fine_up_in_trim,
                  at * REF_PS * 1.0e-6);
+        // cold-start time with the droop, a project row of the logic bench
+        if (at > 0)
+            $display("droop_trim_lock_us = %.3f", at * REF_PS * 1.0e-6);
+        else
+            $display("droop_trim_lock_us = none");
         check(!cal_fail, "cal_fail after a droop in the trim");
         check(at > 0, "no lock after a droop in the trim");
         check(fine_up_in_trim >= 2, "trim not repeated after the droop");
         if (at > 0)
             check_gain(coarse, vdd);
+        end_scenario();
+    endtask
+
+    // Shadow register B held at zero for 20 reference cycles in lock, a
+    // disagreement with counter A (design review R14). The logic counts it
+    // in STATUS[7:2] in the settled states of j, the count stops when B
+    // is released (but for the two samples still in the synchroniser), and
+    // the loop is locked again by the end.
+    task automatic scenario_ab_disagree();
+        bit ok;
+        logic [15:0] status;
+        int n_before, n_during, n_after;
+        begin_scenario("ab_disagree");
+        ensure_lock(file_typical, 576, ok);
+        if (ok) begin
+            rd(A_STATUS, status);
+            n_before = status[7:2];
+            force u_model.u_shd.shadow = 3'd0;
+            tick(20);
+            release u_model.u_shd.shadow;
+            rd(A_STATUS, status);
+            n_during = status[7:2] - n_before;
+            tick(1500);
+            rd(A_STATUS, status);
+            n_after = status[7:2] - n_before - n_during;
+            $display("info: %0d disagreements before, %0d while B was held, %0d after, locked %b",
+                     n_before, n_during, n_after, locked);
+            check(n_before == 0, $sformatf("%0d disagreements in lock before B was held", n_before));
+            check(n_during >= 3 && n_during <= 20,
+                  $sformatf("%0d disagreements counted while B was held 20 cycles", n_during));
+            check(n_after <= 2, $sformatf("%0d disagreements after B was released", n_after));
+            check(locked, "not locked 1500 cycles after B was released");
+        end
         end_scenario();
     endtask
 
@@ -639,40 +677,45 @@ module logic_tb;
         end_scenario();
     endtask
 
-    // loss of lock by a slower ring, then relock
+    // A ring step beyond the coarse walk's reach: lock is lost after the
+    // 2048 cycles that a loss needs, the coarse code goes back to where the
+    // walk began, and with the ring back the loop locks again in ACQUIRE,
+    // with no new search.
     task automatic scenario_loss(input string name, input real jump_scale);
         bit ok;
-        int at, jump, lost, unlocked;
+        int at, jump, lost;
         bit searched;
-        real error_pct, locked_error;
+        real error_pct;
+        int unlocked;
         logic [15:0] status;
         begin_scenario(name);
         ensure_lock(file_typical, 576, ok);
         if (ok) begin
             scale = jump_scale;
             u_model.ring_scale = jump_scale;
-            jump = cycle;
+            jump     = cycle;
             lost     = -1;
             at       = -1;
             searched = 1'b0;
-            locked_error = 0.0;
             while (cycle - jump < LOCK_MAX) begin
                 tick();
                 if (state == S_SEARCH || state == S_WAIT)
                     searched = 1'b1;
-                if (lost < 0 && locked && 100.0 * (1.0 - ring_hz / target_hz(576)) > locked_error)
-                    locked_error = 100.0 * (1.0 - ring_hz / target_hz(576));
-                if (lost < 0 && !locked)
+                if (lost < 0 && !locked) begin
                     lost = cycle - jump;
+                    // the ring back to where the walk can reach it
+                    scale = 1.0;
+                    u_model.ring_scale = 1.0;
+                end
                 if (lost >= 0 && locked) begin
                     at = cycle - jump;
                     break;
                 end
             end
             rd(A_STATUS, status);
-            $display("info: lock lost after %0d cycles, ring up to %.2f %% slow with locked high, regained after %.2f us, losses %0d",
-                     lost, locked_error, at * REF_PS * 1.0e-6, status[15:8]);
-            check(lost > 0 && lost < 1000, $sformatf("lock lost after %0d cycles", lost));
+            $display("info: ring scale %.2f: lock lost after %0d cycles at coarse %0d, regained %.2f us after the jump, losses %0d",
+                     jump_scale, lost, coarse, at * REF_PS * 1.0e-6, status[15:8]);
+            check(lost >= 2048 && lost < 2200, $sformatf("lock lost after %0d cycles, want 2048 to 2200", lost));
             check(at > 0, "no relock within 25 us of the jump");
             check(!searched, "new search after a single loss");
             check(status[15:8] == 8'd1, $sformatf("loss count %0d, want 1", status[15:8]));
@@ -682,6 +725,45 @@ module logic_tb;
                 check(unlocked == 0 && error_pct < 0.1 && error_pct > -0.1,
                       $sformatf("after relock: error %.4f %%, %0d unlocked", error_pct, unlocked));
             end
+        end
+        end_scenario();
+    endtask
+
+    // A persistent ring step in lock, as of a supply step: after the hold
+    // the coarse code walks until p leaves its bound, with lock held and no
+    // loss (design review R15).
+    task automatic scenario_walk(input string name, input real jump_scale);
+        bit ok;
+        int jump, unlocked, unlocked_after, moved;
+        int code0, losses0;
+        real error_pct;
+        logic [15:0] status;
+        begin_scenario(name);
+        ensure_lock(file_typical, 576, ok);
+        if (ok) begin
+            code0 = coarse;
+            rd(A_STATUS, status);
+            losses0 = status[15:8];
+            scale = jump_scale;
+            u_model.ring_scale = jump_scale;
+            jump     = cycle;
+            unlocked = 0;
+            while (cycle - jump < 3000) begin
+                tick();
+                if (!locked)
+                    unlocked++;
+            end
+            moved = int'(coarse) - code0;
+            freq_error(2000, error_pct, unlocked_after);
+            rd(A_STATUS, status);
+            $display("info: ring scale %.2f: coarse %0d to %0d, %0d unlocked cycles, error %.4f %% after, losses %0d",
+                     jump_scale, code0, coarse, unlocked, error_pct, status[15:8] - losses0);
+            check(status[15:8] == losses0, $sformatf("%0d losses during the walk", status[15:8] - losses0));
+            check(unlocked == 0 && unlocked_after == 0,
+                  $sformatf("%0d unlocked cycles in the walk, %0d after", unlocked, unlocked_after));
+            check((jump_scale > 1.0) ? (moved <= -2) : (moved >= 2),
+                  $sformatf("coarse moved by %0d", moved));
+            check(error_pct < 0.1 && error_pct > -0.1, $sformatf("error %.4f %% after the walk", error_pct));
         end
         end_scenario();
     endtask
@@ -775,8 +857,9 @@ module logic_tb;
         if (wanted("cold_1500"))          scenario_cold("cold_1500", 384);
         if (wanted("retarget_1500_3000")) scenario_retarget("retarget_1500_3000", 384, 768);
         if (wanted("cold_2250"))          scenario_cold("cold_2250", 576);
-        if (wanted("loss_relock"))        scenario_loss("loss_relock", 1.15);
-        if (wanted("loss_persistent"))    scenario_loss("loss_persistent", 1.06);
+        if (wanted("loss_relock"))        scenario_loss("loss_relock", 3.0);
+        if (wanted("walk_slower"))        scenario_walk("walk_slower", 1.06);
+        if (wanted("walk_faster"))        scenario_walk("walk_faster", 0.94);
         if (wanted("cold_3000"))          scenario_cold("cold_3000", 768);
         if (wanted("target_refused"))     scenario_refused();
         if (wanted("retarget_767_768"))   scenario_retarget("retarget_767_768", 767, 768);
@@ -789,6 +872,7 @@ module logic_tb;
         if (wanted("step_in_trim"))       scenario_trim_step();
         if (wanted("cal_fail_range"))     scenario_cal_fail("cal_fail_range", file_miss, 384, 1.0);
         if (wanted("cal_fail_scale"))     scenario_cal_fail("cal_fail_scale", file_typical_like, 384, 0.4);
+        if (wanted("ab_disagree"))        scenario_ab_disagree();
 
         $display("failures = %0d", failures);
         $display("scenarios = %0d", scenarios);

@@ -6,7 +6,7 @@ module reset_tb;
     // ---- DUT ---------------------------------------------------------------
     logic        clk_ref    = 1'b0;
     logic        rst_n      = 1'b1;
-    logic [2:0]  count_gray = 3'd0;
+    logic [7:0]  count_gray = 8'd0;
     logic [3:0]  reg_addr   = 4'd0;
     logic [15:0] reg_wdata  = 16'd0;
     logic        reg_write  = 1'b0;
@@ -32,14 +32,27 @@ module reset_tb;
     );
 
     // ---- Count input -------------------------------------------------------
-    // three prescaled edges a cycle once counting, as a ring near 3 GHz
-    logic [2:0] count   = 3'd0;
-    bit         running = 1'b0;
+    // twelve ring edges a cycle once counting, as a ring near 3 GHz, given
+    // as the eight count bits {B, A, j} of ring-cycle index n: j steps 00,
+    // 01, 11, 10 with r = (n + 2) mod 4, A counts rises of j1 and B loads A
+    // at its falls
+    int index   = 0;
+    bit running = 1'b0;
+
+    function automatic logic [7:0] count_word(input int n);
+        int r, q, a;
+        logic [1:0] j;
+        r = (n + 2) & 3;
+        j = (r == 0) ? 2'b00 : (r == 1) ? 2'b01 : (r == 2) ? 2'b11 : 2'b10;
+        q = ((n - r - 2) & 31) >> 2;
+        a = (q + ((r >= 2) ? 1 : 0)) & 7;
+        return {3'(q ^ (q >> 1)), 3'(a ^ (a >> 1)), j};
+    endfunction
 
     always @(negedge clk_ref)
         if (running) begin
-            count      = count + 3'd3;
-            count_gray = count ^ (count >> 1);
+            index      = index + 12;
+            count_gray = count_word(index);
         end
 
     // ---- Unknown bits ------------------------------------------------------

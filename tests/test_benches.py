@@ -12,7 +12,6 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import carry  # noqa: E402
-import counter  # noqa: E402
 import loop  # noqa: E402
 import ring  # noqa: E402
 import sim  # noqa: E402
@@ -133,80 +132,13 @@ def test_split_never_leaves_a_chunk_empty():
 
 
 # ----------------------------------------------------------------------------
-# counter.count_check
-# ----------------------------------------------------------------------------
-
-OSC_PERIOD = 200e-12
-
-
-def counter_case(stop=10e-9, divide=4, code=gray, slip_at=None, first=5):
-    # osc at 5 GHz, div4 rising 30 ps after every divide-th osc rise, the
-    # count stepping 40 ps after each div4 rise
-    time = np.arange(0.0, stop + 0.5e-12, 1e-12)
-    rises = 0.1e-9 + OSC_PERIOD * np.arange(int(stop / OSC_PERIOD) + 2)
-    osc_changes = np.ravel(np.column_stack((rises, rises + OSC_PERIOD / 2)))
-    osc = logic_wave(time, osc_changes, [1, 0] * len(rises), 0)
-
-    div_rises = rises[::divide] + 30e-12
-    div_falls = rises[divide // 2::divide] + 30e-12
-    count = len(div_falls)
-    div_changes = np.ravel(np.column_stack((div_rises[:count], div_falls)))
-    div4 = logic_wave(time, div_changes, [1, 0] * count, 0)
-
-    values = first + 1 + np.arange(len(div_rises))
-    if slip_at is not None:
-        values[slip_at:] += 1
-    wave = {"osc": osc, "div4": div4}
-    for name, bit in (("g2", 2), ("g1", 1), ("g0", 0)):
-        levels = [(code(value % 8) >> bit) & 1 for value in values]
-        wave[name] = logic_wave(time, div_rises + 40e-12, levels,
-                                (code(first) >> bit) & 1)
-    return time, wave, rises, div_rises
-
-
-def test_count_check_clean_sequence():
-    time, wave, rises, div_rises = counter_case()
-    errors, steps, osc = counter.count_check(time, wave, VDD)
-    late = div_rises[(div_rises > counter.SKIP) & (div_rises < time[-1])]
-    assert errors == 0
-    assert steps == len(late) - 2
-    assert steps >= 8
-    assert osc == pytest.approx(rises[rises < time[-1]], abs=1e-15)
-
-
-def test_count_check_wrong_gray_step():
-    time, wave, _, div_rises = counter_case(slip_at=6)
-    assert div_rises[6] > counter.SKIP
-    errors, _, _ = counter.count_check(time, wave, VDD)
-    assert errors > 0
-
-
-def test_count_check_binary_count():
-    time, wave, _, _ = counter_case(code=lambda value: value)
-    errors, _, _ = counter.count_check(time, wave, VDD)
-    assert errors > 0
-
-
-def test_count_check_divide_by_three():
-    time, wave, _, _ = counter_case(divide=3)
-    errors, steps, _ = counter.count_check(time, wave, VDD)
-    assert errors >= steps > 0
-
-
-def test_count_check_short_record():
-    time, wave, _, _ = counter_case(stop=4e-9)
-    with pytest.raises(WaveError, match="prescaled"):
-        counter.count_check(time, wave, VDD)
-
-
-# ----------------------------------------------------------------------------
 # loop.read_log
 # ----------------------------------------------------------------------------
 
-LOG_HEADER = "cycle time_ps count_gray c p pf u_int u fine coarse locked\n"
-LOG_ROWS = ("0 1000 0 0 0 0 0 0 16 64 0\n"
-            "1 5000 3 -2 -130 -125 -7 -40 15 64 0\n"
-            "2 9000 6 1 12 -20 -9 -11 16 64 1\n")
+LOG_HEADER = "cycle time_ps count_gray c mismatches p pf u_int u fine coarse locked\n"
+LOG_ROWS = ("0 1000 0 0 0 0 0 0 0 16 64 0\n"
+            "1 5000 131 12 1 -130 -125 -7 -40 15 64 0\n"
+            "2 9000 166 13 1 12 -20 -9 -11 16 64 1\n")
 
 
 def test_read_log(tmp_path):
@@ -216,6 +148,7 @@ def test_read_log(tmp_path):
     assert list(log["cycle"]) == [0, 1, 2]
     assert list(log["time_ps"]) == [1000, 5000, 9000]
     assert list(log["pf"]) == [0, -125, -20]
+    assert list(log["count_gray"]) == [0, 131, 166] and list(log["mismatches"]) == [0, 1, 1]
     assert list(log["locked"]) == [0, 0, 1]
     assert np.issubdtype(log["u"].dtype, np.integer)
 
@@ -232,8 +165,8 @@ def test_read_log_wrong_header(tmp_path, header):
 
 
 @pytest.mark.parametrize("row", [
-    "3 13000 5 0 4 2 -9 -7 16 64 x\n",
-    "3 13000 5 0 4 2.5 -9 -7 16 64 1\n",
+    "3 13000 5 12 1 4 2 -9 -7 16 64 x\n",
+    "3 13000 5 12 1 4 2.5 -9 -7 16 64 1\n",
 ])
 def test_read_log_garbled_number(tmp_path, row):
     # Icarus writes an unknown value as x; the bench reports only its own
@@ -253,6 +186,183 @@ def test_read_log_empty(tmp_path):
     (tmp_path / "loop_log.txt").write_text(LOG_HEADER)
     with pytest.raises(WaveError, match="empty"):
         loop.read_log(tmp_path / "loop_log.txt")
+
+
+# ----------------------------------------------------------------------------
+# loop count check
+# ----------------------------------------------------------------------------
+
+REF_PERIOD = 4e-9
+RING_RATE = 3.01e9          # a little fast, so the sampled j state drifts
+J_DELAY = 30e-12            # osc rise to j
+SYNC_DELAY = 40e-12         # clk_ref rise to the synchroniser outputs
+
+
+def count_word(cycles, offset=8):
+    """Bits h2 h1 h0 g2 g1 g0 j1 j0 after a number of ring cycles."""
+    group, state = divmod(int(cycles), 4)
+    j1, j0 = [(0, 0), (0, 1), (1, 1), (1, 0)][state]
+    shadow = (group + offset) % 8
+    counter = (shadow + j1) % 8
+    word = (gray(shadow) << 5) | (gray(counter) << 2) | (j1 << 1) | j0
+    return [(word >> bit) & 1 for bit in range(7, -1, -1)]
+
+
+def loop_case(cycles=16, rate=RING_RATE, slip_at=None, bad_word=None, stop=None):
+    """clk_ref, osc and the eight synchronised bits of a run, and its log.
+
+    The synchronised bits read at reference edge k hold the count at edge
+    k - 2. bad_word replaces the word read at one edge (edge, bits).
+    """
+    stop = stop or (cycles + 0.5) * REF_PERIOD
+    time = np.arange(0.0, stop, 2e-12)
+    ref = 1.0e-9 + REF_PERIOD * np.arange(int((stop - 1.0e-9) / REF_PERIOD) + 1)
+    ref = ref[ref < stop - 50e-12]
+    osc = 0.05e-9 + np.arange(int(stop * rate) + 1) / rate
+    osc_changes = np.ravel(np.column_stack((osc, osc + 0.5 / rate)))
+    clk_changes = np.ravel(np.column_stack((ref, ref + REF_PERIOD / 2)))
+    wave = {"clk_ref": logic_wave(time, clk_changes, [1, 0] * len(ref), 0),
+            "osc": logic_wave(time, osc_changes, [1, 0] * len(osc), 0)}
+
+    def ring_count(when):
+        count = int(np.searchsorted(osc + J_DELAY, when, side="right"))
+        return count + (1 if slip_at is not None and when > ref[slip_at] else 0)
+
+    # seen[k] is read just before edge k and was set after edge k - 1
+    seen = [count_word(0)] * 2 + [count_word(ring_count(when)) for when in ref[:-2]]
+    if bad_word is not None:
+        seen[bad_word[0]] = bad_word[1]
+    seen = np.array(seen)
+    for bit, name in enumerate(loop.COUNT_BITS):
+        wave[name] = logic_wave(time, ref[:-1] + SYNC_DELAY, seen[1:, bit], seen[0, bit])
+
+    # the logic's log: the word read at each edge and the count it decodes
+    index, _ = waves.ring_decode(seen)
+    log = {"cycle": np.arange(len(ref)), "time_ps": np.round(ref * 1e12).astype(int),
+           "count_gray": seen @ (1 << np.arange(7, -1, -1)),
+           "c": np.concatenate(([0], np.diff(index) % 32)),
+           "mismatches": np.zeros(len(ref), dtype=int)}
+    return time, wave, log, ref, osc
+
+
+@pytest.mark.parametrize("rate", [RING_RATE, 3.0e9 + REF_PERIOD ** -1 / 3, 1.6e9, 7.55e9])
+def test_count_check_clean_run(rate):
+    time, wave, log, _, _ = loop_case(rate=rate)
+    assert loop.count_check(log, time, wave, VDD) == 0
+
+
+def test_count_check_lasting_slip_counts_once():
+    time, wave, log, ref, _ = loop_case(slip_at=11)
+    assert loop.count_check(log, time, wave, VDD) == 1
+
+
+def test_count_check_ring_at_half_rate():
+    # a count that steps once every two ring cycles
+    time, wave, log, _, _ = loop_case(rate=RING_RATE / 2)
+    _, reference, _, _, osc = loop_case()
+    wave["osc"] = reference["osc"]
+    assert loop.count_check(log, time, wave, VDD) >= loop.CHECKED - 1
+
+
+@pytest.mark.parametrize("state", [1, 3])
+def test_count_check_shadow_disagreement(state):
+    # B three ahead of A in one sample taken where both are settled; the
+    # ring gains a third of a cycle a reference cycle, so j takes every state
+    rate = 3.0e9 + REF_PERIOD ** -1 / 3
+    time, wave, log, ref, _ = loop_case(rate=rate)
+    bits = waves.sample_bits(time, [wave[name] for name in loop.COUNT_BITS],
+                             ref - 2 * loop.GUARD, VDD / 2)
+    r = 2 * bits[:, 6] + (bits[:, 6] ^ bits[:, 7])
+    k = next(k for k in range(len(ref) - loop.CHECKED, len(ref)) if r[k] == state)
+    counter = waves.gray_decode(bits[k, 3:6])
+    bad = [(gray((counter + 3) % 8) >> bit) & 1 for bit in (2, 1, 0)] + list(bits[k, 3:])
+    time, wave, log, ref, _ = loop_case(rate=rate, bad_word=(k, bad))
+    assert loop.count_check(log, time, wave, VDD) >= 1
+    assert waves.ring_decode(np.array([bad]))[1][0]
+
+
+@pytest.mark.parametrize("column, change", [("count_gray", 1 << 7), ("count_gray", 1),
+                                            ("c", 1), ("mismatches", 1)])
+def test_count_check_logic_disagrees_with_the_bits(column, change):
+    # one log row of the ten: a flipped B or j bit, a count off by one, or
+    # a disagreement that the logic counted
+    time, wave, log, ref, _ = loop_case()
+    row = len(ref) - 3
+    if column == "count_gray":
+        log[column][row] ^= change
+    elif column == "mismatches":
+        log[column][row:] += change
+    else:
+        log[column][row] = (log[column][row] + change) % 32
+    assert loop.count_check(log, time, wave, VDD) == 1
+
+
+def test_count_check_missing_log_row_fails():
+    time, wave, log, ref, _ = loop_case()
+    log = {name: values[:-1] for name, values in log.items()}
+    with pytest.raises(WaveError, match="no log row"):
+        loop.count_check(log, time, wave, VDD)
+
+
+def test_count_check_garbled_bit_wave_fails():
+    time, wave, log, _, _ = loop_case()
+    del wave["cj1"]
+    with pytest.raises(KeyError):
+        loop.count_check(log, time, wave, VDD)
+
+
+# ring_count_errors on its own
+
+RING_EDGES = 0.17e-9 + np.arange(400) / 3.0e9   # 170 ps from every reference edge
+REFS = 1.0e-9 + REF_PERIOD * np.arange(20)
+
+
+def ideal_index(refs, edges, offset=5, latency=2):
+    nominal = np.searchsorted(edges, refs, side="right")
+    index = np.zeros(len(refs), dtype=int)
+    index[latency:] = (nominal[:-latency] + offset) % 32
+    return index
+
+
+def test_ring_count_errors_known_answer():
+    index = ideal_index(REFS, RING_EDGES)
+    cycles = np.arange(10, 20)
+    assert not loop.ring_count_errors(REFS, index, RING_EDGES, 2, 100e-12, cycles).any()
+    # a count of every other edge is wrong
+    assert loop.ring_count_errors(REFS, ideal_index(REFS, RING_EDGES[::2]), RING_EDGES,
+                                  2, 100e-12, cycles).all()
+    index[15:] = (index[15:] + 1) % 32
+    wrong = loop.ring_count_errors(REFS, index, RING_EDGES, 2, 100e-12, cycles)
+    assert list(np.flatnonzero(wrong)) == [5]
+
+
+@pytest.mark.parametrize("side", [0, 1])
+def test_ring_count_errors_edge_at_the_sample_either_side(side):
+    # a ring edge 20 ps before reference edge 12 may be counted or not
+    edges = np.sort(np.append(RING_EDGES[np.abs(RING_EDGES - REFS[12]) > 0.2e-9],
+                              REFS[12] - 20e-12))
+    assert np.count_nonzero(np.abs(edges - REFS[12]) < 0.2e-9) == 1
+    index = ideal_index(REFS, edges)
+    counted = index[14]
+    cycles = np.arange(10, 20)
+    index[14] = (counted - side) % 32
+    assert not loop.ring_count_errors(REFS, index, edges, 2, 100e-12, cycles).any()
+    for wrong in (counted + 1, counted - 2):
+        index[14] = wrong % 32
+        assert loop.ring_count_errors(REFS, index, edges, 2, 100e-12, cycles).any()
+
+
+@pytest.mark.parametrize("index, cycles", [
+    (np.zeros(19, dtype=int), np.arange(10, 19)),
+    (np.zeros(20), np.arange(10, 20)),
+    (np.full(20, 32), np.arange(10, 20)),
+    (np.zeros(20, dtype=int), np.arange(1, 10)),
+    (np.zeros(20, dtype=int), np.arange(15, 21)),
+    (np.zeros(20, dtype=int), np.array([12, 11])),
+])
+def test_ring_count_errors_rejects_garbled_input(index, cycles):
+    with pytest.raises(WaveError):
+        loop.ring_count_errors(REFS, index, RING_EDGES, 2, 100e-12, cycles)
 
 
 # ----------------------------------------------------------------------------
@@ -622,5 +732,17 @@ def test_fill_missing_deck_fails(template):
 def test_loop_deck_step_by_process(process, step):
     corner = SimpleNamespace(params={"fref": "250e6", "process": process},
                              includes=lambda *extra, seed=None: ".include header.spice")
-    text = loop.deck(corner, {"coarse": 31}, "in_lock_log.txt", 46)
-    assert f".tran {step} 1.920000e-07 uic" in text.splitlines()
+    lines = loop.deck(corner, {"coarse": 31}, "in_lock_log.txt", 46).splitlines()
+    assert f".tran {step} 1.920000e-07 uic" in lines
+
+
+def test_loop_deck_cosim_delay_exceeds_the_step():
+    # a delay under the step makes d_cosim cut the step at every edge
+    corner = SimpleNamespace(params={"fref": "250e6"},
+                             includes=lambda *extra, seed=None: ".include header.spice")
+    text = loop.deck(corner, {"coarse": 31, "p0": 128}, "in_lock_log.txt", 46)
+    model = next(line for line in text.splitlines() if line.startswith(".model ctrl d_cosim"))
+    delay = re.search(r"\bdelay=(\d+(?:\.\d+)?)p\b", model)
+    assert delay and float(delay.group(1)) * 1e-12 > float(loop.STEP)
+    assert all(float(delay.group(1)) * 1e-12 > float(step) for step in loop.STEP_FAST.values())
+    assert '"+p0=128"' in model and '"+log+in_lock_log.txt"' in model

@@ -23,8 +23,8 @@ KNOWN = {
     "w4_ps": 70.9, "w5_ps": 143.2, "w6_ps": 281.5, "w7_ps": 566.1,
     "kf_ps": 0.367, "ks": 1.83,
 }
-DELAYS = {"t_rx_ps": 31.0, "t_pre_ps": 42.0, "t_cnt_ps": 28.0,
-          "t_sync_ps": 36.0, "t_setup_ps": 14.0, "t_leaf_ps": 58.0}
+DELAYS = {"t_rx_ps": 31.0, "t_pre_ps": 42.0, "t_j_ps": 33.0, "t_cnt_ps": 28.0,
+          "t_shd_ps": 26.0, "t_sync_ps": 36.0, "t_setup_ps": 14.0, "t_leaf_ps": 58.0}
 
 FIT_CODES  = [0, 1, 2, 4, 8, 16, 32, 64, 128, 255, 31, 100, 200]
 HELD_CODES = [(77, 13), (150, 31)]
@@ -133,6 +133,8 @@ BAD = {
     "no ring":          without(table(), "ring"),
     "no delays":        without(table(), "delays_ps"),
     "no delay":         without(table(), "delays_ps", "t_sync_ps"),
+    "no j delay":       without(table(), "delays_ps", "t_j_ps"),
+    "no shadow delay":  without(table(), "delays_ps", "t_shd_ps"),
     "no period":        without(table(), "ring", 3, "period_ps"),
     "no vdd":           without(table(), "vdd"),
     "text period":      table(ring=[dict(r, period_ps="190") for r in table()["ring"]]),
@@ -145,6 +147,7 @@ BAD = {
     "no held-out rows": table(ring=[r for r in table()["ring"] if r["role"] == "fit"]),
     "both roles":       table(held=[row(31, 0, 0.70, "held_out")]),
     "zero delay":       table(delays_ps=dict(DELAYS, t_cnt_ps=0.0)),
+    "negative shadow":  table(delays_ps=dict(DELAYS, t_shd_ps=-1.0)),
     "negative weight":  table(ring=[dict(r, period_ps=fit.period_ps(dict(KNOWN, w3_ps=-2.0),
                                                                      r["coarse"], r["fine"], r["vdd"]))
                                     for r in table()["ring"]]),
@@ -182,6 +185,10 @@ def test_command_writes_parameter_file(tmp_path, capsys):
     assert any("unit test table" in line for line in comments)
     values = dict(line.split() for line in lines if not line.startswith("#"))
     assert sorted(values) == sorted(list(KNOWN) + list(DELAYS))
+    # delays in the order of the count path
+    assert [name for name in values if name in DELAYS] == [
+        "t_rx_ps", "t_pre_ps", "t_j_ps", "t_cnt_ps", "t_shd_ps", "t_sync_ps", "t_setup_ps",
+        "t_leaf_ps"]
     assert float(values["w6_ps"]) == pytest.approx(281.5, rel=1e-8)
     printed = capsys.readouterr().out
     assert "fit_error_pct = 0.0000" in printed and "fit_rms_pct = 0.0000" in printed

@@ -113,6 +113,25 @@ def test_garbled_verdict(bad):
         rtl.parse(text, NAMES)
 
 
+# ----------------------------------------------------------------------------
+# rtl.droop_trim_lock
+# ----------------------------------------------------------------------------
+
+def test_droop_trim_lock_known():
+    text = logic_output(PASSED).replace("scenarios = 3", "droop_trim_lock_us = 8.070\nscenarios = 3")
+    assert rtl.droop_trim_lock(text) == pytest.approx(8.07)
+
+
+@pytest.mark.parametrize("extra", ["", "droop_trim_lock_us = none\n",
+                                   "droop_trim_lock_us = 8.07 us\n",
+                                   "droop_trim_lock_us = -3\n",
+                                   "droop_trim_lock_us = 8.0\ndroop_trim_lock_us = 9.0\n"])
+def test_droop_trim_lock_fails(extra):
+    text = logic_output(PASSED) + extra
+    with pytest.raises(SimError):
+        rtl.droop_trim_lock(text)
+
+
 def test_bench_list_matches_testbench():
     source = (rtl.ROOT / "tb/logic_tb.sv").read_text()
     assert all(f'"{name}"' in source for name in rtl.SCENARIOS)

@@ -484,46 +484,76 @@ def chain_waves(inverting=True):
     ref = [1.02e-9, 5.02e-9, 9.02e-9]
     osc_rise = np.arange(0.1e-9, blocks.CHAIN_STOP, 667e-12)
     osc_fall = osc_rise + 333e-12
+
+    # Johnson state 33 ps after osc, div4 = j1 7 ps later
+    j1 = (osc_rise[::4] + 33e-12, osc_rise[2::4] + 33e-12)
+    j0 = (osc_rise[3::4] + 33e-12, osc_rise[1::4] + 33e-12)
     div4_rise = osc_rise[::4] + 40e-12
     div4_fall = osc_rise[2::4] + 40e-12
-    toggles = div4_rise + 37e-12
-    gray = {name: ([], []) for name in ("g2", "g1", "g0")}
-    count = 0
-    for when in toggles:
-        old, count = count ^ (count >> 1), (count + 1) % 8
-        new = count ^ (count >> 1)
-        for bit, name in zip((2, 1, 0), ("g2", "g1", "g0")):
-            if (old ^ new) >> bit & 1:
-                gray[name][0 if new >> bit & 1 else 1].append(when)
-    sync = {name: ([], []) for name in ("cg2", "cg1", "cg0")}
-    for index, clock in enumerate(ref[1:]):
-        sync[f"cg{index}"][0].append(clock + 19e-12 + 25e-12)
+
+    # A 37 ps after div4 rises, B a copy of A 26 ps after div4 falls
+    def gray_edges(prefix, clocks, delay):
+        edges = {f"{prefix}{bit}": ([], []) for bit in (2, 1, 0)}
+        count = 0
+        for when in clocks:
+            old, count = count ^ (count >> 1), (count + 1) % 8
+            new = count ^ (count >> 1)
+            for bit in (2, 1, 0):
+                if (old ^ new) >> bit & 1:
+                    edges[f"{prefix}{bit}"][0 if new >> bit & 1 else 1].append(when + delay)
+        return edges
+
+    gray = gray_edges("g", div4_rise, 37e-12)
+    shadow = gray_edges("h", div4_fall[div4_fall > div4_rise[0]], 26e-12)
+    sync = {name: ([], []) for name in blocks.SYNC_OUTPUTS}
+    for name, clock in zip(("cg0", "cg1"), ref[1:]):
+        sync[name][0].append(clock + 19e-12 + 25e-12)
     leaf = (osc_fall, osc_rise) if inverting else (osc_rise, osc_fall)
     columns = {"refs": square(t, ref, [r + 2e-9 for r in ref]),
                "clk_ref": square(t, [r + 19e-12 for r in ref], [r + 2e-9 for r in ref]),
                "osc": square(t, osc_rise, osc_fall),
                "div4": square(t, div4_rise, div4_fall),
+               "j1": square(t, *j1), "j0": square(t, *j0),
                "leaf0": square(t, leaf[0] + 57e-12, leaf[1] + 57e-12)}
-    columns.update({name: square(t, *edges) for name, edges in {**gray, **sync}.items()})
+    columns.update({name: square(t, *edges) for name, edges in {**gray, **shadow, **sync}.items()})
     return t, {name: columns[name] for name in blocks.CHAIN}
 
 
 @pytest.mark.parametrize("inverting", [True, False])
 def test_chain_delays_known_answer(inverting):
     t, wave = chain_waves(inverting)
-    delays, inverts, spread = blocks.chain_delays(t, wave, 0.7)
+    delays, inverts, spans = blocks.chain_delays(t, wave, 0.7)
     assert inverts == inverting
     assert delays["t_rx_ps"] == pytest.approx(19e-12, abs=0.2e-12)
     assert delays["t_pre_ps"] == pytest.approx(40e-12, abs=0.2e-12)
+    assert delays["t_j_ps"] == pytest.approx(33e-12, abs=0.2e-12)
     assert delays["t_cnt_ps"] == pytest.approx(37e-12, abs=0.2e-12)
+    assert delays["t_shd_ps"] == pytest.approx(26e-12, abs=0.2e-12)
     assert delays["t_sync_ps"] == pytest.approx(25e-12, abs=0.2e-12)
     assert delays["t_leaf_ps"] == pytest.approx(57e-12, abs=0.2e-12)
+    assert spans["j"] == pytest.approx((33e-12, 33e-12), abs=0.2e-12)
+
+
+def test_chain_delays_tell_the_edges_of_div4_apart():
+    # a shadow register that follows A on the rise of div4 changes more than
+    # half a prescaled period after the last fall
+    t, wave = chain_waves()
+    wave["h2"], wave["h1"], wave["h0"] = wave["g2"], wave["g1"], wave["g0"]
+    with pytest.raises(WaveError, match="shadow"):
+        blocks.chain_delays(t, wave, 0.7)
 
 
 def test_chain_delays_refuse_a_dead_counter():
     t, wave = chain_waves()
     wave["g2"] = wave["g1"] = wave["g0"] = np.zeros_like(t)
     with pytest.raises(WaveError):
+        blocks.chain_delays(t, wave, 0.7)
+
+
+def test_chain_delays_refuse_a_dead_prescaler_output():
+    t, wave = chain_waves()
+    wave["j1"] = wave["j0"] = np.zeros_like(t)
+    with pytest.raises(WaveError, match="prescaler j"):
         blocks.chain_delays(t, wave, 0.7)
 
 
@@ -638,7 +668,7 @@ def test_ring_deck_loads_match_ring_loads():
 
 def test_reference_delays_match_the_decks():
     chain = blocks.chain_deck(FakeCorner(), "chain", 105, 16).splitlines()
-    setup = blocks.setup_deck(FakeCorner(), "setup0", [(0.3e-9, True)] * 3)[0].splitlines()
+    setup = blocks.setup_deck(FakeCorner(), "setup0", [(0.3e-9, True)] * 8)[0].splitlines()
     for lines, delay in ((chain, blocks.REF_DELAY), (setup, blocks.SETUP_DELAY)):
         source = next(line for line in lines if line.startswith("vref "))
         assert source.split()[5] == f"{delay:.3e}"
@@ -648,10 +678,13 @@ def test_reference_delays_match_the_decks():
 
 
 def test_setup_deck_needs_whole_copies():
-    text, probes = blocks.setup_deck(FakeCorner(), "setup", [(0.3e-9, True)] * 6)
-    assert "xsy1.s0" in probes and "xsy2" not in text
+    text, probes = blocks.setup_deck(FakeCorner(), "setup", [(0.3e-9, True)] * 16)
+    assert "xsy1.sj0" in probes and "xsy2" not in text
+    # every copy is the eight-bit synchroniser, inputs and outputs in port order
+    assert "xsy1 ck1 d1_h2 d1_h1 d1_h0 d1_g2 d1_g1 d1_g0 d1_j1 d1_j0 q1_h2 q1_h1 q1_h0 " \
+           "q1_g2 q1_g1 q1_g0 q1_j1 q1_j0 vdd 0 sync2" in text.splitlines()
     with pytest.raises(WaveError):
-        blocks.setup_deck(FakeCorner(), "setup", [(0.3e-9, True)] * 4)
+        blocks.setup_deck(FakeCorner(), "setup", [(0.3e-9, True)] * 12)
 
 
 def test_trimmed_gives_the_preset_gain_plusargs():
@@ -714,11 +747,11 @@ def test_tone_branches_stagger_the_runs():
     assert [branch["name"] for branch in branches] == \
         ["tone_768_448_2", "tone_768_56_2", "tone_768_448_3", "tone_768_56_3"]
     # runs 2 and 3 sit a quarter and three quarters into the sweep
-    assert [branch["at"] for branch in branches] == [1328, 1328, 2352, 2352]
+    assert [branch["at"] for branch in branches] == [1072, 1072, 1584, 1584]
     first = branches[0]
-    assert first["window"] == 1328 + 896 and first["periods"] == 3
-    assert first["cycles"] == 1328 + 896 + 2688 + 2 and first["fstep_ppm"] == 1300
-    assert branches[1]["periods"] == 19 and branches[1]["fstep_period"] == 56
+    assert first["window"] == 1072 + 896 and first["periods"] == 2
+    assert first["cycles"] == 1072 + 896 + 1792 + 2 and first["fstep_ppm"] == 1300
+    assert branches[1]["periods"] == 10 and branches[1]["fstep_period"] == 56
     assert branches[2]["fstep_ppm"] == -1300 and branches[3]["fstep_ppm"] == -3900
 
 
@@ -827,3 +860,73 @@ def test_crossing_index_takes_the_first_frequency_below():
     assert model.crossing_index({1e5: [0.5], 2e5: [0.9]}) == 0
     # the mean is complex, so runs of opposite phase cancel
     assert model.crossing_index({1e5: [1.0], 2e5: [0.9, 0.9j]}) == 1
+
+
+# ----------------------------------------------------------------------------
+# Supply steps in lock
+# ----------------------------------------------------------------------------
+
+def test_step_unlocked_cycles():
+    locked = np.ones(601, dtype=int)
+    locked[50:60] = 0           # before the step, not counted
+    locked[300:307] = 0
+    log = make_log(np.full(600, 12.0), locked=locked)
+    assert modelrun.step_unlocked_cycles(log, 100) == 7
+    assert modelrun.step_unlocked_cycles(log, 310) == 0
+    with pytest.raises(RunError):
+        modelrun.step_unlocked_cycles(log, 302)     # unlocked at the step
+    with pytest.raises(RunError):
+        modelrun.step_unlocked_cycles(log, 900)     # not in the log
+
+
+def test_step_relock_us():
+    locked = np.ones(601, dtype=int)
+    locked[120:130] = 0
+    locked[200:250] = 0         # relocked at row 250: 150 cycles of 4 ns
+    log = make_log(np.full(600, 12.0), locked=locked)
+    assert modelrun.step_relock_us(log, 100) == pytest.approx(0.6, abs=1e-9)
+    assert modelrun.step_relock_us(log, 260) == 0.0
+    locked[590:] = 0
+    log = make_log(np.full(600, 12.0), locked=locked)
+    with pytest.raises(RunError):
+        modelrun.step_relock_us(log, 260)           # not locked at the end
+
+
+@pytest.mark.parametrize("first, second", [(1.006, 1.004), (1.004, 1.006)])
+def test_step_overshoot_counts_from_target(first, second):
+    ring = np.full(600, 12.0)
+    ring[95:100] = 12.0 * 0.999  # before the step, not counted
+    ring[100:140] = 12.0 * 1.02  # the supply's own rise, before target is met
+    ring[140] = 12.0 * 0.999
+    ring[200], ring[300] = 12.0 * first, 12.0 * second
+    log = make_log(ring)
+    log["leaf_phase"] = log["ring_phase"]
+    assert modelrun.step_overshoot_pct(log, 100, 10) == pytest.approx(0.6, abs=1e-6)
+    # a step down: from the step on
+    ring = np.full(600, 12.0)
+    ring[100:140] = 12.0 * 0.98
+    ring[150] = 12.0 * 1.003
+    log = make_log(ring)
+    log["leaf_phase"] = log["ring_phase"]
+    assert modelrun.step_overshoot_pct(log, 100, 1) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_step_overshoot_never_back():
+    ring = np.full(600, 12.0 * 1.01)
+    log = make_log(ring)
+    with pytest.raises(RunError):
+        modelrun.step_overshoot_pct(log, 100, 1)
+    del log["leaf_phase"]
+    with pytest.raises(RunError):
+        modelrun.step_overshoot_pct(log, 100, 1)
+
+
+def test_end_scale_known_answer():
+    params = {"t0_ps": 100.0, "kf_ps": 0.5}
+    params.update({f"w{k}_ps": float(2 ** k) for k in range(8)})
+    # coarse 3 sets w0 and w1: 100 + 1 + 2 + 0.5 * 10 = 108 ps
+    assert model.end_scale(params, 3, 10, 768) == pytest.approx(1e12 / 3e9 / 108, rel=1e-9)
+    assert model.end_scale(params, 3, 10, 384) == pytest.approx(1e12 / 1.5e9 / 108, rel=1e-9)
+    assert model.end_scale(params, 128, 0, 768) == pytest.approx(1e12 / 3e9 / 228, rel=1e-9)
+    with pytest.raises(KeyError):
+        model.end_scale({"t0_ps": 100.0}, 3, 10, 768)

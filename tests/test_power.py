@@ -48,21 +48,38 @@ def gray_bits(count):
     return [(gray >> bit) & 1 for bit in (2, 1, 0)]
 
 
+def count_bits(cycles, divide=4):
+    """j, A and B of the count path after a number of ring cycles.
+
+    j steps 00, 01, 11, 10, A steps as j1 rises and B takes A as j1 falls,
+    so B is A in the first two states of a group of four and one behind in
+    the last two.
+    """
+    group, state = np.divmod(cycles, divide)
+    j1 = (state >= divide // 2).astype(int)
+    j0 = ((state >= 1) & (state <= divide // 2)).astype(int)
+    b = group + 8
+    a = b + j1
+    return {"j1": j1, "j0": j0, "g": gray_bits(a), "h": gray_bits(b)}
+
+
 def run_waves(time, ring=F_RING, divide=4, total_extra=0.0, reverse=None):
     """Every probe and current of a run in lock, as the deck writes them."""
     ref_delay = power.REF_DELAY
     osc = VDD * square(time, 1 / ring, 0.5, 1.0, delay=7e-12)
-    div4_period = divide / ring
-    count = np.floor((time - 30e-12) / div4_period).astype(int) + 8
-    g2, g1, g0 = (VDD * bit for bit in gray_bits(count))
+    cycles = np.floor((time - 30e-12) * ring).astype(int) + 64
+    now = count_bits(cycles, divide)
     sampled = np.floor((time - ref_delay - 60e-12) / PERIOD).astype(int)
-    sampled_count = np.floor((ref_delay + sampled * PERIOD) / div4_period).astype(int) + 8
-    cg2, cg1, cg0 = (VDD * bit for bit in gray_bits(sampled_count))
+    held = count_bits(np.floor((ref_delay + sampled * PERIOD - 30e-12) * ring).astype(int) + 64,
+                      divide)
     wave = {"osc": osc,
             "leaf0": VDD - osc,
             "clk_ref": VDD * square(time, PERIOD, 0.5, 1.0, delay=ref_delay + 20e-12),
-            "div4": VDD * square(time, div4_period, 0.5, 1.0, delay=30e-12),
-            "g2": g2, "g1": g1, "g0": g0, "cg2": cg2, "cg1": cg1, "cg0": cg0}
+            "div4": VDD * now["j1"], "j1": VDD * now["j1"], "j0": VDD * now["j0"],
+            "cj1": VDD * held["j1"], "cj0": VDD * held["j0"]}
+    for name, bits in (("g", now["g"]), ("h", now["h"]), ("cg", held["g"]), ("ch", held["h"])):
+        for bit, level in zip((2, 1, 0), bits):
+            wave[f"{name}{bit}"] = VDD * level
     wave["ring"] = square(time, 1 / ring, 0.5, 2 * MEANS["ring"])
     wave["spine"] = square(time, 1 / ring, 0.25, 4 * MEANS["spine"], delay=40e-12)
     for block in ("bankdrv", "counter", "sync"):
@@ -203,13 +220,54 @@ def test_measure_rejects_wrong_prescaler(tmp_path):
         power.measure(tmp_path / "power.txt", VDD, FREF)
 
 
-def test_measure_rejects_still_counter(tmp_path):
+def test_measure_run_in_lock_has_every_count_bit_moving(tmp_path):
+    # at 12 ring cycles a reference cycle the synchronised j bits stay put
     time = grid()
     wave = run_waves(time)
-    for name in ("g2", "g1", "g0"):
+    inside = (time > START) & (time < END)
+    for group in power.MOVING:
+        assert any(np.ptp(wave[name][inside]) > 0 for name in group)
+    assert np.ptp(wave["cj1"][inside]) == 0 and np.ptp(wave["cj0"][inside]) == 0
+
+
+@pytest.mark.parametrize("group", power.MOVING)
+def test_measure_rejects_still_count_bits(tmp_path, group):
+    time = grid()
+    wave = run_waves(time)
+    for name in group:
         wave[name] = np.zeros_like(time)
     write_run(tmp_path / "power.txt", time, wave)
     with pytest.raises(WaveError, match="hold still"):
+        power.measure(tmp_path / "power.txt", VDD, FREF)
+
+
+@pytest.mark.parametrize("name", ["j1", "j0"])
+def test_measure_rejects_j_off_a_quarter(tmp_path, name):
+    time = grid()
+    wave = run_waves(time)
+    wave[name] = run_waves(time, divide=2)[name]
+    write_run(tmp_path / "power.txt", time, wave)
+    with pytest.raises(WaveError, match=f"{name} .* not a quarter"):
+        power.measure(tmp_path / "power.txt", VDD, FREF)
+
+
+@pytest.mark.parametrize("name", ["j1", "j0"])
+def test_measure_rejects_still_j(tmp_path, name):
+    time = grid()
+    wave = run_waves(time)
+    wave[name] = np.zeros_like(time)
+    write_run(tmp_path / "power.txt", time, wave)
+    with pytest.raises(WaveError, match="0 rising crossings"):
+        power.measure(tmp_path / "power.txt", VDD, FREF)
+
+
+@pytest.mark.parametrize("name", power.SAMPLED)
+def test_measure_rejects_synchronised_bit_between_rails(tmp_path, name):
+    time = grid()
+    wave = run_waves(time)
+    wave[name] = np.full_like(time, 0.45 * VDD)
+    write_run(tmp_path / "power.txt", time, wave)
+    with pytest.raises(WaveError, match=f"{name} sits between the rails"):
         power.measure(tmp_path / "power.txt", VDD, FREF)
 
 
@@ -262,7 +320,7 @@ def test_split_rejects_missing_top():
 
 def test_split_rejects_missing_block():
     text = (CASES / "power_top_stray.sp").read_text()
-    text = text.replace("Cdecap vdd vss 1p\n", "").replace("Xpre osc div4 vdd vss prescaler\n", "")
+    text = text.replace("Cdecap vdd vss 1p\n", "").replace("Xpre osc j1 j0 div4 vdd vss prescaler\n", "")
     with pytest.raises(SimError, match="counter"):
         power.split_supplies(text)
 

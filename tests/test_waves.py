@@ -285,6 +285,95 @@ def test_gray_decode_rejects_non_bits():
         waves.gray_decode([])
 
 
+# ----------------------------------------------------------------------------
+# Ring-cycle decode
+# ----------------------------------------------------------------------------
+
+J_BITS = {0: (0, 0), 1: (0, 1), 2: (1, 1), 3: (1, 0)}
+
+
+def count_word(shadow, counter, r):
+    # bits h2 h1 h0 g2 g1 g0 j1 j0
+    return ([(gray(shadow % 8) >> bit) & 1 for bit in (2, 1, 0)] +
+            [(gray(counter % 8) >> bit) & 1 for bit in (2, 1, 0)] + list(J_BITS[r]))
+
+
+def count_words(cycles, counter=0):
+    """Words of the count path from div4's fall on, one a ring cycle.
+
+    A steps as j goes 01 to 11 and B takes A as j goes 10 to 00, as the
+    prescaler, counter and shadow register do.
+    """
+    shadow, words = counter, []
+    for cycle in range(cycles):
+        r = cycle % 4
+        if r == 2:
+            counter += 1
+        elif r == 0 and cycle:
+            shadow = counter
+        words.append(count_word(shadow, counter, r))
+    return np.array(words)
+
+
+def test_ring_decode_counts_every_ring_cycle():
+    index, mismatch = waves.ring_decode(count_words(64))
+    assert list(index) == [(cycle + 2) % 32 for cycle in range(64)]
+    assert sorted(set(index.tolist())) == list(range(32))
+    assert not mismatch.any()
+
+
+def test_ring_decode_known_words():
+    # r 2 and 3 read B, r 0 and 1 read A; B = 5 and A = 6 after A stepped
+    assert waves.ring_decode([count_word(5, 6, 2)])[0][0] == 24
+    assert waves.ring_decode([count_word(5, 6, 3)])[0][0] == 25
+    assert waves.ring_decode([count_word(6, 6, 0)])[0][0] == 26
+    assert waves.ring_decode([count_word(6, 6, 1)])[0][0] == 27
+    # the top of the count wraps to 0 and 1
+    assert list(waves.ring_decode([count_word(7, 0, 2), count_word(7, 0, 3),
+                                   count_word(0, 0, 0)])[0]) == [0, 1, 2]
+
+
+def test_ring_decode_reads_the_settled_counter():
+    # A moving under r 2 and B under r 0 do not change the count
+    assert waves.ring_decode([count_word(5, 1, 2)])[0][0] == 24
+    assert waves.ring_decode([count_word(2, 6, 0)])[0][0] == 26
+
+
+@pytest.mark.parametrize("shadow, counter, r", [(5, 6, 1), (7, 6, 1), (6, 6, 3), (4, 6, 3)])
+def test_ring_decode_mismatch_in_settled_states(shadow, counter, r):
+    index, mismatch = waves.ring_decode([count_word(shadow, counter, r),
+                                         count_word(counter, counter, 1),
+                                         count_word(counter - 1, counter, 3)])
+    assert list(mismatch) == [True, False, False]
+
+
+def test_ring_decode_never_flags_moving_states():
+    words = [count_word(shadow, 3, r) for shadow in range(8) for r in (0, 2)]
+    assert not waves.ring_decode(words)[1].any()
+
+
+def test_ring_decode_catches_swapped_or_reversed_bits():
+    words = count_words(64)
+    steps = lambda bits: np.diff(waves.ring_decode(bits)[0]) % 32
+    assert np.all(steps(words) == 1)
+    # j1 and j0 swapped, B and A swapped, or time reversed: not one a cycle
+    assert not np.all(steps(words[:, [0, 1, 2, 3, 4, 5, 7, 6]]) == 1)
+    assert not np.all(steps(words[:, [3, 4, 5, 0, 1, 2, 6, 7]]) == 1)
+    assert np.all(steps(words[::-1]) == 31)
+    # an LSB of A stuck at zero is seen
+    stuck = words.copy()
+    stuck[:, 5] = 0
+    assert not np.all(steps(stuck) == 1)
+
+
+@pytest.mark.parametrize("bits", [
+    np.zeros((4, 7), dtype=int), np.zeros(8, dtype=int), np.zeros((0, 8), dtype=int),
+    np.zeros((2, 4, 8), dtype=int), np.full((3, 8), 2), np.full((3, 8), 0.5)])
+def test_ring_decode_refuses_garbled_words(bits):
+    with pytest.raises(WaveError):
+        waves.ring_decode(bits)
+
+
 def test_sample_bits_just_before_sample():
     # bit waveforms of a Gray counter stepping 1 ns after each sample
     counts = [3, 4, 5, 6, 7, 0, 1]

@@ -4,12 +4,12 @@
 `timescale 1ps/1ps
 
 // d_cosim ports in XSPICE order, vectors most significant bit first
-//   d_in   clk_ref  count_gray2 .. count_gray0
+//   d_in   clk_ref  count_gray7 .. count_gray0 (ch2 ch1 ch0 cg2 cg1 cg0 cj1 cj0)
 //   d_out  coarse_n7 .. coarse_n0  fine_n30 .. fine_n0  locked  done
 // coarse_n and fine_n are the inverted codes, one inverter to each bank gate.
 module loop_cosim (
     input  wire        clk_ref,
-    input  wire [2:0]  count_gray,
+    input  wire [7:0]  count_gray,
     output wire [7:0]  coarse_n,
     output wire [30:0] fine_n,
     output wire        locked,
@@ -54,7 +54,7 @@ module loop_cosim (
     //   +kp_m=N +kp_s=N  KP mantissa and shift
     //   +ki_m=N +ki_s=N  KI mantissa and shift
     //   +span=N          fine codes per coarse step
-    //   +p0=N            p deposited at the restart, 1/256 cycles
+    //   +p0=N            p deposited at the restart, 1/64 ring cycles
     //   +phase_at=N      reference edge of the deposit instead, where p0 is
     //                    added to p as a phase step on a settled loop
     //   +hold=N          cycles from the first lock to done
@@ -121,7 +121,7 @@ module loop_cosim (
         $display("loop_cosim: target %0d coarse %0d fine %0d kp %0d/%0d ki %0d/%0d span %0d p0 %0d log %0s",
                  target, coarse0, fine0, kp_m, kp_s, ki_m, ki_s, span, p0, fname);
         logfd = $fopen(fname, "w");
-        $fdisplay(logfd, "cycle time_ps count_gray c p pf u_int u fine coarse locked");
+        $fdisplay(logfd, "cycle time_ps count_gray c mismatches p pf u_int u fine coarse locked");
         #1 rst_n = 1'b0;                   // asynchronous reset at 1 ps
     end
 
@@ -165,9 +165,10 @@ module loop_cosim (
     integer t_edge;
     always @(posedge clk_ref) begin
         t_edge = $time;
-        #2 $fdisplay(logfd, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
-                     edge_n - 1, t_edge, u_ctrl.u_phase.gray_q, u_ctrl.u_phase.c,
-                     u_ctrl.u_phase.p, u_ctrl.u_filt.pf, u_ctrl.u_filt.u_int, u_ctrl.u_filt.u,
+        #2 $fdisplay(logfd, "%0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                     edge_n - 1, t_edge, u_ctrl.u_phase.count_q, u_ctrl.u_phase.c,
+                     u_ctrl.u_phase.mismatches, u_ctrl.u_phase.p, u_ctrl.u_filt.pf,
+                     u_ctrl.u_filt.u_int, u_ctrl.u_filt.u,
                      u_ctrl.u_sdm.fine, coarse, locked);
     end
 endmodule

@@ -105,20 +105,20 @@ The coarse code reaches its bank gates through analog/bankdrv.sp. Each bit's fir
 
 The spine is a three-stage taper, four level-1 drivers and sixteen leaf drivers, five inversions from the ring tap to every leaf. Its second stage is skewed to 3 n-fins and 9 p-fins, built as one-fin instances, which balances the rise and fall delays of the path so the leaves run at 50 ± 0.5% duty with no mismatch (schematic, droop bench, run of section 2).
 
-The loop is a count-based frequency loop. Each reference cycle the logic takes the modulo-8 difference c of two synchronised Gray samples and accumulates p = p + 256c − T in 1/256 prescaled cycles. A proportional path through a first-order IIR (pole near 5 MHz) and an integrator drive a fine code with five fractional bits, and a first-order sigma-delta modulator toggles between adjacent fine codes. The gains are a 6-bit mantissa and a shift each, set by the trim to Kp·G = 0.015 prescaled edges per reference cycle per prescaled cycle of phase, with the integral zero at 0.2 MHz.
+The loop is a count-based frequency loop on a ring-cycle count. The prescaler is a Johnson divide-by-4 of two TSPC flops on osc, whose state j steps once per ring cycle in Gray order (00, 01, 11, 10), with div4 = j1. A 3-bit TSPC Gray counter A counts the rises of div4, and a shadow register B of three TSPC flops loads A on the falls of div4, so its offset from A is fixed by construction (design review R14). A static two-flop synchroniser samples all eight bits on clk_ref. The logic decodes the ring-cycle index modulo 32 from j, reading B in the two ring cycles after A moved and A otherwise, so that the counter it reads moved at least two ring cycles before the sample, and counts any disagreement of A and B in the states where both are settled (STATUS[7:2]). Each reference cycle it takes the modulo-32 difference c and accumulates p = p + 64c − T in 1/64 ring cycles, the unit of the prescaled count before, so the count's quantum is 64 units. A proportional path through a first-order IIR (pole near 5 MHz) and an integrator drive a fine code with five fractional bits, and a first-order sigma-delta modulator toggles between adjacent fine codes. The gains are a 6-bit mantissa and a shift each, set by the trim to Kp·G = 0.015 prescaled edges per reference cycle per prescaled cycle of phase, with the integral zero at 0.2 MHz. p takes values on a lattice of gcd(64, T), so in lock the phase the loop holds is swept in a triangle of one lattice step, one unit every 8 cycles, which removes the dead zone at the targets that are multiples of 64 with a frequency swing of 0.016% at T = 768.
 
-While locked, p saturates at ±T/2, so the cycles that a droop stretches are forgiven and the proportional term after a droop stays under 0.75% of frequency. While p sits at its bound no carry is taken, the integrator holds for the first 256 cycles, which covers a 1 µs droop, and integrates the bounded p again after that, and 512 cycles at the bound count as a loss of lock. The integrator alone requests a carry, after 16 cycles at 0 or 31.
+While locked, p saturates at ±T/2, so the cycles that a droop stretches are forgiven and the proportional term after a droop stays under 0.75% of frequency. While p sits at its bound no carry is taken and the integrator holds for 384 cycles, which covers a 1 µs droop with margin; after a shorter hold no carry goes for 2 µs, so an integrator beside its rail comes back first. A hold that lasts longer is a persistent supply move: p stays bounded, the held integrator walks two fine codes every 8 cycles toward the bound's side, carries at its rails go without waiting, and the walk ends when p leaves its bound (design review R15). 2048 cycles at the bound count as a loss of lock, after which the coarse code goes back to where the walk began. The integrator alone requests a carry, after 16 cycles at 0 or 31.
 
 The sequencer runs the steps below after reset. The cycle counts are those of the logic as built, measured in the model at typical (make cold-start-plot, and the model bench's cold starts of section 2).
 
 | Step | Action | Reference cycles |
 |---|---|---|
 | Wait | Coarse 128, fine 16, the target word latched at the end | 16 |
-| Band search | Redundant two-sided search from code 128, steps 72, 40, 22, 12, 7, 4, 2, 1, 1, windows of 12, 40, 57, 85, 170, 300, 300, 600 and 600 cycles, each after five settling cycles; the last trial keeps its code when its count is within two edges of the target | about 2210 |
-| Trim | Four sub-counts of 112 cycles at fine 0, eight at fine 31, four more at fine 0; repeated when two sub-counts of a setting or the two fine-0 halves differ by more than two edges; then G, KP, KI and SPAN by a sequential divider | about 1930 |
+| Band search | Redundant two-sided search from code 128, steps 72, 40, 22, 12, 7, 4, 2, 1, 1, windows of 3, 10, 14, 21, 43, 75, 75, 150 and 300 cycles, each after five settling cycles; the last trial keeps its code when its count of ring edges is within one edge of the target | about 890 |
+| Trim | Four sub-counts of 28 cycles at fine 0, eight at fine 31, four more at fine 0; repeated when two sub-counts of a setting or the two fine-0 halves differ by more than two ring edges; then G, KP, KI and SPAN by a sequential divider | about 585 |
 | Acquire and lock | Loop closed from the trimmed start, lock after the filtered phase error has stayed within ±512 for 64 cycles with p off its bound | about 75 |
 
-A TARGET write in lock starts a retarget: the fine code goes to 31, the coarse code walks toward the new target one code per trial from the slow side, never taking a step predicted to run above the higher of the two targets, the trim runs two codes slower than the final code, and the loop acquires from the final code. A write during calibration is held and starts a new calibration when the current one ends. A loss of lock restarts the acquisition from the current codes, and two losses within 100 µs restart the whole sequence. Calibration fails only when a repeated calibration fails again (the search at code 0 or 255 with the target outside the fine span, a zero gain, or a span under one coarse step), and then cal_fail is set and the loop is left open at the last code.
+A TARGET write in lock starts a retarget: the fine code goes to 31, the coarse code walks toward the new target one code per trial of 64 cycles from the slow side, never taking a step predicted to run above the higher of the two targets, the trim runs two codes slower than the final code, and the loop acquires from the final code. A write during calibration is held and starts a new calibration when the current one ends. A loss of lock restarts the acquisition from the current codes, and two losses within 100 µs restart the whole sequence. Calibration fails only when a repeated calibration fails again (the search at code 0 or 255 with the target outside the fine span, a zero gain, or a span under one coarse step), and then cal_fail is set and the loop is left open at the last code.
 
 The registers of clockgen_ctrl are listed below.
 
@@ -129,16 +129,16 @@ The registers of clockgen_ctrl are listed below.
 | 2 | KP | [5:0] mantissa, [11:8] shift | 40, 6 | RW, written by the trim |
 | 3 | KI | [5:0] mantissa, [11:8] shift | 51, 14 | RW, written by the trim |
 | 4 | SPAN | [4:0] | 12 | RW, fine codes per coarse step, written by the cold-start trim |
-| 5 | STATUS | [0] locked, [1] cal_fail, [15:8] loss count | 0 | RO |
+| 5 | STATUS | [0] locked, [1] cal_fail, [7:2] A/B count disagreements (to 63), [15:8] loss count | 0 | RO |
 | 6 | CODES | [7:0] coarse, [12:8] fine | 128, 16 | RO |
 | 7 | STATE | [3:0] sequencer state, [4] target change held | 0 | RO |
-| 8 | GAIN | [15:0] fine-0 count minus fine-31 count over 896 cycles | 0 | RO |
+| 8 | GAIN | [15:0] fine-0 count minus fine-31 count of ring edges over 224 cycles | 0 | RO |
 
 The sequencer states are 0 WAIT, 1 SEARCH, 2 TRIM, 3 ACQUIRE, 4 LOCKED, 5 RETARGET and 6 CAL_FAIL.
 
 ## 5. Model
 
-Each analog block has a real-number SystemVerilog module in model/. The ring period is T = (t0 + Σ w_k·coarse[k] + kf·n_fine)·(1 + ks·(vnom − vdd)/vnom), evaluated every half period from the bank codes and the supply. The prescaler, counter, synchroniser, receiver and spine are delays measured on the schematic, and the synchroniser samples the Gray bits a measured setup time before the reference edge. model/clockgen_model.sv closes the loop around the unchanged rtl/ logic, and model/model_run.sv is the run harness (reference and supply sources, register writes, a per-cycle log).
+Each analog block has a real-number SystemVerilog module in model/. The ring period is T = (t0 + Σ w_k·coarse[k] + kf·n_fine)·(1 + ks·(vnom − vdd)/vnom), evaluated every half period from the bank codes and the supply. The prescaler, counter, shadow register, synchroniser, receiver and spine are delays measured on the schematic (t_pre_ps and t_j_ps from osc to div4 and to the j bits, t_cnt_ps and t_shd_ps from the rise and fall of div4 to A and B), and the synchroniser samples the eight count bits a measured setup time before the reference edge. model/clockgen_model.sv closes the loop around the unchanged rtl/ logic, and model/model_run.sv is the run harness (reference and supply sources, register writes, a per-cycle log).
 
 bench/blocks.py measures the blocks on the schematic at the bench's corner: ring periods at 16 settings for the fit, 5 at the supply lowered by the droop, and 10 held out of the fit, and the delays along the count path and the spine. model/fit.py fits the parameters by least squares and prints the largest error at the held-out settings. model/params_typical.txt is a parameter file generated by model/fit.py from the model bench's block measurements at the typical corner, for the logic bench.
 
