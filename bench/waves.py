@@ -185,15 +185,6 @@ def duty(t, v, level):
 # Edge counting and Gray code
 # ----------------------------------------------------------------------------
 
-def edge_counts(ref_times, edge_times):
-    """Edges in each interval (ref_times[k-1], ref_times[k]], k from 1."""
-    ref_times = _increasing(ref_times, "reference times")
-    edge_times = _increasing(edge_times, "edge times")
-    if len(ref_times) < 2:
-        raise WaveError("need at least two reference times")
-    return np.diff(np.searchsorted(edge_times, ref_times, side="right"))
-
-
 def gray_decode(bits):
     """Binary value of Gray code bits given MSB first.
 
@@ -209,19 +200,6 @@ def gray_decode(bits):
     weights = 1 << np.arange(bits.shape[-1] - 1, -1, -1)
     value = binary @ weights
     return int(value) if bits.ndim == 1 else value
-
-
-def gray_to_binary(codes):
-    """Binary value of Gray-coded integers."""
-    codes = np.asarray(codes)
-    if not np.issubdtype(codes.dtype, np.integer) or np.any(codes < 0):
-        raise WaveError("Gray codes must be non-negative integers")
-    binary = codes.copy()
-    shifted = codes >> 1
-    while np.any(shifted):
-        binary ^= shifted
-        shifted >>= 1
-    return binary
 
 
 def ring_decode(bits):
@@ -274,76 +252,6 @@ def sample_bits(t, waves, sample_times, threshold):
             raise WaveError("sample time outside the waveform")
         levels.append(np.interp(sample_times, time, value) > threshold)
     return np.column_stack(levels).astype(int)
-
-
-# ----------------------------------------------------------------------------
-# Synchroniser count check
-# ----------------------------------------------------------------------------
-
-def count_errors(ref_rise, sync_gray_samples, div4_rise, latency, guard,
-                 cycles):
-    """Reference cycles among `cycles` whose synchronised count is wrong.
-
-    sync_gray_samples[k] is the Gray count read just before ref_rise[k],
-    either one row of bits (MSB first) or one Gray-coded integer a cycle.
-    It holds the counter as sampled at ref_rise[k - latency].
-    """
-    ref_rise = _increasing(ref_rise, "reference edges")
-    div4_rise = _increasing(div4_rise, "prescaled edges")
-    latency = int(latency)
-    guard = _finite(guard, "guard")
-    if latency < 0 or guard < 0:
-        raise WaveError("latency and guard must not be negative")
-
-    samples = np.asarray(sync_gray_samples)
-    if samples.ndim == 2:
-        binary = gray_decode(samples)
-    elif samples.ndim == 1:
-        binary = gray_to_binary(samples)
-    else:
-        raise WaveError("Gray samples must be rows of bits or integers")
-    if len(binary) != len(ref_rise):
-        raise WaveError(f"{len(binary)} Gray samples for "
-                        f"{len(ref_rise)} reference edges")
-    if np.any(binary >= GRAY_MODULUS):
-        raise WaveError("Gray samples exceed the 3-bit counter")
-
-    cycles = np.asarray(cycles, dtype=int)
-    if cycles.ndim != 1 or len(cycles) == 0:
-        raise WaveError("no cycles to check")
-    if np.any(np.diff(cycles) <= 0):
-        raise WaveError("cycles must be strictly increasing")
-    if cycles[0] - 1 - latency < 0 or cycles[-1] >= len(ref_rise):
-        raise WaveError(f"cycles {cycles[0]} to {cycles[-1]} need reference "
-                        f"edges {cycles[0] - 1 - latency} to {cycles[-1]}")
-
-    # Edges within the guard of a sampling edge may fall either side, so the
-    # count sampled there lies between the sure and the possible edge counts.
-    nominal = np.searchsorted(div4_rise, ref_rise, side="right")
-    sure = np.searchsorted(div4_rise, ref_rise - guard, side="left")
-    possible = np.searchsorted(div4_rise, ref_rise + guard, side="right")
-
-    def offsets(k):
-        # counter offsets that explain sample k, modulo 8
-        sampled = k - latency
-        residue = binary[k] - nominal[sampled]
-        shifts = range(sure[sampled] - nominal[sampled],
-                       possible[sampled] - nominal[sampled] + 1)
-        return {int(residue - shift) % GRAY_MODULUS for shift in shifts}
-
-    # Running check: one counter offset must explain every sample since the
-    # base, so an edge near a sample is counted on one side only. A wrong
-    # cycle restarts the base, so a lasting slip counts once.
-    allowed = offsets(cycles[0] - 1)
-    wrong = 0
-    for k in cycles:
-        explained = offsets(k)
-        if allowed & explained:
-            allowed &= explained
-        else:
-            wrong += 1
-            allowed = explained
-    return wrong
 
 
 # ----------------------------------------------------------------------------

@@ -299,9 +299,11 @@ here.
        2,900 CPU-s in the loop bench at the 3.3 ps step, on a run already
        at 88 CPU-minutes on this host.
      - medium
-     - Shadow register instead of a second counter; phase sweep and tone
-       window of the model bench halved (1024 cycles); the fast-corner loop
-       run at one step.
+     - Shadow register instead of a second counter; tone window of the
+       model bench halved with the phase sweep (1024 cycles); the d_cosim
+       cause of the fast-corner loop stall removed, and that corner started
+       at 2.97 ps so that no bench runs a retry (doc/failures.rst note 35,
+       a second stop at 110 ns not yet found).
      - every bench's cpu_s and the README's CPU table of the whole run.
    * - R18
      - The model locks up to four fine codes from the transistor ring at

@@ -470,3 +470,23 @@ now goes for 500 cycles (2 us) after p was held at its bound for less than
 the hold, and the same runs read no losses and no carries. The carry that
 re-centres the fine code (design review R16, architecture section 10.3)
 comes with the staggered codes of the next issue.
+
+35. Fast-Corner Loop Stall, Two Causes
+======================================
+
+The loop deck's d_cosim delay of 1 ps made d_cosim cut the analog step to
+femtoseconds at every reference edge to place the logic's outputs: on the
+deck of commit 8038575 at ff and the 3.3 ps step, 39 steps under 0.2 ps fell
+within 20 ps of a clk_ref edge in 176 ns, and at 61.037 ns, where the fast
+corner's run stopped in the sign-off run of that design, the analog time
+fell 0.4 ps behind the logic's. The delay is now 10 ps, longer than any
+step, and no step is cut; that deck then ran all 192 ns at 3.3 ps. A second
+stop remains on the deck with the ring-cycle count: the in-lock run at ff
+stops at 110.461 ns at 3.3 ps while counter A's kit next-state cells switch,
+with either solver and with 10 or 40 Newton iterations, and a charge
+tolerance of 1e-16 passes it at twice the CPU. That corner therefore still
+starts at 2.97 ps, so no bench runs a retry, and the cause is not found.
+The ring decks' bare div4, driven by the new prescaler's buffer, overshot
+the supply within one step and made the ring bench at ff retry eleven
+chunks (510 s); div4 now carries its 1.5 fF of counter clock load, and
+every chunk runs at 3.3 ps (331 s).

@@ -39,7 +39,7 @@ module ctrl_filter #(
     logic signed [FW-1:0]  pf8;
     logic signed [IW-1:0]  integ;
     logic signed [PRW-1:0] prop_prod, prop;
-    logic signed [AW-1:0]  inc, adj, walk, i_sum, h_sum;
+    logic signed [AW-1:0]  inc, adj, walk, i_sum, h_sum, n_sum;
     logic signed [AW-1:0]  pk;
     logic signed [16:0]    u_sum;
 
@@ -74,9 +74,10 @@ module ctrl_filter #(
     assign walk  = walk_up ? $signed(AW'({5'd2, 5'd0, IF'(0)})) :
                    walk_dn ? -$signed(AW'({5'd2, 5'd0, IF'(0)})) : '0;
     assign h_sum = AW'(integ) + walk + (carry_dn ? adj : '0) - (carry_up ? adj : '0);
+    assign n_sum = int_hold ? h_sum : i_sum;
 
-    // integ clamps to 0 .. 32 codes, holds while the loop is open or p
-    // has just reached its bound in lock
+    // integ clamps to 0 .. 32 codes, holds while the loop is open, and
+    // while p is held at its bound in lock moves only by walk and carry
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             integ <= IW'(16 <<< (5 + IF));
@@ -84,20 +85,12 @@ module ctrl_filter #(
             integ <= $signed(IW'({preset_fine, 5'd0, IF'(0)}));
         else if (open)
             integ <= integ;
-        else if (int_hold) begin
-            if (h_sum < 0)
-                integ <= '0;
-            else if (h_sum > I_MAX)
-                integ <= I_MAX[IW-1:0];
-            else
-                integ <= h_sum[IW-1:0];
-        end
-        else if (i_sum < 0)
+        else if (n_sum < 0)
             integ <= '0;
-        else if (i_sum > I_MAX)
+        else if (n_sum > I_MAX)
             integ <= I_MAX[IW-1:0];
         else
-            integ <= i_sum[IW-1:0];
+            integ <= n_sum[IW-1:0];
     end
 
     // output, 1/32 codes

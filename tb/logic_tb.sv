@@ -730,8 +730,8 @@ module logic_tb;
     endtask
 
     // A persistent ring step in lock, as of a supply step: after the hold
-    // the coarse code walks until p leaves its bound, with lock held and no
-    // loss (design review R15).
+    // the held integrator walks, carrying at its rails, until p leaves its
+    // bound, with lock held and no loss (design review R15).
     task automatic scenario_walk(input string name, input real jump_scale);
         bit ok;
         int jump, unlocked, unlocked_after, moved;

@@ -254,28 +254,14 @@ def test_duty_too_few_crossings():
 
 
 # ----------------------------------------------------------------------------
-# edge_counts, Gray code and bit sampling
+# Gray code and bit sampling
 # ----------------------------------------------------------------------------
-
-def test_edge_counts_closed_on_the_right():
-    counts = waves.edge_counts([0, 10, 20, 30], [5, 10, 12, 15, 29, 31])
-    assert list(counts) == [2, 2, 1]
-
-
-def test_edge_counts_reject_unsorted():
-    with pytest.raises(WaveError):
-        waves.edge_counts([0, 20, 10], [5])
-    with pytest.raises(WaveError):
-        waves.edge_counts([0, 10, 20], [5, 3])
-
 
 def test_gray_decode_msb_first():
     sequence = [[0, 0, 0], [0, 0, 1], [0, 1, 1], [0, 1, 0],
                 [1, 1, 0], [1, 1, 1], [1, 0, 1], [1, 0, 0]]
     assert [waves.gray_decode(code) for code in sequence] == list(range(8))
     assert list(waves.gray_decode(np.array(sequence))) == list(range(8))
-    assert list(waves.gray_to_binary([gray(n) for n in range(8)])) == \
-        list(range(8))
 
 
 def test_gray_decode_rejects_non_bits():
@@ -405,135 +391,6 @@ def test_sample_bits_rejects_mapping_and_range():
                           [5e-10], MID)
     with pytest.raises(WaveError, match="outside"):
         waves.sample_bits(time, [bit, bit, bit], [2e-9], MID)
-
-
-# ----------------------------------------------------------------------------
-# count_errors
-# ----------------------------------------------------------------------------
-
-REF_PERIOD = 4e-9
-LATENCY = 2
-CYCLES = 30
-LAST_TEN = range(CYCLES - 10, CYCLES)
-
-
-def sync_case(extra_edges=(), start=5):
-    # prescaled clock at 4 ns / 2.4, so intervals hold 2 or 3 edges
-    ref = 1e-9 + REF_PERIOD * np.arange(CYCLES)
-    div4 = 0.5e-9 + (REF_PERIOD / 2.4) * np.arange(80)
-    div4 = np.sort(np.concatenate((div4, extra_edges)))
-    counter = start + np.searchsorted(div4, ref, side="right")
-    samples = np.full(CYCLES, gray(start))
-    samples[LATENCY:] = [gray(value % 8) for value in counter[:-LATENCY]]
-    return ref, samples, div4
-
-
-def test_sync_case_is_clear_of_the_guard():
-    ref, _, div4 = sync_case()
-    distance = np.min(np.abs(div4[:, None] - ref[None, :]))
-    assert distance > 100e-12
-    assert set(waves.edge_counts(ref, div4)) == {2, 3}
-
-
-def test_count_correct_sequence():
-    ref, samples, div4 = sync_case()
-    assert waves.count_errors(ref, samples, div4, LATENCY, 30e-12,
-                              LAST_TEN) == 0
-    bits = np.array([[(code >> bit) & 1 for bit in (2, 1, 0)]
-                     for code in samples])
-    assert waves.count_errors(ref, bits, div4, LATENCY, 30e-12,
-                              range(LATENCY + 1, CYCLES)) == 0
-
-
-def test_count_lasting_slip_is_one_error():
-    ref, samples, div4 = sync_case()
-    binary = waves.gray_to_binary(samples)
-    binary[24:] = (binary[24:] + 1) % 8
-    slipped = [gray(value) for value in binary]
-    assert waves.count_errors(ref, slipped, div4, LATENCY, 30e-12,
-                              LAST_TEN) == 1
-
-
-def test_count_misread_sample():
-    ref, samples, div4 = sync_case()
-    binary = waves.gray_to_binary(samples)
-    last = binary.copy()
-    last[-1] = (last[-1] + 7) % 8
-    assert waves.count_errors(ref, [gray(v) for v in last], div4, LATENCY,
-                              30e-12, LAST_TEN) == 1
-
-    # one wrong sample makes two wrong differences
-    middle = binary.copy()
-    middle[25] = (middle[25] + 1) % 8
-    assert waves.count_errors(ref, [gray(v) for v in middle], div4, LATENCY,
-                              30e-12, LAST_TEN) == 2
-
-
-@pytest.mark.parametrize("latency", [1, 3])
-def test_count_wrong_latency(latency):
-    ref, samples, div4 = sync_case()
-    assert waves.count_errors(ref, samples, div4, latency, 30e-12,
-                              LAST_TEN) >= 2
-
-
-@pytest.mark.parametrize("offset", [-20e-12, 20e-12])
-def test_count_edge_near_sample_within_guard_only(offset):
-    # an extra edge 20 ps from reference edge 22, read on the other side
-    ref, _, div4 = sync_case()
-    edge = ref[22] + offset
-    ref, samples, div4 = sync_case(extra_edges=[edge])
-    binary = waves.gray_to_binary(samples)
-    step = 1 if offset > 0 else -1
-    binary[22 + LATENCY] = (binary[22 + LATENCY] + step) % 8
-    misread = [gray(value) for value in binary]
-
-    assert waves.count_errors(ref, misread, div4, LATENCY, 30e-12,
-                              LAST_TEN) == 0
-    assert waves.count_errors(ref, misread, div4, LATENCY, 10e-12,
-                              LAST_TEN) == 2
-    assert waves.count_errors(ref, samples, div4, LATENCY, 30e-12,
-                              LAST_TEN) == 0
-
-
-def test_count_edge_near_sample_is_counted_once():
-    # the edge may be missed at reference edge 22, but it must then show up
-    # at edge 23, else the running count has lost it
-    ref, _, div4 = sync_case()
-    ref, samples, div4 = sync_case(extra_edges=[ref[22] - 20e-12])
-    binary = waves.gray_to_binary(samples)
-    binary[22 + LATENCY:] = (binary[22 + LATENCY:] - 1) % 8
-    lost = [gray(value) for value in binary]
-    assert waves.count_errors(ref, lost, div4, LATENCY, 30e-12, LAST_TEN) == 1
-
-
-def test_count_ambiguous_base_is_settled_by_later_samples():
-    # the base sample (reference edge 17) misses a near edge, later samples
-    # fix the count, so a slip of one at cycle 26 is still caught
-    ref, _, div4 = sync_case()
-    ref, samples, div4 = sync_case(extra_edges=[ref[17] - 20e-12])
-    binary = waves.gray_to_binary(samples)
-    base = LAST_TEN[0] - 1
-    binary[base] = (binary[base] - 1) % 8
-    assert waves.count_errors(ref, [gray(v) for v in binary], div4, LATENCY,
-                              30e-12, LAST_TEN) == 0
-    binary[26:] = (binary[26:] - 1) % 8
-    assert waves.count_errors(ref, [gray(v) for v in binary], div4, LATENCY,
-                              30e-12, LAST_TEN) == 1
-
-
-def test_count_rejects_bad_input():
-    ref, samples, div4 = sync_case()
-    with pytest.raises(WaveError):
-        waves.count_errors(ref, samples[:-1], div4, LATENCY, 30e-12, LAST_TEN)
-    with pytest.raises(WaveError):
-        waves.count_errors(ref, samples, div4, LATENCY, 30e-12, range(2, 12))
-    with pytest.raises(WaveError):
-        waves.count_errors(ref, samples, div4, LATENCY, 30e-12, [])
-    with pytest.raises(WaveError):
-        waves.count_errors(ref, samples, div4, LATENCY, 30e-12,
-                           range(CYCLES - 5, CYCLES + 1))
-    with pytest.raises(WaveError):
-        waves.count_errors(ref, samples, div4, LATENCY, -1e-12, LAST_TEN)
 
 
 # ----------------------------------------------------------------------------
