@@ -56,28 +56,28 @@ sign-off corners unless a corner is named, and comes from run A (section
      - 250 MHz
      - design
    * - Mean frequency error in lock
-     - 0.00287% or less
+     - 0.00089% or less
      - model
    * - Cold start to lock
-     - 16.88 µs at every target and corner
+     - 6.212 µs at every target and corner
      - model
    * - Loop bandwidth after trim
-     - 0.4969 to 1.274 MHz, under the 0.5 MHz limit at ff
+     - 0.7784 to 1.069 MHz
      - model
    * - Leaf period stretch, 35 mV droop with 1 ns fall
-     - 8.451% or more
+     - 8.450% or more
      - schematic
    * - Leaf duty cycle under mismatch
      - 48.26% to 51.60%
      - schematic
    * - Period jitter at 3.0 GHz, typical, estimate
-     - 0.590 ps rms
+     - 0.397 ps rms
      - schematic and model
    * - 8-cycle accumulated jitter, typical, estimate
-     - 3.80 ps rms, over the 2.5 ps stretch goal
+     - 1.50 ps rms, within the 2.5 ps stretch goal
      - schematic and model
    * - Power at 3.0 GHz, typical, leaf loads included
-     - 0.686 mW
+     - 0.690 mW
      - schematic
    * - Ring figure of merit at 1 MHz offset, typical
      - −164.1 dB
@@ -86,7 +86,7 @@ sign-off corners unless a corner is named, and comes from run A (section
      - 16, 20 fF each
      - design
    * - Loop logic area, routed
-     - 1207 µm² (32% of the core)
+     - 1233 µm² (32% of the core)
      - OpenROAD flow
 
 1.1 Runs
@@ -103,38 +103,27 @@ listed below.
      - Content
      - Used for
    * - Run A
-     - The whole ``signoff run signoff/clockgen.toml`` of commit 256da1f on
-       an eight-core host, 1487 s of wall time and 5666 CPU-s summed over
-       the benches' cpu_s figures. Its values equal line for line those of
-       the run of commit a260dc5 quoted in the README (README.md),
-       section 2.
-     - Sections 5 to 8 and 10, unless another run is named
-   * - Flow run
-     - The flow bench (bench/flow.py) run on its own by ``signoff sim
-       signoff/clockgen.toml flow`` on commit e49b057, because commit
-       256da1f has no flow bench and run A prints the flow rows as not
-       measured.
-     - Flow rows of section 8, section 9
+     - The whole ``signoff run signoff/clockgen.toml`` of commit fb94fe7 in
+       a clean clone on an eight-core host, one run per bench and corner.
+       Its spec check met 40 of 45 items in 2456 s of wall time, and the
+       benches' cpu_s figures sum to 8867 CPU-s, the flow bench included.
+     - Sections 5 to 10, section 11.3, unless another run is named
    * - Wire study
      - Every bench at every corner with wire_ff = 0.30 fF, runs of commits
        72b59dc and a260dc5 (Margins With Wires Doubled and at the Range
-       Crossings, doc/margins.rst, section 1).
+       Crossings, doc/margins.rst, section 1), made on the design before
+       the ring-cycle count and not rerun on commit fb94fe7.
      - Doubled-wire column of section 8
    * - Crossings
      - Each block's shortest bench at four crossings of the supply,
        temperature and capacitor ranges, runs of commits 7470614 and
-       72b59dc (Margins, section 2).
+       72b59dc (Margins, section 2), made on the design before the
+       ring-cycle count and not rerun.
      - Section 11
    * - Whole transistor loop
-     - ``make loop-whole`` of commit d8ae461 (README, section 2).
+     - ``make loop-whole`` of commit d8ae461 (README, section 2), made on
+       the design before the ring-cycle count and not rerun.
      - Sections 11 and 13
-   * - Fault runs
-     - Single-bench runs (``signoff sim``) with one planted fault applied
-       to a copy of the project, made separately from run A: the model
-       bench at tt and ff and the counter and logic benches on commit
-       af65ba0, and the flow bench on commit e49b057. The faults check of
-       the whole sign-off run repeats them at every corner of their rows.
-     - Section 11
 
 2. Block Diagram
 ================
@@ -252,11 +241,11 @@ it is made by the cosimulation wrapper (bench/cosim/loop_cosim.sv).
      - 16
      - osc
      - Leaf clocks, each driving 20 fF of fabric load
-   * - cg2 to cg0
+   * - ch2 to ch0, cg2 to cg0, cj1, cj0
      - out
-     - 3
+     - 8
      - clk_ref
-     - Gray count of prescaled edges after sync2, to count_gray[2:0]
+     - Ring-cycle count bits {B, A, j} after sync2, to count_gray[7:0]
    * - clk_ref
      - out
      - 1
@@ -466,17 +455,18 @@ The quantities of the plan are listed below.
    * - Prescaled edges per reference cycle
      - T/256, 1.5 to 3.0
    * - Count
-     - 3-bit Gray count of div4 edges, sampled on every clk_ref edge, read
-       as a difference modulo 8
+     - Ring-cycle index modulo 32 decoded from the Johnson state, counter A
+       and shadow register B, sampled on every clk_ref edge and read as a
+       difference modulo 32
    * - Coarse code
      - 8 bits, 256 codes, binary weights on every ring node
    * - Fine code
      - 0 to 31 unary units on ring node 0, sized for a span of 2.5 coarse
        steps
 
-The count difference is read modulo 8, so it stays unambiguous only while a
-reference cycle holds fewer than eight prescaled edges (a ring below 8 GHz),
-and one edge of sampling uncertainty lowers that bound further. The band
+The count difference is read modulo 32, so it stays unambiguous only while a
+reference cycle holds fewer than 32 ring cycles (a ring below 8 GHz), and
+one cycle of sampling uncertainty lowers that bound further. The band
 search starts at code 128 and is held by a project limit to rings under
 5 GHz. The highest ring frequency of any search trial in the model was
 3.762, 3.435 and 3.430 GHz at tt, ss and ff (model bench, run A). A register
@@ -505,21 +495,21 @@ code (run A).
    * - tt_0p70v_25c
      - 31
      - 3.061, 2.961
-     - 91, 0.0033
+     - 90, 0.0032
      - 106
      - 1.507, 1.482
-     - 22, 0.00079
+     - 24, 0.00086
    * - ss_0p665v_105c
      - 5
      - 3.143, 2.980
-     - 150, 0.0054
+     - 151, 0.0054
      - 52
      - 1.516, 1.476
      - 37, 0.0013
    * - ff_0p735v_0c
      - 71
      - 3.028, 2.965
-     - 55, 0.0020
+     - 56, 0.0020
      - 190
      - 1.502, 1.487
      - 15, 0.00054
@@ -597,18 +587,20 @@ eight targets (model bench, run A).
 Corner            Linear, lowest and    Measured, lowest and  Half-to-half
                   highest (MHz)         highest (MHz)         split, largest
 ================  ====================  ====================  ===============
-tt_0p70v_25c      0.9759 to 0.9942      0.6952 to 1.195       17.3%
-ss_0p665v_105c    0.9777 to 0.9942      0.7155 to 1.264       7.31%
-ff_0p735v_0c      0.9790 to 0.9942      0.4969 to 1.274       10.7%
+tt_0p70v_25c      0.9759 to 0.9942      0.8960 to 1.067       2.36%
+ss_0p665v_105c    0.9836 to 0.9942      0.9342 to 1.069       2.21%
+ff_0p735v_0c      0.9790 to 0.9942      0.7784 to 1.056       12.1%
 ================  ====================  ====================  ===============
 
 The measured bandwidth scatters around the linear figure because the count
-detector resolves one prescaled edge, which near 1.5 GHz at the fast corner
-is about 30 fine codes of proportional action, the whole fine bank, so the
-small-signal response there is carried by the phase sweep alone. At T = 384,
-512 and 768 the accumulator also moves on a lattice of 128 or 256 units, and
-single runs scatter by about ±30% (Design Failures and Their Fixes,
-doc/failures.rst, notes 18 and 20).
+resolves one ring cycle, 64 units of p, which near 1.5 GHz at the fast
+corner is a large part of the fine bank's proportional action, and at the
+targets that are multiples of 64 the accumulator moves on a lattice of 64
+units. Runs are therefore staggered over the phase sweep, in sets of four
+and then eight until the two halves agree within 3%. At ff and T = 384 the
+eight runs' halves read 0.838 and 0.743 MHz, a split of 12.1% against the
+10% of the project row bandwidth_split, which stands in signoff/pending
+(Design Failures and Their Fixes, doc/failures.rst, notes 18 and 20).
 
 The gains that the trim set at the two ends of the range are listed below
 (model bench, run A).
@@ -627,52 +619,52 @@ The gains that the trim set at the two ends of the range are listed below
      - Linear bandwidth (MHz)
    * - tt_0p70v_25c
      - 384
-     - 22
-     - 38/2^4
-     - 49/2^12
-     - 13
-     - 0.695
-     - 0.990
+     - 24
+     - 35/2^4
+     - 45/2^12
+     - 12
+     - 1.011
+     - 0.994
    * - tt_0p70v_25c
      - 768
-     - 91
+     - 90
      - 37/2^6
-     - 47/2^14
+     - 48/2^14
      - 14
-     - 0.765
-     - 0.994
+     - 0.993
+     - 0.987
    * - ss_0p665v_105c
      - 384
      - 37
      - 45/2^5
      - 58/2^13
      - 11
-     - 0.736
+     - 1.049
      - 0.986
    * - ss_0p665v_105c
      - 768
-     - 150
+     - 151
      - 44/2^7
      - 57/2^15
-     - 13
-     - 0.715
-     - 0.978
+     - 12
+     - 0.967
+     - 0.984
    * - ff_0p735v_0c
      - 384
      - 15
      - 56/2^4
      - 36/2^11
      - 12
-     - 0.497
+     - 0.778
      - 0.994
    * - ff_0p735v_0c
      - 768
-     - 55
-     - 61/2^6
-     - 39/2^13
+     - 56
+     - 60/2^6
+     - 38/2^13
      - 14
-     - 0.744
-     - 0.992
+     - 1.005
+     - 0.991
 
 6.3 Ring-Cycle Count, Lock Detector and Phase Sweep
 ---------------------------------------------------
@@ -731,9 +723,18 @@ logic declares a loss of lock (section 7.4), so a frequency error that lasts
 is not hidden by the bound.
 
 In the model bench, 3% and 4% droops held for 50 and 250 reference cycles
-(0.2 and 1 µs) in lock at T = 384 and 768 raised the leaf frequency,
-averaged over a reference cycle, by at most 0.893% above target, with no
-loss of lock and no carry (section 8, droop_overshoot and droop_losses).
+(0.2 and 1 µs) in lock at T = 384 and 768, from the settled fine code and
+from locks at fine codes 3 and 28, raised the leaf frequency, averaged over
+a reference cycle, by at most 0.850%, 0.867% and 0.804% above target at tt,
+ss and ff (run A). No run lost lock. At ff and T = 384 the runs from fine
+code 3 held 250 cycles carried once after the 3% and after the 4% droop, so
+droop_losses reads 1 there and stands in signoff/pending (section 8, Design
+Failures, note 34). Persistent supply steps of ±10 mV (1 ns and 1 µs edges)
+and ±35 mV (1 ns edge) at T = 384 and 768 were walked in lock with no
+unlocked cycle at every corner, and the leaf ran at most 0.729%, 1.194% and
+0.870% above target after them at tt, ss and ff; the 1.194% is the −35 mV
+step at ss and T = 768, which stands in signoff/pending
+(supply_step_overshoot, Design Failures, notes 32 and 33).
 
 6.5 Carry Rules
 ---------------
@@ -804,7 +805,7 @@ the magnitudes of the prescaled counts over four times the windows, so GAIN
 and the gain numerators are unchanged. The starting fine code is the
 one that the fine-0 count and GAIN predict for the target.
 
-The model locked from cold in 16.88 µs at all eight targets (T = 384, 385,
+The model locked from cold in 6.212 µs at all eight targets (T = 384, 385,
 403, 512, 577, 704, 767 and 768) at every corner (model bench, run A).
 
 7.2 Target Change
@@ -821,11 +822,11 @@ keeps SPAN, and the loop acquires from the final code at fine code 31 with p
 bounded.
 
 In the model bench the highest leaf frequency during the changes 767 to 768,
-768 to 384 and 384 to 768 was 0.5197%, −0.03606% and 0.2170% above the
+768 to 384 and 384 to 768 was 0.5197%, 0.3175% and 0.05083% above the
 higher target at tt, ss and ff (run A). In the logic bench (rtl bench, run
-A) the change from 1.5 to 3.0 GHz relocked 48.70 µs after the write and the
-change from T = 767 to 768 relocked after 9.34 µs, with the ring at most at
-3.0157 GHz in both.
+A) the change from 1.5 to 3.0 GHz relocked 23.62 µs after the write and the
+change from T = 767 to 768 relocked after 3.19 µs, with the ring at most at
+3.0156 GHz in both.
 
 A TARGET write during search, trim or retarget is held (STATE[4]) and starts
 a new calibration when the current one ends. A write while acquiring after a
@@ -846,10 +847,13 @@ hold and the longest supply walk, or when a carry is refused at code 0 or
 255. A loss clears locked, increments the loss count in STATUS, puts the
 coarse code back where a supply walk began, and restarts acquisition with p
 bounded. A second loss within 25,000 cycles (100 µs) restarts the whole
-sequence from WAIT. Note that locked stays asserted for up to 512 cycles
-(2.05 µs) after a sudden frequency error. In the logic bench a forced ring
-jump lost lock after 519 and 524 cycles, and lock was regained after 15.24
-and 8.03 µs (scenarios loss_relock and loss_persistent, run A).
+sequence from WAIT. Note that locked stays asserted for up to 2048 cycles
+(8.19 µs) after a sudden frequency error. In the logic bench (rtl bench, run
+A) a ring scaled by 3.0 in lock at T = 576 lost lock after 2052 cycles at
+coarse code 56, and lock was regained 9.32 µs after the jump with one loss
+counted (scenario loss_relock). Rings scaled by 1.06 and 0.94 were walked
+from coarse code 56 to 51 and to 62 with no unlocked cycle and no loss
+(scenarios walk_slower and walk_faster).
 
 7.5 Calibration Failure
 -----------------------
@@ -861,7 +865,7 @@ first failure repeats the calibration, and in the repeat a target outside
 the fine span fails only at code 0 or 255. Only when the repeated
 calibration fails again is cal_fail asserted, and the loop is then left
 open at the last code. A TARGET or PRESET write starts again from CAL_FAIL. In the logic bench
-a model ring whose range misses the target ended in cal_fail at 32.27 µs
+a model ring whose range misses the target ended in cal_fail at 10.94 µs
 after two searches, at code 0 for a ring too fast and at code 255 for a
 ring too slow (scenarios cal_fail_range and cal_fail_scale, run A).
 
@@ -874,14 +878,16 @@ typical (0.70 V, 25 °C), slow (0.665 V, 105 °C, capacitors +10%) and fast
 unit of the row's limit, and the margin is the figure minus the limit,
 signed so that a positive margin lies inside the limit. The doubled-wire
 column gives the worst figure of the three corners with every local wire
-at 0.30 fF (Margins, section 1). The source is the schematic (kit devices,
+at 0.30 fF from the wire study (Margins, section 1), which was made on the
+design before the ring-cycle count and was not rerun, so the rows added with
+that count read "not run" there. The source is the schematic (kit devices,
 ideal capacitors scaled by cap_scale, wire on every local net), the model
 fitted at the corner to block measurements of the schematic in the same
 bench run, Icarus for the logic benches, or the OpenROAD flow. Rows marked
 "typical only" are stated at the typical corner alone. The flow rows come
 from one run of the flow, which times the logic at the slow and fast corners
 of the kit's libraries, and are listed in the typical column. Every figure
-is of run A except the flow rows, which come from the flow run.
+of the tt, ss and ff columns is of run A.
 
 .. list-table::
    :header-rows: 1
@@ -921,34 +927,34 @@ is of run A except the flow rows, which come from the flow run.
      - schematic, ring
    * - lock_frequency_error, worst of eight targets
      - ≤ 0.1%
-     - 0.002866
-     - 0.002870
-     - 0.002192
-     - +0.09713, +0.09713, +0.09781
+     - 0.000631
+     - 0.000868
+     - 0.000890
+     - +0.09937, +0.09913, +0.09911
      - 3.189 (tt), missed
      - model, model
    * - lock_time, cold start, worst of eight targets
      - ≤ 25 µs
-     - 16.88
-     - 16.88
-     - 16.88
-     - +8.12, +8.12, +8.12
+     - 6.212
+     - 6.212
+     - 6.212
+     - +18.79, +18.79, +18.79
      - 76.84 (tt), missed
      - model, model
    * - bandwidth_low, lowest of eight targets
      - ≥ 0.5 MHz
-     - 0.6952
-     - 0.7155
-     - 0.4969, missed (pending)
-     - +0.1952, +0.2155, −0.003122
+     - 0.8960
+     - 0.9342
+     - 0.7784
+     - +0.3960, +0.4342, +0.2784
      - not run
      - model, model
    * - bandwidth_high, highest of eight targets
      - ≤ 2 MHz
-     - 1.195
-     - 1.264
-     - 1.274
-     - +0.8051, +0.7363, +0.7262
+     - 1.067
+     - 1.069
+     - 1.056
+     - +0.9334, +0.9312, +0.9440
      - not run
      - model, model
    * - transistor_lock_typical, hold-window cycles unlocked
@@ -985,26 +991,26 @@ is of run A except the flow rows, which come from the flow run.
      - schematic, loop run 2 (in_lock)
    * - model_agreement, ring phase after a phase step
      - ≤ 20%
-     - 14.84
-     - 7.061
-     - 10.83
-     - +5.162, +12.94, +9.170
+     - 7.960
+     - 1.889
+     - 13.61
+     - +12.04, +18.11, +6.395
      - 19.3 (ff)
      - schematic against model, loop run 2 and step_model
    * - droop_stretch, leaf period, 35 mV droop with 1 ns fall
      - ≥ 3%
-     - 9.720
+     - 9.721
      - 10.24
-     - 8.451
-     - +6.720, +7.238, +5.451
+     - 8.450
+     - +6.721, +7.238, +5.450
      - 8.462 (ff)
      - schematic, droop
    * - droop_stretch_goal (stretch)
      - ≥ 4%
-     - 9.720
+     - 9.721
      - 10.24
-     - 8.451
-     - +5.720, +6.238, +4.451
+     - 8.450
+     - +5.721, +6.238, +4.450
      - 8.462 (ff)
      - schematic, droop
    * - duty_low, lowest leaf of 16 seeds
@@ -1012,39 +1018,39 @@ is of run A except the flow rows, which come from the flow run.
      - 48.99
      - 48.26
      - 49.34
-     - +1.992, +1.263, +2.340
+     - +1.991, +1.261, +2.340
      - 48.34 (ss)
      - schematic, spine
    * - duty_high, highest leaf of 16 seeds
      - ≤ 53%
      - 51.60
-     - 51.54
+     - 51.53
      - 51.51
-     - +1.402, +1.463, +1.494
+     - +1.403, +1.466, +1.490
      - 51.83 (ss)
      - schematic, spine
    * - period_jitter at 3.0 GHz, estimate
      - ≤ 1.2 ps
-     - 0.5898
+     - 0.3973
      - typical only
      - typical only
-     - +0.6102
+     - +0.8027
      - 0.5835 (tt)
      - schematic and model, jitter
    * - accumulated_jitter, 8 cycles, estimate (stretch)
      - ≤ 2.5 ps
-     - 3.799, missed
+     - 1.503
      - typical only
      - typical only
-     - −1.299
+     - +0.9966
      - 3.716 (tt), missed
      - schematic and model, jitter
    * - power at 3.0 GHz
      - ≤ 3.0 mW
-     - 0.6861
+     - 0.6896
      - typical only
      - typical only
-     - +2.314
+     - +2.310
      - 0.6914 (tt)
      - schematic, power
    * - logic_bench_failures
@@ -1057,10 +1063,10 @@ is of run A except the flow rows, which come from the flow run.
      - Icarus, rtl
    * - logic_bench_scenarios
      - ≥ 6 scenarios
-     - 17
+     - 19
      - typical only
      - typical only
-     - +11
+     - +13
      - not run
      - Icarus, rtl
    * - reset_unknown_outputs
@@ -1078,23 +1084,23 @@ is of run A except the flow rows, which come from the flow run.
      - one run
      - 0
      - does not apply
-     - OpenROAD, flow run
+     - OpenROAD, flow
    * - flow_setup_slack, worst of slow and fast, 5% derate
      - ≥ 0 ns
-     - 0.562
+     - 0.551
      - one run
      - one run
-     - +0.562
+     - +0.551
      - does not apply
-     - OpenROAD, flow run
+     - OpenROAD, flow
    * - flow_hold_slack, worst of slow and fast, 5% derate
      - ≥ 0 ns
-     - 0.0178
+     - 0.0182
      - one run
      - one run
-     - +0.0178
+     - +0.0182
      - does not apply
-     - OpenROAD, flow run
+     - OpenROAD, flow
    * - flow_derate, early and late
      - ≥ 5%
      - 5
@@ -1102,81 +1108,192 @@ is of run A except the flow rows, which come from the flow run.
      - one run
      - 0
      - does not apply
-     - OpenROAD, flow run
+     - OpenROAD, flow
    * - flow_coarse_skew (project), coarse code outputs, worst of slow and fast
      - ≤ 170 ps
-     - 125.1
+     - 120.4
      - one run
      - one run
-     - +44.9
+     - +49.6
      - does not apply
-     - OpenROAD, flow run
-   * - counter_top_frequency (project), Gray steps in error at the ring's top
-     - ≤ 0 edges
-     - 0 of 37
-     - 0 of 24
-     - 0 of 54
+     - OpenROAD, flow
+   * - counter_top_frequency (project), samples in error at the ring's top, four power-up states
+     - ≤ 0 samples
+     - 0
+     - 0
+     - 0
      - 0, 0, 0
-     - 0 (tt)
+     - 0 (tt), prescaled count
+     - schematic, counter
+   * - counter_coverage (project), ring edges checked
+     - ≥ 64 edges
+     - 95
+     - 94
+     - 95
+     - +31, +30, +31
+     - not run
+     - schematic, counter
+   * - counter_phase_coverage (project), quarter ring periods with no sample
+     - ≤ 0 bins
+     - 0
+     - 0
+     - 0
+     - 0, 0, 0
+     - not run
+     - schematic, counter
+   * - count_margin (project), counter change after the sampling window
+     - ≥ 10 ps
+     - 29.08
+     - 40.77
+     - 17.84
+     - +19.08, +30.77, +7.837
+     - not run
      - schematic, counter
    * - carry_period (project), shortest leaf period across a carry
      - ≥ −0.5%
-     - −0.04822
-     - −0.09194
-     - −0.07568
-     - +0.4518, +0.4081, +0.4243
+     - −0.04755
+     - −0.09252
+     - −0.07639
+     - +0.4524, +0.4075, +0.4236
      - −0.1151 (ff)
      - schematic, carry
    * - leaf_duty_systematic_low (project), no mismatch
      - ≥ 49%
-     - 50.17
+     - 50.16
      - 49.63
      - 50.37
-     - +1.165, +0.6305, +1.368
+     - +1.165, +0.6280, +1.368
      - 49.85 (ss)
      - schematic, droop
    * - leaf_duty_systematic_high (project), no mismatch
      - ≤ 51%
-     - 50.17
+     - 50.16
      - 49.63
      - 50.37
-     - +0.8349, +1.370, +0.6323
+     - +0.8354, +1.372, +0.6317
      - 50.48 (ff)
      - schematic, droop
    * - droop_overshoot (project), leaf frequency above target after a droop
      - ≤ 1%
-     - 0.8933
-     - 0.8481
-     - 0.7189
-     - +0.1067, +0.1519, +0.2811
+     - 0.8496
+     - 0.8665
+     - 0.8036
+     - +0.1504, +0.1335, +0.1964
      - 0.8674 (ss)
      - model, model
    * - droop_losses (project), losses and carries after a droop
      - ≤ 0 events
      - 0
      - 0
-     - 0
-     - 0, 0, 0
+     - 1, missed (pending)
+     - 0, 0, −1
      - 0 (tt)
      - model, model
    * - retarget_overshoot (project), above the higher target
      - ≤ 1%
      - 0.5197
-     - −0.03606
-     - 0.2170
-     - +0.4803, +1.036, +0.7830
+     - 0.3175
+     - 0.05083
+     - +0.4803, +0.6825, +0.9492
      - 0.2723 (ss)
      - model, model
+   * - supply_step_unlocked_cycles (project), ±10 mV steps in lock
+     - ≤ 0 cycles
+     - 0
+     - 0
+     - 0
+     - 0, 0, 0
+     - not run
+     - model, model
+   * - supply_step_relock (project), ±35 mV steps in lock, 0 when lock held
+     - ≤ 10 µs
+     - 0
+     - 0
+     - 0
+     - +10, +10, +10
+     - not run
+     - model, model
+   * - supply_step_overshoot (project), above target after those steps
+     - ≤ 1%
+     - 0.7293
+     - 1.194, missed (pending)
+     - 0.8702
+     - +0.2707, −0.1945, +0.1298
+     - not run
+     - model, model
+   * - lock_time_goal (project), cold start at every target
+     - ≤ 10 µs
+     - 6.212
+     - 6.212
+     - 6.212
+     - +3.788, +3.788, +3.788
+     - not run
+     - model, model
+   * - bandwidth_low_goal (project)
+     - ≥ 0.6 MHz
+     - 0.8960
+     - 0.9342
+     - 0.7784
+     - +0.2960, +0.3342, +0.1784
+     - not run
+     - model, model
+   * - bandwidth_high_goal (project)
+     - ≤ 1.6 MHz
+     - 1.067
+     - 1.069
+     - 1.056
+     - +0.5334, +0.5312, +0.5440
+     - not run
+     - model, model
+   * - bandwidth_split (project), halves of the staggered runs
+     - ≤ 10%
+     - 2.362
+     - 2.212
+     - 12.06, missed (pending)
+     - +7.638, +7.788, −2.062
+     - not run
+     - model, model
+   * - lock_fine_code_error (project), model against transistor ring at 3 GHz
+     - ≤ 2 codes
+     - 3.951, missed (pending)
+     - 2.296, missed (pending)
+     - 2.637, missed (pending)
+     - −1.951, −0.2960, −0.6372
+     - not run
+     - schematic against model, loop
+   * - step_agreement_goal (project), ring phase after a phase step
+     - ≤ 10%
+     - 7.960
+     - 1.889
+     - 13.61, missed (pending)
+     - +2.040, +8.111, −3.605
+     - not run
+     - schematic against model, loop
+   * - droop_trim_lock (project), cold start with a 35 mV droop in the trim
+     - ≤ 25 µs
+     - 8.068
+     - typical only
+     - typical only
+     - +16.93
+     - not run
+     - model, rtl
 
-Two rows miss at the design's own wire estimate. The loop bandwidth at the
-fast corner and T = 384 reads 0.4969 MHz against at least 0.5 MHz. It stands
-in signoff/pending with three recorded attempts and its cause, the count
-detector's resolution near 1.5 GHz at the fast corner (Design Failures, note
-20). The 8-cycle accumulated jitter, a stretch row, reads 3.80 ps against
-2.5 ps, and 3.72 ps of it is the loop's own fine-code motion (section 10.3,
-Design Failures, note 22).
+Five rows miss at the design's own wire estimate, all of them project rows,
+and each stands in signoff/pending with its figure. droop_losses reads one
+carry at ff and T = 384 after the droops held 250 cycles from a lock at fine
+code 3 (Design Failures, note 34). supply_step_overshoot reads 1.194% at ss
+after a −35 mV step at T = 768, because a carry in the walk at fine code 3
+moves the integrator by SPAN, fewer fine codes than that coarse step holds
+(notes 32 and 33). bandwidth_split reads 12.1% at ff and T = 384, with both
+halves above 0.6 MHz. lock_fine_code_error misses at every corner and
+step_agreement_goal at ff, and both wait on the fit of offset and fine gain
+on the transistor ring at the model's lock code (design review R18). The
+lowest bandwidth, 0.7784 MHz at ff and T = 384, meets bandwidth_low, which
+the prescaled count missed at 0.4969 MHz, and the 8-cycle accumulated
+jitter, a stretch row, is met at 1.503 ps.
 
-With every local wire doubled three binding rows miss, fine_span,
+With every local wire doubled (wire study, before the ring-cycle count)
+three binding rows miss, fine_span,
 lock_frequency_error and lock_time. They share one cause. The small coarse
 cells lose much of their step to the bottom-plate wire, the steps at the
 major carries grow to several LSB, and targets beside those carries can no
@@ -1203,21 +1320,21 @@ The figures that the benches print beside the rows are listed below (run A).
      - 3.435 GHz
      - 3.430 GHz
    * - Model fit, largest error at 10 held-out ring settings
-     - 0.3855%
-     - 0.4248%
-     - 0.4679%
+     - 0.3858%
+     - 0.4247%
+     - 0.4682%
    * - Ring frequency at the counter bench's top code
-     - 5.280 GHz
-     - 3.535 GHz
-     - 7.576 GHz
+     - 5.284 GHz
+     - 3.541 GHz
+     - 7.579 GHz
    * - Model lock codes at 3.0 GHz, coarse and fine (loop bench)
      - 31, 15
      - 5, 25
-     - 71, 10
+     - 71, 11
    * - Fine code at which the transistor ring meets 3.0 GHz on those codes
      - 18.95
      - 27.30
-     - 13.63
+     - 13.64
    * - Carries before lock, start two coarse codes away (model)
      - 2
      - 1
@@ -1232,18 +1349,15 @@ lock on the model's codes with a phase step of four prescaled cycles. Its
 ring phase over the next 32 cycles is compared with the model's on the same
 step (model_agreement).
 
-Four points lie close to their limits. The step agreement at typical reads
-14.84% against 20%, because after the step the transistor loop gains ring
-phase about 19% faster than the model (0.238 against 0.199 ring cycles a
-reference cycle, loop bench step_response.txt, run A), and the cause has not
-been found. The model's droop runs at ff and T = 384 start from coarse code
-189 and fine code 19 (run A), and a fit moved by under 0.05% once put the
-lock near the bottom of the fine bank, from which a 4% droop carried once
-(Design Failures, note 26), so droop_losses has no margin in the design. The
-logic bench's repeated calibration after a droop inside the trim window
-locks at 24.11 µs against 25 µs (scenario droop_in_trim, run A). With the
-wires doubled, the top frequency at ss falls to 3.084 GHz, so 3.0 GHz is
-then reached only at coarse code 0 (Margins, section 1).
+Some points lie close to their limits. The count margin at ff reads
+17.84 ps against 10 ps. The droop overshoot at ss reads 0.8665% against 1%.
+The model agreement at ff reads 13.61% against 20%, and after the step the
+transistor ring gained −3.76 ring cycles of phase against the model's −4.27
+there (loop bench, run A). The model locks 2.3 to 4.0 fine codes away from
+the transistor ring at every corner, which is the lock_fine_code_error row.
+With the wires doubled in the wire study, the top frequency at ss fell to
+3.084 GHz, so 3.0 GHz was then reached only at coarse code 0 (Margins,
+section 1).
 
 9. Logic Implementation
 =======================
@@ -1259,7 +1373,7 @@ report time both the slow and the fast library corners. Hold is repaired
 with 20 ps of extra margin, so that a path repaired to zero in the flow's
 estimate keeps margin after detailed routing. The floorplan has a core
 utilisation of 30%, aspect ratio 1 and placement density 0.50. The logic
-maps to about 9,900 cells (1,130 µm²) after synthesis, most of them below
+maps to about 9,900 cells (1,143 µm², run A) after synthesis, most of them below
 0.2 µm², and detailed routing takes most of the flow's CPU time.
 
 The flow bench (bench/flow.py) first runs the flow to the floorplan and
@@ -1286,7 +1400,7 @@ block and sync2. The interface delays and their reasons are listed below.
    * - Ports
      - Delay (ps)
      - Reason
-   * - count_gray[2:0], input
+   * - count_gray[7:0], input
      - max 80, min 12
      - The count leaves the second flop of sync2 on the rising edge of
        clk_ref. Its clock-to-output is 25, 36 and 19 ps at the typical,
@@ -1322,7 +1436,7 @@ skew, so the corner report measures it as the latest late arrival less the
 earliest early arrival over the eight coarse outputs, and the project row
 flow_coarse_skew holds it to 170 ps.
 
-The figures of the flow run are listed below.
+The figures of the flow bench in run A are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -1334,19 +1448,19 @@ The figures of the flow run are listed below.
      - Worst
      - Limit
    * - Setup slack (ns)
-     - 0.562
-     - 0.784
-     - 0.562
+     - 0.551
+     - 0.774
+     - 0.551
      - ≥ 0
    * - Hold slack (ns)
      - 0.0643
-     - 0.0178
-     - 0.0178
+     - 0.0182
+     - 0.0182
      - ≥ 0
    * - Coarse code skew (ps)
-     - 125.1
-     - 51.5
-     - 125.1
+     - 120.4
+     - 52.9
+     - 120.4
      - ≤ 170 (project)
    * - Router violations
      -
@@ -1361,12 +1475,12 @@ The figures of the flow run are listed below.
    * - Design area, routed
      -
      -
-     - 1207 µm² (32% of the core)
+     - 1233 µm² (32% of the core)
      -
-   * - CPU time of the flow bench
+   * - CPU time of the flow bench (s)
      -
      -
-     - 1882
+     - 1974
      -
 
 10. Ring Figure of Merit, Power and Jitter
@@ -1391,8 +1505,8 @@ at tt_0p70v_25c, coarse code 31, run A).
 Figure                                          Value
 ==============================================  ==================
 Leaf frequency f0                               3.0097 GHz
-L(f) at 100 kHz                                 −57.77 dBc/Hz
-L(f) at 1 MHz                                   −84.98 dBc/Hz
+L(f) at 100 kHz                                 −57.75 dBc/Hz
+L(f) at 1 MHz                                   −84.97 dBc/Hz
 L(f) at 10 MHz                                  −107.4 dBc/Hz
 Ring power P_ring                               0.1110 mW
 FoM at 1 MHz                                    −164.1 dB
@@ -1416,26 +1530,26 @@ run A).
      - Share
    * - Ring with banks and tap buffer
      - 0.1110
-     - 16.2%
+     - 16.1%
    * - Spine and leaf drivers, with the 16 leaf loads
      - 0.5685
-     - 82.9%
-   * - Prescaler and Gray counter
-     - 0.005656
-     - 0.82%
+     - 82.4%
+   * - Prescaler, counter A and shadow register B
+     - 0.008182
+     - 1.19%
    * - Synchroniser and reference receiver
-     - 0.000884
-     - 0.13%
+     - 0.001953
+     - 0.28%
    * - Bank drivers and fine-unit inverters
      - 0.0000037
      - 0.00%
    * - Total
-     - 0.6861
+     - 0.6896
      - 100%
 
 The leaf loads alone account for 0.4716 mW of the spine's figure (320 fF at
 0.7 V and 3.0074 GHz, C·V²·f). The supply power of the two reference cycles
-was 0.6862 and 0.6859 mW.
+was 0.6898 and 0.6895 mW.
 
 10.3 Jitter Budget
 ------------------
@@ -1461,66 +1575,69 @@ listed below in ps rms (jitter bench at tt_0p70v_25c, run A).
      - 8-cycle, flicker
      - 8-cycle
    * - Ring stages
-     - 0.2464
+     - 0.2465
      - 0.0170
-     - 0.2469
-     - 0.6994
-     - 0.1158
-     - 0.7089
+     - 0.2471
+     - 0.7001
+     - 0.1160
+     - 0.7097
    * - Tap buffer
      - 0.1804
      - 0.0020
-     - 0.1804
+     - 0.1805
      - 0.1804
      - 0.0030
-     - 0.1804
+     - 0.1805
    * - Spine
-     - 0.1719
+     - 0.1717
      - 0.0030
-     - 0.1719
-     - 0.1719
+     - 0.1718
+     - 0.1717
      - 0.0045
-     - 0.1720
+     - 0.1718
    * - Leaf drivers
-     - 0.0357
+     - 0.0356
      - 0.0006
-     - 0.0357
-     - 0.0357
+     - 0.0356
+     - 0.0356
      - 0.0010
-     - 0.0357
+     - 0.0356
    * - Random, total
-     - 0.3522
-     - 0.0173
-     - 0.3526
-     - 0.7433
-     - 0.1160
-     - 0.7523
+     - 0.3523
+     - 0.0174
+     - 0.3527
+     - 0.7440
+     - 0.1162
+     - 0.7530
    * - Loop fine-code motion (model, deterministic)
      -
      -
-     - 0.4724
+     - 0.1819
      -
      -
-     - 3.722
+     - 1.298
    * - Prescaler pattern (noiseless run, deterministic)
      -
      -
-     - 0.0187
+     - 0.0190
      -
      -
      - 0.0883
    * - Total
      -
      -
-     - 0.5898
+     - 0.3973
      -
      -
-     - 3.799
+     - 1.503
 
-The loop's fine-code motion dominates both totals. The code changes at most
-once a reference cycle, so the twelve ring periods of one reference cycle
-carry the same offset and eight of them add up in the accumulated figure
-(Design Failures, note 22).
+The loop's fine-code motion, 1.298 ps of the 1.503 ps, dominates the
+accumulated figure, and the random part dominates the period figure. The
+code changes at most once a reference cycle, so the twelve ring periods of
+one reference cycle carry the same offset and eight of them add up in the
+accumulated figure (Design Failures, note 22). The loop's line comes from
+the model locked at T = 768 (codes 31 and 15), 5948 reference cycles after
+lock, with an rms period deviation of 0.182 ps.
 
 11. Verification
 ================
@@ -1546,66 +1663,72 @@ run A.
      - all
      - Ring loaded by the prescaler and spine inputs, all 256 coarse codes
        at fine 0 and 31
-     - 446, 704, 305
+     - 533, 797, 354
    * - counter
      - all
-     - Ring at its top code driving prescaler and Gray counter
-     - 44, 41, 45
+     - Ring at its top code driving the Johnson prescaler, counter A,
+       shadow register B and the synchroniser from four power-up states,
+       and a setup sweep of sync2 for the count margin
+     - 109, 133, 107
    * - droop
      - all
      - Ring, spine, leaves and prescaler at 3.0 GHz, duty before the droop,
        then a 35 mV droop with a 1 ns fall
-     - 27, 25, 28
+     - 29, 32, 31
    * - carry
      - all
      - Coarse carries 31 to 32, 63 to 64 and 127 to 128 and back through
        bankdrv
-     - 74, 68, 83
+     - 93, 83, 82
    * - model
      - all
      - Block measurements and fit, then the model with the logic at eight
-       targets, droops and target changes
-     - 182, 194, 184
+       targets, droops, supply steps and target changes
+     - 206, 222, 218
    * - loop
      - all
      - Model settling runs and the whole transistor deck in lock with a
        phase step
-     - 641, 632, 1272 (758 at ff from commit 31cf588, which starts that
-       corner at the 2.97 ps step of its retry)
+     - 1012, 965, 1096 (ff at a 2.97 ps step, Design Failures, note 35)
    * - spine
      - all
      - Ring, spine and 16 leaves over 16 mismatch seeds
-     - 81, 79, 91
+     - 88, 88, 101
    * - jitter
      - typical
      - Charge kicks, .noise and the budget by source
-     - 352
+     - 416
    * - power
      - typical
      - Every transistor block at 3.0 GHz in lock
-     - 56
+     - 85
    * - rtl
      - none
-     - Self-checking logic bench (tb/logic_tb.sv) around the model, 17
+     - Self-checking logic bench (tb/logic_tb.sv) around the model, 19
        scenarios
-     - 9.8
+     - 9.5
    * - reset
      - none
      - Icarus reset test (tb/reset_tb.sv)
-     - 0.04
+     - 0.05
    * - flow
      - none
      - Stock OpenROAD flow of the logic, slow and fast library corners
-     - 1882 (flow run)
+     - 1974
+
+The benches of run A took 8867 CPU-s and its faults check 1065 CPU-s, 9932
+CPU-s or 166 CPU-minutes in all, over the 150 CPU-minutes within which the
+whole sign-off run must stay.
 
 The transistor loop was also run whole at typical from preset codes through
 lock and a 100-cycle hold window (make loop-whole of commit d8ae461, README,
 section 2). It started from the model's lock code 31 with fine code 21 and
 half a prescaled cycle of phase error, locked at reference cycle 73 and held
 the window with no unlocked cycle, no count error, no wrong sign and no code
-error, in 3167 s of CPU. The prescaler and the ring and spine stages have
-changed since that run (Design Failures, notes 19 and 21), and the loop
-bench's two-run form of section 8 covers the present schematic.
+error, in 3167 s of CPU. The prescaler, the count path and the ring and
+spine stages have changed since that run (Design Failures, notes 19 and 21,
+and the ring-cycle count of design review R14), it was not rerun, and the
+loop bench's two-run form of section 8 covers the present schematic.
 
 11.1 Crossings
 --------------
@@ -1619,13 +1742,16 @@ stopped at slow process and 0 °C, where the ring runs at 0.87 GHz at code
 127 and the fixed windows held too few leaf periods, and it now stretches
 its windows in that case (Design Failures, note 24). The lowest bandwidth at
 a crossing was 0.6102 MHz and the highest search trial 4.87 GHz. The ring,
-loop, jitter and power benches were not run at the crossings.
+loop, jitter and power benches were not run at the crossings. These runs
+were made on the design before the ring-cycle count and were not rerun on
+commit fb94fe7.
 
 11.2 Wires Doubled
 ------------------
 
 Every bench was run again at every corner with the wire estimate doubled to
-0.30 fF, in place of a layout (Margins, section 1). Every row held with
+0.30 fF, in place of a layout (Margins, section 1), on the design before the
+ring-cycle count. The study was not rerun on commit fb94fe7. Every row held with
 little change except the three that share the coarse bank's loss of weight,
 fine_span, lock_frequency_error and lock_time, which stand in
 signoff/pending as bank_wires_doubled (section 8). The model agreement rose
@@ -1636,9 +1762,8 @@ to 19.3% at ff against 20%, and the top frequency at ss fell to 3.084 GHz.
 
 Four faults, each a slip that a designer could make, are kept as patches
 that are applied to a copy of the project, and each must turn a met row into
-a miss. They are listed below with the figures of the faults check of the
-whole sign-off run of commit 8da54cc, which passed all four (the same as
-their single-bench runs, where those were made).
+a miss. They are listed below with the figures of the faults check of run
+A, which passed all four in 429 s of wall time and 1065 CPU-s.
 
 .. list-table::
    :header-rows: 1
@@ -1654,36 +1779,37 @@ their single-bench runs, where those were made).
      - model bench, retarget_overshoot
      - 2.10% at tt, 0.32% at ss and 1.04% at ff, against at most 1%
    * - fault_prescaler_node
-     - div4 is taken from the first toggle stage instead of the second
-       (tests/faults/prescaler_node.patch).
+     - The div4 chain of the Johnson prescaler is driven from ja, the
+       inverted j0, instead of jb, the inverted j1, so counter A steps and
+       register B loads a ring cycle early while the decode still reads
+       them (tests/faults/prescaler_node.patch).
      - counter bench, counter_top_frequency
-     - 75, 50 and 109 count errors at tt, ss and ff, against 0
+     - 35, 34 and 36 count errors at tt, ss and ff, against 0, with
+       count_margin at −160, −242 and −113 ps
    * - fault_proportional_sign
      - The proportional term is subtracted from the integrator output
        (tests/faults/proportional_sign.patch).
      - logic bench, logic_bench_failures
-     - 23 failed checks, against 0
+     - 13 failed checks, against 0
    * - fault_flow_derate
      - The flow script copies the SDC without the 5% derate
        (tests/faults/flow_derate.patch).
      - flow bench, flow_derate
      - 0% measured on the floorplan, against at least 5%, and the block is
-       not placed or routed (77 CPU-s)
+       not placed or routed (80 CPU-s)
 
 With the coarse MSB fault the fit still holds, with a largest error of 2.4%
-at tt and 2.3% at ff at the held-out settings, and the retarget walk, which
+at tt, 2.6% at ss and 2.3% at ff at the held-out settings (run A), and the retarget walk, which
 predicts each coarse step from the fitted weights, overshoots the higher
 target. The same slip on all five cells stops the fit on a non-positive MSB
-weight (−4.29 ps at tt and −4.15 ps at ff), which stops the bench rather
-than missing a row, so the planted fault is the single cell on node 0.
-Taking div4 from the internal node of the second stage instead gives an
-inverted copy of its output and a correct count, so that slip would be no
-fault of the counter.
+weight (−4.29 ps at tt and −4.15 ps at ff, runs of commit af65ba0 before
+the ring-cycle count, not rerun), which stops the bench rather than missing
+a row, so the planted fault is the single cell on node 0.
 
 12. Design Review and Design Failures
 =====================================
 
-The plan was reviewed three times before and during design, and the
+The plan was reviewed four times before and during design, and the
 findings are kept in Design Review of the Adaptive Ring Clock
 (doc/design_review.rst). Each finding is summarised below with the section
 of this datasheet that shows its fix.
@@ -1770,8 +1896,37 @@ of this datasheet that shows its fix.
      - 7.2
    * - R13
      - Sub-counts of 111 and 112 cycles repeat the trim for ever.
-     - Eight equal sub-counts of 112 cycles
+     - Eight equal sub-counts of 112 cycles, now sub-counts of 28 cycles on
+       the ring-cycle count
      - 7.1
+   * - R14
+     - Two free-running counters start with one of eight offsets, and a
+       sample from the wrong one is four ring cycles off
+     - Johnson prescaler, shadow register B, eight-bit synchroniser, the
+       logic reading the counter that moved at least two ring cycles
+       before the sample
+     - 6.3, 8
+   * - R15
+     - A persistent supply step keeps p at its bound until a loss
+     - Hold of 384 cycles, then the held integrator walks two fine codes
+       every 8 cycles, loss after 2048 cycles, coarse code back on a loss
+     - 6.4, 7.4, 8
+   * - R16
+     - With staggered codes a droop's recovery carries again from a fine
+       code beside its rail
+     - No carry for 2 µs after a short pin; the carry to the middle half
+       of the bank comes with the next issue (droop_losses pending)
+     - 6.4, 8
+   * - R17
+     - The second loop's devices and CPU time on a run near its budget
+     - Shadow register instead of a second counter, shorter tone window,
+       ff loop run at 2.97 ps; run A still took 166 CPU-minutes
+     - 11
+   * - R18
+     - The model locks up to four fine codes from the transistor ring
+     - Rows lock_fine_code_error and step_agreement_goal; the fit at the
+       lock code is not built yet (pending)
+     - 8
 
 The design failures met so far are kept in Design Failures and Their Fixes,
 each with its cause and fix. They are summarised below.
@@ -1862,7 +2017,8 @@ each with its cause and fix. They are summarised below.
      - 8
    * - 20
      - Bandwidth scatter at the lattice targets, 0.4969 MHz at ff
-     - Three attempts recorded, no design fix yet (pending)
+     - Ring-cycle count and staggered runs, 0.7784 MHz at ff in run A;
+       the halves' split of 12.1% is pending as bandwidth_split
      - 6.2, 8
    * - 21
      - Alternate leaf periods from the prescaler's load on osc
@@ -1870,7 +2026,7 @@ each with its cause and fix. They are summarised below.
      - 10.3
    * - 22
      - Accumulated jitter from the loop's fine-code motion
-     - None yet, stretch row missed
+     - Ring-cycle count, 1.503 ps against 2.5 ps in run A
      - 8, 10.3
    * - 23
      - Charge-kick runs need 200 steps a period
@@ -1902,6 +2058,34 @@ each with its cause and fix. They are summarised below.
      - Flow CPU too large to run twice
      - Derate measured on the floorplan before placement and routing
      - 9
+   * - 30
+     - Retarget trials too short for the testbench ring
+     - Trials of 64 cycles
+     - 7.2
+   * - 31
+     - Last search trial that left the target near a fine rail
+     - Code kept only within one ring edge over 300 cycles, cold start
+       6.21 µs
+     - 7.1
+   * - 32
+     - Coarse walk that overshot the supply step
+     - Held integrator walks two fine codes every 8 cycles
+     - 6.4, 8
+   * - 33
+     - Supply walk too slow for a 35 mV step
+     - Two codes a step, carry at the rail with no wait, coarse code back
+       on a loss (supply_step_overshoot still pending at ss)
+     - 6.4, 7.4, 8
+   * - 34
+     - Carry after a droop from fine code 3
+     - No carry for 2 µs after a short pin (droop_losses still pending at
+       ff)
+     - 6.4, 8
+   * - 35
+     - Fast-corner loop stall, two causes
+     - d_cosim delay of 10 ps; ff loop run at 2.97 ps, the second cause
+       not found
+     - 11
 
 13. Plots
 =========
@@ -1924,9 +2108,10 @@ the run that made it.
 
    Figure 2. Cold start of the model at 3.0 GHz and typical (T = 768,
    model/params_typical.txt), showing the band search, the fine-0 and
-   fine-31 settings of the trim and lock at 16.9 µs. Made by
-   ``make cold-start-plot`` (bench/plot_lock.py), plot committed with
-   023a7f0. The loop logic has not changed since.
+   fine-31 settings of the trim and lock at 6.2 µs. Made by
+   ``make cold-start-plot`` (bench/plot_lock.py) with the logic and the
+   model/params_typical.txt of commit fb94fe7; the model bench of run A
+   locks from cold in 6.212 µs at every target.
 
 .. figure:: lock_transient.png
    :width: 90%
@@ -1946,4 +2131,4 @@ the run that made it.
    the phase_noise.txt of a jitter bench run, plot committed with 2b6f891,
    before the prescaler change of Design Failures, note 21. ``make
    noise-plot`` makes it again from a new jitter bench run. Run A gives
-   −84.98 dBc/Hz at 1 MHz.
+   −84.97 dBc/Hz at 1 MHz.

@@ -35,49 +35,62 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-All figures below come from run A, the whole `signoff run signoff/clockgen.toml` of commit 256da1f on an eight-core host (one run per bench and corner, 1487 s of wall time), whose values equal line for line those of the `.ci/run` of commit a260dc5, except the column of doubled wires, which comes from the wire study of doc/margins.rst (every bench at every corner with wire_ff = 0.30 fF, runs of commits 72b59dc and a260dc5, worst corner given), and the flow rows, which come from the flow bench run on its own (`signoff sim signoff/clockgen.toml flow` on commit e49b057). The source of each row is named: the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made in the same bench run, or the stock OpenROAD flow. doc/datasheet.rst gives the same results with the margin of each row.
+All figures below come from run A, the whole `signoff run` of commit fb94fe7 (`signoff run signoff/clockgen.toml` in a clean clone on an eight-core host, one run per bench and corner, 40 of 45 spec items met in 2456 s of wall time, the four faults caught), except the column of doubled wires. The column of doubled wires comes from the wire study of doc/margins.rst (every bench at every corner with wire_ff = 0.30 fF, runs of commits 72b59dc and a260dc5, worst corner given), which was made on the design before the ring-cycle count and was not rerun on commit fb94fe7. The source of each row is named: the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made in the same bench run, or the stock OpenROAD flow. doc/datasheet.rst gives the same results with the margin of each row.
 
-The results are listed below, one row for each limit, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners, with the worst figure of the three corners when every local wire is doubled beside them. The rows that miss with doubled wires share one cause, the coarse cells' loss of weight to the bottom-plate wire (doc/failures.rst note 25), and stand in signoff/pending as bank_wires_doubled. The benches at the crossings of the supply, temperature and capacitor ranges met every row (doc/margins.rst section 2).
+The results are listed below, one row for each limit, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners, with the worst figure of the three corners when every local wire is doubled beside them. A row that misses stands in signoff/pending. The rows that miss with doubled wires share one cause, the coarse cells' loss of weight to the bottom-plate wire (doc/failures.rst note 25), and stand in signoff/pending as bank_wires_doubled. The benches at the crossings of the supply, temperature and capacitor ranges met every row on the design before the ring-cycle count (doc/margins.rst section 2) and were not rerun.
 
 | Row | Limit | tt | ss | ff | Wires doubled, worst | Source, run |
 |---|---|---|---|---|---|---|
 | Ring frequency, all switches open | ≥ 3.0 GHz | 5.28 | 3.54 | 7.59 | 3.08 (ss) | schematic, ring bench |
 | Ring frequency, all switches closed | ≤ 1.5 GHz | 0.743 | 0.462 | 1.168 | 1.165 (ff) | schematic, ring bench |
 | Fine span over the adjacent coarse step, worst of 256 codes | ≥ 1.5 steps | 2.12 | 2.12 | 2.16 | 0.45 (ss), missed | schematic, ring bench |
-| Mean frequency error in lock, worst of eight targets | ≤ 0.1% | 0.0029% | 0.0029% | 0.0022% | 3.19% (tt), missed | model, model bench |
-| Cold start to lock, worst of eight targets | ≤ 25 µs | 16.88 µs | 16.88 µs | 16.88 µs | 76.8 µs (tt), missed | model, model bench |
-| Loop bandwidth after trim, lowest of eight targets | ≥ 0.5 MHz | 0.695 | 0.715 | 0.497, missed | not measured | model, model bench |
-| Loop bandwidth after trim, highest of eight targets | ≤ 2 MHz | 1.195 | 1.264 | 1.274 | not measured | model, model bench |
-| Loop bandwidth from the linear equations, lowest and highest | (printed beside) | 0.976 to 0.994 | 0.978 to 0.994 | 0.979 to 0.994 | | model bench, gains set by the trim |
+| Mean frequency error in lock, worst of eight targets | ≤ 0.1% | 0.00063% | 0.00087% | 0.00089% | 3.19% (tt), missed | model, model bench |
+| Cold start to lock, worst of eight targets | ≤ 25 µs | 6.21 µs | 6.21 µs | 6.21 µs | 76.8 µs (tt), missed | model, model bench |
+| Cold start to lock, goal | ≤ 10 µs (project) | 6.21 µs | 6.21 µs | 6.21 µs | not run | model, model bench |
+| Loop bandwidth after trim, lowest of eight targets | ≥ 0.5 MHz | 0.896 | 0.934 | 0.778 | not measured | model, model bench |
+| Loop bandwidth after trim, lowest, goal | ≥ 0.6 MHz (project) | 0.896 | 0.934 | 0.778 | not run | model, model bench |
+| Loop bandwidth after trim, highest of eight targets | ≤ 2 MHz | 1.067 | 1.069 | 1.056 | not measured | model, model bench |
+| Loop bandwidth after trim, highest, goal | ≤ 1.6 MHz (project) | 1.067 | 1.069 | 1.056 | not run | model, model bench |
+| Bandwidth of the two halves of the staggered runs, largest split | ≤ 10% (project) | 2.36% | 2.21% | 12.1% (T = 384), missed | not run | model, model bench |
+| Loop bandwidth from the linear equations, lowest and highest | (printed beside) | 0.976 to 0.994 | 0.984 to 0.994 | 0.979 to 0.994 | | model bench, gains set by the trim |
 | Highest ring frequency of any search trial | (project, < 5 GHz) | 3.76 GHz | 3.44 GHz | 3.43 GHz | 3.48 GHz (tt) | model, model bench |
 | Model fit, largest error at held-out settings | (printed) | 0.39% | 0.42% | 0.47% | 0.47% (ff) | model bench, 10 held-out ring settings |
-| Leaf frequency above target after a 3% or 4% droop in lock | ≤ 1% (project) | 0.89% | 0.85% | 0.72% | 0.87% (ss) | model, model bench |
-| Losses of lock and carries after those droops | 0 (project) | 0 | 0 | 0 | 0 | model, model bench |
-| Leaf frequency above the higher target during target changes | ≤ 1% (project) | +0.52% | −0.04% | +0.22% | +0.27% (ss) | model, model bench |
+| Leaf frequency above target after a 3% or 4% droop in lock | ≤ 1% (project) | 0.85% | 0.87% | 0.80% | 0.87% (ss) | model, model bench |
+| Losses of lock and carries after those droops | 0 (project) | 0 | 0 | 1, missed | 0 | model, model bench |
+| Leaf frequency above the higher target during target changes | ≤ 1% (project) | +0.52% | +0.32% | +0.05% | +0.27% (ss) | model, model bench |
+| Unlocked cycles after ±10 mV supply steps in lock | 0 (project) | 0 | 0 | 0 | not run | model, model bench |
+| Relock after ±35 mV supply steps in lock | ≤ 10 µs (project) | 0 (lock held) | 0 (lock held) | 0 (lock held) | not run | model, model bench |
+| Leaf frequency above target after those supply steps | ≤ 1% (project) | 0.73% | 1.19% (T = 768, −35 mV), missed | 0.87% | not run | model, model bench |
 | Leaf period stretch, 35 mV droop with 1 ns fall | ≥ 3% (goal 4%) | 9.72% | 10.24% | 8.45% | 8.46% (ff) | schematic, droop bench |
-| Leaf duty under mismatch, lowest and highest of 16 leaves × 16 seeds | 47% to 53% | 48.99% to 51.60% | 48.26% to 51.54% | 49.34% to 51.51% | 48.34% to 51.83% (ss) | schematic, spine bench |
-| Period jitter at 3.0 GHz, estimate | ≤ 1.2 ps | 0.590 ps | | | 0.584 ps | schematic and model, jitter bench |
-| 8-cycle accumulated jitter, estimate | ≤ 2.5 ps (stretch) | 3.80 ps, missed | | | 3.72 ps | same run, 3.72 ps of it the loop's fine-code motion |
-| Power at 3.0 GHz | ≤ 3.0 mW | 0.686 mW | | | 0.691 mW | schematic, power bench |
-| Leaf duty with no mismatch, lowest and highest leaf | 49% to 51% (project) | 50.17% | 49.63% | 50.37% | 50.48% (ff) | schematic, droop bench |
+| Leaf duty under mismatch, lowest and highest of 16 leaves × 16 seeds | 47% to 53% | 48.99% to 51.60% | 48.26% to 51.53% | 49.34% to 51.51% | 48.34% to 51.83% (ss) | schematic, spine bench |
+| Period jitter at 3.0 GHz, estimate | ≤ 1.2 ps | 0.397 ps | | | 0.584 ps | schematic and model, jitter bench |
+| 8-cycle accumulated jitter, estimate | ≤ 2.5 ps (stretch) | 1.50 ps | | | 3.72 ps | same run, 1.30 ps of it the loop's fine-code motion |
+| Power at 3.0 GHz | ≤ 3.0 mW | 0.690 mW | | | 0.691 mW | schematic, power bench |
+| Leaf duty with no mismatch, lowest and highest leaf | 49% to 51% (project) | 50.16% | 49.63% | 50.37% | 50.48% (ff) | schematic, droop bench |
 | Shortest leaf period across a coarse carry | ≥ −0.5% (project) | −0.05% | −0.09% | −0.08% | −0.12% (ff) | schematic, carry bench |
-| Prescaler and counter errors at the ring's top frequency | 0 (project) | 0 of 37 steps | 0 of 24 | 0 of 54 | 0 | schematic, counter bench |
+| Count errors of prescaler, counters and synchroniser at the ring's top frequency, four power-up states | 0 (project) | 0 | 0 | 0 | not run | schematic, counter bench |
+| Ring edges checked by the counter bench | ≥ 64 (project) | 95 | 94 | 95 | not run | schematic, counter bench |
+| Quarter ring periods of the four j states with no checked sample | 0 (project) | 0 | 0 | 0 | not run | schematic, counter bench |
+| Count margin, counter change after the synchroniser's sampling window | ≥ 10 ps (project) | 29.1 ps | 40.8 ps | 17.8 ps | not run | schematic, counter bench |
 | Hold-window cycles with the lock flag low | 0 | 0 | 0 | 0 | 0 | model, loop bench run 1 (settle_hold and settle_acquire) |
 | Count errors, last ten reference cycles | 0 | 0 | 0 | 0 | 0 | schematic, loop bench run 2 (in_lock) |
 | Corrections of the wrong sign, last ten cycles | 0 | 0 | 0 | 0 | 0 | schematic, loop bench run 2 |
 | Bank gates differing from the logic's code, last ten cycles | 0 (project) | 0 | 0 | 0 | 0 | schematic, loop bench run 2 |
-| Model against transistors, ring phase after a phase step | ≤ 20% | 14.8% | 7.1% | 10.8% | 19.3% (ff) | loop bench, run 2 (in_lock) against step_model |
-| Logic bench failures and scenarios | 0, ≥ 6 | 0 failures, 17 scenarios | | | | model with model/params_typical.txt and tests/cases, rtl bench |
+| Model against transistors, ring phase after a phase step | ≤ 20% | 7.96% | 1.89% | 13.6% | 19.3% (ff) | loop bench, run 2 (in_lock) against step_model |
+| Same, goal | ≤ 10% (project) | 7.96% | 1.89% | 13.6%, missed | not run | loop bench, run 2 against step_model |
+| Model's lock fine code against the transistor ring's, at 3 GHz | ≤ 2 codes (project) | 3.95, missed | 2.30, missed | 2.64, missed | not run | loop bench, model against ring_lock |
+| Logic bench failures and scenarios | 0, ≥ 6 | 0 failures, 19 scenarios | | | | model with model/params_typical.txt and tests/cases, rtl bench |
+| Cold start with a 35 mV droop inside the trim | ≤ 25 µs (project) | 8.07 µs | | | | model with tests/cases/model_fast_like.txt, rtl bench |
 | Unknown output bits after reset | 0 | 0 of 594 | | | | Icarus, reset bench |
-| Router violations of the logic's routed block | 0 | 0 | | | | OpenROAD, flow bench run |
-| Worst setup slack, slow and fast libraries, 5% derate | ≥ 0 ns | 0.562 (slow) | | | | OpenROAD, flow bench run |
-| Worst hold slack, slow and fast libraries, 5% derate | ≥ 0 ns | 0.0178 (fast) | | | | OpenROAD, flow bench run |
-| Derate in force, smaller of early and late | ≥ 5% | 5% | | | | OpenROAD, flow bench run |
-| Coarse code skew at the logic's outputs | ≤ 170 ps (project) | 125.1 ps (slow) | | | | OpenROAD, flow bench run |
+| Router violations of the logic's routed block | 0 | 0 | | | | OpenROAD, flow bench |
+| Worst setup slack, slow and fast libraries, 5% derate | ≥ 0 ns | 0.551 (slow) | | | | OpenROAD, flow bench |
+| Worst hold slack, slow and fast libraries, 5% derate | ≥ 0 ns | 0.0182 (fast) | | | | OpenROAD, flow bench |
+| Derate in force, smaller of early and late | ≥ 5% | 5% | | | | OpenROAD, flow bench |
+| Coarse code skew at the logic's outputs | ≤ 170 ps (project) | 120.4 ps | | | | OpenROAD, flow bench |
 
-At 3.0 GHz the model's cold start ends at coarse code 31 (tt), 5 (ss) and 71 (ff), and the trim sets GAIN to 91, 150 and 55 edges, which is G = 0.0033, 0.0054 and 0.0020 prescaled edges per reference cycle per fine code. The transistor ring needs fine code 19.0, 27.3 and 13.6 on those coarse codes (loop bench, ring_lock), against 15, 25 and 10 in the model. In the loop bench's acquiring start two coarse codes away the loop made 2, 1 and 3 carries before it locked.
+The lowest loop bandwidth is now 0.778 MHz, at ff and T = 384, so the bandwidth_low row that the prescaled count missed is met. At 3.0 GHz the model's cold start ends at coarse code 31 (tt), 5 (ss) and 71 (ff), and the trim sets GAIN to 90, 151 and 56 ring edges, which is G = 0.0032, 0.0054 and 0.0020 prescaled edges per reference cycle per fine code. The transistor ring needs fine code 18.95, 27.30 and 13.64 on those coarse codes (loop bench, ring_lock), against 15, 25 and 11 in the model, and those differences are the lock_fine_code_error row. In the loop bench's acquiring start two coarse codes away the loop made 2, 1 and 3 carries before it locked. At ff and T = 384 the droop runs from fine code 3 held 250 cycles carried once after a 3% and after a 4% droop, and at ss and T = 768 a −35 mV supply step overshot by 1.19%.
 
-The tuning curves of the first ring bench are plotted in doc/tuning.png. doc/cold_start.png shows a cold start of the model at 3.0 GHz and typical (make cold-start-plot): the search, the two fine-code settings of the trim, and lock at 16.9 µs. doc/lock_transient.png is the whole transistor deck at typical (make loop-whole, outside CI, on commit d8ae461): it starts from the model's lock code 31 with fine code 21 and the gains that the model's trim set, with half a prescaled cycle of phase error, locks at reference cycle 73 and holds the 100-cycle window with no unlocked cycle, no count error, no wrong sign and no code error, in 3167 s of CPU.
+The tuning curves of the first ring bench are plotted in doc/tuning.png. doc/cold_start.png shows a cold start of the model at 3.0 GHz and typical (make cold-start-plot): the search, the two fine-code settings of the trim, and lock. doc/lock_transient.png is the whole transistor deck at typical (make loop-whole, outside CI, on commit d8ae461, before the ring-cycle count, not rerun since): it starts from the model's lock code 31 with fine code 21 and the gains that the model's trim set, with half a prescaled cycle of phase error, locks at reference cycle 73 and holds the 100-cycle window with no unlocked cycle, no count error, no wrong sign and no code error, in 3167 s of CPU.
 
 ## 3. Use
 
@@ -149,54 +162,70 @@ Every bench is a Python command run by signoff. Its ngspice decks are plain deck
 | Bench | Corners | Figures | Content |
 |---|---|---|---|
 | ring | all | fmax_ghz, fmin_ghz, fine_span_steps | Ring loaded by the prescaler and the spine input stages, all 256 coarse codes at fine 0 and 31, each held for its period predicted from a 12-setting pilot run and measured over one period |
-| counter | all | count_errors, steps_checked | Ring at its highest code driving prescaler and Gray counter, at least 16 Gray steps and every divide-by-4 checked (project row) |
+| counter | all | count_errors, steps_checked, phase_bins_missed, count_margin_ps | Ring at its highest code driving the Johnson prescaler, counter A, shadow register B and the eight-bit synchroniser from four power-up states, the reference edge stepped across the ring period, every sample's decoded ring count checked against the osc edges, and a setup sweep of sync2 for the count margin (project rows) |
 | droop | all | stretch_pct, leaf_duty_min_pct, leaf_duty_max_pct | Ring, spine, 16 leaves and prescaler at 3.0 GHz with codes found by a secant search, leaf duty before the droop, then a 35 mV droop with a 1 ns fall |
 | carry | all | shortest_pct | Ring, spine and leaves with the coarse code stepped 31 to 32, 63 to 64 and 127 to 128 and back through bankdrv, shortest leaf period against the settled one, windows stretched 2.5 times for a ring under about 1 GHz (project row) |
-| model | all | freq_error_pct, lock_time_us, bw_min_mhz, bw_max_mhz, max_search_ghz, fit_error_pct, droop_overshoot_pct, droop_losses, retarget_overshoot_pct | Block measurements, fit, then the model with the logic from cold at T = 384, 385, 403, 512, 577, 704, 767 and 768, droops in lock, target changes in lock |
-| loop | all | unlocked_cycles, count_errors, wrong_sign, code_errors, step_agreement_pct | Block measurements and fit, the model's cold start at 3.0 GHz, two settling runs of the model (one in lock, one two coarse codes away that must carry), then the whole transistor deck in lock with a phase step, compared with the model on the same step |
+| model | all | freq_error_pct, lock_time_us, bw_min_mhz, bw_max_mhz, bw_split_pct, max_search_ghz, fit_error_pct, droop_overshoot_pct, droop_losses, retarget_overshoot_pct, supply_step_unlocked_cycles, supply_step_relock_us, supply_step_overshoot_pct | Block measurements, fit, then the model with the logic from cold at T = 384, 385, 403, 512, 577, 704, 767 and 768, droops in lock, persistent supply steps of ±10 and ±35 mV in lock at T = 384 and 768, target changes in lock |
+| loop | all | unlocked_cycles, count_errors, wrong_sign, code_errors, step_agreement_pct, lock_fine_code_error | Block measurements and fit, the model's cold start at 3.0 GHz, two settling runs of the model (one in lock, one two coarse codes away that must carry), then the whole transistor deck in lock with a phase step, compared with the model on the same step |
 | spine | all | duty_min_pct, duty_max_pct | Ring, tap buffer, spine and 16 leaves of 20 fF at 3.0 GHz over 16 fixed mismatch seeds, every clock-path device with its own threshold offset |
 | jitter | typical | period_rms_ps, acc8_rms_ps, pn_1mhz_dbc_hz, fom_db | 68 charge kicks for the sensitivity of each node, .noise at 20 bias points along the cycle, the budget by source in bench/budget.py, the loop's line from the fitted model |
 | power | typical | total_mw and one figure a block | Every transistor block at 3.0 GHz in lock on its codes, leaves loaded, supply current over whole reference cycles |
-| rtl | none | failures, scenarios | Self-checking logic bench tb/logic_tb.sv around the model |
+| rtl | none | failures, scenarios, droop_trim_lock_us | Self-checking logic bench tb/logic_tb.sv around the model |
 | reset | none | unknown_outputs | Icarus reset test tb/reset_tb.sv |
 | loop_whole | typical, outside CI | the loop figures | Whole transistor deck from presets through lock and a 100-cycle hold (make loop-whole) |
 | flow | none | route_violations, setup_slack_ns, hold_slack_ns, derate_pct, coarse_skew_ps | The stock OpenROAD flow on the logic through flow/flow.sh, slow and fast library corners, figures read from its reports 6_finish.rpt, 5_route_drc.rpt and 6_corners.rpt |
 
-The whole transistor deck holds about 460 devices and costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step, so a run from presets through lock and the hold window takes about an hour. The specification lets two runs stand in for such a run, so the loop bench prints its lock figures from the model's settling runs and its count and sign figures from a transistor run of 46 reference cycles started in lock, and says which run each figure came from. The step comparison uses that same transistor run: a phase step of four prescaled cycles is added to the accumulator four cycles after the restart, toward the wider side of the fine bank, and the ring phase gained against the target over the next 32 cycles, taken from the osc edge times, is compared with the model's.
+The whole transistor deck holds about 650 devices and kit cells and costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step, so a run from presets through lock and the hold window takes about an hour. The specification lets two runs stand in for such a run, so the loop bench prints its lock figures from the model's settling runs and its count and sign figures from a transistor run of 46 reference cycles started in lock, and says which run each figure came from. The step comparison uses that same transistor run: a phase step of four prescaled cycles is added to the accumulator four cycles after the restart, toward the wider side of the fine bank, and the ring phase gained against the target over the next 32 cycles, taken from the osc edge times, is compared with the model's.
 
-The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below for run A, with the flow bench and the fault runs from their own runs. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
+The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below for run A. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| ring | 446 | 704 | 305 |
-| counter | 44 | 41 | 45 |
-| droop | 27 | 25 | 28 |
-| carry | 74 | 68 | 83 |
-| model | 182 | 194 | 184 |
-| loop | 641 | 632 | 1272, 758 from commit 31cf588 |
-| spine | 81 | 79 | 91 |
-| jitter | 352 | | |
-| power | 56 | | |
-| rtl | 10 | | |
-| reset | 0.04 | | |
-| flow | 1882 (one run) | | |
-| Total of run A, all benches and corners | 5666 s, 94 CPU-minutes | | |
+| ring | 533 | 797 | 354 |
+| counter | 109 | 133 | 107 |
+| droop | 29 | 32 | 31 |
+| carry | 93 | 83 | 82 |
+| model | 206 | 222 | 218 |
+| loop | 1012 | 965 | 1096 |
+| spine | 88 | 88 | 101 |
+| jitter | 416 | | |
+| power | 85 | | |
+| rtl | 9.5 | | |
+| reset | 0.05 | | |
+| flow | 1974 | | |
+| Benches of run A | 8867 s, 148 CPU-minutes | | |
+| Faults check of run A, four faults | 1065 | | |
+| Total of run A | 9932 s, 166 CPU-minutes | | |
 
-The planted faults rerun their rows' benches in a copy: the model bench at three corners (about 620 s with the coarse MSB fault, 207 s and 208 s at tt and ff in their single runs), the counter bench at three corners (about 130 s), the logic bench (10 s) and the flow bench, which stops after the floorplan when no derate is in force (77 s). The flow bench itself adds 1882 s, almost all of it in detailed routing of about 9,900 cells. The loop bench's transistor run at ff stalled at 61 ns at its 3.3 ps step in run A ("timestep too small", failure notes 5 and 14) and ran again at 2.97 ps; from commit 31cf588 that corner starts at 2.97 ps, which gives the same figures from the same deck and saves the stalled run. The whole `signoff run` of commit 8da54cc, faults included, took 8309 CPU-s (138 CPU-minutes) on the host of run A, with the flow bench at 1757 s and the four faults at 882 s; it ran at a lower priority beside another flow run, and its figures equal those of run A and of the flow bench run line for line. The `.ci/run` of commit 8944d0b on a clean clone took 45 minutes on 8 cores and 7614 CPU-s (127 CPU-minutes: the benches 6826 s with the flow bench at 1724 s, the faults 788 s), with the same figures. CPU time depends on the host as much as on the benches: the `.ci/run` of commit 4c17666 took about 1.75 times as long a bench on another eight-core host, and on a host of that speed the budget would not hold.
+Run A took 9932 CPU-s, 166 CPU-minutes, over the budget of 150, so the budget does not hold for commit fb94fe7 and stands in signoff/pending as cpu_budget (design review R17). The planted faults rerun their rows' benches in a copy: the model bench at three corners with the coarse MSB fault (645 s), the counter bench at three corners (331 s), the logic bench (9 s), and the flow bench, which stops after the floorplan when no derate is in force (80 s). The flow bench alone takes 1974 s, almost all of it in detailed routing of the 9,903 cells of synthesis (11,549 cells in the finished block). The loop bench's transistor run at ff starts at a step of 2.97 ps, because at 3.3 ps it stops at 110.461 ns while counter A's next-state cells switch (doc/failures.rst note 35, cause not found), and in run A it ran through with no retry in 1096 s. The counter, ring and loop benches cost more than before the ring-cycle count (109 against 44 s for the counter at tt, 1012 against 641 s for the loop), with the larger count path in every deck and, in the counter bench, four power-up runs and a setup sweep of sync2. Savings not yet taken: in the loop bench's transistor run 13 of the 48 simulated cycles come before the phase step (reset, the register writes and the restart), of which about six could go by presetting the wrapper directly (about 90 s a corner); the fast corner's run at 2.97 ps instead of 3.3 ps costs about 10% of that corner; and the coarse MSB fault reruns the model bench at three corners (645 s), where a row of a shorter bench could catch it. CPU time depends on the host as much as on the benches: the `.ci/run` of commit 4c17666 took about 1.75 times as long a bench on another eight-core host, and on a host of that speed the budget would not hold.
 
-Four planted faults, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug, stand as [[fault]] entries in signoff/clockgen.toml, and the faults check of `signoff run` applies each to a copy of the project and needs its row to turn from met to missed. They are listed below with the figures of the faults check of the whole `signoff run` of commit 8da54cc, which passed all four (doc/datasheet.rst section 11.3).
+Four planted faults, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug, stand as [[fault]] entries in signoff/clockgen.toml, and the faults check of `signoff run` applies each to a copy of the project and needs its row to turn from met to missed. They are listed below with the figures of the faults check of run A, which passed all four in 429 s of wall time (doc/datasheet.rst section 11.3).
 
 | Fault | Slip | Row that misses | Figure |
 |---|---|---|---|
 | fault_coarse_msb | Switch of the coarse MSB cell on ring node 0 one fin wide | retarget_overshoot (model bench) | 2.10% at tt, 0.32% at ss, 1.04% at ff, against 1% |
-| fault_prescaler_node | div4 taken from the first toggle stage | counter_top_frequency (counter bench) | 75, 50 and 109 count errors at tt, ss and ff |
-| fault_proportional_sign | Proportional term subtracted in rtl/ctrl_filter.sv | logic_bench_failures (rtl bench) | 23 failed checks |
+| fault_prescaler_node | div4 chain of the Johnson prescaler driven from ja, the inverted j0, instead of jb, the inverted j1, so A steps and B loads a ring cycle early | counter_top_frequency (counter bench) | 35, 34 and 36 count errors at tt, ss and ff (count_margin −160, −242 and −113 ps) |
+| fault_proportional_sign | Proportional term subtracted in rtl/ctrl_filter.sv | logic_bench_failures (rtl bench) | 13 failed checks |
 | fault_flow_derate | flow/flow.sh without the 5% derate | flow_derate (flow bench) | 0%, block not placed or routed |
 
 The review findings are kept in doc/design_review.rst, and the design failures met so far in doc/failures.rst.
 
 ## 7. Open Items
 
-This version adds the stock OpenROAD flow of the logic (flow/, the flow bench), the four planted faults (tests/faults/, the [[fault]] entries of signoff/clockgen.toml), the datasheet (doc/datasheet.rst), and moves every bench deck into a plain ngspice deck under bench/. Two items stay open in signoff/pending. The loop bandwidth at the fast corner and T = 384 reads 0.497 MHz under the 0.5 MHz row, with three recorded attempts (doc/failures.rst note 20). With every local wire doubled the coarse bank loses its binary weights, the fine span falls to 0.45 steps and the model finds no lock at some targets beside a major carry, so the ring's bank holds its rows only while the bottom-plate nets stay near their 0.15 fF estimate (doc/failures.rst note 25, bank_wires_doubled). The 8-cycle accumulated jitter, a stretch row, is missed at 3.80 ps (note 22). At the four crossings of doc/margins.rst section 2 every row was met.
+This version replaces the prescaled count by the ring-cycle count (Johnson prescaler, shadow register B, eight-bit synchroniser, a count quantum of 64), re-derives the loop on it, adds the supply walk in lock and the 2 µs hold on carries after a short pin, and adds the project rows of section 2 from count_margin to droop_trim_lock. The loop bandwidth at ff and T = 384, which read 0.497 MHz on the prescaled count, is now 0.778 MHz, so bandwidth_low is met and has left signoff/pending, and the cold start takes 6.21 µs against 16.88 µs before. The 8-cycle accumulated jitter, a stretch row, is met at 1.50 ps.
 
-Four points are close to their limits and are watched. The model's droop runs at ff and T = 384 start from coarse code 189 and fine code 19 in run A (the preset of droops_384.cmd), and a ring fit moved by under 0.05% once put them on code 190 and fine code 3, from which the recovery after a 4% droop carried once (doc/failures.rst note 26), so droop_losses has no margin in the design. The step agreement of the loop bench at typical reads 14.8% against 20%: after the step the transistor loop gains ring phase about 19% faster than the model (0.238 against 0.199 ring cycles a reference cycle, step_response.txt of the loop bench), and the model locks four fine codes away from the transistor ring (15 against 19.0). The cause has not been found. The logic bench's repeated calibration after a droop inside the trim window locks in 24.11 µs against 25 µs (model, logic bench scenario droop_in_trim, logic_tb.log of the rtl bench in the run of section 2). The top frequency at ss falls to 3.08 GHz with the wires doubled, so 3.0 GHz is then reached only at coarse code 0.
+Run A met 40 of 45 spec items. The five that miss stand in signoff/pending with their figures:
+
+| Row | Figure of run A | Limit | Status |
+|---|---|---|---|
+| droop_losses | 1 carry at ff and T = 384 after a 3% and a 4% droop held 250 cycles from a lock at fine code 3 | 0 | the phase sweep walks the integrator into the rail once the 2 µs hold on carries ends (doc/failures.rst note 34); the carry to the middle half of design review R16 comes with the staggered codes of the next issue |
+| supply_step_overshoot | 1.19% at ss and T = 768 after a −35 mV step | ≤ 1% | a carry in the walk at fine code 3 moves the integrator by SPAN, fewer fine codes than that coarse step holds (doc/failures.rst notes 32 and 33) |
+| bandwidth_split | 12.1% at ff and T = 384 (halves 0.838 and 0.743 MHz of eight staggered runs) | ≤ 10% | both halves lie above 0.5 and 0.6 MHz; one run recorded, no design change tried yet |
+| lock_fine_code_error | 3.95 codes at tt, 2.30 at ss, 2.64 at ff | ≤ 2 codes | the model bench does not yet fit offset and fine gain on the transistor ring at the model's lock code (design review R18); not built yet |
+| step_agreement_goal | 13.6% at ff (7.96% at tt, 1.89% at ss) | ≤ 10% | waits on the fit at the lock code of design review R18; not built yet |
+
+The whole run also exceeds its CPU budget, 9932 CPU-s (166 CPU-minutes) against 150 CPU-minutes, with the loop bench at 3072 s over three corners, and stands in signoff/pending as cpu_budget (section 6, design review R17).
+
+With every local wire doubled the coarse bank loses its binary weights, the fine span falls to 0.45 steps and the model finds no lock at some targets beside a major carry, so the ring's bank holds its rows only while the bottom-plate nets stay near their 0.15 fF estimate (doc/failures.rst note 25). That item stands in signoff/pending as bank_wires_doubled. The wire study and the crossings of doc/margins.rst were made on the design before the ring-cycle count and were not rerun on commit fb94fe7.
+
+Some points are close to their limits and are watched. The count margin at ff reads 17.8 ps against 10 ps. The droop overshoot at ss reads 0.87% against 1%, and the supply-step overshoot at ff 0.87%. The model agreement at ff reads 13.6% against the 20% of the specification, and the model locks two to four fine codes away from the transistor ring at every corner (15 against 18.95 at tt), which is the fit of design review R18. The top frequency at ss fell to 3.08 GHz with the wires doubled in the wire study, so 3.0 GHz was then reached only at coarse code 0.
