@@ -1282,7 +1282,7 @@ Five rows miss at the design's own wire estimate, all of them project rows,
 and each stands in signoff/pending with its figure. droop_losses reads one
 carry at ff and T = 384 after the droops held 250 cycles from a lock at fine
 code 3 (Design Failures, note 34). supply_step_overshoot reads 1.194% at ss
-after a −35 mV step at T = 768, because a carry in the walk at fine code 3
+after a −35 mV step at T = 768, because a carry in the walk at coarse code 3
 moves the integrator by SPAN, fewer fine codes than that coarse step holds
 (notes 32 and 33). bandwidth_split reads 12.1% at ff and T = 384, with both
 halves above 0.6 MHz. lock_fine_code_error misses at every corner and

@@ -219,7 +219,7 @@ Run A met 40 of 45 spec items. The five that miss stand in signoff/pending with 
 | Row | Figure of run A | Limit | Status |
 |---|---|---|---|
 | droop_losses | 1 carry at ff and T = 384 after a 3% and a 4% droop held 250 cycles from a lock at fine code 3 | 0 | the phase sweep walks the integrator into the rail once the 2 µs hold on carries ends (doc/failures.rst note 34); the carry to the middle half of design review R16 comes with the staggered codes of the next issue |
-| supply_step_overshoot | 1.19% at ss and T = 768 after a −35 mV step | ≤ 1% | a carry in the walk at fine code 3 moves the integrator by SPAN, fewer fine codes than that coarse step holds (doc/failures.rst notes 32 and 33) |
+| supply_step_overshoot | 1.19% at ss and T = 768 after a −35 mV step | ≤ 1% | a carry in the walk at coarse code 3 moves the integrator by SPAN, fewer fine codes than that coarse step holds (doc/failures.rst notes 32 and 33) |
 | bandwidth_split | 12.1% at ff and T = 384 (halves 0.838 and 0.743 MHz of eight staggered runs) | ≤ 10% | both halves lie above 0.5 and 0.6 MHz; one run recorded, no design change tried yet |
 | lock_fine_code_error | 3.95 codes at tt, 2.30 at ss, 2.64 at ff | ≤ 2 codes | the model bench does not yet fit offset and fine gain on the transistor ring at the model's lock code (design review R18); not built yet |
 | step_agreement_goal | 13.6% at ff (7.96% at tt, 1.89% at ss) | ≤ 10% | waits on the fit at the lock code of design review R18; not built yet |
