@@ -467,7 +467,16 @@ carried once after every droop at T = 384 on the typical model: with the fine
 code clipped at 0 the phase accumulator took about 250 cycles to come back
 from its bound, and the integrator integrated it down to the rail. No carry
 now goes for 500 cycles (2 us) after p was held at its bound for less than
-the hold, and the same runs read no losses and no carries. The carry that
+the hold, and the same runs read no losses and no carries at typical. At ff
+in the sign-off run of commit fb94fe7 the droops held 250 cycles from fine
+code 3 at T = 384 still carried once, about 750 cycles after the droop, once
+the hold had ended: the phase sweep moves the integrator by a code or two
+about its balance of 2 to 3 codes, below the rail of one code. A third try
+moved the carry rails in lock to 4 and 27 codes, so that a lock beside a rail
+is re-centred before a droop; the logic testbench's retarget from 576 to 768
+then read 1003 ppm over its 300-cycle hold against 1000 (tb/ctrl_tb.sv
+scenario 18), because the re-centring carry fell inside the hold, and the
+try was taken back. droop_losses stands in signoff/pending. The carry that
 re-centres the fine code (design review R16, architecture section 10.3)
 comes with the staggered codes of the next issue.
 

@@ -64,16 +64,16 @@ module ctrl_lock #(
     // ring takes to gain one count edge (64 units) at its excess over
     // target. A walk of 0.025% a cycle at T = 768 and 0.015% at T = 384
     // therefore overshoots by about 0.5%, where one coarse step, 1.4% at
-    // T = 768, would overshoot the 1% of the droop row. A step is taken only while
-    // p is on its bound at that cycle, and p off its bound for 32 cycles
-    // ends the walk and frees the integrator. Integrating the bounded p instead
-    // takes about 15 us at ff and T = 384 for a 35 mV step, and releasing
-    // the bound lets p wind up (design review R15).
+    // T = 768, would overshoot the 1% of the droop row. A step is taken only
+    // while p is on its bound at that cycle, and p off its bound for 32
+    // cycles ends the walk and frees the integrator. Integrating the bounded
+    // p instead takes about 15 us at ff and T = 384 for a 35 mV step, and
+    // releasing the bound lets p wind up (design review R15).
     assign int_hold  = locked && pinned;
     assign walking   = locked && pinned && (bound_cnt >= 11'(HOLD_CYCLES));
     assign walk_step = enable && walking && at_bound &&
                        (bound_cnt[2:0] == 3'(WALK_CYCLES - 1));
-    assign walk_up   = walk_step && !pf[PW-1];   // fast ring, a larger code
+    assign walk_up   = walk_step && !pf[PW-1];   // fast ring, more fine units
     assign walk_dn   = walk_step && pf[PW-1];
 
     // Persistent frequency error is p at its bound for 2048 cycles, the hold
