@@ -67,9 +67,17 @@ def write_spiceinit(folder):
     osdi = Path(pdk) / "asap7/models/osdi/bsimcmg.osdi"
     if not osdi.is_file():
         raise SimError(f"{osdi} is missing")
-    (Path(folder) / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
-        f"set numdgt=14\nosdi {osdi}\n")
+    text = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+            f"set numdgt=14\nosdi {osdi}\n")
+    path = Path(folder) / ".spiceinit"
+    # Runs start side by side in one folder, and an ngspice that reads the
+    # file while the next start rewrites it in place finds it empty and
+    # loads no model: write it once, and by rename, never in place.
+    if path.is_file() and path.read_text() == text:
+        return
+    spare = path.with_name(f".spiceinit.{os.getpid()}")
+    spare.write_text(text)
+    os.replace(spare, path)
 
 
 def cpu_seconds():

@@ -499,3 +499,17 @@ The ring decks' bare div4, driven by the new prescaler's buffer, overshot
 the supply within one step and made the ring bench at ff retry eleven
 chunks (510 s); div4 now carries its 1.5 fF of counter clock load, and
 every chunk runs at 3.3 ps (331 s).
+
+36. Noise Deck That Loaded No Model
+===================================
+
+The project's CI run of commit 0803a26 on a two-core host failed the jitter
+bench at typical: the noise deck noise_02 stopped with 'Unknown model'. The
+bench starts its noise decks two at a time in one folder, and every start
+wrote the folder's .spiceinit again in place. The second start of a pair
+truncated the file while the first ngspice of the pair was still starting,
+so on a slow host that ngspice could read an empty .spiceinit and load no
+compact model. The same run on this eight-core host had passed. The file is
+now written once per folder, through a spare file and a rename, so a
+running ngspice never sees it part-written (bench/sim.py write_spiceinit,
+tests in tests/test_benches.py).

@@ -427,6 +427,40 @@ def test_corner_missing_file(environ, tmp_path, name):
         sim.Corner(environ)
 
 
+def test_spiceinit_written_once_and_kept(tmp_path, monkeypatch):
+    # a second start in the same folder must leave the file a running
+    # ngspice may be reading where it is, not rewrite it
+    kit = tmp_path / "kit"
+    (kit / "asap7/models/osdi").mkdir(parents=True)
+    (kit / "asap7/models/osdi/bsimcmg.osdi").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    sim.write_spiceinit(tmp_path)
+    path = tmp_path / ".spiceinit"
+    first = path.stat()
+    assert f"osdi {kit}/asap7/models/osdi/bsimcmg.osdi" in path.read_text()
+    sim.write_spiceinit(tmp_path)
+    assert path.stat().st_ino == first.st_ino
+    assert path.stat().st_mtime_ns == first.st_mtime_ns
+    assert sorted(p.name for p in tmp_path.iterdir()) == [".spiceinit", "kit"]
+
+
+def test_spiceinit_stale_file_replaced(tmp_path, monkeypatch):
+    kit = tmp_path / "kit"
+    (kit / "asap7/models/osdi").mkdir(parents=True)
+    (kit / "asap7/models/osdi/bsimcmg.osdi").write_text("")
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    (tmp_path / ".spiceinit").write_text("")
+    sim.write_spiceinit(tmp_path)
+    assert "osdi " in (tmp_path / ".spiceinit").read_text()
+
+
+def test_spiceinit_missing_model_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(SimError, match="missing"):
+        sim.write_spiceinit(tmp_path)
+    assert not (tmp_path / ".spiceinit").exists()
+
+
 # ----------------------------------------------------------------------------
 # sim.FATAL and sim.code_wave
 # ----------------------------------------------------------------------------
