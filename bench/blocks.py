@@ -67,16 +67,16 @@ def code_sources(rows, starts, vdd):
     return sources
 
 
-def ring_deck(corner, name, rows, supply, slow, fast):
+def ring_deck(corner, name, rows, supply, slow, fast, window=WINDOW):
     """Ring with its real loads, settings stepped inside one transient.
 
     slow and fast bound the period of a setting: slow sets its dwell, fast
-    the time step.
+    the time step; window is the periods measured of each setting.
     """
     starts, t = [], STARTUP
     for code, fine in rows:
         starts.append(t)
-        t += (SETTLE + WINDOW) * slow(code, fine)
+        t += (SETTLE + window) * slow(code, fine)
     stop = t
     step = min(STEP, min(fast(code, fine) for code, fine in rows) / 50)
     values = {"supply": f"{supply:.6g}", "tstep": f"{step:.3e}", "tstop": f"{stop:.4e}",
@@ -86,8 +86,9 @@ def ring_deck(corner, name, rows, supply, slow, fast):
     return text, starts, stop
 
 
-def ring_periods(path, rows, starts, stop, supply, slow):
-    """Mean period of each setting over its window, in seconds."""
+def ring_periods(path, rows, starts, stop, supply, slow, multiple=2):
+    """Mean period of each setting over its window, in seconds, over a
+    multiple of `multiple` whole periods."""
     t, wave = waves.read_wrdata(path, ["osc"])
     rise = waves.crossings(t, wave["osc"], supply / 2, "rise")
     ends = list(starts[1:]) + [stop]
@@ -98,17 +99,21 @@ def ring_periods(path, rows, starts, stop, supply, slow):
             raise waves.ShortWindow(f"coarse {code} fine {fine}: {len(inside)} edges in its window")
 
         # an even count of periods, because the prescaler's first stage
-        # loads every other ring cycle differently
-        whole = 2 * ((len(inside) - 1) // 2)
+        # loads every other ring cycle differently, or a multiple of four,
+        # the cycle of the Johnson prescaler's state
+        whole = multiple * ((len(inside) - 1) // multiple)
+        if whole < multiple:
+            raise waves.ShortWindow(f"coarse {code} fine {fine}: {len(inside)} edges "
+                                    f"in its window, fewer than {multiple + 1}")
         periods.append((inside[whole] - inside[0]) / whole)
     return periods
 
 
-def run_ring(corner, folder, name, rows, supply, slow, fast):
+def run_ring(corner, folder, name, rows, supply, slow, fast, window=WINDOW, multiple=2):
     rows = sorted(set(rows))
-    text, starts, stop = ring_deck(corner, name, rows, supply, slow, fast)
+    text, starts, stop = ring_deck(corner, name, rows, supply, slow, fast, window)
     sim.run(folder, name, text)
-    periods = ring_periods(folder / f"{name}.txt", rows, starts, stop, supply, slow)
+    periods = ring_periods(folder / f"{name}.txt", rows, starts, stop, supply, slow, multiple)
     return dict(zip(rows, periods))
 
 

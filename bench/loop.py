@@ -28,10 +28,15 @@ GUARD        = 100e-12      # osc edge to j plus the synchroniser clock buffer, 
 LATENCY      = 2
 CHECKED      = 10
 LOG_SLIP     = 10e-12       # log edge time against the clk_ref crossing
-RESTART      = 9            # reference edge at which the wrapper restarts the loop
+RESTART      = 5            # reference edge at which the wrapper restarts the loop
 STEP_P0      = 1024         # phase step of 16 ring cycles, in 1/64 ring cycles
 STEP_SETTLE  = 4            # cycles from the preset restart to the step
 STEP_CYCLES  = 32           # reference cycles compared after the step
+FINE_TOP     = 31
+LOCAL_SPAN   = 4            # fine codes either side of the model's lock fine code (R18)
+LOCAL_WINDOW = 8.1          # ring periods measured at each of the two settings
+LOCAL_ROUNDS = 3            # refits at most while the refitted model changes its coarse code
+LOCK_MEAN    = 256          # last cycles of a cold start whose integrator gives the lock fine code
 
 # The in-lock run at the fast corner stops at 110 ns with the 3.3 ps step
 # ("timestep too small", failure notes 5 and 14) while the next-state kit
@@ -83,24 +88,92 @@ def model_period(params, coarse, fine):
     return ps * 1e-12
 
 
-def fine_for(period_0, period_31, target):
-    """Fine code, as a real number, at which the ring period is target."""
-    if not period_31 > period_0 > 0:
+def fine_for(low, period_low, high, period_high, target):
+    """Fine code, as a real number, at which the ring period is target, on
+    the line through two fine settings of one coarse code."""
+    if not (high > low and period_high > period_low > 0):
         raise waves.WaveError("the fine bank does not lengthen the period")
-    fine = 31 * (target - period_0) / (period_31 - period_0)
-    if not 0 <= fine <= 31:
-        raise waves.WaveError(f"the target needs fine code {fine:.1f}, outside 0 to 31")
+    fine = low + (high - low) * (target - period_low) / (period_high - period_low)
+    if not 0 <= fine <= FINE_TOP:
+        raise waves.WaveError(f"the target needs fine code {fine:.1f}, outside 0 to {FINE_TOP}")
     return fine
 
 
-def transistor_lock(corner, folder, params, coarse):
-    """Fine code at which the transistor ring runs at the target on this coarse code."""
-    estimate = lambda code, fine: 1.25 * model_period(params, code, fine)
-    quick = lambda code, fine: model_period(params, code, fine) / 1.25
-    periods = blocks.run_ring(corner, folder, "ring_lock", [(coarse, 0), (coarse, 31)],
-                              corner.vdd, estimate, quick)
+def local_settings(fine):
+    """Two fine codes LOCAL_SPAN either side of fine, moved inside the bank."""
+    if not 0 <= fine <= FINE_TOP:
+        raise waves.WaveError(f"fine code {fine} is outside 0 to {FINE_TOP}")
+    low = min(max(fine - LOCAL_SPAN, 0), FINE_TOP - 2 * LOCAL_SPAN)
+    return low, low + 2 * LOCAL_SPAN
+
+
+def local_fit(params, coarse, low, period_low, high, period_high):
+    """Offset and fine gain, in ps, that put the model's period through the
+    transistor ring's at two fine settings of one coarse code (R18)."""
+    if not (high > low and period_high > period_low > 0):
+        raise waves.WaveError(f"the fine bank does not lengthen the period at coarse {coarse}")
+    kf = 1e12 * (period_high - period_low) / (high - low)
+    bank = sum(params[f"w{bit}_ps"] for bit in range(8) if (coarse >> bit) & 1)
+    return 1e12 * period_low - kf * low - bank, kf
+
+
+def write_local(path, source, t0, kf, note):
+    """The parameter file `source` with t0_ps and kf_ps replaced."""
+    lines, replaced = [f"# {note}"], []
+    for line in source.read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0] in ("t0_ps", "kf_ps"):
+            value = t0 if fields[0] == "t0_ps" else kf
+            line = f"{fields[0]:<12}{value:.9g}"
+            replaced.append(fields[0])
+        lines.append(line)
+    if sorted(replaced) != ["kf_ps", "t0_ps"]:
+        raise sim.SimError(f"{source} holds t0_ps and kf_ps {len(replaced)} times, not once each")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def transistor_local(corner, folder, name, params, coarse, fine):
+    """The transistor ring at fine codes either side of `fine` on `coarse`."""
+    estimate = lambda code, code_fine: 1.25 * model_period(params, code, code_fine)
+    quick = lambda code, code_fine: model_period(params, code, code_fine) / 1.25
+    low, high = local_settings(fine)
+    periods = blocks.run_ring(corner, folder, name, [(coarse, low), (coarse, high)],
+                              corner.vdd, estimate, quick, LOCAL_WINDOW, 4)
+    return low, periods[(coarse, low)], high, periods[(coarse, high)]
+
+
+def refit_at_lock(corner, folder, params, lock):
+    """Model refitted to the transistor ring where it locks (design review R18).
+
+    The ring is measured at fine codes either side of the model's lock fine
+    code on its lock coarse code, the model's offset and fine gain are
+    refitted through those two periods, and the logic calibrates itself
+    again on the refitted model. Where that model locks on another coarse
+    code, the ring is measured there and the model refitted again.
+    Returns the refitted parameter file, its lock and gains, and the
+    transistor ring's fine code at the target on the lock coarse code.
+    """
     target = 64 / (TARGET_WORD * float(corner.params["fref"]))
-    return fine_for(periods[(coarse, 0)], periods[(coarse, 31)], target)
+    fitted = model.read_params(params)
+    for round_ in range(LOCAL_ROUNDS):
+        coarse = lock["coarse"]
+        low, period_low, high, period_high = transistor_local(
+            corner, folder, f"ring_local{round_}", fitted, coarse, lock["fine"])
+        t0, kf = local_fit(fitted, coarse, low, period_low, high, period_high)
+        ring_fine = fine_for(low, period_low, high, period_high, target)
+        note = (f"loop bench: t0_ps and kf_ps refitted to the transistor ring at coarse "
+                f"{coarse}, fine {low} and {high} (design review R18); the rest as in {params.name}")
+        local = write_local(folder / f"params_local{round_}.txt", params, t0, kf, note)
+        print(f"refit {round_}: transistor ring at coarse {coarse} fine {low} and {high}: "
+              f"{1e12 * period_low:.3f} and {1e12 * period_high:.3f} ps, target at fine "
+              f"{ring_fine:.2f}; t0 {fitted['t0_ps']:.3f} -> {t0:.3f} ps, kf "
+              f"{fitted['kf_ps']:.4f} -> {kf:.4f} ps", flush=True)
+        lock, gains = cold_start(folder, local, f"cold_local{round_}")
+        if lock["coarse"] == coarse:
+            return local, lock, gains, ring_fine
+    raise waves.WaveError(f"the refitted model still moved its lock coarse code after "
+                          f"{LOCAL_ROUNDS} refits")
 
 
 def first_locked(log, after=0):
@@ -306,17 +379,32 @@ def transistor_run(corner, settings, name, cycles):
     return log, t, wave
 
 
-def cold_start(folder, params):
+def lock_codes(log):
+    """Lock coarse code and lock fine code, the latter as the mean of the
+    integrator over the last LOCK_MEAN cycles in fine codes, and as the
+    nearest code."""
+    tail = slice(len(log["cycle"]) - LOCK_MEAN, None)
+    if len(log["cycle"]) < LOCK_MEAN or not np.all(log["locked"][tail] == 1):
+        raise waves.WaveError(f"the last {LOCK_MEAN} cycles of the run are not all locked")
+    coarse = log["coarse"][tail]
+    if np.any(coarse != coarse[-1]):
+        raise waves.WaveError(f"the coarse code moved in the last {LOCK_MEAN} cycles")
+    mean = float(np.mean(log["u_int"][tail])) / 32
+    return {"coarse": int(coarse[-1]), "fine": int(round(mean)), "fine_mean": mean}
+
+
+def cold_start(folder, params, name="cold"):
     """The logic searches, trims and locks by itself in the model."""
-    log = modelrun.run(folder, "cold", params, target=TARGET_WORD, cycles=COLD_CYCLES)
+    log = modelrun.run(folder, name, params, target=TARGET_WORD, cycles=COLD_CYCLES)
     first = first_locked(log)
     if first is None:
         raise waves.WaveError(f"the model did not lock from cold within {COLD_CYCLES} cycles")
     end = log["end"]
-    lock = {"coarse": int(log["coarse"][-1]), "fine": int(round(log["u_int"][-1] / 32))}
+    lock = lock_codes(log)
     gains = {key: int(end[key]) for key in ("kp_m", "kp_s", "ki_m", "ki_s", "span", "gain")}
-    print(f"model cold start at T = {TARGET_WORD}: locked at cycle {int(log['cycle'][first])}, "
-          f"codes {lock['coarse']}/{lock['fine']}, GAIN {gains['gain']}, "
+    print(f"model cold start {name} at T = {TARGET_WORD}: locked at cycle "
+          f"{int(log['cycle'][first])}, codes {lock['coarse']}/{lock['fine']} "
+          f"(mean fine {lock['fine_mean']:.2f}), GAIN {gains['gain']}, "
           f"KP {gains['kp_m']}/{gains['kp_s']}, KI {gains['ki_m']}/{gains['ki_s']}, "
           f"SPAN {gains['span']}", flush=True)
     return lock, gains
@@ -346,6 +434,11 @@ def main(whole):
     params, fit = model_params(corner, folder)
     modelrun.build(folder)
     lock, gains = cold_start(folder, params)
+    first_lock = lock
+
+    # the model refitted to the transistor ring at its lock code, and
+    # calibrated again on it; every later run uses the refitted model
+    params, lock, gains, ring_fine = refit_at_lock(corner, folder, params, lock)
     settings = {"target": TARGET_WORD, "coarse": lock["coarse"], "fine": lock["fine"],
                 "kp_m": gains["kp_m"], "kp_s": gains["kp_s"], "ki_m": gains["ki_m"],
                 "ki_s": gains["ki_s"], "span": gains["span"], "hold": HOLD}
@@ -377,11 +470,12 @@ def main(whole):
     # run 2: whole transistor deck in lock on the model's coarse code, at the
     # fine code that the transistor ring needs there, with a phase step
     # toward the fine bank's wider side
-    fine = transistor_lock(corner, folder, model.read_params(params), lock["coarse"])
+    fine = ring_fine
     p0 = STEP_P0 if fine < 16 else -STEP_P0
     start = dict(settings, fine=int(round(fine)), p0=p0, phase_at=RESTART + STEP_SETTLE)
     print(f"transistor ring at coarse {lock['coarse']}: target at fine {fine:.2f} "
-          f"(model {lock['fine']})", flush=True)
+          f"(refitted model {lock['fine_mean']:.2f}; the global fit locked on "
+          f"{first_lock['coarse']}/{first_lock['fine_mean']:.2f})", flush=True)
     print("run 2: whole transistor deck in lock with a phase step (" +
           " ".join(f"{key} {value}" for key, value in start.items()) + ")", flush=True)
     log, t, wave = transistor_run(corner, start, "in_lock", RESTART + STEP_SETTLE + STEP_CYCLES + 1)
@@ -425,9 +519,10 @@ def main(whole):
     sim.figure("fit_error_pct", fit["fit_error_pct"])
     sim.figure("lock_coarse", lock["coarse"])
     sim.figure("lock_fine", lock["fine"])
-    # the model's lock fine code against the transistor ring's on the same
-    # coarse code (design review R18)
-    sim.figure("lock_fine_code_error", abs(fine - lock["fine"]))
+    # the refitted model's lock fine code against the transistor ring's on
+    # the same coarse code (design review R18)
+    sim.figure("lock_fine_code_error", abs(fine - lock["fine_mean"]))
+
     sim.figure("cpu_s", sim.cpu_seconds() + time.process_time() - began)
 
 

@@ -676,18 +676,109 @@ def test_run_gives_up_after_the_last_retry(monkeypatch):
 # ----------------------------------------------------------------------------
 
 def test_fine_for_known_answer():
-    # 31 units add 31 ps, so 8 ps more than fine 0 is fine 8
-    assert loop.fine_for(325e-12, 356e-12, 333e-12) == pytest.approx(8.0)
-    assert loop.fine_for(325e-12, 356e-12, 325e-12) == pytest.approx(0.0)
+    # 8 units add 8 ps from fine 4 to 12, so 3 ps more than fine 4 is fine 7
+    assert loop.fine_for(4, 325e-12, 12, 333e-12, 328e-12) == pytest.approx(7.0)
+    assert loop.fine_for(4, 325e-12, 12, 333e-12, 325e-12) == pytest.approx(4.0)
+    # outside the two settings the line goes on
+    assert loop.fine_for(4, 325e-12, 12, 333e-12, 322e-12) == pytest.approx(1.0)
 
 
 def test_fine_for_rejects_swapped_or_out_of_range():
     with pytest.raises(WaveError):
-        loop.fine_for(356e-12, 325e-12, 333e-12)
+        loop.fine_for(4, 333e-12, 12, 325e-12, 328e-12)
     with pytest.raises(WaveError):
-        loop.fine_for(325e-12, 356e-12, 320e-12)
+        loop.fine_for(12, 325e-12, 4, 333e-12, 328e-12)
     with pytest.raises(WaveError):
-        loop.fine_for(325e-12, 356e-12, 360e-12)
+        loop.fine_for(4, 325e-12, 12, 333e-12, 320e-12)
+    with pytest.raises(WaveError):
+        loop.fine_for(4, 325e-12, 12, 333e-12, 352.5e-12)
+
+
+@pytest.mark.parametrize("fine, settings", [(15, (11, 19)), (2, (0, 8)), (0, (0, 8)),
+                                            (29, (23, 31)), (31, (23, 31))])
+def test_local_settings_stay_in_the_bank(fine, settings):
+    assert loop.local_settings(fine) == settings
+
+
+@pytest.mark.parametrize("fine", [-1, 32])
+def test_local_settings_reject_a_code_outside_the_bank(fine):
+    with pytest.raises(WaveError):
+        loop.local_settings(fine)
+
+
+def local_params():
+    params = {"vnom": 0.7, "t0_ps": 100.0, "kf_ps": 0.5, "ks": 2.0}
+    params.update({f"w{bit}_ps": float(2 ** bit) for bit in range(8)})
+    return params
+
+
+def test_local_fit_puts_the_model_through_both_periods():
+    params = local_params()
+    # coarse 5 adds 5 ps; 110 ps at fine 10 and 114 ps at fine 18
+    t0, kf = loop.local_fit(params, 5, 10, 110e-12, 18, 114e-12)
+    assert kf == pytest.approx(0.5)
+    assert t0 == pytest.approx(100.0)
+    # 114.5 and 116.5 ps: a quarter ps a code, 107 ps less the bank and 2.5 ps
+    t0, kf = loop.local_fit(params, 5, 10, 114.5e-12, 18, 116.5e-12)
+    assert (t0, kf) == pytest.approx((107.0, 0.25))
+    for fine, period in ((10, 114.5e-12), (18, 116.5e-12)):
+        assert loop.model_period(dict(params, t0_ps=t0, kf_ps=kf), 5, fine) == pytest.approx(period)
+
+
+def test_local_fit_rejects_a_falling_or_swapped_bank():
+    with pytest.raises(WaveError):
+        loop.local_fit(local_params(), 5, 10, 114e-12, 18, 110e-12)
+    with pytest.raises(WaveError):
+        loop.local_fit(local_params(), 5, 18, 110e-12, 10, 114e-12)
+
+
+def test_write_local_replaces_only_offset_and_gain(tmp_path):
+    source = tmp_path / "params.txt"
+    source.write_text("# fitted\nvnom 0.7\nt0_ps 188.8\nw0_ps 4.7\nkf_ps 0.356\nks 1.9\n")
+    path = loop.write_local(tmp_path / "local.txt", source, 190.25, 0.3125, "refit")
+    text = path.read_text().splitlines()
+    assert text[0] == "# refit"
+    assert text[1:] == ["# fitted", "vnom 0.7", "t0_ps       190.25", "w0_ps 4.7",
+                        "kf_ps       0.3125", "ks 1.9"]
+
+
+@pytest.mark.parametrize("body", ["vnom 0.7\nt0_ps 188.8\n",
+                                  "t0_ps 1\nt0_ps 2\nkf_ps 0.3\n"])
+def test_write_local_fails_without_one_of_each(tmp_path, body):
+    source = tmp_path / "params.txt"
+    source.write_text(body)
+    with pytest.raises(SimError):
+        loop.write_local(tmp_path / "local.txt", source, 190.0, 0.3, "refit")
+
+
+def lock_log(u_int, coarse, locked):
+    n = len(u_int)
+    return {"cycle": np.arange(n), "u_int": np.asarray(u_int, dtype=float),
+            "coarse": np.asarray(coarse), "locked": np.asarray(locked)}
+
+
+def test_lock_codes_mean_of_the_integrator():
+    n = loop.LOCK_MEAN + 40
+    # integrator alternates 14.5 and 15.5 codes in the tail, 3 codes before it
+    u_int = [96] * 40 + [464, 496] * (loop.LOCK_MEAN // 2)
+    lock = loop.lock_codes(lock_log(u_int, [31] * n, [0] * 40 + [1] * loop.LOCK_MEAN))
+    assert lock["coarse"] == 31
+    assert lock["fine_mean"] == pytest.approx(15.0)
+    assert lock["fine"] == 15
+
+
+@pytest.mark.parametrize("change", ["unlocked", "coarse", "short"])
+def test_lock_codes_reject_an_unsettled_tail(change):
+    n = loop.LOCK_MEAN
+    coarse, locked, u_int = [31] * n, [1] * n, [480] * n
+    if change == "unlocked":
+        locked[-3] = 0
+    elif change == "coarse":
+        coarse[5] = 32
+    else:
+        coarse, locked, u_int = coarse[1:], locked[1:], u_int[1:]
+    with pytest.raises(WaveError):
+        loop.lock_codes(lock_log(u_int, coarse, locked))
 
 
 def test_model_period_sums_the_weights():

@@ -15,7 +15,7 @@ module loop_cosim (
     output wire        locked,
     output reg         done = 1'b0
 );
-    localparam int RESTART_EDGE = 9;
+    localparam int RESTART_EDGE = 5;
 
     reg         rst_n     = 1'b1;
     reg  [3:0]  reg_addr  = 4'd0;
@@ -125,26 +125,35 @@ module loop_cosim (
         #1 rst_n = 1'b0;                   // asynchronous reset at 1 ps
     end
 
-    // ---- Reset, register writes and restart --------------------------------
-    // rst_n is low for reference edges 0 and 1. TARGET, KP, KI, SPAN and
-    // PRESET are written at edges 4 to 8, and the loop restarts from the
-    // presets at edge 9 (RESTART_EDGE), where p0 is deposited 1 ps later.
-    // The sequencer is still in its 16-cycle WAIT step then, and the PRESET
-    // write takes it straight to ACQUIRE, so no search or trim runs.
+    // ---- Reset, register presets and restart --------------------------------
+    // rst_n is low for reference edges 0 and 1, and the reset synchroniser
+    // lets the register block go at edge 3. 1 ps after edge 3 the wrapper
+    // puts TARGET, KP, KI and SPAN straight into the register block, and
+    // writes PRESET through the register port, which the block takes at
+    // edge 4; the loop restarts from the presets at edge 5 (RESTART_EDGE),
+    // where p0 is deposited 1 ps later. The sequencer is still in its
+    // 16-cycle WAIT step then, and the PRESET write takes it straight to
+    // ACQUIRE, so no search or trim runs. Four register writes through the
+    // port would cost four reference cycles of the transistor deck, about
+    // 80 CPU-s; the port writes themselves are checked by tb/ctrl_tb.sv.
     integer edge_n = 0;
 
     always @(posedge clk_ref) begin
         edge_n    <= edge_n + 1;
         reg_write <= 1'b0;
         if (edge_n == 1) rst_n <= 1'b1;
-        case (edge_n)
-            3: begin reg_addr <= 4'd0; reg_wdata <= 16'(target); reg_write <= 1'b1; end
-            4: begin reg_addr <= 4'd2; reg_wdata <= {4'd0, 4'(kp_s), 2'd0, 6'(kp_m)}; reg_write <= 1'b1; end
-            5: begin reg_addr <= 4'd3; reg_wdata <= {4'd0, 4'(ki_s), 2'd0, 6'(ki_m)}; reg_write <= 1'b1; end
-            6: begin reg_addr <= 4'd4; reg_wdata <= 16'(span); reg_write <= 1'b1; end
-            7: begin reg_addr <= 4'd1; reg_wdata <= {3'd0, 5'(fine0), 8'(coarse0)}; reg_write <= 1'b1; end
-            default: ;
-        endcase
+        if (edge_n == 3) begin
+            reg_addr  <= 4'd1;
+            reg_wdata <= {3'd0, 5'(fine0), 8'(coarse0)};
+            reg_write <= 1'b1;
+            #1;
+            u_ctrl.u_regs.target   = 10'(target);
+            u_ctrl.u_regs.kp_mant  = 6'(kp_m);
+            u_ctrl.u_regs.kp_shift = 4'(kp_s);
+            u_ctrl.u_regs.ki_mant  = 6'(ki_m);
+            u_ctrl.u_regs.ki_shift = 4'(ki_s);
+            u_ctrl.u_regs.span     = 5'(span);
+        end
         if (edge_n == phase_at && p0 != 0) begin
             #1 u_ctrl.u_phase.p = u_ctrl.u_phase.p + 14'(p0);
         end
