@@ -2,7 +2,11 @@
 # blocks.py  Transistor block measurements for the model fit
 # ----------------------------------------------------------------------------
 
+import fcntl
+import hashlib
 import json
+import os
+from pathlib import Path
 
 import numpy as np
 
@@ -409,6 +413,63 @@ def measure(corner, folder, extra=()):
              "ring": ring,
              "delays_ps": {key: value * 1e12 for key, value in delays.items()}}
     return table, notes
+
+
+# ----------------------------------------------------------------------------
+# One measurement a corner, shared by the benches that fit the model
+# ----------------------------------------------------------------------------
+# The model, loop and jitter benches all fit the model to the same block
+# measurements at a corner, about 140 CPU-s each time. Within one sign-off
+# run the first of them to need the table measures it and keeps it beside the
+# run's bench folders, under a key of every input; the others wait on its
+# lock and read it. A planted fault runs in a copy of its own, so its netlist
+# is measured afresh.
+
+# bench sources that shape the measurement, besides the cells under analog/
+KEY_SOURCES = ["bench/blocks.py", "bench/blocks_ring.sp", "bench/blocks_chain.sp",
+               "bench/blocks_setup.sp", "bench/ring.py", "bench/sim.py", "bench/waves.py"]
+
+
+def inputs_key(corner):
+    """Digest of the corner's settings, header, netlist, cells and bench sources."""
+    digest = hashlib.sha256()
+    settings = {key: value for key, value in corner.params.items()
+                if key not in ("dir", "header", "netlist")}
+    digest.update(json.dumps(settings, sort_keys=True).encode())
+    paths = [corner.header, corner.netlist] + sorted((sim.ROOT / "analog").glob("*.sp"))
+    paths += [sim.ROOT / name for name in KEY_SOURCES]
+    for path in paths:
+        if not Path(path).is_file():
+            raise sim.SimError(f"{path} is missing")
+        digest.update(str(Path(path).name).encode() + b"\0" + Path(path).read_bytes() + b"\0")
+    return digest.hexdigest()[:20]
+
+
+def measure_shared(corner, folder):
+    """measure(), once per corner and inputs among the benches of one run.
+
+    The table is kept in the folder above the bench folders (spec/blocks/
+    CORNER beside spec/BENCH/CORNER). Returns the table and notes; the notes
+    of a table read back name the folder that measured it.
+    """
+    folder = Path(folder)
+    store = folder.resolve().parents[1] / "blocks" / corner.name
+    store.mkdir(parents=True, exist_ok=True)
+    kept = store / f"{inputs_key(corner)}.json"
+    with open(store / "lock", "w") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        if kept.is_file():
+            try:
+                record = json.loads(kept.read_text())
+                table, notes, source = record["table"], record["notes"], record["folder"]
+            except (ValueError, KeyError, TypeError) as error:
+                raise sim.SimError(f"{kept} is garbled: {error}") from None
+            return table, notes + [f"table measured in {source}, read from {kept}"]
+        table, notes = measure(corner, folder)
+        spare = kept.with_suffix(".part")
+        spare.write_text(json.dumps({"folder": str(folder), "table": table, "notes": notes}))
+        os.replace(spare, kept)
+        return table, notes + [f"table kept in {kept} for the other benches of this run"]
 
 
 def write(table, path):

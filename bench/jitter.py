@@ -556,7 +556,7 @@ def model_periods(params, log):
 
 def loop_line(corner, folder):
     """Deterministic period motion of the locked loop in the fitted model."""
-    table, notes = blocks.measure(corner, folder)
+    table, notes = blocks.measure_shared(corner, folder)
     blocks.write(table, folder / "blocks.json")
     for note in notes:
         print(f"blocks: {note}", flush=True)

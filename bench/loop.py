@@ -74,7 +74,7 @@ def build_logic(folder):
 
 def model_params(corner, folder):
     """Block measurements at this corner and the model fitted to them."""
-    table, notes = blocks.measure(corner, folder)
+    table, notes = blocks.measure_shared(corner, folder)
     blocks.write(table, folder / "blocks.json")
     for note in notes:
         print(f"blocks: {note}", flush=True)

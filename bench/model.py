@@ -536,7 +536,7 @@ def main():
     folder = corner.folder
 
     # block table and fit
-    table, notes = blocks.measure(corner, folder)
+    table, notes = blocks.measure_shared(corner, folder)
     for note in notes:
         print(f"blocks: {note}", flush=True)
     blocks.write(table, folder / "blocks.json")

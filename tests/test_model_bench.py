@@ -930,3 +930,81 @@ def test_end_scale_known_answer():
     assert model.end_scale(params, 128, 0, 768) == pytest.approx(1e12 / 3e9 / 228, rel=1e-9)
     with pytest.raises(KeyError):
         model.end_scale({"t0_ps": 100.0}, 3, 10, 768)
+
+
+# ----------------------------------------------------------------------------
+# blocks.measure_shared
+# ----------------------------------------------------------------------------
+
+def shared_corner(tmp_path, netlist="* ring\n"):
+    header, cells = tmp_path / "header.sp", tmp_path / "cells.sp"
+    header.write_text("* header\n")
+    cells.write_text(netlist)
+    return type("Corner", (), {"name": "tt_0p70v_25c", "header": header, "netlist": cells,
+                               "params": {"corner": "tt_0p70v_25c", "vdd": "0.7",
+                                          "dir": "ignored"}})()
+
+
+def bench_folder(tmp_path, bench):
+    folder = tmp_path / "run" / "spec" / bench / "tt_0p70v_25c"
+    folder.mkdir(parents=True)
+    return folder
+
+
+def counting_measure(monkeypatch):
+    calls = []
+
+    def measure(corner, folder):
+        calls.append(folder)
+        return {"ring": [{"coarse": 3, "period_ps": 333.25 + len(calls)}]}, ["ring: 1 setting"]
+    monkeypatch.setattr(blocks, "measure", measure)
+    return calls
+
+
+def test_measure_shared_measures_once_for_two_benches(tmp_path, monkeypatch):
+    calls = counting_measure(monkeypatch)
+    corner = shared_corner(tmp_path)
+    first = blocks.measure_shared(corner, bench_folder(tmp_path, "model"))
+    second = blocks.measure_shared(corner, bench_folder(tmp_path, "loop"))
+    assert len(calls) == 1 and calls[0].parent.name == "model"
+    assert first[0] == second[0] == {"ring": [{"coarse": 3, "period_ps": 334.25}]}
+    assert "spec/model/tt_0p70v_25c" in second[1][-1]
+    kept = list((tmp_path / "run/spec/blocks/tt_0p70v_25c").glob("*.json"))
+    assert len(kept) == 1
+
+
+def test_measure_shared_measures_again_for_another_netlist(tmp_path, monkeypatch):
+    calls = counting_measure(monkeypatch)
+    blocks.measure_shared(shared_corner(tmp_path), bench_folder(tmp_path, "model"))
+    table, _ = blocks.measure_shared(shared_corner(tmp_path, "* ring, one fin\n"),
+                                     bench_folder(tmp_path, "loop"))
+    assert len(calls) == 2
+    assert table["ring"][0]["period_ps"] == pytest.approx(335.25)
+
+
+def test_measure_shared_key_ignores_only_the_folder(tmp_path):
+    corner = shared_corner(tmp_path)
+    key = blocks.inputs_key(corner)
+    corner.params = dict(corner.params, dir="elsewhere")
+    assert blocks.inputs_key(corner) == key
+    corner.params = dict(corner.params, vdd="0.665")
+    assert blocks.inputs_key(corner) != key
+
+
+def test_measure_shared_garbled_table_fails(tmp_path, monkeypatch):
+    calls = counting_measure(monkeypatch)
+    corner = shared_corner(tmp_path)
+    store = tmp_path / "run/spec/blocks/tt_0p70v_25c"
+    store.mkdir(parents=True)
+    (store / f"{blocks.inputs_key(corner)}.json").write_text('{"table": ')
+    with pytest.raises(sim.SimError, match="garbled"):
+        blocks.measure_shared(corner, bench_folder(tmp_path, "loop"))
+    assert calls == []
+
+
+def test_measure_shared_missing_netlist_fails(tmp_path, monkeypatch):
+    counting_measure(monkeypatch)
+    corner = shared_corner(tmp_path)
+    corner.netlist.unlink()
+    with pytest.raises(sim.SimError, match="missing"):
+        blocks.measure_shared(corner, bench_folder(tmp_path, "model"))
