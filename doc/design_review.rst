@@ -309,7 +309,13 @@ here.
      - The model locks up to four fine codes from the transistor ring at
        3 GHz, an offset as large as the fit's held-out error.
      - medium
-     - The loop bench compares the model's lock fine code with the
-       transistor ring's at the model's coarse code.
+     - The loop bench measures the transistor ring at fine codes four
+       either side of the model's lock fine code on its lock coarse code,
+       refits the model's offset and fine gain through those two periods,
+       and runs the logic's cold start and trim again on the refitted
+       model, whose gains the transistor run then uses (bench/loop.py
+       refit_at_lock). The step agreement, 8.0%, 1.9% and 13.6% with the
+       global fit, read 3.3%, 3.2% and 2.7% at tt, ss and ff with the refit
+       (loop bench at each corner on the tree of commit 5da23a4).
      - loop bench project rows lock_fine_code_error (at most 2 codes) and
        step_agreement_goal (at most 10%) at every corner.
