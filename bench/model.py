@@ -21,7 +21,7 @@ MARGIN       = 1.02          # on the ring cycles of the frequency window
 
 # bandwidth runs
 TONE_HALVES  = (448, 224, 160, 112, 88, 72, 56)   # half periods, 0.28 to 2.23 MHz
-TONE_SETS    = (4, 8)       # runs per target, doubled once if the halves disagree
+TONE_SETS    = (4, 8, 16)   # runs per target, doubled while the halves disagree
 SPLIT        = 0.03          # largest difference of the two halves against their mean
 TONE_WINDOW  = 1024          # cycles, the longest phase sweep of the logic (T = 768)
 SETTLE       = 800           # cycles from PRESET to the modulation
@@ -156,12 +156,11 @@ def tone_plan(target, loop, half):
     as the linear loop allows with p within P_SHARE*T and the fine code
     within FINE_SWING codes of its mean.
 
-    The count adds up to half a prescaled cycle (128) to p and the logic's
-    phase sweep half a lattice step, so at T = 384 a linear peak of T/8 already
-    brings p near its bound of T/2. Touching the bound holds the integrator,
-    which is droop handling, not the linear loop. A deeper tone of a few
-    count steps is therefore not used, since T/2 is under one count step
-    (256) at T = 384.
+    The count adds up to one ring cycle (64) to p at a reference edge and
+    the logic's phase sweep moves it further, so at T = 384 a linear peak
+    of T/8 (48) with those on top already comes near the bound of T/2 (192,
+    three count steps). Touching the bound holds the integrator, which is
+    droop handling, not the linear loop, so no deeper tone is used.
     """
     periods = max(4, math.ceil(4096 / (2 * half)))
     x = np.where((np.arange(2 * half * periods) // half) % 2 == 0, 1.0, -1.0)
@@ -184,26 +183,28 @@ def stagger(index, runs=TONE_SETS[-1]):
 def tone_branches(target, plan, indices):
     """Branches of the modulation runs of these indices, one per frequency.
 
-    Run k starts at stagger(k) of a lattice sweep, and odd runs start on the
-    falling half of the square wave.
+    Run k starts at stagger(k) of a lattice sweep, every run on the rising
+    half of the square wave. At the lattice targets the sweep lasts
+    TONE_WINDOW, and a run started half a sweep later on the falling half is
+    the first run mirrored (sweep and modulation both negated), so runs of
+    alternating sign would fold the starts onto half as many states.
     """
     branches = []
     for index in indices:
         start = PRESET_AT + SETTLE + int(round(stagger(index) * TONE_WINDOW))
-        sign = 1 if index % 2 == 0 else -1
         for half, ppm in plan.items():
             periods = math.ceil(TONE_WINDOW / (2 * half))
             window = start + 2 * half
             branches.append({"name": f"tone_{target}_{half}_{index}", "at": start,
                              "cycles": window + 2 * half * periods + 2,
-                             "fstep_ppm": sign * ppm, "fstep_period": half, "index": index,
+                             "fstep_ppm": ppm, "fstep_period": half, "index": index,
                              "window": window, "periods": periods, "half": half})
     return branches
 
 
 def halves(runs):
     """Run indices of the two halves of the first runs runs; each half is
-    spread evenly over the sweep and holds both signs."""
+    spread evenly over the sweep."""
     if runs < 4 or runs % 2:
         raise ValueError(f"{runs} runs do not split into two halves")
     return range(runs // 2), range(runs // 2, runs)
@@ -231,12 +232,18 @@ def bandwidth_runs(folder, params, target, cold):
     """Transfer at each modulation frequency, the mean over staggered runs.
 
     The runs are branches of one preset run. Their starts lie evenly over a
-    lattice sweep in bit-reversed order and alternate the sign of the square
-    wave, so the sweep and the modulation phase average out of the mean by
-    construction. Runs are added in sets (TONE_SETS) until the bandwidths of
-    the two halves, each spread evenly by itself, differ by at most SPLIT.
-    Later sets measure the frequencies up to one past the -3 dB point of every
-    mean so far, because higher ones do not move the first crossing.
+    lattice sweep in bit-reversed order, so the sweep averages out of the
+    mean by construction. Runs are added in sets (TONE_SETS) until the
+    bandwidths of the two halves, each spread evenly by itself, differ by at
+    most SPLIT. Later sets measure the frequencies up to one past the -3 dB
+    point of every mean so far, because higher ones do not move the first
+    crossing.
+
+    A run's |H| depends on where in the sweep it starts, most at the
+    frequencies near a multiple of the sweep rate (0.24 MHz at the lattice
+    targets). The interleaved halves of n runs differ only by the part that
+    repeats n/2 times a sweep, near 1 MHz at 8 runs and near 2 MHz at 16,
+    which lies above every crossing.
     """
     end = cold["end"]
     loop = loopmath.gains(end)

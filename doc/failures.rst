@@ -513,3 +513,54 @@ compact model. The same run on this eight-core host had passed. The file is
 now written once per folder, through a spare file and a rename, so a
 running ngspice never sees it part-written (bench/sim.py write_spiceinit,
 tests in tests/test_benches.py).
+
+37. Bandwidth Halves Apart at ff and T = 384
+============================================
+
+In run A the model bench read 0.778 MHz at ff and T = 384 after eight
+staggered runs. The halves read 0.838 and 0.743 MHz, a split of 12.1%
+against the 10% of bandwidth_split. The fast model on the parameter file of
+run A gives the same figures. A run's \|H\| depends on where in the
+1024-cycle phase sweep it starts. Runs started at 64 places a sweep, with
+either sign, at all seven frequencies (fast model, run A parameters) read
+0.56 to 0.88 at 0.78 MHz, and their mean gives 0.834 MHz. The dependence is
+largest near a multiple of the sweep rate (0.244 MHz). Run k + 1 started
+half a sweep after run k with the opposite sign of the square wave. The
+sweep shifted by half its period is the sweep negated, so each such pair is
+one run and its mirror image, and the pairs read nearly alike at 0.78 MHz
+(0.68 and 0.64, 0.84 and 0.81, 0.74 and 0.70, 0.66 and 0.59). The eight
+runs therefore held four states, and each half held two. The halves read
+0.739 and 0.673 at 0.78 MHz, either side of 0.707. One half then crossed
+between 0.78 and 1.12 MHz and the other between 0.56 and 0.78 MHz. When the
+whole set of starts was shifted to each of the 64 places, the rule of four
+and then eight runs gave more than 10% at 34 of them (at most 26.7%).
+
+Three attempts were made. The figures are from the fast model on the
+parameter files of run A, and CPU is that of the tone runs at T = 384.
+
+1. One sign for every run. At ff, four runs gave 0.852 MHz with halves of
+   0.843 and 0.859 MHz (split 1.8%). The tone runs took 4.4 CPU-s, against
+   8.1 for the eight runs before. bw_min_mhz was 0.852, bw_max_mhz 1.096 and
+   bw_split_pct 1.84. At tt the halves of four and then eight runs read 1.002
+   and 1.059 MHz (5.6%), where run A had 2.3% after four. The tone runs took
+   7.8 CPU-s against 4.4. Interleaved halves of eight runs differ only by the
+   part that repeats four times a sweep, near 1 MHz, close to the tt
+   crossing. At ss every target agreed after four runs (bw_split_pct 2.32).
+2. One sign, and a third set of 16 runs where the halves of eight still
+   disagree. ff was as in attempt 1. At tt, T = 384 took 16 runs and gave
+   1.028 MHz with halves of 1.028 and 1.029 MHz. bw_split_pct was 1.76 (at
+   T = 512) and bw_max_mhz 1.123. The tone runs took 14.2 CPU-s, against 4.4
+   in run A's design. ss was as in attempt 1.
+3. The third set of 16 runs with the alternating sign kept. At ff, T = 384
+   gave 0.779 MHz with halves of 0.778 and 0.780 MHz, and bw_split_pct was
+   0.62. The tone runs took 17.0 CPU-s against 8.1, and tt and ss were
+   unchanged. The 16 runs still held only eight states. Over the 64 shifted
+   starts the split reached 14.4% and passed 10% at three of them, and the
+   bandwidth lay 7% below the 0.834 MHz mean of all 128 runs.
+
+The model bench keeps attempt 2. Over the 64 shifted starts its split stays
+at 3.6% or less at ff and T = 384, 2.5% at tt and T = 384, and 1.5% at ff
+and T = 768. The model bench of the clone with this change read
+bw_split_pct 1.84, bw_min_mhz 0.852 and bw_max_mhz 1.096 at ff (cpu_s 209.6),
+and 1.76, 0.901 and 1.123 at tt (cpu_s 197.1). Every other figure was as in
+run A. The cost falls on tt, where T = 384 now takes 16 runs.

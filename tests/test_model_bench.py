@@ -721,10 +721,11 @@ def test_stagger_refuses_bad_runs(index, runs):
         model.stagger(index, runs)
 
 
-def test_halves_hold_both_signs():
+def test_halves_interleave_evenly():
     for runs in model.TONE_SETS:
-        for part in model.halves(runs):
-            assert {index % 2 for index in part} == {0, 1}
+        for part, offset in zip(model.halves(runs), (0.0, 0.5)):
+            assert sorted(model.stagger(index) for index in part) == \
+                [(index + offset) / len(part) for index in range(len(part))]
     with pytest.raises(ValueError):
         model.halves(6 // 2)
 
@@ -752,7 +753,74 @@ def test_tone_branches_stagger_the_runs():
     assert first["window"] == 1072 + 896 and first["periods"] == 2
     assert first["cycles"] == 1072 + 896 + 1792 + 2 and first["fstep_ppm"] == 1300
     assert branches[1]["periods"] == 10 and branches[1]["fstep_period"] == 56
-    assert branches[2]["fstep_ppm"] == -1300 and branches[3]["fstep_ppm"] == -3900
+    # one sign for every run, so a run half a sweep later is no mirror image
+    assert [branch["fstep_ppm"] for branch in branches] == [1300, 3900, 1300, 3900]
+
+
+def staggered_runs(monkeypatch, ripple):
+    """bandwidth_runs on a loop whose |H| is the typical linear loop's times
+    ripple(place), place being the run's start in the sweep (0 to 1)."""
+    calls = []
+
+    def run_branches(folder, name, params, branches, **plus):
+        calls.append(branches)
+        return {branch["name"]: branch for branch in branches}
+
+    def tone_transfer(log, start, half, periods, target=None):
+        place = (log["at"] - model.PRESET_AT - model.SETTLE) / model.TONE_WINDOW
+        linear = loopmath.closed_loop([FREF / (2 * half)], FREF, **TYPICAL)[0]
+        return complex(linear * ripple(place)), 0
+
+    monkeypatch.setattr(modelrun, "run_branches", run_branches)
+    monkeypatch.setattr(modelrun, "tone_transfer", tone_transfer)
+    cold = {"end": dict(END), "log": make_log(np.full(400, 12.0))}
+    return model.bandwidth_runs(Path("unused"), PARAMS, 768, cold), calls
+
+
+def test_bandwidth_runs_stop_where_the_halves_agree(monkeypatch):
+    truth = {FREF / (2 * half): [loopmath.closed_loop([FREF / (2 * half)], FREF, **TYPICAL)[0]]
+             for half in model.TONE_HALVES}
+    expected = modelrun.transfer_bandwidth_mhz(truth)[0]
+    band, calls = staggered_runs(monkeypatch, lambda place: 1.0)
+    assert band["runs"] == 4 and len(calls) == 1 and band["split_pct"] == 0
+    assert band["measured"] == pytest.approx(expected, rel=1e-9)
+    assert all(branch["fstep_ppm"] > 0 for branch in calls[0])
+
+
+def test_bandwidth_runs_take_a_third_set(monkeypatch):
+    # ripple twice a sweep parts the halves of 4 runs, four times a sweep
+    # those of 8, and the interleaved halves of 16 see neither
+    def ripple(place):
+        return 1 + 0.15 * math.cos(4 * math.pi * place) + 0.15 * math.cos(8 * math.pi * place)
+
+    truth = {FREF / (2 * half): [loopmath.closed_loop([FREF / (2 * half)], FREF, **TYPICAL)[0]]
+             for half in model.TONE_HALVES}
+    expected = modelrun.transfer_bandwidth_mhz(truth)[0]
+    band, calls = staggered_runs(monkeypatch, ripple)
+    assert band["runs"] == 16 and band["split_pct"] == pytest.approx(0, abs=1e-6)
+    assert band["measured"] == pytest.approx(expected, rel=1e-6)
+    assert band["halves"] == pytest.approx([expected, expected], rel=1e-6)
+    assert sorted({branch["index"] for batch in calls for branch in batch}) == list(range(16))
+
+    # at 8 runs the halves read 1.15 and 0.85 of |H|, far apart
+    halves = []
+    for part in model.halves(8):
+        scale = np.mean([ripple(model.stagger(index)) for index in part])
+        halves.append(modelrun.transfer_bandwidth_mhz(
+            {f: [value[0] * scale] for f, value in truth.items()})[0])
+    assert halves[0] > 1.1 * halves[1]
+
+
+def test_bandwidth_runs_fail_on_a_failed_run(monkeypatch):
+    def ripple(place):
+        if place > 0.6:
+            raise RunError("lock lost in the window")
+        return 1.0
+
+    with pytest.raises(RunError):
+        staggered_runs(monkeypatch, ripple)
+    with pytest.raises(RunError):
+        staggered_runs(monkeypatch, lambda place: float("nan"))
 
 
 def test_build_needs_the_branch_source(tmp_path, monkeypatch):
