@@ -564,3 +564,61 @@ and T = 768. The model bench of the clone with this change read
 bw_split_pct 1.84, bw_min_mhz 0.852 and bw_max_mhz 1.096 at ff (cpu_s 209.6),
 and 1.76, 0.901 and 1.123 at tt (cpu_s 197.1). Every other figure was as in
 run A. The cost falls on tt, where T = 384 now takes 16 runs.
+
+38. Supply Walk Past Balance at the Slow Corner
+===============================================
+
+The model bench at ss_0p665v_105c read supply_step_overshoot_pct 1.19% for a
+-35 mV step with a 1 ns edge at T = 768 (model runs of the working tree with
+the slow-corner parameter file of the sign-off run; the other rows at that
+corner were supply_step_unlocked_cycles 0, supply_step_relock_us 0,
+droop_overshoot_pct 0.867 and droop_losses 0). The lock sits near coarse code
+3 there, where one fine code is 0.19% of frequency and a coarse step 2.5%, or
+13.5 fine codes against a SPAN of 12. With p on its bound the proportional
+term holds the bank 4 codes (0.7%) toward the fast side, so the bank reached
+fine code 0 while the integrator still had 4 codes to walk and 16 cycles to
+count at its rail. The carry then moved the integrator by SPAN less the walk
+step taken in the same cycle, and the bank by only 6 codes: the ring went
+from -0.80% at coarse 3, fine 0, to +0.55% at coarse 2, fine 6. The next walk
+step came before p had left its bound and took the ring to +1.0%, and the
+modulator's toggle to fine 3 gave 1.19%.
+
+The first attempt set the integrator on a carry in the walk so that the bank
+itself moved by SPAN and a quarter, with no walk step in that cycle, and let
+a walk step that finds the integrator on its rail take the carry. The ring
+now stayed slow after the carry, and the walk came on balance by its own
+steps, but two fine codes a step are 0.37% at this corner and p leaves its
+bound only once the ring has gained a whole count edge: the walk ran three
+steps past balance, 1.20% at ss (tt 0.73%, ff 0.59%, droop rows unchanged).
+At ff the integrator that landed on its rail after a carry up took a carry
+back 16 cycles later, 26 carries for a net 6 at T = 384.
+
+The second attempt made the walk step a fraction of the proportional term on
+the bound, which the trim scales like the loop gain, so that a step is the
+same share of frequency at every corner and target. The integrator now lands
+a code inside its rails after a carry, a step that would take the bank past
+its rail puts the integrator on its rail, and the carry follows in the next
+cycle. An eighth of the term (0.09%) every 8 cycles gave 0.43% at ss, but at
+tt a +35 mV step at T = 384 and at T = 768 ran into the 2048-cycle loss and
+was not locked again by the end of the run (not run at ff). A quarter (0.18%)
+every 8 cycles from T = 576 up and every 16 cycles below, because p gains a
+count edge half as fast at T = 384, gave 0.61% at ss, 0.62% at tt and 0.81%
+at ff with no unlocked cycle, but near balance at T = 384 the phase sweep held
+p a unit or two inside its bound between count edges, a step found p off its
+bound and was skipped, and the +35 mV walk at tt held p on its bound for about
+2036 cycles of the 2048 that end in a loss.
+
+The third attempt, now in the design, also takes a walk step when pf lies
+within 6 units of the bound, except in the cycle after p was on it, because p
+that leaves by a count edge moves pf by 8 only one cycle later. The longest
+walk of the model bench is then 1,604 cycles at tt and ss (T = 384, +35 mV),
+against 1,740 before at ff. The model runs of the working tree read
+supply_step_overshoot_pct 0.61%, 0.55% and 0.81% at ss, tt and ff, with
+supply_step_unlocked_cycles 0, supply_step_relock_us 0 and the droop rows
+unchanged (droop_overshoot_pct 0.867, 0.850 and 0.804, droop_losses 0, 0 and
+1). The whole model bench at ss_0p665v_105c gave the same figures, with
+lock_time_us 6.212, bw_min_mhz 0.934, bw_max_mhz 1.069 and
+retarget_overshoot_pct 0.318 also unchanged. The logic testbench's scenario
+25 locks a ring with the slow corner's steps at T = 768 on coarse code 3 and
+moves balance one fine code past its rail: the walk takes one carry and the
+ring peaks at +0.78%, where the logic before this change peaked at +1.36%.

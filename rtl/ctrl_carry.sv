@@ -36,6 +36,7 @@ module ctrl_carry #(
     logic [7:0] walk_base;
     logic       walked;
     logic [8:0] quiet;
+    logic       stepped_up, stepped_dn;
 
     // integrator at a rail
     assign int_hi = (u_int >= INT_HI);
@@ -61,9 +62,12 @@ module ctrl_carry #(
     assign ready  = ((calm_cnt == 5'd31) || (!locked && wait_cnt == 7'd127)) && (quiet == 9'd0)
                     || walking;
 
-    // requests after 16 cycles at a rail
-    assign req_up     = enable && ready && int_hi && (hi_cnt == 4'd15);
-    assign req_dn     = enable && ready && int_lo && (lo_cnt == 4'd15);
+    // Requests after 16 cycles at a rail. In a supply walk the integrator
+    // moves only at walk steps, and the step that takes the bank to its rail
+    // puts the integrator on its own rail (ctrl_filter), so the carry goes
+    // in the next cycle.
+    assign req_up     = enable && ready && int_hi && (hi_cnt == 4'd15 || stepped_up);
+    assign req_dn     = enable && ready && int_lo && (lo_cnt == 4'd15 || stepped_dn);
 
     // refused at the coarse limits
     assign carry_up   = req_up && (coarse != 8'd255);
@@ -83,6 +87,8 @@ module ctrl_carry #(
             walk_base <= 8'd128;
             walked    <= 1'b0;
             quiet     <= 9'd0;
+            stepped_up <= 1'b0;
+            stepped_dn <= 1'b0;
         end else if (restart) begin
             hi_cnt   <= 4'd0;
             lo_cnt   <= 4'd0;
@@ -94,7 +100,12 @@ module ctrl_carry #(
             walk_base <= preset_coarse;
             walked   <= 1'b0;
             quiet    <= 9'd0;
+            stepped_up <= 1'b0;
+            stepped_dn <= 1'b0;
         end else begin
+            stepped_up <= walk_up;
+            stepped_dn <= walk_dn;
+
             // rail counters saturate until a request is taken
             if (!enable || !int_hi || req_up)
                 hi_cnt <= 4'd0;

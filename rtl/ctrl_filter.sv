@@ -39,8 +39,11 @@ module ctrl_filter #(
     logic signed [FW-1:0]  pf8;
     logic signed [IW-1:0]  integ;
     logic signed [PRW-1:0] prop_prod, prop;
-    logic signed [AW-1:0]  inc, adj, walk, i_sum, h_sum, n_sum;
+    logic signed [AW-1:0]  inc, adj, i_sum, h_sum, n_sum;
     logic signed [AW-1:0]  pk;
+    logic signed [AW-1:0]  step, w_sum, c_sum;
+    logic signed [17:0]    bank, entry, entry_c, margin;
+    logic signed [16:0]    prop_c, prop_size;
     logic signed [16:0]    u_sum;
 
     // IIR, pole at 1 - 1/8
@@ -69,12 +72,32 @@ module ctrl_filter #(
     assign adj   = $signed(AW'({span, 5'd0, IF'(0)}));
     assign i_sum = AW'(integ) + inc + (carry_dn ? adj : '0) - (carry_up ? adj : '0);
 
-    // held integrator: a supply walk step moves it by two codes toward the
-    // side of p's bound (ctrl_lock), and a carry taken in the walk by span
-    assign walk  = walk_up ? $signed(AW'({5'd2, 5'd0, IF'(0)})) :
-                   walk_dn ? -$signed(AW'({5'd2, 5'd0, IF'(0)})) : '0;
-    assign h_sum = AW'(integ) + walk + (carry_dn ? adj : '0) - (carry_up ? adj : '0);
-    assign n_sum = int_hold ? h_sum : i_sum;
+    // Held integrator in a supply walk (ctrl_lock). With p on its bound the
+    // proportional term moves the bank about 0.7% of frequency toward the
+    // bound's side at every corner and target, because the trim scales Kp
+    // with 1/G. A walk step is a quarter of that term (0.18%), where two
+    // fine codes were 0.37% at ss and T = 768 and overshot by 1.2%. A step
+    // that would take the bank past its rail puts the integrator on its own
+    // rail instead, and the carry follows in the next cycle (ctrl_carry).
+    // A carry in the walk sets the integrator so that the bank itself moves
+    // by SPAN and a quarter, beyond one coarse step with the bank's DNL, so
+    // the ring stays on the bound's side. Moving the integrator by SPAN
+    // alone left the bank short by the proportional term (1.35% fast at ss
+    // and T = 768). The integrator lands a code inside its rails, so that no
+    // carry back follows.
+    assign prop_c    = (prop > PROP_MAX) ? 17'sd32767 : (prop < PROP_MIN) ? -17'sd32768 : 17'(prop);
+    assign prop_size = (prop_c < 0) ? -prop_c : prop_c;
+    assign step      = (prop_size < 17'sd32) ? AW'(8) <<< IF : AW'(prop_size >>> 2) <<< IF;
+    assign w_sum     = walk_up ? ((u_sum + 17'(step >>> IF) > 17'sd992) ? I_MAX : AW'(integ) + step) :
+                       walk_dn ? ((u_sum - 17'(step >>> IF) < 17'sd0)   ? '0    : AW'(integ) - step) :
+                       AW'(integ);
+    assign bank      = (u_sum < 0) ? 18'sd0 : (u_sum > 17'sd992) ? 18'sd992 : 18'(u_sum);
+    assign margin    = 18'($signed({1'b0, span, 5'd0})) + 18'($signed({1'b0, span[4:2], 5'd0}));
+    assign entry     = (carry_dn ? bank + margin : bank - margin) - 18'(prop_c);
+    assign entry_c   = (entry < 18'sd32) ? 18'sd32 : (entry > 18'sd960) ? 18'sd960 : entry;
+    assign c_sum     = AW'(entry_c) <<< IF;
+    assign h_sum     = (carry_dn || carry_up) ? c_sum : w_sum;
+    assign n_sum     = int_hold ? h_sum : i_sum;
 
     // integ clamps to 0 .. 32 codes, holds while the loop is open, and
     // while p is held at its bound in lock moves only by walk and carry

@@ -31,10 +31,11 @@ module ctrl_lock #(
     // cycles of p at its bound in lock: integrator hold, then the walk,
     // then a loss
     localparam int HOLD_CYCLES = 384;
-    localparam int WALK_CYCLES = 8;
+    localparam logic signed [PW-1:0] NEAR = PW'(6);
     localparam int LOSS_CYCLES = 2048;
     logic [10:0]          bound_cnt;
-    logic                 walk_step;
+    logic                 walk_step, on_bound, bound_q;
+    logic signed [PW-1:0] near;
     logic                 in_win, steady;
     logic signed [PW-1:0] pf_start, win;
     logic signed [PW:0]   pf_moved;
@@ -58,28 +59,34 @@ module ctrl_lock #(
     // With p at its bound in lock the integrator holds, so that a droop of
     // up to 1 us (250 cycles) leaves it where it was. After 384 cycles the
     // supply has moved for good: p stays bounded, the integrator stops
-    // integrating and walks two fine codes every 8 cycles toward the bound's
-    // side, and carries at its rails move the coarse code with no wait. The
-    // walk ends when p leaves its bound, which lags balance by the time the
-    // ring takes to gain one count edge (64 units) at its excess over
-    // target. A walk of 0.025% a cycle at T = 768 and 0.015% at T = 384
-    // therefore overshoots by about 0.5%, where one coarse step, 1.4% at
-    // T = 768, would overshoot the 1% of the droop row. A step is taken only
-    // while p is on its bound at that cycle, and p off its bound for 32
-    // cycles ends the walk and frees the integrator. Integrating the bounded
+    // integrating and walks toward the bound's side (ctrl_filter), and
+    // carries at its rails move the coarse code with no wait. The walk ends
+    // when p leaves its bound, which lags balance by the time the ring takes
+    // to gain one count edge (64 units), and p gains that edge half as fast
+    // at T = 384 as at T = 768. A step of about 0.18% of frequency every 8
+    // cycles from T = 576 up and every 16 cycles below therefore overshoots
+    // by under 0.9% at every corner (model bench). Integrating the bounded
     // p instead takes about 15 us at ff and T = 384 for a 35 mV step, and
     // releasing the bound lets p wind up (design review R15).
+    // A step is taken only while p is on its bound, and p off its bound for
+    // 32 cycles ends the walk and frees the integrator. Near balance the
+    // phase sweep holds p a few units inside its bound between count edges,
+    // which stalled the walk at T = 384, so pf within 6 units of the bound
+    // also counts, except in the cycle after p was on it: p that leaves by a
+    // count edge moves pf by 8 only one cycle later.
     assign int_hold  = locked && pinned;
     assign walking   = locked && pinned && (bound_cnt >= 11'(HOLD_CYCLES));
-    assign walk_step = enable && walking && at_bound &&
-                       (bound_cnt[2:0] == 3'(WALK_CYCLES - 1));
+    assign near      = PW'(target[9:1]) - NEAR;
+    assign on_bound  = at_bound || (!bound_q && ((pf >= near) || (pf <= -near)));
+    assign walk_step = enable && walking && on_bound &&
+                       ((target >= 10'd576) ? (bound_cnt[2:0] == 3'd7) : (bound_cnt[3:0] == 4'd15));
     assign walk_up   = walk_step && !pf[PW-1];   // fast ring, more fine units
     assign walk_dn   = walk_step && pf[PW-1];
 
-    // Persistent frequency error is p at its bound for 2048 cycles, the hold
-    // and a walk of 416 fine codes, longer than the walk across a 35 mV step
-    // (about 8% of frequency) takes. A refused carry counts as a loss even
-    // while unlocked.
+    // Persistent frequency error is p at its bound for 2048 cycles, longer
+    // than the hold and the walk across a 35 mV step take (about 10% of
+    // frequency, about 1,600 cycles on the model bench). A refused carry
+    // counts as a loss even while unlocked.
     assign loss   = enable && (carry_fail ||
                                (locked && pinned && bound_cnt == 11'(LOSS_CYCLES - 1)));
 
@@ -90,7 +97,10 @@ module ctrl_lock #(
             locked     <= 1'b0;
             loss_count <= 8'd0;
             pf_start   <= '0;
+            bound_q    <= 1'b0;
         end else begin
+            bound_q <= at_bound;
+
             // saturating loss count
             if (loss && loss_count != 8'hff)
                 loss_count <= loss_count + 8'd1;

@@ -266,6 +266,13 @@ module ctrl_tb;
         kf   = 2.5 * kc / 31.0;
     endtask
 
+    // slow corner near 3.0 GHz, coarse step 2.5% and 13 fine codes
+    task automatic ring_slow();
+        tmin = 1.0 / 3.4;
+        kc   = 0.025 / 3.0;
+        kf   = kc / 13.0;
+    endtask
+
     // ring frequency in GHz, equal to prescaled edges per reference cycle
     function automatic real fring(input int cc, input int ff);
         return 1.0 / (tmin + kc * cc + kf * ff);
@@ -857,6 +864,33 @@ module ctrl_tb;
         rd(4'd5, d);
         check(d[7:2] == 6'd0, $sformatf("reset clears the disagreement count (%0d)", d[7:2]));
         $display("scenario 24: A/B disagreement, %0d counted in 20 cycles, saturates at 63", l0);
+
+        // 25: at the slow corner, a ring step that moves balance just past
+        // the fine rail of the lock code is walked with one carry, and the
+        // ring never runs more than 1% above target
+        ring_slow();
+        cold_start(768, n);
+        check(n >= 0, "lock at T = 768 before the ring step");
+        hold(200, unl, fm, fe);
+        rd(4'd5, d); l0 = d[15:8];
+        l1 = coarse;
+        tmin = 256.0 / 768.0 - kc * l1 + kf;      // balance at fine -1 of code l1
+        ret_limit = 1.01 * 768.0 / 256.0;
+        f_max_ret = 0.0;
+        ret_over  = 0;
+        hold(1500, unl, fm, fe);
+        ret_limit = 0.0;
+        rd(4'd5, d);
+        check(d[15:8] == l0 && unl == 0 && coarse == l1 - 1,
+              $sformatf("step past the fine rail: losses %0d, %0d unlocked, coarse %0d -> %0d",
+                        d[15:8] - l0, unl, l1, coarse));
+        check(ret_over == 0, $sformatf("walk with a carry: %0d cycles above 1.01 x target, max %0.4f GHz",
+                                       ret_over, f_max_ret));
+        hold(300, unl, fm, fe);
+        check(fe < 1000.0 && fe > -1000.0, $sformatf("after the walk with a carry: error %0.1f ppm", fe));
+        ring_typical();
+        $display("scenario 25: ring step walked from coarse %0d to %0d with one carry, max %0.4f GHz",
+                 l1, coarse, f_max_ret);
 
         // summary
         $display("ctrl_tb: %0d passed, %0d failed", n_pass, n_fail);
