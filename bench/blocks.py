@@ -425,23 +425,84 @@ def measure(corner, folder, extra=()):
 # lock and read it. A planted fault runs in a copy of its own, so its netlist
 # is measured afresh.
 
-# bench sources that shape the measurement, besides the cells under analog/
+# bench sources that shape the measurement
 KEY_SOURCES = ["bench/blocks.py", "bench/blocks_ring.sp", "bench/blocks_chain.sp",
                "bench/blocks_setup.sp", "bench/ring.py", "bench/sim.py", "bench/waves.py"]
 
+# the cells that the block decks instantiate; signoff gives each bench a
+# netlist of its own cells under a title of its own, so only these cells and
+# the subcircuits inside them go into the key
+BLOCK_CELLS = ("refrx", "ring", "prescaler", "graycnt", "shadow", "sync2", "spine")
+
+
+def logical_lines(text):
+    """Netlist lines with comments dropped and '+' continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise sim.SimError("netlist starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def cell_text(text, roots):
+    """Lines outside any subcircuit, and the subcircuits that roots use,
+    directly or through others, in name order."""
+    subckts, outside, current = {}, [], None
+    for line in logical_lines(text):
+        word = line.split()[0].lower()
+        if word == ".subckt":
+            if current is not None or len(line.split()) < 2:
+                raise sim.SimError(f"garbled subcircuit start {line!r}")
+            current = line.split()[1]
+            subckts[current] = [line]
+        elif word == ".ends":
+            if current is None:
+                raise sim.SimError(".ends outside a subcircuit")
+            subckts[current].append(line)
+            current = None
+        elif current is not None:
+            subckts[current].append(line)
+        else:
+            outside.append(line)
+    if current is not None:
+        raise sim.SimError(f"subcircuit {current} has no .ends")
+    needed, todo = set(), list(roots)
+    while todo:
+        name = todo.pop()
+        if name in needed:
+            continue
+        if name not in subckts:
+            raise sim.SimError(f"the netlist has no subcircuit {name}")
+        needed.add(name)
+        for line in subckts[name][1:]:
+            if line[0] in "xX":
+                words = [word for word in line.split()[1:] if "=" not in word]
+                if words and words[-1] in subckts:
+                    todo.append(words[-1])
+    return "\n".join(outside + [line for name in sorted(needed) for line in subckts[name]])
+
 
 def inputs_key(corner):
-    """Digest of the corner's settings, header, netlist, cells and bench sources."""
+    """Digest of the corner's settings, header, block cells and bench sources."""
     digest = hashlib.sha256()
     settings = {key: value for key, value in corner.params.items()
                 if key not in ("dir", "header", "netlist")}
     digest.update(json.dumps(settings, sort_keys=True).encode())
-    paths = [corner.header, corner.netlist] + sorted((sim.ROOT / "analog").glob("*.sp"))
-    paths += [sim.ROOT / name for name in KEY_SOURCES]
+    paths = [Path(corner.header), Path(corner.netlist)] + [sim.ROOT / name for name in KEY_SOURCES]
     for path in paths:
-        if not Path(path).is_file():
+        if not path.is_file():
             raise sim.SimError(f"{path} is missing")
-        digest.update(str(Path(path).name).encode() + b"\0" + Path(path).read_bytes() + b"\0")
+    digest.update(Path(corner.header).read_bytes() + b"\0")
+    digest.update(cell_text(Path(corner.netlist).read_text(), BLOCK_CELLS).encode() + b"\0")
+    for path in paths[2:]:
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
     return digest.hexdigest()[:20]
 
 

@@ -1004,10 +1004,19 @@ def test_end_scale_known_answer():
 # blocks.measure_shared
 # ----------------------------------------------------------------------------
 
-def shared_corner(tmp_path, netlist="* ring\n"):
+def block_netlist(title="* The cells of bench model", ring_fins=2, extra=""):
+    cells = [f".subckt {name} a b\nR1 a b 1k\n.ends" for name in blocks.BLOCK_CELLS
+             if name != "ring"]
+    cells.append(".subckt ring a b\nXc a b cap_coarse fins=4\n.ends")
+    cells.append(f".subckt cap_coarse a b fins=1\nN1 a b b b nmos_rvt l=20n\n"
+                 f"+ nfin={ring_fins}\n.ends")
+    return "\n".join([title, ".param lsb=1f"] + cells + [extra]) + "\n"
+
+
+def shared_corner(tmp_path, netlist=None):
     header, cells = tmp_path / "header.sp", tmp_path / "cells.sp"
     header.write_text("* header\n")
-    cells.write_text(netlist)
+    cells.write_text(block_netlist() if netlist is None else netlist)
     return type("Corner", (), {"name": "tt_0p70v_25c", "header": header, "netlist": cells,
                                "params": {"corner": "tt_0p70v_25c", "vdd": "0.7",
                                           "dir": "ignored"}})()
@@ -1044,7 +1053,7 @@ def test_measure_shared_measures_once_for_two_benches(tmp_path, monkeypatch):
 def test_measure_shared_measures_again_for_another_netlist(tmp_path, monkeypatch):
     calls = counting_measure(monkeypatch)
     blocks.measure_shared(shared_corner(tmp_path), bench_folder(tmp_path, "model"))
-    table, _ = blocks.measure_shared(shared_corner(tmp_path, "* ring, one fin\n"),
+    table, _ = blocks.measure_shared(shared_corner(tmp_path, block_netlist(ring_fins=1)),
                                      bench_folder(tmp_path, "loop"))
     assert len(calls) == 2
     assert table["ring"][0]["period_ps"] == pytest.approx(335.25)
@@ -1076,3 +1085,32 @@ def test_measure_shared_missing_netlist_fails(tmp_path, monkeypatch):
     corner.netlist.unlink()
     with pytest.raises(sim.SimError, match="missing"):
         blocks.measure_shared(corner, bench_folder(tmp_path, "model"))
+
+
+def test_measure_shared_across_titles_and_unused_cells(tmp_path, monkeypatch):
+    # the loop bench's netlist has a title of its own and the bank drivers
+    calls = counting_measure(monkeypatch)
+    blocks.measure_shared(shared_corner(tmp_path), bench_folder(tmp_path, "model"))
+    loop_cells = block_netlist("* The cells of bench loop",
+                               extra=".subckt bankdrv a b\nR1 a b 2k\n.ends")
+    blocks.measure_shared(shared_corner(tmp_path, loop_cells), bench_folder(tmp_path, "loop"))
+    assert len(calls) == 1
+
+
+def test_cell_text_follows_nested_cells_and_continuations():
+    text = blocks.cell_text(block_netlist(extra=".subckt unused a b\n.ends"), blocks.BLOCK_CELLS)
+    assert "N1 a b b b nmos_rvt l=20n nfin=2" in text
+    assert "unused" not in text and "The cells" not in text
+    assert text.splitlines()[0] == ".param lsb=1f"
+    assert text != blocks.cell_text(block_netlist(ring_fins=3), blocks.BLOCK_CELLS)
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (".subckt ring a b\n.ends\n", "no subcircuit"),
+    (".subckt ring a b\nR1 a b 1k\n", "no .ends"),
+    (".ends\n", "outside"),
+    ("+ nfin=2\n", "continuation"),
+])
+def test_cell_text_garbled_or_missing_fails(netlist, message):
+    with pytest.raises(sim.SimError, match=message):
+        blocks.cell_text(netlist, blocks.BLOCK_CELLS)
