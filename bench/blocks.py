@@ -435,27 +435,11 @@ KEY_SOURCES = ["bench/blocks.py", "bench/blocks_ring.sp", "bench/blocks_chain.sp
 BLOCK_CELLS = ("refrx", "ring", "prescaler", "graycnt", "shadow", "sync2", "spine")
 
 
-def logical_lines(text):
-    """Netlist lines with comments dropped and '+' continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise sim.SimError("netlist starts with a continuation line")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def cell_text(text, roots):
     """Lines outside any subcircuit, and the subcircuits that roots use,
     directly or through others, in name order."""
     subckts, outside, current = {}, [], None
-    for line in logical_lines(text):
+    for line in sim.statements(text):
         word = line.split()[0].lower()
         if word == ".subckt":
             if current is not None or len(line.split()) < 2:

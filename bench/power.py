@@ -60,22 +60,6 @@ COLUMNS  = VOLTAGES + CURRENTS
 # Top level on split supplies
 # ----------------------------------------------------------------------------
 
-def _statements(text):
-    """Netlist statements with continuation lines joined, comments dropped."""
-    statements = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not statements:
-                raise sim.SimError("continuation line before any statement")
-            statements[-1] += " " + stripped[1:].strip()
-        else:
-            statements.append(stripped)
-    return statements
-
-
 def split_supplies(text, name="clockgen"):
     """The top level, renamed name_power, with each block on its own supply.
 
@@ -83,7 +67,7 @@ def split_supplies(text, name="clockgen"):
     vdd port becomes one port per block. An instance of an unknown subcircuit,
     or any other element on vdd, fails.
     """
-    statements = _statements(text)
+    statements = sim.statements(text)
     heads = [k for k, s in enumerate(statements)
              if s.lower().split()[:2] == [".subckt", name.lower()]]
     if len(heads) != 1:

@@ -61,6 +61,22 @@ class Corner:
         return "\n".join(lines)
 
 
+def statements(text):
+    """Netlist statements with continuation lines joined, comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise SimError("continuation line before any statement")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
 def write_spiceinit(folder):
     """One thread, the kit's compiled model, and enough digits for wrdata."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
