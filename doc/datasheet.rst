@@ -31,12 +31,12 @@ spine drives 16 leaves of 20 fF each.
 The design is pre-layout. Every analog block is a hand-written SPICE
 subcircuit of kit devices, with ideal capacitors and an estimated wire of
 0.15 fF on every local net. A real-number SystemVerilog model of the analog
-blocks, fitted at each corner to measurements of the schematic made in the
-same bench run, closes the loop around the unchanged logic for start-up,
-calibration and long runs.
+blocks, fitted at each corner to measurements of the schematic made once
+in the same sign-off run, closes the loop around the unchanged logic for
+start-up, calibration and long runs.
 
 The headline figures are listed below. Each is the worst of the three
-sign-off corners unless a corner is named, and comes from run A (section
+sign-off corners unless a corner is named, and comes from run B (section
 1.1) unless stated otherwise.
 
 .. list-table::
@@ -62,7 +62,7 @@ sign-off corners unless a corner is named, and comes from run A (section
      - 6.212 µs at every target and corner
      - model
    * - Loop bandwidth after trim
-     - 0.7784 to 1.069 MHz
+     - 0.8520 to 1.125 MHz
      - model
    * - Leaf period stretch, 35 mV droop with 1 ns fall
      - 8.450% or more
@@ -86,7 +86,7 @@ sign-off corners unless a corner is named, and comes from run A (section
      - 16, 20 fF each
      - design
    * - Loop logic area, routed
-     - 1233 µm² (32% of the core)
+     - 1290 µm² (32% of the core)
      - OpenROAD flow
 
 1.1 Runs
@@ -102,17 +102,27 @@ listed below.
    * - Run
      - Content
      - Used for
+   * - Run B
+     - The whole sign-off run of commit fc92000, ``signoff run
+       signoff/clockgen.toml`` in a clean clone on an eight-core host, one
+       run per bench and corner. Its spec check met 44 of 45 items in
+       2249 s of wall time and its faults check 4 of 4 in 372 s. The
+       benches' cpu_s figures sum to 6947 CPU-s, the flow bench included,
+       and those of the faults check to 927.5 CPU-s. The commits after
+       fc92000 change no figure.
+     - Sections 5 to 11.3, unless another run is named
    * - Run A
-     - The whole ``signoff run signoff/clockgen.toml`` of commit fb94fe7 in
-       a clean clone on an eight-core host, one run per bench and corner.
-       Its spec check met 40 of 45 items in 2456 s of wall time, and the
-       benches' cpu_s figures sum to 8867 CPU-s, the flow bench included.
-     - Sections 5 to 10, section 11.3, unless another run is named
+     - The whole sign-off run of commit fb94fe7, made in the same way. Its
+       spec check met 40 of 45 items, and its benches and faults check
+       took 9932 CPU-s.
+     - Comparisons with the design before the refit at the lock code, the
+       present supply walk and the shared block measurements (sections 8,
+       9 and 11)
    * - Wire study
      - Every bench at every corner with wire_ff = 0.30 fF, runs of commits
        72b59dc and a260dc5 (Margins With Wires Doubled and at the Range
        Crossings, doc/margins.rst, section 1), made on the design before
-       the ring-cycle count and not rerun on commit fb94fe7.
+       the ring-cycle count and not rerun since.
      - Doubled-wire column of section 8
    * - Crossings
      - Each block's shortest bench at four crossings of the supply,
@@ -469,7 +479,7 @@ reference cycle holds fewer than 32 ring cycles (a ring below 8 GHz), and
 one cycle of sampling uncertainty lowers that bound further. The band
 search starts at code 128 and is held by a project limit to rings under
 5 GHz. The highest ring frequency of any search trial in the model was
-3.762, 3.435 and 3.430 GHz at tt, ss and ff (model bench, run A). A register
+3.762, 3.435 and 3.430 GHz at tt, ss and ff (model bench, run B). A register
 write can still reach the top of the ring, so the prescaler and counter are
 benched there (section 8, counter_top_frequency).
 
@@ -479,7 +489,8 @@ loop bench, and the codes at 1.5 GHz those at which the model bench's band
 search ended for T = 384. The frequencies are those of the transistor ring
 at the same codes (ring bench tuning tables), and G is the fine gain that the
 trim measured, GAIN/(31 × 896) prescaled edges per reference cycle per fine
-code (run A).
+code (run B). The codes and GAIN at 3.0 GHz are those of the global fit,
+before the loop bench refits the model at its lock code (section 8).
 
 .. list-table::
    :header-rows: 1
@@ -516,7 +527,7 @@ code (run A).
 
 With every switch open the ring runs at 5.285, 3.541 and 7.587 GHz, and with
 every switch closed at 0.7433, 0.4620 and 1.168 GHz, at tt, ss and ff (ring
-bench, run A). The fine bank spans at least 2.118 coarse steps at every one
+bench, run B). The fine bank spans at least 2.118 coarse steps at every one
 of the 256 codes at every corner.
 
 6. Loop
@@ -581,29 +592,30 @@ target, the −3 dB bandwidth of H beside the bandwidth measured on the
 model's closed-loop response. The measurement reads \|H\| at seven
 modulation frequencies from 0.28 to 2.23 MHz, averaged over runs spread
 evenly over the phase sweep of section 6.3. Both are listed below for the
-eight targets (model bench, run A).
+eight targets (model bench, run B).
 
 ================  ====================  ====================  ===============
 Corner            Linear, lowest and    Measured, lowest and  Half-to-half
                   highest (MHz)         highest (MHz)         split, largest
 ================  ====================  ====================  ===============
-tt_0p70v_25c      0.9759 to 0.9942      0.8960 to 1.067       2.36%
-ss_0p665v_105c    0.9836 to 0.9942      0.9342 to 1.069       2.21%
-ff_0p735v_0c      0.9790 to 0.9942      0.7784 to 1.056       12.1%
+tt_0p70v_25c      0.9759 to 0.9942      0.9013 to 1.123       1.760%
+ss_0p665v_105c    0.9836 to 0.9942      0.9349 to 1.125       2.319%
+ff_0p735v_0c      0.9790 to 0.9942      0.8520 to 1.096       1.842%
 ================  ====================  ====================  ===============
 
 The measured bandwidth scatters around the linear figure because the count
 resolves one ring cycle, 64 units of p, which near 1.5 GHz at the fast
 corner is a large part of the fine bank's proportional action, and at the
 targets that are multiples of 64 the accumulator moves on a lattice of 64
-units. Runs are therefore staggered over the phase sweep, in sets of four
-and then eight until the two halves agree within 3%. At ff and T = 384 the
-eight runs' halves read 0.838 and 0.743 MHz, a split of 12.1% against the
-10% of the project row bandwidth_split, which stands in signoff/pending
-(Design Failures and Their Fixes, doc/failures.rst, notes 18 and 20).
+units. Runs are therefore staggered over the phase sweep, every run with
+the same sign of the square wave, in sets of 4, 8 and 16 until the two
+halves agree within 3% (Design Failures and Their Fixes, doc/failures.rst,
+notes 18, 20 and 37). In run B only T = 384 at tt needed sets of 16, and
+the largest split, 2.319% at ss and T = 384, meets the 10% of the project
+row bandwidth_split.
 
 The gains that the trim set at the two ends of the range are listed below
-(model bench, run A).
+(model bench, run B).
 
 .. list-table::
    :header-rows: 1
@@ -623,7 +635,7 @@ The gains that the trim set at the two ends of the range are listed below
      - 35/2^4
      - 45/2^12
      - 12
-     - 1.011
+     - 1.028
      - 0.994
    * - tt_0p70v_25c
      - 768
@@ -631,7 +643,7 @@ The gains that the trim set at the two ends of the range are listed below
      - 37/2^6
      - 48/2^14
      - 14
-     - 0.993
+     - 1.005
      - 0.987
    * - ss_0p665v_105c
      - 384
@@ -639,7 +651,7 @@ The gains that the trim set at the two ends of the range are listed below
      - 45/2^5
      - 58/2^13
      - 11
-     - 1.049
+     - 1.038
      - 0.986
    * - ss_0p665v_105c
      - 768
@@ -647,7 +659,7 @@ The gains that the trim set at the two ends of the range are listed below
      - 44/2^7
      - 57/2^15
      - 12
-     - 0.967
+     - 0.974
      - 0.984
    * - ff_0p735v_0c
      - 384
@@ -655,7 +667,7 @@ The gains that the trim set at the two ends of the range are listed below
      - 56/2^4
      - 36/2^11
      - 12
-     - 0.778
+     - 0.852
      - 0.994
    * - ff_0p735v_0c
      - 768
@@ -663,7 +675,7 @@ The gains that the trim set at the two ends of the range are listed below
      - 60/2^6
      - 38/2^13
      - 14
-     - 1.005
+     - 1.017
      - 0.991
 
 6.3 Ring-Cycle Count, Lock Detector and Phase Sweep
@@ -713,28 +725,35 @@ While p is pinned in lock the integrator holds for the first 384 cycles,
 which covers a droop of 1 µs with margin, and no carry is taken; after a
 shorter hold no carry goes for 500 cycles (2 µs), so an integrator that sits
 near a rail comes back from it first. A pin that lasts longer is a
-persistent move of the supply (design review R15): p stays bounded and the
-integrator held, and the integrator walks two fine codes every 8 cycles
-toward the side of the bound, with carries at its rails taken at once,
-until p leaves its bound. The walk moves the ring by at most 0.025% a cycle,
-so it ends within about 0.5% of balance although p leaves its bound only
-once the ring has gained one count edge. After 2048 cycles at the bound the
-logic declares a loss of lock (section 7.4), so a frequency error that lasts
-is not hidden by the bound.
+persistent move of the supply (design review R15). p stays bounded and the
+integrator held, and the integrator walks toward the side of the bound until
+p leaves its bound. A walk step is a quarter of the proportional term at
+the bound, about 0.18% of frequency at every corner and target, because the
+trim scales Kp with 1/G. A step is taken every 8 cycles from T = 576 up and
+every 16 cycles below, where p gains a count edge half as fast, while p is
+on its bound or pf lies within 6 units of it. The pf test is skipped in the
+cycle after p was on its bound, because a p that leaves by a count edge
+moves pf by 8 only one cycle later. A step that would take the bank past
+its rail puts the integrator on its rail instead, and the carry follows in
+the next cycle (section 6.5). p leaves its bound only once the ring has
+gained one count edge, so the walk ends a little past balance (Design
+Failures, note 38, and the figures below). After 2048 cycles at the bound
+the logic declares a loss of lock (section 7.4), so a frequency error that
+lasts is not hidden by the bound.
 
 In the model bench, 3% and 4% droops held for 50 and 250 reference cycles
 (0.2 and 1 µs) in lock at T = 384 and 768, from the settled fine code and
 from locks at fine codes 3 and 28, raised the leaf frequency, averaged over
 a reference cycle, by at most 0.850%, 0.867% and 0.804% above target at tt,
-ss and ff (run A). No run lost lock. At ff and T = 384 the runs from fine
+ss and ff (run B). No run lost lock. At ff and T = 384 the runs from fine
 code 3 held 250 cycles carried once after the 3% and after the 4% droop, so
 droop_losses reads 1 there and stands in signoff/pending (section 8, Design
 Failures, note 34). Persistent supply steps of ±10 mV (1 ns and 1 µs edges)
 and ±35 mV (1 ns edge) at T = 384 and 768 were walked in lock with no
-unlocked cycle at every corner, and the leaf ran at most 0.729%, 1.194% and
-0.870% above target after them at tt, ss and ff; the 1.194% is the −35 mV
-step at ss and T = 768, which stands in signoff/pending
-(supply_step_overshoot, Design Failures, notes 32 and 33).
+unlocked cycle at every corner. The leaf ran at most 0.5471%, 0.6065% and
+0.8146% above target after them at tt, ss and ff (run B), after the −10 mV
+step with a 1 µs edge, the −10 mV step with a 1 ns edge and the −35 mV
+step, all at T = 768 (Design Failures, notes 32, 33 and 38).
 
 6.5 Carry Rules
 ---------------
@@ -746,10 +765,15 @@ with the loop closed and never while p is pinned in lock before the supply
 walk. After a carry the next one waits until pf has stayed within ±512 for
 32 cycles, or, while unlocked, for 128 cycles after the last carry, so that
 a start several codes away still converges; in the supply walk it goes at
-once, and after a pin shorter than the hold not for 500 cycles. A carry moves the integrator by SPAN fine codes at once
-and the coarse code one cycle later, when the moved integrator reaches the
-fine code. A request beyond code 0 or 255 is refused and counts as a loss
-of lock.
+once, and after a pin shorter than the hold not for 500 cycles. A carry
+moves the integrator by SPAN fine codes at once and the coarse code one
+cycle later, when the moved integrator reaches the fine code. In the supply
+walk a request is made in the cycle after a walk step put the integrator on
+its rail. A carry there sets the integrator so that the bank itself moves
+by SPAN and a quarter, beyond one coarse step with the bank's DNL, and
+lands it at least one code inside its rails, so the ring stays on the
+bound's side and no carry back follows (Design Failures, note 38). A
+request beyond code 0 or 255 is refused and counts as a loss of lock.
 
 7. Start-up and Calibration
 ===========================
@@ -806,7 +830,7 @@ and the gain numerators are unchanged. The starting fine code is the
 one that the fine-0 count and GAIN predict for the target.
 
 The model locked from cold in 6.212 µs at all eight targets (T = 384, 385,
-403, 512, 577, 704, 767 and 768) at every corner (model bench, run A).
+403, 512, 577, 704, 767 and 768) at every corner (model bench, run B).
 
 7.2 Target Change
 -----------------
@@ -823,8 +847,8 @@ bounded.
 
 In the model bench the highest leaf frequency during the changes 767 to 768,
 768 to 384 and 384 to 768 was 0.5197%, 0.3175% and 0.05083% above the
-higher target at tt, ss and ff (run A). In the logic bench (rtl bench, run
-A) the change from 1.5 to 3.0 GHz relocked 23.62 µs after the write and the
+higher target at tt, ss and ff (run B). In the logic bench (rtl bench, run
+B) the change from 1.5 to 3.0 GHz relocked 23.62 µs after the write and the
 change from T = 767 to 768 relocked after 3.19 µs, with the ring at most at
 3.0156 GHz in both.
 
@@ -849,11 +873,11 @@ coarse code back where a supply walk began, and restarts acquisition with p
 bounded. A second loss within 25,000 cycles (100 µs) restarts the whole
 sequence from WAIT. Note that locked stays asserted for up to 2048 cycles
 (8.19 µs) after a sudden frequency error. In the logic bench (rtl bench, run
-A) a ring scaled by 3.0 in lock at T = 576 lost lock after 2052 cycles at
-coarse code 56, and lock was regained 9.32 µs after the jump with one loss
+B) a ring scaled by 3.0 in lock at T = 576 lost lock after 2052 cycles at
+coarse code 55, and lock was regained 9.68 µs after the jump with one loss
 counted (scenario loss_relock). Rings scaled by 1.06 and 0.94 were walked
-from coarse code 56 to 51 and to 62 with no unlocked cycle and no loss
-(scenarios walk_slower and walk_faster).
+from coarse code 55 to 51 and from 56 to 62 with no unlocked cycle and no
+loss (scenarios walk_slower and walk_faster).
 
 7.5 Calibration Failure
 -----------------------
@@ -867,7 +891,7 @@ calibration fails again is cal_fail asserted, and the loop is then left
 open at the last code. A TARGET or PRESET write starts again from CAL_FAIL. In the logic bench
 a model ring whose range misses the target ended in cal_fail at 10.94 µs
 after two searches, at code 0 for a ring too fast and at code 255 for a
-ring too slow (scenarios cal_fail_range and cal_fail_scale, run A).
+ring too slow (scenarios cal_fail_range and cal_fail_scale, run B).
 
 8. Results
 ==========
@@ -882,12 +906,12 @@ at 0.30 fF from the wire study (Margins, section 1), which was made on the
 design before the ring-cycle count and was not rerun, so the rows added with
 that count read "not run" there. The source is the schematic (kit devices,
 ideal capacitors scaled by cap_scale, wire on every local net), the model
-fitted at the corner to block measurements of the schematic in the same
-bench run, Icarus for the logic benches, or the OpenROAD flow. Rows marked
-"typical only" are stated at the typical corner alone. The flow rows come
+fitted at the corner to block measurements of the schematic made once in
+the same run (refitted at the lock code in the loop bench), the logic in
+Icarus, or the OpenROAD flow. Rows marked "typical only" are stated at the typical corner alone. The flow rows come
 from one run of the flow, which times the logic at the slow and fast corners
 of the kit's libraries, and are listed in the typical column. Every figure
-of the tt, ss and ff columns is of run A.
+of the tt, ss and ff columns is of run B.
 
 .. list-table::
    :header-rows: 1
@@ -943,18 +967,18 @@ of the tt, ss and ff columns is of run A.
      - model, model
    * - bandwidth_low, lowest of eight targets
      - ≥ 0.5 MHz
-     - 0.8960
-     - 0.9342
-     - 0.7784
-     - +0.3960, +0.4342, +0.2784
+     - 0.9013
+     - 0.9349
+     - 0.8520
+     - +0.4013, +0.4349, +0.3520
      - not run
      - model, model
    * - bandwidth_high, highest of eight targets
      - ≤ 2 MHz
-     - 1.067
-     - 1.069
-     - 1.056
-     - +0.9334, +0.9312, +0.9440
+     - 1.123
+     - 1.125
+     - 1.096
+     - +0.8766, +0.8747, +0.9039
      - not run
      - model, model
    * - transistor_lock_typical, hold-window cycles unlocked
@@ -991,10 +1015,10 @@ of the tt, ss and ff columns is of run A.
      - schematic, loop run 2 (in_lock)
    * - model_agreement, ring phase after a phase step
      - ≤ 20%
-     - 7.960
-     - 1.889
-     - 13.61
-     - +12.04, +18.11, +6.395
+     - 3.270
+     - 3.150
+     - 2.690
+     - +16.73, +16.85, +17.31
      - 19.3 (ff)
      - schematic against model, loop run 2 and step_model
    * - droop_stretch, leaf period, 35 mV droop with 1 ns fall
@@ -1087,10 +1111,10 @@ of the tt, ss and ff columns is of run A.
      - OpenROAD, flow
    * - flow_setup_slack, worst of slow and fast, 5% derate
      - ≥ 0 ns
-     - 0.551
+     - 0.175
      - one run
      - one run
-     - +0.551
+     - +0.175
      - does not apply
      - OpenROAD, flow
    * - flow_hold_slack, worst of slow and fast, 5% derate
@@ -1111,10 +1135,10 @@ of the tt, ss and ff columns is of run A.
      - OpenROAD, flow
    * - flow_coarse_skew (project), coarse code outputs, worst of slow and fast
      - ≤ 170 ps
-     - 120.4
+     - 162.8
      - one run
      - one run
-     - +49.6
+     - +7.2
      - does not apply
      - OpenROAD, flow
    * - counter_top_frequency (project), samples in error at the ring's top, four power-up states
@@ -1215,10 +1239,10 @@ of the tt, ss and ff columns is of run A.
      - model, model
    * - supply_step_overshoot (project), above target after those steps
      - ≤ 1%
-     - 0.7293
-     - 1.194, missed (pending)
-     - 0.8702
-     - +0.2707, −0.1945, +0.1298
+     - 0.5471
+     - 0.6065
+     - 0.8146
+     - +0.4529, +0.3935, +0.1854
      - not run
      - model, model
    * - lock_time_goal (project), cold start at every target
@@ -1231,42 +1255,42 @@ of the tt, ss and ff columns is of run A.
      - model, model
    * - bandwidth_low_goal (project)
      - ≥ 0.6 MHz
-     - 0.8960
-     - 0.9342
-     - 0.7784
-     - +0.2960, +0.3342, +0.1784
+     - 0.9013
+     - 0.9349
+     - 0.8520
+     - +0.3013, +0.3349, +0.2520
      - not run
      - model, model
    * - bandwidth_high_goal (project)
      - ≤ 1.6 MHz
-     - 1.067
-     - 1.069
-     - 1.056
-     - +0.5334, +0.5312, +0.5440
+     - 1.123
+     - 1.125
+     - 1.096
+     - +0.4766, +0.4747, +0.5039
      - not run
      - model, model
    * - bandwidth_split (project), halves of the staggered runs
      - ≤ 10%
-     - 2.362
-     - 2.212
-     - 12.06, missed (pending)
-     - +7.638, +7.788, −2.062
+     - 1.760
+     - 2.319
+     - 1.842
+     - +8.240, +7.681, +8.158
      - not run
      - model, model
-   * - lock_fine_code_error (project), model against transistor ring at 3 GHz
+   * - lock_fine_code_error (project), refitted model against transistor ring at 3 GHz
      - ≤ 2 codes
-     - 3.951, missed (pending)
-     - 2.296, missed (pending)
-     - 2.637, missed (pending)
-     - −1.951, −0.2960, −0.6372
+     - 0.01072
+     - 0.01109
+     - 0.01402
+     - +1.989, +1.989, +1.986
      - not run
-     - schematic against model, loop
+     - schematic against model, loop (same two ring settings as the refit)
    * - step_agreement_goal (project), ring phase after a phase step
      - ≤ 10%
-     - 7.960
-     - 1.889
-     - 13.61, missed (pending)
-     - +2.040, +8.111, −3.605
+     - 3.270
+     - 3.150
+     - 2.690
+     - +6.730, +6.850, +7.310
      - not run
      - schematic against model, loop
    * - droop_trim_lock (project), cold start with a 35 mV droop in the trim
@@ -1278,18 +1302,11 @@ of the tt, ss and ff columns is of run A.
      - not run
      - model, rtl
 
-Five rows miss at the design's own wire estimate, all of them project rows,
-and each stands in signoff/pending with its figure. droop_losses reads one
+One row misses at the design's own wire estimate, the project row
+droop_losses, and it stands in signoff/pending with its figure. It reads one
 carry at ff and T = 384 after the droops held 250 cycles from a lock at fine
-code 3 (Design Failures, note 34). supply_step_overshoot reads 1.194% at ss
-after a −35 mV step at T = 768, because a carry in the walk at coarse code 3
-moves the integrator by SPAN, fewer fine codes than that coarse step holds
-(notes 32 and 33). bandwidth_split reads 12.1% at ff and T = 384, with both
-halves above 0.6 MHz. lock_fine_code_error misses at every corner and
-step_agreement_goal at ff, and both wait on the fit of offset and fine gain
-on the transistor ring at the model's lock code (design review R18). The
-lowest bandwidth, 0.7784 MHz at ff and T = 384, meets bandwidth_low, which
-the prescaled count missed at 0.4969 MHz, and the 8-cycle accumulated
+code 3 (Design Failures, note 34). The lowest bandwidth, 0.8520 MHz at ff
+and T = 384, meets bandwidth_low and its goal, and the 8-cycle accumulated
 jitter, a stretch row, is met at 1.503 ps.
 
 With every local wire doubled (wire study, before the ring-cycle count)
@@ -1304,7 +1321,7 @@ bank_wires_doubled. The model bench printed no bandwidth with doubled wires
 because some targets did not lock, and the logic and reset benches do not
 depend on wires, so those rows were not run.
 
-The figures that the benches print beside the rows are listed below (run A).
+The figures that the benches print beside the rows are listed below (run B).
 
 .. list-table::
    :header-rows: 1
@@ -1327,37 +1344,66 @@ The figures that the benches print beside the rows are listed below (run A).
      - 5.284 GHz
      - 3.541 GHz
      - 7.579 GHz
-   * - Model lock codes at 3.0 GHz, coarse and fine (loop bench)
-     - 31, 15
-     - 5, 25
-     - 71, 11
-   * - Fine code at which the transistor ring meets 3.0 GHz on those codes
-     - 18.95
-     - 27.30
-     - 13.64
-   * - Carries before lock, start two coarse codes away (model)
+   * - Lock codes of the global fit at 3.0 GHz, coarse and mean fine
+       (model, loop bench)
+     - 31, 15.29
+     - 5, 24.86
+     - 71, 10.64
+   * - Transistor ring settings of the refit, fine codes on that coarse
+       code (schematic, loop bench)
+     - 11, 19
+     - 21, 29
+     - 7, 15
+   * - Fine code at which the line through those two ring periods meets
+       3.0 GHz
+     - 18.60
+     - 27.05
+     - 13.37
+   * - Lock of the refitted model, mean fine code, and its GAIN
+     - 18.61, 92
+     - 27.06, 152
+     - 13.38, 58
+   * - Carries before lock, start two coarse codes away (refitted model)
      - 2
      - 1
-     - 3
+     - 2
 
 The transistor loop figures come from two runs of the loop bench at each
 corner, as the specification allows when a whole transistor run would be
-too long. Run 1 is two settling runs of the model fitted at the corner, one
-started in lock and one two coarse codes away that must carry. Run 2 is the
-whole transistor deck, with the logic in ngspice through d_cosim, started in
-lock on the model's codes with a phase step of four prescaled cycles. Its
-ring phase over the next 32 cycles is compared with the model's on the same
-step (model_agreement).
+too long. Before them the loop bench measures the transistor ring at fine
+codes four either side of the global fit's lock fine code on its lock
+coarse code, eight ring periods a setting. It refits the model's offset t0
+and fine gain kf through those two periods and runs the logic's cold start
+and trim again on the refitted model (bench/loop.py refit_at_lock, design
+review R18). Run 1 is two settling runs of the refitted model, one started
+in lock and one two coarse codes away that must carry. Run 2 is the whole
+transistor deck, with the logic in ngspice through d_cosim, started in lock
+on the lock coarse code at the ring's fine code with the refitted model's
+gains, and a phase step of four prescaled cycles. The d_cosim wrapper
+(bench/cosim/loop_cosim.sv) puts TARGET, KP, KI and SPAN straight into the
+register block 1 ps after reference edge 3 and writes PRESET through the
+port, so the loop restarts at edge 5. The run logs 42 reference cycles, and
+the deck runs 44 reference periods. Its ring phase over the 32 cycles after
+the step is compared with the model's on the same step (model_agreement and
+step_agreement_goal).
+
+The ring's target fine code and the refit come from the same two ring
+settings, so the lock_fine_code_error row shows only that the refitted model
+locks where the ring's line through them says. Before the refit the global
+fit locked 3.3, 2.2 and 2.7 codes away from that line at tt, ss and ff. The
+independent checks are the step agreement, 3.270%, 3.150% and 2.690%
+against 7.960%, 1.889% and 13.61% in run A with the global fit, and the
+transistor run in lock at the ring's code, with no count error, wrong sign
+or code error in its last ten cycles. The step disagreement of up to 19%
+that led to design review R18 came from the model's offset and fine gain at
+the lock code, and no other cause was found.
 
 Some points lie close to their limits. The count margin at ff reads
-17.84 ps against 10 ps. The droop overshoot at ss reads 0.8665% against 1%.
-The model agreement at ff reads 13.61% against 20%, and after the step the
-transistor ring gained −3.76 ring cycles of phase against the model's −4.27
-there (loop bench, run A). The model locks 2.3 to 4.0 fine codes away from
-the transistor ring at every corner, which is the lock_fine_code_error row.
-With the wires doubled in the wire study, the top frequency at ss fell to
-3.084 GHz, so 3.0 GHz was then reached only at coarse code 0 (Margins,
-section 1).
+17.84 ps against 10 ps. The droop overshoot at ss reads 0.8665% against 1%,
+and the supply-step overshoot at ff 0.8146%. The coarse code skew of the
+routed logic reads 162.8 ps against 170 ps (section 9). With the wires
+doubled in the wire study, the top frequency at ss fell to 3.084 GHz, so
+3.0 GHz was then reached only at coarse code 0 (Margins, section 1).
 
 9. Logic Implementation
 =======================
@@ -1373,8 +1419,8 @@ report time both the slow and the fast library corners. Hold is repaired
 with 20 ps of extra margin, so that a path repaired to zero in the flow's
 estimate keeps margin after detailed routing. The floorplan has a core
 utilisation of 30%, aspect ratio 1 and placement density 0.50. The logic
-maps to about 9,900 cells (1,143 µm², run A) after synthesis, most of them below
-0.2 µm², and detailed routing takes most of the flow's CPU time.
+maps to about 10,400 cells (1,199 µm², run B) after synthesis, most of them
+below 0.2 µm², and detailed routing takes most of the flow's CPU time.
 
 The flow bench (bench/flow.py) first runs the flow to the floorplan and
 measures the derate in force there (flow/floorplan_derate.tcl). A flow
@@ -1404,7 +1450,7 @@ block and sync2. The interface delays and their reasons are listed below.
      - max 80, min 12
      - The count leaves the second flop of sync2 on the rising edge of
        clk_ref. Its clock-to-output is 25, 36 and 19 ps at the typical,
-       slow and fast corners (model bench, t_sync_ps, run A). The late
+       slow and fast corners (model bench, t_sync_ps, run B). The late
        figure allows over twice the slow one for the wire to this block.
        The early figure is below the fast one, which makes the flow protect
        the count against this block's own clock insertion delay.
@@ -1436,7 +1482,10 @@ skew, so the corner report measures it as the latest late arrival less the
 earliest early arrival over the eight coarse outputs, and the project row
 flow_coarse_skew holds it to 170 ps.
 
-The figures of the flow bench in run A are listed below.
+The figures of the flow bench in run B are listed below. The worst setup
+path runs at the slow corner from the KP register into the integrator, and
+the setup slack and the coarse code skew are 0.376 ns smaller and 42.4 ps
+larger than in run A, on the logic of commit fb94fe7.
 
 .. list-table::
    :header-rows: 1
@@ -1448,19 +1497,19 @@ The figures of the flow bench in run A are listed below.
      - Worst
      - Limit
    * - Setup slack (ns)
-     - 0.551
+     - 0.175
      - 0.774
-     - 0.551
+     - 0.175
      - ≥ 0
    * - Hold slack (ns)
-     - 0.0643
+     - 0.0662
      - 0.0182
      - 0.0182
      - ≥ 0
    * - Coarse code skew (ps)
-     - 120.4
-     - 52.9
-     - 120.4
+     - 162.8
+     - 70.4
+     - 162.8
      - ≤ 170 (project)
    * - Router violations
      -
@@ -1475,12 +1524,12 @@ The figures of the flow bench in run A are listed below.
    * - Design area, routed
      -
      -
-     - 1233 µm² (32% of the core)
+     - 1290 µm² (32% of the core)
      -
    * - CPU time of the flow bench (s)
      -
      -
-     - 1974
+     - 1755
      -
 
 10. Ring Figure of Merit, Power and Jitter
@@ -1499,7 +1548,7 @@ noise and random jitter figure here is an estimate. The figure of merit is
    FoM = L(Δf) − 20·log10(f0/Δf) + 10·log10(P_ring / 1 mW)
 
 with the ring's own supply power. Its figures are listed below (jitter bench
-at tt_0p70v_25c, coarse code 31, run A).
+at tt_0p70v_25c, coarse code 31, run B).
 
 ==============================================  ==================
 Figure                                          Value
@@ -1519,7 +1568,7 @@ The power bench runs every transistor block of the top level at 3.0 GHz on
 its lock codes (coarse 31, fine 16, ring at 3.0074 GHz) with the leaves
 loaded, and integrates each block's supply current over two whole reference
 cycles. The power by block is listed below (power bench at tt_0p70v_25c,
-run A).
+run B).
 
 .. list-table::
    :header-rows: 1
@@ -1561,7 +1610,7 @@ lowest loop bandwidth, to f0/2. The loop's part is the deterministic period
 motion from the fine-code changes of the fitted model in lock at T = 768.
 The pattern part is the deterministic period variation of the leaf in a
 noiseless transient. The totals are root sums of squares. The budget is
-listed below in ps rms (jitter bench at tt_0p70v_25c, run A).
+listed below in ps rms (jitter bench at tt_0p70v_25c, run B).
 
 .. list-table::
    :header-rows: 1
@@ -1636,8 +1685,9 @@ accumulated figure, and the random part dominates the period figure. The
 code changes at most once a reference cycle, so the twelve ring periods of
 one reference cycle carry the same offset and eight of them add up in the
 accumulated figure (Design Failures, note 22). The loop's line comes from
-the model locked at T = 768 (codes 31 and 15), 5948 reference cycles after
-lock, with an rms period deviation of 0.182 ps.
+the model of the global fit, which the jitter bench fits to the corner's
+shared block table, locked at T = 768 (codes 31 and 15), 5948 reference
+cycles after lock, with an rms period deviation of 0.182 ps.
 
 11. Verification
 ================
@@ -1648,8 +1698,12 @@ corner.spi`` line for the corner's header and netlist, and ``.param``
 values. The bench sets the values, puts generated lines (PWL code sources,
 kick sources) in place of the ``.include NAME.spi`` lines, writes the filled
 deck or model run into its run folder, runs them one at a time and measures
-the results. A filled deck runs again in ngspice from its run folder. The benches are listed below with their CPU time in
-run A.
+the results. A filled deck runs again in ngspice from its run folder. The
+model, loop and jitter benches at a corner fit the model to one table of
+block measurements. The first of them to need it measures it and keeps it
+beside the bench folders under a key of every input (the corner's settings
+and header, the block cells of the netlist and the bench sources), and the
+others read it. The benches are listed below with their CPU time in run B.
 
 .. list-table::
    :header-rows: 1
@@ -1658,67 +1712,80 @@ run A.
    * - Bench
      - Corners
      - Content
-     - CPU-s in run A (tt, ss, ff)
+     - CPU-s in run B (tt, ss, ff)
    * - ring
      - all
      - Ring loaded by the prescaler and spine inputs, all 256 coarse codes
        at fine 0 and 31
-     - 533, 797, 354
+     - 453, 692, 317
    * - counter
      - all
      - Ring at its top code driving the Johnson prescaler, counter A,
        shadow register B and the synchroniser from four power-up states,
        and a setup sweep of sync2 for the count margin
-     - 109, 133, 107
+     - 85, 107, 91
    * - droop
      - all
      - Ring, spine, leaves and prescaler at 3.0 GHz, duty before the droop,
        then a 35 mV droop with a 1 ns fall
-     - 29, 32, 31
+     - 29, 30, 30
    * - carry
      - all
      - Coarse carries 31 to 32, 63 to 64 and 127 to 128 and back through
        bankdrv
-     - 93, 83, 82
+     - 73, 67, 72
    * - model
      - all
-     - Block measurements and fit, then the model with the logic at eight
-       targets, droops, supply steps and target changes
-     - 206, 222, 218
+     - Block measurements, kept for the loop and jitter benches, and fit,
+       then the model with the logic at eight targets, droops, supply steps
+       and target changes
+     - 192, 189, 183 (the block measurements included, about 140 a
+       corner)
    * - loop
      - all
-     - Model settling runs and the whole transistor deck in lock with a
-       phase step
-     - 1012, 965, 1096 (ff at a 2.97 ps step, Design Failures, note 35)
+     - Refit of the model at its lock code on two transistor ring
+       settings, model settling runs and the whole transistor deck in lock
+       with a phase step
+     - 672, 646, 715 (ff at a 2.97 ps step, Design Failures, note 35)
    * - spine
      - all
      - Ring, spine and 16 leaves over 16 mismatch seeds
-     - 88, 88, 101
+     - 80, 80, 84
    * - jitter
      - typical
      - Charge kicks, .noise and the budget by source
-     - 416
+     - 231
    * - power
      - typical
      - Every transistor block at 3.0 GHz in lock
-     - 85
+     - 65
    * - rtl
      - none
      - Self-checking logic bench (tb/logic_tb.sv) around the model, 19
        scenarios
-     - 9.5
+     - 8.6
    * - reset
      - none
      - Icarus reset test (tb/reset_tb.sv)
-     - 0.05
+     - 0.04
    * - flow
      - none
      - Stock OpenROAD flow of the logic, slow and fast library corners
-     - 1974
+     - 1755
 
-The benches of run A took 8867 CPU-s and its faults check 1065 CPU-s, 9932
-CPU-s or 166 CPU-minutes in all, over the 150 CPU-minutes within which the
-whole sign-off run must stay.
+The benches of run B took 6947 CPU-s and its faults check 927.5 CPU-s,
+7874.5 CPU-s or 131.2 CPU-minutes in all, against the 150 CPU-minutes
+within which the whole sign-off run must stay (design review R17). Run A
+took 9932 CPU-s, 166 CPU-minutes. The loop bench fell from 1012, 965 and
+1096 s to 672, 646 and 715 s, because its transistor run simulates four
+fewer reference cycles and it reads the corner's block table. The jitter
+bench fell from 416 to 231 s, because it reads that table too. The model
+bench holds the block measurement of each corner, about 140 s. Run B ran
+with at most two other processes beside it on the host and run A beside
+more, so part of the fall is the host's load. The ring bench, which did
+not change, took 1462 s against 1684 s over three corners, and the flow
+bench 1755 s against 1974 s on a larger logic block. The budget holds with a margin of about 14%, which a
+host 1.15 times slower would use up.
 
 The transistor loop was also run whole at typical from preset codes through
 lock and a 100-cycle hold window (make loop-whole of commit d8ae461, README,
@@ -1728,7 +1795,8 @@ the window with no unlocked cycle, no count error, no wrong sign and no code
 error, in 3167 s of CPU. The prescaler, the count path and the ring and
 spine stages have changed since that run (Design Failures, notes 19 and 21,
 and the ring-cycle count of design review R14), it was not rerun, and the
-loop bench's two-run form of section 8 covers the present schematic.
+loop bench's two-run form of section 8 stands in for it on the present
+schematic.
 
 11.1 Crossings
 --------------
@@ -1743,15 +1811,15 @@ stopped at slow process and 0 °C, where the ring runs at 0.87 GHz at code
 its windows in that case (Design Failures, note 24). The lowest bandwidth at
 a crossing was 0.6102 MHz and the highest search trial 4.87 GHz. The ring,
 loop, jitter and power benches were not run at the crossings. These runs
-were made on the design before the ring-cycle count and were not rerun on
-commit fb94fe7.
+were made on the design before the ring-cycle count and were not rerun
+since.
 
 11.2 Wires Doubled
 ------------------
 
 Every bench was run again at every corner with the wire estimate doubled to
 0.30 fF, in place of a layout (Margins, section 1), on the design before the
-ring-cycle count. The study was not rerun on commit fb94fe7. Every row held with
+ring-cycle count. The study was not rerun since. Every row held with
 little change except the three that share the coarse bank's loss of weight,
 fine_span, lock_frequency_error and lock_time, which stand in
 signoff/pending as bank_wires_doubled (section 8). The model agreement rose
@@ -1763,7 +1831,9 @@ to 19.3% at ff against 20%, and the top frequency at ss fell to 3.084 GHz.
 Four faults, each a slip that a designer could make, are kept as patches
 that are applied to a copy of the project, and each must turn a met row into
 a miss. They are listed below with the figures of the faults check of run
-A, which passed all four in 429 s of wall time and 1065 CPU-s.
+B, which passed all four in 372 s of wall time and 927.5 CPU-s. The fault
+copies measure the blocks afresh and share no table with the sign-off
+benches.
 
 .. list-table::
    :header-rows: 1
@@ -1790,18 +1860,18 @@ A, which passed all four in 429 s of wall time and 1065 CPU-s.
      - The proportional term is subtracted from the integrator output
        (tests/faults/proportional_sign.patch).
      - logic bench, logic_bench_failures
-     - 13 failed checks, against 0
+     - 10 failed checks, against 0
    * - fault_flow_derate
      - The flow script copies the SDC without the 5% derate
        (tests/faults/flow_derate.patch).
      - flow bench, flow_derate
      - 0% measured on the floorplan, against at least 5%, and the block is
-       not placed or routed (80 CPU-s)
+       not placed or routed (70 CPU-s)
 
 With the coarse MSB fault the fit still holds, with a largest error of 2.4%
-at tt, 2.6% at ss and 2.3% at ff at the held-out settings (run A), and the retarget walk, which
-predicts each coarse step from the fitted weights, overshoots the higher
-target. The same slip on all five cells stops the fit on a non-positive MSB
+at tt, 2.6% at ss and 2.3% at ff at the held-out settings (run B), and the
+retarget walk, which predicts each coarse step from the fitted weights,
+overshoots the higher target. The same slip on all five cells stops the fit on a non-positive MSB
 weight (−4.29 ps at tt and −4.15 ps at ff, runs of commit af65ba0 before
 the ring-cycle count, not rerun), which stops the bench rather than missing
 a row, so the planted fault is the single cell on node 0.
@@ -1908,9 +1978,10 @@ of this datasheet that shows its fix.
      - 6.3, 8
    * - R15
      - A persistent supply step keeps p at its bound until a loss
-     - Hold of 384 cycles, then the held integrator walks two fine codes
-       every 8 cycles, loss after 2048 cycles, coarse code back on a loss
-     - 6.4, 7.4, 8
+     - Hold of 384 cycles, then the held integrator walks in steps of a
+       quarter of the proportional term at the bound, every 8 or 16 cycles,
+       loss after 2048 cycles, coarse code back on a loss
+     - 6.4, 6.5, 7.4, 8
    * - R16
      - With staggered codes a droop's recovery carries again from a fine
        code beside its rail
@@ -1920,12 +1991,14 @@ of this datasheet that shows its fix.
    * - R17
      - The second loop's devices and CPU time on a run near its budget
      - Shadow register instead of a second counter, shorter tone window,
-       ff loop run at 2.97 ps; run A still took 166 CPU-minutes
+       ff loop run at 2.97 ps, registers of the transistor run preset
+       directly, block measurements shared within a run; run B took
+       131.2 CPU-minutes
      - 11
    * - R18
      - The model locks up to four fine codes from the transistor ring
-     - Rows lock_fine_code_error and step_agreement_goal; the fit at the
-       lock code is not built yet (pending)
+     - Offset and fine gain refitted at the lock code on two transistor
+       ring settings, calibration run again on the refitted model
      - 8
 
 The design failures met so far are kept in Design Failures and Their Fixes,
@@ -2017,8 +2090,7 @@ each with its cause and fix. They are summarised below.
      - 8
    * - 20
      - Bandwidth scatter at the lattice targets, 0.4969 MHz at ff
-     - Ring-cycle count and staggered runs, 0.7784 MHz at ff in run A;
-       the halves' split of 12.1% is pending as bandwidth_split
+     - Ring-cycle count and staggered runs, 0.8520 MHz at ff in run B
      - 6.2, 8
    * - 21
      - Alternate leaf periods from the prescaler's load on osc
@@ -2026,7 +2098,7 @@ each with its cause and fix. They are summarised below.
      - 10.3
    * - 22
      - Accumulated jitter from the loop's fine-code motion
-     - Ring-cycle count, 1.503 ps against 2.5 ps in run A
+     - Ring-cycle count, 1.503 ps against 2.5 ps in run B
      - 8, 10.3
    * - 23
      - Charge-kick runs need 200 steps a period
@@ -2069,12 +2141,12 @@ each with its cause and fix. They are summarised below.
      - 7.1
    * - 32
      - Coarse walk that overshot the supply step
-     - Held integrator walks two fine codes every 8 cycles
+     - Held integrator walks the fine code and carries at its rails
      - 6.4, 8
    * - 33
      - Supply walk too slow for a 35 mV step
-     - Two codes a step, carry at the rail with no wait, coarse code back
-       on a loss (supply_step_overshoot still pending at ss)
+     - Larger walk steps, carry at the rail with no wait, coarse code back
+       on a loss
      - 6.4, 7.4, 8
    * - 34
      - Carry after a droop from fine code 3
@@ -2086,6 +2158,22 @@ each with its cause and fix. They are summarised below.
      - d_cosim delay of 10 ps; ff loop run at 2.97 ps, the second cause
        not found
      - 11
+   * - 36
+     - CI jitter bench failed with 'Unknown model' on a two-core host,
+       noise decks started two at a time rewrote .spiceinit in place
+     - .spiceinit written once per folder, through a rename
+     - 11
+   * - 37
+     - Bandwidth halves 12.1% apart at ff and T = 384
+     - Tone runs of one sign, a third set of 16 runs where the halves of
+       eight disagree
+     - 6.2
+   * - 38
+     - Supply walk past balance at the slow corner, 1.19% after a −35 mV
+       step
+     - Walk step of a quarter of the proportional term at the bound, carry
+       in the walk by SPAN and a quarter
+     - 6.4, 6.5
 
 13. Plots
 =========
@@ -2101,7 +2189,7 @@ the run that made it.
    tuning tables of the ring bench in the sign-off run reported with commit
    8dc4985. Its end points with every switch open (5.28, 3.54 and 7.58 GHz)
    and with every switch closed (0.743, 0.462 and 1.168 GHz) lie within
-   0.01 GHz of those of run A (section 5).
+   0.01 GHz of those of run B (section 5).
 
 .. figure:: cold_start.png
    :width: 90%
@@ -2110,7 +2198,7 @@ the run that made it.
    model/params_typical.txt), showing the band search, the fine-0 and
    fine-31 settings of the trim and lock at 6.2 µs. Made by
    ``make cold-start-plot`` (bench/plot_lock.py) with the logic and the
-   model/params_typical.txt of commit fb94fe7; the model bench of run A
+   model/params_typical.txt of commit fb94fe7; the model bench of run B
    locks from cold in 6.212 µs at every target.
 
 .. figure:: lock_transient.png
@@ -2130,5 +2218,5 @@ the run that made it.
    estimate from charge kicks and .noise. Made by bench/plot_noise.py from
    the phase_noise.txt of a jitter bench run, plot committed with 2b6f891,
    before the prescaler change of Design Failures, note 21. ``make
-   noise-plot`` makes it again from a new jitter bench run. Run A gives
+   noise-plot`` makes it again from a new jitter bench run. Run B gives
    −84.97 dBc/Hz at 1 MHz.

@@ -71,8 +71,11 @@ the same bench run (model, loop and rtl benches).
        linear equations for the gains the trim set: 0.497 to 1.274 MHz
        measured against 0.976 to 0.994 MHz linear over the three corners
        in the sign-off run of commit 256da1f, after the phase sweep of
-       doc/failures.rst note 18. The lowest, at ff and T = 384, misses
-       0.5 MHz (note 20).
+       doc/failures.rst note 18, with the lowest, at ff and T = 384, under
+       0.5 MHz (note 20). In run B, the whole sign-off run of commit
+       fc92000, the model bench read 0.852 to 1.125 MHz measured against
+       0.976 to 0.994 MHz linear, after the ring-cycle count and the
+       staggered runs of notes 20 and 37.
    * - R5
      - A whole transistor loop long enough to read 0.1% would take over 30
        minutes, and its ±2 ring cycles of detector wander hide 0.1% anyway.
@@ -274,15 +277,23 @@ here.
      - A persistent supply step in lock keeps p at its bound until a loss
        is declared, and integrator carries take about 15 us for 35 mV.
      - high
-     - Hold of 384 cycles, then a walk of the held integrator two fine codes
-       every 8 cycles toward the bound's side with carries at its rails,
-       p bounded; loss after 2048 cycles at the bound, the coarse code back
-       where the walk began (rtl/ctrl_lock.sv, rtl/ctrl_filter.sv,
-       rtl/ctrl_carry.sv; doc/failures.rst notes 32 and 33).
+     - Hold of 384 cycles, then a walk of the held integrator toward the
+       bound's side with p bounded. A walk step is a quarter of the
+       proportional term at the bound, about 0.18% of frequency, every 8
+       cycles from T = 576 up and every 16 below, taken while p is on its
+       bound or pf lies within 6 units of it, but not in the cycle after p
+       was on it. A step that would take the bank past its rail puts the
+       integrator on its rail, and the carry follows in the next cycle. A
+       carry in the walk moves the bank by SPAN and a quarter and lands the
+       integrator a code inside its rails. Loss after 2048 cycles at the
+       bound, the coarse code back where the walk began (rtl/ctrl_lock.sv,
+       rtl/ctrl_filter.sv, rtl/ctrl_carry.sv; doc/failures.rst notes 32,
+       33 and 38).
      - model bench project rows supply_step_unlocked_cycles,
-       supply_step_relock and supply_step_overshoot at T = 384 and 768;
-       logic bench scenarios walk_slower, walk_faster and loss_relock;
-       ctrl_tb scenarios 8 and 21.
+       supply_step_relock and supply_step_overshoot at T = 384 and 768, met
+       at every corner in run B (overshoot 0.547%, 0.606% and 0.815% at
+       tt, ss and ff, model); logic bench scenarios walk_slower,
+       walk_faster and loss_relock; ctrl_tb scenarios 8, 21 and 25.
    * - R16
      - With staggered codes a one-step carry leaves the fine code beside its
        rail, and a droop's recovery carries again.
@@ -303,8 +314,15 @@ here.
        model bench halved with the phase sweep (1024 cycles); the d_cosim
        cause of the fast-corner loop stall removed, and that corner started
        at 2.97 ps so that no bench runs a retry (doc/failures.rst note 35,
-       a second stop at 110 ns not yet found).
+       a second stop at 110 ns not yet found). The d_cosim wrapper presets
+       TARGET, KP, KI and SPAN directly, so the transistor run of the loop
+       bench restarts at reference edge 5 and simulates four fewer cycles.
+       The model, loop and jitter benches at a corner share one table of
+       block measurements (bench/blocks.py).
      - every bench's cpu_s and the README's CPU table of the whole run.
+       Run B took 7874.5 CPU-s, 131.2 CPU-minutes against 150 (benches
+       6946.9 s, faults 927.5 s), with at most two other processes beside
+       it on the host, a margin of about 14%.
    * - R18
      - The model locks up to four fine codes from the transistor ring at
        3 GHz, an offset as large as the fit's held-out error.
@@ -314,8 +332,20 @@ here.
        refits the model's offset and fine gain through those two periods,
        and runs the logic's cold start and trim again on the refitted
        model, whose gains the transistor run then uses (bench/loop.py
-       refit_at_lock). The step agreement, 8.0%, 1.9% and 13.6% with the
-       global fit, read 3.3%, 3.2% and 2.7% at tt, ss and ff with the refit
-       (loop bench at each corner on the tree of commit 5da23a4).
+       refit_at_lock). In run B the ring's line through the two settings
+       met the target at fine code 18.60, 27.05 and 13.37 at tt, ss and
+       ff, where the global fit locked at 15.29, 24.86 and 10.64 and the
+       refitted model at 18.61, 27.06 and 13.38. The step agreement, 7.96%,
+       1.89% and 13.6% with the global fit in run A, the whole sign-off run
+       of commit fb94fe7, read 3.27%, 3.15% and 2.69% with the refit in
+       run B. The disagreement of up to 19% that led to this item came from
+       the model's offset and fine gain at the lock code, and no other
+       cause was found.
      - loop bench project rows lock_fine_code_error (at most 2 codes) and
-       step_agreement_goal (at most 10%) at every corner.
+       step_agreement_goal (at most 10%) at every corner, met in run B
+       (0.011, 0.011 and 0.014 codes, schematic against model). The ring's
+       target fine code and the refit come from the same two ring
+       settings, so lock_fine_code_error shows only that the refitted
+       model locks where the ring's line through them says. The
+       independent checks are the step agreement and the in-lock
+       transistor run at the ring's fine code.

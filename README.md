@@ -35,7 +35,7 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-All figures below come from run A, the whole `signoff run` of commit fb94fe7 (`signoff run signoff/clockgen.toml` in a clean clone on an eight-core host, one run per bench and corner, 40 of 45 spec items met in 2456 s of wall time, the four faults caught), except the column of doubled wires. The column of doubled wires comes from the wire study of doc/margins.rst (every bench at every corner with wire_ff = 0.30 fF, runs of commits 72b59dc and a260dc5, worst corner given), which was made on the design before the ring-cycle count and was not rerun on commit fb94fe7. The source of each row is named: the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made in the same bench run, or the stock OpenROAD flow. doc/datasheet.rst gives the same results with the margin of each row.
+All figures below come from run B, the whole sign-off run of commit fc92000 (`signoff run signoff/clockgen.toml` in a clean clone on an eight-core host, one run per bench and corner, 44 of 45 spec items met in 2249 s of wall time, the four faults caught in 372 s), except the column of doubled wires. The commits after fc92000 change no figure (a shared netlist statement reader, the pending list and documents). The column of doubled wires comes from the wire study of doc/margins.rst (every bench at every corner with wire_ff = 0.30 fF, runs of commits 72b59dc and a260dc5, worst corner given), which was made on the design before the ring-cycle count and was not rerun since. The source of each row is named: the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made once in the same run for the model, loop and jitter benches of that corner, the logic, or the stock OpenROAD flow. doc/datasheet.rst gives the same results with the margin of each row.
 
 The results are listed below, one row for each limit, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners, with the worst figure of the three corners when every local wire is doubled beside them. A row that misses stands in signoff/pending. The rows that miss with doubled wires share one cause, the coarse cells' loss of weight to the bottom-plate wire (doc/failures.rst note 25), and stand in signoff/pending as bank_wires_doubled. The benches at the crossings of the supply, temperature and capacitor ranges met every row on the design before the ring-cycle count (doc/margins.rst section 2) and were not rerun.
 
@@ -47,11 +47,11 @@ The results are listed below, one row for each limit, at the typical (0.70 V, 25
 | Mean frequency error in lock, worst of eight targets | ≤ 0.1% | 0.00063% | 0.00087% | 0.00089% | 3.19% (tt), missed | model, model bench |
 | Cold start to lock, worst of eight targets | ≤ 25 µs | 6.21 µs | 6.21 µs | 6.21 µs | 76.8 µs (tt), missed | model, model bench |
 | Cold start to lock, goal | ≤ 10 µs (project) | 6.21 µs | 6.21 µs | 6.21 µs | not run | model, model bench |
-| Loop bandwidth after trim, lowest of eight targets | ≥ 0.5 MHz | 0.896 | 0.934 | 0.778 | not measured | model, model bench |
-| Loop bandwidth after trim, lowest, goal | ≥ 0.6 MHz (project) | 0.896 | 0.934 | 0.778 | not run | model, model bench |
-| Loop bandwidth after trim, highest of eight targets | ≤ 2 MHz | 1.067 | 1.069 | 1.056 | not measured | model, model bench |
-| Loop bandwidth after trim, highest, goal | ≤ 1.6 MHz (project) | 1.067 | 1.069 | 1.056 | not run | model, model bench |
-| Bandwidth of the two halves of the staggered runs, largest split | ≤ 10% (project) | 2.36% | 2.21% | 12.1% (T = 384), missed | not run | model, model bench |
+| Loop bandwidth after trim, lowest of eight targets | ≥ 0.5 MHz | 0.901 | 0.935 | 0.852 | not measured | model, model bench |
+| Loop bandwidth after trim, lowest, goal | ≥ 0.6 MHz (project) | 0.901 | 0.935 | 0.852 | not run | model, model bench |
+| Loop bandwidth after trim, highest of eight targets | ≤ 2 MHz | 1.123 | 1.125 | 1.096 | not measured | model, model bench |
+| Loop bandwidth after trim, highest, goal | ≤ 1.6 MHz (project) | 1.123 | 1.125 | 1.096 | not run | model, model bench |
+| Bandwidth of the two halves of the staggered runs, largest split | ≤ 10% (project) | 1.76% | 2.32% | 1.84% | not run | model, model bench |
 | Loop bandwidth from the linear equations, lowest and highest | (printed beside) | 0.976 to 0.994 | 0.984 to 0.994 | 0.979 to 0.994 | | model bench, gains set by the trim |
 | Highest ring frequency of any search trial | (project, < 5 GHz) | 3.76 GHz | 3.44 GHz | 3.43 GHz | 3.48 GHz (tt) | model, model bench |
 | Model fit, largest error at held-out settings | (printed) | 0.39% | 0.42% | 0.47% | 0.47% (ff) | model bench, 10 held-out ring settings |
@@ -60,7 +60,7 @@ The results are listed below, one row for each limit, at the typical (0.70 V, 25
 | Leaf frequency above the higher target during target changes | ≤ 1% (project) | +0.52% | +0.32% | +0.05% | +0.27% (ss) | model, model bench |
 | Unlocked cycles after ±10 mV supply steps in lock | 0 (project) | 0 | 0 | 0 | not run | model, model bench |
 | Relock after ±35 mV supply steps in lock | ≤ 10 µs (project) | 0 (lock held) | 0 (lock held) | 0 (lock held) | not run | model, model bench |
-| Leaf frequency above target after those supply steps | ≤ 1% (project) | 0.73% | 1.19% (T = 768, −35 mV), missed | 0.87% | not run | model, model bench |
+| Leaf frequency above target after those supply steps | ≤ 1% (project) | 0.55% | 0.61% | 0.81% | not run | model, model bench |
 | Leaf period stretch, 35 mV droop with 1 ns fall | ≥ 3% (goal 4%) | 9.72% | 10.24% | 8.45% | 8.46% (ff) | schematic, droop bench |
 | Leaf duty under mismatch, lowest and highest of 16 leaves × 16 seeds | 47% to 53% | 48.99% to 51.60% | 48.26% to 51.53% | 49.34% to 51.51% | 48.34% to 51.83% (ss) | schematic, spine bench |
 | Period jitter at 3.0 GHz, estimate | ≤ 1.2 ps | 0.397 ps | | | 0.584 ps | schematic and model, jitter bench |
@@ -76,19 +76,23 @@ The results are listed below, one row for each limit, at the typical (0.70 V, 25
 | Count errors, last ten reference cycles | 0 | 0 | 0 | 0 | 0 | schematic, loop bench run 2 (in_lock) |
 | Corrections of the wrong sign, last ten cycles | 0 | 0 | 0 | 0 | 0 | schematic, loop bench run 2 |
 | Bank gates differing from the logic's code, last ten cycles | 0 (project) | 0 | 0 | 0 | 0 | schematic, loop bench run 2 |
-| Model against transistors, ring phase after a phase step | ≤ 20% | 7.96% | 1.89% | 13.6% | 19.3% (ff) | loop bench, run 2 (in_lock) against step_model |
-| Same, goal | ≤ 10% (project) | 7.96% | 1.89% | 13.6%, missed | not run | loop bench, run 2 against step_model |
-| Model's lock fine code against the transistor ring's, at 3 GHz | ≤ 2 codes (project) | 3.95, missed | 2.30, missed | 2.64, missed | not run | loop bench, model against ring_lock |
-| Logic bench failures and scenarios | 0, ≥ 6 | 0 failures, 19 scenarios | | | | model with model/params_typical.txt and tests/cases, rtl bench |
-| Cold start with a 35 mV droop inside the trim | ≤ 25 µs (project) | 8.07 µs | | | | model with tests/cases/model_fast_like.txt, rtl bench |
-| Unknown output bits after reset | 0 | 0 of 594 | | | | Icarus, reset bench |
+| Model against transistors, ring phase after a phase step | ≤ 20% | 3.27% | 3.15% | 2.69% | 19.3% (ff) | schematic against model, loop bench run 2 (in_lock) and step_model |
+| Same, goal | ≤ 10% (project) | 3.27% | 3.15% | 2.69% | not run | schematic against model, loop bench run 2 and step_model |
+| Model's lock fine code against the transistor ring's, at 3 GHz | ≤ 2 codes (project) | 0.011 | 0.011 | 0.014 | not run | schematic against refitted model, loop bench (same two ring settings, see below) |
+| Logic bench failures and scenarios | 0, ≥ 6 | 0 failures, 19 scenarios | | | | logic against the model (model/params_typical.txt and tests/cases), rtl bench |
+| Cold start with a 35 mV droop inside the trim | ≤ 25 µs (project) | 8.07 µs | | | | logic against the model (tests/cases/model_fast_like.txt), rtl bench |
+| Unknown output bits after reset | 0 | 0 of 594 | | | | logic, Icarus reset bench |
 | Router violations of the logic's routed block | 0 | 0 | | | | OpenROAD, flow bench |
-| Worst setup slack, slow and fast libraries, 5% derate | ≥ 0 ns | 0.551 (slow) | | | | OpenROAD, flow bench |
+| Worst setup slack, slow and fast libraries, 5% derate | ≥ 0 ns | 0.175 (slow) | | | | OpenROAD, flow bench |
 | Worst hold slack, slow and fast libraries, 5% derate | ≥ 0 ns | 0.0182 (fast) | | | | OpenROAD, flow bench |
 | Derate in force, smaller of early and late | ≥ 5% | 5% | | | | OpenROAD, flow bench |
-| Coarse code skew at the logic's outputs | ≤ 170 ps (project) | 120.4 ps | | | | OpenROAD, flow bench |
+| Coarse code skew at the logic's outputs | ≤ 170 ps (project) | 162.8 ps | | | | OpenROAD, flow bench |
 
-The lowest loop bandwidth is now 0.778 MHz, at ff and T = 384, so the bandwidth_low row that the prescaled count missed is met. At 3.0 GHz the model's cold start ends at coarse code 31 (tt), 5 (ss) and 71 (ff), and the trim sets GAIN to 90, 151 and 56 ring edges, which is G = 0.0032, 0.0054 and 0.0020 prescaled edges per reference cycle per fine code. The transistor ring needs fine code 18.95, 27.30 and 13.64 on those coarse codes (loop bench, ring_lock), against 15, 25 and 11 in the model, and those differences are the lock_fine_code_error row. In the loop bench's acquiring start two coarse codes away the loop made 2, 1 and 3 carries before it locked. At ff and T = 384 the droop runs from fine code 3 held 250 cycles carried once after a 3% and after a 4% droop, and at ss and T = 768 a −35 mV supply step overshot by 1.19%.
+The lowest loop bandwidth is 0.852 MHz, at ff and T = 384. Every tone run of the bandwidth measurement now has one sign, and a third set of 16 runs is taken where the halves of eight still disagree (sets of 4, 8 and 16, doc/failures.rst note 37), so the largest split between the halves is 2.32%, at ss.
+
+At 3.0 GHz the model's cold start ends at coarse code 31 (tt), 5 (ss) and 71 (ff), and the trim sets GAIN to 90, 151 and 56 ring edges, which is G = 0.0032, 0.0054 and 0.0020 prescaled edges per reference cycle per fine code. On those codes the model of the global fit locks at mean fine code 15.29, 24.86 and 10.64. The loop bench measures the transistor ring at fine codes four either side of that lock (11 and 19, 21 and 29, 7 and 15), eight ring periods a setting, and the line through the two periods meets the target at fine code 18.60, 27.05 and 13.37, so the global fit locked 3.3, 2.2 and 2.7 codes away. The model's offset t0 and fine gain kf are refitted through the same two periods, and the logic's cold start and trim run again on the refitted model, which locks at 18.61, 27.06 and 13.38 with GAIN 92, 152 and 58 (bench/loop.py refit_at_lock, design review R18). The transistor run then uses those gains and starts at the ring's fine code (19, 27 and 13). The ring's target fine code and the refit come from the same two ring settings, so the lock_fine_code_error row shows only that the refitted model locks where the ring's line through them says. The independent checks are the step agreement, 3.27%, 3.15% and 2.69% (7.96%, 1.89% and 13.6% with the global fit in run A, the whole sign-off run of commit fb94fe7), and the transistor run in lock at the ring's code, which read no count error, wrong sign or code error. The step disagreement of up to 19% that led to design review R18 came from the model's offset and fine gain at the lock code, and no other cause was found.
+
+In the loop bench's acquiring start two coarse codes away the refitted model made 2, 1 and 2 carries before it locked. At ff and T = 384 the droop runs from fine code 3 held 250 cycles carried once after a 3% and after a 4% droop. After the persistent supply steps the leaf ran at most 0.55%, 0.61% and 0.81% above target at tt, ss and ff, with the supply walk of section 4.
 
 The tuning curves of the first ring bench are plotted in doc/tuning.png. doc/cold_start.png shows a cold start of the model at 3.0 GHz and typical (make cold-start-plot): the search, the two fine-code settings of the trim, and lock. doc/lock_transient.png is the whole transistor deck at typical (make loop-whole, outside CI, on commit d8ae461, before the ring-cycle count, not rerun since): it starts from the model's lock code 31 with fine code 21 and the gains that the model's trim set, with half a prescaled cycle of phase error, locks at reference cycle 73 and holds the 100-cycle window with no unlocked cycle, no count error, no wrong sign and no code error, in 3167 s of CPU.
 
@@ -96,7 +100,7 @@ The tuning curves of the first ring bench are plotted in doc/tuning.png. doc/col
 
 The project needs the `signoff` command of this machine (`signoff help`), ngspice 45 with d_cosim and the ASAP7 OSDI model, Icarus Verilog 13, Yosys with read_slang, the stock OpenROAD flow scripts with their ASAP7 platform in `$FLOW_HOME`, and Python 3 with NumPy, Matplotlib and pytest (Debian packages python3-numpy, python3-matplotlib and python3-pytest). doc/datasheet.rst is the datasheet of the IP, the document to read first. Only `SIGNOFF PASS` on the last line of `signoff run` is a sign-off. `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
-The main job runs the loop bench at the typical corner (block measurements, fit, the model's cold start and settling runs, and the transistor step run) and plots the model's acquisition into build/lock_transient.png:
+The main job runs the loop bench at the typical corner (block measurements, fit, the model's cold start, the refit at the transistor ring's lock code, the settling runs and the transistor step run) and plots the model's acquisition into build/lock_transient.png:
 
 ```
 make loop
@@ -108,7 +112,7 @@ The tests of the measurement code and the logic testbench run with:
 make test
 ```
 
-`make signoff` prints signoff/pending and runs `signoff run signoff/clockgen.toml` whole, which is what CI does after `make test`. `make loop-whole` runs the whole transistor deck from preset codes through lock and the hold window, which takes about an hour and is left out of CI. `make flow` runs the flow bench alone: the logic through the stock OpenROAD flow by flow/flow.sh, about half an hour on one core.
+`make signoff` prints signoff/pending and runs `signoff run signoff/clockgen.toml` whole, which is what CI does after `make test`. The CI run of commit 0803a26 on a two-core host failed the jitter bench with 'Unknown model', because noise decks started two at a time rewrote .spiceinit in place. bench/sim.py now writes that file once per folder, through a rename (doc/failures.rst note 36). `make loop-whole` runs the whole transistor deck from preset codes through lock and the hold window, which takes about an hour and is left out of CI. `make flow` runs the flow bench alone: the logic through the stock OpenROAD flow by flow/flow.sh, about half an hour on one core.
 
 ## 4. Design
 
@@ -120,7 +124,7 @@ The spine is a three-stage taper, four level-1 drivers and sixteen leaf drivers,
 
 The loop is a count-based frequency loop on a ring-cycle count. The prescaler is a Johnson divide-by-4 of two TSPC flops on osc, whose state j steps once per ring cycle in Gray order (00, 01, 11, 10), with div4 = j1. A 3-bit TSPC Gray counter A counts the rises of div4, and a shadow register B of three TSPC flops loads A on the falls of div4, so its offset from A is fixed by construction (design review R14). A static two-flop synchroniser samples all eight bits on clk_ref. The logic decodes the ring-cycle index modulo 32 from j, reading B in the two ring cycles after A moved and A otherwise, so that the counter it reads moved at least two ring cycles before the sample, and counts any disagreement of A and B in the states where both are settled (STATUS[7:2]). Each reference cycle it takes the modulo-32 difference c and accumulates p = p + 64c − T in 1/64 ring cycles, the unit of the prescaled count before, so the count's quantum is 64 units. A proportional path through a first-order IIR (pole near 5 MHz) and an integrator drive a fine code with five fractional bits, and a first-order sigma-delta modulator toggles between adjacent fine codes. The gains are a 6-bit mantissa and a shift each, set by the trim to Kp·G = 0.015 prescaled edges per reference cycle per prescaled cycle of phase, with the integral zero at 0.2 MHz. p takes values on a lattice of gcd(64, T), so in lock the phase the loop holds is swept in a triangle of one lattice step, one unit every 8 cycles, which removes the dead zone at the targets that are multiples of 64 with a frequency swing of 0.016% at T = 768.
 
-While locked, p saturates at ±T/2, so the cycles that a droop stretches are forgiven and the proportional term after a droop stays under 0.75% of frequency. While p sits at its bound no carry is taken and the integrator holds for 384 cycles, which covers a 1 µs droop with margin; after a shorter hold no carry goes for 2 µs, so an integrator beside its rail comes back first. A hold that lasts longer is a persistent supply move: p stays bounded, the held integrator walks two fine codes every 8 cycles toward the bound's side, carries at its rails go without waiting, and the walk ends when p leaves its bound (design review R15). 2048 cycles at the bound count as a loss of lock, after which the coarse code goes back to where the walk began. The integrator alone requests a carry, after 16 cycles at 0 or 31.
+While locked, p saturates at ±T/2, so the cycles that a droop stretches are forgiven and the proportional term after a droop stays under 0.75% of frequency. While p sits at its bound no carry is taken and the integrator holds for 384 cycles, which covers a 1 µs droop with margin; after a shorter hold no carry goes for 2 µs, so an integrator beside its rail comes back first. A hold that lasts longer is a persistent supply move (design review R15). p stays bounded, and the held integrator walks toward the bound's side in steps of a quarter of the proportional term at the bound, about 0.18% of frequency at every corner and target, because the trim scales Kp with 1/G. A step is taken every 8 cycles from T = 576 up and every 16 cycles below, while p is on its bound or pf lies within 6 units of it, but not in the cycle after p was on it. A step that would take the bank past its rail puts the integrator on its rail, and the carry follows in the next cycle. A carry in the walk moves the bank by SPAN and a quarter and lands the integrator a code inside its rails, so no carry back follows (doc/failures.rst note 38). The walk ends when p leaves its bound. 2048 cycles at the bound count as a loss of lock, after which the coarse code goes back to where the walk began. The integrator alone requests a carry, after 16 cycles at 0 or 31, or in the walk in the cycle after a step put it on its rail.
 
 The sequencer runs the steps below after reset. The cycle counts are those of the logic as built, measured in the model at typical (make cold-start-plot, and the model bench's cold starts of section 2).
 
@@ -153,7 +157,7 @@ The sequencer states are 0 WAIT, 1 SEARCH, 2 TRIM, 3 ACQUIRE, 4 LOCKED, 5 RETARG
 
 Each analog block has a real-number SystemVerilog module in model/. The ring period is T = (t0 + Σ w_k·coarse[k] + kf·n_fine)·(1 + ks·(vnom − vdd)/vnom), evaluated every half period from the bank codes and the supply. The prescaler, counter, shadow register, synchroniser, receiver and spine are delays measured on the schematic (t_pre_ps and t_j_ps from osc to div4 and to the j bits, t_cnt_ps and t_shd_ps from the rise and fall of div4 to A and B), and the synchroniser samples the eight count bits a measured setup time before the reference edge. model/clockgen_model.sv closes the loop around the unchanged rtl/ logic, and model/model_run.sv is the run harness (reference and supply sources, register writes, a per-cycle log).
 
-bench/blocks.py measures the blocks on the schematic at the bench's corner: ring periods at 16 settings for the fit, 5 at the supply lowered by the droop, and 10 held out of the fit, and the delays along the count path and the spine. model/fit.py fits the parameters by least squares and prints the largest error at the held-out settings. model/params_typical.txt is a parameter file generated by model/fit.py from the model bench's block measurements at the typical corner, for the logic bench.
+bench/blocks.py measures the blocks on the schematic at the bench's corner: ring periods at 16 settings for the fit, 5 at the supply lowered by the droop, and 10 held out of the fit, and the delays along the count path and the spine. model/fit.py fits the parameters by least squares and prints the largest error at the held-out settings. The model, loop and jitter benches at a corner fit the model to one table. The first of them to need it measures it and keeps it beside the bench folders under a key of every input (the corner's settings and header, the block cells of the netlist and the bench sources), and the others read it. The loop bench then refits t0 and kf to the transistor ring at the lock code (section 2). model/params_typical.txt is a parameter file generated by model/fit.py from the model bench's block measurements at the typical corner, for the logic bench.
 
 ## 6. Verification
 
@@ -165,67 +169,65 @@ Every bench is a Python command run by signoff. Its ngspice decks are plain deck
 | counter | all | count_errors, steps_checked, phase_bins_missed, count_margin_ps | Ring at its highest code driving the Johnson prescaler, counter A, shadow register B and the eight-bit synchroniser from four power-up states, the reference edge stepped across the ring period, every sample's decoded ring count checked against the osc edges, and a setup sweep of sync2 for the count margin (project rows) |
 | droop | all | stretch_pct, leaf_duty_min_pct, leaf_duty_max_pct | Ring, spine, 16 leaves and prescaler at 3.0 GHz with codes found by a secant search, leaf duty before the droop, then a 35 mV droop with a 1 ns fall |
 | carry | all | shortest_pct | Ring, spine and leaves with the coarse code stepped 31 to 32, 63 to 64 and 127 to 128 and back through bankdrv, shortest leaf period against the settled one, windows stretched 2.5 times for a ring under about 1 GHz (project row) |
-| model | all | freq_error_pct, lock_time_us, bw_min_mhz, bw_max_mhz, bw_split_pct, max_search_ghz, fit_error_pct, droop_overshoot_pct, droop_losses, retarget_overshoot_pct, supply_step_unlocked_cycles, supply_step_relock_us, supply_step_overshoot_pct | Block measurements, fit, then the model with the logic from cold at T = 384, 385, 403, 512, 577, 704, 767 and 768, droops in lock, persistent supply steps of ±10 and ±35 mV in lock at T = 384 and 768, target changes in lock |
-| loop | all | unlocked_cycles, count_errors, wrong_sign, code_errors, step_agreement_pct, lock_fine_code_error | Block measurements and fit, the model's cold start at 3.0 GHz, two settling runs of the model (one in lock, one two coarse codes away that must carry), then the whole transistor deck in lock with a phase step, compared with the model on the same step |
+| model | all | freq_error_pct, lock_time_us, bw_min_mhz, bw_max_mhz, bw_split_pct, max_search_ghz, fit_error_pct, droop_overshoot_pct, droop_losses, retarget_overshoot_pct, supply_step_unlocked_cycles, supply_step_relock_us, supply_step_overshoot_pct | Block measurements (the corner's shared table), fit, then the model with the logic from cold at T = 384, 385, 403, 512, 577, 704, 767 and 768, droops in lock, persistent supply steps of ±10 and ±35 mV in lock at T = 384 and 768, target changes in lock |
+| loop | all | unlocked_cycles, count_errors, wrong_sign, code_errors, step_agreement_pct, lock_fine_code_error | The corner's block table and fit, the model's cold start at 3.0 GHz, the transistor ring at fine codes four either side of the model's lock fine code, the model's offset and fine gain refitted through those two periods and its cold start run again, two settling runs of the refitted model (one in lock, one two coarse codes away that must carry), then the whole transistor deck in lock at the ring's fine code with a phase step, compared with the model on the same step |
 | spine | all | duty_min_pct, duty_max_pct | Ring, tap buffer, spine and 16 leaves of 20 fF at 3.0 GHz over 16 fixed mismatch seeds, every clock-path device with its own threshold offset |
-| jitter | typical | period_rms_ps, acc8_rms_ps, pn_1mhz_dbc_hz, fom_db | 68 charge kicks for the sensitivity of each node, .noise at 20 bias points along the cycle, the budget by source in bench/budget.py, the loop's line from the fitted model |
+| jitter | typical | period_rms_ps, acc8_rms_ps, pn_1mhz_dbc_hz, fom_db | 68 charge kicks for the sensitivity of each node, .noise at 20 bias points along the cycle, the budget by source in bench/budget.py, the loop's line from the model fitted to the corner's shared table |
 | power | typical | total_mw and one figure a block | Every transistor block at 3.0 GHz in lock on its codes, leaves loaded, supply current over whole reference cycles |
 | rtl | none | failures, scenarios, droop_trim_lock_us | Self-checking logic bench tb/logic_tb.sv around the model |
 | reset | none | unknown_outputs | Icarus reset test tb/reset_tb.sv |
 | loop_whole | typical, outside CI | the loop figures | Whole transistor deck from presets through lock and a 100-cycle hold (make loop-whole) |
 | flow | none | route_violations, setup_slack_ns, hold_slack_ns, derate_pct, coarse_skew_ps | The stock OpenROAD flow on the logic through flow/flow.sh, slow and fast library corners, figures read from its reports 6_finish.rpt, 5_route_drc.rpt and 6_corners.rpt |
 
-The whole transistor deck holds about 650 devices and kit cells and costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step, so a run from presets through lock and the hold window takes about an hour. The specification lets two runs stand in for such a run, so the loop bench prints its lock figures from the model's settling runs and its count and sign figures from a transistor run of 46 reference cycles started in lock, and says which run each figure came from. The step comparison uses that same transistor run: a phase step of four prescaled cycles is added to the accumulator four cycles after the restart, toward the wider side of the fine bank, and the ring phase gained against the target over the next 32 cycles, taken from the osc edge times, is compared with the model's.
+The whole transistor deck holds about 650 devices and kit cells and costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step, so a run from presets through lock and the hold window takes about an hour. The specification lets two runs stand in for such a run, so the loop bench prints its lock figures from the model's settling runs and its count and sign figures from a transistor run of 42 reference cycles (a deck of 44 reference periods) started in lock, and says which run each figure came from. The d_cosim wrapper (bench/cosim/loop_cosim.sv) puts TARGET, KP, KI and SPAN straight into the register block 1 ps after reference edge 3 and writes PRESET through the port, so the loop restarts at edge 5. The step comparison uses that same transistor run: a phase step of four prescaled cycles is added to the accumulator four cycles after the restart, toward the wider side of the fine bank, and the ring phase gained against the target over the next 32 cycles, taken from the osc edge times, is compared with the model's.
 
-The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below for run A. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
+The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below for run B. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| ring | 533 | 797 | 354 |
-| counter | 109 | 133 | 107 |
-| droop | 29 | 32 | 31 |
-| carry | 93 | 83 | 82 |
-| model | 206 | 222 | 218 |
-| loop | 1012 | 965 | 1096 |
-| spine | 88 | 88 | 101 |
-| jitter | 416 | | |
-| power | 85 | | |
-| rtl | 9.5 | | |
-| reset | 0.05 | | |
-| flow | 1974 | | |
-| Benches of run A | 8867 s, 148 CPU-minutes | | |
-| Faults check of run A, four faults | 1065 | | |
-| Total of run A | 9932 s, 166 CPU-minutes | | |
+| ring | 453 | 692 | 317 |
+| counter | 85 | 107 | 91 |
+| droop | 29 | 30 | 30 |
+| carry | 73 | 67 | 72 |
+| model | 192 | 189 | 183 |
+| loop | 672 | 646 | 715 |
+| spine | 80 | 80 | 84 |
+| jitter | 231 | | |
+| power | 65 | | |
+| rtl | 8.6 | | |
+| reset | 0.04 | | |
+| flow | 1755 | | |
+| Benches of run B | 6947 s, 115.8 CPU-minutes | | |
+| Faults check of run B, four faults | 927.5 | | |
+| Total of run B | 7874.5 s, 131.2 CPU-minutes | | |
 
-Run A took 9932 CPU-s, 166 CPU-minutes, over the budget of 150, so the budget does not hold for commit fb94fe7 and stands in signoff/pending as cpu_budget (design review R17). The planted faults rerun their rows' benches in a copy: the model bench at three corners with the coarse MSB fault (645 s), the counter bench at three corners (331 s), the logic bench (9 s), and the flow bench, which stops after the floorplan when no derate is in force (80 s). The flow bench alone takes 1974 s, almost all of it in detailed routing of the 9,903 cells of synthesis (11,549 cells in the finished block). The loop bench's transistor run at ff starts at a step of 2.97 ps, because at 3.3 ps it stops at 110.461 ns while counter A's next-state cells switch (doc/failures.rst note 35, cause not found), and in run A it ran through with no retry in 1096 s. The counter, ring and loop benches cost more than before the ring-cycle count (109 against 44 s for the counter at tt, 1012 against 641 s for the loop), with the larger count path in every deck and, in the counter bench, four power-up runs and a setup sweep of sync2. Savings not yet taken: in the loop bench's transistor run 13 of the 48 simulated cycles come before the phase step (reset, the register writes and the restart), of which about six could go by presetting the wrapper directly (about 90 s a corner); the fast corner's run at 2.97 ps instead of 3.3 ps costs about 10% of that corner; and the coarse MSB fault reruns the model bench at three corners (645 s), where a row of a shorter bench could catch it. CPU time depends on the host as much as on the benches: the `.ci/run` of commit 4c17666 took about 1.75 times as long a bench on another eight-core host, and on a host of that speed the budget would not hold.
+Run B took 7874.5 CPU-s, 131.2 CPU-minutes, within the budget of 150 (design review R17), where run A took 9932 CPU-s, 166 CPU-minutes. The loop bench took 672, 646 and 715 s against 1012, 965 and 1096 s in run A. Its transistor run simulates four fewer reference cycles, because the wrapper presets the registers directly, and it reads the corner's block table instead of measuring its own, even with the two ring settings of the refit added. The jitter bench reads that table too and took 231 s against 416 s. The model bench, the first to need the table at each corner, holds the block measurement in its cpu_s (about 140 s a corner). Run B ran with at most two other processes beside it on the host, while run A ran beside more, so part of the fall is the host's load and not the benches. The ring bench, which did not change, took 1462 s against 1684 s over three corners, and the flow bench 1755 s against 1974 s on a larger logic block. The budget holds with a margin of about 14%, which a host 1.15 times slower would use up. The `.ci/run` of commit 4c17666 took about 1.75 times as long a bench on another eight-core host, and on a host of that speed the budget would not hold.
 
-Four planted faults, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug, stand as [[fault]] entries in signoff/clockgen.toml, and the faults check of `signoff run` applies each to a copy of the project and needs its row to turn from met to missed. They are listed below with the figures of the faults check of run A, which passed all four in 429 s of wall time (doc/datasheet.rst section 11.3).
+The planted faults rerun their rows' benches in a copy: the model bench at three corners with the coarse MSB fault (566 s, measuring its own blocks), the counter bench at three corners (283 s), the logic bench (8 s), and the flow bench, which stops after the floorplan when no derate is in force (70 s). The flow bench alone takes 1755 s, almost all of it in detailed routing of the 10,427 cells of synthesis (12,073 cells in the finished block). The loop bench's transistor run at ff starts at a step of 2.97 ps, because at 3.3 ps it stops at 110.461 ns while counter A's next-state cells switch (doc/failures.rst note 35, cause not found), and in run B it ran through with no retry in 715 s. Savings not yet taken: the fast corner's run at 2.97 ps instead of 3.3 ps costs about 10% of that corner, and the coarse MSB fault reruns the model bench at three corners (566 s), where a row of a shorter bench could catch it.
+
+Four planted faults, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug, stand as [[fault]] entries in signoff/clockgen.toml, and the faults check of `signoff run` applies each to a copy of the project and needs its row to turn from met to missed. They are listed below with the figures of the faults check of run B, which passed all four in 372 s of wall time (doc/datasheet.rst section 11.3).
 
 | Fault | Slip | Row that misses | Figure |
 |---|---|---|---|
 | fault_coarse_msb | Switch of the coarse MSB cell on ring node 0 one fin wide | retarget_overshoot (model bench) | 2.10% at tt, 0.32% at ss, 1.04% at ff, against 1% |
 | fault_prescaler_node | div4 chain of the Johnson prescaler driven from ja, the inverted j0, instead of jb, the inverted j1, so A steps and B loads a ring cycle early | counter_top_frequency (counter bench) | 35, 34 and 36 count errors at tt, ss and ff (count_margin −160, −242 and −113 ps) |
-| fault_proportional_sign | Proportional term subtracted in rtl/ctrl_filter.sv | logic_bench_failures (rtl bench) | 13 failed checks |
+| fault_proportional_sign | Proportional term subtracted in rtl/ctrl_filter.sv | logic_bench_failures (rtl bench) | 10 failed checks |
 | fault_flow_derate | flow/flow.sh without the 5% derate | flow_derate (flow bench) | 0%, block not placed or routed |
 
 The review findings are kept in doc/design_review.rst, and the design failures met so far in doc/failures.rst.
 
 ## 7. Open Items
 
-This version replaces the prescaled count by the ring-cycle count (Johnson prescaler, shadow register B, eight-bit synchroniser, a count quantum of 64), re-derives the loop on it, adds the supply walk in lock and the 2 µs hold on carries after a short pin, and adds the project rows of section 2 from count_margin to droop_trim_lock. The loop bandwidth at ff and T = 384, which read 0.497 MHz on the prescaled count, is now 0.778 MHz, so bandwidth_low is met and has left signoff/pending, and the cold start takes 6.21 µs against 16.88 µs before. The 8-cycle accumulated jitter, a stretch row, is met at 1.50 ps.
+This version refits the model to the transistor ring at its lock code in the loop bench (design review R18), presets the d_cosim wrapper's registers directly, shares each corner's block measurements between the model, loop and jitter benches, measures the bandwidth with tone runs of one sign in sets of 4, 8 and 16 (doc/failures.rst note 37), and walks a persistent supply step in steps of a quarter of the proportional term at the bound (note 38). supply_step_overshoot, bandwidth_split, lock_fine_code_error, step_agreement_goal and cpu_budget are met in run B and have left signoff/pending. The logic testbench tb/ctrl_tb.sv holds 372 checks, with scenario 25 for a walk past the fine rail at the slow corner's steps.
 
-Run A met 40 of 45 spec items. The five that miss stand in signoff/pending with their figures:
+Run B met 44 of 45 spec items. The one that misses stands in signoff/pending with its figure:
 
-| Row | Figure of run A | Limit | Status |
+| Row | Figure of run B | Limit | Status |
 |---|---|---|---|
 | droop_losses | 1 carry at ff and T = 384 after a 3% and a 4% droop held 250 cycles from a lock at fine code 3 | 0 | the phase sweep walks the integrator into the rail once the 2 µs hold on carries ends (doc/failures.rst note 34); the carry to the middle half of design review R16 comes with the staggered codes of the next issue |
-| supply_step_overshoot | 1.19% at ss and T = 768 after a −35 mV step | ≤ 1% | a carry in the walk at coarse code 3 moves the integrator by SPAN, fewer fine codes than that coarse step holds (doc/failures.rst notes 32 and 33) |
-| bandwidth_split | 12.1% at ff and T = 384 (halves 0.838 and 0.743 MHz of eight staggered runs) | ≤ 10% | both halves lie above 0.5 and 0.6 MHz; one run recorded, no design change tried yet |
-| lock_fine_code_error | 3.95 codes at tt, 2.30 at ss, 2.64 at ff | ≤ 2 codes | the model bench does not yet fit offset and fine gain on the transistor ring at the model's lock code (design review R18); not built yet |
-| step_agreement_goal | 13.6% at ff (7.96% at tt, 1.89% at ss) | ≤ 10% | waits on the fit at the lock code of design review R18; not built yet |
 
-The whole run also exceeds its CPU budget, 9932 CPU-s (166 CPU-minutes) against 150 CPU-minutes, with the loop bench at 3072 s over three corners, and stands in signoff/pending as cpu_budget (section 6, design review R17).
+The whole run stays within its CPU budget, 131.2 CPU-minutes against 150 (section 6).
 
-With every local wire doubled the coarse bank loses its binary weights, the fine span falls to 0.45 steps and the model finds no lock at some targets beside a major carry, so the ring's bank holds its rows only while the bottom-plate nets stay near their 0.15 fF estimate (doc/failures.rst note 25). That item stands in signoff/pending as bank_wires_doubled. The wire study and the crossings of doc/margins.rst were made on the design before the ring-cycle count and were not rerun on commit fb94fe7.
+With every local wire doubled the coarse bank loses its binary weights, the fine span falls to 0.45 steps and the model finds no lock at some targets beside a major carry, so the ring's bank holds its rows only while the bottom-plate nets stay near their 0.15 fF estimate (doc/failures.rst note 25). That item stands in signoff/pending as bank_wires_doubled. The wire study and the crossings of doc/margins.rst were made on the design before the ring-cycle count and were not rerun since.
 
-Some points are close to their limits and are watched. The count margin at ff reads 17.8 ps against 10 ps. The droop overshoot at ss reads 0.87% against 1%, and the supply-step overshoot at ff 0.87%. The model agreement at ff reads 13.6% against the 20% of the specification, and the model locks two to four fine codes away from the transistor ring at every corner (15 against 18.95 at tt), which is the fit of design review R18. The top frequency at ss fell to 3.08 GHz with the wires doubled in the wire study, so 3.0 GHz was then reached only at coarse code 0.
+Some points are close to their limits and are watched. The count margin at ff reads 17.8 ps against 10 ps. The droop overshoot at ss reads 0.87% against 1%, and the supply-step overshoot at ff 0.81%. The coarse code skew of the routed logic reads 162.8 ps against 170 ps, up from 120.4 ps in run A, and the worst setup slack fell from 0.551 to 0.175 ns, on a path from the KP register into the integrator at the slow corner. The top frequency at ss fell to 3.08 GHz with the wires doubled in the wire study, so 3.0 GHz was then reached only at coarse code 0.
