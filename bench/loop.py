@@ -29,7 +29,11 @@ LATENCY      = 2
 CHECKED      = 10
 LOG_SLIP     = 10e-12       # log edge time against the clk_ref crossing
 RESTART      = 5            # reference edge at which the wrapper restarts the loop
-STEP_P0      = 1024         # phase step of 16 ring cycles, in 1/64 ring cycles
+# A step of 16 ring cycles held the fine code on its rail for most of the 32
+# compared cycles at ff and tt, which compared the rail, not the loop; 8 ring
+# cycles keep the bank inside its range at every corner (model, refitted
+# parameters of run B: fine 13 to 27 at ff, 19 to 9 at tt, 27 to 21 at ss).
+STEP_P0      = 512          # phase step of 8 ring cycles, in 1/64 ring cycles
 STEP_SETTLE  = 4            # cycles from the preset restart to the step
 STEP_CYCLES  = 32           # reference cycles compared after the step
 FINE_TOP     = 31
@@ -88,15 +92,22 @@ def model_period(params, coarse, fine):
     return ps * 1e-12
 
 
-def fine_for(low, period_low, high, period_high, target):
+def fine_for(fines, periods, target):
     """Fine code, as a real number, at which the ring period is target, on
-    the line through two fine settings of one coarse code."""
-    if not (high > low and period_high > period_low > 0):
+    the broken line through fine settings of one coarse code, its end
+    segments carried on beyond them."""
+    fines = np.asarray(fines, dtype=float)
+    periods = np.asarray(periods, dtype=float)
+    if (fines.shape != periods.shape or len(fines) < 2 or np.any(np.diff(fines) <= 0)
+            or np.any(np.diff(periods) <= 0) or not periods[0] > 0):
         raise waves.WaveError("the fine bank does not lengthen the period")
-    fine = low + (high - low) * (target - period_low) / (period_high - period_low)
+    segment = int(np.clip(np.searchsorted(periods, target) - 1, 0, len(fines) - 2))
+    low, high = segment, segment + 1
+    fine = fines[low] + ((fines[high] - fines[low]) * (target - periods[low])
+                         / (periods[high] - periods[low]))
     if not 0 <= fine <= FINE_TOP:
         raise waves.WaveError(f"the target needs fine code {fine:.1f}, outside 0 to {FINE_TOP}")
-    return fine
+    return float(fine)
 
 
 def local_settings(fine):
@@ -134,13 +145,15 @@ def write_local(path, source, t0, kf, note):
 
 
 def transistor_local(corner, folder, name, params, coarse, fine):
-    """The transistor ring at fine codes either side of `fine` on `coarse`."""
+    """The transistor ring on `coarse` at fine codes LOCAL_SPAN either side
+    of `fine` and midway; returns the three fine codes and their periods."""
     estimate = lambda code, code_fine: 1.25 * model_period(params, code, code_fine)
     quick = lambda code, code_fine: model_period(params, code, code_fine) / 1.25
     low, high = local_settings(fine)
-    periods = blocks.run_ring(corner, folder, name, [(coarse, low), (coarse, high)],
+    fines = [low, low + LOCAL_SPAN, high]
+    periods = blocks.run_ring(corner, folder, name, [(coarse, code) for code in fines],
                               corner.vdd, estimate, quick, LOCAL_WINDOW, 4)
-    return low, periods[(coarse, low)], high, periods[(coarse, high)]
+    return fines, [periods[(coarse, code)] for code in fines]
 
 
 def refit_at_lock(corner, folder, params, lock):
@@ -158,16 +171,21 @@ def refit_at_lock(corner, folder, params, lock):
     fitted = model.read_params(params)
     for round_ in range(LOCAL_ROUNDS):
         coarse = lock["coarse"]
-        low, period_low, high, period_high = transistor_local(
-            corner, folder, f"ring_local{round_}", fitted, coarse, lock["fine"])
+        fines, periods = transistor_local(corner, folder, f"ring_local{round_}", fitted,
+                                          coarse, lock["fine"])
+        (low, mid, high), (period_low, period_mid, period_high) = fines, periods
         t0, kf = local_fit(fitted, coarse, low, period_low, high, period_high)
-        ring_fine = fine_for(low, period_low, high, period_high, target)
+        # the ring's own fine code at the target, through all three
+        # settings, so that the bank's bend between the two that the
+        # refit goes through shows in lock_fine_code_error
+        ring_fine = fine_for(fines, periods, target)
         note = (f"loop bench: t0_ps and kf_ps refitted to the transistor ring at coarse "
                 f"{coarse}, fine {low} and {high} (design review R18); the rest as in {params.name}")
         local = write_local(folder / f"params_local{round_}.txt", params, t0, kf, note)
-        print(f"refit {round_}: transistor ring at coarse {coarse} fine {low} and {high}: "
-              f"{1e12 * period_low:.3f} and {1e12 * period_high:.3f} ps, target at fine "
-              f"{ring_fine:.2f}; t0 {fitted['t0_ps']:.3f} -> {t0:.3f} ps, kf "
+        print(f"refit {round_}: transistor ring at coarse {coarse} fine {low}, {mid} and "
+              f"{high}: {1e12 * period_low:.3f}, {1e12 * period_mid:.3f} and "
+              f"{1e12 * period_high:.3f} ps, target at fine {ring_fine:.2f}; refit through "
+              f"fine {low} and {high}: t0 {fitted['t0_ps']:.3f} -> {t0:.3f} ps, kf "
               f"{fitted['kf_ps']:.4f} -> {kf:.4f} ps", flush=True)
         lock, gains = cold_start(folder, local, f"cold_local{round_}")
         if lock["coarse"] == coarse:
@@ -502,9 +520,12 @@ def main(whole):
     lines += [f"{k} {a:.4f} {b:.4f}" for k, (a, b) in enumerate(zip(transistor, modelled))]
     (folder / "step_response.txt").write_text("\n".join(lines) + "\n")
     print(f"step: {p0 / 64:+.0f} ring cycles of phase, {STEP_SETTLE} cycles after "
-          "the restart in lock, "
+          "the restart on the lock codes, "
           f"{STEP_CYCLES} cycles compared; ring phase gained by the transistors "
-          f"{transistor[-1]:.2f} cycles, by the model {modelled[-1]:.2f}; "
+          f"{transistor[-1]:.2f} cycles, by the model {modelled[-1]:.2f}; fine code "
+          f"{int(log['fine'][rows_t].min())} to {int(log['fine'][rows_t].max())} on "
+          f"transistors, {int(stepped['fine'][rows_m].min())} to "
+          f"{int(stepped['fine'][rows_m].max())} in the model; "
           "runs in_lock (transistors) and step_model (model)", flush=True)
 
     print("unlocked_cycles from run 1 (model settling runs settle_hold and settle_acquire); "

@@ -677,21 +677,32 @@ def test_run_gives_up_after_the_last_retry(monkeypatch):
 
 def test_fine_for_known_answer():
     # 8 units add 8 ps from fine 4 to 12, so 3 ps more than fine 4 is fine 7
-    assert loop.fine_for(4, 325e-12, 12, 333e-12, 328e-12) == pytest.approx(7.0)
-    assert loop.fine_for(4, 325e-12, 12, 333e-12, 325e-12) == pytest.approx(4.0)
-    # outside the two settings the line goes on
-    assert loop.fine_for(4, 325e-12, 12, 333e-12, 322e-12) == pytest.approx(1.0)
+    assert loop.fine_for([4, 12], [325e-12, 333e-12], 328e-12) == pytest.approx(7.0)
+    assert loop.fine_for([4, 12], [325e-12, 333e-12], 325e-12) == pytest.approx(4.0)
+    # outside the settings the end segment goes on
+    assert loop.fine_for([4, 12], [325e-12, 333e-12], 322e-12) == pytest.approx(1.0)
+
+
+def test_fine_for_follows_the_bend_through_three_settings():
+    # 1 ps a code from 4 to 8, then 2 ps a code from 8 to 12
+    fines, periods = [4, 8, 12], [325e-12, 329e-12, 337e-12]
+    assert loop.fine_for(fines, periods, 327e-12) == pytest.approx(6.0)
+    assert loop.fine_for(fines, periods, 333e-12) == pytest.approx(10.0)
+    assert loop.fine_for(fines, periods, 339e-12) == pytest.approx(13.0)
+    assert loop.fine_for(fines, periods, 323e-12) == pytest.approx(2.0)
 
 
 def test_fine_for_rejects_swapped_or_out_of_range():
     with pytest.raises(WaveError):
-        loop.fine_for(4, 333e-12, 12, 325e-12, 328e-12)
+        loop.fine_for([4, 12], [333e-12, 325e-12], 328e-12)
     with pytest.raises(WaveError):
-        loop.fine_for(12, 325e-12, 4, 333e-12, 328e-12)
+        loop.fine_for([12, 4], [325e-12, 333e-12], 328e-12)
     with pytest.raises(WaveError):
-        loop.fine_for(4, 325e-12, 12, 333e-12, 320e-12)
+        loop.fine_for([4, 12], [325e-12, 333e-12], 320e-12)
     with pytest.raises(WaveError):
-        loop.fine_for(4, 325e-12, 12, 333e-12, 352.5e-12)
+        loop.fine_for([4, 12], [325e-12, 333e-12], 352.5e-12)
+    with pytest.raises(WaveError):
+        loop.fine_for([4], [325e-12], 325e-12)
 
 
 @pytest.mark.parametrize("fine, settings", [(15, (11, 19)), (2, (0, 8)), (0, (0, 8)),
