@@ -88,4 +88,19 @@ Cs21 a21 vss {wire_ff*1f*cap_scale}
 Cs22 b21 vss {wire_ff*1f*cap_scale}
 Cs23 c21 vss {wire_ff*1f*cap_scale}
 
+* kit cell stack wire
+* The kit netlists of AO22x1 and XNOR2xp5 carry no capacitance on their
+* series-stack nodes (noxref), so these are reached through the instances.
+* Left bare, the p-stack node of xd2 floated below ground between two off
+* pairs and stopped Newton at ff when a falling tor turned one on (failure
+* note 38).
+Ck11 xd1.noxref_8  vss {wire_ff*1f*cap_scale}
+Ck12 xd1.noxref_10 vss {wire_ff*1f*cap_scale}
+Ck13 xd1.noxref_11 vss {wire_ff*1f*cap_scale}
+Ck21 xd2.noxref_8  vss {wire_ff*1f*cap_scale}
+Ck22 xd2.noxref_10 vss {wire_ff*1f*cap_scale}
+Ck23 xd2.noxref_11 vss {wire_ff*1f*cap_scale}
+Ck01 xd0.noxref_6  vss {wire_ff*1f*cap_scale}
+Ck02 xd0.noxref_9  vss {wire_ff*1f*cap_scale}
+
 .ends graycnt

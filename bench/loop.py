@@ -38,16 +38,14 @@ STEP_SETTLE  = 4            # cycles from the preset restart to the step
 STEP_CYCLES  = 32           # reference cycles compared after the step
 FINE_TOP     = 31
 LOCAL_SPAN   = 4            # fine codes either side of the model's lock fine code (R18)
-LOCAL_WINDOW = 8.1          # ring periods measured at each of the two settings
+LOCAL_WINDOW = 8.1          # ring periods measured at each of the three settings
 LOCAL_ROUNDS = 3            # refits at most while the refitted model changes its coarse code
 LOCK_MEAN    = 256          # last cycles of a cold start whose integrator gives the lock fine code
 
-# The in-lock run at the fast corner stops at 110 ns with the 3.3 ps step
-# ("timestep too small", failure notes 5 and 14) while the next-state kit
-# cells of counter A switch, with either solver, and passes at 2.97 ps, so
-# that corner starts there.
+# 100 steps of a 3 GHz cycle at every corner. A process whose runs need a
+# shorter step gets it in STEP_FAST.
 STEP      = "3.300e-12"
-STEP_FAST = {"ff": "2.9700e-12"}
+STEP_FAST = {}
 
 # d_cosim places an output that comes more than its delay after the input
 # edge by cutting the analog step back to it, which at a 1 ps delay cut the

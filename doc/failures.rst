@@ -493,8 +493,9 @@ step, and no step is cut; that deck then ran all 192 ns at 3.3 ps. A second
 stop remains on the deck with the ring-cycle count: the in-lock run at ff
 stops at 110.461 ns at 3.3 ps while counter A's kit next-state cells switch,
 with either solver and with 10 or 40 Newton iterations, and a charge
-tolerance of 1e-16 passes it at twice the CPU. That corner therefore still
-starts at 2.97 ps, so no bench runs a retry, and the cause is not found.
+tolerance of 1e-16 passes it at twice the CPU. Its cause, a floating stack
+node of a kit cell in counter A, is given in note 39, and that corner now
+runs at 3.3 ps like the others.
 The ring decks' bare div4, driven by the new prescaler's buffer, overshot
 the supply within one step and made the ring bench at ff retry eleven
 chunks (510 s); div4 now carries its 1.5 fF of counter clock load, and
@@ -622,3 +623,81 @@ retarget_overshoot_pct 0.318 also unchanged. The logic testbench's scenario
 25 locks a ring with the slow corner's steps at T = 768 on coarse code 3 and
 moves balance one fine code past its rail: the walk takes one carry and the
 ring peaks at +0.78%, where the logic before this change peaked at +1.36%.
+
+39. Floating Stack Node in Counter A's Next-State Logic
+=======================================================
+
+The loop bench's in-lock run at ff stopped at 110.461 ns with "timestep too
+small" at the 3.3 ps step (note 35). The deck of that stop, from the design
+before the wrapper restarted the loop at edge 5, was run again with every
+node saved from 110.2 ns. The stop came 45 ps after a rise of div4, while g0
+fell and tor followed it through mid-supply. The AO22x1 that forms d2
+(instance xd2) then held A1 and A2 high and B1 and B2 low. Its p-stack node
+(noxref_8 in the kit netlist) lay between the off A pair and a B pair that
+led only to the cell's inner node at ground, so nothing held it. The kit
+netlist carries no capacitance on that node, and the overlap of its own
+gates was its only load. It had floated to -0.075 V, the falling tor coupled
+it down to -0.110 V, and in the last accepted step it rose to +0.158 V as the
+A2 device turned on. Newton then failed at every shorter step.
+
+The same deck ran through to 112 ns with 0.135 fF, the corner's wire
+estimate, on that node alone, and also with the wire estimate on all eight
+unextracted stack nodes of the next-state cells. With 1e-21 F on those eight
+nodes it stopped at the same instant in the same state, so the stop does not
+come from the solver's path as notes 5 and 14 assumed. The kit netlists of
+AO22x1 and XNOR2xp5 leave every series-stack node without capacitance
+(noxref_8, noxref_10 and noxref_11 of each AO22x1, noxref_6 and noxref_9 of
+the XNOR2xp5). graycnt now puts the wire estimate on each of these eight
+nodes through the instance path, as every stack node of the project's own
+cells carries it. The fast corner's loop runs now use the 3.3 ps step of the
+other corners.
+
+The current deck does not reproduce the stop. Without the capacitors its
+in-lock run at ff ran through at 3.3 ps, and again with the reference's high
+time 1 ps longer. The loop bench with the capacitors, on the tree of
+commit 8e20da3 with its phase step of 16 ring cycles, gave the figures
+below at 3.3 ps at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - unlocked_cycles
+     - count_errors
+     - wrong_sign
+     - code_errors
+     - step_agreement_pct
+     - lock_fine_code_error
+     - cpu_s
+   * - ff_0p735v_0c
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1.614
+     - 0.014
+     - 707.5
+   * - tt_0p70v_25c
+     - 0
+     - 0
+     - 0
+     - 0
+     - 3.270
+     - 0.011
+     - 686.3
+   * - ss_0p665v_105c
+     - 0
+     - 0
+     - 0
+     - 0
+     - 3.150
+     - 0.011
+     - 676.1
+
+At ff every figure is as without the capacitors. The in-lock run with the
+longer high time took 629 CPU-s and 186,605 Newton iterations with them,
+against 620 CPU-s and 186,629 iterations without them, and the logic's log
+was identical. The counter bench at ff read count_errors 0 and a count margin
+of 17.837 ps, as before. The abort of note 14 was reported at an internal
+node of the same next-state cells and may share this cause, but that deck
+was not run again.

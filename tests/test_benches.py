@@ -864,7 +864,7 @@ def test_fill_missing_deck_fails(template):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("process, step", [("tt", "3.300e-12"), ("ss", "3.300e-12"),
-                                           ("ff", "2.9700e-12")])
+                                           ("ff", "3.300e-12")])
 def test_loop_deck_step_by_process(process, step):
     corner = SimpleNamespace(params={"fref": "250e6", "process": process},
                              includes=lambda *extra, seed=None: ".include header.spice")
