@@ -313,8 +313,9 @@ here.
      - Shadow register instead of a second counter; tone window of the
        model bench halved with the phase sweep (1024 cycles); the d_cosim
        cause of the fast-corner loop stall removed, and that corner started
-       at 2.97 ps so that no bench runs a retry (doc/failures.rst note 35,
-       a second stop at 110 ns not yet found). The d_cosim wrapper presets
+       at 2.97 ps so that no bench runs a retry (doc/failures.rst note 35);
+       since commit 1152cdb it runs at 3.3 ps, the second stop at 110 ns
+       found to be a floating stack node in counter A (note 39). The d_cosim wrapper presets
        TARGET, KP, KI and SPAN directly, so the transistor run of the loop
        bench restarts at reference edge 5 and simulates four fewer cycles.
        The model, loop and jitter benches at a corner share one table of

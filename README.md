@@ -35,7 +35,7 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-All figures below come from run B, the whole sign-off run of commit fc92000 (`signoff run signoff/clockgen.toml` in a clean clone on an eight-core host, one run per bench and corner, 44 of 45 spec items met in 2249 s of wall time, the four faults caught in 372 s), except the column of doubled wires. The commits after fc92000 change no figure (a shared netlist statement reader, the pending list and documents). The column of doubled wires comes from the wire study of doc/margins.rst (every bench at every corner with wire_ff = 0.30 fF, runs of commits 72b59dc and a260dc5, worst corner given), which was made on the design before the ring-cycle count and was not rerun since. The source of each row is named: the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made once in the same run for the model, loop and jitter benches of that corner, the logic, or the stock OpenROAD flow. doc/datasheet.rst gives the same results with the margin of each row.
+All figures below come from run B, the whole sign-off run of commit fc92000 (`signoff run signoff/clockgen.toml` in a clean clone on an eight-core host, one run per bench and corner, 44 of 45 spec items met in 2249 s of wall time, the four faults caught in 372 s), except the column of doubled wires. Three commits after fc92000 change figures, and run C, the whole sign-off run of commit 1152cdb in a clean clone on this host, measured them; the tables below are not yet brought to run C. Run C met 44 of 45 spec items (droop_losses at ff misses, as in run B) and caught the four faults. Counter A now puts the wire estimate on the unextracted stack nodes of its kit next-state cells, whose floating p-stack node stopped the fast corner's loop run (doc/failures.rst note 39), so every corner's loop run uses the 3.3 ps step. The loop bench's phase step is now 8 ring cycles, because 16 held the fine code on its rail for most of the compared cycles at ff and tt in run B, and the ring is measured at three fine settings, the refit going through the outer two and the ring's target fine code read through all three. In run C the fine code over the compared cycles stayed within 9 to 19 (tt), 20 to 27 (ss) and 13 to 26 (ff) on transistors, step_agreement_pct read 4.48%, 3.46% and 6.11%, and lock_fine_code_error 0.024, 0.102 and 0.034 codes at tt, ss and ff (schematic against the refitted model). The whole of run C took 8173.7 CPU-s, 136.2 CPU-minutes (benches 7232.5 s, faults 941.2 s), against the budget of 150. The column of doubled wires comes from the wire study of doc/margins.rst (every bench at every corner with wire_ff = 0.30 fF, runs of commits 72b59dc and a260dc5, worst corner given), which was made on the design before the ring-cycle count and was not rerun since. The source of each row is named: the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made once in the same run for the model, loop and jitter benches of that corner, the logic, or the stock OpenROAD flow. doc/datasheet.rst gives the same results with the margin of each row.
 
 The results are listed below, one row for each limit, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners, with the worst figure of the three corners when every local wire is doubled beside them. A row that misses stands in signoff/pending. The rows that miss with doubled wires share one cause, the coarse cells' loss of weight to the bottom-plate wire (doc/failures.rst note 25), and stand in signoff/pending as bank_wires_doubled. The benches at the crossings of the supply, temperature and capacitor ranges met every row on the design before the ring-cycle count (doc/margins.rst section 2) and were not rerun.
 
