@@ -93,7 +93,7 @@ Cs23 c21 vss {wire_ff*1f*cap_scale}
 * series-stack nodes (noxref), so these are reached through the instances.
 * Left bare, the p-stack node of xd2 floated below ground between two off
 * pairs and stopped Newton at ff when a falling tor turned one on (failure
-* note 38).
+* note 39).
 Ck11 xd1.noxref_8  vss {wire_ff*1f*cap_scale}
 Ck12 xd1.noxref_10 vss {wire_ff*1f*cap_scale}
 Ck13 xd1.noxref_11 vss {wire_ff*1f*cap_scale}
