@@ -36,8 +36,8 @@ in the same sign-off run, closes the loop around the unchanged logic for
 start-up, calibration and long runs.
 
 The headline figures are listed below. Each is the worst of the three
-sign-off corners unless a corner is named, and comes from run B (section
-1.1) unless stated otherwise.
+sign-off corners unless a corner is named, and comes from run C, the whole
+sign-off run of commit 1152cdb (section 1.1), unless stated otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -102,15 +102,23 @@ listed below.
    * - Run
      - Content
      - Used for
-   * - Run B
-     - The whole sign-off run of commit fc92000, ``signoff run
+   * - Run C
+     - The whole sign-off run of commit 1152cdb, ``signoff run
        signoff/clockgen.toml`` in a clean clone on an eight-core host, one
        run per bench and corner. Its spec check met 44 of 45 items in
-       2249 s of wall time and its faults check 4 of 4 in 372 s. The
-       benches' cpu_s figures sum to 6947 CPU-s, the flow bench included,
-       and those of the faults check to 927.5 CPU-s. The commits after
-       fc92000 change no figure.
+       2319 s of wall time and its faults check 4 of 4 in 365 s. The
+       benches' cpu_s figures sum to 7232.5 CPU-s, the flow bench included,
+       and those of the faults check to 941.2 CPU-s. The commits after
+       1152cdb change no figure.
      - Sections 5 to 11.3, unless another run is named
+   * - Run B
+     - The whole sign-off run of commit fc92000, made in the same way,
+       before the wire estimate on counter A's stack nodes, the phase step
+       of 8 ring cycles and the three ring settings of the loop bench. Its
+       spec check met 44 of 45 items, and its benches and faults check
+       took 7874.5 CPU-s.
+     - Comparisons of the loop bench's step and refit and of CPU time
+       (sections 8 and 11)
    * - Run A
      - The whole sign-off run of commit fb94fe7, made in the same way. Its
        spec check met 40 of 45 items, and its benches and faults check
@@ -479,7 +487,7 @@ reference cycle holds fewer than 32 ring cycles (a ring below 8 GHz), and
 one cycle of sampling uncertainty lowers that bound further. The band
 search starts at code 128 and is held by a project limit to rings under
 5 GHz. The highest ring frequency of any search trial in the model was
-3.762, 3.435 and 3.430 GHz at tt, ss and ff (model bench, run B). A register
+3.762, 3.435 and 3.430 GHz at tt, ss and ff (model bench, run C). A register
 write can still reach the top of the ring, so the prescaler and counter are
 benched there (section 8, counter_top_frequency).
 
@@ -489,7 +497,7 @@ loop bench, and the codes at 1.5 GHz those at which the model bench's band
 search ended for T = 384. The frequencies are those of the transistor ring
 at the same codes (ring bench tuning tables), and G is the fine gain that the
 trim measured, GAIN/(31 × 896) prescaled edges per reference cycle per fine
-code (run B). The codes and GAIN at 3.0 GHz are those of the global fit,
+code (run C). The codes and GAIN at 3.0 GHz are those of the global fit,
 before the loop bench refits the model at its lock code (section 8).
 
 .. list-table::
@@ -527,7 +535,7 @@ before the loop bench refits the model at its lock code (section 8).
 
 With every switch open the ring runs at 5.285, 3.541 and 7.587 GHz, and with
 every switch closed at 0.7433, 0.4620 and 1.168 GHz, at tt, ss and ff (ring
-bench, run B). The fine bank spans at least 2.118 coarse steps at every one
+bench, run C). The fine bank spans at least 2.118 coarse steps at every one
 of the 256 codes at every corner.
 
 6. Loop
@@ -592,7 +600,7 @@ target, the −3 dB bandwidth of H beside the bandwidth measured on the
 model's closed-loop response. The measurement reads \|H\| at seven
 modulation frequencies from 0.28 to 2.23 MHz, averaged over runs spread
 evenly over the phase sweep of section 6.3. Both are listed below for the
-eight targets (model bench, run B).
+eight targets (model bench, run C).
 
 ================  ====================  ====================  ===============
 Corner            Linear, lowest and    Measured, lowest and  Half-to-half
@@ -610,12 +618,12 @@ targets that are multiples of 64 the accumulator moves on a lattice of 64
 units. Runs are therefore staggered over the phase sweep, every run with
 the same sign of the square wave, in sets of 4, 8 and 16 until the two
 halves agree within 3% (Design Failures and Their Fixes, doc/failures.rst,
-notes 18, 20 and 37). In run B only T = 384 at tt needed sets of 16, and
+notes 18, 20 and 37). In run C only T = 384 at tt needed sets of 16, and
 the largest split, 2.319% at ss and T = 384, meets the 10% of the project
 row bandwidth_split.
 
 The gains that the trim set at the two ends of the range are listed below
-(model bench, run B).
+(model bench, run C).
 
 .. list-table::
    :header-rows: 1
@@ -745,13 +753,13 @@ In the model bench, 3% and 4% droops held for 50 and 250 reference cycles
 (0.2 and 1 µs) in lock at T = 384 and 768, from the settled fine code and
 from locks at fine codes 3 and 28, raised the leaf frequency, averaged over
 a reference cycle, by at most 0.850%, 0.867% and 0.804% above target at tt,
-ss and ff (run B). No run lost lock. At ff and T = 384 the runs from fine
+ss and ff (run C). No run lost lock. At ff and T = 384 the runs from fine
 code 3 held 250 cycles carried once after the 3% and after the 4% droop, so
 droop_losses reads 1 there and stands in signoff/pending (section 8, Design
 Failures, note 34). Persistent supply steps of ±10 mV (1 ns and 1 µs edges)
 and ±35 mV (1 ns edge) at T = 384 and 768 were walked in lock with no
 unlocked cycle at every corner. The leaf ran at most 0.5471%, 0.6065% and
-0.8146% above target after them at tt, ss and ff (run B), after the −10 mV
+0.8146% above target after them at tt, ss and ff (run C), after the −10 mV
 step with a 1 µs edge, the −10 mV step with a 1 ns edge and the −35 mV
 step, all at T = 768 (Design Failures, notes 32, 33 and 38).
 
@@ -830,7 +838,7 @@ and the gain numerators are unchanged. The starting fine code is the
 one that the fine-0 count and GAIN predict for the target.
 
 The model locked from cold in 6.212 µs at all eight targets (T = 384, 385,
-403, 512, 577, 704, 767 and 768) at every corner (model bench, run B).
+403, 512, 577, 704, 767 and 768) at every corner (model bench, run C).
 
 7.2 Target Change
 -----------------
@@ -847,8 +855,8 @@ bounded.
 
 In the model bench the highest leaf frequency during the changes 767 to 768,
 768 to 384 and 384 to 768 was 0.5197%, 0.3175% and 0.05083% above the
-higher target at tt, ss and ff (run B). In the logic bench (rtl bench, run
-B) the change from 1.5 to 3.0 GHz relocked 23.62 µs after the write and the
+higher target at tt, ss and ff (run C). In the logic bench (rtl bench, run
+C) the change from 1.5 to 3.0 GHz relocked 23.62 µs after the write and the
 change from T = 767 to 768 relocked after 3.19 µs, with the ring at most at
 3.0156 GHz in both.
 
@@ -873,7 +881,7 @@ coarse code back where a supply walk began, and restarts acquisition with p
 bounded. A second loss within 25,000 cycles (100 µs) restarts the whole
 sequence from WAIT. Note that locked stays asserted for up to 2048 cycles
 (8.19 µs) after a sudden frequency error. In the logic bench (rtl bench, run
-B) a ring scaled by 3.0 in lock at T = 576 lost lock after 2052 cycles at
+C) a ring scaled by 3.0 in lock at T = 576 lost lock after 2052 cycles at
 coarse code 55, and lock was regained 9.68 µs after the jump with one loss
 counted (scenario loss_relock). Rings scaled by 1.06 and 0.94 were walked
 from coarse code 55 to 51 and from 56 to 62 with no unlocked cycle and no
@@ -891,7 +899,7 @@ calibration fails again is cal_fail asserted, and the loop is then left
 open at the last code. A TARGET or PRESET write starts again from CAL_FAIL. In the logic bench
 a model ring whose range misses the target ended in cal_fail at 10.94 µs
 after two searches, at code 0 for a ring too fast and at code 255 for a
-ring too slow (scenarios cal_fail_range and cal_fail_scale, run B).
+ring too slow (scenarios cal_fail_range and cal_fail_scale, run C).
 
 8. Results
 ==========
@@ -911,7 +919,7 @@ the same run (refitted at the lock code in the loop bench), the logic in
 Icarus, or the OpenROAD flow. Rows marked "typical only" are stated at the typical corner alone. The flow rows come
 from one run of the flow, which times the logic at the slow and fast corners
 of the kit's libraries, and are listed in the typical column. Every figure
-of the tt, ss and ff columns is of run B.
+of the tt, ss and ff columns is of run C.
 
 .. list-table::
    :header-rows: 1
@@ -1015,10 +1023,10 @@ of the tt, ss and ff columns is of run B.
      - schematic, loop run 2 (in_lock)
    * - model_agreement, ring phase after a phase step
      - ≤ 20%
-     - 3.270
-     - 3.150
-     - 2.690
-     - +16.73, +16.85, +17.31
+     - 4.475
+     - 3.462
+     - 6.107
+     - +15.52, +16.54, +13.89
      - 19.3 (ff)
      - schematic against model, loop run 2 and step_model
    * - droop_stretch, leaf period, 35 mV droop with 1 ns fall
@@ -1071,7 +1079,7 @@ of the tt, ss and ff columns is of run B.
      - schematic and model, jitter
    * - power at 3.0 GHz
      - ≤ 3.0 mW
-     - 0.6896
+     - 0.6897
      - typical only
      - typical only
      - +2.310
@@ -1279,18 +1287,19 @@ of the tt, ss and ff columns is of run B.
      - model, model
    * - lock_fine_code_error (project), refitted model against transistor ring at 3 GHz
      - ≤ 2 codes
-     - 0.01072
-     - 0.01109
-     - 0.01402
-     - +1.989, +1.989, +1.986
+     - 0.02445
+     - 0.1025
+     - 0.03410
+     - +1.976, +1.898, +1.966
      - not run
-     - schematic against model, loop (same two ring settings as the refit)
+     - schematic against model, loop (three ring settings, the refit
+       through the outer two)
    * - step_agreement_goal (project), ring phase after a phase step
      - ≤ 10%
-     - 3.270
-     - 3.150
-     - 2.690
-     - +6.730, +6.850, +7.310
+     - 4.475
+     - 3.462
+     - 6.107
+     - +5.525, +6.538, +3.893
      - not run
      - schematic against model, loop
    * - droop_trim_lock (project), cold start with a 35 mV droop in the trim
@@ -1321,7 +1330,7 @@ bank_wires_doubled. The model bench printed no bandwidth with doubled wires
 because some targets did not lock, and the logic and reset benches do not
 depend on wires, so those rows were not run.
 
-The figures that the benches print beside the rows are listed below (run B).
+The figures that the benches print beside the rows are listed below (run C).
 
 .. list-table::
    :header-rows: 1
@@ -1349,57 +1358,80 @@ The figures that the benches print beside the rows are listed below (run B).
      - 31, 15.29
      - 5, 24.86
      - 71, 10.64
-   * - Transistor ring settings of the refit, fine codes on that coarse
-       code (schematic, loop bench)
-     - 11, 19
-     - 21, 29
-     - 7, 15
-   * - Fine code at which the line through those two ring periods meets
-       3.0 GHz
-     - 18.60
-     - 27.05
-     - 13.37
-   * - Lock of the refitted model, mean fine code, and its GAIN
-     - 18.61, 92
-     - 27.06, 152
-     - 13.38, 58
+   * - Transistor ring settings of the loop bench, fine codes on that
+       coarse code (schematic)
+     - 11, 15, 19
+     - 21, 25, 29
+     - 7, 11, 15
+   * - Fine code at which the broken line through those three ring
+       periods meets 3.0 GHz
+     - 18.57
+     - 26.90
+     - 13.32
+   * - Lock of the model refitted through the outer two settings, mean
+       fine code, and its GAIN
+     - 18.59, 92
+     - 27.01, 153
+     - 13.35, 58
    * - Carries before lock, start two coarse codes away (refitted model)
      - 2
      - 1
      - 2
+   * - Fine code over the 32 cycles compared after the phase step,
+       transistors and model
+     - 9 to 19, 9 to 19
+     - 20 to 27, 21 to 27
+     - 13 to 26, 13 to 27
 
 The transistor loop figures come from two runs of the loop bench at each
 corner, as the specification allows when a whole transistor run would be
-too long. Before them the loop bench measures the transistor ring at fine
-codes four either side of the global fit's lock fine code on its lock
-coarse code, eight ring periods a setting. It refits the model's offset t0
-and fine gain kf through those two periods and runs the logic's cold start
-and trim again on the refitted model (bench/loop.py refit_at_lock, design
-review R18). Run 1 is two settling runs of the refitted model, one started
-in lock and one two coarse codes away that must carry. Run 2 is the whole
-transistor deck, with the logic in ngspice through d_cosim, started in lock
-on the lock coarse code at the ring's fine code with the refitted model's
-gains, and a phase step of four prescaled cycles. The d_cosim wrapper
-(bench/cosim/loop_cosim.sv) puts TARGET, KP, KI and SPAN straight into the
-register block 1 ps after reference edge 3 and writes PRESET through the
-port, so the loop restarts at edge 5. The run logs 42 reference cycles, and
-the deck runs 44 reference periods. Its ring phase over the 32 cycles after
-the step is compared with the model's on the same step (model_agreement and
-step_agreement_goal).
+too long. Before them the loop bench measures the transistor ring on the
+global fit's lock coarse code at three fine codes, four either side of
+that fit's lock fine code and midway, eight ring periods a setting. It
+refits the model's offset t0 and fine gain kf through the two outer periods
+and runs the logic's cold start and trim again on the refitted model
+(bench/loop.py refit_at_lock, design review R18). Run 1 is two settling
+runs of the refitted model, one started near lock and one two coarse codes
+away that must carry. Run 2 is the whole transistor deck, with the logic in
+ngspice through d_cosim, started on the lock coarse code at the ring's fine
+code with the refitted model's gains, and a phase step of 8 ring cycles
+(512 units of p) toward the wider side of the fine bank. The d_cosim
+wrapper (bench/cosim/loop_cosim.sv) puts TARGET, KP, KI and SPAN straight
+into the register block 1 ps after reference edge 3 and writes PRESET
+through the port, so the loop restarts at edge 5. The run is one of 42
+reference cycles, in a deck of 44 reference periods. The lock detector
+needs 64 cycles, longer than the run, so its lock flag stays low
+throughout, and the run gives the count, sign and code checks of its last
+ten cycles. Its ring phase over the 32 cycles after the step is compared
+with the model's on the same step (model_agreement and
+step_agreement_goal), and the bench prints the range of the fine code over
+those cycles on transistors and in the model.
 
-The ring's target fine code and the refit come from the same two ring
-settings, so the lock_fine_code_error row shows only that the refitted model
-locks where the ring's line through them says. Before the refit the global
-fit locked 3.3, 2.2 and 2.7 codes away from that line at tt, ss and ff. The
-independent checks are the step agreement, 3.270%, 3.150% and 2.690%
-against 7.960%, 1.889% and 13.61% in run A with the global fit, and the
-transistor run in lock at the ring's code, with no count error, wrong sign
-or code error in its last ten cycles. The step disagreement of up to 19%
-that led to design review R18 came from the model's offset and fine gain at
-the lock code, and no other cause was found.
+The refitted model is straight between the two outer ring settings, and
+the ring's target fine code is read on the broken line through all three,
+so the lock_fine_code_error row shows the bank's bend between the settings
+as well as where the refitted model locks. It read 0.02445, 0.1025 and
+0.03410 codes at tt, ss and ff in run C. In run B, where the target was
+read on the same two settings as the refit, it read 0.01072 to 0.01402
+codes, near zero by construction. The row still shares its two outer
+settings with the refit. Before the refit the global fit locked 3.3, 2.0
+and 2.7 codes away from the ring's target fine code at tt, ss and ff.
+
+The independent checks are the step agreement and the transistor run
+started on the lock codes at the ring's fine code, with no count error,
+wrong sign or code error in its last ten cycles. With the step of 8 ring
+cycles the fine code stayed off its rails over the compared cycles at
+every corner, and the step agreement read 4.475%, 3.462% and 6.107%. In
+run B the step of 16 ring cycles held the fine code on its rail for most of
+those cycles at tt and ff, so its 3.270%, 3.150% and 2.690% compared the
+rail, not the loop. Run A read 7.960%, 1.889% and 13.61% with the global
+fit and that same step. The step disagreement of up to 19% that led to
+design review R18 came from the model's offset and fine gain at the lock
+code, and no other cause was found.
 
 Some points lie close to their limits. The count margin at ff reads
-17.84 ps against 10 ps. The droop overshoot at ss reads 0.8665% against 1%,
+17.84 ps against 10 ps, and the step agreement at ff 6.107% against the
+goal of 10%. The droop overshoot at ss reads 0.8665% against 1%,
 and the supply-step overshoot at ff 0.8146%. The coarse code skew of the
 routed logic reads 162.8 ps against 170 ps (section 9). With the wires
 doubled in the wire study, the top frequency at ss fell to 3.084 GHz, so
@@ -1419,7 +1451,7 @@ report time both the slow and the fast library corners. Hold is repaired
 with 20 ps of extra margin, so that a path repaired to zero in the flow's
 estimate keeps margin after detailed routing. The floorplan has a core
 utilisation of 30%, aspect ratio 1 and placement density 0.50. The logic
-maps to about 10,400 cells (1,199 µm², run B) after synthesis, most of them
+maps to about 10,400 cells (1,199 µm², run C) after synthesis, most of them
 below 0.2 µm², and detailed routing takes most of the flow's CPU time.
 
 The flow bench (bench/flow.py) first runs the flow to the floorplan and
@@ -1450,7 +1482,7 @@ block and sync2. The interface delays and their reasons are listed below.
      - max 80, min 12
      - The count leaves the second flop of sync2 on the rising edge of
        clk_ref. Its clock-to-output is 25, 36 and 19 ps at the typical,
-       slow and fast corners (model bench, t_sync_ps, run B). The late
+       slow and fast corners (model bench, t_sync_ps, run C). The late
        figure allows over twice the slow one for the wire to this block.
        The early figure is below the fast one, which makes the flow protect
        the count against this block's own clock insertion delay.
@@ -1482,7 +1514,7 @@ skew, so the corner report measures it as the latest late arrival less the
 earliest early arrival over the eight coarse outputs, and the project row
 flow_coarse_skew holds it to 170 ps.
 
-The figures of the flow bench in run B are listed below. The worst setup
+The figures of the flow bench in run C are listed below. The worst setup
 path runs at the slow corner from the KP register into the integrator, and
 the setup slack and the coarse code skew are 0.376 ns smaller and 42.4 ps
 larger than in run A, on the logic of commit fb94fe7.
@@ -1529,7 +1561,7 @@ larger than in run A, on the logic of commit fb94fe7.
    * - CPU time of the flow bench (s)
      -
      -
-     - 1755
+     - 1932
      -
 
 10. Ring Figure of Merit, Power and Jitter
@@ -1548,7 +1580,7 @@ noise and random jitter figure here is an estimate. The figure of merit is
    FoM = L(Δf) − 20·log10(f0/Δf) + 10·log10(P_ring / 1 mW)
 
 with the ring's own supply power. Its figures are listed below (jitter bench
-at tt_0p70v_25c, coarse code 31, run B).
+at tt_0p70v_25c, coarse code 31, run C).
 
 ==============================================  ==================
 Figure                                          Value
@@ -1568,7 +1600,7 @@ The power bench runs every transistor block of the top level at 3.0 GHz on
 its lock codes (coarse 31, fine 16, ring at 3.0074 GHz) with the leaves
 loaded, and integrates each block's supply current over two whole reference
 cycles. The power by block is listed below (power bench at tt_0p70v_25c,
-run B).
+run C).
 
 .. list-table::
    :header-rows: 1
@@ -1584,7 +1616,7 @@ run B).
      - 0.5685
      - 82.4%
    * - Prescaler, counter A and shadow register B
-     - 0.008182
+     - 0.008201
      - 1.19%
    * - Synchroniser and reference receiver
      - 0.001953
@@ -1593,7 +1625,7 @@ run B).
      - 0.0000037
      - 0.00%
    * - Total
-     - 0.6896
+     - 0.6897
      - 100%
 
 The leaf loads alone account for 0.4716 mW of the spine's figure (320 fF at
@@ -1610,7 +1642,7 @@ lowest loop bandwidth, to f0/2. The loop's part is the deterministic period
 motion from the fine-code changes of the fitted model in lock at T = 768.
 The pattern part is the deterministic period variation of the leaf in a
 noiseless transient. The totals are root sums of squares. The budget is
-listed below in ps rms (jitter bench at tt_0p70v_25c, run B).
+listed below in ps rms (jitter bench at tt_0p70v_25c, run C).
 
 .. list-table::
    :header-rows: 1
@@ -1703,7 +1735,7 @@ model, loop and jitter benches at a corner fit the model to one table of
 block measurements. The first of them to need it measures it and keeps it
 beside the bench folders under a key of every input (the corner's settings
 and header, the block cells of the netlist and the bench sources), and the
-others read it. The benches are listed below with their CPU time in run B.
+others read it. The benches are listed below with their CPU time in run C.
 
 .. list-table::
    :header-rows: 1
@@ -1712,80 +1744,87 @@ others read it. The benches are listed below with their CPU time in run B.
    * - Bench
      - Corners
      - Content
-     - CPU-s in run B (tt, ss, ff)
+     - CPU-s in run C (tt, ss, ff)
    * - ring
      - all
      - Ring loaded by the prescaler and spine inputs, all 256 coarse codes
        at fine 0 and 31
-     - 453, 692, 317
+     - 441, 718, 305
    * - counter
      - all
      - Ring at its top code driving the Johnson prescaler, counter A,
        shadow register B and the synchroniser from four power-up states,
        and a setup sweep of sync2 for the count margin
-     - 85, 107, 91
+     - 89, 123, 97
    * - droop
      - all
      - Ring, spine, leaves and prescaler at 3.0 GHz, duty before the droop,
        then a 35 mV droop with a 1 ns fall
-     - 29, 30, 30
+     - 26, 25, 27
    * - carry
      - all
      - Coarse carries 31 to 32, 63 to 64 and 127 to 128 and back through
        bankdrv
-     - 73, 67, 72
+     - 80, 89, 90
    * - model
      - all
-     - Block measurements, kept for the loop and jitter benches, and fit,
-       then the model with the logic at eight targets, droops, supply steps
-       and target changes
-     - 192, 189, 183 (the block measurements included, about 140 a
-       corner)
+     - The corner's block table, measured here when the model bench is the
+       first to need it, and fit, then the model with the logic at eight
+       targets, droops, supply steps and target changes
+     - 186, 66, 177 (the block measurements included at tt and ff)
    * - loop
      - all
-     - Refit of the model at its lock code on two transistor ring
-       settings, model settling runs and the whole transistor deck in lock
-       with a phase step
-     - 672, 646, 715 (ff at a 2.97 ps step, Design Failures, note 35)
+     - Refit of the model at its lock code on three transistor ring
+       settings, model settling runs and the whole transistor deck started
+       on the lock codes with a phase step
+     - 688, 788, 749 (the block measurements included at ss)
    * - spine
      - all
      - Ring, spine and 16 leaves over 16 mismatch seeds
-     - 80, 80, 84
+     - 77, 74, 80
    * - jitter
      - typical
      - Charge kicks, .noise and the budget by source
-     - 231
+     - 236
    * - power
      - typical
      - Every transistor block at 3.0 GHz in lock
-     - 65
+     - 61
    * - rtl
      - none
      - Self-checking logic bench (tb/logic_tb.sv) around the model, 19
        scenarios
-     - 8.6
+     - 9.0
    * - reset
      - none
      - Icarus reset test (tb/reset_tb.sv)
-     - 0.04
+     - 0.05
    * - flow
      - none
      - Stock OpenROAD flow of the logic, slow and fast library corners
-     - 1755
+     - 1932
 
-The benches of run B took 6947 CPU-s and its faults check 927.5 CPU-s,
-7874.5 CPU-s or 131.2 CPU-minutes in all, against the 150 CPU-minutes
-within which the whole sign-off run must stay (design review R17). Run A
-took 9932 CPU-s, 166 CPU-minutes. The loop bench fell from 1012, 965 and
-1096 s to 672, 646 and 715 s, because its transistor run simulates four
-fewer reference cycles and it reads the corner's block table. The jitter
-bench fell from 416 to 231 s, because it reads that table too. The model
-bench holds the block measurement of each corner, about 140 s. Run B ran
-with at most two other processes beside it on the host and run A beside
-more, so part of the fall is the host's load. The ring bench, which did
-not change, took 1462 s against 1684 s over three corners, and the flow
-bench 1755 s against 1974 s on a larger logic block. The budget holds with a margin of about 14%, which a
-host 1.15 times slower would use up.
+The benches of run C took 7232.5 CPU-s and its faults check 941.2 CPU-s,
+8173.7 CPU-s or 136.2 CPU-minutes in all, against the 150 CPU-minutes
+within which the whole sign-off run must stay (design review R17). Run B
+took 7874.5 CPU-s, 131.2 CPU-minutes, and run A 9932 CPU-s, 166
+CPU-minutes. The loop bench took 688, 788 and 749 s against 672, 646 and
+715 s in run B and 1012, 965 and 1096 s in run A. Against run B it measures
+a third ring setting, and its fast corner runs at the 3.3 ps step of the
+other corners where run B's ran at 2.97 ps (Design Failures, notes 35 and
+39). At ss the loop bench was the first bench of run C to need the block
+table and measured it, so the model bench there read the table and took
+66 s. At tt and ff the model bench measured the table, as at every corner
+in run B. Against run A the transistor run simulates four fewer reference
+cycles and the loop bench reads the corner's block table, and the jitter
+bench, which reads that table too, fell from 416 to 236 s. Run C ran with
+nothing else on the host for most of its time, run B beside at most two
+other processes and run A beside more. The benches whose decks did not
+change still took from 11% less (droop) to 22% more (carry) than in run B,
+the ring bench 1464 s against 1462 s over three corners and the flow bench
+1932 s against 1755 s, so two runs of one bench on this host can differ by
+that much. The budget holds with a margin of about 10%, which a host 1.10
+times slower would use up.
 
 The transistor loop was also run whole at typical from preset codes through
 lock and a 100-cycle hold window (make loop-whole of commit d8ae461, README,
@@ -1831,7 +1870,7 @@ to 19.3% at ff against 20%, and the top frequency at ss fell to 3.084 GHz.
 Four faults, each a slip that a designer could make, are kept as patches
 that are applied to a copy of the project, and each must turn a met row into
 a miss. They are listed below with the figures of the faults check of run
-B, which passed all four in 372 s of wall time and 927.5 CPU-s. The fault
+C, which passed all four in 365 s of wall time and 941.2 CPU-s. The fault
 copies measure the blocks afresh and share no table with the sign-off
 benches.
 
@@ -1866,10 +1905,10 @@ benches.
        (tests/faults/flow_derate.patch).
      - flow bench, flow_derate
      - 0% measured on the floorplan, against at least 5%, and the block is
-       not placed or routed (70 CPU-s)
+       not placed or routed (77 CPU-s)
 
 With the coarse MSB fault the fit still holds, with a largest error of 2.4%
-at tt, 2.6% at ss and 2.3% at ff at the held-out settings (run B), and the
+at tt, 2.6% at ss and 2.3% at ff at the held-out settings (run C), and the
 retarget walk, which predicts each coarse step from the fitted weights,
 overshoots the higher target. The same slip on all five cells stops the fit on a non-positive MSB
 weight (−4.29 ps at tt and −4.15 ps at ff, runs of commit af65ba0 before
@@ -1991,14 +2030,16 @@ of this datasheet that shows its fix.
    * - R17
      - The second loop's devices and CPU time on a run near its budget
      - Shadow register instead of a second counter, shorter tone window,
-       ff loop run at 2.97 ps, registers of the transistor run preset
-       directly, block measurements shared within a run; run B took
-       131.2 CPU-minutes
+       wire estimate on counter A's kit stack nodes so that every corner's
+       loop run uses the 3.3 ps step, registers of the transistor run
+       preset directly, block measurements shared within a run; run C took
+       136.2 CPU-minutes
      - 11
    * - R18
      - The model locks up to four fine codes from the transistor ring
-     - Offset and fine gain refitted at the lock code on two transistor
-       ring settings, calibration run again on the refitted model
+     - Offset and fine gain refitted at the lock code through the outer two
+       of three transistor ring settings, calibration run again on the
+       refitted model
      - 8
 
 The design failures met so far are kept in Design Failures and Their Fixes,
@@ -2090,7 +2131,7 @@ each with its cause and fix. They are summarised below.
      - 8
    * - 20
      - Bandwidth scatter at the lattice targets, 0.4969 MHz at ff
-     - Ring-cycle count and staggered runs, 0.8520 MHz at ff in run B
+     - Ring-cycle count and staggered runs, 0.8520 MHz at ff in run C
      - 6.2, 8
    * - 21
      - Alternate leaf periods from the prescaler's load on osc
@@ -2098,7 +2139,7 @@ each with its cause and fix. They are summarised below.
      - 10.3
    * - 22
      - Accumulated jitter from the loop's fine-code motion
-     - Ring-cycle count, 1.503 ps against 2.5 ps in run B
+     - Ring-cycle count, 1.503 ps against 2.5 ps in run C
      - 8, 10.3
    * - 23
      - Charge-kick runs need 200 steps a period
@@ -2155,8 +2196,7 @@ each with its cause and fix. They are summarised below.
      - 6.4, 8
    * - 35
      - Fast-corner loop stall, two causes
-     - d_cosim delay of 10 ps; ff loop run at 2.97 ps, the second cause
-       not found
+     - d_cosim delay of 10 ps; the second cause in note 39
      - 11
    * - 36
      - CI jitter bench failed with 'Unknown model' on a two-core host,
@@ -2174,6 +2214,12 @@ each with its cause and fix. They are summarised below.
      - Walk step of a quarter of the proportional term at the bound, carry
        in the walk by SPAN and a quarter
      - 6.4, 6.5
+   * - 39
+     - Floating p-stack node of a kit next-state cell in counter A, the
+       second cause of the fast-corner loop stall
+     - Wire estimate on the eight unextracted stack nodes of those cells,
+       every corner's loop run at 3.3 ps
+     - 11
 
 13. Plots
 =========
@@ -2189,7 +2235,7 @@ the run that made it.
    tuning tables of the ring bench in the sign-off run reported with commit
    8dc4985. Its end points with every switch open (5.28, 3.54 and 7.58 GHz)
    and with every switch closed (0.743, 0.462 and 1.168 GHz) lie within
-   0.01 GHz of those of run B (section 5).
+   0.01 GHz of those of run C (section 5).
 
 .. figure:: cold_start.png
    :width: 90%
@@ -2198,7 +2244,7 @@ the run that made it.
    model/params_typical.txt), showing the band search, the fine-0 and
    fine-31 settings of the trim and lock at 6.2 µs. Made by
    ``make cold-start-plot`` (bench/plot_lock.py) with the logic and the
-   model/params_typical.txt of commit fb94fe7; the model bench of run B
+   model/params_typical.txt of commit fb94fe7; the model bench of run C
    locks from cold in 6.212 µs at every target.
 
 .. figure:: lock_transient.png
@@ -2218,5 +2264,5 @@ the run that made it.
    estimate from charge kicks and .noise. Made by bench/plot_noise.py from
    the phase_noise.txt of a jitter bench run, plot committed with 2b6f891,
    before the prescaler change of Design Failures, note 21. ``make
-   noise-plot`` makes it again from a new jitter bench run. Run B gives
+   noise-plot`` makes it again from a new jitter bench run. Run C gives
    −84.97 dBc/Hz at 1 MHz.

@@ -13,9 +13,13 @@ The plan was reviewed before design work against the specification alone.
 The table below lists each fault that the review could show with a failing
 case, the fix taken into the design, and the bench or test that covers it
 now. "Pending" names the bench that will cover it and stands in
-signoff/pending until then. The runs named are signoff runs of the schematic
-(transistor benches) or of the real-number model fitted at the corner in
-the same bench run (model, loop and rtl benches).
+signoff/pending until then. The runs named are sign-off runs of the
+schematic (transistor benches), of the real-number model (model, loop and
+jitter benches) or of the logic against the model (rtl bench). At each
+corner the model is fitted to one table of block measurements of the
+schematic, which the first of the model, loop and jitter benches to need it
+measures in the same sign-off run and the others read. The rtl bench runs
+the model on parameter files kept in the project.
 
 .. list-table::
    :header-rows: 1
@@ -72,8 +76,8 @@ the same bench run (model, loop and rtl benches).
        measured against 0.976 to 0.994 MHz linear over the three corners
        in the sign-off run of commit 256da1f, after the phase sweep of
        doc/failures.rst note 18, with the lowest, at ff and T = 384, under
-       0.5 MHz (note 20). In run B, the whole sign-off run of commit
-       fc92000, the model bench read 0.852 to 1.125 MHz measured against
+       0.5 MHz (note 20). In run C, the whole sign-off run of commit
+       1152cdb, the model bench read 0.852 to 1.125 MHz measured against
        0.976 to 0.994 MHz linear, after the ring-cycle count and the
        staggered runs of notes 20 and 37.
    * - R5
@@ -83,8 +87,8 @@ the same bench run (model, loop and rtl benches).
      - The transistor loop shows lock, count and correction sign. The mean
        frequency error comes from the model over 8000 ring cycles.
      - loop bench at every corner, in the two-run form: unlocked_cycles
-       from two settling runs of the model fitted at the corner (a start in
-       lock and one two coarse codes away that must carry), count_errors
+       from two settling runs of the model fitted at the corner (a start
+       near lock and one two coarse codes away that must carry), count_errors
        and wrong_sign from the whole transistor deck started at the model's
        lock codes with a phase step. model bench freq_error_pct over at
        least 80,000 ring cycles in lock at every target. The whole deck
@@ -291,7 +295,7 @@ here.
        33 and 38).
      - model bench project rows supply_step_unlocked_cycles,
        supply_step_relock and supply_step_overshoot at T = 384 and 768, met
-       at every corner in run B (overshoot 0.547%, 0.606% and 0.815% at
+       at every corner in run C (overshoot 0.547%, 0.606% and 0.815% at
        tt, ss and ff, model); logic bench scenarios walk_slower,
        walk_faster and loss_relock; ctrl_tb scenarios 8, 21 and 25.
    * - R16
@@ -312,41 +316,50 @@ here.
      - medium
      - Shadow register instead of a second counter; tone window of the
        model bench halved with the phase sweep (1024 cycles); the d_cosim
-       cause of the fast-corner loop stall removed, and that corner started
-       at 2.97 ps so that no bench runs a retry (doc/failures.rst note 35);
-       since commit 1152cdb it runs at 3.3 ps, the second stop at 110 ns
-       found to be a floating stack node in counter A (note 39). The d_cosim wrapper presets
-       TARGET, KP, KI and SPAN directly, so the transistor run of the loop
-       bench restarts at reference edge 5 and simulates four fewer cycles.
-       The model, loop and jitter benches at a corner share one table of
-       block measurements (bench/blocks.py).
+       cause of the fast-corner loop stall removed (doc/failures.rst
+       note 35), and the wire estimate put on the stack nodes of counter
+       A's kit next-state cells, whose floating p-stack node caused the
+       second stop at 110 ns (note 39), so the loop run of every corner
+       uses the 3.3 ps step and no bench runs a retry. The d_cosim wrapper
+       presets TARGET, KP, KI and SPAN directly, so the transistor run of
+       the loop bench restarts at reference edge 5 and simulates four
+       fewer cycles. The model, loop and jitter benches at a corner share
+       one table of block measurements (bench/blocks.py).
      - every bench's cpu_s and the README's CPU table of the whole run.
-       Run B took 7874.5 CPU-s, 131.2 CPU-minutes against 150 (benches
-       6946.9 s, faults 927.5 s), with at most two other processes beside
-       it on the host, a margin of about 14%.
+       Run C took 8173.7 CPU-s, 136.2 CPU-minutes against 150 (benches
+       7232.5 s, faults 941.2 s), a margin of about 10%, with nothing
+       else on the host for most of the run. The loop bench took 688, 788
+       and 749 s at tt, ss and ff, the ff run at 3.3 ps with no retry.
    * - R18
      - The model locks up to four fine codes from the transistor ring at
        3 GHz, an offset as large as the fit's held-out error.
      - medium
-     - The loop bench measures the transistor ring at fine codes four
-       either side of the model's lock fine code on its lock coarse code,
-       refits the model's offset and fine gain through those two periods,
-       and runs the logic's cold start and trim again on the refitted
-       model, whose gains the transistor run then uses (bench/loop.py
-       refit_at_lock). In run B the ring's line through the two settings
-       met the target at fine code 18.60, 27.05 and 13.37 at tt, ss and
-       ff, where the global fit locked at 15.29, 24.86 and 10.64 and the
-       refitted model at 18.61, 27.06 and 13.38. The step agreement, 7.96%,
-       1.89% and 13.6% with the global fit in run A, the whole sign-off run
-       of commit fb94fe7, read 3.27%, 3.15% and 2.69% with the refit in
-       run B. The disagreement of up to 19% that led to this item came from
-       the model's offset and fine gain at the lock code, and no other
+     - The loop bench measures the transistor ring at three fine codes on
+       the model's lock coarse code, four either side of the model's lock
+       fine code and midway, refits the model's offset and fine gain
+       through the two outer periods, and runs the logic's cold start and
+       trim again on the refitted model, whose gains the transistor run
+       then uses (bench/loop.py refit_at_lock). In run C the ring's broken
+       line through the three settings met the target at fine code 18.57,
+       26.90 and 13.32 at tt, ss and ff, where the global fit locked at
+       15.29, 24.86 and 10.64 and the refitted model at 18.59, 27.01 and
+       13.35. With a phase step of 8 ring cycles the step agreement read
+       4.48%, 3.46% and 6.11% with the refit in run C, the fine code
+       staying off its rails over the compared cycles. Run B, the whole
+       sign-off run of commit fc92000, read 3.27%, 3.15% and 2.69% with a
+       step of 16 ring cycles that held the fine code on its rail for most
+       of those cycles at tt and ff, and run A, the whole sign-off run of
+       commit fb94fe7, 7.96%, 1.89% and 13.6% with the global fit and the
+       same step. The disagreement of up to 19% that led to this item came
+       from the model's offset and fine gain at the lock code, and no other
        cause was found.
      - loop bench project rows lock_fine_code_error (at most 2 codes) and
-       step_agreement_goal (at most 10%) at every corner, met in run B
-       (0.011, 0.011 and 0.014 codes, schematic against model). The ring's
-       target fine code and the refit come from the same two ring
-       settings, so lock_fine_code_error shows only that the refitted
-       model locks where the ring's line through them says. The
-       independent checks are the step agreement and the in-lock
-       transistor run at the ring's fine code.
+       step_agreement_goal (at most 10%) at every corner, met in run C
+       (0.024, 0.102 and 0.034 codes and 4.48%, 3.46% and 6.11%, schematic
+       against the refitted model). The refit is straight between the two
+       outer settings and the ring's target fine code is read through all
+       three, so lock_fine_code_error shows the bank's bend between them as
+       well as where the refitted model locks. It still shares the outer
+       settings with the refit. The independent checks are the step
+       agreement and the transistor run started on the lock codes at the
+       ring's fine code.

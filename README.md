@@ -35,7 +35,7 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-All figures below come from run B, the whole sign-off run of commit fc92000 (`signoff run signoff/clockgen.toml` in a clean clone on an eight-core host, one run per bench and corner, 44 of 45 spec items met in 2249 s of wall time, the four faults caught in 372 s), except the column of doubled wires. Three commits after fc92000 change figures, and run C, the whole sign-off run of commit 1152cdb in a clean clone on this host, measured them; the tables below are not yet brought to run C. Run C met 44 of 45 spec items (droop_losses at ff misses, as in run B) and caught the four faults. Counter A now puts the wire estimate on the unextracted stack nodes of its kit next-state cells, whose floating p-stack node stopped the fast corner's loop run (doc/failures.rst note 39), so every corner's loop run uses the 3.3 ps step. The loop bench's phase step is now 8 ring cycles, because 16 held the fine code on its rail for most of the compared cycles at ff and tt in run B, and the ring is measured at three fine settings, the refit going through the outer two and the ring's target fine code read through all three. In run C the fine code over the compared cycles stayed within 9 to 19 (tt), 20 to 27 (ss) and 13 to 26 (ff) on transistors, step_agreement_pct read 4.48%, 3.46% and 6.11%, and lock_fine_code_error 0.024, 0.102 and 0.034 codes at tt, ss and ff (schematic against the refitted model). The whole of run C took 8173.7 CPU-s, 136.2 CPU-minutes (benches 7232.5 s, faults 941.2 s), against the budget of 150. The column of doubled wires comes from the wire study of doc/margins.rst (every bench at every corner with wire_ff = 0.30 fF, runs of commits 72b59dc and a260dc5, worst corner given), which was made on the design before the ring-cycle count and was not rerun since. The source of each row is named: the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made once in the same run for the model, loop and jitter benches of that corner, the logic, or the stock OpenROAD flow. doc/datasheet.rst gives the same results with the margin of each row.
+All figures below come from run C, the whole sign-off run of commit 1152cdb (`signoff run signoff/clockgen.toml` in a clean clone on an eight-core host, one run per bench and corner, 44 of 45 spec items met in 2319 s of wall time, the four faults caught in 365 s), except the column of doubled wires. The commits after 1152cdb change no figure (documents and a comment). Run C replaces run B, the whole sign-off run of commit fc92000, after two changes to the design and its benches. Counter A now puts the wire estimate on the eight unextracted stack nodes of its kit next-state cells, whose floating p-stack node stopped the fast corner's loop run (doc/failures.rst note 39), so every corner's loop run uses the 3.3 ps step. The loop bench's phase step is now 8 ring cycles, because 16 held the fine code on its rail for most of the compared cycles at ff and tt in run B, and the ring is measured at three fine settings, the refit going through the outer two and the ring's target fine code read through all three. Of the rows, the step agreement and lock_fine_code_error changed (below), and the power rose from 0.6896 to 0.6897 mW with counter A's added capacitance. Every other row reads as in run B to the digits given. The column of doubled wires comes from the wire study of doc/margins.rst (every bench at every corner with wire_ff = 0.30 fF, runs of commits 72b59dc and a260dc5, worst corner given), which was made on the design before the ring-cycle count and was not rerun since. The source of each row is named: the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made once in the same run for the model, loop and jitter benches of that corner, the logic, or the stock OpenROAD flow. doc/datasheet.rst gives the same results with the margin of each row.
 
 The results are listed below, one row for each limit, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners, with the worst figure of the three corners when every local wire is doubled beside them. A row that misses stands in signoff/pending. The rows that miss with doubled wires share one cause, the coarse cells' loss of weight to the bottom-plate wire (doc/failures.rst note 25), and stand in signoff/pending as bank_wires_doubled. The benches at the crossings of the supply, temperature and capacitor ranges met every row on the design before the ring-cycle count (doc/margins.rst section 2) and were not rerun.
 
@@ -76,9 +76,9 @@ The results are listed below, one row for each limit, at the typical (0.70 V, 25
 | Count errors, last ten reference cycles | 0 | 0 | 0 | 0 | 0 | schematic, loop bench run 2 (in_lock) |
 | Corrections of the wrong sign, last ten cycles | 0 | 0 | 0 | 0 | 0 | schematic, loop bench run 2 |
 | Bank gates differing from the logic's code, last ten cycles | 0 (project) | 0 | 0 | 0 | 0 | schematic, loop bench run 2 |
-| Model against transistors, ring phase after a phase step | ≤ 20% | 3.27% | 3.15% | 2.69% | 19.3% (ff) | schematic against model, loop bench run 2 (in_lock) and step_model |
-| Same, goal | ≤ 10% (project) | 3.27% | 3.15% | 2.69% | not run | schematic against model, loop bench run 2 and step_model |
-| Model's lock fine code against the transistor ring's, at 3 GHz | ≤ 2 codes (project) | 0.011 | 0.011 | 0.014 | not run | schematic against refitted model, loop bench (same two ring settings, see below) |
+| Model against transistors, ring phase after a phase step | ≤ 20% | 4.48% | 3.46% | 6.11% | 19.3% (ff) | schematic against model, loop bench run 2 (in_lock) and step_model |
+| Same, goal | ≤ 10% (project) | 4.48% | 3.46% | 6.11% | not run | schematic against model, loop bench run 2 and step_model |
+| Model's lock fine code against the transistor ring's, at 3 GHz | ≤ 2 codes (project) | 0.024 | 0.102 | 0.034 | not run | schematic against refitted model, loop bench (three ring settings, see below) |
 | Logic bench failures and scenarios | 0, ≥ 6 | 0 failures, 19 scenarios | | | | logic against the model (model/params_typical.txt and tests/cases), rtl bench |
 | Cold start with a 35 mV droop inside the trim | ≤ 25 µs (project) | 8.07 µs | | | | logic against the model (tests/cases/model_fast_like.txt), rtl bench |
 | Unknown output bits after reset | 0 | 0 of 594 | | | | logic, Icarus reset bench |
@@ -90,7 +90,7 @@ The results are listed below, one row for each limit, at the typical (0.70 V, 25
 
 The lowest loop bandwidth is 0.852 MHz, at ff and T = 384. Every tone run of the bandwidth measurement now has one sign, and a third set of 16 runs is taken where the halves of eight still disagree (sets of 4, 8 and 16, doc/failures.rst note 37), so the largest split between the halves is 2.32%, at ss.
 
-At 3.0 GHz the model's cold start ends at coarse code 31 (tt), 5 (ss) and 71 (ff), and the trim sets GAIN to 90, 151 and 56 ring edges, which is G = 0.0032, 0.0054 and 0.0020 prescaled edges per reference cycle per fine code. On those codes the model of the global fit locks at mean fine code 15.29, 24.86 and 10.64. The loop bench measures the transistor ring at fine codes four either side of that lock (11 and 19, 21 and 29, 7 and 15), eight ring periods a setting, and the line through the two periods meets the target at fine code 18.60, 27.05 and 13.37, so the global fit locked 3.3, 2.2 and 2.7 codes away. The model's offset t0 and fine gain kf are refitted through the same two periods, and the logic's cold start and trim run again on the refitted model, which locks at 18.61, 27.06 and 13.38 with GAIN 92, 152 and 58 (bench/loop.py refit_at_lock, design review R18). The transistor run then uses those gains and starts at the ring's fine code (19, 27 and 13). The ring's target fine code and the refit come from the same two ring settings, so the lock_fine_code_error row shows only that the refitted model locks where the ring's line through them says. The independent checks are the step agreement, 3.27%, 3.15% and 2.69% (7.96%, 1.89% and 13.6% with the global fit in run A, the whole sign-off run of commit fb94fe7), and the transistor run in lock at the ring's code, which read no count error, wrong sign or code error. The step disagreement of up to 19% that led to design review R18 came from the model's offset and fine gain at the lock code, and no other cause was found.
+At 3.0 GHz the model's cold start ends at coarse code 31 (tt), 5 (ss) and 71 (ff), and the trim sets GAIN to 90, 151 and 56 ring edges, which is G = 0.0032, 0.0054 and 0.0020 prescaled edges per reference cycle per fine code. On those codes the model of the global fit locks at mean fine code 15.29, 24.86 and 10.64. The loop bench measures the transistor ring at three fine codes, four either side of that lock and midway (11, 15 and 19; 21, 25 and 29; 7, 11 and 15), eight ring periods a setting. The broken line through the three periods meets the target at fine code 18.57, 26.90 and 13.32, so the global fit locked 3.3, 2.0 and 2.7 codes away. The model's offset t0 and fine gain kf are refitted through the two outer periods, and the logic's cold start and trim run again on the refitted model, which locks at 18.59, 27.01 and 13.35 with GAIN 92, 153 and 58 (bench/loop.py refit_at_lock, design review R18). The transistor run then uses those gains and starts on the lock coarse code at the ring's fine code (19, 27 and 13). The refitted model is straight between the outer settings, while the ring's target fine code is read through the middle one too, so lock_fine_code_error now shows the bank's bend between the settings as well as where the refitted model locks. It read 0.024, 0.102 and 0.034 codes at tt, ss and ff in run C. In run B the target was read on the same two settings as the refit, and the row read 0.011 to 0.014 codes, near zero by construction. The row still shares its two outer settings with the refit. The independent checks are the step agreement and the transistor run started on the lock codes, which read no count error, wrong sign or code error. Over the 32 cycles compared after the phase step of 8 ring cycles the fine code stayed within 9 to 19 (tt), 20 to 27 (ss) and 13 to 26 (ff) on transistors and within 9 to 19, 21 to 27 and 13 to 27 in the model, and the step agreement read 4.48%, 3.46% and 6.11% (schematic against the refitted model, run C). In run B the step of 16 ring cycles held the fine code on its rail for most of those cycles at tt and ff, so its 3.27%, 3.15% and 2.69% compared the rail, not the loop. Run A, the whole sign-off run of commit fb94fe7, read 7.96%, 1.89% and 13.6% with the global fit and that same step. The step disagreement of up to 19% that led to design review R18 came from the model's offset and fine gain at the lock code, and no other cause was found.
 
 In the loop bench's acquiring start two coarse codes away the refitted model made 2, 1 and 2 carries before it locked. At ff and T = 384 the droop runs from fine code 3 held 250 cycles carried once after a 3% and after a 4% droop. After the persistent supply steps the leaf ran at most 0.55%, 0.61% and 0.81% above target at tt, ss and ff, with the supply walk of section 4.
 
@@ -170,7 +170,7 @@ Every bench is a Python command run by signoff. Its ngspice decks are plain deck
 | droop | all | stretch_pct, leaf_duty_min_pct, leaf_duty_max_pct | Ring, spine, 16 leaves and prescaler at 3.0 GHz with codes found by a secant search, leaf duty before the droop, then a 35 mV droop with a 1 ns fall |
 | carry | all | shortest_pct | Ring, spine and leaves with the coarse code stepped 31 to 32, 63 to 64 and 127 to 128 and back through bankdrv, shortest leaf period against the settled one, windows stretched 2.5 times for a ring under about 1 GHz (project row) |
 | model | all | freq_error_pct, lock_time_us, bw_min_mhz, bw_max_mhz, bw_split_pct, max_search_ghz, fit_error_pct, droop_overshoot_pct, droop_losses, retarget_overshoot_pct, supply_step_unlocked_cycles, supply_step_relock_us, supply_step_overshoot_pct | Block measurements (the corner's shared table), fit, then the model with the logic from cold at T = 384, 385, 403, 512, 577, 704, 767 and 768, droops in lock, persistent supply steps of ±10 and ±35 mV in lock at T = 384 and 768, target changes in lock |
-| loop | all | unlocked_cycles, count_errors, wrong_sign, code_errors, step_agreement_pct, lock_fine_code_error | The corner's block table and fit, the model's cold start at 3.0 GHz, the transistor ring at fine codes four either side of the model's lock fine code, the model's offset and fine gain refitted through those two periods and its cold start run again, two settling runs of the refitted model (one in lock, one two coarse codes away that must carry), then the whole transistor deck in lock at the ring's fine code with a phase step, compared with the model on the same step |
+| loop | all | unlocked_cycles, count_errors, wrong_sign, code_errors, step_agreement_pct, lock_fine_code_error | The corner's block table and fit, the model's cold start at 3.0 GHz, the transistor ring at three fine codes (four either side of the model's lock fine code and midway), the model's offset and fine gain refitted through the outer two periods and its cold start run again, two settling runs of the refitted model (one near lock, one two coarse codes away that must carry), then the whole transistor deck started on the lock codes at the ring's fine code with a phase step of 8 ring cycles, compared with the model on the same step |
 | spine | all | duty_min_pct, duty_max_pct | Ring, tap buffer, spine and 16 leaves of 20 fF at 3.0 GHz over 16 fixed mismatch seeds, every clock-path device with its own threshold offset |
 | jitter | typical | period_rms_ps, acc8_rms_ps, pn_1mhz_dbc_hz, fom_db | 68 charge kicks for the sensitivity of each node, .noise at 20 bias points along the cycle, the budget by source in bench/budget.py, the loop's line from the model fitted to the corner's shared table |
 | power | typical | total_mw and one figure a block | Every transistor block at 3.0 GHz in lock on its codes, leaves loaded, supply current over whole reference cycles |
@@ -179,33 +179,33 @@ Every bench is a Python command run by signoff. Its ngspice decks are plain deck
 | loop_whole | typical, outside CI | the loop figures | Whole transistor deck from presets through lock and a 100-cycle hold (make loop-whole) |
 | flow | none | route_violations, setup_slack_ns, hold_slack_ns, derate_pct, coarse_skew_ps | The stock OpenROAD flow on the logic through flow/flow.sh, slow and fast library corners, figures read from its reports 6_finish.rpt, 5_route_drc.rpt and 6_corners.rpt |
 
-The whole transistor deck holds about 650 devices and kit cells and costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step, so a run from presets through lock and the hold window takes about an hour. The specification lets two runs stand in for such a run, so the loop bench prints its lock figures from the model's settling runs and its count and sign figures from a transistor run of 42 reference cycles (a deck of 44 reference periods) started in lock, and says which run each figure came from. The d_cosim wrapper (bench/cosim/loop_cosim.sv) puts TARGET, KP, KI and SPAN straight into the register block 1 ps after reference edge 3 and writes PRESET through the port, so the loop restarts at edge 5. The step comparison uses that same transistor run: a phase step of four prescaled cycles is added to the accumulator four cycles after the restart, toward the wider side of the fine bank, and the ring phase gained against the target over the next 32 cycles, taken from the osc edge times, is compared with the model's.
+The whole transistor deck holds about 650 devices and kit cells and costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step, so a run from presets through lock and the hold window takes about an hour. The specification lets two runs stand in for such a run, so the loop bench prints its lock figures from the model's settling runs and its count and sign figures from a transistor run of 42 reference cycles (a deck of 44 reference periods) started on the lock codes, and says which run each figure came from. The lock detector needs 64 cycles, longer than that run, so its lock flag stays low throughout, and the run gives the count, sign and code checks of its last ten cycles. The d_cosim wrapper (bench/cosim/loop_cosim.sv) puts TARGET, KP, KI and SPAN straight into the register block 1 ps after reference edge 3 and writes PRESET through the port, so the loop restarts at edge 5. The step comparison uses that same transistor run: a phase step of 8 ring cycles (512 units of p) is added to the accumulator four cycles after the restart, toward the wider side of the fine bank, and the ring phase gained against the target over the next 32 cycles, taken from the osc edge times, is compared with the model's. The bench prints the range of the fine code over those cycles on transistors and in the model, so a comparison made with the bank on its rail can be seen.
 
-The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below for run B. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
+The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below for run C. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| ring | 453 | 692 | 317 |
-| counter | 85 | 107 | 91 |
-| droop | 29 | 30 | 30 |
-| carry | 73 | 67 | 72 |
-| model | 192 | 189 | 183 |
-| loop | 672 | 646 | 715 |
-| spine | 80 | 80 | 84 |
-| jitter | 231 | | |
-| power | 65 | | |
-| rtl | 8.6 | | |
-| reset | 0.04 | | |
-| flow | 1755 | | |
-| Benches of run B | 6947 s, 115.8 CPU-minutes | | |
-| Faults check of run B, four faults | 927.5 | | |
-| Total of run B | 7874.5 s, 131.2 CPU-minutes | | |
+| ring | 441 | 718 | 305 |
+| counter | 89 | 123 | 97 |
+| droop | 26 | 25 | 27 |
+| carry | 80 | 89 | 90 |
+| model | 186 | 66 | 177 |
+| loop | 688 | 788 | 749 |
+| spine | 77 | 74 | 80 |
+| jitter | 236 | | |
+| power | 61 | | |
+| rtl | 9.0 | | |
+| reset | 0.05 | | |
+| flow | 1932 | | |
+| Benches of run C | 7232.5 s, 120.5 CPU-minutes | | |
+| Faults check of run C, four faults | 941.2 | | |
+| Total of run C | 8173.7 s, 136.2 CPU-minutes | | |
 
-Run B took 7874.5 CPU-s, 131.2 CPU-minutes, within the budget of 150 (design review R17), where run A took 9932 CPU-s, 166 CPU-minutes. The loop bench took 672, 646 and 715 s against 1012, 965 and 1096 s in run A. Its transistor run simulates four fewer reference cycles, because the wrapper presets the registers directly, and it reads the corner's block table instead of measuring its own, even with the two ring settings of the refit added. The jitter bench reads that table too and took 231 s against 416 s. The model bench, the first to need the table at each corner, holds the block measurement in its cpu_s (about 140 s a corner). Run B ran with at most two other processes beside it on the host, while run A ran beside more, so part of the fall is the host's load and not the benches. The ring bench, which did not change, took 1462 s against 1684 s over three corners, and the flow bench 1755 s against 1974 s on a larger logic block. The budget holds with a margin of about 14%, which a host 1.15 times slower would use up. The `.ci/run` of commit 4c17666 took about 1.75 times as long a bench on another eight-core host, and on a host of that speed the budget would not hold.
+Run C took 8173.7 CPU-s, 136.2 CPU-minutes, within the budget of 150 (design review R17), where run B took 7874.5 CPU-s, 131.2 CPU-minutes, and run A 9932 CPU-s, 166 CPU-minutes. The loop bench took 688, 788 and 749 s against 672, 646 and 715 s in run B and 1012, 965 and 1096 s in run A. Against run B it measures a third ring setting for the refit, and its fast corner runs at the 3.3 ps step where run B's ran at 2.97 ps. At ss the loop bench was the first bench of run C to need the corner's block table, so its 788 s holds the block measurement, and the model bench, which read the table, took 66 s. At tt and ff the model bench measured the table, as it did at every corner in run B. Against run A the transistor run simulates four fewer reference cycles, because the wrapper presets the registers directly, and the loop bench reads the corner's block table instead of measuring its own. The jitter bench reads that table too and took 236 s against 416 s in run A. Run C ran with nothing else on the host for most of its time, run B beside at most two other processes and run A beside more. The benches whose decks did not change still took from 11% less (droop) to 22% more (carry) than in run B, the ring bench 1464 s against 1462 s over three corners and the flow bench 1932 s against 1755 s, so two runs of one bench on this host can differ by that much. The budget holds with a margin of about 10%, which a host 1.10 times slower would use up. The `.ci/run` of commit 4c17666 took about 1.75 times as long a bench on another eight-core host, and on a host of that speed the budget would not hold.
 
-The planted faults rerun their rows' benches in a copy: the model bench at three corners with the coarse MSB fault (566 s, measuring its own blocks), the counter bench at three corners (283 s), the logic bench (8 s), and the flow bench, which stops after the floorplan when no derate is in force (70 s). The flow bench alone takes 1755 s, almost all of it in detailed routing of the 10,427 cells of synthesis (12,073 cells in the finished block). The loop bench's transistor run at ff starts at a step of 2.97 ps, because at 3.3 ps it stops at 110.461 ns while counter A's next-state cells switch (doc/failures.rst note 35, cause not found), and in run B it ran through with no retry in 715 s. Savings not yet taken: the fast corner's run at 2.97 ps instead of 3.3 ps costs about 10% of that corner, and the coarse MSB fault reruns the model bench at three corners (566 s), where a row of a shorter bench could catch it.
+The planted faults rerun their rows' benches in a copy: the model bench at three corners with the coarse MSB fault (556 s, measuring its own blocks), the counter bench at three corners (298 s), the logic bench (11 s), and the flow bench, which stops after the floorplan when no derate is in force (77 s). The flow bench alone takes 1932 s, almost all of it in detailed routing of the 10,427 cells of synthesis (12,073 cells in the finished block). The loop bench's transistor run uses the 3.3 ps step at every corner. The fast corner's run once stopped at 110.461 ns at that step while counter A's next-state cells switched (doc/failures.rst note 35), on a floating series-stack node of one of those kit cells (note 39). These nodes now carry the wire estimate, and in run C that run went through with no retry in 749 s. A saving not yet taken: the coarse MSB fault reruns the model bench at three corners (556 s), where a row of a shorter bench could catch it.
 
-Four planted faults, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug, stand as [[fault]] entries in signoff/clockgen.toml, and the faults check of `signoff run` applies each to a copy of the project and needs its row to turn from met to missed. They are listed below with the figures of the faults check of run B, which passed all four in 372 s of wall time (doc/datasheet.rst section 11.3).
+Four planted faults, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug, stand as [[fault]] entries in signoff/clockgen.toml, and the faults check of `signoff run` applies each to a copy of the project and needs its row to turn from met to missed. They are listed below with the figures of the faults check of run C, which passed all four in 365 s of wall time (doc/datasheet.rst section 11.3).
 
 | Fault | Slip | Row that misses | Figure |
 |---|---|---|---|
@@ -218,16 +218,16 @@ The review findings are kept in doc/design_review.rst, and the design failures m
 
 ## 7. Open Items
 
-This version refits the model to the transistor ring at its lock code in the loop bench (design review R18), presets the d_cosim wrapper's registers directly, shares each corner's block measurements between the model, loop and jitter benches, measures the bandwidth with tone runs of one sign in sets of 4, 8 and 16 (doc/failures.rst note 37), and walks a persistent supply step in steps of a quarter of the proportional term at the bound (note 38). supply_step_overshoot, bandwidth_split, lock_fine_code_error, step_agreement_goal and cpu_budget are met in run B and have left signoff/pending. The logic testbench tb/ctrl_tb.sv holds 372 checks, with scenario 25 for a walk past the fine rail at the slow corner's steps.
+This version refits the model to the transistor ring at its lock code in the loop bench (design review R18), presets the d_cosim wrapper's registers directly, shares each corner's block measurements between the model, loop and jitter benches, measures the bandwidth with tone runs of one sign in sets of 4, 8 and 16 (doc/failures.rst note 37), and walks a persistent supply step in steps of a quarter of the proportional term at the bound (note 38). It puts the wire estimate on the stack nodes of counter A's kit next-state cells (note 39), and its loop bench steps the phase by 8 ring cycles and reads the ring's target fine code on three settings. supply_step_overshoot, bandwidth_split, lock_fine_code_error, step_agreement_goal and cpu_budget were met in run B, have left signoff/pending and are met again in run C. The logic testbench tb/ctrl_tb.sv holds 372 checks, with scenario 25 for a walk past the fine rail at the slow corner's steps.
 
-Run B met 44 of 45 spec items. The one that misses stands in signoff/pending with its figure:
+Run C met 44 of 45 spec items. Its verdict was SIGNOFF OPEN, with droop_losses the only failed item of the spec check, as in run B. signoff/pending holds the same two rows, droop_losses and bank_wires_doubled. The row that misses stands there with its figure:
 
-| Row | Figure of run B | Limit | Status |
+| Row | Figure of run C | Limit | Status |
 |---|---|---|---|
 | droop_losses | 1 carry at ff and T = 384 after a 3% and a 4% droop held 250 cycles from a lock at fine code 3 | 0 | the phase sweep walks the integrator into the rail once the 2 µs hold on carries ends (doc/failures.rst note 34); the carry to the middle half of design review R16 comes with the staggered codes of the next issue |
 
-The whole run stays within its CPU budget, 131.2 CPU-minutes against 150 (section 6).
+The whole run stays within its CPU budget, 136.2 CPU-minutes against 150 (section 6).
 
 With every local wire doubled the coarse bank loses its binary weights, the fine span falls to 0.45 steps and the model finds no lock at some targets beside a major carry, so the ring's bank holds its rows only while the bottom-plate nets stay near their 0.15 fF estimate (doc/failures.rst note 25). That item stands in signoff/pending as bank_wires_doubled. The wire study and the crossings of doc/margins.rst were made on the design before the ring-cycle count and were not rerun since.
 
-Some points are close to their limits and are watched. The count margin at ff reads 17.8 ps against 10 ps. The droop overshoot at ss reads 0.87% against 1%, and the supply-step overshoot at ff 0.81%. The coarse code skew of the routed logic reads 162.8 ps against 170 ps, up from 120.4 ps in run A, and the worst setup slack fell from 0.551 to 0.175 ns, on a path from the KP register into the integrator at the slow corner. The top frequency at ss fell to 3.08 GHz with the wires doubled in the wire study, so 3.0 GHz was then reached only at coarse code 0.
+Some points are close to their limits and are watched. The count margin at ff reads 17.8 ps against 10 ps. The step agreement at ff reads 6.11% against the goal of 10%. The droop overshoot at ss reads 0.87% against 1%, and the supply-step overshoot at ff 0.81%. The coarse code skew of the routed logic reads 162.8 ps against 170 ps, up from 120.4 ps in run A, and the worst setup slack fell from 0.551 to 0.175 ns, on a path from the KP register into the integrator at the slow corner. The top frequency at ss fell to 3.08 GHz with the wires doubled in the wire study, so 3.0 GHz was then reached only at coarse code 0.
