@@ -14,16 +14,19 @@ with a clock of 1.5 to 3.0 GHz, programmed in steps of 3.906 MHz against a
 250 MHz reference. It is designed on the ASAP7 predictive FinFET kit for a
 supply of 0.70 V ±5% and a temperature range of 0 to 105 °C. The oscillator
 is a five-stage inverter ring tuned by switched-capacitor banks, with an
-8-bit binary coarse bank on every ring node and 31 unary fine units on one
-node. The ring and its spine sit on the unregulated fabric supply, so a
-supply droop lengthens the clock period in the cycle in which it arrives and
-the fabric logic slows down together with its clock.
+8-bit binary coarse bank on every ring node, each node on its own code, and
+31 unary fine units on one node. The ring and its spine sit on the
+unregulated fabric supply, so a supply droop lengthens the clock period in
+the cycle in which it arrives and the fabric logic slows down together with
+its clock.
 
 The loop logic, clockgen_ctrl, is synthesisable SystemVerilog clocked by the
 reference. It counts the ring through a divide-by-4 prescaler and a 3-bit
-Gray counter and holds the average frequency at the programmed value. The
-loop bandwidth is near 1 MHz, and the phase error is bounded while locked,
-so the cycles that a droop stretches are forgiven and never won back at full
+Gray counter and holds the average frequency at the programmed value. It
+steps one coarse code C from 0 to 1275 and gives ring node i the code
+floor((C + i)/5), so a step of C moves one node by one code. The loop
+bandwidth is near 1 MHz, and the phase error is bounded while locked, so the
+cycles that a droop stretches are forgiven and never won back at full
 supply. After reset the logic searches the ring's band, measures the fine
 gain, sets its own loop gains and locks with no software involved. A tapered
 spine drives 16 leaves of 20 fF each.
@@ -33,7 +36,20 @@ subcircuit of kit devices, with ideal capacitors and an estimated wire of
 0.15 fF on every local net. A real-number SystemVerilog model of the analog
 blocks, fitted at each corner to measurements of the schematic made once
 in the same sign-off run, closes the loop around the unchanged logic for
-start-up, calibration and long runs.
+start-up, calibration and long runs. Its ring period is
+
+::
+
+   T = (t0 + Σ_i Σ_k w_k·bit(i,k)/5 + kf·n_fine) · (1 + ks·(vnom − vdd)/vnom)
+
+where bit(i,k) is bit k of node i's code, w_k the weight of bit k switched
+on all five nodes, n_fine the fine code and vdd the supply, so each node's
+bank counts as a fifth of an all-node bank.
+
+The logic was rebuilt on the staggered coarse code in commit 2ad2684, after
+run C. The figures of run C therefore come from the logic before it, with
+one code for all five nodes, and the logic figures that name commit 2ad2684
+come from the logic described here.
 
 The headline figures are listed below. Each is the worst of the three
 sign-off corners unless a corner is named, and comes from run C, the whole
@@ -158,7 +174,7 @@ inverter.
     ref_in ──[refrx]── clk_ref ─────────────┬───────────────────────┐
                                             │                       │
            ┌──────────[ring]── osc ──[spine]── leaf[15:0]           │
-           │  coarse[7:0]     │                                     │
+           │  coarse[39:0]    │                                     │
            │  fine[30:0]      └─[prescaler ÷4]── div4 ──[graycnt]── gray[2:0]
            │                                                        │
            └── bankdrv, 31 × INVx1 ◄── [clockgen_ctrl] ◄── count_gray ◄──[sync2]─┘
@@ -208,8 +224,9 @@ The blocks are listed in the table below.
        fine unit
    * - clockgen_ctrl
      - rtl/clockgen_ctrl.sv
-     - Sequencer, band search, trim, phase accumulator, PI filter with IIR,
-       sigma-delta modulator, carry, lock detector and registers
+     - Sequencer, band search on the coarse code C, trim, phase
+       accumulator, PI filter with IIR, sigma-delta modulator, re-centring
+       carry, node codes from C, lock detector and registers
    * - model
      - model/\*.sv
      - Real-number model of every analog block, fitted at each corner by
@@ -303,15 +320,16 @@ port belongs to the clk_ref domain except rst_n.
        two-flop synchroniser
    * - count_gray
      - in
-     - 3
-     - clk_ref
-     - Gray count of prescaled edges, already synchronised by sync2
-   * - coarse
-     - out
      - 8
      - clk_ref
-     - Coarse code, a 1 closes a switch, so a larger code gives a lower
-       frequency
+     - Ring-cycle count bits {B, A, j}, already synchronised by sync2
+   * - coarse
+     - out
+     - 40
+     - clk_ref
+     - Node codes, node i on coarse[8i+7:8i] with the code
+       floor((C + i)/5). A 1 closes a switch, so a larger code gives a
+       lower frequency.
    * - fine_therm
      - out
      - 31
@@ -379,11 +397,11 @@ cycle takes precedence.
        CAL_FAIL starts a new calibration.
    * - 1
      - PRESET
-     - [7:0] coarse, [12:8] fine
-     - 128, 16
+     - [10:0] C, [15:11] fine
+     - 640, 16
      - RW
      - A write restarts acquisition from these codes with the current KP,
-       KI and SPAN.
+       KI and SPAN. A C above 1275 is stored as 1275.
    * - 2
      - KP
      - [5:0] mantissa, [11:8] shift
@@ -398,22 +416,25 @@ cycle takes precedence.
      - Integral gain, written by the trim
    * - 4
      - SPAN
-     - [4:0]
+     - [6:0]
      - 12
      - RW
-     - Fine codes per coarse step, written by the trim of a cold start
+     - Quarter fine codes per step of C, written by the trim of a cold
+       start. A write of 0 is taken as 1.
    * - 5
      - STATUS
-     - [0] locked, [1] cal_fail, [15:8] loss count
+     - [0] locked, [1] cal_fail, [7:2] A/B count disagreements,
+       [15:8] loss count
      - 0
      - RO
-     - The loss count saturates at 255.
+     - The disagreement count saturates at 63 (section 6.3) and the loss
+       count at 255.
    * - 6
      - CODES
-     - [7:0] coarse, [12:8] fine
-     - 128, 16
+     - [10:0] C, [15:11] fine
+     - 640, 16
      - RO
-     - Codes driven to the banks, integer fine code
+     - Coarse code C and the integer fine code driven to the bank
    * - 7
      - STATE
      - [3:0] sequencer state, [4] target change held
@@ -433,8 +454,8 @@ The sequencer states read in STATE[3:0] are listed below.
 ======  =========  =====================================================
 Value   State      Loop
 ======  =========  =====================================================
-0       WAIT       Open, codes 128 and 16, ring start and count fill
-1       SEARCH     Open, band search on the coarse code
+0       WAIT       Open, C = 640 and fine 16, ring start and count fill
+1       SEARCH     Open, band search on C
 2       TRIM       Open, fine-gain measurement and gain calculation
 3       ACQUIRE    Closed, waiting for the lock detector
 4       LOCKED     Closed, locked asserted
@@ -477,19 +498,20 @@ The quantities of the plan are listed below.
        and shadow register B, sampled on every clk_ref edge and read as a
        difference modulo 32
    * - Coarse code
-     - 8 bits, 256 codes, binary weights on every ring node
+     - C, 0 to 1275. Node i runs on floor((C + i)/5), an 8-bit code of
+       binary weights on its own bank.
    * - Fine code
-     - 0 to 31 unary units on ring node 0, sized for a span of 2.5 coarse
-       steps
+     - 0 to 31 unary units on ring node 0, sized for a span of 2.0 all-node
+       coarse steps (every node one code up, five steps of C)
 
 The count difference is read modulo 32, so it stays unambiguous only while a
 reference cycle holds fewer than 32 ring cycles (a ring below 8 GHz), and
-one cycle of sampling uncertainty lowers that bound further. The band
-search starts at code 128 and is held by a project limit to rings under
-5 GHz. The highest ring frequency of any search trial in the model was
-3.762, 3.435 and 3.430 GHz at tt, ss and ff (model bench, run C). A register
-write can still reach the top of the ring, so the prescaler and counter are
-benched there (section 8, counter_top_frequency).
+one cycle of sampling uncertainty lowers that bound further. The band search
+starts at C = 640, every node on 128, and is held by a project limit to
+rings under 5 GHz. The highest ring frequency of any search trial in the
+model was 3.762, 3.435 and 3.430 GHz at tt, ss and ff (model bench, run C).
+A register write can still reach the top of the ring, so the prescaler and
+counter are benched there (section 8, counter_top_frequency).
 
 The ring's frequency at the codes used for 3.0 and 1.5 GHz is listed below.
 The codes at 3.0 GHz are those on which the model locked from cold in the
@@ -497,7 +519,8 @@ loop bench, and the codes at 1.5 GHz those at which the model bench's band
 search ended for T = 384. The frequencies are those of the transistor ring
 at the same codes (ring bench tuning tables), and G is the fine gain that the
 trim measured, GAIN/(31 × 896) prescaled edges per reference cycle per fine
-code (run C). The codes and GAIN at 3.0 GHz are those of the global fit,
+code (run C). The codes are those of run C's logic, one code for all five
+nodes. The codes and GAIN at 3.0 GHz are those of the global fit,
 before the loop bench refits the model at its lock code (section 8).
 
 .. list-table::
@@ -535,8 +558,9 @@ before the loop bench refits the model at its lock code (section 8).
 
 With every switch open the ring runs at 5.285, 3.541 and 7.587 GHz, and with
 every switch closed at 0.7433, 0.4620 and 1.168 GHz, at tt, ss and ff (ring
-bench, run C). The fine bank spans at least 2.118 coarse steps at every one
-of the 256 codes at every corner.
+bench, run C). The fine bank of run C, sized for 2.5 coarse steps, spans at
+least 2.118 coarse steps at every one of the 256 all-node codes at every
+corner.
 
 6. Loop
 =======
@@ -623,7 +647,8 @@ the largest split, 2.319% at ss and T = 384, meets the 10% of the project
 row bandwidth_split.
 
 The gains that the trim set at the two ends of the range are listed below
-(model bench, run C).
+(model bench, run C). Run C's logic gave SPAN in fine codes per all-node
+coarse step, where the present logic gives quarter fine codes per step of C.
 
 .. list-table::
    :header-rows: 1
@@ -730,24 +755,24 @@ quantisation lifts a pinned p off the bound now and then (Design Failures,
 note 9).
 
 While p is pinned in lock the integrator holds for the first 384 cycles,
-which covers a droop of 1 µs with margin, and no carry is taken; after a
+which covers a droop of 1 µs with margin, and no carry is taken. After a
 shorter hold no carry goes for 500 cycles (2 µs), so an integrator that sits
-near a rail comes back from it first. A pin that lasts longer is a
-persistent move of the supply (design review R15). p stays bounded and the
-integrator held, and the integrator walks toward the side of the bound until
-p leaves its bound. A walk step is a quarter of the proportional term at
-the bound, about 0.18% of frequency at every corner and target, because the
-trim scales Kp with 1/G. A step is taken every 8 cycles from T = 576 up and
-every 16 cycles below, where p gains a count edge half as fast, while p is
-on its bound or pf lies within 6 units of it. The pf test is skipped in the
-cycle after p was on its bound, because a p that leaves by a count edge
-moves pf by 8 only one cycle later. A step that would take the bank past
-its rail puts the integrator on its rail instead, and the carry follows in
-the next cycle (section 6.5). p leaves its bound only once the ring has
-gained one count edge, so the walk ends a little past balance (Design
-Failures, note 38, and the figures below). After 2048 cycles at the bound
-the logic declares a loss of lock (section 7.4), so a frequency error that
-lasts is not hidden by the bound.
+near a rail comes back from it first (design review R16). A pin that lasts
+longer is a persistent move of the supply (design review R15). p stays
+bounded and the integrator held, and the integrator walks toward the side of
+the bound until p leaves its bound. A walk step is a quarter of the
+proportional term at the bound, about 0.18% of frequency at every corner and
+target, because the trim scales Kp with 1/G. A step is taken every 8 cycles
+from T = 576 up and every 16 cycles below, where p gains a count edge half
+as fast, while p is on its bound or pf lies within 6 units of it. The pf
+test is skipped in the cycle after p was on its bound, because a p that
+leaves by a count edge moves pf by 8 only one cycle later. A step that would
+take the bank past its rail puts the integrator on its rail instead, and the
+carry follows in the next cycle (section 6.5). p leaves its bound only once
+the ring has gained one count edge, so the walk ends a little past balance
+(Design Failures, note 38, and the figures below). After 2048 cycles at the
+bound the logic declares a loss of lock (section 7.4), so a frequency error
+that lasts is not hidden by the bound.
 
 In the model bench, 3% and 4% droops held for 50 and 250 reference cycles
 (0.2 and 1 µs) in lock at T = 384 and 768, from the settled fine code and
@@ -763,25 +788,50 @@ unlocked cycle at every corner. The leaf ran at most 0.5471%, 0.6065% and
 step with a 1 µs edge, the −10 mV step with a 1 ns edge and the −35 mV
 step, all at T = 768 (Design Failures, notes 32, 33 and 38).
 
-6.5 Carry Rules
----------------
+6.5 Coarse Code and Carry Rules
+-------------------------------
 
-The coarse code moves by one step only on a request of the integrator, never
-of the proportional term. A request is made after the integrator has stayed
-at or above 31 codes, or below one code, for 16 cycles. It is taken only
-with the loop closed and never while p is pinned in lock before the supply
-walk. After a carry the next one waits until pf has stayed within ±512 for
-32 cycles, or, while unlocked, for 128 cycles after the last carry, so that
-a start several codes away still converges; in the supply walk it goes at
-once, and after a pin shorter than the hold not for 500 cycles. A carry
-moves the integrator by SPAN fine codes at once and the coarse code one
-cycle later, when the moved integrator reaches the fine code. In the supply
-walk a request is made in the cycle after a walk step put the integrator on
-its rail. A carry there sets the integrator so that the bank itself moves
-by SPAN and a quarter, beyond one coarse step with the bank's DNL, and
-lands it at least one code inside its rails, so the ring stays on the
-bound's side and no carry back follows (Design Failures, note 38). A
-request beyond code 0 or 255 is refused and counts as a loss of lock.
+The logic holds one coarse code C from 0 to 1275 and drives ring node i
+(i = 0 to 4) with the 8-bit code k_i = floor((C + i)/5) on
+coarse[8i+7:8i]. The node codes come from flops that load on the same edge
+as C, so the five codes always sum to C, a step of C moves one node by one
+code, and a major carry (127 to 128) happens on one node at a time
+(architecture section 10.3). C = 640, every node on 128, is the start code.
+
+The coarse code moves only on a request of the integrator, never of the
+proportional term. A request is made after the integrator has stayed at or
+above 31 codes, or below one code, for 16 cycles, and only while pf pushes
+it into that rail by more than 16 units, a quarter ring cycle. An
+integrator that rests on a rail with the ring at balance would otherwise
+carry away from a lock at the end of the bank. A request is taken only with
+the loop closed and never while p is pinned in lock before the supply walk.
+After a carry the next one waits until pf has stayed within ±512 for 32
+cycles, or, while unlocked, for 128 cycles after the last carry, so that a
+start several codes away still converges. In the supply walk it goes at
+once, and after a pin shorter than the hold not for 500 cycles.
+
+A carry moves C by n steps, the number of steps whose span in fine codes,
+n·SPAN/4, comes nearest to 15 codes. A tie goes to the larger n, and n lies
+between 1 and 60. The logic finds n by repeated addition, one step a cycle,
+after every change of SPAN, and takes no carry until it is found. A carry
+moves the integrator by n·SPAN quarter codes at once and C one cycle later,
+when the moved integrator reaches the fine code, so an integrator on its
+rail comes back to the middle half of the bank (design review R16). A carry
+near an end of C stops at that end.
+
+On a carry up the fine code is held for one cycle, so its fall reaches the
+bank one reference cycle after C rises. The ring must never run on the new,
+smaller fine code with the old coarse code (design review R21). A rise of
+the fine code, as on a carry down, goes at once. The logic testbench checks
+both (ctrl_tb scenario 29).
+
+In the supply walk a request is made in the cycle after a walk step put the
+integrator on its rail. A carry there moves the integrator by n·SPAN
+quarter codes and a quarter of a step of C more, which keeps the ring on the
+bound's side despite the bank's DNL, and lands it at least one code inside
+its rails, so no carry back follows (Design Failures, note 38). A request
+down at C = 0 or up at C = 1275 is refused (carry_fail) and counts as a
+loss of lock.
 
 7. Start-up and Calibration
 ===========================
@@ -790,7 +840,9 @@ request beyond code 0 or 255 is refused and counts as a loss of lock.
 --------------
 
 After reset the sequencer runs the steps listed below. The cycle counts are
-those of the logic as built, as measured in the model at typical.
+those of the logic of commit 2ad2684 in the model at typical
+(model/model_run.sv at T = 384 and 768 on that commit's typical parameter
+file).
 
 .. list-table::
    :header-rows: 1
@@ -800,16 +852,17 @@ those of the logic as built, as measured in the model at typical.
      - Action
      - Reference cycles
    * - Wait
-     - Coarse code 128 and fine code 16. The ring starts and the
-       synchroniser fills, and the target word is latched at the end.
+     - C = 640 (every node on 128) and fine code 16. The ring starts and
+       the synchroniser fills, and the target word is latched at the end.
      - 16
    * - Band search
-     - Redundant two-sided search from code 128 with steps of 72, 40, 22,
-       12, 7, 4, 2, 1 and 1 and windows of 3, 10, 14, 21, 43, 75, 75, 150
-       and 300 cycles of ring-edge count, each after five settling cycles.
-       A fast ring moves to a larger code. The last trial keeps its code
-       when its count lies within one ring edge of the target count.
-     - about 890
+     - Redundant two-sided search on C from 640 in ten trials, with steps
+       of 360, 200, 110, 60, 35, 20, 10, 5 and 2 and a last step of 1, and
+       windows of 3, 10, 14, 21, 43, 75, 75, 300, 300 and 300 cycles of
+       ring-edge count, each after five settling cycles. A fast ring moves
+       to a larger C. The last trial keeps its code when its count lies
+       within one ring edge of the target count.
+     - about 1190
    * - Trim
      - Four sub-counts of 28 cycles at fine 0, eight at fine 31 and four
        more at fine 0. The trim repeats when two sub-counts of one setting,
@@ -819,7 +872,7 @@ those of the logic as built, as measured in the model at typical.
    * - Acquire and lock
      - Loop closed from the trimmed start until the lock detector of
        section 6.3 is satisfied
-     - about 75
+     - about 65
 
 The trim computes its results from GAIN, the fine-0 count minus the fine-31
 count of ring edges over 224 cycles, as follows.
@@ -829,36 +882,48 @@ count of ring edges over 224 cycles, as follows.
    G    = GAIN / (31 × 896)                          prescaled edges a cycle
    KP   = KPm/2^KPs ≈ 52.08 / GAIN                  so that Kp·G = 0.015
    KI   = KIm/2^KIs ≈ KP · 2π · 0.2 MHz / 250 MHz
-   SPAN ≈ ΔN · 6944 / (300 · GAIN)                  fine codes per coarse step
+   SPAN ≈ 4 · ΔN · 6944 / (5 · 300 · GAIN)          quarter codes per step of C
 
-ΔN is the ring-edge count difference between the last two search trials,
-which sit on adjacent codes and count over 300 cycles each. The counts keep
-the magnitudes of the prescaled counts over four times the windows, so GAIN
-and the gain numerators are unchanged. The starting fine code is the
-one that the fine-0 count and GAIN predict for the target.
+ΔN is the ring-edge count difference between the eighth and ninth search
+trials, which sit five steps of C apart (one code on every node) and count
+over 300 cycles each. The counts keep the magnitudes of the prescaled
+counts over four times the windows, so GAIN and the gain numerators are
+unchanged. A SPAN of 0 is taken as 1, and a SPAN above 124, a step of C
+wider than the fine bank, fails the calibration. When the search was held
+at an end of C, so that the two trials are not five steps apart, SPAN keeps
+its value. The starting fine code is the one that the fine-0 count and GAIN
+predict for the target.
 
-The model locked from cold in 6.212 µs at all eight targets (T = 384, 385,
-403, 512, 577, 704, 767 and 768) at every corner (model bench, run C).
+The cold start of the logic of commit 2ad2684 took 1857 reference cycles,
+7.43 µs, at every target run on it: the logic bench's cold starts at
+T = 384, 403, 480, 576 and 768 (rtl bench on the tree of commit 2ad2684)
+and model runs at T = 384, 403, 480, 576, 672 and 768 on the typical
+parameter file and on the typical-like and fast-like files of tests/cases.
+The logic before the staggered code locked from cold in 6.212 µs at all
+eight targets (T = 384, 385, 403, 512, 577, 704, 767 and 768) at every
+corner (model bench, run C).
 
 7.2 Target Change
 -----------------
 
-A TARGET write in lock starts a retarget. The fine code goes to 31 and the
-coarse code walks toward the new target one code per trial of 64 cycles,
-after a first trial one code slower that measures the step size. A step
-toward a faster code is taken only while the count of the next code,
-predicted from the last step with three edges of uncertainty, stays under
-T·(1 + 1/128), so no step is predicted to run the ring more than 0.8% above
-the new target. The trim then runs two codes slower than the final code and
-keeps SPAN, and the loop acquires from the final code at fine code 31 with p
-bounded.
+A TARGET write in lock starts a retarget from the current C. The fine code
+goes to 31, and after a first trial five steps of C slower, which measures
+the step size, C walks toward the new target five steps (one code on every
+node) per trial of 64 cycles from the slow side. A step toward a faster
+code is taken only while the count of the next code, predicted from the
+last step with three edges of uncertainty, stays under T·(1 + 1/128), so no
+step is predicted to run the ring more than 0.8% above the new target. The
+trim then runs 2n steps of C slower than the final code, n being the carry
+size of section 6.5, but 10 steps at least and 20 at most. It keeps SPAN,
+and the loop acquires from the final code at fine code 31 with p bounded.
 
-In the model bench the highest leaf frequency during the changes 767 to 768,
-768 to 384 and 384 to 768 was 0.5197%, 0.3175% and 0.05083% above the
-higher target at tt, ss and ff (run C). In the logic bench (rtl bench, run
-C) the change from 1.5 to 3.0 GHz relocked 23.62 µs after the write and the
-change from T = 767 to 768 relocked after 3.19 µs, with the ring at most at
-3.0156 GHz in both.
+In the logic bench on the tree of commit 2ad2684 (rtl bench) the change
+from 1.5 to 3.0 GHz relocked 24.97 µs after the write with the ring at most
+at 3.0086 GHz, and the change from T = 767 to 768 relocked after 3.74 µs
+with the ring at most at 3.0167 GHz. In the model bench of run C, on the
+logic before the staggered code, the highest leaf frequency during the
+changes 767 to 768, 768 to 384 and 384 to 768 was 0.5197%, 0.3175% and
+0.05083% above the higher target at tt, ss and ff.
 
 A TARGET write during search, trim or retarget is held (STATE[4]) and starts
 a new calibration when the current one ends. A write while acquiring after a
@@ -875,31 +940,32 @@ at known codes.
 ----------------
 
 Lock is lost when p stays pinned at its bound for 2048 cycles in lock, the
-hold and the longest supply walk, or when a carry is refused at code 0 or
-255. A loss clears locked, increments the loss count in STATUS, puts the
+hold and the longest supply walk, or when a carry is refused at C = 0 or
+1275. A loss clears locked, increments the loss count in STATUS, puts the
 coarse code back where a supply walk began, and restarts acquisition with p
 bounded. A second loss within 25,000 cycles (100 µs) restarts the whole
 sequence from WAIT. Note that locked stays asserted for up to 2048 cycles
-(8.19 µs) after a sudden frequency error. In the logic bench (rtl bench, run
-C) a ring scaled by 3.0 in lock at T = 576 lost lock after 2052 cycles at
-coarse code 55, and lock was regained 9.68 µs after the jump with one loss
-counted (scenario loss_relock). Rings scaled by 1.06 and 0.94 were walked
-from coarse code 55 to 51 and from 56 to 62 with no unlocked cycle and no
-loss (scenarios walk_slower and walk_faster).
+(8.19 µs) after a sudden frequency error. In the logic bench on the tree of
+commit 2ad2684 (rtl bench) a ring scaled by 3.0 in lock at T = 576 lost
+lock after 2052 cycles at C = 281, and lock was regained 8.62 µs after the
+jump with one loss counted (scenario loss_relock). Rings scaled by 1.06 and
+0.94 were walked from C = 281 to 249 and from 281 to 313 with no unlocked
+cycle and no loss (scenarios walk_slower and walk_faster).
 
 7.5 Calibration Failure
 -----------------------
 
 A calibration fails when the trim counts still disagree on the fourth try,
-when GAIN is zero or negative, when the fine span is under one coarse step,
-or when the target count lies outside the counts at fine 0 and fine 31. The
-first failure repeats the calibration, and in the repeat a target outside
-the fine span fails only at code 0 or 255. Only when the repeated
-calibration fails again is cal_fail asserted, and the loop is then left
-open at the last code. A TARGET or PRESET write starts again from CAL_FAIL. In the logic bench
-a model ring whose range misses the target ended in cal_fail at 10.94 µs
-after two searches, at code 0 for a ring too fast and at code 255 for a
-ring too slow (scenarios cal_fail_range and cal_fail_scale, run C).
+when GAIN is zero or negative, when the fine span is under one step of C
+(SPAN above 124), or when the target count lies outside the counts at
+fine 0 and fine 31. The first failure repeats the calibration, and in the
+repeat a target outside the fine span fails only at C = 0 or 1275. Only
+when the repeated calibration fails again is cal_fail asserted, and the
+loop is then left open at the last code. A TARGET or PRESET write starts
+again from CAL_FAIL. In the logic bench on the tree of commit 2ad2684 (rtl
+bench) a model ring whose range misses the target ended in cal_fail at
+13.38 µs after two searches, at C = 0 for a ring too slow and at C = 1275
+for a ring too fast (scenarios cal_fail_range and cal_fail_scale).
 
 8. Results
 ==========
@@ -2001,7 +2067,8 @@ of this datasheet that shows its fix.
    * - R12
      - A target change restarted the search and ran the fabric at
        3.77 GHz.
-     - Retarget walk from the slow side, trim two codes slower
+     - Retarget walk from the slow side, trim 2n steps of C slower (10 to
+       20 steps)
      - 7.2
    * - R13
      - Sub-counts of 111 and 112 cycles repeat the trim for ever.
@@ -2024,9 +2091,11 @@ of this datasheet that shows its fix.
    * - R16
      - With staggered codes a droop's recovery carries again from a fine
        code beside its rail
-     - No carry for 2 µs after a short pin; the carry to the middle half
-       of the bank comes with the next issue (droop_losses pending)
-     - 6.4, 8
+     - No carry for 2 µs after a short pin, and a carry of as many steps
+       of C as bring the integrator back to the middle half of the bank
+       (commit 2ad2684). droop_losses, pending after run C, was not yet
+       rerun on it.
+     - 6.4, 6.5, 8
    * - R17
      - The second loop's devices and CPU time on a run near its budget
      - Shadow register instead of a second counter, shorter tone window,
@@ -2212,7 +2281,7 @@ each with its cause and fix. They are summarised below.
      - Supply walk past balance at the slow corner, 1.19% after a −35 mV
        step
      - Walk step of a quarter of the proportional term at the bound, carry
-       in the walk by SPAN and a quarter
+       in the walk by the carry size and a quarter of a step of C
      - 6.4, 6.5
    * - 39
      - Floating p-stack node of a kit next-state cell in counter A, the

@@ -10,7 +10,7 @@ The design is pre-layout. Every analog block is a hand-written SPICE subcircuit 
  ref_in ──[refrx]── clk_ref ─────────────┬───────────────────────┐
                                          │                       │
         ┌──────────[ring]── osc ──[spine]── leaf[15:0]           │
-        │  coarse[7:0]     │                                     │
+        │  coarse[39:0]    │                                     │
         │  fine[30:0]      └─[prescaler ÷4]── div4 ──[graycnt]── gray[2:0]
         │                                                        │
         └── bankdrv, 31 × INVx1 ◄── [clockgen_ctrl] ◄── count_gray ◄──[sync2]─┘
@@ -30,7 +30,7 @@ The blocks are listed in the table below.
 | sync2 | analog/sync2.sp | Two static master-slave flops per count bit |
 | spine | analog/spine.sp | Three-stage taper, four level-1 and sixteen leaf drivers |
 | clockgen | analog/clockgen.sp | Top level, with bankdrv on the coarse code and one kit INVx1 on each fine unit |
-| clockgen_ctrl | rtl/clockgen_ctrl.sv | Sequencer, band search, trim, phase accumulator, PI filter with IIR, sigma-delta, carry, lock detector, registers |
+| clockgen_ctrl | rtl/clockgen_ctrl.sv | Sequencer, band search on the coarse code C, trim, phase accumulator, PI filter with IIR, sigma-delta, re-centring carry, node codes from C, lock detector, registers |
 | model | model/*.sv | Real-number model of every analog block, fitted at each corner by model/fit.py |
 
 ## 2. Results
@@ -116,38 +116,40 @@ make test
 
 ## 4. Design
 
-The ring inverters use 8 n-fins and 10 p-fins. Each node carries 3.2 fF of fixed capacitance (0.5 fF on node 0, which also holds the open fine units and the tap buffer) and one coarse cell per bit. Bit k has a switch of 2^k fins at the bottom plate and a capacitor solved from C²/(C+Cx) = 2^k × 0.2 fF, where Cx is the design bottom-plate wire (0.15 fF) plus the switch drain (0.0113 fF per fin). The fine unit is solved the same way for a span of 2.5 coarse steps over 31 units on node 0. Every ideal capacitor scales with cap_scale, and every local net carries wire_ff of wire.
+The ring inverters use 8 n-fins and 10 p-fins. Each node carries 3.2 fF of fixed capacitance (0.5 fF on node 0, which also holds the open fine units and the tap buffer) and its own 8-bit coarse bank, one cell per bit. Bit k has a switch of 2^k fins at the bottom plate and a capacitor solved from C²/(C+Cx) = 2^k × 0.2 fF, where Cx is the design bottom-plate wire (0.15 fF) plus the switch drain (0.0113 fF per fin). The fine unit is solved the same way for a span of 2.0 all-node coarse steps (every node one code up, five steps of C) over the 31 units on node 0. Every ideal capacitor scales with cap_scale, and every local net carries wire_ff of wire.
 
-The coarse code reaches its bank gates through analog/bankdrv.sp. Each bit's first stage pulls up hard and pulls down through two stacked fins into a small capacitor, so a switch closes within about 150 ps at ss and opens only after every closing bit has settled (schematic, carry bench figures close_ps and margin_ps, run of section 2). A carry then passes only through larger codes and can only lengthen a period. The fine units move one at a time and keep one kit INVx1 each.
+The coarse codes reach their bank gates through analog/bankdrv.sp, one block for each ring node. Each bit's first stage pulls up hard and pulls down through two stacked fins into a small capacitor, so a switch closes within about 150 ps at ss and opens only after every closing bit has settled (schematic, carry bench figures close_ps and margin_ps, run of section 2). A carry then passes only through larger codes and can only lengthen a period. The fine units move one at a time and keep one kit INVx1 each.
 
 The spine is a three-stage taper, four level-1 drivers and sixteen leaf drivers, five inversions from the ring tap to every leaf. Its second stage is skewed to 3 n-fins and 9 p-fins, built as one-fin instances, which balances the rise and fall delays of the path so the leaves run at 50 ± 0.5% duty with no mismatch (schematic, droop bench, run of section 2).
 
 The loop is a count-based frequency loop on a ring-cycle count. The prescaler is a Johnson divide-by-4 of two TSPC flops on osc, whose state j steps once per ring cycle in Gray order (00, 01, 11, 10), with div4 = j1. A 3-bit TSPC Gray counter A counts the rises of div4, and a shadow register B of three TSPC flops loads A on the falls of div4, so its offset from A is fixed by construction (design review R14). A static two-flop synchroniser samples all eight bits on clk_ref. The logic decodes the ring-cycle index modulo 32 from j, reading B in the two ring cycles after A moved and A otherwise, so that the counter it reads moved at least two ring cycles before the sample, and counts any disagreement of A and B in the states where both are settled (STATUS[7:2]). Each reference cycle it takes the modulo-32 difference c and accumulates p = p + 64c − T in 1/64 ring cycles, the unit of the prescaled count before, so the count's quantum is 64 units. A proportional path through a first-order IIR (pole near 5 MHz) and an integrator drive a fine code with five fractional bits, and a first-order sigma-delta modulator toggles between adjacent fine codes. The gains are a 6-bit mantissa and a shift each, set by the trim to Kp·G = 0.015 prescaled edges per reference cycle per prescaled cycle of phase, with the integral zero at 0.2 MHz. p takes values on a lattice of gcd(64, T), so in lock the phase the loop holds is swept in a triangle of one lattice step, one unit every 8 cycles, which removes the dead zone at the targets that are multiples of 64 with a frequency swing of 0.016% at T = 768.
 
-While locked, p saturates at ±T/2, so the cycles that a droop stretches are forgiven and the proportional term after a droop stays under 0.75% of frequency. While p sits at its bound no carry is taken and the integrator holds for 384 cycles, which covers a 1 µs droop with margin; after a shorter hold no carry goes for 2 µs, so an integrator beside its rail comes back first. A hold that lasts longer is a persistent supply move (design review R15). p stays bounded, and the held integrator walks toward the bound's side in steps of a quarter of the proportional term at the bound, about 0.18% of frequency at every corner and target, because the trim scales Kp with 1/G. A step is taken every 8 cycles from T = 576 up and every 16 cycles below, while p is on its bound or pf lies within 6 units of it, but not in the cycle after p was on it. A step that would take the bank past its rail puts the integrator on its rail, and the carry follows in the next cycle. A carry in the walk moves the bank by SPAN and a quarter and lands the integrator a code inside its rails, so no carry back follows (doc/failures.rst note 38). The walk ends when p leaves its bound. 2048 cycles at the bound count as a loss of lock, after which the coarse code goes back to where the walk began. The integrator alone requests a carry, after 16 cycles at 0 or 31, or in the walk in the cycle after a step put it on its rail.
+The logic steps one coarse code C from 0 to 1275. Ring node i (i = 0 to 4) runs on the 8-bit code floor((C + i)/5), from flops that load on the same edge as C, so the five codes sum to C, a step of C moves one node by one code, and a major carry (127 to 128) happens on one node at a time (architecture section 10.3). C = 640, every node on 128, is the start code. The integrator alone requests a carry, after 16 cycles at 0 or 31 codes, and only while pf pushes it into that rail by more than 16 units (a quarter ring cycle), so an integrator that rests on a rail with the ring at balance does not carry away from a lock at the end of the bank. A carry moves C by n steps, the number of steps whose span in fine codes, n·SPAN/4, comes nearest to 15 codes (a tie goes to the larger n, and n lies between 1 and 60). The logic finds n by repeated addition, one step a cycle, after every change of SPAN, and takes no carry until it is found. A carry moves the integrator by n·SPAN quarter codes at once and C one cycle later, so an integrator on its rail comes back to the middle half of the bank (design review R16). On a carry up the fine code is held for one cycle, so its fall reaches the bank one reference cycle after C rises, because the ring must never see the new, smaller fine code with the old coarse code (design review R21). A rise of the fine code goes at once. The logic testbench checks both in ctrl_tb scenario 29. A carry near an end of C stops there, and a request down at C = 0 or up at C = 1275 is refused (carry_fail) and counts as a loss of lock.
 
-The sequencer runs the steps below after reset. The cycle counts are those of the logic as built, measured in the model at typical (make cold-start-plot, and the model bench's cold starts of section 2).
+While locked, p saturates at ±T/2, so the cycles that a droop stretches are forgiven and the proportional term after a droop stays under 0.75% of frequency. While p sits at its bound no carry is taken and the integrator holds for 384 cycles, which covers a 1 µs droop with margin. After a shorter hold no carry goes for 500 cycles (2 µs), so an integrator beside its rail comes back first. A hold that lasts longer is a persistent supply move (design review R15). p stays bounded, and the held integrator walks toward the bound's side in steps of a quarter of the proportional term at the bound, about 0.18% of frequency at every corner and target, because the trim scales Kp with 1/G. A step is taken every 8 cycles from T = 576 up and every 16 cycles below, while p is on its bound or pf lies within 6 units of it, but not in the cycle after p was on it. A step that would take the bank past its rail puts the integrator on its rail, and the carry follows in the next cycle. A carry in the walk moves the integrator by n·SPAN quarter codes and a quarter of a step of C more, which keeps the ring on the bound's side despite the bank's DNL, and lands it a code inside its rails, so no carry back follows (Design Failures and Their Fixes, note 38). As on any carry up, the fine code's fall follows C by one cycle. The walk ends when p leaves its bound. 2048 cycles at the bound count as a loss of lock, after which the coarse code goes back to where the walk began.
+
+The sequencer runs the steps below after reset. The cycle counts are those of the logic of commit 2ad2684 in the model at typical (model/model_run.sv at T = 384 and 768 on that commit's model/params_typical.txt). Its cold start took 1857 reference cycles, 7.43 µs, at every target run on it: the logic bench's cold starts at T = 384, 403, 480, 576 and 768 (rtl bench on the tree of commit 2ad2684), and model runs at T = 384, 403, 480, 576, 672 and 768 on the typical parameter file and on the typical-like and fast-like files of tests/cases. Run C of section 2 was made on the logic before the staggered code.
 
 | Step | Action | Reference cycles |
 |---|---|---|
-| Wait | Coarse 128, fine 16, the target word latched at the end | 16 |
-| Band search | Redundant two-sided search from code 128, steps 72, 40, 22, 12, 7, 4, 2, 1, 1, windows of 3, 10, 14, 21, 43, 75, 75, 150 and 300 cycles, each after five settling cycles; the last trial keeps its code when its count of ring edges is within one edge of the target | about 890 |
-| Trim | Four sub-counts of 28 cycles at fine 0, eight at fine 31, four more at fine 0; repeated when two sub-counts of a setting or the two fine-0 halves differ by more than two ring edges; then G, KP, KI and SPAN by a sequential divider | about 585 |
-| Acquire and lock | Loop closed from the trimmed start, lock after the filtered phase error has stayed within ±512 for 64 cycles with p off its bound | about 75 |
+| Wait | C = 640 (every node on 128), fine 16, the target word latched at the end | 16 |
+| Band search | Redundant two-sided search on C from 640 in ten trials, with steps of 360, 200, 110, 60, 35, 20, 10, 5 and 2 and a last step of 1, and windows of 3, 10, 14, 21, 43, 75, 75, 300, 300 and 300 cycles, each after five settling cycles. The last trial keeps its code when its count of ring edges is within one edge of the target. SPAN comes from the eighth and ninth trials, five steps of C apart | about 1190 |
+| Trim | Four sub-counts of 28 cycles at fine 0, eight at fine 31, four more at fine 0; repeated when two sub-counts of a setting or the two fine-0 halves differ by more than two ring edges; then G, KP, KI, SPAN and the starting fine code by a sequential divider | about 585 |
+| Acquire and lock | Loop closed from the trimmed start, lock after the filtered phase error has stayed within ±512 for 64 cycles with p off its bound | about 65 |
 
-A TARGET write in lock starts a retarget: the fine code goes to 31, the coarse code walks toward the new target one code per trial of 64 cycles from the slow side, never taking a step predicted to run above the higher of the two targets, the trim runs two codes slower than the final code, and the loop acquires from the final code. A write during calibration is held and starts a new calibration when the current one ends. A loss of lock restarts the acquisition from the current codes, and two losses within 100 µs restart the whole sequence. Calibration fails only when a repeated calibration fails again (the search at code 0 or 255 with the target outside the fine span, a zero gain, or a span under one coarse step), and then cal_fail is set and the loop is left open at the last code.
+A TARGET write in lock starts a retarget from the current C. The fine code goes to 31, a first trial five steps of C slower measures the step size, and C then walks toward the new target five steps (one code on every node) per trial of 64 cycles from the slow side, never taking a step predicted to run above the higher of the two targets. The trim runs 2n steps of C slower than the final code, n being the carry size, but 10 steps at least and 20 at most, and the loop acquires from the final code. A write during calibration is held and starts a new calibration when the current one ends. A loss of lock restarts the acquisition from the current codes, and two losses within 100 µs restart the whole sequence. Calibration fails only when a repeated calibration fails again (the search at C = 0 or 1275 with the target outside the fine span, a zero gain, or a fine span under one step of C, a SPAN above 124), and then cal_fail is set and the loop is left open at the last code.
 
 The registers of clockgen_ctrl are listed below.
 
 | Addr | Name | Bits | Reset | Access |
 |---|---|---|---|---|
 | 0 | TARGET | [9:0] | 768 | RW. Writes outside 384 to 768 are refused. An accepted write in lock starts a retarget, is held during a calibration, and starts a new calibration in cal_fail |
-| 1 | PRESET | [7:0] coarse, [12:8] fine | 128, 16 | RW. A write restarts the acquisition from these codes with the current KP, KI and SPAN |
+| 1 | PRESET | [10:0] C, [15:11] fine | 640, 16 | RW. A write restarts the acquisition from these codes with the current KP, KI and SPAN. A C above 1275 is stored as 1275 |
 | 2 | KP | [5:0] mantissa, [11:8] shift | 40, 6 | RW, written by the trim |
 | 3 | KI | [5:0] mantissa, [11:8] shift | 51, 14 | RW, written by the trim |
-| 4 | SPAN | [4:0] | 12 | RW, fine codes per coarse step, written by the cold-start trim |
+| 4 | SPAN | [6:0] | 12 | RW, quarter fine codes per step of C, written by the cold-start trim. A write of 0 is taken as 1 |
 | 5 | STATUS | [0] locked, [1] cal_fail, [7:2] A/B count disagreements (to 63), [15:8] loss count | 0 | RO |
-| 6 | CODES | [7:0] coarse, [12:8] fine | 128, 16 | RO |
+| 6 | CODES | [10:0] C, [15:11] fine | 640, 16 | RO |
 | 7 | STATE | [3:0] sequencer state, [4] target change held | 0 | RO |
 | 8 | GAIN | [15:0] fine-0 count minus fine-31 count of ring edges over 224 cycles | 0 | RO |
 
@@ -155,7 +157,7 @@ The sequencer states are 0 WAIT, 1 SEARCH, 2 TRIM, 3 ACQUIRE, 4 LOCKED, 5 RETARG
 
 ## 5. Model
 
-Each analog block has a real-number SystemVerilog module in model/. The ring period is T = (t0 + Σ w_k·coarse[k] + kf·n_fine)·(1 + ks·(vnom − vdd)/vnom), evaluated every half period from the bank codes and the supply. The prescaler, counter, shadow register, synchroniser, receiver and spine are delays measured on the schematic (t_pre_ps and t_j_ps from osc to div4 and to the j bits, t_cnt_ps and t_shd_ps from the rise and fall of div4 to A and B), and the synchroniser samples the eight count bits a measured setup time before the reference edge. model/clockgen_model.sv closes the loop around the unchanged rtl/ logic, and model/model_run.sv is the run harness (reference and supply sources, register writes, a per-cycle log).
+Each analog block has a real-number SystemVerilog module in model/. The ring period is T = (t0 + Σ_i Σ_k w_k·bit(i,k)/5 + kf·n_fine)·(1 + ks·(vnom − vdd)/vnom), where bit(i,k) is bit k of node i's code and w_k the weight of bit k switched on all five nodes, so each node's bank counts as a fifth of an all-node bank. It is evaluated every half period from the bank codes and the supply. The parameter file keeps its keys. The prescaler, counter, shadow register, synchroniser, receiver and spine are delays measured on the schematic (t_pre_ps and t_j_ps from osc to div4 and to the j bits, t_cnt_ps and t_shd_ps from the rise and fall of div4 to A and B), and the synchroniser samples the eight count bits a measured setup time before the reference edge. model/clockgen_model.sv closes the loop around the unchanged rtl/ logic, and model/model_run.sv is the run harness (reference and supply sources, register writes, a per-cycle log).
 
 bench/blocks.py measures the blocks on the schematic at the bench's corner: ring periods at 16 settings for the fit, 5 at the supply lowered by the droop, and 10 held out of the fit, and the delays along the count path and the spine. model/fit.py fits the parameters by least squares and prints the largest error at the held-out settings. The model, loop and jitter benches at a corner fit the model to one table. The first of them to need it measures it and keeps it beside the bench folders under a key of every input (the corner's settings and header, the block cells of the netlist and the bench sources), and the others read it. The loop bench then refits t0 and kf to the transistor ring at the lock code (section 2). model/params_typical.txt is a parameter file generated by model/fit.py from the model bench's block measurements at the typical corner, for the logic bench.
 
