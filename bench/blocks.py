@@ -134,6 +134,19 @@ def run_ring(corner, folder, name, rows, supply, slow, fast, window=WINDOW, mult
     return dict(zip(rows, periods))
 
 
+def run_ring_bounded(corner, folder, name, rows, supply):
+    """run_ring between the design bounds of the period, run again with every
+    window ring.SLOWER times as long when a setting is slower than the bound,
+    as at ss with the wires doubled."""
+    try:
+        return run_ring(corner, folder, name, rows, supply, slow_period, fast_period)
+    except waves.ShortWindow as error:
+        print(f"note: {name}: {error}; run again with every window "
+              f"{ring.SLOWER:g} times as long", flush=True)
+        slower = lambda code, fine=0: ring.SLOWER * slow_period(code, fine)
+        return run_ring(corner, folder, name, rows, supply, slower, fast_period)
+
+
 def design_row(code, fine):
     """t0, the share of nodes with each bit set, and the fine code."""
     codes = node_codes(code)
@@ -384,13 +397,7 @@ def measure(corner, folder, extra=()):
         raise sim.SimError("corner parameter droop_v is missing or not positive")
 
     # fit settings, then the held-out ones chosen from a first fit
-    try:
-        fit = run_ring(corner, folder, "ring_fit", FIT, vdd, slow_period, fast_period)
-    except waves.ShortWindow as error:
-        print(f"note: ring_fit: {error}; run again with every window "
-              f"{ring.SLOWER:g} times as long", flush=True)
-        slower = lambda code, fine=0: ring.SLOWER * slow_period(code, fine)
-        fit = run_ring(corner, folder, "ring_fit", FIT, vdd, slower, fast_period)
+    fit = run_ring_bounded(corner, folder, "ring_fit", FIT, vdd)
     period = linear_fit(fit)
     estimate = lambda code, fine: MARGIN * period(code, fine)
     quick = lambda code, fine: period(code, fine) / MARGIN
