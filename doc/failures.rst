@@ -701,3 +701,78 @@ was identical. The counter bench at ff read count_errors 0 and a count margin
 of 17.837 ps, as before. The abort of note 14 was reported at an internal
 node of the same next-state cells and may share this cause, but that deck
 was not run again.
+
+40. Block Table Shared Between Benches
+======================================
+
+The model, loop and jitter benches of a corner fitted the model to one table
+of block measurements, made by whichever of them ran first and read by the
+others under a key of every input. A bench's figures then rested on a run of
+another bench, which the project's benches must not do. Every one of these
+benches now measures its own table in its own folder (bench/blocks.py), at
+about 130 to 170 CPU-s a bench and corner (model bench, single-bench runs at
+tt, ss and ff on the tree of commit 3eb8ed6), which the CPU table of the
+README carries.
+
+41. Coarse MSB Fault No Longer Moves the Retarget Row
+=====================================================
+
+The planted fault of the coarse MSB switch, typed one fin wide, was caught
+by the retarget row, whose walk predicts each step from the fitted weights.
+On the staggered bank the fault sits on node 0's MSB cell alone, which
+closes only from C = 640 up, and the retarget walks of the model bench run
+between C = 158 and 530 at typical, so retarget_overshoot read 0.252% with
+the fault (model bench, tt, a patched copy of the tree of commit 3eb8ed6).
+The fit of the model to the ring spreads the faulty cell over every
+weight, and its held-out error read 3.08% against 0.41% without the fault.
+The project row model_fit_error (at most 1%) now judges the fit at every
+corner, and the fault is aimed at it.
+
+42. Retarget Trim Above the Higher Target
+=========================================
+
+On the staggered code the retarget walk ends on any C, not on a multiple of
+5, so the code it keeps can run at fine 31 right at the new target. The
+trim then counted at fine 0 two all-node codes slower, which on the typical
+ring of the logic testbench was not slow enough: the retarget from T = 576
+to 768 ran at 3.033 GHz, 1.1% above the higher target (tb/ctrl_tb.sv). The
+trim now counts twice the carry's steps of C slower than the walk's last
+code, about one fine span, clamped to 10 to 20 steps, and the same retarget
+peaks at 3.005 GHz.
+
+43. Counter Bench Pilot at ss With Doubled Wires
+================================================
+
+The counter bench measures the ring's top frequency with a pilot run whose
+window is sized from a design bound on the period at code 0. With wire_ff
+at 0.30 fF the ss ring at code 0 runs at 3.11 GHz (ring bench), slower than
+the bound, the window held two edges and the bench stopped (wire study of
+commit 263ad37). The pilot now runs again with every window 1.25 times as
+long when that happens, through the same function as the block fit
+(bench/blocks.py run_ring_bounded).
+
+44. Denser Floorplan Gave No Routing Time Back
+==============================================
+
+The flow of the logic on C takes 2314 CPU-s (1785 of them in detailed
+routing) at 30% utilisation and 0.50 placement density, against 1932 CPU-s
+for the logic before (flow bench, single runs on a loaded host). A floorplan
+at 50% and 0.60 was tried to recover CPU: on the old logic it took 2192
+CPU-s against 2177 at the same time, and on the logic on C it passed the
+bench's time-out at 2362 CPU-s. Detailed routing time follows the number of
+nets and the first repair iterations, not the core area, so the floorplan
+stays at 30% and 0.50 and is not a recovery for the CPU budget.
+
+45. Ring Bench Over Its Costed Addition
+=======================================
+
+The single-node steps at every carry of four bits or more were costed at
+30% more ring simulation, but the ring bench took 673, 1099 and 514 CPU-s at
+tt, ss and ff against 441, 718 and 305 s in run C (single-bench runs on a
+loaded host). The steps of C are measured one settle period and one
+measured period a setting, and the open cells' floating bottom plates keep
+the period creeping for several cycles after a switch opens, so a single
+step of C carries about 0.05% of noise at ff. That noise biases the fine
+span in steps of C low, the safe side, and sets ring_sum_law near 0.09%
+against its 0.2% row. No cut was taken yet; measuring only carries of five
+bits or more would halve the addition.
