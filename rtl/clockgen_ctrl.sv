@@ -30,9 +30,9 @@ module clockgen_ctrl (
     logic                 seq_load, load;
     logic [10:0]          seq_coarse, load_coarse;
     logic [10:0]          code;
-    logic [7:0]           move;
+    logic [7:0]           move, walk_move, walk_step;
+    logic                 room;
     logic [5:0]           steps;
-    logic                 rising;
     logic [4:0]           seq_fine, load_fine;
     logic                 cal_write, cal_span_write;
     logic [5:0]           cal_kp_mant, cal_ki_mant;
@@ -167,11 +167,14 @@ module clockgen_ctrl (
         .ki_shift    (ki_shift),
         .span        (span),
         .move        (move),
+        .walk_move   (walk_move),
         .carry_up    (carry_up),
         .carry_dn    (carry_dn),
         .pf          (pf),
         .u_int       (u_int),
-        .u           (u)
+        .u           (u),
+        .walk_step   (walk_step),
+        .room        (room)
     );
 
     // fine bank modulator
@@ -180,7 +183,6 @@ module clockgen_ctrl (
         .rst_n       (rst_sync_n),
         .restart     (load),
         .open        (open),
-        .hold        (rising),
         .preset_fine (load_fine),
         .u           (u),
         .fine        (fine),
@@ -203,11 +205,13 @@ module clockgen_ctrl (
         .span          (span),
         .u_int         (u_int),
         .pf            (pf),
+        .walk_step     (walk_step),
+        .room          (room),
         .code          (code),
         .coarse        (coarse),
         .move          (move),
         .steps         (steps),
-        .rising        (rising),
+        .walk_move     (walk_move),
         .carry_up      (carry_up),
         .carry_dn      (carry_dn),
         .carry_fail    (carry_fail)

@@ -19,11 +19,13 @@ module ctrl_carry #(
     input  logic [6:0]           span,
     input  logic signed [15:0]   u_int,
     input  logic signed [PW-1:0] pf,
+    input  logic [7:0]           walk_step,
+    input  logic                 room,
     output logic [10:0]          code,
     output logic [39:0]          coarse,
     output logic [7:0]           move,
     output logic [5:0]           steps,
-    output logic                 rising,
+    output logic [7:0]           walk_move,
     output logic                 carry_up,
     output logic                 carry_dn,
     output logic                 carry_fail
@@ -35,6 +37,7 @@ module ctrl_carry #(
     localparam logic [10:0]          C_MAX  = 11'd1275;
     localparam logic [10:0]          C_HOME = 11'd640;
     localparam logic [7:0]           MIDDLE = 8'd60;      // 15 codes, quarter codes
+    localparam logic [10:0]          SETTLE = 11'd2047;   // 8 us
 
     logic [3:0]  hi_cnt, lo_cnt;
     logic [4:0]  calm_cnt;
@@ -45,7 +48,9 @@ module ctrl_carry #(
     logic [5:0]  pend_steps;
     logic [10:0] walk_base;
     logic        walked;
-    logic [8:0]  quiet;
+    logic        recover, p_back, near_zero;
+    logic [10:0] recover_cnt;
+    logic [5:0]  walk_steps;
     logic        stepped_up, stepped_dn;
     logic [6:0]  span_seen;
     logic        sizing;
@@ -72,14 +77,21 @@ module ctrl_carry #(
     // In a supply walk p stays on its bound and the walk sets the pace, so
     // a carry goes at the rail with no wait.
     // After p was held at its bound for less than the hold, as by a droop,
-    // no carry goes for 500 cycles (2 us), so that an integrator that sits
-    // near a rail comes back from it first (design review R16). From fine
-    // code 3 at T = 384 p takes about 250 cycles to come back from its
-    // bound after a droop, the fine code clipped at 0, and the integrator
-    // as long again to leave the rail (model bench, doc/failures.rst).
+    // no carry goes until p has come back within a quarter ring cycle of
+    // zero and the integrator has then left its rail, so that an integrator
+    // that a droop's recovery took onto a rail comes back from it first
+    // (design review R16). p comes back only as fast as the ring runs with
+    // the fine code clipped at its end: at ff and T = 384 from fine code 3
+    // that took about 500 cycles, and the integrator as long again. The
+    // wait ends after 2048 cycles (8 us) off the bound, about the return of
+    // p from a lock one code inside the rail at that corner, so that a
+    // balance truly past the rail still carries, also when p stays near its
+    // bound and touches it now and then. A pin that lasts into the walk is
+    // a supply step, and the walk's carries and those after it do not wait.
     // No carry goes while the carry size is worked out after a SPAN change.
-    assign ready  = (((calm_cnt == 5'd31) || (!locked && wait_cnt == 7'd127)) && (quiet == 9'd0)
+    assign ready  = (((calm_cnt == 5'd31) || (!locked && wait_cnt == 7'd127)) && !recover
                      || walking) && !sizing && (span_seen == span);
+    assign near_zero = (pf <= PUSH) && (pf >= -PUSH);
 
     // Requests after 16 cycles at a rail, and only while pf pushes the
     // integrator into that rail by more than a quarter ring cycle. An
@@ -125,6 +137,31 @@ module ctrl_carry #(
         end
     end
 
+    // Walk carry size, the most steps of C whose fine codes stay within one
+    // walk step, at least one and at most the carry size. With
+    // p on its bound at ff and T = 384 the proportional term holds the bank
+    // 26 codes toward its rail, so the integrator cannot take back a full
+    // carry of 14 codes, and each walk step moved the ring by a whole carry
+    // (0.42%) and ran two steps past balance (1.04% at -10 mV). The count
+    // follows the walk step one step a cycle, and the walk begins only
+    // after the hold, so it has settled by then.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            walk_steps <= 6'd1;
+            walk_move  <= '0;
+        end else if (span_seen != span || sizing) begin
+            walk_steps <= 6'd1;
+            walk_move  <= 8'(span);
+        end else if (walk_steps < steps && 9'(walk_move) + 9'(span[6:1]) <= 9'(walk_step)) begin
+            walk_steps <= walk_steps + 6'd1;
+            walk_move  <= walk_move + 8'(span);
+        end else if (walk_steps > steps ||
+                     (walk_steps > 6'd1 && 9'(walk_move) > 9'(walk_step) + 9'(span[6:1]))) begin
+            walk_steps <= walk_steps - 6'd1;
+            walk_move  <= walk_move - 8'(span);
+        end
+    end
+
     // ---- Coarse code -------------------------------------------------------
     // An accepted carry moves the integrator at once and C one cycle later,
     // when the moved integrator reaches the fine code. A carry near an end
@@ -132,7 +169,6 @@ module ctrl_carry #(
     // A walk that ends in a loss did not find the supply, so the code goes
     // back to where the walk began, and ACQUIRE starts from there.
     assign code_sum = 12'(code) + 12'(pend_steps);
-    assign rising   = pend_up;
     always_comb begin
         if (restart)
             code_next = preset_coarse;
@@ -170,8 +206,10 @@ module ctrl_carry #(
             coarse     <= {5{8'(C_HOME / 5)}};
             walk_base  <= C_HOME;
             walked     <= 1'b0;
-            quiet      <= 9'd0;
-            stepped_up <= 1'b0;
+            recover     <= 1'b0;
+            p_back      <= 1'b0;
+            recover_cnt <= 11'd0;
+            stepped_up  <= 1'b0;
             stepped_dn <= 1'b0;
         end else begin
             code   <= code_next;
@@ -185,7 +223,8 @@ module ctrl_carry #(
                 pend_dn    <= 1'b0;
                 walk_base  <= preset_coarse;
                 walked     <= 1'b0;
-                quiet      <= 9'd0;
+                recover    <= 1'b0;
+                p_back     <= 1'b0;
                 stepped_up <= 1'b0;
                 stepped_dn <= 1'b0;
             end else begin
@@ -215,14 +254,27 @@ module ctrl_carry #(
                         wait_cnt <= wait_cnt + 7'd1;
                 end
 
+                // A walk carry that the integrator cannot take back moves C
+                // by one walk step (ctrl_filter).
                 pend_up    <= carry_up;
                 pend_dn    <= carry_dn;
-                pend_steps <= steps;
+                pend_steps <= (locked && pinned && !room) ? walk_steps : steps;
 
-                if (locked && pinned && !walking)
-                    quiet <= 9'd499;
-                else if (quiet != 9'd0)
-                    quiet <= quiet - 9'd1;
+                // wait after a short pin, counted in cycles off the bound
+                // and not begun again by a pin inside it
+                if (loss || !locked || walking)
+                    recover <= 1'b0;
+                else if (pinned && !recover) begin
+                    recover     <= 1'b1;
+                    p_back      <= 1'b0;
+                    recover_cnt <= 11'd0;
+                end else if (recover && !pinned) begin
+                    recover_cnt <= recover_cnt + 11'd1;
+                    if (near_zero)
+                        p_back <= 1'b1;
+                    if ((p_back && !int_lo && !int_hi) || recover_cnt == SETTLE)
+                        recover <= 1'b0;
+                end
                 if (!walking || loss)
                     walked <= 1'b0;
                 else if ((walk_up || walk_dn) && !walked) begin

@@ -7,7 +7,6 @@ module ctrl_sdm (
     input  logic               rst_n,
     input  logic               restart,
     input  logic               open,
-    input  logic               hold,
     input  logic [4:0]         preset_fine,
     input  logic signed [15:0] u,
     output logic [4:0]         fine,
@@ -35,12 +34,6 @@ module ctrl_sdm (
     assign code = uc[9:5] + {4'd0, sum[5]};
 
     // registered code and thermometer
-    // A fall of the fine code that comes with a rise of C reaches the bank
-    // one cycle after C, so the code is held at the edge on which C rises.
-    // The fine units open within about 20 ps of the edge, while a coarse
-    // switch closes only about 110 ps after it, and in between the ring
-    // would run faster than either settled state (design review R21). A
-    // rise of the fine code goes at once.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             acc        <= 5'd0;
@@ -50,7 +43,7 @@ module ctrl_sdm (
             acc        <= 5'd0;
             fine       <= preset_fine;
             fine_therm <= therm(preset_fine);
-        end else if (!open && !hold) begin
+        end else if (!open) begin
             acc        <= sum[4:0];
             fine       <= code;
             fine_therm <= therm(code);

@@ -367,7 +367,6 @@ module ctrl_tb;
         .rst_n       (rst_n),
         .restart     (sdm_restart),
         .open        (1'b0),
-        .hold        (1'b0),
         .preset_fine (5'd0),
         .u           (sdm_u),
         .fine        (sdm_fine),
@@ -436,9 +435,9 @@ module ctrl_tb;
     // The newest accepted carry, in a supply walk or not: its direction,
     // whether it came in a walk, C before it and two cycles
     // later, the integrator before and one cycle later, its size, the
-    // integration of p that came with it, in 1/32 codes, and the fine code
-    // one, two and three cycles later.
-    int cy_count = 0, cy_dir = 0, cy_c0 = 0, cy_c1 = 0, cy_u0 = 0, cy_u1 = 0;
+    // integration of p that came with it and the proportional term's size,
+    // in 1/32 codes, and the fine code one, two and three cycles later.
+    int cy_count = 0, cy_dir = 0, cy_c0 = 0, cy_c1 = 0, cy_u0 = 0, cy_u1 = 0, cy_prop = 0;
     int cy_steps = 0, cy_move = 0, cy_inc = 0, cy_f1 = 0, cy_f2 = 0, cy_f3 = 0;
     bit cy_walk = 1'b0;
     always @(posedge clk_ref)
@@ -450,6 +449,7 @@ module ctrl_tb;
             cy_steps = dut.u_carry.steps;
             cy_move  = dut.move;
             cy_inc   = dut.u_filt.inc >>> 10;
+            cy_prop  = dut.u_filt.prop_size;
             fork
                 begin
                     #0.05;
@@ -469,7 +469,7 @@ module ctrl_tb;
 
     // ---- Scenarios ---------------------------------------------------------
     logic [15:0] d;
-    int n, unl, l0, l1;
+    int n, unl, l0, l1, kp_keep, ki_keep;
     int cold_targets[4] = '{384, 576, 768, 403};
     int fast_targets[3] = '{384, 403, 768};
     int ret_from[4]     = '{576, 768, 767, 400};
@@ -1048,62 +1048,77 @@ module ctrl_tb;
         end
 
         // 28: after p was pinned by a droop for less than the hold, no carry
-        // goes for 1 us even with the integrator pushed into its low rail.
-        // A slow ring drift first moves the lock to fine code 2.
-        wr(4'd4, 16'd8);
-        preset(11'd150, 5'd13);
-        wait_lock(4000, n);
+        // goes until p has come back within a quarter ring cycle of zero and
+        // the integrator has then left its rail. On the fast ring at T = 384
+        // a slow drift first moves the lock to fine code 2. With the fine
+        // code clipped at 0 after the droop, p comes back from its bound in
+        // about 360 cycles and the integrator leaves its rail about 300
+        // cycles later, and a fixed wait of 500 cycles took a carry before.
+        rd(4'd2, d); kp_keep = d;
+        rd(4'd3, d); ki_keep = d;
+        ring_fast();
+        cold_start(384, n);
+        check(n >= 0, "fast ring: lock at T = 384 before the droop");
         begin
             real t_from, t_to, t_lock;
             t_from = tmin;
-            t_to   = 256.0 / 768.0 - 0.2 * kc * coarse - 2.0 * kf;
+            t_to   = 256.0 / 384.0 - 0.2 * kc * coarse - 2.2 * kf;
             for (int i = 1; i <= 1000; i++) begin
                 tmin = t_from + (t_to - t_from) * i / 1000.0;
                 cycles(1);
             end
-            hold(300, unl, fm, fe);
-            check(n >= 0 && unl == 0 && fm < 4.0, $sformatf("lock near the low rail: fine mean %0.2f", fm));
+            hold(500, unl, fm, fe);
+            check(unl == 0 && fm > 1.0 && fm < 4.0, $sformatf("lock near the low rail: fine mean %0.2f", fm));
             t_lock = tmin;
         begin
-            int pin_end, first_carry, blocked, cycle_no, c0;
+            int pin_end, back_at, free_at, first_carry, asked, cycle_no;
             logic was_pinned;
             rd(4'd5, d); l0 = d[15:8];
-            c0 = coarse;
-            l1 = cy_count;
             tmin = tmin + 0.04 * (tmin + 0.2 * kc * coarse);
-            cycles(100);
+            cycles(250);
             tmin = t_lock;
             pin_end     = -1;
+            back_at     = -1;
+            free_at     = -1;
             first_carry = -1;
-            blocked     = 0;
+            asked       = 0;
             was_pinned  = 1'b1;
-            for (cycle_no = 0; cycle_no < 1500; cycle_no++) begin
+            for (cycle_no = 0; cycle_no < 2000; cycle_no++) begin
                 @(posedge clk_ref);
-                if (dut.u_carry.enable && dut.u_carry.int_lo && dut.pf < -14'sd16 &&
-                    dut.u_carry.lo_cnt == 4'd15 && dut.u_carry.quiet != 9'd0)
-                    blocked++;
+                if (free_at < 0 && dut.u_carry.enable && dut.u_carry.int_lo && dut.pf < -14'sd16 &&
+                    dut.u_carry.lo_cnt == 4'd15)
+                    asked++;
+                if (first_carry < 0 && (dut.carry_up || dut.carry_dn))
+                    first_carry = cycle_no;
                 #0.1;
                 if (was_pinned && !dut.pinned && pin_end < 0)
                     pin_end = cycle_no;
                 was_pinned = dut.pinned;
-                if (first_carry < 0 && coarse != c0)
-                    first_carry = cycle_no;
+                if (pin_end >= 0 && back_at < 0 && dut.pf <= 14'sd16 && dut.pf >= -14'sd16)
+                    back_at = cycle_no;
+                if (back_at >= 0 && free_at < 0 && first_carry < 0 &&
+                    dut.u_int >= 16'sd32 && dut.u_int < 16'sd992)
+                    free_at = cycle_no;
             end
             rd(4'd5, d);
-            check(pin_end >= 0 && pin_end < 384, $sformatf("droop pin ended after %0d cycles", pin_end + 100));
-            check(blocked > 0, "the integrator never asked for a carry in the quiet");
-            check(first_carry < 0 || first_carry - pin_end >= 250,
-                  $sformatf("carry %0d cycles after the pin ended", first_carry - pin_end));
+            check(pin_end >= 0 && pin_end < 134, $sformatf("droop pin ended %0d cycles after the droop", pin_end));
+            check(asked > 0, "the integrator never asked for a carry before it came back");
+            check(first_carry < 0 || (free_at >= 0 && first_carry > free_at) || first_carry >= pin_end + 2048,
+                  $sformatf("carry %0d cycles after the pin ended, p back after %0d, integrator off its rail after %0d",
+                            first_carry - pin_end, back_at - pin_end, free_at - pin_end));
             check(d[15:8] == l0 && locked, $sformatf("droop near the low rail: losses %0d, locked %b", d[15:8] - l0, locked));
-            $display("scenario 28: pin ended %0d cycles after the droop, %0d requests held, first carry %0d cycles after",
-                     pin_end, blocked, (first_carry < 0) ? -1 : first_carry - pin_end);
+            $display("scenario 28: pin ended %0d cycles after the droop, p back %0d and the integrator off its rail %0d cycles after, %0d requests held, first carry %0d cycles after",
+                     pin_end, back_at - pin_end, free_at - pin_end, asked, (first_carry < 0) ? -1 : first_carry - pin_end);
         end
         end
         ring_typical();
+        wr(4'd0, 16'd768);
+        wr(4'd2, 16'(kp_keep));
+        wr(4'd3, 16'(ki_keep));
 
         // 29: a slow ring drift takes the lock past each rail of the bank in
-        // turn. The carry up lowers the fine code one cycle after C rises,
-        // and the carry down raises it with C.
+        // turn. The carry up lowers the fine code on the edge on which C
+        // rises, and the carry down raises it with C.
         wr(4'd4, 16'd8);
         preset(11'd150, 5'd13);
         wait_lock(4000, n);
@@ -1120,7 +1135,7 @@ module ctrl_tb;
             cycles(3);
             check(cy_count == l1 + 1 && cy_dir == dir,
                   $sformatf("drift past the rail: %0d carries, direction %0d, want one %0d", cy_count - l1, cy_dir, dir));
-            check((dir > 0) ? (cy_f2 == cy_f1 && cy_f3 <= cy_f2 - 8) : (cy_f2 >= cy_f1 + 8),
+            check((dir > 0) ? (cy_f2 <= cy_f1 - 8) : (cy_f2 >= cy_f1 + 8),
                   $sformatf("carry %0d: fine %0d, %0d as C moves, then %0d", dir, cy_f1, cy_f2, cy_f3));
             wait_lock(2000, n);
             cycles(500);
@@ -1138,6 +1153,63 @@ module ctrl_tb;
         check(n_node_bad == 0, $sformatf("%0d wrong node codes in %0d cycles", n_node_bad, n_node_cycles));
         $display("scenario 30: %0d refused carries at C = 1275, %0d at C = 0, node codes right in %0d cycles",
                  fail_at_top, fail_at_bottom, n_node_cycles);
+
+        // 31: on the fast ring at T = 384 the bound's proportional term holds
+        // the bank beside its rail, so the integrator cannot take back a
+        // re-centring carry. A 3% ring step each way is walked with carries
+        // of the steps nearest one walk step, a quarter of that term, and
+        // the ring never runs more than 1% above target.
+        ring_fast();
+        cold_start(384, n);
+        check(n >= 0, "fast ring: lock at T = 384 before the walk");
+        hold(200, unl, fm, fe);
+        for (int dir = -1; dir <= 1; dir += 2) begin
+            int walk_carries, too_large, full_size;
+            rd(4'd5, d); l0 = d[15:8];
+            l1 = coarse;
+            n  = cy_count;
+            walk_carries = 0;
+            too_large    = 0;
+            full_size    = 0;
+            // A faster ring runs above target until the walk has brought it
+            // back, so the limit holds from the first cycle at or below it.
+            tmin = tmin - dir * 0.03 * (tmin + 0.2 * kc * coarse);
+            f_max_ret = 0.0;
+            ret_over  = 0;
+            for (int i = 0; i < 2000; i++) begin
+                cycles(1);
+                #0.2;
+                if (ret_limit == 0.0 && f_now <= 384.0 / 256.0)
+                    ret_limit = 1.01 * 384.0 / 256.0;
+                if (cy_count != n) begin
+                    n = cy_count;
+                    if (cy_walk) begin
+                        walk_carries++;
+                        if ((cy_c1 - cy_c0) * cy_dir > 1 &&
+                            (2 * (cy_c1 - cy_c0) * cy_dir - 1) * dut.span * 16 > cy_prop) begin
+                            too_large++;
+                            $display("walk carry of %0d steps, SPAN %0d, proportional term %0.2f codes",
+                                     (cy_c1 - cy_c0) * cy_dir, dut.span, cy_prop / 32.0);
+                        end
+                        if ((cy_c1 - cy_c0) * cy_dir == dut.u_carry.steps)
+                            full_size++;
+                    end
+                end
+            end
+            hold(300, unl, fm, fe);
+            ret_limit = 0.0;
+            rd(4'd5, d);
+            check(walk_carries >= 3 && too_large == 0 && full_size < walk_carries,
+                  $sformatf("walk %0d: %0d carries, %0d beyond one walk step, %0d of the full size",
+                            dir, walk_carries, too_large, full_size));
+            check(ret_over == 0, $sformatf("walk %0d: %0d cycles above 1.01 x target, max %0.4f GHz",
+                                           dir, ret_over, f_max_ret));
+            check(d[15:8] == l0 && unl == 0 && fe < 1000.0 && fe > -1000.0,
+                  $sformatf("walk %0d: losses %0d, %0d unlocked, error %0.1f ppm", dir, d[15:8] - l0, unl, fe));
+            $display("scenario 31: fast ring, 3%% step %0d walked from C %0d to %0d with %0d carries, %0d of the full size, max %0.4f GHz",
+                     dir, l1, coarse, walk_carries, full_size, f_max_ret);
+        end
+        ring_typical();
 
         // summary
         $display("ctrl_tb: %0d passed, %0d failed", n_pass, n_fail);
