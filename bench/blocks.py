@@ -360,20 +360,34 @@ def setup_brackets(corner, folder, clock_estimate):
     over every bit of the copies. Two rounds: a wide sweep, then a fine one
     inside each bracket."""
     per_sense = SETUP_EDGES // 2
-    brackets = {True: SETUP_SPAN, False: SETUP_SPAN}
-    for round_index in range(2):
+
+    def sweep(name, spans):
         edges = []
         for rising in (True, False):
-            low, high = brackets[rising]
+            low, high = spans[rising]
             for offset in np.linspace(low, high, per_sense):
                 edges.append((clock_estimate - offset, rising))
-        name = f"setup{round_index}"
         text, probes = setup_deck(corner, name, edges)
         sim.run(folder, name, text)
         t, wave = waves.read_wrdata(folder / f"{name}.txt", probes)
         results = captured(t, wave, probes, edges, corner.vdd)
-        brackets = {rising: boundary(results, rising) for rising in (True, False)}
-    return brackets
+        return {rising: boundary(results, rising) for rising in (True, False)}
+
+    # A clock estimate off by more than the span, as with a slow receiver at
+    # ss with the wires doubled, leaves the first sweep on one side of the
+    # sampling point, so it is swept once more over three times the span.
+    try:
+        brackets = sweep("setup0", {True: SETUP_SPAN, False: SETUP_SPAN})
+    except waves.WaveError as error:
+        if "do not bracket" not in str(error):
+            raise
+        low, high = SETUP_SPAN
+        middle, half = (low + high) / 2, 1.5 * (high - low)
+        wide = (middle - half, middle + half)
+        print(f"note: setup0: {error}; swept again over {wide[0] * 1e12:.0f} to "
+              f"{wide[1] * 1e12:.0f} ps", flush=True)
+        brackets = sweep("setup0_wide", {True: wide, False: wide})
+    return sweep("setup1", brackets)
 
 
 def setup_time(corner, folder, clock_estimate):

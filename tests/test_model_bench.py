@@ -491,6 +491,48 @@ def test_setup_boundary(reverse):
         blocks.boundary([(1e-12, True, True)], True)
 
 
+def fake_setup(monkeypatch, sampling_offset):
+    """setup_brackets against a flop that takes data arriving before the
+    estimate less sampling_offset; returns the names of the sweeps run."""
+    runs = []
+
+    class Corner:
+        vdd = 0.7
+
+    monkeypatch.setattr(blocks, "setup_deck", lambda corner, name, edges: (edges, None))
+    monkeypatch.setattr(blocks.sim, "run", lambda folder, name, text: runs.append((name, text)))
+    monkeypatch.setattr(blocks.waves, "read_wrdata", lambda path, probes: (None, None))
+
+    def captured(t, wave, probes, edges, vdd):
+        estimate = 1e-9
+        return [(estimate - time, rising, estimate - time > sampling_offset)
+                for time, rising in edges]
+
+    monkeypatch.setattr(blocks, "captured", captured)
+    brackets = blocks.setup_brackets(Corner(), Path("."), 1e-9)
+    return [name for name, _ in runs], brackets
+
+
+def test_setup_sweep_inside_the_span_needs_no_wide_sweep(monkeypatch):
+    names, brackets = fake_setup(monkeypatch, 10e-12)
+    assert names == ["setup0", "setup1"]
+    for low, high in brackets.values():
+        assert low <= 10e-12 < high and high - low < 5e-12
+
+
+@pytest.mark.parametrize("offset", [-200e-12, 250e-12])
+def test_setup_sweep_outside_the_span_is_swept_again_wider(monkeypatch, offset):
+    names, brackets = fake_setup(monkeypatch, offset)
+    assert names == ["setup0", "setup0_wide", "setup1"]
+    for low, high in brackets.values():
+        assert low <= offset < high and high - low < 10e-12
+
+
+def test_setup_sweep_beyond_the_wide_span_fails(monkeypatch):
+    with pytest.raises(WaveError):
+        fake_setup(monkeypatch, 600e-12)
+
+
 def square(t, rises, falls, vdd=0.7, edge=4e-12):
     """Logic wave with linear edges centred on the given crossing times."""
     level = np.zeros_like(t)
