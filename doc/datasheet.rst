@@ -47,9 +47,11 @@ on all five nodes, n_fine the fine code and vdd the supply, so each node's
 bank counts as a fifth of an all-node bank.
 
 The logic was rebuilt on the staggered coarse code in commit 2ad2684, after
-run C. The figures of run C therefore come from the logic before it, with
-one code for all five nodes, and the logic figures that name commit 2ad2684
-come from the logic described here.
+run C, and commit 9fee154 changed its carry rules (section 6.5). The figures
+of run C therefore come from the logic before the staggered code, with one
+code for all five nodes. The logic figures that name commit 2ad2684 come
+from the staggered code with the carry rules before 9fee154, and those that
+name commit 9fee154 from the logic described here.
 
 The headline figures are listed below. Each is the worst of the three
 sign-off corners unless a corner is named, and comes from run C, the whole
@@ -644,7 +646,9 @@ the same sign of the square wave, in sets of 4, 8 and 16 until the two
 halves agree within 3% (Design Failures and Their Fixes, doc/failures.rst,
 notes 18, 20 and 37). In run C only T = 384 at tt needed sets of 16, and
 the largest split, 2.319% at ss and T = 384, meets the 10% of the project
-row bandwidth_split.
+row bandwidth_split. On the logic of commit 9fee154 the measured bandwidth
+read 0.964 to 1.151, 0.962 to 1.076 and 0.722 to 1.081 MHz at tt, ss and
+ff (model bench of commit 3eb8ed6, single-bench runs).
 
 The gains that the trim set at the two ends of the range are listed below
 (model bench, run C). Run C's logic gave SPAN in fine codes per all-node
@@ -755,24 +759,25 @@ quantisation lifts a pinned p off the bound now and then (Design Failures,
 note 9).
 
 While p is pinned in lock the integrator holds for the first 384 cycles,
-which covers a droop of 1 µs with margin, and no carry is taken. After a
-shorter hold no carry goes for 500 cycles (2 µs), so an integrator that sits
-near a rail comes back from it first (design review R16). A pin that lasts
-longer is a persistent move of the supply (design review R15). p stays
-bounded and the integrator held, and the integrator walks toward the side of
-the bound until p leaves its bound. A walk step is a quarter of the
-proportional term at the bound, about 0.18% of frequency at every corner and
-target, because the trim scales Kp with 1/G. A step is taken every 8 cycles
-from T = 576 up and every 16 cycles below, where p gains a count edge half
-as fast, while p is on its bound or pf lies within 6 units of it. The pf
-test is skipped in the cycle after p was on its bound, because a p that
-leaves by a count edge moves pf by 8 only one cycle later. A step that would
-take the bank past its rail puts the integrator on its rail instead, and the
-carry follows in the next cycle (section 6.5). p leaves its bound only once
-the ring has gained one count edge, so the walk ends a little past balance
-(Design Failures, note 38, and the figures below). After 2048 cycles at the
-bound the logic declares a loss of lock (section 7.4), so a frequency error
-that lasts is not hidden by the bound.
+which covers a droop of 1 µs with margin, and no carry is taken. After a pin
+that ends within the hold no carry goes until pf has come back within ±16
+units and the integrator has then left its rails, so an integrator that a
+droop's recovery took onto a rail comes back from it first (design review
+R16, section 6.5). A pin that lasts longer is a persistent move of the
+supply (design review R15). p stays bounded and the integrator held, and the
+integrator walks toward the side of the bound until p leaves its bound. A
+walk step is a quarter of the proportional term at the bound, about 0.18% of
+frequency at every corner and target, because the trim scales Kp with 1/G. A
+step is taken every 8 cycles from T = 576 up and every 16 cycles below,
+where p gains a count edge half as fast, while p is on its bound or pf lies
+within 6 units of it. The pf test is skipped in the cycle after p was on its
+bound, because a p that leaves by a count edge moves pf by 8 only one cycle
+later. A step that would take the bank past its rail puts the integrator on
+its rail instead, and the carry follows in the next cycle (section 6.5). p
+leaves its bound only once the ring has gained one count edge, so the walk
+ends a little past balance (Design Failures, note 38, and the figures
+below). After 2048 cycles at the bound the logic declares a loss of lock
+(section 7.4), so a frequency error that lasts is not hidden by the bound.
 
 In the model bench, 3% and 4% droops held for 50 and 250 reference cycles
 (0.2 and 1 µs) in lock at T = 384 and 768, from the settled fine code and
@@ -781,12 +786,20 @@ a reference cycle, by at most 0.850%, 0.867% and 0.804% above target at tt,
 ss and ff (run C). No run lost lock. At ff and T = 384 the runs from fine
 code 3 held 250 cycles carried once after the 3% and after the 4% droop, so
 droop_losses reads 1 there and stands in signoff/pending (section 8, Design
-Failures, note 34). Persistent supply steps of ±10 mV (1 ns and 1 µs edges)
-and ±35 mV (1 ns edge) at T = 384 and 768 were walked in lock with no
-unlocked cycle at every corner. The leaf ran at most 0.5471%, 0.6065% and
-0.8146% above target after them at tt, ss and ff (run C), after the −10 mV
-step with a 1 µs edge, the −10 mV step with a 1 ns edge and the −35 mV
-step, all at T = 768 (Design Failures, notes 32, 33 and 38).
+Failures, note 34). On the logic of commit 9fee154 the same runs read
+droop_losses 0 at every corner and with wire_ff = 0.30 fF, and
+droop_overshoot_pct 0.876%, 0.904% and 0.826% at tt, ss and ff (model bench
+of commit 3eb8ed6, single-bench runs, Design Failures, note 48). Persistent
+supply steps of ±10 mV (1 ns and 1 µs edges) and ±35 mV (1 ns edge) at
+T = 384 and 768 were walked in lock with no unlocked cycle at every corner.
+The leaf ran at most 0.5471%, 0.6065% and 0.8146% above target after them at
+tt, ss and ff (run C), after the −10 mV step with a 1 µs edge, the −10 mV
+step with a 1 ns edge and the −35 mV step, all at T = 768 (Design Failures,
+notes 32, 33 and 38). On the logic of commit 9fee154
+supply_step_overshoot_pct reads 0.786%, 0.745% and 0.825% at tt, ss and ff
+and 0.526% at tt with wire_ff = 0.30 fF, where the logic before it read
+1.148%, 0.971%, 1.044% and 1.272% (same runs, Design Failures, notes 46 and
+47).
 
 6.5 Coarse Code and Carry Rules
 -------------------------------
@@ -808,7 +821,20 @@ the loop closed and never while p is pinned in lock before the supply walk.
 After a carry the next one waits until pf has stayed within ±512 for 32
 cycles, or, while unlocked, for 128 cycles after the last carry, so that a
 start several codes away still converges. In the supply walk it goes at
-once, and after a pin shorter than the hold not for 500 cycles.
+once.
+
+After a pin in lock that ends within the hold, as after a droop, no carry
+goes until pf has come back within ±16 units and the integrator has then
+left its rails. With the fine code clipped at its end, p comes back only as
+fast as the ring runs there, in about 500 cycles at ff and T = 384 from fine
+code 3, and the integrator takes as long again to leave its rail. The wait
+lasts at most 2048 cycles (8 µs), counted while p is off its bound, so that
+a balance truly past the rail still carries. A later pin inside the wait
+does not start it again, and a walk, a loss, an unlocked loop or a restart
+ends it (Design Failures, note 48). The logic testbench checks it in
+ctrl_tb scenario 28, where a 4% droop of 250 cycles on the fast ring at
+T = 384, from a lock near fine code 2, takes no carry before p is back and
+the integrator is off its rail.
 
 A carry moves C by n steps, the number of steps whose span in fine codes,
 n·SPAN/4, comes nearest to 15 codes. A tie goes to the larger n, and n lies
@@ -819,19 +845,29 @@ when the moved integrator reaches the fine code, so an integrator on its
 rail comes back to the middle half of the bank (design review R16). A carry
 near an end of C stops at that end.
 
-On a carry up the fine code is held for one cycle, so its fall reaches the
-bank one reference cycle after C rises. The ring must never run on the new,
-smaller fine code with the old coarse code (design review R21). A rise of
-the fine code, as on a carry down, goes at once. The logic testbench checks
-both (ctrl_tb scenario 29).
+The fine code's fall on a carry up and its rise on a carry down therefore
+reach the bank on the edge on which C moves, and the logic testbench checks
+that edge (ctrl_tb scenario 29). Holding the fall for one reference cycle,
+so that the ring never runs on the new, smaller fine code with the old
+coarse code (design review R21), waits for the carry bench to step the fine
+code with C (Design Failures, note 46).
 
 In the supply walk a request is made in the cycle after a walk step put the
-integrator on its rail. A carry there moves the integrator by n·SPAN
-quarter codes and a quarter of a step of C more, which keeps the ring on the
-bound's side despite the bank's DNL, and lands it at least one code inside
-its rails, so no carry back follows (Design Failures, note 38). A request
-down at C = 0 or up at C = 1275 is refused (carry_fail) and counts as a
-loss of lock.
+integrator on its rail. A carry there moves C by n steps and the integrator
+by n·SPAN quarter codes and a quarter of a step of C more, which keeps the
+ring on the bound's side despite the bank's DNL, and lands it at least one
+code inside its rails, so no carry back follows (Design Failures, note 38).
+On the bound, the proportional term can hold the bank so far toward its
+rail that the integrator could not take back that carry, the integrator's
+entry for it lying outside 1 to 30 codes. A walk carry then moves C by the
+number of steps nearest to one walk step, at least 1 and at most n, and the
+integrator by those steps and a quarter of a step of C, so each walk carry
+moves the ring by about one walk step (Design Failures, note 47). That
+number follows the walk step one step a cycle and has settled before the
+walk begins after the hold. ctrl_tb scenario 31 walks a 3% ring step each
+way on the fast ring at T = 384 with such carries, the ring staying within
+1% above target. A request down at C = 0 or up at C = 1275 is refused
+(carry_fail) and counts as a loss of lock.
 
 7. Start-up and Calibration
 ===========================
@@ -901,7 +937,8 @@ and model runs at T = 384, 403, 480, 576, 672 and 768 on the typical
 parameter file and on the typical-like and fast-like files of tests/cases.
 The logic before the staggered code locked from cold in 6.212 µs at all
 eight targets (T = 384, 385, 403, 512, 577, 704, 767 and 768) at every
-corner (model bench, run C).
+corner (model bench, run C), and the logic of commit 9fee154 in 7.432 µs at
+every corner (model bench of commit 3eb8ed6, single-bench runs).
 
 7.2 Target Change
 -----------------
@@ -923,7 +960,9 @@ at 3.0086 GHz, and the change from T = 767 to 768 relocked after 3.74 µs
 with the ring at most at 3.0167 GHz. In the model bench of run C, on the
 logic before the staggered code, the highest leaf frequency during the
 changes 767 to 768, 768 to 384 and 384 to 768 was 0.5197%, 0.3175% and
-0.05083% above the higher target at tt, ss and ff.
+0.05083% above the higher target at tt, ss and ff. On the logic of commit
+9fee154 it was 0.438%, 0.123% and 0.545% (model bench of commit 3eb8ed6,
+single-bench runs).
 
 A TARGET write during search, trim or retarget is held (STATE[4]) and starts
 a new calibration when the current one ends. A write while acquiring after a
@@ -2091,10 +2130,10 @@ of this datasheet that shows its fix.
    * - R16
      - With staggered codes a droop's recovery carries again from a fine
        code beside its rail
-     - No carry for 2 µs after a short pin, and a carry of as many steps
-       of C as bring the integrator back to the middle half of the bank
-       (commit 2ad2684). droop_losses, pending after run C, was not yet
-       rerun on it.
+     - A carry of as many steps of C as bring the integrator back to the
+       middle half of the bank, and after a short pin no carry until p is
+       back and the integrator has left its rail, at most 2048 cycles
+       (commit 9fee154). droop_losses reads 0 at every corner on it.
      - 6.4, 6.5, 8
    * - R17
      - The second loop's devices and CPU time on a run near its budget
@@ -2260,8 +2299,8 @@ each with its cause and fix. They are summarised below.
      - 6.4, 7.4, 8
    * - 34
      - Carry after a droop from fine code 3
-     - No carry for 2 µs after a short pin (droop_losses still pending at
-       ff)
+     - After a short pin no carry until p is back and the integrator has
+       left its rail (note 48), droop_losses 0 at every corner
      - 6.4, 8
    * - 35
      - Fast-corner loop stall, two causes

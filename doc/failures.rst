@@ -478,7 +478,9 @@ then read 1003 ppm over its 300-cycle hold against 1000 (tb/ctrl_tb.sv
 scenario 18), because the re-centring carry fell inside the hold, and the
 try was taken back. droop_losses stands in signoff/pending. The carry that
 re-centres the fine code (design review R16, architecture section 10.3)
-comes with the staggered codes of the next issue.
+comes with the staggered codes of the next issue. The wait of note 48
+closes this carry, and droop_losses reads 0 at every corner on the logic of
+commit 9fee154.
 
 35. Fast-Corner Loop Stall, Two Causes
 ======================================
@@ -776,3 +778,100 @@ step of C carries about 0.05% of noise at ff. That noise biases the fine
 span in steps of C low, the safe side, and sets ring_sum_law near 0.09%
 against its 0.2% row. No cut was taken yet; measuring only carries of five
 bits or more would halve the addition.
+
+46. Fine Fall Held a Cycle After a Rising C
+===========================================
+
+The logic of commit 2ad2684 held the fine code at the edge on which C rises,
+so the fine fall of a carry up reached the bank one reference cycle after
+the coarse step (design review R21). For that cycle the ring ran on the new
+coarse code with the old fine code, slower than both settled states, and
+every walk carry up made such a dip. supply_step_overshoot_pct is counted
+from the first cycle at or below target, so it started on the dip: at tt and
+T = 768 the +35 mV step read 1.148%.
+
+The hold is taken out until the carry bench steps the fine code with C, and
+the fine fall and the rise of C reach the bank on the same edge again. The
+same run then reads 0.116% (model/model_run.sv with the tt parameters of the
+model bench run of commit 3eb8ed6).
+
+47. Walk Carries Larger Than a Walk Step Where the Bank Had No Room
+===================================================================
+
+At ff and T = 384, and at tt with every wire doubled, the proportional term
+on the bound holds the bank about 26 codes toward its rail. The integrator
+could then not take back a re-centring carry of 14 to 17 codes, so a walk
+step that ended in a carry moved the ring by the whole carry, 0.42 to 0.5%,
+and the walk ran two steps past balance. supply_step_overshoot_pct read
+1.044% at ff and 1.272% at tt with doubled wires, against 1%.
+
+The first attempt gave such a walk carry floor(walk step / step of C) steps.
+The same cases read 0.435% at ff and 0.426 to 0.528% with doubled wires, but
+the walks became too slow at ff and T = 403, where the sweep of note 49
+found 25 failing runs against none before.
+
+The second attempt, now in the design, rounds to the nearest number of
+steps, at least 1 and at most the carry size, and uses it only where the
+integrator's entry for the full carry would lie outside 1 to 30 codes.
+Elsewhere the walk carry stays the full carry and a quarter of a step of C.
+The count follows the walk step one step a cycle and has settled before the
+walk begins after the 384-cycle hold. The sweep at ff and T = 403 is down to
+5 failing runs, and the bench cases read 0.43 to 0.53%. On the tree of
+commit 9fee154 the model bench reads supply_step_overshoot_pct 0.786%,
+0.745% and 0.825% at tt, ss and ff and 0.526% at tt with doubled wires
+(single-bench runs, with note 46's change in the same commit). ctrl_tb
+scenario 31 checks walk carries of about one walk step on the fast ring at
+T = 384, with the ring within 1% above target.
+
+48. Fixed 500-Cycle Wait After a Droop
+======================================
+
+At ff and T = 384 the droop runs from fine code 3 (ring scaled by 0.999769,
+lock on C = 953) still carried once with the 500-cycle wait of note 34. p
+came back from its bound only at the +0.08% at which the ring runs at fine
+code 0, the integrator was still on its rail when the wait ended, and a
+carry went 790 cycles after the droop, so droop_losses read 1. The wait also
+started in the hold of a pin that went on into a supply walk, and ran on
+into the walk.
+
+The first attempt started the wait again at every pin, and no droop run
+carried. The second attempt, now in the design, waits after a pin that ends
+within the hold until pf has come back within ±16 units and the integrator
+has then left its rails. The wait is counted only while p is off its bound,
+is not started again by a later pin, and ends after 2048 cycles (8 us) at
+most, so a balance truly past the rail still carries when p stays near its
+bound and touches it now and then. A walk, a loss, an unlocked loop or a
+restart ends it. droop_losses reads 0 at every corner and with doubled wires
+(model bench on the tree of commit 9fee154, single-bench runs), and ctrl_tb
+scenario 28 checks that no carry goes before p is back and the integrator is
+off its rail. The carry of note 34 is closed by it.
+
+49. Walk Stalls Between the Bench's Targets
+===========================================
+
+A sweep of the model (model/model_run.sv with the parameter files of the
+model bench runs of commit 3eb8ed6) ran the eight targets of the model
+bench, among them T = 385, 403, 512 and 577, where the bench runs no supply
+step. It ran ±10 mV steps with 1 ns and 1 us edges and ±20 and ±35 mV steps,
+each at four phases against the walk's clock, and droops from the settled
+code, from fine code 3 and from fine code 28, 1408 runs for each build of
+the logic. It found
+174 failing runs on the logic of commit 9fee154 against 195 on the logic
+before the staggered code, but more at the targets between the bench's
+supply targets: at ff 11 to 16 at T = 385, 0 to 5 at 403 and 6 to 12 at 577,
+at tt 11 to 26 at 403, at ss 13 to 14 at 403, and with doubled wires 4 to 16
+at 385 and 0 to 7 at 577.
+
+These runs stall on a periodic count pattern (design review R19). The walk
+takes a step only in a cycle of its clock in which p is on its bound, and
+with walk carries of one walk step a skipped step leaves a ±10 mV step to
+end in the 2048-cycle loss. The bench's supply rows run at T = 384 and 768
+only and do not see it. The fix is the walk decision of R19, on the bound
+cycles in the walk's window, and it is not built yet.
+
+With doubled wires the sweep also showed the search setting SPAN to 44 at
+T = 403 and 60 at T = 512, against 10 to 20 elsewhere, probably because its
+pair of trials spans one node's major carry. At T = 704 the -10 mV step
+reads 1.51%, and at T = 768 the +20 mV step 1.19 to 1.30%, both also on the
+logic before. There a walk carry of 4 steps across a node's 31/32 carry
+moved the ring 1.27%.
