@@ -376,18 +376,31 @@ def setup_brackets(corner, folder, clock_estimate):
     # A clock estimate off by more than the span, as with a slow receiver at
     # ss with the wires doubled, leaves the first sweep on one side of the
     # sampling point, so it is swept once more over three times the span.
+    low, high = SETUP_SPAN
     try:
         brackets = sweep("setup0", {True: SETUP_SPAN, False: SETUP_SPAN})
     except waves.WaveError as error:
         if "do not bracket" not in str(error):
             raise
-        low, high = SETUP_SPAN
         middle, half = (low + high) / 2, 1.5 * (high - low)
-        wide = (middle - half, middle + half)
-        print(f"note: setup0: {error}; swept again over {wide[0] * 1e12:.0f} to "
-              f"{wide[1] * 1e12:.0f} ps", flush=True)
-        brackets = sweep("setup0_wide", {True: wide, False: wide})
-    return sweep("setup1", brackets)
+        low, high = middle - half, middle + half
+        print(f"note: setup0: {error}; swept again over {low * 1e12:.0f} to "
+              f"{high * 1e12:.0f} ps", flush=True)
+        brackets = sweep("setup0_wide", {True: (low, high), False: (low, high)})
+
+    # An edge at a bracket's own end, taken or missed by a few fs, can resolve
+    # the other way beside other edges in a new deck, so a fine sweep that no
+    # longer brackets is run again one coarse step wider on each side.
+    try:
+        return sweep("setup1", brackets)
+    except waves.WaveError as error:
+        if "do not bracket" not in str(error):
+            raise
+        step = (high - low) / (per_sense - 1)
+        print(f"note: setup1: {error}; swept again {step * 1e12:.1f} ps wider on each side",
+              flush=True)
+        return sweep("setup1_wide", {rising: (bracket[0] - step, bracket[1] + step)
+                                     for rising, bracket in brackets.items()})
 
 
 def setup_time(corner, folder, clock_estimate):

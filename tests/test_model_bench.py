@@ -491,9 +491,10 @@ def test_setup_boundary(reverse):
         blocks.boundary([(1e-12, True, True)], True)
 
 
-def fake_setup(monkeypatch, sampling_offset):
+def fake_setup(monkeypatch, sampling_offset, later=None):
     """setup_brackets against a flop that takes data arriving before the
-    estimate less sampling_offset; returns the names of the sweeps run."""
+    estimate less sampling_offset, or less later from the second deck on;
+    returns the names of the sweeps run."""
     runs = []
 
     class Corner:
@@ -505,7 +506,8 @@ def fake_setup(monkeypatch, sampling_offset):
 
     def captured(t, wave, probes, edges, vdd):
         estimate = 1e-9
-        return [(estimate - time, rising, estimate - time > sampling_offset)
+        offset = sampling_offset if later is None or len(runs) < 2 else later
+        return [(estimate - time, rising, estimate - time > offset)
                 for time, rising in edges]
 
     monkeypatch.setattr(blocks, "captured", captured)
@@ -526,6 +528,13 @@ def test_setup_sweep_outside_the_span_is_swept_again_wider(monkeypatch, offset):
     assert names == ["setup0", "setup0_wide", "setup1"]
     for low, high in brackets.values():
         assert low <= offset < high and high - low < 10e-12
+
+
+def test_fine_setup_sweep_that_no_longer_brackets_is_run_wider(monkeypatch):
+    names, brackets = fake_setup(monkeypatch, 10e-12, later=35e-12)
+    assert names == ["setup0", "setup1", "setup1_wide"]
+    for low, high in brackets.values():
+        assert low <= 35e-12 < high
 
 
 def test_setup_sweep_beyond_the_wide_span_fails(monkeypatch):
