@@ -875,3 +875,50 @@ pair of trials spans one node's major carry. At T = 704 the -10 mV step
 reads 1.51%, and at T = 768 the +20 mV step 1.19 to 1.30%, both also on the
 logic before. There a walk carry of 4 steps across a node's 31/32 carry
 moved the ring 1.27%.
+
+50. Close Kick of a Large Bit on One Node
+=========================================
+
+An open coarse cell's bottom plate follows its node through the capacitor.
+When a large bit closes while its node is high, the switch pulls that
+charge out of the node and the next edge comes early. With all five nodes
+switched together the kick was shared and harmless (carry_period -0.09% at
+worst in run C); with staggered codes a carry closes a large bit on one node
+alone. With the per-node drivers closing at once (cdelay 10 fF) the carry
+127 to 128 on node 0 read -1.739% over eight phases of the code edge in the
+ring cycle at tt, and the carry bench's own set -0.955% (63 to 64 on node 2).
+Attempt 1, a gate-ramp close of bits 5 to 7 through a stacked pull-up with
+cdelay 30 fF: 127 to 128 at +0.120% over the phases, but the open came only
+1.56 times the slowest close after the edge. Attempt 2, cdelay 55 fF to
+restore the order of close and open: the set read -0.999% at 31 to 32 on
+node 4, because bit 5 ramped faster than bit 7. Attempt 3, kept: 1.4 fF on
+bit 5's gate, so its ramp matches bit 7's. 127 to 128 then holds at every
+phase, but carry_period reads -0.544% at tt and -0.725% at ff (31 to 32 on
+node 4) and -0.059% at ss, and the phase study (bench/carry.py --phases 8)
+-1.094% at tt (63 to 64 on node 2). The row stands in signoff/pending. A
+fix that remains is to split the large cells into sub-cells that close at
+different times, a change to the ring (carry bench single runs on the tree
+of commit 29b933a).
+
+51. A 40-Bit d_cosim Port That Never Returned
+=============================================
+
+With the coarse code as one 40-bit output vector of the d_cosim wrapper,
+the transistor loop deck made no progress in 42 CPU-minutes. The Icarus
+shim keeps a port in one 32-bit word, so bits above 31 never clear and its
+output loop spins. The wrapper now has five 8-bit output ports in the order
+of the XSPICE port list, node 4's bit 7 first.
+
+52. Restart Transient in the Step Comparison
+============================================
+
+The loop bench's transistor run starts on the reset code C = 640 and moves
+to the lock code at the restart of reference edge 5. With the ramped
+drivers a large bit opens only about 1.9 ns after its code edge at ss, so a
+count taken while the ring still ran on the reset code entered p at the
+step, which the model does not see. At tt p began the step at 320 against
+512, and the transistors gained -1.19 ring cycles against the model's
+-2.51 (step agreement 111.7%), at ss p began at -832 against -512 (54.4%).
+The d_cosim wrapper now puts the preset codes into the coarse register two
+cycles before the restart, at the same instant as the gain registers, so
+the bank has settled when the loop restarts.

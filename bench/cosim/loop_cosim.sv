@@ -163,6 +163,13 @@ module loop_cosim (
             u_ctrl.u_regs.ki_mant  = 6'(ki_m);
             u_ctrl.u_regs.ki_shift = 4'(ki_s);
             u_ctrl.u_regs.span     = 7'(span);
+            // The bank goes to the preset codes here, two cycles before the
+            // restart, because the drivers open a large bit only about
+            // 1.9 ns after its code edge at ss, and a count taken while the
+            // ring still ran on the reset code would enter p at the restart.
+            u_ctrl.u_carry.code    = 11'(coarse0);
+            for (int node = 0; node < 5; node++)
+                u_ctrl.u_carry.coarse[8*node +: 8] = 8'((coarse0 + node) / 5);
         end
         if (edge_n == phase_at && p0 != 0) begin
             #1 u_ctrl.u_phase.p = u_ctrl.u_phase.p + 14'(p0);
