@@ -900,6 +900,30 @@ fix that remains is to split the large cells into sub-cells that close at
 different times, a change to the ring (carry bench single runs on the tree
 of commit 29b933a).
 
+Three more attempts on the driver alone were run and none was kept
+(carry bench single runs, per-carry figures in the order 639 to 640, back,
+317 to 318, 155 to 156, 637 to 643). A saved transient of 317 to 318 at tt
+showed why a slower ramp does not spread the kick: the switch goes from off
+to closed within about 0.15 V of its gate, so even a ramp of 1 ns crosses
+that band in less than one ring period, and the half-closed switch drains
+the bottom plate on the node's next falling edge. Attempt 4, gate
+capacitance of 5.6 fF on bit 5 and 4.2 fF on bit 6 with cdelay 70 fF:
++0.090% at tt, -0.507% at ss (155 to 156), -0.017% at ff, open at 1.57 to
+1.68 times the slowest close, phase study -1.089% at tt. Attempt 5, a
+finishing pull-up and 12 fF and 10.6 fF of gate capacitance with cdelay
+80 fF: -0.681% at tt and -0.885% at ff (317 to 318), phase study -0.800%.
+Attempt 6, the gate of bits 5 and 6 held near 0.26 V for about 0.7 ns by a
+diode-connected replica of the switch, so the bottom plate drains while
+the node is flat: -0.258% at ff and about -0.41% at tt against the last
+settled periods, phase study about -0.44% at tt (hand runs of the bench's
+phase decks), but the close of bit 6 then ends 1.74 ns after the edge at
+ss and the opens come only 1.37 to 1.46 times the slowest close after it,
+which breaks the driver's order. The design of attempt 3 stays. The carry
+bench's settled window before the carry can also take in start-up periods
+of the ring (a 420.7 ps period against 475 ps settled in attempt 6), which
+lifts a figure by up to 1.7%; the design that stays reads within 0.1% of
+the figure taken against its last three settled periods.
+
 51. A 40-Bit d_cosim Port That Never Returned
 =============================================
 
