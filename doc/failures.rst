@@ -943,6 +943,19 @@ count taken while the ring still ran on the reset code entered p at the
 step, which the model does not see. At tt p began the step at 320 against
 512, and the transistors gained -1.19 ring cycles against the model's
 -2.51 (step agreement 111.7%), at ss p began at -832 against -512 (54.4%).
-The d_cosim wrapper now puts the preset codes into the coarse register two
-cycles before the restart, at the same instant as the gain registers, so
-the bank has settled when the loop restarts.
+A first fix put the preset codes into the coarse register two cycles
+before the restart: 23.1%, 39.9% and 27.4% at tt, ss and ff (loop bench
+single runs). The d_cosim wrapper now holds the bank on the preset codes
+from the start of the run, so no large cell closes at reset and opens at
+the restart: 20.9% at tt and 37.9% at ss, against 20% and the goal of 10%.
+What remains is an offset. On the lock codes, before the fine code moves,
+the transistor ring of the loop deck gains about 0.08 ring cycles a
+reference cycle at ss (about 0.7% fast) against the block deck's ring
+measured for the refit at the same codes, and about 0.3% at tt, so the
+transistors gain 4.65 ring cycles over the 32 compared cycles at ss
+against the model's 2.89. In run C, with the shared bank driver, the two
+decks agreed within 3.5%. The cause was not found. A candidate not yet
+checked is the gate of an open switch, held by one output fin of the
+per-node driver in the loop deck and through 500 ohm from a source in the
+block deck, which its bottom plate's swing may bounce. model_agreement and
+step_agreement_goal stand in signoff/pending.

@@ -132,8 +132,18 @@ module loop_cosim (
                  target, coarse0, fine0, kp_m, kp_s, ki_m, ki_s, span, p0, fname);
         logfd = $fopen(fname, "w");
         $fdisplay(logfd, "cycle time_ps count_gray c mismatches p pf u_int u fine coarse locked node0 node1 node2 node3 node4");
+        // The bank runs on the preset codes from the start, not on the reset
+        // code, because a large cell that closes at reset and opens at the
+        // restart leaves its floating bottom plate settling through the
+        // step comparison, which the model does not see.
+        force u_ctrl.u_carry.coarse = preset_nodes(coarse0);
         #1 rst_n = 1'b0;                   // asynchronous reset at 1 ps
     end
+
+    function automatic logic [39:0] preset_nodes(input integer code);
+        for (int node = 0; node < 5; node++)
+            preset_nodes[8*node +: 8] = 8'((code + node) / 5);
+    endfunction
 
     // ---- Reset, register presets and restart --------------------------------
     // rst_n is low for reference edges 0 and 1, and the reset synchroniser
@@ -163,10 +173,8 @@ module loop_cosim (
             u_ctrl.u_regs.ki_mant  = 6'(ki_m);
             u_ctrl.u_regs.ki_shift = 4'(ki_s);
             u_ctrl.u_regs.span     = 7'(span);
-            // The bank goes to the preset codes here, two cycles before the
-            // restart, because the drivers open a large bit only about
-            // 1.9 ns after its code edge at ss, and a count taken while the
-            // ring still ran on the reset code would enter p at the restart.
+            // the coarse register takes over the preset codes it was held on
+            release u_ctrl.u_carry.coarse;
             u_ctrl.u_carry.code    = 11'(coarse0);
             for (int node = 0; node < 5; node++)
                 u_ctrl.u_carry.coarse[8*node +: 8] = 8'((coarse0 + node) / 5);
