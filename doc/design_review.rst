@@ -328,13 +328,19 @@ coarse codes that followed it.
        uses the 3.3 ps step and no bench runs a retry. The d_cosim wrapper
        presets TARGET, KP, KI and SPAN directly, so the transistor run of
        the loop bench restarts at reference edge 5 and simulates four
-       fewer cycles. The model, loop and jitter benches at a corner share
-       one table of block measurements (bench/blocks.py).
+       fewer cycles. The block table that the model, loop and jitter
+       benches shared was taken out again, because a bench's figures must
+       not rest on another bench's run, and each bench now measures its
+       own (note 40).
      - every bench's cpu_s and the README's CPU table of the whole run.
-       Run C took 8173.7 CPU-s, 136.2 CPU-minutes against 150 (benches
-       7232.5 s, faults 941.2 s), a margin of about 10%, with nothing
-       else on the host for most of the run. The loop bench took 688, 788
-       and 749 s at tt, ss and ff, the ff run at 3.3 ps with no retry.
+       Run C, on the design before the staggered code, took 8173.7 CPU-s,
+       136.2 CPU-minutes against 150. On the staggered code the
+       single-bench runs on a loaded host add to about 190 CPU-minutes,
+       from the ring bench's steps of C (2286 s over three corners,
+       note 45), the loop bench's own block table and five driver blocks
+       (about 3130 s), each bench's own table (note 40) and the flow of
+       the logic on C (2314 s, note 44). The item is open again as
+       cpu_budget in signoff/pending until the whole run gives its figure.
    * - R18
      - The model locks up to four fine codes from the transistor ring at
        3 GHz, an offset as large as the fit's held-out error.
