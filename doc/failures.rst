@@ -478,9 +478,7 @@ then read 1003 ppm over its 300-cycle hold against 1000 (tb/ctrl_tb.sv
 scenario 18), because the re-centring carry fell inside the hold, and the
 try was taken back. droop_losses stands in signoff/pending. The carry that
 re-centres the fine code (design review R16, architecture section 10.3)
-comes with the staggered codes of the next issue. The wait of note 48
-closes this carry, and droop_losses reads 0 at every corner on the logic of
-commit 9fee154.
+comes with the staggered codes of the next issue.
 
 35. Fast-Corner Loop Stall, Two Causes
 ======================================
@@ -703,6 +701,18 @@ was identical. The counter bench at ff read count_errors 0 and a count margin
 of 17.837 ps, as before. The abort of note 14 was reported at an internal
 node of the same next-state cells and may share this cause, but that deck
 was not run again.
+
+Notes 40 to 52 were met while the node-staggered coarse codes were built, in
+commits 2ad2684 to 0bcbfcf. That design was taken out again, and the tree is
+the design of commit 60002b5, because its whole sign-off run (``.ci/run`` on
+a clean clone of 0bcbfcf) missed two rows that the design before it meets,
+carry_period (-0.544% at tt, -0.725% at ff, note 50) and model_agreement
+(20.9%, 37.9% and 24.3% at tt, ss and ff, note 52). The fixes these notes
+name are in those commits, not in the present design; in particular the
+model, loop and jitter benches of the present design still share one block
+table (note 40). The staggered design met the bank rows with the wires
+doubled (fine span 1.65 steps of C at worst, every target locked) and
+droop_losses at every corner (note 48).
 
 40. Block Table Shared Between Benches
 ======================================
