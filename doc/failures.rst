@@ -705,9 +705,14 @@ was not run again.
 Notes 40 to 52 were met while the node-staggered coarse codes were built, in
 commits 2ad2684 to 0bcbfcf. That design was taken out again, and the tree is
 the design of commit 60002b5, because its whole sign-off run (``.ci/run`` on
-a clean clone of 0bcbfcf) missed two rows that the design before it meets,
-carry_period (-0.544% at tt, -0.725% at ff, note 50) and model_agreement
-(20.9%, 37.9% and 24.3% at tt, ss and ff, note 52). The fixes these notes
+a clean clone of 0bcbfcf, SIGNOFF FAIL, 44 of 48 spec items, faults 4 of 4)
+missed rows that the design before it meets: carry_period (-0.544% at tt,
+-0.725% at ff, note 50), model_agreement and step_agreement_goal (20.9%,
+37.9% and 24.3% at tt, ss and ff, note 52), and flow_setup_slack, -0.750 ns
+at the slow library corner on the logic of commit 9fee154, whose flow had
+not been run before. That run took 10,222 CPU-s, 170.4 CPU-minutes, against
+the 150 allowed (benches 9,167 s, of them loop 3,087 s, flow 2,006 s and
+ring 1,959 s; faults 1,055 s). The fixes these notes
 name are in those commits, not in the present design; in particular the
 model, loop and jitter benches of the present design still share one block
 table (note 40). The staggered design met the bank rows with the wires

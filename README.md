@@ -228,7 +228,7 @@ Run C met 44 of 45 spec items. Its verdict was SIGNOFF OPEN, with droop_losses t
 
 The whole run stays within its CPU budget, 136.2 CPU-minutes against 150 (section 6).
 
-The node-staggered coarse codes of architecture section 10.3 were built in commits 2ad2684 to 0bcbfcf and taken out again, so the tree is the design of commit 60002b5 and every figure of this README is that design's. The staggered design (one 8-bit bank and one bank driver block on every ring node, node i on floor((C+i)/5) of an 11-bit code C, the fine unit at 2.0 all-node steps, the logic's search, carries and walk on C) met the bank rows with the wires doubled (fine span 1.65 steps of C at worst, every target of the model bench locked) and droop_losses at every corner. Its whole sign-off run (`.ci/run` on a clean clone of 0bcbfcf) missed two rows that this design meets: carry_period, at -0.544% at tt and -0.725% at ff, because a large bit closing on one node alone kicks that node, and model_agreement, at 20.9%, 37.9% and 24.3%, because the loop deck's ring ran 0.3% to 0.7% faster than the ring the model was refitted to, for a cause not found. Its single-bench runs added to about 190 CPU-minutes against 150. doc/failures.rst notes 40 to 52 record what was met, with the attempts. Note 40 also records that the model, loop and jitter benches of this design share one block table, against the project's rule that benches share no results; the staggered commits removed the sharing.
+The node-staggered coarse codes of architecture section 10.3 were built in commits 2ad2684 to 0bcbfcf and taken out again, so the tree is the design of commit 60002b5 and every figure of this README is that design's. The staggered design (one 8-bit bank and one bank driver block on every ring node, node i on floor((C+i)/5) of an 11-bit code C, the fine unit at 2.0 all-node steps, the logic's search, carries and walk on C) met the bank rows with the wires doubled (fine span 1.65 steps of C at worst, every target of the model bench locked) and droop_losses at every corner. Its whole sign-off run (`.ci/run` on a clean clone of 0bcbfcf, SIGNOFF FAIL, 44 of 48 spec items, faults 4 of 4) missed rows that this design meets: carry_period, at -0.544% at tt and -0.725% at ff, because a large bit closing on one node alone kicks that node; model_agreement, at 20.9%, 37.9% and 24.3%, because the loop deck's ring ran 0.3% to 0.7% faster than the ring the model was refitted to, for a cause not found; and flow_setup_slack, at -0.750 ns at the slow library corner on the last form of its logic. The run took 170.4 CPU-minutes against 150. doc/failures.rst notes 40 to 52 record what was met, with the attempts. Note 40 also records that the model, loop and jitter benches of this design share one block table, against the project's rule that benches share no results; the staggered commits removed the sharing.
 
 With every local wire doubled the coarse bank loses its binary weights, the fine span falls to 0.45 steps and the model finds no lock at some targets beside a major carry, so the ring's bank holds its rows only while the bottom-plate nets stay near their 0.15 fF estimate (doc/failures.rst note 25). That item stands in signoff/pending as bank_wires_doubled. The wire study and the crossings of doc/margins.rst were made on the design before the ring-cycle count and were not rerun since.
 
