@@ -725,8 +725,9 @@ droop_losses at every corner (note 48).
 The model, loop and jitter benches of a corner fitted the model to one table
 of block measurements, made by whichever of them ran first and read by the
 others under a key of every input. A bench's figures then rested on a run of
-another bench, which the project's benches must not do. Every one of these
-benches now measures its own table in its own folder (bench/blocks.py), at
+another bench, which the project's benches must not do. In the staggered
+commits every one of these benches measured its own table in its own folder
+(bench/blocks.py of 3eb8ed6), at
 about 130 to 170 CPU-s a bench and corner (model bench, single-bench runs at
 tt, ss and ff on the tree of commit 3eb8ed6), which the CPU table of the
 README carries.
