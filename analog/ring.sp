@@ -1,22 +1,28 @@
 * ----------------------------------------------------------------------------
 * ring.sp  Five-stage ring with coarse and fine banks
 * ----------------------------------------------------------------------------
-* Every node carries one coarse cell per bit, so the coarse code scales the
-* whole ring. The fine bank sits on node 0 alone, where a unit moves the period
-* a fifth as much as on every node.
+* Every node carries one coarse cell per bit, each node on its own 8-bit
+* code, so the five node codes can be staggered by one. The fine bank sits on
+* node 0 alone, where a unit moves the period a fifth as much as on every node.
 
-.subckt ring c7 c6 c5 c4 c3 c2 c1 c0
+.subckt ring
++ c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0
++ c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
++ c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
++ c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0
++ c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0
 + f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15
 + f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
 + osc vdd vss
 
 * lsb      effective coarse step on each node, 255 of them give the 5x
 *          closed-to-open ratio over the fixed node load
-* fine_u   31 units on one node span 2.5 coarse steps
+* fine_u   31 units on node 0 span 2.0 all-node steps, about 7.5 steps
+*          of the staggered code
 * cfix     fixed load, fmax near 5.3 GHz at typical
 * cfix0    node 0 already holds the open fine units and the tap buffer
 .param lsb    = 0.2f
-.param fine_u = {2.5*5*lsb/31}
+.param fine_u = {2.0*5*lsb/31}
 .param cfix   = 3.2f
 .param cfix0  = 0.5f
 
@@ -117,50 +123,50 @@ Cwt osc vss {wire_ff*1f*cap_scale}
 * Coarse bank, bit k: 2^k fins, 2^k LSB
 * ----------------------------------------------------------------------------
 * node 0
-Xc0_7 n0 c7 vdd vss cap_coarse fins=128 step={128*lsb}
-Xc0_6 n0 c6 vdd vss cap_coarse fins=64 step={64*lsb}
-Xc0_5 n0 c5 vdd vss cap_coarse fins=32 step={32*lsb}
-Xc0_4 n0 c4 vdd vss cap_coarse fins=16 step={16*lsb}
-Xc0_3 n0 c3 vdd vss cap_coarse fins=8 step={8*lsb}
-Xc0_2 n0 c2 vdd vss cap_coarse fins=4 step={4*lsb}
-Xc0_1 n0 c1 vdd vss cap_coarse fins=2 step={2*lsb}
-Xc0_0 n0 c0 vdd vss cap_coarse fins=1 step={1*lsb}
+Xc0_7 n0 c0_7 vdd vss cap_coarse fins=128 step={128*lsb}
+Xc0_6 n0 c0_6 vdd vss cap_coarse fins=64 step={64*lsb}
+Xc0_5 n0 c0_5 vdd vss cap_coarse fins=32 step={32*lsb}
+Xc0_4 n0 c0_4 vdd vss cap_coarse fins=16 step={16*lsb}
+Xc0_3 n0 c0_3 vdd vss cap_coarse fins=8 step={8*lsb}
+Xc0_2 n0 c0_2 vdd vss cap_coarse fins=4 step={4*lsb}
+Xc0_1 n0 c0_1 vdd vss cap_coarse fins=2 step={2*lsb}
+Xc0_0 n0 c0_0 vdd vss cap_coarse fins=1 step={1*lsb}
 * node 1
-Xc1_7 n1 c7 vdd vss cap_coarse fins=128 step={128*lsb}
-Xc1_6 n1 c6 vdd vss cap_coarse fins=64 step={64*lsb}
-Xc1_5 n1 c5 vdd vss cap_coarse fins=32 step={32*lsb}
-Xc1_4 n1 c4 vdd vss cap_coarse fins=16 step={16*lsb}
-Xc1_3 n1 c3 vdd vss cap_coarse fins=8 step={8*lsb}
-Xc1_2 n1 c2 vdd vss cap_coarse fins=4 step={4*lsb}
-Xc1_1 n1 c1 vdd vss cap_coarse fins=2 step={2*lsb}
-Xc1_0 n1 c0 vdd vss cap_coarse fins=1 step={1*lsb}
+Xc1_7 n1 c1_7 vdd vss cap_coarse fins=128 step={128*lsb}
+Xc1_6 n1 c1_6 vdd vss cap_coarse fins=64 step={64*lsb}
+Xc1_5 n1 c1_5 vdd vss cap_coarse fins=32 step={32*lsb}
+Xc1_4 n1 c1_4 vdd vss cap_coarse fins=16 step={16*lsb}
+Xc1_3 n1 c1_3 vdd vss cap_coarse fins=8 step={8*lsb}
+Xc1_2 n1 c1_2 vdd vss cap_coarse fins=4 step={4*lsb}
+Xc1_1 n1 c1_1 vdd vss cap_coarse fins=2 step={2*lsb}
+Xc1_0 n1 c1_0 vdd vss cap_coarse fins=1 step={1*lsb}
 * node 2
-Xc2_7 n2 c7 vdd vss cap_coarse fins=128 step={128*lsb}
-Xc2_6 n2 c6 vdd vss cap_coarse fins=64 step={64*lsb}
-Xc2_5 n2 c5 vdd vss cap_coarse fins=32 step={32*lsb}
-Xc2_4 n2 c4 vdd vss cap_coarse fins=16 step={16*lsb}
-Xc2_3 n2 c3 vdd vss cap_coarse fins=8 step={8*lsb}
-Xc2_2 n2 c2 vdd vss cap_coarse fins=4 step={4*lsb}
-Xc2_1 n2 c1 vdd vss cap_coarse fins=2 step={2*lsb}
-Xc2_0 n2 c0 vdd vss cap_coarse fins=1 step={1*lsb}
+Xc2_7 n2 c2_7 vdd vss cap_coarse fins=128 step={128*lsb}
+Xc2_6 n2 c2_6 vdd vss cap_coarse fins=64 step={64*lsb}
+Xc2_5 n2 c2_5 vdd vss cap_coarse fins=32 step={32*lsb}
+Xc2_4 n2 c2_4 vdd vss cap_coarse fins=16 step={16*lsb}
+Xc2_3 n2 c2_3 vdd vss cap_coarse fins=8 step={8*lsb}
+Xc2_2 n2 c2_2 vdd vss cap_coarse fins=4 step={4*lsb}
+Xc2_1 n2 c2_1 vdd vss cap_coarse fins=2 step={2*lsb}
+Xc2_0 n2 c2_0 vdd vss cap_coarse fins=1 step={1*lsb}
 * node 3
-Xc3_7 n3 c7 vdd vss cap_coarse fins=128 step={128*lsb}
-Xc3_6 n3 c6 vdd vss cap_coarse fins=64 step={64*lsb}
-Xc3_5 n3 c5 vdd vss cap_coarse fins=32 step={32*lsb}
-Xc3_4 n3 c4 vdd vss cap_coarse fins=16 step={16*lsb}
-Xc3_3 n3 c3 vdd vss cap_coarse fins=8 step={8*lsb}
-Xc3_2 n3 c2 vdd vss cap_coarse fins=4 step={4*lsb}
-Xc3_1 n3 c1 vdd vss cap_coarse fins=2 step={2*lsb}
-Xc3_0 n3 c0 vdd vss cap_coarse fins=1 step={1*lsb}
+Xc3_7 n3 c3_7 vdd vss cap_coarse fins=128 step={128*lsb}
+Xc3_6 n3 c3_6 vdd vss cap_coarse fins=64 step={64*lsb}
+Xc3_5 n3 c3_5 vdd vss cap_coarse fins=32 step={32*lsb}
+Xc3_4 n3 c3_4 vdd vss cap_coarse fins=16 step={16*lsb}
+Xc3_3 n3 c3_3 vdd vss cap_coarse fins=8 step={8*lsb}
+Xc3_2 n3 c3_2 vdd vss cap_coarse fins=4 step={4*lsb}
+Xc3_1 n3 c3_1 vdd vss cap_coarse fins=2 step={2*lsb}
+Xc3_0 n3 c3_0 vdd vss cap_coarse fins=1 step={1*lsb}
 * node 4
-Xc4_7 n4 c7 vdd vss cap_coarse fins=128 step={128*lsb}
-Xc4_6 n4 c6 vdd vss cap_coarse fins=64 step={64*lsb}
-Xc4_5 n4 c5 vdd vss cap_coarse fins=32 step={32*lsb}
-Xc4_4 n4 c4 vdd vss cap_coarse fins=16 step={16*lsb}
-Xc4_3 n4 c3 vdd vss cap_coarse fins=8 step={8*lsb}
-Xc4_2 n4 c2 vdd vss cap_coarse fins=4 step={4*lsb}
-Xc4_1 n4 c1 vdd vss cap_coarse fins=2 step={2*lsb}
-Xc4_0 n4 c0 vdd vss cap_coarse fins=1 step={1*lsb}
+Xc4_7 n4 c4_7 vdd vss cap_coarse fins=128 step={128*lsb}
+Xc4_6 n4 c4_6 vdd vss cap_coarse fins=64 step={64*lsb}
+Xc4_5 n4 c4_5 vdd vss cap_coarse fins=32 step={32*lsb}
+Xc4_4 n4 c4_4 vdd vss cap_coarse fins=16 step={16*lsb}
+Xc4_3 n4 c4_3 vdd vss cap_coarse fins=8 step={8*lsb}
+Xc4_2 n4 c4_2 vdd vss cap_coarse fins=4 step={4*lsb}
+Xc4_1 n4 c4_1 vdd vss cap_coarse fins=2 step={2*lsb}
+Xc4_0 n4 c4_0 vdd vss cap_coarse fins=1 step={1*lsb}
 
 * ----------------------------------------------------------------------------
 * Fine bank on node 0

@@ -2,10 +2,7 @@
 # blocks.py  Transistor block measurements for the model fit
 # ----------------------------------------------------------------------------
 
-import fcntl
-import hashlib
 import json
-import os
 from pathlib import Path
 
 import numpy as np
@@ -15,12 +12,18 @@ import sim
 import waves
 
 FINE_UNITS = 31
+NODES      = 5
+BITS       = 8
+C_TOP      = NODES * 255
 
-# ring settings as (coarse, fine)
-FIT = ([(code, 0) for code in (0, 1, 2, 4, 8, 16, 32, 64, 85, 128, 170, 255)] +
-       [(code, 31) for code in (0, 64, 128, 192)])
-SUPPLY = [(0, 0), (32, 0), (64, 31), (128, 0), (192, 31)]
-SPREAD = [(6, 24), (31, 8), (52, 20), (71, 4), (105, 28), (150, 16), (189, 12), (240, 16)]
+# ring settings as (C, fine); C off a multiple of 5 staggers the node codes
+# by one, which puts the fit on the sum of the node codes
+FIT = ([(5 * code, 0) for code in (0, 1, 2, 4, 8, 16, 32, 64, 128, 255)] +
+       [(427, 0), (639, 0), (853, 0)] +
+       [(0, 31), (322, 31), (641, 31), (958, 31)])
+SUPPLY = [(0, 0), (161, 0), (322, 31), (639, 0), (962, 31)]
+SPREAD = [(31, 24), (158, 8), (262, 20), (359, 4), (526, 28), (750, 16), (947, 12),
+          (1201, 16)]
 EDGE_HZ = (3.0e9, 1.5e9)
 
 STEP     = 3.3e-12
@@ -29,7 +32,7 @@ SETTLE   = 0.8          # periods after a code change
 WINDOW   = 3.1          # periods measured, at least three rising edges
 MARGIN   = 1.25         # on a fitted period estimate
 
-# pessimistic period bounds in ns, linear in the coarse code
+# pessimistic period bounds in ns, linear in the all-node code C/5
 SLOW_T0, SLOW_SLOPE = 0.30, 0.0075
 FAST_T0, FAST_SLOPE = 0.12, 0.0026
 
@@ -52,19 +55,29 @@ SYNC_OUTPUTS = ["c" + bit for bit in SYNC_BITS]
 # ----------------------------------------------------------------------------
 
 def slow_period(code, fine=0):
-    return 1e-9 * (SLOW_T0 + SLOW_SLOPE * code)
+    return 1e-9 * (SLOW_T0 + SLOW_SLOPE * code / NODES)
 
 
 def fast_period(code, fine=0):
-    return 1e-9 * (FAST_T0 + FAST_SLOPE * code)
+    return 1e-9 * (FAST_T0 + FAST_SLOPE * code / NODES)
+
+
+def node_codes(code):
+    """8-bit code of each ring node for the staggered code C."""
+    if not 0 <= code <= C_TOP:
+        raise waves.WaveError(f"coarse code {code} is outside 0 to {C_TOP}")
+    return [(code + node) // NODES for node in range(NODES)]
 
 
 def code_sources(rows, starts, vdd):
     """Code line sources by deck slot, each line taking its level of every row."""
     sources = {}
-    for bit in range(8):
-        levels = [(code >> bit) & 1 for code, _ in rows]
-        sources[f"coarse{bit}"] = f"vc{bit} cs{bit} 0 {sim.code_wave(levels, starts, vdd)}"
+    codes = [node_codes(code) for code, _ in rows]
+    for node in range(NODES):
+        for bit in range(BITS):
+            name = f"{node}_{bit}"
+            levels = [(nodes[node] >> bit) & 1 for nodes in codes]
+            sources[f"coarse{name}"] = f"vc{name} cs{name} 0 {sim.code_wave(levels, starts, vdd)}"
     for unit in range(FINE_UNITS):
         levels = [1 if unit < fine else 0 for _, fine in rows]
         sources[f"fine{unit}"] = f"vf{unit} fs{unit} 0 {sim.code_wave(levels, starts, vdd)}"
@@ -121,8 +134,24 @@ def run_ring(corner, folder, name, rows, supply, slow, fast, window=WINDOW, mult
     return dict(zip(rows, periods))
 
 
+def run_ring_bounded(corner, folder, name, rows, supply):
+    """run_ring between the design bounds of the period, run again with every
+    window ring.SLOWER times as long when a setting is slower than the bound,
+    as at ss with the wires doubled."""
+    try:
+        return run_ring(corner, folder, name, rows, supply, slow_period, fast_period)
+    except waves.ShortWindow as error:
+        print(f"note: {name}: {error}; run again with every window "
+              f"{ring.SLOWER:g} times as long", flush=True)
+        slower = lambda code, fine=0: ring.SLOWER * slow_period(code, fine)
+        return run_ring(corner, folder, name, rows, supply, slower, fast_period)
+
+
 def design_row(code, fine):
-    return [1.0] + [float((code >> bit) & 1) for bit in range(8)] + [float(fine)]
+    """t0, the share of nodes with each bit set, and the fine code."""
+    codes = node_codes(code)
+    shares = [sum((node >> bit) & 1 for node in codes) / NODES for bit in range(BITS)]
+    return [1.0] + shares + [float(fine)]
 
 
 def linear_fit(periods):
@@ -137,15 +166,15 @@ def linear_fit(periods):
 
 
 def code_for(period, frequency, fine=16):
-    """Coarse code whose period at this fine code is nearest 1/frequency."""
-    return min(range(256), key=lambda code: abs(period(code, fine) - 1 / frequency))
+    """Code C whose period at this fine code is nearest 1/frequency."""
+    return min(range(C_TOP + 1), key=lambda code: abs(period(code, fine) - 1 / frequency))
 
 
 def held_out(period, extra=()):
     rows = [(code_for(period, frequency), 16) for frequency in EDGE_HZ]
     rows += SPREAD + [tuple(setting) for setting in extra]
     for code, fine in rows:
-        if not (0 <= code <= 255 and 0 <= fine <= FINE_UNITS):
+        if not (0 <= code <= C_TOP and 0 <= fine <= FINE_UNITS):
             raise waves.WaveError(f"ring setting coarse {code} fine {fine} is out of range")
     return sorted(set(rows) - set(FIT))
 
@@ -331,20 +360,47 @@ def setup_brackets(corner, folder, clock_estimate):
     over every bit of the copies. Two rounds: a wide sweep, then a fine one
     inside each bracket."""
     per_sense = SETUP_EDGES // 2
-    brackets = {True: SETUP_SPAN, False: SETUP_SPAN}
-    for round_index in range(2):
+
+    def sweep(name, spans):
         edges = []
         for rising in (True, False):
-            low, high = brackets[rising]
+            low, high = spans[rising]
             for offset in np.linspace(low, high, per_sense):
                 edges.append((clock_estimate - offset, rising))
-        name = f"setup{round_index}"
         text, probes = setup_deck(corner, name, edges)
         sim.run(folder, name, text)
         t, wave = waves.read_wrdata(folder / f"{name}.txt", probes)
         results = captured(t, wave, probes, edges, corner.vdd)
-        brackets = {rising: boundary(results, rising) for rising in (True, False)}
-    return brackets
+        return {rising: boundary(results, rising) for rising in (True, False)}
+
+    # A clock estimate off by more than the span, as with a slow receiver at
+    # ss with the wires doubled, leaves the first sweep on one side of the
+    # sampling point, so it is swept once more over three times the span.
+    low, high = SETUP_SPAN
+    try:
+        brackets = sweep("setup0", {True: SETUP_SPAN, False: SETUP_SPAN})
+    except waves.WaveError as error:
+        if "do not bracket" not in str(error):
+            raise
+        middle, half = (low + high) / 2, 1.5 * (high - low)
+        low, high = middle - half, middle + half
+        print(f"note: setup0: {error}; swept again over {low * 1e12:.0f} to "
+              f"{high * 1e12:.0f} ps", flush=True)
+        brackets = sweep("setup0_wide", {True: (low, high), False: (low, high)})
+
+    # An edge at a bracket's own end, taken or missed by a few fs, can resolve
+    # the other way beside other edges in a new deck, so a fine sweep that no
+    # longer brackets is run again one coarse step wider on each side.
+    try:
+        return sweep("setup1", brackets)
+    except waves.WaveError as error:
+        if "do not bracket" not in str(error):
+            raise
+        step = (high - low) / (per_sense - 1)
+        print(f"note: setup1: {error}; swept again {step * 1e12:.1f} ps wider on each side",
+              flush=True)
+        return sweep("setup1_wide", {rising: (bracket[0] - step, bracket[1] + step)
+                                     for rising, bracket in brackets.items()})
 
 
 def setup_time(corner, folder, clock_estimate):
@@ -368,13 +424,7 @@ def measure(corner, folder, extra=()):
         raise sim.SimError("corner parameter droop_v is missing or not positive")
 
     # fit settings, then the held-out ones chosen from a first fit
-    try:
-        fit = run_ring(corner, folder, "ring_fit", FIT, vdd, slow_period, fast_period)
-    except waves.ShortWindow as error:
-        print(f"note: ring_fit: {error}; run again with every window "
-              f"{ring.SLOWER:g} times as long", flush=True)
-        slower = lambda code, fine=0: ring.SLOWER * slow_period(code, fine)
-        fit = run_ring(corner, folder, "ring_fit", FIT, vdd, slower, fast_period)
+    fit = run_ring_bounded(corner, folder, "ring_fit", FIT, vdd)
     period = linear_fit(fit)
     estimate = lambda code, fine: MARGIN * period(code, fine)
     quick = lambda code, fine: period(code, fine) / MARGIN
@@ -401,7 +451,7 @@ def measure(corner, folder, extra=()):
     delays["t_setup_ps"] = (setup[True] + setup[False]) / 2
 
     notes = [f"ring: {len(fit)} fit settings, {len(low)} at {lowered:.4f} V, {len(check)} held out",
-             f"delays at coarse {code} fine 16; spine {'inverts' if inverting else 'keeps'} the osc sense",
+             f"delays at C {code} fine 16; spine {'inverts' if inverting else 'keeps'} the osc sense",
              *[f"{block} delays {low * 1e12:.1f} to {high * 1e12:.1f} ps by bit and sense, "
                "mean taken" for block, (low, high) in spans.items()],
              f"refrx from the 50% point of the source before 100 ohm and 30 fF",
@@ -415,106 +465,13 @@ def measure(corner, folder, extra=()):
     return table, notes
 
 
-# ----------------------------------------------------------------------------
-# One measurement a corner, shared by the benches that fit the model
-# ----------------------------------------------------------------------------
-# The model, loop and jitter benches all fit the model to the same block
-# measurements at a corner, about 140 CPU-s each time. Within one sign-off
-# run the first of them to need the table measures it and keeps it beside the
-# run's bench folders, under a key of every input; the others wait on its
-# lock and read it. A planted fault runs in a copy of its own, so its netlist
-# is measured afresh.
-
-# bench sources that shape the measurement
-KEY_SOURCES = ["bench/blocks.py", "bench/blocks_ring.sp", "bench/blocks_chain.sp",
-               "bench/blocks_setup.sp", "bench/ring.py", "bench/sim.py", "bench/waves.py"]
-
-# the cells that the block decks instantiate; signoff gives each bench a
-# netlist of its own cells under a title of its own, so only these cells and
-# the subcircuits inside them go into the key
-BLOCK_CELLS = ("refrx", "ring", "prescaler", "graycnt", "shadow", "sync2", "spine")
-
-
-def cell_text(text, roots):
-    """Lines outside any subcircuit, and the subcircuits that roots use,
-    directly or through others, in name order."""
-    subckts, outside, current = {}, [], None
-    for line in sim.statements(text):
-        word = line.split()[0].lower()
-        if word == ".subckt":
-            if current is not None or len(line.split()) < 2:
-                raise sim.SimError(f"garbled subcircuit start {line!r}")
-            current = line.split()[1]
-            subckts[current] = [line]
-        elif word == ".ends":
-            if current is None:
-                raise sim.SimError(".ends outside a subcircuit")
-            subckts[current].append(line)
-            current = None
-        elif current is not None:
-            subckts[current].append(line)
-        else:
-            outside.append(line)
-    if current is not None:
-        raise sim.SimError(f"subcircuit {current} has no .ends")
-    needed, todo = set(), list(roots)
-    while todo:
-        name = todo.pop()
-        if name in needed:
-            continue
-        if name not in subckts:
-            raise sim.SimError(f"the netlist has no subcircuit {name}")
-        needed.add(name)
-        for line in subckts[name][1:]:
-            if line[0] in "xX":
-                words = [word for word in line.split()[1:] if "=" not in word]
-                if words and words[-1] in subckts:
-                    todo.append(words[-1])
-    return "\n".join(outside + [line for name in sorted(needed) for line in subckts[name]])
-
-
-def inputs_key(corner):
-    """Digest of the corner's settings, header, block cells and bench sources."""
-    digest = hashlib.sha256()
-    settings = {key: value for key, value in corner.params.items()
-                if key not in ("dir", "header", "netlist")}
-    digest.update(json.dumps(settings, sort_keys=True).encode())
-    paths = [Path(corner.header), Path(corner.netlist)] + [sim.ROOT / name for name in KEY_SOURCES]
-    for path in paths:
-        if not path.is_file():
-            raise sim.SimError(f"{path} is missing")
-    digest.update(Path(corner.header).read_bytes() + b"\0")
-    digest.update(cell_text(Path(corner.netlist).read_text(), BLOCK_CELLS).encode() + b"\0")
-    for path in paths[2:]:
-        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
-    return digest.hexdigest()[:20]
-
-
 def measure_shared(corner, folder):
-    """measure(), once per corner and inputs among the benches of one run.
+    """measure() in the bench's own folder, for the loop and jitter benches.
 
-    The table is kept in the folder above the bench folders (spec/blocks/
-    CORNER beside spec/BENCH/CORNER). Returns the table and notes; the notes
-    of a table read back name the folder that measured it.
+    Every bench measures its own table, so no figure rests on a run of
+    another bench.
     """
-    folder = Path(folder)
-    store = folder.resolve().parents[1] / "blocks" / corner.name
-    store.mkdir(parents=True, exist_ok=True)
-    kept = store / f"{inputs_key(corner)}.json"
-    with open(store / "lock", "w") as handle:
-        fcntl.flock(handle, fcntl.LOCK_EX)
-        if kept.is_file():
-            try:
-                record = json.loads(kept.read_text())
-                table, notes, source = record["table"], record["notes"], record["folder"]
-            except (ValueError, KeyError, TypeError) as error:
-                raise sim.SimError(f"{kept} is garbled: {error}") from None
-            return table, notes + [f"table measured in {source}, read from {kept}"]
-        table, notes = measure(corner, folder)
-        spare = kept.with_suffix(".part")
-        spare.write_text(json.dumps({"folder": str(folder), "table": table, "notes": notes}))
-        os.replace(spare, kept)
-        return table, notes + [f"table kept in {kept} for the other benches of this run"]
+    return measure(corner, Path(folder))
 
 
 def write(table, path):

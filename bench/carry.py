@@ -2,6 +2,7 @@
 # carry.py  Leaf periods across a coarse carry in lock
 # ----------------------------------------------------------------------------
 
+import sys
 import time
 
 import numpy as np
@@ -10,47 +11,79 @@ import sim
 import tune
 import waves
 
-CARRIES  = [(63, 64), (64, 63), (127, 128), (128, 127), (31, 32)]
+# staggered code C before and after, and the scale of the run's windows
+# against the 127/128 carries; the ring runs slower after the re-centring
+# carry, whose windows are 5% longer so that ss needs no stretched run
+CARRIES  = [
+    (639, 640, 1.0),     # node 0, 127 to 128
+    (640, 639, 1.0),     # node 0, 128 to 127
+    (317, 318, 0.75),    # node 2, 63 to 64
+    (155, 156, 0.55),    # node 4, 31 to 32
+    (637, 643, 1.05),    # re-centring up, nodes 0 to 2 cross 127/128
+]
 FINE     = 16
 T_STEP   = 6e-9
 T_END    = 12e-9
-SETTLE   = 1.5e-9       # after the start and after the carry
+START    = 1.0e-9       # after the start
+SETTLE   = 1.5e-9       # after the carry
 LEAD     = 0.5e-9       # before the carry, still counted as around it
 # A ring slower than about 1 GHz (slow process at 0 C, codes above 100)
 # leaves fewer than three settled periods on a side of these windows, and
 # its carry runs again with every time above stretched by this factor.
 STRETCH  = 2.5
-BITS     = range(8)
+NODES    = range(tune.NODES)
+BITS     = range(tune.BITS)
+
+# phase study, outside CI: the carries that close a large bit, with the
+# code edge moved across one ring period
+PHASE_CARRIES = [carry for carry in CARRIES if carry[1] > carry[0]]
 
 # gate levels of a closed and an open switch, in parts of the supply
 CLOSED   = 0.9
 OPEN     = 0.1
 
 
+def code_net(node, bit):
+    return f"cn{node}_{bit}"
+
+
+def moving(before, after):
+    """(node, bit) of every switch that a step of C from before to after moves."""
+    was, now = tune.staggered(before), tune.staggered(after)
+    return [(node, bit) for node in NODES for bit in BITS
+            if (was[node] >> bit) & 1 != (now[node] >> bit) & 1]
+
+
 def drive(before, after, vdd, t_step=T_STEP):
-    """Active-low code through the bank drivers of clockgen, changing at t_step."""
+    """Active-low node codes of C through five bank drivers as in clockgen,
+    changing at t_step."""
     lines = []
-    for bit in BITS:
-        levels = [0 if (code >> bit) & 1 else 1 for code in (before, after)]
-        lines.append(f"vcn{bit} cns{bit} 0 {sim.code_wave(levels, [0.0, t_step], vdd)}")
-        lines.append(f"rcn{bit} cns{bit} cn{bit} 200")
-    codes = " ".join(f"cn{bit}" for bit in reversed(BITS))
-    gates = " ".join(f"c{bit}" for bit in reversed(BITS))
-    lines.append(f"xdc {codes} {gates} vdd 0 bankdrv")
-    lines.append(".save " + " ".join(f"v(cn{bit}) v(c{bit})" for bit in BITS))
+    was, now = tune.staggered(before), tune.staggered(after)
+    for node in NODES:
+        for bit in BITS:
+            code = code_net(node, bit)
+            levels = [0 if (value >> bit) & 1 else 1 for value in (was[node], now[node])]
+            lines.append(f"v{code} s{code} 0 {sim.code_wave(levels, [0.0, t_step], vdd)}")
+            lines.append(f"r{code} s{code} {code} 200")
+        codes = " ".join(code_net(node, bit) for bit in reversed(BITS))
+        gates = " ".join(tune.gate_net(node, bit) for bit in reversed(BITS))
+        lines.append(f"xdc{node} {codes} {gates} vdd 0 bankdrv")
+    lines.append(".save " + " ".join(f"v({name})" for name in gate_names(before, after)))
     return lines
 
 
-def gate_names():
-    return [name for bit in BITS for name in (f"cn{bit}", f"c{bit}")]
+def gate_names(before, after):
+    """Code line and gate of every moving switch."""
+    return [name for node, bit in moving(before, after)
+            for name in (code_net(node, bit), tune.gate_net(node, bit))]
 
 
-def with_gate_dump(deck, name):
-    """The ring deck with the code lines and bank gates written out as well."""
+def with_gate_dump(deck, name, before, after):
+    """The ring deck with the moving code lines and bank gates written out."""
     marker = "echo DONE"
     if deck.count(marker) != 1:
         raise sim.SimError("ring deck has no single end marker to add the gate dump")
-    vectors = " ".join(f"v({node})" for node in gate_names())
+    vectors = " ".join(f"v({node})" for node in gate_names(before, after))
     return deck.replace(marker, f"wrdata {name}.gates.txt {vectors}\n{marker}")
 
 
@@ -63,7 +96,7 @@ def shortest_pct(t, leaf, level, t_step, scale=1.0):
     periods = np.diff(rise)
     starts = rise[:-1]
     settle, lead = scale * SETTLE, scale * LEAD
-    before = periods[(starts > settle) & (starts < t_step - lead)]
+    before = periods[(starts > scale * START) & (starts < t_step - lead)]
     after = periods[starts > t_step + settle]
     around = periods[(starts > t_step - lead) & (starts < t_step + settle)]
     if len(before) < 3 or len(after) < 3 or len(around) < 1:
@@ -105,70 +138,134 @@ def carry_margin(closes, opens):
 
 
 def gate_delays(t, wave, before, after, vdd):
-    """Close, open start and full open delays of every bit the carry moves."""
-    missing = [name for name in gate_names() if name not in wave]
+    """Close, open start and full open delays of every switch the carry
+    moves, keyed by (node, bit)."""
+    missing = [name for name in gate_names(before, after) if name not in wave]
     if missing:
         raise waves.WaveError(f"no waveform for {', '.join(missing)}")
+    now = tune.staggered(after)
     close, start, end = {}, {}, {}
-    for bit in BITS:
-        was, now = (before >> bit) & 1, (after >> bit) & 1
-        code, gate = wave[f"cn{bit}"], wave[f"c{bit}"]
-        if now and not was:
-            close[bit] = switch_delay(t, code, gate, vdd, "rise", CLOSED)
-        elif was and not now:
-            start[bit] = switch_delay(t, code, gate, vdd, "fall", CLOSED)
-            end[bit] = switch_delay(t, code, gate, vdd, "fall", OPEN)
+    for node, bit in moving(before, after):
+        code, gate = wave[code_net(node, bit)], wave[tune.gate_net(node, bit)]
+        if (now[node] >> bit) & 1:
+            close[(node, bit)] = switch_delay(t, code, gate, vdd, "rise", CLOSED)
+        else:
+            start[(node, bit)] = switch_delay(t, code, gate, vdd, "fall", CLOSED)
+            end[(node, bit)] = switch_delay(t, code, gate, vdd, "fall", OPEN)
     return close, start, end
 
 
 def slowest(tables):
-    """Largest delay of every bit over the carries' {bit: delay} tables."""
+    """Largest delay of every bit over the carries' {(node, bit): delay}
+    tables and over the nodes."""
     worst = {}
     for table in tables:
-        for bit, delay in table.items():
+        for (_, bit), delay in table.items():
             worst[bit] = max(worst.get(bit, -np.inf), delay)
     return worst
 
 
-def main():
-    corner = sim.Corner()
-    began = time.process_time()
-    shortest, margins, closes, opens = [], [], [], []
-    for before, after in CARRIES:
-        name = f"carry_{before}_{after}"
-        for scale in (1.0, STRETCH):
-            deck = tune.ring_deck(corner, name, before, FINE, stop=scale * T_END,
-                                  drive=drive(before, after, corner.vdd, scale * T_STEP))
-            sim.run(corner.folder, name, with_gate_dump(deck, name))
-            t, wave = waves.read_wrdata(corner.folder / f"{name}.txt",
-                                        ["osc", "leaf0", "leaf15", "fab"])
-            try:
-                value = shortest_pct(t, wave["leaf0"], corner.vdd / 2, scale * T_STEP, scale)
-                break
-            except waves.ShortWindow:
-                if scale != 1.0:
-                    raise
-                print(f"note: {name} has too few leaf periods in its windows, "
-                      f"run again with them {STRETCH:g} times as long", flush=True)
-        shortest.append(value)
-        sim.figure(f"shortest_pct_{before}_{after}", shortest[-1])
+def open_ratio(closes, opens):
+    """Earliest opening start over the latest close of all the carries."""
+    closes = [delay for table in closes for delay in table.values()]
+    opens = [delay for table in opens for delay in table.values()]
+    if not closes or not opens or not min(closes + opens) > 0:
+        raise waves.WaveError("the open ratio needs positive close and open delays")
+    return min(opens) / max(closes)
 
-        t, wave = waves.read_wrdata(corner.folder / f"{name}.gates.txt", gate_names())
+
+def settled_period(t, leaf, level, t_step, scale=1.0):
+    """Mean leaf period in the settled window before the step."""
+    rise = waves.crossings(t, leaf, level, "rise")
+    starts, periods = rise[:-1], np.diff(rise)
+    before = periods[(starts > scale * START) & (starts < t_step - scale * LEAD)]
+    if len(before) < 3:
+        raise waves.ShortWindow("too few leaf periods before the carry")
+    return float(np.mean(before))
+
+
+def run_carry(corner, before, after, scale, name, delay=0.0):
+    """One carry, run again with stretched windows if they hold too few
+    periods; returns the shortest period figure, the windows' scale, the
+    step time and the leaf waves."""
+    for stretch in (1.0, STRETCH):
+        windows = scale * stretch
+        t_step = windows * T_STEP + delay
+        deck = tune.ring_deck(corner, name, before, FINE, stop=windows * T_END + delay,
+                              drive=drive(before, after, corner.vdd, t_step))
+        sim.run(corner.folder, name, with_gate_dump(deck, name, before, after))
+        t, wave = waves.read_wrdata(corner.folder / f"{name}.txt", tune.PROBES)
+        try:
+            value = shortest_pct(t, wave["leaf0"], corner.vdd / 2, t_step, windows)
+            return value, windows, t_step, (t, wave["leaf0"])
+        except waves.ShortWindow:
+            if stretch != 1.0:
+                raise
+            print(f"note: {name} has too few leaf periods in its windows, "
+                  f"run again with them {STRETCH:g} times as long", flush=True)
+
+
+def carries(corner):
+    shortest, margins, closes, starts, opens = [], [], [], [], []
+    for before, after, scale in CARRIES:
+        name = f"carry_{before}_{after}"
+        value, _, _, _ = run_carry(corner, before, after, scale, name)
+        shortest.append(value)
+        sim.figure(f"shortest_pct_{before}_{after}", value)
+
+        t, wave = waves.read_wrdata(corner.folder / f"{name}.gates.txt",
+                                    gate_names(before, after))
         close, start, end = gate_delays(t, wave, before, after, corner.vdd)
         margins.append(carry_margin(list(close.values()), list(start.values())))
         sim.figure(f"margin_ps_{before}_{after}", 1e12 * margins[-1])
         closes.append(close)
+        starts.append(start)
         opens.append(end)
 
-    # slowest close and full open of each bit over the carries
+    # slowest close and full open of each bit over the carries and nodes
     for bit, delay in sorted(slowest(closes).items()):
         sim.figure(f"close_ps_bit{bit}", 1e12 * delay)
     for bit, delay in sorted(slowest(opens).items()):
         sim.figure(f"open_ps_bit{bit}", 1e12 * delay)
+    sim.figure("open_to_close", open_ratio(closes, starts))
     sim.figure("margin_ps", 1e12 * min(margins))
     sim.figure("shortest_pct", min(shortest))
+
+
+def phases(corner, count):
+    """Each phase carry with its code edge at `count` points of one ring
+    period; the shortest leaf period over them."""
+    worst = []
+    for before, after, scale in PHASE_CARRIES:
+        name = f"phase_{before}_{after}_0"
+        value, windows, t_step, (t, leaf) = run_carry(corner, before, after, scale, name)
+        period = settled_period(t, leaf, corner.vdd / 2, t_step, windows)
+        values = [value]
+        for index in range(1, count):
+            name = f"phase_{before}_{after}_{index}"
+            value, _, _, _ = run_carry(corner, before, after, windows, name,
+                                       delay=index * period / count)
+            values.append(value)
+        print(f"phase carry {before} to {after}, ring period {1e12 * period:.1f} ps: " +
+              " ".join(f"{value:+.3f}" for value in values) + " %", flush=True)
+        sim.figure(f"phase_shortest_pct_{before}_{after}", min(values))
+        worst.append(min(values))
+    sim.figure("phase_shortest_pct", min(worst))
+
+
+def main(args):
+    corner = sim.Corner()
+    began = time.process_time()
+    if args[:1] == ["--phases"]:
+        if len(args) != 2 or not args[1].isdigit() or int(args[1]) < 2:
+            raise sim.SimError("--phases takes a count of two or more")
+        phases(corner, int(args[1]))
+    elif args:
+        raise sim.SimError(f"unknown arguments {' '.join(args)}")
+    else:
+        carries(corner)
     sim.figure("cpu_s", sim.cpu_seconds() + time.process_time() - began)
 
 
 if __name__ == "__main__":
-    sim.entry("carry", main)
+    sim.entry("carry", main, sys.argv[1:])

@@ -314,8 +314,7 @@ def main():
     folder = corner.folder
 
     # ring period from the block bench's ring deck at the top code
-    period = blocks.run_ring(corner, folder, "pilot", [(0, 0)], corner.vdd,
-                             blocks.slow_period, blocks.fast_period)[(0, 0)]
+    period = blocks.run_ring_bounded(corner, folder, "pilot", [(0, 0)], corner.vdd)[(0, 0)]
 
     # first-flop sampling instants of sync2 over bits and data senses
     brackets = blocks.setup_brackets(corner, folder, blocks.SETUP_DELAY + 20e-12 + RX_ESTIMATE)

@@ -16,22 +16,86 @@ vdd vdd 0 {vdd}
 
 * every switch open
 vcode code 0 0
-rc0 code c0 500
-cwc0 c0 0 {wire_ff*1f*cap_scale}
-rc1 code c1 500
-cwc1 c1 0 {wire_ff*1f*cap_scale}
-rc2 code c2 500
-cwc2 c2 0 {wire_ff*1f*cap_scale}
-rc3 code c3 500
-cwc3 c3 0 {wire_ff*1f*cap_scale}
-rc4 code c4 500
-cwc4 c4 0 {wire_ff*1f*cap_scale}
-rc5 code c5 500
-cwc5 c5 0 {wire_ff*1f*cap_scale}
-rc6 code c6 500
-cwc6 c6 0 {wire_ff*1f*cap_scale}
-rc7 code c7 500
-cwc7 c7 0 {wire_ff*1f*cap_scale}
+rc0_7 code c0_7 500
+cwc0_7 c0_7 0 {wire_ff*1f*cap_scale}
+rc0_6 code c0_6 500
+cwc0_6 c0_6 0 {wire_ff*1f*cap_scale}
+rc0_5 code c0_5 500
+cwc0_5 c0_5 0 {wire_ff*1f*cap_scale}
+rc0_4 code c0_4 500
+cwc0_4 c0_4 0 {wire_ff*1f*cap_scale}
+rc0_3 code c0_3 500
+cwc0_3 c0_3 0 {wire_ff*1f*cap_scale}
+rc0_2 code c0_2 500
+cwc0_2 c0_2 0 {wire_ff*1f*cap_scale}
+rc0_1 code c0_1 500
+cwc0_1 c0_1 0 {wire_ff*1f*cap_scale}
+rc0_0 code c0_0 500
+cwc0_0 c0_0 0 {wire_ff*1f*cap_scale}
+rc1_7 code c1_7 500
+cwc1_7 c1_7 0 {wire_ff*1f*cap_scale}
+rc1_6 code c1_6 500
+cwc1_6 c1_6 0 {wire_ff*1f*cap_scale}
+rc1_5 code c1_5 500
+cwc1_5 c1_5 0 {wire_ff*1f*cap_scale}
+rc1_4 code c1_4 500
+cwc1_4 c1_4 0 {wire_ff*1f*cap_scale}
+rc1_3 code c1_3 500
+cwc1_3 c1_3 0 {wire_ff*1f*cap_scale}
+rc1_2 code c1_2 500
+cwc1_2 c1_2 0 {wire_ff*1f*cap_scale}
+rc1_1 code c1_1 500
+cwc1_1 c1_1 0 {wire_ff*1f*cap_scale}
+rc1_0 code c1_0 500
+cwc1_0 c1_0 0 {wire_ff*1f*cap_scale}
+rc2_7 code c2_7 500
+cwc2_7 c2_7 0 {wire_ff*1f*cap_scale}
+rc2_6 code c2_6 500
+cwc2_6 c2_6 0 {wire_ff*1f*cap_scale}
+rc2_5 code c2_5 500
+cwc2_5 c2_5 0 {wire_ff*1f*cap_scale}
+rc2_4 code c2_4 500
+cwc2_4 c2_4 0 {wire_ff*1f*cap_scale}
+rc2_3 code c2_3 500
+cwc2_3 c2_3 0 {wire_ff*1f*cap_scale}
+rc2_2 code c2_2 500
+cwc2_2 c2_2 0 {wire_ff*1f*cap_scale}
+rc2_1 code c2_1 500
+cwc2_1 c2_1 0 {wire_ff*1f*cap_scale}
+rc2_0 code c2_0 500
+cwc2_0 c2_0 0 {wire_ff*1f*cap_scale}
+rc3_7 code c3_7 500
+cwc3_7 c3_7 0 {wire_ff*1f*cap_scale}
+rc3_6 code c3_6 500
+cwc3_6 c3_6 0 {wire_ff*1f*cap_scale}
+rc3_5 code c3_5 500
+cwc3_5 c3_5 0 {wire_ff*1f*cap_scale}
+rc3_4 code c3_4 500
+cwc3_4 c3_4 0 {wire_ff*1f*cap_scale}
+rc3_3 code c3_3 500
+cwc3_3 c3_3 0 {wire_ff*1f*cap_scale}
+rc3_2 code c3_2 500
+cwc3_2 c3_2 0 {wire_ff*1f*cap_scale}
+rc3_1 code c3_1 500
+cwc3_1 c3_1 0 {wire_ff*1f*cap_scale}
+rc3_0 code c3_0 500
+cwc3_0 c3_0 0 {wire_ff*1f*cap_scale}
+rc4_7 code c4_7 500
+cwc4_7 c4_7 0 {wire_ff*1f*cap_scale}
+rc4_6 code c4_6 500
+cwc4_6 c4_6 0 {wire_ff*1f*cap_scale}
+rc4_5 code c4_5 500
+cwc4_5 c4_5 0 {wire_ff*1f*cap_scale}
+rc4_4 code c4_4 500
+cwc4_4 c4_4 0 {wire_ff*1f*cap_scale}
+rc4_3 code c4_3 500
+cwc4_3 c4_3 0 {wire_ff*1f*cap_scale}
+rc4_2 code c4_2 500
+cwc4_2 c4_2 0 {wire_ff*1f*cap_scale}
+rc4_1 code c4_1 500
+cwc4_1 c4_1 0 {wire_ff*1f*cap_scale}
+rc4_0 code c4_0 500
+cwc4_0 c4_0 0 {wire_ff*1f*cap_scale}
 rf0 code f0 1k
 cwf0 f0 0 {wire_ff*1f*cap_scale}
 rf1 code f1 1k
@@ -101,7 +165,12 @@ rref refs ref_in 100
 cref ref_in 0 30f
 
 * ring and count path
-xr c7 c6 c5 c4 c3 c2 c1 c0
+xr
++ c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0
++ c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
++ c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
++ c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0
++ c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0
 + f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
 + osc vdd 0 ring
 xrx ref_in clk_ref vdd 0 refrx

@@ -18,13 +18,16 @@ DESIGN = "asap7/clockgen_ctrl/base"
 # the two slack reports may round differently
 AGREE_PS = 1.0
 
+# five node codes of 8 bits
+COARSE_PORTS = 40
+
 NUMBER       = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 WORST        = re.compile(rf"^worst slack (max|min) {NUMBER}\s*$", re.MULTILINE)
 SLACK        = re.compile(rf"^\s*{NUMBER}\s+slack \((?:MET|VIOLATED)\)\s*$", re.MULTILINE)
 VIOLATIONS   = re.compile(r"^(setup|hold) violation count (\d+)\s*$", re.MULTILINE)
 CORNER_SLACK = re.compile(rf"^corner (\S+) (setup|hold) slack {NUMBER}\s*$")
 DERATE       = re.compile(rf"^derate (late|early) {NUMBER} from (\S+) to (\S+)\s*$")
-SKEW         = re.compile(rf"^skew coarse (\S+) {NUMBER}\s*$")
+SKEW         = re.compile(rf"^skew coarse (\S+) {NUMBER} ports (\d+) late (\S+) early (\S+)\s*$")
 DRC_ENTRY    = re.compile(r"^\s*violation type:", re.MULTILINE)
 
 
@@ -82,7 +85,7 @@ def read_route_drc(text):
 
 def read_corners(text, corners=("slow", "fast")):
     """Slack and coarse code skew per corner (ps) and the derates measured,
-    from 6_corners.rpt."""
+    from 6_corners.rpt. The skew must span all COARSE_PORTS code outputs."""
     slack, derate, skew = {}, {}, {}
     for line in text.splitlines():
         if not line.strip():
@@ -96,9 +99,12 @@ def read_corners(text, corners=("slow", "fast")):
             continue
         found = SKEW.match(line)
         if found:
-            corner, value = found.groups()
+            corner, value, ports = found.group(1), found.group(2), int(found.group(3))
             if corner in skew:
                 raise SimError(f"6_corners.rpt: coarse skew at {corner} printed twice")
+            if ports != COARSE_PORTS:
+                raise SimError(f"6_corners.rpt: coarse skew at {corner} over {ports} outputs, "
+                               f"expected {COARSE_PORTS}")
             skew[corner] = float(value)
             continue
         if not read_derate_line(line, derate, "6_corners.rpt"):

@@ -53,6 +53,10 @@ LOOP_BANDWIDTH = 0.5e6      # lowest the loop may have; slower wander is tracked
 LEAF = "leaf0"
 ACC_CYCLES = 8
 
+# staggered coarse code C
+NODES = 5
+C_TOP = 1275
+
 
 class Device:
     """One path device line of the netlist, or a group of equal ones."""
@@ -142,7 +146,7 @@ def top_name(net, ports, connections, instance):
     return f"{instance}.{net}"
 
 
-RING_CONNECTIONS = ([f"c{bit}" for bit in range(7, -1, -1)] +
+RING_CONNECTIONS = ([f"c{node}_{bit}" for node in range(NODES) for bit in range(7, -1, -1)] +
                     [f"f{unit}" for unit in range(30, -1, -1)] + ["osc", "rvdd", "0"])
 SPINE_CONNECTIONS = ["osc"] + [f"leaf{index}" for index in range(15, -1, -1)] + ["fab", "0"]
 
@@ -222,9 +226,10 @@ def kick_source(name, node, times, charge):
 def ring_deck(corner, name, code, stop, saves, ic, kicks=(), power=False):
     """Ring on its own supply net, spine, leaves and prescaler.
 
-    ic names the two ring nodes that start low and high. kicks holds (node,
-    time, charge). The ring takes its supply through a 0 V source from the
-    fabric supply, so its current can be read.
+    code is an all-node code or five node codes, as tune.coarse_lines takes
+    them. ic names the two ring nodes that start low and high. kicks holds
+    (node, time, charge). The ring takes its supply through a 0 V source from
+    the fabric supply, so its current can be read.
     """
     by_node = {}
     for node, when, charge in kicks:
@@ -235,10 +240,10 @@ def ring_deck(corner, name, code, stop, saves, ic, kicks=(), power=False):
     vectors = [f"v({net})" for net in saves]
     if power:
         vectors.append("i(vring)")
-    values = {f"code{bit}": "{vdd}" if (code >> bit) & 1 else "0" for bit in range(8)}
-    values.update({"tstop": f"{stop:.4e}", "run": name})
+    values = {"tstop": f"{stop:.4e}", "run": name}
     return sim.fill("jitter_ring.sp", values,
                     corner=corner.includes(),
+                    coarse="\n".join(tune.coarse_lines(code)),
                     kicks="\n".join(sources),
                     ic=f".ic v({ic[0]})=0 v({ic[1]})={{vdd}}",
                     save=f".save {' '.join(vectors)}",
@@ -547,10 +552,18 @@ def run_matched(folder, decks):
 # ----------------------------------------------------------------------------
 
 def model_periods(params, log):
-    """Ring period in each reference cycle from the codes and the fitted law."""
-    coarse = np.asarray(log["coarse"], dtype=int)
+    """Ring period in each reference cycle from the codes and the fitted law.
+
+    The log's coarse column is C, node i holds floor((C + i) / 5), and w_k
+    is the weight of bit k on all five nodes, so each node adds a fifth.
+    """
+    coarse = np.asarray(log["coarse"])
+    if coarse.dtype.kind not in "iu" or np.any(coarse < 0) or np.any(coarse > C_TOP):
+        raise waves.WaveError(f"a coarse code of the log is not an integer from 0 to {C_TOP}")
     ps = params["t0_ps"] + params["kf_ps"] * np.asarray(log["fine"], dtype=float)
-    ps = ps + sum(params[f"w{bit}_ps"] * ((coarse >> bit) & 1) for bit in range(8))
+    for node in range(NODES):
+        code = (coarse + node) // NODES
+        ps = ps + sum(params[f"w{bit}_ps"] * ((code >> bit) & 1) for bit in range(8)) / NODES
     return ps * 1e-12
 
 
@@ -584,7 +597,7 @@ def loop_line(corner, folder):
     check, _ = budget.loop_motion(reference / phase, reference, ACC_CYCLES)
     print(f"loop line: model at T = {TARGET_WORD}, locked at cycle {int(log['cycle'][locked[0]])}, "
           f"{len(periods)} reference cycles from cycle {int(log['cycle'][start])}, "
-          f"codes {int(log['coarse'][-1])}/{int(log['fine'][-1])}; rms period deviation "
+          f"C {int(log['coarse'][-1])} fine {int(log['fine'][-1])}; rms period deviation "
           f"{1e12 * period_rms:.3f} ps from the codes and the period law, "
           f"{1e12 * check:.3f} ps from the model's ring phase; deterministic motion "
           "from the model, not random jitter", flush=True)
@@ -618,7 +631,7 @@ def main():
     path = ClockPath(corner.netlist.read_text())
     ic = (path.ring_nodes[0], path.ring_nodes[-1])
 
-    # codes for 3.0 GHz
+    # all-node code for 3.0 GHz, every node on it
     tuner = tune.Tuner(corner)
     code = tuner.coarse_for(TARGET, FINE)
 
@@ -743,7 +756,7 @@ def main():
     sim.figure("ring_mw", 1e3 * ring_w)
     sim.figure("fom_db", fom)
     sim.figure("leaf_ghz", f0 / 1e9)
-    sim.figure("coarse_code", code)
+    sim.figure("coarse_code", NODES * code)
     sim.figure("linearity_pct", linear_pct)
     sim.figure("span_tail_pct", 100 * tail)
     sim.figure("fit_error_pct", fit["fit_error_pct"])

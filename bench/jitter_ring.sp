@@ -5,46 +5,17 @@ jitter bench, ring, spine and leaves at fine code 16
 
 .include corner.spi
 
-* coarse code 31 bit by bit (0 or {vdd}) and stop time, set by jitter.py
-.param code0={vdd}
-.param code1={vdd}
-.param code2={vdd}
-.param code3={vdd}
-.param code4={vdd}
-.param code5=0
-.param code6=0
-.param code7=0
+* stop time, set by jitter.py
 .param tstop=7.1667e-09
 
 * the ring's supply through a 0 V source, so its current can be read
 vfab fab 0 dc {vdd}
 vring fab rvdd 0
 
-* code lines from a quiet supply, with their wire
-vc0 cs0 0 {code0}
-rc0 cs0 c0 500
-cwc0 c0 0 {wire_ff*1f*cap_scale}
-vc1 cs1 0 {code1}
-rc1 cs1 c1 500
-cwc1 c1 0 {wire_ff*1f*cap_scale}
-vc2 cs2 0 {code2}
-rc2 cs2 c2 500
-cwc2 c2 0 {wire_ff*1f*cap_scale}
-vc3 cs3 0 {code3}
-rc3 cs3 c3 500
-cwc3 c3 0 {wire_ff*1f*cap_scale}
-vc4 cs4 0 {code4}
-rc4 cs4 c4 500
-cwc4 c4 0 {wire_ff*1f*cap_scale}
-vc5 cs5 0 {code5}
-rc5 cs5 c5 500
-cwc5 c5 0 {wire_ff*1f*cap_scale}
-vc6 cs6 0 {code6}
-rc6 cs6 c6 500
-cwc6 c6 0 {wire_ff*1f*cap_scale}
-vc7 cs7 0 {code7}
-rc7 cs7 c7 500
-cwc7 c7 0 {wire_ff*1f*cap_scale}
+* coarse code lines of every node (nets c0_7..c4_0) from a quiet supply,
+* with their wire, set by jitter.py
+.include coarse.spi
+
 * fine code 16
 vf0 fs0 0 {vdd}
 rf0 fs0 f0 1k
@@ -141,7 +112,12 @@ rf30 fs30 f30 1k
 cwf30 f30 0 {wire_ff*1f*cap_scale}
 
 * ring, spine, leaves and prescaler
-xr c7 c6 c5 c4 c3 c2 c1 c0
+xr
++ c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0
++ c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
++ c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
++ c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0
++ c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0
 + f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
 + osc rvdd 0 ring
 xs osc leaf15 leaf14 leaf13 leaf12 leaf11 leaf10 leaf9 leaf8 leaf7 leaf6 leaf5 leaf4 leaf3 leaf2 leaf1 leaf0

@@ -16,9 +16,11 @@ import step
 import waves
 
 TARGET_WORD  = 768          # 12 ring edges per reference cycle
+NODES        = 5
+C_TOP        = 1275         # top of the staggered code C
 FINE_OFFSET  = 6
 PHASE_ERROR  = 128          # two ring cycles, in 1/64 ring cycles
-COARSE_AWAY  = 2            # acquiring start, coarse codes slower than lock
+COARSE_AWAY  = 10           # acquiring start, steps of C slower than lock (two all-node codes)
 HOLD         = 100
 COLD_CYCLES  = 7000         # reference cycles of the model's cold start
 SETTLE       = 3000         # reference cycles of a settling run
@@ -28,6 +30,9 @@ GUARD        = 100e-12      # osc edge to j plus the synchroniser clock buffer, 
 LATENCY      = 2
 CHECKED      = 10
 LOG_SLIP     = 10e-12       # log edge time against the clk_ref crossing
+# A large bit of the bank drivers is fully open about 1.9 ns after its code
+# edge at ss, so the gates are read 3 ns into the 4 ns cycle.
+CODE_SAMPLE  = 3e-9
 RESTART      = 5            # reference edge at which the wrapper restarts the loop
 # A step of 16 ring cycles held the fine code on its rail for most of the 32
 # compared cycles at ff and tt, which compared the rail, not the loop; 8 ring
@@ -39,7 +44,7 @@ STEP_CYCLES  = 32           # reference cycles compared after the step
 FINE_TOP     = 31
 LOCAL_SPAN   = 4            # fine codes either side of the model's lock fine code (R18)
 LOCAL_WINDOW = 8.1          # ring periods measured at each of the three settings
-LOCAL_ROUNDS = 3            # refits at most while the refitted model changes its coarse code
+LOCAL_ROUNDS = 3            # codes measured at most while the refitted model moves its lock
 LOCK_MEAN    = 256          # last cycles of a cold start whose integrator gives the lock fine code
 
 # 100 steps of a 3 GHz cycle at every corner. A process whose runs need a
@@ -59,7 +64,7 @@ COUNT_BITS = ["ch2", "ch1", "ch0", "cg2", "cg1", "cg0", "cj1", "cj0"]
 PROBES = {"clk_ref": "clk_ref"}
 PROBES.update({name: name for name in COUNT_BITS})
 PROBES.update({"osc": "xdut.osc", "locked": "locked", "done": "done"})
-PROBES.update({f"c{bit}": f"xdut.c{bit}" for bit in range(8)})
+PROBES.update({f"c{node}_{bit}": f"xdut.c{node}_{bit}" for node in range(5) for bit in range(8)})
 PROBES.update({f"f{unit}": f"xdut.f{unit}" for unit in range(31)})
 
 
@@ -83,11 +88,23 @@ def model_params(corner, folder):
     return folder / "params.txt", model.fit(folder)
 
 
+def node_codes(coarse):
+    """8-bit code of each ring node for the staggered code C."""
+    if not 0 <= coarse <= C_TOP:
+        raise waves.WaveError(f"coarse code {coarse} is outside 0 to {C_TOP}")
+    return [(coarse + node) // NODES for node in range(NODES)]
+
+
+def bank_ps(params, coarse):
+    """Coarse bank's share of the model period at code C, in ps; each weight
+    is that of its bit on all five nodes."""
+    return sum(params[f"w{bit}_ps"] * ((code >> bit) & 1) / NODES
+               for code in node_codes(coarse) for bit in range(8))
+
+
 def model_period(params, coarse, fine):
     """Ring period of the model at its nominal supply, in seconds."""
-    ps = params["t0_ps"] + params["kf_ps"] * fine
-    ps += sum(params[f"w{bit}_ps"] for bit in range(8) if (coarse >> bit) & 1)
-    return ps * 1e-12
+    return 1e-12 * (params["t0_ps"] + params["kf_ps"] * fine + bank_ps(params, coarse))
 
 
 def fine_for(fines, periods, target):
@@ -116,14 +133,24 @@ def local_settings(fine):
     return low, low + 2 * LOCAL_SPAN
 
 
-def local_fit(params, coarse, low, period_low, high, period_high):
+def local_fit(params, points):
     """Offset and fine gain, in ps, that put the model's period through the
-    transistor ring's at two fine settings of one coarse code (R18)."""
-    if not (high > low and period_high > period_low > 0):
-        raise waves.WaveError(f"the fine bank does not lengthen the period at coarse {coarse}")
-    kf = 1e12 * (period_high - period_low) / (high - low)
-    bank = sum(params[f"w{bit}_ps"] for bit in range(8) if (coarse >> bit) & 1)
-    return 1e12 * period_low - kf * low - bank, kf
+    transistor ring's at (C, fine, period) points (R18): through both points
+    of one code, and by least squares over points of several codes."""
+    codes = {}
+    for coarse, fine, period in points:
+        codes.setdefault(coarse, []).append((fine, period))
+    for coarse, pairs in codes.items():
+        pairs.sort()
+        fines = [fine for fine, _ in pairs]
+        periods = [period for _, period in pairs]
+        if (len(pairs) < 2 or len(set(fines)) != len(fines) or not periods[0] > 0
+                or np.any(np.diff(periods) <= 0)):
+            raise waves.WaveError(f"the fine bank does not lengthen the period at coarse {coarse}")
+    matrix = np.array([[1.0, fine] for _, fine, _ in points])
+    values = np.array([1e12 * period - bank_ps(params, coarse) for coarse, _, period in points])
+    (t0, kf), *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    return float(t0), float(kf)
 
 
 def write_local(path, source, t0, kf, note):
@@ -158,38 +185,47 @@ def refit_at_lock(corner, folder, params, lock):
     """Model refitted to the transistor ring where it locks (design review R18).
 
     The ring is measured at fine codes either side of the model's lock fine
-    code on its lock coarse code, the model's offset and fine gain are
-    refitted through those two periods, and the logic calibrates itself
-    again on the refitted model. Where that model locks on another coarse
-    code, the ring is measured there and the model refitted again.
-    Returns the refitted parameter file, its lock and gains, and the
-    transistor ring's fine code at the target on the lock coarse code.
+    code on its lock code C, the model's offset and fine gain are refitted
+    through the two outer periods, and the logic calibrates itself again on
+    the refitted model. Where that model locks on a code not measured yet,
+    the ring is measured there too and the refit goes through the outer
+    periods of every measured code. The refit ends once the model locks on
+    a measured code, because a refit at one code can move the lock to the
+    next and back. Returns the refitted parameter file, its lock and gains,
+    and the transistor ring's fine code at the target on the lock code.
     """
     target = 64 / (TARGET_WORD * float(corner.params["fref"]))
     fitted = model.read_params(params)
+    measured = {}
     for round_ in range(LOCAL_ROUNDS):
         coarse = lock["coarse"]
         fines, periods = transistor_local(corner, folder, f"ring_local{round_}", fitted,
                                           coarse, lock["fine"])
+        measured[coarse] = (fines, periods)
+        points = [(code, fine, period) for code, (fines_, periods_) in sorted(measured.items())
+                  for fine, period in ((fines_[0], periods_[0]), (fines_[-1], periods_[-1]))]
+        t0, kf = local_fit(fitted, points)
         (low, mid, high), (period_low, period_mid, period_high) = fines, periods
-        t0, kf = local_fit(fitted, coarse, low, period_low, high, period_high)
         # the ring's own fine code at the target, through all three
         # settings, so that the bank's bend between the two that the
         # refit goes through shows in lock_fine_code_error
         ring_fine = fine_for(fines, periods, target)
+        codes = " and ".join(str(code) for code in sorted(measured))
         note = (f"loop bench: t0_ps and kf_ps refitted to the transistor ring at coarse "
-                f"{coarse}, fine {low} and {high} (design review R18); the rest as in {params.name}")
+                f"{codes}, the outer two of three fine settings each (design review R18); "
+                f"the rest as in {params.name}")
         local = write_local(folder / f"params_local{round_}.txt", params, t0, kf, note)
         print(f"refit {round_}: transistor ring at coarse {coarse} fine {low}, {mid} and "
               f"{high}: {1e12 * period_low:.3f}, {1e12 * period_mid:.3f} and "
               f"{1e12 * period_high:.3f} ps, target at fine {ring_fine:.2f}; refit through "
-              f"fine {low} and {high}: t0 {fitted['t0_ps']:.3f} -> {t0:.3f} ps, kf "
+              f"coarse {codes}: t0 {fitted['t0_ps']:.3f} -> {t0:.3f} ps, kf "
               f"{fitted['kf_ps']:.4f} -> {kf:.4f} ps", flush=True)
         lock, gains = cold_start(folder, local, f"cold_local{round_}")
-        if lock["coarse"] == coarse:
-            return local, lock, gains, ring_fine
-    raise waves.WaveError(f"the refitted model still moved its lock coarse code after "
-                          f"{LOCAL_ROUNDS} refits")
+        if lock["coarse"] in measured:
+            fines, periods = measured[lock["coarse"]]
+            return local, lock, gains, fine_for(fines, periods, target)
+    raise waves.WaveError(f"the refitted model still locked on a new coarse code after "
+                          f"{LOCAL_ROUNDS} measured codes")
 
 
 def first_locked(log, after=0):
@@ -245,7 +281,7 @@ def deck(corner, settings, log_name, cycles):
 
 def read_log(path):
     names = ["cycle", "time_ps", "count_gray", "c", "mismatches", "p", "pf", "u_int", "u",
-             "fine", "coarse", "locked"]
+             "fine", "coarse", "locked"] + [f"node{node}" for node in range(NODES)]
     rows = []
     with open(path) as handle:
         header = handle.readline().split()
@@ -373,23 +409,47 @@ def transistor_checks(corner, log, t, wave):
     tail = slice(len(log["cycle"]) - CHECKED, None)
     wrong = waves.wrong_sign(log["pf"][tail], (log["u"] - log["u_int"])[tail])
 
-    # codes at the bank gates against the logic's, mid-cycle, each gate
-    # against half supply because the ring kicks the large gates by 0.1 V
-    mid = log["time_ps"][tail] * 1e-12 + 2e-9
+    return count_errors, wrong, code_check(log, t, wave, corner.vdd, tail)
+
+
+def code_check(log, t, wave, vdd, rows):
+    """Bank gates differing from the logic's codes in the given log rows.
+
+    Each node's eight coarse gates are read against that node's code in the
+    log, and the fine units against the fine code, mid-cycle and against
+    half supply, because the ring kicks the large gates by 0.1 V. A row
+    whose node codes do not sum to its C, or are not the staggered codes of
+    C, counts as well. Returns the count of wrong (row, node) and (row, fine)
+    pairs.
+    """
+    mid = log["time_ps"][rows] * 1e-12 + CODE_SAMPLE
     mid = mid[mid < t[-1]]
-    coarse_bits = waves.sample_bits(t, [wave[f"c{bit}"] for bit in range(7, -1, -1)],
-                                    mid, corner.vdd / 2)
-    fine_bits = waves.sample_bits(t, [wave[f"f{unit}"] for unit in range(31)],
-                                  mid, corner.vdd / 2)
-    coarse_bank = coarse_bits @ (1 << np.arange(7, -1, -1))
-    fine_bank = fine_bits.sum(axis=1)
-    code_errors = int(np.sum(fine_bank != log["fine"][tail][:len(mid)]) +
-                      np.sum(coarse_bank != log["coarse"][tail][:len(mid)]))
-    return count_errors, wrong, code_errors
+    if len(mid) == 0:
+        raise waves.WaveError("no log row leaves time for a mid-cycle code sample")
+    count = len(mid)
+    errors = 0
+    for node in range(NODES):
+        bits = waves.sample_bits(t, [wave[f"c{node}_{bit}"] for bit in range(7, -1, -1)],
+                                 mid, vdd / 2)
+        errors += int(np.sum(bits @ (1 << np.arange(7, -1, -1)) != log[f"node{node}"][rows][:count]))
+    fine_bits = waves.sample_bits(t, [wave[f"f{unit}"] for unit in range(31)], mid, vdd / 2)
+    errors += int(np.sum(fine_bits.sum(axis=1) != log["fine"][rows][:count]))
+
+    # the logic's own node codes against C
+    for row in np.arange(len(log["cycle"]))[rows][:count]:
+        nodes = [int(log[f"node{node}"][row]) for node in range(NODES)]
+        if nodes != node_codes(int(log["coarse"][row])):
+            errors += 1
+    return errors
 
 
 def transistor_run(corner, settings, name, cycles):
+    before = sim.cpu_seconds()
     sim.run(corner.folder, name, deck(corner, settings, f"{name}_log.txt", cycles))
+    spent = sim.cpu_seconds() - before
+    simulated = (cycles + 2) / float(corner.params["fref"])
+    print(f"{name}: {spent:.1f} s of CPU for {1e9 * simulated:.0f} ns of the transistor deck, "
+          f"{1e-9 * spent / simulated:.2f} s a nanosecond", flush=True)
     log = read_log(corner.folder / f"{name}_log.txt")
     t, wave = waves.read_wrdata(corner.folder / f"{name}_log.txt.waves", PROBES)
     return log, t, wave
@@ -481,7 +541,7 @@ def main(whole):
     held, _, _ = settling_run(folder, "settle_hold", params, gains, lock["coarse"], near,
                               PHASE_ERROR)
     acquired, moved, _ = settling_run(folder, "settle_acquire", params, gains,
-                                      min(lock["coarse"] + COARSE_AWAY, 255), 16, PHASE_ERROR)
+                                      min(lock["coarse"] + COARSE_AWAY, C_TOP), 16, PHASE_ERROR)
 
     # run 2: whole transistor deck in lock on the model's coarse code, at the
     # fine code that the transistor ring needs there, with a phase step

@@ -35,6 +35,7 @@ DROOP_PCT     = (3, 4)
 DROOP_HOLD    = (50, 250)
 DROOP_AT      = 1500
 DROOP_ENDS    = (3, 28)      # fine codes near both ends of the bank (review R16)
+DROOP_MEAN    = 64           # cycles before the droop of the mean fine code printed
 AFTER         = 1500
 RETARGETS     = ((767, 768), (768, 384), (384, 768))
 
@@ -45,6 +46,7 @@ STEP_AT       = 1500
 STEP_SMALL    = ((10.0, 1e3), (-10.0, 1e3), (10.0, 1e6), (-10.0, 1e6))   # mV, edge ps
 STEP_LARGE    = ((35.0, 1e3), (-35.0, 1e3))
 STEP_AFTER    = 3500         # cycles after the step, 14 us
+STEP_SETTLE   = 8            # cycles in a row at or below target, for the printed second reading
 RETARGET_GAP  = 500
 RELOCK_BUDGET = 25000         # cycles, 100 us: a walk across the range takes about 75 trials
 RELOCK_AFTER  = 16            # cycles logged after the relock
@@ -64,6 +66,9 @@ def fit(folder):
     (folder / "fit.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise sim.SimError(f"model/fit.py failed: {(result.stdout + result.stderr).strip()}")
+    for line in result.stdout.splitlines():
+        if line.startswith("fit: "):
+            print(line, flush=True)
     return fit_figures(result.stdout)
 
 
@@ -114,7 +119,7 @@ def window_cycles(target):
 
 
 def search_code(log):
-    """Coarse code on the first cycle after the search ends."""
+    """Code C on the first cycle after the search ends."""
     state = log["state"]
     searched = np.flatnonzero(state == modelrun.SEARCH)
     if len(searched) == 0 or searched[-1] + 1 >= len(state):
@@ -123,10 +128,10 @@ def search_code(log):
 
 
 def settled_codes(log):
-    """Coarse code and mean fine code over the last 256 cycles."""
+    """Code C and mean fine code over the last 256 cycles."""
     tail = slice(-256, None)
     if np.ptp(log["coarse"][tail]) != 0:
-        raise modelrun.RunError("the coarse code moved in the last 256 cycles")
+        raise modelrun.RunError("C moved in the last 256 cycles")
     return int(log["coarse"][-1]), int(round(float(np.mean(log["fine"][tail]))))
 
 
@@ -304,34 +309,84 @@ def bandwidth_runs(folder, params, target, cold):
             "halves": parts, "split_pct": split, "runs": runs}
 
 
+def bank_ps(params, coarse):
+    """Bank part of the fitted period at code C. w_k is the weight of bit k
+    on all five nodes, so each node with the bit set adds a fifth of it."""
+    if not 0 <= coarse <= blocks.C_TOP:
+        raise sim.SimError(f"coarse code {coarse} is outside 0 to {blocks.C_TOP}")
+    codes = blocks.node_codes(coarse)
+    return sum(params[f"w{bit}_ps"] * sum((code >> bit) & 1 for code in codes)
+               for bit in range(blocks.BITS)) / blocks.NODES
+
+
+def period_ps(params, coarse, fine):
+    """Fitted ring period at the nominal supply, ps."""
+    return params["t0_ps"] + bank_ps(params, coarse) + params["kf_ps"] * fine
+
+
+def target_ps(target):
+    return 256e12 / (4 * target * 250e6)
+
+
 def end_scale(params, coarse, fine, target):
     """Ring scale that puts the lock at target on this coarse and fine code:
     the target period over the fitted period there, at the nominal supply."""
-    bank = params["t0_ps"] + sum(params[f"w{k}_ps"] for k in range(8) if (coarse >> k) & 1)
-    period = bank + params["kf_ps"] * fine
+    period = period_ps(params, coarse, fine)
     if not period > 0:
         raise sim.SimError(f"fitted period {period} ps at coarse {coarse} fine {fine}")
-    return 256e12 / (4 * target * 250e6) / period
+    return target_ps(target) / period
+
+
+def end_setting(params, fine, target):
+    """Code C on which the fitted ring comes nearest the target at this fine
+    code, and the ring scale that puts the lock exactly there."""
+    goal = target_ps(target)
+    coarse = min(range(blocks.C_TOP + 1),
+                 key=lambda code: abs(period_ps(params, code, fine) - goal))
+    return coarse, end_scale(params, coarse, fine, target)
+
+
+def droop_start(log, coarse, fine):
+    """Where the loop sits when the droop comes, from the log of the shared
+    start: its codes then, and the carries since the preset took. A lock
+    whose phase sweep takes the integrator onto a rail is re-centred by the
+    logic before the droop, and the droop then comes on the new code."""
+    codes = list(zip(log["coarse"], log["fine"]))
+    if (coarse, fine) not in codes:
+        raise modelrun.RunError(f"the preset C {coarse} fine {fine} never took over")
+    taken = codes.index((coarse, fine))
+    moves = int(np.count_nonzero(np.diff(log["coarse"][taken:])))
+    if not log["locked"][-1]:
+        raise modelrun.RunError("not locked when the droop comes")
+    mean = float(np.mean(log["fine"][-DROOP_MEAN:]))
+    text = f"at the droop C {int(log['coarse'][-1])} mean fine {mean:.2f}"
+    if moves:
+        text += f" after {moves} carries from cycle {int(log['cycle'][taken])} on"
+    return text
 
 
 def droop_runs(folder, params, target, cold, fine_end=None):
     """Every droop at one target, branches of one preset run at DROOP_AT.
 
-    With fine_end the ring is scaled (by at most a few tenths of a percent)
-    so that the loop locks on the settled coarse code at that fine code, and
-    the run starts there: a lock near an end of the fine bank, which the
-    cold start may give (doc/failures.rst note 26).
+    With fine_end the run is preset on the code C beside the settled one on
+    which the loop locks nearest that fine code, and the ring is scaled by
+    under a step of C so that it locks exactly there: a lock near an end of
+    the fine bank, which a carry or the cold start may leave (design review
+    R16, doc/failures.rst note 26).
 
-    Returns {(pct, hold): (millivolts, overshoot, losses)}, or the error of a
-    droop in place of its tuple.
+    Returns a description of the start and {(pct, hold): (millivolts,
+    overshoot, losses)}, or the error of a droop in place of its tuple.
     """
     end = cold["end"]
     coarse, fine = settled_codes(cold["log"])
     values = read_params(params)
     extra, tag = {}, ""
+    start = f"settled C {coarse} fine {fine}"
     if fine_end is not None:
+        coarse, scale = end_setting(values, fine_end, target)
         fine, tag = fine_end, f"_f{fine_end}"
-        extra["ring_scale"] = f"{end_scale(values, coarse, fine_end, target):.6f}"
+        extra["ring_scale"] = f"{scale:.6f}"
+        start = f"C {coarse} fine {fine_end}, ring scale {scale:.6f}"
     branches = []
     for pct in DROOP_PCT:
         for hold in DROOP_HOLD:
@@ -342,6 +397,8 @@ def droop_runs(folder, params, target, cold, fine_end=None):
     logs = modelrun.run_branches(folder, f"droops_{target}{tag}", params, branches,
                                  target=target, preset=(coarse, fine, 0), preset_at=PRESET_AT,
                                  **extra, **modelrun.trimmed(end))
+    start += "; " + droop_start(modelrun.read_log(folder / f"droops_{target}{tag}.log"),
+                                coarse, fine)
     results = {}
     for branch in branches:
         log, hold = logs[branch["name"]], branch["droop_hold"]
@@ -354,14 +411,15 @@ def droop_runs(folder, params, target, cold, fine_end=None):
                                             modelrun.droop_losses(log, DROOP_AT, back))
         except modelrun.RunError as error:
             results[branch["pct"], hold] = error
-    return results
+    return start, results
 
 
 def step_runs(folder, params, target, cold):
     """Every supply step at one target, each a preset run stepped at STEP_AT.
 
-    Returns {(mv, edge_ps): (unlocked, relock_us, overshoot)}, or the error
-    of a run in place of its tuple.
+    Returns {(mv, edge_ps): (unlocked, relock_us, overshoot, overshoot
+    counted from STEP_SETTLE cycles in a row at or below target)}, or the
+    error of a run in place of its tuple.
     """
     end = cold["end"]
     coarse, fine = settled_codes(cold["log"])
@@ -373,10 +431,12 @@ def step_runs(folder, params, target, cold):
                                cycles=STEP_AT + STEP_AFTER, preset=(coarse, fine, 0),
                                preset_at=PRESET_AT, step_mv=f"{mv:.3f}", step_at=STEP_AT,
                                step_edge_ps=f"{edge:.1f}", **modelrun.trimmed(end))
+            edge_cycles = math.ceil(edge * 250e6 * 1e-12)
             results[mv, edge] = (modelrun.step_unlocked_cycles(log, STEP_AT),
                                  modelrun.step_relock_us(log, STEP_AT),
-                                 modelrun.step_overshoot_pct(log, STEP_AT,
-                                                             math.ceil(edge * 250e6 * 1e-12)))
+                                 modelrun.step_overshoot_pct(log, STEP_AT, edge_cycles),
+                                 modelrun.step_overshoot_pct(log, STEP_AT, edge_cycles,
+                                                             settle=STEP_SETTLE))
         except modelrun.RunError as error:
             results[mv, edge] = error
     return results
@@ -452,7 +512,7 @@ def loop_figures(folder, params):
         except (modelrun.RunError, loopmath.LoopError) as error:
             bands[target] = None
             measured = f"not measured ({error})"
-        print(f"T={target}: search code {cold['search_code']}, GAIN {end.get('gain')}, "
+        print(f"T={target}: search C {cold['search_code']}, GAIN {end.get('gain')}, "
               f"KP {end.get('kp_m')}/2^{end.get('kp_s')}, KI {end.get('ki_m')}/2^{end.get('ki_s')}, "
               f"SPAN {end.get('span')}, lock {cold['lock_us']:.3f} us, "
               f"error {cold['error_pct']:+.4f}% {cold['error_source']}, "
@@ -464,19 +524,19 @@ def loop_figures(folder, params):
         for fine_end in (None,) + DROOP_ENDS:
             start = "settled fine code" if fine_end is None else f"fine code {fine_end}"
             try:
-                results = droop_runs(folder, params, target, colds[target], fine_end)
+                start, results = droop_runs(folder, params, target, colds[target], fine_end)
             except (modelrun.RunError, sim.SimError) as error:
                 print(f"droops T={target} from {start}: {error}", flush=True)
                 droops.append((FAILED, FAILED))
                 continue
             for (pct, hold), result in results.items():
                 if isinstance(result, Exception):
-                    print(f"droop T={target} from {start} {pct}% {hold} cycles: {result}",
+                    print(f"droop T={target} from {start}: {pct}% {hold} cycles: {result}",
                           flush=True)
                     droops.append((FAILED, FAILED))
                     continue
                 millivolts, overshoot, losses = result
-                print(f"droop T={target} from {start} {pct}% ({millivolts:.2f} mV) held {hold} "
+                print(f"droop T={target} from {start}: {pct}% ({millivolts:.2f} mV) held {hold} "
                       f"cycles: overshoot {overshoot:+.3f}%, losses and carries {losses}",
                       flush=True)
                 droops.append((overshoot, losses))
@@ -489,10 +549,12 @@ def loop_figures(folder, params):
             if isinstance(result, Exception):
                 print(f"{what}: {result}", flush=True)
                 failed = FAILED
-                result = (failed, failed, failed)
+                result = (failed, failed, failed, failed)
             else:
                 print(f"{what}: {result[0]} unlocked cycles, locked again after "
-                      f"{result[1]:.3f} us, overshoot {result[2]:+.3f}%", flush=True)
+                      f"{result[1]:.3f} us, overshoot {result[2]:+.3f}% ({result[3]:+.3f}% "
+                      f"from the first {STEP_SETTLE} cycles in a row at or below target)",
+                      flush=True)
             if (mv, edge) in STEP_SMALL:
                 unlocked.append(result[0])
             else:
@@ -542,18 +604,20 @@ def main():
     began = time.process_time()
     folder = corner.folder
 
-    # block table and fit
-    table, notes = blocks.measure_shared(corner, folder)
+    # block table and fit, measured here
+    table, notes = blocks.measure(corner, folder)
     for note in notes:
         print(f"blocks: {note}", flush=True)
     blocks.write(table, folder / "blocks.json")
     fitted = fit(folder)
+    sim.figure("fit_error_pct", fitted["fit_error_pct"])
+    sim.figure("fit_rms_pct", fitted["fit_rms_pct"])
+    print(f"blocks: cpu_s {sim.cpu_seconds() + time.process_time() - began:.1f} "
+          f"to the end of the fit", flush=True)
     params = folder / "params.txt"
     modelrun.build(folder)
 
     loop_figures(folder, params)
-    sim.figure("fit_error_pct", fitted["fit_error_pct"])
-    sim.figure("fit_rms_pct", fitted["fit_rms_pct"])
     sim.figure("cpu_s", sim.cpu_seconds() + time.process_time() - began)
 
 

@@ -21,6 +21,10 @@ WAIT, SEARCH, TRIM, ACQUIRE, LOCKED, RETARGET, CAL_FAIL = range(7)
 
 RING_CYCLES = 80000
 
+# code C of the five staggered node codes, and the fine code
+C_TOP    = 1275
+FINE_TOP = 31
+
 BRANCH_SOURCE = sim.ROOT / "model" / "branch_fork.c"
 
 
@@ -84,7 +88,22 @@ def trimmed(end):
             "span": end["span"]}
 
 
+def check_preset(preset):
+    """A preset of code C, fine code and phase, each a whole number in range."""
+    try:
+        coarse, fine, phase = preset
+    except (TypeError, ValueError):
+        raise RunError(f"preset {preset!r} is not C, fine, p0") from None
+    if not all(isinstance(value, int) and not isinstance(value, bool)
+               for value in (coarse, fine, phase)):
+        raise RunError(f"preset {preset!r} holds a value that is not a whole number")
+    if not (0 <= coarse <= C_TOP and 0 <= fine <= FINE_TOP):
+        raise RunError(f"preset C {coarse} fine {fine} is outside 0 to {C_TOP} and 0 to {FINE_TOP}")
+
+
 def simulate(folder, name, params, plus, logs):
+    if "preset" in plus:
+        check_preset(plus["preset"])
     folder = Path(folder).resolve()
     vvp = folder / "model_run.vvp"
     for path in (vvp, folder / "branch.vpi"):
@@ -201,6 +220,9 @@ def read_log(path):
         log[column] = values
     if np.any(np.diff(log["time_ps"]) <= 0) or np.any(np.diff(log["cycle"]) != 1):
         raise RunError(f"{path}: cycles or times do not advance by one a row")
+    for column, top in (("coarse", C_TOP), ("fine", FINE_TOP)):
+        if np.any(log[column] < 0) or np.any(log[column] > top):
+            raise RunError(f"{path}: column {column} leaves 0 to {top}")
     log["end"] = end
     return log
 
@@ -425,19 +447,24 @@ def step_relock_us(log, step_at):
     return float(time[back] - time[row]) * 1e-6
 
 
-def step_overshoot_pct(log, step_at, edge_cycles, target=None):
+def step_overshoot_pct(log, step_at, edge_cycles, target=None, settle=1):
     """Highest leaf frequency over a reference cycle above target after a
     supply step, in % minus 100, counted from the first reference cycle at or
     below target once the supply's edge (edge_cycles long) has ended: a rise
     of the supply speeds the ring at once, which is the supply's own move,
-    and the overshoot is the loop's past it. A run that never comes back to
-    target fails."""
+    and the overshoot is the loop's past it. With settle, counting starts at
+    the first of settle cycles in a row at or below target. A run that never
+    comes back to target fails."""
     target = _target(log, target)
+    if int(settle) != settle or settle < 1:
+        raise RunError(f"settle must be a whole number of cycles, got {settle}")
     row = _after(log, step_at + edge_cycles + 1)
     leaf = cycle_rates(log, "leaf_phase")[row:]
     goal = 4 * target / 256 * reference_rates(log)[row:]
     excess = 100 * leaf / goal - 100
-    back = np.flatnonzero(excess <= 0)
+    below = (excess <= 0).astype(int)
+    runs = np.convolve(below, np.ones(int(settle), dtype=int), mode="valid")
+    back = np.flatnonzero(runs == settle)
     if len(back) == 0:
         raise RunError("the leaf frequency stays above target after the step")
     return float(np.max(excess[back[0]:]))

@@ -43,7 +43,7 @@ def main(log_path, png_path, title):
     axes[1].set_ylabel("fine code")
     axes[1].legend(loc="upper right")
     axes[2].step(time_us, log["coarse"], where="post")
-    axes[2].set_ylabel("coarse code")
+    axes[2].set_ylabel("coarse code C")
 
     # lock flag
     axes[3].step(time_us, log["locked"], where="post")

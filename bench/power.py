@@ -115,7 +115,8 @@ def window(fref):
     return start, start + CYCLES * period, period
 
 
-def deck(corner, code, fine, top_text):
+def deck(corner, total, fine, top_text):
+    """Deck at staggered coarse code total and a fine code."""
     fref = float(corner.params["fref"])
     period = 1 / fref
     _, stop, _ = window(fref)
@@ -125,9 +126,10 @@ def deck(corner, code, fine, top_text):
     dut = "xdut " + " ".join(nets.get(port, port) for port in ports) + " clockgen_power"
 
     codes = []
-    for bit in range(8):
-        level = "0" if (code >> bit) & 1 else "quiet"
-        codes.append(f"rcn{bit} {level} cn{bit} 200")
+    for node, code in enumerate(tune.staggered(total)):
+        for bit in range(8):
+            level = "0" if (code >> bit) & 1 else "quiet"
+            codes.append(f"rcn{node}_{bit} {level} cn{node}_{bit} 200")
     for unit in range(31):
         level = "0" if unit < fine else "quiet"
         codes.append(f"rfn{unit} {level} fn{unit} 200")
@@ -290,16 +292,17 @@ def main():
     if not TOP.is_file():
         raise sim.SimError(f"{TOP} is missing")
 
+    # The search steps the all-node code, so the run holds every node on it.
     tuner = tune.Tuner(corner)
-    code = tuner.coarse_for(TARGET, FINE)
-    sim.run(corner.folder, "power", deck(corner, code, FINE, TOP.read_text()))
+    coarse = tune.NODES * tuner.coarse_for(TARGET, FINE)
+    sim.run(corner.folder, "power", deck(corner, coarse, FINE, TOP.read_text()))
     power, total, totals, osc, leaf = measure(Path(corner.folder) / "power.txt", vdd, fref)
 
     start, stop, _ = window(fref)
     loads = 16 * float(corner.params["leaf_ff"]) * 1e-15 * corner.cap_scale
     print(f"window {start * 1e9:.2f} to {stop * 1e9:.2f} ns, {CYCLES} reference cycles, "
-          f"coarse {code} fine {FINE}, ring {osc / 1e9:.4f} GHz, leaves {leaf / 1e9:.4f} GHz",
-          flush=True)
+          f"coarse C {coarse} (node codes {tune.staggered(coarse)}) fine {FINE}, "
+          f"ring {osc / 1e9:.4f} GHz, leaves {leaf / 1e9:.4f} GHz", flush=True)
     print("supply power of each reference cycle: " +
           ", ".join(f"{1e3 * value:.4f} mW" for value in totals), flush=True)
     print(f"leaf loads C*V^2*f: {loads * 1e15:.0f} fF at {vdd:g} V and "
@@ -310,7 +313,7 @@ def main():
         sim.figure(f"{block}_mw", 1e3 * power[block])
     sim.figure("total_mw", 1e3 * total)
     sim.figure("ring_ghz", osc / 1e9)
-    sim.figure("coarse_code", code)
+    sim.figure("coarse_code", coarse)
     sim.figure("cpu_s", sim.cpu_seconds() + time.process_time() - began)
 
 

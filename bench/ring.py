@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# ring.py  Ring tuning range and fine span over every code
+# ring.py  Ring tuning range, steps of the coarse code and fine span
 # ----------------------------------------------------------------------------
 
 import time
@@ -7,6 +7,7 @@ import time
 import numpy as np
 
 import sim
+import tune
 import waves
 
 CHUNKS      = 8
@@ -38,6 +39,18 @@ SLOWER              = 1.25    # for a ring slower still, as at ss with wires dou
 PILOT = ([(0, 0), (0, 31)] + [(1 << bit, 0) for bit in range(8)]
          + [(255, 0), (255, 31)])
 
+# All-node boundaries k to k+1 whose five steps of the staggered code C are
+# run one node at a time: every carry of four bits or more, where the binary
+# bank's steps stray. Elsewhere a step of C is taken as a fifth of the
+# all-node step, which keeps the added run time near 30%.
+CARRIES = [code for code in range(255) if code % 8 == 7]
+
+# boundaries at which each node also moves alone, for the sum law
+SUM_LAW = (63, 127)
+
+NODES = tune.NODES
+TOP = NODES * tune.TOP_CODE
+
 
 # ----------------------------------------------------------------------------
 # Settings and schedule
@@ -61,13 +74,65 @@ LOADS = ["* loads: prescaler and the spine's first two stages",
          "* gate of the spine's third stage, 36 fins",
          "Cs3 s2 0 {2f*cap_scale}"]
 
+# A setting is (code, fine), where code is an all-node code or, for the
+# staggered and single-node settings, a tuple of the five node codes.
+
 def settings():
-    """Every coarse code at fine 0 and at fine 31, in code order."""
+    """Every all-node code at fine 0 and at fine 31, in code order."""
     return [(code, fine) for code in range(256) for fine in (0, 31)]
 
 
+def setting_of(total):
+    """Coarse code of staggered code C, an all-node code where C is 5k."""
+    codes = tune.staggered(total)
+    return codes[0] if total % NODES == 0 else codes
+
+
+def between(code):
+    """Settings at fine 0 between all-node code and code + 1.
+
+    C = 5 code + 1 to 5 code + 4, then at the sum-law boundaries every node
+    alone one code up.
+    """
+    rows = [(setting_of(NODES * code + offset), 0) for offset in range(1, NODES)]
+    if code in SUM_LAW:
+        for node in range(NODES):
+            row = (tuple(code + (index == node) for index in range(NODES)), 0)
+            if row not in rows:
+                rows.append(row)
+    return rows
+
+
+def groups():
+    """Every setting of the bench in schedule order, grouped by boundary.
+
+    A group holds all-node code k at both fine ends, and where k is a carry,
+    the settings between k and k + 1 and then k + 1 at both fine ends, so
+    the steps of C over a carry are measured inside one transient.
+    """
+    result, code = [], 0
+    while code < 256:
+        group = [(code, 0), (code, 31)]
+        if code in CARRIES:
+            group += between(code) + [(code + 1, 0), (code + 1, 31)]
+            code += 1
+        result.append(group)
+        code += 1
+    return result
+
+
+def mean_code(code):
+    return float(np.mean(tune.node_codes(code)))
+
+
 def slow_period(code):
-    return 1e-9 * (SLOW_T0 + SLOW_SLOPE * code)
+    return 1e-9 * (SLOW_T0 + SLOW_SLOPE * mean_code(code))
+
+
+def opens(previous, code):
+    """True when a coarse switch of any node opens from previous to code."""
+    return any(before & ~after for before, after in zip(tune.node_codes(previous),
+                                                         tune.node_codes(code)))
 
 
 def settle_periods(previous, row):
@@ -78,7 +143,7 @@ def settle_periods(previous, row):
     """
     if previous is None:
         return STARTUP
-    return SETTLE_OPEN if previous[0] & ~row[0] else SETTLE
+    return SETTLE_OPEN if opens(previous[0], row[0]) else SETTLE
 
 
 def dwell(previous, row, period):
@@ -134,10 +199,14 @@ def split(rows, parts, cost=None):
 def deck(corner, name, rows, starts, stop, step):
     """The ring_codes.sp deck through the settings rows, each from its start."""
     vdd = corner.vdd
-    sources = {}
-    for bit in range(8):
-        levels = [(code >> bit) & 1 for code, _ in rows]
-        sources[f"coarse{bit}"] = f"vc{bit} cs{bit} 0 {sim.code_wave(levels, starts, vdd)}"
+    codes = [tune.node_codes(code) for code, _ in rows]
+    lines = []
+    for node in range(NODES):
+        for bit in reversed(range(8)):
+            levels = [(each[node] >> bit) & 1 for each in codes]
+            lines.append(f"vc{node}_{bit} cs{node}_{bit} 0 "
+                         f"{sim.code_wave(levels, starts, vdd)}")
+    sources = {"coarse": "\n".join(lines)}
     levels = [1 if fine else 0 for _, fine in rows]
     sources["fine"] = f"vf fs 0 {sim.code_wave(levels, starts, vdd)}"
     values = {"tstep": f"{step:.4e}", "tstop": f"{stop:.4e}", "run": name}
@@ -194,7 +263,10 @@ def check_schedule(freq, period):
 
 
 def model_terms(code, fine):
-    return [1.0] + [(code >> bit) & 1 for bit in range(8)] + [fine / 31]
+    """Constant, each bit's share of the five nodes, and the fine bank."""
+    codes = tune.node_codes(code)
+    return ([1.0] + [sum((each >> bit) & 1 for each in codes) / NODES for bit in range(8)]
+            + [fine / 31])
 
 
 def fit_periods(freq):
@@ -203,20 +275,21 @@ def fit_periods(freq):
     The period is taken as a constant, one weight per closed coarse bit and
     one for the fine bank, fitted by least squares.
     """
-    rows = sorted(freq)
+    rows = list(freq)
     matrix = np.array([model_terms(*row) for row in rows])
     if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
         raise waves.WaveError("pilot settings do not fix every bit weight")
     values = np.array([1 / freq[row] for row in rows])
     weights = np.linalg.lstsq(matrix, values, rcond=None)[0]
-    period = {row: float(np.dot(model_terms(*row), weights)) for row in settings()}
+    every = [row for group in groups() for row in group]
+    period = {row: float(np.dot(model_terms(*row), weights)) for row in every}
     if min(period.values()) <= 0:
         raise waves.WaveError("pilot fit gives a non-positive period")
     return period
 
 
 def fine_span(freq):
-    """Worst fine span over the larger adjacent coarse step, and its code."""
+    """Worst fine span over the larger adjacent all-node step, and its code."""
     worst, where = np.inf, None
     for code in range(256):
         span = freq[(code, 0)] - freq[(code, 31)]
@@ -228,6 +301,79 @@ def fine_span(freq):
         ratio = span / max(steps)
         if ratio < worst:
             worst, where = ratio, code
+    return worst, where
+
+
+def steps_of_c(freq):
+    """Frequency fall of every step of C, C to C + 1, at fine 0, and its source.
+
+    Over a carry whose staggered settings were run, each step is measured.
+    Elsewhere each of the five steps is a fifth of the all-node step. A
+    boundary run in part is a garbled run and fails.
+    """
+    steps, measured = np.zeros(TOP), np.zeros(TOP, dtype=bool)
+    for code in range(255):
+        inner = [(setting_of(NODES * code + offset), 0) for offset in range(1, NODES)]
+        present = [row in freq for row in inner]
+        if all(present):
+            chain = [freq[(code, 0)]] + [freq[row] for row in inner] + [freq[(code + 1, 0)]]
+            steps[NODES * code:NODES * code + NODES] = -np.diff(chain)
+            measured[NODES * code:NODES * code + NODES] = True
+        elif any(present):
+            raise waves.WaveError(f"boundary {code} to {code + 1}: "
+                                  f"{sum(present)} of {NODES - 1} staggered settings")
+        else:
+            steps[NODES * code:NODES * code + NODES] = (freq[(code, 0)]
+                                                        - freq[(code + 1, 0)]) / NODES
+    return steps, measured
+
+
+def fine_span_c(freq):
+    """Worst fine span over the larger adjacent step of C, and its C.
+
+    The span between two all-node codes is the smaller of theirs, because
+    only the all-node codes run at fine 31.
+    """
+    span = np.array([freq[(code, 0)] - freq[(code, 31)] for code in range(256)])
+    steps, _ = steps_of_c(freq)
+    worst, where = np.inf, None
+    for total in range(TOP + 1):
+        code = total // NODES
+        reach = span[code] if total % NODES == 0 else min(span[code], span[code + 1])
+        adjacent = []
+        if total > 0:
+            adjacent.append(abs(steps[total - 1]))
+        if total < TOP:
+            adjacent.append(abs(steps[total]))
+        ratio = reach / max(adjacent)
+        if ratio < worst:
+            worst, where = ratio, total
+    return worst, where
+
+
+def sum_law(freq):
+    """Largest period error of a node-coded setting against the sum law, in %.
+
+    The all-node periods at fine 0 are interpolated linearly at the same sum
+    of node codes. Returns the error and its setting.
+    """
+    worst, where = None, None
+    for row, value in freq.items():
+        code, fine = row
+        if isinstance(code, (int, np.integer)):
+            continue
+        if fine != 0:
+            raise waves.WaveError(f"node-coded setting {row} is not at fine 0")
+        total = sum(tune.node_codes(code))
+        low, part = divmod(total, NODES)
+        below = 1 / freq[(low, 0)]
+        above = 1 / freq[(low + 1, 0)] if part else below
+        expected = below + part / NODES * (above - below)
+        error = 100 * abs(1 / value - expected) / expected
+        if worst is None or error > worst:
+            worst, where = error, row
+    if worst is None:
+        raise waves.WaveError("no node-coded setting to check the sum law on")
     return worst, where
 
 
@@ -260,24 +406,46 @@ def main():
     check_schedule(pilot, slow)
     period = fit_periods(pilot)
 
-    rows = settings()
+    # groups are split whole, so the steps over a carry share one transient
+    blocks = groups()
+    rows = [row for group in blocks for row in group]
     cost = []
     for previous, row in zip([None] + rows[:-1], rows):
         cost.append(dwell(previous, row, period[row]) / max_step([row], period))
+    sizes = np.cumsum([0] + [len(group) for group in blocks])
+    group_cost = [sum(cost[low:high]) for low, high in zip(sizes[:-1], sizes[1:])]
     freq = {}
-    for index, chunk in enumerate(split(rows, CHUNKS, cost)):
+    for index, chunk in enumerate(split(blocks, CHUNKS, group_cost)):
+        chunk = [row for group in chunk for row in group]
         freq.update(simulate(corner, f"ring{index}", chunk, period, max_step(chunk, period)))
     error = check_schedule(freq, period)
 
-    span, code = fine_span(freq)
+    try:
+        span_all, code = fine_span(freq)
+        span_c, total = fine_span_c(freq)
+        steps, measured = steps_of_c(freq)
+        law, law_row = sum_law(freq)
+    except KeyError as missing:
+        raise waves.WaveError(f"setting {missing} was not measured") from None
+
     lines = ["code fine0_ghz fine31_ghz"]
     lines += [f"{c} {freq[(c, 0)] / 1e9:.6f} {freq[(c, 31)] / 1e9:.6f}" for c in range(256)]
     (corner.folder / "tuning.txt").write_text("\n".join(lines) + "\n")
+    lines = ["c step_mhz measured"]
+    lines += [f"{c} {steps[c] / 1e6:.4f} {int(measured[c])}" for c in range(TOP)]
+    (corner.folder / "steps.txt").write_text("\n".join(lines) + "\n")
 
+    relative = [abs(steps[c]) / freq[(c // NODES, 0)] for c in range(TOP)]
     sim.figure("fmax_ghz", freq[(0, 0)] / 1e9)
     sim.figure("fmin_ghz", freq[(255, 31)] / 1e9)
-    sim.figure("fine_span_steps", span)
-    sim.figure("fine_span_worst_code", code)
+    sim.figure("fine_span_steps", span_c)
+    sim.figure("fine_span_worst_c", total)
+    sim.figure("fine_span_all_node_steps", span_all)
+    sim.figure("fine_span_all_node_worst_code", code)
+    sim.figure("step_c_max_pct", 100 * max(relative))
+    sim.figure("step_c_max_at", int(np.argmax(relative)))
+    sim.figure("ring_sum_law_pct", law)
+    print(f"sum law worst at node codes {law_row[0]}", flush=True)
     sim.figure("period_over_prediction_pct", 100 * error)
     sim.figure("cpu_s", sim.cpu_seconds() + time.process_time() - began)
 

@@ -26,7 +26,7 @@ SCENARIOS = ("cold_1500", "retarget_1500_3000", "cold_2250", "loss_relock",
              "walk_slower", "walk_faster", "cold_3000", "target_refused", "retarget_767_768",
              "cold_1574", "drift_in_lock", "slip_plus", "slip_minus", "droop_in_lock",
              "droop_in_trim", "step_in_trim", "cal_fail_range", "cal_fail_scale",
-             "ab_disagree")
+             "ab_disagree", "recentre_carry", "droop_fine_3", "droop_fine_28", "node_codes")
 
 SCENARIO = re.compile(r"^scenario (\S+): (pass|FAIL \(.*\))$")
 COUNT    = re.compile(r"^(failures|scenarios)\s*=\s*(.*)$")

@@ -47,7 +47,8 @@ ring and spine at one code
 * code lines from a quiet supply, with their wire
 vdd vdd 0 {vdd}
 
-* coarse code held by sources, or the bank drivers of clockgen
+* coarse code of every node (nets c0_7..c4_0) held by sources, or the bank
+* drivers of clockgen
 .include coarse.spi
 
 * fine code
@@ -146,7 +147,12 @@ rf30 fs30 f30 1k
 cwf30 f30 0 {wire_ff*1f*cap_scale}
 
 * ring, spine and prescaler on the supply under test
-xr c7 c6 c5 c4 c3 c2 c1 c0
+xr
++ c0_7 c0_6 c0_5 c0_4 c0_3 c0_2 c0_1 c0_0
++ c1_7 c1_6 c1_5 c1_4 c1_3 c1_2 c1_1 c1_0
++ c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0
++ c3_7 c3_6 c3_5 c3_4 c3_3 c3_2 c3_1 c3_0
++ c4_7 c4_6 c4_5 c4_4 c4_3 c4_2 c4_1 c4_0
 + f30 f29 f28 f27 f26 f25 f24 f23 f22 f21 f20 f19 f18 f17 f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
 + osc fab 0 ring
 xs osc leaf15 leaf14 leaf13 leaf12 leaf11 leaf10 leaf9 leaf8 leaf7 leaf6 leaf5 leaf4 leaf3 leaf2 leaf1 leaf0 fab 0 spine

@@ -14,16 +14,19 @@ with a clock of 1.5 to 3.0 GHz, programmed in steps of 3.906 MHz against a
 250 MHz reference. It is designed on the ASAP7 predictive FinFET kit for a
 supply of 0.70 V ±5% and a temperature range of 0 to 105 °C. The oscillator
 is a five-stage inverter ring tuned by switched-capacitor banks, with an
-8-bit binary coarse bank on every ring node and 31 unary fine units on one
-node. The ring and its spine sit on the unregulated fabric supply, so a
-supply droop lengthens the clock period in the cycle in which it arrives and
-the fabric logic slows down together with its clock.
+8-bit binary coarse bank on every ring node, each node on its own code, and
+31 unary fine units on one node. The ring and its spine sit on the
+unregulated fabric supply, so a supply droop lengthens the clock period in
+the cycle in which it arrives and the fabric logic slows down together with
+its clock.
 
 The loop logic, clockgen_ctrl, is synthesisable SystemVerilog clocked by the
 reference. It counts the ring through a divide-by-4 prescaler and a 3-bit
-Gray counter and holds the average frequency at the programmed value. The
-loop bandwidth is near 1 MHz, and the phase error is bounded while locked,
-so the cycles that a droop stretches are forgiven and never won back at full
+Gray counter and holds the average frequency at the programmed value. It
+steps one coarse code C from 0 to 1275 and gives ring node i the code
+floor((C + i)/5), so a step of C moves one node by one code. The loop
+bandwidth is near 1 MHz, and the phase error is bounded while locked, so the
+cycles that a droop stretches are forgiven and never won back at full
 supply. After reset the logic searches the ring's band, measures the fine
 gain, sets its own loop gains and locks with no software involved. A tapered
 spine drives 16 leaves of 20 fF each.
@@ -33,11 +36,27 @@ subcircuit of kit devices, with ideal capacitors and an estimated wire of
 0.15 fF on every local net. A real-number SystemVerilog model of the analog
 blocks, fitted at each corner to measurements of the schematic made once
 in the same sign-off run, closes the loop around the unchanged logic for
-start-up, calibration and long runs.
+start-up, calibration and long runs. Its ring period is
+
+::
+
+   T = (t0 + Σ_i Σ_k w_k·bit(i,k)/5 + kf·n_fine) · (1 + ks·(vnom − vdd)/vnom)
+
+where bit(i,k) is bit k of node i's code, w_k the weight of bit k switched
+on all five nodes, n_fine the fine code and vdd the supply, so each node's
+bank counts as a fifth of an all-node bank.
+
+The logic was rebuilt on the staggered coarse code in commit 2ad2684, and
+commit 9fee154 changed its carry rules (section 6.5). Figures that name run
+C come from the design before the staggered code, with one code for all
+five nodes, and are kept where sections 5 to 7 compare with it. The logic
+figures that name commit 2ad2684 come from the staggered code with the
+carry rules before 9fee154. Every result of sections 8 to 11 comes from the
+single-bench runs of section 1.1 on this version.
 
 The headline figures are listed below. Each is the worst of the three
-sign-off corners unless a corner is named, and comes from run C, the whole
-sign-off run of commit 1152cdb (section 1.1), unless stated otherwise.
+sign-off corners unless a corner is named, and comes from the single-bench
+runs of section 1.1.
 
 .. list-table::
    :header-rows: 1
@@ -55,45 +74,55 @@ sign-off run of commit 1152cdb (section 1.1), unless stated otherwise.
    * - Reference
      - 250 MHz
      - design
+   * - Coarse code
+     - C from 0 to 1275, node i on floor((C + i)/5)
+     - design
+   * - Fine span
+     - 7.846 steps of C or more, 1.685 all-node steps
+     - schematic
    * - Mean frequency error in lock
-     - 0.00089% or less
+     - 0.00080% or less
      - model
    * - Cold start to lock
-     - 6.212 µs at every target and corner
+     - 7.432 µs at every target and corner
      - model
    * - Loop bandwidth after trim
-     - 0.8520 to 1.125 MHz
+     - 0.722 to 1.151 MHz
      - model
    * - Leaf period stretch, 35 mV droop with 1 ns fall
-     - 8.450% or more
+     - 8.452% or more
      - schematic
    * - Leaf duty cycle under mismatch
-     - 48.26% to 51.60%
+     - 48.20% to 51.56%
      - schematic
    * - Period jitter at 3.0 GHz, typical, estimate
-     - 0.397 ps rms
+     - 0.394 ps rms
      - schematic and model
    * - 8-cycle accumulated jitter, typical, estimate
-     - 1.50 ps rms, within the 2.5 ps stretch goal
+     - 1.53 ps rms, within the 2.5 ps stretch goal
      - schematic and model
    * - Power at 3.0 GHz, typical, leaf loads included
-     - 0.690 mW
+     - 0.680 mW
      - schematic
    * - Ring figure of merit at 1 MHz offset, typical
-     - −164.1 dB
+     - −164.0 dB
      - schematic, estimate
    * - Leaves
      - 16, 20 fF each
      - design
    * - Loop logic area, routed
-     - 1290 µm² (32% of the core)
+     - 1443 µm² (33% of the core)
      - OpenROAD flow
 
 1.1 Runs
 --------
 
-Every figure of this datasheet names the run that made it. The runs are
-listed below.
+Every figure of this datasheet names the run that made it. No whole
+sign-off run of the staggered code has finished yet, so the results of this
+version come from single-bench runs, ``signoff sim signoff/clockgen.toml
+BENCH --corner X``, one bench and corner a run, on an eight-core host that
+other runs loaded at the same time. The whole run of the final commit will
+replace them. The runs are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -102,42 +131,51 @@ listed below.
    * - Run
      - Content
      - Used for
-   * - Run C
-     - The whole sign-off run of commit 1152cdb, ``signoff run
-       signoff/clockgen.toml`` in a clean clone on an eight-core host, one
-       run per bench and corner. Its spec check met 44 of 45 items in
-       2319 s of wall time and its faults check 4 of 4 in 365 s. The
-       benches' cpu_s figures sum to 7232.5 CPU-s, the flow bench included,
-       and those of the faults check to 941.2 CPU-s. The commits after
-       1152cdb change no figure.
-     - Sections 5 to 11.3, unless another run is named
-   * - Run B
-     - The whole sign-off run of commit fc92000, made in the same way,
-       before the wire estimate on counter A's stack nodes, the phase step
-       of 8 ring cycles and the three ring settings of the loop bench. Its
-       spec check met 44 of 45 items, and its benches and faults check
-       took 7874.5 CPU-s.
-     - Comparisons of the loop bench's step and refit and of CPU time
-       (sections 8 and 11)
-   * - Run A
-     - The whole sign-off run of commit fb94fe7, made in the same way. Its
-       spec check met 40 of 45 items, and its benches and faults check
-       took 9932 CPU-s.
-     - Comparisons with the design before the refit at the lock code, the
-       present supply walk and the shared block measurements (sections 8,
-       9 and 11)
+   * - Ring
+     - Ring bench at tt, ss and ff on the tree of commit ac85586, and again
+       at each corner with wire_ff = 0.30 fF
+     - Ring rows of section 8
+   * - Schematic
+     - Counter, droop and spine benches at every corner, jitter and power
+       benches at tt, on the ring and spine of commit ac85586
+     - Sections 8 and 10
+   * - Model
+     - Model bench at every corner, and the rtl and reset benches, on the
+       logic of commit 9fee154
+     - Sections 8 and 11
+   * - Carry
+     - Carry bench at every corner and carry_phases at tt on the bank
+       drivers of commit 29b933a (Design Failures, note 50)
+     - Section 8
+   * - Loop
+     - Loop bench at every corner on the logic of commit 9fee154 and the
+       drivers of 29b933a, with the d_cosim wrapper of commit 0bcbfcf at
+       tt and ss and its first form of commit c5d33e9 at ff (Design
+       Failures, note 52)
+     - Section 8
+   * - Flow
+     - Flow bench on the logic of commit 2abd4b0, and the flow bench of the
+       derate fault
+     - Sections 8, 9 and 11.3
    * - Wire study
-     - Every bench at every corner with wire_ff = 0.30 fF, runs of commits
-       72b59dc and a260dc5 (Margins With Wires Doubled and at the Range
-       Crossings, doc/margins.rst, section 1), made on the design before
-       the ring-cycle count and not rerun since.
-     - Doubled-wire column of section 8
+     - Counter, droop, carry, spine and model benches at every corner and
+       jitter and power at tt with wire_ff = 0.30 fF, on commit 29b933a
+       with the working changes of that time (Margins With Wires Doubled
+       and at the Range Crossings, doc/margins.rst, rewritten after the
+       whole run)
+     - Doubled-wire column of section 8, section 11.2
+   * - Run C
+     - The whole sign-off run of commit 1152cdb, on the design before the
+       staggered code, ``signoff run signoff/clockgen.toml`` in a clean
+       clone on an eight-core host. Its spec check met 44 of 45 items and
+       its faults check 4 of 4, in 8173.7 CPU-s.
+     - Comparisons in sections 5 to 7 and of CPU time (section 11)
    * - Crossings
      - Each block's shortest bench at four crossings of the supply,
        temperature and capacitor ranges, runs of commits 7470614 and
        72b59dc (Margins, section 2), made on the design before the
        ring-cycle count and not rerun.
-     - Section 11
+     - Section 11.1
    * - Whole transistor loop
      - ``make loop-whole`` of commit d8ae461 (README, section 2), made on
        the design before the ring-cycle count and not rerun.
@@ -158,7 +196,7 @@ inverter.
     ref_in ──[refrx]── clk_ref ─────────────┬───────────────────────┐
                                             │                       │
            ┌──────────[ring]── osc ──[spine]── leaf[15:0]           │
-           │  coarse[7:0]     │                                     │
+           │  coarse[39:0]    │                                     │
            │  fine[30:0]      └─[prescaler ÷4]── div4 ──[graycnt]── gray[2:0]
            │                                                        │
            └── bankdrv, 31 × INVx1 ◄── [clockgen_ctrl] ◄── count_gray ◄──[sync2]─┘
@@ -208,8 +246,9 @@ The blocks are listed in the table below.
        fine unit
    * - clockgen_ctrl
      - rtl/clockgen_ctrl.sv
-     - Sequencer, band search, trim, phase accumulator, PI filter with IIR,
-       sigma-delta modulator, carry, lock detector and registers
+     - Sequencer, band search on the coarse code C, trim, phase
+       accumulator, PI filter with IIR, sigma-delta modulator, re-centring
+       carry, node codes from C, lock detector and registers
    * - model
      - model/\*.sv
      - Real-number model of every analog block, fitted at each corner by
@@ -303,15 +342,16 @@ port belongs to the clk_ref domain except rst_n.
        two-flop synchroniser
    * - count_gray
      - in
-     - 3
-     - clk_ref
-     - Gray count of prescaled edges, already synchronised by sync2
-   * - coarse
-     - out
      - 8
      - clk_ref
-     - Coarse code, a 1 closes a switch, so a larger code gives a lower
-       frequency
+     - Ring-cycle count bits {B, A, j}, already synchronised by sync2
+   * - coarse
+     - out
+     - 40
+     - clk_ref
+     - Node codes, node i on coarse[8i+7:8i] with the code
+       floor((C + i)/5). A 1 closes a switch, so a larger code gives a
+       lower frequency.
    * - fine_therm
      - out
      - 31
@@ -379,11 +419,11 @@ cycle takes precedence.
        CAL_FAIL starts a new calibration.
    * - 1
      - PRESET
-     - [7:0] coarse, [12:8] fine
-     - 128, 16
+     - [10:0] C, [15:11] fine
+     - 640, 16
      - RW
      - A write restarts acquisition from these codes with the current KP,
-       KI and SPAN.
+       KI and SPAN. A C above 1275 is stored as 1275.
    * - 2
      - KP
      - [5:0] mantissa, [11:8] shift
@@ -398,22 +438,25 @@ cycle takes precedence.
      - Integral gain, written by the trim
    * - 4
      - SPAN
-     - [4:0]
+     - [6:0]
      - 12
      - RW
-     - Fine codes per coarse step, written by the trim of a cold start
+     - Quarter fine codes per step of C, written by the trim of a cold
+       start. A write of 0 is taken as 1.
    * - 5
      - STATUS
-     - [0] locked, [1] cal_fail, [15:8] loss count
+     - [0] locked, [1] cal_fail, [7:2] A/B count disagreements,
+       [15:8] loss count
      - 0
      - RO
-     - The loss count saturates at 255.
+     - The disagreement count saturates at 63 (section 6.3) and the loss
+       count at 255.
    * - 6
      - CODES
-     - [7:0] coarse, [12:8] fine
-     - 128, 16
+     - [10:0] C, [15:11] fine
+     - 640, 16
      - RO
-     - Codes driven to the banks, integer fine code
+     - Coarse code C and the integer fine code driven to the bank
    * - 7
      - STATE
      - [3:0] sequencer state, [4] target change held
@@ -433,8 +476,8 @@ The sequencer states read in STATE[3:0] are listed below.
 ======  =========  =====================================================
 Value   State      Loop
 ======  =========  =====================================================
-0       WAIT       Open, codes 128 and 16, ring start and count fill
-1       SEARCH     Open, band search on the coarse code
+0       WAIT       Open, C = 640 and fine 16, ring start and count fill
+1       SEARCH     Open, band search on C
 2       TRIM       Open, fine-gain measurement and gain calculation
 3       ACQUIRE    Closed, waiting for the lock detector
 4       LOCKED     Closed, locked asserted
@@ -477,19 +520,20 @@ The quantities of the plan are listed below.
        and shadow register B, sampled on every clk_ref edge and read as a
        difference modulo 32
    * - Coarse code
-     - 8 bits, 256 codes, binary weights on every ring node
+     - C, 0 to 1275. Node i runs on floor((C + i)/5), an 8-bit code of
+       binary weights on its own bank.
    * - Fine code
-     - 0 to 31 unary units on ring node 0, sized for a span of 2.5 coarse
-       steps
+     - 0 to 31 unary units on ring node 0, sized for a span of 2.0 all-node
+       coarse steps (every node one code up, five steps of C)
 
 The count difference is read modulo 32, so it stays unambiguous only while a
 reference cycle holds fewer than 32 ring cycles (a ring below 8 GHz), and
-one cycle of sampling uncertainty lowers that bound further. The band
-search starts at code 128 and is held by a project limit to rings under
-5 GHz. The highest ring frequency of any search trial in the model was
-3.762, 3.435 and 3.430 GHz at tt, ss and ff (model bench, run C). A register
-write can still reach the top of the ring, so the prescaler and counter are
-benched there (section 8, counter_top_frequency).
+one cycle of sampling uncertainty lowers that bound further. The band search
+starts at C = 640, every node on 128, and is held by a project limit to
+rings under 5 GHz. The highest ring frequency of any search trial in the
+model was 3.762, 3.435 and 3.430 GHz at tt, ss and ff (model bench, run C).
+A register write can still reach the top of the ring, so the prescaler and
+counter are benched there (section 8, counter_top_frequency).
 
 The ring's frequency at the codes used for 3.0 and 1.5 GHz is listed below.
 The codes at 3.0 GHz are those on which the model locked from cold in the
@@ -497,7 +541,8 @@ loop bench, and the codes at 1.5 GHz those at which the model bench's band
 search ended for T = 384. The frequencies are those of the transistor ring
 at the same codes (ring bench tuning tables), and G is the fine gain that the
 trim measured, GAIN/(31 × 896) prescaled edges per reference cycle per fine
-code (run C). The codes and GAIN at 3.0 GHz are those of the global fit,
+code (run C). The codes are those of run C's logic, one code for all five
+nodes. The codes and GAIN at 3.0 GHz are those of the global fit,
 before the loop bench refits the model at its lock code (section 8).
 
 .. list-table::
@@ -535,8 +580,9 @@ before the loop bench refits the model at its lock code (section 8).
 
 With every switch open the ring runs at 5.285, 3.541 and 7.587 GHz, and with
 every switch closed at 0.7433, 0.4620 and 1.168 GHz, at tt, ss and ff (ring
-bench, run C). The fine bank spans at least 2.118 coarse steps at every one
-of the 256 codes at every corner.
+bench, run C). The fine bank of run C, sized for 2.5 coarse steps, spans at
+least 2.118 coarse steps at every one of the 256 all-node codes at every
+corner.
 
 6. Loop
 =======
@@ -620,10 +666,13 @@ the same sign of the square wave, in sets of 4, 8 and 16 until the two
 halves agree within 3% (Design Failures and Their Fixes, doc/failures.rst,
 notes 18, 20 and 37). In run C only T = 384 at tt needed sets of 16, and
 the largest split, 2.319% at ss and T = 384, meets the 10% of the project
-row bandwidth_split.
+row bandwidth_split. On the logic of commit 9fee154 the measured bandwidth
+read 0.964 to 1.151, 0.962 to 1.076 and 0.722 to 1.081 MHz at tt, ss and
+ff (model bench of commit 3eb8ed6, single-bench runs).
 
 The gains that the trim set at the two ends of the range are listed below
-(model bench, run C).
+(model bench, run C). Run C's logic gave SPAN in fine codes per all-node
+coarse step, where the present logic gives quarter fine codes per step of C.
 
 .. list-table::
    :header-rows: 1
@@ -730,24 +779,25 @@ quantisation lifts a pinned p off the bound now and then (Design Failures,
 note 9).
 
 While p is pinned in lock the integrator holds for the first 384 cycles,
-which covers a droop of 1 µs with margin, and no carry is taken; after a
-shorter hold no carry goes for 500 cycles (2 µs), so an integrator that sits
-near a rail comes back from it first. A pin that lasts longer is a
-persistent move of the supply (design review R15). p stays bounded and the
-integrator held, and the integrator walks toward the side of the bound until
-p leaves its bound. A walk step is a quarter of the proportional term at
-the bound, about 0.18% of frequency at every corner and target, because the
-trim scales Kp with 1/G. A step is taken every 8 cycles from T = 576 up and
-every 16 cycles below, where p gains a count edge half as fast, while p is
-on its bound or pf lies within 6 units of it. The pf test is skipped in the
-cycle after p was on its bound, because a p that leaves by a count edge
-moves pf by 8 only one cycle later. A step that would take the bank past
-its rail puts the integrator on its rail instead, and the carry follows in
-the next cycle (section 6.5). p leaves its bound only once the ring has
-gained one count edge, so the walk ends a little past balance (Design
-Failures, note 38, and the figures below). After 2048 cycles at the bound
-the logic declares a loss of lock (section 7.4), so a frequency error that
-lasts is not hidden by the bound.
+which covers a droop of 1 µs with margin, and no carry is taken. After a pin
+that ends within the hold no carry goes until pf has come back within ±16
+units and the integrator has then left its rails, so an integrator that a
+droop's recovery took onto a rail comes back from it first (design review
+R16, section 6.5). A pin that lasts longer is a persistent move of the
+supply (design review R15). p stays bounded and the integrator held, and the
+integrator walks toward the side of the bound until p leaves its bound. A
+walk step is a quarter of the proportional term at the bound, about 0.18% of
+frequency at every corner and target, because the trim scales Kp with 1/G. A
+step is taken every 8 cycles from T = 576 up and every 16 cycles below,
+where p gains a count edge half as fast, while p is on its bound or pf lies
+within 6 units of it. The pf test is skipped in the cycle after p was on its
+bound, because a p that leaves by a count edge moves pf by 8 only one cycle
+later. A step that would take the bank past its rail puts the integrator on
+its rail instead, and the carry follows in the next cycle (section 6.5). p
+leaves its bound only once the ring has gained one count edge, so the walk
+ends a little past balance (Design Failures, note 38, and the figures
+below). After 2048 cycles at the bound the logic declares a loss of lock
+(section 7.4), so a frequency error that lasts is not hidden by the bound.
 
 In the model bench, 3% and 4% droops held for 50 and 250 reference cycles
 (0.2 and 1 µs) in lock at T = 384 and 768, from the settled fine code and
@@ -756,32 +806,88 @@ a reference cycle, by at most 0.850%, 0.867% and 0.804% above target at tt,
 ss and ff (run C). No run lost lock. At ff and T = 384 the runs from fine
 code 3 held 250 cycles carried once after the 3% and after the 4% droop, so
 droop_losses reads 1 there and stands in signoff/pending (section 8, Design
-Failures, note 34). Persistent supply steps of ±10 mV (1 ns and 1 µs edges)
-and ±35 mV (1 ns edge) at T = 384 and 768 were walked in lock with no
-unlocked cycle at every corner. The leaf ran at most 0.5471%, 0.6065% and
-0.8146% above target after them at tt, ss and ff (run C), after the −10 mV
-step with a 1 µs edge, the −10 mV step with a 1 ns edge and the −35 mV
-step, all at T = 768 (Design Failures, notes 32, 33 and 38).
+Failures, note 34). On the logic of commit 9fee154 the same runs read
+droop_losses 0 at every corner and with wire_ff = 0.30 fF, and
+droop_overshoot_pct 0.876%, 0.904% and 0.826% at tt, ss and ff (model bench
+of commit 3eb8ed6, single-bench runs, Design Failures, note 48). Persistent
+supply steps of ±10 mV (1 ns and 1 µs edges) and ±35 mV (1 ns edge) at
+T = 384 and 768 were walked in lock with no unlocked cycle at every corner.
+The leaf ran at most 0.5471%, 0.6065% and 0.8146% above target after them at
+tt, ss and ff (run C), after the −10 mV step with a 1 µs edge, the −10 mV
+step with a 1 ns edge and the −35 mV step, all at T = 768 (Design Failures,
+notes 32, 33 and 38). On the logic of commit 9fee154
+supply_step_overshoot_pct reads 0.786%, 0.745% and 0.825% at tt, ss and ff
+and 0.526% at tt with wire_ff = 0.30 fF, where the logic before it read
+1.148%, 0.971%, 1.044% and 1.272% (same runs, Design Failures, notes 46 and
+47).
 
-6.5 Carry Rules
----------------
+6.5 Coarse Code and Carry Rules
+-------------------------------
 
-The coarse code moves by one step only on a request of the integrator, never
-of the proportional term. A request is made after the integrator has stayed
-at or above 31 codes, or below one code, for 16 cycles. It is taken only
-with the loop closed and never while p is pinned in lock before the supply
-walk. After a carry the next one waits until pf has stayed within ±512 for
-32 cycles, or, while unlocked, for 128 cycles after the last carry, so that
-a start several codes away still converges; in the supply walk it goes at
-once, and after a pin shorter than the hold not for 500 cycles. A carry
-moves the integrator by SPAN fine codes at once and the coarse code one
-cycle later, when the moved integrator reaches the fine code. In the supply
-walk a request is made in the cycle after a walk step put the integrator on
-its rail. A carry there sets the integrator so that the bank itself moves
-by SPAN and a quarter, beyond one coarse step with the bank's DNL, and
-lands it at least one code inside its rails, so the ring stays on the
-bound's side and no carry back follows (Design Failures, note 38). A
-request beyond code 0 or 255 is refused and counts as a loss of lock.
+The logic holds one coarse code C from 0 to 1275 and drives ring node i
+(i = 0 to 4) with the 8-bit code k_i = floor((C + i)/5) on
+coarse[8i+7:8i]. The node codes come from flops that load on the same edge
+as C, so the five codes always sum to C, a step of C moves one node by one
+code, and a major carry (127 to 128) happens on one node at a time
+(architecture section 10.3). C = 640, every node on 128, is the start code.
+
+The coarse code moves only on a request of the integrator, never of the
+proportional term. A request is made after the integrator has stayed at or
+above 31 codes, or below one code, for 16 cycles, and only while pf pushes
+it into that rail by more than 16 units, a quarter ring cycle. An
+integrator that rests on a rail with the ring at balance would otherwise
+carry away from a lock at the end of the bank. A request is taken only with
+the loop closed and never while p is pinned in lock before the supply walk.
+After a carry the next one waits until pf has stayed within ±512 for 32
+cycles, or, while unlocked, for 128 cycles after the last carry, so that a
+start several codes away still converges. In the supply walk it goes at
+once.
+
+After a pin in lock that ends within the hold, as after a droop, no carry
+goes until pf has come back within ±16 units and the integrator has then
+left its rails. With the fine code clipped at its end, p comes back only as
+fast as the ring runs there, in about 500 cycles at ff and T = 384 from fine
+code 3, and the integrator takes as long again to leave its rail. The wait
+lasts at most 2048 cycles (8 µs), counted while p is off its bound, so that
+a balance truly past the rail still carries. A later pin inside the wait
+does not start it again, and a walk, a loss, an unlocked loop or a restart
+ends it (Design Failures, note 48). The logic testbench checks it in
+ctrl_tb scenario 28, where a 4% droop of 250 cycles on the fast ring at
+T = 384, from a lock near fine code 2, takes no carry before p is back and
+the integrator is off its rail.
+
+A carry moves C by n steps, the number of steps whose span in fine codes,
+n·SPAN/4, comes nearest to 15 codes. A tie goes to the larger n, and n lies
+between 1 and 60. The logic finds n by repeated addition, one step a cycle,
+after every change of SPAN, and takes no carry until it is found. A carry
+moves the integrator by n·SPAN quarter codes at once and C one cycle later,
+when the moved integrator reaches the fine code, so an integrator on its
+rail comes back to the middle half of the bank (design review R16). A carry
+near an end of C stops at that end.
+
+The fine code's fall on a carry up and its rise on a carry down therefore
+reach the bank on the edge on which C moves, and the logic testbench checks
+that edge (ctrl_tb scenario 29). Holding the fall for one reference cycle,
+so that the ring never runs on the new, smaller fine code with the old
+coarse code (design review R21), waits for the carry bench to step the fine
+code with C (Design Failures, note 46).
+
+In the supply walk a request is made in the cycle after a walk step put the
+integrator on its rail. A carry there moves C by n steps and the integrator
+by n·SPAN quarter codes and a quarter of a step of C more, which keeps the
+ring on the bound's side despite the bank's DNL, and lands it at least one
+code inside its rails, so no carry back follows (Design Failures, note 38).
+On the bound, the proportional term can hold the bank so far toward its
+rail that the integrator could not take back that carry, the integrator's
+entry for it lying outside 1 to 30 codes. A walk carry then moves C by the
+number of steps nearest to one walk step, at least 1 and at most n, and the
+integrator by those steps and a quarter of a step of C, so each walk carry
+moves the ring by about one walk step (Design Failures, note 47). That
+number follows the walk step one step a cycle and has settled before the
+walk begins after the hold. ctrl_tb scenario 31 walks a 3% ring step each
+way on the fast ring at T = 384 with such carries, the ring staying within
+1% above target. A request down at C = 0 or up at C = 1275 is refused
+(carry_fail) and counts as a loss of lock.
 
 7. Start-up and Calibration
 ===========================
@@ -790,7 +896,9 @@ request beyond code 0 or 255 is refused and counts as a loss of lock.
 --------------
 
 After reset the sequencer runs the steps listed below. The cycle counts are
-those of the logic as built, as measured in the model at typical.
+those of the logic of commit 2ad2684 in the model at typical
+(model/model_run.sv at T = 384 and 768 on that commit's typical parameter
+file).
 
 .. list-table::
    :header-rows: 1
@@ -800,16 +908,17 @@ those of the logic as built, as measured in the model at typical.
      - Action
      - Reference cycles
    * - Wait
-     - Coarse code 128 and fine code 16. The ring starts and the
-       synchroniser fills, and the target word is latched at the end.
+     - C = 640 (every node on 128) and fine code 16. The ring starts and
+       the synchroniser fills, and the target word is latched at the end.
      - 16
    * - Band search
-     - Redundant two-sided search from code 128 with steps of 72, 40, 22,
-       12, 7, 4, 2, 1 and 1 and windows of 3, 10, 14, 21, 43, 75, 75, 150
-       and 300 cycles of ring-edge count, each after five settling cycles.
-       A fast ring moves to a larger code. The last trial keeps its code
-       when its count lies within one ring edge of the target count.
-     - about 890
+     - Redundant two-sided search on C from 640 in ten trials, with steps
+       of 360, 200, 110, 60, 35, 20, 10, 5 and 2 and a last step of 1, and
+       windows of 3, 10, 14, 21, 43, 75, 75, 300, 300 and 300 cycles of
+       ring-edge count, each after five settling cycles. A fast ring moves
+       to a larger C. The last trial keeps its code when its count lies
+       within one ring edge of the target count.
+     - about 1190
    * - Trim
      - Four sub-counts of 28 cycles at fine 0, eight at fine 31 and four
        more at fine 0. The trim repeats when two sub-counts of one setting,
@@ -819,7 +928,7 @@ those of the logic as built, as measured in the model at typical.
    * - Acquire and lock
      - Loop closed from the trimmed start until the lock detector of
        section 6.3 is satisfied
-     - about 75
+     - about 65
 
 The trim computes its results from GAIN, the fine-0 count minus the fine-31
 count of ring edges over 224 cycles, as follows.
@@ -829,36 +938,51 @@ count of ring edges over 224 cycles, as follows.
    G    = GAIN / (31 × 896)                          prescaled edges a cycle
    KP   = KPm/2^KPs ≈ 52.08 / GAIN                  so that Kp·G = 0.015
    KI   = KIm/2^KIs ≈ KP · 2π · 0.2 MHz / 250 MHz
-   SPAN ≈ ΔN · 6944 / (300 · GAIN)                  fine codes per coarse step
+   SPAN ≈ 4 · ΔN · 6944 / (5 · 300 · GAIN)          quarter codes per step of C
 
-ΔN is the ring-edge count difference between the last two search trials,
-which sit on adjacent codes and count over 300 cycles each. The counts keep
-the magnitudes of the prescaled counts over four times the windows, so GAIN
-and the gain numerators are unchanged. The starting fine code is the
-one that the fine-0 count and GAIN predict for the target.
+ΔN is the ring-edge count difference between the eighth and ninth search
+trials, which sit five steps of C apart (one code on every node) and count
+over 300 cycles each. The counts keep the magnitudes of the prescaled
+counts over four times the windows, so GAIN and the gain numerators are
+unchanged. A SPAN of 0 is taken as 1, and a SPAN above 124, a step of C
+wider than the fine bank, fails the calibration. When the search was held
+at an end of C, so that the two trials are not five steps apart, SPAN keeps
+its value. The starting fine code is the one that the fine-0 count and GAIN
+predict for the target.
 
-The model locked from cold in 6.212 µs at all eight targets (T = 384, 385,
-403, 512, 577, 704, 767 and 768) at every corner (model bench, run C).
+The cold start of the logic of commit 2ad2684 took 1857 reference cycles,
+7.43 µs, at every target run on it: the logic bench's cold starts at
+T = 384, 403, 480, 576 and 768 (rtl bench on the tree of commit 2ad2684)
+and model runs at T = 384, 403, 480, 576, 672 and 768 on the typical
+parameter file and on the typical-like and fast-like files of tests/cases.
+The logic before the staggered code locked from cold in 6.212 µs at all
+eight targets (T = 384, 385, 403, 512, 577, 704, 767 and 768) at every
+corner (model bench, run C), and the logic of commit 9fee154 in 7.432 µs at
+every corner (model bench of commit 3eb8ed6, single-bench runs).
 
 7.2 Target Change
 -----------------
 
-A TARGET write in lock starts a retarget. The fine code goes to 31 and the
-coarse code walks toward the new target one code per trial of 64 cycles,
-after a first trial one code slower that measures the step size. A step
-toward a faster code is taken only while the count of the next code,
-predicted from the last step with three edges of uncertainty, stays under
-T·(1 + 1/128), so no step is predicted to run the ring more than 0.8% above
-the new target. The trim then runs two codes slower than the final code and
-keeps SPAN, and the loop acquires from the final code at fine code 31 with p
-bounded.
+A TARGET write in lock starts a retarget from the current C. The fine code
+goes to 31, and after a first trial five steps of C slower, which measures
+the step size, C walks toward the new target five steps (one code on every
+node) per trial of 64 cycles from the slow side. A step toward a faster
+code is taken only while the count of the next code, predicted from the
+last step with three edges of uncertainty, stays under T·(1 + 1/128), so no
+step is predicted to run the ring more than 0.8% above the new target. The
+trim then runs 2n steps of C slower than the final code, n being the carry
+size of section 6.5, but 10 steps at least and 20 at most. It keeps SPAN,
+and the loop acquires from the final code at fine code 31 with p bounded.
 
-In the model bench the highest leaf frequency during the changes 767 to 768,
-768 to 384 and 384 to 768 was 0.5197%, 0.3175% and 0.05083% above the
-higher target at tt, ss and ff (run C). In the logic bench (rtl bench, run
-C) the change from 1.5 to 3.0 GHz relocked 23.62 µs after the write and the
-change from T = 767 to 768 relocked after 3.19 µs, with the ring at most at
-3.0156 GHz in both.
+In the logic bench on the tree of commit 2ad2684 (rtl bench) the change
+from 1.5 to 3.0 GHz relocked 24.97 µs after the write with the ring at most
+at 3.0086 GHz, and the change from T = 767 to 768 relocked after 3.74 µs
+with the ring at most at 3.0167 GHz. In the model bench of run C, on the
+logic before the staggered code, the highest leaf frequency during the
+changes 767 to 768, 768 to 384 and 384 to 768 was 0.5197%, 0.3175% and
+0.05083% above the higher target at tt, ss and ff. On the logic of commit
+9fee154 it was 0.438%, 0.123% and 0.545% (model bench of commit 3eb8ed6,
+single-bench runs).
 
 A TARGET write during search, trim or retarget is held (STATE[4]) and starts
 a new calibration when the current one ends. A write while acquiring after a
@@ -875,51 +999,52 @@ at known codes.
 ----------------
 
 Lock is lost when p stays pinned at its bound for 2048 cycles in lock, the
-hold and the longest supply walk, or when a carry is refused at code 0 or
-255. A loss clears locked, increments the loss count in STATUS, puts the
+hold and the longest supply walk, or when a carry is refused at C = 0 or
+1275. A loss clears locked, increments the loss count in STATUS, puts the
 coarse code back where a supply walk began, and restarts acquisition with p
 bounded. A second loss within 25,000 cycles (100 µs) restarts the whole
 sequence from WAIT. Note that locked stays asserted for up to 2048 cycles
-(8.19 µs) after a sudden frequency error. In the logic bench (rtl bench, run
-C) a ring scaled by 3.0 in lock at T = 576 lost lock after 2052 cycles at
-coarse code 55, and lock was regained 9.68 µs after the jump with one loss
-counted (scenario loss_relock). Rings scaled by 1.06 and 0.94 were walked
-from coarse code 55 to 51 and from 56 to 62 with no unlocked cycle and no
-loss (scenarios walk_slower and walk_faster).
+(8.19 µs) after a sudden frequency error. In the logic bench on the tree of
+commit 2ad2684 (rtl bench) a ring scaled by 3.0 in lock at T = 576 lost
+lock after 2052 cycles at C = 281, and lock was regained 8.62 µs after the
+jump with one loss counted (scenario loss_relock). Rings scaled by 1.06 and
+0.94 were walked from C = 281 to 249 and from 281 to 313 with no unlocked
+cycle and no loss (scenarios walk_slower and walk_faster).
 
 7.5 Calibration Failure
 -----------------------
 
 A calibration fails when the trim counts still disagree on the fourth try,
-when GAIN is zero or negative, when the fine span is under one coarse step,
-or when the target count lies outside the counts at fine 0 and fine 31. The
-first failure repeats the calibration, and in the repeat a target outside
-the fine span fails only at code 0 or 255. Only when the repeated
-calibration fails again is cal_fail asserted, and the loop is then left
-open at the last code. A TARGET or PRESET write starts again from CAL_FAIL. In the logic bench
-a model ring whose range misses the target ended in cal_fail at 10.94 µs
-after two searches, at code 0 for a ring too fast and at code 255 for a
-ring too slow (scenarios cal_fail_range and cal_fail_scale, run C).
+when GAIN is zero or negative, when the fine span is under one step of C
+(SPAN above 124), or when the target count lies outside the counts at
+fine 0 and fine 31. The first failure repeats the calibration, and in the
+repeat a target outside the fine span fails only at C = 0 or 1275. Only
+when the repeated calibration fails again is cal_fail asserted, and the
+loop is then left open at the last code. A TARGET or PRESET write starts
+again from CAL_FAIL. In the logic bench on the tree of commit 2ad2684 (rtl
+bench) a model ring whose range misses the target ended in cal_fail at
+13.38 µs after two searches, at C = 0 for a ring too slow and at C = 1275
+for a ring too fast (scenarios cal_fail_range and cal_fail_scale).
 
 8. Results
 ==========
 
 The results are listed in the table below, one row for each limit, at the
 typical (0.70 V, 25 °C), slow (0.665 V, 105 °C, capacitors +10%) and fast
-(0.735 V, 0 °C, capacitors −10%) corners. Figures and margins are in the
-unit of the row's limit, and the margin is the figure minus the limit,
-signed so that a positive margin lies inside the limit. The doubled-wire
-column gives the worst figure of the three corners with every local wire
-at 0.30 fF from the wire study (Margins, section 1), which was made on the
-design before the ring-cycle count and was not rerun, so the rows added with
-that count read "not run" there. The source is the schematic (kit devices,
-ideal capacitors scaled by cap_scale, wire on every local net), the model
-fitted at the corner to block measurements of the schematic made once in
-the same run (refitted at the lock code in the loop bench), the logic in
-Icarus, or the OpenROAD flow. Rows marked "typical only" are stated at the typical corner alone. The flow rows come
-from one run of the flow, which times the logic at the slow and fast corners
-of the kit's libraries, and are listed in the typical column. Every figure
-of the tt, ss and ff columns is of run C.
+(0.735 V, 0 °C, capacitors −10%) corners. Every figure comes from the
+single-bench runs of section 1.1, and the whole sign-off run of the final
+commit will replace them. Figures and margins are in the unit of the row's
+limit, and the margin is the figure minus the limit, signed so that a
+positive margin lies inside the limit. The doubled-wire column gives the
+worst figure of the three corners with every local wire at 0.30 fF (wire
+study, section 1.1). The source is the schematic (kit devices, ideal
+capacitors scaled by cap_scale, wire on every local net), the model fitted
+at the corner to block measurements of the schematic made by the same bench
+run (refitted at the lock code in the loop bench), the logic in Icarus, or
+the OpenROAD flow. Rows marked "typical only" are stated at the typical
+corner alone. The flow rows come from one run of the flow, which times the
+logic at the slow and fast corners of the kit's libraries, and are listed
+in the typical column.
 
 .. list-table::
    :header-rows: 1
@@ -935,59 +1060,83 @@ of the tt, ss and ff columns is of run C.
      - Source, bench
    * - ring_fmax, ring with every switch open
      - ≥ 3.0 GHz
-     - 5.285
-     - 3.541
-     - 7.587
-     - +2.285, +0.5408, +4.587
-     - 3.084 (ss)
+     - 5.328
+     - 3.565
+     - 7.664
+     - +2.328, +0.5649, +4.664
+     - 3.110 (ss)
      - schematic, ring
    * - ring_fmin, ring with every switch closed
      - ≤ 1.5 GHz
-     - 0.7433
-     - 0.4620
-     - 1.168
-     - +0.7567, +1.038, +0.3319
-     - 1.165 (ff)
+     - 0.7450
+     - 0.4631
+     - 1.171
+     - +0.7550, +1.037, +0.3292
+     - 1.168 (ff)
      - schematic, ring
-   * - fine_span, worst of 256 coarse codes
-     - ≥ 1.5 coarse steps
-     - 2.124
-     - 2.118
-     - 2.158
-     - +0.6239, +0.6176, +0.6581
-     - 0.4503 (ss), missed
+   * - fine_span, over the largest step of C
+     - ≥ 1.5 steps
+     - 8.141
+     - 7.846
+     - 8.146
+     - +6.641, +6.346, +6.646
+     - 1.651 (ss)
      - schematic, ring
+   * - fine_span_all_node (project), over the larger adjacent all-node step, worst of 256 codes
+     - ≥ 1.5 all-node steps
+     - 1.731
+     - 1.685
+     - 1.743
+     - +0.2310, +0.1854, +0.2434
+     - 0.3429 (ss), missed (pending)
+     - schematic, ring
+   * - ring_sum_law (project), staggered and single-node periods against the sum law
+     - ≤ 0.2%
+     - 0.0876
+     - 0.09739
+     - 0.08439
+     - +0.1124, +0.1026, +0.1156
+     - 0.1034 (ss)
+     - schematic, ring
+   * - model_fit_error (project), largest error at the held-out settings
+     - ≤ 1%
+     - 0.4119
+     - 0.4651
+     - 0.4256
+     - +0.5881, +0.5349, +0.5744
+     - 0.4539 (ss)
+     - schematic against model, model
    * - lock_frequency_error, worst of eight targets
      - ≤ 0.1%
-     - 0.000631
-     - 0.000868
-     - 0.000890
-     - +0.09937, +0.09913, +0.09911
-     - 3.189 (tt), missed
+     - 0.00065
+     - 0.00080
+     - 0.00075
+     - +0.09935, +0.09920, +0.09925
+     - 0.00096 (ff)
      - model, model
    * - lock_time, cold start, worst of eight targets
      - ≤ 25 µs
-     - 6.212
-     - 6.212
-     - 6.212
-     - +18.79, +18.79, +18.79
-     - 76.84 (tt), missed
+     - 7.432
+     - 7.432
+     - 7.432
+     - +17.57, +17.57, +17.57
+     - 14.12 (ff)
      - model, model
    * - bandwidth_low, lowest of eight targets
      - ≥ 0.5 MHz
-     - 0.9013
-     - 0.9349
-     - 0.8520
-     - +0.4013, +0.4349, +0.3520
-     - not run
+     - 0.964
+     - 0.9624
+     - 0.722
+     - +0.464, +0.4624, +0.222
+     - 0.6870 (ff)
      - model, model
    * - bandwidth_high, highest of eight targets
      - ≤ 2 MHz
-     - 1.123
-     - 1.125
-     - 1.096
-     - +0.8766, +0.8747, +0.9039
-     - not run
+     - 1.151
+     - 1.076
+     - 1.081
+     - +0.849, +0.924, +0.919
+     - 1.133 (ff)
      - model, model
    * - transistor_lock_typical, hold-window cycles unlocked
      - ≤ 0 cycles
@@ -995,7 +1144,7 @@ of the tt, ss and ff columns is of run C.
      - typical only
      - typical only
      - 0
-     - 0 (tt)
+     - not run
      - model, loop run 1 (settle_hold, settle_acquire)
    * - transistor_lock, hold-window cycles unlocked
      - ≤ 0 cycles
@@ -1003,7 +1152,7 @@ of the tt, ss and ff columns is of run C.
      - 0
      - 0
      - 0, 0, 0
-     - 0 (tt)
+     - not run
      - model, loop run 1 (settle_hold, settle_acquire)
    * - lock_count, count errors in the last ten cycles
      - ≤ 0 cycles
@@ -1011,7 +1160,7 @@ of the tt, ss and ff columns is of run C.
      - 0
      - 0
      - 0, 0, 0
-     - 0 (tt)
+     - not run
      - schematic, loop run 2 (in_lock)
    * - lock_correction_sign, wrong-sign corrections in the last ten cycles
      - ≤ 0 cycles
@@ -1019,71 +1168,71 @@ of the tt, ss and ff columns is of run C.
      - 0
      - 0
      - 0, 0, 0
-     - 0 (tt)
+     - not run
      - schematic, loop run 2 (in_lock)
    * - model_agreement, ring phase after a phase step
      - ≤ 20%
-     - 4.475
-     - 3.462
-     - 6.107
-     - +15.52, +16.54, +13.89
-     - 19.3 (ff)
+     - 20.93, missed (pending)
+     - 37.92, missed (pending)
+     - 27.45, missed (pending), first form of the wrapper
+     - −0.9277, −17.92, −7.448
+     - not run
      - schematic against model, loop run 2 and step_model
    * - droop_stretch, leaf period, 35 mV droop with 1 ns fall
      - ≥ 3%
-     - 9.721
-     - 10.24
-     - 8.450
-     - +6.721, +7.238, +5.450
-     - 8.462 (ff)
+     - 9.711
+     - 10.25
+     - 8.452
+     - +6.711, +7.249, +5.452
+     - 8.463 (ff)
      - schematic, droop
    * - droop_stretch_goal (stretch)
      - ≥ 4%
-     - 9.721
-     - 10.24
-     - 8.450
-     - +5.721, +6.238, +4.450
-     - 8.462 (ff)
+     - 9.711
+     - 10.25
+     - 8.452
+     - +5.711, +6.249, +4.452
+     - 8.463 (ff)
      - schematic, droop
    * - duty_low, lowest leaf of 16 seeds
      - ≥ 47%
      - 48.99
-     - 48.26
-     - 49.34
-     - +1.991, +1.261, +2.340
-     - 48.34 (ss)
+     - 48.20
+     - 49.31
+     - +1.988, +1.202, +2.314
+     - 48.35 (ss)
      - schematic, spine
    * - duty_high, highest leaf of 16 seeds
      - ≤ 53%
-     - 51.60
-     - 51.53
-     - 51.51
-     - +1.403, +1.466, +1.490
-     - 51.83 (ss)
+     - 51.56
+     - 51.49
+     - 51.52
+     - +1.438, +1.511, +1.482
+     - 51.80 (ss)
      - schematic, spine
    * - period_jitter at 3.0 GHz, estimate
      - ≤ 1.2 ps
-     - 0.3973
+     - 0.3935
      - typical only
      - typical only
-     - +0.8027
-     - 0.5835 (tt)
+     - +0.8065
+     - 0.3879 (tt)
      - schematic and model, jitter
    * - accumulated_jitter, 8 cycles, estimate (stretch)
      - ≤ 2.5 ps
-     - 1.503
+     - 1.526
      - typical only
      - typical only
-     - +0.9966
-     - 3.716 (tt), missed
+     - +0.9739
+     - 1.407 (tt)
      - schematic and model, jitter
    * - power at 3.0 GHz
      - ≤ 3.0 mW
-     - 0.6897
+     - 0.6801
      - typical only
      - typical only
-     - +2.310
-     - 0.6914 (tt)
+     - +2.320
+     - 0.6989 (tt)
      - schematic, power
    * - logic_bench_failures
      - ≤ 0 checks
@@ -1095,15 +1244,15 @@ of the tt, ss and ff columns is of run C.
      - Icarus, rtl
    * - logic_bench_scenarios
      - ≥ 6 scenarios
-     - 19
+     - 23
      - typical only
      - typical only
-     - +13
+     - +17
      - not run
      - Icarus, rtl
    * - reset_unknown_outputs
      - ≤ 0 outputs
-     - 0 of 594 bits
+     - 0 of 658 bits
      - typical only
      - typical only
      - 0
@@ -1119,18 +1268,18 @@ of the tt, ss and ff columns is of run C.
      - OpenROAD, flow
    * - flow_setup_slack, worst of slow and fast, 5% derate
      - ≥ 0 ns
-     - 0.175
+     - 0.162
      - one run
      - one run
-     - +0.175
+     - +0.162
      - does not apply
      - OpenROAD, flow
    * - flow_hold_slack, worst of slow and fast, 5% derate
      - ≥ 0 ns
-     - 0.0182
+     - 0.01746
      - one run
      - one run
-     - +0.0182
+     - +0.01746
      - does not apply
      - OpenROAD, flow
    * - flow_derate, early and late
@@ -1141,12 +1290,12 @@ of the tt, ss and ff columns is of run C.
      - 0
      - does not apply
      - OpenROAD, flow
-   * - flow_coarse_skew (project), coarse code outputs, worst of slow and fast
+   * - flow_coarse_skew (project), 40 coarse code outputs, worst of slow and fast
      - ≤ 170 ps
-     - 162.8
+     - 64.43
      - one run
      - one run
-     - +7.2
+     - +105.6
      - does not apply
      - OpenROAD, flow
    * - counter_top_frequency (project), samples in error at the ring's top, four power-up states
@@ -1155,7 +1304,7 @@ of the tt, ss and ff columns is of run C.
      - 0
      - 0
      - 0, 0, 0
-     - 0 (tt), prescaled count
+     - 3 (ss), missed (pending)
      - schematic, counter
    * - counter_coverage (project), ring edges checked
      - ≥ 64 edges
@@ -1163,7 +1312,7 @@ of the tt, ss and ff columns is of run C.
      - 94
      - 95
      - +31, +30, +31
-     - not run
+     - 94
      - schematic, counter
    * - counter_phase_coverage (project), quarter ring periods with no sample
      - ≤ 0 bins
@@ -1171,63 +1320,63 @@ of the tt, ss and ff columns is of run C.
      - 0
      - 0
      - 0, 0, 0
-     - not run
+     - 0
      - schematic, counter
    * - count_margin (project), counter change after the sampling window
      - ≥ 10 ps
-     - 29.08
-     - 40.77
-     - 17.84
-     - +19.08, +30.77, +7.837
-     - not run
+     - 28.89
+     - 40.41
+     - 17.90
+     - +18.89, +30.41, +7.904
+     - 25.63 (ff)
      - schematic, counter
-   * - carry_period (project), shortest leaf period across a carry
+   * - carry_period (project), shortest leaf period across a carry of C
      - ≥ −0.5%
-     - −0.04755
-     - −0.09252
-     - −0.07639
-     - +0.4524, +0.4075, +0.4236
-     - −0.1151 (ff)
+     - −0.544, missed (pending)
+     - −0.05925
+     - −0.725, missed (pending)
+     - −0.044, +0.4408, −0.225
+     - −0.02236 (ss)
      - schematic, carry
    * - leaf_duty_systematic_low (project), no mismatch
      - ≥ 49%
      - 50.16
-     - 49.63
-     - 50.37
-     - +1.165, +0.6280, +1.368
-     - 49.85 (ss)
+     - 49.61
+     - 50.36
+     - +1.156, +0.6105, +1.361
+     - 49.84 (ss)
      - schematic, droop
    * - leaf_duty_systematic_high (project), no mismatch
      - ≤ 51%
      - 50.16
-     - 49.63
-     - 50.37
-     - +0.8354, +1.372, +0.6317
-     - 50.48 (ff)
+     - 49.61
+     - 50.36
+     - +0.8438, +1.390, +0.6388
+     - 50.47 (ff)
      - schematic, droop
    * - droop_overshoot (project), leaf frequency above target after a droop
      - ≤ 1%
-     - 0.8496
-     - 0.8665
-     - 0.8036
-     - +0.1504, +0.1335, +0.1964
-     - 0.8674 (ss)
+     - 0.876
+     - 0.9043
+     - 0.826
+     - +0.124, +0.0957, +0.174
+     - 0.8888 (ss)
      - model, model
    * - droop_losses (project), losses and carries after a droop
      - ≤ 0 events
      - 0
      - 0
-     - 1, missed (pending)
-     - 0, 0, −1
-     - 0 (tt)
+     - 0
+     - 0, 0, 0
+     - 1 (ff), missed (pending)
      - model, model
    * - retarget_overshoot (project), above the higher target
      - ≤ 1%
-     - 0.5197
-     - 0.3175
-     - 0.05083
-     - +0.4803, +0.6825, +0.9492
-     - 0.2723 (ss)
+     - 0.438
+     - 0.1228
+     - 0.545
+     - +0.562, +0.8772, +0.455
+     - 0.5779 (tt)
      - model, model
    * - supply_step_unlocked_cycles (project), ±10 mV steps in lock
      - ≤ 0 cycles
@@ -1235,7 +1384,7 @@ of the tt, ss and ff columns is of run C.
      - 0
      - 0
      - 0, 0, 0
-     - not run
+     - 0
      - model, model
    * - supply_step_relock (project), ±35 mV steps in lock, 0 when lock held
      - ≤ 10 µs
@@ -1243,94 +1392,123 @@ of the tt, ss and ff columns is of run C.
      - 0
      - 0
      - +10, +10, +10
-     - not run
+     - no relock (ss), missed (pending)
      - model, model
    * - supply_step_overshoot (project), above target after those steps
      - ≤ 1%
-     - 0.5471
-     - 0.6065
-     - 0.8146
-     - +0.4529, +0.3935, +0.1854
-     - not run
+     - 0.786
+     - 0.7452
+     - 0.825
+     - +0.214, +0.2548, +0.175
+     - 0.6818 (ff), none printed at ss
      - model, model
    * - lock_time_goal (project), cold start at every target
      - ≤ 10 µs
-     - 6.212
-     - 6.212
-     - 6.212
-     - +3.788, +3.788, +3.788
-     - not run
+     - 7.432
+     - 7.432
+     - 7.432
+     - +2.568, +2.568, +2.568
+     - 14.12 (ff), missed (pending)
      - model, model
    * - bandwidth_low_goal (project)
      - ≥ 0.6 MHz
-     - 0.9013
-     - 0.9349
-     - 0.8520
-     - +0.3013, +0.3349, +0.2520
-     - not run
+     - 0.964
+     - 0.9624
+     - 0.722
+     - +0.364, +0.3624, +0.122
+     - 0.6870 (ff)
      - model, model
    * - bandwidth_high_goal (project)
      - ≤ 1.6 MHz
-     - 1.123
-     - 1.125
-     - 1.096
-     - +0.4766, +0.4747, +0.5039
-     - not run
+     - 1.151
+     - 1.076
+     - 1.081
+     - +0.449, +0.524, +0.519
+     - 1.133 (ff)
      - model, model
    * - bandwidth_split (project), halves of the staggered runs
      - ≤ 10%
-     - 1.760
-     - 2.319
-     - 1.842
-     - +8.240, +7.681, +8.158
-     - not run
+     - 1.007
+     - 2.182
+     - 1.717
+     - +8.993, +7.818, +8.283
+     - 2.601 (tt)
      - model, model
    * - lock_fine_code_error (project), refitted model against transistor ring at 3 GHz
      - ≤ 2 codes
-     - 0.02445
-     - 0.1025
-     - 0.03410
-     - +1.976, +1.898, +1.966
+     - 0.6829
+     - 0.02336
+     - 0.06335
+     - +1.317, +1.977, +1.937
      - not run
-     - schematic against model, loop (three ring settings, the refit
-       through the outer two)
+     - schematic against model, loop (three ring settings, the refit through the outer two)
    * - step_agreement_goal (project), ring phase after a phase step
      - ≤ 10%
-     - 4.475
-     - 3.462
-     - 6.107
-     - +5.525, +6.538, +3.893
+     - 20.93, missed (pending)
+     - 37.92, missed (pending)
+     - 27.45, missed (pending), first form of the wrapper
+     - −10.93, −27.92, −17.45
      - not run
      - schematic against model, loop
    * - droop_trim_lock (project), cold start with a 35 mV droop in the trim
      - ≤ 25 µs
-     - 8.068
+     - 9.288
      - typical only
      - typical only
-     - +16.93
+     - +15.71
      - not run
      - model, rtl
 
-One row misses at the design's own wire estimate, the project row
-droop_losses, and it stands in signoff/pending with its figure. It reads one
-carry at ff and T = 384 after the droops held 250 cycles from a lock at fine
-code 3 (Design Failures, note 34). The lowest bandwidth, 0.8520 MHz at ff
-and T = 384, meets bandwidth_low and its goal, and the 8-cycle accumulated
-jitter, a stretch row, is met at 1.503 ps.
+Three rows miss at the design's own wire estimate, carry_period at tt and ff,
+and model_agreement and step_agreement_goal at every corner. carry_period
+reads −0.544% at tt and −0.725% at ff on the carry 155 to 156, node 4's 31 to
+32, with the fine code held at 16. An open cell's bottom plate follows its
+node through the capacitor, so a large bit that closes while its node is high
+pulls that charge out of the node, and the next edge comes early (close kick).
+With all five nodes on one code the kick was shared, and run C read −0.09% at
+worst. On the staggered code a carry closes a large bit on one node alone. The
+drivers of commit 29b933a close bits 5 to 7 on a gate ramp, which holds the
+carry 127 to 128 at every phase of the code edge, but six attempts on the
+driver found none that meets the row at every corner and keeps the order of
+close and open (Design Failures, note 50). The row stands in signoff/pending
+as carry_period, and the phase study beside it as carry_phase_close_kick.
 
-With every local wire doubled (wire study, before the ring-cycle count)
-three binding rows miss, fine_span,
-lock_frequency_error and lock_time. They share one cause. The small coarse
-cells lose much of their step to the bottom-plate wire, the steps at the
-major carries grow to several LSB, and targets beside those carries can no
-longer be reached (Design Failures, note 25). No fix that keeps the other
-rows was found, so the bank holds these rows only while every bottom-plate
-net stays near its 0.15 fF estimate. The item stands in signoff/pending as
-bank_wires_doubled. The model bench printed no bandwidth with doubled wires
-because some targets did not lock, and the logic and reset benches do not
-depend on wires, so those rows were not run.
+The step comparison reads 20.93% at tt and 37.92% at ss against 20% and
+the goal of 10%, with the d_cosim wrapper that holds the bank on the preset
+codes from the start of the run, and 27.45% at ff with its first form,
+which put the codes into the coarse register two cycles before the restart
+(Design Failures, note 52). Over the 32 cycles after the phase step the
+transistors gained −2.08, +4.65 and −2.02 ring cycles of phase and the
+refitted model −2.51, +2.89 and −2.58. What remains is an offset. On the
+lock codes, before the fine code moves, the ring of the loop deck runs
+about 0.3% (tt) and 0.7% (ss) faster than the ring of the block deck
+measured for the refit at the same codes, where the two decks of run C
+agreed within 3.5% on the shared bank driver. The cause has not been
+found. A candidate not yet checked is the gate of an open switch, held by
+one output fin of the per-node driver in the loop deck and through 500 ohm
+from a source in the block deck, which its bottom plate's swing may bounce.
+The rows stand in signoff/pending. The lock_fine_code_error row and the
+loop's count, sign and code checks are met at every corner.
 
-The figures that the benches print beside the rows are listed below (run C).
+The lowest bandwidth, 0.722 MHz at ff, meets bandwidth_low and its goal, and
+the 8-cycle accumulated jitter, a stretch row, is met at 1.526 ps. The
+model's cold start takes 7.432 µs at every target and corner, and no droop
+run carried or lost lock at any corner (Design Failures, note 48).
+
+With every local wire doubled the bank rows hold. fine_span reads 1.651
+steps of C at worst, every target locks, and lock_frequency_error and
+lock_time are met, where the design before the staggered code missed them
+(Design Failures, note 25). The rows that miss with doubled wires stand in
+signoff/pending as wires_doubled: counter_top_frequency at ss (3 count
+errors), supply_step_relock at ss (no relock after +35 mV at T = 384 and
+−35 mV at T = 768), droop_losses at ff (one carry), lock_time_goal at ff
+(14.12 µs) and fine_span_all_node (0.3429 all-node steps at ss). The last
+holds only at the corners' own wires by design. The loop bench was not
+run with the wires doubled, and the logic and reset benches do not depend
+on wires.
+
+The figures that the benches print beside the rows are listed below
+(single-bench runs of section 1.1).
 
 .. list-table::
    :header-rows: 1
@@ -1340,102 +1518,104 @@ The figures that the benches print beside the rows are listed below (run C).
      - tt
      - ss
      - ff
+   * - Largest step of C, in parts of the period (ring bench)
+     - 0.465%
+     - 0.498%
+     - 0.425%
    * - Highest ring frequency of any search trial (model, project limit
        5 GHz)
-     - 3.762 GHz
-     - 3.435 GHz
-     - 3.430 GHz
-   * - Model fit, largest error at 10 held-out ring settings
-     - 0.3858%
-     - 0.4247%
-     - 0.4682%
+     - 3.795 GHz
+     - 3.477 GHz
+     - 3.446 GHz
+   * - Loop bandwidth from the linear equations, lowest to highest
+       (model bench, gains set by the trim)
+     - 0.983 to 0.993 MHz
+     - 0.979 to 0.994 MHz
+     - 0.986 to 0.994 MHz
    * - Ring frequency at the counter bench's top code
-     - 5.284 GHz
-     - 3.541 GHz
-     - 7.579 GHz
-   * - Lock codes of the global fit at 3.0 GHz, coarse and mean fine
-       (model, loop bench)
-     - 31, 15.29
-     - 5, 24.86
-     - 71, 10.64
-   * - Transistor ring settings of the loop bench, fine codes on that
-       coarse code (schematic)
-     - 11, 15, 19
-     - 21, 25, 29
-     - 7, 11, 15
-   * - Fine code at which the broken line through those three ring
-       periods meets 3.0 GHz
-     - 18.57
-     - 26.90
-     - 13.32
-   * - Lock of the model refitted through the outer two settings, mean
-       fine code, and its GAIN
-     - 18.59, 92
-     - 27.01, 153
-     - 13.35, 58
-   * - Carries before lock, start two coarse codes away (refitted model)
+     - 5.325 GHz
+     - 3.565 GHz
+     - 7.653 GHz
+   * - Carry bench, earliest open over the latest close, both from the
+       code edge
+     - 2.52 times
+     - 2.67 times
+     - 2.10 times
+   * - Carry bench, earliest open less the latest close
+     - 655 ps
+     - 1043 ps
+     - 378 ps
+   * - Lock of the global fit at 3.0 GHz, C and mean fine code (model,
+       loop bench)
+     - 157, 17.71
+     - 31, 15.31
+     - 357, 13.08
+   * - Transistor ring settings of the loop bench, fine codes on C
+       (schematic)
+     - 14, 18 and 22 on 157, then 11, 15 and 19 on 159
+     - 11, 15 and 19 on 31
+     - 9, 13 and 17 on 357
+   * - Fine code at which the broken line through the three ring periods
+       of the lock code meets 3.0 GHz
+     - 13.76 (C = 159)
+     - 18.01
+     - 14.40
+   * - Lock of the refitted model, C, mean fine code and GAIN
+     - 159, 14.44, 70
+     - 31, 18.04, 123
+     - 357, 14.34, 47
+   * - Carries before lock, start ten steps of C away (refitted model)
+     - 3
      - 2
-     - 1
      - 2
    * - Fine code over the 32 cycles compared after the phase step,
        transistors and model
-     - 9 to 19, 9 to 19
-     - 20 to 27, 21 to 27
-     - 13 to 26, 13 to 27
+     - 14 to 27, 14 to 26
+     - 12 to 18, 11 to 18
+     - 14 to 31, 14 to 31
 
 The transistor loop figures come from two runs of the loop bench at each
 corner, as the specification allows when a whole transistor run would be
-too long. Before them the loop bench measures the transistor ring on the
-global fit's lock coarse code at three fine codes, four either side of
-that fit's lock fine code and midway, eight ring periods a setting. It
-refits the model's offset t0 and fine gain kf through the two outer periods
-and runs the logic's cold start and trim again on the refitted model
-(bench/loop.py refit_at_lock, design review R18). Run 1 is two settling
-runs of the refitted model, one started near lock and one two coarse codes
-away that must carry. Run 2 is the whole transistor deck, with the logic in
-ngspice through d_cosim, started on the lock coarse code at the ring's fine
-code with the refitted model's gains, and a phase step of 8 ring cycles
-(512 units of p) toward the wider side of the fine bank. The d_cosim
-wrapper (bench/cosim/loop_cosim.sv) puts TARGET, KP, KI and SPAN straight
-into the register block 1 ps after reference edge 3 and writes PRESET
-through the port, so the loop restarts at edge 5. The run is one of 42
+too long. The loop bench measures its own block table and fits the model to
+it. It then measures the transistor ring on the global fit's lock code at
+three fine codes, four either side of that fit's lock fine code and midway,
+eight ring periods a setting. It refits the model's offset t0 and fine gain
+kf through the two outer periods and runs the logic's cold start and trim
+again on the refitted model (bench/loop.py refit_at_lock, design review
+R18). When the refitted model locks on another coarse code, as at tt, the
+ring is measured there too and the refit goes through both codes. Run 1 is
+two settling runs of the refitted model, one started near lock and one ten
+steps of C away that must carry. Run 2 is the whole transistor deck, with
+the logic in ngspice through d_cosim, started on the lock codes at the
+ring's fine code with the refitted model's gains, and a phase step of 8
+ring cycles (512 units of p) toward the wider side of the fine bank. The
+d_cosim wrapper (bench/cosim/loop_cosim.sv) drives the bank through five
+8-bit ports (Design Failures, note 51), holds the coarse register on the
+preset codes, puts TARGET, KP, KI and SPAN straight into the register block
+1 ps after reference edge 3 and writes PRESET through the port, so the loop
+restarts at edge 5 on a settled bank (note 52). The run is one of 42
 reference cycles, in a deck of 44 reference periods. The lock detector
 needs 64 cycles, longer than the run, so its lock flag stays low
 throughout, and the run gives the count, sign and code checks of its last
-ten cycles. Its ring phase over the 32 cycles after the step is compared
-with the model's on the same step (model_agreement and
-step_agreement_goal), and the bench prints the range of the fine code over
-those cycles on transistors and in the model.
+ten cycles, the bank gates checked node by node against the logic's code.
+Its ring phase over the 32 cycles after the step is compared with the
+model's on the same step (model_agreement and step_agreement_goal), and the
+bench prints the range of the fine code over those cycles on transistors
+and in the model.
 
-The refitted model is straight between the two outer ring settings, and
-the ring's target fine code is read on the broken line through all three,
-so the lock_fine_code_error row shows the bank's bend between the settings
-as well as where the refitted model locks. It read 0.02445, 0.1025 and
-0.03410 codes at tt, ss and ff in run C. In run B, where the target was
-read on the same two settings as the refit, it read 0.01072 to 0.01402
-codes, near zero by construction. The row still shares its two outer
-settings with the refit. Before the refit the global fit locked 3.3, 2.0
-and 2.7 codes away from the ring's target fine code at tt, ss and ff.
-
-The independent checks are the step agreement and the transistor run
-started on the lock codes at the ring's fine code, with no count error,
-wrong sign or code error in its last ten cycles. With the step of 8 ring
-cycles the fine code stayed off its rails over the compared cycles at
-every corner, and the step agreement read 4.475%, 3.462% and 6.107%. In
-run B the step of 16 ring cycles held the fine code on its rail for most of
-those cycles at tt and ff, so its 3.270%, 3.150% and 2.690% compared the
-rail, not the loop. Run A read 7.960%, 1.889% and 13.61% with the global
-fit and that same step. The step disagreement of up to 19% that led to
-design review R18 came from the model's offset and fine gain at the lock
-code, and no other cause was found.
+The refitted model is straight between the two outer ring settings, and the
+ring's target fine code is read on the broken line through all three, so
+the lock_fine_code_error row shows the bank's bend between the settings as
+well as where the refitted model locks. It still shares its two outer
+settings with the refit. The independent checks are the step agreement and
+the transistor run started on the lock codes.
 
 Some points lie close to their limits. The count margin at ff reads
-17.84 ps against 10 ps, and the step agreement at ff 6.107% against the
-goal of 10%. The droop overshoot at ss reads 0.8665% against 1%,
-and the supply-step overshoot at ff 0.8146%. The coarse code skew of the
-routed logic reads 162.8 ps against 170 ps (section 9). With the wires
-doubled in the wire study, the top frequency at ss fell to 3.084 GHz, so
-3.0 GHz was then reached only at coarse code 0 (Margins, section 1).
+17.90 ps against 10 ps. The droop overshoot at ss reads 0.9043% against 1%,
+and the supply-step overshoot at ff 0.825%. The lowest bandwidth at ff,
+0.722 MHz, lies 0.122 MHz above its goal, and 0.687 MHz with doubled wires.
+The largest step of C reads 0.726% at ss with doubled wires, against 0.498%
+at the design's own wires.
 
 9. Logic Implementation
 =======================
@@ -1451,8 +1631,9 @@ report time both the slow and the fast library corners. Hold is repaired
 with 20 ps of extra margin, so that a path repaired to zero in the flow's
 estimate keeps margin after detailed routing. The floorplan has a core
 utilisation of 30%, aspect ratio 1 and placement density 0.50. The logic
-maps to about 10,400 cells (1,199 µm², run C) after synthesis, most of them
-below 0.2 µm², and detailed routing takes most of the flow's CPU time.
+maps to 11,539 cells (1,336.7 µm²) after synthesis, most of them below
+0.2 µm², and detailed routing takes most of the flow's CPU time (flow bench
+single run of section 1.1).
 
 The flow bench (bench/flow.py) first runs the flow to the floorplan and
 measures the derate in force there (flow/floorplan_derate.tcl). A flow
@@ -1486,7 +1667,7 @@ block and sync2. The interface delays and their reasons are listed below.
        figure allows over twice the slow one for the wire to this block.
        The early figure is below the fast one, which makes the flow protect
        the count against this block's own clock insertion delay.
-   * - coarse[7:0], fine_therm[30:0], output
+   * - coarse[39:0], fine_therm[30:0], output
      - max 3000, min 0
      - The loop's latency of three reference cycles assumes that a new code
        acts from early in the cycle after the edge that launched it, so
@@ -1508,16 +1689,19 @@ block and sync2. The interface delays and their reasons are listed below.
 
 The skew between the bits of one coarse code word matters more than their
 delay, because the bank drivers order a carry only while the bits arrive
-within about 170 ps of each other (they close switches about 110 ps and
-open them about 280 ps after a code edge at typical). No SDC bound states a
+within about 170 ps of each other (at ss they close bits 0 to 4 about
+230 ps and bits 5 to 7 about 620 ps after a code edge, and open them about
+1.7 ns after it, carry bench single run on the tree of commit 29b933a). No SDC bound states a
 skew, so the corner report measures it as the latest late arrival less the
-earliest early arrival over the eight coarse outputs, and the project row
-flow_coarse_skew holds it to 170 ps.
+earliest early arrival over the 40 coarse outputs, five node codes of 8
+bits, and the project row flow_coarse_skew holds it to 170 ps.
 
-The figures of the flow bench in run C are listed below. The worst setup
-path runs at the slow corner from the KP register into the integrator, and
-the setup slack and the coarse code skew are 0.376 ns smaller and 42.4 ps
-larger than in run A, on the logic of commit fb94fe7.
+The figures of the flow bench on the logic of commit 2abd4b0 are listed
+below (single-bench run of section 1.1). The coarse code skew is now taken
+over 40 outputs and reads 64.43 ps, where run C read 162.8 ps over eight,
+and the setup slack at the slow corner is 0.162 ns against 0.175 ns in run
+C. The flow took 38.7 minutes of wall time on a loaded host, and the
+bench's time-out is 55 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -1529,19 +1713,19 @@ larger than in run A, on the logic of commit fb94fe7.
      - Worst
      - Limit
    * - Setup slack (ns)
-     - 0.175
-     - 0.774
-     - 0.175
+     - 0.162
+     - 0.7935
+     - 0.162
      - ≥ 0
    * - Hold slack (ns)
-     - 0.0662
-     - 0.0182
-     - 0.0182
+     - 0.06409
+     - 0.01746
+     - 0.01746
      - ≥ 0
    * - Coarse code skew (ps)
-     - 162.8
-     - 70.4
-     - 162.8
+     - 64.43
+     - 29.40
+     - 64.43
      - ≤ 170 (project)
    * - Router violations
      -
@@ -1556,12 +1740,12 @@ larger than in run A, on the logic of commit fb94fe7.
    * - Design area, routed
      -
      -
-     - 1290 µm² (32% of the core)
+     - 1443 µm² (33% of the core)
      -
    * - CPU time of the flow bench (s)
      -
      -
-     - 1932
+     - 2314
      -
 
 10. Ring Figure of Merit, Power and Jitter
@@ -1580,27 +1764,28 @@ noise and random jitter figure here is an estimate. The figure of merit is
    FoM = L(Δf) − 20·log10(f0/Δf) + 10·log10(P_ring / 1 mW)
 
 with the ring's own supply power. Its figures are listed below (jitter bench
-at tt_0p70v_25c, coarse code 31, run C).
+at tt_0p70v_25c, C = 160 with every node on 32, single-bench run of section
+1.1).
 
 ==============================================  ==================
 Figure                                          Value
 ==============================================  ==================
-Leaf frequency f0                               3.0097 GHz
-L(f) at 100 kHz                                 −57.75 dBc/Hz
-L(f) at 1 MHz                                   −84.97 dBc/Hz
+Leaf frequency f0                               2.9869 GHz
+L(f) at 100 kHz                                 −57.72 dBc/Hz
+L(f) at 1 MHz                                   −84.94 dBc/Hz
 L(f) at 10 MHz                                  −107.4 dBc/Hz
 Ring power P_ring                               0.1110 mW
-FoM at 1 MHz                                    −164.1 dB
+FoM at 1 MHz                                    −164.0 dB
 ==============================================  ==================
 
 10.2 Power by Block
 -------------------
 
 The power bench runs every transistor block of the top level at 3.0 GHz on
-its lock codes (coarse 31, fine 16, ring at 3.0074 GHz) with the leaves
-loaded, and integrates each block's supply current over two whole reference
-cycles. The power by block is listed below (power bench at tt_0p70v_25c,
-run C).
+its lock codes (C = 160 with every node on 32, fine 16, ring at 2.9933 GHz)
+with the 40 code lines and the leaves loaded, and integrates each block's
+supply current over two whole reference cycles. The power by block is
+listed below (power bench at tt_0p70v_25c, single-bench run of section 1.1).
 
 .. list-table::
    :header-rows: 1
@@ -1610,27 +1795,28 @@ run C).
      - Power (mW)
      - Share
    * - Ring with banks and tap buffer
-     - 0.1110
-     - 16.1%
+     - 0.1112
+     - 16.4%
    * - Spine and leaf drivers, with the 16 leaf loads
-     - 0.5685
-     - 82.4%
+     - 0.5587
+     - 82.2%
    * - Prescaler, counter A and shadow register B
-     - 0.008201
-     - 1.19%
+     - 0.008198
+     - 1.21%
    * - Synchroniser and reference receiver
-     - 0.001953
-     - 0.28%
+     - 0.001951
+     - 0.29%
    * - Bank drivers and fine-unit inverters
-     - 0.0000037
+     - 0.0000061
      - 0.00%
    * - Total
-     - 0.6897
+     - 0.6801
      - 100%
 
-The leaf loads alone account for 0.4716 mW of the spine's figure (320 fF at
-0.7 V and 3.0074 GHz, C·V²·f). The supply power of the two reference cycles
-was 0.6898 and 0.6895 mW.
+The leaf loads alone account for 0.4693 mW of the spine's figure (320 fF at
+0.7 V and 2.9933 GHz, C·V²·f). The supply power of the two reference cycles
+was 0.6823 and 0.6778 mW. With every local wire doubled the total reads
+0.6989 mW (wire study).
 
 10.3 Jitter Budget
 ------------------
@@ -1642,7 +1828,8 @@ lowest loop bandwidth, to f0/2. The loop's part is the deterministic period
 motion from the fine-code changes of the fitted model in lock at T = 768.
 The pattern part is the deterministic period variation of the leaf in a
 noiseless transient. The totals are root sums of squares. The budget is
-listed below in ps rms (jitter bench at tt_0p70v_25c, run C).
+listed below in ps rms (jitter bench at tt_0p70v_25c, single-bench run of
+section 1.1).
 
 .. list-table::
    :header-rows: 1
@@ -1656,70 +1843,72 @@ listed below in ps rms (jitter bench at tt_0p70v_25c, run C).
      - 8-cycle, flicker
      - 8-cycle
    * - Ring stages
-     - 0.2465
-     - 0.0170
-     - 0.2471
-     - 0.7001
-     - 0.1160
-     - 0.7097
-   * - Tap buffer
-     - 0.1804
-     - 0.0020
-     - 0.1805
-     - 0.1804
-     - 0.0030
-     - 0.1805
-   * - Spine
-     - 0.1717
-     - 0.0030
-     - 0.1718
-     - 0.1717
-     - 0.0045
-     - 0.1718
-   * - Leaf drivers
-     - 0.0356
-     - 0.0006
-     - 0.0356
-     - 0.0356
-     - 0.0010
-     - 0.0356
-   * - Random, total
-     - 0.3523
+     - 0.2474
      - 0.0174
-     - 0.3527
-     - 0.7440
-     - 0.1162
-     - 0.7530
+     - 0.2480
+     - 0.7092
+     - 0.1183
+     - 0.7190
+   * - Tap buffer
+     - 0.1761
+     - 0.0019
+     - 0.1761
+     - 0.1761
+     - 0.0029
+     - 0.1761
+   * - Spine
+     - 0.1712
+     - 0.0030
+     - 0.1712
+     - 0.1712
+     - 0.0045
+     - 0.1713
+   * - Leaf drivers
+     - 0.0347
+     - 0.0006
+     - 0.0348
+     - 0.0348
+     - 0.0009
+     - 0.0348
+   * - Random, total
+     - 0.3504
+     - 0.0177
+     - 0.3508
+     - 0.7514
+     - 0.1184
+     - 0.7606
    * - Loop fine-code motion (model, deterministic)
      -
      -
-     - 0.1819
+     - 0.1772
      -
      -
-     - 1.298
+     - 1.319
    * - Prescaler pattern (noiseless run, deterministic)
      -
      -
-     - 0.0190
+     - 0.0188
      -
      -
-     - 0.0883
+     - 0.0988
    * - Total
      -
      -
-     - 0.3973
+     - 0.3935
      -
      -
-     - 1.503
+     - 1.526
 
-The loop's fine-code motion, 1.298 ps of the 1.503 ps, dominates the
+The loop's fine-code motion, 1.319 ps of the 1.526 ps, dominates the
 accumulated figure, and the random part dominates the period figure. The
 code changes at most once a reference cycle, so the twelve ring periods of
 one reference cycle carry the same offset and eight of them add up in the
 accumulated figure (Design Failures, note 22). The loop's line comes from
-the model of the global fit, which the jitter bench fits to the corner's
-shared block table, locked at T = 768 (codes 31 and 15), 5948 reference
-cycles after lock, with an rms period deviation of 0.182 ps.
+the model that the jitter bench fits to its own block table, locked at
+T = 768 on C = 157 and fine code 18, over 5643 reference cycles from cycle
+2357, with an rms period deviation of 0.177 ps, the model's periods taken
+on the sum law of the node codes. With every local wire doubled the period
+jitter reads 0.3879 ps and the 8-cycle figure 1.407 ps (wire study).
 
 11. Verification
 ================
@@ -1730,12 +1919,11 @@ corner.spi`` line for the corner's header and netlist, and ``.param``
 values. The bench sets the values, puts generated lines (PWL code sources,
 kick sources) in place of the ``.include NAME.spi`` lines, writes the filled
 deck or model run into its run folder, runs them one at a time and measures
-the results. A filled deck runs again in ngspice from its run folder. The
-model, loop and jitter benches at a corner fit the model to one table of
-block measurements. The first of them to need it measures it and keeps it
-beside the bench folders under a key of every input (the corner's settings
-and header, the block cells of the netlist and the bench sources), and the
-others read it. The benches are listed below with their CPU time in run C.
+the results. A filled deck runs again in ngspice from its run folder. Every
+bench measures what it needs in its own folder, and no bench reads a result
+of another (Design Failures, note 40). The benches are listed below with
+their CPU time in the single-bench runs of section 1.1, on a host that
+other runs loaded.
 
 .. list-table::
    :header-rows: 1
@@ -1744,98 +1932,102 @@ others read it. The benches are listed below with their CPU time in run C.
    * - Bench
      - Corners
      - Content
-     - CPU-s in run C (tt, ss, ff)
+     - CPU-s, single runs (tt, ss, ff)
    * - ring
      - all
-     - Ring loaded by the prescaler and spine inputs, all 256 coarse codes
-       at fine 0 and 31
-     - 441, 718, 305
+     - Ring loaded by the prescaler and spine inputs, all 256 all-node
+       codes at fine 0 and 31, steps of C at every carry of four bits or
+       more and single-node moves at 63/64 and 127/128, fine span against
+       the largest step of C and in all-node steps, sum law
+     - 673, 1099, 514
    * - counter
      - all
      - Ring at its top code driving the Johnson prescaler, counter A,
        shadow register B and the synchroniser from four power-up states,
        and a setup sweep of sync2 for the count margin
-     - 89, 123, 97
+     - 110, 140, 115
    * - droop
      - all
      - Ring, spine, leaves and prescaler at 3.0 GHz, duty before the droop,
        then a 35 mV droop with a 1 ns fall
-     - 26, 25, 27
+     - 37, 29, 39
    * - carry
      - all
-     - Coarse carries 31 to 32, 63 to 64 and 127 to 128 and back through
-       bankdrv
-     - 80, 89, 90
+     - Carries of C through the five bank driver blocks, fine code at 16:
+       639 to 640 and back (node 0's 127/128), 317 to 318 (node 2's 63/64),
+       155 to 156 (node 4's 31/32) and the re-centring carry 637 to 643
+     - not kept, 126, not kept
+   * - carry_phases
+     - all, outside CI
+     - The carries that close a large bit with the code edge at eight
+       phases of the ring period
+     - 896 (tt)
    * - model
      - all
-     - The corner's block table, measured here when the model bench is the
-       first to need it, and fit, then the model with the logic at eight
-       targets, droops, supply steps and target changes
-     - 186, 66, 177 (the block measurements included at tt and ff)
+     - Its own block measurements on the 40 code lines and fit, then the
+       model with the logic at eight targets, droops from the settled code
+       and from fine codes 3 and 28, supply steps and target changes
+     - 234, 254, 241
    * - loop
      - all
-     - Refit of the model at its lock code on three transistor ring
-       settings, model settling runs and the whole transistor deck started
-       on the lock codes with a phase step
-     - 688, 788, 749 (the block measurements included at ss)
+     - Its own block table and fit, refit of the model at its lock code on
+       three transistor ring settings, model settling runs and the whole
+       transistor deck started on the lock codes with a phase step
+     - 1000, 990, 1143 (ff with the first form of the wrapper)
    * - spine
      - all
      - Ring, spine and 16 leaves over 16 mismatch seeds
-     - 77, 74, 80
+     - 109, 92, 100
    * - jitter
      - typical
-     - Charge kicks, .noise and the budget by source
-     - 236
+     - Its own block table and fit, charge kicks, .noise and the budget by
+       source
+     - 414
    * - power
      - typical
      - Every transistor block at 3.0 GHz in lock
-     - 61
+     - 100
    * - rtl
      - none
-     - Self-checking logic bench (tb/logic_tb.sv) around the model, 19
+     - Self-checking logic bench (tb/logic_tb.sv) around the model, 23
        scenarios
-     - 9.0
+     - 13.8
    * - reset
      - none
      - Icarus reset test (tb/reset_tb.sv)
-     - 0.05
+     - 0.06
    * - flow
      - none
      - Stock OpenROAD flow of the logic, slow and fast library corners
-     - 1932
+     - 2314
 
-The benches of run C took 7232.5 CPU-s and its faults check 941.2 CPU-s,
-8173.7 CPU-s or 136.2 CPU-minutes in all, against the 150 CPU-minutes
-within which the whole sign-off run must stay (design review R17). Run B
-took 7874.5 CPU-s, 131.2 CPU-minutes, and run A 9932 CPU-s, 166
-CPU-minutes. The loop bench took 688, 788 and 749 s against 672, 646 and
-715 s in run B and 1012, 965 and 1096 s in run A. Against run B it measures
-a third ring setting, and its fast corner runs at the 3.3 ps step of the
-other corners where run B's ran at 2.97 ps (Design Failures, notes 35 and
-39). At ss the loop bench was the first bench of run C to need the block
-table and measured it, so the model bench there read the table and took
-66 s. At tt and ff the model bench measured the table, as at every corner
-in run B. Against run A the transistor run simulates four fewer reference
-cycles and the loop bench reads the corner's block table, and the jitter
-bench, which reads that table too, fell from 416 to 236 s. Run C ran with
-nothing else on the host for most of its time, run B beside at most two
-other processes and run A beside more. The benches whose decks did not
-change still took from 11% less (droop) to 22% more (carry) than in run B,
-the ring bench 1464 s against 1462 s over three corners and the flow bench
-1932 s against 1755 s, so two runs of one bench on this host can differ by
-that much. The budget holds with a margin of about 10%, which a host 1.10
-times slower would use up.
+These single runs are no measure of the whole run, which follows. Taken at
+face value, with the carry bench at about 130 CPU-s a corner as in the
+attempt runs of Design Failures, note 50, the benches add to about
+10,150 CPU-s and the faults check to about 1270 CPU-s, about 190
+CPU-minutes against the 150 CPU-minutes within which the whole sign-off run
+must stay (design review R17). The item stands in signoff/pending as
+cpu_budget. Run C took 136.2 CPU-minutes on the design before the staggered
+code. The ring bench took 2286 s over three corners against 1464 s in run C,
+because it measures the steps of C and the single-node moves (note 45), and
+the loop bench about 3130 s against 2225 s, with its own block table and
+the five driver blocks in the transistor deck. The model and jitter benches
+measure their own tables, about 130 to 170 s a bench and corner (note 40).
+The flow of the logic on C took 2314 s against 1932 s, and a denser
+floorplan gave no time back (note 44). In run C two runs of one bench on
+this host differed by up to 22%, and the single runs here shared the host
+with other runs.
 
 The transistor loop was also run whole at typical from preset codes through
 lock and a 100-cycle hold window (make loop-whole of commit d8ae461, README,
 section 2). It started from the model's lock code 31 with fine code 21 and
 half a prescaled cycle of phase error, locked at reference cycle 73 and held
 the window with no unlocked cycle, no count error, no wrong sign and no code
-error, in 3167 s of CPU. The prescaler, the count path and the ring and
-spine stages have changed since that run (Design Failures, notes 19 and 21,
-and the ring-cycle count of design review R14), it was not rerun, and the
-loop bench's two-run form of section 8 stands in for it on the present
-schematic.
+error, in 3167 s of CPU. The prescaler, the count path, the ring and spine
+stages, the banks and the bank drivers have changed since that run (Design
+Failures, notes 19, 21 and 50, the ring-cycle count of design review R14
+and the staggered code), it was not rerun, and the loop bench's two-run
+form of section 8 stands in for it on the present schematic.
 
 11.1 Crossings
 --------------
@@ -1850,29 +2042,36 @@ stopped at slow process and 0 °C, where the ring runs at 0.87 GHz at code
 its windows in that case (Design Failures, note 24). The lowest bandwidth at
 a crossing was 0.6102 MHz and the highest search trial 4.87 GHz. The ring,
 loop, jitter and power benches were not run at the crossings. These runs
-were made on the design before the ring-cycle count and were not rerun
-since.
+were made on the design before the ring-cycle count and the staggered code
+and were not rerun since.
 
 11.2 Wires Doubled
 ------------------
 
-Every bench was run again at every corner with the wire estimate doubled to
-0.30 fF, in place of a layout (Margins, section 1), on the design before the
-ring-cycle count. The study was not rerun since. Every row held with
-little change except the three that share the coarse bank's loss of weight,
-fine_span, lock_frequency_error and lock_time, which stand in
-signoff/pending as bank_wires_doubled (section 8). The model agreement rose
-to 19.3% at ff against 20%, and the top frequency at ss fell to 3.084 GHz.
+Every bench but the loop, logic, reset and flow benches was run again with
+the wire estimate doubled to 0.30 fF, in place of a layout: the ring,
+counter, droop, carry, spine and model benches at every corner and the
+jitter and power benches at tt (wire study, section 1.1). The bank rows now
+hold. fine_span reads 1.651 steps of C at worst, every target locks, and the
+largest step of C grows to 0.726% at ss. The rows that miss stand in
+signoff/pending as wires_doubled (section 8): 3 count errors in the counter
+bench at ss, no relock at ss after +35 mV at T = 384 and −35 mV at T = 768,
+one carry after a droop and a cold start of 14.12 µs at ff, and
+fine_span_all_node at 0.3429 all-node steps, a row that holds only at the
+corners' own wires by design. No attempt on them has been made yet. The
+carry row, which misses at tt and ff at the design's own wires, reads
+−0.02236% at worst with the wires doubled. doc/margins.rst is rewritten
+after the whole run.
 
 11.3 Planted Faults
 -------------------
 
 Four faults, each a slip that a designer could make, are kept as patches
 that are applied to a copy of the project, and each must turn a met row into
-a miss. They are listed below with the figures of the faults check of run
-C, which passed all four in 365 s of wall time and 941.2 CPU-s. The fault
-copies measure the blocks afresh and share no table with the sign-off
-benches.
+a miss. They are listed below with the figures of single runs of the faulty
+copies on this version where one was made, and of the faults check of run C
+otherwise. The faults check of this version runs with the whole run. The
+fault copies measure the blocks afresh.
 
 .. list-table::
    :header-rows: 1
@@ -1885,8 +2084,9 @@ benches.
    * - fault_coarse_msb
      - The coarse MSB switch of the cell on ring node 0 is one fin wide
        instead of 128 (tests/faults/coarse_msb.patch).
-     - model bench, retarget_overshoot
-     - 2.10% at tt, 0.32% at ss and 1.04% at ff, against at most 1%
+     - model bench, model_fit_error
+     - 3.08% at tt against at most 1%, 0.41% without the fault (patched
+       copy of the tree of commit 3eb8ed6)
    * - fault_prescaler_node
      - The div4 chain of the Johnson prescaler is driven from ja, the
        inverted j0, instead of jb, the inverted j1, so counter A steps and
@@ -1894,26 +2094,29 @@ benches.
        them (tests/faults/prescaler_node.patch).
      - counter bench, counter_top_frequency
      - 35, 34 and 36 count errors at tt, ss and ff, against 0, with
-       count_margin at −160, −242 and −113 ps
+       count_margin at −160, −242 and −113 ps (run C)
    * - fault_proportional_sign
      - The proportional term is subtracted from the integrator output
        (tests/faults/proportional_sign.patch).
      - logic bench, logic_bench_failures
-     - 10 failed checks, against 0
+     - 26 failed checks in 14 of 23 scenarios, against 0
    * - fault_flow_derate
      - The flow script copies the SDC without the 5% derate
        (tests/faults/flow_derate.patch).
      - flow bench, flow_derate
      - 0% measured on the floorplan, against at least 5%, and the block is
-       not placed or routed (77 CPU-s)
+       not placed or routed (90 CPU-s)
 
-With the coarse MSB fault the fit still holds, with a largest error of 2.4%
-at tt, 2.6% at ss and 2.3% at ff at the held-out settings (run C), and the
-retarget walk, which predicts each coarse step from the fitted weights,
-overshoots the higher target. The same slip on all five cells stops the fit on a non-positive MSB
-weight (−4.29 ps at tt and −4.15 ps at ff, runs of commit af65ba0 before
-the ring-cycle count, not rerun), which stops the bench rather than missing
-a row, so the planted fault is the single cell on node 0.
+On the staggered bank the MSB fault sits on node 0's MSB cell alone, which
+closes only from C = 640 up. The retarget walks of the model bench run
+between C = 158 and 530 at typical, below that cell, so retarget_overshoot,
+the row that caught the fault in run C, read 0.252% with it. The fit of the
+model spreads the faulty cell over every weight, and its held-out error
+catches it (Design Failures, note 41). The same slip on all five cells of
+an all-node bank stopped the fit on a non-positive MSB weight (runs of
+commit af65ba0 before the ring-cycle count, not rerun), which stops the
+bench rather than missing a row, so the planted fault is the single cell on
+node 0.
 
 12. Design Review and Design Failures
 =====================================
@@ -2001,7 +2204,8 @@ of this datasheet that shows its fix.
    * - R12
      - A target change restarted the search and ran the fabric at
        3.77 GHz.
-     - Retarget walk from the slow side, trim two codes slower
+     - Retarget walk from the slow side, trim 2n steps of C slower (10 to
+       20 steps)
      - 7.2
    * - R13
      - Sub-counts of 111 and 112 cycles repeat the trim for ever.
@@ -2024,16 +2228,20 @@ of this datasheet that shows its fix.
    * - R16
      - With staggered codes a droop's recovery carries again from a fine
        code beside its rail
-     - No carry for 2 µs after a short pin; the carry to the middle half
-       of the bank comes with the next issue (droop_losses pending)
-     - 6.4, 8
+     - A carry of as many steps of C as bring the integrator back to the
+       middle half of the bank, and after a short pin no carry until p is
+       back and the integrator has left its rail, at most 2048 cycles
+       (commit 9fee154). droop_losses reads 0 at every corner on it.
+     - 6.4, 6.5, 8
    * - R17
      - The second loop's devices and CPU time on a run near its budget
      - Shadow register instead of a second counter, shorter tone window,
        wire estimate on counter A's kit stack nodes so that every corner's
        loop run uses the 3.3 ps step, registers of the transistor run
-       preset directly, block measurements shared within a run; run C took
-       136.2 CPU-minutes
+       preset directly; run C took 136.2 CPU-minutes. The staggered codes
+       add five driver blocks to the loop deck and each bench measures its
+       own block table (note 40), so single runs now add to about 190
+       CPU-minutes, open as cpu_budget
      - 11
    * - R18
      - The model locks up to four fine codes from the transistor ring
@@ -2191,8 +2399,8 @@ each with its cause and fix. They are summarised below.
      - 6.4, 7.4, 8
    * - 34
      - Carry after a droop from fine code 3
-     - No carry for 2 µs after a short pin (droop_losses still pending at
-       ff)
+     - After a short pin no carry until p is back and the integrator has
+       left its rail (note 48), droop_losses 0 at every corner
      - 6.4, 8
    * - 35
      - Fast-corner loop stall, two causes
@@ -2212,7 +2420,7 @@ each with its cause and fix. They are summarised below.
      - Supply walk past balance at the slow corner, 1.19% after a −35 mV
        step
      - Walk step of a quarter of the proportional term at the bound, carry
-       in the walk by SPAN and a quarter
+       in the walk by the carry size and a quarter of a step of C
      - 6.4, 6.5
    * - 39
      - Floating p-stack node of a kit next-state cell in counter A, the
@@ -2220,6 +2428,63 @@ each with its cause and fix. They are summarised below.
      - Wire estimate on the eight unextracted stack nodes of those cells,
        every corner's loop run at 3.3 ps
      - 11
+   * - 40
+     - Block table shared between benches, so a bench's figures rested on
+       another bench's run
+     - Every bench measures its own table in its own folder
+     - 11
+   * - 41
+     - Coarse MSB fault no longer moved the retarget row on the staggered
+       bank
+     - Fault aimed at the new row model_fit_error, 3.08% at tt
+     - 11.3
+   * - 42
+     - Retarget trim above the higher target, 3.033 GHz at T = 768
+     - Trim twice the carry's steps of C slower, 10 to 20 steps
+     - 7.2
+   * - 43
+     - Counter bench pilot stopped at ss with doubled wires
+     - Pilot runs again with windows 1.25 times as long
+     - 11.2
+   * - 44
+     - Denser floorplan gave no routing time back
+     - Floorplan kept at 30% and 0.50, no CPU recovery
+     - 9, 11
+   * - 45
+     - Ring bench over its costed addition, 2286 CPU-s over three corners
+     - None yet, carries of five bits or more alone would halve it
+     - 11
+   * - 46
+     - Fine fall held a cycle after a rising C, a dip at every walk carry
+     - Hold taken out, fine fall and rise of C on the same edge
+     - 6.5
+   * - 47
+     - Walk carries larger than a walk step where the bank had no room
+     - Walk carry of the steps of C nearest one walk step there
+     - 6.4, 6.5
+   * - 48
+     - Fixed 500-cycle wait after a droop, one carry at ff
+     - Wait until p is back and the integrator off its rail, at most
+       2048 cycles, droop_losses 0 at every corner
+     - 6.4, 8
+   * - 49
+     - Walk stalls between the bench's supply targets
+     - None yet, the walk decision of design review R19
+     - 6.4
+   * - 50
+     - Close kick of a large bit on one node, carry_period −0.725% at ff
+     - Gate-ramp close of bits 5 to 7, six attempts, row pending
+     - 8
+   * - 51
+     - A 40-bit d_cosim port that never returned
+     - Five 8-bit output ports in XSPICE order
+     - 8
+   * - 52
+     - Restart transient in the step comparison, the bank still on the
+       reset code
+     - Wrapper puts the preset codes into the coarse register before the
+       restart
+     - 8
 
 13. Plots
 =========

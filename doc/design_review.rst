@@ -249,10 +249,9 @@ droop stretched, was added with R10.
 
 The design as landed was read against its sign-off run (26 of 31 items, the
 lowest bandwidth 0.497 MHz at ff and T = 384) and the plan of a second loop
-(architecture section 10). Five faults were shown. R14, R15, R17 and R18 are
-built in the ring-cycle count issue; R16 needs the node-staggered coarse
-codes of the next issue, and only its hold on carries after a droop is built
-here.
+(architecture section 10). Five faults were shown. R14, R15, R17 and R18
+were built in the ring-cycle count issue, and R16 with the node-staggered
+coarse codes that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -302,13 +301,19 @@ here.
      - With staggered codes a one-step carry leaves the fine code beside its
        rail, and a droop's recovery carries again.
      - high
-     - Next issue: a carry of as many steps of C as bring the fine code to
-       the middle half of the bank. Built here: no carry for 2 us after p
-       was held at its bound for less than the hold (rtl/ctrl_carry.sv,
-       doc/failures.rst note 34).
+     - A carry moves C by as many steps as bring the fine code to the
+       middle half of the bank, the number of steps of SPAN/4 fine codes
+       nearest to 15 codes. After p was held at its bound for less than the
+       hold, no carry goes until pf has come back within ±16 units and the
+       integrator has then left its rail, for at most 2048 cycles (8 us)
+       counted off the bound (rtl/ctrl_carry.sv, commit 9fee154;
+       doc/failures.rst notes 34 and 48).
      - model bench droop runs from fine codes 3 and 28 at T = 384 and 768
-       (droop_losses, droop_overshoot); the carry to the middle half is
-       covered by the next issue.
+       at every corner, droop_losses 0 and droop_overshoot under 1% on the
+       logic of commit 9fee154 (0.876%, 0.904% and 0.826% at tt, ss and ff,
+       model bench of commit 3eb8ed6, single-bench runs); ctrl_tb scenario
+       28; logic bench scenarios recentre_carry, droop_fine_3 and
+       droop_fine_28.
    * - R17
      - The second loop adds about 190 devices to the transistor loop, about
        2,900 CPU-s in the loop bench at the 3.3 ps step, on a run already
@@ -323,13 +328,19 @@ here.
        uses the 3.3 ps step and no bench runs a retry. The d_cosim wrapper
        presets TARGET, KP, KI and SPAN directly, so the transistor run of
        the loop bench restarts at reference edge 5 and simulates four
-       fewer cycles. The model, loop and jitter benches at a corner share
-       one table of block measurements (bench/blocks.py).
+       fewer cycles. The block table that the model, loop and jitter
+       benches shared was taken out again, because a bench's figures must
+       not rest on another bench's run, and each bench now measures its
+       own (note 40).
      - every bench's cpu_s and the README's CPU table of the whole run.
-       Run C took 8173.7 CPU-s, 136.2 CPU-minutes against 150 (benches
-       7232.5 s, faults 941.2 s), a margin of about 10%, with nothing
-       else on the host for most of the run. The loop bench took 688, 788
-       and 749 s at tt, ss and ff, the ff run at 3.3 ps with no retry.
+       Run C, on the design before the staggered code, took 8173.7 CPU-s,
+       136.2 CPU-minutes against 150. On the staggered code the
+       single-bench runs on a loaded host add to about 190 CPU-minutes,
+       from the ring bench's steps of C (2286 s over three corners,
+       note 45), the loop bench's own block table and five driver blocks
+       (about 3130 s), each bench's own table (note 40) and the flow of
+       the logic on C (2314 s, note 44). The item is open again as
+       cpu_budget in signoff/pending until the whole run gives its figure.
    * - R18
      - The model locks up to four fine codes from the transistor ring at
        3 GHz, an offset as large as the fit's held-out error.
@@ -363,3 +374,42 @@ here.
        settings with the refit. The independent checks are the step
        agreement and the transistor run started on the lock codes at the
        ring's fine code.
+
+
+5. Findings of the Fifth Review
+===============================
+
+After the ring-cycle count, the supply walk and the local model fit had
+landed, the design was run through cases that no bench uses, and the plan
+of a per-tile variant was read. The finding on the carry of the staggered
+code is listed below. R19 and R20 concern the supply walk and R22 to R25
+the per-tile variant, and they are taken up with that work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - A carry up lowers the fine code on the edge on which C rises. The
+       fine units open within about 20 ps, and bankdrv closes the coarse
+       switch about 110 ps after the edge (150 ps at ss), so for about
+       90 ps the ring runs up to 1.4% (tt) or 2.1% (ss) faster than either
+       settled state. The carry bench holds the fine code at 16.
+     - high
+     - Open. A fall of the fine code that comes with a rise of C is to
+       reach the bank one reference cycle after it, and a rise at once.
+       Commit 2ad2684 held the fall for one cycle, and commit 9fee154 took
+       the hold out again, because with no carry bench stepping the fine
+       code it only made one reference cycle at each walk carry up slower
+       than both settled states, and the supply-step overshoot started on
+       that dip (doc/failures.rst note 46). The fine fall and the rise of C
+       now reach the bank on the same edge.
+     - To be covered by a carry bench that steps the fine code with C as
+       the logic does, at 31/32, 63/64 and 127/128 and on single nodes of
+       C, at every corner. ctrl_tb scenario 29 now checks that the fine
+       code falls on the edge on which C rises.

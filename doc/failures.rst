@@ -478,7 +478,9 @@ then read 1003 ppm over its 300-cycle hold against 1000 (tb/ctrl_tb.sv
 scenario 18), because the re-centring carry fell inside the hold, and the
 try was taken back. droop_losses stands in signoff/pending. The carry that
 re-centres the fine code (design review R16, architecture section 10.3)
-comes with the staggered codes of the next issue.
+comes with the staggered codes of the next issue. The wait of note 48
+closes this carry, and droop_losses reads 0 at every corner on the logic of
+commit 9fee154.
 
 35. Fast-Corner Loop Stall, Two Causes
 ======================================
@@ -703,21 +705,15 @@ node of the same next-state cells and may share this cause, but that deck
 was not run again.
 
 Notes 40 to 52 were met while the node-staggered coarse codes were built, in
-commits 2ad2684 to 0bcbfcf. That design was taken out again, and the tree is
-the design of commit 60002b5, because its whole sign-off run (``.ci/run`` on
-a clean clone of 0bcbfcf, SIGNOFF FAIL, 44 of 48 spec items, faults 4 of 4)
-missed rows that the design before it meets: carry_period (-0.544% at tt,
--0.725% at ff, note 50), model_agreement and step_agreement_goal (20.9%,
-37.9% and 24.3% at tt, ss and ff, note 52), and flow_setup_slack, -0.750 ns
-at the slow library corner on the logic of commit 9fee154, whose flow had
-not been run before. That run took 10,222 CPU-s, 170.4 CPU-minutes, against
-the 150 allowed (benches 9,167 s, of them loop 3,087 s, flow 2,006 s and
-ring 1,959 s; faults 1,055 s). The fixes these notes
-name are in those commits, not in the present design; in particular the
-model, loop and jitter benches of the present design still share one block
-table (note 40). The staggered design met the bank rows with the wires
-doubled (fine span 1.65 steps of C at worst, every target locked) and
-droop_losses at every corner (note 48).
+commits 2ad2684 to 0bcbfcf. Their whole sign-off run (``.ci/run`` on a clean
+clone of 0bcbfcf, SIGNOFF FAIL, 44 of 48 spec items, faults 4 of 4) missed
+carry_period (-0.544% at tt, -0.725% at ff, note 50), model_agreement and
+step_agreement_goal (20.9%, 37.9% and 24.3% at tt, ss and ff, note 52), and
+flow_setup_slack, -0.750 ns at the slow library corner on the logic of commit
+9fee154, and took 10,222 CPU-s, 170.4 CPU-minutes, against the 150 allowed
+(benches 9,167 s, of them loop 3,087 s, flow 2,006 s and ring 1,959 s; faults
+1,055 s). Commit 697e3d0 took the design out again, and the revert of that
+commit brings it back so that these misses are mended on it (notes 53 on).
 
 40. Block Table Shared Between Benches
 ======================================

@@ -36,10 +36,11 @@ set_input_delay -min 12 -clock clk_ref [get_ports {count_gray[*]}]
 # must settle within a quarter cycle (1000 ps) of that edge. The skew between
 # the bits of one code word matters more, because the bank drivers order a
 # carry only while the bits arrive within about 170 ps of each other (closes
-# 110 ps and opens 280 ps after a code edge at typical). No SDC bound states
-# a skew, so corner_report.tcl measures it on the routed block. The drivers'
-# inputs hold no state, so the early bound only keeps a code from changing
-# ahead of the edge that launched it.
+# 110 ps and opens 280 ps after a code edge at typical). coarse holds five
+# such words, one a ring node (coarse[8i+7:8i] for node i). No SDC bound
+# states a skew, so corner_report.tcl measures it over all 40 coarse outputs
+# on the routed block. The drivers' inputs hold no state, so the early bound
+# only keeps a code from changing ahead of the edge that launched it.
 set_output_delay -max 3000 -clock clk_ref [get_ports {coarse[*] fine_therm[*]}]
 set_output_delay -min 0    -clock clk_ref [get_ports {coarse[*] fine_therm[*]}]
 

@@ -25,17 +25,30 @@ foreach corner [sta::scenes] {
 # ----------------------------------------------------------------------------
 # Coarse code skew per corner
 # ----------------------------------------------------------------------------
-# latest late arrival less earliest early arrival over the eight coarse bits
+# Latest late arrival less earliest early arrival over every bit of the five
+# node codes. The port count and the two ports are printed, so the bench can
+# tell a narrower code bus from a measured one.
 foreach corner [sta::scenes] {
-  set latest  ""
+  set latest   ""
   set earliest ""
-  foreach port [get_ports {coarse[*]}] {
+  set ports [get_ports {coarse[*]}]
+  foreach port $ports {
     set late  [[[worst_end -path_delay max -corner $corner -to $port] path] arrival]
     set early [[[worst_end -path_delay min -corner $corner -to $port] path] arrival]
-    if { $latest == "" || $late > $latest } { set latest $late }
-    if { $earliest == "" || $early < $earliest } { set earliest $early }
+    if { $latest == "" || $late > $latest } {
+      set latest $late
+      set late_port [get_full_name $port]
+    }
+    if { $earliest == "" || $early < $earliest } {
+      set earliest $early
+      set early_port [get_full_name $port]
+    }
   }
-  puts $report "skew coarse $corner [ps [expr {$latest - $earliest}]]"
+  if { $latest == "" } {
+    error "no coarse code output to measure the skew on"
+  }
+  puts $report [format "skew coarse %s %s ports %d late %s early %s" $corner \
+    [ps [expr {$latest - $earliest}]] [llength $ports] $late_port $early_port]
 }
 
 # ----------------------------------------------------------------------------

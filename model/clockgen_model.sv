@@ -13,7 +13,7 @@ module clockgen_model (
     output logic        locked, cal_fail,
     output logic        clk_ref, osc, leaf, div4,
     output logic [7:0]  count_gray,
-    output logic [7:0]  coarse,
+    output logic [39:0] coarse,
     output logic [30:0] fine_therm
 );
     real ring_scale = 1.0;

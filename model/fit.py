@@ -12,6 +12,8 @@ from pathlib import Path
 import numpy as np
 
 COARSE_BITS = 8
+NODES       = 5
+C_TOP       = NODES * 255
 RING_NAMES  = ["t0_ps"] + [f"w{k}_ps" for k in range(COARSE_BITS)] + ["kf_ps"]
 DELAY_NAMES = ["t_rx_ps", "t_pre_ps", "t_j_ps", "t_cnt_ps", "t_shd_ps", "t_sync_ps", "t_setup_ps",
                "t_leaf_ps"]
@@ -78,7 +80,7 @@ def load_table(path):
         if row["role"] not in ROLES:
             raise FitError(f"{what} role is {row['role']!r}, not fit or held_out")
         checked.append({
-            "coarse":    code(row["coarse"], 255, f"{what} coarse"),
+            "coarse":    code(row["coarse"], C_TOP, f"{what} coarse"),
             "fine":      code(row["fine"], 31, f"{what} fine"),
             "vdd":       number(row["vdd"], f"{what} vdd"),
             "period_ps": number(row["period_ps"], f"{what} period_ps"),
@@ -104,13 +106,21 @@ def load_table(path):
 # Model
 # ----------------------------------------------------------------------------
 
+def node_codes(coarse):
+    """Code of each ring node for the staggered code C: k_i = floor((C + i)/5)."""
+    return [(coarse + node) // NODES for node in range(NODES)]
+
+
 def design_row(coarse, fine):
-    """Columns t0, w0 .. w7, kf of one setting."""
-    return [1.0] + [float((coarse >> k) & 1) for k in range(COARSE_BITS)] + [float(fine)]
+    """Columns t0, w0 .. w7, kf of one setting. w_k is the weight of bit k
+    on all five nodes, so column k is the share of nodes with bit k set."""
+    codes = node_codes(coarse)
+    shares = [sum((code >> k) & 1 for code in codes) / NODES for k in range(COARSE_BITS)]
+    return [1.0] + shares + [float(fine)]
 
 
 def period_ps(params, coarse, fine, vdd):
-    """T = (t0 + sum_k w_k*coarse[k] + kf*nfine) * (1 + ks*(vnom - vdd)/vnom)"""
+    """T = (t0 + sum_i sum_k w_k*bit(i,k)/5 + kf*nfine) * (1 + ks*(vnom - vdd)/vnom)"""
     weights = np.array([params[name] for name in RING_NAMES])
     bank = float(np.dot(design_row(coarse, fine), weights))
     return bank * (1.0 + params["ks"] * (params["vnom"] - vdd) / params["vnom"])
@@ -192,11 +202,15 @@ def fit(table):
         if name not in ANY_SIGN and not value > 0:
             raise FitError(f"{name} = {value:.6g} is not positive")
 
+    # held-out rows whose node codes are staggered test the sum law itself
+    staggered = [row for row in held if row["coarse"] % NODES]
     figures = {
-        "fit_error_pct": worst_pct(relative_errors(params, held)),
-        "fit_rms_pct":   rms_pct(relative_errors(params, nominal + supply)),
-        "fit_rows":      len(nominal) + len(supply),
-        "held_out_rows": len(held),
+        "fit_error_pct":     worst_pct(relative_errors(params, held)),
+        "fit_rms_pct":       rms_pct(relative_errors(params, nominal + supply)),
+        "fit_rows":          len(nominal) + len(supply),
+        "held_out_rows":     len(held),
+        "staggered_rows":    len(staggered),
+        "staggered_err_pct": worst_pct(relative_errors(params, staggered)) if staggered else None,
     }
     return params, figures
 
@@ -247,6 +261,9 @@ def main(argv=None):
 
     print(f"fit: {args.params} from {figures['fit_rows']} fit rows and "
           f"{figures['held_out_rows']} held-out rows")
+    if figures["staggered_rows"]:
+        print(f"fit: {figures['staggered_rows']} held-out rows on staggered codes, largest "
+              f"error {figures['staggered_err_pct']:.4f}%")
     print(f"fit_error_pct = {figures['fit_error_pct']:.4f}")
     print(f"fit_rms_pct = {figures['fit_rms_pct']:.4f}")
     return 0

@@ -28,7 +28,7 @@ module model_run;
     logic [15:0] reg_rdata;
     logic        locked, cal_fail, clk_ref, osc, leaf, div4;
     logic [7:0]  count_gray;
-    logic [7:0]  coarse;
+    logic [39:0] coarse;
     logic [30:0] fine_therm;
 
     clockgen_model u_model (
@@ -108,6 +108,8 @@ module model_run;
             string  extra;
             if ($sscanf(text, "%d,%d,%d%s", preset_coarse, preset_fine, p0, extra) != 3)
                 $fatal(1, "model_run: +preset=%s is not C,F,P0", text);
+            if (preset_coarse < 0 || preset_coarse > 1275 || preset_fine < 0 || preset_fine > 31)
+                $fatal(1, "model_run: +preset=%s: C must lie in 0..1275 and F in 0..31", text);
             preset = 1'b1;
         end
         int_arg("preset_at", preset_at);
@@ -343,7 +345,7 @@ module model_run;
                 queue_write(A_KP,     (kp_s << 8) | kp_m);
                 queue_write(A_KI,     (ki_s << 8) | ki_m);
                 queue_write(A_SPAN,   span);
-                queue_write(A_PRESET, (preset_fine << 8) | preset_coarse);
+                queue_write(A_PRESET, (preset_fine << 11) | preset_coarse);
             end
             for (int i = 0; i < n_retarget; i++)
                 if (cycle == retarget_at[i])
@@ -393,9 +395,16 @@ module model_run;
     endtask
 
     // ---- Log ---------------------------------------------------------------
+    // the coarse column is C, the sum of the five node codes
+    function automatic integer code_sum(input logic [39:0] nodes);
+        code_sum = 0;
+        for (int i = 0; i < 5; i++)
+            code_sum += nodes[8 * i +: 8];
+    endfunction
+
     task automatic log_line();
         $fdisplay(log_fd, "%0d %.3f %0d %0b %0b %0d %0d %0d %0d %0d %.6f %.6f %.3f",
-                  cycle, $realtime, reg_rdata[3:0], locked, cal_fail, coarse,
+                  cycle, $realtime, reg_rdata[3:0], locked, cal_fail, code_sum(coarse),
                   u_model.u_ctrl.u_sdm.fine, u_model.u_ctrl.u_phase.p,
                   u_model.u_ctrl.u_filt.pf, u_model.u_ctrl.u_filt.u_int,
                   u_model.ring_phase(), u_model.leaf_phase(), fref_at(cycle));
@@ -419,7 +428,7 @@ module model_run;
         read_reg(A_GAIN,   gain);
         read_reg(A_TARGET, target_q);
         $fdisplay(log_fd, "# end kp_m=%0d kp_s=%0d ki_m=%0d ki_s=%0d span=%0d gain=%0d target=%0d losses=%0d state=%0d",
-                  kp[5:0], kp[11:8], ki[5:0], ki[11:8], span_q[4:0], gain, target_q[9:0],
+                  kp[5:0], kp[11:8], ki[5:0], ki[11:8], span_q[6:0], gain, target_q[9:0],
                   status[15:8], state[3:0]);
         $fclose(log_fd);
         $finish;

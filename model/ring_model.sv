@@ -3,7 +3,7 @@
 // ----------------------------------------------------------------------------
 `timescale 1ps/1fs
 module ring_model (
-    input  logic [7:0]  coarse,
+    input  logic [39:0] coarse,
     input  logic [30:0] fine_therm,
     input  real         vdd,
     input  real         scale,
@@ -19,9 +19,11 @@ module ring_model (
     bit  ready      = 1'b0;
 
     // ---- Period ------------------------------------------------------------
-    // T = (t0 + sum_k w_k*coarse[k] + kf*nfine) * (1 + ks*(vnom - vdd)/vnom)
-    // The half period is rounded to the 1 fs time step, so every edge falls
-    // exactly on the grid that phase_at assumes.
+    // T = (t0 + sum_i sum_k w_k*bit(i,k)/5 + kf*nfine) * (1 + ks*(vnom - vdd)/vnom)
+    // Node i's code is coarse[8i+7:8i], and w_k is the weight of bit k
+    // switched on all five nodes, so the period depends on the sum of the
+    // node codes. The half period is rounded to the 1 fs time step, so every
+    // edge falls exactly on the grid that phase_at assumes.
     real bank_ps  = 0.0;
     real half_ps  = 0.0;                // half period in use
     real half_new = 0.0;                // half period for the next edge
@@ -29,9 +31,10 @@ module ring_model (
 
     task update_bank();
         bank_ps = t0_ps + kf_ps * $countones(fine_therm);
-        for (int k = 0; k < 8; k++)
-            if (coarse[k] === 1'b1)
-                bank_ps += w_ps[k];
+        for (int i = 0; i < 5; i++)
+            for (int k = 0; k < 8; k++)
+                if (coarse[8 * i + k] === 1'b1)
+                    bank_ps += 0.2 * w_ps[k];
     endtask
 
     task update_half();

@@ -6,7 +6,7 @@ module clockgen_ctrl (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic [7:0]  count_gray,
-    output logic [7:0]  coarse,
+    output logic [39:0] coarse,
     output logic [30:0] fine_therm,
     output logic        locked,
     output logic        cal_fail,
@@ -21,23 +21,27 @@ module clockgen_ctrl (
     logic                 rst_sync_n;
     logic [9:0]           target_reg, target;
     logic                 target_write;
-    logic [7:0]           preset_coarse;
+    logic [10:0]          preset_coarse;
     logic [4:0]           preset_fine;
     logic                 restart;
     logic [3:0]           state;
     logic                 held, open, bound, pinned, at_bound, int_hold, loss;
     logic                 walk_up, walk_dn, walking;
     logic                 seq_load, load;
-    logic [7:0]           seq_coarse, load_coarse;
+    logic [10:0]          seq_coarse, load_coarse;
+    logic [10:0]          code;
+    logic [7:0]           move, walk_move, walk_step;
+    logic                 room;
+    logic [5:0]           steps;
     logic [4:0]           seq_fine, load_fine;
     logic                 cal_write, cal_span_write;
     logic [5:0]           cal_kp_mant, cal_ki_mant;
     logic [3:0]           cal_kp_shift, cal_ki_shift;
-    logic [4:0]           cal_span;
+    logic [6:0]           cal_span;
     logic [15:0]          gain;
     logic [5:0]           kp_mant, ki_mant;
     logic [3:0]           kp_shift, ki_shift;
-    logic [4:0]           span;
+    logic [6:0]           span;
     logic [7:0]           loss_count;
     logic [7:0]           count_q;
     logic [4:0]           c;
@@ -73,7 +77,7 @@ module clockgen_ctrl (
         .cal_fail      (cal_fail),
         .loss_count    (loss_count),
         .mismatches    (mismatches),
-        .coarse        (coarse),
+        .coarse        (code),
         .fine          (fine),
         .state         (state),
         .held          (held),
@@ -107,7 +111,8 @@ module clockgen_ctrl (
         .restart        (restart),
         .locked         (locked),
         .loss           (loss),
-        .coarse         (coarse),
+        .coarse         (code),
+        .steps          (steps),
         .state          (state),
         .held           (held),
         .target         (target),
@@ -161,11 +166,15 @@ module clockgen_ctrl (
         .ki_mant     (ki_mant),
         .ki_shift    (ki_shift),
         .span        (span),
+        .move        (move),
+        .walk_move   (walk_move),
         .carry_up    (carry_up),
         .carry_dn    (carry_dn),
         .pf          (pf),
         .u_int       (u_int),
-        .u           (u)
+        .u           (u),
+        .walk_step   (walk_step),
+        .room        (room)
     );
 
     // fine bank modulator
@@ -180,7 +189,7 @@ module clockgen_ctrl (
         .fine_therm  (fine_therm)
     );
 
-    // coarse carry
+    // re-centring carry, C and node codes
     ctrl_carry #(.PW(PW)) u_carry (
         .clk           (clk_ref),
         .rst_n         (rst_sync_n),
@@ -193,9 +202,16 @@ module clockgen_ctrl (
         .walking       (walking),
         .loss          (loss),
         .preset_coarse (load_coarse),
+        .span          (span),
         .u_int         (u_int),
         .pf            (pf),
+        .walk_step     (walk_step),
+        .room          (room),
+        .code          (code),
         .coarse        (coarse),
+        .move          (move),
+        .steps         (steps),
+        .walk_move     (walk_move),
         .carry_up      (carry_up),
         .carry_dn      (carry_dn),
         .carry_fail    (carry_fail)

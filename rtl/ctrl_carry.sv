@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// ctrl_carry.sv  Fine-to-coarse carry and coarse code register
+// ctrl_carry.sv  Re-centring carry, coarse code C and node codes
 // ----------------------------------------------------------------------------
 `timescale 1ns/1ps
 module ctrl_carry #(
@@ -15,10 +15,17 @@ module ctrl_carry #(
     input  logic                 walk_dn,
     input  logic                 walking,
     input  logic                 loss,
-    input  logic [7:0]           preset_coarse,
+    input  logic [10:0]          preset_coarse,
+    input  logic [6:0]           span,
     input  logic signed [15:0]   u_int,
     input  logic signed [PW-1:0] pf,
-    output logic [7:0]           coarse,
+    input  logic [7:0]           walk_step,
+    input  logic                 room,
+    output logic [10:0]          code,
+    output logic [39:0]          coarse,
+    output logic [7:0]           move,
+    output logic [5:0]           steps,
+    output logic [7:0]           walk_move,
     output logic                 carry_up,
     output logic                 carry_dn,
     output logic                 carry_fail
@@ -26,17 +33,33 @@ module ctrl_carry #(
     localparam logic signed [15:0]   INT_HI = 16'sd992;   // 31 codes
     localparam logic signed [15:0]   INT_LO = 16'sd32;    // below 1 code
     localparam logic signed [PW-1:0] IN_WIN = PW'(512);
+    localparam logic signed [PW-1:0] PUSH   = PW'(16);    // quarter ring cycle
+    localparam logic [10:0]          C_MAX  = 11'd1275;
+    localparam logic [10:0]          C_HOME = 11'd640;
+    localparam logic [7:0]           MIDDLE = 8'd60;      // 15 codes, quarter codes
+    localparam logic [10:0]          SETTLE = 11'd2047;   // 8 us
 
-    logic [3:0] hi_cnt, lo_cnt;
-    logic [4:0] calm_cnt;
-    logic [6:0] wait_cnt;
-    logic       int_hi, int_lo, in_win, ready, enable;
-    logic       req_up, req_dn;
-    logic       pend_up, pend_dn;
-    logic [7:0] walk_base;
-    logic       walked;
-    logic [8:0] quiet;
-    logic       stepped_up, stepped_dn;
+    logic [3:0]  hi_cnt, lo_cnt;
+    logic [4:0]  calm_cnt;
+    logic [6:0]  wait_cnt;
+    logic        int_hi, int_lo, in_win, ready, enable;
+    logic        req_up, req_dn;
+    logic        pend_up, pend_dn;
+    logic [5:0]  pend_steps;
+    logic [10:0] walk_base;
+    logic        walked;
+    logic        recover, p_back, near_zero;
+    logic [10:0] recover_cnt;
+    logic [5:0]  walk_steps;
+    logic        stepped_up, stepped_dn;
+    logic [6:0]  span_seen;
+    logic        sizing;
+    logic [11:0] code_sum;
+    logic [10:0] code_next;
+    logic [22:0] code_prod;
+    logic [7:0]  quot;
+    logic [2:0]  rem;
+    logic [39:0] nodes_next;
 
     // integrator at a rail
     assign int_hi = (u_int >= INT_HI);
@@ -54,104 +77,210 @@ module ctrl_carry #(
     // In a supply walk p stays on its bound and the walk sets the pace, so
     // a carry goes at the rail with no wait.
     // After p was held at its bound for less than the hold, as by a droop,
-    // no carry goes for 500 cycles (2 us), so that an integrator that sits
-    // near a rail comes back from it first (design review R16). From fine
-    // code 3 at T = 384 p takes about 250 cycles to come back from its
-    // bound after a droop, the fine code clipped at 0, and the integrator
-    // as long again to leave the rail (model bench, doc/failures.rst).
-    assign ready  = ((calm_cnt == 5'd31) || (!locked && wait_cnt == 7'd127)) && (quiet == 9'd0)
-                    || walking;
+    // no carry goes until p has come back within a quarter ring cycle of
+    // zero and the integrator has then left its rail, so that an integrator
+    // that a droop's recovery took onto a rail comes back from it first
+    // (design review R16). p comes back only as fast as the ring runs with
+    // the fine code clipped at its end: at ff and T = 384 from fine code 3
+    // that took about 500 cycles, and the integrator as long again. The
+    // wait ends after 2048 cycles (8 us) off the bound, about the return of
+    // p from a lock one code inside the rail at that corner, so that a
+    // balance truly past the rail still carries, also when p stays near its
+    // bound and touches it now and then. A pin that lasts into the walk is
+    // a supply step, and the walk's carries and those after it do not wait.
+    // No carry goes while the carry size is worked out after a SPAN change.
+    assign ready  = (((calm_cnt == 5'd31) || (!locked && wait_cnt == 7'd127)) && !recover
+                     || walking) && !sizing && (span_seen == span);
+    assign near_zero = (pf <= PUSH) && (pf >= -PUSH);
 
-    // Requests after 16 cycles at a rail. In a supply walk the integrator
-    // moves only at walk steps, and the step that takes the bank to its rail
-    // puts the integrator on its own rail (ctrl_filter), so the carry goes
-    // in the next cycle.
-    assign req_up     = enable && ready && int_hi && (hi_cnt == 4'd15 || stepped_up);
-    assign req_dn     = enable && ready && int_lo && (lo_cnt == 4'd15 || stepped_dn);
+    // Requests after 16 cycles at a rail, and only while pf pushes the
+    // integrator into that rail by more than a quarter ring cycle. An
+    // integrator that rests on a rail with the ring at balance would
+    // otherwise carry away from a lock at the bank's end. In a supply walk
+    // the integrator moves only at walk steps, and the step that takes the
+    // bank to its rail puts the integrator on its own rail (ctrl_filter),
+    // so the carry goes in the next cycle.
+    assign req_up     = enable && ready && int_hi && (pf > PUSH) &&
+                        (hi_cnt == 4'd15 || stepped_up);
+    assign req_dn     = enable && ready && int_lo && (pf < -PUSH) &&
+                        (lo_cnt == 4'd15 || stepped_dn);
 
-    // refused at the coarse limits
-    assign carry_up   = req_up && (coarse != 8'd255);
-    assign carry_dn   = req_dn && (coarse != 8'd0);
-    assign carry_fail = (req_up && (coarse == 8'd255)) || (req_dn && (coarse == 8'd0));
+    // refused at the ends of C
+    assign carry_up   = req_up && (code != C_MAX);
+    assign carry_dn   = req_dn && (code != 11'd0);
+    assign carry_fail = (req_up && (code == C_MAX)) || (req_dn && (code == 11'd0));
+
+    // ---- Carry size --------------------------------------------------------
+    // A carry moves C by the number of steps whose fine codes, SPAN/4 each,
+    // come nearest to 15 codes, which takes an integrator on its rail back
+    // to the middle of the bank (design review R16). The count is found by
+    // repeated addition, one step a cycle, after every change of SPAN, and
+    // is at least one step and at most 60.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            span_seen <= '0;
+            sizing    <= 1'b0;
+            steps     <= '0;
+            move      <= '0;
+        end else if (span_seen != span) begin
+            span_seen <= span;
+            sizing    <= 1'b1;
+            steps     <= '0;
+            move      <= '0;
+        end else if (sizing) begin
+            if (steps == 6'd0 ||
+                (steps != 6'd60 && 9'({move, 1'b0}) + 9'(span) <= 9'({MIDDLE, 1'b0}))) begin
+                steps <= steps + 6'd1;
+                move  <= move + 8'(span);
+            end else
+                sizing <= 1'b0;
+        end
+    end
+
+    // Walk carry size, the most steps of C whose fine codes stay within one
+    // walk step, at least one and at most the carry size. With
+    // p on its bound at ff and T = 384 the proportional term holds the bank
+    // 26 codes toward its rail, so the integrator cannot take back a full
+    // carry of 14 codes, and each walk step moved the ring by a whole carry
+    // (0.42%) and ran two steps past balance (1.04% at -10 mV). The count
+    // follows the walk step one step a cycle, and the walk begins only
+    // after the hold, so it has settled by then.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            walk_steps <= 6'd1;
+            walk_move  <= '0;
+        end else if (span_seen != span || sizing) begin
+            walk_steps <= 6'd1;
+            walk_move  <= 8'(span);
+        end else if (walk_steps < steps && 9'(walk_move) + 9'(span[6:1]) <= 9'(walk_step)) begin
+            walk_steps <= walk_steps + 6'd1;
+            walk_move  <= walk_move + 8'(span);
+        end else if (walk_steps > steps ||
+                     (walk_steps > 6'd1 && 9'(walk_move) > 9'(walk_step) + 9'(span[6:1]))) begin
+            walk_steps <= walk_steps - 6'd1;
+            walk_move  <= walk_move - 8'(span);
+        end
+    end
+
+    // ---- Coarse code -------------------------------------------------------
+    // An accepted carry moves the integrator at once and C one cycle later,
+    // when the moved integrator reaches the fine code. A carry near an end
+    // of C stops at the end.
+    // A walk that ends in a loss did not find the supply, so the code goes
+    // back to where the walk began, and ACQUIRE starts from there.
+    assign code_sum = 12'(code) + 12'(pend_steps);
+    always_comb begin
+        if (restart)
+            code_next = preset_coarse;
+        else if (pend_up)
+            code_next = (code_sum > 12'(C_MAX)) ? C_MAX : 11'(code_sum);
+        else if (pend_dn)
+            code_next = (code > 11'(pend_steps)) ? code - 11'(pend_steps) : 11'd0;
+        else if (loss && walked)
+            code_next = walk_base;
+        else
+            code_next = code;
+    end
+
+    // Node i runs on floor((C + i)/5). With q = floor(C/5), taken as
+    // C*3277/2^14, which is exact for every 11-bit C, and r = C - 5q, node
+    // i is one code above q when r + i reaches 5.
+    assign code_prod = 23'(code_next) * 23'd3277;
+    assign quot      = code_prod[21:14];
+    assign rem       = 3'(code_next - 11'(quot) * 11'd5);
+    always_comb
+        for (int i = 0; i < 5; i++)
+            nodes_next[8*i +: 8] = quot + 8'(({1'b0, rem} + 4'(i)) >= 4'd5);
 
     // rail counters, settling counters and coarse code
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            hi_cnt   <= 4'd0;
-            lo_cnt   <= 4'd0;
-            calm_cnt <= 5'd31;
-            wait_cnt <= 7'd127;
-            pend_up  <= 1'b0;
-            pend_dn  <= 1'b0;
-            coarse   <= 8'd128;
-            walk_base <= 8'd128;
-            walked    <= 1'b0;
-            quiet     <= 9'd0;
-            stepped_up <= 1'b0;
-            stepped_dn <= 1'b0;
-        end else if (restart) begin
-            hi_cnt   <= 4'd0;
-            lo_cnt   <= 4'd0;
-            calm_cnt <= 5'd31;
-            wait_cnt <= 7'd127;
-            pend_up  <= 1'b0;
-            pend_dn  <= 1'b0;
-            coarse   <= preset_coarse;
-            walk_base <= preset_coarse;
-            walked   <= 1'b0;
-            quiet    <= 9'd0;
-            stepped_up <= 1'b0;
+            hi_cnt     <= 4'd0;
+            lo_cnt     <= 4'd0;
+            calm_cnt   <= 5'd31;
+            wait_cnt   <= 7'd127;
+            pend_up    <= 1'b0;
+            pend_dn    <= 1'b0;
+            pend_steps <= 6'd0;
+            code       <= C_HOME;
+            coarse     <= {5{8'(C_HOME / 5)}};
+            walk_base  <= C_HOME;
+            walked     <= 1'b0;
+            recover     <= 1'b0;
+            p_back      <= 1'b0;
+            recover_cnt <= 11'd0;
+            stepped_up  <= 1'b0;
             stepped_dn <= 1'b0;
         end else begin
-            stepped_up <= walk_up;
-            stepped_dn <= walk_dn;
-
-            // rail counters saturate until a request is taken
-            if (!enable || !int_hi || req_up)
-                hi_cnt <= 4'd0;
-            else if (hi_cnt != 4'd15)
-                hi_cnt <= hi_cnt + 4'd1;
-            if (!enable || !int_lo || req_dn)
-                lo_cnt <= 4'd0;
-            else if (lo_cnt != 4'd15)
-                lo_cnt <= lo_cnt + 4'd1;
-
-            // settling after a carry
-            if (req_up || req_dn) begin
-                calm_cnt <= 5'd0;
-                wait_cnt <= 7'd0;
+            code   <= code_next;
+            coarse <= nodes_next;
+            if (restart) begin
+                hi_cnt     <= 4'd0;
+                lo_cnt     <= 4'd0;
+                calm_cnt   <= 5'd31;
+                wait_cnt   <= 7'd127;
+                pend_up    <= 1'b0;
+                pend_dn    <= 1'b0;
+                walk_base  <= preset_coarse;
+                walked     <= 1'b0;
+                recover    <= 1'b0;
+                p_back     <= 1'b0;
+                stepped_up <= 1'b0;
+                stepped_dn <= 1'b0;
             end else begin
-                if (!in_win)
-                    calm_cnt <= 5'd0;
-                else if (calm_cnt != 5'd31)
-                    calm_cnt <= calm_cnt + 5'd1;
-                if (wait_cnt != 7'd127)
-                    wait_cnt <= wait_cnt + 7'd1;
-            end
+                stepped_up <= walk_up;
+                stepped_dn <= walk_dn;
 
-            // An accepted carry moves the integrator at once and the coarse
-            // code one cycle later, when the moved integrator reaches the
-            // fine code.
-            pend_up <= carry_up;
-            pend_dn <= carry_dn;
-            if (pend_up)
-                coarse <= coarse + 8'd1;
-            else if (pend_dn)
-                coarse <= coarse - 8'd1;
-            // A walk that ends in a loss did not find the supply, so the
-            // code goes back to where the walk began, and ACQUIRE starts
-            // from there.
-            else if (loss && walked)
-                coarse <= walk_base;
-            if (locked && pinned && !walking)
-                quiet <= 9'd499;
-            else if (quiet != 9'd0)
-                quiet <= quiet - 9'd1;
-            if (!walking || loss)
-                walked <= 1'b0;
-            else if ((walk_up || walk_dn) && !walked) begin
-                walked    <= 1'b1;
-                walk_base <= coarse;
+                // rail counters saturate until a request is taken
+                if (!enable || !int_hi || req_up)
+                    hi_cnt <= 4'd0;
+                else if (hi_cnt != 4'd15)
+                    hi_cnt <= hi_cnt + 4'd1;
+                if (!enable || !int_lo || req_dn)
+                    lo_cnt <= 4'd0;
+                else if (lo_cnt != 4'd15)
+                    lo_cnt <= lo_cnt + 4'd1;
+
+                // settling after a carry
+                if (req_up || req_dn) begin
+                    calm_cnt <= 5'd0;
+                    wait_cnt <= 7'd0;
+                end else begin
+                    if (!in_win)
+                        calm_cnt <= 5'd0;
+                    else if (calm_cnt != 5'd31)
+                        calm_cnt <= calm_cnt + 5'd1;
+                    if (wait_cnt != 7'd127)
+                        wait_cnt <= wait_cnt + 7'd1;
+                end
+
+                // A walk carry that the integrator cannot take back moves C
+                // by one walk step (ctrl_filter).
+                pend_up    <= carry_up;
+                pend_dn    <= carry_dn;
+                pend_steps <= (locked && pinned && !room) ? walk_steps : steps;
+
+                // wait after a short pin, counted in cycles off the bound
+                // and not begun again by a pin inside it
+                if (loss || !locked || walking)
+                    recover <= 1'b0;
+                else if (pinned && !recover) begin
+                    recover     <= 1'b1;
+                    p_back      <= 1'b0;
+                    recover_cnt <= 11'd0;
+                end else if (recover && !pinned) begin
+                    recover_cnt <= recover_cnt + 11'd1;
+                    if (near_zero)
+                        p_back <= 1'b1;
+                    if ((p_back && !int_lo && !int_hi) || recover_cnt == SETTLE)
+                        recover <= 1'b0;
+                end
+                if (!walking || loss)
+                    walked <= 1'b0;
+                else if ((walk_up || walk_dn) && !walked) begin
+                    walked    <= 1'b1;
+                    walk_base <= code;
+                end
             end
         end
     end

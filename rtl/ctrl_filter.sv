@@ -19,12 +19,16 @@ module ctrl_filter #(
     input  logic [3:0]           kp_shift,
     input  logic [5:0]           ki_mant,
     input  logic [3:0]           ki_shift,
-    input  logic [4:0]           span,
+    input  logic [6:0]           span,
+    input  logic [7:0]           move,
+    input  logic [7:0]           walk_move,
     input  logic                 carry_up,
     input  logic                 carry_dn,
     output logic signed [PW-1:0] pf,
     output logic signed [15:0]   u_int,
-    output logic signed [15:0]   u
+    output logic signed [15:0]   u,
+    output logic [7:0]           walk_step,
+    output logic                 room
 );
     localparam int FW = PW + 3;           // pf8 width
     localparam int IW = 5 + 5 + IF + 2;   // integrator, with headroom
@@ -42,7 +46,7 @@ module ctrl_filter #(
     logic signed [AW-1:0]  inc, adj, i_sum, h_sum, n_sum;
     logic signed [AW-1:0]  pk;
     logic signed [AW-1:0]  step, w_sum, c_sum;
-    logic signed [17:0]    bank, entry, entry_c, margin;
+    logic signed [17:0]    bank, entry, entry_c, margin, full, full_entry;
     logic signed [16:0]    prop_c, prop_size;
     logic signed [16:0]    u_sum;
 
@@ -68,8 +72,8 @@ module ctrl_filter #(
     assign pk    = AW'(p) * $signed({1'b0, ki_mant});
     assign inc   = (pk <<< IF) >>> ki_shift;
 
-    // carry moves by span codes
-    assign adj   = $signed(AW'({span, 5'd0, IF'(0)}));
+    // a carry moves by the carry size, in quarter codes (ctrl_carry)
+    assign adj   = $signed(AW'({move, 3'd0, IF'(0)}));
     assign i_sum = AW'(integ) + inc + (carry_dn ? adj : '0) - (carry_up ? adj : '0);
 
     // Held integrator in a supply walk (ctrl_lock). With p on its bound the
@@ -80,11 +84,11 @@ module ctrl_filter #(
     // that would take the bank past its rail puts the integrator on its own
     // rail instead, and the carry follows in the next cycle (ctrl_carry).
     // A carry in the walk sets the integrator so that the bank itself moves
-    // by SPAN and a quarter, beyond one coarse step with the bank's DNL, so
-    // the ring stays on the bound's side. Moving the integrator by SPAN
-    // alone left the bank short by the proportional term (1.35% fast at ss
-    // and T = 768). The integrator lands a code inside its rails, so that no
-    // carry back follows.
+    // by the carry size and a quarter of a step of C, beyond the carry's
+    // steps with the bank's DNL, so the ring stays on the bound's side.
+    // Moving the integrator by the carry size alone left the bank short by
+    // the proportional term (1.35% fast at ss and T = 768). The integrator
+    // lands a code inside its rails, so that no carry back follows.
     assign prop_c    = (prop > PROP_MAX) ? 17'sd32767 : (prop < PROP_MIN) ? -17'sd32768 : 17'(prop);
     assign prop_size = (prop_c < 0) ? -prop_c : prop_c;
     assign step      = (prop_size < 17'sd32) ? AW'(8) <<< IF : AW'(prop_size >>> 2) <<< IF;
@@ -92,10 +96,20 @@ module ctrl_filter #(
                        walk_dn ? ((u_sum - 17'(step >>> IF) < 17'sd0)   ? '0    : AW'(integ) - step) :
                        AW'(integ);
     assign bank      = (u_sum < 0) ? 18'sd0 : (u_sum > 17'sd992) ? 18'sd992 : 18'(u_sum);
-    assign margin    = 18'($signed({1'b0, span, 5'd0})) + 18'($signed({1'b0, span[4:2], 5'd0}));
+    assign full      = 18'($signed({1'b0, move, 3'd0})) + 18'($signed({1'b0, span[6:2], 3'd0}));
+    assign full_entry = (carry_dn ? bank + full : bank - full) - 18'(prop_c);
+    assign margin    = room ? full :
+                       18'($signed({1'b0, walk_move, 3'd0})) + 18'($signed({1'b0, span[6:2], 3'd0}));
     assign entry     = (carry_dn ? bank + margin : bank - margin) - 18'(prop_c);
     assign entry_c   = (entry < 18'sd32) ? 18'sd32 : (entry > 18'sd960) ? 18'sd960 : entry;
     assign c_sum     = AW'(entry_c) <<< IF;
+
+    // When the bound's proportional term leaves the integrator too little
+    // room to take back a whole carry, a walk carry moves C by the steps of
+    // one walk step instead (ctrl_carry). walk_step is the walk step in
+    // quarter codes.
+    assign room      = (full_entry >= 18'sd32) && (full_entry <= 18'sd960);
+    assign walk_step = (prop_size > 17'sd8191) ? 8'd255 : 8'(prop_size >>> 5);
     assign h_sum     = (carry_dn || carry_up) ? c_sum : w_sum;
     assign n_sum     = int_hold ? h_sum : i_sum;
 

@@ -14,7 +14,7 @@ module ctrl_regs (
     input  logic        cal_fail,
     input  logic [7:0]  loss_count,
     input  logic [5:0]  mismatches,
-    input  logic [7:0]  coarse,
+    input  logic [10:0] coarse,
     input  logic [4:0]  fine,
     input  logic [3:0]  state,
     input  logic        held,
@@ -26,41 +26,44 @@ module ctrl_regs (
     input  logic [3:0]  cal_kp_shift,
     input  logic [5:0]  cal_ki_mant,
     input  logic [3:0]  cal_ki_shift,
-    input  logic [4:0]  cal_span,
+    input  logic [6:0]  cal_span,
     // configuration outputs
     output logic [9:0]  target,
     output logic        target_write,
-    output logic [7:0]  preset_coarse,
+    output logic [10:0] preset_coarse,
     output logic [4:0]  preset_fine,
     output logic        restart,
     output logic [5:0]  kp_mant,
     output logic [3:0]  kp_shift,
     output logic [5:0]  ki_mant,
     output logic [3:0]  ki_shift,
-    output logic [4:0]  span
+    output logic [6:0]  span
 );
     // Register map, 16-bit data and 4-bit address
     //   Addr  Name    Bits    Field                       Reset  Access
     //   0     TARGET  [9:0]   target word, 384 .. 768     768    rw
-    //   1     PRESET  [7:0]   preset coarse               128    rw
-    //                 [12:8]  preset fine                 16     rw
+    //   1     PRESET  [10:0]  preset coarse code C        640    rw
+    //                 [15:11] preset fine                 16     rw
     //   2     KP      [5:0]   mantissa                    40     rw
     //                 [11:8]  shift                       6      rw
     //   3     KI      [5:0]   mantissa                    51     rw
     //                 [11:8]  shift                       14     rw
-    //   4     SPAN    [4:0]   fine codes per coarse step  12     rw
+    //   4     SPAN    [6:0]   quarter fine codes per      12     rw
+    //                         step of C
     //   5     STATUS  [0]     locked                      -      ro
     //                 [1]     cal_fail                    -      ro
     //                 [7:2]   A/B count mismatches, to 63   0      ro
     //                 [15:8]  loss count                  -      ro
-    //   6     CODES   [7:0]   coarse                      -      ro
-    //                 [12:8]  integer fine code           -      ro
+    //   6     CODES   [10:0]  coarse code C               -      ro
+    //                 [15:11] integer fine code           -      ro
     //   7     STATE   [3:0]   sequencer state             0      ro
     //                 [4]     target change held          0      ro
     //   8     GAIN    [15:0]  fine-0 minus fine-31 count  0      ro
     // Unused bits read 0. A TARGET write outside 384 .. 768 is refused, and
     // writes to read-only or unmapped addresses are ignored. A PRESET write
-    // also restarts the loop from the written codes. The trim writes KP, KI
+    // also restarts the loop from the written codes, a C above 1275 taken as
+    // 1275. Ring node i runs on floor((C + i)/5). A SPAN of 0 is taken as 1.
+    // The trim writes KP, KI
     // and SPAN, and a register write in the same cycle wins.
     localparam logic [3:0] A_TARGET = 4'd0;
     localparam logic [3:0] A_PRESET = 4'd1;
@@ -76,6 +79,9 @@ module ctrl_regs (
     localparam logic [9:0] TARGET_MIN = 10'd384;
     localparam logic [9:0] TARGET_MAX = 10'd768;
 
+    // highest coarse code C
+    localparam logic [10:0] C_MAX = 11'd1275;
+
     // TARGET write check
     logic target_ok;
     assign target_ok = (reg_wdata[15:10] == 6'd0) &&
@@ -86,7 +92,7 @@ module ctrl_regs (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             target        <= TARGET_MAX;
-            preset_coarse <= 8'd128;
+            preset_coarse <= 11'd640;
             preset_fine   <= 5'd16;
             restart       <= 1'b0;
             target_write  <= 1'b0;
@@ -94,7 +100,7 @@ module ctrl_regs (
             kp_shift      <= 4'd6;
             ki_mant       <= 6'd51;
             ki_shift      <= 4'd14;
-            span          <= 5'd12;
+            span          <= 7'd12;
         end else begin
             restart      <= 1'b0;
             target_write <= 1'b0;
@@ -116,8 +122,8 @@ module ctrl_regs (
                         target_write <= 1'b1;
                     end
                     A_PRESET: begin
-                        preset_coarse <= reg_wdata[7:0];
-                        preset_fine   <= reg_wdata[12:8];
+                        preset_coarse <= (reg_wdata[10:0] > C_MAX) ? C_MAX : reg_wdata[10:0];
+                        preset_fine   <= reg_wdata[15:11];
                         restart       <= 1'b1;
                     end
                     A_KP: begin
@@ -128,7 +134,7 @@ module ctrl_regs (
                         ki_mant  <= reg_wdata[5:0];
                         ki_shift <= reg_wdata[11:8];
                     end
-                    A_SPAN: span <= reg_wdata[4:0];
+                    A_SPAN: span <= (reg_wdata[6:0] == 7'd0) ? 7'd1 : reg_wdata[6:0];
                     default: ;
                 endcase
             end
@@ -139,12 +145,12 @@ module ctrl_regs (
     always_comb begin
         case (reg_addr)
             A_TARGET: reg_rdata = {6'd0, target};
-            A_PRESET: reg_rdata = {3'd0, preset_fine, preset_coarse};
+            A_PRESET: reg_rdata = {preset_fine, preset_coarse};
             A_KP:     reg_rdata = {4'd0, kp_shift, 2'd0, kp_mant};
             A_KI:     reg_rdata = {4'd0, ki_shift, 2'd0, ki_mant};
-            A_SPAN:   reg_rdata = {11'd0, span};
+            A_SPAN:   reg_rdata = {9'd0, span};
             A_STATUS: reg_rdata = {loss_count, mismatches, cal_fail, locked};
-            A_CODES:  reg_rdata = {3'd0, fine, coarse};
+            A_CODES:  reg_rdata = {fine, coarse};
             A_STATE:  reg_rdata = {11'd0, held, state};
             A_GAIN:   reg_rdata = gain;
             default:  reg_rdata = 16'd0;

@@ -11,12 +11,13 @@ module ctrl_seq (
     input  logic        restart,
     input  logic        locked,
     input  logic        loss,
-    input  logic [7:0]  coarse,
+    input  logic [10:0] coarse,
+    input  logic [5:0]  steps,
     output logic [3:0]  state,
     output logic        held,
     output logic [9:0]  target,
     output logic        load,
-    output logic [7:0]  load_coarse,
+    output logic [10:0] load_coarse,
     output logic [4:0]  load_fine,
     output logic        open,
     output logic        bound,
@@ -27,7 +28,7 @@ module ctrl_seq (
     output logic [3:0]  kp_shift,
     output logic [5:0]  ki_mant,
     output logic [3:0]  ki_shift,
-    output logic [4:0]  span,
+    output logic [6:0]  span,
     output logic [15:0] gain
 );
     // ---- Constants ---------------------------------------------------------
@@ -60,31 +61,49 @@ module ctrl_seq (
     localparam int LOSS_SPAN   = 25000;   // two losses inside restart from WAIT
 
     // Gain numerators. Kp = 52.08/GAIN in 2^-16 and Ki = Kp*2*pi*0.2 MHz/fref
-    // in 2^-24. SPAN = dcount*6944/(300*GAIN) in 2^-8, dcount being the
-    // ring-edge count step between the last two search trials of 300 cycles
-    // and GAIN the fine-0 minus fine-31 count of 8 sub-counts of 28 cycles.
+    // in 2^-24. SPAN = 4*dcount*6944/(5*300*GAIN) in 2^-8, quarter fine codes
+    // per step of C, dcount being the ring-edge count step between the two
+    // search trials of 300 cycles five steps of C apart, and GAIN the fine-0
+    // minus fine-31 count of 8 sub-counts of 28 cycles.
     localparam logic [27:0] KP_NUM   = 28'd3413115;
     localparam logic [27:0] KI_NUM   = 28'd4391984;
-    localparam logic [13:0] SPAN_NUM = 14'd5926;
+    localparam logic [13:0] SPAN_NUM = 14'd4740;
 
-    // Search steps and windows. A count of ring edges can be off by one edge
-    // at each end of its window, and at the fast corner near 1.5 GHz one
-    // code moves the count by only 0.024 ring edges a cycle. Every window is
-    // long enough that a wrong step, plus the codes that two edges span,
-    // is still undone by the remaining steps. The windows are a quarter of
-    // those of the prescaled count, for the same resolution in codes, but
-    // the last, which is half, so that the code it keeps puts the target
-    // within 0.3 codes of the middle of the fine bank.
-    function automatic logic [7:0] search_step(input logic [3:0] trial);
+    // coarse code C
+    localparam logic [10:0] C_MAX  = 11'd1275;
+    localparam logic [10:0] C_HOME = 11'd640;
+    localparam logic [10:0] C_NODE = 11'd5;       // one code on every node
+
+    // search trials, SPAN from the pair at SPAN_TRIAL - 1 and SPAN_TRIAL
+    localparam logic [3:0]  LAST_TRIAL = 4'd9;
+    localparam logic [3:0]  SPAN_TRIAL = 4'd8;
+
+    // a SPAN of more than 31 fine codes is a step of C wider than the bank
+    localparam logic [19:0] SPAN_MAX = 20'd124;
+
+    // Search steps and windows, on C. Up to trial 7 the steps are five times
+    // those of the search on one code for every node, with the same windows,
+    // so the search keeps its frequency resolution. A count of ring edges
+    // can be off by one edge at each end of its window, and at the fast
+    // corner near 1.5 GHz one step of C moves the count by only 0.005 ring
+    // edges a cycle. Every window is long enough that a wrong step, plus the
+    // steps that two edges span, is still undone by the remaining steps.
+    // Trials 7 and 8 sit five steps apart, both of 300 cycles, and give
+    // SPAN. Steps of 2 and 1 after them, with windows of 300 cycles, bring
+    // the target within about one step of C of the middle of the fine bank
+    // wherever a step moves the count by an edge or more over the window.
+    function automatic logic [10:0] search_step(input logic [3:0] trial);
         case (trial)
-            4'd0:    search_step = 8'd72;
-            4'd1:    search_step = 8'd40;
-            4'd2:    search_step = 8'd22;
-            4'd3:    search_step = 8'd12;
-            4'd4:    search_step = 8'd7;
-            4'd5:    search_step = 8'd4;
-            4'd6:    search_step = 8'd2;
-            default: search_step = 8'd1;
+            4'd0:    search_step = 11'd360;
+            4'd1:    search_step = 11'd200;
+            4'd2:    search_step = 11'd110;
+            4'd3:    search_step = 11'd60;
+            4'd4:    search_step = 11'd35;
+            4'd5:    search_step = 11'd20;
+            4'd6:    search_step = 11'd10;
+            4'd7:    search_step = 11'd5;
+            4'd8:    search_step = 11'd2;
+            default: search_step = 11'd1;
         endcase
     endfunction
 
@@ -138,10 +157,11 @@ module ctrl_seq (
 
     // search and walk
     logic [3:0]  trial;
-    logic [7:0]  code, code_fin, code_trim;
+    logic [10:0] code, code_fin, code_trim;
     logic [12:0] n_last, n_prev;
-    logic [7:0]  c_last, c_prev;
+    logic [10:0] c_last, c_prev;
     logic        probe, dir_slow, have_prev;
+    logic [10:0] trim_off;
 
     // trim
     logic [9:0]  min0, max0, min31, max31;
@@ -163,6 +183,13 @@ module ctrl_seq (
     logic [20:0] fine_num;
 
     // ---- Combinational -----------------------------------------------------
+    // The retarget trims twice a carry's steps slower than its final code,
+    // about one fine span, where fine 0 runs no faster than that code at
+    // fine 31, but never less than two or more than four codes on every
+    // node, so that the gain is measured near the lock code.
+    assign trim_off = (steps < 6'd5)  ? 2 * C_NODE :
+                      (steps > 6'd10) ? 4 * C_NODE : 11'({steps, 1'b0});
+
     // The trim and search run with the loop open. While locked, and in
     // ACQUIRE after a retarget or a loss, p is bounded.
     assign open     = !(state == S_ACQ || state == S_LOCK);
@@ -215,7 +242,7 @@ module ctrl_seq (
     // then subs windows of win cycles. The code reaches the ring one cycle
     // after load, and with four cycles the first window cycle would still
     // count part of a ring period at the old code.
-    task automatic measure(input logic [7:0] code_in, input logic [4:0] fine_in,
+    task automatic measure(input logic [10:0] code_in, input logic [4:0] fine_in,
                            input logic [9:0] win, input logic [3:0] subs);
         load        <= 1'b1;
         load_coarse <= code_in;
@@ -229,7 +256,7 @@ module ctrl_seq (
     endtask
 
     // the trim at code_in
-    task automatic trim(input logic [7:0] code_in);
+    task automatic trim(input logic [10:0] code_in);
         part      <= P_TRIM0A;
         code_trim <= code_in;
         min0      <= '1;
@@ -242,7 +269,7 @@ module ctrl_seq (
         measure(code_in, 5'd0, 10'(SUB_CYCLES), 4'd4);
     endtask
 
-    // a new calibration from code 128
+    // a new calibration from C = 640
     task automatic cold_start(input logic fresh);
         state       <= S_WAIT;
         part        <= P_NONE;
@@ -250,15 +277,18 @@ module ctrl_seq (
         wait_cnt    <= '0;
         measuring   <= 1'b0;
         load        <= 1'b1;
-        load_coarse <= 8'd128;
+        load_coarse <= C_HOME;
         load_fine   <= 5'd16;
         if (fresh)
             retry <= 1'b0;
     endtask
 
-    // a retarget walk from code_in at fine 31, first one code slower to
-    // learn the step size
-    task automatic retarget(input logic [7:0] code_in);
+    // A retarget walk from code_in at fine 31, first one code on every node
+    // slower to learn the step size. The walk moves C by five steps a
+    // trial, as the walk on one code for every node did.
+    task automatic retarget(input logic [10:0] code_in);
+        logic probe_in;
+        probe_in   = (code_in <= C_MAX - C_NODE);
         state     <= S_RET;
         part      <= P_WALK;
         cold      <= 1'b0;
@@ -268,9 +298,9 @@ module ctrl_seq (
         target    <= target_reg;
         dir_slow  <= 1'b0;
         have_prev <= 1'b0;
-        probe     <= (code_in != 8'd255);
-        code      <= (code_in != 8'd255) ? code_in + 8'd1 : code_in;
-        measure((code_in != 8'd255) ? code_in + 8'd1 : code_in, 5'd31, 10'(WALK_CYCLES), 4'd1);
+        probe     <= probe_in;
+        code      <= probe_in ? code_in + C_NODE : code_in;
+        measure(probe_in ? code_in + C_NODE : code_in, 5'd31, 10'(WALK_CYCLES), 4'd1);
     endtask
 
     // a failed calibration repeats once
@@ -314,7 +344,7 @@ module ctrl_seq (
             held           <= 1'b0;
             target         <= 10'd768;
             load           <= 1'b0;
-            load_coarse    <= 8'd128;
+            load_coarse    <= C_HOME;
             load_fine      <= 5'd16;
             cal_write      <= 1'b0;
             cal_span_write <= 1'b0;
@@ -322,7 +352,7 @@ module ctrl_seq (
             kp_shift       <= 4'd6;
             ki_mant        <= 6'd51;
             ki_shift       <= 4'd14;
-            span           <= 5'd12;
+            span           <= 7'd12;
             gain           <= '0;
             cold           <= 1'b1;
             retry          <= 1'b0;
@@ -338,9 +368,9 @@ module ctrl_seq (
             sleft          <= '0;
             acc            <= '0;
             trial          <= '0;
-            code           <= 8'd128;
-            code_fin       <= 8'd128;
-            code_trim      <= 8'd128;
+            code           <= C_HOME;
+            code_fin       <= C_HOME;
+            code_trim      <= C_HOME;
             n_last         <= '0;
             n_prev         <= '0;
             c_last         <= '0;
@@ -447,37 +477,39 @@ module ctrl_seq (
                             held   <= 1'b0;
                             target <= target_reg;
                             trial  <= '0;
-                            code   <= 8'd128;
-                            measure(8'd128, 5'd16, search_window(4'd0), 4'd1);
+                            code   <= C_HOME;
+                            measure(C_HOME, 5'd16, search_window(4'd0), 4'd1);
                         end else
                             wait_cnt <= wait_cnt + 5'd1;
                     end
 
-                    // Redundant band search, a fast ring moves to a larger
-                    // code. The last two trials sit on adjacent codes. The
-                    // last trial keeps its code when its count lies within
-                    // one edge of the target count. The count of a window
-                    // is off by less than one edge, so a step taken is never
-                    // the wrong way, and a code kept holds the target within
-                    // two edges, 0.3 codes at the fast corner near 1.5 GHz.
+                    // Redundant band search on C, a fast ring moves to a
+                    // larger C. The last trial keeps its code when its count
+                    // lies within one edge of the target count. The count
+                    // of a window is off by less than one edge, so a step
+                    // taken is never the wrong way, and a code kept holds
+                    // the target within two edges, 1.5 steps of C at the
+                    // fast corner near 1.5 GHz.
                     S_SEARCH: begin
                         if (meas_end) begin
-                            logic [7:0]         next;
+                            logic [10:0]        next;
                             logic signed [22:0] excess;
                             excess = $signed({4'b0, count, 6'd0}) -
                                      $signed(23'(target) * 23'(search_window(trial)));
-                            if (trial == 4'd8 && excess <= 23'sd64 && excess >= -23'sd64)
+                            if (trial == LAST_TRIAL && excess <= 23'sd64 && excess >= -23'sd64)
                                 next = code;
                             else if (excess > 0)
-                                next = (code > 8'd255 - search_step(trial)) ? 8'd255 : code + search_step(trial);
+                                next = (code > C_MAX - search_step(trial)) ? C_MAX : code + search_step(trial);
                             else
-                                next = (code < search_step(trial)) ? 8'd0 : code - search_step(trial);
-                            n_prev <= n_last;
-                            n_last <= count;
-                            c_prev <= c_last;
-                            c_last <= code;
+                                next = (code < search_step(trial)) ? 11'd0 : code - search_step(trial);
+                            if (trial == SPAN_TRIAL - 4'd1 || trial == SPAN_TRIAL) begin
+                                n_prev <= n_last;
+                                n_last <= count;
+                                c_prev <= c_last;
+                                c_last <= code;
+                            end
                             code   <= next;
-                            if (trial == 4'd8) begin
+                            if (trial == LAST_TRIAL) begin
                                 state    <= S_TRIM;
                                 code_fin <= next;
                                 trims    <= '0;
@@ -505,7 +537,7 @@ module ctrl_seq (
                                 logic        step_ok;
                                 delta   = !have_prev ? count >> 5 :
                                           (count > n_last) ? count - n_last : 13'd0;
-                                step_ok = (code != 8'd0) &&
+                                step_ok = (code >= C_NODE) &&
                                           (15'(count + delta + 13'd3) <=
                                            15'(target) + 15'(target >> 7));
                                 n_last    <= count;
@@ -514,25 +546,26 @@ module ctrl_seq (
                                     // the slower probe done, back to the
                                     // starting code
                                     probe <= 1'b0;
-                                    code  <= code - 8'd1;
-                                    measure(code - 8'd1, 5'd31, 10'(WALK_CYCLES), 4'd1);
+                                    code  <= code - C_NODE;
+                                    measure(code - C_NODE, 5'd31, 10'(WALK_CYCLES), 4'd1);
                                 end else if (count > 13'(target)) begin
                                     // fast at fine 31, one code slower
                                     dir_slow <= 1'b1;
-                                    if (code == 8'd255) begin
+                                    if (code == C_MAX) begin
                                         code_fin <= code;
                                         trim(code);
                                     end else begin
-                                        code <= code + 8'd1;
-                                        measure(code + 8'd1, 5'd31, 10'(WALK_CYCLES), 4'd1);
+                                        code <= (code > C_MAX - C_NODE) ? C_MAX : code + C_NODE;
+                                        measure((code > C_MAX - C_NODE) ? C_MAX : code + C_NODE,
+                                                5'd31, 10'(WALK_CYCLES), 4'd1);
                                     end
                                 end else if (!dir_slow && step_ok) begin
-                                    code <= code - 8'd1;
-                                    measure(code - 8'd1, 5'd31, 10'(WALK_CYCLES), 4'd1);
+                                    code <= code - C_NODE;
+                                    measure(code - C_NODE, 5'd31, 10'(WALK_CYCLES), 4'd1);
                                 end else begin
-                                    // final code, trim two codes slower
+                                    // final code, trim one fine span slower
                                     code_fin <= code;
-                                    trim((code > 8'd253) ? 8'd255 : code + 8'd2);
+                                    trim((code > C_MAX - trim_off) ? C_MAX : code + trim_off);
                                 end
                             end
 
@@ -562,7 +595,7 @@ module ctrl_seq (
                                 end else if (gain_s <= 0)
                                     cal_failed();
                                 else if (cold && outside && (!retry ||
-                                         code_trim == 8'd0 || code_trim == 8'd255))
+                                         code_trim == 11'd0 || code_trim == C_MAX))
                                     cal_failed();
                                 else begin
                                     part      <= P_KP;
@@ -592,13 +625,14 @@ module ctrl_seq (
                             end
 
                             P_SPAN: if (div_done) begin
-                                // clamped search codes give no step
+                                // search codes clamped at an end of C are not
+                                // five steps apart and give no SPAN
                                 part       <= P_FINE;
                                 div_start  <= 1'b1;
-                                span_valid <= (c_last != c_prev);
-                                span_over  <= (span_full > 20'd31);
-                                span       <= (span_full == 20'd0) ? 5'd1 :
-                                              (span_full > 20'd31) ? 5'd31 : 5'(span_full);
+                                span_valid <= (c_last == c_prev + C_NODE) || (c_prev == c_last + C_NODE);
+                                span_over  <= (span_full > SPAN_MAX);
+                                span       <= (span_full == 20'd0) ? 7'd1 :
+                                              (span_full > SPAN_MAX) ? 7'(SPAN_MAX) : 7'(span_full);
                             end
 
                             P_FINE: if (div_done) begin
@@ -607,7 +641,7 @@ module ctrl_seq (
                                 ki_mant    <= ki_word[5:0];
                                 ki_shift   <= ki_word[9:6];
                                 // a span over 31 codes is a fine range under one
-                                // coarse step
+                                // step of C
                                 if (span_valid && span_over)
                                     cal_failed();
                                 else

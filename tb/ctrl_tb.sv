@@ -11,7 +11,8 @@ module ctrl_tb;
     // DUT
     logic        rst_n = 1'b1;
     logic [7:0]  count_gray;
-    logic [7:0]  coarse;
+    logic [39:0] nodes;
+    logic [10:0] coarse;
     logic [30:0] fine_therm;
     logic        locked, cal_fail;
     logic [3:0]  reg_addr = 4'd0;
@@ -23,7 +24,7 @@ module ctrl_tb;
         .clk_ref    (clk_ref),
         .rst_n      (rst_n),
         .count_gray (count_gray),
-        .coarse     (coarse),
+        .coarse     (nodes),
         .fine_therm (fine_therm),
         .locked     (locked),
         .cal_fail   (cal_fail),
@@ -35,7 +36,7 @@ module ctrl_tb;
 
     // ring, Johnson prescaler, counter A, shadow B, synchroniser
     real tmin = 1.0 / 4.3;                         // ns
-    real kc   = (1.0 / 0.95 - 1.0 / 4.3) / 255.0;  // ns per coarse code
+    real kc   = (1.0 / 0.95 - 1.0 / 4.3) / 255.0;  // ns per code on every node
     real kf   = 0.00033;                           // ns per fine code
     real tring = 0.3;
     logic rclk = 1'b0, pclk = 1'b0;
@@ -62,7 +63,10 @@ module ctrl_tb;
     endfunction
 
     // ring edges, and the prescaled edge count every fourth one
-    always @* tring = tmin + kc * coarse + kf * $countones(fine_therm);
+    // The ring runs on the sum of its node codes, C, kc/5 a step.
+    assign coarse = 11'(nodes[7:0]) + 11'(nodes[15:8]) + 11'(nodes[23:16]) +
+                    11'(nodes[31:24]) + 11'(nodes[39:32]);
+    always @* tring = tmin + 0.2 * kc * coarse + kf * $countones(fine_therm);
     always begin
         #(0.5 * tring);
         rclk = ~rclk;
@@ -120,8 +124,8 @@ module ctrl_tb;
         repeat (n) @(posedge clk_ref);
     endtask
 
-    task automatic preset(input logic [7:0] c, input logic [4:0] f);
-        wr(4'd1, {3'd0, f, c});
+    task automatic preset(input logic [10:0] c, input logic [4:0] f);
+        wr(4'd1, {f, c});
     endtask
 
     // integer fine code
@@ -195,7 +199,7 @@ module ctrl_tb;
     endtask
 
     // unknown outputs
-    wire outs_known = ((^{coarse, fine_therm, locked, cal_fail, reg_rdata}) !== 1'bx);
+    wire outs_known = ((^{nodes, fine_therm, locked, cal_fail, reg_rdata}) !== 1'bx);
     function automatic bit no_x();
         return outs_known;
     endfunction
@@ -212,12 +216,12 @@ module ctrl_tb;
     always @(posedge clk_ref) begin
         if (check_counts && dut.u_seq.sub_end && dut.u_seq.part != 4'd9 &&
             (dut.u_seq.state == 4'd1 || dut.u_seq.state == 4'd2)) begin
-            want = 4.0 * dut.u_seq.wlen * fring(dut.coarse, $countones(dut.fine_therm));
+            want = 4.0 * dut.u_seq.wlen * fring(coarse, $countones(dut.fine_therm));
             n_counts++;
             if (dut.u_seq.count > want + 1.0 || dut.u_seq.count < want - 1.0) begin
                 bad_counts++;
                 $display("count %0d at coarse %0d fine %0d over %0d cycles, ring gives %0.2f",
-                         dut.u_seq.count, dut.coarse, $countones(dut.fine_therm), dut.u_seq.wlen, want);
+                         dut.u_seq.count, coarse, $countones(dut.fine_therm), dut.u_seq.wlen, want);
             end
         end
     end
@@ -266,16 +270,17 @@ module ctrl_tb;
         kf   = 2.5 * kc / 31.0;
     endtask
 
-    // slow corner near 3.0 GHz, coarse step 2.5% and 13 fine codes
+    // slow corner near 3.0 GHz, all-node step 2.5% and 13 fine codes
     task automatic ring_slow();
         tmin = 1.0 / 3.4;
         kc   = 0.025 / 3.0;
         kf   = kc / 13.0;
     endtask
 
-    // ring frequency in GHz, equal to prescaled edges per reference cycle
+    // ring frequency in GHz at C = cc, equal to prescaled edges per
+    // reference cycle
     function automatic real fring(input int cc, input int ff);
-        return 1.0 / (tmin + kc * cc + kf * ff);
+        return 1.0 / (tmin + 0.2 * kc * cc + kf * ff);
     endfunction
 
     // A slip moves the ring-cycle count by n edges at once, as a missed or
@@ -342,7 +347,8 @@ module ctrl_tb;
         if (cold) begin
             span_want = fring(dut.u_seq.c_last, 16) - fring(dut.u_seq.c_prev, 16);
             if (span_want < 0.0) span_want = -span_want;
-            span_want = span_want * 31.0 / (fring(ct, 0) - fring(ct, 31));
+            // quarter fine codes per step of C, from a pair five steps apart
+            span_want = 0.8 * span_want * 31.0 / (fring(ct, 0) - fring(ct, 31));
             err = sp - span_want;
             if (err < 0.0) err = -err;
             check(err <= 1.5 || err <= 0.3 * span_want,
@@ -392,9 +398,78 @@ module ctrl_tb;
         check(hi - lo <= 1 && hi <= 31, $sformatf("sdm u=%0d: codes %0d..%0d", uval, lo, hi));
     endtask
 
+    // ---- Node codes and carries ---------------------------------------------
+    // Node i must run on floor((C + i)/5) in every cycle, for every C the
+    // design visits, and C must stay within 0 .. 1275.
+    int n_node_cycles = 0, n_node_bad = 0;
+    int fail_at_top = 0, fail_at_bottom = 0;
+    bit c_seen [0:1275];
+    always @(posedge clk_ref) begin
+        if (dut.carry_fail && dut.code == 11'd1275) fail_at_top++;
+        if (dut.carry_fail && dut.code == 11'd0)    fail_at_bottom++;
+        #0.05;
+        if (rst_n) begin
+            n_node_cycles++;
+            if (dut.code > 11'd1275) begin
+                n_node_bad++;
+                $display("C = %0d beyond 1275", dut.code);
+            end else begin
+                c_seen[dut.code] = 1'b1;
+                for (int i = 0; i < 5; i++)
+                    if (nodes[8 * i +: 8] !== 8'((dut.code + i) / 5)) begin
+                        n_node_bad++;
+                        if (n_node_bad < 5)
+                            $display("node %0d code %0d at C = %0d", i, nodes[8 * i +: 8], dut.code);
+                    end
+            end
+        end
+    end
+
+    // carry size for SPAN s quarter codes: the count of steps, at least
+    // one, whose s/4 codes each come nearest to 15 codes, a tie to the larger
+    function automatic int carry_steps(input int s);
+        int n = (120 + s) / (2 * s);
+        return (n < 1) ? 1 : n;
+    endfunction
+
+    // The newest accepted carry, in a supply walk or not: its direction,
+    // whether it came in a walk, C before it and two cycles
+    // later, the integrator before and one cycle later, its size, the
+    // integration of p that came with it and the proportional term's size,
+    // in 1/32 codes, and the fine code one, two and three cycles later.
+    int cy_count = 0, cy_dir = 0, cy_c0 = 0, cy_c1 = 0, cy_u0 = 0, cy_u1 = 0, cy_prop = 0;
+    int cy_steps = 0, cy_move = 0, cy_inc = 0, cy_f1 = 0, cy_f2 = 0, cy_f3 = 0;
+    bit cy_walk = 1'b0;
+    always @(posedge clk_ref)
+        if (rst_n && (dut.carry_up || dut.carry_dn)) begin
+            cy_dir   = dut.carry_up ? 1 : -1;
+            cy_walk  = dut.int_hold;
+            cy_c0    = dut.code;
+            cy_u0    = dut.u_int;
+            cy_steps = dut.u_carry.steps;
+            cy_move  = dut.move;
+            cy_inc   = dut.u_filt.inc >>> 10;
+            cy_prop  = dut.u_filt.prop_size;
+            fork
+                begin
+                    #0.05;
+                    cy_u1 = dut.u_int;
+                    cy_f1 = fine_code();
+                    @(posedge clk_ref);
+                    #0.05;
+                    cy_c1 = dut.code;
+                    cy_f2 = fine_code();
+                    @(posedge clk_ref);
+                    #0.05;
+                    cy_f3 = fine_code();
+                    cy_count++;
+                end
+            join_none
+        end
+
     // ---- Scenarios ---------------------------------------------------------
     logic [15:0] d;
-    int n, unl, l0, l1;
+    int n, unl, l0, l1, kp_keep, ki_keep;
     int cold_targets[4] = '{384, 576, 768, 403};
     int fast_targets[3] = '{384, 403, 768};
     int ret_from[4]     = '{576, 768, 767, 400};
@@ -403,6 +478,8 @@ module ctrl_tb;
     int slip_targets[5] = '{384, 406, 485, 562, 440};
     bit slip_fast[5]    = '{1'b1, 1'b1, 1'b1, 1'b1, 1'b0};
     int slip_runs, slip_misses;
+    int round_c[11]     = '{0, 1, 4, 5, 639, 640, 641, 1274, 1275, 1276, 2047};
+    int spans_list[5]   = '{4, 8, 12, 20, 40};
     real fm, fe;
 
     initial begin
@@ -417,16 +494,16 @@ module ctrl_tb;
         rst_n = 1'b0;
         #0.5;
         check(no_x(), "unknown output in reset");
-        check(coarse == 8'd128 && fine_code() == 16 && fine_therm == 31'h0000ffff,
-              $sformatf("reset codes coarse %0d fine %b", coarse, fine_therm));
+        check(nodes == {5{8'd128}} && fine_code() == 16 && fine_therm == 31'h0000ffff,
+              $sformatf("reset codes nodes %h fine %b", nodes, fine_therm));
         check(!locked && !cal_fail, "reset status");
-        rd(4'd6, d); check(d == 16'h1080, $sformatf("CODES in reset %h", d));
+        rd(4'd6, d); check(d == 16'h8280, $sformatf("CODES in reset %h", d));
         cycles(2);
         @(negedge clk_ref);
         rst_n = 1'b1;
         cycles(3);
         rd(4'd0, d); check(d == 16'd768,  $sformatf("TARGET reset %h", d));
-        rd(4'd1, d); check(d == 16'h1080, $sformatf("PRESET reset %h", d));
+        rd(4'd1, d); check(d == 16'h8280, $sformatf("PRESET reset %h", d));
         rd(4'd2, d); check(d == 16'h0628, $sformatf("KP reset %h", d));
         rd(4'd3, d); check(d == 16'h0e33, $sformatf("KI reset %h", d));
         rd(4'd4, d); check(d == 16'd12,   $sformatf("SPAN reset %h", d));
@@ -442,13 +519,16 @@ module ctrl_tb;
         wr(4'd2, 16'h0a3f); rd(4'd2, d); check(d == 16'h0a3f, "KP write");
         wr(4'd2, 16'h0628);
         wr(4'd5, 16'hffff); rd(4'd5, d); check(d == 16'd0, "STATUS is read only");
+        wr(4'd4, 16'hff80); rd(4'd4, d); check(d == 16'd1, $sformatf("SPAN of 0 reads %h, want 1", d));
+        wr(4'd4, 16'h007f); rd(4'd4, d); check(d == 16'd127, $sformatf("SPAN of 127 reads %h", d));
+        wr(4'd4, 16'd12);
         $display("scenario 1-2: reset and registers done");
 
         // 3: detector sign, count by hand
         man_step = 12;
         ring_en  = 1'b0;
         cycles(4);
-        preset(8'd30, 5'd16);
+        preset(11'd150, 5'd16);
         cycles(8);
         #0.1;
         check(dut.p == 0, $sformatf("p stays 0 at 12 edges a cycle, %0d", dut.p));
@@ -494,7 +574,7 @@ module ctrl_tb;
         $display("scenario 4: sigma-delta done");
 
         // 5: lock at 3.0 GHz, 6-code offset
-        preset(8'd30, 5'd19);
+        preset(11'd150, 5'd19);
         wait_lock(4000, n);
         check(n >= 0, "lock at 3.0 GHz with 6-code offset");
         $display("scenario 5: locked after %0d cycles", n);
@@ -502,27 +582,27 @@ module ctrl_tb;
         check(unl == 0, $sformatf("%0d unlocked cycles in hold", unl));
         check(fe < 1000.0 && fe > -1000.0, $sformatf("frequency error %0.1f ppm", fe));
         check(fm > 12.0 && fm < 14.0, $sformatf("fine mean %0.2f", fm));
-        check(coarse == 8'd30, $sformatf("coarse %0d, want 30", coarse));
+        check(coarse == 11'd150, $sformatf("coarse %0d, want 150", coarse));
         $display("scenario 5: fine mean %0.2f, error %0.1f ppm", fm, fe);
 
         // 6: carry up
         rd(4'd5, d); l0 = d[15:8];
-        preset(8'd28, 5'd16);
+        preset(11'd140, 5'd16);
         wait_lock(6000, n);
         check(n >= 0, "lock after carries up");
         hold(300, unl, fm, fe);
-        check(unl == 0 && coarse > 8'd28 && coarse <= 8'd30,
+        check(unl == 0 && coarse > 11'd140 && coarse <= 11'd150,
               $sformatf("carry up: coarse %0d, unlocked %0d", coarse, unl));
         check(fe < 1000.0 && fe > -1000.0, $sformatf("carry up frequency error %0.1f ppm", fe));
         rd(4'd5, d); check(d[15:8] == l0, "no loss in carry up");
         $display("scenario 6: carry up to coarse %0d, lock after %0d", coarse, n);
 
         // 7: carry down
-        preset(8'd32, 5'd16);
+        preset(11'd160, 5'd16);
         wait_lock(6000, n);
         check(n >= 0, "lock after carries down");
         hold(300, unl, fm, fe);
-        check(unl == 0 && coarse < 8'd32 && coarse >= 8'd29,
+        check(unl == 0 && coarse < 11'd160 && coarse >= 11'd145,
               $sformatf("carry down: coarse %0d, unlocked %0d", coarse, unl));
         check(fe < 1000.0 && fe > -1000.0, $sformatf("carry down frequency error %0.1f ppm", fe));
         rd(4'd5, d); check(d[15:8] == l0, "no loss in carry down");
@@ -535,7 +615,7 @@ module ctrl_tb;
         tmin = 1.0 / 4.3 + 0.02;                 // 6% slower ring
         hold(1500, unl, fm, fe);
         rd(4'd5, d);
-        check(d[15:8] == l0 && unl == 0 && coarse + 2 <= n,
+        check(d[15:8] == l0 && unl == 0 && coarse + 10 <= n,
               $sformatf("slower ring: losses %0d, %0d unlocked, coarse %0d -> %0d", d[15:8] - l0, unl, n, coarse));
         hold(300, unl, fm, fe);
         check(fe < 1000.0 && fe > -1000.0, $sformatf("after the walk to a slower ring: error %0.1f ppm", fe));
@@ -543,38 +623,38 @@ module ctrl_tb;
         tmin = 1.0 / 4.3;
         hold(1500, unl, fm, fe);
         rd(4'd5, d);
-        check(d[15:8] == l0 && unl == 0 && coarse >= l1 + 2,
+        check(d[15:8] == l0 && unl == 0 && coarse >= l1 + 10,
               $sformatf("ring back: losses %0d, %0d unlocked, coarse %0d -> %0d", d[15:8] - l0, unl, l1, coarse));
         $display("scenario 8: ring step walked from coarse %0d to %0d and back to %0d, no loss", n, l1, coarse);
 
-        // 9: carry beyond 255, two losses restart the sequence, then the
+        // 9: carry beyond 1275, two losses restart the sequence, then the
         // search ends at 255 and calibration fails
         wr(4'd0, 16'd384);
         tmin = 0.1; kc = 0.0005;
         rd(4'd5, d); l0 = d[15:8];
-        preset(8'd255, 5'd16);
+        preset(11'd1275, 5'd16);
         wait_loss(l0, 1000, n);
-        check(n >= 0 && !locked && coarse == 8'd255,
-              $sformatf("beyond 255: loss after %0d cycles, coarse %0d", n, coarse));
+        check(n >= 0 && !locked && coarse == 11'd1275,
+              $sformatf("beyond 1275: loss after %0d cycles, coarse %0d", n, coarse));
         wait_state(4'd0, 1000, n);
         rd(4'd5, d);
         check(n >= 0 && d[15:8] >= l0 + 1, $sformatf("second loss restarts from WAIT (%0d, losses %0d)", n, d[15:8] - l0));
         wait_state(4'd6, 12000, n);
-        check(n >= 0 && cal_fail && !locked && coarse == 8'd255,
+        check(n >= 0 && cal_fail && !locked && coarse == 11'd1275,
               $sformatf("ring too fast: cal_fail %b coarse %0d", cal_fail, coarse));
         rd(4'd5, d); check(d[1] == 1'b1 && d[0] == 1'b0, $sformatf("STATUS in cal_fail %h", d));
-        $display("scenario 9: beyond 255, cal_fail at code %0d", coarse);
+        $display("scenario 9: beyond 1275, cal_fail at code %0d", coarse);
 
         // 10: carry beyond 0, ring too slow
         wr(4'd0, 16'd768);
         tmin = 0.5; kc = (1.0 / 0.95 - 1.0 / 4.3) / 255.0;
         rd(4'd5, d); l0 = d[15:8];
-        preset(8'd0, 5'd16);
+        preset(11'd0, 5'd16);
         wait_loss(l0, 1000, n);
-        check(n >= 0 && !locked && coarse == 8'd0,
+        check(n >= 0 && !locked && coarse == 11'd0,
               $sformatf("beyond 0: loss after %0d cycles, coarse %0d", n, coarse));
         wait_state(4'd6, 14000, n);
-        check(n >= 0 && cal_fail && !locked && coarse == 8'd0,
+        check(n >= 0 && cal_fail && !locked && coarse == 11'd0,
               $sformatf("ring too slow: cal_fail %b coarse %0d", cal_fail, coarse));
         l0 = coarse;
         cycles(300);
@@ -590,12 +670,12 @@ module ctrl_tb;
 
         // 11: mid-cycle asynchronous reset
         tmin = 1.0 / 4.3;
-        preset(8'd30, 5'd19);
+        preset(11'd150, 5'd19);
         cycles(50);
         #1.3;
         rst_n = 1'b0;
         #0.2;
-        check(no_x() && coarse == 8'd128 && fine_code() == 16 && !locked,
+        check(no_x() && nodes == {5{8'd128}} && fine_code() == 16 && !locked,
               $sformatf("asynchronous reset: coarse %0d fine %0d locked %b", coarse, fine_code(), locked));
         rd(4'd5, d); check(d == 16'd0, "reset clears status");
         cycles(2);
@@ -641,7 +721,7 @@ module ctrl_tb;
         cold_begin(576);
         wait_part(4'd2, 6000, n);
         cycles(150);
-        tmin = tmin + 0.1 * (tmin + kc * coarse);
+        tmin = tmin + 0.1 * (tmin + 0.2 * kc * coarse);
         cycles(40);
         tmin = 1.0 / 4.3;
         wait_lock(8000, n);
@@ -653,7 +733,7 @@ module ctrl_tb;
         cold_begin(403);
         wait_part(4'd2, 6000, n);
         cycles(200);
-        tmin = tmin + 0.005 * (tmin + kc * coarse);
+        tmin = tmin + 0.005 * (tmin + 0.2 * kc * coarse);
         wait_part(4'd4, 2000, n);
         #0.1;
         l0 = dut.u_seq.half_a - dut.u_seq.half_b;
@@ -690,10 +770,10 @@ module ctrl_tb;
         wait_state(4'd1, 100, n);
         cycles(100);
         rd(4'd2, d); l0 = d;
-        preset(8'd30, 5'd16);
+        preset(11'd150, 5'd16);
         cycles(1);
         #0.1;
-        check(dut.u_seq.state == 4'd3 && coarse == 8'd30, $sformatf("PRESET in the search: state %0d coarse %0d", dut.u_seq.state, coarse));
+        check(dut.u_seq.state == 4'd3 && coarse == 11'd150, $sformatf("PRESET in the search: state %0d coarse %0d", dut.u_seq.state, coarse));
         wait_lock(4000, n);
         rd(4'd2, d);
         check(n >= 0 && d == l0, $sformatf("lock from PRESET, KP %h kept", d));
@@ -740,7 +820,7 @@ module ctrl_tb;
         // 20: a droop of 250 cycles in lock is no loss and takes no carry
         rd(4'd5, d); l0 = d[15:8];
         n = coarse;
-        tmin = tmin + 0.04 * (tmin + kc * coarse);
+        tmin = tmin + 0.04 * (tmin + 0.2 * kc * coarse);
         cycles(250);
         tmin = 1.0 / 4.3;
         ret_limit = 1.01 * 640.0 / 256.0;
@@ -799,10 +879,10 @@ module ctrl_tb;
         wr(4'd0, 16'd768);
         cycles(100);
         rd(4'd2, d); l0 = d;
-        preset(8'd30, 5'd16);
+        preset(11'd150, 5'd16);
         cycles(1);
         #0.1;
-        check(dut.u_seq.state == 4'd3 && coarse == 8'd30 && dut.u_seq.target == 10'd768,
+        check(dut.u_seq.state == 4'd3 && coarse == 11'd150 && dut.u_seq.target == 10'd768,
               $sformatf("PRESET in RETARGET: state %0d coarse %0d", dut.u_seq.state, coarse));
         wait_lock(4000, n);
         rd(4'd2, d);
@@ -874,14 +954,14 @@ module ctrl_tb;
         hold(200, unl, fm, fe);
         rd(4'd5, d); l0 = d[15:8];
         l1 = coarse;
-        tmin = 256.0 / 768.0 - kc * l1 + kf;      // balance at fine -1 of code l1
+        tmin = 256.0 / 768.0 - 0.2 * kc * l1 + kf;   // balance at fine -1 of C = l1
         ret_limit = 1.01 * 768.0 / 256.0;
         f_max_ret = 0.0;
         ret_over  = 0;
         hold(1500, unl, fm, fe);
         ret_limit = 0.0;
         rd(4'd5, d);
-        check(d[15:8] == l0 && unl == 0 && coarse == l1 - 1,
+        check(d[15:8] == l0 && unl == 0 && coarse == l1 - dut.u_carry.steps,
               $sformatf("step past the fine rail: losses %0d, %0d unlocked, coarse %0d -> %0d",
                         d[15:8] - l0, unl, l1, coarse));
         check(ret_over == 0, $sformatf("walk with a carry: %0d cycles above 1.01 x target, max %0.4f GHz",
@@ -891,6 +971,245 @@ module ctrl_tb;
         ring_typical();
         $display("scenario 25: ring step walked from coarse %0d to %0d with one carry, max %0.4f GHz",
                  l1, coarse, f_max_ret);
+
+        // 26: node codes at every C, and PRESET and CODES near the ends and
+        // the middle of C
+        ring_typical();
+        l1 = 0;
+        for (int cc = 0; cc <= 1275; cc++) begin
+            preset(11'(cc), 5'd16);
+            cycles(1);
+            #0.1;
+            if (coarse != 11'(cc)) begin
+                l1++;
+                $display("PRESET of C = %0d gives a node sum of %0d", cc, coarse);
+            end
+        end
+        l0 = 0;
+        for (int cc = 0; cc <= 1275; cc++)
+            if (!c_seen[cc]) l0++;
+        check(l1 == 0, $sformatf("%0d PRESET values of C not on the nodes", l1));
+        check(l0 == 0 && n_node_bad == 0,
+              $sformatf("node codes: %0d of %0d cycles wrong, %0d values of C never seen", n_node_bad, n_node_cycles, l0));
+        begin
+            int want_c;
+            foreach (round_c[i]) begin
+                want_c = (round_c[i] > 1275) ? 1275 : round_c[i];
+                preset(11'(round_c[i]), 5'(i + 3));
+                rd(4'd1, d);
+                check(d == {5'(i + 3), 11'(want_c)}, $sformatf("PRESET of C = %0d reads %h", round_c[i], d));
+                rd(4'd6, d);
+                check(d == {5'(i + 3), 11'(want_c)} && coarse == 11'(want_c),
+                      $sformatf("CODES after a PRESET of C = %0d, fine %0d: %h, node sum %0d", round_c[i], i + 3, d, coarse));
+                check(nodes == {8'((want_c + 4) / 5), 8'((want_c + 3) / 5), 8'((want_c + 2) / 5),
+                                8'((want_c + 1) / 5), 8'(want_c / 5)},
+                      $sformatf("node codes %h at C = %0d", nodes, want_c));
+            end
+        end
+        $display("scenario 26: node codes at all 1276 values of C, PRESET and CODES round trips");
+
+        // 27: carry size at every SPAN, and the carry itself at five SPANs in
+        // both directions, C 50 steps fast or slow of the lock near 150 at
+        // T = 768
+        l0 = 0;
+        for (int sp = 1; sp <= 127; sp++) begin
+            wr(4'd4, 16'(sp));
+            cycles(70);
+            if (dut.u_carry.steps != carry_steps(sp) || dut.move != carry_steps(sp) * sp) begin
+                l0++;
+                $display("SPAN %0d: %0d steps moving %0d quarter codes, want %0d", sp,
+                         dut.u_carry.steps, dut.move, carry_steps(sp));
+            end
+        end
+        check(l0 == 0, $sformatf("carry size wrong at %0d of 127 SPAN values", l0));
+        wr(4'd0, 16'd768);
+        begin
+            foreach (spans_list[j])
+                for (int dir = -1; dir <= 1; dir += 2) begin
+                    wr(4'd4, 16'(spans_list[j]));
+                    l1 = cy_count;
+                    preset((dir > 0) ? 11'd100 : 11'd200, 5'd16);
+                    for (int i = 0; i < 3000 && cy_count == l1; i++)
+                        cycles(1);
+                    cycles(1);
+                    n = carry_steps(spans_list[j]);
+                    check(cy_count > l1 && !cy_walk && cy_dir == dir && cy_steps == n && cy_c1 - cy_c0 == dir * n,
+                          $sformatf("SPAN %0d, carry %0d: C %0d -> %0d, want %0d steps",
+                                    spans_list[j], dir, cy_c0, cy_c1, dir * n));
+                    l0 = cy_u0 - cy_u1 + cy_inc - dir * 8 * n * spans_list[j];
+                    check(cy_move == n * spans_list[j] && l0 >= -1 && l0 <= 1,
+                          $sformatf("SPAN %0d, carry %0d: integrator %0d -> %0d, integration %0d, want a move of %0d",
+                                    spans_list[j], dir, cy_u0, cy_u1, cy_inc, 8 * n * spans_list[j]));
+                    check(cy_u1 >= 7 * 32 && cy_u1 <= 25 * 32,
+                          $sformatf("SPAN %0d, carry %0d: integrator lands on %0.2f codes", spans_list[j], dir, cy_u1 / 32.0));
+                    $display("scenario 27: SPAN %0d, carry %0d: C %0d -> %0d, integrator %0.2f -> %0.2f codes, fine %0d, %0d, %0d",
+                             spans_list[j], dir, cy_c0, cy_c1, cy_u0 / 32.0, cy_u1 / 32.0, cy_f1, cy_f2, cy_f3);
+                end
+        end
+
+        // 28: after p was pinned by a droop for less than the hold, no carry
+        // goes until p has come back within a quarter ring cycle of zero and
+        // the integrator has then left its rail. On the fast ring at T = 384
+        // a slow drift first moves the lock to fine code 2. With the fine
+        // code clipped at 0 after the droop, p comes back from its bound in
+        // about 360 cycles and the integrator leaves its rail about 300
+        // cycles later, and a fixed wait of 500 cycles took a carry before.
+        rd(4'd2, d); kp_keep = d;
+        rd(4'd3, d); ki_keep = d;
+        ring_fast();
+        cold_start(384, n);
+        check(n >= 0, "fast ring: lock at T = 384 before the droop");
+        begin
+            real t_from, t_to, t_lock;
+            t_from = tmin;
+            t_to   = 256.0 / 384.0 - 0.2 * kc * coarse - 2.2 * kf;
+            for (int i = 1; i <= 1000; i++) begin
+                tmin = t_from + (t_to - t_from) * i / 1000.0;
+                cycles(1);
+            end
+            hold(500, unl, fm, fe);
+            check(unl == 0 && fm > 1.0 && fm < 4.0, $sformatf("lock near the low rail: fine mean %0.2f", fm));
+            t_lock = tmin;
+        begin
+            int pin_end, back_at, free_at, first_carry, asked, cycle_no;
+            logic was_pinned;
+            rd(4'd5, d); l0 = d[15:8];
+            tmin = tmin + 0.04 * (tmin + 0.2 * kc * coarse);
+            cycles(250);
+            tmin = t_lock;
+            pin_end     = -1;
+            back_at     = -1;
+            free_at     = -1;
+            first_carry = -1;
+            asked       = 0;
+            was_pinned  = 1'b1;
+            for (cycle_no = 0; cycle_no < 2000; cycle_no++) begin
+                @(posedge clk_ref);
+                if (free_at < 0 && dut.u_carry.enable && dut.u_carry.int_lo && dut.pf < -14'sd16 &&
+                    dut.u_carry.lo_cnt == 4'd15)
+                    asked++;
+                if (first_carry < 0 && (dut.carry_up || dut.carry_dn))
+                    first_carry = cycle_no;
+                #0.1;
+                if (was_pinned && !dut.pinned && pin_end < 0)
+                    pin_end = cycle_no;
+                was_pinned = dut.pinned;
+                if (pin_end >= 0 && back_at < 0 && dut.pf <= 14'sd16 && dut.pf >= -14'sd16)
+                    back_at = cycle_no;
+                if (back_at >= 0 && free_at < 0 && first_carry < 0 &&
+                    dut.u_int >= 16'sd32 && dut.u_int < 16'sd992)
+                    free_at = cycle_no;
+            end
+            rd(4'd5, d);
+            check(pin_end >= 0 && pin_end < 134, $sformatf("droop pin ended %0d cycles after the droop", pin_end));
+            check(asked > 0, "the integrator never asked for a carry before it came back");
+            check(first_carry < 0 || (free_at >= 0 && first_carry > free_at) || first_carry >= pin_end + 2048,
+                  $sformatf("carry %0d cycles after the pin ended, p back after %0d, integrator off its rail after %0d",
+                            first_carry - pin_end, back_at - pin_end, free_at - pin_end));
+            check(d[15:8] == l0 && locked, $sformatf("droop near the low rail: losses %0d, locked %b", d[15:8] - l0, locked));
+            $display("scenario 28: pin ended %0d cycles after the droop, p back %0d and the integrator off its rail %0d cycles after, %0d requests held, first carry %0d cycles after",
+                     pin_end, back_at - pin_end, free_at - pin_end, asked, (first_carry < 0) ? -1 : first_carry - pin_end);
+        end
+        end
+        ring_typical();
+        wr(4'd0, 16'd768);
+        wr(4'd2, 16'(kp_keep));
+        wr(4'd3, 16'(ki_keep));
+
+        // 29: a slow ring drift takes the lock past each rail of the bank in
+        // turn. The carry up lowers the fine code on the edge on which C
+        // rises, and the carry down raises it with C.
+        wr(4'd4, 16'd8);
+        preset(11'd150, 5'd13);
+        wait_lock(4000, n);
+        check(n >= 0, "lock before the drifts");
+        for (int dir = 1; dir >= -1; dir -= 2) begin
+            real t_from, t_to;
+            l1 = cy_count;
+            t_from = tmin;
+            t_to   = 256.0 / 768.0 - 0.2 * kc * coarse - ((dir > 0) ? 34.0 : -3.0) * kf;
+            for (int i = 1; i <= 2000 && cy_count == l1; i++) begin
+                tmin = t_from + (t_to - t_from) * ((i < 1500) ? i / 1500.0 : 1.0);
+                cycles(1);
+            end
+            cycles(3);
+            check(cy_count == l1 + 1 && cy_dir == dir,
+                  $sformatf("drift past the rail: %0d carries, direction %0d, want one %0d", cy_count - l1, cy_dir, dir));
+            check((dir > 0) ? (cy_f2 <= cy_f1 - 8) : (cy_f2 >= cy_f1 + 8),
+                  $sformatf("carry %0d: fine %0d, %0d as C moves, then %0d", dir, cy_f1, cy_f2, cy_f3));
+            wait_lock(2000, n);
+            cycles(500);
+            hold(300, unl, fm, fe);
+            check(n >= 0 && unl == 0 && fe < 1000.0 && fe > -1000.0,
+                  $sformatf("after the carry %0d: %0d unlocked, error %0.1f ppm", dir, unl, fe));
+            $display("scenario 29: drift carry %0d%s, C %0d -> %0d, fine %0d, %0d as C moves, then %0d, fine mean after %0.2f",
+                     dir, cy_walk ? " in a walk" : "", cy_c0, cy_c1, cy_f1, cy_f2, cy_f3, fm);
+        end
+        ring_typical();
+
+        // 30: carries refused at both ends of C (scenarios 9 and 10)
+        check(fail_at_top > 0 && fail_at_bottom > 0,
+              $sformatf("refused carries: %0d at C = 1275, %0d at C = 0", fail_at_top, fail_at_bottom));
+        check(n_node_bad == 0, $sformatf("%0d wrong node codes in %0d cycles", n_node_bad, n_node_cycles));
+        $display("scenario 30: %0d refused carries at C = 1275, %0d at C = 0, node codes right in %0d cycles",
+                 fail_at_top, fail_at_bottom, n_node_cycles);
+
+        // 31: on the fast ring at T = 384 the bound's proportional term holds
+        // the bank beside its rail, so the integrator cannot take back a
+        // re-centring carry. A 3% ring step each way is walked with carries
+        // of the steps nearest one walk step, a quarter of that term, and
+        // the ring never runs more than 1% above target.
+        ring_fast();
+        cold_start(384, n);
+        check(n >= 0, "fast ring: lock at T = 384 before the walk");
+        hold(200, unl, fm, fe);
+        for (int dir = -1; dir <= 1; dir += 2) begin
+            int walk_carries, too_large, full_size;
+            rd(4'd5, d); l0 = d[15:8];
+            l1 = coarse;
+            n  = cy_count;
+            walk_carries = 0;
+            too_large    = 0;
+            full_size    = 0;
+            // A faster ring runs above target until the walk has brought it
+            // back, so the limit holds from the first cycle at or below it.
+            tmin = tmin - dir * 0.03 * (tmin + 0.2 * kc * coarse);
+            f_max_ret = 0.0;
+            ret_over  = 0;
+            for (int i = 0; i < 2000; i++) begin
+                cycles(1);
+                #0.2;
+                if (ret_limit == 0.0 && f_now <= 384.0 / 256.0)
+                    ret_limit = 1.01 * 384.0 / 256.0;
+                if (cy_count != n) begin
+                    n = cy_count;
+                    if (cy_walk) begin
+                        walk_carries++;
+                        if ((cy_c1 - cy_c0) * cy_dir > 1 &&
+                            (2 * (cy_c1 - cy_c0) * cy_dir - 1) * dut.span * 16 > cy_prop) begin
+                            too_large++;
+                            $display("walk carry of %0d steps, SPAN %0d, proportional term %0.2f codes",
+                                     (cy_c1 - cy_c0) * cy_dir, dut.span, cy_prop / 32.0);
+                        end
+                        if ((cy_c1 - cy_c0) * cy_dir == dut.u_carry.steps)
+                            full_size++;
+                    end
+                end
+            end
+            hold(300, unl, fm, fe);
+            ret_limit = 0.0;
+            rd(4'd5, d);
+            check(walk_carries >= 3 && too_large == 0 && full_size < walk_carries,
+                  $sformatf("walk %0d: %0d carries, %0d beyond one walk step, %0d of the full size",
+                            dir, walk_carries, too_large, full_size));
+            check(ret_over == 0, $sformatf("walk %0d: %0d cycles above 1.01 x target, max %0.4f GHz",
+                                           dir, ret_over, f_max_ret));
+            check(d[15:8] == l0 && unl == 0 && fe < 1000.0 && fe > -1000.0,
+                  $sformatf("walk %0d: losses %0d, %0d unlocked, error %0.1f ppm", dir, d[15:8] - l0, unl, fe));
+            $display("scenario 31: fast ring, 3%% step %0d walked from C %0d to %0d with %0d carries, %0d of the full size, max %0.4f GHz",
+                     dir, l1, coarse, walk_carries, full_size, f_max_ret);
+        end
+        ring_typical();
 
         // summary
         $display("ctrl_tb: %0d passed, %0d failed", n_pass, n_fail);

@@ -19,6 +19,7 @@ module logic_tb;
 
     // registers
     localparam logic [3:0] A_TARGET = 4'd0;
+    localparam logic [3:0] A_PRESET = 4'd1;
     localparam logic [3:0] A_KP     = 4'd2;
     localparam logic [3:0] A_KI     = 4'd3;
     localparam logic [3:0] A_STATUS = 4'd5;
@@ -36,10 +37,15 @@ module logic_tb;
     logic        locked, cal_fail;
     logic        clk_ref, osc, leaf, div4;
     logic [7:0]  count_gray;
-    logic [7:0]  coarse;
+    logic [39:0] nodes;
+    logic [10:0] coarse;
     logic [30:0] fine_therm;
 
     always #(REF_PS / 2.0) ref_in = ~ref_in;
+
+    // C, the sum of the node codes
+    assign coarse = 11'(nodes[7:0]) + 11'(nodes[15:8]) + 11'(nodes[23:16]) +
+                    11'(nodes[31:24]) + 11'(nodes[39:32]);
 
     clockgen_model u_model (
         .ref_in     (ref_in),
@@ -56,7 +62,7 @@ module logic_tb;
         .leaf       (leaf),
         .div4       (div4),
         .count_gray (count_gray),
-        .coarse     (coarse),
+        .coarse     (nodes),
         .fine_therm (fine_therm)
     );
 
@@ -95,12 +101,17 @@ module logic_tb;
             $fatal(1, "logic_tb: %s holds %0d of the 12 ring parameters", file, found);
     endtask
 
-    // ring frequency at a code, Hz
+    // ring frequency at C = code, Hz, node i on floor((C + i)/5) and each
+    // node's bit a fifth of its all-node weight
     function automatic real ring_hz_at(input int code, input int fine_code, input real supply);
         real period = t0_ps + kf_ps * fine_code;
-        for (int k = 0; k < 8; k++)
-            if (code[k])
-                period += w_ps[k];
+        int  node;
+        for (int i = 0; i < 5; i++) begin
+            node = (code + i) / 5;
+            for (int k = 0; k < 8; k++)
+                if (node[k])
+                    period += 0.2 * w_ps[k];
+        end
         period *= (1.0 + ks * (vnom - supply) / vnom) * scale;
         return 1.0e12 / period;
     endfunction
@@ -130,7 +141,10 @@ module logic_tb;
     real        ring_hz = 0.0, leaf_hz = 0.0;
     int         state = 0, state_prev = 0;
     int         fine = 16, fine_prev = 16;
-    logic [7:0] coarse_prev = 8'd128;
+    logic [10:0] coarse_prev = 11'd640;
+
+    // node codes and carries over the whole run
+    int node_cycles = 0, node_bad = 0, carries = 0, carries_off = 0, landed = 0;
 
     // scenario trackers
     int  searches, trims, fine_up_in_trim, trial_count, slip_count, search_end_wait;
@@ -212,6 +226,26 @@ module logic_tb;
                 join_none
         end
         coarse_prev = coarse;
+
+        // node codes against C in every cycle
+        node_cycles++;
+        for (int i = 0; i < 5; i++)
+            if (nodes[8 * i +: 8] !== 8'((u_model.u_ctrl.code + i) / 5))
+                node_bad++;
+
+        // Every carry must land in the middle half of the bank, with a code
+        // of margin: the integrator, or in a supply walk, where the carry
+        // sets the bank itself, the bank.
+        if (u_model.u_ctrl.u_carry.pend_up || u_model.u_ctrl.u_carry.pend_dn) begin
+            landed = u_model.u_ctrl.int_hold ? u_model.u_ctrl.u : u_model.u_ctrl.u_int;
+            carries++;
+            if (landed < 7 * 32 || landed > 25 * 32) begin
+                carries_off++;
+                $display("info: carry of %0d steps at C = %0d lands the %s on %.2f codes",
+                         u_model.u_ctrl.u_carry.pend_steps, u_model.u_ctrl.code,
+                         u_model.u_ctrl.int_hold ? "bank" : "integrator", landed / 32.0);
+            end
+        end
     end
 
     task automatic tick(input int n = 1);
@@ -460,9 +494,9 @@ module logic_tb;
         end_scenario();
     endtask
 
-    // Target change in lock. The walk takes one trial of about 130 cycles a
-    // code, so 1.5 to 3.0 GHz (74 codes at typical) needs some 40 us, and the
-    // relock is given 100 us.
+    // Target change in lock. The walk takes one trial of about 70 cycles for
+    // five steps of C, so 1.5 to 3.0 GHz (375 steps of C at typical) needs
+    // some 25 us, and the relock is given 100 us.
     task automatic scenario_retarget(input string name, input int from_word, input int to_word);
         bit ok;
         int at, unlocked, higher, searches_before;
@@ -609,7 +643,8 @@ module logic_tb;
     // long droops in lock at the fast corner near 1.5 GHz
     task automatic droop_in_lock(input real mv, input int hold);
         logic [15:0] status;
-        logic [7:0]  losses, code;
+        logic [7:0]  losses;
+        logic [10:0] code;
         int          drops, carries;
         rd(A_STATUS, status);
         losses  = status[15:8];
@@ -761,7 +796,7 @@ module logic_tb;
             check(status[15:8] == losses0, $sformatf("%0d losses during the walk", status[15:8] - losses0));
             check(unlocked == 0 && unlocked_after == 0,
                   $sformatf("%0d unlocked cycles in the walk, %0d after", unlocked, unlocked_after));
-            check((jump_scale > 1.0) ? (moved <= -2) : (moved >= 2),
+            check((jump_scale > 1.0) ? (moved <= -10) : (moved >= 10),
                   $sformatf("coarse moved by %0d", moved));
             check(error_pct < 0.1 && error_pct > -0.1, $sformatf("error %.4f %% after the walk", error_pct));
         end
@@ -775,7 +810,7 @@ module logic_tb;
         int          unlocked, moved;
         real         error_pct;
         logic [15:0] status;
-        logic [7:0]  code;
+        logic [10:0] code;
         ensure_lock(file_typical, word, ok);
         if (!ok)
             return;
@@ -811,7 +846,7 @@ module logic_tb;
     task automatic scenario_cal_fail(input string name, input string file, input int word,
                                      input real ring_scale);
         logic [15:0] data;
-        logic [7:0]  code;
+        logic [10:0] code;
         logic [4:0]  fine_code;
         int          moved;
         begin_scenario(name);
@@ -834,6 +869,113 @@ module logic_tb;
         check(moved == 0, $sformatf("codes moved in %0d cycles after cal_fail", moved));
         check(data[3:0] == S_CALFAIL && cal_fail, $sformatf("STATE %h after cal_fail", data));
         check(!locked_seen, "locked asserted");
+        end_scenario();
+    endtask
+
+    // A lock moved along the bank by a PRESET, from an earlier lock at this
+    // target: the C whose balance lies nearest to fine code want, with the
+    // fine code at balance, from the parameter file.
+    task automatic lock_at_fine(input real want, output bit ok, output real fine_mean);
+        real period_want, period0, balance, best_balance;
+        int  best_code, at, lock_cycles;
+        period_want  = 1.0e12 / target_hz(target_now);
+        best_code    = coarse;
+        best_balance = 99.0;
+        for (int code = int'(coarse) - 80; code <= int'(coarse) + 80; code++)
+            if (code >= 0 && code <= 1275) begin
+                period0 = 1.0e12 / ring_hz_at(code, 0, vdd);
+                balance = (period_want - period0) / (kf_ps * scale);
+                if ((balance - want) ** 2 < (best_balance - want) ** 2) begin
+                    best_balance = balance;
+                    best_code    = code;
+                end
+            end
+        wr(A_PRESET, {5'(int'(best_balance + 0.5)), 11'(best_code)});
+        tick(2);
+        at = cycle;
+        while (cycle - at < LOCK_MAX && !(locked && state == S_LOCKED))
+            tick();
+        ok = locked;
+        lock_cycles = cycle - at;
+        tick(300);
+        fine_mean = 0.0;
+        for (int i = 0; i < 256; i++) begin
+            tick();
+            fine_mean += fine / 256.0;
+        end
+        $display("info: PRESET C = %0d for balance at fine %.2f, lock %.2f us later at C = %0d, fine mean %.2f",
+                 best_code, best_balance, lock_cycles * REF_PS * 1.0e-6, coarse, fine_mean);
+    endtask
+
+    // Droops in lock at the fast corner near 1.5 GHz with the fine code near
+    // an end of the bank, where a carry after the droop once took a loss
+    // (design review R16).
+    task automatic scenario_droop_near_rail(input string name, input real want);
+        bit  ok;
+        real fine_mean;
+        begin_scenario(name);
+        ensure_lock(file_fast, 384, ok);
+        if (ok) begin
+            lock_at_fine(want, ok, fine_mean);
+            check(ok, $sformatf("no lock within 25 us of a PRESET for fine %.0f", want));
+            check(fine_mean > want - 2.5 && fine_mean < want + 2.5,
+                  $sformatf("lock at fine mean %.2f, not near %.0f", fine_mean, want));
+            if (ok) begin
+                droop_in_lock(35.0, 250);
+                droop_in_lock(22.0, 50);
+            end
+        end
+        end_scenario();
+    endtask
+
+    // Carries from a PRESET 30 steps of C either side of the lock: every
+    // carry lands the integrator in the middle half of the bank, and the
+    // loop locks within 25 us with no loss. The phase that p gathers on the
+    // way, unbounded after a PRESET, takes the carries past the lock code
+    // and back before the loop settles.
+    task automatic scenario_recentre();
+        bit ok;
+        int code0, at, unlocked, carries0, off0;
+        real error_pct;
+        logic [15:0] status;
+        begin_scenario("recentre_carry");
+        ensure_lock(file_typical, 576, ok);
+        if (ok) begin
+            code0 = coarse;
+            for (int dir = -1; dir <= 1; dir += 2) begin
+                carries0 = carries;
+                off0     = carries_off;
+                wr(A_PRESET, {5'd16, 11'(code0 + 30 * dir)});
+                tick(2);
+                at = cycle;
+                while (cycle - at < LOCK_MAX && !(locked && state == S_LOCKED))
+                    tick();
+                check(locked, $sformatf("no lock within 25 us of a PRESET %0d steps off", 30 * dir));
+                freq_error(2000, error_pct, unlocked);
+                rd(A_STATUS, status);
+                $display("info: PRESET %0d steps of C off: %0d carries, lock %.2f us later at C = %0d, error %.4f %%",
+                         30 * dir, carries - carries0, (cycle - at - 2001) * REF_PS * 1.0e-6, coarse, error_pct);
+                check(carries > carries0, $sformatf("no carry from a PRESET %0d steps off", 30 * dir));
+                check(carries_off == off0, $sformatf("%0d carries land outside the middle half", carries_off - off0));
+                check(unlocked == 0 && error_pct < 0.1 && error_pct > -0.1,
+                      $sformatf("after the carries: error %.4f %%, %0d unlocked", error_pct, unlocked));
+                check(status[15:8] == 8'd0, $sformatf("%0d losses", status[15:8]));
+            end
+        end
+        end_scenario();
+    endtask
+
+    // Node codes against C over every cycle of the run so far, after a cold
+    // start of its own, and no carry of the run outside the middle half.
+    task automatic scenario_node_codes();
+        bit ok;
+        begin_scenario("node_codes");
+        cold_start(file_typical, 480, ok);
+        $display("info: node codes checked in %0d cycles, %0d wrong; %0d carries, %0d outside the middle half",
+                 node_cycles, node_bad, carries, carries_off);
+        check(node_cycles > 5000 && node_bad == 0,
+              $sformatf("%0d wrong node codes in %0d cycles", node_bad, node_cycles));
+        check(carries_off == 0, $sformatf("%0d of %0d carries outside the middle half", carries_off, carries));
         end_scenario();
     endtask
 
@@ -873,6 +1015,10 @@ module logic_tb;
         if (wanted("cal_fail_range"))     scenario_cal_fail("cal_fail_range", file_miss, 384, 1.0);
         if (wanted("cal_fail_scale"))     scenario_cal_fail("cal_fail_scale", file_typical_like, 384, 0.4);
         if (wanted("ab_disagree"))        scenario_ab_disagree();
+        if (wanted("recentre_carry"))     scenario_recentre();
+        if (wanted("droop_fine_3"))       scenario_droop_near_rail("droop_fine_3", 3.0);
+        if (wanted("droop_fine_28"))      scenario_droop_near_rail("droop_fine_28", 28.0);
+        if (wanted("node_codes"))         scenario_node_codes();
 
         $display("failures = %0d", failures);
         $display("scenarios = %0d", scenarios);

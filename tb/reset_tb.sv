@@ -10,7 +10,7 @@ module reset_tb;
     logic [3:0]  reg_addr   = 4'd0;
     logic [15:0] reg_wdata  = 16'd0;
     logic        reg_write  = 1'b0;
-    logic [7:0]  coarse;
+    logic [39:0] coarse;
     logic [30:0] fine_therm;
     logic        locked, cal_fail;
     logic [15:0] reg_rdata;
@@ -59,7 +59,7 @@ module reset_tb;
     int unknown = 0;
     int checked = 0;
 
-    task automatic tally(input string when, input string name, input logic [31:0] value,
+    task automatic tally(input string when, input string name, input logic [63:0] value,
                          input int width);
         for (int i = 0; i < width; i++) begin
             checked++;
@@ -73,15 +73,15 @@ module reset_tb;
     // Each address is held for a whole cycle, so a registered read is
     // counted as well as a combinational one.
     task automatic sweep(input string when);
-        tally(when, "coarse", 32'(coarse), 8);
-        tally(when, "fine_therm", 32'(fine_therm), 31);
-        tally(when, "locked", 32'(locked), 1);
-        tally(when, "cal_fail", 32'(cal_fail), 1);
+        tally(when, "coarse", 64'(coarse), 40);
+        tally(when, "fine_therm", 64'(fine_therm), 31);
+        tally(when, "locked", 64'(locked), 1);
+        tally(when, "cal_fail", 64'(cal_fail), 1);
         for (int addr = 0; addr < 16; addr++) begin
             @(negedge clk_ref);
             reg_addr = 4'(addr);
             @(negedge clk_ref);
-            tally(when, $sformatf("reg_rdata@%0d", addr), 32'(reg_rdata), 16);
+            tally(when, $sformatf("reg_rdata@%0d", addr), 64'(reg_rdata), 16);
         end
     endtask
 

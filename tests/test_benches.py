@@ -135,10 +135,11 @@ def test_split_never_leaves_a_chunk_empty():
 # loop.read_log
 # ----------------------------------------------------------------------------
 
-LOG_HEADER = "cycle time_ps count_gray c mismatches p pf u_int u fine coarse locked\n"
-LOG_ROWS = ("0 1000 0 0 0 0 0 0 0 16 64 0\n"
-            "1 5000 131 12 1 -130 -125 -7 -40 15 64 0\n"
-            "2 9000 166 13 1 12 -20 -9 -11 16 64 1\n")
+LOG_HEADER = ("cycle time_ps count_gray c mismatches p pf u_int u fine coarse locked "
+              "node0 node1 node2 node3 node4\n")
+LOG_ROWS = ("0 1000 0 0 0 0 0 0 0 16 640 0 128 128 128 128 128\n"
+            "1 5000 131 12 1 -130 -125 -7 -40 15 642 0 128 128 128 129 129\n"
+            "2 9000 166 13 1 12 -20 -9 -11 16 642 1 128 128 128 129 129\n")
 
 
 def test_read_log(tmp_path):
@@ -150,11 +151,13 @@ def test_read_log(tmp_path):
     assert list(log["pf"]) == [0, -125, -20]
     assert list(log["count_gray"]) == [0, 131, 166] and list(log["mismatches"]) == [0, 1, 1]
     assert list(log["locked"]) == [0, 0, 1]
+    assert list(log["coarse"]) == [640, 642, 642] and list(log["node4"]) == [128, 129, 129]
     assert np.issubdtype(log["u"].dtype, np.integer)
 
 
 @pytest.mark.parametrize("header", [
     LOG_HEADER.replace(" locked", ""),
+    LOG_HEADER.replace(" node4", ""),
     LOG_HEADER.replace("u_int u", "u u_int"),
     "\n",
 ])
@@ -165,8 +168,8 @@ def test_read_log_wrong_header(tmp_path, header):
 
 
 @pytest.mark.parametrize("row", [
-    "3 13000 5 12 1 4 2 -9 -7 16 64 x\n",
-    "3 13000 5 12 1 4 2.5 -9 -7 16 64 1\n",
+    "3 13000 5 12 1 4 2 -9 -7 16 642 x 128 128 128 129 129\n",
+    "3 13000 5 12 1 4 2.5 -9 -7 16 642 1 128 128 128 129 129\n",
 ])
 def test_read_log_garbled_number(tmp_path, row):
     # Icarus writes an unknown value as x; the bench reports only its own
@@ -725,22 +728,36 @@ def local_params():
 
 def test_local_fit_puts_the_model_through_both_periods():
     params = local_params()
-    # coarse 5 adds 5 ps; 110 ps at fine 10 and 114 ps at fine 18
-    t0, kf = loop.local_fit(params, 5, 10, 110e-12, 18, 114e-12)
+    # C = 25 puts every node on code 5, which adds 5 ps; 110 ps at fine 10
+    # and 114 ps at fine 18
+    t0, kf = loop.local_fit(params, [(25, 10, 110e-12), (25, 18, 114e-12)])
     assert kf == pytest.approx(0.5)
     assert t0 == pytest.approx(100.0)
     # 114.5 and 116.5 ps: a quarter ps a code, 107 ps less the bank and 2.5 ps
-    t0, kf = loop.local_fit(params, 5, 10, 114.5e-12, 18, 116.5e-12)
+    t0, kf = loop.local_fit(params, [(25, 18, 116.5e-12), (25, 10, 114.5e-12)])
     assert (t0, kf) == pytest.approx((107.0, 0.25))
     for fine, period in ((10, 114.5e-12), (18, 116.5e-12)):
-        assert loop.model_period(dict(params, t0_ps=t0, kf_ps=kf), 5, fine) == pytest.approx(period)
+        assert loop.model_period(dict(params, t0_ps=t0, kf_ps=kf), 25, fine) == pytest.approx(period)
+
+
+def test_local_fit_over_two_codes_takes_the_bank_step():
+    params = local_params()
+    # C = 27 puts nodes 3 and 4 on code 6, 0.4 ps above C = 25; periods made
+    # with t0 101 ps and kf 0.3 ps fit exactly
+    points = [(code, fine, 1e-12 * (101.0 + 0.3 * fine + loop.bank_ps(params, code)))
+              for code in (25, 27) for fine in (8, 16)]
+    assert loop.bank_ps(params, 27) - loop.bank_ps(params, 25) == pytest.approx(0.4)
+    for order in (1, -1):
+        assert loop.local_fit(params, points[::order]) == pytest.approx((101.0, 0.3))
 
 
 def test_local_fit_rejects_a_falling_or_swapped_bank():
     with pytest.raises(WaveError):
-        loop.local_fit(local_params(), 5, 10, 114e-12, 18, 110e-12)
+        loop.local_fit(local_params(), [(25, 10, 114e-12), (25, 18, 110e-12)])
     with pytest.raises(WaveError):
-        loop.local_fit(local_params(), 5, 18, 110e-12, 10, 114e-12)
+        loop.local_fit(local_params(), [(25, 10, 110e-12)])
+    with pytest.raises(WaveError):
+        loop.local_fit(local_params(), [(25, 10, 110e-12), (25, 18, 114e-12), (27, 12, 112e-12)])
 
 
 def test_write_local_replaces_only_offset_and_gain(tmp_path):
@@ -796,8 +813,100 @@ def test_model_period_sums_the_weights():
     params = {"vnom": 0.7, "t0_ps": 100.0, "kf_ps": 0.5}
     params.update({f"w{bit}_ps": float(2 ** bit) for bit in range(8)})
     assert loop.model_period(params, 0, 0) == pytest.approx(100e-12)
-    assert loop.model_period(params, 5, 2) == pytest.approx(106e-12)
-    assert loop.model_period(params, 128, 31) == pytest.approx(243.5e-12)
+    assert loop.model_period(params, 25, 2) == pytest.approx(106e-12)
+    assert loop.model_period(params, 640, 31) == pytest.approx(243.5e-12)
+    # one node a code up adds a fifth of the all-node step
+    assert loop.model_period(params, 26, 2) == pytest.approx(106.2e-12)
+    # node 4 alone carries 127 to 128: 128 - 127 = 1 ps a node, a fifth of it
+    assert loop.model_period(params, 636, 0) - loop.model_period(params, 635, 0) == \
+        pytest.approx(0.2e-12)
+
+
+@pytest.mark.parametrize("coarse, nodes", [(0, [0] * 5), (640, [128] * 5),
+                                           (639, [127, 128, 128, 128, 128]),
+                                           (1275, [255] * 5), (3, [0, 0, 1, 1, 1])])
+def test_node_codes_sum_to_c(coarse, nodes):
+    assert loop.node_codes(coarse) == nodes and sum(nodes) == coarse
+
+
+@pytest.mark.parametrize("coarse", [-1, 1276])
+def test_node_codes_reject_a_code_outside_the_range(coarse):
+    with pytest.raises(WaveError):
+        loop.node_codes(coarse)
+
+
+# ----------------------------------------------------------------------------
+# loop code check
+# ----------------------------------------------------------------------------
+
+CODE_TIME = np.arange(0.0, 12.5e-9, 5e-12)
+
+
+def code_case(codes, fines, gate_codes=None, gate_fines=None):
+    """Log rows at 0, 4 and 8 ns and bank gates holding the given codes."""
+    gate_codes = gate_codes or codes
+    gate_fines = gate_fines or fines
+    rows = len(codes)
+    log = {"cycle": np.arange(rows), "time_ps": 4000 * np.arange(rows),
+           "coarse": np.array([sum(loop.node_codes(code)) for code in codes]),
+           "fine": np.array(fines)}
+    for node in range(5):
+        log[f"node{node}"] = np.array([loop.node_codes(code)[node] for code in codes])
+    changes = 4e-9 * np.arange(1, rows) + 0.5e-9
+    wave = {}
+    for node in range(5):
+        values = [loop.node_codes(code)[node] for code in gate_codes]
+        for bit in range(8):
+            levels = [(value >> bit) & 1 for value in values]
+            wave[f"c{node}_{bit}"] = logic_wave(CODE_TIME, changes, levels[1:], levels[0])
+    for unit in range(31):
+        levels = [1 if unit < fine else 0 for fine in gate_fines]
+        wave[f"f{unit}"] = logic_wave(CODE_TIME, changes, levels[1:], levels[0])
+    return log, wave
+
+
+def test_code_check_clean():
+    log, wave = code_case([639, 640, 643], [16, 17, 3])
+    assert loop.code_check(log, CODE_TIME, wave, VDD, slice(0, None)) == 0
+
+
+@pytest.mark.parametrize("gates", [[639, 640, 644], [639, 641, 643]])
+def test_code_check_counts_one_wrong_node(gates):
+    # one step of C moves one node, so one node's gates are wrong
+    log, wave = code_case([639, 640, 643], [16, 17, 3], gate_codes=gates)
+    assert loop.code_check(log, CODE_TIME, wave, VDD, slice(0, None)) == 1
+
+
+def test_code_check_counts_the_fine_bank():
+    log, wave = code_case([639, 640, 643], [16, 17, 3], gate_fines=[16, 17, 4])
+    assert loop.code_check(log, CODE_TIME, wave, VDD, slice(0, None)) == 1
+
+
+def test_code_check_counts_node_codes_that_are_not_staggered():
+    # gates follow the logic's node codes, which sum to C but are not its
+    # staggered codes
+    log, wave = code_case([640, 640], [16, 16])
+    log["node0"] = np.array([128, 129])
+    log["node4"] = np.array([128, 127])
+    wave["c0_0"] = logic_wave(CODE_TIME, [4.5e-9], [1], 0)
+    for bit in range(7):
+        wave[f"c4_{bit}"] = logic_wave(CODE_TIME, [4.5e-9], [1], 0)
+    wave["c4_7"] = logic_wave(CODE_TIME, [4.5e-9], [0], 1)
+    assert loop.code_check(log, CODE_TIME, wave, VDD, slice(0, None)) == 1
+
+
+def test_code_check_missing_gate_fails():
+    log, wave = code_case([639, 640], [16, 17])
+    del wave["c3_7"]
+    with pytest.raises(KeyError):
+        loop.code_check(log, CODE_TIME, wave, VDD, slice(0, None))
+
+
+def test_code_check_without_a_sample_fails():
+    log, wave = code_case([639, 640], [16, 17])
+    log["time_ps"] = log["time_ps"] + 20000
+    with pytest.raises(WaveError):
+        loop.code_check(log, CODE_TIME, wave, VDD, slice(0, None))
 
 
 # ----------------------------------------------------------------------------
@@ -882,3 +991,58 @@ def test_loop_deck_cosim_delay_exceeds_the_step():
     assert delay and float(delay.group(1)) * 1e-12 > float(loop.STEP)
     assert all(float(delay.group(1)) * 1e-12 > float(step) for step in loop.STEP_FAST.values())
     assert '"+p0=128"' in model and '"+log+in_lock_log.txt"' in model
+
+
+# ----------------------------------------------------------------------------
+# loop refit at the lock code
+# ----------------------------------------------------------------------------
+
+def refit_case(monkeypatch, tmp_path, locks):
+    """refit_at_lock with the ring measurements and cold starts stubbed; the
+    refitted model's cold starts lock on the codes of `locks` in turn."""
+    source = tmp_path / "params.txt"
+    source.write_text("t0_ps 100\nkf_ps 0.5\n" + "".join(f"w{bit}_ps {2 ** bit}\n"
+                                                         for bit in range(8)))
+    measured, queue = [], list(locks)
+
+    def transistor_local(corner, folder, name, params, coarse, fine):
+        measured.append(coarse)
+        fines = [fine - 4, fine, fine + 4]
+        # target (1/3 GHz) at fine 15 on code 159, 3 codes lower a step of C
+        return fines, [1e-12 * (1e12 / 3e9 + 0.25 * (code - 15 + 3 * (coarse - 159)))
+                       for code in fines]
+
+    def cold_start(folder, params, name):
+        return {"coarse": queue.pop(0), "fine": 15, "fine_mean": 15.0}, {"gain": 1}
+
+    monkeypatch.setattr(loop, "transistor_local", transistor_local)
+    monkeypatch.setattr(loop, "cold_start", cold_start)
+    monkeypatch.setattr(loop.model, "read_params", lambda path: local_params())
+    corner = SimpleNamespace(params={"fref": "250e6"})
+    return corner, source, measured
+
+
+def test_refit_ends_on_a_code_it_measured(monkeypatch, tmp_path):
+    # the refit at 157 moves the lock to 159, and the refit through both
+    # codes locks back on 157, which is measured
+    corner, source, measured = refit_case(monkeypatch, tmp_path, [159, 157])
+    _, lock, _, ring_fine = loop.refit_at_lock(corner, tmp_path, source,
+                                               {"coarse": 157, "fine": 15})
+    assert measured == [157, 159] and lock["coarse"] == 157
+    # the ring's own fine code is read on the code the model locked on
+    assert ring_fine == pytest.approx(21.0)
+
+
+def test_refit_stays_on_the_first_code(monkeypatch, tmp_path):
+    corner, source, measured = refit_case(monkeypatch, tmp_path, [159])
+    _, lock, _, ring_fine = loop.refit_at_lock(corner, tmp_path, source,
+                                               {"coarse": 159, "fine": 15})
+    assert measured == [159] and lock["coarse"] == 159
+    assert ring_fine == pytest.approx(15.0)
+
+
+def test_refit_that_keeps_moving_fails(monkeypatch, tmp_path):
+    corner, source, measured = refit_case(monkeypatch, tmp_path, [158, 159, 160, 161])
+    with pytest.raises(WaveError):
+        loop.refit_at_lock(corner, tmp_path, source, {"coarse": 157, "fine": 15})
+    assert measured == [157, 158, 159]

@@ -128,9 +128,54 @@ def test_margin_needs_both_sides(closes, opens):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_slowest_takes_each_bit_largest(order):
-    tables = [{0: 1.0, 7: 5.0}, {0: 3.0, 7: 2.0, 6: 4.0}][::order]
+def test_slowest_takes_each_bit_largest_over_carries_and_nodes(order):
+    tables = [{(0, 0): 1.0, (2, 7): 5.0}, {(3, 0): 3.0, (0, 7): 2.0, (1, 6): 4.0}][::order]
     assert carry.slowest(tables) == {0: 3.0, 7: 5.0, 6: 4.0}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_open_ratio_is_first_open_over_last_close(order):
+    closes = [{(0, 7): 100.0}, {(2, 6): 120.0, (2, 5): 80.0}][::order]
+    opens = [{(0, 0): 300.0}, {(2, 0): 330.0, (2, 1): 360.0}][::order]
+    assert carry.open_ratio(closes, opens) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("closes, opens", [([{}], [{(0, 0): 1.0}]), ([{(0, 7): 1.0}], [{}]),
+                                           ([{(0, 7): -1.0}], [{(0, 0): 1.0}])])
+def test_open_ratio_needs_positive_delays_on_both_sides(closes, opens):
+    with pytest.raises(WaveError):
+        carry.open_ratio(closes, opens)
+
+
+# ----------------------------------------------------------------------------
+# Moving switches of a step of C
+# ----------------------------------------------------------------------------
+
+def test_one_step_moves_one_node():
+    # 639 to 640 carries node 0 from 127 to 128: bit 7 closes, bits 0 to 6 open
+    assert carry.moving(639, 640) == [(0, bit) for bit in range(8)]
+    # 318 to 319 takes node 1 from 63 to 64
+    assert carry.moving(318, 319) == [(1, bit) for bit in range(7)]
+    assert carry.moving(640, 641) == [(4, 0)]
+
+
+def test_recentring_moves_several_nodes():
+    nodes = {node for node, _ in carry.moving(637, 643)}
+    assert nodes == {0, 1, 2, 3, 4}
+    # nodes 0 to 2 cross 127/128, nodes 3 and 4 step 128 to 129
+    assert (0, 7) in carry.moving(637, 643) and (3, 7) not in carry.moving(637, 643)
+
+
+def test_carries_of_the_bench_are_the_ones_named():
+    # every single-node carry moves one node over a major carry
+    for before, after, _ in carry.CARRIES:
+        nodes = {node for node, _ in carry.moving(before, after)}
+        if abs(after - before) == 1:
+            assert len(nodes) == 1
+            bits = {bit for _, bit in carry.moving(before, after)}
+            assert max(bits) >= 5 and len(bits) >= 6
+        else:
+            assert 5 <= abs(after - before) <= 8
 
 
 # ----------------------------------------------------------------------------
@@ -140,74 +185,113 @@ def test_slowest_takes_each_bit_largest(order):
 def carry_waves(before, after, close_ramp, open_ramp):
     """Code lines stepping at 1 ns and gates that follow with the given ramps."""
     wave = {}
-    for bit in carry.BITS:
-        was, now = (before >> bit) & 1, (after >> bit) & 1
-        if was == now:
-            wave[f"cn{bit}"] = line([(0.0, 1.0 - was)])
-            wave[f"c{bit}"] = line([(0.0, float(was))])
-        else:
-            wave[f"cn{bit}"] = code_step(falls=bool(now))
-            wave[f"c{bit}"] = gate_rise(*close_ramp) if now else gate_fall(*open_ramp)
+    now = [(after + node) // 5 for node in range(5)]
+    for node, bit in carry.moving(before, after):
+        closes = bool((now[node] >> bit) & 1)
+        wave[f"cn{node}_{bit}"] = code_step(falls=closes)
+        wave[f"c{node}_{bit}"] = gate_rise(*close_ramp) if closes else gate_fall(*open_ramp)
     return wave
 
 
-def test_gate_delays_of_a_carry_up():
-    wave = carry_waves(63, 64, (1.0e-9, 1.1e-9), (1.3e-9, 1.4e-9))
-    close, start, end = carry.gate_delays(TIME, wave, 63, 64, VDD)
-    assert sorted(close) == [6] and sorted(start) == sorted(end) == [0, 1, 2, 3, 4, 5]
-    assert close[6] == pytest.approx(90e-12, abs=0.5e-12)
-    assert start[0] == pytest.approx(310e-12, abs=0.5e-12)
-    assert end[5] == pytest.approx(390e-12, abs=0.5e-12)
+def test_gate_delays_of_a_single_node_carry_up():
+    wave = carry_waves(639, 640, (1.0e-9, 1.1e-9), (1.3e-9, 1.4e-9))
+    close, start, end = carry.gate_delays(TIME, wave, 639, 640, VDD)
+    assert sorted(close) == [(0, 7)]
+    assert sorted(start) == sorted(end) == [(0, bit) for bit in range(7)]
+    assert close[(0, 7)] == pytest.approx(90e-12, abs=0.5e-12)
+    assert start[(0, 0)] == pytest.approx(310e-12, abs=0.5e-12)
+    assert end[(0, 6)] == pytest.approx(390e-12, abs=0.5e-12)
 
 
-def test_gate_delays_of_a_carry_down():
-    wave = carry_waves(128, 127, (1.0e-9, 1.1e-9), (1.3e-9, 1.4e-9))
-    close, start, end = carry.gate_delays(TIME, wave, 128, 127, VDD)
-    assert sorted(close) == [0, 1, 2, 3, 4, 5, 6] and sorted(start) == [7]
+def test_gate_delays_of_a_single_node_carry_down():
+    wave = carry_waves(640, 639, (1.0e-9, 1.1e-9), (1.3e-9, 1.4e-9))
+    close, start, end = carry.gate_delays(TIME, wave, 640, 639, VDD)
+    assert sorted(close) == [(0, bit) for bit in range(7)] and sorted(start) == [(0, 7)]
+
+
+def test_gate_delays_of_a_recentring_carry():
+    wave = carry_waves(637, 643, (1.0e-9, 1.1e-9), (1.3e-9, 1.4e-9))
+    close, start, _ = carry.gate_delays(TIME, wave, 637, 643, VDD)
+    assert {(0, 7), (1, 7), (2, 7), (3, 0), (4, 0)} <= set(close)
+    assert carry.carry_margin(list(close.values()), list(start.values())) == \
+        pytest.approx(220e-12, abs=1e-12)
 
 
 def test_gate_delays_missing_gate_fails():
-    wave = carry_waves(63, 64, (1.0e-9, 1.1e-9), (1.3e-9, 1.4e-9))
-    del wave["c6"]
+    wave = carry_waves(639, 640, (1.0e-9, 1.1e-9), (1.3e-9, 1.4e-9))
+    del wave["c0_7"]
     with pytest.raises(WaveError):
-        carry.gate_delays(TIME, wave, 63, 64, VDD)
+        carry.gate_delays(TIME, wave, 639, 640, VDD)
 
 
 def test_gate_delays_with_codes_swapped_fails():
-    # waves of 63 to 64 read as 64 to 63
-    wave = carry_waves(63, 64, (1.0e-9, 1.1e-9), (1.3e-9, 1.4e-9))
+    # waves of 639 to 640 read as 640 to 639
+    wave = carry_waves(639, 640, (1.0e-9, 1.1e-9), (1.3e-9, 1.4e-9))
     with pytest.raises(WaveError):
-        carry.gate_delays(TIME, wave, 64, 63, VDD)
+        carry.gate_delays(TIME, wave, 640, 639, VDD)
 
 
 # ----------------------------------------------------------------------------
 # Deck text
 # ----------------------------------------------------------------------------
 
-def test_drive_levels_of_a_carry_up():
-    lines = carry.drive(63, 64, VDD)
-    sources = {match.group(1): text for text in lines
-               if (match := re.match(r"vcn(\d) ", text))}
-    for bit, (first, last) in {7: (VDD, VDD), 6: (VDD, 0.0), 0: (0.0, VDD)}.items():
-        _, value = parse_pwl(sources[str(bit)])
+def sources(lines):
+    return {match.group(1): text for text in lines
+            if (match := re.match(r"vcn(\d_\d) ", text))}
+
+
+def test_drive_levels_of_a_single_node_carry():
+    found = sources(carry.drive(639, 640, VDD))
+    assert len(found) == 40
+    # node 0: bit 7 closes (active low, falls), bit 0 opens; node 1 holds 128
+    for name, (first, last) in {"0_7": (VDD, 0.0), "0_0": (0.0, VDD),
+                                "1_7": (0.0, 0.0), "1_0": (VDD, VDD)}.items():
+        _, value = parse_pwl(found[name])
         assert (value[0], value[-1]) == pytest.approx((first, last))
-    when, _ = parse_pwl(sources["6"])
+    when, _ = parse_pwl(found["0_7"])
     assert when[1] == pytest.approx(carry.T_STEP)
 
 
-def test_drive_uses_one_bank_driver_msb_first():
-    drivers = [text for text in carry.drive(63, 64, VDD) if text.startswith("xdc")]
-    assert drivers == ["xdc cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0 c7 c6 c5 c4 c3 c2 c1 c0 vdd 0 bankdrv"]
+def test_drive_uses_one_bank_driver_a_node_msb_first():
+    drivers = [text for text in carry.drive(639, 640, VDD) if text.startswith("xdc")]
+    assert len(drivers) == 5
+    assert drivers[2] == ("xdc2 cn2_7 cn2_6 cn2_5 cn2_4 cn2_3 cn2_2 cn2_1 cn2_0 "
+                          "c2_7 c2_6 c2_5 c2_4 c2_3 c2_2 c2_1 c2_0 vdd 0 bankdrv")
+
+
+def test_drive_saves_the_moving_lines():
+    saved = [text for text in carry.drive(640, 641, VDD) if text.startswith(".save")]
+    assert saved == [".save v(cn4_0) v(c4_0)"]
 
 
 def test_gate_dump_goes_before_the_end_marker():
-    deck = carry.with_gate_dump("run\nwrdata a.txt v(osc)\necho DONE\n.endc\n", "x")
+    deck = carry.with_gate_dump("run\nwrdata a.txt v(osc)\necho DONE\n.endc\n", "x", 639, 640)
     lines = deck.splitlines()
-    assert lines[2].startswith("wrdata x.gates.txt v(cn0) v(c0) v(cn1)")
+    assert lines[2].startswith("wrdata x.gates.txt v(cn0_0) v(c0_0) v(cn0_1)")
+    assert "v(c1_" not in lines[2]
     assert lines[3] == "echo DONE"
 
 
 @pytest.mark.parametrize("deck", ["run\n.endc\n", "echo DONE\necho DONE\n"])
 def test_gate_dump_needs_one_end_marker(deck):
     with pytest.raises(SimError):
-        carry.with_gate_dump(deck, "x")
+        carry.with_gate_dump(deck, "x", 639, 640)
+
+
+# ----------------------------------------------------------------------------
+# settled_period
+# ----------------------------------------------------------------------------
+
+def test_settled_period_known_answer():
+    rise = np.arange(0.2e-9, 3e-9, 0.25e-9)
+    gate = np.zeros_like(TIME)
+    for edge in rise:
+        gate[(TIME >= edge) & (TIME < edge + 0.125e-9)] = VDD
+    assert carry.settled_period(TIME, gate, VDD / 2, 2.9e-9, scale=0.1) == \
+        pytest.approx(0.25e-9, abs=2e-12)
+
+
+def test_settled_period_too_few_periods_fails():
+    gate = line([(0.5e-9, 0.0), (0.51e-9, 1.0), (0.7e-9, 1.0), (0.71e-9, 0.0)])
+    with pytest.raises(WaveError):
+        carry.settled_period(TIME, gate, VDD / 2, 2.9e-9)

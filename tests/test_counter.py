@@ -11,6 +11,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import counter  # noqa: E402
 from waves import WaveError  # noqa: E402
+import blocks  # noqa: E402
+import ring  # noqa: E402
+import waves  # noqa: E402
 
 VDD    = 0.7
 PERIOD = 200e-12
@@ -320,3 +323,27 @@ def test_deck_fills_every_value():
            f"{ref_period:.4e})" in text
     assert "set run = count2" in text and " v(xpre.qa)=0.7" in text
     assert "xsync clk_ref h2 h1 h0 g2 g1 g0 j1 j0 ch2 ch1 ch0 cg2 cg1 cg0 cj1 cj0 vdd 0 sync2" in text
+
+
+def test_pilot_runs_again_with_longer_windows_when_the_ring_is_slower_than_the_bound(monkeypatch):
+    calls = []
+
+    def fake_run(corner, folder, name, rows, supply, slow, fast):
+        calls.append(slow(0, 0))
+        if len(calls) == 1:
+            raise waves.ShortWindow("coarse 0 fine 0: 2 edges in its window")
+        return {row: 0.32e-9 for row in rows}
+
+    monkeypatch.setattr(blocks, "run_ring", fake_run)
+    periods = blocks.run_ring_bounded(None, None, "pilot", [(0, 0)], 0.7)
+    assert periods == {(0, 0): 0.32e-9}
+    assert calls[1] == pytest.approx(ring.SLOWER * calls[0])
+
+
+def test_pilot_stops_when_the_longer_windows_are_still_too_short(monkeypatch):
+    def fake_run(corner, folder, name, rows, supply, slow, fast):
+        raise waves.ShortWindow("coarse 0 fine 0: 1 edges in its window")
+
+    monkeypatch.setattr(blocks, "run_ring", fake_run)
+    with pytest.raises(waves.ShortWindow):
+        blocks.run_ring_bounded(None, None, "pilot", [(0, 0)], 0.7)

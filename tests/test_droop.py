@@ -210,3 +210,77 @@ def test_ring_deck_writes_every_leaf():
     assert "wrdata {$run}.txt v(osc) v(leaf0) v(leaf15) v(fab)" in lines
     saved = next(line for line in deck.splitlines() if line.startswith(".save"))
     assert all(f"v(leaf{index})" in saved.split() for index in range(16))
+
+
+# ----------------------------------------------------------------------------
+# tune.staggered, tune.node_codes and tune.coarse_lines
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("total, codes", [
+    (0, (0, 0, 0, 0, 0)),
+    (1, (0, 0, 0, 0, 1)),
+    (4, (0, 1, 1, 1, 1)),
+    (639, (127, 128, 128, 128, 128)),
+    (640, (128, 128, 128, 128, 128)),
+    (1275, (255, 255, 255, 255, 255)),
+])
+def test_staggered_known_codes(total, codes):
+    assert tune.staggered(total) == codes
+
+
+def test_staggered_sums_to_c_and_moves_one_node_a_step():
+    for total in range(1275):
+        low, high = tune.staggered(total), tune.staggered(total + 1)
+        assert sum(low) == total
+        assert sorted(b - a for a, b in zip(low, high)) == [0, 0, 0, 0, 1]
+
+
+@pytest.mark.parametrize("bad", [-1, 1276, 2.0, "640", True])
+def test_staggered_refuses_bad_code(bad):
+    with pytest.raises(ValueError):
+        tune.staggered(bad)
+
+
+@pytest.mark.parametrize("bad", [256, -1, (1, 2, 3, 4), (1, 2, 3, 4, 256), (1, 2, 3, 4, 5.0),
+                                 True])
+def test_node_codes_refuses_bad_code(bad):
+    with pytest.raises(ValueError):
+        tune.node_codes(bad)
+
+
+def test_coarse_lines_hold_each_node_code():
+    # C = 641: node 4 on 129, the others on 128
+    lines = tune.coarse_lines(tune.staggered(641))
+    sources = {line.split()[0]: line.split()[3] for line in lines if line.startswith("v")}
+    assert len(sources) == 40 and len(lines) == 120
+    for node in range(4):
+        assert sources[f"vc{node}_7"] == "{vdd}"
+        assert all(sources[f"vc{node}_{bit}"] == "0" for bit in range(7))
+    assert sources["vc4_7"] == "{vdd}" and sources["vc4_0"] == "{vdd}"
+    assert all(sources[f"vc4_{bit}"] == "0" for bit in range(1, 7))
+    assert "rc2_5 sc2_5 c2_5 500" in lines
+    assert "cwc2_5 c2_5 0 {wire_ff*1f*cap_scale}" in lines
+
+
+def test_coarse_lines_all_node_code_and_drive():
+    lines = tune.coarse_lines(5)
+    for node in range(5):
+        assert f"vc{node}_0 sc{node}_0 0 {{vdd}}" in lines
+        assert f"vc{node}_1 sc{node}_1 0 0" in lines
+    driven = tune.coarse_lines(640, drive=["Xdc0 ..."])
+    assert len(driven) == 41 and driven[-1] == "Xdc0 ..."
+    assert not any(line.startswith("v") for line in driven)
+
+
+def test_ring_deck_wires_every_gate_net():
+    class Corner:
+        def includes(self, *extra, seed=None):
+            return "* includes"
+    deck = tune.ring_deck(Corner(), "spine", tune.staggered(153), 16)
+    lines = deck.splitlines()
+    first = lines.index("xr")
+    ports = " ".join(line.lstrip("+") for line in lines[first + 1:first + 6]).split()
+    gates = [f"c{node}_{bit}" for node in range(5) for bit in range(7, -1, -1)]
+    assert ports == gates
+    for net in gates:
+        assert f"r{net} s{net} {net} 500" in deck.splitlines()

@@ -26,8 +26,9 @@ KNOWN = {
 DELAYS = {"t_rx_ps": 31.0, "t_pre_ps": 42.0, "t_j_ps": 33.0, "t_cnt_ps": 28.0,
           "t_shd_ps": 26.0, "t_sync_ps": 36.0, "t_setup_ps": 14.0, "t_leaf_ps": 58.0}
 
-FIT_CODES  = [0, 1, 2, 4, 8, 16, 32, 64, 128, 255, 31, 100, 200]
-HELD_CODES = [(77, 13), (150, 31)]
+# codes C: all-node codes and staggered ones, whose node codes differ by one
+FIT_CODES  = [5 * code for code in (0, 1, 2, 4, 8, 16, 32, 64, 128, 255)] + [158, 427, 639, 1001]
+HELD_CODES = [(387, 13), (751, 31)]
 
 
 # ----------------------------------------------------------------------------
@@ -41,7 +42,7 @@ def row(coarse, fine, vdd, role, scale=1.0, params=KNOWN):
 
 def table(held=None, **changes):
     rows = [row(code, fine, 0.70, "fit") for code in FIT_CODES for fine in (0, 31)]
-    rows += [row(code, 16, 0.665, "fit") for code in (31, 105)]
+    rows += [row(code, 16, 0.665, "fit") for code in (157, 526)]
     rows += held if held is not None else [row(c, f, 0.70, "held_out") for c, f in HELD_CODES]
     result = {"corner": "tt_0p70v_25c", "vdd": 0.70, "temp": 25.0, "cap_scale": 1.0,
               "wire_ff": 0.15, "ring": rows, "delays_ps": dict(DELAYS)}
@@ -74,12 +75,54 @@ def test_known_weights_come_back(tmp_path):
 
 
 def test_period_equation():
-    # code 0b11000001 at fine 4, 5% below vnom
+    # every node on 0b11000001 at fine 4, 5% below vnom
     expected = (189.4 + 4.37 + 281.5 + 566.1 + 4 * 0.367) * (1 + 1.83 * 0.05)
-    assert fit.period_ps(KNOWN, 193, 4, 0.665) == pytest.approx(expected, rel=1e-12)
+    assert fit.period_ps(KNOWN, 5 * 193, 4, 0.665) == pytest.approx(expected, rel=1e-12)
     for k in range(8):
         weight = KNOWN[f"w{k}_ps"]
-        assert fit.period_ps(KNOWN, 1 << k, 0, 0.70) == pytest.approx(189.4 + weight, rel=1e-12)
+        assert fit.period_ps(KNOWN, 5 << k, 0, 0.70) == pytest.approx(189.4 + weight, rel=1e-12)
+
+
+def test_period_sums_the_node_codes():
+    # C = 1 puts node 4 alone on code 1, a fifth of the all-node bit
+    assert fit.period_ps(KNOWN, 1, 0, 0.70) == pytest.approx(189.4 + 4.37 / 5, rel=1e-12)
+    # C = 639: node 0 on 127, nodes 1 to 4 past the major carry on 128
+    below = sum(KNOWN[f"w{k}_ps"] for k in range(7))
+    expected = 189.4 + (below + 4 * KNOWN["w7_ps"]) / 5
+    assert fit.period_ps(KNOWN, 639, 0, 0.70) == pytest.approx(expected, rel=1e-12)
+    assert fit.node_codes(639) == [127, 128, 128, 128, 128]
+    for code in range(0, 1276, 7):
+        codes = fit.node_codes(code)
+        assert sum(codes) == code and max(codes) - min(codes) <= 1
+
+
+def test_staggered_rows_alone_fix_the_weights(tmp_path):
+    # no fit row is a multiple of 5, so every weight comes from the sum law
+    codes = [1, 2, 3, 4, 6, 9, 12, 19, 41, 79, 161, 319, 641, 1271, 1274]
+    rows = [row(code, fine, 0.70, "fit") for code in codes for fine in (0, 31)]
+    rows += [row(code, 16, 0.665, "fit") for code in (157, 526)]
+    rows += [row(c, f, 0.70, "held_out") for c, f in HELD_CODES + [(5 * 77, 13)]]
+    params, figures = fitted(tmp_path, table(ring=rows))
+    for name, value in KNOWN.items():
+        assert params[name] == pytest.approx(value, rel=1e-9), name
+    assert figures["fit_error_pct"] < 1e-9
+
+
+def test_held_out_stagger_sees_a_wrong_law(tmp_path):
+    # a ring whose period followed the lowest node code alone agrees with the
+    # sum law at every multiple of 5, and the staggered held-out rows see it
+    def floor_law(code, fine, role):
+        return dict(row(code, fine, 0.70, role),
+                    period_ps=fit.period_ps(KNOWN, 5 * (code // 5), fine, 0.70))
+    rows = [floor_law(code, fine, "fit") for code in FIT_CODES if code % 5 == 0 for fine in (0, 31)]
+    rows += [row(code, 16, 0.665, "fit") for code in (155, 525)]
+    rows += [floor_law(c, f, "held_out") for c, f in HELD_CODES]
+    _, figures = fitted(tmp_path, table(ring=rows))
+    assert figures["fit_rms_pct"] < 1e-9
+    errors = [fit.period_ps(KNOWN, c, f, 0.70) / fit.period_ps(KNOWN, 5 * (c // 5), f, 0.70) - 1
+              for c, f in HELD_CODES]
+    assert figures["fit_error_pct"] == pytest.approx(100 * max(map(abs, errors)), rel=1e-6)
+    assert figures["fit_error_pct"] > 0.1
 
 
 def test_held_out_error_is_largest_magnitude(tmp_path):
@@ -139,13 +182,15 @@ BAD = {
     "no vdd":           without(table(), "vdd"),
     "text period":      table(ring=[dict(r, period_ps="190") for r in table()["ring"]]),
     "unknown role":     table(ring=[dict(r, role="train") for r in table()["ring"]]),
-    "coarse too high":  table(ring=[dict(r, coarse=256) for r in table()["ring"]]),
+    "coarse too high":  table(ring=[dict(r, coarse=1276) for r in table()["ring"]]),
+    "fraction coarse":  table(ring=[dict(r, coarse=r["coarse"] + 0.5) for r in table()["ring"]]),
     "negative period":  table(ring=[dict(r, period_ps=-r["period_ps"]) for r in table()["ring"]]),
     "too few rows":     table(ring=table()["ring"][:9] + table()["ring"][-4:]),
-    "bit never varies": table(ring=[r for r in table()["ring"] if not r["coarse"] & 8]),
+    "bit never varies": table(ring=[r for r in table()["ring"]
+                                    if not any(code & 8 for code in fit.node_codes(r["coarse"]))]),
     "no supply rows":   table(ring=[r for r in table()["ring"] if r["vdd"] == 0.70]),
     "no held-out rows": table(ring=[r for r in table()["ring"] if r["role"] == "fit"]),
-    "both roles":       table(held=[row(31, 0, 0.70, "held_out")]),
+    "both roles":       table(held=[row(158, 0, 0.70, "held_out")]),
     "zero delay":       table(delays_ps=dict(DELAYS, t_cnt_ps=0.0)),
     "negative shadow":  table(delays_ps=dict(DELAYS, t_shd_ps=-1.0)),
     "negative weight":  table(ring=[dict(r, period_ps=fit.period_ps(dict(KNOWN, w3_ps=-2.0),
@@ -240,8 +285,9 @@ def test_model_ring_follows_parameters(tmp_path, model_vvp):
     params = tmp_path / "params.txt"
     assert fit.main([str(source), str(params)]) == 0
 
-    # loop gains of zero hold the preset codes, then the supply drops 35 mV
-    coarse, fine = 40, 9
+    # loop gains of zero hold the preset codes, then the supply drops 35 mV;
+    # C = 203 puts nodes 0 and 1 on code 40 and nodes 2 to 4 on 41
+    coarse, fine = 203, 9
     result, log = run_model(model_vvp, tmp_path, params, f"+preset={coarse},{fine},0",
                             "+kp=0,0", "+ki=0,0", "+span=12", "+cycles=400",
                             "+step_mv=-35", "+step_at=200")

@@ -85,6 +85,22 @@ def test_skew_is_the_worse_corner(slow, fast):
     assert values["coarse_skew_ps"] == pytest.approx(61.3)
 
 
+@pytest.mark.parametrize("ports", [8, 39, 41])
+def test_skew_over_another_port_count_fails(ports):
+    corners = text(CASES / "corners_clean.rpt").replace("fast 33.00 ports 40",
+                                                        f"fast 33.00 ports {ports}")
+    with pytest.raises(SimError, match=f"over {ports} outputs"):
+        flow.read_corners(corners)
+
+
+def test_skew_without_port_count_fails():
+    corners = text(CASES / "corners_clean.rpt").replace(
+        "skew coarse slow 61.30 ports 40 late coarse[39] early coarse[2]",
+        "skew coarse slow 61.30")
+    with pytest.raises(SimError, match="unread line"):
+        flow.read_corners(corners)
+
+
 def test_reports_that_disagree_fail():
     finish = text(CASES / "finish_clean.rpt").replace("worst slack max 412.50",
                                                       "worst slack max 380.00")

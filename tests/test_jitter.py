@@ -225,6 +225,36 @@ def test_edge_motion_alternating_periods():
         budget.edge_motion(edges[::-1], 8)
 
 
+def law():
+    params = {"t0_ps": 100.0, "kf_ps": 0.5}
+    params.update({f"w{bit}_ps": float(2 ** bit) for bit in range(8)})
+    return params
+
+
+def test_model_periods_of_staggered_codes_by_hand():
+    # C = 640 puts every node on 128; 641 moves node 4 to 129 and 644 puts
+    # nodes 1 to 4 there; 639 moves node 0 down to 127
+    log = {"coarse": np.array([640, 641, 644, 639, 0, 1275]),
+           "fine": np.array([16, 16, 0, 31, 0, 2])}
+    expected = [100 + 128 + 8, 100 + 128 + 0.2 + 8, 100 + 128 + 0.8,
+                100 + (4 * 128 + 127) / 5 + 15.5, 100.0, 100 + 255 + 1]
+    assert jitter.model_periods(law(), log) == pytest.approx(np.array(expected) * 1e-12,
+                                                              rel=1e-12)
+
+
+def test_model_periods_follow_the_sum_of_the_node_codes():
+    # with binary weights the bank part is the sum of the node codes over 5
+    codes = np.arange(0, 1276)
+    periods = jitter.model_periods(law(), {"coarse": codes, "fine": np.zeros_like(codes)})
+    assert periods == pytest.approx((100 + codes / 5) * 1e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("coarse", [[640, -1], [640, 1276], [640.0, 641.0]])
+def test_model_periods_reject_a_code_outside_c(coarse):
+    with pytest.raises(WaveError):
+        jitter.model_periods(law(), {"coarse": np.array(coarse), "fine": np.zeros(2)})
+
+
 def test_loop_motion_rejects_bad_periods():
     with pytest.raises(BudgetError):
         budget.loop_motion([PERIOD], 4e-9)
@@ -338,8 +368,14 @@ def test_ring_deck_fills_code_kicks_and_outputs():
     kicks = [(path.ring_nodes[1], 5e-9, jitter.Q_KICK), (path.ring_nodes[1], 6e-9, jitter.Q_KICK)]
     text = jitter.ring_deck(FakeCorner(), "kick_1", 5, 2e-8, [jitter.LEAF], ic, kicks)
     lines = text.splitlines()
-    assert ".param code0={vdd}" in lines and ".param code1=0" in lines
-    assert ".param code2={vdd}" in lines and ".param tstop=2.0000e-08" in lines
+    sources = [line.split() for line in lines if line.startswith("vc")]
+    assert len(sources) == 40
+    for node in range(5):
+        assert [f"vc{node}_0", f"sc{node}_0", "0", "{vdd}"] in sources
+        assert [f"vc{node}_1", f"sc{node}_1", "0", "0"] in sources
+        assert [f"vc{node}_2", f"sc{node}_2", "0", "{vdd}"] in sources
+    assert ".param tstop=2.0000e-08" in lines
+    assert not any(line.startswith(".param code") for line in lines)
     assert len([line for line in lines if line.startswith("ik")]) == 1
     assert f".ic v({ic[0]})=0 v({ic[1]})={{vdd}}" in lines
     assert ".save v(leaf0)" in lines
@@ -349,6 +385,19 @@ def test_ring_deck_fills_code_kicks_and_outputs():
     lines = powered.splitlines()
     assert ".save v(osc) i(vring)" in lines
     assert not any(line.startswith("ik") for line in lines)
+
+
+def test_ring_deck_holds_each_node_on_its_own_code():
+    path = jitter.ClockPath(netlist_text())
+    ic = (path.ring_nodes[0], path.ring_nodes[-1])
+    lines = jitter.ring_deck(FakeCorner(), "bias", (127, 127, 127, 127, 128), 2e-8,
+                             ["osc"], ic).splitlines()
+    high = {line.split()[0] for line in lines
+            if line.startswith("vc") and line.split()[-1] == "{vdd}"}
+    assert high == {f"vc{node}_{bit}" for node in range(4) for bit in range(7)} | {"vc4_7"}
+    ring = next(k for k, line in enumerate(lines) if line == "xr")
+    ports = " ".join(line.lstrip("+") for line in lines[ring + 1:ring + 6]).split()
+    assert ports == [f"c{node}_{bit}" for node in range(5) for bit in range(7, -1, -1)]
 
 
 def test_noise_deck_one_analysis_per_device():

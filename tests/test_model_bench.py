@@ -186,7 +186,8 @@ def test_read_log_round_trip(tmp_path):
     assert np.allclose(read["ring_phase"], log["ring_phase"])
 
 
-@pytest.mark.parametrize("change", ["header", "field", "garble", "end", "fraction", "order"])
+@pytest.mark.parametrize("change", ["header", "field", "garble", "end", "fraction", "order",
+                                    "coarse", "fine"])
 def test_read_log_refuses_bad_logs(tmp_path, change):
     path = write_log(tmp_path / "run.log", make_log(np.full(20, 12.0)))
     lines = path.read_text().splitlines()
@@ -204,9 +205,33 @@ def test_read_log_refuses_bad_logs(tmp_path, change):
         lines[5] = " ".join(fields)
     elif change == "order":
         lines[5], lines[6] = lines[6], lines[5]
+    elif change in ("coarse", "fine"):
+        fields = lines[5].split()
+        fields[modelrun.COLUMNS.index(change)] = "1276" if change == "coarse" else "32"
+        lines[5] = " ".join(fields)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(RunError):
         modelrun.read_log(path)
+
+
+def test_read_log_takes_every_code_of_c(tmp_path):
+    coarse = np.linspace(0, 1275, 21).astype(int)
+    fine = np.linspace(0, 31, 21).astype(int)
+    log = make_log(np.full(20, 12.0), coarse=coarse, fine=fine)
+    read = modelrun.read_log(write_log(tmp_path / "run.log", log))
+    assert np.array_equal(read["coarse"], coarse) and np.array_equal(read["fine"], fine)
+
+
+@pytest.mark.parametrize("preset", [(1276, 16, 0), (640, 32, 0), (-1, 16, 0), (640, -1, 0),
+                                    (640, 16), (640.0, 16, 0), "640,16,0", None])
+def test_preset_out_of_range_or_garbled_fails(tmp_path, preset):
+    with pytest.raises(RunError, match="preset"):
+        modelrun.run(tmp_path, "cold", tmp_path / "params.txt", preset=preset)
+
+
+def test_preset_in_range_passes_the_check():
+    for preset in ((0, 0, 0), (640, 16, -64), (1275, 31, 128)):
+        modelrun.check_preset(preset)
 
 
 def test_read_log_missing_file(tmp_path):
@@ -387,30 +412,63 @@ def test_retarget_against_higher_target(old, new):
 # Block measurements
 # ----------------------------------------------------------------------------
 
+WEIGHTS = [4.8, 9.2, 18.0, 35.7, 71.4, 142.8, 286.2, 574.5]
+
+
 def known_period(code, fine):
-    weights = [4.8, 9.2, 18.0, 35.7, 71.4, 142.8, 286.2, 574.5]
-    return 1e-12 * (188.8 + sum(w for bit, w in enumerate(weights) if code >> bit & 1) + 0.356 * fine)
+    """Sum law: each node with bit k set adds a fifth of the all-node weight."""
+    nodes = [(code + node) // 5 for node in range(5)]
+    bank = sum(w * sum(n >> bit & 1 for n in nodes) / 5 for bit, w in enumerate(WEIGHTS))
+    return 1e-12 * (188.8 + bank + 0.356 * fine)
+
+
+def test_node_codes_stagger_by_one():
+    assert blocks.node_codes(0) == [0] * 5
+    assert blocks.node_codes(640) == [128] * 5
+    assert blocks.node_codes(639) == [127, 128, 128, 128, 128]
+    assert blocks.node_codes(1) == [0, 0, 0, 0, 1]
+    assert blocks.node_codes(1275) == [255] * 5
+    for code in range(1275):
+        step = np.subtract(blocks.node_codes(code + 1), blocks.node_codes(code))
+        assert sum(blocks.node_codes(code)) == code and sorted(step) == [0, 0, 0, 0, 1]
+    for code in (-1, 1276):
+        with pytest.raises(WaveError):
+            blocks.node_codes(code)
+
+
+def test_design_row_shares_of_nodes():
+    assert blocks.design_row(1, 7) == [1.0, 0.2] + [0.0] * 7 + [7.0]
+    assert blocks.design_row(639, 0) == pytest.approx([1.0] + [0.2] * 7 + [0.8, 0.0])
+    assert blocks.design_row(5 * 193, 0) == [1.0, 1, 0, 0, 0, 0, 0, 1, 1, 0.0]
+
+
+def test_fit_and_held_out_settings_are_staggered():
+    for settings in (blocks.FIT, blocks.SPREAD, blocks.SUPPLY):
+        assert any(code % 5 for code, _ in settings)
+        assert any(code % 5 == 0 for code, _ in settings)
+        assert all(0 <= code <= blocks.C_TOP and 0 <= fine <= 31 for code, fine in settings)
 
 
 def test_linear_fit_recovers_weights():
     periods = {setting: known_period(*setting) for setting in blocks.FIT}
     period = blocks.linear_fit(periods)
-    for setting in [(31, 16), (105, 7), (200, 30)]:
+    for setting in [(155, 16), (527, 7), (1001, 30), (639, 0)]:
         assert period(*setting) == pytest.approx(known_period(*setting), rel=1e-9)
     assert blocks.code_for(period, 3.0e9) == min(
-        range(256), key=lambda code: abs(known_period(code, 16) - 1 / 3.0e9))
+        range(1276), key=lambda code: abs(known_period(code, 16) - 1 / 3.0e9))
+    assert blocks.code_for(period, 0.1e9) == 1275
     with pytest.raises(WaveError):
-        blocks.linear_fit({(0, 0): 1e-10, (1, 0): 2e-10})
+        blocks.linear_fit({(0, 0): 1e-10, (5, 0): 2e-10})
 
 
 def test_held_out_settings():
     period = blocks.linear_fit({setting: known_period(*setting) for setting in blocks.FIT})
-    rows = blocks.held_out(period, extra=[(77, 5)])
-    assert (77, 5) in rows and len(rows) >= 6
+    rows = blocks.held_out(period, extra=[(387, 5)])
+    assert (387, 5) in rows and len(rows) >= 6
     assert not set(rows) & set(blocks.FIT)
     assert (blocks.code_for(period, 1.5e9), 16) in rows
     with pytest.raises(WaveError):
-        blocks.held_out(period, extra=[(256, 0)])
+        blocks.held_out(period, extra=[(1276, 0)])
 
 
 def test_latest_before():
@@ -431,6 +489,57 @@ def test_setup_boundary(reverse):
         blocks.boundary(results + [(20e-12, True, False)], True)
     with pytest.raises(WaveError):
         blocks.boundary([(1e-12, True, True)], True)
+
+
+def fake_setup(monkeypatch, sampling_offset, later=None):
+    """setup_brackets against a flop that takes data arriving before the
+    estimate less sampling_offset, or less later from the second deck on;
+    returns the names of the sweeps run."""
+    runs = []
+
+    class Corner:
+        vdd = 0.7
+
+    monkeypatch.setattr(blocks, "setup_deck", lambda corner, name, edges: (edges, None))
+    monkeypatch.setattr(blocks.sim, "run", lambda folder, name, text: runs.append((name, text)))
+    monkeypatch.setattr(blocks.waves, "read_wrdata", lambda path, probes: (None, None))
+
+    def captured(t, wave, probes, edges, vdd):
+        estimate = 1e-9
+        offset = sampling_offset if later is None or len(runs) < 2 else later
+        return [(estimate - time, rising, estimate - time > offset)
+                for time, rising in edges]
+
+    monkeypatch.setattr(blocks, "captured", captured)
+    brackets = blocks.setup_brackets(Corner(), Path("."), 1e-9)
+    return [name for name, _ in runs], brackets
+
+
+def test_setup_sweep_inside_the_span_needs_no_wide_sweep(monkeypatch):
+    names, brackets = fake_setup(monkeypatch, 10e-12)
+    assert names == ["setup0", "setup1"]
+    for low, high in brackets.values():
+        assert low <= 10e-12 < high and high - low < 5e-12
+
+
+@pytest.mark.parametrize("offset", [-200e-12, 250e-12])
+def test_setup_sweep_outside_the_span_is_swept_again_wider(monkeypatch, offset):
+    names, brackets = fake_setup(monkeypatch, offset)
+    assert names == ["setup0", "setup0_wide", "setup1"]
+    for low, high in brackets.values():
+        assert low <= offset < high and high - low < 10e-12
+
+
+def test_fine_setup_sweep_that_no_longer_brackets_is_run_wider(monkeypatch):
+    names, brackets = fake_setup(monkeypatch, 10e-12, later=35e-12)
+    assert names == ["setup0", "setup1", "setup1_wide"]
+    for low, high in brackets.values():
+        assert low <= 35e-12 < high
+
+
+def test_setup_sweep_beyond_the_wide_span_fails(monkeypatch):
+    with pytest.raises(WaveError):
+        fake_setup(monkeypatch, 600e-12)
 
 
 def square(t, rises, falls, vdd=0.7, edge=4e-12):
@@ -645,16 +754,34 @@ class FakeCorner:
 
 
 def test_ring_deck_drives_codes_through_resistors():
-    rows = [(0, 0), (105, 16), (255, 31)]
+    rows = [(0, 0), (527, 16), (1275, 31)]
     text, starts, stop = blocks.ring_deck(FakeCorner(), "ring", rows, 0.7,
                                           blocks.slow_period, blocks.fast_period)
-    assert text.count(" 500\n") == 8 and text.count(" 1k\n") == 31
+    assert text.count(" 500\n") == 40 and text.count(" 1k\n") == 31
     step = float(text.split(".tran ")[1].split()[0])
     assert step <= 3.3e-12 and "uic" in text and "klu" in text
     assert f".tran {step:.3e} {stop:.4e} uic" in text and "set run = ring\n" in text
-    assert starts[0] == blocks.STARTUP and stop > starts[-1] + 3 * blocks.slow_period(255)
+    assert starts[0] == blocks.STARTUP and stop > starts[-1] + 3 * blocks.slow_period(1275)
     # fine 16 closes units 0 to 15 only
     assert "vf15 fs15 0 pwl(0.000000e+00 0" in text
+
+    # C = 527 puts nodes 0 to 2 on 105 and nodes 3 and 4 on 106, so bit 0
+    # of node 0 rises at the second setting and that of node 3 at the third
+    def rise(name):
+        line = next(line for line in text.splitlines() if line.startswith(f"v{name} "))
+        points = line.split("pwl(")[1].rstrip(")").split()
+        return float(points[2]) if len(points) > 2 else None
+    assert rise("c0_0") == pytest.approx(starts[1])
+    assert rise("c3_0") == pytest.approx(starts[2])
+    assert rise("c3_1") == pytest.approx(starts[1]) and rise("c0_1") == pytest.approx(starts[2])
+    assert rise("c4_7") == pytest.approx(starts[2])
+    # every node line reaches the ring port of its own node and bit
+    ports = next(line for line in sim.statements(text) if line.startswith("xr ")).split()
+    assert ports[1:41] == [f"c{node}_{bit}" for node in range(5) for bit in range(7, -1, -1)]
+    assert ports[41:] == [f"f{unit}" for unit in range(30, -1, -1)] + ["osc", "vdd", "0", "ring"]
+    for node in range(5):
+        for bit in range(8):
+            assert f"rc{node}_{bit} cs{node}_{bit} c{node}_{bit} 500" in text
     assert blocks.ring_deck(FakeCorner(), "ring", rows, 0.7, blocks.slow_period,
                             blocks.fast_period)[0] == text
 
@@ -667,7 +794,7 @@ def test_ring_deck_loads_match_ring_loads():
 
 
 def test_reference_delays_match_the_decks():
-    chain = blocks.chain_deck(FakeCorner(), "chain", 105, 16).splitlines()
+    chain = blocks.chain_deck(FakeCorner(), "chain", 527, 16).splitlines()
     setup = blocks.setup_deck(FakeCorner(), "setup0", [(0.3e-9, True)] * 8)[0].splitlines()
     for lines, delay in ((chain, blocks.REF_DELAY), (setup, blocks.SETUP_DELAY)):
         source = next(line for line in lines if line.startswith("vref "))
@@ -857,7 +984,7 @@ def test_branch_lines_refuse_bad_branches(branch):
 # ----------------------------------------------------------------------------
 
 PARAMS = Path(__file__).resolve().parents[1] / "model" / "params_typical.txt"
-PRESET = {"target": 768, "preset": (31, 15, 0), "preset_at": 16,
+PRESET = {"target": 768, "preset": (155, 15, 0), "preset_at": 16,
           "kp": (37, 6), "ki": (48, 14), "span": 13}
 
 
@@ -989,128 +1116,170 @@ def test_step_overshoot_never_back():
         modelrun.step_overshoot_pct(log, 100, 1)
 
 
-def test_end_scale_known_answer():
+def sum_params():
     params = {"t0_ps": 100.0, "kf_ps": 0.5}
     params.update({f"w{k}_ps": float(2 ** k) for k in range(8)})
-    # coarse 3 sets w0 and w1: 100 + 1 + 2 + 0.5 * 10 = 108 ps
-    assert model.end_scale(params, 3, 10, 768) == pytest.approx(1e12 / 3e9 / 108, rel=1e-9)
-    assert model.end_scale(params, 3, 10, 384) == pytest.approx(1e12 / 1.5e9 / 108, rel=1e-9)
-    assert model.end_scale(params, 128, 0, 768) == pytest.approx(1e12 / 3e9 / 228, rel=1e-9)
+    return params
+
+
+def test_end_scale_known_answer():
+    params = sum_params()
+    # C = 15 puts every node on 3, which sets w0 and w1: 100 + 1 + 2 + 0.5 * 10 = 108 ps
+    assert model.end_scale(params, 15, 10, 768) == pytest.approx(1e12 / 3e9 / 108, rel=1e-9)
+    assert model.end_scale(params, 15, 10, 384) == pytest.approx(1e12 / 1.5e9 / 108, rel=1e-9)
+    assert model.end_scale(params, 640, 0, 768) == pytest.approx(1e12 / 3e9 / 228, rel=1e-9)
+    # C = 3 puts nodes 2 to 4 on code 1: three fifths of w0
+    assert model.period_ps(params, 3, 10) == pytest.approx(105.6, rel=1e-12)
+    # C = 639: node 0 on 127 (w0..w6 = 127), nodes 1 to 4 on 128
+    assert model.period_ps(params, 639, 0) == pytest.approx(100 + (127 + 4 * 128) / 5, rel=1e-12)
     with pytest.raises(KeyError):
-        model.end_scale({"t0_ps": 100.0}, 3, 10, 768)
+        model.end_scale({"t0_ps": 100.0}, 15, 10, 768)
+    with pytest.raises(sim.SimError):
+        model.period_ps(params, 1276, 0)
+
+
+@pytest.mark.parametrize("fine", [3, 28])
+def test_end_setting_takes_the_nearest_code(fine):
+    # t0 puts C = 700 at fine 16 exactly on the 3 GHz period
+    params = sum_params()
+    params["t0_ps"] = 1e12 / 3e9 - model.bank_ps(params, 700) - 0.5 * 16
+    coarse, scale = model.end_setting(params, fine, 768)
+    periods = [model.period_ps(params, code, fine) for code in range(1276)]
+    goal = 1e12 / 3e9
+    assert coarse == int(np.argmin(np.abs(np.array(periods) - goal)))
+    assert model.period_ps(params, coarse, fine) * scale == pytest.approx(goal, rel=1e-12)
+    # a lower fine code needs a slower C, and the scale stays under a step of C
+    assert (coarse > 700) == (fine < 16)
+    step = abs(periods[coarse + 1] - periods[coarse]) / periods[coarse]
+    assert abs(scale - 1) <= step
 
 
 # ----------------------------------------------------------------------------
 # blocks.measure_shared
 # ----------------------------------------------------------------------------
 
-def block_netlist(title="* The cells of bench model", ring_fins=2, extra=""):
-    cells = [f".subckt {name} a b\nR1 a b 1k\n.ends" for name in blocks.BLOCK_CELLS
-             if name != "ring"]
-    cells.append(".subckt ring a b\nXc a b cap_coarse fins=4\n.ends")
-    cells.append(f".subckt cap_coarse a b fins=1\nN1 a b b b nmos_rvt l=20n\n"
-                 f"+ nfin={ring_fins}\n.ends")
-    return "\n".join([title, ".param lsb=1f"] + cells + [extra]) + "\n"
-
-
-def shared_corner(tmp_path, netlist=None):
-    header, cells = tmp_path / "header.sp", tmp_path / "cells.sp"
-    header.write_text("* header\n")
-    cells.write_text(block_netlist() if netlist is None else netlist)
-    return type("Corner", (), {"name": "tt_0p70v_25c", "header": header, "netlist": cells,
-                               "params": {"corner": "tt_0p70v_25c", "vdd": "0.7",
-                                          "dir": "ignored"}})()
-
-
-def bench_folder(tmp_path, bench):
-    folder = tmp_path / "run" / "spec" / bench / "tt_0p70v_25c"
-    folder.mkdir(parents=True)
-    return folder
-
-
-def counting_measure(monkeypatch):
+def test_measure_shared_measures_in_its_own_folder(tmp_path, monkeypatch):
     calls = []
 
     def measure(corner, folder):
         calls.append(folder)
         return {"ring": [{"coarse": 3, "period_ps": 333.25 + len(calls)}]}, ["ring: 1 setting"]
     monkeypatch.setattr(blocks, "measure", measure)
-    return calls
+    first = tmp_path / "model"
+    second = tmp_path / "loop"
+    assert blocks.measure_shared(None, first)[0]["ring"][0]["period_ps"] == 334.25
+    assert blocks.measure_shared(None, second)[0]["ring"][0]["period_ps"] == 335.25
+    assert calls == [first, second]
+    assert sorted(tmp_path.iterdir()) == []
 
 
-def test_measure_shared_measures_once_for_two_benches(tmp_path, monkeypatch):
-    calls = counting_measure(monkeypatch)
-    corner = shared_corner(tmp_path)
-    first = blocks.measure_shared(corner, bench_folder(tmp_path, "model"))
-    second = blocks.measure_shared(corner, bench_folder(tmp_path, "loop"))
-    assert len(calls) == 1 and calls[0].parent.name == "model"
-    assert first[0] == second[0] == {"ring": [{"coarse": 3, "period_ps": 334.25}]}
-    assert "spec/model/tt_0p70v_25c" in second[1][-1]
-    kept = list((tmp_path / "run/spec/blocks/tt_0p70v_25c").glob("*.json"))
-    assert len(kept) == 1
+# ----------------------------------------------------------------------------
+# Droop runs from the ends of the fine bank
+# ----------------------------------------------------------------------------
+
+def fake_droops(tmp_path, monkeypatch, mean_fine, carry_at=None, unlocked=False):
+    """droop_runs on a fake model whose shared start sits at mean_fine
+    before the droop, after a carry at carry_at if given."""
+    params = tmp_path / "params.txt"
+    values = dict(sum_params(), vnom=0.7, ks=2.0)
+    values["t0_ps"] = 1e12 / 3e9 - model.bank_ps(values, 700) - 0.5 * 16
+    params.write_text("".join(f"{key} {value!r}\n" for key, value in values.items()))
+    calls = []
+
+    def run_branches(folder, name, params, branches, **plus):
+        calls.append(plus)
+        coarse, fine, _ = plus["preset"]
+        cycles = branches[0]["at"]
+        codes = np.full(cycles, 640)
+        fines = np.full(cycles, 16)
+        codes[20:], fines[20:] = coarse, fine
+        fines[-64::2] = int(mean_fine)
+        fines[-63::2] = int(mean_fine) + (mean_fine % 1 > 0)
+        if carry_at is not None:
+            codes[carry_at:] = coarse - 4
+        locked = np.ones(cycles, dtype=int)
+        locked[-1] = 0 if unlocked else 1
+        write_log(Path(folder) / f"{name}.log",
+                  make_log(np.full(cycles - 1, 12.0), coarse=codes, fine=fines, locked=locked))
+        logs = {}
+        for branch in branches:
+            length = branch["cycles"] - branch["at"]
+            ring = np.full(length, 12.0)
+            ring[branch["droop_hold"] + 10] = 12.0 * 1.004
+            log = make_log(ring, cycle=np.arange(branch["at"], branch["cycles"] + 1))
+            log["leaf_phase"] = log["ring_phase"]
+            logs[branch["name"]] = log
+        return logs
+
+    monkeypatch.setattr(modelrun, "run_branches", run_branches)
+    cold = {"end": END, "log": make_log(np.full(400, 12.0), coarse=np.full(401, 700),
+                                        fine=np.full(401, 16))}
+    return lambda fine_end: model.droop_runs(tmp_path, params, 768, cold, fine_end), calls
 
 
-def test_measure_shared_measures_again_for_another_netlist(tmp_path, monkeypatch):
-    calls = counting_measure(monkeypatch)
-    blocks.measure_shared(shared_corner(tmp_path), bench_folder(tmp_path, "model"))
-    table, _ = blocks.measure_shared(shared_corner(tmp_path, block_netlist(ring_fins=1)),
-                                     bench_folder(tmp_path, "loop"))
-    assert len(calls) == 2
-    assert table["ring"][0]["period_ps"] == pytest.approx(335.25)
+@pytest.mark.parametrize("fine_end", [3, 28])
+def test_droop_runs_start_at_the_end_of_the_bank(tmp_path, monkeypatch, fine_end):
+    droops, calls = fake_droops(tmp_path, monkeypatch, fine_end + 0.5)
+    start, results = droops(fine_end)
+    coarse, fine, phase = calls[0]["preset"]
+    assert (fine, phase) == (fine_end, 0) and (coarse > 700) == (fine_end < 16)
+    assert float(calls[0]["ring_scale"]) == pytest.approx(model.end_setting(
+        model.read_params(tmp_path / "params.txt"), fine_end, 768)[1], abs=1e-6)
+    assert f"C {coarse} fine {fine_end}, ring scale" in start
+    assert start.endswith(f"at the droop C {coarse} mean fine {fine_end + 0.5:.2f}")
+    assert sorted(results) == [(3, 50), (3, 250), (4, 50), (4, 250)]
+    assert all(value[1] == pytest.approx(0.4, abs=1e-6) and value[2] == 0
+               for value in results.values())
 
 
-def test_measure_shared_key_ignores_only_the_folder(tmp_path):
-    corner = shared_corner(tmp_path)
-    key = blocks.inputs_key(corner)
-    corner.params = dict(corner.params, dir="elsewhere")
-    assert blocks.inputs_key(corner) == key
-    corner.params = dict(corner.params, vdd="0.665")
-    assert blocks.inputs_key(corner) != key
+def test_droop_runs_tell_a_recentring_before_the_droop(tmp_path, monkeypatch):
+    droops, calls = fake_droops(tmp_path, monkeypatch, 14.0, carry_at=318)
+    start, results = droops(3)
+    coarse = calls[0]["preset"][0]
+    assert start.endswith(f"at the droop C {coarse - 4} mean fine 14.00 after 1 carries "
+                          f"from cycle 20 on")
+    assert len(results) == 4
 
 
-def test_measure_shared_garbled_table_fails(tmp_path, monkeypatch):
-    calls = counting_measure(monkeypatch)
-    corner = shared_corner(tmp_path)
-    store = tmp_path / "run/spec/blocks/tt_0p70v_25c"
-    store.mkdir(parents=True)
-    (store / f"{blocks.inputs_key(corner)}.json").write_text('{"table": ')
-    with pytest.raises(sim.SimError, match="garbled"):
-        blocks.measure_shared(corner, bench_folder(tmp_path, "loop"))
-    assert calls == []
+def test_droop_runs_need_lock_at_the_droop(tmp_path, monkeypatch):
+    droops, _ = fake_droops(tmp_path, monkeypatch, 3.0, unlocked=True)
+    with pytest.raises(RunError, match="not locked"):
+        droops(3)
 
 
-def test_measure_shared_missing_netlist_fails(tmp_path, monkeypatch):
-    counting_measure(monkeypatch)
-    corner = shared_corner(tmp_path)
-    corner.netlist.unlink()
-    with pytest.raises(sim.SimError, match="missing"):
-        blocks.measure_shared(corner, bench_folder(tmp_path, "model"))
+def test_droop_start_needs_the_preset_to_take():
+    log = make_log(np.full(100, 12.0), coarse=np.full(101, 640), fine=np.full(101, 16))
+    with pytest.raises(RunError, match="never took over"):
+        model.droop_start(log, 517, 3)
+    assert model.droop_start(log, 640, 16) == "at the droop C 640 mean fine 16.00"
 
 
-def test_measure_shared_across_titles_and_unused_cells(tmp_path, monkeypatch):
-    # the loop bench's netlist has a title of its own and the bank drivers
-    calls = counting_measure(monkeypatch)
-    blocks.measure_shared(shared_corner(tmp_path), bench_folder(tmp_path, "model"))
-    loop_cells = block_netlist("* The cells of bench loop",
-                               extra=".subckt bankdrv a b\nR1 a b 2k\n.ends")
-    blocks.measure_shared(shared_corner(tmp_path, loop_cells), bench_folder(tmp_path, "loop"))
-    assert len(calls) == 1
+def test_droop_runs_from_the_settled_code(tmp_path, monkeypatch):
+    droops, calls = fake_droops(tmp_path, monkeypatch, 16.0)
+    start, _ = droops(None)
+    assert calls[0]["preset"] == (700, 16, 0) and "ring_scale" not in calls[0]
+    assert start.startswith("settled C 700 fine 16")
 
 
-def test_cell_text_follows_nested_cells_and_continuations():
-    text = blocks.cell_text(block_netlist(extra=".subckt unused a b\n.ends"), blocks.BLOCK_CELLS)
-    assert "N1 a b b b nmos_rvt l=20n nfin=2" in text
-    assert "unused" not in text and "The cells" not in text
-    assert text.splitlines()[0] == ".param lsb=1f"
-    assert text != blocks.cell_text(block_netlist(ring_fins=3), blocks.BLOCK_CELLS)
-
-
-@pytest.mark.parametrize("netlist, message", [
-    (".subckt ring a b\n.ends\n", "no subcircuit"),
-    (".subckt ring a b\nR1 a b 1k\n", "no .ends"),
-    (".ends\n", "outside"),
-    ("+ nfin=2\n", "continuation"),
-])
-def test_cell_text_garbled_or_missing_fails(netlist, message):
-    with pytest.raises(sim.SimError, match=message):
-        blocks.cell_text(netlist, blocks.BLOCK_CELLS)
+@pytest.mark.parametrize("first, second", [(1.011, 1.004), (1.004, 1.011)])
+def test_step_overshoot_settle_skips_a_dip_inside_the_walk(first, second):
+    # the walk leaves the ring 1.1% fast with a one-cycle dip below target
+    # at a carry, then the ring comes back and overshoots by 0.4%
+    ring = np.full(900, 12.0)
+    ring[100:300] = 12.0 * 1.05
+    ring[300:400] = 12.0 * first
+    ring[340] = 12.0 * 0.9996
+    ring[400:420] = 12.0 * 0.998
+    ring[500] = 12.0 * second
+    log = make_log(ring)
+    log["leaf_phase"] = log["ring_phase"]
+    assert modelrun.step_overshoot_pct(log, 100, 4) == pytest.approx(
+        100 * (max(first, second) - 1), abs=1e-6)
+    assert modelrun.step_overshoot_pct(log, 100, 4, settle=8) == pytest.approx(
+        100 * (second - 1), abs=1e-6)
+    assert modelrun.step_overshoot_pct(log, 100, 4, settle=1) == \
+        modelrun.step_overshoot_pct(log, 100, 4)
+    with pytest.raises(RunError):
+        modelrun.step_overshoot_pct(log, 100, 4, settle=900)
+    with pytest.raises(RunError):
+        modelrun.step_overshoot_pct(log, 100, 4, settle=0)

@@ -337,12 +337,20 @@ class FakeCorner:
 
 
 def test_deck_fills_codes_reference_and_top():
-    text = power.deck(FakeCorner(), 5, 16, (ROOT / "analog/clockgen.sp").read_text())
+    # C = 643 puts nodes 0 and 1 on 128 and nodes 2 to 4 on 129
+    text = power.deck(FakeCorner(), 643, 16, (ROOT / "analog/clockgen.sp").read_text())
     lines = text.splitlines()
     assert [line for line in lines if line.startswith(".include")] == [".include /h.sp",
                                                                         ".include /n.sp"]
     assert ".subckt clockgen_power ref_in" in text
-    assert "rcn0 0 cn0 200" in lines and "rcn1 quiet cn1 200" in lines
+    codes = [line.split() for line in lines if line.startswith("rcn")]
+    assert len(codes) == 40
+    for node, value in enumerate((128, 128, 129, 129, 129)):
+        for bit in range(8):
+            level = "0" if (value >> bit) & 1 else "quiet"
+            assert [f"rcn{node}_{bit}", level, f"cn{node}_{bit}", "200"] in codes
+    assert "rcn1_0 quiet cn1_0 200" in lines and "rcn2_0 0 cn2_0 200" in lines
+    assert "rcn0_7 0 cn0_7 200" in lines and "rcn4_6 quiet cn4_6 200" in lines
     assert "rfn15 0 fn15 200" in lines and "rfn16 quiet fn16 200" in lines
     assert "vref refs 0 pulse(0 {vdd} 1.0000e-09 40p 40p 1.960000e-09 4.000000e-09)" in lines
     assert ".param tstop=1.2100e-08" in lines
@@ -350,3 +358,17 @@ def test_deck_fills_codes_reference_and_top():
     assert dut[-7:] == [f"vdd_{block}" for block in power.SUPPLIES] + ["0", "clockgen_power"]
     written = next(line.split() for line in lines if line.startswith("wrdata "))
     assert written[1] == "power.txt" and len(written) == 2 + len(power.COLUMNS)
+
+
+@pytest.mark.parametrize("total", [-1, 1276, 640.0])
+def test_deck_rejects_a_code_outside_the_bank(total):
+    with pytest.raises(ValueError):
+        power.deck(FakeCorner(), total, 16, (ROOT / "analog/clockgen.sp").read_text())
+
+
+def test_deck_names_every_code_port_of_the_top_level():
+    text = power.deck(FakeCorner(), 640, 16, (ROOT / "analog/clockgen.sp").read_text())
+    dut = next(line.split() for line in text.splitlines() if line.startswith("xdut "))
+    driven = {line.split()[2] for line in text.splitlines() if line.startswith(("rcn", "rfn"))}
+    ports = {port for port in dut if port.startswith(("cn", "fn"))}
+    assert len(ports) == 71 and ports == driven

@@ -68,6 +68,14 @@ def predicted(rows, period):
     ((128, 0), (127, 31), ring.SETTLE_OPEN),
     ((1, 0), (2, 0), ring.SETTLE_OPEN),
     ((2, 0), (3, 0), ring.SETTLE),
+    # one node at a time
+    ((127, 0), ((127, 127, 127, 127, 128), 0), ring.SETTLE_OPEN),
+    ((126, 0), ((126, 126, 126, 126, 127), 0), ring.SETTLE),
+    ((128, 0), ((127, 128, 128, 128, 128), 0), ring.SETTLE_OPEN),
+    (((127, 127, 127, 127, 128), 0), ((127, 127, 127, 128, 128), 0), ring.SETTLE_OPEN),
+    (((127, 128, 128, 128, 128), 0), (128, 0), ring.SETTLE_OPEN),
+    (((128, 127, 127, 127, 127), 0), ((127, 128, 127, 127, 127), 0), ring.SETTLE_OPEN),
+    (((126, 126, 126, 126, 127), 0), ((126, 126, 126, 127, 127), 0), ring.SETTLE),
 ])
 def test_settle_longer_when_a_coarse_switch_opens(previous, row, expected):
     assert ring.settle_periods(previous, row) == expected
@@ -273,9 +281,13 @@ def linear_ring(code, fine):
 def test_fit_periods_known_model():
     pilot = {row: 1 / linear_ring(*row) for row in ring.PILOT}
     period = ring.fit_periods(pilot)
-    assert len(period) == 512
+    every = [row for group in ring.groups() for row in group]
+    assert set(period) == set(every)
     for row in [(0, 0), (77, 31), (128, 0), (200, 31), (255, 31)]:
         assert period[row] == pytest.approx(linear_ring(*row), rel=1e-9)
+    # a node-coded setting is predicted from its bits' shares of the nodes
+    assert period[((127, 128, 128, 128, 128), 0)] == pytest.approx(
+        0.2 * linear_ring(127, 0) + 0.8 * linear_ring(128, 0), rel=1e-9)
 
 
 def test_fit_periods_missing_bit():
@@ -317,12 +329,36 @@ def test_deck_writes_every_signal_and_step():
     assert f".param tstop={ends[-1]:.4e}" in lines
     assert f".tran 3.3000e-12 {ends[-1]:.4e} uic" in lines
 
-    # bit 0 rises with the third setting, the fine line with the second
-    bit0 = next(line for line in lines if line.startswith("vc0 "))
-    assert f"{starts[2]:.6e} 0 {starts[2] + 20e-12:.6e} 0.7" in bit0
+    # bit 0 of every node rises with the third setting, the fine line with
+    # the second
+    for node in range(5):
+        bit0 = next(line for line in lines if line.startswith(f"vc{node}_0 "))
+        assert f"{starts[2]:.6e} 0 {starts[2] + 20e-12:.6e} 0.7" in bit0
     fine = next(line for line in lines if line.startswith("vf "))
     assert f"{starts[1]:.6e} 0 {starts[1] + 20e-12:.6e} 0.7" in fine
     assert f"{starts[2]:.6e} 0.7 {starts[2] + 20e-12:.6e} 0" in fine
+
+
+def test_deck_drives_each_node_code():
+    # node 3 alone moves from 127 to 128 with the second setting
+    corner = SimpleNamespace(vdd=VDD, includes=lambda *extra: "* includes")
+    rows = [(127, 0), ((127, 127, 127, 128, 127), 0)]
+    starts, _, ends = ring.schedule(rows, predicted(rows, 500e-12))
+    lines = ring.deck(corner, "ring1", rows, starts, ends[-1], 3.3e-12).splitlines()
+    sources = {line.split()[0]: line for line in lines if line.startswith("vc")}
+    assert len(sources) == 40
+    rise = f"{starts[1]:.6e} 0 {starts[1] + 20e-12:.6e} 0.7"
+    fall = f"{starts[1]:.6e} 0.7 {starts[1] + 20e-12:.6e} 0"
+    assert rise in sources["vc3_7"]
+    for bit in range(7):
+        assert fall in sources[f"vc3_{bit}"]
+    for node in (0, 1, 2, 4):
+        assert sources[f"vc{node}_7"].endswith("pwl(0.000000e+00 0)")
+        assert sources[f"vc{node}_0"].endswith("pwl(0.000000e+00 0.7)")
+    # every source drives a net of the ring through its resistor
+    for node in range(5):
+        for bit in range(8):
+            assert f"rc{node}_{bit} cs{node}_{bit} c{node}_{bit} 500" in lines
 
 
 def test_deck_loads_match_block_loads():
@@ -345,3 +381,187 @@ def test_measure_ring_slower_than_schedule_is_a_short_window(tmp_path):
     write_ring(path, time, ring_signals(phase))
     with pytest.raises(ShortWindow):
         ring.measure(path, ROWS, settled, ends, VDD)
+
+
+# ----------------------------------------------------------------------------
+# ring.groups, ring.steps_of_c, ring.fine_span_c and ring.sum_law
+# ----------------------------------------------------------------------------
+
+F_TOP = 6.0e9
+STEP  = 15e6
+
+
+def node_tuning(step=STEP, span=10 * STEP):
+    # frequency linear in the sum of the node codes, one all-node code a step
+    freq = {}
+    for group in ring.groups():
+        for code, fine in group:
+            total = sum(ring.tune.node_codes(code))
+            freq[(code, fine)] = F_TOP - step * total / 5 - span * fine / 31
+    return freq
+
+
+def shift(freq, chosen, amount):
+    # move the frequency of every setting chosen(node codes) by amount
+    for row in list(freq):
+        if chosen(ring.tune.node_codes(row[0])):
+            freq[row] += amount
+    return freq
+
+
+def test_groups_hold_every_setting_once():
+    rows = [row for group in ring.groups() for row in group]
+    assert len(rows) == len(set(rows))
+    assert set(ring.settings()) <= set(rows)
+    staggered = [row for row in rows if not isinstance(row[0], int)]
+    assert len(staggered) == 4 * len(ring.CARRIES) + 4 * len(ring.SUM_LAW)
+    assert all(fine == 0 for _, fine in staggered)
+    assert [127, 63, 31, 15] == [code for code in (127, 63, 31, 15) if code in ring.CARRIES]
+
+
+def test_groups_keep_a_carry_in_one_group():
+    # C = 636 to 639 lie between all-node 127 and 128, node 4 moving first
+    group = next(group for group in ring.groups() if group[0] == (127, 0))
+    assert group[:6] == [(127, 0), (127, 31),
+                         ((127, 127, 127, 127, 128), 0), ((127, 127, 127, 128, 128), 0),
+                         ((127, 127, 128, 128, 128), 0), ((127, 128, 128, 128, 128), 0)]
+    assert group[-2:] == [(128, 0), (128, 31)]
+    assert ((128, 127, 127, 127, 127), 0) in group
+
+
+def test_steps_of_c_uniform():
+    steps, measured = ring.steps_of_c(node_tuning())
+    assert len(steps) == 1275
+    assert steps == pytest.approx(np.full(1275, STEP / 5), rel=1e-6)
+    assert measured.sum() == 5 * len(ring.CARRIES)
+    assert measured[5 * 127:5 * 128].all() and not measured[5 * 128:5 * 129].any()
+
+
+def test_steps_of_c_measures_one_node_carry():
+    # node 1 carries 127 to 128 at C 638 to 639 with 0.3 step too much
+    freq = shift(node_tuning(), lambda codes: codes[1] >= 128, -0.3 * STEP)
+    steps, _ = ring.steps_of_c(freq)
+    assert steps[638] == pytest.approx(0.5 * STEP, rel=1e-6)
+    assert steps[637] == pytest.approx(0.2 * STEP, rel=1e-6)
+    assert steps[639] == pytest.approx(0.2 * STEP, rel=1e-6)
+
+
+def test_steps_of_c_unmeasured_boundary_is_a_fifth():
+    # a 2-step all-node boundary 100 to 101, outside the carries
+    freq = shift(node_tuning(), lambda codes: min(codes) > 100, -STEP)
+    steps, measured = ring.steps_of_c(freq)
+    assert not measured[500:505].any()
+    assert steps[500:505] == pytest.approx(np.full(5, 2 * STEP / 5), rel=1e-6)
+
+
+def test_steps_of_c_partial_boundary_fails():
+    freq = node_tuning()
+    del freq[((63, 63, 64, 64, 64), 0)]
+    with pytest.raises(WaveError, match="63 to 64"):
+        ring.steps_of_c(freq)
+
+
+def test_fine_span_c_uniform():
+    # a span of 10 all-node steps is 50 steps of C
+    ratio, total = ring.fine_span_c(node_tuning())
+    assert ratio == pytest.approx(50.0, rel=1e-6)
+    assert 0 <= total <= 1275
+
+
+@pytest.mark.parametrize("node, where", [(0, 639), (4, 635)])
+def test_fine_span_c_finds_one_large_carry(node, where):
+    # one node's 127 to 128 takes 2.6 all-node steps instead of 0.2, so the
+    # span of 10 all-node steps is 10 / 2.6 of that step of C; node 4
+    # carries first, at C 635 to 636, node 0 last, at 639 to 640
+    freq = shift(node_tuning(), lambda codes: codes[node] >= 128, -2.4 * STEP)
+    ratio, total = ring.fine_span_c(freq)
+    assert ratio == pytest.approx(10 / 2.6, rel=1e-6)
+    assert total in (where, where + 1)
+
+
+@pytest.mark.parametrize("side", ["below", "above"])
+def test_fine_span_c_uses_smaller_span_and_larger_step(side):
+    # the span at all-node 202 is 4 steps and 10 elsewhere, so the C from
+    # 1006 to 1014 see 4 steps against steps of C of 0.2
+    freq = node_tuning()
+    freq[(202, 31)] = freq[(202, 0)] - 4 * STEP
+    ratio, total = ring.fine_span_c(freq)
+    assert ratio == pytest.approx(20.0, rel=1e-6)
+    assert 1005 < total < 1015
+    # a 6-step boundary below or above 202 (no carry, a fifth each) gives
+    # steps of C of 1.2 next to C 1010 on that side alone
+    if side == "below":
+        freq = shift(freq, lambda codes: max(codes) < 202, 5 * STEP)
+    else:
+        freq = shift(freq, lambda codes: min(codes) > 202, -5 * STEP)
+    ratio, total = ring.fine_span_c(freq)
+    assert ratio == pytest.approx(4 / 1.2, rel=1e-6)
+    assert total in (range(1006, 1011) if side == "below" else range(1010, 1015))
+
+
+@pytest.mark.parametrize("setting", [(77, 0), (77, 31), (255, 31), (128, 0),
+                                     ((127, 127, 128, 128, 128), 0)])
+def test_fine_span_c_missing_setting_fails(setting):
+    freq = node_tuning()
+    del freq[setting]
+    with pytest.raises((KeyError, WaveError)):
+        ring.fine_span_c(freq)
+
+
+def period_tuning(heavier=0.0):
+    # periods linear in the node codes, node 0 heavier by the given share
+    weights = np.array([1 + heavier, 1, 1, 1, 1]) / 5
+    freq = {}
+    for group in ring.groups():
+        for code, fine in group:
+            codes = np.array(ring.tune.node_codes(code))
+            freq[(code, fine)] = 1 / (200e-12 + 4e-12 * float(weights @ codes)
+                                      + 10e-12 * fine / 31)
+    return freq
+
+
+def test_sum_law_exact_on_a_ring_linear_in_the_sum():
+    error, _ = ring.sum_law(period_tuning())
+    assert error == pytest.approx(0.0, abs=1e-9)
+
+
+def test_sum_law_known_error_of_a_heavier_node():
+    # node 0 weighs 1.5 times another, so four nodes up but node 0 add
+    # 3.2 ps against 3.52 ps interpolated on the all-node periods, worst at
+    # the lowest code, between 7 and 8
+    error, row = ring.sum_law(period_tuning(heavier=0.5))
+    assert row == ((7, 8, 8, 8, 8), 0)
+    all_node = lambda code: 200e-12 + 4e-12 * code * 5.5 / 5
+    expected = all_node(7) + 4 / 5 * (all_node(8) - all_node(7))
+    assert error == pytest.approx(100 * 0.32e-12 / expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_sum_law_worst_in_either_order(sign):
+    freq = period_tuning()
+    one, other = ((63, 63, 64, 63, 63), 0), ((127, 127, 127, 128, 128), 0)
+    base = {row: 1 / freq[row] for row in (one, other)}
+    freq[one], freq[other] = 1 / (base[one] + sign * 1e-12), 1 / (base[other] - sign * 2e-12)
+    assert ring.sum_law(freq)[1] == other
+    freq[one], freq[other] = 1 / (base[one] + sign * 2e-12), 1 / (base[other] - sign * 1e-12)
+    assert ring.sum_law(freq)[1] == one
+
+
+def test_sum_law_needs_node_coded_settings():
+    freq = {row: value for row, value in period_tuning().items() if isinstance(row[0], int)}
+    with pytest.raises(WaveError, match="sum law"):
+        ring.sum_law(freq)
+
+
+def test_sum_law_missing_all_node_neighbour():
+    freq = period_tuning()
+    del freq[(64, 0)]
+    with pytest.raises(KeyError):
+        ring.sum_law(freq)
+
+
+def test_sum_law_refuses_node_codes_at_fine_31():
+    freq = period_tuning()
+    freq[((63, 64, 63, 63, 63), 31)] = 1e9
+    with pytest.raises(WaveError, match="fine 0"):
+        ring.sum_law(freq)

@@ -10,7 +10,7 @@ The design is pre-layout. Every analog block is a hand-written SPICE subcircuit 
  ref_in ──[refrx]── clk_ref ─────────────┬───────────────────────┐
                                          │                       │
         ┌──────────[ring]── osc ──[spine]── leaf[15:0]           │
-        │  coarse[7:0]     │                                     │
+        │  coarse[39:0]    │                                     │
         │  fine[30:0]      └─[prescaler ÷4]── div4 ──[graycnt]── gray[2:0]
         │                                                        │
         └── bankdrv, 31 × INVx1 ◄── [clockgen_ctrl] ◄── count_gray ◄──[sync2]─┘
@@ -21,80 +21,99 @@ The blocks are listed in the table below.
 | Block | File | Content |
 |---|---|---|
 | refrx | analog/refrx.sp | Two-inverter squarer of the reference |
-| ring | analog/ring.sp | Five 8/10-fin inverters, fixed node load, tap buffer |
+| ring | analog/ring.sp | Five 8/10-fin inverters, fixed node load, an 8-bit coarse bank on every node, 31 fine units on node 0, tap buffer |
 | cap_coarse | analog/cap_coarse.sp | Coarse bit, capacitor to a bottom-plate switch of 2^k fins |
 | cap_fine | analog/cap_fine.sp | Unary fine unit, 31 of them on ring node 0 |
-| bankdrv | analog/bankdrv.sp | Coarse bank drivers that close at once and open late |
+| bankdrv | analog/bankdrv.sp | Drivers of one node's coarse bank, bits 0 to 4 closing at once and bits 5 to 7 on a gate ramp, every bit opening late |
 | prescaler | analog/prescaler.sp | Two TSPC toggle stages |
 | graycnt | analog/graycnt.sp | Three TSPC flops with Gray next-state logic from kit cells |
 | sync2 | analog/sync2.sp | Two static master-slave flops per count bit |
 | spine | analog/spine.sp | Three-stage taper, four level-1 and sixteen leaf drivers |
-| clockgen | analog/clockgen.sp | Top level, with bankdrv on the coarse code and one kit INVx1 on each fine unit |
-| clockgen_ctrl | rtl/clockgen_ctrl.sv | Sequencer, band search, trim, phase accumulator, PI filter with IIR, sigma-delta, carry, lock detector, registers |
+| clockgen | analog/clockgen.sp | Top level, with one bankdrv block on each node's code and one kit INVx1 on each fine unit |
+| clockgen_ctrl | rtl/clockgen_ctrl.sv | Sequencer, band search on the coarse code C, trim, phase accumulator, PI filter with IIR, sigma-delta, re-centring carry, node codes from C, lock detector, registers |
 | model | model/*.sv | Real-number model of every analog block, fitted at each corner by model/fit.py |
 
 ## 2. Results
 
-All figures below come from run C, the whole sign-off run of commit 1152cdb (`signoff run signoff/clockgen.toml` in a clean clone on an eight-core host, one run per bench and corner, 44 of 45 spec items met in 2319 s of wall time, the four faults caught in 365 s), except the column of doubled wires. The commits after 1152cdb change no figure (documents and a comment). Run C replaces run B, the whole sign-off run of commit fc92000, after two changes to the design and its benches. Counter A now puts the wire estimate on the eight unextracted stack nodes of its kit next-state cells, whose floating p-stack node stopped the fast corner's loop run (doc/failures.rst note 39), so every corner's loop run uses the 3.3 ps step. The loop bench's phase step is now 8 ring cycles, because 16 held the fine code on its rail for most of the compared cycles at ff and tt in run B, and the ring is measured at three fine settings, the refit going through the outer two and the ring's target fine code read through all three. Of the rows, the step agreement and lock_fine_code_error changed (below), and the power rose from 0.6896 to 0.6897 mW with counter A's added capacitance. Every other row reads as in run B to the digits given. The column of doubled wires comes from the wire study of doc/margins.rst (every bench at every corner with wire_ff = 0.30 fF, runs of commits 72b59dc and a260dc5, worst corner given), which was made on the design before the ring-cycle count and was not rerun since. The source of each row is named: the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made once in the same run for the model, loop and jitter benches of that corner, the logic, or the stock OpenROAD flow. doc/datasheet.rst gives the same results with the margin of each row.
+The figures below come from single-bench runs of this version, `signoff sim signoff/clockgen.toml BENCH --corner X`, one bench and corner a run, on an eight-core host that other runs loaded at the same time. No whole sign-off run of the staggered code has finished yet. The whole run of the final commit will replace these figures, and its CPU table goes into section 6. The runs are listed below.
 
-The results are listed below, one row for each limit, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners, with the worst figure of the three corners when every local wire is doubled beside them. A row that misses stands in signoff/pending. The rows that miss with doubled wires share one cause, the coarse cells' loss of weight to the bottom-plate wire (doc/failures.rst note 25), and stand in signoff/pending as bank_wires_doubled. The benches at the crossings of the supply, temperature and capacitor ranges met every row on the design before the ring-cycle count (doc/margins.rst section 2) and were not rerun.
+| Run | Tree | Benches |
+|---|---|---|
+| Ring | commit ac85586 | ring at tt, ss and ff, and again with wire_ff = 0.30 fF |
+| Schematic | ring and spine of commit ac85586 | counter, droop, spine, jitter and power |
+| Model | logic of commit 9fee154 | model, rtl and reset |
+| Carry | bank drivers of commit 29b933a | carry and carry_phases |
+| Loop | logic of commit 9fee154, bank drivers of 29b933a, d_cosim wrapper of commit 0bcbfcf at tt and ss, its first form of commit c5d33e9 at ff (doc/failures.rst note 52) | loop |
+| Flow | logic of commit 2abd4b0 | flow |
+| Wire study | commit 29b933a with the working changes of that time, wire_ff = 0.30 fF | counter, droop, carry, spine and model at every corner, jitter and power at tt (the ring with wires doubled is in the ring run) |
 
-| Row | Limit | tt | ss | ff | Wires doubled, worst | Source, run |
+The results are listed below, one row for each limit, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners, with the worst of the three corners of the wire study beside them. A row that misses stands in signoff/pending. The source of each row is named: the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made by the same bench run, the logic, or the stock OpenROAD flow. doc/datasheet.rst gives the same results with the margin of each row.
+
+| Row | Limit | tt | ss | ff | Wires doubled, worst | Source, bench |
 |---|---|---|---|---|---|---|
-| Ring frequency, all switches open | ≥ 3.0 GHz | 5.28 | 3.54 | 7.59 | 3.08 (ss) | schematic, ring bench |
-| Ring frequency, all switches closed | ≤ 1.5 GHz | 0.743 | 0.462 | 1.168 | 1.165 (ff) | schematic, ring bench |
-| Fine span over the adjacent coarse step, worst of 256 codes | ≥ 1.5 steps | 2.12 | 2.12 | 2.16 | 0.45 (ss), missed | schematic, ring bench |
-| Mean frequency error in lock, worst of eight targets | ≤ 0.1% | 0.00063% | 0.00087% | 0.00089% | 3.19% (tt), missed | model, model bench |
-| Cold start to lock, worst of eight targets | ≤ 25 µs | 6.21 µs | 6.21 µs | 6.21 µs | 76.8 µs (tt), missed | model, model bench |
-| Cold start to lock, goal | ≤ 10 µs (project) | 6.21 µs | 6.21 µs | 6.21 µs | not run | model, model bench |
-| Loop bandwidth after trim, lowest of eight targets | ≥ 0.5 MHz | 0.901 | 0.935 | 0.852 | not measured | model, model bench |
-| Loop bandwidth after trim, lowest, goal | ≥ 0.6 MHz (project) | 0.901 | 0.935 | 0.852 | not run | model, model bench |
-| Loop bandwidth after trim, highest of eight targets | ≤ 2 MHz | 1.123 | 1.125 | 1.096 | not measured | model, model bench |
-| Loop bandwidth after trim, highest, goal | ≤ 1.6 MHz (project) | 1.123 | 1.125 | 1.096 | not run | model, model bench |
-| Bandwidth of the two halves of the staggered runs, largest split | ≤ 10% (project) | 1.76% | 2.32% | 1.84% | not run | model, model bench |
-| Loop bandwidth from the linear equations, lowest and highest | (printed beside) | 0.976 to 0.994 | 0.984 to 0.994 | 0.979 to 0.994 | | model bench, gains set by the trim |
-| Highest ring frequency of any search trial | (project, < 5 GHz) | 3.76 GHz | 3.44 GHz | 3.43 GHz | 3.48 GHz (tt) | model, model bench |
-| Model fit, largest error at held-out settings | (printed) | 0.39% | 0.42% | 0.47% | 0.47% (ff) | model bench, 10 held-out ring settings |
-| Leaf frequency above target after a 3% or 4% droop in lock | ≤ 1% (project) | 0.85% | 0.87% | 0.80% | 0.87% (ss) | model, model bench |
-| Losses of lock and carries after those droops | 0 (project) | 0 | 0 | 1, missed | 0 | model, model bench |
-| Leaf frequency above the higher target during target changes | ≤ 1% (project) | +0.52% | +0.32% | +0.05% | +0.27% (ss) | model, model bench |
-| Unlocked cycles after ±10 mV supply steps in lock | 0 (project) | 0 | 0 | 0 | not run | model, model bench |
-| Relock after ±35 mV supply steps in lock | ≤ 10 µs (project) | 0 (lock held) | 0 (lock held) | 0 (lock held) | not run | model, model bench |
-| Leaf frequency above target after those supply steps | ≤ 1% (project) | 0.55% | 0.61% | 0.81% | not run | model, model bench |
-| Leaf period stretch, 35 mV droop with 1 ns fall | ≥ 3% (goal 4%) | 9.72% | 10.24% | 8.45% | 8.46% (ff) | schematic, droop bench |
-| Leaf duty under mismatch, lowest and highest of 16 leaves × 16 seeds | 47% to 53% | 48.99% to 51.60% | 48.26% to 51.53% | 49.34% to 51.51% | 48.34% to 51.83% (ss) | schematic, spine bench |
-| Period jitter at 3.0 GHz, estimate | ≤ 1.2 ps | 0.397 ps | | | 0.584 ps | schematic and model, jitter bench |
-| 8-cycle accumulated jitter, estimate | ≤ 2.5 ps (stretch) | 1.50 ps | | | 3.72 ps | same run, 1.30 ps of it the loop's fine-code motion |
-| Power at 3.0 GHz | ≤ 3.0 mW | 0.690 mW | | | 0.691 mW | schematic, power bench |
-| Leaf duty with no mismatch, lowest and highest leaf | 49% to 51% (project) | 50.16% | 49.63% | 50.37% | 50.48% (ff) | schematic, droop bench |
-| Shortest leaf period across a coarse carry | ≥ −0.5% (project) | −0.05% | −0.09% | −0.08% | −0.12% (ff) | schematic, carry bench |
-| Count errors of prescaler, counters and synchroniser at the ring's top frequency, four power-up states | 0 (project) | 0 | 0 | 0 | not run | schematic, counter bench |
-| Ring edges checked by the counter bench | ≥ 64 (project) | 95 | 94 | 95 | not run | schematic, counter bench |
-| Quarter ring periods of the four j states with no checked sample | 0 (project) | 0 | 0 | 0 | not run | schematic, counter bench |
-| Count margin, counter change after the synchroniser's sampling window | ≥ 10 ps (project) | 29.1 ps | 40.8 ps | 17.8 ps | not run | schematic, counter bench |
-| Hold-window cycles with the lock flag low | 0 | 0 | 0 | 0 | 0 | model, loop bench run 1 (settle_hold and settle_acquire) |
-| Count errors, last ten reference cycles | 0 | 0 | 0 | 0 | 0 | schematic, loop bench run 2 (in_lock) |
-| Corrections of the wrong sign, last ten cycles | 0 | 0 | 0 | 0 | 0 | schematic, loop bench run 2 |
-| Bank gates differing from the logic's code, last ten cycles | 0 (project) | 0 | 0 | 0 | 0 | schematic, loop bench run 2 |
-| Model against transistors, ring phase after a phase step | ≤ 20% | 4.48% | 3.46% | 6.11% | 19.3% (ff) | schematic against model, loop bench run 2 (in_lock) and step_model |
-| Same, goal | ≤ 10% (project) | 4.48% | 3.46% | 6.11% | not run | schematic against model, loop bench run 2 and step_model |
-| Model's lock fine code against the transistor ring's, at 3 GHz | ≤ 2 codes (project) | 0.024 | 0.102 | 0.034 | not run | schematic against refitted model, loop bench (three ring settings, see below) |
-| Logic bench failures and scenarios | 0, ≥ 6 | 0 failures, 19 scenarios | | | | logic against the model (model/params_typical.txt and tests/cases), rtl bench |
-| Cold start with a 35 mV droop inside the trim | ≤ 25 µs (project) | 8.07 µs | | | | logic against the model (tests/cases/model_fast_like.txt), rtl bench |
-| Unknown output bits after reset | 0 | 0 of 594 | | | | logic, Icarus reset bench |
-| Router violations of the logic's routed block | 0 | 0 | | | | OpenROAD, flow bench |
-| Worst setup slack, slow and fast libraries, 5% derate | ≥ 0 ns | 0.175 (slow) | | | | OpenROAD, flow bench |
-| Worst hold slack, slow and fast libraries, 5% derate | ≥ 0 ns | 0.0182 (fast) | | | | OpenROAD, flow bench |
-| Derate in force, smaller of early and late | ≥ 5% | 5% | | | | OpenROAD, flow bench |
-| Coarse code skew at the logic's outputs | ≤ 170 ps (project) | 162.8 ps | | | | OpenROAD, flow bench |
+| Ring frequency, all switches open | ≥ 3.0 GHz | 5.33 | 3.56 | 7.66 | 3.11 (ss) | schematic, ring |
+| Ring frequency, all switches closed | ≤ 1.5 GHz | 0.745 | 0.463 | 1.171 | 1.168 (ff) | schematic, ring |
+| Fine span over the largest step of C | ≥ 1.5 steps | 8.14 | 7.85 | 8.15 | 1.65 (ss) | schematic, ring |
+| Fine span over the larger adjacent all-node step, worst of 256 codes | ≥ 1.5 steps (project) | 1.73 | 1.69 | 1.74 | 0.34 (ss), missed | schematic, ring |
+| Staggered and single-node periods against the sum law | ≤ 0.2% (project) | 0.088% | 0.097% | 0.084% | 0.103% (ss) | schematic, ring |
+| Largest step of C | (printed) | 0.465% | 0.498% | 0.425% | 0.726% (ss) | schematic, ring |
+| Mean frequency error in lock, worst of eight targets | ≤ 0.1% | 0.00065% | 0.00080% | 0.00075% | 0.00096% (ff) | model, model |
+| Cold start to lock, worst of eight targets | ≤ 25 µs | 7.43 µs | 7.43 µs | 7.43 µs | 14.1 µs (ff) | model, model |
+| Cold start to lock, goal | ≤ 10 µs (project) | 7.43 µs | 7.43 µs | 7.43 µs | 14.1 µs (ff), missed | model, model |
+| Loop bandwidth after trim, lowest of eight targets | ≥ 0.5 MHz | 0.964 | 0.962 | 0.722 | 0.687 (ff) | model, model |
+| Loop bandwidth after trim, lowest, goal | ≥ 0.6 MHz (project) | 0.964 | 0.962 | 0.722 | 0.687 (ff) | model, model |
+| Loop bandwidth after trim, highest of eight targets | ≤ 2 MHz | 1.151 | 1.076 | 1.081 | 1.133 (ff) | model, model |
+| Loop bandwidth after trim, highest, goal | ≤ 1.6 MHz (project) | 1.151 | 1.076 | 1.081 | 1.133 (ff) | model, model |
+| Bandwidth of the two halves of the staggered runs, largest split | ≤ 10% (project) | 1.01% | 2.18% | 1.72% | 2.60% (tt) | model, model |
+| Loop bandwidth from the linear equations, lowest and highest | (printed beside) | 0.983 to 0.993 | 0.979 to 0.994 | 0.986 to 0.994 | | model, gains set by the trim |
+| Highest ring frequency of any search trial | (project, < 5 GHz) | 3.80 GHz | 3.48 GHz | 3.45 GHz | 3.52 GHz (tt) | model, model |
+| Model fit, largest error at 10 held-out settings | ≤ 1% (project) | 0.412% | 0.465% | 0.426% | 0.454% (ss) | schematic against model, model |
+| Leaf frequency above target after a 3% or 4% droop in lock | ≤ 1% (project) | 0.876% | 0.904% | 0.826% | 0.889% (ss) | model, model |
+| Losses of lock and carries after those droops | 0 (project) | 0 | 0 | 0 | 1 (ff), missed | model, model |
+| Leaf frequency above the higher target during target changes | ≤ 1% (project) | 0.438% | 0.123% | 0.545% | 0.578% (tt) | model, model |
+| Unlocked cycles after ±10 mV supply steps in lock | 0 (project) | 0 | 0 | 0 | 0 | model, model |
+| Relock after ±35 mV supply steps in lock | ≤ 10 µs (project) | 0 (lock held) | 0 (lock held) | 0 (lock held) | no relock (ss), missed | model, model |
+| Leaf frequency above target after those supply steps | ≤ 1% (project) | 0.786% | 0.745% | 0.825% | 0.682% (ff), none printed at ss | model, model |
+| Leaf period stretch, 35 mV droop with 1 ns fall | ≥ 3% (goal 4%) | 9.71% | 10.25% | 8.45% | 8.46% (ff) | schematic, droop |
+| Leaf duty under mismatch, lowest and highest of 16 leaves × 16 seeds | 47% to 53% | 48.99% to 51.56% | 48.20% to 51.49% | 49.31% to 51.52% | 48.35% to 51.80% (ss) | schematic, spine |
+| Leaf duty with no mismatch, lowest and highest leaf | 49% to 51% (project) | 50.16% | 49.61% | 50.36% | 49.84% (ss), 50.47% (ff) | schematic, droop |
+| Period jitter at 3.0 GHz, estimate | ≤ 1.2 ps | 0.394 ps | | | 0.388 ps (tt) | schematic and model, jitter |
+| 8-cycle accumulated jitter, estimate | ≤ 2.5 ps (stretch) | 1.53 ps | | | 1.41 ps (tt) | same run, 1.32 ps of it the loop's fine-code motion |
+| Power at 3.0 GHz | ≤ 3.0 mW | 0.680 mW | | | 0.699 mW (tt) | schematic, power |
+| Shortest leaf period across a carry of C | ≥ −0.5% (project) | −0.544%, missed | −0.059% | −0.725%, missed | −0.022% (ss) | schematic, carry |
+| Count errors of prescaler, counters and synchroniser at the ring's top frequency, four power-up states | 0 (project) | 0 | 0 | 0 | 3 (ss), missed | schematic, counter |
+| Ring edges checked by the counter bench | ≥ 64 (project) | 95 | 94 | 95 | 94 | schematic, counter |
+| Quarter ring periods of the four j states with no checked sample | 0 (project) | 0 | 0 | 0 | 0 | schematic, counter |
+| Count margin, counter change after the synchroniser's sampling window | ≥ 10 ps (project) | 28.9 ps | 40.4 ps | 17.9 ps | 25.6 ps (ff) | schematic, counter |
+| Hold-window cycles with the lock flag low | 0 | 0 | 0 | 0 | not run | model, loop run 1 (settle_hold and settle_acquire) |
+| Count errors, last ten reference cycles | 0 | 0 | 0 | 0 | not run | schematic, loop run 2 (in_lock) |
+| Corrections of the wrong sign, last ten cycles | 0 | 0 | 0 | 0 | not run | schematic, loop run 2 |
+| Bank gates differing from the logic's code, last ten cycles | 0 (project) | 0 | 0 | 0 | not run | schematic, loop run 2 |
+| Model against transistors, ring phase after a phase step | ≤ 20% | 20.9%, missed | 37.9%, missed | 27.4%, missed (first form of the wrapper) | not run | schematic against model, loop run 2 (in_lock) and step_model |
+| Same, goal | ≤ 10% (project) | 20.9%, missed | 37.9%, missed | 27.4%, missed (first form of the wrapper) | not run | schematic against model, loop run 2 and step_model |
+| Model's lock fine code against the transistor ring's, at 3 GHz | ≤ 2 codes (project) | 0.683 | 0.023 | 0.063 | not run | schematic against refitted model, loop |
+| Logic bench failures and scenarios | 0, ≥ 6 | 0 failures, 23 scenarios | | | | logic against the model (model/params_typical.txt and tests/cases), rtl |
+| Cold start with a 35 mV droop inside the trim | ≤ 25 µs (project) | 9.29 µs | | | | logic against the model (tests/cases/model_fast_like.txt), rtl |
+| Unknown output bits after reset | 0 | 0 of 658 | | | | logic, Icarus reset bench |
+| Router violations of the logic's routed block | 0 | 0 | | | | OpenROAD, flow |
+| Worst setup slack, slow and fast libraries, 5% derate | ≥ 0 ns | 0.162 (slow) | | | | OpenROAD, flow |
+| Worst hold slack, slow and fast libraries, 5% derate | ≥ 0 ns | 0.0175 (fast) | | | | OpenROAD, flow |
+| Derate in force, smaller of early and late | ≥ 5% | 5% | | | | OpenROAD, flow |
+| Coarse code skew over the 40 outputs of the routed logic | ≤ 170 ps (project) | 64.4 ps | | | | OpenROAD, flow |
 
-The lowest loop bandwidth is 0.852 MHz, at ff and T = 384. Every tone run of the bandwidth measurement now has one sign, and a third set of 16 runs is taken where the halves of eight still disagree (sets of 4, 8 and 16, doc/failures.rst note 37), so the largest split between the halves is 2.32%, at ss.
+The fine span is judged in steps of C, the step the logic takes, against the largest step of C over the whole code, 0.465% of the period at tt. Read in all-node steps, every node one code up, the same bank spans 1.73, 1.69 and 1.74 steps. Across the staggered and single-node settings the period follows the sum of the node codes within 0.1%, the law that the model and the logic rest on (ring bench, steps of C at every carry of four bits or more and single-node moves at 63/64 and 127/128). The ring bench takes about 0.05% of noise on a single step of C at ff, because an opened cell's bottom plate keeps the period creeping for several cycles, and that noise biases the fine span low (doc/failures.rst note 45).
 
-At 3.0 GHz the model's cold start ends at coarse code 31 (tt), 5 (ss) and 71 (ff), and the trim sets GAIN to 90, 151 and 56 ring edges, which is G = 0.0032, 0.0054 and 0.0020 prescaled edges per reference cycle per fine code. On those codes the model of the global fit locks at mean fine code 15.29, 24.86 and 10.64. The loop bench measures the transistor ring at three fine codes, four either side of that lock and midway (11, 15 and 19; 21, 25 and 29; 7, 11 and 15), eight ring periods a setting. The broken line through the three periods meets the target at fine code 18.57, 26.90 and 13.32, so the global fit locked 3.3, 2.0 and 2.7 codes away. The model's offset t0 and fine gain kf are refitted through the two outer periods, and the logic's cold start and trim run again on the refitted model, which locks at 18.59, 27.01 and 13.35 with GAIN 92, 153 and 58 (bench/loop.py refit_at_lock, design review R18). The transistor run then uses those gains and starts on the lock coarse code at the ring's fine code (19, 27 and 13). The refitted model is straight between the outer settings, while the ring's target fine code is read through the middle one too, so lock_fine_code_error now shows the bank's bend between the settings as well as where the refitted model locks. It read 0.024, 0.102 and 0.034 codes at tt, ss and ff in run C. In run B the target was read on the same two settings as the refit, and the row read 0.011 to 0.014 codes, near zero by construction. The row still shares its two outer settings with the refit. The independent checks are the step agreement and the transistor run started on the lock codes, which read no count error, wrong sign or code error. Over the 32 cycles compared after the phase step of 8 ring cycles the fine code stayed within 9 to 19 (tt), 20 to 27 (ss) and 13 to 26 (ff) on transistors and within 9 to 19, 21 to 27 and 13 to 27 in the model, and the step agreement read 4.48%, 3.46% and 6.11% (schematic against the refitted model, run C). In run B the step of 16 ring cycles held the fine code on its rail for most of those cycles at tt and ff, so its 3.27%, 3.15% and 2.69% compared the rail, not the loop. Run A, the whole sign-off run of commit fb94fe7, read 7.96%, 1.89% and 13.6% with the global fit and that same step. The step disagreement of up to 19% that led to design review R18 came from the model's offset and fine gain at the lock code, and no other cause was found.
+The lowest bandwidth is 0.722 MHz, at ff. The model's cold start takes 7.432 µs at every target and corner. After the droops no run carried or lost lock at any corner, with the wait after a short pin of section 4 (doc/failures.rst note 48).
 
-In the loop bench's acquiring start two coarse codes away the refitted model made 2, 1 and 2 carries before it locked. At ff and T = 384 the droop runs from fine code 3 held 250 cycles carried once after a 3% and after a 4% droop. After the persistent supply steps the leaf ran at most 0.55%, 0.61% and 0.81% above target at tt, ss and ff, with the supply walk of section 4.
+Three rows miss at the corners' own wires, carry_period and the two rows of the step comparison. The shortest leaf period across a carry reads −0.544% at tt and −0.725% at ff on the carry 155 to 156, node 4's 31 to 32, with the fine code held at 16. When a large bit closes on one node alone, the switch pulls the charge of its floating bottom plate out of that node, and the next edge comes early (close kick). The per-node drivers close bits 5 to 7 on a gate ramp, which holds the carry 127 to 128 at every phase of the code edge, but six attempts on the driver found none that meets the row at every corner and keeps the driver's order of close and open (doc/failures.rst note 50). The carry bench with the code edge at eight phases of the ring cycle (carry_phases, outside CI) reads −1.094% at tt on node 2's 63 to 64. On the driver that stays the opens come 2.52, 2.67 and 2.10 times the slowest close after the code edge, and the earliest open starts 655, 1043 and 378 ps after the latest close at tt, ss and ff.
 
-The tuning curves of the first ring bench are plotted in doc/tuning.png. doc/cold_start.png shows a cold start of the model at 3.0 GHz and typical (make cold-start-plot): the search, the two fine-code settings of the trim, and lock. doc/lock_transient.png is the whole transistor deck at typical (make loop-whole, outside CI, on commit d8ae461, before the ring-cycle count, not rerun since): it starts from the model's lock code 31 with fine code 21 and the gains that the model's trim set, with half a prescaled cycle of phase error, locks at reference cycle 73 and holds the 100-cycle window with no unlocked cycle, no count error, no wrong sign and no code error, in 3167 s of CPU.
+The step comparison of the loop bench, model_agreement and its goal, reads 20.9% at tt and 37.9% at ss against 20% and 10%, with the wrapper that holds the bank on the preset codes from the start of the run, and 27.4% at ff with its first form, which put the codes into the coarse register two cycles before the restart (doc/failures.rst note 52). Over the 32 cycles after the phase step of 8 ring cycles the transistors gained −2.08, +4.65 and −2.02 ring cycles of phase and the refitted model −2.51, +2.89 and −2.58, with the fine code within 14 to 27, 12 to 18 and 14 to 31 on transistors. What remains is an offset. On the lock codes, before the fine code moves, the ring of the loop deck runs about 0.3% (tt) and 0.7% (ss) faster than the ring of the block deck measured for the refit at the same codes, where run C's two decks agreed within 3.5% on the shared bank driver. Its cause has not been found. A candidate not yet checked is the gate of an open switch, held by one output fin of the per-node driver in the loop deck and through 500 ohm from a source in the block deck, which its bottom plate's swing may bounce. The transistor run drives the ramped bank drivers through five 8-bit d_cosim ports (note 51). Its count, sign and code checks read 0 at every corner, and the model's settling runs locked with 0 hold-window cycles unlocked, after 3, 2 and 2 carries from ten steps of C away.
+
+The loop bench measures the transistor ring at three fine codes on the model's lock coarse code and refits the model's offset t0 and fine gain kf through the outer two (design review R18). At tt the refitted model locked two steps of C higher, on 159, so the bench measured there again and refitted through both codes. The transistor ring then meets the target at fine code 13.76, 18.01 and 14.40 at tt, ss and ff, where the refitted model locks at 14.44, 18.04 and 14.34 and the global fit had locked at 17.71 (on C = 157), 15.31 and 13.08.
+
+With every local wire doubled the bank rows now hold. The fine span reads 1.65 steps of C at worst and every target locks. The misses there are those of wires_doubled in signoff/pending: 3 count errors in the counter bench at ss, no relock at ss after +35 mV at T = 384 and −35 mV at T = 768, one carry after a droop at ff and a cold start of 14.1 µs there against the 10 µs goal, and 0.34 all-node steps of fine span, a row that holds only at the corners' own wires by design. The loop bench was not run with the wires doubled. doc/margins.rst is rewritten after the whole run.
+
+The tuning curves of the first ring bench are plotted in doc/tuning.png. doc/cold_start.png shows a cold start of the model at 3.0 GHz and typical (make cold-start-plot): the search, the two fine-code settings of the trim, and lock. doc/lock_transient.png is the whole transistor deck at typical (make loop-whole, outside CI, on commit d8ae461, before the ring-cycle count and the staggered code, not rerun since): it starts from the model's lock code 31 with fine code 21 and the gains that the model's trim set, with half a prescaled cycle of phase error, locks at reference cycle 73 and holds the 100-cycle window with no unlocked cycle, no count error, no wrong sign and no code error, in 3167 s of CPU. The three plots were made on designs before the staggered code.
 
 ## 3. Use
 
@@ -116,38 +135,40 @@ make test
 
 ## 4. Design
 
-The ring inverters use 8 n-fins and 10 p-fins. Each node carries 3.2 fF of fixed capacitance (0.5 fF on node 0, which also holds the open fine units and the tap buffer) and one coarse cell per bit. Bit k has a switch of 2^k fins at the bottom plate and a capacitor solved from C²/(C+Cx) = 2^k × 0.2 fF, where Cx is the design bottom-plate wire (0.15 fF) plus the switch drain (0.0113 fF per fin). The fine unit is solved the same way for a span of 2.5 coarse steps over 31 units on node 0. Every ideal capacitor scales with cap_scale, and every local net carries wire_ff of wire.
+The ring inverters use 8 n-fins and 10 p-fins. Each node carries 3.2 fF of fixed capacitance (0.5 fF on node 0, which also holds the open fine units and the tap buffer) and its own 8-bit coarse bank, one cell per bit. Bit k has a switch of 2^k fins at the bottom plate and a capacitor solved from C²/(C+Cx) = 2^k × 0.2 fF, where Cx is the design bottom-plate wire (0.15 fF) plus the switch drain (0.0113 fF per fin). The fine unit is solved the same way for a span of 2.0 all-node coarse steps (every node one code up, five steps of C) over the 31 units on node 0. Every ideal capacitor scales with cap_scale, and every local net carries wire_ff of wire.
 
-The coarse code reaches its bank gates through analog/bankdrv.sp. Each bit's first stage pulls up hard and pulls down through two stacked fins into a small capacitor, so a switch closes within about 150 ps at ss and opens only after every closing bit has settled (schematic, carry bench figures close_ps and margin_ps, run of section 2). A carry then passes only through larger codes and can only lengthen a period. The fine units move one at a time and keep one kit INVx1 each.
+The coarse codes reach their bank gates through analog/bankdrv.sp, one block for each ring node. Each bit's first stage pulls up hard and pulls down through two stacked fins into a 55 fF delay capacitor, so a switch opens only after every closing bit has settled. Bits 0 to 4 close within about 230 ps of the code edge at ss, and bits 5 to 7 close through a gate ramp of a stacked pull-up in about 620 ps, which softens the kick of a large bit closing on one node (doc/failures.rst note 50). The opens start about 1.7 ns after the edge at ss (schematic, carry bench figures close_ps, open_ps and margin_ps, carry bench single run at ss on the tree of commit 29b933a). A carry then passes only through larger codes and can only lengthen a period. The fine units move one at a time and keep one kit INVx1 each.
 
 The spine is a three-stage taper, four level-1 drivers and sixteen leaf drivers, five inversions from the ring tap to every leaf. Its second stage is skewed to 3 n-fins and 9 p-fins, built as one-fin instances, which balances the rise and fall delays of the path so the leaves run at 50 ± 0.5% duty with no mismatch (schematic, droop bench, run of section 2).
 
 The loop is a count-based frequency loop on a ring-cycle count. The prescaler is a Johnson divide-by-4 of two TSPC flops on osc, whose state j steps once per ring cycle in Gray order (00, 01, 11, 10), with div4 = j1. A 3-bit TSPC Gray counter A counts the rises of div4, and a shadow register B of three TSPC flops loads A on the falls of div4, so its offset from A is fixed by construction (design review R14). A static two-flop synchroniser samples all eight bits on clk_ref. The logic decodes the ring-cycle index modulo 32 from j, reading B in the two ring cycles after A moved and A otherwise, so that the counter it reads moved at least two ring cycles before the sample, and counts any disagreement of A and B in the states where both are settled (STATUS[7:2]). Each reference cycle it takes the modulo-32 difference c and accumulates p = p + 64c − T in 1/64 ring cycles, the unit of the prescaled count before, so the count's quantum is 64 units. A proportional path through a first-order IIR (pole near 5 MHz) and an integrator drive a fine code with five fractional bits, and a first-order sigma-delta modulator toggles between adjacent fine codes. The gains are a 6-bit mantissa and a shift each, set by the trim to Kp·G = 0.015 prescaled edges per reference cycle per prescaled cycle of phase, with the integral zero at 0.2 MHz. p takes values on a lattice of gcd(64, T), so in lock the phase the loop holds is swept in a triangle of one lattice step, one unit every 8 cycles, which removes the dead zone at the targets that are multiples of 64 with a frequency swing of 0.016% at T = 768.
 
-While locked, p saturates at ±T/2, so the cycles that a droop stretches are forgiven and the proportional term after a droop stays under 0.75% of frequency. While p sits at its bound no carry is taken and the integrator holds for 384 cycles, which covers a 1 µs droop with margin; after a shorter hold no carry goes for 2 µs, so an integrator beside its rail comes back first. A hold that lasts longer is a persistent supply move (design review R15). p stays bounded, and the held integrator walks toward the bound's side in steps of a quarter of the proportional term at the bound, about 0.18% of frequency at every corner and target, because the trim scales Kp with 1/G. A step is taken every 8 cycles from T = 576 up and every 16 cycles below, while p is on its bound or pf lies within 6 units of it, but not in the cycle after p was on it. A step that would take the bank past its rail puts the integrator on its rail, and the carry follows in the next cycle. A carry in the walk moves the bank by SPAN and a quarter and lands the integrator a code inside its rails, so no carry back follows (doc/failures.rst note 38). The walk ends when p leaves its bound. 2048 cycles at the bound count as a loss of lock, after which the coarse code goes back to where the walk began. The integrator alone requests a carry, after 16 cycles at 0 or 31, or in the walk in the cycle after a step put it on its rail.
+The logic steps one coarse code C from 0 to 1275. Ring node i (i = 0 to 4) runs on the 8-bit code floor((C + i)/5), from flops that load on the same edge as C, so the five codes sum to C, a step of C moves one node by one code, and a major carry (127 to 128) happens on one node at a time (architecture section 10.3). C = 640, every node on 128, is the start code. The integrator alone requests a carry, after 16 cycles at 0 or 31 codes, and only while pf pushes it into that rail by more than 16 units (a quarter ring cycle), so an integrator that rests on a rail with the ring at balance does not carry away from a lock at the end of the bank. A carry moves C by n steps, the number of steps whose span in fine codes, n·SPAN/4, comes nearest to 15 codes (a tie goes to the larger n, and n lies between 1 and 60). The logic finds n by repeated addition, one step a cycle, after every change of SPAN, and takes no carry until it is found. A carry moves the integrator by n·SPAN quarter codes at once and C one cycle later, when the moved integrator reaches the fine code, so an integrator on its rail comes back to the middle half of the bank (design review R16). The fine code's fall on a carry up therefore reaches the bank on the edge on which C rises, and ctrl_tb scenario 29 checks that edge. Holding that fall for one reference cycle (design review R21) waits for the carry bench to step the fine code with C. A carry near an end of C stops there, and a request down at C = 0 or up at C = 1275 is refused (carry_fail) and counts as a loss of lock.
 
-The sequencer runs the steps below after reset. The cycle counts are those of the logic as built, measured in the model at typical (make cold-start-plot, and the model bench's cold starts of section 2).
+While locked, p saturates at ±T/2, so the cycles that a droop stretches are forgiven and the proportional term after a droop stays under 0.75% of frequency. While p sits at its bound no carry is taken and the integrator holds for 384 cycles, which covers a 1 µs droop with margin. After a pin that ends within the hold, as after a droop, no carry goes until pf has come back within ±16 units and the integrator has then left its rails, so an integrator that the droop's recovery took onto a rail comes back from it first (design review R16). With the fine code clipped at its end, p comes back only as fast as the ring runs there, in about 500 cycles at ff and T = 384 from fine code 3. The wait lasts at most 2048 cycles (8 µs), counted while p is off its bound, so a balance truly past the rail still carries. A pin inside the wait does not start it again, and a walk, a loss, an unlocked loop or a restart ends it. A hold that lasts longer is a persistent supply move (design review R15). p stays bounded, and the held integrator walks toward the bound's side in steps of a quarter of the proportional term at the bound, about 0.18% of frequency at every corner and target, because the trim scales Kp with 1/G. A step is taken every 8 cycles from T = 576 up and every 16 cycles below, while p is on its bound or pf lies within 6 units of it, but not in the cycle after p was on it. A step that would take the bank past its rail puts the integrator on its rail, and the carry follows in the next cycle. A carry in the walk moves C by n steps and the integrator by n·SPAN quarter codes and a quarter of a step of C more, which keeps the ring on the bound's side despite the bank's DNL, and lands it a code inside its rails, so no carry back follows (Design Failures and Their Fixes, note 38). On the bound the proportional term can hold the bank so far toward its rail that the integrator could not take back that carry, its entry lying outside 1 to 30 codes. A walk carry then moves C by the number of steps nearest to one walk step, at least 1 and at most n, and the integrator by those steps and a quarter of a step of C (note 47). That number follows the walk step one step a cycle and has settled before the walk begins. The walk ends when p leaves its bound. 2048 cycles at the bound count as a loss of lock, after which the coarse code goes back to where the walk began.
+
+The sequencer runs the steps below after reset. The cycle counts are those of the logic of commit 2ad2684 in the model at typical (model/model_run.sv at T = 384 and 768 on that commit's model/params_typical.txt). Its cold start took 1857 reference cycles, 7.43 µs, at every target run on it: the logic bench's cold starts at T = 384, 403, 480, 576 and 768 (rtl bench on the tree of commit 2ad2684), and model runs at T = 384, 403, 480, 576, 672 and 768 on the typical parameter file and on the typical-like and fast-like files of tests/cases. Run C of section 2 was made on the logic before the staggered code. Commit 9fee154 changed the carry rules to those given above, and the model bench on its tree (single-bench runs at tt, ss and ff) reads a cold start of 7.432 µs at every corner.
 
 | Step | Action | Reference cycles |
 |---|---|---|
-| Wait | Coarse 128, fine 16, the target word latched at the end | 16 |
-| Band search | Redundant two-sided search from code 128, steps 72, 40, 22, 12, 7, 4, 2, 1, 1, windows of 3, 10, 14, 21, 43, 75, 75, 150 and 300 cycles, each after five settling cycles; the last trial keeps its code when its count of ring edges is within one edge of the target | about 890 |
-| Trim | Four sub-counts of 28 cycles at fine 0, eight at fine 31, four more at fine 0; repeated when two sub-counts of a setting or the two fine-0 halves differ by more than two ring edges; then G, KP, KI and SPAN by a sequential divider | about 585 |
-| Acquire and lock | Loop closed from the trimmed start, lock after the filtered phase error has stayed within ±512 for 64 cycles with p off its bound | about 75 |
+| Wait | C = 640 (every node on 128), fine 16, the target word latched at the end | 16 |
+| Band search | Redundant two-sided search on C from 640 in ten trials, with steps of 360, 200, 110, 60, 35, 20, 10, 5 and 2 and a last step of 1, and windows of 3, 10, 14, 21, 43, 75, 75, 300, 300 and 300 cycles, each after five settling cycles. The last trial keeps its code when its count of ring edges is within one edge of the target. SPAN comes from the eighth and ninth trials, five steps of C apart | about 1190 |
+| Trim | Four sub-counts of 28 cycles at fine 0, eight at fine 31, four more at fine 0; repeated when two sub-counts of a setting or the two fine-0 halves differ by more than two ring edges; then G, KP, KI, SPAN and the starting fine code by a sequential divider | about 585 |
+| Acquire and lock | Loop closed from the trimmed start, lock after the filtered phase error has stayed within ±512 for 64 cycles with p off its bound | about 65 |
 
-A TARGET write in lock starts a retarget: the fine code goes to 31, the coarse code walks toward the new target one code per trial of 64 cycles from the slow side, never taking a step predicted to run above the higher of the two targets, the trim runs two codes slower than the final code, and the loop acquires from the final code. A write during calibration is held and starts a new calibration when the current one ends. A loss of lock restarts the acquisition from the current codes, and two losses within 100 µs restart the whole sequence. Calibration fails only when a repeated calibration fails again (the search at code 0 or 255 with the target outside the fine span, a zero gain, or a span under one coarse step), and then cal_fail is set and the loop is left open at the last code.
+A TARGET write in lock starts a retarget from the current C. The fine code goes to 31, a first trial five steps of C slower measures the step size, and C then walks toward the new target five steps (one code on every node) per trial of 64 cycles from the slow side, never taking a step predicted to run above the higher of the two targets. The trim runs 2n steps of C slower than the final code, n being the carry size, but 10 steps at least and 20 at most, and the loop acquires from the final code. A write during calibration is held and starts a new calibration when the current one ends. A loss of lock restarts the acquisition from the current codes, and two losses within 100 µs restart the whole sequence. Calibration fails only when a repeated calibration fails again (the search at C = 0 or 1275 with the target outside the fine span, a zero gain, or a fine span under one step of C, a SPAN above 124), and then cal_fail is set and the loop is left open at the last code.
 
 The registers of clockgen_ctrl are listed below.
 
 | Addr | Name | Bits | Reset | Access |
 |---|---|---|---|---|
 | 0 | TARGET | [9:0] | 768 | RW. Writes outside 384 to 768 are refused. An accepted write in lock starts a retarget, is held during a calibration, and starts a new calibration in cal_fail |
-| 1 | PRESET | [7:0] coarse, [12:8] fine | 128, 16 | RW. A write restarts the acquisition from these codes with the current KP, KI and SPAN |
+| 1 | PRESET | [10:0] C, [15:11] fine | 640, 16 | RW. A write restarts the acquisition from these codes with the current KP, KI and SPAN. A C above 1275 is stored as 1275 |
 | 2 | KP | [5:0] mantissa, [11:8] shift | 40, 6 | RW, written by the trim |
 | 3 | KI | [5:0] mantissa, [11:8] shift | 51, 14 | RW, written by the trim |
-| 4 | SPAN | [4:0] | 12 | RW, fine codes per coarse step, written by the cold-start trim |
+| 4 | SPAN | [6:0] | 12 | RW, quarter fine codes per step of C, written by the cold-start trim. A write of 0 is taken as 1 |
 | 5 | STATUS | [0] locked, [1] cal_fail, [7:2] A/B count disagreements (to 63), [15:8] loss count | 0 | RO |
-| 6 | CODES | [7:0] coarse, [12:8] fine | 128, 16 | RO |
+| 6 | CODES | [10:0] C, [15:11] fine | 640, 16 | RO |
 | 7 | STATE | [3:0] sequencer state, [4] target change held | 0 | RO |
 | 8 | GAIN | [15:0] fine-0 count minus fine-31 count of ring edges over 224 cycles | 0 | RO |
 
@@ -155,81 +176,81 @@ The sequencer states are 0 WAIT, 1 SEARCH, 2 TRIM, 3 ACQUIRE, 4 LOCKED, 5 RETARG
 
 ## 5. Model
 
-Each analog block has a real-number SystemVerilog module in model/. The ring period is T = (t0 + Σ w_k·coarse[k] + kf·n_fine)·(1 + ks·(vnom − vdd)/vnom), evaluated every half period from the bank codes and the supply. The prescaler, counter, shadow register, synchroniser, receiver and spine are delays measured on the schematic (t_pre_ps and t_j_ps from osc to div4 and to the j bits, t_cnt_ps and t_shd_ps from the rise and fall of div4 to A and B), and the synchroniser samples the eight count bits a measured setup time before the reference edge. model/clockgen_model.sv closes the loop around the unchanged rtl/ logic, and model/model_run.sv is the run harness (reference and supply sources, register writes, a per-cycle log).
+Each analog block has a real-number SystemVerilog module in model/. The ring period is T = (t0 + Σ_i Σ_k w_k·bit(i,k)/5 + kf·n_fine)·(1 + ks·(vnom − vdd)/vnom), where bit(i,k) is bit k of node i's code and w_k the weight of bit k switched on all five nodes, so each node's bank counts as a fifth of an all-node bank. It is evaluated every half period from the bank codes and the supply. The parameter file keeps its keys. The prescaler, counter, shadow register, synchroniser, receiver and spine are delays measured on the schematic (t_pre_ps and t_j_ps from osc to div4 and to the j bits, t_cnt_ps and t_shd_ps from the rise and fall of div4 to A and B), and the synchroniser samples the eight count bits a measured setup time before the reference edge. model/clockgen_model.sv closes the loop around the unchanged rtl/ logic, and model/model_run.sv is the run harness (reference and supply sources, register writes, a per-cycle log).
 
-bench/blocks.py measures the blocks on the schematic at the bench's corner: ring periods at 16 settings for the fit, 5 at the supply lowered by the droop, and 10 held out of the fit, and the delays along the count path and the spine. model/fit.py fits the parameters by least squares and prints the largest error at the held-out settings. The model, loop and jitter benches at a corner fit the model to one table. The first of them to need it measures it and keeps it beside the bench folders under a key of every input (the corner's settings and header, the block cells of the netlist and the bench sources), and the others read it. The loop bench then refits t0 and kf to the transistor ring at the lock code (section 2). model/params_typical.txt is a parameter file generated by model/fit.py from the model bench's block measurements at the typical corner, for the logic bench.
+bench/blocks.py measures the blocks on the schematic at the bench's corner: ring periods at 16 settings for the fit, 5 at the supply lowered by the droop, and 10 held out of the fit, and the delays along the count path and the spine. model/fit.py fits the parameters by least squares and prints the largest error at the held-out settings. The model, loop and jitter benches each measure their own table in their own run folder and fit the model to it, so no bench's figures rest on a run of another (doc/failures.rst note 40). The fit rows and the held-out rows include staggered settings of C, which test the sum law of the period. The loop bench then refits t0 and kf to the transistor ring at the lock code (section 2). model/params_typical.txt is a parameter file generated by model/fit.py from the model bench's block measurements at the typical corner, for the logic bench.
 
 ## 6. Verification
 
-Every bench is a Python command run by signoff. Its ngspice decks are plain decks under bench/ (bench/counter.sp, bench/ring_codes.sp, bench/tune_ring.sp, bench/blocks_*.sp, bench/loop_top.sp, bench/jitter_*.sp and bench/power_top.sp), each with a title line, an `.include corner.spi` line for the corner's header and netlist, and `.param` values. The Python sets the values, puts generated lines such as PWL code sources and kick sources in place of the `.include NAME.spi` lines, writes the filled deck into its run folder, runs the decks one at a time, and measures the results with bench/waves.py and bench/modelrun.py. A filled deck runs again in ngspice from its run folder. The benches are listed below.
+Every bench is a Python command run by signoff. Its ngspice decks are plain decks under bench/ (bench/counter.sp, bench/ring_codes.sp, bench/tune_ring.sp, bench/blocks_*.sp, bench/loop_top.sp, bench/jitter_*.sp and bench/power_top.sp), each with a title line, an `.include corner.spi` line for the corner's header and netlist, and `.param` values. The Python sets the values, puts generated lines such as PWL code sources and kick sources in place of the `.include NAME.spi` lines, writes the filled deck into its run folder, runs the decks one at a time, and measures the results with bench/waves.py and bench/modelrun.py. A filled deck runs again in ngspice from its run folder. Every bench measures what it needs in its own folder, and no bench reads a result of another (doc/failures.rst note 40). The benches are listed below.
 
 | Bench | Corners | Figures | Content |
 |---|---|---|---|
-| ring | all | fmax_ghz, fmin_ghz, fine_span_steps | Ring loaded by the prescaler and the spine input stages, all 256 coarse codes at fine 0 and 31, each held for its period predicted from a 12-setting pilot run and measured over one period |
-| counter | all | count_errors, steps_checked, phase_bins_missed, count_margin_ps | Ring at its highest code driving the Johnson prescaler, counter A, shadow register B and the eight-bit synchroniser from four power-up states, the reference edge stepped across the ring period, every sample's decoded ring count checked against the osc edges, and a setup sweep of sync2 for the count margin (project rows) |
+| ring | all | fmax_ghz, fmin_ghz, fine_span_steps, fine_span_all_node_steps, ring_sum_law_pct | Ring loaded by the prescaler and the spine input stages, all 256 all-node codes at fine 0 and 31, steps of C at every carry of four bits or more and single-node moves at 63/64 and 127/128, each setting held for its period predicted from a 12-setting pilot run and measured over one period. The fine span is read against the largest step of C and in all-node steps, and the staggered and single-node periods at fine 0 against the all-node periods at the same sum of node codes |
+| counter | all | count_errors, steps_checked, phase_bins_missed, count_margin_ps | Ring at its highest code driving the Johnson prescaler, counter A, shadow register B and the eight-bit synchroniser from four power-up states, the reference edge stepped across the ring period, every sample's decoded ring count checked against the osc edges, and a setup sweep of sync2 for the count margin (project rows). The pilot run and the setup sweep run again wider when the ring or the sweep falls outside its first window |
 | droop | all | stretch_pct, leaf_duty_min_pct, leaf_duty_max_pct | Ring, spine, 16 leaves and prescaler at 3.0 GHz with codes found by a secant search, leaf duty before the droop, then a 35 mV droop with a 1 ns fall |
-| carry | all | shortest_pct | Ring, spine and leaves with the coarse code stepped 31 to 32, 63 to 64 and 127 to 128 and back through bankdrv, shortest leaf period against the settled one, windows stretched 2.5 times for a ring under about 1 GHz (project row) |
-| model | all | freq_error_pct, lock_time_us, bw_min_mhz, bw_max_mhz, bw_split_pct, max_search_ghz, fit_error_pct, droop_overshoot_pct, droop_losses, retarget_overshoot_pct, supply_step_unlocked_cycles, supply_step_relock_us, supply_step_overshoot_pct | Block measurements (the corner's shared table), fit, then the model with the logic from cold at T = 384, 385, 403, 512, 577, 704, 767 and 768, droops in lock, persistent supply steps of ±10 and ±35 mV in lock at T = 384 and 768, target changes in lock |
-| loop | all | unlocked_cycles, count_errors, wrong_sign, code_errors, step_agreement_pct, lock_fine_code_error | The corner's block table and fit, the model's cold start at 3.0 GHz, the transistor ring at three fine codes (four either side of the model's lock fine code and midway), the model's offset and fine gain refitted through the outer two periods and its cold start run again, two settling runs of the refitted model (one near lock, one two coarse codes away that must carry), then the whole transistor deck started on the lock codes at the ring's fine code with a phase step of 8 ring cycles, compared with the model on the same step |
+| carry | all | shortest_pct | Ring, spine and leaves with C stepped through the five bank driver blocks, fine code held at 16: 639 to 640 and back (node 0's 127/128), 317 to 318 (node 2's 63/64), 155 to 156 (node 4's 31/32) and the re-centring carry 637 to 643 across three nodes' 127/128. Shortest leaf period against the shorter settled one, switch close and open times, windows stretched 2.5 times for a ring under about 1 GHz (project row) |
+| carry_phases | all, outside CI | phase_shortest_pct | The carries that close a large bit, with the code edge at eight phases of one ring period (bench/carry.py --phases 8) |
+| model | all | freq_error_pct, lock_time_us, bw_min_mhz, bw_max_mhz, bw_split_pct, max_search_ghz, fit_error_pct, droop_overshoot_pct, droop_losses, retarget_overshoot_pct, supply_step_unlocked_cycles, supply_step_relock_us, supply_step_overshoot_pct | Its own block measurements on all 40 code lines with staggered settings in the fit and held out, fit on the sum of node codes, then the model with the logic from cold at T = 384, 385, 403, 512, 577, 704, 767 and 768, droops in lock from the settled code and from fine codes 3 and 28, persistent supply steps of ±10 and ±35 mV in lock at T = 384 and 768, target changes in lock |
+| loop | all | unlocked_cycles, count_errors, wrong_sign, code_errors, step_agreement_pct, lock_fine_code_error | Its own block table and fit, the model's cold start at 3.0 GHz, the transistor ring at three fine codes (four either side of the model's lock fine code and midway), the model's offset and fine gain refitted through the outer two periods and its cold start run again, once more on the new code when the refitted model locks on another coarse code, two settling runs of the refitted model (one near lock, one ten steps of C away that must carry), then the whole transistor deck started on the lock codes at the ring's fine code with a phase step of 8 ring cycles, compared with the model on the same step, and the bank gates checked node by node against the logic's code |
 | spine | all | duty_min_pct, duty_max_pct | Ring, tap buffer, spine and 16 leaves of 20 fF at 3.0 GHz over 16 fixed mismatch seeds, every clock-path device with its own threshold offset |
-| jitter | typical | period_rms_ps, acc8_rms_ps, pn_1mhz_dbc_hz, fom_db | 68 charge kicks for the sensitivity of each node, .noise at 20 bias points along the cycle, the budget by source in bench/budget.py, the loop's line from the model fitted to the corner's shared table |
-| power | typical | total_mw and one figure a block | Every transistor block at 3.0 GHz in lock on its codes, leaves loaded, supply current over whole reference cycles |
-| rtl | none | failures, scenarios, droop_trim_lock_us | Self-checking logic bench tb/logic_tb.sv around the model |
+| jitter | typical | period_rms_ps, acc8_rms_ps, pn_1mhz_dbc_hz, fom_db | 68 charge kicks for the sensitivity of each node, .noise at 20 bias points along the cycle, the budget by source in bench/budget.py, the loop's line from the model fitted to its own block table, model periods on the sum law |
+| power | typical | total_mw and one figure a block | Every transistor block at 3.0 GHz in lock on its codes, the 40 code lines driven, leaves loaded, supply current over whole reference cycles |
+| rtl | none | failures, scenarios, droop_trim_lock_us | Self-checking logic bench tb/logic_tb.sv around the model, 23 scenarios |
 | reset | none | unknown_outputs | Icarus reset test tb/reset_tb.sv |
 | loop_whole | typical, outside CI | the loop figures | Whole transistor deck from presets through lock and a 100-cycle hold (make loop-whole) |
-| flow | none | route_violations, setup_slack_ns, hold_slack_ns, derate_pct, coarse_skew_ps | The stock OpenROAD flow on the logic through flow/flow.sh, slow and fast library corners, figures read from its reports 6_finish.rpt, 5_route_drc.rpt and 6_corners.rpt |
+| flow | none | route_violations, setup_slack_ns, hold_slack_ns, derate_pct, coarse_skew_ps | The stock OpenROAD flow on the logic through flow/flow.sh, slow and fast library corners, figures read from its reports 6_finish.rpt, 5_route_drc.rpt and 6_corners.rpt, coarse skew over the 40 node-code outputs |
 
-The whole transistor deck holds about 650 devices and kit cells and costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step, so a run from presets through lock and the hold window takes about an hour. The specification lets two runs stand in for such a run, so the loop bench prints its lock figures from the model's settling runs and its count and sign figures from a transistor run of 42 reference cycles (a deck of 44 reference periods) started on the lock codes, and says which run each figure came from. The lock detector needs 64 cycles, longer than that run, so its lock flag stays low throughout, and the run gives the count, sign and code checks of its last ten cycles. The d_cosim wrapper (bench/cosim/loop_cosim.sv) puts TARGET, KP, KI and SPAN straight into the register block 1 ps after reference edge 3 and writes PRESET through the port, so the loop restarts at edge 5. The step comparison uses that same transistor run: a phase step of 8 ring cycles (512 units of p) is added to the accumulator four cycles after the restart, toward the wider side of the fine bank, and the ring phase gained against the target over the next 32 cycles, taken from the osc edge times, is compared with the model's. The bench prints the range of the fine code over those cycles on transistors and in the model, so a comparison made with the bank on its rail can be seen.
+The whole transistor deck costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step with the five driver blocks (loop bench single runs), so a run from presets through lock and the hold window takes more than an hour. The specification lets two runs stand in for such a run, so the loop bench prints its lock figures from the model's settling runs and its count and sign figures from a transistor run of 42 reference cycles (a deck of 44 reference periods, 176 ns) started on the lock codes, and says which run each figure came from. The lock detector needs 64 cycles, longer than that run, so its lock flag stays low throughout, and the run gives the count, sign and code checks of its last ten cycles. The d_cosim wrapper (bench/cosim/loop_cosim.sv) drives the bank through five 8-bit output ports in the order of the XSPICE port list, because the Icarus shim keeps a port in one 32-bit word and a 40-bit port never returned (doc/failures.rst note 51). It holds the coarse register on the preset codes from the start of the run, puts TARGET, KP, KI and SPAN straight into the register block 1 ps after reference edge 3 and writes PRESET through the port, so the loop restarts at edge 5 on a bank that has settled on its codes (note 52). The step comparison uses that same transistor run: a phase step of 8 ring cycles (512 units of p) is added to the accumulator four cycles after the restart, toward the wider side of the fine bank, and the ring phase gained against the target over the next 32 cycles, taken from the osc edge times, is compared with the model's. The bench prints the range of the fine code over those cycles on transistors and in the model, so a comparison made with the bank on its rail can be seen.
 
-The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below for run C. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
+The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below. These are the single-bench runs of section 2 on a loaded host, not a whole run. The whole run's figures follow with it. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes. Run C, the whole sign-off run of commit 1152cdb on the design before the staggered code, is kept beside for comparison.
 
-| Bench | tt (s) | ss (s) | ff (s) |
-|---|---|---|---|
-| ring | 441 | 718 | 305 |
-| counter | 89 | 123 | 97 |
-| droop | 26 | 25 | 27 |
-| carry | 80 | 89 | 90 |
-| model | 186 | 66 | 177 |
-| loop | 688 | 788 | 749 |
-| spine | 77 | 74 | 80 |
-| jitter | 236 | | |
-| power | 61 | | |
-| rtl | 9.0 | | |
-| reset | 0.05 | | |
-| flow | 1932 | | |
-| Benches of run C | 7232.5 s, 120.5 CPU-minutes | | |
-| Faults check of run C, four faults | 941.2 | | |
-| Total of run C | 8173.7 s, 136.2 CPU-minutes | | |
+| Bench | tt (s) | ss (s) | ff (s) | Run C, tt, ss, ff (s) |
+|---|---|---|---|---|
+| ring | 673 | 1099 | 514 | 441, 718, 305 |
+| counter | 110 | 140 | 115 | 89, 123, 97 |
+| droop | 37 | 29 | 39 | 26, 25, 27 |
+| carry | not kept | 126 | not kept | 80, 89, 90 |
+| model | 234 | 254 | 241 | 186, 66, 177 |
+| loop | 1000 | 990 | 1143 (first form of the wrapper) | 688, 788, 749 |
+| spine | 109 | 92 | 100 | 77, 74, 80 |
+| jitter | 414 | | | 236 |
+| power | 100 | | | 61 |
+| rtl | 13.8 | | | 9.0 |
+| reset | 0.06 | | | 0.05 |
+| flow | 2314 | | | 1932 |
+| Faults check | about 1270, estimated | | | 941.2 |
 
-Run C took 8173.7 CPU-s, 136.2 CPU-minutes, within the budget of 150 (design review R17), where run B took 7874.5 CPU-s, 131.2 CPU-minutes, and run A 9932 CPU-s, 166 CPU-minutes. The loop bench took 688, 788 and 749 s against 672, 646 and 715 s in run B and 1012, 965 and 1096 s in run A. Against run B it measures a third ring setting for the refit, and its fast corner runs at the 3.3 ps step where run B's ran at 2.97 ps. At ss the loop bench was the first bench of run C to need the corner's block table, so its 788 s holds the block measurement, and the model bench, which read the table, took 66 s. At tt and ff the model bench measured the table, as it did at every corner in run B. Against run A the transistor run simulates four fewer reference cycles, because the wrapper presets the registers directly, and the loop bench reads the corner's block table instead of measuring its own. The jitter bench reads that table too and took 236 s against 416 s in run A. Run C ran with nothing else on the host for most of its time, run B beside at most two other processes and run A beside more. The benches whose decks did not change still took from 11% less (droop) to 22% more (carry) than in run B, the ring bench 1464 s against 1462 s over three corners and the flow bench 1932 s against 1755 s, so two runs of one bench on this host can differ by that much. The budget holds with a margin of about 10%, which a host 1.10 times slower would use up. The `.ci/run` of commit 4c17666 took about 1.75 times as long a bench on another eight-core host, and on a host of that speed the budget would not hold.
+With the carry bench at about 130 s a corner, as its attempt runs took (doc/failures.rst note 50), the benches add to about 10,150 CPU-s and the faults check to about 1270, about 190 CPU-minutes against the 150 of the budget. The item stands in signoff/pending as cpu_budget (design review R17). Run C took 136.2 CPU-minutes. The rise comes from four benches. The ring bench measures the steps of C and the single-node moves, 2286 s against 1464 s over three corners, above its costed 30% (note 45). The loop bench measures its own block table and runs the deck with five driver blocks, about 3130 s against 2225 s. The model and jitter benches measure their own tables too (about 130 to 170 s a bench and corner, note 40). The flow of the logic on C takes 2314 s against 1932 s, and a denser floorplan gave no time back (note 44). The single runs shared the host with other runs, which can move a bench's time by 10 to 20% (run C against run B), so the whole run will give the figure that counts.
 
-The planted faults rerun their rows' benches in a copy: the model bench at three corners with the coarse MSB fault (556 s, measuring its own blocks), the counter bench at three corners (298 s), the logic bench (11 s), and the flow bench, which stops after the floorplan when no derate is in force (77 s). The flow bench alone takes 1932 s, almost all of it in detailed routing of the 10,427 cells of synthesis (12,073 cells in the finished block). The loop bench's transistor run uses the 3.3 ps step at every corner. The fast corner's run once stopped at 110.461 ns at that step while counter A's next-state cells switched (doc/failures.rst note 35), on a floating series-stack node of one of those kit cells (note 39). These nodes now carry the wire estimate, and in run C that run went through with no retry in 749 s. A saving not yet taken: the coarse MSB fault reruns the model bench at three corners (556 s), where a row of a shorter bench could catch it.
+The planted faults rerun their rows' benches in a copy: the model bench at three corners with the coarse MSB fault (measuring its own blocks), the counter bench at three corners, the logic bench, and the flow bench, which stops after the floorplan when no derate is in force (90 CPU-s). The flow bench alone takes 2314 s, 1785 s of it in detailed routing of the 11,539 cells of synthesis.
 
-Four planted faults, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug, stand as [[fault]] entries in signoff/clockgen.toml, and the faults check of `signoff run` applies each to a copy of the project and needs its row to turn from met to missed. They are listed below with the figures of the faults check of run C, which passed all four in 365 s of wall time (doc/datasheet.rst section 11.3).
+Four planted faults, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug, stand as [[fault]] entries in signoff/clockgen.toml, and the faults check of `signoff run` applies each to a copy of the project and needs its row to turn from met to missed. They are listed below with the figures of single runs of the faulty copies on this version where one was made, and of the faults check of run C otherwise. The faults check of this version runs with the whole run.
 
 | Fault | Slip | Row that misses | Figure |
 |---|---|---|---|
-| fault_coarse_msb | Switch of the coarse MSB cell on ring node 0 one fin wide | retarget_overshoot (model bench) | 2.10% at tt, 0.32% at ss, 1.04% at ff, against 1% |
-| fault_prescaler_node | div4 chain of the Johnson prescaler driven from ja, the inverted j0, instead of jb, the inverted j1, so A steps and B loads a ring cycle early | counter_top_frequency (counter bench) | 35, 34 and 36 count errors at tt, ss and ff (count_margin −160, −242 and −113 ps) |
-| fault_proportional_sign | Proportional term subtracted in rtl/ctrl_filter.sv | logic_bench_failures (rtl bench) | 10 failed checks |
-| fault_flow_derate | flow/flow.sh without the 5% derate | flow_derate (flow bench) | 0%, block not placed or routed |
+| fault_coarse_msb | Switch of the coarse MSB cell on ring node 0 one fin wide | model_fit_error (model bench) | 3.08% at tt against 1%, 0.41% without the fault (patched copy of the tree of commit 3eb8ed6) |
+| fault_prescaler_node | div4 chain of the Johnson prescaler driven from ja, the inverted j0, instead of jb, the inverted j1, so A steps and B loads a ring cycle early | counter_top_frequency (counter bench) | 35, 34 and 36 count errors at tt, ss and ff (run C) |
+| fault_proportional_sign | Proportional term subtracted in rtl/ctrl_filter.sv | logic_bench_failures (rtl bench) | 26 failed checks in 14 of 23 scenarios |
+| fault_flow_derate | flow/flow.sh without the 5% derate | flow_derate (flow bench) | 0%, block not placed or routed, 90 CPU-s |
+
+The coarse MSB fault sits on node 0's MSB cell alone, which closes only from C = 640 up. The retarget walks of the model bench run below that code at typical, so retarget_overshoot, the row that caught the fault in run C, read 0.252% with it. The fit spreads the faulty cell over every weight, and its held-out error catches it (doc/failures.rst note 41).
 
 The review findings are kept in doc/design_review.rst, and the design failures met so far in doc/failures.rst.
 
 ## 7. Open Items
 
-This version refits the model to the transistor ring at its lock code in the loop bench (design review R18), presets the d_cosim wrapper's registers directly, shares each corner's block measurements between the model, loop and jitter benches, measures the bandwidth with tone runs of one sign in sets of 4, 8 and 16 (doc/failures.rst note 37), and walks a persistent supply step in steps of a quarter of the proportional term at the bound (note 38). It puts the wire estimate on the stack nodes of counter A's kit next-state cells (note 39), and its loop bench steps the phase by 8 ring cycles and reads the ring's target fine code on three settings. supply_step_overshoot, bandwidth_split, lock_fine_code_error, step_agreement_goal and cpu_budget were met in run B, have left signoff/pending and are met again in run C. The logic testbench tb/ctrl_tb.sv holds 372 checks, with scenario 25 for a walk past the fine rail at the slow corner's steps.
+This version steps one coarse code C over five node codes, with an 8-bit bank and a bank driver block on every ring node and the fine unit at 2.0 all-node steps. The ring bench reads the fine span in steps of C and in all-node steps and checks the sum law, every bench measures its own block table, the model is fitted on the sum of node codes, and the coarse MSB fault is caught by the model's fit error. The logic searches, carries and walks on C (section 4). droop_losses, the one item of run C, now reads 0 at every corner on the logic of commit 9fee154 (doc/failures.rst note 48), and bank_wires_doubled has left signoff/pending, because the bank rows hold with doubled wires.
 
-Run C met 44 of 45 spec items. Its verdict was SIGNOFF OPEN, with droop_losses the only failed item of the spec check, as in run B. signoff/pending holds the same two rows, droop_losses and bank_wires_doubled. The row that misses stands there with its figure:
+No whole run of this version has finished. signoff/pending holds the rows below, with the figures of the single-bench runs of section 2.
 
-| Row | Figure of run C | Limit | Status |
+| Item | Figure | Limit | Status |
 |---|---|---|---|
-| droop_losses | 1 carry at ff and T = 384 after a 3% and a 4% droop held 250 cycles from a lock at fine code 3 | 0 | the phase sweep walks the integrator into the rail once the 2 µs hold on carries ends (doc/failures.rst note 34); the carry to the middle half of design review R16 comes with the staggered codes of the next issue |
+| carry_period | −0.544% at tt and −0.725% at ff on 155 to 156 (node 4's 31 to 32), −0.059% at ss | ≥ −0.5% | The close kick of a large bit on one node. Six driver attempts were made and none kept, the best at −0.507% at ss (note 50). Large cells split into sub-cells that close at different times, a change to the ring, remain to be tried |
+| model_agreement | 20.9% at tt and 37.9% at ss, 27.4% at ff with the first form of the wrapper | ≤ 20% | The loop deck's ring runs about 0.3% (tt) and 0.7% (ss) faster on the lock codes than the block deck's ring of the refit, cause not found (note 52). Two fixes of the restart transient were run |
+| step_agreement_goal | the same figures | ≤ 10% | The same cause |
+| carry_phase_close_kick | −1.094% at tt on node 2's 63 to 64, code edge at eight phases (carry_phases, outside CI) | ≥ −0.5% | The close kick of carry_period |
+| wires_doubled | 3 count errors at ss, no relock at ss after +35 mV at T = 384 and −35 mV at T = 768, a carry after a droop at ff, cold start 14.1 µs at ff, fine_span_all_node 0.34 | rows of section 2 | Wire study with wire_ff = 0.30 fF. The all-node row holds only at the corners' own wires by design. The loop bench was not run with doubled wires, and no attempt has been made yet |
+| cpu_budget | about 190 CPU-minutes from single-bench runs on a loaded host | ≤ 150 | The ring, loop and flow benches and each bench's own block table (notes 40, 44 and 45). No cut has been taken yet |
 
-The whole run stays within its CPU budget, 136.2 CPU-minutes against 150 (section 6).
-
-The node-staggered coarse codes of architecture section 10.3 were built in commits 2ad2684 to 0bcbfcf and taken out again, so the tree is the design of commit 60002b5 and every figure of this README is that design's. The staggered design (one 8-bit bank and one bank driver block on every ring node, node i on floor((C+i)/5) of an 11-bit code C, the fine unit at 2.0 all-node steps, the logic's search, carries and walk on C) met the bank rows with the wires doubled (fine span 1.65 steps of C at worst, every target of the model bench locked) and droop_losses at every corner. Its whole sign-off run (`.ci/run` on a clean clone of 0bcbfcf, SIGNOFF FAIL, 44 of 48 spec items, faults 4 of 4) missed rows that this design meets: carry_period, at -0.544% at tt and -0.725% at ff, because a large bit closing on one node alone kicks that node; model_agreement, at 20.9%, 37.9% and 24.3%, because the loop deck's ring ran 0.3% to 0.7% faster than the ring the model was refitted to, for a cause not found; and flow_setup_slack, at -0.750 ns at the slow library corner on the last form of its logic. The run took 170.4 CPU-minutes against 150. doc/failures.rst notes 40 to 52 record what was met, with the attempts. Note 40 also records that the model, loop and jitter benches of this design share one block table, against the project's rule that benches share no results; the staggered commits removed the sharing.
-
-With every local wire doubled the coarse bank loses its binary weights, the fine span falls to 0.45 steps and the model finds no lock at some targets beside a major carry, so the ring's bank holds its rows only while the bottom-plate nets stay near their 0.15 fF estimate (doc/failures.rst note 25). That item stands in signoff/pending as bank_wires_doubled. The wire study and the crossings of doc/margins.rst were made on the design before the ring-cycle count and were not rerun since.
-
-Some points are close to their limits and are watched. The count margin at ff reads 17.8 ps against 10 ps. The step agreement at ff reads 6.11% against the goal of 10%. The droop overshoot at ss reads 0.87% against 1%, and the supply-step overshoot at ff 0.81%. The coarse code skew of the routed logic reads 162.8 ps against 170 ps, up from 120.4 ps in run A, and the worst setup slack fell from 0.551 to 0.175 ns, on a path from the KP register into the integrator at the slow corner. The top frequency at ss fell to 3.08 GHz with the wires doubled in the wire study, so 3.0 GHz was then reached only at coarse code 0.
+Some points are open or close to their limits and are watched. Design review R21 stays open, because the carry bench holds the fine code at 16 and does not step it with C as the logic does. The walk can stall between the model bench's supply targets, at T = 385, 403 and 577 (note 49), and the walk decision of design review R19 that would fix it is not built. The ring bench's steps of C carry about 0.05% of noise at ff, and measuring only carries of five bits or more would halve its addition (note 45). The count margin at ff reads 17.9 ps against 10 ps. The droop overshoot at ss reads 0.904% and the supply-step overshoot at ff 0.825%, against 1%. The lowest bandwidth, 0.722 MHz at ff, and 0.687 MHz there with doubled wires, are within the 0.6 MHz goal. The lock fine code error at tt reads 0.683 codes against 2, where the refitted model locked on another coarse code and was refitted through both. The three plots of section 2 were made before the staggered code.
