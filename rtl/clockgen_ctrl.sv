@@ -39,8 +39,8 @@ module clockgen_ctrl (
     logic [3:0]           cal_kp_shift, cal_ki_shift;
     logic [6:0]           cal_span;
     logic [15:0]          gain;
-    logic [5:0]           kp_mant, ki_mant;
-    logic [3:0]           kp_shift, ki_shift;
+    logic [5:0]           kp_mant, ki_mant, kp_mant_next;
+    logic [3:0]           kp_shift, ki_shift, kp_shift_next;
     logic [6:0]           span;
     logic [7:0]           loss_count;
     logic [7:0]           count_q;
@@ -96,6 +96,8 @@ module clockgen_ctrl (
         .restart       (restart),
         .kp_mant       (kp_mant),
         .kp_shift      (kp_shift),
+        .kp_mant_next  (kp_mant_next),
+        .kp_shift_next (kp_shift_next),
         .ki_mant       (ki_mant),
         .ki_shift      (ki_shift),
         .span          (span)
@@ -163,6 +165,8 @@ module clockgen_ctrl (
         .p           (p),
         .kp_mant     (kp_mant),
         .kp_shift    (kp_shift),
+        .kp_mant_next  (kp_mant_next),
+        .kp_shift_next (kp_shift_next),
         .ki_mant     (ki_mant),
         .ki_shift    (ki_shift),
         .span        (span),

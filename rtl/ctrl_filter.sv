@@ -17,6 +17,8 @@ module ctrl_filter #(
     input  logic signed [PW-1:0] p,
     input  logic [5:0]           kp_mant,
     input  logic [3:0]           kp_shift,
+    input  logic [5:0]           kp_mant_next,
+    input  logic [3:0]           kp_shift_next,
     input  logic [5:0]           ki_mant,
     input  logic [3:0]           ki_shift,
     input  logic [6:0]           span,
@@ -40,32 +42,49 @@ module ctrl_filter #(
     localparam logic signed [PRW-1:0] PROP_MAX = PRW'(32767);
     localparam logic signed [PRW-1:0] PROP_MIN = -PRW'(32768);
 
-    logic signed [FW-1:0]  pf8;
+    logic signed [FW-1:0]  pf8, pf8_next;
     logic signed [IW-1:0]  integ;
-    logic signed [PRW-1:0] prop_prod, prop;
-    logic signed [AW-1:0]  inc, adj, i_sum, h_sum, n_sum;
+    logic signed [AW-1:0]  inc, adj, i_sum, i_clip, w_clip;
     logic signed [AW-1:0]  pk;
     logic signed [AW-1:0]  step, w_sum, c_sum;
-    logic signed [17:0]    bank, entry, entry_c, margin, full, full_entry;
+    logic signed [17:0]    base, entry_c, wide, full, full_entry, walk_entry;
     logic signed [16:0]    prop_c, prop_size;
     logic signed [16:0]    u_sum;
 
+    // proportional term, 1/32 codes, saturated to 16 bits
+    // prop = (pf8 * kp_mant) >>> (kp_shift + 3)
+    function automatic logic signed [16:0] prop_of(input logic signed [FW-1:0] x,
+                                                   input logic [5:0] mant,
+                                                   input logic [3:0] shift);
+        logic signed [PRW-1:0] product, shifted;
+        product = PRW'(x) * $signed({1'b0, mant});
+        shifted = product >>> ({1'b0, shift} + 5'd3);
+        prop_of = (shifted > PROP_MAX) ? 17'sd32767 : (shifted < PROP_MIN) ? -17'sd32768 : 17'(shifted);
+    endfunction
+
     // IIR, pole at 1 - 1/8
     // pf8 = 8*pf,  pf8 += p - pf8/8
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            pf8 <= '0;
-        else if (restart || open)
-            pf8 <= '0;
+    always_comb
+        if (restart || open)
+            pf8_next = '0;
         else
-            pf8 <= pf8 + FW'(p) - (pf8 >>> 3);
+            pf8_next = pf8 + FW'(p) - (pf8 >>> 3);
+
+    // The proportional term is registered beside pf8, from the next values
+    // of pf8 and of the gain registers, so that it always equals the term of
+    // the registered pf8 and the gains in force. The multiplier and the
+    // shift then stay off the integrator's path, which did not meet 4 ns at
+    // the slow corner.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pf8    <= '0;
+            prop_c <= '0;
+        end else begin
+            pf8    <= pf8_next;
+            prop_c <= prop_of(pf8_next, kp_mant_next, kp_shift_next);
+        end
     end
     assign pf = PW'(pf8 >>> 3);
-
-    // proportional path, 1/32 codes
-    // prop = (pf8 * kp_mant) >>> (kp_shift + 3)
-    assign prop_prod = PRW'(pf8) * $signed({1'b0, kp_mant});
-    assign prop      = prop_prod >>> ({1'b0, kp_shift} + 5'd3);
 
     // integral path, 2^-(5+IF) codes
     // integ += ((p * ki_mant) <<< IF) >>> ki_shift
@@ -89,20 +108,24 @@ module ctrl_filter #(
     // Moving the integrator by the carry size alone left the bank short by
     // the proportional term (1.35% fast at ss and T = 768). The integrator
     // lands a code inside its rails, so that no carry back follows.
-    assign prop_c    = (prop > PROP_MAX) ? 17'sd32767 : (prop < PROP_MIN) ? -17'sd32768 : 17'(prop);
     assign prop_size = (prop_c < 0) ? -prop_c : prop_c;
     assign step      = (prop_size < 17'sd32) ? AW'(8) <<< IF : AW'(prop_size >>> 2) <<< IF;
     assign w_sum     = walk_up ? ((u_sum + 17'(step >>> IF) > 17'sd992) ? I_MAX : AW'(integ) + step) :
                        walk_dn ? ((u_sum - 17'(step >>> IF) < 17'sd0)   ? '0    : AW'(integ) - step) :
                        AW'(integ);
-    assign bank      = (u_sum < 0) ? 18'sd0 : (u_sum > 17'sd992) ? 18'sd992 : 18'(u_sum);
-    assign full      = 18'($signed({1'b0, move, 3'd0})) + 18'($signed({1'b0, span[6:2], 3'd0}));
-    assign full_entry = (carry_dn ? bank + full : bank - full) - 18'(prop_c);
-    assign margin    = room ? full :
-                       18'($signed({1'b0, walk_move, 3'd0})) + 18'($signed({1'b0, span[6:2], 3'd0}));
-    assign entry     = (carry_dn ? bank + margin : bank - margin) - 18'(prop_c);
-    assign entry_c   = (entry < 18'sd32) ? 18'sd32 : (entry > 18'sd960) ? 18'sd960 : entry;
-    assign c_sum     = AW'(entry_c) <<< IF;
+    // The entry is the clamped bank less the proportional term, which is
+    // the integrator's own code wherever the bank is not clamped. The full
+    // carry and the walk carry entries are formed side by side.
+    assign base       = (u_sum < 0)          ? -18'(prop_c) :
+                        (u_sum > 17'sd992)   ? 18'sd992 - 18'(prop_c) : 18'(u_int);
+    assign full       = 18'($signed({1'b0, move, 3'd0})) + 18'($signed({1'b0, span[6:2], 3'd0}));
+    assign wide       = 18'($signed({1'b0, walk_move, 3'd0})) + 18'($signed({1'b0, span[6:2], 3'd0}));
+    assign full_entry = carry_dn ? base + full : base - full;
+    assign walk_entry = carry_dn ? base + wide : base - wide;
+    assign entry_c    = room                   ? full_entry :
+                        (walk_entry < 18'sd32)  ? 18'sd32 :
+                        (walk_entry > 18'sd960) ? 18'sd960 : walk_entry;
+    assign c_sum      = AW'(entry_c) <<< IF;
 
     // When the bound's proportional term leaves the integrator too little
     // room to take back a whole carry, a walk carry moves C by the steps of
@@ -110,8 +133,9 @@ module ctrl_filter #(
     // quarter codes.
     assign room      = (full_entry >= 18'sd32) && (full_entry <= 18'sd960);
     assign walk_step = (prop_size > 17'sd8191) ? 8'd255 : 8'(prop_size >>> 5);
-    assign h_sum     = (carry_dn || carry_up) ? c_sum : w_sum;
-    assign n_sum     = int_hold ? h_sum : i_sum;
+    // both sums clamped before the choice
+    assign i_clip    = (i_sum < 0) ? AW'(0) : (i_sum > I_MAX) ? I_MAX : i_sum;
+    assign w_clip    = (w_sum < 0) ? AW'(0) : (w_sum > I_MAX) ? I_MAX : w_sum;
 
     // integ clamps to 0 .. 32 codes, holds while the loop is open, and
     // while p is held at its bound in lock moves only by walk and carry
@@ -122,20 +146,19 @@ module ctrl_filter #(
             integ <= $signed(IW'({preset_fine, 5'd0, IF'(0)}));
         else if (open)
             integ <= integ;
-        else if (n_sum < 0)
-            integ <= '0;
-        else if (n_sum > I_MAX)
-            integ <= I_MAX[IW-1:0];
+        else if (!int_hold)
+            integ <= i_clip[IW-1:0];
+        else if (carry_dn || carry_up)
+            integ <= c_sum[IW-1:0];
         else
-            integ <= n_sum[IW-1:0];
+            integ <= w_clip[IW-1:0];
     end
 
     // output, 1/32 codes
     // u = (integ >>> IF) + prop
     // u is signed and left unclamped, ctrl_sdm clamps it to the fine range.
     assign u_int = 16'(integ >>> IF);
-    assign u_sum = 17'(u_int) + ((prop > PROP_MAX) ? 17'sd32767 :
-                                 (prop < PROP_MIN) ? -17'sd32768 : 17'(prop));
+    assign u_sum = 17'(u_int) + prop_c;
     assign u     = (u_sum > 17'sd32767) ? 16'sd32767 :
                    (u_sum < -17'sd32768) ? -16'sd32768 : u_sum[15:0];
 endmodule

@@ -35,6 +35,8 @@ module ctrl_regs (
     output logic        restart,
     output logic [5:0]  kp_mant,
     output logic [3:0]  kp_shift,
+    output logic [5:0]  kp_mant_next,
+    output logic [3:0]  kp_shift_next,
     output logic [5:0]  ki_mant,
     output logic [3:0]  ki_shift,
     output logic [6:0]  span
@@ -83,10 +85,16 @@ module ctrl_regs (
     localparam logic [10:0] C_MAX = 11'd1275;
 
     // TARGET write check
-    logic target_ok;
+    logic target_ok, kp_write;
     assign target_ok = (reg_wdata[15:10] == 6'd0) &&
                        (reg_wdata[9:0] >= TARGET_MIN) &&
                        (reg_wdata[9:0] <= TARGET_MAX);
+
+    // KP as it will be after this edge, for the proportional term that
+    // ctrl_filter registers beside pf8
+    assign kp_write      = reg_write && (reg_addr == A_KP);
+    assign kp_mant_next  = kp_write ? reg_wdata[5:0]  : cal_write ? cal_kp_mant  : kp_mant;
+    assign kp_shift_next = kp_write ? reg_wdata[11:8] : cal_write ? cal_kp_shift : kp_shift;
 
     // writes and restart pulse
     always_ff @(posedge clk or negedge rst_n) begin
@@ -105,10 +113,11 @@ module ctrl_regs (
             restart      <= 1'b0;
             target_write <= 1'b0;
 
+            kp_mant  <= kp_mant_next;
+            kp_shift <= kp_shift_next;
+
             // trim results
             if (cal_write) begin
-                kp_mant  <= cal_kp_mant;
-                kp_shift <= cal_kp_shift;
                 ki_mant  <= cal_ki_mant;
                 ki_shift <= cal_ki_shift;
                 if (cal_span_write)
@@ -126,10 +135,7 @@ module ctrl_regs (
                         preset_fine   <= reg_wdata[15:11];
                         restart       <= 1'b1;
                     end
-                    A_KP: begin
-                        kp_mant  <= reg_wdata[5:0];
-                        kp_shift <= reg_wdata[11:8];
-                    end
+                    A_KP: ;
                     A_KI: begin
                         ki_mant  <= reg_wdata[5:0];
                         ki_shift <= reg_wdata[11:8];
