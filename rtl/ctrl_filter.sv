@@ -45,7 +45,7 @@ module ctrl_filter #(
     logic signed [FW-1:0]  pf8, pf8_next;
     logic signed [IW-1:0]  integ;
     logic signed [AW-1:0]  inc, adj, i_sum, i_clip, w_clip;
-    logic signed [AW-1:0]  pk;
+    logic signed [PW+6:0]  pk;
     logic signed [AW-1:0]  step, w_sum, c_sum;
     logic signed [17:0]    base, entry_c, wide, full, full_entry, walk_entry;
     logic signed [16:0]    prop_c, prop_size;
@@ -88,8 +88,8 @@ module ctrl_filter #(
 
     // integral path, 2^-(5+IF) codes
     // integ += ((p * ki_mant) <<< IF) >>> ki_shift
-    assign pk    = AW'(p) * $signed({1'b0, ki_mant});
-    assign inc   = (pk <<< IF) >>> ki_shift;
+    assign pk    = p * $signed({1'b0, ki_mant});
+    assign inc   = (AW'(pk) <<< IF) >>> ki_shift;
 
     // a carry moves by the carry size, in quarter codes (ctrl_carry)
     assign adj   = $signed(AW'({move, 3'd0, IF'(0)}));

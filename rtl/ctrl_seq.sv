@@ -120,24 +120,19 @@ module ctrl_seq (
         endcase
     endfunction
 
-    // Mantissa and shift nearest to q*2^-frac, the smallest shift with a
-    // mantissa of 32 or more. Gains below 32*2^-15 keep shift 15.
-    function automatic logic [9:0] normalise(input logic [27:0] q, input int frac);
-        logic [27:0] m;
+    // Mantissa and shift nearest to q*2^-16, the smallest shift with a
+    // mantissa of 32 or more. Gains below 32*2^-15 keep shift 15. The
+    // mantissa at shift s rounds q >> (15 - s), which reaches 32 once that
+    // value reaches 63, so one shifter serves every shift.
+    function automatic logic [9:0] normalise(input logic [27:0] q);
         logic [3:0]  s_best;
-        logic [27:0] m_best;
+        logic [27:0] x;
         s_best = 4'd15;
-        m_best = ((q >> (frac - 16)) + 28'd1) >> 1;
-        for (int s = 14; s >= 0; s--) begin
-            m = ((q >> (frac - s - 1)) + 28'd1) >> 1;
-            if (m >= 28'd32) begin
+        for (int s = 14; s >= 0; s--)
+            if ((q >> (15 - s)) >= 28'd63)
                 s_best = 4'(s);
-                m_best = m;
-            end
-        end
-        if (m_best > 28'd63)
-            m_best = 28'd63;
-        normalise = {s_best, m_best[5:0]};
+        x = q >> (4'd15 - s_best);
+        normalise = {s_best, (x >= 28'd125) ? 6'd63 : 6'((x + 28'd1) >> 1)};
     endfunction
 
     // ---- Registers ---------------------------------------------------------
@@ -171,7 +166,7 @@ module ctrl_seq (
     logic signed [14:0] gain_s;
     logic        spread_bad, outside;
     logic [4:0]  fine_start;
-    logic [9:0]  kp_word, ki_word, norm16, norm24;
+    logic [9:0]  kp_word, ki_word, norm;
     logic        span_valid, span_over;
 
     // divider
@@ -224,8 +219,8 @@ module ctrl_seq (
     end
     assign span_full  = 20'((quotient + 28'd128) >> 8);
     assign fine_start = (quotient > 28'd31) ? 5'd31 : 5'(quotient);
-    assign norm16     = normalise(quotient, 16);
-    assign norm24     = normalise(quotient, 24);
+    // KP in 2^-16 and KI in 2^-24 share the normaliser
+    assign norm       = normalise((part == P_KP) ? quotient : quotient >> 8);
 
     ctrl_div #(.DW(28), .VW(16)) u_div (
         .clk      (clk),
@@ -604,13 +599,13 @@ module ctrl_seq (
                             end
 
                             P_KP: if (div_done) begin
-                                kp_word   <= norm16;
+                                kp_word   <= norm;
                                 part      <= P_KI;
                                 div_start <= 1'b1;
                             end
 
                             P_KI: if (div_done) begin
-                                ki_word <= norm24;
+                                ki_word <= norm;
                                 if (cold) begin
                                     part      <= P_SPAN;
                                     div_start <= 1'b1;
@@ -618,8 +613,8 @@ module ctrl_seq (
                                     // retarget keeps SPAN
                                     kp_mant  <= kp_word[5:0];
                                     kp_shift <= kp_word[9:6];
-                                    ki_mant  <= norm24[5:0];
-                                    ki_shift <= norm24[9:6];
+                                    ki_mant  <= norm[5:0];
+                                    ki_shift <= norm[9:6];
                                     cal_done(5'd31);
                                 end
                             end
