@@ -176,6 +176,7 @@ module ctrl_seq (
     logic [12:0] dcount;
     logic [19:0] span_full;
     logic [20:0] fine_num;
+    logic [14:0] target7, fine_diff;
 
     // ---- Combinational -----------------------------------------------------
     // The retarget trims twice a carry's steps slower than its final code,
@@ -201,13 +202,13 @@ module ctrl_seq (
     assign gain_s     = $signed({1'b0, n0}) - $signed({2'b0, n31});
     assign spread_bad = (max0 - min0 > 10'd2) || (max31 - min31 > 10'd2) ||
                         (half_a > half_b + 12'd2) || (half_b > half_a + 12'd2);
-    assign outside    = (15'(n31) * 15'd2 > 15'(target) * 15'd7) ||
-                        (15'(n0) * 15'd2 < 15'(target) * 15'd7);
+    assign target7    = 15'(target) * 15'd7;
+    assign outside    = ({1'b0, n31, 1'b0} > target7) || ({n0, 1'b0} < target7);
 
     // divider operands
     assign dcount   = (n_last > n_prev) ? n_last - n_prev : n_prev - n_last;
-    assign fine_num = (15'(n0) * 15'd2 > 15'(target) * 15'd7) ?
-                      21'(15'(n0) * 15'd2 - 15'(target) * 15'd7) * 21'd31 : 21'd0;
+    assign fine_diff = {n0, 1'b0} - target7;
+    assign fine_num  = ({n0, 1'b0} > target7) ? {1'b0, fine_diff, 5'd0} - 21'(fine_diff) : 21'd0;
     assign gain2    = {gain[14:0], 1'b0};
     always_comb begin
         case (part)

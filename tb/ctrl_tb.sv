@@ -467,6 +467,26 @@ module ctrl_tb;
             join_none
         end
 
+    // Proportional term against pf8 and the KP in force, every cycle. The
+    // logic registers the term from the next values, so a lag after a KP
+    // write, a wrong shift or sign shows here.
+    int  n_prop = 0, n_prop_live = 0, bad_prop = 0;
+    longint prop_want;
+    always @(negedge clk_ref)
+        if (rst_n) begin
+            prop_want = (longint'(dut.u_filt.pf8) * longint'(dut.kp_mant)) >>> (dut.kp_shift + 3);
+            if (prop_want > 32767)  prop_want = 32767;
+            if (prop_want < -32768) prop_want = -32768;
+            n_prop++;
+            if (prop_want != 0) n_prop_live++;
+            if (dut.u_filt.prop_c !== 17'(prop_want)) begin
+                bad_prop++;
+                if (bad_prop <= 5)
+                    $display("proportional term %0d, pf8 %0d with KP %0d, %0d gives %0d",
+                             dut.u_filt.prop_c, dut.u_filt.pf8, dut.kp_mant, dut.kp_shift, prop_want);
+            end
+        end
+
     // ---- Scenarios ---------------------------------------------------------
     logic [15:0] d;
     int n, unl, l0, l1, kp_keep, ki_keep;
@@ -1210,6 +1230,26 @@ module ctrl_tb;
                      dir, l1, coarse, walk_carries, full_size, f_max_ret);
         end
         ring_typical();
+
+        // 32: KP written in lock acts on the proportional term from the next
+        // cycle, at a doubled and then the trimmed gain, and the term has
+        // matched pf8 and KP in every cycle of the run
+        cold_start(768, n);
+        check(n >= 0, "lock at T = 768 before the KP writes");
+        rd(4'd2, d);
+        l0 = n_prop_live;
+        wr(4'd2, {4'd0, d[11:8], 2'd0, 6'(d[5:0] * 2 > 63 ? 63 : d[5:0] * 2)});
+        cycles(50);
+        wr(4'd2, {4'd0, d[11:8] - 4'd1, 2'd0, d[5:0]});
+        cycles(50);
+        wr(4'd2, d);
+        hold(200, unl, fm, fe);
+        check(bad_prop == 0 && n_prop_live - l0 > 50,
+              $sformatf("proportional term: %0d of %0d cycles wrong, %0d nonzero around the KP writes",
+                        bad_prop, n_prop, n_prop_live - l0));
+        check(unl == 0, $sformatf("KP writes in lock: %0d unlocked cycles", unl));
+        $display("scenario 32: KP writes in lock, proportional term right in %0d cycles, %0d nonzero",
+                 n_prop, n_prop_live);
 
         // summary
         $display("ctrl_tb: %0d passed, %0d failed", n_pass, n_fail);
