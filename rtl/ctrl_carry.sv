@@ -185,13 +185,13 @@ module ctrl_carry #(
     // from a long division by 5, a bit a stage, and node i is one code above
     // q when r + i reaches 5. C stays within 1275, so q fits in 8 bits.
     always_comb begin
-        logic [3:0] part;
+        logic [3:0] digit;
         rem = 3'd0;
         for (int b = 10; b >= 0; b--) begin
-            part = {rem, code_next[b]};
+            digit = {rem, code_next[b]};
             if (b < 8)
-                quot[b] = (part >= 4'd5);
-            rem = (part >= 4'd5) ? 3'(part - 4'd5) : part[2:0];
+                quot[b] = (digit >= 4'd5);
+            rem = (digit >= 4'd5) ? 3'(digit - 4'd5) : 3'(digit);
         end
     end
     assign quot_up = quot + 8'd1;
