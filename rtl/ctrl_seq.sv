@@ -148,6 +148,7 @@ module ctrl_seq (
     logic [9:0]  wlen, wleft;
     logic [3:0]  sleft;
     logic [12:0] acc, count;
+    logic signed [22:0] lead, excess;
     logic        sub_end, meas_end;
 
     // search and walk
@@ -194,6 +195,12 @@ module ctrl_seq (
 
     // count of the current sub-window, including this cycle
     assign count    = acc + 13'(c);
+
+    // Count in 1/64 ring cycles less the target's share of the window so
+    // far, kept beside the count, so that a search trial's excess over
+    // T times its window needs no multiplier. The target holds through a
+    // search trial.
+    assign excess   = lead + $signed({12'd0, c, 6'd0}) - $signed(23'(target));
     assign sub_end  = measuring && (settle == 3'd0) && (wleft == 10'd1);
     assign meas_end = sub_end && (sleft == 4'd0);
 
@@ -249,6 +256,7 @@ module ctrl_seq (
         wleft       <= win;
         sleft       <= subs - 4'd1;
         acc         <= '0;
+        lead        <= '0;
     endtask
 
     // the trim at code_in
@@ -363,6 +371,7 @@ module ctrl_seq (
             wleft          <= '0;
             sleft          <= '0;
             acc            <= '0;
+            lead           <= '0;
             trial          <= '0;
             code           <= C_HOME;
             code_fin       <= C_HOME;
@@ -405,9 +414,11 @@ module ctrl_seq (
                     settle <= settle - 3'd1;
                 else if (wleft != 10'd1) begin
                     acc   <= count;
+                    lead  <= excess;
                     wleft <= wleft - 10'd1;
                 end else if (sleft != 4'd0) begin
                     acc   <= '0;
+                    lead  <= '0;
                     wleft <= wlen;
                     sleft <= sleft - 4'd1;
                 end else
@@ -489,9 +500,6 @@ module ctrl_seq (
                     S_SEARCH: begin
                         if (meas_end) begin
                             logic [10:0]        next;
-                            logic signed [22:0] excess;
-                            excess = $signed({4'b0, count, 6'd0}) -
-                                     $signed(23'(target) * 23'(search_window(trial)));
                             if (trial == LAST_TRIAL && excess <= 23'sd64 && excess >= -23'sd64)
                                 next = code;
                             else if (excess > 0)
