@@ -56,6 +56,7 @@ module ctrl_carry #(
     logic        sizing;
     logic [11:0] code_sum;
     logic [10:0] code_next;
+    logic [22:0] code_prod;
     logic [7:0]  quot, quot_up;
     logic [2:0]  rem;
     logic [39:0] nodes_next;
@@ -181,20 +182,13 @@ module ctrl_carry #(
             code_next = code;
     end
 
-    // Node i runs on floor((C + i)/5). q = floor(C/5) and r = C - 5q come
-    // from a long division by 5, a bit a stage, and node i is one code above
-    // q when r + i reaches 5. C stays within 1275, so q fits in 8 bits.
-    always_comb begin
-        logic [3:0] digit;
-        rem = 3'd0;
-        for (int b = 10; b >= 0; b--) begin
-            digit = {rem, code_next[b]};
-            if (b < 8)
-                quot[b] = (digit >= 4'd5);
-            rem = (digit >= 4'd5) ? 3'(digit - 4'd5) : 3'(digit);
-        end
-    end
-    assign quot_up = quot + 8'd1;
+    // Node i runs on floor((C + i)/5). With q = floor(C/5), taken as
+    // C*3277/2^14, which is exact for every 11-bit C, and r = C - 5q, node
+    // i is one code above q when r + i reaches 5.
+    assign code_prod = 23'(code_next) * 23'd3277;
+    assign quot      = code_prod[21:14];
+    assign rem       = 3'(code_next - 11'(quot) * 11'd5);
+    assign quot_up   = quot + 8'd1;
     always_comb
         for (int i = 0; i < 5; i++)
             nodes_next[8*i +: 8] = (({1'b0, rem} + 4'(i)) >= 4'd5) ? quot_up : quot;
