@@ -971,3 +971,40 @@ checked is the gate of an open switch, held by one output fin of the
 per-node driver in the loop deck and through 500 ohm from a source in the
 block deck, which its bottom plate's swing may bounce. model_agreement and
 step_agreement_goal stand in signoff/pending.
+
+53. Integrator Path Over 4 ns at the Slow Library Corner
+========================================================
+
+The whole sign-off run of commit 0bcbfcf read -0.750 ns of setup slack at
+the flow's slow library corner, from u_filt.pf8 to u_filt.integ[10]. In one
+cycle the integrator's next value went through the product of pf8 and the
+KP mantissa, its shift and saturation, the sum with the integrator, the bank
+clamp, the full-carry entry and its room test, the walk-carry entry and its
+clamp, and the integrator clamp, about 4.9 ns. The walk carry of note 47 had
+added the second entry, and the flow had not been run on that logic.
+
+The proportional term is now a register beside pf8, loaded from the next pf8
+and the next KP, so it always equals the term of the registered values and
+the multiplier leaves the integrator's path. The two carry entries are formed
+side by side from the integrator's own code, and each integrator candidate is
+clamped before the choice. The behaviour is unchanged cycle for cycle:
+ctrl_tb and the logic bench, run in lockstep against the logic of commit
+34ea61f in a scratch harness, differed in none of 228,040 and 140,456 cycles.
+ctrl_tb scenario 32 checks the term against pf8 and KP in every cycle and
+across KP writes in lock. The flow bench on commit 16ca8fe reads +0.633 ns
+at the slow corner, hold +0.018 ns, no route violation and a coarse skew of
+59.4 ps (single run, 1,949 CPU-s).
+
+54. Smaller Logic Gave No Routing Time Back
+===========================================
+
+Changes that keep the behaviour cut the synthesized logic from 11,743 to
+10,818 cells and from 1,366 to 1,276 µm²: one normaliser for KP and KI, the
+integral product at its own width, the search excess kept beside the count
+in place of the product of T and the window, and a shared 7T. The routed
+block holds 13,425 nets against 14,775. Detailed routing still took 1,332
+CPU-s against 1,359, and the flow bench 1,949 against 2,006, because its
+first two passes each route the whole block in about 500 s whatever its
+size. A long division by 5 for the node codes saved about 500 cells more but
+left the coarse path 238 ps of slack in the flow, so the multiplier by 3277
+stayed.
