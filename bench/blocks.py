@@ -69,14 +69,14 @@ def node_codes(code):
     return [(code + node) // NODES for node in range(NODES)]
 
 
-def code_sources(rows, starts, vdd):
+def code_sources(rows, starts, vdd, active_low=False):
     """Code line sources by deck slot, each line taking its level of every row."""
     sources = {}
     codes = [node_codes(code) for code, _ in rows]
     for node in range(NODES):
         for bit in range(BITS):
             name = f"{node}_{bit}"
-            levels = [(nodes[node] >> bit) & 1 for nodes in codes]
+            levels = [((nodes[node] >> bit) & 1) ^ active_low for nodes in codes]
             sources[f"coarse{name}"] = f"vc{name} cs{name} 0 {sim.code_wave(levels, starts, vdd)}"
     for unit in range(FINE_UNITS):
         levels = [1 if unit < fine else 0 for _, fine in rows]
@@ -84,13 +84,42 @@ def code_sources(rows, starts, vdd):
     return sources
 
 
-def ring_deck(corner, name, rows, supply, slow, fast, window=WINDOW):
+def coarse_lines(sources, driven):
+    """Coarse code lines of the ring deck from the sources of code_sources.
+
+    Direct lines reach the switch gates through 500 ohm. Driven lines are
+    active low and reach them through 200 ohm and one bankdrv block a node,
+    as the logic drives clockgen, because the drivers' output devices let an
+    open switch's gate follow its bottom plate, which lightens the open
+    cells (doc/failures.rst note 53).
+    """
+    lines = []
+    for node in range(NODES):
+        for bit in range(BITS):
+            name = f"{node}_{bit}"
+            target = f"cn{name} 200" if driven else f"c{name} 500"
+            lines += [sources[f"coarse{name}"], f"rc{name} cs{name} {target}",
+                      f"cwc{name} c{name} 0 {{wire_ff*1f*cap_scale}}"]
+    if driven:
+        for node in range(NODES):
+            codes = " ".join(f"cn{node}_{bit}" for bit in range(BITS - 1, -1, -1))
+            gates = " ".join(f"c{node}_{bit}" for bit in range(BITS - 1, -1, -1))
+            lines.append(f"xdc{node} {codes} {gates} vdd 0 bankdrv")
+    return "\n".join(lines)
+
+
+def ring_deck(corner, name, rows, supply, slow, fast, window=WINDOW, driven=False,
+              startup=STARTUP):
     """Ring with its real loads, settings stepped inside one transient.
 
     slow and fast bound the period of a setting: slow sets its dwell, fast
-    the time step; window is the periods measured of each setting.
+    the time step; window is the periods measured of each setting. Driven
+    decks hold one coarse code, because a bank driver opens a bit about
+    2 ns after its code edge at ss, later than a setting's settle time.
     """
-    starts, t = [], STARTUP
+    if driven and len({code for code, _ in rows}) != 1:
+        raise waves.WaveError("a deck through the bank drivers holds one coarse code")
+    starts, t = [], startup
     for code, fine in rows:
         starts.append(t)
         t += (SETTLE + window) * slow(code, fine)
@@ -98,8 +127,10 @@ def ring_deck(corner, name, rows, supply, slow, fast, window=WINDOW):
     step = min(STEP, min(fast(code, fine) for code, fine in rows) / 50)
     values = {"supply": f"{supply:.6g}", "tstep": f"{step:.3e}", "tstop": f"{stop:.4e}",
               "run": name}
+    sources = code_sources(rows, starts, supply, active_low=driven)
+    fine = {key: value for key, value in sources.items() if key.startswith("fine")}
     text = sim.fill("blocks_ring.sp", values, corner=corner.includes(),
-                    **code_sources(rows, starts, supply))
+                    coarse=coarse_lines(sources, driven), **fine)
     return text, starts, stop
 
 
@@ -126,9 +157,11 @@ def ring_periods(path, rows, starts, stop, supply, slow, multiple=2):
     return periods
 
 
-def run_ring(corner, folder, name, rows, supply, slow, fast, window=WINDOW, multiple=2):
+def run_ring(corner, folder, name, rows, supply, slow, fast, window=WINDOW, multiple=2,
+             driven=False, startup=STARTUP):
     rows = sorted(set(rows))
-    text, starts, stop = ring_deck(corner, name, rows, supply, slow, fast, window)
+    text, starts, stop = ring_deck(corner, name, rows, supply, slow, fast, window, driven,
+                                   startup)
     sim.run(folder, name, text)
     periods = ring_periods(folder / f"{name}.txt", rows, starts, stop, supply, slow, multiple)
     return dict(zip(rows, periods))

@@ -12,127 +12,10 @@ block bench, ring periods at stepped settings
 
 vdd vdd 0 {supply}
 
-* coarse lines of the five nodes, 20 ps edges through 500 ohm
-.include coarse0_0.spi
-rc0_0 cs0_0 c0_0 500
-cwc0_0 c0_0 0 {wire_ff*1f*cap_scale}
-.include coarse0_1.spi
-rc0_1 cs0_1 c0_1 500
-cwc0_1 c0_1 0 {wire_ff*1f*cap_scale}
-.include coarse0_2.spi
-rc0_2 cs0_2 c0_2 500
-cwc0_2 c0_2 0 {wire_ff*1f*cap_scale}
-.include coarse0_3.spi
-rc0_3 cs0_3 c0_3 500
-cwc0_3 c0_3 0 {wire_ff*1f*cap_scale}
-.include coarse0_4.spi
-rc0_4 cs0_4 c0_4 500
-cwc0_4 c0_4 0 {wire_ff*1f*cap_scale}
-.include coarse0_5.spi
-rc0_5 cs0_5 c0_5 500
-cwc0_5 c0_5 0 {wire_ff*1f*cap_scale}
-.include coarse0_6.spi
-rc0_6 cs0_6 c0_6 500
-cwc0_6 c0_6 0 {wire_ff*1f*cap_scale}
-.include coarse0_7.spi
-rc0_7 cs0_7 c0_7 500
-cwc0_7 c0_7 0 {wire_ff*1f*cap_scale}
-.include coarse1_0.spi
-rc1_0 cs1_0 c1_0 500
-cwc1_0 c1_0 0 {wire_ff*1f*cap_scale}
-.include coarse1_1.spi
-rc1_1 cs1_1 c1_1 500
-cwc1_1 c1_1 0 {wire_ff*1f*cap_scale}
-.include coarse1_2.spi
-rc1_2 cs1_2 c1_2 500
-cwc1_2 c1_2 0 {wire_ff*1f*cap_scale}
-.include coarse1_3.spi
-rc1_3 cs1_3 c1_3 500
-cwc1_3 c1_3 0 {wire_ff*1f*cap_scale}
-.include coarse1_4.spi
-rc1_4 cs1_4 c1_4 500
-cwc1_4 c1_4 0 {wire_ff*1f*cap_scale}
-.include coarse1_5.spi
-rc1_5 cs1_5 c1_5 500
-cwc1_5 c1_5 0 {wire_ff*1f*cap_scale}
-.include coarse1_6.spi
-rc1_6 cs1_6 c1_6 500
-cwc1_6 c1_6 0 {wire_ff*1f*cap_scale}
-.include coarse1_7.spi
-rc1_7 cs1_7 c1_7 500
-cwc1_7 c1_7 0 {wire_ff*1f*cap_scale}
-.include coarse2_0.spi
-rc2_0 cs2_0 c2_0 500
-cwc2_0 c2_0 0 {wire_ff*1f*cap_scale}
-.include coarse2_1.spi
-rc2_1 cs2_1 c2_1 500
-cwc2_1 c2_1 0 {wire_ff*1f*cap_scale}
-.include coarse2_2.spi
-rc2_2 cs2_2 c2_2 500
-cwc2_2 c2_2 0 {wire_ff*1f*cap_scale}
-.include coarse2_3.spi
-rc2_3 cs2_3 c2_3 500
-cwc2_3 c2_3 0 {wire_ff*1f*cap_scale}
-.include coarse2_4.spi
-rc2_4 cs2_4 c2_4 500
-cwc2_4 c2_4 0 {wire_ff*1f*cap_scale}
-.include coarse2_5.spi
-rc2_5 cs2_5 c2_5 500
-cwc2_5 c2_5 0 {wire_ff*1f*cap_scale}
-.include coarse2_6.spi
-rc2_6 cs2_6 c2_6 500
-cwc2_6 c2_6 0 {wire_ff*1f*cap_scale}
-.include coarse2_7.spi
-rc2_7 cs2_7 c2_7 500
-cwc2_7 c2_7 0 {wire_ff*1f*cap_scale}
-.include coarse3_0.spi
-rc3_0 cs3_0 c3_0 500
-cwc3_0 c3_0 0 {wire_ff*1f*cap_scale}
-.include coarse3_1.spi
-rc3_1 cs3_1 c3_1 500
-cwc3_1 c3_1 0 {wire_ff*1f*cap_scale}
-.include coarse3_2.spi
-rc3_2 cs3_2 c3_2 500
-cwc3_2 c3_2 0 {wire_ff*1f*cap_scale}
-.include coarse3_3.spi
-rc3_3 cs3_3 c3_3 500
-cwc3_3 c3_3 0 {wire_ff*1f*cap_scale}
-.include coarse3_4.spi
-rc3_4 cs3_4 c3_4 500
-cwc3_4 c3_4 0 {wire_ff*1f*cap_scale}
-.include coarse3_5.spi
-rc3_5 cs3_5 c3_5 500
-cwc3_5 c3_5 0 {wire_ff*1f*cap_scale}
-.include coarse3_6.spi
-rc3_6 cs3_6 c3_6 500
-cwc3_6 c3_6 0 {wire_ff*1f*cap_scale}
-.include coarse3_7.spi
-rc3_7 cs3_7 c3_7 500
-cwc3_7 c3_7 0 {wire_ff*1f*cap_scale}
-.include coarse4_0.spi
-rc4_0 cs4_0 c4_0 500
-cwc4_0 c4_0 0 {wire_ff*1f*cap_scale}
-.include coarse4_1.spi
-rc4_1 cs4_1 c4_1 500
-cwc4_1 c4_1 0 {wire_ff*1f*cap_scale}
-.include coarse4_2.spi
-rc4_2 cs4_2 c4_2 500
-cwc4_2 c4_2 0 {wire_ff*1f*cap_scale}
-.include coarse4_3.spi
-rc4_3 cs4_3 c4_3 500
-cwc4_3 c4_3 0 {wire_ff*1f*cap_scale}
-.include coarse4_4.spi
-rc4_4 cs4_4 c4_4 500
-cwc4_4 c4_4 0 {wire_ff*1f*cap_scale}
-.include coarse4_5.spi
-rc4_5 cs4_5 c4_5 500
-cwc4_5 c4_5 0 {wire_ff*1f*cap_scale}
-.include coarse4_6.spi
-rc4_6 cs4_6 c4_6 500
-cwc4_6 c4_6 0 {wire_ff*1f*cap_scale}
-.include coarse4_7.spi
-rc4_7 cs4_7 c4_7 500
-cwc4_7 c4_7 0 {wire_ff*1f*cap_scale}
+* coarse lines of the five nodes, written by blocks.py: 20 ps edges through
+* 500 ohm onto the switch gates, or active low through 200 ohm into one bank
+* driver a node as clockgen has them
+.include coarse.spi
 
 * fine lines, one a unit
 .include fine0.spi

@@ -45,6 +45,10 @@ FINE_TOP     = 31
 LOCAL_SPAN   = 4            # fine codes either side of the model's lock fine code (R18)
 LOCAL_WINDOW = 8.1          # ring periods measured at each of the three settings
 LOCAL_ROUNDS = 3            # codes measured at most while the refitted model moves its lock
+# The open cells' bottom plates start at 0 V and take several nanoseconds to
+# reach their swing, which the transistor run has long passed when it
+# compares the step, so the ring runs this long before the first setting.
+LOCAL_STARTUP = 8e-9
 LOCK_MEAN    = 256          # last cycles of a cold start whose integrator gives the lock fine code
 
 # 100 steps of a 3 GHz cycle at every corner. A process whose runs need a
@@ -171,13 +175,15 @@ def write_local(path, source, t0, kf, note):
 
 def transistor_local(corner, folder, name, params, coarse, fine):
     """The transistor ring on `coarse` at fine codes LOCAL_SPAN either side
-    of `fine` and midway; returns the three fine codes and their periods."""
+    of `fine` and midway, its coarse code through the bank drivers as in
+    the transistor run; returns the three fine codes and their periods."""
     estimate = lambda code, code_fine: 1.25 * model_period(params, code, code_fine)
     quick = lambda code, code_fine: model_period(params, code, code_fine) / 1.25
     low, high = local_settings(fine)
     fines = [low, low + LOCAL_SPAN, high]
     periods = blocks.run_ring(corner, folder, name, [(coarse, code) for code in fines],
-                              corner.vdd, estimate, quick, LOCAL_WINDOW, 4)
+                              corner.vdd, estimate, quick, LOCAL_WINDOW, 4, driven=True,
+                              startup=LOCAL_STARTUP)
     return fines, [periods[(coarse, code)] for code in fines]
 
 
