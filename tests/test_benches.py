@@ -720,6 +720,24 @@ def test_local_settings_reject_a_code_outside_the_bank(fine):
         loop.local_settings(fine)
 
 
+def test_transistor_local_measures_through_the_bank_drivers(monkeypatch, tmp_path):
+    calls = []
+
+    def run_ring(corner, folder, name, rows, supply, slow, fast, window, multiple, **options):
+        calls.append((rows, window, multiple, options))
+        return {row: 330e-12 + 0.5e-12 * row[1] for row in rows}
+
+    monkeypatch.setattr(loop.blocks, "run_ring", run_ring)
+    corner = SimpleNamespace(vdd=0.665)
+    fines, periods = loop.transistor_local(corner, tmp_path, "ring_local0", local_params(),
+                                           31, 15)
+    assert fines == [11, 15, 19]
+    assert periods == pytest.approx([335.5e-12, 337.5e-12, 339.5e-12])
+    rows, window, multiple, options = calls[0]
+    assert rows == [(31, 11), (31, 15), (31, 19)] and multiple == 4
+    assert options == {"driven": True, "startup": loop.LOCAL_STARTUP}
+
+
 def local_params():
     params = {"vnom": 0.7, "t0_ps": 100.0, "kf_ps": 0.5, "ks": 2.0}
     params.update({f"w{bit}_ps": float(2 ** bit) for bit in range(8)})

@@ -786,6 +786,46 @@ def test_ring_deck_drives_codes_through_resistors():
                             blocks.fast_period)[0] == text
 
 
+def test_driven_ring_deck_goes_through_the_bank_drivers():
+    # C = 31 puts nodes 0 to 3 on 6 and node 4 on 7
+    rows = [(31, 11), (31, 15), (31, 19)]
+    text, starts, stop = blocks.ring_deck(FakeCorner(), "local", rows, 0.7, blocks.slow_period,
+                                          blocks.fast_period, driven=True, startup=8e-9)
+    assert starts[0] == pytest.approx(8e-9) and stop > starts[-1]
+    statements = sim.statements(text)
+    for node in range(5):
+        for bit in range(8):
+            assert f"rc{node}_{bit} cs{node}_{bit} cn{node}_{bit} 200" in statements
+            assert f"cwc{node}_{bit} c{node}_{bit} 0 {{wire_ff*1f*cap_scale}}" in statements
+        drivers = [line.split() for line in statements if line.startswith(f"xdc{node} ")]
+        assert len(drivers) == 1
+        assert drivers[0][1:] == ([f"cn{node}_{bit}" for bit in range(7, -1, -1)] +
+                                  [f"c{node}_{bit}" for bit in range(7, -1, -1)] +
+                                  ["vdd", "0", "bankdrv"])
+    assert not [line for line in statements if line.startswith("rc") and line.endswith(" 500")]
+
+    # active low: a set bit holds its line at 0, a clear bit at the supply
+    def level(name):
+        line = next(line for line in statements if line.startswith(f"v{name} "))
+        return line.split("pwl(")[1].rstrip(")").split()
+    assert level("c0_1") == ["0.000000e+00", "0"] and level("c0_0") == ["0.000000e+00", "0.7"]
+    assert level("c4_0") == ["0.000000e+00", "0"] and level("c4_7") == ["0.000000e+00", "0.7"]
+    # fine lines stay active high, and step at the settings
+    assert level("f11")[:2] == ["0.000000e+00", "0"]
+    assert float(level("f11")[4]) == pytest.approx(starts[1] + 20e-12)
+
+    # the same rows through the direct lines put no driver in the deck
+    direct = blocks.ring_deck(FakeCorner(), "local", rows, 0.7, blocks.slow_period,
+                              blocks.fast_period)[0]
+    assert "bankdrv" not in direct and direct.count(" 500\n") == 40
+
+
+def test_driven_ring_deck_holds_one_coarse_code():
+    with pytest.raises(WaveError):
+        blocks.ring_deck(FakeCorner(), "local", [(31, 11), (32, 11)], 0.7, blocks.slow_period,
+                         blocks.fast_period, driven=True)
+
+
 def test_ring_deck_loads_match_ring_loads():
     lines = blocks.ring_deck(FakeCorner(), "ring", [(0, 0)], 0.7, blocks.slow_period,
                              blocks.fast_period)[0].splitlines()
