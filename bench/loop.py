@@ -506,6 +506,47 @@ def settling_run(folder, name, params, gains, coarse, fine, p0):
     return unlocked, moved, log
 
 
+def step_state(log, row):
+    """p before the step, the filtered phase and the integrator at a row."""
+    return int(log["p"][row]), int(log["pf"][row]), int(log["u_int"][row])
+
+
+def model_step(folder, params, gains, coarse, fine, p0, log, first_t):
+    """The transistor run's phase step in the model, from the same state.
+
+    The model's restart moves its bank from the reset code to the preset
+    codes, while the transistor run holds the bank on the preset codes from
+    the start, so the count of the restart cycle can enter p in the model
+    alone, on the cycle of the step (doc/failures.rst note 53). The model's
+    deposit is then sized so that p after the step is the transistors'. The
+    transistor log shows p after the deposit, the model's log before it.
+    Returns the model log, its step row and the deposit.
+    """
+    wanted = step_state(log, first_t)
+    wanted = (wanted[0] - p0,) + wanted[1:]
+    deposit, first = p0, None
+    while True:
+        stepped = modelrun.run(folder, "step_model", params, target=TARGET_WORD,
+                               cycles=PRESET_AT + 6 + STEP_SETTLE + STEP_CYCLES,
+                               preset=(coarse, fine, deposit), preset_at=PRESET_AT,
+                               phase_at=PRESET_AT + 5 + STEP_SETTLE, **modelrun.trimmed(gains))
+        first_m = restart_row(stepped, coarse, fine) + STEP_SETTLE
+        state = step_state(stepped, first_m)
+        if first is not None:
+            if state != first:
+                raise waves.WaveError("the model's state before the step moved with its deposit")
+            break
+        if state[1:] != wanted[1:]:
+            raise waves.WaveError(f"the model reaches the step with pf and u_int {state[1:]}, "
+                                  f"the transistors with {wanted[1:]}")
+        if state[0] == wanted[0]:
+            break
+        first, deposit = state, p0 + wanted[0] - state[0]
+        print(f"step: the model's p before the step is {state[0]}, the transistors' "
+              f"{wanted[0]}, so the model's deposit is {deposit}", flush=True)
+    return stepped, first_m, deposit
+
+
 def main(whole):
     corner = sim.Corner()
     began = time.process_time()
@@ -563,14 +604,12 @@ def main(whole):
     log, t, wave = transistor_run(corner, start, "in_lock", RESTART + STEP_SETTLE + STEP_CYCLES + 1)
     count_errors, wrong, code_errors = transistor_checks(corner, log, t, wave)
 
-    # the same step in the model, both compared on ring phase from edge times
-    stepped = modelrun.run(folder, "step_model", params, target=TARGET_WORD,
-                           cycles=PRESET_AT + 6 + STEP_SETTLE + STEP_CYCLES,
-                           preset=(lock["coarse"], lock["fine"], p0), preset_at=PRESET_AT,
-                           phase_at=PRESET_AT + 5 + STEP_SETTLE, **modelrun.trimmed(gains))
-    osc = waves.crossings(t, wave["osc"], corner.vdd / 2, "rise")
+    # the same step in the model from the same codes, both compared on ring
+    # phase from edge times
     first_t = restart_row(log, lock["coarse"], start["fine"]) + STEP_SETTLE
-    first_m = restart_row(stepped, lock["coarse"], lock["fine"]) + STEP_SETTLE
+    stepped, first_m, deposit = model_step(folder, params, gains, lock["coarse"], start["fine"],
+                                           p0, log, first_t)
+    osc = waves.crossings(t, wave["osc"], corner.vdd / 2, "rise")
     count = min(len(log["p"]) - first_t, len(stepped["p"]) - first_m)
     if count < STEP_CYCLES:
         raise waves.WaveError(f"only {count} cycles after the phase step, need {STEP_CYCLES}")

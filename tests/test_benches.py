@@ -738,6 +738,70 @@ def test_transistor_local_measures_through_the_bank_drivers(monkeypatch, tmp_pat
     assert options == {"driven": True, "startup": loop.LOCAL_STARTUP}
 
 
+GAINS = {"kp_m": 58, "kp_s": 7, "ki_m": 37, "ki_s": 14, "span": 14}
+
+
+def step_logs(monkeypatch, model_p, model_pf=0, model_u=544):
+    """A transistor log with the step deposited on row 9 and a stubbed model
+    whose p before its step row reads model_p; returns the log and the
+    deposits the model was run with."""
+    rows = 14
+    transistor = {"coarse": np.full(rows, 33), "fine": np.array([16] * 5 + [17] * 9),
+                  "p": np.array([0] * 9 + [-512] * 5), "pf": np.zeros(rows, dtype=int),
+                  "u_int": np.array([512] * 5 + [544] * 9)}
+    deposits = []
+
+    def run(folder, name, params, **plus):
+        coarse, fine, deposit = plus["preset"]
+        deposits.append(deposit)
+        length = plus["cycles"]
+        codes = np.array([640] * 9 + [coarse] * (length - 9))
+        p = np.array([0] * 13 + [model_p] + [model_p + deposit] * (length - 14))
+        return {"coarse": codes, "fine": np.array([16] * 9 + [fine] * (length - 9)), "p": p,
+                "pf": np.full(length, model_pf), "u_int": np.full(length, model_u)}
+
+    monkeypatch.setattr(loop.modelrun, "run", run)
+    return transistor, deposits
+
+
+def test_model_step_keeps_the_deposit_when_p_agrees(monkeypatch, tmp_path):
+    log, deposits = step_logs(monkeypatch, 0)
+    stepped, first_m, deposit = loop.model_step(tmp_path, "params.txt", GAINS, 33, 17, -512, log, 9)
+    assert deposits == [-512] and deposit == -512 and first_m == 13
+
+
+@pytest.mark.parametrize("model_p, wanted", [(-64, -448), (64, -576)])
+def test_model_step_sizes_the_deposit_to_the_transistors_p(monkeypatch, tmp_path, model_p,
+                                                           wanted):
+    log, deposits = step_logs(monkeypatch, model_p)
+    stepped, first_m, deposit = loop.model_step(tmp_path, "params.txt", GAINS, 33, 17, -512, log, 9)
+    assert deposits == [-512, wanted] and deposit == wanted
+    # p after the step is the transistors'
+    assert stepped["p"][first_m + 1] == log["p"][9]
+
+
+@pytest.mark.parametrize("pf, u_int", [(-3, 544), (0, 512)])
+def test_model_step_fails_on_another_state(monkeypatch, tmp_path, pf, u_int):
+    log, _ = step_logs(monkeypatch, 0, pf, u_int)
+    with pytest.raises(WaveError):
+        loop.model_step(tmp_path, "params.txt", GAINS, 33, 17, -512, log, 9)
+
+
+def test_model_step_fails_when_the_deposit_moves_the_state_before_it(monkeypatch, tmp_path):
+    log, deposits = step_logs(monkeypatch, -64)
+    stub = loop.modelrun.run
+
+    def run(folder, name, params, **plus):
+        result = stub(folder, name, params, **plus)
+        if len(deposits) > 1:
+            result["p"] = result["p"] - 64
+        return result
+
+    monkeypatch.setattr(loop.modelrun, "run", run)
+    with pytest.raises(WaveError):
+        loop.model_step(tmp_path, "params.txt", GAINS, 33, 17, -512, log, 9)
+
+
 def local_params():
     params = {"vnom": 0.7, "t0_ps": 100.0, "kf_ps": 0.5, "ks": 2.0}
     params.update({f"w{bit}_ps": float(2 ** bit) for bit in range(8)})
