@@ -39,8 +39,14 @@ RESTART      = 5            # reference edge at which the wrapper restarts the l
 # cycles keep the bank inside its range at every corner (model, refitted
 # parameters of run B: fine 13 to 27 at ff, 19 to 9 at tt, 27 to 21 at ss).
 STEP_P0      = 512          # phase step of 8 ring cycles, in 1/64 ring cycles
+# The model's restart count reaches p four cycles after the restart, on the
+# cycle of the step, where model_step evens it out.
 STEP_SETTLE  = 4            # cycles from the preset restart to the step
-STEP_CYCLES  = 32           # reference cycles compared after the step
+# The fine code settles within about 12 cycles of the step, after which both
+# loops only ramp the phase on, so 20 cycles hold the response.
+STEP_CYCLES  = 20           # reference cycles compared after the step
+REF_START    = 1e-9         # first reference edge of loop_top.sp
+STEP_TAIL    = 0.5e-9       # after the last code sample
 FINE_TOP     = 31
 LOCAL_SPAN   = 4            # fine codes either side of the model's lock fine code (R18)
 LOCAL_WINDOW = 8.1          # ring periods measured at each of the three settings
@@ -198,7 +204,8 @@ def refit_at_lock(corner, folder, params, lock):
     periods of every measured code. The refit ends once the model locks on
     a measured code, because a refit at one code can move the lock to the
     next and back. Returns the refitted parameter file, its lock and gains,
-    and the transistor ring's fine code at the target on the lock code.
+    the transistor ring's fine code at the target on the lock code, and the
+    parameter file of the step comparison.
     """
     target = 64 / (TARGET_WORD * float(corner.params["fref"]))
     fitted = model.read_params(params)
@@ -229,9 +236,31 @@ def refit_at_lock(corner, folder, params, lock):
         lock, gains = cold_start(folder, local, f"cold_local{round_}")
         if lock["coarse"] in measured:
             fines, periods = measured[lock["coarse"]]
-            return local, lock, gains, fine_for(fines, periods, target)
+            stepped = step_params(folder, params, fitted, lock["coarse"], fines, periods)
+            return local, lock, gains, fine_for(fines, periods, target), stepped
     raise waves.WaveError(f"the refitted model still locked on a new coarse code after "
                           f"{LOCAL_ROUNDS} measured codes")
+
+
+def step_params(folder, source, fitted, coarse, fines, periods):
+    """Parameters of the step comparison: t0 and kf through the outer two of
+    the transistor ring's settings on the lock code alone.
+
+    The refit through every measured code leaves an offset on the lock code
+    where the model's bank weights differ from the ring's steps, which
+    lock_fine_code_error reports. A start that lies a fraction of a code
+    apart from balance in the two loops moves their phase apart by a ramp
+    that outgrows the step response (doc/failures.rst note 53), so the
+    model of the comparison meets the target where the transistor ring does.
+    """
+    t0, kf = local_fit(fitted, [(coarse, fines[0], periods[0]),
+                                (coarse, fines[-1], periods[-1])])
+    note = (f"loop bench: t0_ps and kf_ps through the transistor ring at coarse {coarse} "
+            f"fine {fines[0]} and {fines[-1]} alone, for the step comparison; the rest as in "
+            f"{source.name}")
+    print(f"step model: t0 {t0:.3f} ps and kf {kf:.4f} ps through coarse {coarse} alone",
+          flush=True)
+    return write_local(folder / "params_step.txt", source, t0, kf, note)
 
 
 def first_locked(log, after=0):
@@ -273,10 +302,13 @@ def restart_row(log, coarse, fine):
     raise waves.WaveError(f"the preset codes {coarse}/{fine} never took over")
 
 
-def deck(corner, settings, log_name, cycles):
+def deck(corner, settings, log_name, cycles, stop=None):
+    """The transistor loop deck, run for cycles + 2 reference periods or
+    until stop."""
     period = 1 / float(corner.params["fref"])
+    stop = (cycles + 2) * period if stop is None else stop
     values = {"ref_width": f"{period / 2 - 40e-12:.6e}", "ref_period": f"{period:.6e}",
-              "tstop": f"{(cycles + 2) * period:.6e}", "run": log_name,
+              "tstop": f"{stop:.6e}", "run": log_name,
               "tstep": STEP_FAST.get(corner.params.get("process"), STEP)}
     args = " ".join(f'"+{key}={value}"' for key, value in settings.items())
     cosim = (f'.model ctrl d_cosim simulation="ivlng" delay={COSIM_DELAY} '
@@ -449,11 +481,18 @@ def code_check(log, t, wave, vdd, rows):
     return errors
 
 
-def transistor_run(corner, settings, name, cycles):
+def step_stop(period):
+    """End of the step run: the code sample of the last compared cycle, and
+    a ring edge after it for the phase."""
+    last = RESTART + STEP_SETTLE + STEP_CYCLES - 1
+    return REF_START + last * period + CODE_SAMPLE + STEP_TAIL
+
+
+def transistor_run(corner, settings, name, cycles, stop=None):
     before = sim.cpu_seconds()
-    sim.run(corner.folder, name, deck(corner, settings, f"{name}_log.txt", cycles))
+    sim.run(corner.folder, name, deck(corner, settings, f"{name}_log.txt", cycles, stop))
     spent = sim.cpu_seconds() - before
-    simulated = (cycles + 2) / float(corner.params["fref"])
+    simulated = (cycles + 2) / float(corner.params["fref"]) if stop is None else stop
     print(f"{name}: {spent:.1f} s of CPU for {1e9 * simulated:.0f} ns of the transistor deck, "
           f"{1e-9 * spent / simulated:.2f} s a nanosecond", flush=True)
     log = read_log(corner.folder / f"{name}_log.txt")
@@ -561,7 +600,7 @@ def main(whole):
 
     # the model refitted to the transistor ring at its lock code, and
     # calibrated again on it; every later run uses the refitted model
-    params, lock, gains, ring_fine = refit_at_lock(corner, folder, params, lock)
+    params, lock, gains, ring_fine, step_file = refit_at_lock(corner, folder, params, lock)
     settings = {"target": TARGET_WORD, "coarse": lock["coarse"], "fine": lock["fine"],
                 "kp_m": gains["kp_m"], "kp_s": gains["kp_s"], "ki_m": gains["ki_m"],
                 "ki_s": gains["ki_s"], "span": gains["span"], "hold": HOLD}
@@ -601,14 +640,16 @@ def main(whole):
           f"{first_lock['coarse']}/{first_lock['fine_mean']:.2f})", flush=True)
     print("run 2: whole transistor deck in lock with a phase step (" +
           " ".join(f"{key} {value}" for key, value in start.items()) + ")", flush=True)
-    log, t, wave = transistor_run(corner, start, "in_lock", RESTART + STEP_SETTLE + STEP_CYCLES + 1)
+    period = 1 / float(corner.params["fref"])
+    log, t, wave = transistor_run(corner, start, "in_lock", RESTART + STEP_SETTLE + STEP_CYCLES,
+                                  step_stop(period))
     count_errors, wrong, code_errors = transistor_checks(corner, log, t, wave)
 
     # the same step in the model from the same codes, both compared on ring
     # phase from edge times
     first_t = restart_row(log, lock["coarse"], start["fine"]) + STEP_SETTLE
-    stepped, first_m, deposit = model_step(folder, params, gains, lock["coarse"], start["fine"],
-                                           p0, log, first_t)
+    stepped, first_m, deposit = model_step(folder, step_file, gains, lock["coarse"],
+                                           start["fine"], p0, log, first_t)
     osc = waves.crossings(t, wave["osc"], corner.vdd / 2, "rise")
     count = min(len(log["p"]) - first_t, len(stepped["p"]) - first_m)
     if count < STEP_CYCLES:

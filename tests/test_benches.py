@@ -1063,6 +1063,22 @@ def test_loop_deck_step_by_process(process, step):
     assert f".tran {step} 1.920000e-07 uic" in lines
 
 
+def test_step_run_stops_after_the_last_compared_cycle(monkeypatch):
+    monkeypatch.setattr(loop, "RESTART", 5)
+    monkeypatch.setattr(loop, "STEP_SETTLE", 4)
+    monkeypatch.setattr(loop, "STEP_CYCLES", 20)
+    # last compared row 28, its edge at 1 + 28 * 4 ns, sampled 3 ns later
+    assert loop.step_stop(4e-9) == pytest.approx(116.5e-9)
+    corner = SimpleNamespace(params={"fref": "250e6", "process": "tt"},
+                             includes=lambda *extra, seed=None: ".include header.spice")
+    lines = loop.deck(corner, {"coarse": 31}, "in_lock_log.txt", 29,
+                      loop.step_stop(4e-9)).splitlines()
+    assert ".tran 3.300e-12 1.165000e-07 uic" in lines
+    # the reference of the deck starts where step_stop counts from
+    source = next(line for line in lines if line.startswith("vref "))
+    assert source.split("pulse(")[1].split()[2] == f"{loop.REF_START * 1e9:g}n"
+
+
 def test_loop_deck_cosim_delay_exceeds_the_step():
     # a delay under the step makes d_cosim cut the step at every edge
     corner = SimpleNamespace(params={"fref": "250e6"},
@@ -1108,16 +1124,23 @@ def test_refit_ends_on_a_code_it_measured(monkeypatch, tmp_path):
     # the refit at 157 moves the lock to 159, and the refit through both
     # codes locks back on 157, which is measured
     corner, source, measured = refit_case(monkeypatch, tmp_path, [159, 157])
-    _, lock, _, ring_fine = loop.refit_at_lock(corner, tmp_path, source,
+    _, lock, _, ring_fine, stepped = loop.refit_at_lock(corner, tmp_path, source,
                                                {"coarse": 157, "fine": 15})
     assert measured == [157, 159] and lock["coarse"] == 157
     # the ring's own fine code is read on the code the model locked on
     assert ring_fine == pytest.approx(21.0)
+    # the step comparison's model goes through code 157 alone, so it meets
+    # the target at the ring's own fine code there
+    values = dict(line.split() for line in stepped.read_text().splitlines()
+                  if not line.startswith("#"))
+    assert float(values["kf_ps"]) == pytest.approx(0.25)
+    period = float(values["t0_ps"]) + 0.25 * 21.0 + loop.bank_ps(local_params(), 157)
+    assert period == pytest.approx(1e12 / 3e9)
 
 
 def test_refit_stays_on_the_first_code(monkeypatch, tmp_path):
     corner, source, measured = refit_case(monkeypatch, tmp_path, [159])
-    _, lock, _, ring_fine = loop.refit_at_lock(corner, tmp_path, source,
+    _, lock, _, ring_fine, stepped = loop.refit_at_lock(corner, tmp_path, source,
                                                {"coarse": 159, "fine": 15})
     assert measured == [159] and lock["coarse"] == 159
     assert ring_fine == pytest.approx(15.0)
