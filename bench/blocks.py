@@ -22,6 +22,7 @@ FIT = ([(5 * code, 0) for code in (0, 1, 2, 4, 8, 16, 32, 64, 128, 255)] +
        [(427, 0), (639, 0), (853, 0)] +
        [(0, 31), (322, 31), (641, 31), (958, 31)])
 SUPPLY = [(0, 0), (161, 0), (322, 31), (639, 0), (962, 31)]
+LEAN_SUPPLY = [(639, 0)]
 SPREAD = [(31, 24), (158, 8), (262, 20), (359, 4), (526, 28), (750, 16), (947, 12),
           (1201, 16)]
 EDGE_HZ = (3.0e9, 1.5e9)
@@ -203,9 +204,9 @@ def code_for(period, frequency, fine=16):
     return min(range(C_TOP + 1), key=lambda code: abs(period(code, fine) - 1 / frequency))
 
 
-def held_out(period, extra=()):
+def held_out(period, extra=(), spread=True):
     rows = [(code_for(period, frequency), 16) for frequency in EDGE_HZ]
-    rows += SPREAD + [tuple(setting) for setting in extra]
+    rows += (SPREAD if spread else []) + [tuple(setting) for setting in extra]
     for code, fine in rows:
         if not (0 <= code <= C_TOP and 0 <= fine <= FINE_UNITS):
             raise waves.WaveError(f"ring setting coarse {code} fine {fine} is out of range")
@@ -446,10 +447,14 @@ def setup_time(corner, folder, clock_estimate):
 # Whole measurement
 # ----------------------------------------------------------------------------
 
-def measure(corner, folder, extra=()):
+def measure(corner, folder, extra=(), lean=False):
     """Block measurement table at this corner and notes for the log.
 
     extra adds ring settings of the caller's own, measured as held-out rows.
+    A lean table holds only the two held-out settings at the edges of the
+    band and one setting at the lowered supply, the least that model/fit.py
+    takes, for benches whose rows read neither the fit error nor the
+    supply gain.
     """
     vdd = corner.vdd
     droop = float(corner.params.get("droop_v", "nan"))
@@ -461,11 +466,12 @@ def measure(corner, folder, extra=()):
     period = linear_fit(fit)
     estimate = lambda code, fine: MARGIN * period(code, fine)
     quick = lambda code, fine: period(code, fine) / MARGIN
-    rows = held_out(period, extra)
+    rows = held_out(period, extra, spread=not lean)
     check = run_ring(corner, folder, "ring_held", rows, vdd, estimate, quick)
     lowered = vdd - droop
     supply_scale = lambda code, fine: 1.2 * estimate(code, fine)
-    low = run_ring(corner, folder, "ring_supply", SUPPLY, lowered, supply_scale, quick)
+    low = run_ring(corner, folder, "ring_supply", LEAN_SUPPLY if lean else SUPPLY, lowered,
+                   supply_scale, quick)
 
     ring = [{"coarse": code, "fine": fine, "vdd": vdd, "period_ps": value * 1e12, "role": "fit"}
             for (code, fine), value in sorted(fit.items())]
@@ -499,12 +505,14 @@ def measure(corner, folder, extra=()):
 
 
 def measure_shared(corner, folder):
-    """measure() in the bench's own folder, for the loop and jitter benches.
+    """A lean measure() in the bench's own folder, for the loop and jitter
+    benches, which run the model at its nominal supply and report no fit
+    error.
 
     Every bench measures its own table, so no figure rests on a run of
     another bench.
     """
-    return measure(corner, Path(folder))
+    return measure(corner, Path(folder), lean=True)
 
 
 def write(table, path):

@@ -681,7 +681,6 @@ def main(whole):
     sim.figure("wrong_sign", wrong)
     sim.figure("code_errors", code_errors)
     sim.figure("step_agreement_pct", agreement)
-    sim.figure("fit_error_pct", fit["fit_error_pct"])
     sim.figure("lock_coarse", lock["coarse"])
     sim.figure("lock_fine", lock["fine"])
     # the refitted model's lock fine code against the transistor ring's on

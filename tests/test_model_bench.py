@@ -471,6 +471,53 @@ def test_held_out_settings():
         blocks.held_out(period, extra=[(1276, 0)])
 
 
+def test_held_out_without_the_spread_keeps_the_band_edges():
+    period = blocks.linear_fit({setting: known_period(*setting) for setting in blocks.FIT})
+    rows = blocks.held_out(period, spread=False)
+    assert rows == sorted({(blocks.code_for(period, frequency), 16)
+                           for frequency in blocks.EDGE_HZ})
+
+
+@pytest.mark.parametrize("lean", [False, True])
+def test_measure_runs_a_lean_table_for_the_shared_benches(monkeypatch, tmp_path, lean):
+    runs = {}
+
+    def bounded(corner, folder, name, rows, supply):
+        return {setting: known_period(*setting) for setting in rows}
+
+    def run_ring(corner, folder, name, rows, supply, slow, fast, *args, **options):
+        runs[name] = (sorted(set(rows)), supply)
+        return {setting: known_period(*setting) * (1.1 if supply < 0.7 else 1.0)
+                for setting in rows}
+
+    delays = {name: 10e-12 for name in ("t_rx_ps", "t_pre_ps", "t_j_ps", "t_cnt_ps",
+                                        "t_shd_ps", "t_sync_ps", "t_leaf_ps")}
+    monkeypatch.setattr(blocks, "run_ring_bounded", bounded)
+    monkeypatch.setattr(blocks, "run_ring", run_ring)
+    monkeypatch.setattr(blocks, "chain_deck", lambda *args: "")
+    monkeypatch.setattr(blocks.sim, "run", lambda *args: "")
+    monkeypatch.setattr(blocks.waves, "read_wrdata", lambda *args: (None, None))
+    monkeypatch.setattr(blocks, "chain_delays", lambda *args: (dict(delays), True, {}))
+    monkeypatch.setattr(blocks, "setup_time", lambda *args: {True: 2e-12, False: 4e-12})
+    corner = SimpleCorner()
+    table, _ = blocks.measure(corner, tmp_path, lean=lean)
+    held, supply = runs["ring_held"], runs["ring_supply"]
+    assert supply[1] == pytest.approx(0.7 - 0.035)
+    if lean:
+        assert len(held[0]) == 2 and supply[0] == blocks.LEAN_SUPPLY
+    else:
+        assert set(blocks.SPREAD) <= set(held[0]) and supply[0] == sorted(blocks.SUPPLY)
+    roles = [row["role"] for row in table["ring"]]
+    assert roles.count("held_out") == len(held[0])
+    assert roles.count("fit") == len(blocks.FIT) + len(supply[0])
+    assert table["delays_ps"]["t_setup_ps"] == pytest.approx(3.0)
+
+
+class SimpleCorner:
+    name, vdd, temp, cap_scale, wire_ff = "tt_0p70v_25c", 0.7, 25.0, 1.0, 0.15
+    params = {"droop_v": "0.035"}
+
+
 def test_latest_before():
     assert np.allclose(blocks.latest_before([1.0, 2.0, 3.0], [1.5, 3.2]), [0.5, 0.2])
     with pytest.raises(WaveError):
@@ -1201,7 +1248,8 @@ def test_end_setting_takes_the_nearest_code(fine):
 def test_measure_shared_measures_in_its_own_folder(tmp_path, monkeypatch):
     calls = []
 
-    def measure(corner, folder):
+    def measure(corner, folder, lean=False):
+        assert lean
         calls.append(folder)
         return {"ring": [{"coarse": 3, "period_ps": 333.25 + len(calls)}]}, ["ring: 1 setting"]
     monkeypatch.setattr(blocks, "measure", measure)
