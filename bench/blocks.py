@@ -37,16 +37,6 @@ MARGIN   = 1.25         # on a fitted period estimate
 SLOW_T0, SLOW_SLOPE = 0.30, 0.0075
 FAST_T0, FAST_SLOPE = 0.12, 0.0026
 
-# The same bounds by process, slow about 1.2 times the ring at its own wires
-# at tt and ff and fast under it, because the pessimistic pair, set by ss and
-# ff, held the first fit run at tt 1.6 times as long as the ring needs and at
-# a step of 2.4 ps where 3.3 ps keeps 50 steps a period (doc/failures.rst
-# note 54). A slower ring, as with the wires doubled, is run again by
-# run_ring_bounded.
-BOUNDS = {"tt": (0.23, 0.0056, 0.165, 0.0036),
-          "ss": (SLOW_T0, SLOW_SLOPE, 0.25, 0.0060),
-          "ff": (0.16, 0.0035, FAST_T0, FAST_SLOPE)}
-
 # reference and synchroniser runs, the reference delays as written in
 # blocks_chain.sp and blocks_setup.sp
 REF_DELAY    = 1e-9
@@ -71,16 +61,6 @@ def slow_period(code, fine=0):
 
 def fast_period(code, fine=0):
     return 1e-9 * (FAST_T0 + FAST_SLOPE * code / NODES)
-
-
-def period_bounds(process):
-    """slow and fast period bounds of a process, the pessimistic pair for
-    any other."""
-    slow_t0, slow_slope, fast_t0, fast_slope = BOUNDS.get(
-        process, (SLOW_T0, SLOW_SLOPE, FAST_T0, FAST_SLOPE))
-    slow = lambda code, fine=0: 1e-9 * (slow_t0 + slow_slope * code / NODES)
-    fast = lambda code, fine=0: 1e-9 * (fast_t0 + fast_slope * code / NODES)
-    return slow, fast
 
 
 def node_codes(code):
@@ -189,17 +169,16 @@ def run_ring(corner, folder, name, rows, supply, slow, fast, window=WINDOW, mult
 
 
 def run_ring_bounded(corner, folder, name, rows, supply):
-    """run_ring between the design bounds of the period at the corner's
-    process, run again with every window ring.SLOWER times as long when a
-    setting is slower than the bound, as at ss with the wires doubled."""
-    slow, fast = period_bounds(corner.params.get("process"))
+    """run_ring between the design bounds of the period, run again with every
+    window ring.SLOWER times as long when a setting is slower than the bound,
+    as at ss with the wires doubled."""
     try:
-        return run_ring(corner, folder, name, rows, supply, slow, fast)
+        return run_ring(corner, folder, name, rows, supply, slow_period, fast_period)
     except waves.ShortWindow as error:
         print(f"note: {name}: {error}; run again with every window "
               f"{ring.SLOWER:g} times as long", flush=True)
-        slower = lambda code, fine=0: ring.SLOWER * slow(code, fine)
-        return run_ring(corner, folder, name, rows, supply, slower, fast)
+        slower = lambda code, fine=0: ring.SLOWER * slow_period(code, fine)
+        return run_ring(corner, folder, name, rows, supply, slower, fast_period)
 
 
 def design_row(code, fine):

@@ -4,7 +4,6 @@
 
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -336,8 +335,7 @@ def test_pilot_runs_again_with_longer_windows_when_the_ring_is_slower_than_the_b
         return {row: 0.32e-9 for row in rows}
 
     monkeypatch.setattr(blocks, "run_ring", fake_run)
-    corner = SimpleNamespace(params={"process": "ss"})
-    periods = blocks.run_ring_bounded(corner, None, "pilot", [(0, 0)], 0.7)
+    periods = blocks.run_ring_bounded(None, None, "pilot", [(0, 0)], 0.7)
     assert periods == {(0, 0): 0.32e-9}
     assert calls[1] == pytest.approx(ring.SLOWER * calls[0])
 
@@ -348,4 +346,4 @@ def test_pilot_stops_when_the_longer_windows_are_still_too_short(monkeypatch):
 
     monkeypatch.setattr(blocks, "run_ring", fake_run)
     with pytest.raises(waves.ShortWindow):
-        blocks.run_ring_bounded(SimpleNamespace(params={}), None, "pilot", [(0, 0)], 0.7)
+        blocks.run_ring_bounded(None, None, "pilot", [(0, 0)], 0.7)

@@ -6,7 +6,6 @@ import math
 import shutil
 import sys
 from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -470,39 +469,6 @@ def test_held_out_settings():
     assert (blocks.code_for(period, 1.5e9), 16) in rows
     with pytest.raises(WaveError):
         blocks.held_out(period, extra=[(1276, 0)])
-
-
-# ring periods of the loop bench runs of commit c5e156d at codes 0 and 1275,
-# fine 0
-MEASURED_PS = {"tt": (187.8, 1333.3), "ss": (280.5, 2144.9), "ff": (130.7, 848.5)}
-
-
-@pytest.mark.parametrize("process", ["tt", "ss", "ff"])
-def test_period_bounds_bracket_the_ring(process):
-    slow, fast = blocks.period_bounds(process)
-    for code, measured in zip((0, 1275), MEASURED_PS[process]):
-        assert slow(code) > 1.02e-12 * measured
-        assert fast(code) < 0.95e-12 * measured
-    # a step of 3.3 ps keeps 50 a period wherever the fast bound allows it
-    assert min(3.3e-12, fast(0) / 50) == pytest.approx(3.3e-12 if process != "ff" else 2.4e-12)
-
-
-def test_period_bounds_of_another_process_are_the_pessimistic_pair():
-    slow, fast = blocks.period_bounds("nokit")
-    assert slow(1275) == blocks.slow_period(1275) and fast(0) == blocks.fast_period(0)
-    assert blocks.period_bounds(None)[0](640) == blocks.slow_period(640)
-
-
-def test_ring_bounded_runs_on_the_bounds_of_its_process(monkeypatch):
-    seen = []
-
-    def run_ring(corner, folder, name, rows, supply, slow, fast):
-        seen.append((slow(0), fast(0)))
-        return {row: 0.2e-9 for row in rows}
-
-    monkeypatch.setattr(blocks, "run_ring", run_ring)
-    blocks.run_ring_bounded(SimpleNamespace(params={"process": "tt"}), None, "fit", [(0, 0)], 0.7)
-    assert seen == [pytest.approx((0.23e-9, 0.165e-9))]
 
 
 def test_held_out_without_the_spread_keeps_the_band_edges():
