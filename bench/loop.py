@@ -593,7 +593,7 @@ def main(whole):
     build_logic(folder)
 
     # blocks, fit and the logic's own calibration in the model
-    params, fit = model_params(corner, folder)
+    params, _ = model_params(corner, folder)
     modelrun.build(folder)
     lock, gains = cold_start(folder, params)
     first_lock = lock
