@@ -22,6 +22,7 @@ FIT = ([(5 * code, 0) for code in (0, 1, 2, 4, 8, 16, 32, 64, 128, 255)] +
        [(427, 0), (639, 0), (853, 0)] +
        [(0, 31), (322, 31), (641, 31), (958, 31)])
 SUPPLY = [(0, 0), (161, 0), (322, 31), (639, 0), (962, 31)]
+LEAN_SUPPLY = [(639, 0)]
 SPREAD = [(31, 24), (158, 8), (262, 20), (359, 4), (526, 28), (750, 16), (947, 12),
           (1201, 16)]
 EDGE_HZ = (3.0e9, 1.5e9)
@@ -69,14 +70,14 @@ def node_codes(code):
     return [(code + node) // NODES for node in range(NODES)]
 
 
-def code_sources(rows, starts, vdd):
+def code_sources(rows, starts, vdd, active_low=False):
     """Code line sources by deck slot, each line taking its level of every row."""
     sources = {}
     codes = [node_codes(code) for code, _ in rows]
     for node in range(NODES):
         for bit in range(BITS):
             name = f"{node}_{bit}"
-            levels = [(nodes[node] >> bit) & 1 for nodes in codes]
+            levels = [((nodes[node] >> bit) & 1) ^ active_low for nodes in codes]
             sources[f"coarse{name}"] = f"vc{name} cs{name} 0 {sim.code_wave(levels, starts, vdd)}"
     for unit in range(FINE_UNITS):
         levels = [1 if unit < fine else 0 for _, fine in rows]
@@ -84,13 +85,42 @@ def code_sources(rows, starts, vdd):
     return sources
 
 
-def ring_deck(corner, name, rows, supply, slow, fast, window=WINDOW):
+def coarse_lines(sources, driven):
+    """Coarse code lines of the ring deck from the sources of code_sources.
+
+    Direct lines reach the switch gates through 500 ohm. Driven lines are
+    active low and reach them through 200 ohm and one bankdrv block a node,
+    as the logic drives clockgen, because the drivers' output devices let an
+    open switch's gate follow its bottom plate, which lightens the open
+    cells (doc/failures.rst note 53).
+    """
+    lines = []
+    for node in range(NODES):
+        for bit in range(BITS):
+            name = f"{node}_{bit}"
+            target = f"cn{name} 200" if driven else f"c{name} 500"
+            lines += [sources[f"coarse{name}"], f"rc{name} cs{name} {target}",
+                      f"cwc{name} c{name} 0 {{wire_ff*1f*cap_scale}}"]
+    if driven:
+        for node in range(NODES):
+            codes = " ".join(f"cn{node}_{bit}" for bit in range(BITS - 1, -1, -1))
+            gates = " ".join(f"c{node}_{bit}" for bit in range(BITS - 1, -1, -1))
+            lines.append(f"xdc{node} {codes} {gates} vdd 0 bankdrv")
+    return "\n".join(lines)
+
+
+def ring_deck(corner, name, rows, supply, slow, fast, window=WINDOW, driven=False,
+              startup=STARTUP):
     """Ring with its real loads, settings stepped inside one transient.
 
     slow and fast bound the period of a setting: slow sets its dwell, fast
-    the time step; window is the periods measured of each setting.
+    the time step; window is the periods measured of each setting. Driven
+    decks hold one coarse code, because a bank driver opens a bit about
+    2 ns after its code edge at ss, later than a setting's settle time.
     """
-    starts, t = [], STARTUP
+    if driven and len({code for code, _ in rows}) != 1:
+        raise waves.WaveError("a deck through the bank drivers holds one coarse code")
+    starts, t = [], startup
     for code, fine in rows:
         starts.append(t)
         t += (SETTLE + window) * slow(code, fine)
@@ -98,8 +128,10 @@ def ring_deck(corner, name, rows, supply, slow, fast, window=WINDOW):
     step = min(STEP, min(fast(code, fine) for code, fine in rows) / 50)
     values = {"supply": f"{supply:.6g}", "tstep": f"{step:.3e}", "tstop": f"{stop:.4e}",
               "run": name}
+    sources = code_sources(rows, starts, supply, active_low=driven)
+    fine = {key: value for key, value in sources.items() if key.startswith("fine")}
     text = sim.fill("blocks_ring.sp", values, corner=corner.includes(),
-                    **code_sources(rows, starts, supply))
+                    coarse=coarse_lines(sources, driven), **fine)
     return text, starts, stop
 
 
@@ -126,9 +158,11 @@ def ring_periods(path, rows, starts, stop, supply, slow, multiple=2):
     return periods
 
 
-def run_ring(corner, folder, name, rows, supply, slow, fast, window=WINDOW, multiple=2):
+def run_ring(corner, folder, name, rows, supply, slow, fast, window=WINDOW, multiple=2,
+             driven=False, startup=STARTUP):
     rows = sorted(set(rows))
-    text, starts, stop = ring_deck(corner, name, rows, supply, slow, fast, window)
+    text, starts, stop = ring_deck(corner, name, rows, supply, slow, fast, window, driven,
+                                   startup)
     sim.run(folder, name, text)
     periods = ring_periods(folder / f"{name}.txt", rows, starts, stop, supply, slow, multiple)
     return dict(zip(rows, periods))
@@ -170,9 +204,9 @@ def code_for(period, frequency, fine=16):
     return min(range(C_TOP + 1), key=lambda code: abs(period(code, fine) - 1 / frequency))
 
 
-def held_out(period, extra=()):
+def held_out(period, extra=(), spread=True):
     rows = [(code_for(period, frequency), 16) for frequency in EDGE_HZ]
-    rows += SPREAD + [tuple(setting) for setting in extra]
+    rows += (SPREAD if spread else []) + [tuple(setting) for setting in extra]
     for code, fine in rows:
         if not (0 <= code <= C_TOP and 0 <= fine <= FINE_UNITS):
             raise waves.WaveError(f"ring setting coarse {code} fine {fine} is out of range")
@@ -413,10 +447,14 @@ def setup_time(corner, folder, clock_estimate):
 # Whole measurement
 # ----------------------------------------------------------------------------
 
-def measure(corner, folder, extra=()):
+def measure(corner, folder, extra=(), lean=False):
     """Block measurement table at this corner and notes for the log.
 
     extra adds ring settings of the caller's own, measured as held-out rows.
+    A lean table holds only the two held-out settings at the edges of the
+    band and one setting at the lowered supply, the least that model/fit.py
+    takes, for benches whose rows read neither the fit error nor the
+    supply gain.
     """
     vdd = corner.vdd
     droop = float(corner.params.get("droop_v", "nan"))
@@ -428,11 +466,12 @@ def measure(corner, folder, extra=()):
     period = linear_fit(fit)
     estimate = lambda code, fine: MARGIN * period(code, fine)
     quick = lambda code, fine: period(code, fine) / MARGIN
-    rows = held_out(period, extra)
+    rows = held_out(period, extra, spread=not lean)
     check = run_ring(corner, folder, "ring_held", rows, vdd, estimate, quick)
     lowered = vdd - droop
     supply_scale = lambda code, fine: 1.2 * estimate(code, fine)
-    low = run_ring(corner, folder, "ring_supply", SUPPLY, lowered, supply_scale, quick)
+    low = run_ring(corner, folder, "ring_supply", LEAN_SUPPLY if lean else SUPPLY, lowered,
+                   supply_scale, quick)
 
     ring = [{"coarse": code, "fine": fine, "vdd": vdd, "period_ps": value * 1e12, "role": "fit"}
             for (code, fine), value in sorted(fit.items())]
@@ -466,12 +505,14 @@ def measure(corner, folder, extra=()):
 
 
 def measure_shared(corner, folder):
-    """measure() in the bench's own folder, for the loop and jitter benches.
+    """A lean measure() in the bench's own folder, for the loop and jitter
+    benches, which run the model at its nominal supply and report no fit
+    error.
 
     Every bench measures its own table, so no figure rests on a run of
     another bench.
     """
-    return measure(corner, Path(folder))
+    return measure(corner, Path(folder), lean=True)
 
 
 def write(table, path):

@@ -39,12 +39,22 @@ RESTART      = 5            # reference edge at which the wrapper restarts the l
 # cycles keep the bank inside its range at every corner (model, refitted
 # parameters of run B: fine 13 to 27 at ff, 19 to 9 at tt, 27 to 21 at ss).
 STEP_P0      = 512          # phase step of 8 ring cycles, in 1/64 ring cycles
+# The model's restart count reaches p four cycles after the restart, on the
+# cycle of the step, where model_step evens it out.
 STEP_SETTLE  = 4            # cycles from the preset restart to the step
-STEP_CYCLES  = 32           # reference cycles compared after the step
+# The fine code settles within about 12 cycles of the step, after which both
+# loops only ramp the phase on, so 20 cycles hold the response.
+STEP_CYCLES  = 20           # reference cycles compared after the step
+REF_START    = 1e-9         # first reference edge of loop_top.sp
+STEP_TAIL    = 0.5e-9       # after the last code sample
 FINE_TOP     = 31
 LOCAL_SPAN   = 4            # fine codes either side of the model's lock fine code (R18)
 LOCAL_WINDOW = 8.1          # ring periods measured at each of the three settings
 LOCAL_ROUNDS = 3            # codes measured at most while the refitted model moves its lock
+# The open cells' bottom plates start at 0 V and take several nanoseconds to
+# reach their swing, which the transistor run has long passed when it
+# compares the step, so the ring runs this long before the first setting.
+LOCAL_STARTUP = 8e-9
 LOCK_MEAN    = 256          # last cycles of a cold start whose integrator gives the lock fine code
 
 # 100 steps of a 3 GHz cycle at every corner. A process whose runs need a
@@ -171,13 +181,15 @@ def write_local(path, source, t0, kf, note):
 
 def transistor_local(corner, folder, name, params, coarse, fine):
     """The transistor ring on `coarse` at fine codes LOCAL_SPAN either side
-    of `fine` and midway; returns the three fine codes and their periods."""
+    of `fine` and midway, its coarse code through the bank drivers as in
+    the transistor run; returns the three fine codes and their periods."""
     estimate = lambda code, code_fine: 1.25 * model_period(params, code, code_fine)
     quick = lambda code, code_fine: model_period(params, code, code_fine) / 1.25
     low, high = local_settings(fine)
     fines = [low, low + LOCAL_SPAN, high]
     periods = blocks.run_ring(corner, folder, name, [(coarse, code) for code in fines],
-                              corner.vdd, estimate, quick, LOCAL_WINDOW, 4)
+                              corner.vdd, estimate, quick, LOCAL_WINDOW, 4, driven=True,
+                              startup=LOCAL_STARTUP)
     return fines, [periods[(coarse, code)] for code in fines]
 
 
@@ -192,7 +204,8 @@ def refit_at_lock(corner, folder, params, lock):
     periods of every measured code. The refit ends once the model locks on
     a measured code, because a refit at one code can move the lock to the
     next and back. Returns the refitted parameter file, its lock and gains,
-    and the transistor ring's fine code at the target on the lock code.
+    the transistor ring's fine code at the target on the lock code, and the
+    parameter file of the step comparison.
     """
     target = 64 / (TARGET_WORD * float(corner.params["fref"]))
     fitted = model.read_params(params)
@@ -223,9 +236,31 @@ def refit_at_lock(corner, folder, params, lock):
         lock, gains = cold_start(folder, local, f"cold_local{round_}")
         if lock["coarse"] in measured:
             fines, periods = measured[lock["coarse"]]
-            return local, lock, gains, fine_for(fines, periods, target)
+            stepped = step_params(folder, params, fitted, lock["coarse"], fines, periods)
+            return local, lock, gains, fine_for(fines, periods, target), stepped
     raise waves.WaveError(f"the refitted model still locked on a new coarse code after "
                           f"{LOCAL_ROUNDS} measured codes")
+
+
+def step_params(folder, source, fitted, coarse, fines, periods):
+    """Parameters of the step comparison: t0 and kf through the outer two of
+    the transistor ring's settings on the lock code alone.
+
+    The refit through every measured code leaves an offset on the lock code
+    where the model's bank weights differ from the ring's steps, which
+    lock_fine_code_error reports. A start that lies a fraction of a code
+    apart from balance in the two loops moves their phase apart by a ramp
+    that outgrows the step response (doc/failures.rst note 53), so the
+    model of the comparison meets the target where the transistor ring does.
+    """
+    t0, kf = local_fit(fitted, [(coarse, fines[0], periods[0]),
+                                (coarse, fines[-1], periods[-1])])
+    note = (f"loop bench: t0_ps and kf_ps through the transistor ring at coarse {coarse} "
+            f"fine {fines[0]} and {fines[-1]} alone, for the step comparison; the rest as in "
+            f"{source.name}")
+    print(f"step model: t0 {t0:.3f} ps and kf {kf:.4f} ps through coarse {coarse} alone",
+          flush=True)
+    return write_local(folder / "params_step.txt", source, t0, kf, note)
 
 
 def first_locked(log, after=0):
@@ -267,10 +302,13 @@ def restart_row(log, coarse, fine):
     raise waves.WaveError(f"the preset codes {coarse}/{fine} never took over")
 
 
-def deck(corner, settings, log_name, cycles):
+def deck(corner, settings, log_name, cycles, stop=None):
+    """The transistor loop deck, run for cycles + 2 reference periods or
+    until stop."""
     period = 1 / float(corner.params["fref"])
+    stop = (cycles + 2) * period if stop is None else stop
     values = {"ref_width": f"{period / 2 - 40e-12:.6e}", "ref_period": f"{period:.6e}",
-              "tstop": f"{(cycles + 2) * period:.6e}", "run": log_name,
+              "tstop": f"{stop:.6e}", "run": log_name,
               "tstep": STEP_FAST.get(corner.params.get("process"), STEP)}
     args = " ".join(f'"+{key}={value}"' for key, value in settings.items())
     cosim = (f'.model ctrl d_cosim simulation="ivlng" delay={COSIM_DELAY} '
@@ -443,11 +481,18 @@ def code_check(log, t, wave, vdd, rows):
     return errors
 
 
-def transistor_run(corner, settings, name, cycles):
+def step_stop(period):
+    """End of the step run: the code sample of the last compared cycle, and
+    a ring edge after it for the phase."""
+    last = RESTART + STEP_SETTLE + STEP_CYCLES - 1
+    return REF_START + last * period + CODE_SAMPLE + STEP_TAIL
+
+
+def transistor_run(corner, settings, name, cycles, stop=None):
     before = sim.cpu_seconds()
-    sim.run(corner.folder, name, deck(corner, settings, f"{name}_log.txt", cycles))
+    sim.run(corner.folder, name, deck(corner, settings, f"{name}_log.txt", cycles, stop))
     spent = sim.cpu_seconds() - before
-    simulated = (cycles + 2) / float(corner.params["fref"])
+    simulated = (cycles + 2) / float(corner.params["fref"]) if stop is None else stop
     print(f"{name}: {spent:.1f} s of CPU for {1e9 * simulated:.0f} ns of the transistor deck, "
           f"{1e-9 * spent / simulated:.2f} s a nanosecond", flush=True)
     log = read_log(corner.folder / f"{name}_log.txt")
@@ -500,6 +545,47 @@ def settling_run(folder, name, params, gains, coarse, fine, p0):
     return unlocked, moved, log
 
 
+def step_state(log, row):
+    """p before the step, the filtered phase and the integrator at a row."""
+    return int(log["p"][row]), int(log["pf"][row]), int(log["u_int"][row])
+
+
+def model_step(folder, params, gains, coarse, fine, p0, log, first_t):
+    """The transistor run's phase step in the model, from the same state.
+
+    The model's restart moves its bank from the reset code to the preset
+    codes, while the transistor run holds the bank on the preset codes from
+    the start, so the count of the restart cycle can enter p in the model
+    alone, on the cycle of the step (doc/failures.rst note 53). The model's
+    deposit is then sized so that p after the step is the transistors'. The
+    transistor log shows p after the deposit, the model's log before it.
+    Returns the model log, its step row and the deposit.
+    """
+    wanted = step_state(log, first_t)
+    wanted = (wanted[0] - p0,) + wanted[1:]
+    deposit, first = p0, None
+    while True:
+        stepped = modelrun.run(folder, "step_model", params, target=TARGET_WORD,
+                               cycles=PRESET_AT + 6 + STEP_SETTLE + STEP_CYCLES,
+                               preset=(coarse, fine, deposit), preset_at=PRESET_AT,
+                               phase_at=PRESET_AT + 5 + STEP_SETTLE, **modelrun.trimmed(gains))
+        first_m = restart_row(stepped, coarse, fine) + STEP_SETTLE
+        state = step_state(stepped, first_m)
+        if first is not None:
+            if state != first:
+                raise waves.WaveError("the model's state before the step moved with its deposit")
+            break
+        if state[1:] != wanted[1:]:
+            raise waves.WaveError(f"the model reaches the step with pf and u_int {state[1:]}, "
+                                  f"the transistors with {wanted[1:]}")
+        if state[0] == wanted[0]:
+            break
+        first, deposit = state, p0 + wanted[0] - state[0]
+        print(f"step: the model's p before the step is {state[0]}, the transistors' "
+              f"{wanted[0]}, so the model's deposit is {deposit}", flush=True)
+    return stepped, first_m, deposit
+
+
 def main(whole):
     corner = sim.Corner()
     began = time.process_time()
@@ -507,14 +593,14 @@ def main(whole):
     build_logic(folder)
 
     # blocks, fit and the logic's own calibration in the model
-    params, fit = model_params(corner, folder)
+    params, _ = model_params(corner, folder)
     modelrun.build(folder)
     lock, gains = cold_start(folder, params)
     first_lock = lock
 
     # the model refitted to the transistor ring at its lock code, and
     # calibrated again on it; every later run uses the refitted model
-    params, lock, gains, ring_fine = refit_at_lock(corner, folder, params, lock)
+    params, lock, gains, ring_fine, step_file = refit_at_lock(corner, folder, params, lock)
     settings = {"target": TARGET_WORD, "coarse": lock["coarse"], "fine": lock["fine"],
                 "kp_m": gains["kp_m"], "kp_s": gains["kp_s"], "ki_m": gains["ki_m"],
                 "ki_s": gains["ki_s"], "span": gains["span"], "hold": HOLD}
@@ -554,17 +640,17 @@ def main(whole):
           f"{first_lock['coarse']}/{first_lock['fine_mean']:.2f})", flush=True)
     print("run 2: whole transistor deck in lock with a phase step (" +
           " ".join(f"{key} {value}" for key, value in start.items()) + ")", flush=True)
-    log, t, wave = transistor_run(corner, start, "in_lock", RESTART + STEP_SETTLE + STEP_CYCLES + 1)
+    period = 1 / float(corner.params["fref"])
+    log, t, wave = transistor_run(corner, start, "in_lock", RESTART + STEP_SETTLE + STEP_CYCLES,
+                                  step_stop(period))
     count_errors, wrong, code_errors = transistor_checks(corner, log, t, wave)
 
-    # the same step in the model, both compared on ring phase from edge times
-    stepped = modelrun.run(folder, "step_model", params, target=TARGET_WORD,
-                           cycles=PRESET_AT + 6 + STEP_SETTLE + STEP_CYCLES,
-                           preset=(lock["coarse"], lock["fine"], p0), preset_at=PRESET_AT,
-                           phase_at=PRESET_AT + 5 + STEP_SETTLE, **modelrun.trimmed(gains))
-    osc = waves.crossings(t, wave["osc"], corner.vdd / 2, "rise")
+    # the same step in the model from the same codes, both compared on ring
+    # phase from edge times
     first_t = restart_row(log, lock["coarse"], start["fine"]) + STEP_SETTLE
-    first_m = restart_row(stepped, lock["coarse"], lock["fine"]) + STEP_SETTLE
+    stepped, first_m, deposit = model_step(folder, step_file, gains, lock["coarse"],
+                                           start["fine"], p0, log, first_t)
+    osc = waves.crossings(t, wave["osc"], corner.vdd / 2, "rise")
     count = min(len(log["p"]) - first_t, len(stepped["p"]) - first_m)
     if count < STEP_CYCLES:
         raise waves.WaveError(f"only {count} cycles after the phase step, need {STEP_CYCLES}")
@@ -595,7 +681,6 @@ def main(whole):
     sim.figure("wrong_sign", wrong)
     sim.figure("code_errors", code_errors)
     sim.figure("step_agreement_pct", agreement)
-    sim.figure("fit_error_pct", fit["fit_error_pct"])
     sim.figure("lock_coarse", lock["coarse"])
     sim.figure("lock_fine", lock["fine"])
     # the refitted model's lock fine code against the transistor ring's on

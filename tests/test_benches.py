@@ -720,6 +720,88 @@ def test_local_settings_reject_a_code_outside_the_bank(fine):
         loop.local_settings(fine)
 
 
+def test_transistor_local_measures_through_the_bank_drivers(monkeypatch, tmp_path):
+    calls = []
+
+    def run_ring(corner, folder, name, rows, supply, slow, fast, window, multiple, **options):
+        calls.append((rows, window, multiple, options))
+        return {row: 330e-12 + 0.5e-12 * row[1] for row in rows}
+
+    monkeypatch.setattr(loop.blocks, "run_ring", run_ring)
+    corner = SimpleNamespace(vdd=0.665)
+    fines, periods = loop.transistor_local(corner, tmp_path, "ring_local0", local_params(),
+                                           31, 15)
+    assert fines == [11, 15, 19]
+    assert periods == pytest.approx([335.5e-12, 337.5e-12, 339.5e-12])
+    rows, window, multiple, options = calls[0]
+    assert rows == [(31, 11), (31, 15), (31, 19)] and multiple == 4
+    assert options == {"driven": True, "startup": loop.LOCAL_STARTUP}
+
+
+GAINS = {"kp_m": 58, "kp_s": 7, "ki_m": 37, "ki_s": 14, "span": 14}
+
+
+def step_logs(monkeypatch, model_p, model_pf=0, model_u=544):
+    """A transistor log with the step deposited on row 9 and a stubbed model
+    whose p before its step row reads model_p; returns the log and the
+    deposits the model was run with."""
+    rows = 14
+    transistor = {"coarse": np.full(rows, 33), "fine": np.array([16] * 5 + [17] * 9),
+                  "p": np.array([0] * 9 + [-512] * 5), "pf": np.zeros(rows, dtype=int),
+                  "u_int": np.array([512] * 5 + [544] * 9)}
+    deposits = []
+
+    def run(folder, name, params, **plus):
+        coarse, fine, deposit = plus["preset"]
+        deposits.append(deposit)
+        length = plus["cycles"]
+        codes = np.array([640] * 9 + [coarse] * (length - 9))
+        p = np.array([0] * 13 + [model_p] + [model_p + deposit] * (length - 14))
+        return {"coarse": codes, "fine": np.array([16] * 9 + [fine] * (length - 9)), "p": p,
+                "pf": np.full(length, model_pf), "u_int": np.full(length, model_u)}
+
+    monkeypatch.setattr(loop.modelrun, "run", run)
+    return transistor, deposits
+
+
+def test_model_step_keeps_the_deposit_when_p_agrees(monkeypatch, tmp_path):
+    log, deposits = step_logs(monkeypatch, 0)
+    stepped, first_m, deposit = loop.model_step(tmp_path, "params.txt", GAINS, 33, 17, -512, log, 9)
+    assert deposits == [-512] and deposit == -512 and first_m == 13
+
+
+@pytest.mark.parametrize("model_p, wanted", [(-64, -448), (64, -576)])
+def test_model_step_sizes_the_deposit_to_the_transistors_p(monkeypatch, tmp_path, model_p,
+                                                           wanted):
+    log, deposits = step_logs(monkeypatch, model_p)
+    stepped, first_m, deposit = loop.model_step(tmp_path, "params.txt", GAINS, 33, 17, -512, log, 9)
+    assert deposits == [-512, wanted] and deposit == wanted
+    # p after the step is the transistors'
+    assert stepped["p"][first_m + 1] == log["p"][9]
+
+
+@pytest.mark.parametrize("pf, u_int", [(-3, 544), (0, 512)])
+def test_model_step_fails_on_another_state(monkeypatch, tmp_path, pf, u_int):
+    log, _ = step_logs(monkeypatch, 0, pf, u_int)
+    with pytest.raises(WaveError):
+        loop.model_step(tmp_path, "params.txt", GAINS, 33, 17, -512, log, 9)
+
+
+def test_model_step_fails_when_the_deposit_moves_the_state_before_it(monkeypatch, tmp_path):
+    log, deposits = step_logs(monkeypatch, -64)
+    stub = loop.modelrun.run
+
+    def run(folder, name, params, **plus):
+        result = stub(folder, name, params, **plus)
+        if len(deposits) > 1:
+            result["p"] = result["p"] - 64
+        return result
+
+    monkeypatch.setattr(loop.modelrun, "run", run)
+    with pytest.raises(WaveError):
+        loop.model_step(tmp_path, "params.txt", GAINS, 33, 17, -512, log, 9)
+
+
 def local_params():
     params = {"vnom": 0.7, "t0_ps": 100.0, "kf_ps": 0.5, "ks": 2.0}
     params.update({f"w{bit}_ps": float(2 ** bit) for bit in range(8)})
@@ -981,6 +1063,22 @@ def test_loop_deck_step_by_process(process, step):
     assert f".tran {step} 1.920000e-07 uic" in lines
 
 
+def test_step_run_stops_after_the_last_compared_cycle(monkeypatch):
+    monkeypatch.setattr(loop, "RESTART", 5)
+    monkeypatch.setattr(loop, "STEP_SETTLE", 4)
+    monkeypatch.setattr(loop, "STEP_CYCLES", 20)
+    # last compared row 28, its edge at 1 + 28 * 4 ns, sampled 3 ns later
+    assert loop.step_stop(4e-9) == pytest.approx(116.5e-9)
+    corner = SimpleNamespace(params={"fref": "250e6", "process": "tt"},
+                             includes=lambda *extra, seed=None: ".include header.spice")
+    lines = loop.deck(corner, {"coarse": 31}, "in_lock_log.txt", 29,
+                      loop.step_stop(4e-9)).splitlines()
+    assert ".tran 3.300e-12 1.165000e-07 uic" in lines
+    # the reference of the deck starts where step_stop counts from
+    source = next(line for line in lines if line.startswith("vref "))
+    assert source.split("pulse(")[1].split()[2] == f"{loop.REF_START * 1e9:g}n"
+
+
 def test_loop_deck_cosim_delay_exceeds_the_step():
     # a delay under the step makes d_cosim cut the step at every edge
     corner = SimpleNamespace(params={"fref": "250e6"},
@@ -1026,16 +1124,23 @@ def test_refit_ends_on_a_code_it_measured(monkeypatch, tmp_path):
     # the refit at 157 moves the lock to 159, and the refit through both
     # codes locks back on 157, which is measured
     corner, source, measured = refit_case(monkeypatch, tmp_path, [159, 157])
-    _, lock, _, ring_fine = loop.refit_at_lock(corner, tmp_path, source,
+    _, lock, _, ring_fine, stepped = loop.refit_at_lock(corner, tmp_path, source,
                                                {"coarse": 157, "fine": 15})
     assert measured == [157, 159] and lock["coarse"] == 157
     # the ring's own fine code is read on the code the model locked on
     assert ring_fine == pytest.approx(21.0)
+    # the step comparison's model goes through code 157 alone, so it meets
+    # the target at the ring's own fine code there
+    values = dict(line.split() for line in stepped.read_text().splitlines()
+                  if not line.startswith("#"))
+    assert float(values["kf_ps"]) == pytest.approx(0.25)
+    period = float(values["t0_ps"]) + 0.25 * 21.0 + loop.bank_ps(local_params(), 157)
+    assert period == pytest.approx(1e12 / 3e9)
 
 
 def test_refit_stays_on_the_first_code(monkeypatch, tmp_path):
     corner, source, measured = refit_case(monkeypatch, tmp_path, [159])
-    _, lock, _, ring_fine = loop.refit_at_lock(corner, tmp_path, source,
+    _, lock, _, ring_fine, stepped = loop.refit_at_lock(corner, tmp_path, source,
                                                {"coarse": 159, "fine": 15})
     assert measured == [159] and lock["coarse"] == 159
     assert ring_fine == pytest.approx(15.0)

@@ -471,6 +471,53 @@ def test_held_out_settings():
         blocks.held_out(period, extra=[(1276, 0)])
 
 
+def test_held_out_without_the_spread_keeps_the_band_edges():
+    period = blocks.linear_fit({setting: known_period(*setting) for setting in blocks.FIT})
+    rows = blocks.held_out(period, spread=False)
+    assert rows == sorted({(blocks.code_for(period, frequency), 16)
+                           for frequency in blocks.EDGE_HZ})
+
+
+@pytest.mark.parametrize("lean", [False, True])
+def test_measure_runs_a_lean_table_for_the_shared_benches(monkeypatch, tmp_path, lean):
+    runs = {}
+
+    def bounded(corner, folder, name, rows, supply):
+        return {setting: known_period(*setting) for setting in rows}
+
+    def run_ring(corner, folder, name, rows, supply, slow, fast, *args, **options):
+        runs[name] = (sorted(set(rows)), supply)
+        return {setting: known_period(*setting) * (1.1 if supply < 0.7 else 1.0)
+                for setting in rows}
+
+    delays = {name: 10e-12 for name in ("t_rx_ps", "t_pre_ps", "t_j_ps", "t_cnt_ps",
+                                        "t_shd_ps", "t_sync_ps", "t_leaf_ps")}
+    monkeypatch.setattr(blocks, "run_ring_bounded", bounded)
+    monkeypatch.setattr(blocks, "run_ring", run_ring)
+    monkeypatch.setattr(blocks, "chain_deck", lambda *args: "")
+    monkeypatch.setattr(blocks.sim, "run", lambda *args: "")
+    monkeypatch.setattr(blocks.waves, "read_wrdata", lambda *args: (None, None))
+    monkeypatch.setattr(blocks, "chain_delays", lambda *args: (dict(delays), True, {}))
+    monkeypatch.setattr(blocks, "setup_time", lambda *args: {True: 2e-12, False: 4e-12})
+    corner = SimpleCorner()
+    table, _ = blocks.measure(corner, tmp_path, lean=lean)
+    held, supply = runs["ring_held"], runs["ring_supply"]
+    assert supply[1] == pytest.approx(0.7 - 0.035)
+    if lean:
+        assert len(held[0]) == 2 and supply[0] == blocks.LEAN_SUPPLY
+    else:
+        assert set(blocks.SPREAD) <= set(held[0]) and supply[0] == sorted(blocks.SUPPLY)
+    roles = [row["role"] for row in table["ring"]]
+    assert roles.count("held_out") == len(held[0])
+    assert roles.count("fit") == len(blocks.FIT) + len(supply[0])
+    assert table["delays_ps"]["t_setup_ps"] == pytest.approx(3.0)
+
+
+class SimpleCorner:
+    name, vdd, temp, cap_scale, wire_ff = "tt_0p70v_25c", 0.7, 25.0, 1.0, 0.15
+    params = {"droop_v": "0.035"}
+
+
 def test_latest_before():
     assert np.allclose(blocks.latest_before([1.0, 2.0, 3.0], [1.5, 3.2]), [0.5, 0.2])
     with pytest.raises(WaveError):
@@ -784,6 +831,46 @@ def test_ring_deck_drives_codes_through_resistors():
             assert f"rc{node}_{bit} cs{node}_{bit} c{node}_{bit} 500" in text
     assert blocks.ring_deck(FakeCorner(), "ring", rows, 0.7, blocks.slow_period,
                             blocks.fast_period)[0] == text
+
+
+def test_driven_ring_deck_goes_through_the_bank_drivers():
+    # C = 31 puts nodes 0 to 3 on 6 and node 4 on 7
+    rows = [(31, 11), (31, 15), (31, 19)]
+    text, starts, stop = blocks.ring_deck(FakeCorner(), "local", rows, 0.7, blocks.slow_period,
+                                          blocks.fast_period, driven=True, startup=8e-9)
+    assert starts[0] == pytest.approx(8e-9) and stop > starts[-1]
+    statements = sim.statements(text)
+    for node in range(5):
+        for bit in range(8):
+            assert f"rc{node}_{bit} cs{node}_{bit} cn{node}_{bit} 200" in statements
+            assert f"cwc{node}_{bit} c{node}_{bit} 0 {{wire_ff*1f*cap_scale}}" in statements
+        drivers = [line.split() for line in statements if line.startswith(f"xdc{node} ")]
+        assert len(drivers) == 1
+        assert drivers[0][1:] == ([f"cn{node}_{bit}" for bit in range(7, -1, -1)] +
+                                  [f"c{node}_{bit}" for bit in range(7, -1, -1)] +
+                                  ["vdd", "0", "bankdrv"])
+    assert not [line for line in statements if line.startswith("rc") and line.endswith(" 500")]
+
+    # active low: a set bit holds its line at 0, a clear bit at the supply
+    def level(name):
+        line = next(line for line in statements if line.startswith(f"v{name} "))
+        return line.split("pwl(")[1].rstrip(")").split()
+    assert level("c0_1") == ["0.000000e+00", "0"] and level("c0_0") == ["0.000000e+00", "0.7"]
+    assert level("c4_0") == ["0.000000e+00", "0"] and level("c4_7") == ["0.000000e+00", "0.7"]
+    # fine lines stay active high, and step at the settings
+    assert level("f11")[:2] == ["0.000000e+00", "0"]
+    assert float(level("f11")[4]) == pytest.approx(starts[1] + 20e-12)
+
+    # the same rows through the direct lines put no driver in the deck
+    direct = blocks.ring_deck(FakeCorner(), "local", rows, 0.7, blocks.slow_period,
+                              blocks.fast_period)[0]
+    assert "bankdrv" not in direct and direct.count(" 500\n") == 40
+
+
+def test_driven_ring_deck_holds_one_coarse_code():
+    with pytest.raises(WaveError):
+        blocks.ring_deck(FakeCorner(), "local", [(31, 11), (32, 11)], 0.7, blocks.slow_period,
+                         blocks.fast_period, driven=True)
 
 
 def test_ring_deck_loads_match_ring_loads():
@@ -1161,7 +1248,8 @@ def test_end_setting_takes_the_nearest_code(fine):
 def test_measure_shared_measures_in_its_own_folder(tmp_path, monkeypatch):
     calls = []
 
-    def measure(corner, folder):
+    def measure(corner, folder, lean=False):
+        assert lean
         calls.append(folder)
         return {"ring": [{"coarse": 3, "period_ps": 333.25 + len(calls)}]}, ["ring: 1 setting"]
     monkeypatch.setattr(blocks, "measure", measure)
