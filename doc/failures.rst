@@ -1008,3 +1008,59 @@ first two passes each route the whole block in about 500 s whatever its
 size. A long division by 5 for the node codes saved about 500 cells more but
 left the coarse path 238 ps of slack in the flow, so the multiplier by 3277
 stayed.
+
+55. Open Switch Gates Held by the Bank Drivers
+==============================================
+
+This is the cause of the offset of note 52. In the loop deck the gates of
+the open coarse switches are held by the output devices of the bank drivers,
+and through the gate-drain overlap they follow the bottom plate, by ±38 mV
+on bit 7 at ss against ±10 mV through the block deck's 500 ohm. The open
+cells are then lighter, and the ring ran 0.66%, 0.28% and 0.13% faster than
+the block deck's ring at the lock codes of ss, tt and ff (decks with the
+lock codes held static: 331.07 ps against 333.33 ps at ss, C = 31, fine 18).
+Adding the spine, counter, synchroniser and fine-unit drivers to the block
+deck changed nothing, the five bank drivers alone gave the loop deck's
+period, and 1 pF on the open gates restored the block deck's. The loop bench
+now measures the ring for its refit at the lock code through the five bank
+drivers, fed as clockgen feeds them, after 8 ns of start-up, because the
+open bottom plates start at 0 V and creep by about 0.2 ps at ss over the
+first 5 ns.
+
+56. Step Comparison From Unequal Starts
+=======================================
+
+With the offset of note 55 gone the step agreement still read 27.0% at ss,
+for three reasons. The model started on its own rounded lock fine code and
+the transistors on theirs (16 against 17 at ss). The model's restart, which
+moves its bank from the reset code C = 640 to the preset, put -64 into p on
+the step cycle alone. And the refit through several codes left the model's
+balance 0.34 (ss) to 0.83 (tt) fine codes from the ring's on the lock code.
+Each ramps the two phases apart by more than the responses differ. The model
+of the comparison now starts from the transistor run's preset fine code,
+its step deposit is sized so that p after the step equals the transistors'
+(pf and the integrator are checked before the step), and its offset and fine
+gain are fitted through the lock code's own outer two measured periods
+(design review R18). The loop bench then reads 3.82%, 2.65% and 2.61% at tt,
+ss and ff (single-bench runs on commits d87ae71 and aaf1ebe, whose bench code
+is that of the merge). lock_fine_code_error still reports the residual of
+the refit through every measured code. The deposit rests on the model's
+restart count landing on the step cycle four cycles after the restart; a
+model that holds the bank on the preset codes from the start, as the d_cosim
+wrapper does, would remove it.
+
+57. Loop Bench Window Longer Than the Response
+=============================================
+
+The fine code settles within about 12 cycles of the phase step, after which
+both loops only ramp the phase on, so 20 compared cycles hold the response
+(2.6% at ss and 3.9% at tt from the same waveforms, against 3.3% and 6.1%
+over 32). The transistor run now stops 3.5 ns after the last compared
+cycle's code sample, 116.5 ns against 176 ns, about 300 CPU-s less a corner.
+The loop and jitter benches, which read neither the fit error nor the
+supply gain, measure a lean block table with two held-out settings and one
+at the lowered supply, about 25 CPU-s less a table. Period bounds by process
+at a 3.3 ps step, tried to shorten the model bench's own fit, lengthened the
+fastest settings by up to 0.08% and raised model_fit_error from 0.41% to
+0.50% at tt, and were taken out again. Single runs of one deck on the loaded
+host took 641 and 1,051 CPU-s, so the whole run gives the figure that counts.
