@@ -1050,7 +1050,7 @@ model that holds the bank on the preset codes from the start, as the d_cosim
 wrapper does, would remove it.
 
 57. Loop Bench Window Longer Than the Response
-=============================================
+==============================================
 
 The fine code settles within about 12 cycles of the phase step, after which
 both loops only ramp the phase on, so 20 compared cycles hold the response
