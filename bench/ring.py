@@ -39,11 +39,18 @@ SLOWER              = 1.25    # for a ring slower still, as at ss with wires dou
 PILOT = ([(0, 0), (0, 31)] + [(1 << bit, 0) for bit in range(8)]
          + [(255, 0), (255, 31)])
 
-# All-node boundaries k to k+1 whose five steps of the staggered code C are
-# run one node at a time: every carry of four bits or more, where the binary
-# bank's steps stray. Elsewhere a step of C is taken as a fifth of the
-# all-node step, which keeps the added run time near 30%.
-CARRIES = [code for code in range(255) if code % 8 == 7]
+# The sweep runs every all-node code. The five steps of C between all-node
+# codes k and k + 1 are run one node at a time only where the sweep shows
+# that they can set a figure: the boundaries of the RATIO_COUNT lowest fine
+# spans over a fifth of the all-node step, every boundary whose fifth, raised
+# by a node's excess over it, could reach the largest step of C, and the
+# sum-law boundaries. Elsewhere a step of C is a fifth of the all-node step.
+RATIO_COUNT = 4
+
+# Least excess of one node's step over a fifth of its all-node step, in
+# parts of the frequency, about the period creep of an opened cell (0.05% at
+# ff). The bench takes the measured excess where that is larger.
+EXCESS      = 5e-4
 
 # boundaries at which each node also moves alone, for the sum law
 SUM_LAW = (63, 127)
@@ -103,22 +110,21 @@ def between(code):
     return rows
 
 
-def groups():
-    """Every setting of the bench in schedule order, grouped by boundary.
+def chains(boundaries):
+    """Settings of the single-node steps at the chosen boundaries.
 
-    A group holds all-node code k at both fine ends, and where k is a carry,
-    the settings between k and k + 1 and then k + 1 at both fine ends, so
-    the steps of C over a carry are measured inside one transient.
+    Each boundary runs from all-node code k at fine 0 through the settings
+    between to k + 1 at fine 0, so its steps of C are measured inside one
+    transient. Adjacent boundaries share their all-node setting.
     """
-    result, code = [], 0
-    while code < 256:
-        group = [(code, 0), (code, 31)]
-        if code in CARRIES:
-            group += between(code) + [(code + 1, 0), (code + 1, 31)]
-            code += 1
-        result.append(group)
-        code += 1
-    return result
+    rows = []
+    for code in sorted(boundaries):
+        if not 0 <= code < 255:
+            raise ValueError(f"boundary {code} is outside 0 to 254")
+        if not rows or rows[-1] != (code, 0):
+            rows.append((code, 0))
+        rows += between(code) + [(code + 1, 0)]
+    return rows
 
 
 def mean_code(code):
@@ -269,20 +275,19 @@ def model_terms(code, fine):
             + [fine / 31])
 
 
-def fit_periods(freq):
-    """Period of every setting from the pilot settings.
+def fit_periods(freq, rows):
+    """Period of each setting of rows from the pilot settings.
 
     The period is taken as a constant, one weight per closed coarse bit and
     one for the fine bank, fitted by least squares.
     """
-    rows = list(freq)
-    matrix = np.array([model_terms(*row) for row in rows])
+    pilot = list(freq)
+    matrix = np.array([model_terms(*row) for row in pilot])
     if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
         raise waves.WaveError("pilot settings do not fix every bit weight")
-    values = np.array([1 / freq[row] for row in rows])
+    values = np.array([1 / freq[row] for row in pilot])
     weights = np.linalg.lstsq(matrix, values, rcond=None)[0]
-    every = [row for group in groups() for row in group]
-    period = {row: float(np.dot(model_terms(*row), weights)) for row in every}
+    period = {row: float(np.dot(model_terms(*row), weights)) for row in rows}
     if min(period.values()) <= 0:
         raise waves.WaveError("pilot fit gives a non-positive period")
     return period
@@ -304,38 +309,100 @@ def fine_span(freq):
     return worst, where
 
 
-def steps_of_c(freq):
+def node_runs(runs):
+    """Boundary of every set of single-node steps in runs, and its run.
+
+    runs is a list of measured settings, one dict a transient. A boundary
+    whose settings between are run in part, or without both all-node ends,
+    is a garbled run and fails.
+    """
+    found = {}
+    for index, freq in enumerate(runs):
+        for code in range(255):
+            inner = [(setting_of(NODES * code + offset), 0) for offset in range(1, NODES)]
+            present = [row in freq for row in inner]
+            if not any(present):
+                continue
+            if not all(present) or (code, 0) not in freq or (code + 1, 0) not in freq:
+                raise waves.WaveError(f"boundary {code} to {code + 1}: "
+                                      f"{sum(present)} of {NODES - 1} staggered settings "
+                                      "or an all-node end missing")
+            if code in found:
+                raise waves.WaveError(f"boundary {code} to {code + 1} run twice")
+            found[code] = freq
+    return found
+
+
+def steps_of_c(sweep, runs=()):
     """Frequency fall of every step of C, C to C + 1, at fine 0, and its source.
 
-    Over a carry whose staggered settings were run, each step is measured.
-    Elsewhere each of the five steps is a fifth of the all-node step. A
-    boundary run in part is a garbled run and fails.
+    At a boundary whose single-node steps were run, each step is measured
+    inside its run. Elsewhere each of the five steps is a fifth of the
+    all-node step of the sweep.
     """
     steps, measured = np.zeros(TOP), np.zeros(TOP, dtype=bool)
+    chained = node_runs(runs)
     for code in range(255):
-        inner = [(setting_of(NODES * code + offset), 0) for offset in range(1, NODES)]
-        present = [row in freq for row in inner]
-        if all(present):
+        if code in chained:
+            freq = chained[code]
+            inner = [(setting_of(NODES * code + offset), 0) for offset in range(1, NODES)]
             chain = [freq[(code, 0)]] + [freq[row] for row in inner] + [freq[(code + 1, 0)]]
             steps[NODES * code:NODES * code + NODES] = -np.diff(chain)
             measured[NODES * code:NODES * code + NODES] = True
-        elif any(present):
-            raise waves.WaveError(f"boundary {code} to {code + 1}: "
-                                  f"{sum(present)} of {NODES - 1} staggered settings")
         else:
-            steps[NODES * code:NODES * code + NODES] = (freq[(code, 0)]
-                                                        - freq[(code + 1, 0)]) / NODES
+            steps[NODES * code:NODES * code + NODES] = (sweep[(code, 0)]
+                                                        - sweep[(code + 1, 0)]) / NODES
     return steps, measured
 
 
-def fine_span_c(freq):
+def predicted(sweep):
+    """Frequency at fine 0, fifth of every all-node step and the smaller fine
+    span of each boundary's two all-node codes, from the sweep."""
+    low = np.array([sweep[(code, 0)] for code in range(256)])
+    span = low - np.array([sweep[(code, 31)] for code in range(256)])
+    return low, (low[:-1] - low[1:]) / NODES, np.minimum(span[:-1], span[1:])
+
+
+def choose(sweep, excess, largest=None):
+    """Boundaries whose single-node steps must be run.
+
+    A node's step may exceed a fifth of its all-node step by excess, in parts
+    of the frequency, so every boundary whose fifth plus excess reaches the
+    largest step of C is run: largest, the largest measured in parts of the
+    frequency, or before any is run, the largest fifth. The RATIO_COUNT
+    boundaries of the lowest predicted fine span in steps of C and the
+    sum-law boundaries are run as well.
+    """
+    low, fifth, reach = predicted(sweep)
+    relative = np.abs(fifth) / low[:-1]
+    top = relative.max() if largest is None else largest
+    chosen = set(SUM_LAW)
+    chosen |= {int(code) for code in np.flatnonzero(relative + excess >= top)}
+    ratio = np.full(len(fifth), np.inf)
+    np.divide(reach, np.abs(fifth), out=ratio, where=fifth != 0)
+    chosen |= {int(code) for code in np.argsort(ratio, kind="stable")[:RATIO_COUNT]}
+    return chosen
+
+
+def node_excess(sweep, runs):
+    """Largest excess of one node's step over a fifth of the sweep's all-node
+    step, in parts of the frequency, over the boundaries run."""
+    low, fifth, _ = predicted(sweep)
+    steps, measured = steps_of_c(sweep, runs)
+    if not measured.any():
+        raise waves.WaveError("no single-node steps were run")
+    total = np.flatnonzero(measured)
+    return float(np.max((steps[total] - fifth[total // NODES]) / low[total // NODES]))
+
+
+def fine_span_c(sweep, runs=()):
     """Worst fine span over the larger adjacent step of C, and its C.
 
     The span between two all-node codes is the smaller of theirs, because
     only the all-node codes run at fine 31.
     """
-    span = np.array([freq[(code, 0)] - freq[(code, 31)] for code in range(256)])
-    steps, _ = steps_of_c(freq)
+    span = np.array([sweep[(code, 0)] - sweep[(code, 31)] for code in range(256)])
+    steps, _ = steps_of_c(sweep, runs)
     worst, where = np.inf, None
     for total in range(TOP + 1):
         code = total // NODES
@@ -351,27 +418,48 @@ def fine_span_c(freq):
     return worst, where
 
 
-def sum_law(freq):
+def span_floor(sweep, runs, excess):
+    """Lowest fine span in steps of C that any code can have.
+
+    The measured figure where the single-node steps were run, and elsewhere
+    the boundary's smaller span over a fifth of its all-node step plus
+    excess, returned with the boundary (None for the measured figure).
+    """
+    worst, _ = fine_span_c(sweep, runs)
+    low, fifth, reach = predicted(sweep)
+    chained = node_runs(runs)
+    where = None
+    for code in range(255):
+        if code in chained:
+            continue
+        bound = reach[code] / (abs(fifth[code]) + excess * low[code])
+        if bound < worst:
+            worst, where = bound, code
+    return worst, where
+
+
+def sum_law(runs):
     """Largest period error of a node-coded setting against the sum law, in %.
 
-    The all-node periods at fine 0 are interpolated linearly at the same sum
-    of node codes. Returns the error and its setting.
+    The all-node periods at fine 0 of the same run are interpolated linearly
+    at the same sum of node codes. Returns the error and its setting.
     """
     worst, where = None, None
-    for row, value in freq.items():
-        code, fine = row
-        if isinstance(code, (int, np.integer)):
-            continue
-        if fine != 0:
-            raise waves.WaveError(f"node-coded setting {row} is not at fine 0")
-        total = sum(tune.node_codes(code))
-        low, part = divmod(total, NODES)
-        below = 1 / freq[(low, 0)]
-        above = 1 / freq[(low + 1, 0)] if part else below
-        expected = below + part / NODES * (above - below)
-        error = 100 * abs(1 / value - expected) / expected
-        if worst is None or error > worst:
-            worst, where = error, row
+    for freq in runs:
+        for row, value in freq.items():
+            code, fine = row
+            if isinstance(code, (int, np.integer)):
+                continue
+            if fine != 0:
+                raise waves.WaveError(f"node-coded setting {row} is not at fine 0")
+            total = sum(tune.node_codes(code))
+            low, part = divmod(total, NODES)
+            below = 1 / freq[(low, 0)]
+            above = 1 / freq[(low + 1, 0)] if part else below
+            expected = below + part / NODES * (above - below)
+            error = 100 * abs(1 / value - expected) / expected
+            if worst is None or error > worst:
+                worst, where = error, row
     if worst is None:
         raise waves.WaveError("no node-coded setting to check the sum law on")
     return worst, where
@@ -404,46 +492,77 @@ def main():
         slow = {row: SLOWER * period for row, period in slow.items()}
         pilot = simulate(corner, "pilot", PILOT, slow, step, 1)
     check_schedule(pilot, slow)
-    period = fit_periods(pilot)
 
-    # groups are split whole, so the steps over a carry share one transient
-    blocks = groups()
-    rows = [row for group in blocks for row in group]
-    cost = []
-    for previous, row in zip([None] + rows[:-1], rows):
-        cost.append(dwell(previous, row, period[row]) / max_step([row], period))
-    sizes = np.cumsum([0] + [len(group) for group in blocks])
-    group_cost = [sum(cost[low:high]) for low, high in zip(sizes[:-1], sizes[1:])]
-    freq = {}
-    for index, chunk in enumerate(split(blocks, CHUNKS, group_cost)):
-        chunk = [row for group in chunk for row in group]
-        freq.update(simulate(corner, f"ring{index}", chunk, period, max_step(chunk, period)))
-    error = check_schedule(freq, period)
+    # every all-node code at both fine ends
+    rows = settings()
+    period = fit_periods(pilot, rows)
+    cost = [dwell(previous, row, period[row]) / max_step([row], period)
+            for previous, row in zip([None] + rows[:-1], rows)]
+    sweep = {}
+    for index, chunk in enumerate(split(rows, CHUNKS, cost)):
+        sweep.update(simulate(corner, f"ring{index}", chunk, period, max_step(chunk, period)))
+    error = check_schedule(sweep, period)
 
+    # single-node steps where the sweep shows they can set a figure, and
+    # again wherever the measured excess or largest step asks for more; the
+    # fastest codes go in a run of their own, so the shorter step they need
+    # does not hold for the slow ones
     try:
-        span_all, code = fine_span(freq)
-        span_c, total = fine_span_c(freq)
-        steps, measured = steps_of_c(freq)
-        law, law_row = sum_law(freq)
+        runs, done, excess, largest = [], set(), EXCESS, None
+        while True:
+            wanted = sorted(choose(sweep, excess, largest) - done)
+            if not wanted:
+                break
+            period.update(fit_periods(pilot, chains(wanted)))
+            fast = [code for code in wanted if max_step(chains([code]), period) < STEP_MAX]
+            for part in (fast, [code for code in wanted if code not in fast]):
+                if not part:
+                    continue
+                rows = chains(part)
+                name = f"steps{len(runs)}"
+                runs.append(simulate(corner, name, rows, period, max_step(rows, period)))
+                error = max(error, check_schedule(runs[-1], period))
+                print(f"note: {name}: single-node steps at boundaries "
+                      f"{', '.join(str(code) for code in part)}", flush=True)
+            done |= set(wanted)
+            excess = max(EXCESS, node_excess(sweep, runs))
+            steps, measured = steps_of_c(sweep, runs)
+            largest = max(abs(steps[c]) / sweep[(c // NODES, 0)]
+                          for c in np.flatnonzero(measured))
+
+        span_all, code = fine_span(sweep)
+        span_c, total = fine_span_c(sweep, runs)
+        floor, floor_code = span_floor(sweep, runs, excess)
+        law, law_row = sum_law(runs)
     except KeyError as missing:
         raise waves.WaveError(f"setting {missing} was not measured") from None
 
     lines = ["code fine0_ghz fine31_ghz"]
-    lines += [f"{c} {freq[(c, 0)] / 1e9:.6f} {freq[(c, 31)] / 1e9:.6f}" for c in range(256)]
+    lines += [f"{c} {sweep[(c, 0)] / 1e9:.6f} {sweep[(c, 31)] / 1e9:.6f}" for c in range(256)]
     (corner.folder / "tuning.txt").write_text("\n".join(lines) + "\n")
     lines = ["c step_mhz measured"]
     lines += [f"{c} {steps[c] / 1e6:.4f} {int(measured[c])}" for c in range(TOP)]
     (corner.folder / "steps.txt").write_text("\n".join(lines) + "\n")
 
-    relative = [abs(steps[c]) / freq[(c // NODES, 0)] for c in range(TOP)]
-    sim.figure("fmax_ghz", freq[(0, 0)] / 1e9)
-    sim.figure("fmin_ghz", freq[(255, 31)] / 1e9)
+    relative = [abs(steps[c]) / sweep[(c // NODES, 0)] for c in range(TOP)]
+    biggest = int(np.argmax(relative))
+    if not measured[biggest]:
+        raise waves.WaveError(f"the largest step of C, at C = {biggest}, was not run node by node")
+    sim.figure("fmax_ghz", sweep[(0, 0)] / 1e9)
+    sim.figure("fmin_ghz", sweep[(255, 31)] / 1e9)
     sim.figure("fine_span_steps", span_c)
     sim.figure("fine_span_worst_c", total)
+    sim.figure("fine_span_floor_steps", floor)
+    if floor_code is not None:
+        print(f"fine span floor at boundary {floor_code}, not run node by node, with every "
+              f"step of C a fifth of the all-node step plus {100 * excess:.3f}% of the frequency",
+              flush=True)
+    sim.figure("node_step_excess_pct", 100 * excess)
+    sim.figure("boundaries_run", len(done))
     sim.figure("fine_span_all_node_steps", span_all)
     sim.figure("fine_span_all_node_worst_code", code)
     sim.figure("step_c_max_pct", 100 * max(relative))
-    sim.figure("step_c_max_at", int(np.argmax(relative)))
+    sim.figure("step_c_max_at", biggest)
     sim.figure("ring_sum_law_pct", law)
     print(f"sum law worst at node codes {law_row[0]}", flush=True)
     sim.figure("period_over_prediction_pct", 100 * error)
