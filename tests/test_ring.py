@@ -280,8 +280,8 @@ def linear_ring(code, fine):
 
 def test_fit_periods_known_model():
     pilot = {row: 1 / linear_ring(*row) for row in ring.PILOT}
-    period = ring.fit_periods(pilot)
-    every = [row for group in ring.groups() for row in group]
+    every = ring.settings() + ring.chains(ring.SUM_LAW)
+    period = ring.fit_periods(pilot, every)
     assert set(period) == set(every)
     for row in [(0, 0), (77, 31), (128, 0), (200, 31), (255, 31)]:
         assert period[row] == pytest.approx(linear_ring(*row), rel=1e-9)
@@ -294,7 +294,7 @@ def test_fit_periods_missing_bit():
     # all open and all closed alone cannot tell the bits apart
     pilot = {row: 1 / linear_ring(*row) for row in [(0, 0), (0, 31), (255, 0), (255, 31)]}
     with pytest.raises(WaveError, match="bit weight"):
-        ring.fit_periods(pilot)
+        ring.fit_periods(pilot, ring.settings())
 
 
 def test_fit_periods_non_positive():
@@ -307,7 +307,7 @@ def test_fit_periods_non_positive():
     pilot = {row: 1 / period(*row) for row in ring.PILOT}
     assert min(pilot.values()) > 0
     with pytest.raises(WaveError, match="non-positive"):
-        ring.fit_periods(pilot)
+        ring.fit_periods(pilot, ring.settings())
 
 
 # ----------------------------------------------------------------------------
@@ -384,86 +384,171 @@ def test_measure_ring_slower_than_schedule_is_a_short_window(tmp_path):
 
 
 # ----------------------------------------------------------------------------
-# ring.groups, ring.steps_of_c, ring.fine_span_c and ring.sum_law
+# ring.chains, ring.steps_of_c, ring.choose, ring.fine_span_c and ring.sum_law
 # ----------------------------------------------------------------------------
 
 F_TOP = 6.0e9
 STEP  = 15e6
 
 
-def node_tuning(step=STEP, span=10 * STEP):
+def linear_law(step=STEP, span=10 * STEP):
     # frequency linear in the sum of the node codes, one all-node code a step
-    freq = {}
-    for group in ring.groups():
-        for code, fine in group:
-            total = sum(ring.tune.node_codes(code))
-            freq[(code, fine)] = F_TOP - step * total / 5 - span * fine / 31
-    return freq
+    def law(code, fine):
+        return F_TOP - step * sum(ring.tune.node_codes(code)) / 5 - span * fine / 31
+    return law
 
 
-def shift(freq, chosen, amount):
+def tuning(boundaries=ring.SUM_LAW, law=None):
+    # the sweep, and one run of single-node steps at the boundaries
+    law = law or linear_law()
+    sweep = {row: law(*row) for row in ring.settings()}
+    return sweep, [{row: law(*row) for row in ring.chains(boundaries)}]
+
+
+def shift(freqs, chosen, amount):
     # move the frequency of every setting chosen(node codes) by amount
-    for row in list(freq):
-        if chosen(ring.tune.node_codes(row[0])):
-            freq[row] += amount
-    return freq
+    for freq in freqs:
+        for row in list(freq):
+            if chosen(ring.tune.node_codes(row[0])):
+                freq[row] += amount
 
 
-def test_groups_hold_every_setting_once():
-    rows = [row for group in ring.groups() for row in group]
-    assert len(rows) == len(set(rows))
-    assert set(ring.settings()) <= set(rows)
-    staggered = [row for row in rows if not isinstance(row[0], int)]
-    assert len(staggered) == 4 * len(ring.CARRIES) + 4 * len(ring.SUM_LAW)
-    assert all(fine == 0 for _, fine in staggered)
-    assert [127, 63, 31, 15] == [code for code in (127, 63, 31, 15) if code in ring.CARRIES]
+def test_chains_one_node_at_a_time():
+    # C = 636 to 639 lie between all-node 127 and 128, node 4 moving first,
+    # then every node alone for the sum law, and 128 closes the chain
+    rows = ring.chains([127])
+    assert rows[:6] == [(127, 0),
+                        ((127, 127, 127, 127, 128), 0), ((127, 127, 127, 128, 128), 0),
+                        ((127, 127, 128, 128, 128), 0), ((127, 128, 128, 128, 128), 0),
+                        ((128, 127, 127, 127, 127), 0)]
+    assert rows[-1] == (128, 0)
+    assert len(rows) == 10 and len(set(rows)) == 10
+    assert all(fine == 0 for _, fine in rows)
 
 
-def test_groups_keep_a_carry_in_one_group():
-    # C = 636 to 639 lie between all-node 127 and 128, node 4 moving first
-    group = next(group for group in ring.groups() if group[0] == (127, 0))
-    assert group[:6] == [(127, 0), (127, 31),
-                         ((127, 127, 127, 127, 128), 0), ((127, 127, 127, 128, 128), 0),
-                         ((127, 127, 128, 128, 128), 0), ((127, 128, 128, 128, 128), 0)]
-    assert group[-2:] == [(128, 0), (128, 31)]
-    assert ((128, 127, 127, 127, 127), 0) in group
+def test_chains_share_the_all_node_code_of_adjacent_boundaries():
+    rows = ring.chains([2, 1, 5])
+    assert rows.count((2, 0)) == 1
+    assert [row for row in rows if isinstance(row[0], int)] == [(1, 0), (2, 0), (3, 0),
+                                                                 (5, 0), (6, 0)]
+    assert len(rows) == 5 + 3 * 4
+
+
+@pytest.mark.parametrize("code", [-1, 255])
+def test_chains_refuse_a_boundary_outside_the_codes(code):
+    with pytest.raises(ValueError):
+        ring.chains([code])
 
 
 def test_steps_of_c_uniform():
-    steps, measured = ring.steps_of_c(node_tuning())
+    sweep, runs = tuning()
+    steps, measured = ring.steps_of_c(sweep, runs)
     assert len(steps) == 1275
     assert steps == pytest.approx(np.full(1275, STEP / 5), rel=1e-6)
-    assert measured.sum() == 5 * len(ring.CARRIES)
+    assert measured.sum() == 5 * len(ring.SUM_LAW)
     assert measured[5 * 127:5 * 128].all() and not measured[5 * 128:5 * 129].any()
+    assert not ring.steps_of_c(sweep)[1].any()
 
 
 def test_steps_of_c_measures_one_node_carry():
     # node 1 carries 127 to 128 at C 638 to 639 with 0.3 step too much
-    freq = shift(node_tuning(), lambda codes: codes[1] >= 128, -0.3 * STEP)
-    steps, _ = ring.steps_of_c(freq)
+    sweep, runs = tuning()
+    shift([sweep] + runs, lambda codes: codes[1] >= 128, -0.3 * STEP)
+    steps, _ = ring.steps_of_c(sweep, runs)
     assert steps[638] == pytest.approx(0.5 * STEP, rel=1e-6)
     assert steps[637] == pytest.approx(0.2 * STEP, rel=1e-6)
     assert steps[639] == pytest.approx(0.2 * STEP, rel=1e-6)
 
 
 def test_steps_of_c_unmeasured_boundary_is_a_fifth():
-    # a 2-step all-node boundary 100 to 101, outside the carries
-    freq = shift(node_tuning(), lambda codes: min(codes) > 100, -STEP)
-    steps, measured = ring.steps_of_c(freq)
+    # a 2-step all-node boundary 100 to 101, whose nodes were not run alone
+    sweep, runs = tuning()
+    shift([sweep] + runs, lambda codes: min(codes) > 100, -STEP)
+    steps, measured = ring.steps_of_c(sweep, runs)
     assert not measured[500:505].any()
     assert steps[500:505] == pytest.approx(np.full(5, 2 * STEP / 5), rel=1e-6)
 
 
-def test_steps_of_c_partial_boundary_fails():
-    freq = node_tuning()
-    del freq[((63, 63, 64, 64, 64), 0)]
+@pytest.mark.parametrize("setting", [((63, 63, 64, 64, 64), 0), (63, 0), (64, 0)])
+def test_steps_of_c_partial_boundary_fails(setting):
+    sweep, runs = tuning()
+    del runs[0][setting]
     with pytest.raises(WaveError, match="63 to 64"):
-        ring.steps_of_c(freq)
+        ring.steps_of_c(sweep, runs)
+
+
+def test_steps_of_c_boundary_run_twice_fails():
+    sweep, runs = tuning()
+    with pytest.raises(WaveError, match="twice"):
+        ring.steps_of_c(sweep, runs + tuning([127])[1])
+
+
+def doubled_at_150():
+    # all-node 150 to 151 takes two steps; its fifth, 6 MHz at 3.75 GHz, is
+    # the largest step of C in parts of the frequency (0.16%), and every
+    # other fifth is 3 MHz, 0.137% at the slowest code, 2.19 GHz
+    sweep, runs = tuning()
+    shift([sweep] + runs, lambda codes: min(codes) > 150, -STEP)
+    return sweep, runs
+
+
+def test_choose_the_largest_step_and_the_lowest_spans():
+    # the spans are equal, so the lowest span over a step is at 150 and the
+    # others go by code
+    sweep, _ = doubled_at_150()
+    assert ring.choose(sweep, 0.0) == {0, 1, 2, 63, 127, 150}
+    assert ring.choose(sweep, 2e-4) == {0, 1, 2, 63, 127, 150}
+
+
+def test_choose_every_boundary_an_excess_could_raise_to_the_largest():
+    # 3 MHz reaches 0.16% less 0.03% at 2.3077 GHz and below, code 246 on
+    sweep, _ = doubled_at_150()
+    assert ring.choose(sweep, 3e-4) == {0, 1, 2, 63, 127, 150} | set(range(246, 255))
+    # against a larger measured step than any fifth, only the fixed ones
+    assert ring.choose(sweep, 3e-4, largest=0.01) == {0, 1, 2, 63, 127, 150}
+
+
+def test_choose_lowest_span_in_either_order():
+    # a span of 4 steps at all-node 41 or 201 gives the two boundaries beside
+    # it 20 steps of C, below 25 at 150, so they displace codes 1 and 2
+    for code in (40, 200):
+        sweep, _ = doubled_at_150()
+        sweep[(code + 1, 31)] = sweep[(code + 1, 0)] - 4 * STEP
+        assert ring.choose(sweep, 0.0) == {0, code, code + 1, 63, 127, 150}
+
+
+def test_node_excess_known_answer():
+    # node 1's step at 127 is 0.5 step against a fifth of 1.3 steps
+    sweep, runs = tuning()
+    shift([sweep] + runs, lambda codes: codes[1] >= 128, -0.3 * STEP)
+    expected = (0.5 - 0.26) * STEP / (F_TOP - 127 * STEP)
+    assert ring.node_excess(sweep, runs) == pytest.approx(expected, rel=1e-6)
+
+
+def test_node_excess_needs_a_run():
+    sweep, _ = tuning()
+    with pytest.raises(WaveError, match="no single-node"):
+        ring.node_excess(sweep, [])
+
+
+def test_span_floor_bounds_the_boundaries_not_run():
+    # a span of 10 steps over a fifth plus 1e-4 of 6 GHz, at code 0
+    sweep, runs = tuning()
+    floor, where = ring.span_floor(sweep, runs, 1e-4)
+    assert floor == pytest.approx(150e6 / (3e6 + 0.6e6), rel=1e-6)
+    assert where == 0
+    # with no excess the bound is the measured 50 steps of C
+    assert ring.span_floor(sweep, runs, 0.0) == (pytest.approx(50.0, rel=1e-6), None)
+
+
+def test_span_floor_is_the_figure_when_every_boundary_ran():
+    sweep, runs = tuning(range(255))
+    assert ring.span_floor(sweep, runs, 1e-3) == (pytest.approx(50.0, rel=1e-6), None)
 
 
 def test_fine_span_c_uniform():
     # a span of 10 all-node steps is 50 steps of C
-    ratio, total = ring.fine_span_c(node_tuning())
+    ratio, total = ring.fine_span_c(*tuning())
     assert ratio == pytest.approx(50.0, rel=1e-6)
     assert 0 <= total <= 1275
 
@@ -473,8 +558,9 @@ def test_fine_span_c_finds_one_large_carry(node, where):
     # one node's 127 to 128 takes 2.6 all-node steps instead of 0.2, so the
     # span of 10 all-node steps is 10 / 2.6 of that step of C; node 4
     # carries first, at C 635 to 636, node 0 last, at 639 to 640
-    freq = shift(node_tuning(), lambda codes: codes[node] >= 128, -2.4 * STEP)
-    ratio, total = ring.fine_span_c(freq)
+    sweep, runs = tuning()
+    shift([sweep] + runs, lambda codes: codes[node] >= 128, -2.4 * STEP)
+    ratio, total = ring.fine_span_c(sweep, runs)
     assert ratio == pytest.approx(10 / 2.6, rel=1e-6)
     assert total in (where, where + 1)
 
@@ -483,45 +569,42 @@ def test_fine_span_c_finds_one_large_carry(node, where):
 def test_fine_span_c_uses_smaller_span_and_larger_step(side):
     # the span at all-node 202 is 4 steps and 10 elsewhere, so the C from
     # 1006 to 1014 see 4 steps against steps of C of 0.2
-    freq = node_tuning()
-    freq[(202, 31)] = freq[(202, 0)] - 4 * STEP
-    ratio, total = ring.fine_span_c(freq)
+    sweep, runs = tuning()
+    sweep[(202, 31)] = sweep[(202, 0)] - 4 * STEP
+    ratio, total = ring.fine_span_c(sweep, runs)
     assert ratio == pytest.approx(20.0, rel=1e-6)
     assert 1005 < total < 1015
-    # a 6-step boundary below or above 202 (no carry, a fifth each) gives
+    # a 6-step boundary below or above 202 (not run, a fifth each) gives
     # steps of C of 1.2 next to C 1010 on that side alone
     if side == "below":
-        freq = shift(freq, lambda codes: max(codes) < 202, 5 * STEP)
+        shift([sweep] + runs, lambda codes: max(codes) < 202, 5 * STEP)
     else:
-        freq = shift(freq, lambda codes: min(codes) > 202, -5 * STEP)
-    ratio, total = ring.fine_span_c(freq)
+        shift([sweep] + runs, lambda codes: min(codes) > 202, -5 * STEP)
+    ratio, total = ring.fine_span_c(sweep, runs)
     assert ratio == pytest.approx(4 / 1.2, rel=1e-6)
     assert total in (range(1006, 1011) if side == "below" else range(1010, 1015))
 
 
-@pytest.mark.parametrize("setting", [(77, 0), (77, 31), (255, 31), (128, 0),
-                                     ((127, 127, 128, 128, 128), 0)])
+@pytest.mark.parametrize("setting", [(77, 0), (77, 31), (255, 31), (128, 0)])
 def test_fine_span_c_missing_setting_fails(setting):
-    freq = node_tuning()
-    del freq[setting]
+    sweep, runs = tuning()
+    del sweep[setting]
     with pytest.raises((KeyError, WaveError)):
-        ring.fine_span_c(freq)
+        ring.fine_span_c(sweep, runs)
 
 
-def period_tuning(heavier=0.0):
+def period_runs(heavier=0.0, boundaries=(7,) + ring.SUM_LAW):
     # periods linear in the node codes, node 0 heavier by the given share
     weights = np.array([1 + heavier, 1, 1, 1, 1]) / 5
     freq = {}
-    for group in ring.groups():
-        for code, fine in group:
-            codes = np.array(ring.tune.node_codes(code))
-            freq[(code, fine)] = 1 / (200e-12 + 4e-12 * float(weights @ codes)
-                                      + 10e-12 * fine / 31)
-    return freq
+    for code, fine in ring.chains(boundaries):
+        codes = np.array(ring.tune.node_codes(code))
+        freq[(code, fine)] = 1 / (200e-12 + 4e-12 * float(weights @ codes) + 10e-12 * fine / 31)
+    return [freq]
 
 
 def test_sum_law_exact_on_a_ring_linear_in_the_sum():
-    error, _ = ring.sum_law(period_tuning())
+    error, _ = ring.sum_law(period_runs())
     assert error == pytest.approx(0.0, abs=1e-9)
 
 
@@ -529,7 +612,7 @@ def test_sum_law_known_error_of_a_heavier_node():
     # node 0 weighs 1.5 times another, so four nodes up but node 0 add
     # 3.2 ps against 3.52 ps interpolated on the all-node periods, worst at
     # the lowest code, between 7 and 8
-    error, row = ring.sum_law(period_tuning(heavier=0.5))
+    error, row = ring.sum_law(period_runs(heavier=0.5))
     assert row == ((7, 8, 8, 8, 8), 0)
     all_node = lambda code: 200e-12 + 4e-12 * code * 5.5 / 5
     expected = all_node(7) + 4 / 5 * (all_node(8) - all_node(7))
@@ -538,30 +621,39 @@ def test_sum_law_known_error_of_a_heavier_node():
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_sum_law_worst_in_either_order(sign):
-    freq = period_tuning()
+    runs = period_runs()
+    freq = runs[0]
     one, other = ((63, 63, 64, 63, 63), 0), ((127, 127, 127, 128, 128), 0)
     base = {row: 1 / freq[row] for row in (one, other)}
     freq[one], freq[other] = 1 / (base[one] + sign * 1e-12), 1 / (base[other] - sign * 2e-12)
-    assert ring.sum_law(freq)[1] == other
+    assert ring.sum_law(runs)[1] == other
     freq[one], freq[other] = 1 / (base[one] + sign * 2e-12), 1 / (base[other] - sign * 1e-12)
-    assert ring.sum_law(freq)[1] == one
+    assert ring.sum_law(runs)[1] == one
+
+
+def test_sum_law_worst_over_runs():
+    # a setting 1 ps off in a second run is found there
+    runs = period_runs() + period_runs(boundaries=(200,))
+    row = ((200, 200, 201, 201, 201), 0)
+    runs[1][row] = 1 / (1 / runs[1][row] + 1e-12)
+    assert ring.sum_law(runs)[1] == row
 
 
 def test_sum_law_needs_node_coded_settings():
-    freq = {row: value for row, value in period_tuning().items() if isinstance(row[0], int)}
+    runs = [{row: value for row, value in period_runs()[0].items() if isinstance(row[0], int)}]
     with pytest.raises(WaveError, match="sum law"):
-        ring.sum_law(freq)
+        ring.sum_law(runs)
 
 
 def test_sum_law_missing_all_node_neighbour():
-    freq = period_tuning()
-    del freq[(64, 0)]
+    runs = period_runs()
+    del runs[0][(64, 0)]
     with pytest.raises(KeyError):
-        ring.sum_law(freq)
+        ring.sum_law(runs)
 
 
 def test_sum_law_refuses_node_codes_at_fine_31():
-    freq = period_tuning()
-    freq[((63, 64, 63, 63, 63), 31)] = 1e9
+    runs = period_runs()
+    runs[0][((63, 64, 63, 63, 63), 31)] = 1e9
     with pytest.raises(WaveError, match="fine 0"):
-        ring.sum_law(freq)
+        ring.sum_law(runs)
