@@ -49,11 +49,18 @@ RATIO_COUNT = 4
 
 # Least excess of one node's step over a fifth of its all-node step, in
 # parts of the frequency, about the period creep of an opened cell (0.05% at
-# ff). The bench takes the measured excess where that is larger.
+# ff), which also covers the sweep's own error on the all-node step. The
+# bench takes the largest excess over the mean measured at a boundary run
+# where that is larger.
 EXCESS      = 5e-4
 
 # boundaries at which each node also moves alone, for the sum law
 SUM_LAW = (63, 127)
+
+# The period keeps creeping for a few nanoseconds after the ring starts, while
+# the floating bottom plates of the open cells find their level, so the first
+# setting of a run of single-node steps is held this long.
+LEAD_IN = 4e-9
 
 NODES = tune.NODES
 TOP = NODES * tune.TOP_CODE
@@ -157,12 +164,13 @@ def dwell(previous, row, period):
     return (settle_periods(previous, row) + PERIODS + WAIT) * MARGIN * period
 
 
-def schedule(rows, period):
+def schedule(rows, period, lead=0.0):
     """Start, settled time and end of every setting of one transient.
 
     period maps a setting to its predicted period in seconds. The first
     setting holds from time 0, where the ring starts from its initial
-    condition.
+    condition, and settles for lead seconds where that is longer than its
+    start-up periods.
     """
     starts, settled, ends = [], [], []
     t, previous = 0.0, None
@@ -170,9 +178,10 @@ def schedule(rows, period):
         expected = MARGIN * period[row]
         if not expected > 0:
             raise waves.WaveError(f"setting {row}: predicted period {period[row]}")
+        extra = 0.0 if previous is not None else max(0.0, lead - STARTUP * expected)
         starts.append(t)
-        settled.append(t + settle_periods(previous, row) * expected)
-        t += dwell(previous, row, period[row])
+        settled.append(t + extra + settle_periods(previous, row) * expected)
+        t += extra + dwell(previous, row, period[row])
         ends.append(t)
         previous = row
     return starts, settled, ends
@@ -384,15 +393,19 @@ def choose(sweep, excess, largest=None):
     return chosen
 
 
-def node_excess(sweep, runs):
-    """Largest excess of one node's step over a fifth of the sweep's all-node
-    step, in parts of the frequency, over the boundaries run."""
-    low, fifth, _ = predicted(sweep)
-    steps, measured = steps_of_c(sweep, runs)
-    if not measured.any():
+def node_excess(runs):
+    """Largest excess of one node's step over the mean step of its boundary,
+    in parts of the frequency, over the boundaries run."""
+    chained = node_runs(runs)
+    if not chained:
         raise waves.WaveError("no single-node steps were run")
-    total = np.flatnonzero(measured)
-    return float(np.max((steps[total] - fifth[total // NODES]) / low[total // NODES]))
+    worst = -np.inf
+    for code, freq in chained.items():
+        inner = [(setting_of(NODES * code + offset), 0) for offset in range(1, NODES)]
+        chain = np.array([freq[(code, 0)]] + [freq[row] for row in inner] + [freq[(code + 1, 0)]])
+        steps = -np.diff(chain)
+        worst = max(worst, float((steps.max() - steps.mean()) / chain[0]))
+    return worst
 
 
 def fine_span_c(sweep, runs=()):
@@ -469,8 +482,8 @@ def sum_law(runs):
 # Bench
 # ----------------------------------------------------------------------------
 
-def simulate(corner, name, rows, period, step, periods=PERIODS):
-    starts, settled, ends = schedule(rows, period)
+def simulate(corner, name, rows, period, step, periods=PERIODS, lead=0.0):
+    starts, settled, ends = schedule(rows, period, lead)
     text = deck(corner, name, rows, starts, ends[-1], step)
     sim.run(corner.folder, name, text)
     return measure(corner.folder / f"{name}.ring.txt", rows, settled, ends,
@@ -520,12 +533,13 @@ def main():
                     continue
                 rows = chains(part)
                 name = f"steps{len(runs)}"
-                runs.append(simulate(corner, name, rows, period, max_step(rows, period)))
+                runs.append(simulate(corner, name, rows, period, max_step(rows, period),
+                                     lead=LEAD_IN))
                 error = max(error, check_schedule(runs[-1], period))
                 print(f"note: {name}: single-node steps at boundaries "
                       f"{', '.join(str(code) for code in part)}", flush=True)
             done |= set(wanted)
-            excess = max(EXCESS, node_excess(sweep, runs))
+            excess = max(EXCESS, node_excess(runs))
             steps, measured = steps_of_c(sweep, runs)
             largest = max(abs(steps[c]) / sweep[(c // NODES, 0)]
                           for c in np.flatnonzero(measured))

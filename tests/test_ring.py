@@ -96,6 +96,22 @@ def test_schedule_known_times():
         [s * scale for s in settle], rel=1e-12)
 
 
+def test_schedule_lead_in_holds_the_first_setting():
+    rows = [(0, 0), (0, 31)]
+    period = predicted(rows, 200e-12)
+    plain = ring.schedule(rows, period)
+    starts, settled, ends = ring.schedule(rows, period, lead=4e-9)
+    # the first window opens at the lead, 4 ns less three periods later than
+    # without it, and every later time moves by the same amount
+    assert settled[0] == pytest.approx(4e-9, rel=1e-9)
+    shift = settled[0] - plain[1][0]
+    assert shift == pytest.approx(4e-9 - ring.STARTUP * ring.MARGIN * 200e-12, rel=1e-9)
+    assert np.allclose(np.array(ends) - plain[2], shift)
+    assert np.allclose(np.array(starts[1:]) - plain[0][1:], shift)
+    # a lead shorter than the start-up periods changes nothing
+    assert ring.schedule(rows, period, lead=100e-12) == plain
+
+
 def test_schedule_scales_with_period():
     rows = [(0, 0), (255, 31)]
     fast = ring.schedule(rows, {(0, 0): 0.2e-9, (255, 31): 1.3e-9})
@@ -517,18 +533,24 @@ def test_choose_lowest_span_in_either_order():
         assert ring.choose(sweep, 0.0) == {0, code, code + 1, 63, 127, 150}
 
 
-def test_node_excess_known_answer():
-    # node 1's step at 127 is 0.5 step against a fifth of 1.3 steps
-    sweep, runs = tuning()
-    shift([sweep] + runs, lambda codes: codes[1] >= 128, -0.3 * STEP)
-    expected = (0.5 - 0.26) * STEP / (F_TOP - 127 * STEP)
-    assert ring.node_excess(sweep, runs) == pytest.approx(expected, rel=1e-6)
+@pytest.mark.parametrize("code", [63, 127])
+def test_node_excess_known_answer(code):
+    # with node 1 up alone 0.3 step too fast, node 1's step at one boundary
+    # is 0.5 step and node 0's 0.1 back, against a mean of 0.2
+    _, runs = tuning()
+    shift(runs, lambda codes: codes[1] >= code + 1 and min(codes) <= code, -0.3 * STEP)
+    expected = 0.3 * STEP / (F_TOP - code * STEP)
+    assert ring.node_excess(runs) == pytest.approx(expected, rel=1e-6)
+
+
+def test_node_excess_equal_steps_is_zero():
+    _, runs = tuning()
+    assert ring.node_excess(runs) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_node_excess_needs_a_run():
-    sweep, _ = tuning()
     with pytest.raises(WaveError, match="no single-node"):
-        ring.node_excess(sweep, [])
+        ring.node_excess([])
 
 
 def test_span_floor_bounds_the_boundaries_not_run():
