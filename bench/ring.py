@@ -24,8 +24,10 @@ MARGIN      = 1.03    # on the predicted period
 
 # A slow code would allow a longer step, but steps of 5 ps and more stall
 # Newton at the fast edges of the tap buffer and the prescaler, which do not
-# slow down with the ring.
-STEP_MAX    = 3.3e-12
+# slow down with the ring. At 4.5 ps the frequencies read up to 0.04% lower
+# than at 3.3 ps at the fastest codes and 0.002% at the slowest, the same at
+# each end of a fine span or a step, so no figure moves beyond its noise.
+STEP_MAX    = 4.5e-12
 STEPS_CYCLE = 50
 
 # pessimistic period models in ns, linear in the coarse code, for the pilot
@@ -103,34 +105,45 @@ def setting_of(total):
 
 
 def between(code):
-    """Settings at fine 0 between all-node code and code + 1.
+    """Settings at fine 0 of C = 5 code + 1 to 5 code + 4, node 4 moving first."""
+    return [(setting_of(NODES * code + offset), 0) for offset in range(1, NODES)]
 
-    C = 5 code + 1 to 5 code + 4, then at the sum-law boundaries every node
-    alone one code up.
-    """
-    rows = [(setting_of(NODES * code + offset), 0) for offset in range(1, NODES)]
-    if code in SUM_LAW:
-        for node in range(NODES):
-            row = (tuple(code + (index == node) for index in range(NODES)), 0)
-            if row not in rows:
-                rows.append(row)
+
+def alone(code):
+    """Settings at fine 0 with one node alone a code above all-node code."""
+    rows = []
+    for node in range(NODES):
+        row = (tuple(code + (index == node) for index in range(NODES)), 0)
+        if row not in between(code):
+            rows.append(row)
     return rows
 
 
 def chains(boundaries):
     """Settings of the single-node steps at the chosen boundaries.
 
-    Each boundary runs from all-node code k at fine 0 through the settings
-    between to k + 1 at fine 0, so its steps of C are measured inside one
-    transient. Adjacent boundaries share their all-node setting.
+    Adjacent boundaries form one chain, from all-node code k at fine 0
+    through the settings between each code and the next, so the steps of C
+    are measured inside one transient. The chain starts with its first
+    setting twice, so the one measured settles for a whole setting longer
+    after the jump from the chain before, and the sum-law settings follow
+    its end, because each of them opens large cells.
     """
+    codes = sorted(set(boundaries))
+    if any(not 0 <= code < 255 for code in codes):
+        raise ValueError(f"a boundary of {codes} is outside 0 to 254")
     rows = []
-    for code in sorted(boundaries):
-        if not 0 <= code < 255:
-            raise ValueError(f"boundary {code} is outside 0 to 254")
-        if not rows or rows[-1] != (code, 0):
-            rows.append((code, 0))
+    for index, code in enumerate(codes):
+        if index == 0 or codes[index - 1] != code - 1:
+            rows += [(code, 0), (code, 0)]
         rows += between(code) + [(code + 1, 0)]
+        if index == len(codes) - 1 or codes[index + 1] != code + 1:
+            first = index
+            while first > 0 and codes[first - 1] == codes[first] - 1:
+                first -= 1
+            for each in codes[first:index + 1]:
+                if each in SUM_LAW:
+                    rows += alone(each)
     return rows
 
 

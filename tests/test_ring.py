@@ -430,24 +430,32 @@ def shift(freqs, chosen, amount):
 
 
 def test_chains_one_node_at_a_time():
-    # C = 636 to 639 lie between all-node 127 and 128, node 4 moving first,
-    # then every node alone for the sum law, and 128 closes the chain
+    # C = 636 to 639 lie between all-node 127 and 128, node 4 moving first;
+    # 127 goes twice to settle, and every node alone for the sum law follows
+    # the chain
     rows = ring.chains([127])
-    assert rows[:6] == [(127, 0),
+    assert rows[:7] == [(127, 0), (127, 0),
                         ((127, 127, 127, 127, 128), 0), ((127, 127, 127, 128, 128), 0),
                         ((127, 127, 128, 128, 128), 0), ((127, 128, 128, 128, 128), 0),
-                        ((128, 127, 127, 127, 127), 0)]
-    assert rows[-1] == (128, 0)
-    assert len(rows) == 10 and len(set(rows)) == 10
+                        (128, 0)]
+    assert rows[7:] == [((128, 127, 127, 127, 127), 0), ((127, 128, 127, 127, 127), 0),
+                        ((127, 127, 128, 127, 127), 0), ((127, 127, 127, 128, 127), 0)]
     assert all(fine == 0 for _, fine in rows)
 
 
 def test_chains_share_the_all_node_code_of_adjacent_boundaries():
     rows = ring.chains([2, 1, 5])
-    assert rows.count((2, 0)) == 1
-    assert [row for row in rows if isinstance(row[0], int)] == [(1, 0), (2, 0), (3, 0),
-                                                                 (5, 0), (6, 0)]
-    assert len(rows) == 5 + 3 * 4
+    assert [row for row in rows if isinstance(row[0], int)] == [(1, 0), (1, 0), (2, 0), (3, 0),
+                                                                 (5, 0), (5, 0), (6, 0)]
+    assert len(rows) == 7 + 3 * 4
+
+
+def test_chains_sum_law_settings_after_the_whole_chain():
+    # 127 and 128 chain on, and the settings alone of 127 come after 129
+    rows = ring.chains([128, 127])
+    assert rows.index((129, 0)) == 11
+    assert rows[12:] == ring.alone(127)
+    assert len(ring.alone(127)) == 4
 
 
 @pytest.mark.parametrize("code", [-1, 255])
