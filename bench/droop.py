@@ -14,7 +14,7 @@ import waves
 TARGET  = 3.0e9
 FINE    = 16
 T_DROOP = 6e-9
-T_END   = 12e-9
+T_END   = 9.5e-9        # two stretched periods after the floor, with room
 
 # steady window before the droop, after the ring and spine have settled
 T_SETTLED   = 2e-9

@@ -15,10 +15,10 @@ import waves
 TARGET = 3.0e9
 FINE   = 16
 
-# The ring settles within 1 ns of its start. Six whole periods fit
-# between T_SETTLED and T_END at 3 GHz.
+# The ring settles within 1 ns of its start. At least four whole periods,
+# the fewest the duty takes, fit between T_SETTLED and T_END at 3 GHz.
 T_SETTLED = 1.5e-9
-T_END     = 3.9e-9
+T_END     = 3.3e-9
 
 
 # ----------------------------------------------------------------------------
