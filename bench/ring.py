@@ -22,12 +22,12 @@ STARTUP     = 3.0     # before the first setting of a transient
 WAIT        = 0.15    # for the first ring node crossing after settling
 MARGIN      = 1.03    # on the predicted period
 
-# A slow code would allow a longer step, but steps of 5 ps and more stall
-# Newton at the fast edges of the tap buffer and the prescaler, which do not
-# slow down with the ring. At 4.5 ps the frequencies read up to 0.04% lower
-# than at 3.3 ps at the fastest codes and 0.002% at the slowest, the same at
-# each end of a fine span or a step, so no figure moves beyond its noise.
-STEP_MAX    = 4.5e-12
+# A slow code would allow a longer step, but the fast edges of the tap buffer
+# and the prescaler, which do not slow down with the ring, stall Newton at
+# 4.5 ps at ff. At 4.5 ps the frequencies read up to 0.04% lower than at
+# 3.3 ps at the fastest codes and 0.002% at the slowest, the same at each end
+# of a fine span or a step, so no figure moves beyond its noise.
+STEP_MAX    = 4.0e-12
 STEPS_CYCLE = 50
 
 # pessimistic period models in ns, linear in the coarse code, for the pilot
