@@ -15,12 +15,13 @@ SIGNALS     = ["osc", "n0", "n1", "n2", "n3", "n4"]
 EDGES       = ("rise", "fall")
 
 # schedule, in periods of the setting
-PERIODS     = 1       # whole periods measured
-SETTLE_OPEN = 1.0     # after a change that opens a coarse switch
-SETTLE      = 0.5     # after any other change
-STARTUP     = 3.0     # before the first setting of a transient
-WAIT        = 0.15    # for the first ring node crossing after settling
-MARGIN      = 1.03    # on the predicted period
+PERIODS      = 1      # whole periods measured
+SETTLE_OPEN  = 1.0    # after a change that opens a coarse switch
+SETTLE       = 0.5    # after a change that opens fine units
+SETTLE_CLOSE = 0.25   # after a change that only closes switches
+STARTUP      = 3.0    # before the first setting of a transient
+WAIT         = 0.15   # for the first ring node crossing after settling
+MARGIN       = 1.03   # on the predicted period
 
 # A slow code would allow a longer step, but the fast edges of the tap buffer
 # and the prescaler, which do not slow down with the ring, stall Newton at
@@ -165,11 +166,15 @@ def settle_periods(previous, row):
     """Settling before the window, in periods of the new setting.
 
     A coarse switch that opens leaves its bottom plate floating, and the ring
-    takes about a period longer to settle than after a switch closes.
+    takes about a period longer to settle than after a switch closes. Open
+    fine units creep less, and a switch that closes has settled within
+    about 25 ps of its code edge.
     """
     if previous is None:
         return STARTUP
-    return SETTLE_OPEN if opens(previous[0], row[0]) else SETTLE
+    if opens(previous[0], row[0]):
+        return SETTLE_OPEN
+    return SETTLE if previous[1] > row[1] else SETTLE_CLOSE
 
 
 def dwell(previous, row, period):

@@ -61,24 +61,30 @@ def predicted(rows, period):
 
 @pytest.mark.parametrize("previous, row, expected", [
     (None, (0, 0), ring.STARTUP),
-    ((0, 0), (0, 31), ring.SETTLE),
+    ((0, 0), (0, 31), ring.SETTLE_CLOSE),
     ((0, 31), (0, 0), ring.SETTLE),
+    ((5, 0), (5, 0), ring.SETTLE_CLOSE),
     ((126, 31), (127, 0), ring.SETTLE),
     ((127, 31), (128, 0), ring.SETTLE_OPEN),
     ((128, 0), (127, 31), ring.SETTLE_OPEN),
     ((1, 0), (2, 0), ring.SETTLE_OPEN),
-    ((2, 0), (3, 0), ring.SETTLE),
+    ((2, 0), (3, 0), ring.SETTLE_CLOSE),
+    ((2, 31), (3, 0), ring.SETTLE),
     # one node at a time
     ((127, 0), ((127, 127, 127, 127, 128), 0), ring.SETTLE_OPEN),
-    ((126, 0), ((126, 126, 126, 126, 127), 0), ring.SETTLE),
+    ((126, 0), ((126, 126, 126, 126, 127), 0), ring.SETTLE_CLOSE),
     ((128, 0), ((127, 128, 128, 128, 128), 0), ring.SETTLE_OPEN),
     (((127, 127, 127, 127, 128), 0), ((127, 127, 127, 128, 128), 0), ring.SETTLE_OPEN),
     (((127, 128, 128, 128, 128), 0), (128, 0), ring.SETTLE_OPEN),
     (((128, 127, 127, 127, 127), 0), ((127, 128, 127, 127, 127), 0), ring.SETTLE_OPEN),
-    (((126, 126, 126, 126, 127), 0), ((126, 126, 126, 127, 127), 0), ring.SETTLE),
+    (((126, 126, 126, 126, 127), 0), ((126, 126, 126, 127, 127), 0), ring.SETTLE_CLOSE),
 ])
-def test_settle_longer_when_a_coarse_switch_opens(previous, row, expected):
+def test_settle_by_what_opens(previous, row, expected):
     assert ring.settle_periods(previous, row) == expected
+
+
+def test_settle_order():
+    assert ring.SETTLE_CLOSE < ring.SETTLE < ring.SETTLE_OPEN < ring.STARTUP
 
 
 def test_schedule_known_times():
@@ -87,7 +93,7 @@ def test_schedule_known_times():
     starts, settled, ends = ring.schedule(rows, predicted(rows, period))
 
     scale = ring.MARGIN * period
-    settle = [ring.STARTUP, ring.SETTLE, ring.SETTLE, ring.SETTLE, ring.SETTLE_OPEN]
+    settle = [ring.STARTUP, ring.SETTLE_CLOSE, ring.SETTLE, ring.SETTLE_CLOSE, ring.SETTLE_OPEN]
     length = [(s + ring.PERIODS + ring.WAIT) * scale for s in settle]
     assert starts[0] == 0.0
     assert ends == pytest.approx(np.cumsum(length).tolist(), rel=1e-12)
