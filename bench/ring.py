@@ -282,6 +282,10 @@ def measure(path, rows, settled, ends, vdd, periods=PERIODS):
     return freq
 
 
+class SlowerThanPlanned(waves.WaveError):
+    """A ring slower than the schedule of its run allowed for."""
+
+
 def check_schedule(freq, period):
     """Largest measured period over its prediction, minus one.
 
@@ -290,9 +294,32 @@ def check_schedule(freq, period):
     """
     worst = max(1 / (freq[row] * period[row]) for row in freq) - 1
     if worst > MARGIN - 1:
-        raise waves.WaveError(f"a period exceeds its prediction by {100 * worst:.2f}%, "
-                              f"more than the {100 * (MARGIN - 1):.0f}% margin")
+        raise SlowerThanPlanned(f"a period exceeds its prediction by {100 * worst:.2f}%, "
+                                f"more than the {100 * (MARGIN - 1):.0f}% margin")
     return worst
+
+
+def run_pilot(run):
+    """Pilot settings measured on the slow model of the period.
+
+    run(slow) measures the pilot with the settings held for the periods of
+    slow. A ring slower than the model, as at ss with the wires doubled,
+    leaves a window short of a whole period or a period over its prediction,
+    depending on where its edges fall, and either way the pilot runs again
+    with every setting held SLOWER times as long.
+    """
+    slow = {row: slow_period(row[0]) for row in PILOT}
+    try:
+        pilot = run(slow)
+        check_schedule(pilot, slow)
+        return pilot
+    except (waves.ShortWindow, SlowerThanPlanned) as error:
+        print(f"note: pilot: {error}; run again with every setting held {SLOWER:g} times as long",
+              flush=True)
+    slow = {row: SLOWER * period for row, period in slow.items()}
+    pilot = run(slow)
+    check_schedule(pilot, slow)
+    return pilot
 
 
 def model_terms(code, fine):
@@ -513,16 +540,8 @@ def main():
     began = time.process_time()
 
     # pilot on the slow model, one period a setting is enough to predict
-    slow = {row: slow_period(row[0]) for row in PILOT}
     step = min(STEP_MAX, FAST_T0 * 1e-9 / STEPS_CYCLE)
-    try:
-        pilot = simulate(corner, "pilot", PILOT, slow, step, 1)
-    except waves.ShortWindow as error:
-        print(f"note: pilot: {error}; run again with every setting held {SLOWER:g} times as long",
-              flush=True)
-        slow = {row: SLOWER * period for row, period in slow.items()}
-        pilot = simulate(corner, "pilot", PILOT, slow, step, 1)
-    check_schedule(pilot, slow)
+    pilot = run_pilot(lambda slow: simulate(corner, "pilot", PILOT, slow, step, 1))
 
     # every all-node code at both fine ends
     rows = settings()

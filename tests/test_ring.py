@@ -295,6 +295,56 @@ def test_check_schedule_fails_beyond_margin():
         ring.check_schedule(freq, period)
 
 
+def pilot_ring(scale):
+    # pilot frequencies of a ring scale times slower than the slow model
+    return {row: 1 / (scale * ring.slow_period(row[0])) for row in ring.PILOT}
+
+
+class PilotRuns:
+    # stands in for the pilot run: each call takes the held periods and
+    # gives the next result, or raises it
+    def __init__(self, *results):
+        self.results, self.held = list(results), []
+
+    def __call__(self, slow):
+        self.held.append(dict(slow))
+        result = self.results.pop(0)
+        if isinstance(result, Exception):
+            raise result
+        return result
+
+
+def test_run_pilot_first_run_within_the_model():
+    runs = PilotRuns(pilot_ring(1.02))
+    assert ring.run_pilot(runs) == pilot_ring(1.02)
+    assert len(runs.held) == 1
+
+
+@pytest.mark.parametrize("first", [ShortWindow("code 0 fine 31: fewer than 1 whole periods"),
+                                   pilot_ring(1.10)])
+def test_run_pilot_again_on_a_slower_ring(first):
+    # a ring 10% slower than the model either leaves a window short of a
+    # period or reads a period over its prediction; both run again
+    runs = PilotRuns(first, pilot_ring(1.10))
+    assert ring.run_pilot(runs) == pilot_ring(1.10)
+    assert len(runs.held) == 2
+    for row, period in runs.held[1].items():
+        assert period == pytest.approx(ring.SLOWER * runs.held[0][row], rel=1e-12)
+
+
+def test_run_pilot_fails_when_the_ring_is_slower_still():
+    runs = PilotRuns(pilot_ring(1.40), pilot_ring(1.40))
+    with pytest.raises(ring.SlowerThanPlanned):
+        ring.run_pilot(runs)
+
+
+def test_run_pilot_does_not_retry_a_garbled_run():
+    runs = PilotRuns(WaveError("garbled"), pilot_ring(1.0))
+    with pytest.raises(WaveError, match="garbled"):
+        ring.run_pilot(runs)
+    assert len(runs.held) == 1
+
+
 def linear_ring(code, fine):
     # 190 ps open, bit k adds 2^k * 4.5 ps, fine 31 adds 11 ps
     return 190e-12 + 4.5e-12 * code + 11e-12 * fine / 31
