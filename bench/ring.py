@@ -25,9 +25,9 @@ MARGIN       = 1.03   # on the predicted period
 
 # A slow code would allow a longer step, but the fast edges of the tap buffer
 # and the prescaler, which do not slow down with the ring, stall Newton at
-# 4.5 ps at ff. At 4.5 ps the frequencies read up to 0.04% lower than at
-# 3.3 ps at the fastest codes and 0.002% at the slowest, the same at each end
-# of a fine span or a step, so no figure moves beyond its noise.
+# 4.5 ps at ff. At 4.0 ps the frequencies read up to 0.07% lower than at
+# 3.3 ps at the fastest codes and 0.003% at the slowest, nearly the same at
+# both ends of a fine span or a step, so no figure moves beyond its noise.
 STEP_MAX    = 4.0e-12
 STEPS_CYCLE = 50
 
@@ -576,7 +576,8 @@ def main():
                 print(f"note: {name}: single-node steps at boundaries "
                       f"{', '.join(str(code) for code in part)}", flush=True)
             done |= set(wanted)
-            excess = max(EXCESS, node_excess(runs))
+            seen = node_excess(runs)
+            excess = max(EXCESS, seen)
             steps, measured = steps_of_c(sweep, runs)
             largest = max(abs(steps[c]) / sweep[(c // NODES, 0)]
                           for c in np.flatnonzero(measured))
@@ -608,7 +609,7 @@ def main():
         print(f"fine span floor at boundary {floor_code}, not run node by node, with every "
               f"step of C a fifth of the all-node step plus {100 * excess:.3f}% of the frequency",
               flush=True)
-    sim.figure("node_step_excess_pct", 100 * excess)
+    sim.figure("node_step_excess_pct", 100 * seen)
     sim.figure("boundaries_run", len(done))
     sim.figure("fine_span_all_node_steps", span_all)
     sim.figure("fine_span_all_node_worst_code", code)
