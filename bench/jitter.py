@@ -759,7 +759,6 @@ def main():
     sim.figure("coarse_code", NODES * code)
     sim.figure("linearity_pct", linear_pct)
     sim.figure("span_tail_pct", 100 * tail)
-    sim.figure("fit_error_pct", fit["fit_error_pct"])
     sim.figure("cpu_s", sim.cpu_seconds() + time.process_time() - began)
 
 
