@@ -1064,3 +1064,34 @@ at a 3.3 ps step, tried to shorten the model bench's own fit, lengthened the
 fastest settings by up to 0.08% and raised model_fit_error from 0.41% to
 0.50% at tt, and were taken out again. Single runs of one deck on the loaded
 host took 641 and 1,051 CPU-s, so the whole run gives the figure that counts.
+
+58. Ring Bench Steps of C Chosen From Its Own Sweep
+===================================================
+
+The ring bench ran the single-node steps of C at all 32 boundaries of four
+bits or more at each corner, above its costed addition (note 45). It now
+runs them only where its own all-node sweep shows that they can set a
+figure: the four boundaries with the lowest predicted span over a fifth of
+the all-node step, every boundary whose fifth plus the node excess could
+reach the largest step of C, and the sum-law boundaries 63 and 127. It
+chooses again with the measured excess until nothing new is needed, and
+stops if the largest step of C was not run node by node. The project row
+fine_span_floor takes the span that no code can fall below, measured where
+the bench ran and elsewhere bounded by the boundary's fifth plus the node
+excess (at least 0.05% of the frequency). The bench now runs 9, 10 and 10
+boundaries at tt, ss and ff and 5 with the wires doubled, at a time step of
+at most 4.0 ps and a quarter period of settling after a change that only
+closes switches. Single runs read 480, 664 and 318 CPU-s against 605, 931
+and 423 s, with every row within its run-to-run noise (fine span in steps
+of C 8.48, 8.43 and 8.01, floor 5.59 to 5.71, sum law under 0.1%).
+
+Three steps failed on the way. The first chosen boundary was measured three
+periods after the ring started and read 0.08% of creep, so every chain now
+holds its first setting 4 ns and starts on its code twice. A 4.5 ps step
+stalled every sweep chunk at ff, so the cap is 4.0 ps. The pilot failed
+on the slower ring of the doubled wires, where a period exceeded its
+prediction inside a window of sufficient length, so it now runs again on
+longer windows on either failure. With the wires doubled the span at ss
+reads 1.609 to 1.627 steps of C in four runs against 1.651 before, because
+the five node steps at boundary 127 spread by ±5% and the largest changes
+from run to run, within the row's limit of 1.5.
