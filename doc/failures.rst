@@ -1095,3 +1095,24 @@ longer windows on either failure. With the wires doubled the span at ss
 reads 1.609 to 1.627 steps of C in four runs against 1.651 before, because
 the five node steps at boundary 127 spread by ±5% and the largest changes
 from run to run, within the row's limit of 1.5.
+
+59. First Routing Pass Does Not Converge at the Pins
+====================================================
+
+The first pass of detailed routing leaves about 2,200 to 2,400 violations
+wherever the logic is placed, mostly M2 end-of-line keepout and M1 and M2
+spacing at standard-cell pins, and the second pass then routes almost the
+whole block again. The global route is not the cause: it has no overflow
+and uses a quarter of M2. Four attempts to make the first pass converge
+were run on the logic of commit 16ca8fe. Two sites of cell padding in
+global placement cut pin access from about two minutes to 16 s in each
+routing stage, but added 22% of wire, which the later passes paid back
+(detailed routing 1,469 s against 1,480). A layer adjustment of 0.50 on M2
+and 0.40 on M3 moved some wiring up and left 2,191 violations after the
+first pass. Six access points a pin made pin access slower and left 2,378.
+One site of padding in detailed placement alone left 14 violations after
+the guide passes, which took an 8-minute pass more, and the flow bench took
+2,535 CPU-s against 1,949 with every row met. The router's time on this
+shared host moves by 15 to 20% between runs of one placement, more than the
+pin-access saving. The flow keeps no padding, and its CPU stays at about
+1,950 s.
