@@ -33,6 +33,13 @@ LEAD     = 0.5e-9       # before the carry, still counted as around it
 STRETCH  = 2.5
 NODES    = range(tune.NODES)
 BITS     = range(tune.BITS)
+# the settled period of a side is the mean of its last periods, because the
+# ring's start-up can still reach into the early part of the window before
+# the carry
+SETTLED  = 3
+# bits whose ring cell closes its switch only while the node is low, behind
+# the code line (cap_coarse_low)
+LOW_BITS = (5, 6, 7)
 
 # phase study, outside CI: the carries that close a large bit, with the
 # code edge moved across one ring period
@@ -72,10 +79,18 @@ def drive(before, after, vdd, t_step=T_STEP):
     return lines
 
 
+def switch_net(node, bit):
+    """Deck net of a coarse switch gate: the bank gate net itself, or the
+    gate inside the ring cell of a bit that closes while its node is low."""
+    if bit in LOW_BITS:
+        return f"xr.xc{node}_{bit}.gate"
+    return tune.gate_net(node, bit)
+
+
 def gate_names(before, after):
-    """Code line and gate of every moving switch."""
+    """Code line and switch gate of every moving switch."""
     return [name for node, bit in moving(before, after)
-            for name in (code_net(node, bit), tune.gate_net(node, bit))]
+            for name in (code_net(node, bit), switch_net(node, bit))]
 
 
 def with_gate_dump(deck, name, before, after):
@@ -99,9 +114,9 @@ def shortest_pct(t, leaf, level, t_step, scale=1.0):
     before = periods[(starts > scale * START) & (starts < t_step - lead)]
     after = periods[starts > t_step + settle]
     around = periods[(starts > t_step - lead) & (starts < t_step + settle)]
-    if len(before) < 3 or len(after) < 3 or len(around) < 1:
+    if len(before) < SETTLED or len(after) < SETTLED or len(around) < 1:
         raise waves.ShortWindow("too few leaf periods around the carry")
-    settled = min(np.mean(before), np.mean(after))
+    settled = min(np.mean(before[-SETTLED:]), np.mean(after[-SETTLED:]))
     return 100.0 * (np.min(around) / settled - 1.0)
 
 
@@ -146,7 +161,7 @@ def gate_delays(t, wave, before, after, vdd):
     now = tune.staggered(after)
     close, start, end = {}, {}, {}
     for node, bit in moving(before, after):
-        code, gate = wave[code_net(node, bit)], wave[tune.gate_net(node, bit)]
+        code, gate = wave[code_net(node, bit)], wave[switch_net(node, bit)]
         if (now[node] >> bit) & 1:
             close[(node, bit)] = switch_delay(t, code, gate, vdd, "rise", CLOSED)
         else:
@@ -175,13 +190,13 @@ def open_ratio(closes, opens):
 
 
 def settled_period(t, leaf, level, t_step, scale=1.0):
-    """Mean leaf period in the settled window before the step."""
+    """Mean of the last leaf periods in the settled window before the step."""
     rise = waves.crossings(t, leaf, level, "rise")
     starts, periods = rise[:-1], np.diff(rise)
     before = periods[(starts > scale * START) & (starts < t_step - scale * LEAD)]
-    if len(before) < 3:
+    if len(before) < SETTLED:
         raise waves.ShortWindow("too few leaf periods before the carry")
-    return float(np.mean(before))
+    return float(np.mean(before[-SETTLED:]))
 
 
 def run_carry(corner, before, after, scale, name, delay=0.0):

@@ -558,6 +558,17 @@ def test_carry_settled_period_is_the_shorter_side(first, second):
     assert value == pytest.approx(0.0, abs=0.3)
 
 
+@pytest.mark.parametrize("start_up", [0.42e-9, 0.53e-9])
+def test_carry_start_up_periods_are_not_settled(start_up):
+    # start-up periods at the head of the window before the carry, faster or
+    # slower than the settled ring, and a carry period 1% short
+    periods = [start_up] * 6 + [0.475e-9] * 6 + [0.47025e-9] + [0.48e-9] * 12
+    t, v = clock_with_periods(periods)
+    step = 0.2e-9 + 12 * 0.475e-9 + 0.1e-9
+    value = carry.shortest_pct(t, v, 0.5, step)
+    assert value == pytest.approx(-1.0, abs=0.1)
+
+
 def test_carry_slow_ring_needs_the_stretched_windows():
     # 1.25 ns periods, a little slower than the ring at code 127 on slow
     # process at 0 C

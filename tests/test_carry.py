@@ -189,7 +189,8 @@ def carry_waves(before, after, close_ramp, open_ramp):
     for node, bit in carry.moving(before, after):
         closes = bool((now[node] >> bit) & 1)
         wave[f"cn{node}_{bit}"] = code_step(falls=closes)
-        wave[f"c{node}_{bit}"] = gate_rise(*close_ramp) if closes else gate_fall(*open_ramp)
+        wave[carry.switch_net(node, bit)] = (gate_rise(*close_ramp) if closes
+                                             else gate_fall(*open_ramp))
     return wave
 
 
@@ -219,7 +220,7 @@ def test_gate_delays_of_a_recentring_carry():
 
 def test_gate_delays_missing_gate_fails():
     wave = carry_waves(639, 640, (1.0e-9, 1.1e-9), (1.3e-9, 1.4e-9))
-    del wave["c0_7"]
+    del wave[carry.switch_net(0, 7)]
     with pytest.raises(WaveError):
         carry.gate_delays(TIME, wave, 639, 640, VDD)
 
@@ -264,6 +265,18 @@ def test_drive_saves_the_moving_lines():
     assert saved == [".save v(cn4_0) v(c4_0)"]
 
 
+@pytest.mark.parametrize("bit, net", [(7, "xr.xc0_7.gate"), (5, "xr.xc0_5.gate"),
+                                      (4, "c0_4"), (0, "c0_0")])
+def test_switch_net_of_low_closing_bits_is_inside_the_cell(bit, net):
+    assert carry.switch_net(0, bit) == net
+
+
+def test_gate_dump_of_a_large_bit_reads_the_cell_gate():
+    names = carry.gate_names(155, 156)
+    assert ("cn4_5" in names and "xr.xc4_5.gate" in names and "c4_5" not in names
+            and "c4_4" in names)
+
+
 def test_gate_dump_goes_before_the_end_marker():
     deck = carry.with_gate_dump("run\nwrdata a.txt v(osc)\necho DONE\n.endc\n", "x", 639, 640)
     lines = deck.splitlines()
@@ -287,6 +300,16 @@ def test_settled_period_known_answer():
     gate = np.zeros_like(TIME)
     for edge in rise:
         gate[(TIME >= edge) & (TIME < edge + 0.125e-9)] = VDD
+    assert carry.settled_period(TIME, gate, VDD / 2, 2.9e-9, scale=0.1) == \
+        pytest.approx(0.25e-9, abs=2e-12)
+
+
+def test_settled_period_leaves_out_the_start_up():
+    # three start-up periods of 0.2 ns, then 0.25 ns
+    rise = np.concatenate([0.1e-9 + 0.2e-9 * np.arange(4), 0.7e-9 + 0.25e-9 * np.arange(1, 10)])
+    gate = np.zeros_like(TIME)
+    for edge in rise:
+        gate[(TIME >= edge) & (TIME < edge + 0.1e-9)] = VDD
     assert carry.settled_period(TIME, gate, VDD / 2, 2.9e-9, scale=0.1) == \
         pytest.approx(0.25e-9, abs=2e-12)
 
