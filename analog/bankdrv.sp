@@ -7,7 +7,7 @@
 * only once every closing bit has settled. A carry then passes through a larger
 * code and can only lengthen a period.
 *
-* Bits 5 to 7 drive only the code input of a ring cell that closes its switch
+* Bits 4 to 7 drive the code input of a ring cell that closes its switch
 * while its node is low, up to half a ring period after the code arrives.
 * The open delay covers that wait at the slowest ring of the range.
 
@@ -46,11 +46,13 @@ Nn3 gate pre  vss vss nmos_rvt l=20n nfin={nout}
 
 .subckt bankdrv cn7 cn6 cn5 cn4 cn3 cn2 cn1 cn0 c7 c6 c5 c4 c3 c2 c1 c0 vdd vss
 
-* One block drives one ring node. Bits 0 to 4 drive 2^k switch fins of
-* about 0.042 fF each, bits 5 to 7 the one-fin code inverter of their cell,
-* so one output fin each is enough.
-Xb7 cn7 c7 vdd vss bankbit pout=1 nout=1 nmid=1
-Xb6 cn6 c6 vdd vss bankbit pout=1 nout=1 nmid=1
+* One block drives one ring node. Bits 0 to 3 drive 2^k switch fins of
+* about 0.042 fF each with one fin. Bits 4 to 7 charge their cell's switch
+* gate through the cell while the node is low, so they pull up with one fin
+* per 32 switch fins, and at least one, and pull down only the cell's
+* one-fin code inverter.
+Xb7 cn7 c7 vdd vss bankbit pout=4 nout=1 nmid=1
+Xb6 cn6 c6 vdd vss bankbit pout=2 nout=1 nmid=1
 Xb5 cn5 c5 vdd vss bankbit pout=1 nout=1 nmid=1
 Xb4 cn4 c4 vdd vss bankbit pout=1 nout=1 nmid=1
 Xb3 cn3 c3 vdd vss bankbit pout=1 nout=1 nmid=1

@@ -20,20 +20,19 @@
 
 Xcell node gate vdd vss cap_coarse fins={fins} step={step}
 
-* code inverted, one fin, since it drives only pull+hold fins
+* code inverted, one fin, since it drives only the hold fins
 Npi   codeb code  vdd  vdd pmos_rvt l=20n nfin=1
 Nni   codeb code  vss  vss nmos_rvt l=20n nfin=1
 Cwi   codeb vss {wire_ff*1f*cap_scale}
 
-* The node-held device sits next to the gate, so a code edge while the node
-* is high reaches only the small lift net. pull is one fin per 16 switch
-* fins, which brings the gate up within a few tens of ps of the node falling.
-Npc   lift  codeb vdd  vdd pmos_rvt l=20n nfin={pull}
-Npn   gate  node  lift vdd pmos_rvt l=20n nfin={pull}
-Cwl   lift  vss {wire_ff*1f*cap_scale}
+* The gate takes its charge from the code line through a device held by the
+* node. pull is one fin per 16 switch fins, which brings the gate up within a
+* few tens of ps of the node falling.
+Npn   gate  node  code vdd pmos_rvt l=20n nfin={pull}
 
-* hold is one fin per 32 switch fins, which keeps the open gate down
-* against the bounce of the swinging plate through the gate-drain overlap
+* hold is one fin per 32 switch fins, and at least one, which keeps the
+* open gate down against the bounce of the swinging plate through the
+* gate-drain overlap
 Nnh   gate  codeb vss  vss nmos_rvt l=20n nfin={hold}
 Cwg   gate  vss {wire_ff*1f*cap_scale}
 
@@ -157,14 +156,14 @@ Cwt osc vss {wire_ff*1f*cap_scale}
 * ----------------------------------------------------------------------------
 * Coarse bank, bit k: 2^k fins, 2^k LSB
 * ----------------------------------------------------------------------------
-* Bits 5 to 7 close only while their node is low (coarse_low). On one
+* Bits 4 to 7 close only while their node is low (coarse_low). On one
 * node alone their bottom plates would otherwise kick the node early when
 * they close while it is high.
 * node 0
 Xc0_7 n0 c0_7 vdd vss coarse_low fins=128 step={128*lsb} pull=8 hold=4
 Xc0_6 n0 c0_6 vdd vss coarse_low fins=64 step={64*lsb} pull=4 hold=2
 Xc0_5 n0 c0_5 vdd vss coarse_low fins=32 step={32*lsb} pull=2 hold=1
-Xc0_4 n0 c0_4 vdd vss cap_coarse fins=16 step={16*lsb}
+Xc0_4 n0 c0_4 vdd vss coarse_low fins=16 step={16*lsb} pull=1 hold=1
 Xc0_3 n0 c0_3 vdd vss cap_coarse fins=8 step={8*lsb}
 Xc0_2 n0 c0_2 vdd vss cap_coarse fins=4 step={4*lsb}
 Xc0_1 n0 c0_1 vdd vss cap_coarse fins=2 step={2*lsb}
@@ -173,7 +172,7 @@ Xc0_0 n0 c0_0 vdd vss cap_coarse fins=1 step={1*lsb}
 Xc1_7 n1 c1_7 vdd vss coarse_low fins=128 step={128*lsb} pull=8 hold=4
 Xc1_6 n1 c1_6 vdd vss coarse_low fins=64 step={64*lsb} pull=4 hold=2
 Xc1_5 n1 c1_5 vdd vss coarse_low fins=32 step={32*lsb} pull=2 hold=1
-Xc1_4 n1 c1_4 vdd vss cap_coarse fins=16 step={16*lsb}
+Xc1_4 n1 c1_4 vdd vss coarse_low fins=16 step={16*lsb} pull=1 hold=1
 Xc1_3 n1 c1_3 vdd vss cap_coarse fins=8 step={8*lsb}
 Xc1_2 n1 c1_2 vdd vss cap_coarse fins=4 step={4*lsb}
 Xc1_1 n1 c1_1 vdd vss cap_coarse fins=2 step={2*lsb}
@@ -182,7 +181,7 @@ Xc1_0 n1 c1_0 vdd vss cap_coarse fins=1 step={1*lsb}
 Xc2_7 n2 c2_7 vdd vss coarse_low fins=128 step={128*lsb} pull=8 hold=4
 Xc2_6 n2 c2_6 vdd vss coarse_low fins=64 step={64*lsb} pull=4 hold=2
 Xc2_5 n2 c2_5 vdd vss coarse_low fins=32 step={32*lsb} pull=2 hold=1
-Xc2_4 n2 c2_4 vdd vss cap_coarse fins=16 step={16*lsb}
+Xc2_4 n2 c2_4 vdd vss coarse_low fins=16 step={16*lsb} pull=1 hold=1
 Xc2_3 n2 c2_3 vdd vss cap_coarse fins=8 step={8*lsb}
 Xc2_2 n2 c2_2 vdd vss cap_coarse fins=4 step={4*lsb}
 Xc2_1 n2 c2_1 vdd vss cap_coarse fins=2 step={2*lsb}
@@ -191,7 +190,7 @@ Xc2_0 n2 c2_0 vdd vss cap_coarse fins=1 step={1*lsb}
 Xc3_7 n3 c3_7 vdd vss coarse_low fins=128 step={128*lsb} pull=8 hold=4
 Xc3_6 n3 c3_6 vdd vss coarse_low fins=64 step={64*lsb} pull=4 hold=2
 Xc3_5 n3 c3_5 vdd vss coarse_low fins=32 step={32*lsb} pull=2 hold=1
-Xc3_4 n3 c3_4 vdd vss cap_coarse fins=16 step={16*lsb}
+Xc3_4 n3 c3_4 vdd vss coarse_low fins=16 step={16*lsb} pull=1 hold=1
 Xc3_3 n3 c3_3 vdd vss cap_coarse fins=8 step={8*lsb}
 Xc3_2 n3 c3_2 vdd vss cap_coarse fins=4 step={4*lsb}
 Xc3_1 n3 c3_1 vdd vss cap_coarse fins=2 step={2*lsb}
@@ -200,7 +199,7 @@ Xc3_0 n3 c3_0 vdd vss cap_coarse fins=1 step={1*lsb}
 Xc4_7 n4 c4_7 vdd vss coarse_low fins=128 step={128*lsb} pull=8 hold=4
 Xc4_6 n4 c4_6 vdd vss coarse_low fins=64 step={64*lsb} pull=4 hold=2
 Xc4_5 n4 c4_5 vdd vss coarse_low fins=32 step={32*lsb} pull=2 hold=1
-Xc4_4 n4 c4_4 vdd vss cap_coarse fins=16 step={16*lsb}
+Xc4_4 n4 c4_4 vdd vss coarse_low fins=16 step={16*lsb} pull=1 hold=1
 Xc4_3 n4 c4_3 vdd vss cap_coarse fins=8 step={8*lsb}
 Xc4_2 n4 c4_2 vdd vss cap_coarse fins=4 step={4*lsb}
 Xc4_1 n4 c4_1 vdd vss cap_coarse fins=2 step={2*lsb}

@@ -38,8 +38,8 @@ BITS     = range(tune.BITS)
 # the carry
 SETTLED  = 3
 # bits whose ring cell closes its switch only while the node is low, behind
-# the code line (cap_coarse_low)
-LOW_BITS = (5, 6, 7)
+# the code line (coarse_low in the ring)
+LOW_BITS = (4, 5, 6, 7)
 
 # phase study, outside CI: the carries that close a large bit, with the
 # code edge moved across one ring period

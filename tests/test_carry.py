@@ -265,8 +265,8 @@ def test_drive_saves_the_moving_lines():
     assert saved == [".save v(cn4_0) v(c4_0)"]
 
 
-@pytest.mark.parametrize("bit, net", [(7, "xr.xc0_7.gate"), (5, "xr.xc0_5.gate"),
-                                      (4, "c0_4"), (0, "c0_0")])
+@pytest.mark.parametrize("bit, net", [(7, "xr.xc0_7.gate"), (4, "xr.xc0_4.gate"),
+                                      (3, "c0_3"), (0, "c0_0")])
 def test_switch_net_of_low_closing_bits_is_inside_the_cell(bit, net):
     assert carry.switch_net(0, bit) == net
 
@@ -274,7 +274,7 @@ def test_switch_net_of_low_closing_bits_is_inside_the_cell(bit, net):
 def test_gate_dump_of_a_large_bit_reads_the_cell_gate():
     names = carry.gate_names(155, 156)
     assert ("cn4_5" in names and "xr.xc4_5.gate" in names and "c4_5" not in names
-            and "c4_4" in names)
+            and "xr.xc4_4.gate" in names and "c4_3" in names)
 
 
 def test_gate_dump_goes_before_the_end_marker():
