@@ -19,6 +19,7 @@ CARRIES  = [
     (640, 639, 1.0),     # node 0, 128 to 127
     (317, 318, 0.75),    # node 2, 63 to 64
     (155, 156, 0.55),    # node 4, 31 to 32
+    (75, 76, 0.5),       # node 4, 15 to 16, the smallest low-closing bit
     (637, 643, 1.05),    # re-centring up, nodes 0 to 2 cross 127/128
 ]
 FINE     = 16

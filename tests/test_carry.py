@@ -167,13 +167,14 @@ def test_recentring_moves_several_nodes():
 
 
 def test_carries_of_the_bench_are_the_ones_named():
-    # every single-node carry moves one node over a major carry
+    # every single-node carry moves one node over the carry of a bit that
+    # closes while its node is low
     for before, after, _ in carry.CARRIES:
         nodes = {node for node, _ in carry.moving(before, after)}
         if abs(after - before) == 1:
             assert len(nodes) == 1
             bits = {bit for _, bit in carry.moving(before, after)}
-            assert max(bits) >= 5 and len(bits) >= 6
+            assert max(bits) in carry.LOW_BITS and len(bits) == max(bits) + 1
         else:
             assert 5 <= abs(after - before) <= 8
 
