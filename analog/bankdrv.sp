@@ -13,7 +13,9 @@
 
 .subckt bankbit cn gate vdd vss pout=1 nout=1 nmid=1
 
-* opens start about 2.5 times the slowest close (bit 7) after the code edge
+* Opens start about 1.1 ns after the code edge at typical and 1.7 ns at
+* slow, which covers a close that waits half a period of the ring at the
+* bottom of its range (about 1.25 ns at slow).
 .param cdelay = 55f
 
 * ----------------------------------------------------------------------------
