@@ -18,7 +18,13 @@
 
 .subckt coarse_low node code vdd vss fins=128 step=25.6f pull=8 hold=4
 
-Xcell node gate vdd vss cap_coarse fins={fins} step={step}
+* The node-held device adds its channel to the node only while the cell is
+* closed, about 0.02 fF a fin at typical (all-node step at 31/32 of the ring
+* bench). The capacitor is made smaller by as much, so the bit keeps its
+* binary weight.
+.param cpull = 0.02f
+
+Xcell node gate vdd vss cap_coarse fins={fins} step={step - pull*cpull}
 
 * code inverted, one fin, since it drives only the hold fins
 Npi   codeb code  vdd  vdd pmos_rvt l=20n nfin=1
