@@ -32,8 +32,9 @@ Nni   codeb code  vss  vss nmos_rvt l=20n nfin=1
 Cwi   codeb vss {wire_ff*1f*cap_scale}
 
 * The gate takes its charge from the code line through a device held by the
-* node. pull is one fin per 16 switch fins, which brings the gate up within a
-* few tens of ps of the node falling.
+* node. pull is one fin per 16 switch fins, which brings the gate up in
+* about 70 ps at typical. A code that arrives just before the node rises
+* leaves the gate part-way up until the next low half-period.
 Npn   gate  node  code vdd pmos_rvt l=20n nfin={pull}
 
 * hold is one fin per 32 switch fins, and at least one, which keeps the
