@@ -930,7 +930,7 @@ the node is flat: -0.258% at ff and about -0.41% at tt against the last
 settled periods, phase study about -0.44% at tt (hand runs of the bench's
 phase decks), but the close of bit 6 then ends 1.74 ns after the edge at
 ss and the opens come only 1.37 to 1.46 times the slowest close after it,
-which breaks the driver's order. The design of attempt 3 stays. The carry
+which breaks the driver's order. The design of attempt 3 stayed until it was replaced by bits that close while their node is low (note 60). The carry
 bench's settled window before the carry can also take in start-up periods
 of the ring (a 420.7 ps period against 475 ps settled in attempt 6), which
 lifts a figure by up to 1.7%; the design that stays reads within 0.1% of
@@ -1116,3 +1116,55 @@ the guide passes, which took an 8-minute pass more, and the flow bench took
 shared host moves by 15 to 20% between runs of one placement, more than the
 pin-access saving. The flow keeps no padding, and its CPU stays at about
 1,950 s.
+
+60. Large Bits Closing While Their Node Is Low
+==============================================
+
+The close kick of note 50 is the charge on the bottom plate of an open cell
+while its node is high. While the node is low the plate sits near ground,
+so a switch that closes then draws almost nothing. Bits 4 to 7 of every node
+are now coarse_low cells, whose switch gate is charged from the code line
+through a PMOS gated by the ring node and pulled down at once by an NMOS
+behind a one-fin inverter. The bank drivers close every bit at once again,
+and their open delay (about 1.1 ns after the code edge at tt and 1.7 ns at
+ss) covers a close that waits half a ring period: at ss on the slowest
+codes in use (1199 to 1200, a 2.06 ns period) bit 4 closed 1243 ps after
+the code edge and the opens came 423 ps later. The carry bench reads
++0.007%, +0.013% and -0.087% at tt, ss and ff, and the phase study -0.190%
+at tt (carry and carry_phases single runs on commit c1d31fc). A code that
+arrives just before the node rises leaves the gate part-way up for one high
+half-period (0.17 V on bit 6 at 317 to 318), which is that -0.190%. A gate
+latched on the node's falling edge would remove it, at about four more
+devices a cell, and is not built. The phase study at ss passed its
+30-minute limit before its last carry, after four carries at -0.130% at
+worst.
+
+The cells add 80 devices to the ring and take 30 from the drivers. The
+ring bench at tt took 971 CPU-s against 659 s for the ring before, run at
+the same time on the same host, and every bench with the ring pays part of
+that (droop +20% at tt).
+
+Attempt A was a five-device cell on bits 5 to 7 alone, with the drivers
+closing at once: -0.028% at worst over the corners and -0.188% in the phase
+study at tt, but a carry of bit 4 then read -0.600% (note 61).
+
+61. Close Kick of Bit 4 Outside the Carry Bench
+===============================================
+
+With bits 5 to 7 mended, a carry of bit 4 on one node (75 to 76, node 4
+from 15 to 16) read -0.600% at ss at one of eight phases of the code edge.
+That code runs at about 2.5 GHz at ss, inside the lock range, and no carry
+of the bench had closed bit 4 alone (bit 3, 35 to 36, read -0.285%). Bit 4
+now closes while its node is low as well, -0.002% over eight phases at ss,
+and the carry bench keeps the carry 75 to 76.
+
+62. Node-Held Device Grows the Major Steps
+==========================================
+
+The PMOS that charges a low-closing gate forms a channel on the node only
+while its cell is closed, so each closed bit gained about 0.02 fF a fin of
+that device, and every all-node step across bit 4 grew by about a tenth of
+an LSB. fine_span_all_node fell from 1.731 to 1.565 at tt (ring bench
+single run). The cell's capacitor is now made smaller by as much, and the
+ring bench reads 1.711 at tt and 1.734 at ss (single runs on commit
+c1d31fc).
