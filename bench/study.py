@@ -216,6 +216,33 @@ def crossing_table(spec, folder):
     return lines
 
 
+def results_table(spec, values):
+    """Lines of the results table: row, limit, a figure for each corner
+    (marked where it misses), and the worst corner's state."""
+    lines = []
+    for name, row in spec.items():
+        if "min" not in row and "max" not in row:
+            continue
+        found = worst(row, values)
+        if found is None:
+            continue
+        cells = [name, limit_text(row)]
+        for corner in CORNERS:
+            value = values.get((name, corner))
+            if value is None:
+                cells.append("")
+            else:
+                cells.append(f"{value:.4g}" + (", missed" if margin(row, value) < 0 else ""))
+        cells.append(("met" if found[2] >= 0 else "missed") + " (stretch)" * bool(row.get("stretch")))
+        lines.append(cells)
+    return lines
+
+
+def markdown_table(header, lines):
+    out = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    return out + ["| " + " | ".join(str(cell) for cell in line) + " |" for line in lines]
+
+
 def last_words(log):
     if not Path(log).is_file():
         return "not run"
@@ -245,12 +272,18 @@ def main(argv=None):
     table = sub.add_parser("wires")
     table.add_argument("base", help="values.csv of the run at the corners' own wire estimate")
     sub.add_parser("crossings")
+    result = sub.add_parser("results")
+    result.add_argument("values", help="values.csv of a whole sign-off run")
     args = parser.parse_args(argv)
 
     if args.action == "run":
         run(args.plan, args.parallel, args.benches.split(",") if args.benches else None)
         return 0
     spec = rows()
+    if args.action == "results":
+        header = ["Row", "Limit", "tt", "ss", "ff", "Worst"]
+        print("\n".join(markdown_table(header, results_table(spec, read_values(args.values)))))
+        return 0
     if args.action == "wires":
         folder = STUDY / "wires"
         doubled = {}

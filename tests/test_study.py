@@ -131,3 +131,30 @@ def test_wire_table_stretch_row():
     stretch = dict(HIGH, stretch=True)
     lines = study.wire_table({"high": stretch}, {("high", "tt"): 1.4}, {("high", "tt"): 1.6})
     assert lines[0][-1] == "missed (stretch)"
+
+
+# ----------------------------------------------------------------------------
+# Results table
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("first, second", [(2.9, 3.6), (3.6, 2.9)])
+def test_results_table_marks_the_miss(first, second):
+    values = {("low", study.TYPICAL): first, ("low", study.SLOW): second}
+    lines = study.results_table({"low": LOW}, values)
+    tt, ss = ("2.9, missed", "3.6") if first < second else ("3.6", "2.9, missed")
+    assert lines == [["low", "≥ 3 GHz", tt, ss, "", "missed"]]
+
+
+def test_results_table_met_band_and_no_figure():
+    values = {("band", study.FAST): 52.5, ("band", study.TYPICAL): 47.5}
+    lines = study.results_table({"band": BAND, "low": LOW}, values)
+    assert lines == [["band", "≥ 47 and ≤ 53 %", "47.5", "", "52.5", "met"]]
+
+
+def test_results_command_needs_values(tmp_path):
+    with pytest.raises(StudyError, match="missing"):
+        study.main(["results", str(tmp_path / "values.csv")])
+
+
+def test_markdown_table():
+    assert study.markdown_table(["a", "b"], [["1", "2"]]) == ["| a | b |", "|---|---|", "| 1 | 2 |"]
