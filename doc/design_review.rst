@@ -363,7 +363,13 @@ coarse codes that followed it.
        commit fb94fe7, 7.96%, 1.89% and 13.6% with the global fit and the
        same step. The disagreement of up to 19% that led to this item came
        from the model's offset and fine gain at the lock code, and no other
-       cause was found.
+       cause was found. On the staggered code the loop deck's ring ran up
+       to 0.66% faster than the block deck's at the same codes, because the
+       bank drivers hold the open switch gates less stiffly than the block
+       deck's 500 ohm, so the loop bench now measures the ring for the refit
+       through the five bank drivers, and the model of the step comparison
+       starts from the transistors' fine code and p and is fitted through
+       the lock code's own periods (doc/failures.rst notes 55 and 56).
      - loop bench project rows lock_fine_code_error (at most 2 codes) and
        step_agreement_goal (at most 10%) at every corner, met in run C
        (0.024, 0.102 and 0.034 codes and 4.48%, 3.46% and 6.11%, schematic
@@ -412,4 +418,7 @@ the per-tile variant, and they are taken up with that work.
      - To be covered by a carry bench that steps the fine code with C as
        the logic does, at 31/32, 63/64 and 127/128 and on single nodes of
        C, at every corner. ctrl_tb scenario 29 now checks that the fine
-       code falls on the edge on which C rises.
+       code falls on the edge on which C rises. Since bits 4 to 7 close
+       only while their node is low (doc/failures.rst note 60) their close
+       comes 240 to 460 ps after the code edge at tt, so the window this
+       item names is longer for carries across those bits.

@@ -21,10 +21,11 @@ The blocks are listed in the table below.
 | Block | File | Content |
 |---|---|---|
 | refrx | analog/refrx.sp | Two-inverter squarer of the reference |
-| ring | analog/ring.sp | Five 8/10-fin inverters, fixed node load, an 8-bit coarse bank on every node, 31 fine units on node 0, tap buffer |
+| ring | analog/ring.sp | Five 8/10-fin inverters, fixed node load, an 8-bit coarse bank on every node (bits 4 to 7 closing only while their node is low), 31 fine units on node 0, tap buffer |
 | cap_coarse | analog/cap_coarse.sp | Coarse bit, capacitor to a bottom-plate switch of 2^k fins |
+| coarse_low | analog/coarse_low.sp | Coarse bits 4 to 7, a cap_coarse whose switch gate rises only through a device held by the ring node |
 | cap_fine | analog/cap_fine.sp | Unary fine unit, 31 of them on ring node 0 |
-| bankdrv | analog/bankdrv.sp | Drivers of one node's coarse bank, bits 0 to 4 closing at once and bits 5 to 7 on a gate ramp, every bit opening late |
+| bankdrv | analog/bankdrv.sp | Drivers of one node's coarse bank, every bit closing at once and opening late |
 | prescaler | analog/prescaler.sp | Two TSPC toggle stages |
 | graycnt | analog/graycnt.sp | Three TSPC flops with Gray next-state logic from kit cells |
 | sync2 | analog/sync2.sp | Two static master-slave flops per count bit |
@@ -137,7 +138,7 @@ make test
 
 The ring inverters use 8 n-fins and 10 p-fins. Each node carries 3.2 fF of fixed capacitance (0.5 fF on node 0, which also holds the open fine units and the tap buffer) and its own 8-bit coarse bank, one cell per bit. Bit k has a switch of 2^k fins at the bottom plate and a capacitor solved from C²/(C+Cx) = 2^k × 0.2 fF, where Cx is the design bottom-plate wire (0.15 fF) plus the switch drain (0.0113 fF per fin). The fine unit is solved the same way for a span of 2.0 all-node coarse steps (every node one code up, five steps of C) over the 31 units on node 0. Every ideal capacitor scales with cap_scale, and every local net carries wire_ff of wire.
 
-The coarse codes reach their bank gates through analog/bankdrv.sp, one block for each ring node. Each bit's first stage pulls up hard and pulls down through two stacked fins into a 55 fF delay capacitor, so a switch opens only after every closing bit has settled. Bits 0 to 4 close within about 230 ps of the code edge at ss, and bits 5 to 7 close through a gate ramp of a stacked pull-up in about 620 ps, which softens the kick of a large bit closing on one node (doc/failures.rst note 50). The opens start about 1.7 ns after the edge at ss (schematic, carry bench figures close_ps, open_ps and margin_ps, carry bench single run at ss on the tree of commit 29b933a). A carry then passes only through larger codes and can only lengthen a period. The fine units move one at a time and keep one kit INVx1 each.
+The coarse codes reach their bank gates through analog/bankdrv.sp, one block for each ring node. Each bit's first stage pulls up hard and pulls down through two stacked fins into a 55 fF delay capacitor, so a switch opens only after every closing bit has settled. An open cell's bottom plate follows its node up through the capacitor, so a large switch that closed while its node was high would drain that charge out of the node and bring the next edge early, and on one node alone that kick reached −1.7% of a period (close kick, doc/failures.rst notes 50 and 60). Bits 4 to 7 are therefore coarse_low cells, whose switch gate is charged from the driver's output through a PMOS gated by the ring node and pulled down at once through an NMOS, so the switch closes while its node is low and the plate sits near ground, and opens in the order the drivers give. The PMOS adds its channel to the node only while the cell is closed, and the cell's capacitor is made smaller by as much (note 62). Bits 0 to 3 close within about 140 ps of the code edge at tt, bits 4 to 7 within 240 to 460 ps including the wait for a low node, and the opens start about 1.1 ns after the edge at tt and 1.7 ns at ss, later than a close that waits half a ring period on the slowest codes in use (schematic, carry bench figures close_ps, open_ps and margin_ps, single runs on commit c1d31fc). A carry then passes only through larger codes and can only lengthen a period. The fine units move one at a time and keep one kit INVx1 each.
 
 The spine is a three-stage taper, four level-1 drivers and sixteen leaf drivers, five inversions from the ring tap to every leaf. Its second stage is skewed to 3 n-fins and 9 p-fins, built as one-fin instances, which balances the rise and fall delays of the path so the leaves run at 50 ± 0.5% duty with no mismatch (schematic, droop bench, run of section 2).
 
@@ -186,13 +187,13 @@ Every bench is a Python command run by signoff. Its ngspice decks are plain deck
 
 | Bench | Corners | Figures | Content |
 |---|---|---|---|
-| ring | all | fmax_ghz, fmin_ghz, fine_span_steps, fine_span_all_node_steps, ring_sum_law_pct | Ring loaded by the prescaler and the spine input stages, all 256 all-node codes at fine 0 and 31, steps of C at every carry of four bits or more and single-node moves at 63/64 and 127/128, each setting held for its period predicted from a 12-setting pilot run and measured over one period. The fine span is read against the largest step of C and in all-node steps, and the staggered and single-node periods at fine 0 against the all-node periods at the same sum of node codes |
+| ring | all | fmax_ghz, fmin_ghz, fine_span_steps, fine_span_floor_steps, fine_span_all_node_steps, ring_sum_law_pct | Ring loaded by the prescaler and the spine input stages, all 256 all-node codes at fine 0 and 31, steps of C node by node at the boundaries that the sweep shows can set a figure (the four with the lowest predicted span, every one that could hold the largest step of C, and 63 and 127 for the sum law; doc/failures.rst note 58), each setting held for its period predicted from a 12-setting pilot run and measured over one period. The fine span is read against the largest step of C and in all-node steps, and the staggered and single-node periods at fine 0 against the all-node periods at the same sum of node codes |
 | counter | all | count_errors, steps_checked, phase_bins_missed, count_margin_ps | Ring at its highest code driving the Johnson prescaler, counter A, shadow register B and the eight-bit synchroniser from four power-up states, the reference edge stepped across the ring period, every sample's decoded ring count checked against the osc edges, and a setup sweep of sync2 for the count margin (project rows). The pilot run and the setup sweep run again wider when the ring or the sweep falls outside its first window |
 | droop | all | stretch_pct, leaf_duty_min_pct, leaf_duty_max_pct | Ring, spine, 16 leaves and prescaler at 3.0 GHz with codes found by a secant search, leaf duty before the droop, then a 35 mV droop with a 1 ns fall |
-| carry | all | shortest_pct | Ring, spine and leaves with C stepped through the five bank driver blocks, fine code held at 16: 639 to 640 and back (node 0's 127/128), 317 to 318 (node 2's 63/64), 155 to 156 (node 4's 31/32) and the re-centring carry 637 to 643 across three nodes' 127/128. Shortest leaf period against the shorter settled one, switch close and open times, windows stretched 2.5 times for a ring under about 1 GHz (project row) |
+| carry | all | shortest_pct | Ring, spine and leaves with C stepped through the five bank driver blocks, fine code held at 16: 639 to 640 and back (node 0's 127/128), 317 to 318 (node 2's 63/64), 155 to 156 (node 4's 31/32), 75 to 76 (node 4's 15/16, bit 4 closing alone) and the re-centring carry 637 to 643 across three nodes' 127/128. Shortest leaf period against the shorter settled one, the mean of the last three periods of each side, switch close and open times, windows stretched 2.5 times for a ring under about 1 GHz (project row) |
 | carry_phases | all, outside CI | phase_shortest_pct | The carries that close a large bit, with the code edge at eight phases of one ring period (bench/carry.py --phases 8) |
 | model | all | freq_error_pct, lock_time_us, bw_min_mhz, bw_max_mhz, bw_split_pct, max_search_ghz, fit_error_pct, droop_overshoot_pct, droop_losses, retarget_overshoot_pct, supply_step_unlocked_cycles, supply_step_relock_us, supply_step_overshoot_pct | Its own block measurements on all 40 code lines with staggered settings in the fit and held out, fit on the sum of node codes, then the model with the logic from cold at T = 384, 385, 403, 512, 577, 704, 767 and 768, droops in lock from the settled code and from fine codes 3 and 28, persistent supply steps of ±10 and ±35 mV in lock at T = 384 and 768, target changes in lock |
-| loop | all | unlocked_cycles, count_errors, wrong_sign, code_errors, step_agreement_pct, lock_fine_code_error | Its own block table and fit, the model's cold start at 3.0 GHz, the transistor ring at three fine codes (four either side of the model's lock fine code and midway), the model's offset and fine gain refitted through the outer two periods and its cold start run again, once more on the new code when the refitted model locks on another coarse code, two settling runs of the refitted model (one near lock, one ten steps of C away that must carry), then the whole transistor deck started on the lock codes at the ring's fine code with a phase step of 8 ring cycles, compared with the model on the same step, and the bank gates checked node by node against the logic's code |
+| loop | all | unlocked_cycles, count_errors, wrong_sign, code_errors, step_agreement_pct, lock_fine_code_error | Its own block table and fit, the model's cold start at 3.0 GHz, the transistor ring through the five bank drivers at three fine codes (four either side of the model's lock fine code and midway), the model's offset and fine gain refitted through the outer two periods and its cold start run again, once more on the new code when the refitted model locks on another coarse code, two settling runs of the refitted model (one near lock, one ten steps of C away that must carry), then the whole transistor deck started on the lock codes at the ring's fine code with a phase step of 8 ring cycles, compared with the model on the same step, and the bank gates checked node by node against the logic's code |
 | spine | all | duty_min_pct, duty_max_pct | Ring, tap buffer, spine and 16 leaves of 20 fF at 3.0 GHz over 16 fixed mismatch seeds, every clock-path device with its own threshold offset |
 | jitter | typical | period_rms_ps, acc8_rms_ps, pn_1mhz_dbc_hz, fom_db | 68 charge kicks for the sensitivity of each node, .noise at 20 bias points along the cycle, the budget by source in bench/budget.py, the loop's line from the model fitted to its own block table, model periods on the sum law |
 | power | typical | total_mw and one figure a block | Every transistor block at 3.0 GHz in lock on its codes, the 40 code lines driven, leaves loaded, supply current over whole reference cycles |
@@ -201,7 +202,7 @@ Every bench is a Python command run by signoff. Its ngspice decks are plain deck
 | loop_whole | typical, outside CI | the loop figures | Whole transistor deck from presets through lock and a 100-cycle hold (make loop-whole) |
 | flow | none | route_violations, setup_slack_ns, hold_slack_ns, derate_pct, coarse_skew_ps | The stock OpenROAD flow on the logic through flow/flow.sh, slow and fast library corners, figures read from its reports 6_finish.rpt, 5_route_drc.rpt and 6_corners.rpt, coarse skew over the 40 node-code outputs |
 
-The whole transistor deck costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step with the five driver blocks (loop bench single runs), so a run from presets through lock and the hold window takes more than an hour. The specification lets two runs stand in for such a run, so the loop bench prints its lock figures from the model's settling runs and its count and sign figures from a transistor run of 42 reference cycles (a deck of 44 reference periods, 176 ns) started on the lock codes, and says which run each figure came from. The lock detector needs 64 cycles, longer than that run, so its lock flag stays low throughout, and the run gives the count, sign and code checks of its last ten cycles. The d_cosim wrapper (bench/cosim/loop_cosim.sv) drives the bank through five 8-bit output ports in the order of the XSPICE port list, because the Icarus shim keeps a port in one 32-bit word and a 40-bit port never returned (doc/failures.rst note 51). It holds the coarse register on the preset codes from the start of the run, puts TARGET, KP, KI and SPAN straight into the register block 1 ps after reference edge 3 and writes PRESET through the port, so the loop restarts at edge 5 on a bank that has settled on its codes (note 52). The step comparison uses that same transistor run: a phase step of 8 ring cycles (512 units of p) is added to the accumulator four cycles after the restart, toward the wider side of the fine bank, and the ring phase gained against the target over the next 32 cycles, taken from the osc edge times, is compared with the model's. The bench prints the range of the fine code over those cycles on transistors and in the model, so a comparison made with the bank on its rail can be seen.
+The whole transistor deck costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step with the five driver blocks (loop bench single runs), so a run from presets through lock and the hold window takes more than an hour. The specification lets two runs stand in for such a run, so the loop bench prints its lock figures from the model's settling runs and its count and sign figures from a transistor run started on the lock codes that stops 3.5 ns after the code sample of the last compared cycle (116.5 ns), and says which run each figure came from. The lock detector needs 64 cycles, longer than that run, so its lock flag stays low throughout, and the run gives the count, sign and code checks of its last ten cycles. The d_cosim wrapper (bench/cosim/loop_cosim.sv) drives the bank through five 8-bit output ports in the order of the XSPICE port list, because the Icarus shim keeps a port in one 32-bit word and a 40-bit port never returned (doc/failures.rst note 51). It holds the coarse register on the preset codes from the start of the run, puts TARGET, KP, KI and SPAN straight into the register block 1 ps after reference edge 3 and writes PRESET through the port, so the loop restarts at edge 5 on a bank that has settled on its codes (note 52). The step comparison uses that same transistor run: a phase step of 8 ring cycles (512 units of p) is added to the accumulator four cycles after the restart, toward the wider side of the fine bank, and the ring phase gained against the target over the next 20 cycles, taken from the osc edge times, is compared with the model's. The fine code settles within about 12 cycles of the step, so 20 cycles hold the response (doc/failures.rst note 57). The model of the comparison starts from the transistor run's preset fine code with the same p after the step, and its offset and fine gain are fitted through the transistor ring's own periods on the lock code, measured through the five bank drivers as the IP drives them, because the drivers' hold on the open switch gates makes the ring up to 0.66% faster than gates held through 500 ohm (notes 55 and 56). The bench prints the range of the fine code over those cycles on transistors and in the model, so a comparison made with the bank on its rail can be seen.
 
 The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below. These are the single-bench runs of section 2 on a loaded host, not a whole run. The whole run's figures follow with it. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes. Run C, the whole sign-off run of commit 1152cdb on the design before the staggered code, is kept beside for comparison.
 
