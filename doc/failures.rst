@@ -1168,3 +1168,22 @@ an LSB. fine_span_all_node fell from 1.731 to 1.565 at tt (ring bench
 single run). The cell's capacitor is now made smaller by as much, and the
 ring bench reads 1.711 at tt and 1.734 at ss (single runs on commit
 c1d31fc).
+
+63. Carry After a Droop From Fine Code 28 at ff
+===============================================
+
+In the whole sign-off run of commit 3d737f0 the model bench at ff read
+droop_losses 1, where the run of commit 0bcbfcf read 0. At T = 384 the
+droop runs start from a lock at C = 931 and fine code 28, three codes below
+the bank's top. After the 3% and the 4% droop held 250 cycles, the
+integrator wandered between about fine codes 22 and 31 for some 1,300
+cycles, with p ramping through the phase sweep, reached its top rail with
+pf above 16 units long after the wait of note 48 had ended, and carried C
+from 931 to 936. The runs of 50 cycles, the runs from fine code 3 and from
+the settled code, and every run at tt and ss held. The logic of commit
+34ea61f, before the timing repair of note 53, run with the same parameter
+file and the same branches, wrote an identical log, so the change lies in
+the parameters that the model bench fitted to the ring at ff, which the
+low-closing cells of note 60 changed, not in the logic. No fix has been
+attempted yet. The row is not in signoff/pending, because it was met
+before, and the whole run fails on it.

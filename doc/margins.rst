@@ -16,77 +16,98 @@ capacitor ranges, which the three sign-off corners do not reach.
 1. Wires Doubled
 ================
 
-Every bench was run at every corner of its rows with wire_ff = 0.30 fF
-(make wire-study, which calls bench/study.py run wires, one ``signoff sim
-... --at wire_ff=0.30`` a bench and corner). The runs are of commit 72b59dc,
-except the ring, model and loop benches at ss, which are of commit a260dc5:
-at ss the ring at code 0 now runs slower than the benches' settling bound,
-and those benches first stopped there until they learnt to stretch their
-windows (same figures at the corners' own wires). The figures at 0.15 fF
-are those of the whole ``signoff run`` of ``.ci/run`` on a clean clone of
-commit a260dc5. Both come from the schematic, and from the model fitted to
-it for the model bench's rows.
+The counter, droop, carry, spine and model benches were run at every corner,
+and the jitter and power benches at tt, with wire_ff = 0.30 fF (make
+wire-study with its bench list cut to these, which calls bench/study.py run
+wires, one ``signoff sim ... --at wire_ff=0.30`` a bench and corner). The
+runs are of commit 2d479af, whose design is that of commit 3d737f0. The ring
+and loop benches were not run with doubled wires on this design. The figures
+at 0.15 fF are those of the whole ``signoff run`` of ``.ci/run`` on a clean
+clone of commit 3d737f0. Both come from the schematic, and from the model
+fitted to it for the model bench's rows.
 
 The table below gives each binding and project row at its worst corner at
 either wire estimate, the change of its margin, and whether it is met with
 the wires doubled. It is printed by ``bench/study.py wires`` from the two
-runs' values.csv files. "not run" marks a row with no figure at 0.30 fF. The
-model bench printed no bandwidth at any corner because some target did not
-lock, and the logic and reset benches do not depend on wires. At 0.15 fF
-bandwidth_low misses at ff and stands in signoff/pending (failure note 20).
+runs' values.csv files. "not run" marks a row with no figure at 0.30 fF. A
+corner that printed no figure does not enter its row's worst, so the rows
+below that read met hide three corners with no figure: at ss the droop and
+spine benches found no code that reaches 3.0 GHz with their leaves loaded
+(the counter bench's ring reads 3.04 GHz at code 0 there), so droop_stretch,
+the two leaf_duty_systematic rows and duty_low and duty_high have no ss
+figure, and the model bench at ss printed no supply-step figure because the
+ring did not lock again after +35 mV at T = 384 within the run.
 
-=========================  ==================  =============  ============  =============  ================
-Row                        Limit               Wire 0.15 fF   Wire 0.30 fF  Margin change  At 0.30 fF
-=========================  ==================  =============  ============  =============  ================
-counter_top_frequency      ≤ 0 edges           0 (tt)         0 (tt)        +0             met
-carry_period               ≥ -0.5 %            -0.09194 (ss)  -0.1151 (ff)  -0.0232        met
-leaf_duty_systematic_low   ≥ 49 %              49.63 (ss)     49.85 (ss)    +0.221         met
-leaf_duty_systematic_high  ≤ 51 %              50.37 (ff)     50.48 (ff)    -0.109         met
-droop_overshoot            ≤ 1 %               0.8933 (tt)    0.8674 (ss)   +0.0259        met
-droop_losses               ≤ 0 events          0 (tt)         0 (tt)        +0             met
-retarget_overshoot         ≤ 1 %               0.5197 (tt)    0.2723 (ss)   +0.247         met
-ring_fmax                  ≥ 3 GHz             3.541 (ss)     3.084 (ss)    -0.457         met
-ring_fmin                  ≤ 1.5 GHz           1.168 (ff)     1.165 (ff)    +0.0029        met
-fine_span                  ≥ 1.5 coarse steps  2.118 (ss)     0.4503 (ss)   -1.67          missed
-lock_frequency_error       ≤ 0.1 %             0.00287 (ss)   3.189 (tt)    -3.19          missed
-lock_time                  ≤ 25 us             16.88 (tt)     76.84 (tt)    -60            missed
-bandwidth_low              ≥ 0.5 MHz           0.4969 (ff)    not run
-bandwidth_high             ≤ 2 MHz             1.274 (ff)     not run
-transistor_lock_typical    ≤ 0 cycles          0 (tt)         0 (tt)        +0             met
-transistor_lock            ≤ 0 cycles          0 (tt)         0 (tt)        +0             met
-lock_count                 ≤ 0 cycles          0 (tt)         0 (tt)        +0             met
-lock_correction_sign       ≤ 0 cycles          0 (tt)         0 (tt)        +0             met
-model_agreement            ≤ 20 %              14.84 (tt)     19.3 (ff)     -4.46          met
-droop_stretch              ≥ 3 %               8.451 (ff)     8.462 (ff)    +0.0118        met
-droop_stretch_goal         ≥ 4 %               8.451 (ff)     8.462 (ff)    +0.0118        met (stretch)
-duty_low                   ≥ 47 %              48.26 (ss)     48.34 (ss)    +0.0809        met
-duty_high                  ≤ 53 %              51.6 (tt)      51.83 (ss)    -0.233         met
-period_jitter              ≤ 1.2 ps            0.5898 (tt)    0.5835 (tt)   +0.0063        met
-accumulated_jitter         ≤ 2.5 ps            3.799 (tt)     3.716 (tt)    +0.0828        missed (stretch)
-power                      ≤ 3 mW              0.6861 (tt)    0.6914 (tt)   -0.00535       met
-logic_bench_failures       ≤ 0 checks          0 (tt)         not run
-logic_bench_scenarios      ≥ 6 scenarios       17 (tt)        not run
-reset_unknown_outputs      ≤ 0 outputs         0 (tt)         not run
-=========================  ==================  =============  ============  =============  ================
+===========================  ====================  ==============  ==============  =============  =============
+Row                          Limit                 Wire 0.15 fF    Wire 0.30 fF    Margin change  At 0.30 fF
+===========================  ====================  ==============  ==============  =============  =============
+counter_top_frequency        ≤ 0 samples           0 (tt)          2 (tt)          -2             missed
+counter_coverage             ≥ 64 edges            94 (ss)         94 (tt)         +0             met
+counter_phase_coverage       ≤ 0 bins              0 (tt)          0 (tt)          +0             met
+count_margin                 ≥ 10 ps               18.05 (ff)      25.49 (ff)      +7.44          met
+carry_period                 ≥ -0.5 %              -0.08721 (ff)   -0.06463 (ff)   +0.0226        met
+leaf_duty_systematic_low     ≥ 49 %                49.62 (ss)      50.31 (tt)      +0.69          met
+leaf_duty_systematic_high    ≤ 51 %                50.33 (ff)      50.43 (ff)      -0.105         met
+fine_span_all_node           ≥ 1.5 all-node steps  1.661 (ff)      not run
+ring_sum_law                 ≤ 0.2 %               0.1103 (ss)     not run
+fine_span_floor              ≥ 1.5 steps of C      5.595 (ff)      not run
+model_fit_error              ≤ 1 %                 0.2994 (ss)     0.3028 (ss)     -0.0034        met
+droop_overshoot              ≤ 1 %                 0.8695 (ss)     0.841 (ss)      +0.0285        met
+droop_losses                 ≤ 0 events            1 (ff)          1 (tt)          +0             missed
+retarget_overshoot           ≤ 1 %                 0.2524 (tt)     1.714 (ff)      -1.46          missed
+supply_step_unlocked_cycles  ≤ 0 cycles            0 (tt)          0 (tt)          +0             met
+supply_step_relock           ≤ 10 us               0 (tt)          0 (tt)          +0             met
+supply_step_overshoot        ≤ 1 %                 0.8463 (ss)     0.9627 (tt)     -0.116         met
+lock_time_goal               ≤ 10 us               7.432 (tt)      7.432 (tt)      +0             met
+bandwidth_low_goal           ≥ 0.6 MHz             0.7544 (ff)     0.726 (ff)      -0.0284        met
+bandwidth_high_goal          ≤ 1.6 MHz             1.119 (ff)      1.185 (ff)      -0.0659        met
+bandwidth_split              ≤ 10 %                1.728 (ss)      22.68 (ff)      -21            missed
+lock_fine_code_error         ≤ 2 codes             0.07477 (ff)    not run
+step_agreement_goal          ≤ 10 %                1.935 (tt)      not run
+droop_trim_lock              ≤ 25 us               9.288 (tt)      not run
+flow_coarse_skew             ≤ 170 ps              59.44 (tt)      not run
+ring_fmax                    ≥ 3 GHz               3.474 (ss)      not run
+ring_fmin                    ≤ 1.5 GHz             1.16 (ff)       not run
+fine_span                    ≥ 1.5 coarse steps    7.643 (ss)      not run
+lock_frequency_error         ≤ 0.1 %               0.0006906 (ff)  0.0006357 (ss)  +5.49e-05      met
+lock_time                    ≤ 25 us               7.432 (tt)      7.432 (tt)      +0             met
+bandwidth_low                ≥ 0.5 MHz             0.7544 (ff)     0.726 (ff)      -0.0284        met
+bandwidth_high               ≤ 2 MHz               1.119 (ff)      1.185 (ff)      -0.0659        met
+transistor_lock_typical      ≤ 0 cycles            0 (tt)          not run
+transistor_lock              ≤ 0 cycles            0 (tt)          not run
+lock_count                   ≤ 0 cycles            0 (tt)          not run
+lock_correction_sign         ≤ 0 cycles            0 (tt)          not run
+model_agreement              ≤ 20 %                1.935 (tt)      not run
+droop_stretch                ≥ 3 %                 8.494 (ff)      8.509 (ff)      +0.0156        met
+droop_stretch_goal           ≥ 4 %                 8.494 (ff)      8.509 (ff)      +0.0156        met (stretch)
+duty_low                     ≥ 47 %                48.25 (ss)      49.15 (tt)      +0.906         met
+duty_high                    ≤ 53 %                51.58 (tt)      51.78 (tt)      -0.204         met
+period_jitter                ≤ 1.2 ps              0.3947 (tt)     0.3889 (tt)     +0.00581       met
+accumulated_jitter           ≤ 2.5 ps              1.517 (tt)      1.415 (tt)      +0.102         met (stretch)
+power                        ≤ 3 mW                0.7062 (tt)     0.7193 (tt)     -0.0132        met
+logic_bench_failures         ≤ 0 checks            0 (tt)          not run
+logic_bench_scenarios        ≥ 6 scenarios         23 (tt)         not run
+reset_unknown_outputs        ≤ 0 outputs           0 (tt)          not run
+flow_route_violations        ≤ 0 violations        0 (tt)          not run
+flow_setup_slack             ≥ 0 ns                0.6329 (tt)     not run
+flow_hold_slack              ≥ 0 ns                0.018 (tt)      not run
+flow_derate                  ≥ 5 %                 5 (tt)          not run
+===========================  ====================  ==============  ==============  =============  =============
 
-Three binding rows fail with the wires doubled, and they share one cause.
-The fine span falls to 0.45 of the largest coarse step at every corner
-(0.454 tt, 0.450 ss, 0.467 ff), because the small coarse cells lose a large
-part of their step to the bottom-plate wire and the coarse steps at the
-major carries grow to several LSB (failure note 25). Targets whose codes lie
-beside such a carry then have no code that reaches them, and the model
-bench finds no lock at T = 403 and 512 at tt (error 3.19%, run length
-76.8 µs), locks late at T = 384 and 385 at ss (0.178%, 33.1 µs, codes
-beside the 47/48 carry) and finds no lock at T = 512 at ff (0.157%,
-65.8 µs, beside the 127/128 carry). No fix that keeps the other rows was
-found, so the bank holds these rows only while every bottom-plate net stays
-near its 0.15 fF estimate. The item stands in signoff/pending as bank_wires_doubled.
-
-The top frequency at ss falls from 3.54 to 3.08 GHz, 3% above its row, and
-3.0 GHz is then reached only at coarse code 0 (loop and spine benches at
-ss). Every other row holds with little change. The step agreement of the
-loop bench rises to 19.3% at ff, against 20%, with a lock on coarse code 67
-whose fine code 7 lies near the bank's end.
+With the wires doubled the design misses counter_top_frequency (2 count
+errors at tt and at ss), droop_losses (one carry after a droop at tt and at
+ff), retarget_overshoot (1.71% at ff), bandwidth_split (22.7% at ff), the
+3.0 GHz code at ss in the droop and spine benches, and the relock at ss
+after +35 mV. The ring's top frequency at ss falls with the low-closing
+cells of bits 4 to 7, whose node-held devices load every node. In the wire
+study of commit 29b933a, before those cells, the ring bench at ss read
+3.11 GHz at code 0, the fine span 1.65 steps of C and every target locked,
+and the counter bench read 3 count errors at ss. The ring bench of commit
+e3e0292, before the low-closing cells, read the fine span at 1.609 to 1.627
+steps of C at ss with doubled wires. The loss of relock at ss is the walk
+of design review R19 and the loss of R20: the walk moved C by 52 steps in
+2,100 cycles, and the loss then returned C to where the walk began. These
+stand in signoff/pending as wires_doubled, with no fix attempted yet.
 
 2. Crossings
 ============

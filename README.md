@@ -204,25 +204,26 @@ Every bench is a Python command run by signoff. Its ngspice decks are plain deck
 
 The whole transistor deck costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step with the five driver blocks (loop bench single runs), so a run from presets through lock and the hold window takes more than an hour. The specification lets two runs stand in for such a run, so the loop bench prints its lock figures from the model's settling runs and its count and sign figures from a transistor run started on the lock codes that stops 3.5 ns after the code sample of the last compared cycle (116.5 ns), and says which run each figure came from. The lock detector needs 64 cycles, longer than that run, so its lock flag stays low throughout, and the run gives the count, sign and code checks of its last ten cycles. The d_cosim wrapper (bench/cosim/loop_cosim.sv) drives the bank through five 8-bit output ports in the order of the XSPICE port list, because the Icarus shim keeps a port in one 32-bit word and a 40-bit port never returned (doc/failures.rst note 51). It holds the coarse register on the preset codes from the start of the run, puts TARGET, KP, KI and SPAN straight into the register block 1 ps after reference edge 3 and writes PRESET through the port, so the loop restarts at edge 5 on a bank that has settled on its codes (note 52). The step comparison uses that same transistor run: a phase step of 8 ring cycles (512 units of p) is added to the accumulator four cycles after the restart, toward the wider side of the fine bank, and the ring phase gained against the target over the next 20 cycles, taken from the osc edge times, is compared with the model's. The fine code settles within about 12 cycles of the step, so 20 cycles hold the response (doc/failures.rst note 57). The model of the comparison starts from the transistor run's preset fine code with the same p after the step, and its offset and fine gain are fitted through the transistor ring's own periods on the lock code, measured through the five bank drivers as the IP drives them, because the drivers' hold on the open switch gates makes the ring up to 0.66% faster than gates held through 500 ohm (notes 55 and 56). The bench prints the range of the fine code over those cycles on transistors and in the model, so a comparison made with the bank on its rail can be seen.
 
-The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below. These are the single-bench runs of section 2 on a loaded host, not a whole run. The whole run's figures follow with it. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes. Run C, the whole sign-off run of commit 1152cdb on the design before the staggered code, is kept beside for comparison.
+The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below for the whole sign-off run of commit 3d737f0 (`.ci/run` on a clean clone, eight benches at a time on an eight-core host) beside the whole run of commit 0bcbfcf, the staggered code before the repairs of notes 53 to 62. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
 
-| Bench | tt (s) | ss (s) | ff (s) | Run C, tt, ss, ff (s) |
+| Bench | 3d737f0, tt (s) | ss (s) | ff (s) | 0bcbfcf, tt, ss, ff (s) |
 |---|---|---|---|---|
-| ring | 673 | 1099 | 514 | 441, 718, 305 |
-| counter | 110 | 140 | 115 | 89, 123, 97 |
-| droop | 37 | 29 | 39 | 26, 25, 27 |
-| carry | not kept | 126 | not kept | 80, 89, 90 |
-| model | 234 | 254 | 241 | 186, 66, 177 |
-| loop | 1000 | 990 | 1143 (first form of the wrapper) | 688, 788, 749 |
-| spine | 109 | 92 | 100 | 77, 74, 80 |
-| jitter | 414 | | | 236 |
-| power | 100 | | | 61 |
-| rtl | 13.8 | | | 9.0 |
-| reset | 0.06 | | | 0.05 |
-| flow | 2314 | | | 1932 |
-| Faults check | about 1270, estimated | | | 941.2 |
+| ring | 885 | 1329 | 622 | 605, 931, 423 |
+| counter | 168 | 213 | 169 | 88, 107, 86 |
+| droop | 57 | 50 | 64 | 34, 27, 30 |
+| carry | 210 | 203 | 220 | 123, 118, 126 |
+| model | 356 | 369 | 366 | 226, 216, 214 |
+| loop | 1201 | 1191 | 1270 | 1043, 1023, 1021 |
+| spine | 160 | 150 | 148 | 92, 84, 85 |
+| jitter | 685 | | | 359 |
+| power | 145 | | | 88 |
+| rtl | 24.8 | | | 13.6 |
+| reset | 0.07 | | | 0.05 |
+| flow | 2373 | | | 2006 |
+| Benches | 12,631 | | | 9,167 |
+| Faults check | FAULTS_CPU | | | 1,055 |
 
-With the carry bench at about 130 s a corner, as its attempt runs took (doc/failures.rst note 50), the benches add to about 10,150 CPU-s and the faults check to about 1270, about 190 CPU-minutes against the 150 of the budget. The item stands in signoff/pending as cpu_budget (design review R17). Run C took 136.2 CPU-minutes. The rise comes from four benches. The ring bench measures the steps of C and the single-node moves, 2286 s against 1464 s over three corners, above its costed 30% (note 45). The loop bench measures its own block table and runs the deck with five driver blocks, about 3130 s against 2225 s. The model and jitter benches measure their own tables too (about 130 to 170 s a bench and corner, note 40). The flow of the logic on C takes 2314 s against 1932 s, and a denser floorplan gave no time back (note 44). The single runs shared the host with other runs, which can move a bench's time by 10 to 20% (run C against run B), so the whole run will give the figure that counts.
+The run took TOTAL_CPU CPU-s, TOTAL_MIN CPU-minutes, against the 150 of the budget, and cpu_budget stays in signoff/pending (design review R17). Two causes add up. The host ran slower than in the run of 0bcbfcf: the droop bench of that tree, run again at tt beside this run, took 50.3 CPU-s against its 33.5 s then, the rtl bench, which simulates no ring, took 24.8 s against 13.6 s, and the flow 2373 s against 1949 s in a single run of the same logic two hours before. And the low-closing cells of bits 4 to 7 add 80 devices to the ring, whose bench took 971 CPU-s against 659 s for the ring before in single runs side by side at tt (doc/failures.rst note 60). The recoveries taken in this version, each from a single run, are the ring bench's chosen boundaries (about 545 s over three corners, note 58), the loop bench's 20 compared cycles and shorter transistor run with lean block tables (about 835 s, note 57), shorter spine and droop runs (about 30 s), and a logic 8% smaller, which gave the flow almost nothing (note 54). Four attempts on the flow's routing gave no time back (note 59).
 
 The planted faults rerun their rows' benches in a copy: the model bench at three corners with the coarse MSB fault (measuring its own blocks), the counter bench at three corners, the logic bench, and the flow bench, which stops after the floorplan when no derate is in force (90 CPU-s). The flow bench alone takes 2314 s, 1785 s of it in detailed routing of the 11,539 cells of synthesis.
 
@@ -241,17 +242,15 @@ The review findings are kept in doc/design_review.rst, and the design failures m
 
 ## 7. Open Items
 
-This version steps one coarse code C over five node codes, with an 8-bit bank and a bank driver block on every ring node and the fine unit at 2.0 all-node steps. The ring bench reads the fine span in steps of C and in all-node steps and checks the sum law, every bench measures its own block table, the model is fitted on the sum of node codes, and the coarse MSB fault is caught by the model's fit error. The logic searches, carries and walks on C (section 4). droop_losses, the one item of run C, now reads 0 at every corner on the logic of commit 9fee154 (doc/failures.rst note 48), and bank_wires_doubled has left signoff/pending, because the bank rows hold with doubled wires.
+This version steps one coarse code C over five node codes, with an 8-bit bank and a bank driver block on every ring node, bits 4 to 7 of every node closing only while their node is low, and the fine unit at 2.0 all-node steps. The whole sign-off run of commit 3d737f0 ended VERDICT_TEXT. Every row of the specification and every project row is met at every corner but one: droop_losses reads 1 at ff, where it read 0 in the whole run of 0bcbfcf. That row is not in signoff/pending, so the run fails on it.
 
-No whole run of this version has finished. signoff/pending holds the rows below, with the figures of the single-bench runs of section 2.
+At ff and T = 384 the model bench's droop runs start from a lock at fine code 28, three codes below the bank's top. After the 3% and 4% droops held 250 cycles the integrator wandered between about fine codes 22 and 31 for some 1,500 cycles, with p ramping through the phase sweep, reached its top rail with pf above 16 units about 1,300 cycles after the droop ended, when the wait of section 4 had long ended, and carried C from 931 to 936 (model bench, ff, run of 3d737f0). The droop runs from fine code 3 and from the settled code did not carry, and neither did any run at tt and ss. Whether the change of the ring (the low-closing cells move the fitted weights and the fine gain at ff) or another change of this version moved the lock into that wander was not found in the time of this run, and no attempt at a fix has been made yet (doc/failures.rst note 63).
+
+signoff/pending holds the items below.
 
 | Item | Figure | Limit | Status |
 |---|---|---|---|
-| carry_period | −0.544% at tt and −0.725% at ff on 155 to 156 (node 4's 31 to 32), −0.059% at ss | ≥ −0.5% | The close kick of a large bit on one node. Six driver attempts were made and none kept, the best at −0.507% at ss (note 50). Large cells split into sub-cells that close at different times, a change to the ring, remain to be tried |
-| model_agreement | 20.9% at tt and 37.9% at ss, 27.4% at ff with the first form of the wrapper | ≤ 20% | The loop deck's ring runs about 0.3% (tt) and 0.7% (ss) faster on the lock codes than the block deck's ring of the refit, cause not found (note 52). Two fixes of the restart transient were run |
-| step_agreement_goal | the same figures | ≤ 10% | The same cause |
-| carry_phase_close_kick | −1.094% at tt on node 2's 63 to 64, code edge at eight phases (carry_phases, outside CI) | ≥ −0.5% | The close kick of carry_period |
-| wires_doubled | 3 count errors at ss, no relock at ss after +35 mV at T = 384 and −35 mV at T = 768, a carry after a droop at ff, cold start 14.1 µs at ff, fine_span_all_node 0.34 | rows of section 2 | Wire study with wire_ff = 0.30 fF. The all-node row holds only at the corners' own wires by design. The loop bench was not run with doubled wires, and no attempt has been made yet |
-| cpu_budget | about 190 CPU-minutes from single-bench runs on a loaded host | ≤ 150 | The ring, loop and flow benches and each bench's own block table (notes 40, 44 and 45). No cut has been taken yet |
+| wires_doubled | On commit 2d479af (the design of 3d737f0): 2 count errors at tt and at ss, no code reaching 3.0 GHz at ss in the droop and spine benches, one carry after a droop at tt; on commit 29b933a: no relock at ss after ±35 mV, a cold start of 14.1 µs at ff; fine_span_all_node 0.34 | rows of section 2 | Wire study with wire_ff = 0.30 fF (doc/margins.rst). The ring, loop and ss model benches were not run on this version with doubled wires. No fix has been attempted yet |
+| cpu_budget | TOTAL_MIN CPU-minutes in the whole run of 3d737f0 | ≤ 150 | A slower host than in the run of 0bcbfcf and the low-closing cells (section 6). Recoveries of about 1,400 CPU-s were taken from single runs, and four flow attempts gave nothing (notes 54 and 57 to 59) |
 
-Some points are open or close to their limits and are watched. Design review R21 stays open, because the carry bench holds the fine code at 16 and does not step it with C as the logic does. The walk can stall between the model bench's supply targets, at T = 385, 403 and 577 (note 49), and the walk decision of design review R19 that would fix it is not built. The ring bench's steps of C carry about 0.05% of noise at ff, and measuring only carries of five bits or more would halve its addition (note 45). The count margin at ff reads 17.9 ps against 10 ps. The droop overshoot at ss reads 0.904% and the supply-step overshoot at ff 0.825%, against 1%. The lowest bandwidth, 0.722 MHz at ff, and 0.687 MHz there with doubled wires, are within the 0.6 MHz goal. The lock fine code error at tt reads 0.683 codes against 2, where the refitted model locked on another coarse code and was refitted through both. The three plots of section 2 were made before the staggered code.
+Some points are open or close to their limits and are watched. Design review R21 stays open: the carry bench holds the fine code at 16 and does not step it with C as the logic does, and with bits 4 to 7 closing while their node is low the coarse close now comes 240 to 460 ps after the code edge at tt. The walk can stall between the model bench's supply targets, at T = 385, 403 and 577 (note 49), and the walk decision of design review R19 that would fix it is not built. A code that arrives just before a node rises leaves a low-closing switch gate part-way up for one high half-period, which is the −0.190% of the phase study at tt; a gate latched on the node's falling edge would remove it (note 60). The phase study at ss passed its 30-minute limit before its last carry. The three plots of section 2 were made before the staggered code.
