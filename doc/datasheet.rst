@@ -809,7 +809,10 @@ droop_losses reads 1 there and stands in signoff/pending (section 8, Design
 Failures, note 34). On the logic of commit 9fee154 the same runs read
 droop_losses 0 at every corner and with wire_ff = 0.30 fF, and
 droop_overshoot_pct 0.876%, 0.904% and 0.826% at tt, ss and ff (model bench
-of commit 3eb8ed6, single-bench runs, Design Failures, note 48). Persistent
+of commit 3eb8ed6, single-bench runs, Design Failures, note 48). In the whole
+run of commit 3d737f0 the runs from fine code 28 at ff and T = 384 carried
+once after the 250-cycle droops, and droop_losses reads 1 there (note 63).
+Persistent
 supply steps of ±10 mV (1 ns and 1 µs edges) and ±35 mV (1 ns edge) at
 T = 384 and 768 were walked in lock with no unlocked cycle at every corner.
 The leaf ran at most 0.5471%, 0.6065% and 0.8146% above target after them at
@@ -1031,13 +1034,15 @@ for a ring too fast (scenarios cal_fail_range and cal_fail_scale).
 
 The results are listed in the table below, one row for each limit, at the
 typical (0.70 V, 25 °C), slow (0.665 V, 105 °C, capacitors +10%) and fast
-(0.735 V, 0 °C, capacitors −10%) corners. Every figure comes from the
-single-bench runs of section 1.1, and the whole sign-off run of the final
-commit will replace them. Figures and margins are in the unit of the row's
+(0.735 V, 0 °C, capacitors −10%) corners. Every figure comes from the whole
+sign-off run of commit 3d737f0 (``.ci/run`` on a clean clone, README section
+2). Figures and margins are in the unit of the row's
 limit, and the margin is the figure minus the limit, signed so that a
 positive margin lies inside the limit. The doubled-wire column gives the
 worst figure of the three corners with every local wire at 0.30 fF (wire
-study, section 1.1). The source is the schematic (kit devices, ideal
+study of commit 2d479af, the design of 3d737f0, Margins section 1), and
+"not run on this design" where the ring and loop benches were not run
+with doubled wires. The source is the schematic (kit devices, ideal
 capacitors scaled by cap_scale, wire on every local net), the model fitted
 at the corner to block measurements of the schematic made by the same bench
 run (refitted at the lock code in the loop bench), the logic in Icarus, or
@@ -1060,59 +1065,67 @@ in the typical column.
      - Source, bench
    * - ring_fmax, ring with every switch open
      - ≥ 3.0 GHz
-     - 5.328
-     - 3.565
-     - 7.664
-     - +2.328, +0.5649, +4.664
-     - 3.110 (ss)
+     - 5.185
+     - 3.474
+     - 7.467
+     - +2.185, +0.4739, +4.467
+     - not run on this design
      - schematic, ring
    * - ring_fmin, ring with every switch closed
      - ≤ 1.5 GHz
-     - 0.7450
-     - 0.4631
-     - 1.171
-     - +0.7550, +1.037, +0.3292
-     - 1.168 (ff)
+     - 0.7406
+     - 0.4612
+     - 1.16
+     - +0.7594, +1.039, +0.3401
+     - not run on this design
      - schematic, ring
    * - fine_span, over the largest step of C
      - ≥ 1.5 steps
-     - 8.141
-     - 7.846
-     - 8.146
-     - +6.641, +6.346, +6.646
-     - 1.651 (ss)
+     - 7.777
+     - 7.643
+     - 7.692
+     - +6.277, +6.143, +6.192
+     - not run on this design
+     - schematic, ring
+   * - fine_span_floor (project), lowest span any code can have, in steps of C
+     - ≥ 1.5 steps
+     - 5.646
+     - 5.691
+     - 5.595
+     - +4.146, +4.191, +4.095
+     - not run on this design
      - schematic, ring
    * - fine_span_all_node (project), over the larger adjacent all-node step, worst of 256 codes
      - ≥ 1.5 all-node steps
-     - 1.731
-     - 1.685
-     - 1.743
-     - +0.2310, +0.1854, +0.2434
-     - 0.3429 (ss), missed (pending)
+     - 1.712
+     - 1.738
+     - 1.661
+     - +0.2122, +0.2376, +0.1606
+     - not run on this design
      - schematic, ring
    * - ring_sum_law (project), staggered and single-node periods against the sum law
      - ≤ 0.2%
-     - 0.0876
-     - 0.09739
-     - 0.08439
-     - +0.1124, +0.1026, +0.1156
-     - 0.1034 (ss)
+     - 0.1023
+     - 0.1103
+     - 0.08129
+     - +0.0977, +0.08967, +0.1187
+     - not run on this design
      - schematic, ring
    * - model_fit_error (project), largest error at the held-out settings
      - ≤ 1%
-     - 0.4119
-     - 0.4651
-     - 0.4256
-     - +0.5881, +0.5349, +0.5744
-     - 0.4539 (ss)
+     - 0.1403
+     - 0.2994
+     - 0.0433
+     - +0.8597, +0.7006, +0.9567
+     - 0.3028 (ss)
      - schematic against model, model
    * - lock_frequency_error, worst of eight targets
      - ≤ 0.1%
-     - 0.00065
-     - 0.00080
-     - 0.00075
-     - +0.09935, +0.09920, +0.09925
-     - 0.00096 (ff)
+     - 0.0006647
+     - 0.0005001
+     - 0.0006906
+     - +0.09934, +0.0995, +0.09931
+     - 0.0006357 (ss)
      - model, model
    * - lock_time, cold start, worst of eight targets
      - ≤ 25 µs
@@ -1120,127 +1133,127 @@ in the typical column.
      - 7.432
      - 7.432
      - +17.57, +17.57, +17.57
-     - 14.12 (ff)
+     - 7.432 (tt)
      - model, model
    * - bandwidth_low, lowest of eight targets
      - ≥ 0.5 MHz
-     - 0.964
-     - 0.9624
-     - 0.722
-     - +0.464, +0.4624, +0.222
-     - 0.6870 (ff)
+     - 0.972
+     - 0.9688
+     - 0.7544
+     - +0.472, +0.4688, +0.2544
+     - 0.726 (ff)
      - model, model
    * - bandwidth_high, highest of eight targets
      - ≤ 2 MHz
-     - 1.151
-     - 1.076
-     - 1.081
-     - +0.849, +0.924, +0.919
-     - 1.133 (ff)
+     - 1.116
+     - 1.099
+     - 1.119
+     - +0.8842, +0.9007, +0.8806
+     - 1.185 (ff)
      - model, model
    * - transistor_lock_typical, hold-window cycles unlocked
      - ≤ 0 cycles
      - 0
      - typical only
      - typical only
-     - 0
-     - not run
+     - +0
+     - not run on this design
      - model, loop run 1 (settle_hold, settle_acquire)
    * - transistor_lock, hold-window cycles unlocked
      - ≤ 0 cycles
      - 0
      - 0
      - 0
-     - 0, 0, 0
-     - not run
+     - +0, +0, +0
+     - not run on this design
      - model, loop run 1 (settle_hold, settle_acquire)
    * - lock_count, count errors in the last ten cycles
      - ≤ 0 cycles
      - 0
      - 0
      - 0
-     - 0, 0, 0
-     - not run
+     - +0, +0, +0
+     - not run on this design
      - schematic, loop run 2 (in_lock)
    * - lock_correction_sign, wrong-sign corrections in the last ten cycles
      - ≤ 0 cycles
      - 0
      - 0
      - 0
-     - 0, 0, 0
-     - not run
+     - +0, +0, +0
+     - not run on this design
      - schematic, loop run 2 (in_lock)
    * - model_agreement, ring phase after a phase step
      - ≤ 20%
-     - 20.93, missed (pending)
-     - 37.92, missed (pending)
-     - 27.45, missed (pending), first form of the wrapper
-     - −0.9277, −17.92, −7.448
-     - not run
+     - 1.935
+     - 0.8902
+     - 1.058
+     - +18.07, +19.11, +18.94
+     - not run on this design
      - schematic against model, loop run 2 and step_model
    * - droop_stretch, leaf period, 35 mV droop with 1 ns fall
      - ≥ 3%
-     - 9.711
-     - 10.25
-     - 8.452
-     - +6.711, +7.249, +5.452
-     - 8.463 (ff)
+     - 9.779
+     - 10.34
+     - 8.494
+     - +6.779, +7.34, +5.494
+     - 8.509 (ff)
      - schematic, droop
    * - droop_stretch_goal (stretch)
      - ≥ 4%
-     - 9.711
-     - 10.25
-     - 8.452
-     - +5.711, +6.249, +4.452
-     - 8.463 (ff)
+     - 9.779
+     - 10.34
+     - 8.494
+     - +5.779, +6.34, +4.494
+     - 8.509 (ff)
      - schematic, droop
    * - duty_low, lowest leaf of 16 seeds
      - ≥ 47%
-     - 48.99
-     - 48.20
-     - 49.31
-     - +1.988, +1.202, +2.314
-     - 48.35 (ss)
+     - 48.97
+     - 48.25
+     - 49.27
+     - +1.97, +1.246, +2.274
+     - 49.15 (tt)
      - schematic, spine
    * - duty_high, highest leaf of 16 seeds
      - ≤ 53%
-     - 51.56
-     - 51.49
-     - 51.52
-     - +1.438, +1.511, +1.482
-     - 51.80 (ss)
+     - 51.58
+     - 51.53
+     - 51.48
+     - +1.425, +1.472, +1.524
+     - 51.78 (tt)
      - schematic, spine
    * - period_jitter at 3.0 GHz, estimate
      - ≤ 1.2 ps
-     - 0.3935
+     - 0.3947
      - typical only
      - typical only
-     - +0.8065
-     - 0.3879 (tt)
+     - +0.8053
+     - 0.3889 (tt)
      - schematic and model, jitter
    * - accumulated_jitter, 8 cycles, estimate (stretch)
      - ≤ 2.5 ps
-     - 1.526
+     - 1.517
      - typical only
      - typical only
-     - +0.9739
-     - 1.407 (tt)
+     - +0.9831
+     - 1.415 (tt)
      - schematic and model, jitter
    * - power at 3.0 GHz
      - ≤ 3.0 mW
-     - 0.6801
+     - 0.7062
      - typical only
      - typical only
-     - +2.320
-     - 0.6989 (tt)
+     - +2.294
+     - 0.7193 (tt)
      - schematic, power
    * - logic_bench_failures
      - ≤ 0 checks
      - 0
      - typical only
      - typical only
-     - 0
-     - not run
+     - +0
+     - not run on this design
      - Icarus, rtl
    * - logic_bench_scenarios
      - ≥ 6 scenarios
@@ -1248,38 +1261,38 @@ in the typical column.
      - typical only
      - typical only
      - +17
-     - not run
+     - not run on this design
      - Icarus, rtl
    * - reset_unknown_outputs
      - ≤ 0 outputs
-     - 0 of 658 bits
-     - typical only
-     - typical only
      - 0
-     - not run
+     - typical only
+     - typical only
+     - +0
+     - not run on this design
      - Icarus, reset
    * - flow_route_violations
      - ≤ 0 violations
      - 0
      - one run
      - one run
-     - 0
+     - +0
      - does not apply
      - OpenROAD, flow
    * - flow_setup_slack, worst of slow and fast, 5% derate
      - ≥ 0 ns
-     - 0.162
+     - 0.6329
      - one run
      - one run
-     - +0.162
+     - +0.6329
      - does not apply
      - OpenROAD, flow
    * - flow_hold_slack, worst of slow and fast, 5% derate
      - ≥ 0 ns
-     - 0.01746
+     - 0.018
      - one run
      - one run
-     - +0.01746
+     - +0.018
      - does not apply
      - OpenROAD, flow
    * - flow_derate, early and late
@@ -1287,15 +1300,15 @@ in the typical column.
      - 5
      - one run
      - one run
-     - 0
+     - +0
      - does not apply
      - OpenROAD, flow
    * - flow_coarse_skew (project), 40 coarse code outputs, worst of slow and fast
      - ≤ 170 ps
-     - 64.43
+     - 59.44
      - one run
      - one run
-     - +105.6
+     - +110.6
      - does not apply
      - OpenROAD, flow
    * - counter_top_frequency (project), samples in error at the ring's top, four power-up states
@@ -1303,88 +1316,88 @@ in the typical column.
      - 0
      - 0
      - 0
-     - 0, 0, 0
-     - 3 (ss), missed (pending)
+     - +0, +0, +0
+     - 2 (tt), missed
      - schematic, counter
    * - counter_coverage (project), ring edges checked
      - ≥ 64 edges
      - 95
      - 94
-     - 95
-     - +31, +30, +31
      - 94
+     - +31, +30, +30
+     - 94 (tt)
      - schematic, counter
    * - counter_phase_coverage (project), quarter ring periods with no sample
      - ≤ 0 bins
      - 0
      - 0
      - 0
-     - 0, 0, 0
-     - 0
+     - +0, +0, +0
+     - 0 (tt)
      - schematic, counter
    * - count_margin (project), counter change after the sampling window
      - ≥ 10 ps
-     - 28.89
-     - 40.41
-     - 17.90
-     - +18.89, +30.41, +7.904
-     - 25.63 (ff)
+     - 29.33
+     - 41.11
+     - 18.05
+     - +19.33, +31.11, +8.055
+     - 25.49 (ff)
      - schematic, counter
    * - carry_period (project), shortest leaf period across a carry of C
      - ≥ −0.5%
-     - −0.544, missed (pending)
-     - −0.05925
-     - −0.725, missed (pending)
-     - −0.044, +0.4408, −0.225
-     - −0.02236 (ss)
+     - 0.007192
+     - 0.01293
+     - −0.08721
+     - +0.5072, +0.5129, +0.4128
+     - −0.06463 (ff)
      - schematic, carry
    * - leaf_duty_systematic_low (project), no mismatch
      - ≥ 49%
-     - 50.16
-     - 49.61
-     - 50.36
-     - +1.156, +0.6105, +1.361
-     - 49.84 (ss)
+     - 50.15
+     - 49.62
+     - 50.33
+     - +1.149, +0.6204, +1.328
+     - 50.31 (tt)
      - schematic, droop
    * - leaf_duty_systematic_high (project), no mismatch
      - ≤ 51%
-     - 50.16
-     - 49.61
-     - 50.36
-     - +0.8438, +1.390, +0.6388
-     - 50.47 (ff)
+     - 50.15
+     - 49.62
+     - 50.33
+     - +0.8512, +1.38, +0.6719
+     - 50.43 (ff)
      - schematic, droop
    * - droop_overshoot (project), leaf frequency above target after a droop
      - ≤ 1%
-     - 0.876
-     - 0.9043
-     - 0.826
-     - +0.124, +0.0957, +0.174
-     - 0.8888 (ss)
+     - 0.8663
+     - 0.8695
+     - 0.8097
+     - +0.1337, +0.1305, +0.1903
+     - 0.841 (ss)
      - model, model
    * - droop_losses (project), losses and carries after a droop
      - ≤ 0 events
      - 0
      - 0
-     - 0
-     - 0, 0, 0
-     - 1 (ff), missed (pending)
+     - 1, missed
+     - +0, +0, −1
+     - 1 (tt), missed
      - model, model
    * - retarget_overshoot (project), above the higher target
      - ≤ 1%
-     - 0.438
-     - 0.1228
-     - 0.545
-     - +0.562, +0.8772, +0.455
-     - 0.5779 (tt)
+     - 0.2524
+     - 0.01481
+     - 0.05962
+     - +0.7476, +0.9852, +0.9404
+     - 1.714 (ff), missed
      - model, model
    * - supply_step_unlocked_cycles (project), ±10 mV steps in lock
      - ≤ 0 cycles
      - 0
      - 0
      - 0
-     - 0, 0, 0
-     - 0
+     - +0, +0, +0
+     - 0 (tt)
      - model, model
    * - supply_step_relock (project), ±35 mV steps in lock, 0 when lock held
      - ≤ 10 µs
@@ -1392,15 +1405,15 @@ in the typical column.
      - 0
      - 0
      - +10, +10, +10
-     - no relock (ss), missed (pending)
+     - 0 (tt)
      - model, model
    * - supply_step_overshoot (project), above target after those steps
      - ≤ 1%
-     - 0.786
-     - 0.7452
-     - 0.825
-     - +0.214, +0.2548, +0.175
-     - 0.6818 (ff), none printed at ss
+     - 0.6985
+     - 0.8463
+     - 0.708
+     - +0.3015, +0.1537, +0.292
+     - 0.9627 (tt)
      - model, model
    * - lock_time_goal (project), cold start at every target
      - ≤ 10 µs
@@ -1408,47 +1421,47 @@ in the typical column.
      - 7.432
      - 7.432
      - +2.568, +2.568, +2.568
-     - 14.12 (ff), missed (pending)
+     - 7.432 (tt)
      - model, model
    * - bandwidth_low_goal (project)
      - ≥ 0.6 MHz
-     - 0.964
-     - 0.9624
-     - 0.722
-     - +0.364, +0.3624, +0.122
-     - 0.6870 (ff)
+     - 0.972
+     - 0.9688
+     - 0.7544
+     - +0.372, +0.3688, +0.1544
+     - 0.726 (ff)
      - model, model
    * - bandwidth_high_goal (project)
      - ≤ 1.6 MHz
-     - 1.151
-     - 1.076
-     - 1.081
-     - +0.449, +0.524, +0.519
-     - 1.133 (ff)
+     - 1.116
+     - 1.099
+     - 1.119
+     - +0.4843, +0.5007, +0.4806
+     - 1.185 (ff)
      - model, model
    * - bandwidth_split (project), halves of the staggered runs
      - ≤ 10%
-     - 1.007
-     - 2.182
-     - 1.717
-     - +8.993, +7.818, +8.283
-     - 2.601 (tt)
+     - 1.039
+     - 1.728
+     - 1.096
+     - +8.961, +8.272, +8.904
+     - 22.68 (ff), missed
      - model, model
    * - lock_fine_code_error (project), refitted model against transistor ring at 3 GHz
      - ≤ 2 codes
-     - 0.6829
-     - 0.02336
-     - 0.06335
-     - +1.317, +1.977, +1.937
-     - not run
+     - 0.02993
+     - 0.01133
+     - 0.07477
+     - +1.97, +1.989, +1.925
+     - not run on this design
      - schematic against model, loop (three ring settings, the refit through the outer two)
    * - step_agreement_goal (project), ring phase after a phase step
      - ≤ 10%
-     - 20.93, missed (pending)
-     - 37.92, missed (pending)
-     - 27.45, missed (pending), first form of the wrapper
-     - −10.93, −27.92, −17.45
-     - not run
+     - 1.935
+     - 0.8902
+     - 1.058
+     - +8.065, +9.11, +8.942
+     - not run on this design
      - schematic against model, loop
    * - droop_trim_lock (project), cold start with a 35 mV droop in the trim
      - ≤ 25 µs
@@ -1456,59 +1469,33 @@ in the typical column.
      - typical only
      - typical only
      - +15.71
-     - not run
+     - not run on this design
      - model, rtl
 
-Three rows miss at the design's own wire estimate, carry_period at tt and ff,
-and model_agreement and step_agreement_goal at every corner. carry_period
-reads −0.544% at tt and −0.725% at ff on the carry 155 to 156, node 4's 31 to
-32, with the fine code held at 16. An open cell's bottom plate follows its
-node through the capacitor, so a large bit that closes while its node is high
-pulls that charge out of the node, and the next edge comes early (close kick).
-With all five nodes on one code the kick was shared, and run C read −0.09% at
-worst. On the staggered code a carry closes a large bit on one node alone. The
-drivers of commit 29b933a close bits 5 to 7 on a gate ramp, which holds the
-carry 127 to 128 at every phase of the code edge, but six attempts on the
-driver found none that meets the row at every corner and keeps the order of
-close and open (Design Failures, note 50). The row stands in signoff/pending
-as carry_period, and the phase study beside it as carry_phase_close_kick.
+One row misses at the design's own wire estimate: droop_losses reads 1 at
+ff, where the run of commit 0bcbfcf read 0 (Design Failures, note 63). At
+T = 384 the droop runs from a lock at fine code 28 carried once after the
+3% and 4% droops held 250 cycles, when the integrator's slow wander after
+the droop reached the bank's top. The row is not in signoff/pending, and
+the whole run fails on it.
 
-The step comparison reads 20.93% at tt and 37.92% at ss against 20% and
-the goal of 10%, with the d_cosim wrapper that holds the bank on the preset
-codes from the start of the run, and 27.45% at ff with its first form,
-which put the codes into the coarse register two cycles before the restart
-(Design Failures, note 52). Over the 32 cycles after the phase step the
-transistors gained −2.08, +4.65 and −2.02 ring cycles of phase and the
-refitted model −2.51, +2.89 and −2.58. What remains is an offset. On the
-lock codes, before the fine code moves, the ring of the loop deck runs
-about 0.3% (tt) and 0.7% (ss) faster than the ring of the block deck
-measured for the refit at the same codes, where the two decks of run C
-agreed within 3.5% on the shared bank driver. The cause has not been
-found. A candidate not yet checked is the gate of an open switch, held by
-one output fin of the per-node driver in the loop deck and through 500 ohm
-from a source in the block deck, which its bottom plate's swing may bounce.
-The rows stand in signoff/pending. The lock_fine_code_error row and the
-loop's count, sign and code checks are met at every corner.
+carry_period reads at worst −0.087% at ff, now that bits 4 to 7 close only
+while their node is low (Design Failures, notes 60 to 62), and the phase
+study read −0.190% at tt in a single run. The step comparison reads at
+most 1.93% against 20% and the goal of 10%, with the ring of the refit
+measured through the bank drivers (notes 55 to 57), and the logic meets
+its setup time at the flow's slow library corner (note 53).
 
-The lowest bandwidth, 0.722 MHz at ff, meets bandwidth_low and its goal, and
-the 8-cycle accumulated jitter, a stretch row, is met at 1.526 ps. The
-model's cold start takes 7.432 µs at every target and corner, and no droop
-run carried or lost lock at any corner (Design Failures, note 48).
-
-With every local wire doubled the bank rows hold. fine_span reads 1.651
-steps of C at worst, every target locks, and lock_frequency_error and
-lock_time are met, where the design before the staggered code missed them
-(Design Failures, note 25). The rows that miss with doubled wires stand in
-signoff/pending as wires_doubled: counter_top_frequency at ss (3 count
-errors), supply_step_relock at ss (no relock after +35 mV at T = 384 and
-−35 mV at T = 768), droop_losses at ff (one carry), lock_time_goal at ff
-(14.12 µs) and fine_span_all_node (0.3429 all-node steps at ss). The last
-holds only at the corners' own wires by design. The loop bench was not
-run with the wires doubled, and the logic and reset benches do not depend
-on wires.
+With every local wire doubled (Margins section 1) the design misses
+counter_top_frequency at tt and ss (2 count errors), droop_losses at tt and
+ff, retarget_overshoot at ff (1.71%), bandwidth_split at ff (22.7%), the
+3.0 GHz code at ss in the droop and spine benches, and the relock at ss
+after +35 mV. These stand in signoff/pending as wires_doubled. The ring and
+loop benches were not run with the wires doubled on this design, and the
+logic and reset benches do not depend on wires.
 
 The figures that the benches print beside the rows are listed below
-(single-bench runs of section 1.1).
+(single-bench runs of section 1.1, not the whole run).
 
 .. list-table::
    :header-rows: 1
@@ -1569,7 +1556,8 @@ The figures that the benches print beside the rows are listed below
      - 2
      - 2
    * - Fine code over the 32 cycles compared after the phase step,
-       transistors and model
+       transistors and model (runs of commit 0bcbfcf, before the
+       comparison of 20 cycles)
      - 14 to 27, 14 to 26
      - 12 to 18, 11 to 18
      - 14 to 31, 14 to 31
@@ -1593,13 +1581,16 @@ d_cosim wrapper (bench/cosim/loop_cosim.sv) drives the bank through five
 8-bit ports (Design Failures, note 51), holds the coarse register on the
 preset codes, puts TARGET, KP, KI and SPAN straight into the register block
 1 ps after reference edge 3 and writes PRESET through the port, so the loop
-restarts at edge 5 on a settled bank (note 52). The run is one of 42
-reference cycles, in a deck of 44 reference periods. The lock detector
+restarts at edge 5 on a settled bank (note 52). The run stops 3.5 ns
+after the code sample of the last compared cycle, 116.5 ns. The lock detector
 needs 64 cycles, longer than the run, so its lock flag stays low
 throughout, and the run gives the count, sign and code checks of its last
 ten cycles, the bank gates checked node by node against the logic's code.
-Its ring phase over the 32 cycles after the step is compared with the
-model's on the same step (model_agreement and step_agreement_goal), and the
+Its ring phase over the 20 cycles after the step is compared with the
+model's on the same step (model_agreement and step_agreement_goal), with
+the model of the comparison started from the transistors' fine code and p
+and fitted through the lock code's own periods, measured through the bank
+drivers (notes 55 to 57), and the
 bench prints the range of the fine code over those cycles on transistors
 and in the model.
 
@@ -2001,22 +1992,12 @@ other runs loaded.
      - Stock OpenROAD flow of the logic, slow and fast library corners
      - 2314
 
-These single runs are no measure of the whole run, which follows. Taken at
-face value, with the carry bench at about 130 CPU-s a corner as in the
-attempt runs of Design Failures, note 50, the benches add to about
-10,150 CPU-s and the faults check to about 1270 CPU-s, about 190
-CPU-minutes against the 150 CPU-minutes within which the whole sign-off run
-must stay (design review R17). The item stands in signoff/pending as
-cpu_budget. Run C took 136.2 CPU-minutes on the design before the staggered
-code. The ring bench took 2286 s over three corners against 1464 s in run C,
-because it measures the steps of C and the single-node moves (note 45), and
-the loop bench about 3130 s against 2225 s, with its own block table and
-the five driver blocks in the transistor deck. The model and jitter benches
-measure their own tables, about 130 to 170 s a bench and corner (note 40).
-The flow of the logic on C took 2314 s against 1932 s, and a denser
-floorplan gave no time back (note 44). In run C two runs of one bench on
-this host differed by up to 22%, and the single runs here shared the host
-with other runs.
+These single runs are no measure of the whole run. The whole sign-off run
+of commit 3d737f0 took 14,304 CPU-s, 238.4 CPU-minutes, against the 150
+CPU-minutes within which it must stay (design review R17), on a host that
+ran about 1.2 to 1.8 times slower than in the run of commit 0bcbfcf, and with
+the low-closing cells of bits 4 to 7 in the ring (README section 6). The
+item stands in signoff/pending as cpu_budget.
 
 The transistor loop was also run whole at typical from preset codes through
 lock and a 100-cycle hold window (make loop-whole of commit d8ae461, README,
@@ -2048,20 +2029,15 @@ and were not rerun since.
 11.2 Wires Doubled
 ------------------
 
-Every bench but the loop, logic, reset and flow benches was run again with
-the wire estimate doubled to 0.30 fF, in place of a layout: the ring,
-counter, droop, carry, spine and model benches at every corner and the
-jitter and power benches at tt (wire study, section 1.1). The bank rows now
-hold. fine_span reads 1.651 steps of C at worst, every target locks, and the
-largest step of C grows to 0.726% at ss. The rows that miss stand in
-signoff/pending as wires_doubled (section 8): 3 count errors in the counter
-bench at ss, no relock at ss after +35 mV at T = 384 and −35 mV at T = 768,
-one carry after a droop and a cold start of 14.12 µs at ff, and
-fine_span_all_node at 0.3429 all-node steps, a row that holds only at the
-corners' own wires by design. No attempt on them has been made yet. The
-carry row, which misses at tt and ff at the design's own wires, reads
-−0.02236% at worst with the wires doubled. doc/margins.rst is rewritten
-after the whole run.
+The counter, droop, carry, spine and model benches were run again at every
+corner with the wire estimate doubled to 0.30 fF, in place of a layout, and
+the jitter and power benches at tt, on commit 2d479af, the design of
+3d737f0 (Margins section 1). The ring and loop benches were not. The rows
+that miss stand in signoff/pending as wires_doubled (section 8):
+counter_top_frequency at tt and ss (2 count errors), droop_losses at tt and
+ff, retarget_overshoot at ff (1.71%), bandwidth_split at ff (22.7%), no code
+reaching 3.0 GHz at ss in the droop and spine benches, and no relock at ss
+after +35 mV at T = 384. No fix has been attempted yet.
 
 11.3 Planted Faults
 -------------------
@@ -2473,7 +2449,7 @@ each with its cause and fix. They are summarised below.
      - 6.4
    * - 50
      - Close kick of a large bit on one node, carry_period −0.725% at ff
-     - Gate-ramp close of bits 5 to 7, six attempts, row pending
+     - Six driver attempts, replaced by the low-closing cells of note 60
      - 8
    * - 51
      - A 40-bit d_cosim port that never returned
@@ -2485,6 +2461,50 @@ each with its cause and fix. They are summarised below.
      - Wrapper puts the preset codes into the coarse register before the
        restart
      - 8
+   * - 53
+     - Integrator path over 4 ns at the slow library corner, −0.750 ns
+     - Proportional term registered beside pf8, carry entries side by side
+     - 9
+   * - 54
+     - Smaller logic gave no routing time back
+     - None, the flow stays at about 1,950 CPU-s
+     - 9
+   * - 55
+     - Open switch gates held by the bank drivers, loop deck ring up to 0.66% fast
+     - Refit ring measured through the bank drivers
+     - 8
+   * - 56
+     - Step comparison from unequal starts
+     - Same preset fine code and p, comparison model fitted on the lock code
+     - 8
+   * - 57
+     - Loop bench window longer than the response
+     - 20 compared cycles, shorter transistor run, lean block tables
+     - 8
+   * - 58
+     - Ring bench over its costed addition
+     - Single-node steps at the boundaries the sweep chooses, fine_span_floor
+     - 8
+   * - 59
+     - First routing pass does not converge at the pins
+     - Four flow settings tried, none kept
+     - 9
+   * - 60
+     - Close kick of a large bit on one node
+     - Bits 4 to 7 close only while their node is low
+     - 8
+   * - 61
+     - Close kick of bit 4 outside the carry bench
+     - Bit 4 low-closing too, carry 75 to 76 in the bench
+     - 8
+   * - 62
+     - Node-held device grows the major steps
+     - Cell capacitor smaller by the device's channel
+     - 8
+   * - 63
+     - Carry after a droop from fine code 28 at ff, droop_losses 1
+     - None yet, the whole run fails on it
+     - 6.4, 8
 
 13. Plots
 =========

@@ -334,13 +334,14 @@ coarse codes that followed it.
        own (note 40).
      - every bench's cpu_s and the README's CPU table of the whole run.
        Run C, on the design before the staggered code, took 8173.7 CPU-s,
-       136.2 CPU-minutes against 150. On the staggered code the
-       single-bench runs on a loaded host add to about 190 CPU-minutes,
-       from the ring bench's steps of C (2286 s over three corners,
-       note 45), the loop bench's own block table and five driver blocks
-       (about 3130 s), each bench's own table (note 40) and the flow of
-       the logic on C (2314 s, note 44). The item is open again as
-       cpu_budget in signoff/pending until the whole run gives its figure.
+       136.2 CPU-minutes against 150. The whole run of commit 0bcbfcf, the
+       staggered code, took 170.4 CPU-minutes, and the whole run of commit
+       3d737f0 238.4 CPU-minutes, on a host about 1.2 to 1.8 times
+       slower and with the low-closing cells of bits 4 to 7 in the ring
+       (README section 6). Recoveries taken: the ring bench's chosen
+       boundaries, the loop bench's 20-cycle window and lean block tables,
+       shorter spine and droop runs (doc/failures.rst notes 57 and 58).
+       The item is open as cpu_budget in signoff/pending.
    * - R18
      - The model locks up to four fine codes from the transistor ring at
        3 GHz, an offset as large as the fit's held-out error.

@@ -36,83 +36,69 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-The figures below come from single-bench runs of this version, `signoff sim signoff/clockgen.toml BENCH --corner X`, one bench and corner a run, on an eight-core host that other runs loaded at the same time. No whole sign-off run of the staggered code has finished yet. The whole run of the final commit will replace these figures, and its CPU table goes into section 6. The runs are listed below.
+The figures below come from the whole sign-off run of commit 3d737f0, `.ci/run` on a clean clone with an empty HOME on an eight-core host (SIGNOFF FAIL, rc 2 after 67 minutes; spec 48 of 49 items, droop_losses failing at ff; faults 4 of 4). The table is printed by `bench/study.py results` from that run's values.csv, one row for each limit of signoff/clockgen.toml and its locked limits, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners; the flow, logic and reset rows run once and stand in the tt column. The source of each row is the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made by the same bench run, the logic, or the stock OpenROAD flow. doc/datasheet.rst section 8 gives the same figures with each row's margin, its source and the wire study's figure.
 
-| Run | Tree | Benches |
-|---|---|---|
-| Ring | commit ac85586 | ring at tt, ss and ff, and again with wire_ff = 0.30 fF |
-| Schematic | ring and spine of commit ac85586 | counter, droop, spine, jitter and power |
-| Model | logic of commit 9fee154 | model, rtl and reset |
-| Carry | bank drivers of commit 29b933a | carry and carry_phases |
-| Loop | logic of commit 9fee154, bank drivers of 29b933a, d_cosim wrapper of commit 0bcbfcf at tt and ss, its first form of commit c5d33e9 at ff (doc/failures.rst note 52) | loop |
-| Flow | logic of commit 2abd4b0 | flow |
-| Wire study | commit 29b933a with the working changes of that time, wire_ff = 0.30 fF | counter, droop, carry, spine and model at every corner, jitter and power at tt (the ring with wires doubled is in the ring run) |
+| Row | Limit | tt | ss | ff | Worst |
+|---|---|---|---|---|---|
+| counter_top_frequency | ≤ 0 samples | 0 | 0 | 0 | met |
+| counter_coverage | ≥ 64 edges | 95 | 94 | 94 | met |
+| counter_phase_coverage | ≤ 0 bins | 0 | 0 | 0 | met |
+| count_margin | ≥ 10 ps | 29.33 | 41.11 | 18.05 | met |
+| carry_period | ≥ -0.5 % | 0.007192 | 0.01293 | -0.08721 | met |
+| leaf_duty_systematic_low | ≥ 49 % | 50.15 | 49.62 | 50.33 | met |
+| leaf_duty_systematic_high | ≤ 51 % | 50.15 | 49.62 | 50.33 | met |
+| fine_span_all_node | ≥ 1.5 all-node steps | 1.712 | 1.738 | 1.661 | met |
+| ring_sum_law | ≤ 0.2 % | 0.1023 | 0.1103 | 0.08129 | met |
+| fine_span_floor | ≥ 1.5 steps of C | 5.646 | 5.691 | 5.595 | met |
+| model_fit_error | ≤ 1 % | 0.1403 | 0.2994 | 0.0433 | met |
+| droop_overshoot | ≤ 1 % | 0.8663 | 0.8695 | 0.8097 | met |
+| droop_losses | ≤ 0 events | 0 | 0 | 1, missed | missed |
+| retarget_overshoot | ≤ 1 % | 0.2524 | 0.01481 | 0.05962 | met |
+| supply_step_unlocked_cycles | ≤ 0 cycles | 0 | 0 | 0 | met |
+| supply_step_relock | ≤ 10 us | 0 | 0 | 0 | met |
+| supply_step_overshoot | ≤ 1 % | 0.6985 | 0.8463 | 0.708 | met |
+| lock_time_goal | ≤ 10 us | 7.432 | 7.432 | 7.432 | met |
+| bandwidth_low_goal | ≥ 0.6 MHz | 0.972 | 0.9688 | 0.7544 | met |
+| bandwidth_high_goal | ≤ 1.6 MHz | 1.116 | 1.099 | 1.119 | met |
+| bandwidth_split | ≤ 10 % | 1.039 | 1.728 | 1.096 | met |
+| lock_fine_code_error | ≤ 2 codes | 0.02993 | 0.01133 | 0.07477 | met |
+| step_agreement_goal | ≤ 10 % | 1.935 | 0.8902 | 1.058 | met |
+| droop_trim_lock | ≤ 25 us | 9.288 |  |  | met |
+| flow_coarse_skew | ≤ 170 ps | 59.44 |  |  | met |
+| ring_fmax | ≥ 3 GHz | 5.185 | 3.474 | 7.467 | met |
+| ring_fmin | ≤ 1.5 GHz | 0.7406 | 0.4612 | 1.16 | met |
+| fine_span | ≥ 1.5 coarse steps | 7.777 | 7.643 | 7.692 | met |
+| lock_frequency_error | ≤ 0.1 % | 0.0006647 | 0.0005001 | 0.0006906 | met |
+| lock_time | ≤ 25 us | 7.432 | 7.432 | 7.432 | met |
+| bandwidth_low | ≥ 0.5 MHz | 0.972 | 0.9688 | 0.7544 | met |
+| bandwidth_high | ≤ 2 MHz | 1.116 | 1.099 | 1.119 | met |
+| transistor_lock_typical | ≤ 0 cycles | 0 |  |  | met |
+| transistor_lock | ≤ 0 cycles | 0 | 0 | 0 | met |
+| lock_count | ≤ 0 cycles | 0 | 0 | 0 | met |
+| lock_correction_sign | ≤ 0 cycles | 0 | 0 | 0 | met |
+| model_agreement | ≤ 20 % | 1.935 | 0.8902 | 1.058 | met |
+| droop_stretch | ≥ 3 % | 9.779 | 10.34 | 8.494 | met |
+| droop_stretch_goal | ≥ 4 % | 9.779 | 10.34 | 8.494 | met (stretch) |
+| duty_low | ≥ 47 % | 48.97 | 48.25 | 49.27 | met |
+| duty_high | ≤ 53 % | 51.58 | 51.53 | 51.48 | met |
+| period_jitter | ≤ 1.2 ps | 0.3947 |  |  | met |
+| accumulated_jitter | ≤ 2.5 ps | 1.517 |  |  | met (stretch) |
+| power | ≤ 3 mW | 0.7062 |  |  | met |
+| logic_bench_failures | ≤ 0 checks | 0 |  |  | met |
+| logic_bench_scenarios | ≥ 6 scenarios | 23 |  |  | met |
+| reset_unknown_outputs | ≤ 0 outputs | 0 |  |  | met |
+| flow_route_violations | ≤ 0 violations | 0 |  |  | met |
+| flow_setup_slack | ≥ 0 ns | 0.6329 |  |  | met |
+| flow_hold_slack | ≥ 0 ns | 0.018 |  |  | met |
+| flow_derate | ≥ 5 % | 5 |  |  | met |
 
-The results are listed below, one row for each limit, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners, with the worst of the three corners of the wire study beside them. A row that misses stands in signoff/pending. The source of each row is named: the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made by the same bench run, the logic, or the stock OpenROAD flow. doc/datasheet.rst gives the same results with the margin of each row.
+The fine span is judged in steps of C, the step the logic takes, against the largest step of C over the whole code, and reads 7.78, 7.64 and 7.69 steps at tt, ss and ff, while fine_span_floor bounds it at every boundary that the ring bench did not run node by node (doc/failures.rst note 58). Read in all-node steps, every node one code up, the same bank spans 1.71, 1.74 and 1.66 steps. Across the staggered and single-node settings the period follows the sum of the node codes within 0.11% at worst, the law that the model and the logic rest on.
 
-| Row | Limit | tt | ss | ff | Wires doubled, worst | Source, bench |
-|---|---|---|---|---|---|---|
-| Ring frequency, all switches open | ≥ 3.0 GHz | 5.33 | 3.56 | 7.66 | 3.11 (ss) | schematic, ring |
-| Ring frequency, all switches closed | ≤ 1.5 GHz | 0.745 | 0.463 | 1.171 | 1.168 (ff) | schematic, ring |
-| Fine span over the largest step of C | ≥ 1.5 steps | 8.14 | 7.85 | 8.15 | 1.65 (ss) | schematic, ring |
-| Fine span over the larger adjacent all-node step, worst of 256 codes | ≥ 1.5 steps (project) | 1.73 | 1.69 | 1.74 | 0.34 (ss), missed | schematic, ring |
-| Staggered and single-node periods against the sum law | ≤ 0.2% (project) | 0.088% | 0.097% | 0.084% | 0.103% (ss) | schematic, ring |
-| Largest step of C | (printed) | 0.465% | 0.498% | 0.425% | 0.726% (ss) | schematic, ring |
-| Mean frequency error in lock, worst of eight targets | ≤ 0.1% | 0.00065% | 0.00080% | 0.00075% | 0.00096% (ff) | model, model |
-| Cold start to lock, worst of eight targets | ≤ 25 µs | 7.43 µs | 7.43 µs | 7.43 µs | 14.1 µs (ff) | model, model |
-| Cold start to lock, goal | ≤ 10 µs (project) | 7.43 µs | 7.43 µs | 7.43 µs | 14.1 µs (ff), missed | model, model |
-| Loop bandwidth after trim, lowest of eight targets | ≥ 0.5 MHz | 0.964 | 0.962 | 0.722 | 0.687 (ff) | model, model |
-| Loop bandwidth after trim, lowest, goal | ≥ 0.6 MHz (project) | 0.964 | 0.962 | 0.722 | 0.687 (ff) | model, model |
-| Loop bandwidth after trim, highest of eight targets | ≤ 2 MHz | 1.151 | 1.076 | 1.081 | 1.133 (ff) | model, model |
-| Loop bandwidth after trim, highest, goal | ≤ 1.6 MHz (project) | 1.151 | 1.076 | 1.081 | 1.133 (ff) | model, model |
-| Bandwidth of the two halves of the staggered runs, largest split | ≤ 10% (project) | 1.01% | 2.18% | 1.72% | 2.60% (tt) | model, model |
-| Loop bandwidth from the linear equations, lowest and highest | (printed beside) | 0.983 to 0.993 | 0.979 to 0.994 | 0.986 to 0.994 | | model, gains set by the trim |
-| Highest ring frequency of any search trial | (project, < 5 GHz) | 3.80 GHz | 3.48 GHz | 3.45 GHz | 3.52 GHz (tt) | model, model |
-| Model fit, largest error at 10 held-out settings | ≤ 1% (project) | 0.412% | 0.465% | 0.426% | 0.454% (ss) | schematic against model, model |
-| Leaf frequency above target after a 3% or 4% droop in lock | ≤ 1% (project) | 0.876% | 0.904% | 0.826% | 0.889% (ss) | model, model |
-| Losses of lock and carries after those droops | 0 (project) | 0 | 0 | 0 | 1 (ff), missed | model, model |
-| Leaf frequency above the higher target during target changes | ≤ 1% (project) | 0.438% | 0.123% | 0.545% | 0.578% (tt) | model, model |
-| Unlocked cycles after ±10 mV supply steps in lock | 0 (project) | 0 | 0 | 0 | 0 | model, model |
-| Relock after ±35 mV supply steps in lock | ≤ 10 µs (project) | 0 (lock held) | 0 (lock held) | 0 (lock held) | no relock (ss), missed | model, model |
-| Leaf frequency above target after those supply steps | ≤ 1% (project) | 0.786% | 0.745% | 0.825% | 0.682% (ff), none printed at ss | model, model |
-| Leaf period stretch, 35 mV droop with 1 ns fall | ≥ 3% (goal 4%) | 9.71% | 10.25% | 8.45% | 8.46% (ff) | schematic, droop |
-| Leaf duty under mismatch, lowest and highest of 16 leaves × 16 seeds | 47% to 53% | 48.99% to 51.56% | 48.20% to 51.49% | 49.31% to 51.52% | 48.35% to 51.80% (ss) | schematic, spine |
-| Leaf duty with no mismatch, lowest and highest leaf | 49% to 51% (project) | 50.16% | 49.61% | 50.36% | 49.84% (ss), 50.47% (ff) | schematic, droop |
-| Period jitter at 3.0 GHz, estimate | ≤ 1.2 ps | 0.394 ps | | | 0.388 ps (tt) | schematic and model, jitter |
-| 8-cycle accumulated jitter, estimate | ≤ 2.5 ps (stretch) | 1.53 ps | | | 1.41 ps (tt) | same run, 1.32 ps of it the loop's fine-code motion |
-| Power at 3.0 GHz | ≤ 3.0 mW | 0.680 mW | | | 0.699 mW (tt) | schematic, power |
-| Shortest leaf period across a carry of C | ≥ −0.5% (project) | −0.544%, missed | −0.059% | −0.725%, missed | −0.022% (ss) | schematic, carry |
-| Count errors of prescaler, counters and synchroniser at the ring's top frequency, four power-up states | 0 (project) | 0 | 0 | 0 | 3 (ss), missed | schematic, counter |
-| Ring edges checked by the counter bench | ≥ 64 (project) | 95 | 94 | 95 | 94 | schematic, counter |
-| Quarter ring periods of the four j states with no checked sample | 0 (project) | 0 | 0 | 0 | 0 | schematic, counter |
-| Count margin, counter change after the synchroniser's sampling window | ≥ 10 ps (project) | 28.9 ps | 40.4 ps | 17.9 ps | 25.6 ps (ff) | schematic, counter |
-| Hold-window cycles with the lock flag low | 0 | 0 | 0 | 0 | not run | model, loop run 1 (settle_hold and settle_acquire) |
-| Count errors, last ten reference cycles | 0 | 0 | 0 | 0 | not run | schematic, loop run 2 (in_lock) |
-| Corrections of the wrong sign, last ten cycles | 0 | 0 | 0 | 0 | not run | schematic, loop run 2 |
-| Bank gates differing from the logic's code, last ten cycles | 0 (project) | 0 | 0 | 0 | not run | schematic, loop run 2 |
-| Model against transistors, ring phase after a phase step | ≤ 20% | 20.9%, missed | 37.9%, missed | 27.4%, missed (first form of the wrapper) | not run | schematic against model, loop run 2 (in_lock) and step_model |
-| Same, goal | ≤ 10% (project) | 20.9%, missed | 37.9%, missed | 27.4%, missed (first form of the wrapper) | not run | schematic against model, loop run 2 and step_model |
-| Model's lock fine code against the transistor ring's, at 3 GHz | ≤ 2 codes (project) | 0.683 | 0.023 | 0.063 | not run | schematic against refitted model, loop |
-| Logic bench failures and scenarios | 0, ≥ 6 | 0 failures, 23 scenarios | | | | logic against the model (model/params_typical.txt and tests/cases), rtl |
-| Cold start with a 35 mV droop inside the trim | ≤ 25 µs (project) | 9.29 µs | | | | logic against the model (tests/cases/model_fast_like.txt), rtl |
-| Unknown output bits after reset | 0 | 0 of 658 | | | | logic, Icarus reset bench |
-| Router violations of the logic's routed block | 0 | 0 | | | | OpenROAD, flow |
-| Worst setup slack, slow and fast libraries, 5% derate | ≥ 0 ns | 0.162 (slow) | | | | OpenROAD, flow |
-| Worst hold slack, slow and fast libraries, 5% derate | ≥ 0 ns | 0.0175 (fast) | | | | OpenROAD, flow |
-| Derate in force, smaller of early and late | ≥ 5% | 5% | | | | OpenROAD, flow |
-| Coarse code skew over the 40 outputs of the routed logic | ≤ 170 ps (project) | 64.4 ps | | | | OpenROAD, flow |
+The shortest leaf period across a carry of C reads 0.007%, 0.013% and −0.087% at tt, ss and ff, now that bits 4 to 7 close only while their node is low (section 4, doc/failures.rst notes 60 to 62). The carry bench with the code edge at eight phases of the ring cycle (carry_phases, outside CI) read −0.190% at tt in a single run on commit c1d31fc. The step comparison of the loop bench reads 1.93%, 0.89% and 1.06% against 20% and the goal of 10%, with the ring of the refit measured through the bank drivers (notes 55 to 57). The logic meets its setup time at the flow's slow library corner with 0.633 ns of slack, with the proportional term registered beside pf8 (note 53).
 
-The fine span is judged in steps of C, the step the logic takes, against the largest step of C over the whole code, 0.465% of the period at tt. Read in all-node steps, every node one code up, the same bank spans 1.73, 1.69 and 1.74 steps. Across the staggered and single-node settings the period follows the sum of the node codes within 0.1%, the law that the model and the logic rest on (ring bench, steps of C at every carry of four bits or more and single-node moves at 63/64 and 127/128). The ring bench takes about 0.05% of noise on a single step of C at ff, because an opened cell's bottom plate keeps the period creeping for several cycles, and that noise biases the fine span low (doc/failures.rst note 45).
+The loop bench measures the transistor ring through the five bank drivers at three fine codes on the model's lock coarse code and refits the model's offset t0 and fine gain kf through the outer two (design review R18). The model's lock fine code lies 0.0299, 0.0113 and 0.0748 codes from the transistor ring's at tt, ss and ff.
 
-The lowest bandwidth is 0.722 MHz, at ff. The model's cold start takes 7.432 µs at every target and corner. After the droops no run carried or lost lock at any corner, with the wait after a short pin of section 4 (doc/failures.rst note 48).
-
-Three rows miss at the corners' own wires, carry_period and the two rows of the step comparison. The shortest leaf period across a carry reads −0.544% at tt and −0.725% at ff on the carry 155 to 156, node 4's 31 to 32, with the fine code held at 16. When a large bit closes on one node alone, the switch pulls the charge of its floating bottom plate out of that node, and the next edge comes early (close kick). The per-node drivers close bits 5 to 7 on a gate ramp, which holds the carry 127 to 128 at every phase of the code edge, but six attempts on the driver found none that meets the row at every corner and keeps the driver's order of close and open (doc/failures.rst note 50). The carry bench with the code edge at eight phases of the ring cycle (carry_phases, outside CI) reads −1.094% at tt on node 2's 63 to 64. On the driver that stays the opens come 2.52, 2.67 and 2.10 times the slowest close after the code edge, and the earliest open starts 655, 1043 and 378 ps after the latest close at tt, ss and ff.
-
-The step comparison of the loop bench, model_agreement and its goal, reads 20.9% at tt and 37.9% at ss against 20% and 10%, with the wrapper that holds the bank on the preset codes from the start of the run, and 27.4% at ff with its first form, which put the codes into the coarse register two cycles before the restart (doc/failures.rst note 52). Over the 32 cycles after the phase step of 8 ring cycles the transistors gained −2.08, +4.65 and −2.02 ring cycles of phase and the refitted model −2.51, +2.89 and −2.58, with the fine code within 14 to 27, 12 to 18 and 14 to 31 on transistors. What remains is an offset. On the lock codes, before the fine code moves, the ring of the loop deck runs about 0.3% (tt) and 0.7% (ss) faster than the ring of the block deck measured for the refit at the same codes, where run C's two decks agreed within 3.5% on the shared bank driver. Its cause has not been found. A candidate not yet checked is the gate of an open switch, held by one output fin of the per-node driver in the loop deck and through 500 ohm from a source in the block deck, which its bottom plate's swing may bounce. The transistor run drives the ramped bank drivers through five 8-bit d_cosim ports (note 51). Its count, sign and code checks read 0 at every corner, and the model's settling runs locked with 0 hold-window cycles unlocked, after 3, 2 and 2 carries from ten steps of C away.
-
-The loop bench measures the transistor ring at three fine codes on the model's lock coarse code and refits the model's offset t0 and fine gain kf through the outer two (design review R18). At tt the refitted model locked two steps of C higher, on 159, so the bench measured there again and refitted through both codes. The transistor ring then meets the target at fine code 13.76, 18.01 and 14.40 at tt, ss and ff, where the refitted model locks at 14.44, 18.04 and 14.34 and the global fit had locked at 17.71 (on C = 157), 15.31 and 13.08.
-
-With every local wire doubled the bank rows now hold. The fine span reads 1.65 steps of C at worst and every target locks. The misses there are those of wires_doubled in signoff/pending: 3 count errors in the counter bench at ss, no relock at ss after +35 mV at T = 384 and −35 mV at T = 768, one carry after a droop at ff and a cold start of 14.1 µs there against the 10 µs goal, and 0.34 all-node steps of fine span, a row that holds only at the corners' own wires by design. The loop bench was not run with the wires doubled. doc/margins.rst is rewritten after the whole run.
+The wire study (doc/margins.rst) ran the counter, droop, carry, spine and model benches at every corner and the jitter and power benches at tt with wire_ff = 0.30 fF on commit 2d479af, the design of 3d737f0. The ring and loop benches were not run with doubled wires on this design. With the wires doubled the design misses counter_top_frequency (2 count errors at tt and at ss), droop_losses (one carry at tt and at ff), retarget_overshoot (1.71% at ff), bandwidth_split (22.7% at ff), the 3.0 GHz code at ss in the droop and spine benches, whose leaves load a ring that the node-held devices of the low-closing cells have slowed, and the relock at ss after +35 mV at T = 384 (the walk of design review R19 and the loss of R20). These stand in signoff/pending as wires_doubled. In the wire study of commit 29b933a, before the low-closing cells, the ring bench at ss read 3.11 GHz at code 0 and the fine span 1.65 steps of C.
 
 The tuning curves of the first ring bench are plotted in doc/tuning.png. doc/cold_start.png shows a cold start of the model at 3.0 GHz and typical (make cold-start-plot): the search, the two fine-code settings of the trim, and lock. doc/lock_transient.png is the whole transistor deck at typical (make loop-whole, outside CI, on commit d8ae461, before the ring-cycle count and the staggered code, not rerun since): it starts from the model's lock code 31 with fine code 21 and the gains that the model's trim set, with half a prescaled cycle of phase error, locks at reference cycle 73 and holds the 100-cycle window with no unlocked cycle, no count error, no wrong sign and no code error, in 3167 s of CPU. The three plots were made on designs before the staggered code.
 
@@ -221,9 +207,9 @@ The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and 
 | reset | 0.07 | | | 0.05 |
 | flow | 2373 | | | 2006 |
 | Benches | 12,631 | | | 9,167 |
-| Faults check | FAULTS_CPU | | | 1,055 |
+| Faults check | 1,673 | | | 1,055 |
 
-The run took TOTAL_CPU CPU-s, TOTAL_MIN CPU-minutes, against the 150 of the budget, and cpu_budget stays in signoff/pending (design review R17). Two causes add up. The host ran slower than in the run of 0bcbfcf: the droop bench of that tree, run again at tt beside this run, took 50.3 CPU-s against its 33.5 s then, the rtl bench, which simulates no ring, took 24.8 s against 13.6 s, and the flow 2373 s against 1949 s in a single run of the same logic two hours before. And the low-closing cells of bits 4 to 7 add 80 devices to the ring, whose bench took 971 CPU-s against 659 s for the ring before in single runs side by side at tt (doc/failures.rst note 60). The recoveries taken in this version, each from a single run, are the ring bench's chosen boundaries (about 545 s over three corners, note 58), the loop bench's 20 compared cycles and shorter transistor run with lean block tables (about 835 s, note 57), shorter spine and droop runs (about 30 s), and a logic 8% smaller, which gave the flow almost nothing (note 54). Four attempts on the flow's routing gave no time back (note 59).
+The run took 14,304 CPU-s, 238.4 CPU-minutes, against the 150 of the budget, and cpu_budget stays in signoff/pending (design review R17). Two causes add up. The host ran slower than in the run of 0bcbfcf: the droop bench of that tree, run again at tt beside this run, took 50.3 CPU-s against its 33.5 s then, the rtl bench, which simulates no ring, took 24.8 s against 13.6 s, and the flow 2373 s against 1949 s in a single run of the same logic two hours before. And the low-closing cells of bits 4 to 7 add 80 devices to the ring, whose bench took 971 CPU-s against 659 s for the ring before in single runs side by side at tt (doc/failures.rst note 60). The recoveries taken in this version, each from a single run, are the ring bench's chosen boundaries (about 545 s over three corners, note 58), the loop bench's 20 compared cycles and shorter transistor run with lean block tables (about 835 s, note 57), shorter spine and droop runs (about 30 s), and a logic 8% smaller, which gave the flow almost nothing (note 54). Four attempts on the flow's routing gave no time back (note 59).
 
 The planted faults rerun their rows' benches in a copy: the model bench at three corners with the coarse MSB fault (measuring its own blocks), the counter bench at three corners, the logic bench, and the flow bench, which stops after the floorplan when no derate is in force (90 CPU-s). The flow bench alone takes 2314 s, 1785 s of it in detailed routing of the 11,539 cells of synthesis.
 
@@ -242,7 +228,7 @@ The review findings are kept in doc/design_review.rst, and the design failures m
 
 ## 7. Open Items
 
-This version steps one coarse code C over five node codes, with an 8-bit bank and a bank driver block on every ring node, bits 4 to 7 of every node closing only while their node is low, and the fine unit at 2.0 all-node steps. The whole sign-off run of commit 3d737f0 ended VERDICT_TEXT. Every row of the specification and every project row is met at every corner but one: droop_losses reads 1 at ff, where it read 0 in the whole run of 0bcbfcf. That row is not in signoff/pending, so the run fails on it.
+This version steps one coarse code C over five node codes, with an 8-bit bank and a bank driver block on every ring node, bits 4 to 7 of every node closing only while their node is low, and the fine unit at 2.0 all-node steps. The whole sign-off run of commit 3d737f0 ended in SIGNOFF FAIL (rc 2 after 67 minutes of wall time; make test passed with 791 pytest tests and 465 ctrl_tb checks; spec 48 of 49 items in 3180 s; faults 4 of 4 in 723 s). Every row of the specification and every project row is met at every corner but one: droop_losses reads 1 at ff, where it read 0 in the whole run of 0bcbfcf. That row is not in signoff/pending, so the run fails on it.
 
 At ff and T = 384 the model bench's droop runs start from a lock at fine code 28, three codes below the bank's top. After the 3% and 4% droops held 250 cycles the integrator wandered between about fine codes 22 and 31 for some 1,500 cycles, with p ramping through the phase sweep, reached its top rail with pf above 16 units about 1,300 cycles after the droop ended, when the wait of section 4 had long ended, and carried C from 931 to 936 (model bench, ff, run of 3d737f0). The droop runs from fine code 3 and from the settled code did not carry, and neither did any run at tt and ss. Whether the change of the ring (the low-closing cells move the fitted weights and the fine gain at ff) or another change of this version moved the lock into that wander was not found in the time of this run, and no attempt at a fix has been made yet (doc/failures.rst note 63).
 
@@ -250,7 +236,7 @@ signoff/pending holds the items below.
 
 | Item | Figure | Limit | Status |
 |---|---|---|---|
-| wires_doubled | On commit 2d479af (the design of 3d737f0): 2 count errors at tt and at ss, no code reaching 3.0 GHz at ss in the droop and spine benches, one carry after a droop at tt; on commit 29b933a: no relock at ss after ±35 mV, a cold start of 14.1 µs at ff; fine_span_all_node 0.34 | rows of section 2 | Wire study with wire_ff = 0.30 fF (doc/margins.rst). The ring, loop and ss model benches were not run on this version with doubled wires. No fix has been attempted yet |
-| cpu_budget | TOTAL_MIN CPU-minutes in the whole run of 3d737f0 | ≤ 150 | A slower host than in the run of 0bcbfcf and the low-closing cells (section 6). Recoveries of about 1,400 CPU-s were taken from single runs, and four flow attempts gave nothing (notes 54 and 57 to 59) |
+| wires_doubled | On commit 2d479af, the design of 3d737f0: 2 count errors at tt and ss, one carry after a droop at tt and ff, retarget overshoot 1.71% and bandwidth split 22.7% at ff, no code reaching 3.0 GHz at ss in the droop and spine benches, no relock at ss after +35 mV; fine_span_all_node 0.34 on commit 29b933a | rows of section 2 | Wire study with wire_ff = 0.30 fF (doc/margins.rst). The ring and loop benches were not run with doubled wires on this design, and fine_span_all_node holds only at the corners' own wires by design. No fix has been attempted yet |
+| cpu_budget | 238.4 CPU-minutes in the whole run of 3d737f0 | ≤ 150 | A slower host than in the run of 0bcbfcf and the low-closing cells (section 6). Recoveries of about 1,400 CPU-s were taken from single runs, and four flow attempts gave nothing (notes 54 and 57 to 59) |
 
 Some points are open or close to their limits and are watched. Design review R21 stays open: the carry bench holds the fine code at 16 and does not step it with C as the logic does, and with bits 4 to 7 closing while their node is low the coarse close now comes 240 to 460 ps after the code edge at tt. The walk can stall between the model bench's supply targets, at T = 385, 403 and 577 (note 49), and the walk decision of design review R19 that would fix it is not built. A code that arrives just before a node rises leaves a low-closing switch gate part-way up for one high half-period, which is the −0.190% of the phase study at tt; a gate latched on the node's falling edge would remove it (note 60). The phase study at ss passed its 30-minute limit before its last carry. The three plots of section 2 were made before the staggered code.
