@@ -1179,7 +1179,10 @@ the bank's top. After the 3% and the 4% droop held 250 cycles, the
 integrator wandered between about fine codes 22 and 31 for some 1,300
 cycles, with p ramping through the phase sweep, reached its top rail with
 pf above 16 units long after the wait of note 48 had ended, and carried C
-from 931 to 936. The runs of 50 cycles, the runs from fine code 3 and from
+from 931 to 936. For the last 270 cycles before the carry the fine code sat
+on 31 while p rose by one unit in about six cycles, so at that phase of the
+phase sweep the ring's balance lay beyond the top of the bank, and the
+carry re-centred it as design review R16 intends. The runs of 50 cycles, the runs from fine code 3 and from
 the settled code, and every run at tt and ss held. The logic of commit
 34ea61f, before the timing repair of note 53, run with the same parameter
 file and the same branches, wrote an identical log, so the change lies in
