@@ -117,12 +117,12 @@ runs of section 1.1.
 1.1 Runs
 --------
 
-Every figure of this datasheet names the run that made it. No whole
-sign-off run of the staggered code has finished yet, so the results of this
-version come from single-bench runs, ``signoff sim signoff/clockgen.toml
-BENCH --corner X``, one bench and corner a run, on an eight-core host that
-other runs loaded at the same time. The whole run of the final commit will
-replace them. The runs are listed below.
+Every figure of this datasheet names the run that made it. The results of
+section 8 come from the whole sign-off run of commit 3d737f0 (``.ci/run`` on
+a clean clone with an empty HOME on an eight-core host, SIGNOFF FAIL on
+droop_losses at ff, spec 48 of 49, faults 4 of 4, 14,304 CPU-s). The other
+sections still quote the single-bench runs listed below, each on the tree it
+names, made on an eight-core host that other runs loaded at the same time.
 
 .. list-table::
    :header-rows: 1
@@ -157,12 +157,17 @@ replace them. The runs are listed below.
      - Flow bench on the logic of commit 2abd4b0, and the flow bench of the
        derate fault
      - Sections 8, 9 and 11.3
+   * - Whole run
+     - The whole sign-off run of commit 3d737f0, the design with the
+       low-closing cells, the driven refit and the registered proportional
+       term (README, section 2)
+     - Section 8
    * - Wire study
      - Counter, droop, carry, spine and model benches at every corner and
-       jitter and power at tt with wire_ff = 0.30 fF, on commit 29b933a
-       with the working changes of that time (Margins With Wires Doubled
-       and at the Range Crossings, doc/margins.rst, rewritten after the
-       whole run)
+       jitter and power at tt with wire_ff = 0.30 fF, on commit 2d479af,
+       the design of 3d737f0 (Margins With Wires Doubled and at the Range
+       Crossings, section 1); the earlier study of commit 29b933a where
+       named
      - Doubled-wire column of section 8, section 11.2
    * - Run C
      - The whole sign-off run of commit 1152cdb, on the design before the
