@@ -92,7 +92,7 @@ def coarse_lines(sources, driven):
     active low and reach them through 200 ohm and one bankdrv block a node,
     as the logic drives clockgen, because the drivers' output devices let an
     open switch's gate follow its bottom plate, which lightens the open
-    cells (doc/failures.rst note 53).
+    cells (doc/failures.rst note 55).
     """
     lines = []
     for node in range(NODES):

@@ -250,7 +250,7 @@ def step_params(folder, source, fitted, coarse, fines, periods):
     where the model's bank weights differ from the ring's steps, which
     lock_fine_code_error reports. A start that lies a fraction of a code
     apart from balance in the two loops moves their phase apart by a ramp
-    that outgrows the step response (doc/failures.rst note 53), so the
+    that outgrows the step response (doc/failures.rst note 56), so the
     model of the comparison meets the target where the transistor ring does.
     """
     t0, kf = local_fit(fitted, [(coarse, fines[0], periods[0]),
@@ -556,7 +556,7 @@ def model_step(folder, params, gains, coarse, fine, p0, log, first_t):
     The model's restart moves its bank from the reset code to the preset
     codes, while the transistor run holds the bank on the preset codes from
     the start, so the count of the restart cycle can enter p in the model
-    alone, on the cycle of the step (doc/failures.rst note 53). The model's
+    alone, on the cycle of the step (doc/failures.rst note 56). The model's
     deposit is then sized so that p after the step is the transistors'. The
     transistor log shows p after the deposit, the model's log before it.
     Returns the model log, its step row and the deposit.
