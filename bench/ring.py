@@ -110,6 +110,13 @@ def between(code):
     return [(setting_of(NODES * code + offset), 0) for offset in range(1, NODES)]
 
 
+def boundary_chain(freq, code):
+    """Frequencies of all-node code, the settings between and the next
+    all-node code, from one run's measured settings."""
+    return np.array([freq[(code, 0)]] + [freq[row] for row in between(code)]
+                    + [freq[(code + 1, 0)]])
+
+
 def alone(code):
     """Settings at fine 0 with one node alone a code above all-node code."""
     rows = []
@@ -373,8 +380,7 @@ def node_runs(runs):
     found = {}
     for index, freq in enumerate(runs):
         for code in range(255):
-            inner = [(setting_of(NODES * code + offset), 0) for offset in range(1, NODES)]
-            present = [row in freq for row in inner]
+            present = [row in freq for row in between(code)]
             if not any(present):
                 continue
             if not all(present) or (code, 0) not in freq or (code + 1, 0) not in freq:
@@ -398,10 +404,7 @@ def steps_of_c(sweep, runs=()):
     chained = node_runs(runs)
     for code in range(255):
         if code in chained:
-            freq = chained[code]
-            inner = [(setting_of(NODES * code + offset), 0) for offset in range(1, NODES)]
-            chain = [freq[(code, 0)]] + [freq[row] for row in inner] + [freq[(code + 1, 0)]]
-            steps[NODES * code:NODES * code + NODES] = -np.diff(chain)
+            steps[NODES * code:NODES * code + NODES] = -np.diff(boundary_chain(chained[code], code))
             measured[NODES * code:NODES * code + NODES] = True
         else:
             steps[NODES * code:NODES * code + NODES] = (sweep[(code, 0)]
@@ -446,8 +449,7 @@ def node_excess(runs):
         raise waves.WaveError("no single-node steps were run")
     worst = -np.inf
     for code, freq in chained.items():
-        inner = [(setting_of(NODES * code + offset), 0) for offset in range(1, NODES)]
-        chain = np.array([freq[(code, 0)]] + [freq[row] for row in inner] + [freq[(code + 1, 0)]])
+        chain = boundary_chain(freq, code)
         steps = -np.diff(chain)
         worst = max(worst, float((steps.max() - steps.mean()) / chain[0]))
     return worst
