@@ -10,7 +10,7 @@ LOOP    := build/signoff/clockgen.sim.loop/spec/loop/$(TYPICAL)
 
 include rtl/rtl.mk
 
-.PHONY: all loop loop-whole cold-start-plot test unit signoff ring droop counter flow wire-study crossings noise-plot clean
+.PHONY: all loop loop-whole cold-start-plot test unit signoff ring droop counter flow wire-study crossings droop-study noise-plot clean
 
 # ----------------------------------------------------------------------------
 # Main job: closed loop at typical with its lock transient
@@ -91,6 +91,12 @@ wire-study:
 
 crossings:
 	$(PYTHON) bench/study.py run crossings --parallel $(STUDY_JOBS)
+
+# The model bench's droops at every target and 16 places over the phase
+# sweep, on the parameters of a model bench run (PARAMS=.../params.txt)
+droop-study:
+	@test -n "$(PARAMS)" || { echo "droop-study needs PARAMS=<params.txt of a model bench run>"; exit 1; }
+	$(PYTHON) bench/study.py droops $(PARAMS) build/study/droops --parallel $(STUDY_JOBS)
 
 # single benches at typical, for design work
 ring droop counter:

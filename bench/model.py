@@ -365,8 +365,8 @@ def droop_start(log, coarse, fine):
     return text
 
 
-def droop_runs(folder, params, target, cold, fine_end=None):
-    """Every droop at one target, branches of one preset run at DROOP_AT.
+def droop_runs(folder, params, target, cold, fine_end=None, at=DROOP_AT):
+    """Every droop at one target, branches of one preset run at cycle at.
 
     With fine_end the run is preset on the code C beside the settled one on
     which the loop locks nearest that fine code, and the ring is scaled by
@@ -387,11 +387,13 @@ def droop_runs(folder, params, target, cold, fine_end=None):
         fine, tag = fine_end, f"_f{fine_end}"
         extra["ring_scale"] = f"{scale:.6f}"
         start = f"C {coarse} fine {fine_end}, ring scale {scale:.6f}"
+    if at != DROOP_AT:
+        tag += f"_at{at}"
     branches = []
     for pct in DROOP_PCT:
         for hold in DROOP_HOLD:
-            branches.append({"name": f"droop_{target}{tag}_{pct}_{hold}", "at": DROOP_AT,
-                             "cycles": DROOP_AT + hold + AFTER,
+            branches.append({"name": f"droop_{target}{tag}_{pct}_{hold}", "at": at,
+                             "cycles": at + hold + AFTER,
                              "droop_mv": f"{droop_mv(values, pct):.3f}", "droop_hold": hold,
                              "pct": pct})
     logs = modelrun.run_branches(folder, f"droops_{target}{tag}", params, branches,
@@ -404,11 +406,11 @@ def droop_runs(folder, params, target, cold, fine_end=None):
         log, hold = logs[branch["name"]], branch["droop_hold"]
 
         # the supply is back one reference cycle after the rise starts
-        back = DROOP_AT + hold + 1
+        back = at + hold + 1
         try:
             results[branch["pct"], hold] = (float(branch["droop_mv"]),
                                             modelrun.droop_overshoot_pct(log, back),
-                                            modelrun.droop_losses(log, DROOP_AT, back))
+                                            modelrun.droop_losses(log, at, back))
         except modelrun.RunError as error:
             results[branch["pct"], hold] = error
     return start, results

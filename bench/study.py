@@ -43,6 +43,12 @@ CROSSINGS = {
 # frequency too, and the droop bench shows that 3.0 GHz is still reached.
 CROSSING_BENCHES = ["counter", "carry", "droop", "spine", "model"]
 
+# droop runs of the model bench at every target and over the phase sweep:
+# droops start 67 cycles apart, so 16 starts cover the 1024-cycle sweep
+# and every phase of its 8-cycle nudge
+DROOP_PHASES = 16
+DROOP_PITCH  = 67
+
 
 def jobs(plan):
     """(folder name, bench, corner, at) for a plan name."""
@@ -262,6 +268,52 @@ def rst_table(header, lines):
 # Command line
 # ----------------------------------------------------------------------------
 
+def droop_target(params, folder, target, phases):
+    """Cold start at one target in its own folder, then the model bench's
+    droops from the settled code and both ends of the fine bank, started at
+    each of phases places. Returns lines of (target, start, at, pct, hold,
+    losses or the error)."""
+    sys.path.insert(0, str(ROOT / "bench"))
+    import model
+    import modelrun
+    import sim
+    folder.mkdir(parents=True, exist_ok=True)
+    modelrun.build(folder)
+    cold = model.cold_start(folder, params, target)
+    lines = []
+    for fine_end in (None,) + model.DROOP_ENDS:
+        start = "settled" if fine_end is None else f"f{fine_end}"
+        for index in range(phases):
+            at = model.DROOP_AT + DROOP_PITCH * index
+            try:
+                _, results = model.droop_runs(folder, params, target, cold, fine_end, at)
+            except (modelrun.RunError, sim.SimError) as error:
+                lines.append((target, start, at, "", "", f"error: {error}"))
+                continue
+            for (pct, hold), result in results.items():
+                value = f"error: {result}" if isinstance(result, Exception) else result[2]
+                lines.append((target, start, at, pct, hold, value))
+    return lines
+
+
+def droop_study(params, out, targets, phases, parallel):
+    """droop_target at every target, side by side; writes droops.csv in out
+    and returns its lines."""
+    params = Path(params).resolve()
+    if not params.is_file():
+        raise StudyError(f"parameter file {params} is missing")
+    out = Path(out)
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        parts = list(pool.map(lambda target: droop_target(params, out / f"T{target}", target,
+                                                          phases), targets))
+    lines = [line for part in parts for line in part]
+    with open(out / "droops.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["target", "start", "at", "pct", "hold", "losses"])
+        writer.writerows(lines)
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     sub = parser.add_subparsers(dest="action", required=True)
@@ -274,7 +326,22 @@ def main(argv=None):
     sub.add_parser("crossings")
     result = sub.add_parser("results")
     result.add_argument("values", help="values.csv of a whole sign-off run")
+    droops = sub.add_parser("droops")
+    droops.add_argument("params", help="params.txt of a model bench run")
+    droops.add_argument("out", help="folder for the runs, one folder a target")
+    droops.add_argument("--targets", default="384,385,403,512,577,704,767,768")
+    droops.add_argument("--phases", type=int, default=DROOP_PHASES)
+    droops.add_argument("--parallel", type=int, default=4)
     args = parser.parse_args(argv)
+
+    if args.action == "droops":
+        targets = [int(word) for word in args.targets.split(",")]
+        lines = droop_study(args.params, args.out, targets, args.phases, args.parallel)
+        bad = [line for line in lines if line[5] != 0]
+        for line in bad:
+            print(" ".join(str(part) for part in line))
+        print(f"{len(lines)} droops, {len(bad)} with a loss, a carry or an error")
+        return 0
 
     if args.action == "run":
         run(args.plan, args.parallel, args.benches.split(",") if args.benches else None)

@@ -783,8 +783,11 @@ touches the bound and for 32 cycles after it last did, because count
 quantisation lifts a pinned p off the bound now and then (Design Failures,
 note 9).
 
-While p is pinned in lock the integrator holds for the first 384 cycles,
-which covers a droop of 1 µs with margin, and no carry is taken. After a pin
+While p is pinned in lock the integrator holds for the first 512 cycles,
+and no carry is taken. The hold covers a droop of 1 µs and the time p then
+takes to come off its bound, up to about 240 cycles at ff and T = 384 from a
+lock three fine codes inside the fast rail, where the ring at that rail
+gains a count edge only slowly (Design Failures, note 64). After a pin
 that ends within the hold no carry goes until pf has come back within ±16
 units and the integrator has then left its rails, so an integrator that a
 droop's recovery took onto a rail comes back from it first (design review
@@ -844,7 +847,13 @@ proportional term. A request is made after the integrator has stayed at or
 above 31 codes, or below one code, for 16 cycles, and only while pf pushes
 it into that rail by more than 16 units, a quarter ring cycle. An
 integrator that rests on a rail with the ring at balance would otherwise
-carry away from a lock at the end of the bank. A request is taken only with
+carry away from a lock at the end of the bank. In lock, outside the supply
+walk, pf must pass 80 units, a count step and a quarter. Where T is a
+multiple of 64 the count moves p only by whole ring cycles, and between
+count edges the phase sweep takes pf to about 40 units in a lock that rides
+a few fine codes inside a rail (Design Failures, note 64). A balance truly
+past the rail slips p by one count step after another and passes 80 units
+before p reaches its bound. A request is taken only with
 the loop closed and never while p is pinned in lock before the supply walk.
 After a carry the next one waits until pf has stayed within ±512 for 32
 cycles, or, while unlocked, for 128 cycles after the last carry, so that a
@@ -2202,7 +2211,7 @@ of this datasheet that shows its fix.
      - 6.3, 8
    * - R15
      - A persistent supply step keeps p at its bound until a loss
-     - Hold of 384 cycles, then the held integrator walks in steps of a
+     - Hold of 512 cycles, then the held integrator walks in steps of a
        quarter of the proportional term at the bound, every 8 or 16 cycles,
        loss after 2048 cycles, coarse code back on a loss
      - 6.4, 6.5, 7.4, 8

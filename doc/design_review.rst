@@ -280,7 +280,8 @@ coarse codes that followed it.
      - A persistent supply step in lock keeps p at its bound until a loss
        is declared, and integrator carries take about 15 us for 35 mV.
      - high
-     - Hold of 384 cycles, then a walk of the held integrator toward the
+     - Hold of 512 cycles (384 before note 64 of doc/failures.rst), then a
+       walk of the held integrator toward the
        bound's side with p bounded. A walk step is a quarter of the
        proportional term at the bound, about 0.18% of frequency, every 8
        cycles from T = 576 up and every 16 below, taken while p is on its
@@ -307,13 +308,18 @@ coarse codes that followed it.
        hold, no carry goes until pf has come back within ±16 units and the
        integrator has then left its rail, for at most 2048 cycles (8 us)
        counted off the bound (rtl/ctrl_carry.sv, commit 9fee154;
-       doc/failures.rst notes 34 and 48).
+       doc/failures.rst notes 34 and 48). In lock a request needs pf
+       beyond 80 units, and the hold is 512 cycles, so that neither the
+       count's whole-cycle steps at T = 384 nor a slow return of p from
+       its bound near the fast rail carries (note 64).
      - model bench droop runs from fine codes 3 and 28 at T = 384 and 768
        at every corner, droop_losses 0 and droop_overshoot under 1% on the
        logic of commit 9fee154 (0.876%, 0.904% and 0.826% at tt, ss and ff,
        model bench of commit 3eb8ed6, single-bench runs); ctrl_tb scenario
        28; logic bench scenarios recentre_carry, droop_fine_3 and
-       droop_fine_28.
+       droop_fine_28; bench/study.py droops on the logic of note 64, every
+       model bench target at 16 starts over the phase sweep, no loss or
+       carry in 4,608 droops at the three corners.
    * - R17
      - The second loop adds about 190 devices to the transistor loop, about
        2,900 CPU-s in the loop bench at the 3.3 ps step, on a run already

@@ -1187,6 +1187,42 @@ the settled code, and every run at tt and ss held. The logic of commit
 34ea61f, before the timing repair of note 53, run with the same parameter
 file and the same branches, wrote an identical log, so the change lies in
 the parameters that the model bench fitted to the ring at ff, which the
-low-closing cells of note 60 changed, not in the logic. No fix has been
-attempted yet. The row is not in signoff/pending, because it was met
-before, and the whole run fails on it.
+low-closing cells of note 60 changed, not in the logic. The row was not put
+in signoff/pending, because it had been met before, and the whole run
+failed on it. Note 64 gives the cause and the fix.
+
+
+64. Carries and Walks After a Droop at T = 384
+==============================================
+
+The model bench starts its droops at one cycle, so note 63 saw one phase of
+the logic's counters. bench/study.py droops runs the bench's droops from the
+settled code and from fine codes 3 and 28 at every target of the model bench,
+each started at 16 places 67 cycles apart, which cover the 1024-cycle phase
+sweep and every phase of its 8-cycle nudge (4,608 droops over the three
+corners, parameters of the model benches of the whole run of commit
+3d737f0). With the logic of that commit 45 droops carried after the droop,
+40 at ff and 5 at tt, all at T = 384, and none at ss.
+
+At T = 384 the count moves p only by whole ring cycles (64 units), and a
+fine code moves the ring by about 0.1 unit of p a cycle, so a count edge
+comes only after hundreds of cycles near balance. Between edges p follows
+the phase sweep, and pf ran to about 35 units with the integrator on its top
+rail and the ring at that rail slower than the target. The carry request
+needed only pf above 16 units for 16 cycles, so the swing carried (the runs
+from fine code 28). From fine code 3 the ring at fine code 0 is only about
+0.3 unit a cycle faster than the target at ff, so after a 250-cycle droop p
+stayed on its bound for up to about 240 cycles more before a count edge
+lifted it. The pin then passed the 384-cycle hold, and the supply walk
+carried C down by two steps.
+
+In lock, out of a walk, a carry request now needs pf beyond 80 units, a
+count step and a quarter, and the hold is 512 cycles. A balance truly past
+the rail slips p by a count step after another and still carries before p
+reaches its bound, and ctrl_tb scenarios 29 and 31 (a drift past each rail,
+3% ring steps walked at T = 384) pass. The study then read no loss and no
+carry in any of the 4,608 droops. A hold of 640 cycles with the same
+request also read none at ff, but ctrl_tb scenario 29 found no carry within
+its 2,000-cycle drift and scenario 31 a walk carry larger than one walk step.
+The request alone left 11 carries at ff, all walk carries from fine code 3
+after 250-cycle droops.

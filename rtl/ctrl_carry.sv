@@ -34,6 +34,7 @@ module ctrl_carry #(
     localparam logic signed [15:0]   INT_LO = 16'sd32;    // below 1 code
     localparam logic signed [PW-1:0] IN_WIN = PW'(512);
     localparam logic signed [PW-1:0] PUSH   = PW'(16);    // quarter ring cycle
+    localparam logic signed [PW-1:0] SLIP   = PW'(80);    // a count step and a quarter
     localparam logic [10:0]          C_MAX  = 11'd1275;
     localparam logic [10:0]          C_HOME = 11'd640;
     localparam logic [7:0]           MIDDLE = 8'd60;      // 15 codes, quarter codes
@@ -49,6 +50,7 @@ module ctrl_carry #(
     logic [10:0] walk_base;
     logic        walked;
     logic        recover, p_back, near_zero;
+    logic signed [PW-1:0] push;
     logic [10:0] recover_cnt;
     logic [5:0]  walk_steps;
     logic        stepped_up, stepped_dn;
@@ -96,13 +98,21 @@ module ctrl_carry #(
     // Requests after 16 cycles at a rail, and only while pf pushes the
     // integrator into that rail by more than a quarter ring cycle. An
     // integrator that rests on a rail with the ring at balance would
-    // otherwise carry away from a lock at the bank's end. In a supply walk
-    // the integrator moves only at walk steps, and the step that takes the
-    // bank to its rail puts the integrator on its own rail (ctrl_filter),
-    // so the carry goes in the next cycle.
-    assign req_up     = enable && ready && int_hi && (pf > PUSH) &&
+    // otherwise carry away from a lock at the bank's end. In lock, out of a
+    // supply walk, pf must pass a count step and a quarter: where the target
+    // is a multiple of 64 the count moves p only by whole ring cycles, and
+    // with the phase sweep on top pf runs to about 40 units in a lock whose
+    // fine code rides a few codes inside a rail. At ff and T = 384 such a
+    // swing carried 1,300 cycles after a droop from fine code 28 (note 63).
+    // A balance truly past the rail slips p by a count step after another
+    // and carries before p reaches its bound of T/2 (192 at least). In a
+    // supply walk the integrator moves only at walk steps, and the step that
+    // takes the bank to its rail puts the integrator on its own rail
+    // (ctrl_filter), so the carry goes in the next cycle.
+    assign push       = (locked && !walking) ? SLIP : PUSH;
+    assign req_up     = enable && ready && int_hi && (pf > push) &&
                         (hi_cnt == 4'd15 || stepped_up);
-    assign req_dn     = enable && ready && int_lo && (pf < -PUSH) &&
+    assign req_dn     = enable && ready && int_lo && (pf < -push) &&
                         (lo_cnt == 4'd15 || stepped_dn);
 
     // refused at the ends of C

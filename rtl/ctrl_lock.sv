@@ -30,7 +30,7 @@ module ctrl_lock #(
     logic [5:0]           cnt;
     // cycles of p at its bound in lock: integrator hold, then the walk,
     // then a loss
-    localparam int HOLD_CYCLES = 384;
+    localparam int HOLD_CYCLES = 512;
     localparam logic signed [PW-1:0] NEAR = PW'(6);
     localparam int LOSS_CYCLES = 2048;
     logic [10:0]          bound_cnt;
@@ -57,7 +57,10 @@ module ctrl_lock #(
     assign steady   = (pf_moved <= DRIFT) && (pf_moved >= -DRIFT) && (pf <= win) && (pf >= -win);
 
     // With p at its bound in lock the integrator holds, so that a droop of
-    // up to 1 us (250 cycles) leaves it where it was. After 384 cycles the
+    // up to 1 us (250 cycles) leaves it where it was. p comes off its bound
+    // only when the ring has gained a count edge after the droop, which
+    // took up to about 240 cycles at ff and T = 384 from a lock three fine
+    // codes inside the fast rail, so the hold is 512 cycles. After that the
     // supply has moved for good: p stays bounded, the integrator stops
     // integrating and walks toward the bound's side (ctrl_filter), and
     // carries at its rails move the coarse code with no wait. The walk ends

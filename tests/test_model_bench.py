@@ -1329,6 +1329,31 @@ def test_droop_runs_tell_a_recentring_before_the_droop(tmp_path, monkeypatch):
     assert len(results) == 4
 
 
+def test_droop_runs_start_where_asked(tmp_path, monkeypatch):
+    # a droop started later than the bench's own cycle, as the droop study
+    # places them over the phase sweep
+    seen = []
+    fake_droops(tmp_path, monkeypatch, 28.5)
+    fake = modelrun.run_branches
+
+    def spy(folder, name, params, branches, **plus):
+        seen.append((name, [dict(branch) for branch in branches]))
+        return fake(folder, name, params, branches, **plus)
+
+    monkeypatch.setattr(modelrun, "run_branches", spy)
+    cold = {"end": END, "log": make_log(np.full(400, 12.0), coarse=np.full(401, 700),
+                                        fine=np.full(401, 16))}
+    _, results = model.droop_runs(tmp_path, tmp_path / "params.txt", 768, cold, 28,
+                                  at=model.DROOP_AT + 67)
+    name, branches = seen[0]
+    assert name == f"droops_768_f28_at{model.DROOP_AT + 67}"
+    assert {branch["at"] for branch in branches} == {model.DROOP_AT + 67}
+    assert all(branch["cycles"] == model.DROOP_AT + 67 + branch["droop_hold"] + model.AFTER
+               for branch in branches)
+    assert sorted(results) == [(3, 50), (3, 250), (4, 50), (4, 250)]
+    assert all(value[2] == 0 for value in results.values())
+
+
 def test_droop_runs_need_lock_at_the_droop(tmp_path, monkeypatch):
     droops, _ = fake_droops(tmp_path, monkeypatch, 3.0, unlocked=True)
     with pytest.raises(RunError, match="not locked"):

@@ -158,3 +158,29 @@ def test_results_command_needs_values(tmp_path):
 
 def test_markdown_table():
     assert study.markdown_table(["a", "b"], [["1", "2"]]) == ["| a | b |", "|---|---|", "| 1 | 2 |"]
+
+
+# ----------------------------------------------------------------------------
+# Droop study
+# ----------------------------------------------------------------------------
+
+def test_droop_study_writes_every_target(tmp_path, monkeypatch):
+    params = write(tmp_path / "params.txt", "t0_ps 100\n")
+    asked = []
+
+    def droop_target(path, folder, target, phases):
+        asked.append((path, folder.name, target, phases))
+        return [(target, "f3", 1500, 3, 250, 0), (target, "f28", 1567, 4, 50, 1)]
+
+    monkeypatch.setattr(study, "droop_target", droop_target)
+    lines = study.droop_study(params, tmp_path, [768, 384], 2, 2)
+    assert sorted(asked) == [(params, "T384", 384, 2), (params, "T768", 768, 2)]
+    assert [line[0] for line in lines] == [768, 768, 384, 384]
+    text = (tmp_path / "droops.csv").read_text().splitlines()
+    assert text[0] == "target,start,at,pct,hold,losses"
+    assert text[2] == "768,f28,1567,4,50,1" and len(text) == 5
+
+
+def test_droop_study_needs_its_parameters(tmp_path):
+    with pytest.raises(StudyError, match="missing"):
+        study.droop_study(tmp_path / "none.txt", tmp_path, [384], 1, 1)
