@@ -43,8 +43,8 @@ STEP_P0      = 512          # phase step of 8 ring cycles, in 1/64 ring cycles
 # cycle of the step, where model_step evens it out.
 STEP_SETTLE  = 4            # cycles from the preset restart to the step
 # The fine code settles within about 12 cycles of the step, after which both
-# loops only ramp the phase on, so 20 cycles hold the response.
-STEP_CYCLES  = 20           # reference cycles compared after the step
+# loops only ramp the phase on, so 14 cycles hold the response.
+STEP_CYCLES  = 14           # reference cycles compared after the step
 REF_START    = 1e-9         # first reference edge of loop_top.sp
 STEP_TAIL    = 0.5e-9       # after the last code sample
 FINE_TOP     = 31

@@ -1596,11 +1596,11 @@ d_cosim wrapper (bench/cosim/loop_cosim.sv) drives the bank through five
 preset codes, puts TARGET, KP, KI and SPAN straight into the register block
 1 ps after reference edge 3 and writes PRESET through the port, so the loop
 restarts at edge 5 on a settled bank (note 52). The run stops 3.5 ns
-after the code sample of the last compared cycle, 116.5 ns. The lock detector
+after the code sample of the last compared cycle, 92.5 ns. The lock detector
 needs 64 cycles, longer than the run, so its lock flag stays low
 throughout, and the run gives the count, sign and code checks of its last
 ten cycles, the bank gates checked node by node against the logic's code.
-Its ring phase over the 20 cycles after the step is compared with the
+Its ring phase over the 14 cycles after the step is compared with the
 model's on the same step (model_agreement and step_agreement_goal), with
 the model of the comparison started from the transistors' fine code and p
 and fitted through the lock code's own periods, measured through the bank

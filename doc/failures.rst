@@ -1226,3 +1226,18 @@ request also read none at ff, but ctrl_tb scenario 29 found no carry within
 its 2,000-cycle drift and scenario 31 a walk carry larger than one walk step.
 The request alone left 11 carries at ff, all walk carries from fine code 3
 after 250-cycle droops.
+
+
+65. Loop Bench Window Cut to the Settling
+=========================================
+
+The whole run of commit 3d737f0 spent 968 of the loop bench's 1,201 CPU-s
+at tt in the transistor run, and the budget of 150 CPU-minutes was missed.
+The fine code settles within about 12 cycles of the phase step, so the
+comparison now takes 14 cycles and the run stops at 92.5 ns. Taken from the
+step responses that the whole run of 3d737f0 wrote, the agreement over 14
+cycles reads 1.32%, 1.65% and 1.21% at tt, ss and ff, against 1.94%, 0.88%
+and 1.06% over 20. A single run of the loop bench at tt on commit 2e7efdc
+with the shorter window read 1.31% in 611 CPU-s, 455 CPU-s of it in the
+transistor run (4.9 CPU-s a nanosecond on that host at that hour, against
+8.3 in the whole run).
