@@ -157,6 +157,8 @@ module ctrl_seq (
     logic [12:0] n_last, n_prev;
     logic [10:0] c_last, c_prev;
     logic        probe, dir_slow, have_prev;
+    logic        single;
+    logic [12:0] d_five;
     logic [10:0] trim_off;
 
     // trim
@@ -178,6 +180,12 @@ module ctrl_seq (
     logic [19:0] span_full;
     logic [20:0] fine_num;
     logic [14:0] target7, fine_diff;
+
+    // walk
+    logic [22:0] code_prod;
+    logic [7:0]  quot, quot_up, node_down;
+    logic [2:0]  rem;
+    logic        carry_five, carry_one;
 
     // ---- Combinational -----------------------------------------------------
     // The retarget trims twice a carry's steps slower than its final code,
@@ -211,6 +219,19 @@ module ctrl_seq (
                         (half_a > half_b + 12'd2) || (half_b > half_a + 12'd2);
     assign target7    = 15'(target) * 15'd7;
     assign outside    = ({1'b0, n31, 1'b0} > target7) || ({n0, 1'b0} < target7);
+
+    // Carries of the walk's next move down. Node i runs on floor((C + i)/5),
+    // taken as in ctrl_carry. A move of five steps lowers every node by one
+    // code and a single step lowers node_down only. A node code that is a
+    // multiple of 8 carries into bit 3 or above, a step of two LSB or more
+    // on that node with doubled wires.
+    assign code_prod  = 23'(code) * 23'd3277;
+    assign quot       = code_prod[21:14];
+    assign rem        = 3'(code - 11'(quot) * 11'd5);
+    assign quot_up    = quot + 8'd1;
+    assign node_down  = (rem == 3'd0) ? quot : quot_up;
+    assign carry_five = (quot[2:0] == 3'd0) || (rem != 3'd0 && quot_up[2:0] == 3'd0);
+    assign carry_one  = (node_down[2:0] == 3'd0);
 
     // divider operands
     assign dcount   = (n_last > n_prev) ? n_last - n_prev : n_prev - n_last;
@@ -289,7 +310,7 @@ module ctrl_seq (
 
     // A retarget walk from code_in at fine 31, first one code on every node
     // slower to learn the step size. The walk moves C by five steps a
-    // trial, as the walk on one code for every node did.
+    // trial, and by single steps near the target and across carries.
     task automatic retarget(input logic [10:0] code_in);
         logic probe_in;
         probe_in   = (code_in <= C_MAX - C_NODE);
@@ -302,6 +323,8 @@ module ctrl_seq (
         target    <= target_reg;
         dir_slow  <= 1'b0;
         have_prev <= 1'b0;
+        single    <= 1'b0;
+        d_five    <= '0;
         probe     <= probe_in;
         code      <= probe_in ? code_in + C_NODE : code_in;
         measure(probe_in ? code_in + C_NODE : code_in, 5'd31, 10'(WALK_CYCLES), 4'd1);
@@ -383,6 +406,8 @@ module ctrl_seq (
             probe          <= 1'b0;
             dir_slow       <= 1'b0;
             have_prev      <= 1'b0;
+            single         <= 1'b0;
+            d_five         <= '0;
             min0           <= '0;
             max0           <= '0;
             min31          <= '0;
@@ -530,22 +555,37 @@ module ctrl_seq (
                         case (part)
                             // Walk at fine 31 from the slow side. A trial of
                             // 64 cycles holds 384 to 768 ring edges, T/64 a
-                            // cycle. A faster step is taken only while the
-                            // count, the last step and 3 edges of count
-                            // uncertainty stay under T*(1 + 1/128), so the next
-                            // code runs at most
-                            // 0.8% above the new target, which is never above
-                            // the higher of the two targets.
+                            // cycle. A faster move is taken only while the
+                            // count, the move's predicted rise and 3 edges of
+                            // count uncertainty stay under T*(1 + 1/128).
+                            // The rise of five steps is predicted from the
+                            // last five-step move, with half again for the
+                            // carries of bits 1 and 2. Five steps that carry
+                            // a node into bit 3 or above rise by up to six
+                            // such moves with doubled wires (bit 7 on all
+                            // five nodes), and nearer the target than that
+                            // they are taken as single steps instead. A
+                            // single step moves one node, a quarter of five
+                            // steps plus one edge, or half again five steps
+                            // where that node carries into bit 3 or above.
                             P_WALK: if (meas_end) begin
-                                logic [12:0] delta;
-                                logic        step_ok;
-                                delta   = !have_prev ? count >> 5 :
-                                          (count > n_last) ? count - n_last : 13'd0;
-                                step_ok = (code >= C_NODE) &&
-                                          (15'(count + delta + 13'd3) <=
+                                logic [12:0] rise, delta, up_five, up_one;
+                                logic [15:0] up_carry;
+                                logic        five_ok, one_ok;
+                                rise    = (count > n_last) ? count - n_last : 13'd0;
+                                delta   = !have_prev ? count >> 5 : single ? d_five : rise;
+                                up_five = delta + (delta >> 1);
+                                up_one  = carry_one ? up_five : (delta >> 2) + 13'd1;
+                                up_carry = carry_five ? 16'(delta) * 16'd6 : 16'(up_five);
+                                five_ok = (code >= C_NODE) &&
+                                          (17'(count) + 17'(up_carry) + 17'd3 <=
+                                           17'(target) + 17'(target >> 7));
+                                one_ok  = (code != 11'd0) &&
+                                          (15'(count + up_one + 13'd3) <=
                                            15'(target) + 15'(target >> 7));
                                 n_last    <= count;
                                 have_prev <= 1'b1;
+                                d_five    <= delta;
                                 if (probe) begin
                                     // the slower probe done, back to the
                                     // starting code
@@ -553,19 +593,27 @@ module ctrl_seq (
                                     code  <= code - C_NODE;
                                     measure(code - C_NODE, 5'd31, 10'(WALK_CYCLES), 4'd1);
                                 end else if (count > 13'(target)) begin
-                                    // fast at fine 31, one code slower
+                                    // fast at fine 31, slower by the last move
                                     dir_slow <= 1'b1;
                                     if (code == C_MAX) begin
                                         code_fin <= code;
                                         trim(code);
+                                    end else if (single) begin
+                                        code <= code + 11'd1;
+                                        measure(code + 11'd1, 5'd31, 10'(WALK_CYCLES), 4'd1);
                                     end else begin
                                         code <= (code > C_MAX - C_NODE) ? C_MAX : code + C_NODE;
                                         measure((code > C_MAX - C_NODE) ? C_MAX : code + C_NODE,
                                                 5'd31, 10'(WALK_CYCLES), 4'd1);
                                     end
-                                end else if (!dir_slow && step_ok) begin
-                                    code <= code - C_NODE;
+                                end else if (!dir_slow && five_ok) begin
+                                    single <= 1'b0;
+                                    code   <= code - C_NODE;
                                     measure(code - C_NODE, 5'd31, 10'(WALK_CYCLES), 4'd1);
+                                end else if (!dir_slow && one_ok) begin
+                                    single <= 1'b1;
+                                    code   <= code - 11'd1;
+                                    measure(code - 11'd1, 5'd31, 10'(WALK_CYCLES), 4'd1);
                                 end else begin
                                     // final code, trim one fine span slower
                                     code_fin <= code;
