@@ -39,6 +39,11 @@ module ctrl_tb;
     real kc   = (1.0 / 0.95 - 1.0 / 4.3) / 255.0;  // ns per code on every node
     real kf   = 0.00033;                           // ns per fine code
     real tring = 0.3;
+    // Bit weights of a node code against its LSB. With wired set they are
+    // those of the fast corner with doubled wires, where a carry into bit 6
+    // on one node is 4.4 LSB.
+    bit  wired = 1'b0;
+    real gain_bit [0:7] = '{1.0, 1.096, 1.178, 1.241, 1.288, 1.313, 1.326, 1.332};
     logic rclk = 1'b0, pclk = 1'b0;
     logic ring_en = 1'b1;
     int ridx = 0, man_idx = 0, a_off = 0;
@@ -66,7 +71,19 @@ module ctrl_tb;
     // The ring runs on the sum of its node codes, C, kc/5 a step.
     assign coarse = 11'(nodes[7:0]) + 11'(nodes[15:8]) + 11'(nodes[23:16]) +
                     11'(nodes[31:24]) + 11'(nodes[39:32]);
-    always @* tring = tmin + 0.2 * kc * coarse + kf * $countones(fine_therm);
+    function automatic real node_weight(input int k);
+        real w = 0.0;
+        if (!wired)
+            return k;
+        for (int b = 0; b < 8; b++)
+            if (k[b])
+                w += gain_bit[b] * (1 << b);
+        return w;
+    endfunction
+
+    always @* tring = tmin + kf * $countones(fine_therm) + 0.2 * kc *
+                      (node_weight(nodes[7:0]) + node_weight(nodes[15:8]) + node_weight(nodes[23:16]) +
+                       node_weight(nodes[31:24]) + node_weight(nodes[39:32]));
     always begin
         #(0.5 * tring);
         rclk = ~rclk;
@@ -259,15 +276,25 @@ module ctrl_tb;
 
     // ring settings, typical and fast corner
     task automatic ring_typical();
+        wired = 1'b0;
         tmin = 1.0 / 4.3;
         kc   = (1.0 / 0.95 - 1.0 / 4.3) / 255.0;
         kf   = 0.00033;
     endtask
 
     task automatic ring_fast();
+        wired = 1'b0;
         tmin = 1.0 / 7.58;
         kc   = (1.0 / 1.25 - 1.0 / 7.58) / 255.0;
         kf   = 2.5 * kc / 31.0;
+    endtask
+
+    // fast corner with doubled wires, 3.0 GHz near C = 320
+    task automatic ring_wired();
+        tmin  = 0.150;
+        kc    = 0.002115;
+        kf    = 0.000118;
+        wired = 1'b1;
     endtask
 
     // slow corner near 3.0 GHz, all-node step 2.5% and 13 fine codes
@@ -280,7 +307,10 @@ module ctrl_tb;
     // ring frequency in GHz at C = cc, equal to prescaled edges per
     // reference cycle
     function automatic real fring(input int cc, input int ff);
-        return 1.0 / (tmin + 0.2 * kc * cc + kf * ff);
+        real sum = 0.0;
+        for (int i = 0; i < 5; i++)
+            sum += node_weight((cc + i) / 5);
+        return 1.0 / (tmin + 0.2 * kc * sum + kf * ff);
     endfunction
 
     // A slip moves the ring-cycle count by n edges at once, as a missed or
@@ -495,6 +525,7 @@ module ctrl_tb;
     int ret_from[4]     = '{576, 768, 767, 400};
     int ret_to[4]       = '{768, 420, 768, 700};
     bit ret_fast[4]     = '{1'b0, 1'b0, 1'b0, 1'b1};
+    int wired_from[4]   = '{767, 704, 512, 384};
     int slip_targets[5] = '{384, 406, 485, 562, 440};
     bit slip_fast[5]    = '{1'b1, 1'b1, 1'b1, 1'b1, 1'b0};
     int slip_runs, slip_misses;
@@ -1250,6 +1281,30 @@ module ctrl_tb;
         check(unl == 0, $sformatf("KP writes in lock: %0d unlocked cycles", unl));
         $display("scenario 32: KP writes in lock, proportional term right in %0d cycles, %0d nonzero",
                  n_prop, n_prop_live);
+
+        // 33: retargets to 3.0 GHz across the carry into bit 6 of every
+        // node, with the carries of doubled wires, within 1.01 x the target
+        ring_wired();
+        foreach (wired_from[i]) begin
+            cold_start(wired_from[i], n);
+            check(n >= 0, $sformatf("wired ring: lock at T = %0d before a retarget", wired_from[i]));
+            hold(200, unl, fm, fe);
+            ret_limit = 1.01 * 768.0 / 256.0;
+            f_max_ret = 0.0;
+            ret_over  = 0;
+            wr(4'd0, 16'd768);
+            wait_lock(40000, n);
+            check(n >= 0, $sformatf("wired ring: retarget %0d -> 768 locks", wired_from[i]));
+            hold(300, unl, fm, fe);
+            ret_limit = 0.0;
+            check(ret_over == 0, $sformatf("wired ring: retarget %0d -> 768: %0d cycles above %0.3f GHz, max %0.4f GHz",
+                                           wired_from[i], ret_over, 1.01 * 3.0, f_max_ret));
+            check(unl == 0 && fe < 1000.0 && fe > -1000.0,
+                  $sformatf("wired ring: retarget %0d -> 768: %0d unlocked, error %0.1f ppm", wired_from[i], unl, fe));
+            $display("scenario 33: wired ring, retarget %0d -> 768 locked after %0d cycles at C %0d, max %0.4f GHz",
+                     wired_from[i], n, coarse, f_max_ret);
+        end
+        ring_typical();
 
         // summary
         $display("ctrl_tb: %0d passed, %0d failed", n_pass, n_fail);
