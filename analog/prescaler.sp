@@ -35,7 +35,7 @@ NpA7 qa  ya   vdd vdd pmos_rvt l=20n nfin=2
 NnA8 qa  cka  ca1 vss nmos_rvt l=20n nfin=2
 NnA9 ca1 ya   vss vss nmos_rvt l=20n nfin=2
 
-* inverted j0, five fins of flop j1 data and the j0 output stage
+* inverted j0, nine fins of flop j1 data and the j0 output stage
 NnAi ja qa vss vss nmos_rvt l=20n nfin=2
 NpAi ja qa vdd vdd pmos_rvt l=20n nfin=2
 
@@ -53,18 +53,23 @@ NpB7 qb  yb   vdd vdd pmos_rvt l=20n nfin=2
 NnB8 qb  cka  cb1 vss nmos_rvt l=20n nfin=2
 NnB9 cb1 yb   vss vss nmos_rvt l=20n nfin=2
 
-* inverted j1, four fins of the j1 output and the div4 chain
+* inverted j1, eight fins of the j1 output and the div4 chain
 NnBi jb qb vss vss nmos_rvt l=20n nfin=2
 NpBi jb qb vdd vdd pmos_rvt l=20n nfin=2
 
 * ----------------------------------------------------------------------------
 * Outputs
 * ----------------------------------------------------------------------------
-* each j output drives one synchroniser transmission gate
-NnJ1 j1 jb vss vss nmos_rvt l=20n nfin=1
-NpJ1 j1 jb vdd vdd pmos_rvt l=20n nfin=1
-NnJ0 j0 ja vss vss nmos_rvt l=20n nfin=1
-NpJ0 j0 ja vdd vdd pmos_rvt l=20n nfin=1
+* Each j output drives one synchroniser transmission gate and, through it,
+* the master node of the first flop. Three fins keep a j edge at the
+* synchroniser as stiff as the 1 kohm source of the setup bench, whose
+* brackets set the count's either-side window. With one fin and the wires
+* doubled, a falling j0 needed 2.3 ps more setup than that source gave and
+* was missed 9.1 ps before clk_ref at tt.
+NnJ1 j1 jb vss vss nmos_rvt l=20n nfin=3
+NpJ1 j1 jb vdd vdd pmos_rvt l=20n nfin=3
+NnJ0 j0 ja vss vss nmos_rvt l=20n nfin=3
+NpJ0 j0 ja vdd vdd pmos_rvt l=20n nfin=3
 
 * The div4 chain is two inverters longer than the j1 output, so A and B
 * move later than j1 at the synchroniser by the count margin. Fanout 2, 2
