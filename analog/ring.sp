@@ -19,19 +19,18 @@
 *          closed-to-open ratio over the fixed node load
 * fine_u   31 units on node 0 span 2.0 all-node steps, about 7.5 steps
 *          of the staggered code
-* cfix     fixed load, fmax near 5.3 GHz at typical
-* cfix0    node 0 already holds the open fine units and the tap buffer
+* gate_n   n and p fins of the fixed gate load on nodes 1 to 4, fmax
+*          near 7.5 GHz at the fast corner
 .param lsb    = 0.2f
 .param fine_u = {2.0*5*lsb/31}
-.param cfix   = 3.2f
-.param cfix0  = 0.5f
+.param gate_n = 29
 
 * ----------------------------------------------------------------------------
 * Stages
 * ----------------------------------------------------------------------------
 * 8 n-fins against 10 p-fins balance rise and fall. The stage is wider than
-* the range needs, and cfix takes up the rest, because a larger node charge
-* lowers thermal jitter at little power.
+* the range needs, and a fixed gate load takes up the rest, because a larger
+* node charge lowers thermal jitter at little power.
 * Each stage is built from two-fin instances with their own threshold
 * offsets, which average as the fins of one wide device do and halve the tap
 * duty spread of single devices. One-fin instances would lower it only from
@@ -93,14 +92,23 @@ Np4_3 n0 n4 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,
 Np4_4 n0 n4 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,1)}
 
 * node wire and fixed load
-* cfix brings fmax down to about 5 GHz at typical, so the slow corner with
-* +10% capacitors still reaches 3 GHz. Node 0 gets less because the open fine
-* units and the tap buffer already load it.
-Cf0 n0 vss {cfix0*cap_scale}
-Cf1 n1 vss {cfix*cap_scale}
-Cf2 n2 vss {cfix*cap_scale}
-Cf3 n3 vss {cfix*cap_scale}
-Cf4 n4 vss {cfix*cap_scale}
+* The fixed load is the gates of n and p devices with their channels on
+* the rails, in place of a capacitor. Gate charge rises at the fast corner and
+* falls at the slow one, while the bank and wires follow the capacitor
+* spread the other way, so the load narrows the spread of the top frequency.
+* That keeps the fast corner under the count's 31 edges a reference cycle
+* (7.75 GHz) while the slow corner with doubled wires still reaches 3 GHz.
+* Equal n and p fins hold the load near constant over the swing. Node 0
+* gets none, because its open fine units and the tap buffer already load it
+* more than the gates load the other nodes.
+Nl1n vss n1 vss vss nmos_rvt l=20n nfin={gate_n}
+Nl1p vdd n1 vdd vdd pmos_rvt l=20n nfin={gate_n}
+Nl2n vss n2 vss vss nmos_rvt l=20n nfin={gate_n}
+Nl2p vdd n2 vdd vdd pmos_rvt l=20n nfin={gate_n}
+Nl3n vss n3 vss vss nmos_rvt l=20n nfin={gate_n}
+Nl3p vdd n3 vdd vdd pmos_rvt l=20n nfin={gate_n}
+Nl4n vss n4 vss vss nmos_rvt l=20n nfin={gate_n}
+Nl4p vdd n4 vdd vdd pmos_rvt l=20n nfin={gate_n}
 Cw0 n0 vss {wire_ff*1f*cap_scale}
 Cw1 n1 vss {wire_ff*1f*cap_scale}
 Cw2 n2 vss {wire_ff*1f*cap_scale}
