@@ -19,11 +19,8 @@
 *          closed-to-open ratio over the fixed node load
 * fine_u   31 units on node 0 span 2.0 all-node steps, about 7.5 steps
 *          of the staggered code
-* gate_n   n and p fins of the fixed gate load on nodes 1 to 4, fmax
-*          near 7.5 GHz at the fast corner
 .param lsb    = 0.2f
 .param fine_u = {2.0*5*lsb/31}
-.param gate_n = 29
 
 * ----------------------------------------------------------------------------
 * Stages
@@ -98,17 +95,18 @@ Np4_4 n0 n4 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,
 * spread the other way, so the load narrows the spread of the top frequency.
 * That keeps the fast corner under the count's 31 edges a reference cycle
 * (7.75 GHz) while the slow corner with doubled wires still reaches 3 GHz.
-* Equal n and p fins hold the load near constant over the swing. Node 0
-* gets none, because its open fine units and the tap buffer already load it
-* more than the gates load the other nodes.
-Nl1n vss n1 vss vss nmos_rvt l=20n nfin={gate_n}
-Nl1p vdd n1 vdd vdd pmos_rvt l=20n nfin={gate_n}
-Nl2n vss n2 vss vss nmos_rvt l=20n nfin={gate_n}
-Nl2p vdd n2 vdd vdd pmos_rvt l=20n nfin={gate_n}
-Nl3n vss n3 vss vss nmos_rvt l=20n nfin={gate_n}
-Nl3p vdd n3 vdd vdd pmos_rvt l=20n nfin={gate_n}
-Nl4n vss n4 vss vss nmos_rvt l=20n nfin={gate_n}
-Nl4p vdd n4 vdd vdd pmos_rvt l=20n nfin={gate_n}
+* Equal n and p fins hold the load near constant over the swing, and 29 of
+* each put fmax near 7.5 GHz at the fast corner. Node 0 gets none, because
+* its open fine units and the tap buffer already load it more than the gates
+* load the other nodes.
+Nl1n vss n1 vss vss nmos_rvt l=20n nfin=29
+Nl1p vdd n1 vdd vdd pmos_rvt l=20n nfin=29
+Nl2n vss n2 vss vss nmos_rvt l=20n nfin=29
+Nl2p vdd n2 vdd vdd pmos_rvt l=20n nfin=29
+Nl3n vss n3 vss vss nmos_rvt l=20n nfin=29
+Nl3p vdd n3 vdd vdd pmos_rvt l=20n nfin=29
+Nl4n vss n4 vss vss nmos_rvt l=20n nfin=29
+Nl4p vdd n4 vdd vdd pmos_rvt l=20n nfin=29
 Cw0 n0 vss {wire_ff*1f*cap_scale}
 Cw1 n1 vss {wire_ff*1f*cap_scale}
 Cw2 n2 vss {wire_ff*1f*cap_scale}
