@@ -221,7 +221,8 @@ The blocks are listed in the table below.
    * - ring
      - analog/ring.sp
      - Five inverters of 8 n-fins and 10 p-fins built from two-fin
-       instances, 3.2 fF of fixed load per node (0.5 fF on node 0), a coarse
+       instances, the gates of a 29-fin n and a 29-fin p device as fixed
+       load on nodes 1 to 4 (none on node 0), a coarse
        cell per bit on every node, the fine units on node 0, tap buffer
    * - cap_coarse
      - analog/cap_coarse.sp
@@ -234,7 +235,9 @@ The blocks are listed in the table below.
      - Coarse bank drivers that close switches at once and open them late
    * - prescaler
      - analog/prescaler.sp
-     - Two input inverters and two TSPC toggle stages, divide by 4
+     - Two input inverters and two TSPC toggle stages, divide by 4, j
+       outputs on three fins so that a j edge at the synchroniser is as
+       stiff as the setup bench's source (Design Failures, note 67)
    * - graycnt
      - analog/graycnt.sp
      - Three TSPC flops with Gray next-state logic from kit cells
@@ -983,10 +986,17 @@ every corner (model bench of commit 3eb8ed6, single-bench runs).
 A TARGET write in lock starts a retarget from the current C. The fine code
 goes to 31, and after a first trial five steps of C slower, which measures
 the step size, C walks toward the new target five steps (one code on every
-node) per trial of 64 cycles from the slow side. A step toward a faster
-code is taken only while the count of the next code, predicted from the
-last step with three edges of uncertainty, stays under T·(1 + 1/128), so no
-step is predicted to run the ring more than 0.8% above the new target. The
+node) per trial of 64 cycles from the slow side. A move toward a faster
+code is taken only while the count of the next code, predicted with three
+edges of uncertainty, stays under T·(1 + 1/128), so no move is predicted
+to run the ring more than 0.8% above the new target. A five-step move is
+predicted at 1.5 times the rise of the last one, or six times when it
+carries some node into bit 3 or above, because with the wires doubled such
+a carry on every node was 4.4 times the move before it. Where a five-step
+move does not fit, the walk takes single steps of C, each predicted at a
+quarter of the last five-step rise and one edge, or 1.5 times that rise
+when it carries its node into bit 3 or above, and stops where no single
+step fits (Design Failures, note 66). The
 trim then runs 2n steps of C slower than the final code, n being the carry
 size of section 6.5, but 10 steps at least and 20 at most. It keeps SPAN,
 and the loop acquires from the final code at fine code 31 with p bounded.
@@ -2253,7 +2263,7 @@ each with its cause and fix. They are summarised below.
      - Section
    * - 1
      - Ring at 7.8 GHz with every switch open at typical
-     - 3.2 fF of fixed load per node
+     - 3.2 fF of fixed load per node, later the gate load of note 68
      - 2, 5
    * - 2
      - Whole transistor deck too slow to simulate

@@ -1241,3 +1241,86 @@ and 1.06% over 20. A single run of the loop bench at tt on commit 2e7efdc
 with the shorter window read 1.31% in 611 CPU-s, 455 CPU-s of it in the
 transistor run (4.9 CPU-s a nanosecond on that host at that hour, against
 8.3 in the whole run).
+
+
+66. Retarget Walk Across a Carry on Every Node
+==============================================
+
+With every local wire doubled, the model bench at ff read retarget_overshoot
+1.71% (retargets 384 and 767 to 768, commit 2e7efdc). The walk's five-step
+move from C 322 to 317 crossed the carry into bit 6 on three nodes, a 2.8%
+step against the 0.63% of the move before it, which had been taken as the
+prediction, so the ring at fine code 31 ran 1.71% above the target. The walk
+now takes single steps of C once a five-step move, predicted at 1.5 times
+the last one, would come within 3 edges of T(1 + 1/128), and a five-step
+move that carries a node into bit 3 or above is predicted at six times the
+last one. An earlier form split every carrying move into single steps; it
+read 0.723% at worst but stretched the longest relock to 54.5 µs, and was
+replaced. Over all 56 ordered pairs of the model bench's targets, on the
+parameter files of the three corners at both wire estimates, the worst
+overshoot fell from 2.29% to 0.746%, and the longest relock reads 38.6 µs
+(model runs on commit 52a3f9b). ctrl_tb scenario 33 retargets to 3.0 GHz on
+a ring with the fitted carry steps of doubled wires and fails on the old
+walk at 3.053 GHz.
+
+
+67. Falling j0 Missed Beyond the Window With the Wires Doubled
+==============================================================
+
+With every local wire doubled, the counter bench read 2 count errors at tt
+and at ss (commit 2d479af). A falling j0 edge was missed 9.1 ps before
+clk_ref at tt, against a window bound of -8.44 ps, and 13.7 ps before it at
+ss, against -12.03 ps. The one-fin j0 output pulled the first synchroniser
+flop's master node down through its transmission gate about 5.6 ps behind
+j0, and at closing the charge on the feedback stack node lifted that node
+back to 0.31 V, so the master hung for about 50 ps and kept the old value.
+The setup bench drives its data from a 1 kohm source, with which the window
+assumed 5.8 ps (tt) and 8.4 ps (ss) of setup for falling data, where the
+one-fin output needed 8.1 and 12.6 ps. The j outputs now have three fins,
+which need 4.7 and 7.8 ps, and the counter bench reads no error at any
+corner with either wire estimate. A feedback stack with its clocked devices
+at the supplies was tried first and needed more setup (11.6 ps at tt from
+the one-fin output), because its stack node then loads the master node
+while the latch is transparent.
+
+
+68. Top Frequency at ss Lost to Doubled Wires
+=============================================
+
+With every local wire doubled, each ring node gains about 1.0 fF (0.83 fF
+from the bottom-plate wires of its eight open coarse cells and 0.15 fF of
+node wire), and node 0 gains 0.67 fF more from its 31 fine units. At ss the
+ring then read 3.04 GHz at code 0, so the droop and spine benches found no
+code reaching 3.0 GHz with the leaves loaded, and the model bench locked
+T = 768 on C = 0, where a -10 mV step lost lock. Lowering the fixed
+capacitor cannot mend this, because it raises the fast corner at the same
+rate. A cut from 3.2 to 2.4 fF gave 3.31 GHz at ss with doubled wires but
+8.11 GHz at ff, past the 31 edges a reference cycle (7.75 GHz) that the
+count can read. The fixed load is now the gates of 29-fin n and p devices on
+nodes 1 to 4, and none on node 0. Gate charge grows at ff and shrinks at ss
+while the banks and wires follow the capacitor spread the other way, so the
+top frequency reads 7.47 GHz at ff at 0.15 fF and 3.45 GHz at ss with
+doubled wires (counter bench). A load of 16-fin gates, the step between,
+gave 3.78 and 8.53 GHz. The project row ring_fmax_count now holds the top
+frequency under 7.75 GHz at every corner.
+
+
+69. Bandwidth Split at ff With Doubled Wires
+============================================
+
+With every local wire doubled, the model bench at ff read bandwidth_split
+22.7% at T = 384 (halves 0.820 and 0.653 MHz after 16 runs), and it stays
+so on the logic of note 66. The trim sets GAIN 7 there against 11 at
+0.15 fF, so a fine code is worth more frequency, and the tone, held to 4
+fine codes, falls to 498 ppm at 0.28 MHz against 778 ppm. The count quantum
+and the phase sweep do not shrink with it. Single runs scatter from 0.29 to
+1.12 in \|H\| at 0.56 MHz, depending on where in the 1024-cycle sweep they
+start, and the mean \|H\| sits on a plateau near 0.70 from 0.56 to 1.12 MHz,
+where a difference of 0.05 between the halves moves the -3 dB point from
+0.82 to 0.65 MHz. This is the mechanism of note 20. Two attempts were made
+(model, ff parameters with doubled wires, T = 384, 16 runs). A tone of 8
+fine codes read 7.7% (halves 0.840 and 0.907 MHz), but it changes the
+bench's stimulus, not the design, and was not adopted. A proportional gain
+1.25 times higher read 15.9% (halves 0.901 and 1.056 MHz), because \|H\|
+flattens further above 1 MHz. A phase sweep whose period lies away from the
+tone band was not tried in this version.

@@ -26,7 +26,7 @@ The blocks are listed in the table below.
 | coarse_low | analog/coarse_low.sp | Coarse bits 4 to 7, a cap_coarse whose switch gate rises only through a device held by the ring node |
 | cap_fine | analog/cap_fine.sp | Unary fine unit, 31 of them on ring node 0 |
 | bankdrv | analog/bankdrv.sp | Drivers of one node's coarse bank, every bit closing at once and opening late |
-| prescaler | analog/prescaler.sp | Two TSPC toggle stages |
+| prescaler | analog/prescaler.sp | Two TSPC toggle stages, j outputs on three fins (note 67) |
 | graycnt | analog/graycnt.sp | Three TSPC flops with Gray next-state logic from kit cells |
 | sync2 | analog/sync2.sp | Two static master-slave flops per count bit |
 | spine | analog/spine.sp | Three-stage taper, four level-1 and sixteen leaf drivers |
@@ -122,7 +122,7 @@ make test
 
 ## 4. Design
 
-The ring inverters use 8 n-fins and 10 p-fins. Each node carries 3.2 fF of fixed capacitance (0.5 fF on node 0, which also holds the open fine units and the tap buffer) and its own 8-bit coarse bank, one cell per bit. Bit k has a switch of 2^k fins at the bottom plate and a capacitor solved from C²/(C+Cx) = 2^k × 0.2 fF, where Cx is the design bottom-plate wire (0.15 fF) plus the switch drain (0.0113 fF per fin). The fine unit is solved the same way for a span of 2.0 all-node coarse steps (every node one code up, five steps of C) over the 31 units on node 0. Every ideal capacitor scales with cap_scale, and every local net carries wire_ff of wire.
+The ring inverters use 8 n-fins and 10 p-fins. Nodes 1 to 4 each carry the gates of a 29-fin n device and a 29-fin p device as fixed load, and node 0, which holds the open fine units and the tap buffer, none. Gate charge grows at the fast corner and shrinks at the slow one, while the banks and wires follow the capacitor spread the other way, so the top frequency keeps 3.45 GHz at ss with the wires doubled and stays at 7.47 GHz at ff, under the 31 edges a reference cycle that the count can read (Design Failures and Their Fixes, note 68). Each node has its own 8-bit coarse bank, one cell per bit. Bit k has a switch of 2^k fins at the bottom plate and a capacitor solved from C²/(C+Cx) = 2^k × 0.2 fF, where Cx is the design bottom-plate wire (0.15 fF) plus the switch drain (0.0113 fF per fin). The fine unit is solved the same way for a span of 2.0 all-node coarse steps (every node one code up, five steps of C) over the 31 units on node 0. Every ideal capacitor scales with cap_scale, and every local net carries wire_ff of wire.
 
 The coarse codes reach their bank gates through analog/bankdrv.sp, one block for each ring node. Each bit's first stage pulls up hard and pulls down through two stacked fins into a 55 fF delay capacitor, so a switch opens only after every closing bit has settled. An open cell's bottom plate follows its node up through the capacitor, so a large switch that closed while its node was high would drain that charge out of the node and bring the next edge early, and on one node alone that kick reached −1.7% of a period (close kick, doc/failures.rst notes 50 and 60). Bits 4 to 7 are therefore coarse_low cells, whose switch gate is charged from the driver's output through a PMOS gated by the ring node and pulled down at once through an NMOS, so the switch closes while its node is low and the plate sits near ground, and opens in the order the drivers give. The PMOS adds its channel to the node only while the cell is closed, and the cell's capacitor is made smaller by as much (note 62). Bits 0 to 3 close within about 140 ps of the code edge at tt, bits 4 to 7 within 240 to 460 ps including the wait for a low node, and the opens start about 1.1 ns after the edge at tt and 1.7 ns at ss, later than a close that waits half a ring period on the slowest codes in use (schematic, carry bench figures close_ps, open_ps and margin_ps, single runs on commit c1d31fc). A carry then passes only through larger codes and can only lengthen a period. The fine units move one at a time and keep one kit INVx1 each.
 
@@ -143,7 +143,7 @@ The sequencer runs the steps below after reset. The cycle counts are those of th
 | Trim | Four sub-counts of 28 cycles at fine 0, eight at fine 31, four more at fine 0; repeated when two sub-counts of a setting or the two fine-0 halves differ by more than two ring edges; then G, KP, KI, SPAN and the starting fine code by a sequential divider | about 585 |
 | Acquire and lock | Loop closed from the trimmed start, lock after the filtered phase error has stayed within ±512 for 64 cycles with p off its bound | about 65 |
 
-A TARGET write in lock starts a retarget from the current C. The fine code goes to 31, a first trial five steps of C slower measures the step size, and C then walks toward the new target five steps (one code on every node) per trial of 64 cycles from the slow side, never taking a step predicted to run above the higher of the two targets. The trim runs 2n steps of C slower than the final code, n being the carry size, but 10 steps at least and 20 at most, and the loop acquires from the final code. A write during calibration is held and starts a new calibration when the current one ends. A loss of lock restarts the acquisition from the current codes, and two losses within 100 µs restart the whole sequence. Calibration fails only when a repeated calibration fails again (the search at C = 0 or 1275 with the target outside the fine span, a zero gain, or a fine span under one step of C, a SPAN above 124), and then cal_fail is set and the loop is left open at the last code.
+A TARGET write in lock starts a retarget from the current C. The fine code goes to 31, a first trial five steps of C slower measures the step size, and C then walks toward the new target five steps (one code on every node) per trial of 64 cycles from the slow side, never taking a move predicted to run above the higher of the two targets. A five-step move that carries some node into bit 3 or above is predicted at six times the last rise, and where no five-step move fits the walk takes single steps of C, so a carry on every node at once cannot run the ring past the target (note 66). The trim runs 2n steps of C slower than the final code, n being the carry size, but 10 steps at least and 20 at most, and the loop acquires from the final code. A write during calibration is held and starts a new calibration when the current one ends. A loss of lock restarts the acquisition from the current codes, and two losses within 100 µs restart the whole sequence. Calibration fails only when a repeated calibration fails again (the search at C = 0 or 1275 with the target outside the fine span, a zero gain, or a fine span under one step of C, a SPAN above 124), and then cal_fail is set and the loop is left open at the last code.
 
 The registers of clockgen_ctrl are listed below.
 
