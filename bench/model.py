@@ -23,7 +23,7 @@ MARGIN       = 1.02          # on the ring cycles of the frequency window
 TONE_HALVES  = (448, 224, 160, 112, 88, 72, 56)   # half periods, 0.28 to 2.23 MHz
 TONE_SETS    = (4, 8, 16)   # runs per target, doubled while the halves disagree
 SPLIT        = 0.03          # largest difference of the two halves against their mean
-TONE_WINDOW  = 1024          # cycles, the longest phase sweep of the logic (T = 768)
+TONE_WINDOW  = 2048          # cycles, the longest phase sweep of the logic (T = 768)
 SETTLE       = 800           # cycles from PRESET to the modulation
 PRESET_AT    = 16
 P_SHARE      = 1 / 8         # linear p peak against the target word

@@ -44,10 +44,10 @@ CROSSINGS = {
 CROSSING_BENCHES = ["counter", "carry", "droop", "spine", "model"]
 
 # droop runs of the model bench at every target and over the phase sweep:
-# droops start 67 cycles apart, so 16 starts cover the 1024-cycle sweep
-# and every phase of its 8-cycle nudge
+# droops start 131 cycles apart, so 16 starts cover the 2048-cycle sweep
+# and every phase of its 16-cycle nudge
 DROOP_PHASES = 16
-DROOP_PITCH  = 67
+DROOP_PITCH  = 131
 
 
 def jobs(plan):

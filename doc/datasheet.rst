@@ -769,10 +769,11 @@ moved by no more than 384 over those cycles, and lies within ±3T/8 at their
 end. A carry restarts the count.
 
 While p is bounded, the phase that the loop holds is swept in a triangle of
-one lattice step of gcd(64, T), one unit every eight cycles. At every target
+one lattice step of gcd(64, T), one unit every 16 cycles. At every target
 that is a multiple of 64 the ring phase at the sampling edge would otherwise
 stand still and leave a dead zone (Design Failures, note 18). At T = 768 the
-triangle lasts 1024 cycles and moves the ring frequency by 0.016%.
+triangle lasts 2048 cycles (0.12 MHz, below the loop's tone band) and moves
+the ring frequency by 0.008% (note 69).
 
 6.4 Droop Forgiveness
 ---------------------

@@ -1322,5 +1322,13 @@ where a difference of 0.05 between the halves moves the -3 dB point from
 fine codes read 7.7% (halves 0.840 and 0.907 MHz), but it changes the
 bench's stimulus, not the design, and was not adopted. A proportional gain
 1.25 times higher read 15.9% (halves 0.901 and 1.056 MHz), because \|H\|
-flattens further above 1 MHz. A phase sweep whose period lies away from the
-tone band was not tried in this version.
+flattens further above 1 MHz. The third attempt is in the design: the
+phase sweep's nudge comes every 16 cycles and its triangle lasts 2048
+cycles (0.12 MHz), below the tone band, and the bench staggers its runs over
+2048 cycles. The same bandwidth runs then read 0.8% (halves 1.264 and 1.254
+MHz), and the model bench at ff with doubled wires read 5.15% with every
+other row met, and 2.93%, 1.61% and 1.99% at ff, ss and tt at 0.15 fF
+(single model bench runs of the uncommitted tree after commit 432d5aa). The
+droop study of note 64, with starts 131 cycles apart over the longer sweep,
+read no loss or carry in 4,608 droops at the three corners, and ctrl_tb and
+the logic bench passed.

@@ -26,7 +26,7 @@ module ctrl_phase #(
     localparam logic signed [SW-1:0] P_MIN = -SW'(1 <<< (PW - 1));
 
     // phase sweep counter
-    localparam int SWEEP_W = 10;
+    localparam int SWEEP_W = 11;
 
     logic [1:0]           hold;
     logic [1:0]           r;
@@ -69,19 +69,20 @@ module ctrl_phase #(
     // that is a multiple of 64 (the 250 MHz steps 1.5 to 3.0 GHz) the ring
     // phase at the sampling edge stands still in lock and p sits on one
     // value, a dead zone. In lock the phase the loop holds is therefore
-    // swept in a triangle of one lattice step, one unit every 8 cycles,
+    // swept in a triangle of one lattice step, one unit every 16 cycles,
     // which the ring follows, so the count's quantization step is crossed
-    // at every target. At T = 768 the triangle lasts 1024 cycles (0.24 MHz)
-    // and moves the ring frequency by 1/512 ring cycle a reference cycle,
-    // 0.016%.
+    // at every target. At T = 768 the triangle lasts 2048 cycles (0.12 MHz)
+    // and moves the ring frequency by 1/1024 ring cycle a reference cycle,
+    // 0.008%. A 1024-cycle triangle lay in the loop's tone band, and the
+    // bandwidth runs at ff and T = 384 with doubled wires split by 22.7%.
     always_comb begin
         grain = 3'd6;
         for (int i = 5; i >= 0; i--)
             if (target[i])
                 grain = 3'(i);
     end
-    assign nudge = (bound && sweep[2:0] == 3'd7) ?
-                   (sweep[4'(grain) + 4'd3] ? -SW'(1) : SW'(1)) : '0;
+    assign nudge = (bound && sweep[3:0] == 4'd15) ?
+                   (sweep[4'(grain) + 4'd4] ? -SW'(1) : SW'(1)) : '0;
 
     // p += 64*c - target, saturating to PW bits. p is in 1/64 ring cycles,
     // and positive p means the ring is fast.

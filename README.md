@@ -128,7 +128,7 @@ The coarse codes reach their bank gates through analog/bankdrv.sp, one block for
 
 The spine is a three-stage taper, four level-1 drivers and sixteen leaf drivers, five inversions from the ring tap to every leaf. Its second stage is skewed to 3 n-fins and 9 p-fins, built as one-fin instances, which balances the rise and fall delays of the path so the leaves run at 50 ± 0.5% duty with no mismatch (schematic, droop bench, run of section 2).
 
-The loop is a count-based frequency loop on a ring-cycle count. The prescaler is a Johnson divide-by-4 of two TSPC flops on osc, whose state j steps once per ring cycle in Gray order (00, 01, 11, 10), with div4 = j1. A 3-bit TSPC Gray counter A counts the rises of div4, and a shadow register B of three TSPC flops loads A on the falls of div4, so its offset from A is fixed by construction (design review R14). A static two-flop synchroniser samples all eight bits on clk_ref. The logic decodes the ring-cycle index modulo 32 from j, reading B in the two ring cycles after A moved and A otherwise, so that the counter it reads moved at least two ring cycles before the sample, and counts any disagreement of A and B in the states where both are settled (STATUS[7:2]). Each reference cycle it takes the modulo-32 difference c and accumulates p = p + 64c − T in 1/64 ring cycles, the unit of the prescaled count before, so the count's quantum is 64 units. A proportional path through a first-order IIR (pole near 5 MHz) and an integrator drive a fine code with five fractional bits, and a first-order sigma-delta modulator toggles between adjacent fine codes. The gains are a 6-bit mantissa and a shift each, set by the trim to Kp·G = 0.015 prescaled edges per reference cycle per prescaled cycle of phase, with the integral zero at 0.2 MHz. p takes values on a lattice of gcd(64, T), so in lock the phase the loop holds is swept in a triangle of one lattice step, one unit every 8 cycles, which removes the dead zone at the targets that are multiples of 64 with a frequency swing of 0.016% at T = 768.
+The loop is a count-based frequency loop on a ring-cycle count. The prescaler is a Johnson divide-by-4 of two TSPC flops on osc, whose state j steps once per ring cycle in Gray order (00, 01, 11, 10), with div4 = j1. A 3-bit TSPC Gray counter A counts the rises of div4, and a shadow register B of three TSPC flops loads A on the falls of div4, so its offset from A is fixed by construction (design review R14). A static two-flop synchroniser samples all eight bits on clk_ref. The logic decodes the ring-cycle index modulo 32 from j, reading B in the two ring cycles after A moved and A otherwise, so that the counter it reads moved at least two ring cycles before the sample, and counts any disagreement of A and B in the states where both are settled (STATUS[7:2]). Each reference cycle it takes the modulo-32 difference c and accumulates p = p + 64c − T in 1/64 ring cycles, the unit of the prescaled count before, so the count's quantum is 64 units. A proportional path through a first-order IIR (pole near 5 MHz) and an integrator drive a fine code with five fractional bits, and a first-order sigma-delta modulator toggles between adjacent fine codes. The gains are a 6-bit mantissa and a shift each, set by the trim to Kp·G = 0.015 prescaled edges per reference cycle per prescaled cycle of phase, with the integral zero at 0.2 MHz. p takes values on a lattice of gcd(64, T), so in lock the phase the loop holds is swept in a triangle of one lattice step, one unit every 16 cycles, which removes the dead zone at the targets that are multiples of 64 with a frequency swing of 0.008% at T = 768. The triangle lasts 2048 cycles (0.12 MHz), below the loop's tone band, because a 1024-cycle triangle split the bandwidth runs at ff and T = 384 with doubled wires by 22.7% (Design Failures and Their Fixes, note 69).
 
 The logic steps one coarse code C from 0 to 1275. Ring node i (i = 0 to 4) runs on the 8-bit code floor((C + i)/5), from flops that load on the same edge as C, so the five codes sum to C, a step of C moves one node by one code, and a major carry (127 to 128) happens on one node at a time (architecture section 10.3). C = 640, every node on 128, is the start code. The integrator alone requests a carry, after 16 cycles at 0 or 31 codes, and only while pf pushes it into that rail by more than 16 units (a quarter ring cycle), so an integrator that rests on a rail with the ring at balance does not carry away from a lock at the end of the bank. In lock, outside a supply walk, pf must pass 80 units (a count step and a quarter): where T is a multiple of 64 the count moves p only by whole ring cycles, and between count edges the phase sweep takes pf to about 40 units in a lock that rides a few fine codes inside a rail (Design Failures and Their Fixes, note 64). A carry moves C by n steps, the number of steps whose span in fine codes, n·SPAN/4, comes nearest to 15 codes (a tie goes to the larger n, and n lies between 1 and 60). The logic finds n by repeated addition, one step a cycle, after every change of SPAN, and takes no carry until it is found. A carry moves the integrator by n·SPAN quarter codes at once and C one cycle later, when the moved integrator reaches the fine code, so an integrator on its rail comes back to the middle half of the bank (design review R16). The fine code's fall on a carry up therefore reaches the bank on the edge on which C rises, and ctrl_tb scenario 29 checks that edge. Holding that fall for one reference cycle (design review R21) waits for the carry bench to step the fine code with C. A carry near an end of C stops there, and a request down at C = 0 or up at C = 1275 is refused (carry_fail) and counts as a loss of lock.
 
