@@ -228,7 +228,7 @@ The review findings are kept in doc/design_review.rst, and the design failures m
 
 ## 7. Open Items
 
-This version steps one coarse code C over five node codes, with an 8-bit bank and a bank driver block on every ring node, bits 4 to 7 of every node closing only while their node is low, and the fine unit at 2.0 all-node steps. Since that run, the droop carries of note 63 were found over the phase sweep and mended (notes 64), and the misses of the wire study were worked on (notes 66 to 69), with single bench runs only: no whole sign-off run of the final commit has been made, and the figures below are those of commit 3d737f0. The whole sign-off run of commit 3d737f0 ended in SIGNOFF FAIL (rc 2 after 67 minutes of wall time; make test passed with 791 pytest tests and 465 ctrl_tb checks; spec 48 of 49 items in 3180 s; faults 4 of 4 in 723 s). Every row of the specification and every project row is met at every corner but one: droop_losses reads 1 at ff, where it read 0 in the whole run of 0bcbfcf. That row is not in signoff/pending, so the run fails on it.
+This version steps one coarse code C over five node codes, with an 8-bit bank and a bank driver block on every ring node, bits 4 to 7 of every node closing only while their node is low, and the fine unit at 2.0 all-node steps. Since that run, the droop carries of note 63 were found over the phase sweep and mended (note 64), and the misses of the wire study were worked on (notes 66 to 69), with single bench runs only: no whole sign-off run of the final commit has been made, and the figures below are those of commit 3d737f0. The whole sign-off run of commit 3d737f0 ended in SIGNOFF FAIL (rc 2 after 67 minutes of wall time; make test passed with 791 pytest tests and 465 ctrl_tb checks; spec 48 of 49 items in 3180 s; faults 4 of 4 in 723 s). Every row of the specification and every project row is met at every corner but one: droop_losses reads 1 at ff, where it read 0 in the whole run of 0bcbfcf. That row is not in signoff/pending, so the run fails on it.
 
 At ff and T = 384 the model bench's droop runs start from a lock at fine code 28, three codes below the bank's top. After the 3% and 4% droops held 250 cycles the integrator wandered between about fine codes 22 and 31 for some 1,500 cycles, with p ramping through the phase sweep, reached its top rail with pf above 16 units about 1,300 cycles after the droop ended, when the wait of section 4 had long ended, and carried C from 931 to 936 (model bench, ff, run of 3d737f0). The droop runs from fine code 3 and from the settled code did not carry, and neither did any run at tt and ss. Whether the change of the ring (the low-closing cells move the fitted weights and the fine gain at ff) or another change of this version moved the lock into that wander was not found in the time of this run, and no attempt at a fix has been made yet (doc/failures.rst note 63).
 
