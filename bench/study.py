@@ -44,10 +44,11 @@ CROSSINGS = {
 CROSSING_BENCHES = ["counter", "carry", "droop", "spine", "model"]
 
 # droop runs of the model bench at every target and over the phase sweep:
-# droops start 131 cycles apart, so 16 starts cover the 2048-cycle sweep
-# and every phase of its 16-cycle nudge
+# 16 starts a sixteenth of the sweep (model.TONE_WINDOW) and 3 cycles
+# apart, 131 cycles at 2048, cover the sweep and every phase of its
+# 16-cycle nudge
 DROOP_PHASES = 16
-DROOP_PITCH  = 131
+DROOP_SKEW   = 3
 
 
 def jobs(plan):
@@ -284,7 +285,7 @@ def droop_target(params, folder, target, phases):
     for fine_end in (None,) + model.DROOP_ENDS:
         start = "settled" if fine_end is None else f"f{fine_end}"
         for index in range(phases):
-            at = model.DROOP_AT + DROOP_PITCH * index
+            at = model.DROOP_AT + (model.TONE_WINDOW // DROOP_PHASES + DROOP_SKEW) * index
             try:
                 _, results = model.droop_runs(folder, params, target, cold, fine_end, at)
             except (modelrun.RunError, sim.SimError) as error:

@@ -961,16 +961,12 @@ def test_tone_branches_stagger_the_runs():
     branches = model.tone_branches(768, plan, range(2, 4))
     assert [branch["name"] for branch in branches] == \
         ["tone_768_448_2", "tone_768_56_2", "tone_768_448_3", "tone_768_56_3"]
-    # runs 2 and 3 sit a quarter and three quarters into the sweep
-    quarter = model.TONE_WINDOW // 4
-    start = 816 + quarter
-    assert [branch["at"] for branch in branches] == [start, start, start + 2 * quarter,
-                                                     start + 2 * quarter]
+    # runs 2 and 3 sit a quarter and three quarters into the 2048-cycle sweep
+    assert [branch["at"] for branch in branches] == [1328, 1328, 2352, 2352]
     first = branches[0]
-    periods = -(-model.TONE_WINDOW // 896)
-    assert first["window"] == start + 896 and first["periods"] == periods
-    assert first["cycles"] == start + 896 + 896 * periods + 2 and first["fstep_ppm"] == 1300
-    assert branches[1]["periods"] == -(-model.TONE_WINDOW // 112) and branches[1]["fstep_period"] == 56
+    assert first["window"] == 1328 + 896 and first["periods"] == 3
+    assert first["cycles"] == 1328 + 896 + 2688 + 2 and first["fstep_ppm"] == 1300
+    assert branches[1]["periods"] == 19 and branches[1]["fstep_period"] == 56
     # one sign for every run, so a run half a sweep later is no mirror image
     assert [branch["fstep_ppm"] for branch in branches] == [1300, 3900, 1300, 3900]
 
