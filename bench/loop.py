@@ -25,6 +25,9 @@ HOLD         = 100
 COLD_CYCLES  = 7000         # reference cycles of the model's cold start
 SETTLE       = 3000         # reference cycles of a settling run
 PRESET_AT    = 4            # model writes KP, KI, SPAN, PRESET at 4 to 7
+# The PRESET write, the fourth, goes in at 7 and is taken at the next edge;
+# the model's log shows the preset codes from cycle 9 on.
+MODEL_RESTART = PRESET_AT + 5
 BUDGET       = 260          # reference cycles of the whole transistor run
 GUARD        = 100e-12      # osc edge to j plus the synchroniser clock buffer, slow corner
 LATENCY      = 2
@@ -289,17 +292,24 @@ def carries(log, after):
     return int(np.count_nonzero(np.diff(log["coarse"][after:])))
 
 
-def restart_row(log, coarse, fine):
-    """First row that takes the preset codes after other codes.
+def restart_row(log, cycle, coarse, fine):
+    """Row of the restart cycle, checked to hold the preset codes.
 
-    The transistor wrapper and the model number their register writes
-    differently, so the two runs are aligned on the preset codes.
+    The transistor wrapper restarts the loop at edge RESTART and the model
+    at MODEL_RESTART, so the two runs are aligned on those cycles. The
+    transistor run holds the bank on the preset coarse code from the start,
+    and a preset fine code equal to the reset code 16 changes nothing at the
+    restart, so the row is found by its cycle, not by a change of codes.
     """
-    codes = list(zip(log["coarse"], log["fine"]))
-    for row in range(1, len(codes)):
-        if codes[row] == (coarse, fine) and codes[row - 1] != (coarse, fine):
-            return row
-    raise waves.WaveError(f"the preset codes {coarse}/{fine} never took over")
+    rows = np.flatnonzero(np.asarray(log["cycle"]) == cycle)
+    if len(rows) != 1:
+        raise waves.WaveError(f"the restart cycle {cycle} is in the log {len(rows)} times")
+    row = int(rows[0])
+    held = (int(log["coarse"][row]), int(log["fine"][row]))
+    if held != (coarse, fine):
+        raise waves.WaveError(f"the preset codes {coarse}/{fine} are not on at the restart "
+                              f"cycle {cycle}, which holds {held[0]}/{held[1]}")
+    return row
 
 
 def deck(corner, settings, log_name, cycles, stop=None):
@@ -536,7 +546,7 @@ def settling_run(folder, name, params, gains, coarse, fine, p0):
     log = modelrun.run(folder, name, params, target=TARGET_WORD, cycles=SETTLE,
                        preset=(coarse, fine, p0), preset_at=PRESET_AT,
                        **modelrun.trimmed(gains))
-    start = restart_row(log, coarse, fine)
+    start = restart_row(log, MODEL_RESTART, coarse, fine)
     unlocked, first = settled_hold(log, start)
     moved = carries(log, start)
     when = "never locked" if first is None else f"locked {first - start} cycles after the start"
@@ -568,8 +578,8 @@ def model_step(folder, params, gains, coarse, fine, p0, log, first_t):
         stepped = modelrun.run(folder, "step_model", params, target=TARGET_WORD,
                                cycles=PRESET_AT + 6 + STEP_SETTLE + STEP_CYCLES,
                                preset=(coarse, fine, deposit), preset_at=PRESET_AT,
-                               phase_at=PRESET_AT + 5 + STEP_SETTLE, **modelrun.trimmed(gains))
-        first_m = restart_row(stepped, coarse, fine) + STEP_SETTLE
+                               phase_at=MODEL_RESTART + STEP_SETTLE, **modelrun.trimmed(gains))
+        first_m = restart_row(stepped, MODEL_RESTART, coarse, fine) + STEP_SETTLE
         state = step_state(stepped, first_m)
         if first is not None:
             if state != first:
@@ -647,7 +657,7 @@ def main(whole):
 
     # the same step in the model from the same codes, both compared on ring
     # phase from edge times
-    first_t = restart_row(log, lock["coarse"], start["fine"]) + STEP_SETTLE
+    first_t = restart_row(log, RESTART, lock["coarse"], start["fine"]) + STEP_SETTLE
     stepped, first_m, deposit = model_step(folder, step_file, gains, lock["coarse"],
                                            start["fine"], p0, log, first_t)
     osc = waves.crossings(t, wave["osc"], corner.vdd / 2, "rise")

@@ -171,6 +171,11 @@ xr
 
 * loads: prescaler and the spine's first two stages
 xpre osc j1 j0 div4 vdd 0 prescaler
+* j outputs: a synchroniser transmission gate and the master node of its
+* flop each, about 0.3 fF beside the wire in the prescaler. Bare, the
+* three-fin j edges stalled Newton at 2.9 ps steps at ff.
+Cj1 j1 0 {0.3f*cap_scale}
+Cj0 j0 0 {0.3f*cap_scale}
 * clock gates on div4, 27 fins of graycnt and shadow
 Cd4 div4 0 {1.5f*cap_scale}
 Nns1 s1 osc 0 0 nmos_rvt l=20n nfin=1

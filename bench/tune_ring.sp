@@ -157,6 +157,11 @@ xr
 + osc fab 0 ring
 xs osc leaf15 leaf14 leaf13 leaf12 leaf11 leaf10 leaf9 leaf8 leaf7 leaf6 leaf5 leaf4 leaf3 leaf2 leaf1 leaf0 fab 0 spine
 xpre osc j1 j0 div4 fab 0 prescaler
+* j outputs: a synchroniser transmission gate and the master node of its
+* flop each, about 0.3 fF beside the wire in the prescaler. Bare, the
+* three-fin j edges stalled Newton at 2.9 ps steps at ff.
+cj1 j1 0 {0.3f*cap_scale}
+cj0 j0 0 {0.3f*cap_scale}
 * clock gates on div4, 27 fins of graycnt and shadow
 cd4 div4 0 {1.5f*cap_scale}
 

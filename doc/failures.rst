@@ -1332,3 +1332,37 @@ other row met, and 2.93%, 1.61% and 1.99% at ff, ss and tt at 0.15 fF
 droop study of note 64, with starts 131 cycles apart over the longer sweep,
 read no loss or carry in 4,608 droops at the three corners, and ctrl_tb and
 the logic bench passed.
+
+
+70. Ring Bench Stall at ff on Bare j Outputs
+============================================
+
+The whole sign-off run of commit 685c70e (clean clone, 24 December) stopped
+the ring bench at ff: its second sweep run stalled Newton ("timestep too
+small") at 4.0 ps and at each of the three 10% shorter retries, the last at
+31 ns into a 55.6 ns run. The stall followed the step: the same deck passed
+at 2.7 ps and below and failed at 2.9 ps and above. Changing the solver
+settings (gear integration, gmin, tighter tolerances, the sparse solver) did
+not move it at 4.0 ps. The cause is the prescaler's j outputs, which the ring
+and block decks left on their wire alone: the three-fin output inverters of
+note 67 drive about 0.15 fF there, so their edges are far faster than the
+ring's, and the BSIM-CMG model stalls on them at a step the ring itself
+allows. In the product each j output drives a synchroniser transmission gate
+and its flop's master node. The ring, block, tune and jitter decks now load
+j1 and j0 with 0.3 fF each for that input, and the stalled deck then passed
+at 4.0 ps. The div4 buffer had stalled the same way on bare wire before it
+was given its counter clock load (ring bench comment on its loads).
+
+
+71. Loop Bench Restart Row When the Preset Fine Code Is 16
+=========================================================
+
+The same run stopped the loop bench at ss with "the preset codes 53/16
+never took over". The bench aligned the transistor run and the model on the
+first row where the preset codes follow other codes. The transistor wrapper
+holds the bank on the preset coarse code from the start, so only the fine
+code moves at the restart, from the reset code 16 to the preset; at ss the
+transistor ring's lock fine code rounded to 16, and nothing moved. At tt and
+ff the presets were 18 and 15 and the rule found the restart. The restart
+row is now taken by its cycle, edge 5 in the transistor log and cycle 9 in
+the model's, and the preset codes are checked on it.

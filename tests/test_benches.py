@@ -617,16 +617,26 @@ def test_carries_counts_code_changes_after_start():
     assert loop.carries({"coarse": coarse}, 3) == 2
 
 
-def test_restart_row_finds_the_preset_codes():
-    log = {"coarse": np.array([128, 128, 31, 31, 32, 31]),
+def test_restart_row_finds_the_restart_cycle():
+    log = {"cycle": np.array([0, 1, 2, 3, 4, 5]),
+           "coarse": np.array([128, 128, 31, 31, 32, 31]),
            "fine": np.array([16, 16, 15, 17, 12, 15])}
-    assert loop.restart_row(log, 31, 15) == 2
-    # codes held from the first row are no restart
-    assert loop.restart_row(log, 31, 17) == 3
-    with pytest.raises(WaveError):
-        loop.restart_row(log, 128, 16)
-    with pytest.raises(WaveError):
-        loop.restart_row(log, 40, 16)
+    assert loop.restart_row(log, 2, 31, 15) == 2
+    assert loop.restart_row(log, 5, 31, 15) == 5
+    # a preset equal to the codes before the restart, as the transistor run
+    # holds them, is found by its cycle
+    assert loop.restart_row(log, 1, 128, 16) == 1
+    # the codes at the restart cycle must be the preset ones
+    with pytest.raises(WaveError, match="not on"):
+        loop.restart_row(log, 3, 31, 15)
+    with pytest.raises(WaveError, match="not on"):
+        loop.restart_row(log, 2, 15, 31)
+    # a cycle missing from the log, or in it twice
+    with pytest.raises(WaveError, match="0 times"):
+        loop.restart_row(log, 9, 31, 15)
+    twice = {key: np.concatenate((value, value)) for key, value in log.items()}
+    with pytest.raises(WaveError, match="2 times"):
+        loop.restart_row(twice, 2, 31, 15)
 
 
 # ----------------------------------------------------------------------------
@@ -768,7 +778,8 @@ def step_logs(monkeypatch, model_p, model_pf=0, model_u=544):
         length = plus["cycles"]
         codes = np.array([640] * 9 + [coarse] * (length - 9))
         p = np.array([0] * 13 + [model_p] + [model_p + deposit] * (length - 14))
-        return {"coarse": codes, "fine": np.array([16] * 9 + [fine] * (length - 9)), "p": p,
+        return {"cycle": np.arange(length), "coarse": codes,
+                "fine": np.array([16] * 9 + [fine] * (length - 9)), "p": p,
                 "pf": np.full(length, model_pf), "u_int": np.full(length, model_u)}
 
     monkeypatch.setattr(loop.modelrun, "run", run)
