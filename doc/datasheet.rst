@@ -118,9 +118,12 @@ runs of section 1.1.
 --------
 
 Every figure of this datasheet names the run that made it. The results of
-section 8 come from the whole sign-off run of commit 3d737f0 (``.ci/run`` on
-a clean clone with an empty HOME on an eight-core host, SIGNOFF FAIL on
-droop_losses at ff, spec 48 of 49, faults 4 of 4, 14,304 CPU-s). The other
+section 8 come from the whole sign-off run of commit 685c70e (``.ci/run`` on
+a clean clone with an empty HOME on an eight-core host, 24 December, SIGNOFF
+FAIL: spec 37 of 50 items with no row missed, the ring bench stopped at ff
+and the loop bench at ss; faults 4 of 4), with the ring rows at every corner
+and the loop rows at ss from single bench runs of commit 0310cce, which mends
+both stops (Design Failures, notes 70 and 71). The other
 sections still quote the single-bench runs listed below, each on the tree it
 names, made on an eight-core host that other runs loaded at the same time.
 
@@ -158,9 +161,11 @@ names, made on an eight-core host that other runs loaded at the same time.
        derate fault
      - Sections 8, 9 and 11.3
    * - Whole run
-     - The whole sign-off run of commit 3d737f0, the design with the
-       low-closing cells, the driven refit and the registered proportional
-       term (README, section 2)
+     - The whole sign-off run of commit 685c70e, the design with the
+       low-closing cells, the retarget walk's single steps, the three-fin j
+       outputs, the gate load on ring nodes 1 to 4 and the 2048-cycle phase
+       sweep; the ring bench at every corner and the loop bench at ss from
+       single runs of commit 0310cce (README, section 2)
      - Section 8
    * - Wire study
      - Counter, droop, carry, spine and model benches at every corner and
@@ -823,7 +828,9 @@ droop_losses 0 at every corner and with wire_ff = 0.30 fF, and
 droop_overshoot_pct 0.876%, 0.904% and 0.826% at tt, ss and ff (model bench
 of commit 3eb8ed6, single-bench runs, Design Failures, note 48). In the whole
 run of commit 3d737f0 the runs from fine code 28 at ff and T = 384 carried
-once after the 250-cycle droops, and droop_losses reads 1 there (note 63).
+once after the 250-cycle droops (note 63). A carry request in lock now needs
+the filtered phase beyond 80 units and the hold lasts 512 cycles (note 64),
+and droop_losses reads 0 at every corner in the whole run of commit 685c70e.
 Persistent
 supply steps of ±10 mV (1 ns and 1 µs edges) and ±35 mV (1 ns edge) at
 T = 384 and 768 were walked in lock with no unlocked cycle at every corner.
@@ -1060,8 +1067,9 @@ for a ring too fast (scenarios cal_fail_range and cal_fail_scale).
 The results are listed in the table below, one row for each limit, at the
 typical (0.70 V, 25 °C), slow (0.665 V, 105 °C, capacitors +10%) and fast
 (0.735 V, 0 °C, capacitors −10%) corners. Every figure comes from the whole
-sign-off run of commit 3d737f0 (``.ci/run`` on a clean clone, README section
-2). Figures and margins are in the unit of the row's
+sign-off run of commit 685c70e (``.ci/run`` on a clean clone, README section
+2), but the ring rows at every corner and the loop rows at ss, which come
+from single bench runs of commit 0310cce. Figures and margins are in the unit of the row's
 limit, and the margin is the figure minus the limit, signed so that a
 positive margin lies inside the limit. The doubled-wire column gives the
 worst figure of the three corners with every local wire at 0.30 fF (wire
@@ -1090,66 +1098,74 @@ in the typical column.
      - Source, bench
    * - ring_fmax, ring with every switch open
      - ≥ 3.0 GHz
-     - 5.185
-     - 3.474
-     - 7.467
-     - +2.185, +0.4739, +4.467
+     - 5.634
+     - 4.022
+     - 7.48
+     - +2.634, +1.022, +4.48
      - not run on this design
      - schematic, ring
    * - ring_fmin, ring with every switch closed
      - ≤ 1.5 GHz
-     - 0.7406
-     - 0.4612
+     - 0.7489
+     - 0.4696
      - 1.16
-     - +0.7594, +1.039, +0.3401
+     - +0.7511, +1.03, +0.3399
+     - not run on this design
+     - schematic, ring
+   * - ring_fmax_count (project), ring with every switch open, under the count's 31 edges a reference cycle
+     - ≤ 7.75 GHz
+     - 5.634
+     - 4.022
+     - 7.48
+     - +2.116, +3.728, +0.2702
      - not run on this design
      - schematic, ring
    * - fine_span, over the largest step of C
      - ≥ 1.5 steps
-     - 7.777
-     - 7.643
-     - 7.692
-     - +6.277, +6.143, +6.192
+     - 7.974
+     - 8.109
+     - 7.482
+     - +6.474, +6.609, +5.982
      - not run on this design
      - schematic, ring
    * - fine_span_floor (project), lowest span any code can have, in steps of C
      - ≥ 1.5 steps
-     - 5.646
-     - 5.691
-     - 5.595
-     - +4.146, +4.191, +4.095
+     - 5.682
+     - 5.7
+     - 5.607
+     - +4.182, +4.2, +4.107
      - not run on this design
      - schematic, ring
    * - fine_span_all_node (project), over the larger adjacent all-node step, worst of 256 codes
      - ≥ 1.5 all-node steps
-     - 1.712
-     - 1.738
-     - 1.661
-     - +0.2122, +0.2376, +0.1606
+     - 1.733
+     - 1.673
+     - 1.679
+     - +0.2335, +0.1733, +0.1786
      - not run on this design
      - schematic, ring
    * - ring_sum_law (project), staggered and single-node periods against the sum law
      - ≤ 0.2%
-     - 0.1023
-     - 0.1103
-     - 0.08129
-     - +0.0977, +0.08967, +0.1187
+     - 0.09553
+     - 0.1114
+     - 0.1204
+     - +0.1045, +0.08864, +0.07965
      - not run on this design
      - schematic, ring
    * - model_fit_error (project), largest error at the held-out settings
      - ≤ 1%
-     - 0.1403
-     - 0.2994
-     - 0.0433
-     - +0.8597, +0.7006, +0.9567
+     - 0.1141
+     - 0.3479
+     - 0.0473
+     - +0.8859, +0.6521, +0.9527
      - 0.3028 (ss)
      - schematic against model, model
    * - lock_frequency_error, worst of eight targets
      - ≤ 0.1%
-     - 0.0006647
-     - 0.0005001
-     - 0.0006906
-     - +0.09934, +0.0995, +0.09931
+     - 0.0007171
+     - 0.0007059
+     - 0.0002981
+     - +0.09928, +0.09929, +0.0997
      - 0.0006357 (ss)
      - model, model
    * - lock_time, cold start, worst of eight targets
@@ -1162,18 +1178,18 @@ in the typical column.
      - model, model
    * - bandwidth_low, lowest of eight targets
      - ≥ 0.5 MHz
-     - 0.972
-     - 0.9688
+     - 0.9603
+     - 0.9437
      - 0.7544
-     - +0.472, +0.4688, +0.2544
+     - +0.4603, +0.4437, +0.2544
      - 0.726 (ff)
      - model, model
    * - bandwidth_high, highest of eight targets
      - ≤ 2 MHz
-     - 1.116
-     - 1.099
-     - 1.119
-     - +0.8842, +0.9007, +0.8806
+     - 1.133
+     - 1.113
+     - 1.161
+     - +0.8668, +0.8873, +0.8389
      - 1.185 (ff)
      - model, model
    * - transistor_lock_typical, hold-window cycles unlocked
@@ -1210,66 +1226,66 @@ in the typical column.
      - schematic, loop run 2 (in_lock)
    * - model_agreement, ring phase after a phase step
      - ≤ 20%
-     - 1.935
-     - 0.8902
-     - 1.058
-     - +18.07, +19.11, +18.94
+     - 1.489
+     - 3.195
+     - 3.5
+     - +18.51, +16.8, +16.5
      - not run on this design
      - schematic against model, loop run 2 and step_model
    * - droop_stretch, leaf period, 35 mV droop with 1 ns fall
      - ≥ 3%
-     - 9.779
-     - 10.34
-     - 8.494
-     - +6.779, +7.34, +5.494
+     - 9.33
+     - 9.881
+     - 8.119
+     - +6.33, +6.881, +5.119
      - 8.509 (ff)
      - schematic, droop
    * - droop_stretch_goal (stretch)
      - ≥ 4%
-     - 9.779
-     - 10.34
-     - 8.494
-     - +5.779, +6.34, +4.494
+     - 9.33
+     - 9.881
+     - 8.119
+     - +5.33, +5.881, +4.119
      - 8.509 (ff)
      - schematic, droop
    * - duty_low, lowest leaf of 16 seeds
      - ≥ 47%
      - 48.97
-     - 48.25
-     - 49.27
-     - +1.97, +1.246, +2.274
+     - 48.28
+     - 49.28
+     - +1.973, +1.275, +2.283
      - 49.15 (tt)
      - schematic, spine
    * - duty_high, highest leaf of 16 seeds
      - ≤ 53%
      - 51.58
-     - 51.53
-     - 51.48
-     - +1.425, +1.472, +1.524
+     - 51.6
+     - 51.46
+     - +1.424, +1.403, +1.543
      - 51.78 (tt)
      - schematic, spine
    * - period_jitter at 3.0 GHz, estimate
      - ≤ 1.2 ps
-     - 0.3947
+     - 0.391
      - typical only
      - typical only
-     - +0.8053
+     - +0.809
      - 0.3889 (tt)
      - schematic and model, jitter
    * - accumulated_jitter, 8 cycles, estimate (stretch)
      - ≤ 2.5 ps
-     - 1.517
+     - 1.431
      - typical only
      - typical only
-     - +0.9831
+     - +1.069
      - 1.415 (tt)
      - schematic and model, jitter
    * - power at 3.0 GHz
      - ≤ 3.0 mW
-     - 0.7062
+     - 0.6899
      - typical only
      - typical only
-     - +2.294
+     - +2.31
      - 0.7193 (tt)
      - schematic, power
    * - logic_bench_failures
@@ -1306,18 +1322,18 @@ in the typical column.
      - OpenROAD, flow
    * - flow_setup_slack, worst of slow and fast, 5% derate
      - ≥ 0 ns
-     - 0.6329
+     - 0.4368
      - one run
      - one run
-     - +0.6329
+     - +0.4368
      - does not apply
      - OpenROAD, flow
    * - flow_hold_slack, worst of slow and fast, 5% derate
      - ≥ 0 ns
-     - 0.018
+     - 0.01713
      - one run
      - one run
-     - +0.018
+     - +0.01713
      - does not apply
      - OpenROAD, flow
    * - flow_derate, early and late
@@ -1330,10 +1346,10 @@ in the typical column.
      - OpenROAD, flow
    * - flow_coarse_skew (project), 40 coarse code outputs, worst of slow and fast
      - ≤ 170 ps
-     - 59.44
+     - 70.8
      - one run
      - one run
-     - +110.6
+     - +99.2
      - does not apply
      - OpenROAD, flow
    * - counter_top_frequency (project), samples in error at the ring's top, four power-up states
@@ -1362,58 +1378,58 @@ in the typical column.
      - schematic, counter
    * - count_margin (project), counter change after the sampling window
      - ≥ 10 ps
-     - 29.33
-     - 41.11
-     - 18.05
-     - +19.33, +31.11, +8.055
+     - 31.96
+     - 44.66
+     - 20.79
+     - +21.96, +34.66, +10.79
      - 25.49 (ff)
      - schematic, counter
    * - carry_period (project), shortest leaf period across a carry of C
      - ≥ −0.5%
-     - 0.007192
-     - 0.01293
-     - −0.08721
-     - +0.5072, +0.5129, +0.4128
+     - −0.04208
+     - 0.03035
+     - −0.1121
+     - +0.4579, +0.5303, +0.3879
      - −0.06463 (ff)
      - schematic, carry
    * - leaf_duty_systematic_low (project), no mismatch
      - ≥ 49%
      - 50.15
-     - 49.62
-     - 50.33
-     - +1.149, +0.6204, +1.328
+     - 49.64
+     - 50.32
+     - +1.148, +0.6416, +1.32
      - 50.31 (tt)
      - schematic, droop
    * - leaf_duty_systematic_high (project), no mismatch
      - ≤ 51%
      - 50.15
-     - 49.62
-     - 50.33
-     - +0.8512, +1.38, +0.6719
+     - 49.64
+     - 50.32
+     - +0.8519, +1.358, +0.6802
      - 50.43 (ff)
      - schematic, droop
    * - droop_overshoot (project), leaf frequency above target after a droop
      - ≤ 1%
-     - 0.8663
-     - 0.8695
-     - 0.8097
-     - +0.1337, +0.1305, +0.1903
+     - 0.8606
+     - 0.8317
+     - 0.8375
+     - +0.1394, +0.1683, +0.1625
      - 0.841 (ss)
      - model, model
    * - droop_losses (project), losses and carries after a droop
      - ≤ 0 events
      - 0
      - 0
-     - 1, missed
-     - +0, +0, −1
+     - 0
+     - +0, +0, +0
      - 1 (tt), missed
      - model, model
    * - retarget_overshoot (project), above the higher target
      - ≤ 1%
-     - 0.2524
-     - 0.01481
-     - 0.05962
-     - +0.7476, +0.9852, +0.9404
+     - 0.2717
+     - 0.1473
+     - 0.1518
+     - +0.7283, +0.8527, +0.8482
      - 1.714 (ff), missed
      - model, model
    * - supply_step_unlocked_cycles (project), ±10 mV steps in lock
@@ -1434,10 +1450,10 @@ in the typical column.
      - model, model
    * - supply_step_overshoot (project), above target after those steps
      - ≤ 1%
-     - 0.6985
-     - 0.8463
-     - 0.708
-     - +0.3015, +0.1537, +0.292
+     - 0.7056
+     - 0.5862
+     - 0.6976
+     - +0.2944, +0.4138, +0.3024
      - 0.9627 (tt)
      - model, model
    * - lock_time_goal (project), cold start at every target
@@ -1450,42 +1466,42 @@ in the typical column.
      - model, model
    * - bandwidth_low_goal (project)
      - ≥ 0.6 MHz
-     - 0.972
-     - 0.9688
+     - 0.9603
+     - 0.9437
      - 0.7544
-     - +0.372, +0.3688, +0.1544
+     - +0.3603, +0.3437, +0.1544
      - 0.726 (ff)
      - model, model
    * - bandwidth_high_goal (project)
      - ≤ 1.6 MHz
-     - 1.116
-     - 1.099
-     - 1.119
-     - +0.4843, +0.5007, +0.4806
+     - 1.133
+     - 1.113
+     - 1.161
+     - +0.4668, +0.4873, +0.4389
      - 1.185 (ff)
      - model, model
    * - bandwidth_split (project), halves of the staggered runs
      - ≤ 10%
-     - 1.039
-     - 1.728
-     - 1.096
-     - +8.961, +8.272, +8.904
+     - 1.992
+     - 1.613
+     - 2.934
+     - +8.008, +8.387, +7.066
      - 22.68 (ff), missed
      - model, model
    * - lock_fine_code_error (project), refitted model against transistor ring at 3 GHz
      - ≤ 2 codes
-     - 0.02993
-     - 0.01133
-     - 0.07477
-     - +1.97, +1.989, +1.925
+     - 0.122
+     - 0.05537
+     - 0.2134
+     - +1.878, +1.945, +1.787
      - not run on this design
      - schematic against model, loop (three ring settings, the refit through the outer two)
    * - step_agreement_goal (project), ring phase after a phase step
      - ≤ 10%
-     - 1.935
-     - 0.8902
-     - 1.058
-     - +8.065, +9.11, +8.942
+     - 1.489
+     - 3.195
+     - 3.5
+     - +8.511, +6.805, +6.5
      - not run on this design
      - schematic against model, loop
    * - droop_trim_lock (project), cold start with a 35 mV droop in the trim
@@ -2018,11 +2034,11 @@ other runs loaded.
      - 2314
 
 These single runs are no measure of the whole run. The whole sign-off run
-of commit 3d737f0 took 14,304 CPU-s, 238.4 CPU-minutes, against the 150
-CPU-minutes within which it must stay (design review R17), on a host that
-ran about 1.2 to 1.8 times slower than in the run of commit 0bcbfcf, and with
-the low-closing cells of bits 4 to 7 in the ring (README section 6). The
-item stands in signoff/pending as cpu_budget.
+of commit 685c70e, with the ring bench at ff and the loop bench at ss taken
+from single runs of commit 0310cce, took 12,882 CPU-s, 214.7 CPU-minutes,
+against the 150 CPU-minutes within which it must stay (design review R17);
+the flow alone took 2,470 CPU-s (README section 6). The item stands in
+signoff/pending as cpu_budget.
 
 The transistor loop was also run whole at typical from preset codes through
 lock and a 100-cycle hold window (make loop-whole of commit d8ae461, README,

@@ -344,10 +344,13 @@ coarse codes that followed it.
        staggered code, took 170.4 CPU-minutes, and the whole run of commit
        3d737f0 238.4 CPU-minutes, on a host about 1.2 to 1.8 times
        slower and with the low-closing cells of bits 4 to 7 in the ring
-       (README section 6). Recoveries taken: the ring bench's chosen
-       boundaries, the loop bench's 20-cycle window and lean block tables,
-       shorter spine and droop runs (doc/failures.rst notes 57 and 58).
-       The item is open as cpu_budget in signoff/pending.
+       (README section 6). The whole run of commit 685c70e, with the ring
+       bench at ff and the loop bench at ss from single runs of commit
+       0310cce, took 214.7 CPU-minutes, 41 of them in the flow. Recoveries
+       taken: the ring bench's chosen boundaries, the loop bench's lean
+       block tables and 14-cycle window, shorter spine and droop runs
+       (doc/failures.rst notes 57, 58 and 65). The item is open as
+       cpu_budget in signoff/pending.
    * - R18
      - The model locks up to four fine codes from the transistor ring at
        3 GHz, an offset as large as the fit's held-out error.

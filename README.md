@@ -36,67 +36,70 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-The figures below come from the whole sign-off run of commit 3d737f0, `.ci/run` on a clean clone with an empty HOME on an eight-core host (SIGNOFF FAIL, rc 2 after 67 minutes; spec 48 of 49 items, droop_losses failing at ff; faults 4 of 4). The table is printed by `bench/study.py results` from that run's values.csv, one row for each limit of signoff/clockgen.toml and its locked limits, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners; the flow, logic and reset rows run once and stand in the tt column. The source of each row is the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made by the same bench run, the logic, or the stock OpenROAD flow. doc/datasheet.rst section 8 gives the same figures with each row's margin, its source and the wire study's figure.
+The figures below come from the whole sign-off run of commit 685c70e, `.ci/run` on a clean clone with an empty HOME on an eight-core host (24 December; SIGNOFF FAIL, rc 2 after 68 minutes; spec 37 of 50 items with no row missed, the other 13 stopped by the ring bench at ff and the loop bench at ss; faults 4 of 4), except the ring rows at every corner and the loop rows at ss, which come from single bench runs of commit 0310cce. That commit mends the two benches' stops (doc/failures.rst notes 70 and 71): the ring, block, tune and jitter decks load the prescaler's j outputs with the synchroniser's input, and the loop bench finds its restart row by cycle. The other rows come from decks that still left the j outputs bare. The loop rows at tt and ff are read from their bench logs of the run of 685c70e, because signoff leaves a row that stopped at one corner out of its values table. The table is printed by `bench/study.py results` from those values, one row for each limit of signoff/clockgen.toml and its locked limits, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners; the flow, logic and reset rows run once and stand in the tt column. The source of each row is the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made by the same bench run, the logic, or the stock OpenROAD flow. doc/datasheet.rst section 8 gives the same figures with each row's margin, its source and the wire study's figure.
 
 | Row | Limit | tt | ss | ff | Worst |
 |---|---|---|---|---|---|
 | counter_top_frequency | ≤ 0 samples | 0 | 0 | 0 | met |
 | counter_coverage | ≥ 64 edges | 95 | 94 | 94 | met |
 | counter_phase_coverage | ≤ 0 bins | 0 | 0 | 0 | met |
-| count_margin | ≥ 10 ps | 29.33 | 41.11 | 18.05 | met |
-| carry_period | ≥ -0.5 % | 0.007192 | 0.01293 | -0.08721 | met |
-| leaf_duty_systematic_low | ≥ 49 % | 50.15 | 49.62 | 50.33 | met |
-| leaf_duty_systematic_high | ≤ 51 % | 50.15 | 49.62 | 50.33 | met |
-| fine_span_all_node | ≥ 1.5 all-node steps | 1.712 | 1.738 | 1.661 | met |
-| ring_sum_law | ≤ 0.2 % | 0.1023 | 0.1103 | 0.08129 | met |
-| fine_span_floor | ≥ 1.5 steps of C | 5.646 | 5.691 | 5.595 | met |
-| model_fit_error | ≤ 1 % | 0.1403 | 0.2994 | 0.0433 | met |
-| droop_overshoot | ≤ 1 % | 0.8663 | 0.8695 | 0.8097 | met |
-| droop_losses | ≤ 0 events | 0 | 0 | 1, missed | missed |
-| retarget_overshoot | ≤ 1 % | 0.2524 | 0.01481 | 0.05962 | met |
+| count_margin | ≥ 10 ps | 31.96 | 44.66 | 20.79 | met |
+| carry_period | ≥ -0.5 % | -0.04208 | 0.03035 | -0.1121 | met |
+| leaf_duty_systematic_low | ≥ 49 % | 50.15 | 49.64 | 50.32 | met |
+| leaf_duty_systematic_high | ≤ 51 % | 50.15 | 49.64 | 50.32 | met |
+| fine_span_all_node | ≥ 1.5 all-node steps | 1.733 | 1.673 | 1.679 | met |
+| ring_sum_law | ≤ 0.2 % | 0.09553 | 0.1114 | 0.1204 | met |
+| fine_span_floor | ≥ 1.5 steps of C | 5.682 | 5.7 | 5.607 | met |
+| ring_fmax_count | ≤ 7.75 GHz | 5.634 | 4.022 | 7.48 | met |
+| model_fit_error | ≤ 1 % | 0.1141 | 0.3479 | 0.0473 | met |
+| droop_overshoot | ≤ 1 % | 0.8606 | 0.8317 | 0.8375 | met |
+| droop_losses | ≤ 0 events | 0 | 0 | 0 | met |
+| retarget_overshoot | ≤ 1 % | 0.2717 | 0.1473 | 0.1518 | met |
 | supply_step_unlocked_cycles | ≤ 0 cycles | 0 | 0 | 0 | met |
 | supply_step_relock | ≤ 10 us | 0 | 0 | 0 | met |
-| supply_step_overshoot | ≤ 1 % | 0.6985 | 0.8463 | 0.708 | met |
+| supply_step_overshoot | ≤ 1 % | 0.7056 | 0.5862 | 0.6976 | met |
 | lock_time_goal | ≤ 10 us | 7.432 | 7.432 | 7.432 | met |
-| bandwidth_low_goal | ≥ 0.6 MHz | 0.972 | 0.9688 | 0.7544 | met |
-| bandwidth_high_goal | ≤ 1.6 MHz | 1.116 | 1.099 | 1.119 | met |
-| bandwidth_split | ≤ 10 % | 1.039 | 1.728 | 1.096 | met |
-| lock_fine_code_error | ≤ 2 codes | 0.02993 | 0.01133 | 0.07477 | met |
-| step_agreement_goal | ≤ 10 % | 1.935 | 0.8902 | 1.058 | met |
+| bandwidth_low_goal | ≥ 0.6 MHz | 0.9603 | 0.9437 | 0.7544 | met |
+| bandwidth_high_goal | ≤ 1.6 MHz | 1.133 | 1.113 | 1.161 | met |
+| bandwidth_split | ≤ 10 % | 1.992 | 1.613 | 2.934 | met |
+| lock_fine_code_error | ≤ 2 codes | 0.122 | 0.05537 | 0.2134 | met |
+| step_agreement_goal | ≤ 10 % | 1.489 | 3.195 | 3.5 | met |
 | droop_trim_lock | ≤ 25 us | 9.288 |  |  | met |
-| flow_coarse_skew | ≤ 170 ps | 59.44 |  |  | met |
-| ring_fmax | ≥ 3 GHz | 5.185 | 3.474 | 7.467 | met |
-| ring_fmin | ≤ 1.5 GHz | 0.7406 | 0.4612 | 1.16 | met |
-| fine_span | ≥ 1.5 coarse steps | 7.777 | 7.643 | 7.692 | met |
-| lock_frequency_error | ≤ 0.1 % | 0.0006647 | 0.0005001 | 0.0006906 | met |
+| flow_coarse_skew | ≤ 170 ps | 70.8 |  |  | met |
+| ring_fmax | ≥ 3 GHz | 5.634 | 4.022 | 7.48 | met |
+| ring_fmin | ≤ 1.5 GHz | 0.7489 | 0.4696 | 1.16 | met |
+| fine_span | ≥ 1.5 coarse steps | 7.974 | 8.109 | 7.482 | met |
+| lock_frequency_error | ≤ 0.1 % | 0.0007171 | 0.0007059 | 0.0002981 | met |
 | lock_time | ≤ 25 us | 7.432 | 7.432 | 7.432 | met |
-| bandwidth_low | ≥ 0.5 MHz | 0.972 | 0.9688 | 0.7544 | met |
-| bandwidth_high | ≤ 2 MHz | 1.116 | 1.099 | 1.119 | met |
+| bandwidth_low | ≥ 0.5 MHz | 0.9603 | 0.9437 | 0.7544 | met |
+| bandwidth_high | ≤ 2 MHz | 1.133 | 1.113 | 1.161 | met |
 | transistor_lock_typical | ≤ 0 cycles | 0 |  |  | met |
 | transistor_lock | ≤ 0 cycles | 0 | 0 | 0 | met |
 | lock_count | ≤ 0 cycles | 0 | 0 | 0 | met |
 | lock_correction_sign | ≤ 0 cycles | 0 | 0 | 0 | met |
-| model_agreement | ≤ 20 % | 1.935 | 0.8902 | 1.058 | met |
-| droop_stretch | ≥ 3 % | 9.779 | 10.34 | 8.494 | met |
-| droop_stretch_goal | ≥ 4 % | 9.779 | 10.34 | 8.494 | met (stretch) |
-| duty_low | ≥ 47 % | 48.97 | 48.25 | 49.27 | met |
-| duty_high | ≤ 53 % | 51.58 | 51.53 | 51.48 | met |
-| period_jitter | ≤ 1.2 ps | 0.3947 |  |  | met |
-| accumulated_jitter | ≤ 2.5 ps | 1.517 |  |  | met (stretch) |
-| power | ≤ 3 mW | 0.7062 |  |  | met |
+| model_agreement | ≤ 20 % | 1.489 | 3.195 | 3.5 | met |
+| droop_stretch | ≥ 3 % | 9.33 | 9.881 | 8.119 | met |
+| droop_stretch_goal | ≥ 4 % | 9.33 | 9.881 | 8.119 | met (stretch) |
+| duty_low | ≥ 47 % | 48.97 | 48.28 | 49.28 | met |
+| duty_high | ≤ 53 % | 51.58 | 51.6 | 51.46 | met |
+| period_jitter | ≤ 1.2 ps | 0.391 |  |  | met |
+| accumulated_jitter | ≤ 2.5 ps | 1.431 |  |  | met (stretch) |
+| power | ≤ 3 mW | 0.6899 |  |  | met |
 | logic_bench_failures | ≤ 0 checks | 0 |  |  | met |
 | logic_bench_scenarios | ≥ 6 scenarios | 23 |  |  | met |
 | reset_unknown_outputs | ≤ 0 outputs | 0 |  |  | met |
 | flow_route_violations | ≤ 0 violations | 0 |  |  | met |
-| flow_setup_slack | ≥ 0 ns | 0.6329 |  |  | met |
-| flow_hold_slack | ≥ 0 ns | 0.018 |  |  | met |
+| flow_setup_slack | ≥ 0 ns | 0.4368 |  |  | met |
+| flow_hold_slack | ≥ 0 ns | 0.01713 |  |  | met |
 | flow_derate | ≥ 5 % | 5 |  |  | met |
 
-The fine span is judged in steps of C, the step the logic takes, against the largest step of C over the whole code, and reads 7.78, 7.64 and 7.69 steps at tt, ss and ff, while fine_span_floor bounds it at every boundary that the ring bench did not run node by node (doc/failures.rst note 58). Read in all-node steps, every node one code up, the same bank spans 1.71, 1.74 and 1.66 steps. Across the staggered and single-node settings the period follows the sum of the node codes within 0.11% at worst, the law that the model and the logic rest on.
+The fine span is judged in steps of C, the step the logic takes, against the largest step of C over the whole code (7.97, 8.11 and 7.48 steps at tt, ss and ff), and fine_span_floor bounds it at every boundary that the ring bench did not run node by node (doc/failures.rst note 58). Read in all-node steps, every node one code up, the same bank spans 1.73, 1.67 and 1.68 steps. Across the staggered and single-node settings the period follows the sum of the node codes within 0.12% at worst, the law that the model and the logic rest on. The top frequency, 7.48 GHz at ff, stays under the 7.75 GHz that the count's 31 edges a reference cycle can read (project row ring_fmax_count, note 68).
 
-The shortest leaf period across a carry of C reads 0.007%, 0.013% and −0.087% at tt, ss and ff, now that bits 4 to 7 close only while their node is low (section 4, doc/failures.rst notes 60 to 62). The carry bench with the code edge at eight phases of the ring cycle (carry_phases, outside CI) read −0.190% at tt in a single run on commit c1d31fc. The step comparison of the loop bench reads 1.93%, 0.89% and 1.06% against 20% and the goal of 10%, with the ring of the refit measured through the bank drivers (notes 55 to 57). The logic meets its setup time at the flow's slow library corner with 0.633 ns of slack, with the proportional term registered beside pf8 (note 53).
+The shortest leaf period across a carry of C reads −0.042%, 0.030% and −0.112% at tt, ss and ff, with bits 4 to 7 closing only while their node is low (section 4, doc/failures.rst notes 60 to 62). The step comparison of the loop bench reads 1.49%, 3.2% and 3.5% against 20% and the goal of 10%, with the ring of the refit measured through the bank drivers (notes 55 to 57) and 14 compared cycles (note 65). The logic meets its setup time at the flow's slow library corner with 0.437 ns of slack and its hold time with 0.017 ns.
 
-The loop bench measures the transistor ring through the five bank drivers at three fine codes on the model's lock coarse code and refits the model's offset t0 and fine gain kf through the outer two (design review R18). The model's lock fine code lies 0.0299, 0.0113 and 0.0748 codes from the transistor ring's at tt, ss and ff.
+The loop bench measures the transistor ring through the five bank drivers at three fine codes on the model's lock coarse code and refits the model's offset t0 and fine gain kf through the outer two (design review R18). The model's lock fine code lies 0.122, 0.0554 and 0.213 codes from the transistor ring's at tt, ss and ff.
+
+The model bench's droops at every target and 16 starts over the phase sweep (`make droop-study`, outside CI) read no loss or carry in 4,608 droops at the three corners on the logic of commit 65e7dff, the logic of this version (model, parameters of single model bench runs, notes 64 and 69).
 
 The wire study (doc/margins.rst) ran the counter, droop, carry, spine and model benches at every corner and the jitter and power benches at tt with wire_ff = 0.30 fF on commit 2d479af, the design of 3d737f0. The ring and loop benches were not run with doubled wires on this design. With the wires doubled the design misses counter_top_frequency (2 count errors at tt and at ss), droop_losses (one carry at tt and at ff), retarget_overshoot (1.71% at ff), bandwidth_split (22.7% at ff), the 3.0 GHz code at ss in the droop and spine benches, whose leaves load a ring that the node-held devices of the low-closing cells have slowed, and the relock at ss after +35 mV at T = 384 (the walk of design review R19 and the loss of R20). These stand in signoff/pending as wires_doubled. In the wire study of commit 29b933a, before the low-closing cells, the ring bench at ss read 3.11 GHz at code 0 and the fine span 1.65 steps of C.
 
@@ -190,36 +193,36 @@ Every bench is a Python command run by signoff. Its ngspice decks are plain deck
 
 The whole transistor deck costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step with the five driver blocks (loop bench single runs), so a run from presets through lock and the hold window takes more than an hour. The specification lets two runs stand in for such a run, so the loop bench prints its lock figures from the model's settling runs and its count and sign figures from a transistor run started on the lock codes that stops 3.5 ns after the code sample of the last compared cycle (92.5 ns), and says which run each figure came from. The lock detector needs 64 cycles, longer than that run, so its lock flag stays low throughout, and the run gives the count, sign and code checks of its last ten cycles. The d_cosim wrapper (bench/cosim/loop_cosim.sv) drives the bank through five 8-bit output ports in the order of the XSPICE port list, because the Icarus shim keeps a port in one 32-bit word and a 40-bit port never returned (doc/failures.rst note 51). It holds the coarse register on the preset codes from the start of the run, puts TARGET, KP, KI and SPAN straight into the register block 1 ps after reference edge 3 and writes PRESET through the port, so the loop restarts at edge 5 on a bank that has settled on its codes (note 52). The step comparison uses that same transistor run: a phase step of 8 ring cycles (512 units of p) is added to the accumulator four cycles after the restart, toward the wider side of the fine bank, and the ring phase gained against the target over the next 14 cycles, taken from the osc edge times, is compared with the model's. The fine code settles within about 12 cycles of the step, so 14 cycles hold the response (doc/failures.rst notes 57 and 65). The model of the comparison starts from the transistor run's preset fine code with the same p after the step, and its offset and fine gain are fitted through the transistor ring's own periods on the lock code, measured through the five bank drivers as the IP drives them, because the drivers' hold on the open switch gates makes the ring up to 0.66% faster than gates held through 500 ohm (notes 55 and 56). The bench prints the range of the fine code over those cycles on transistors and in the model, so a comparison made with the bank on its rail can be seen.
 
-The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below for the whole sign-off run of commit 3d737f0 (`.ci/run` on a clean clone, eight benches at a time on an eight-core host) beside the whole run of commit 0bcbfcf, the staggered code before the repairs of notes 53 to 62. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
+The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below for the whole sign-off run of commit 685c70e (`.ci/run` on a clean clone with an empty HOME, eight benches at a time on an eight-core host, 24 December) beside the whole run of commit 3d737f0. The ring bench at ff and the loop bench at ss stopped in the run of 685c70e (doc/failures.rst notes 70 and 71), and their figures here come from single runs of commit 0310cce, which mends them. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
 
-| Bench | 3d737f0, tt (s) | ss (s) | ff (s) | 0bcbfcf, tt, ss, ff (s) |
+| Bench | 685c70e, tt (s) | ss (s) | ff (s) | 3d737f0, tt, ss, ff (s) |
 |---|---|---|---|---|
-| ring | 885 | 1329 | 622 | 605, 931, 423 |
-| counter | 168 | 213 | 169 | 88, 107, 86 |
-| droop | 57 | 50 | 64 | 34, 27, 30 |
-| carry | 210 | 203 | 220 | 123, 118, 126 |
-| model | 356 | 369 | 366 | 226, 216, 214 |
-| loop | 1201 | 1191 | 1270 | 1043, 1023, 1021 |
-| spine | 160 | 150 | 148 | 92, 84, 85 |
-| jitter | 685 | | | 359 |
-| power | 145 | | | 88 |
-| rtl | 24.8 | | | 13.6 |
-| reset | 0.07 | | | 0.05 |
-| flow | 2373 | | | 2006 |
-| Benches | 12,631 | | | 9,167 |
-| Faults check | 1,673 | | | 1,055 |
+| ring | 755 | 1131 | 576 (0310cce) | 885, 1329, 622 |
+| counter | 132 | 155 | 150 | 168, 213, 169 |
+| droop | 40 | 42 | 60 | 57, 50, 64 |
+| carry | 177 | 172 | 258 | 210, 203, 220 |
+| model | 357 | 391 | 371 | 356, 369, 366 |
+| loop | 875 | 851 (0310cce) | 914 | 1201, 1191, 1270 |
+| spine | 122 | 113 | 156 | 160, 150, 148 |
+| jitter | 573 | | | 685 |
+| power | 111 | | | 145 |
+| rtl | 17.2 | | | 24.8 |
+| reset | 0.06 | | | 0.07 |
+| flow | 2470 | | | 2373 |
+| Benches | 10,972 | | | 12,631 |
+| Faults check | 1,910 | | | 1,673 |
 
-The run took 14,304 CPU-s, 238.4 CPU-minutes, against the 150 of the budget, and cpu_budget stays in signoff/pending (design review R17). Two causes add up. The host ran slower than in the run of 0bcbfcf: the droop bench of that tree, run again at tt beside this run, took 50.3 CPU-s against its 33.5 s then, the rtl bench, which simulates no ring, took 24.8 s against 13.6 s, and the flow 2373 s against 1949 s in a single run of the same logic two hours before. And the low-closing cells of bits 4 to 7 add 80 devices to the ring, whose bench took 971 CPU-s against 659 s for the ring before in single runs side by side at tt (doc/failures.rst note 60). The recoveries taken in this version, each from a single run, are the ring bench's chosen boundaries (about 545 s over three corners, note 58), the loop bench's 20 compared cycles and shorter transistor run with lean block tables (about 835 s, note 57), shorter spine and droop runs (about 30 s), and a logic 8% smaller, which gave the flow almost nothing (note 54). Four attempts on the flow's routing gave no time back (note 59).
+Together that is 12,882 CPU-s, 214.7 CPU-minutes, against the 150 of the budget, and cpu_budget stays in signoff/pending (design review R17). The loop bench's 14 compared cycles and 92.5 ns transistor run gave about 300 CPU-s a corner back (doc/failures.rst note 65). The flow, 2470 CPU-s here and 90 CPU-s more in the faults check, is the largest single cost. Earlier recoveries were the ring bench's chosen boundaries (about 545 s over three corners, note 58), the loop bench's lean block tables (note 57), shorter spine and droop runs (about 30 s), and a logic 8% smaller, which gave the flow almost nothing (note 54). Four attempts on the flow's routing gave no time back (note 59).
 
-The planted faults rerun their rows' benches in a copy: the model bench at three corners with the coarse MSB fault (measuring its own blocks), the counter bench at three corners, the logic bench, and the flow bench, which stops after the floorplan when no derate is in force (90 CPU-s). The flow bench alone takes 2314 s, 1785 s of it in detailed routing of the 11,539 cells of synthesis.
+The planted faults rerun their rows' benches in a copy: the model bench at three corners with the coarse MSB fault (measuring its own blocks), the counter bench at three corners, the logic bench, and the flow bench, which stops after the floorplan when no derate is in force (90 CPU-s). Most of the flow bench's time goes to detailed routing, whose first pass leaves some 2,200 violations at the cell pins for the later passes (doc/failures.rst note 59).
 
-Four planted faults, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug, stand as [[fault]] entries in signoff/clockgen.toml, and the faults check of `signoff run` applies each to a copy of the project and needs its row to turn from met to missed. They are listed below with the figures of single runs of the faulty copies on this version where one was made, and of the faults check of run C otherwise. The faults check of this version runs with the whole run.
+Four planted faults, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug, stand as [[fault]] entries in signoff/clockgen.toml, and the faults check of `signoff run` applies each to a copy of the project and needs its row to turn from met to missed. They are listed below with the figures of the faults check of the whole run of commit 685c70e, which caught all four.
 
 | Fault | Slip | Row that misses | Figure |
 |---|---|---|---|
-| fault_coarse_msb | Switch of the coarse MSB cell on ring node 0 one fin wide | model_fit_error (model bench) | 3.08% at tt against 1%, 0.41% without the fault (patched copy of the tree of commit 3eb8ed6) |
-| fault_prescaler_node | div4 chain of the Johnson prescaler driven from ja, the inverted j0, instead of jb, the inverted j1, so A steps and B loads a ring cycle early | counter_top_frequency (counter bench) | 35, 34 and 36 count errors at tt, ss and ff (run C) |
-| fault_proportional_sign | Proportional term subtracted in rtl/ctrl_filter.sv | logic_bench_failures (rtl bench) | 26 failed checks in 14 of 23 scenarios |
+| fault_coarse_msb | Switch of the coarse MSB cell on ring node 0 one fin wide | model_fit_error (model bench) | 2.90%, 1.98% and 1.95% at tt, ss and ff against 1%; 0.114%, 0.348% and 0.047% without the fault |
+| fault_prescaler_node | div4 chain of the Johnson prescaler driven from ja, the inverted j0, instead of jb, the inverted j1, so A steps and B loads a ring cycle early | counter_top_frequency (counter bench) | 32, 31 and 32 count errors at tt, ss and ff |
+| fault_proportional_sign | Proportional term subtracted in rtl/ctrl_filter.sv | logic_bench_failures (rtl bench) | 28 failed checks in 12 of 23 scenarios |
 | fault_flow_derate | flow/flow.sh without the 5% derate | flow_derate (flow bench) | 0%, block not placed or routed, 90 CPU-s |
 
 The coarse MSB fault sits on node 0's MSB cell alone, which closes only from C = 640 up. The retarget walks of the model bench run below that code at typical, so retarget_overshoot, the row that caught the fault in run C, read 0.252% with it. The fit spreads the faulty cell over every weight, and its held-out error catches it (doc/failures.rst note 41).
