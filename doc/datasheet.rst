@@ -168,11 +168,10 @@ names, made on an eight-core host that other runs loaded at the same time.
        single runs of commit 0310cce (README, section 2)
      - Section 8
    * - Wire study
-     - Counter, droop, carry, spine and model benches at every corner and
-       jitter and power at tt with wire_ff = 0.30 fF, on commit 2d479af,
-       the design of 3d737f0 (Margins With Wires Doubled and at the Range
-       Crossings, section 1); the earlier study of commit 29b933a where
-       named
+     - Ring, counter, droop, carry, spine, model and loop benches at every
+       corner and jitter and power at tt with wire_ff = 0.30 fF, on commit
+       0310cce (Margins With Wires Doubled and at the Range Crossings,
+       section 1); the earlier study of commit 29b933a where named
      - Doubled-wire column of section 8, section 11.2
    * - Run C
      - The whole sign-off run of commit 1152cdb, on the design before the
@@ -1073,9 +1072,8 @@ from single bench runs of commit 0310cce. Figures and margins are in the unit of
 limit, and the margin is the figure minus the limit, signed so that a
 positive margin lies inside the limit. The doubled-wire column gives the
 worst figure of the three corners with every local wire at 0.30 fF (wire
-study of commit 2d479af, the design of 3d737f0, Margins section 1), and
-"not run on this design" where the ring and loop benches were not run
-with doubled wires. The source is the schematic (kit devices, ideal
+study of commit 0310cce, Margins section 1), and "does not apply" for the
+logic, reset and flow rows, which no wire estimate changes. The source is the schematic (kit devices, ideal
 capacitors scaled by cap_scale, wire on every local net), the model fitted
 at the corner to block measurements of the schematic made by the same bench
 run (refitted at the lock code in the loop bench), the logic in Icarus, or
@@ -1102,7 +1100,7 @@ in the typical column.
      - 4.022
      - 7.48
      - +2.634, +1.022, +4.48
-     - not run on this design
+     - 3.445 (ss)
      - schematic, ring
    * - ring_fmin, ring with every switch closed
      - ≤ 1.5 GHz
@@ -1110,7 +1108,7 @@ in the typical column.
      - 0.4696
      - 1.16
      - +0.7511, +1.03, +0.3399
-     - not run on this design
+     - 1.157 (ff)
      - schematic, ring
    * - ring_fmax_count (project), ring with every switch open, under the count's 31 edges a reference cycle
      - ≤ 7.75 GHz
@@ -1118,7 +1116,7 @@ in the typical column.
      - 4.022
      - 7.48
      - +2.116, +3.728, +0.2702
-     - not run on this design
+     - 6.674 (ff)
      - schematic, ring
    * - fine_span, over the largest step of C
      - ≥ 1.5 steps
@@ -1126,7 +1124,7 @@ in the typical column.
      - 8.109
      - 7.482
      - +6.474, +6.609, +5.982
-     - not run on this design
+     - 1.658 (ss)
      - schematic, ring
    * - fine_span_floor (project), lowest span any code can have, in steps of C
      - ≥ 1.5 steps
@@ -1134,7 +1132,7 @@ in the typical column.
      - 5.7
      - 5.607
      - +4.182, +4.2, +4.107
-     - not run on this design
+     - 1.658 (ss)
      - schematic, ring
    * - fine_span_all_node (project), over the larger adjacent all-node step, worst of 256 codes
      - ≥ 1.5 all-node steps
@@ -1142,7 +1140,7 @@ in the typical column.
      - 1.673
      - 1.679
      - +0.2335, +0.1733, +0.1786
-     - not run on this design
+     - 0.3584 (ss), missed
      - schematic, ring
    * - ring_sum_law (project), staggered and single-node periods against the sum law
      - ≤ 0.2%
@@ -1150,7 +1148,7 @@ in the typical column.
      - 0.1114
      - 0.1204
      - +0.1045, +0.08864, +0.07965
-     - not run on this design
+     - 0.11 (ss)
      - schematic, ring
    * - model_fit_error (project), largest error at the held-out settings
      - ≤ 1%
@@ -1158,7 +1156,7 @@ in the typical column.
      - 0.3479
      - 0.0473
      - +0.8859, +0.6521, +0.9527
-     - 0.3028 (ss)
+     - 0.3355 (ss)
      - schematic against model, model
    * - lock_frequency_error, worst of eight targets
      - ≤ 0.1%
@@ -1166,7 +1164,7 @@ in the typical column.
      - 0.0007059
      - 0.0002981
      - +0.09928, +0.09929, +0.0997
-     - 0.0006357 (ss)
+     - 0.0009262 (ff)
      - model, model
    * - lock_time, cold start, worst of eight targets
      - ≤ 25 µs
@@ -1182,7 +1180,7 @@ in the typical column.
      - 0.9437
      - 0.7544
      - +0.4603, +0.4437, +0.2544
-     - 0.726 (ff)
+     - 0.7426 (tt)
      - model, model
    * - bandwidth_high, highest of eight targets
      - ≤ 2 MHz
@@ -1190,7 +1188,7 @@ in the typical column.
      - 1.113
      - 1.161
      - +0.8668, +0.8873, +0.8389
-     - 1.185 (ff)
+     - 1.219 (tt)
      - model, model
    * - transistor_lock_typical, hold-window cycles unlocked
      - ≤ 0 cycles
@@ -1198,7 +1196,7 @@ in the typical column.
      - typical only
      - typical only
      - +0
-     - not run on this design
+     - 0 (tt)
      - model, loop run 1 (settle_hold, settle_acquire)
    * - transistor_lock, hold-window cycles unlocked
      - ≤ 0 cycles
@@ -1206,7 +1204,7 @@ in the typical column.
      - 0
      - 0
      - +0, +0, +0
-     - not run on this design
+     - 0 (tt)
      - model, loop run 1 (settle_hold, settle_acquire)
    * - lock_count, count errors in the last ten cycles
      - ≤ 0 cycles
@@ -1214,7 +1212,7 @@ in the typical column.
      - 0
      - 0
      - +0, +0, +0
-     - not run on this design
+     - 0 (tt)
      - schematic, loop run 2 (in_lock)
    * - lock_correction_sign, wrong-sign corrections in the last ten cycles
      - ≤ 0 cycles
@@ -1222,7 +1220,7 @@ in the typical column.
      - 0
      - 0
      - +0, +0, +0
-     - not run on this design
+     - 0 (tt)
      - schematic, loop run 2 (in_lock)
    * - model_agreement, ring phase after a phase step
      - ≤ 20%
@@ -1230,7 +1228,7 @@ in the typical column.
      - 3.195
      - 3.5
      - +18.51, +16.8, +16.5
-     - not run on this design
+     - 1.707 (tt)
      - schematic against model, loop run 2 and step_model
    * - droop_stretch, leaf period, 35 mV droop with 1 ns fall
      - ≥ 3%
@@ -1238,7 +1236,7 @@ in the typical column.
      - 9.881
      - 8.119
      - +6.33, +6.881, +5.119
-     - 8.509 (ff)
+     - 8.108 (ff)
      - schematic, droop
    * - droop_stretch_goal (stretch)
      - ≥ 4%
@@ -1246,7 +1244,7 @@ in the typical column.
      - 9.881
      - 8.119
      - +5.33, +5.881, +4.119
-     - 8.509 (ff)
+     - 8.108 (ff)
      - schematic, droop
    * - duty_low, lowest leaf of 16 seeds
      - ≥ 47%
@@ -1254,7 +1252,7 @@ in the typical column.
      - 48.28
      - 49.28
      - +1.973, +1.275, +2.283
-     - 49.15 (tt)
+     - 48.37 (ss)
      - schematic, spine
    * - duty_high, highest leaf of 16 seeds
      - ≤ 53%
@@ -1262,7 +1260,7 @@ in the typical column.
      - 51.6
      - 51.46
      - +1.424, +1.403, +1.543
-     - 51.78 (tt)
+     - 51.9 (ss)
      - schematic, spine
    * - period_jitter at 3.0 GHz, estimate
      - ≤ 1.2 ps
@@ -1270,7 +1268,7 @@ in the typical column.
      - typical only
      - typical only
      - +0.809
-     - 0.3889 (tt)
+     - 0.3837 (tt)
      - schematic and model, jitter
    * - accumulated_jitter, 8 cycles, estimate (stretch)
      - ≤ 2.5 ps
@@ -1278,7 +1276,7 @@ in the typical column.
      - typical only
      - typical only
      - +1.069
-     - 1.415 (tt)
+     - 1.309 (tt)
      - schematic and model, jitter
    * - power at 3.0 GHz
      - ≤ 3.0 mW
@@ -1286,7 +1284,7 @@ in the typical column.
      - typical only
      - typical only
      - +2.31
-     - 0.7193 (tt)
+     - 0.7151 (tt)
      - schematic, power
    * - logic_bench_failures
      - ≤ 0 checks
@@ -1294,7 +1292,7 @@ in the typical column.
      - typical only
      - typical only
      - +0
-     - not run on this design
+     - does not apply
      - Icarus, rtl
    * - logic_bench_scenarios
      - ≥ 6 scenarios
@@ -1302,7 +1300,7 @@ in the typical column.
      - typical only
      - typical only
      - +17
-     - not run on this design
+     - does not apply
      - Icarus, rtl
    * - reset_unknown_outputs
      - ≤ 0 outputs
@@ -1310,7 +1308,7 @@ in the typical column.
      - typical only
      - typical only
      - +0
-     - not run on this design
+     - does not apply
      - Icarus, reset
    * - flow_route_violations
      - ≤ 0 violations
@@ -1358,7 +1356,7 @@ in the typical column.
      - 0
      - 0
      - +0, +0, +0
-     - 2 (tt), missed
+     - 0 (tt)
      - schematic, counter
    * - counter_coverage (project), ring edges checked
      - ≥ 64 edges
@@ -1366,7 +1364,7 @@ in the typical column.
      - 94
      - 94
      - +31, +30, +30
-     - 94 (tt)
+     - 94 (ss)
      - schematic, counter
    * - counter_phase_coverage (project), quarter ring periods with no sample
      - ≤ 0 bins
@@ -1382,7 +1380,7 @@ in the typical column.
      - 44.66
      - 20.79
      - +21.96, +34.66, +10.79
-     - 25.49 (ff)
+     - 29.55 (ff)
      - schematic, counter
    * - carry_period (project), shortest leaf period across a carry of C
      - ≥ −0.5%
@@ -1390,7 +1388,7 @@ in the typical column.
      - 0.03035
      - −0.1121
      - +0.4579, +0.5303, +0.3879
-     - −0.06463 (ff)
+     - −0.1283 (ff)
      - schematic, carry
    * - leaf_duty_systematic_low (project), no mismatch
      - ≥ 49%
@@ -1398,7 +1396,7 @@ in the typical column.
      - 49.64
      - 50.32
      - +1.148, +0.6416, +1.32
-     - 50.31 (tt)
+     - 49.87 (ss)
      - schematic, droop
    * - leaf_duty_systematic_high (project), no mismatch
      - ≤ 51%
@@ -1406,7 +1404,7 @@ in the typical column.
      - 49.64
      - 50.32
      - +0.8519, +1.358, +0.6802
-     - 50.43 (ff)
+     - 50.44 (ff)
      - schematic, droop
    * - droop_overshoot (project), leaf frequency above target after a droop
      - ≤ 1%
@@ -1414,7 +1412,7 @@ in the typical column.
      - 0.8317
      - 0.8375
      - +0.1394, +0.1683, +0.1625
-     - 0.841 (ss)
+     - 0.86 (ss)
      - model, model
    * - droop_losses (project), losses and carries after a droop
      - ≤ 0 events
@@ -1422,7 +1420,7 @@ in the typical column.
      - 0
      - 0
      - +0, +0, +0
-     - 1 (tt), missed
+     - 0 (tt)
      - model, model
    * - retarget_overshoot (project), above the higher target
      - ≤ 1%
@@ -1430,7 +1428,7 @@ in the typical column.
      - 0.1473
      - 0.1518
      - +0.7283, +0.8527, +0.8482
-     - 1.714 (ff), missed
+     - 0.1994 (tt)
      - model, model
    * - supply_step_unlocked_cycles (project), ±10 mV steps in lock
      - ≤ 0 cycles
@@ -1446,7 +1444,7 @@ in the typical column.
      - 0
      - 0
      - +10, +10, +10
-     - 0 (tt)
+     - no relock at ss after +35 mV at T = 384, missed
      - model, model
    * - supply_step_overshoot (project), above target after those steps
      - ≤ 1%
@@ -1454,7 +1452,7 @@ in the typical column.
      - 0.5862
      - 0.6976
      - +0.2944, +0.4138, +0.3024
-     - 0.9627 (tt)
+     - 1.207 (tt), missed; no figure at ss
      - model, model
    * - lock_time_goal (project), cold start at every target
      - ≤ 10 µs
@@ -1470,7 +1468,7 @@ in the typical column.
      - 0.9437
      - 0.7544
      - +0.3603, +0.3437, +0.1544
-     - 0.726 (ff)
+     - 0.7426 (tt)
      - model, model
    * - bandwidth_high_goal (project)
      - ≤ 1.6 MHz
@@ -1478,7 +1476,7 @@ in the typical column.
      - 1.113
      - 1.161
      - +0.4668, +0.4873, +0.4389
-     - 1.185 (ff)
+     - 1.219 (tt)
      - model, model
    * - bandwidth_split (project), halves of the staggered runs
      - ≤ 10%
@@ -1486,7 +1484,7 @@ in the typical column.
      - 1.613
      - 2.934
      - +8.008, +8.387, +7.066
-     - 22.68 (ff), missed
+     - 6.829 (ff)
      - model, model
    * - lock_fine_code_error (project), refitted model against transistor ring at 3 GHz
      - ≤ 2 codes
@@ -1494,7 +1492,7 @@ in the typical column.
      - 0.05537
      - 0.2134
      - +1.878, +1.945, +1.787
-     - not run on this design
+     - 0.3411 (ff)
      - schematic against model, loop (three ring settings, the refit through the outer two)
    * - step_agreement_goal (project), ring phase after a phase step
      - ≤ 10%
@@ -1502,7 +1500,7 @@ in the typical column.
      - 3.195
      - 3.5
      - +8.511, +6.805, +6.5
-     - not run on this design
+     - 1.707 (tt)
      - schematic against model, loop
    * - droop_trim_lock (project), cold start with a 35 mV droop in the trim
      - ≤ 25 µs
@@ -1510,7 +1508,7 @@ in the typical column.
      - typical only
      - typical only
      - +15.71
-     - not run on this design
+     - does not apply
      - model, rtl
 
 One row misses at the design's own wire estimate: droop_losses reads 1 at
@@ -2070,15 +2068,19 @@ and were not rerun since.
 11.2 Wires Doubled
 ------------------
 
-The counter, droop, carry, spine and model benches were run again at every
-corner with the wire estimate doubled to 0.30 fF, in place of a layout, and
-the jitter and power benches at tt, on commit 2d479af, the design of
-3d737f0 (Margins section 1). The ring and loop benches were not. The rows
-that miss stand in signoff/pending as wires_doubled (section 8):
-counter_top_frequency at tt and ss (2 count errors), droop_losses at tt and
-ff, retarget_overshoot at ff (1.71%), bandwidth_split at ff (22.7%), no code
-reaching 3.0 GHz at ss in the droop and spine benches, and no relock at ss
-after +35 mV at T = 384. No fix has been attempted yet.
+The ring, counter, droop, carry, spine, model and loop benches were run
+again at every corner with the wire estimate doubled to 0.30 fF, in place of
+a layout, and the jitter and power benches at tt, on commit 0310cce (Margins
+section 1). Every row is met but three, which stand in signoff/pending as
+wires_doubled (section 8). fine_span_all_node reads 0.358 all-node steps at
+ss, a row that holds only at the corners' own wires by design, while the
+fine span reads 1.66 steps of C. supply_step_overshoot reads 1.207% at tt
+after the -35 mV step at T = 768, and the +35 mV step at T = 384 does not
+lock again at ss: the supply walk steps on p's bound, which lags the
+frequency (Design Failures, note 72; design review R19 and R20, not yet
+built). The count errors, droop carries, retarget overshoot, bandwidth
+split and the 3.0 GHz code at ss that the study of commit 2d479af missed
+are met (Design Failures, notes 64 and 66 to 69).
 
 11.3 Planted Faults
 -------------------

@@ -1366,3 +1366,29 @@ transistor ring's lock fine code rounded to 16, and nothing moved. At tt and
 ff the presets were 18 and 15 and the rule found the restart. The restart
 row is now taken by its cycle, edge 5 in the transistor log and cycle 9 in
 the model's, and the preset codes are checked on it.
+
+
+72. Supply Walk With Doubled Wires: Overshoot at tt, No Relock at ss
+====================================================================
+
+The wire study of commit 0310cce (wire_ff = 0.30 fF, every bench at every
+corner) met every row but three. Two are the supply walk's. At tt the
+model bench read supply_step_overshoot 1.207% after the -35 mV step at
+T = 768, against 0.706% at 0.15 fF. The walk began when the 512-cycle hold
+ended, took C from 151 down to 115, and stopped when p left its bound at
+-384. p leaves the bound only once the ring has run fast for a while, so by
+then C stood about one step of C below the code of the new supply; the fine
+code climbed from 15 to its top rail within 200 cycles and stayed at 30 to
+31 in lock, and the leaf ran 1.2% fast on the way. With doubled wires the
+fine bank spans only 1.69 steps of C at tt (7.97 at 0.15 fF), so one step
+of C too many is most of the fine span. At ss the +35 mV step at T = 384
+did not lock again: the walk raised C one step every 32 cycles with p on
+its bound at +192, from 263 to 311 in 1,556 cycles, the loss timer fired,
+and C went back to 263, from where acquisition carried up again three steps
+at a time (model bench run ss_0p665v_105c.model of the study). Both follow
+from a walk that steps on p's bound, which lags the frequency: it is too
+slow where the supply moved C far and too late to stop where it moved C
+little. The repair is that of design review R19 and R20, a walk decision on
+a measure of the frequency and a loss after a walk that keeps the walk's
+code; no attempt was made in this issue, and both stand in
+signoff/pending as wires_doubled.

@@ -16,98 +16,102 @@ capacitor ranges, which the three sign-off corners do not reach.
 1. Wires Doubled
 ================
 
-The counter, droop, carry, spine and model benches were run at every corner,
-and the jitter and power benches at tt, with wire_ff = 0.30 fF (make
-wire-study with its bench list cut to these, which calls bench/study.py run
-wires, one ``signoff sim ... --at wire_ff=0.30`` a bench and corner). The
-runs are of commit 2d479af, whose design is that of commit 3d737f0. The ring
-and loop benches were not run with doubled wires on this design. The figures
-at 0.15 fF are those of the whole ``signoff run`` of ``.ci/run`` on a clean
-clone of commit 3d737f0. Both come from the schematic, and from the model
-fitted to it for the model bench's rows.
+Every bench whose rows wires can move was run with wire_ff = 0.30 fF: the
+ring, counter, droop, carry, spine, model and loop benches at every corner and
+the jitter and power benches at tt (make wire-study, which calls
+bench/study.py run wires, one ``signoff sim ... --at wire_ff=0.30`` a bench
+and corner). The runs are of commit 0310cce, the design of the whole run of
+commit 685c70e with the ring decks' j load and the loop bench's restart row
+of failure notes 70 and 71. The figures at 0.15 fF are those of README
+section 2: the whole ``signoff run`` of ``.ci/run`` on a clean clone of
+commit 685c70e, with the ring rows at every corner and the loop rows at ss
+from single runs of commit 0310cce. Both come from the schematic, and from
+the model fitted to it for the model bench's rows.
 
 The table below gives each binding and project row at its worst corner at
 either wire estimate, the change of its margin, and whether it is met with
-the wires doubled. It is printed by ``bench/study.py wires`` from the two
-runs' values.csv files. "not run" marks a row with no figure at 0.30 fF. A
-corner that printed no figure does not enter its row's worst, so the rows
-below that read met hide three corners with no figure: at ss the droop and
-spine benches found no code that reaches 3.0 GHz with their leaves loaded
-(the counter bench's ring reads 3.04 GHz at code 0 there), so droop_stretch,
-the two leaf_duty_systematic rows and duty_low and duty_high have no ss
-figure, and the model bench at ss printed no supply-step figure because the
-ring did not lock again after +35 mV at T = 384 within the run.
+the wires doubled. It is printed by ``bench/study.py wires`` from the runs'
+values.csv files. "not run" marks a row with no figure at 0.30 fF: the
+logic, reset and flow rows, which no wire estimate changes. A corner that
+printed no figure does not enter its row's worst, so one corner is hidden
+below: the model bench at ss printed no supply_step_relock or
+supply_step_overshoot, because the ring did not lock again after +35 mV at
+T = 384 within the run.
 
 ===========================  ====================  ==============  ==============  =============  =============
 Row                          Limit                 Wire 0.15 fF    Wire 0.30 fF    Margin change  At 0.30 fF
 ===========================  ====================  ==============  ==============  =============  =============
-counter_top_frequency        ≤ 0 samples           0 (tt)          2 (tt)          -2             missed
-counter_coverage             ≥ 64 edges            94 (ss)         94 (tt)         +0             met
-counter_phase_coverage       ≤ 0 bins              0 (tt)          0 (tt)          +0             met
-count_margin                 ≥ 10 ps               18.05 (ff)      25.49 (ff)      +7.44          met
-carry_period                 ≥ -0.5 %              -0.08721 (ff)   -0.06463 (ff)   +0.0226        met
-leaf_duty_systematic_low     ≥ 49 %                49.62 (ss)      50.31 (tt)      +0.69          met
-leaf_duty_systematic_high    ≤ 51 %                50.33 (ff)      50.43 (ff)      -0.105         met
-fine_span_all_node           ≥ 1.5 all-node steps  1.661 (ff)      not run
-ring_sum_law                 ≤ 0.2 %               0.1103 (ss)     not run
-fine_span_floor              ≥ 1.5 steps of C      5.595 (ff)      not run
-model_fit_error              ≤ 1 %                 0.2994 (ss)     0.3028 (ss)     -0.0034        met
-droop_overshoot              ≤ 1 %                 0.8695 (ss)     0.841 (ss)      +0.0285        met
-droop_losses                 ≤ 0 events            1 (ff)          1 (tt)          +0             missed
-retarget_overshoot           ≤ 1 %                 0.2524 (tt)     1.714 (ff)      -1.46          missed
-supply_step_unlocked_cycles  ≤ 0 cycles            0 (tt)          0 (tt)          +0             met
-supply_step_relock           ≤ 10 us               0 (tt)          0 (tt)          +0             met
-supply_step_overshoot        ≤ 1 %                 0.8463 (ss)     0.9627 (tt)     -0.116         met
-lock_time_goal               ≤ 10 us               7.432 (tt)      7.432 (tt)      +0             met
-bandwidth_low_goal           ≥ 0.6 MHz             0.7544 (ff)     0.726 (ff)      -0.0284        met
-bandwidth_high_goal          ≤ 1.6 MHz             1.119 (ff)      1.185 (ff)      -0.0659        met
-bandwidth_split              ≤ 10 %                1.728 (ss)      22.68 (ff)      -21            missed
-lock_fine_code_error         ≤ 2 codes             0.07477 (ff)    not run
-step_agreement_goal          ≤ 10 %                1.935 (tt)      not run
+counter_top_frequency        ≤ 0 samples           0 (ff)          0 (tt)          +0             met
+counter_coverage             ≥ 64 edges            94 (ff)         94 (ss)         +0             met
+counter_phase_coverage       ≤ 0 bins              0 (ff)          0 (tt)          +0             met
+count_margin                 ≥ 10 ps               20.79 (ff)      29.55 (ff)      +8.76          met
+carry_period                 ≥ -0.5 %              -0.1121 (ff)    -0.1283 (ff)    -0.0163        met
+leaf_duty_systematic_low     ≥ 49 %                49.64 (ss)      49.87 (ss)      +0.224         met
+leaf_duty_systematic_high    ≤ 51 %                50.32 (ff)      50.44 (ff)      -0.119         met
+fine_span_all_node           ≥ 1.5 all-node steps  1.673 (ss)      0.3584 (ss)     -1.31          missed
+ring_sum_law                 ≤ 0.2 %               0.1204 (ff)     0.11 (ss)       +0.0103        met
+fine_span_floor              ≥ 1.5 steps of C      5.607 (ff)      1.658 (ss)      -3.95          met
+ring_fmax_count              ≤ 7.75 GHz            7.48 (ff)       6.674 (ff)      +0.806         met
+model_fit_error              ≤ 1 %                 0.3479 (ss)     0.3355 (ss)     +0.0124        met
+droop_overshoot              ≤ 1 %                 0.8606 (tt)     0.86 (ss)       +0.000575      met
+droop_losses                 ≤ 0 events            0 (ff)          0 (tt)          +0             met
+retarget_overshoot           ≤ 1 %                 0.2717 (tt)     0.1994 (tt)     +0.0723        met
+supply_step_unlocked_cycles  ≤ 0 cycles            0 (ff)          0 (tt)          +0             met
+supply_step_relock           ≤ 10 us               0 (ff)          0 (tt)          +0             met
+supply_step_overshoot        ≤ 1 %                 0.7056 (tt)     1.207 (tt)      -0.501         missed
+lock_time_goal               ≤ 10 us               7.432 (ff)      7.432 (tt)      +0             met
+bandwidth_low_goal           ≥ 0.6 MHz             0.7544 (ff)     0.7426 (tt)     -0.0117        met
+bandwidth_high_goal          ≤ 1.6 MHz             1.161 (ff)      1.219 (tt)      -0.0576        met
+bandwidth_split              ≤ 10 %                2.934 (ff)      6.829 (ff)      -3.89          met
+lock_fine_code_error         ≤ 2 codes             0.2134 (ff)     0.3411 (ff)     -0.128         met
+step_agreement_goal          ≤ 10 %                3.5 (ff)        1.707 (tt)      +1.79          met
 droop_trim_lock              ≤ 25 us               9.288 (tt)      not run
-flow_coarse_skew             ≤ 170 ps              59.44 (tt)      not run
-ring_fmax                    ≥ 3 GHz               3.474 (ss)      not run
-ring_fmin                    ≤ 1.5 GHz             1.16 (ff)       not run
-fine_span                    ≥ 1.5 coarse steps    7.643 (ss)      not run
-lock_frequency_error         ≤ 0.1 %               0.0006906 (ff)  0.0006357 (ss)  +5.49e-05      met
-lock_time                    ≤ 25 us               7.432 (tt)      7.432 (tt)      +0             met
-bandwidth_low                ≥ 0.5 MHz             0.7544 (ff)     0.726 (ff)      -0.0284        met
-bandwidth_high               ≤ 2 MHz               1.119 (ff)      1.185 (ff)      -0.0659        met
-transistor_lock_typical      ≤ 0 cycles            0 (tt)          not run
-transistor_lock              ≤ 0 cycles            0 (tt)          not run
-lock_count                   ≤ 0 cycles            0 (tt)          not run
-lock_correction_sign         ≤ 0 cycles            0 (tt)          not run
-model_agreement              ≤ 20 %                1.935 (tt)      not run
-droop_stretch                ≥ 3 %                 8.494 (ff)      8.509 (ff)      +0.0156        met
-droop_stretch_goal           ≥ 4 %                 8.494 (ff)      8.509 (ff)      +0.0156        met (stretch)
-duty_low                     ≥ 47 %                48.25 (ss)      49.15 (tt)      +0.906         met
-duty_high                    ≤ 53 %                51.58 (tt)      51.78 (tt)      -0.204         met
-period_jitter                ≤ 1.2 ps              0.3947 (tt)     0.3889 (tt)     +0.00581       met
-accumulated_jitter           ≤ 2.5 ps              1.517 (tt)      1.415 (tt)      +0.102         met (stretch)
-power                        ≤ 3 mW                0.7062 (tt)     0.7193 (tt)     -0.0132        met
+flow_coarse_skew             ≤ 170 ps              70.8 (tt)       not run
+ring_fmax                    ≥ 3 GHz               4.022 (ss)      3.445 (ss)      -0.577         met
+ring_fmin                    ≤ 1.5 GHz             1.16 (ff)       1.157 (ff)      +0.00286       met
+fine_span                    ≥ 1.5 coarse steps    7.482 (ff)      1.658 (ss)      -5.82          met
+lock_frequency_error         ≤ 0.1 %               0.0007171 (tt)  0.0009262 (ff)  -0.000209      met
+lock_time                    ≤ 25 us               7.432 (ff)      7.432 (tt)      +0             met
+bandwidth_low                ≥ 0.5 MHz             0.7544 (ff)     0.7426 (tt)     -0.0117        met
+bandwidth_high               ≤ 2 MHz               1.161 (ff)      1.219 (tt)      -0.0576        met
+transistor_lock_typical      ≤ 0 cycles            0 (tt)          0 (tt)          +0             met
+transistor_lock              ≤ 0 cycles            0 (ff)          0 (tt)          +0             met
+lock_count                   ≤ 0 cycles            0 (ff)          0 (tt)          +0             met
+lock_correction_sign         ≤ 0 cycles            0 (ff)          0 (tt)          +0             met
+model_agreement              ≤ 20 %                3.5 (ff)        1.707 (tt)      +1.79          met
+droop_stretch                ≥ 3 %                 8.119 (ff)      8.108 (ff)      -0.0108        met
+droop_stretch_goal           ≥ 4 %                 8.119 (ff)      8.108 (ff)      -0.0108        met (stretch)
+duty_low                     ≥ 47 %                48.28 (ss)      48.37 (ss)      +0.0913        met
+duty_high                    ≤ 53 %                51.6 (ss)       51.9 (ss)       -0.305         met
+period_jitter                ≤ 1.2 ps              0.391 (tt)      0.3837 (tt)     +0.00733       met
+accumulated_jitter           ≤ 2.5 ps              1.431 (tt)      1.309 (tt)      +0.122         met (stretch)
+power                        ≤ 3 mW                0.6899 (tt)     0.7151 (tt)     -0.0252        met
 logic_bench_failures         ≤ 0 checks            0 (tt)          not run
 logic_bench_scenarios        ≥ 6 scenarios         23 (tt)         not run
 reset_unknown_outputs        ≤ 0 outputs           0 (tt)          not run
 flow_route_violations        ≤ 0 violations        0 (tt)          not run
-flow_setup_slack             ≥ 0 ns                0.6329 (tt)     not run
-flow_hold_slack              ≥ 0 ns                0.018 (tt)      not run
+flow_setup_slack             ≥ 0 ns                0.4368 (tt)     not run
+flow_hold_slack              ≥ 0 ns                0.01713 (tt)    not run
 flow_derate                  ≥ 5 %                 5 (tt)          not run
 ===========================  ====================  ==============  ==============  =============  =============
 
-With the wires doubled the design misses counter_top_frequency (2 count
-errors at tt and at ss), droop_losses (one carry after a droop at tt and at
-ff), retarget_overshoot (1.71% at ff), bandwidth_split (22.7% at ff), the
-3.0 GHz code at ss in the droop and spine benches, and the relock at ss
-after +35 mV. The ring's top frequency at ss falls with the low-closing
-cells of bits 4 to 7, whose node-held devices load every node. In the wire
-study of commit 29b933a, before those cells, the ring bench at ss read
-3.11 GHz at code 0, the fine span 1.65 steps of C and every target locked,
-and the counter bench read 3 count errors at ss. The ring bench of commit
-e3e0292, before the low-closing cells, read the fine span at 1.609 to 1.627
-steps of C at ss with doubled wires. The loss of relock at ss is the walk
-of design review R19 and the loss of R20: the walk moved C by 52 steps in
-2,100 cycles, and the loss then returned C to where the walk began. These
-stand in signoff/pending as wires_doubled, with no fix attempted yet.
+With the wires doubled every row is met but three. fine_span_all_node reads
+0.358 all-node steps at ss (0.360 at tt and ff): the fine unit is sized to
+the largest step of C with the wires doubled, and in all-node steps the row
+holds only at the corners' own wires, as the staggered code asks (the fine
+span in steps of C reads 1.66 at ss). supply_step_overshoot reads 1.207% at
+tt after the -35 mV step at T = 768: the supply walk took C from 151 to 115
+and ended only when p left its bound, by which time C stood about a step
+below the supply's code, so the ring ran fast while the fine code climbed
+to its top rail, where it stayed (failure note 72). And at ss the +35 mV
+step at T = 384 did not lock again: the walk raised C one step every 32
+cycles, from 263 to 311, with p on its bound throughout, the loss timer
+fired 1,556 cycles into the walk, and C went back to where the walk began
+(design review R19 and R20). Both are the supply walk's, whose repair is
+that of design review R19 and R20, and stand in signoff/pending as
+wires_doubled. The counter, droop and spine benches, which missed at tt and
+ss in the study of commit 2d479af, now meet their rows: no count error, and
+3.0 GHz reached at ss with the ring at 3.445 GHz at code 0.
 
 2. Crossings
 ============

@@ -101,7 +101,7 @@ The loop bench measures the transistor ring through the five bank drivers at thr
 
 The model bench's droops at every target and 16 starts over the phase sweep (`make droop-study`, outside CI) read no loss or carry in 4,608 droops at the three corners on the logic of commit 65e7dff, the logic of this version (model, parameters of single model bench runs, notes 64 and 69).
 
-The wire study (doc/margins.rst) ran the counter, droop, carry, spine and model benches at every corner and the jitter and power benches at tt with wire_ff = 0.30 fF on commit 2d479af, the design of 3d737f0. The ring and loop benches were not run with doubled wires on this design. With the wires doubled the design misses counter_top_frequency (2 count errors at tt and at ss), droop_losses (one carry at tt and at ff), retarget_overshoot (1.71% at ff), bandwidth_split (22.7% at ff), the 3.0 GHz code at ss in the droop and spine benches, whose leaves load a ring that the node-held devices of the low-closing cells have slowed, and the relock at ss after +35 mV at T = 384 (the walk of design review R19 and the loss of R20). These stand in signoff/pending as wires_doubled. In the wire study of commit 29b933a, before the low-closing cells, the ring bench at ss read 3.11 GHz at code 0 and the fine span 1.65 steps of C.
+The wire study (doc/margins.rst, `make wire-study`) ran the ring, counter, droop, carry, spine, model and loop benches at every corner and the jitter and power benches at tt with wire_ff = 0.30 fF on commit 0310cce. With the wires doubled every row is met but three, which stand in signoff/pending as wires_doubled: fine_span_all_node reads 0.358 all-node steps at ss, which by design holds only at the corners' own wires (the span reads 1.66 steps of C there); supply_step_overshoot reads 1.207% at tt after −35 mV at T = 768; and at ss the +35 mV step at T = 384 does not lock again. The last two are the supply walk's, which steps on p's bound and so stops late where the supply moved C little and runs too slowly where it moved C far (doc/failures.rst note 72); their repair is design review R19 and R20, not yet built. The ring reaches 3.445 GHz at code 0 at ss and the count reads no error at any corner with doubled wires.
 
 The tuning curves of the first ring bench are plotted in doc/tuning.png. doc/cold_start.png shows a cold start of the model at 3.0 GHz and typical (make cold-start-plot): the search, the two fine-code settings of the trim, and lock. doc/lock_transient.png is the whole transistor deck at typical (make loop-whole, outside CI, on commit d8ae461, before the ring-cycle count and the staggered code, not rerun since): it starts from the model's lock code 31 with fine code 21 and the gains that the model's trim set, with half a prescaled cycle of phase error, locks at reference cycle 73 and holds the 100-cycle window with no unlocked cycle, no count error, no wrong sign and no code error, in 3167 s of CPU. The three plots were made on designs before the staggered code.
 
@@ -231,15 +231,13 @@ The review findings are kept in doc/design_review.rst, and the design failures m
 
 ## 7. Open Items
 
-This version steps one coarse code C over five node codes, with an 8-bit bank and a bank driver block on every ring node, bits 4 to 7 of every node closing only while their node is low, and the fine unit at 2.0 all-node steps. Since that run, the droop carries of note 63 were found over the phase sweep and mended (note 64), and the misses of the wire study were worked on (notes 66 to 69), with single bench runs only: no whole sign-off run of the final commit has been made, and the figures below are those of commit 3d737f0. The whole sign-off run of commit 3d737f0 ended in SIGNOFF FAIL (rc 2 after 67 minutes of wall time; make test passed with 791 pytest tests and 465 ctrl_tb checks; spec 48 of 49 items in 3180 s; faults 4 of 4 in 723 s). Every row of the specification and every project row is met at every corner but one: droop_losses reads 1 at ff, where it read 0 in the whole run of 0bcbfcf. That row is not in signoff/pending, so the run fails on it.
-
-At ff and T = 384 the model bench's droop runs start from a lock at fine code 28, three codes below the bank's top. After the 3% and 4% droops held 250 cycles the integrator wandered between about fine codes 22 and 31 for some 1,500 cycles, with p ramping through the phase sweep, reached its top rail with pf above 16 units about 1,300 cycles after the droop ended, when the wait of section 4 had long ended, and carried C from 931 to 936 (model bench, ff, run of 3d737f0). The droop runs from fine code 3 and from the settled code did not carry, and neither did any run at tt and ss. Whether the change of the ring (the low-closing cells move the fitted weights and the fine gain at ff) or another change of this version moved the lock into that wander was not found in the time of this run, and no attempt at a fix has been made yet (doc/failures.rst note 63).
+This version steps one coarse code C over five node codes, with an 8-bit bank and a bank driver block on every ring node, bits 4 to 7 of every node closing only while their node is low, and the fine unit at 2.0 all-node steps. The whole sign-off run of commit 685c70e ended in SIGNOFF FAIL (rc 2 after 68 minutes of wall time; make test passed with 799 pytest tests and 485 ctrl_tb checks; spec 37 of 50 items in 3129 s; faults 4 of 4 in 861 s). No row was missed: 13 items gave no value, because the ring bench stalled at ff on the bare j outputs of the prescaler and the loop bench at ss did not find its restart row when the preset fine code was 16 (doc/failures.rst notes 70 and 71). Commit 0310cce mends both, and the ring bench at every corner and the loop bench at ss then met every row in single runs. The whole run of the final commit is the closing check of this version.
 
 signoff/pending holds the items below.
 
 | Item | Figure | Limit | Status |
 |---|---|---|---|
-| wires_doubled | On commit 2d479af, the design of 3d737f0: 2 count errors at tt and ss, one carry after a droop at tt and ff, retarget overshoot 1.71% and bandwidth split 22.7% at ff, no code reaching 3.0 GHz at ss in the droop and spine benches, no relock at ss after +35 mV; fine_span_all_node 0.34 on commit 29b933a | rows of section 2 | Wire study with wire_ff = 0.30 fF (doc/margins.rst). The ring and loop benches were not run with doubled wires on this design, and fine_span_all_node holds only at the corners' own wires by design. No fix has been attempted yet |
-| cpu_budget | 238.4 CPU-minutes in the whole run of 3d737f0 | ≤ 150 | A slower host than in the run of 0bcbfcf and the low-closing cells (section 6). Recoveries of about 1,400 CPU-s were taken from single runs, and four flow attempts gave nothing (notes 54 and 57 to 59) |
+| wires_doubled | Wire study of commit 0310cce: supply_step_overshoot 1.207% at tt after −35 mV at T = 768, no relock at ss after +35 mV at T = 384, fine_span_all_node 0.358 at ss | rows of section 2 | The two supply-step misses are the walk's (note 72), whose repair, design review R19 and R20, is not built yet; fine_span_all_node holds only at the corners' own wires by design |
+| cpu_budget | 214.7 CPU-minutes in the whole run of 685c70e with the ring bench at ff and the loop bench at ss from single runs of 0310cce | ≤ 150 | The flow takes 41 CPU-minutes, the loop bench about 15 a corner (section 6). Recoveries were taken from single runs, and four flow attempts gave nothing (notes 54, 57 to 59 and 65) |
 
 Some points are open or close to their limits and are watched. Design review R21 stays open: the carry bench holds the fine code at 16 and does not step it with C as the logic does, and with bits 4 to 7 closing while their node is low the coarse close now comes 240 to 460 ps after the code edge at tt. The walk can stall between the model bench's supply targets, at T = 385, 403 and 577 (note 49), and the walk decision of design review R19 that would fix it is not built. A code that arrives just before a node rises leaves a low-closing switch gate part-way up for one high half-period, which is the −0.190% of the phase study at tt; a gate latched on the node's falling edge would remove it (note 60). The phase study at ss passed its 30-minute limit before its last carry. The three plots of section 2 were made before the staggered code.
