@@ -118,12 +118,9 @@ runs of section 1.1.
 --------
 
 Every figure of this datasheet names the run that made it. The results of
-section 8 come from the whole sign-off run of commit 685c70e (``.ci/run`` on
+section 8 come from the whole sign-off run of commit 77f40e7 (``.ci/run`` on
 a clean clone with an empty HOME on an eight-core host, 24 December, SIGNOFF
-FAIL: spec 37 of 50 items with no row missed, the ring bench stopped at ff
-and the loop bench at ss; faults 4 of 4), with the ring rows at every corner
-and the loop rows at ss from single bench runs of commit 0310cce, which mends
-both stops (Design Failures, notes 70 and 71). The other
+PASS: spec 50 of 50 items, faults 4 of 4, 12,571 CPU-s). The other
 sections still quote the single-bench runs listed below, each on the tree it
 names, made on an eight-core host that other runs loaded at the same time.
 
@@ -161,11 +158,10 @@ names, made on an eight-core host that other runs loaded at the same time.
        derate fault
      - Sections 8, 9 and 11.3
    * - Whole run
-     - The whole sign-off run of commit 685c70e, the design with the
+     - The whole sign-off run of commit 77f40e7, the design with the
        low-closing cells, the retarget walk's single steps, the three-fin j
        outputs, the gate load on ring nodes 1 to 4 and the 2048-cycle phase
-       sweep; the ring bench at every corner and the loop bench at ss from
-       single runs of commit 0310cce (README, section 2)
+       sweep (README, section 2)
      - Section 8
    * - Wire study
      - Ring, counter, droop, carry, spine, model and loop benches at every
@@ -829,7 +825,7 @@ of commit 3eb8ed6, single-bench runs, Design Failures, note 48). In the whole
 run of commit 3d737f0 the runs from fine code 28 at ff and T = 384 carried
 once after the 250-cycle droops (note 63). A carry request in lock now needs
 the filtered phase beyond 80 units and the hold lasts 512 cycles (note 64),
-and droop_losses reads 0 at every corner in the whole run of commit 685c70e.
+and droop_losses reads 0 at every corner in the whole run of commit 77f40e7.
 Persistent
 supply steps of ±10 mV (1 ns and 1 µs edges) and ±35 mV (1 ns edge) at
 T = 384 and 768 were walked in lock with no unlocked cycle at every corner.
@@ -1066,9 +1062,8 @@ for a ring too fast (scenarios cal_fail_range and cal_fail_scale).
 The results are listed in the table below, one row for each limit, at the
 typical (0.70 V, 25 °C), slow (0.665 V, 105 °C, capacitors +10%) and fast
 (0.735 V, 0 °C, capacitors −10%) corners. Every figure comes from the whole
-sign-off run of commit 685c70e (``.ci/run`` on a clean clone, README section
-2), but the ring rows at every corner and the loop rows at ss, which come
-from single bench runs of commit 0310cce. Figures and margins are in the unit of the row's
+sign-off run of commit 77f40e7 (``.ci/run`` on a clean clone, README section
+2). Figures and margins are in the unit of the row's
 limit, and the margin is the figure minus the limit, signed so that a
 positive margin lies inside the limit. The doubled-wire column gives the
 worst figure of the three corners with every local wire at 0.30 fF (wire
@@ -1154,16 +1149,16 @@ in the typical column.
      - ≤ 1%
      - 0.1141
      - 0.3479
-     - 0.0473
-     - +0.8859, +0.6521, +0.9527
+     - 0.0472
+     - +0.8859, +0.6521, +0.9528
      - 0.3355 (ss)
      - schematic against model, model
    * - lock_frequency_error, worst of eight targets
      - ≤ 0.1%
      - 0.0007171
      - 0.0007059
-     - 0.0002981
-     - +0.09928, +0.09929, +0.0997
+     - 0.0002929
+     - +0.09928, +0.09929, +0.09971
      - 0.0009262 (ff)
      - model, model
    * - lock_time, cold start, worst of eight targets
@@ -1226,32 +1221,32 @@ in the typical column.
      - ≤ 20%
      - 1.489
      - 3.195
-     - 3.5
-     - +18.51, +16.8, +16.5
+     - 1.092
+     - +18.51, +16.8, +18.91
      - 1.707 (tt)
      - schematic against model, loop run 2 and step_model
    * - droop_stretch, leaf period, 35 mV droop with 1 ns fall
      - ≥ 3%
      - 9.33
      - 9.881
-     - 8.119
-     - +6.33, +6.881, +5.119
+     - 8.123
+     - +6.33, +6.881, +5.123
      - 8.108 (ff)
      - schematic, droop
    * - droop_stretch_goal (stretch)
      - ≥ 4%
      - 9.33
      - 9.881
-     - 8.119
-     - +5.33, +5.881, +4.119
+     - 8.123
+     - +5.33, +5.881, +4.123
      - 8.108 (ff)
      - schematic, droop
    * - duty_low, lowest leaf of 16 seeds
      - ≥ 47%
      - 48.97
      - 48.28
-     - 49.28
-     - +1.973, +1.275, +2.283
+     - 49.27
+     - +1.973, +1.275, +2.271
      - 48.37 (ss)
      - schematic, spine
    * - duty_high, highest leaf of 16 seeds
@@ -1384,7 +1379,7 @@ in the typical column.
      - schematic, counter
    * - carry_period (project), shortest leaf period across a carry of C
      - ≥ −0.5%
-     - −0.04208
+     - −0.04209
      - 0.03035
      - −0.1121
      - +0.4579, +0.5303, +0.3879
@@ -1394,16 +1389,16 @@ in the typical column.
      - ≥ 49%
      - 50.15
      - 49.64
-     - 50.32
-     - +1.148, +0.6416, +1.32
+     - 50.31
+     - +1.148, +0.6416, +1.313
      - 49.87 (ss)
      - schematic, droop
    * - leaf_duty_systematic_high (project), no mismatch
      - ≤ 51%
      - 50.15
      - 49.64
-     - 50.32
-     - +0.8519, +1.358, +0.6802
+     - 50.31
+     - +0.8519, +1.358, +0.6865
      - 50.44 (ff)
      - schematic, droop
    * - droop_overshoot (project), leaf frequency above target after a droop
@@ -1481,25 +1476,25 @@ in the typical column.
    * - bandwidth_split (project), halves of the staggered runs
      - ≤ 10%
      - 1.992
-     - 1.613
+     - 1.531
      - 2.934
-     - +8.008, +8.387, +7.066
+     - +8.008, +8.469, +7.066
      - 6.829 (ff)
      - model, model
    * - lock_fine_code_error (project), refitted model against transistor ring at 3 GHz
      - ≤ 2 codes
      - 0.122
      - 0.05537
-     - 0.2134
-     - +1.878, +1.945, +1.787
+     - 0.1955
+     - +1.878, +1.945, +1.804
      - 0.3411 (ff)
      - schematic against model, loop (three ring settings, the refit through the outer two)
    * - step_agreement_goal (project), ring phase after a phase step
      - ≤ 10%
      - 1.489
      - 3.195
-     - 3.5
-     - +8.511, +6.805, +6.5
+     - 1.092
+     - +8.511, +6.805, +8.908
      - 1.707 (tt)
      - schematic against model, loop
    * - droop_trim_lock (project), cold start with a 35 mV droop in the trim
@@ -2032,10 +2027,9 @@ other runs loaded.
      - 2314
 
 These single runs are no measure of the whole run. The whole sign-off run
-of commit 685c70e, with the ring bench at ff and the loop bench at ss taken
-from single runs of commit 0310cce, took 12,882 CPU-s, 214.7 CPU-minutes,
-against the 150 CPU-minutes within which it must stay (design review R17);
-the flow alone took 2,470 CPU-s (README section 6). The item stands in
+of commit 77f40e7 took 12,571 CPU-s, 209.5 CPU-minutes, against the 150
+CPU-minutes within which it must stay (design review R17); the flow alone
+took 2,332 CPU-s (README section 6). The item stands in
 signoff/pending as cpu_budget.
 
 The transistor loop was also run whole at typical from preset codes through

@@ -344,9 +344,8 @@ coarse codes that followed it.
        staggered code, took 170.4 CPU-minutes, and the whole run of commit
        3d737f0 238.4 CPU-minutes, on a host about 1.2 to 1.8 times
        slower and with the low-closing cells of bits 4 to 7 in the ring
-       (README section 6). The whole run of commit 685c70e, with the ring
-       bench at ff and the loop bench at ss from single runs of commit
-       0310cce, took 214.7 CPU-minutes, 41 of them in the flow. Recoveries
+       (README section 6). The whole run of commit 77f40e7 took 209.5
+       CPU-minutes, 39 of them in the flow. Recoveries
        taken: the ring bench's chosen boundaries, the loop bench's lean
        block tables and 14-cycle window, shorter spine and droop runs
        (doc/failures.rst notes 57, 58 and 65). The item is open as

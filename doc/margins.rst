@@ -20,12 +20,10 @@ Every bench whose rows wires can move was run with wire_ff = 0.30 fF: the
 ring, counter, droop, carry, spine, model and loop benches at every corner and
 the jitter and power benches at tt (make wire-study, which calls
 bench/study.py run wires, one ``signoff sim ... --at wire_ff=0.30`` a bench
-and corner). The runs are of commit 0310cce, the design of the whole run of
-commit 685c70e with the ring decks' j load and the loop bench's restart row
-of failure notes 70 and 71. The figures at 0.15 fF are those of README
-section 2: the whole ``signoff run`` of ``.ci/run`` on a clean clone of
-commit 685c70e, with the ring rows at every corner and the loop rows at ss
-from single runs of commit 0310cce. Both come from the schematic, and from
+and corner). The runs are of commit 0310cce, whose design and benches are those of
+commit 77f40e7. The figures at 0.15 fF are those of README
+section 2, the whole ``signoff run`` of ``.ci/run`` on a clean clone of
+commit 77f40e7. Both come from the schematic, and from
 the model fitted to it for the model bench's rows.
 
 The table below gives each binding and project row at its worst corner at
@@ -41,46 +39,46 @@ T = 384 within the run.
 ===========================  ====================  ==============  ==============  =============  =============
 Row                          Limit                 Wire 0.15 fF    Wire 0.30 fF    Margin change  At 0.30 fF
 ===========================  ====================  ==============  ==============  =============  =============
-counter_top_frequency        ≤ 0 samples           0 (ff)          0 (tt)          +0             met
-counter_coverage             ≥ 64 edges            94 (ff)         94 (ss)         +0             met
-counter_phase_coverage       ≤ 0 bins              0 (ff)          0 (tt)          +0             met
+counter_top_frequency        ≤ 0 samples           0 (tt)          0 (tt)          +0             met
+counter_coverage             ≥ 64 edges            94 (ss)         94 (ss)         +0             met
+counter_phase_coverage       ≤ 0 bins              0 (tt)          0 (tt)          +0             met
 count_margin                 ≥ 10 ps               20.79 (ff)      29.55 (ff)      +8.76          met
-carry_period                 ≥ -0.5 %              -0.1121 (ff)    -0.1283 (ff)    -0.0163        met
+carry_period                 ≥ -0.5 %              -0.1121 (ff)    -0.1283 (ff)    -0.0162        met
 leaf_duty_systematic_low     ≥ 49 %                49.64 (ss)      49.87 (ss)      +0.224         met
-leaf_duty_systematic_high    ≤ 51 %                50.32 (ff)      50.44 (ff)      -0.119         met
+leaf_duty_systematic_high    ≤ 51 %                50.31 (ff)      50.44 (ff)      -0.125         met
 fine_span_all_node           ≥ 1.5 all-node steps  1.673 (ss)      0.3584 (ss)     -1.31          missed
 ring_sum_law                 ≤ 0.2 %               0.1204 (ff)     0.11 (ss)       +0.0103        met
 fine_span_floor              ≥ 1.5 steps of C      5.607 (ff)      1.658 (ss)      -3.95          met
 ring_fmax_count              ≤ 7.75 GHz            7.48 (ff)       6.674 (ff)      +0.806         met
 model_fit_error              ≤ 1 %                 0.3479 (ss)     0.3355 (ss)     +0.0124        met
 droop_overshoot              ≤ 1 %                 0.8606 (tt)     0.86 (ss)       +0.000575      met
-droop_losses                 ≤ 0 events            0 (ff)          0 (tt)          +0             met
+droop_losses                 ≤ 0 events            0 (tt)          0 (tt)          +0             met
 retarget_overshoot           ≤ 1 %                 0.2717 (tt)     0.1994 (tt)     +0.0723        met
-supply_step_unlocked_cycles  ≤ 0 cycles            0 (ff)          0 (tt)          +0             met
-supply_step_relock           ≤ 10 us               0 (ff)          0 (tt)          +0             met
+supply_step_unlocked_cycles  ≤ 0 cycles            0 (tt)          0 (tt)          +0             met
+supply_step_relock           ≤ 10 us               0 (tt)          0 (tt)          +0             met
 supply_step_overshoot        ≤ 1 %                 0.7056 (tt)     1.207 (tt)      -0.501         missed
-lock_time_goal               ≤ 10 us               7.432 (ff)      7.432 (tt)      +0             met
+lock_time_goal               ≤ 10 us               7.432 (tt)      7.432 (tt)      +0             met
 bandwidth_low_goal           ≥ 0.6 MHz             0.7544 (ff)     0.7426 (tt)     -0.0117        met
 bandwidth_high_goal          ≤ 1.6 MHz             1.161 (ff)      1.219 (tt)      -0.0576        met
 bandwidth_split              ≤ 10 %                2.934 (ff)      6.829 (ff)      -3.89          met
-lock_fine_code_error         ≤ 2 codes             0.2134 (ff)     0.3411 (ff)     -0.128         met
-step_agreement_goal          ≤ 10 %                3.5 (ff)        1.707 (tt)      +1.79          met
+lock_fine_code_error         ≤ 2 codes             0.1955 (ff)     0.3411 (ff)     -0.146         met
+step_agreement_goal          ≤ 10 %                3.195 (ss)      1.707 (tt)      +1.49          met
 droop_trim_lock              ≤ 25 us               9.288 (tt)      not run
 flow_coarse_skew             ≤ 170 ps              70.8 (tt)       not run
 ring_fmax                    ≥ 3 GHz               4.022 (ss)      3.445 (ss)      -0.577         met
 ring_fmin                    ≤ 1.5 GHz             1.16 (ff)       1.157 (ff)      +0.00286       met
 fine_span                    ≥ 1.5 coarse steps    7.482 (ff)      1.658 (ss)      -5.82          met
 lock_frequency_error         ≤ 0.1 %               0.0007171 (tt)  0.0009262 (ff)  -0.000209      met
-lock_time                    ≤ 25 us               7.432 (ff)      7.432 (tt)      +0             met
+lock_time                    ≤ 25 us               7.432 (tt)      7.432 (tt)      +0             met
 bandwidth_low                ≥ 0.5 MHz             0.7544 (ff)     0.7426 (tt)     -0.0117        met
 bandwidth_high               ≤ 2 MHz               1.161 (ff)      1.219 (tt)      -0.0576        met
 transistor_lock_typical      ≤ 0 cycles            0 (tt)          0 (tt)          +0             met
-transistor_lock              ≤ 0 cycles            0 (ff)          0 (tt)          +0             met
-lock_count                   ≤ 0 cycles            0 (ff)          0 (tt)          +0             met
-lock_correction_sign         ≤ 0 cycles            0 (ff)          0 (tt)          +0             met
-model_agreement              ≤ 20 %                3.5 (ff)        1.707 (tt)      +1.79          met
-droop_stretch                ≥ 3 %                 8.119 (ff)      8.108 (ff)      -0.0108        met
-droop_stretch_goal           ≥ 4 %                 8.119 (ff)      8.108 (ff)      -0.0108        met (stretch)
+transistor_lock              ≤ 0 cycles            0 (tt)          0 (tt)          +0             met
+lock_count                   ≤ 0 cycles            0 (tt)          0 (tt)          +0             met
+lock_correction_sign         ≤ 0 cycles            0 (tt)          0 (tt)          +0             met
+model_agreement              ≤ 20 %                3.195 (ss)      1.707 (tt)      +1.49          met
+droop_stretch                ≥ 3 %                 8.123 (ff)      8.108 (ff)      -0.0143        met
+droop_stretch_goal           ≥ 4 %                 8.123 (ff)      8.108 (ff)      -0.0143        met (stretch)
 duty_low                     ≥ 47 %                48.28 (ss)      48.37 (ss)      +0.0913        met
 duty_high                    ≤ 53 %                51.6 (ss)       51.9 (ss)       -0.305         met
 period_jitter                ≤ 1.2 ps              0.391 (tt)      0.3837 (tt)     +0.00733       met

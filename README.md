@@ -36,7 +36,7 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-The figures below come from the whole sign-off run of commit 685c70e, `.ci/run` on a clean clone with an empty HOME on an eight-core host (24 December; SIGNOFF FAIL, rc 2 after 68 minutes; spec 37 of 50 items with no row missed, the other 13 stopped by the ring bench at ff and the loop bench at ss; faults 4 of 4), except the ring rows at every corner and the loop rows at ss, which come from single bench runs of commit 0310cce. That commit mends the two benches' stops (doc/failures.rst notes 70 and 71): the ring, block, tune and jitter decks load the prescaler's j outputs with the synchroniser's input, and the loop bench finds its restart row by cycle. The other rows come from decks that still left the j outputs bare. The loop rows at tt and ff are read from their bench logs of the run of 685c70e, because signoff leaves a row that stopped at one corner out of its values table. The table is printed by `bench/study.py results` from those values, one row for each limit of signoff/clockgen.toml and its locked limits, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners; the flow, logic and reset rows run once and stand in the tt column. The source of each row is the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made by the same bench run, the logic, or the stock OpenROAD flow. doc/datasheet.rst section 8 gives the same figures with each row's margin, its source and the wire study's figure.
+The figures below come from the whole sign-off run of commit 77f40e7, `.ci/run` on a clean clone with an empty HOME on an eight-core host (24 December; SIGNOFF PASS, rc 0 after 68 minutes; spec 50 of 50 items; faults 4 of 4). The table is printed by `bench/study.py results` from that run's values.csv, one row for each limit of signoff/clockgen.toml and its locked limits, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners; the flow, logic and reset rows run once and stand in the tt column. The source of each row is the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made by the same bench run, the logic, or the stock OpenROAD flow. doc/datasheet.rst section 8 gives the same figures with each row's margin, its source and the wire study's figure.
 
 | Row | Limit | tt | ss | ff | Worst |
 |---|---|---|---|---|---|
@@ -44,14 +44,14 @@ The figures below come from the whole sign-off run of commit 685c70e, `.ci/run` 
 | counter_coverage | ≥ 64 edges | 95 | 94 | 94 | met |
 | counter_phase_coverage | ≤ 0 bins | 0 | 0 | 0 | met |
 | count_margin | ≥ 10 ps | 31.96 | 44.66 | 20.79 | met |
-| carry_period | ≥ -0.5 % | -0.04208 | 0.03035 | -0.1121 | met |
-| leaf_duty_systematic_low | ≥ 49 % | 50.15 | 49.64 | 50.32 | met |
-| leaf_duty_systematic_high | ≤ 51 % | 50.15 | 49.64 | 50.32 | met |
+| carry_period | ≥ -0.5 % | -0.04209 | 0.03035 | -0.1121 | met |
+| leaf_duty_systematic_low | ≥ 49 % | 50.15 | 49.64 | 50.31 | met |
+| leaf_duty_systematic_high | ≤ 51 % | 50.15 | 49.64 | 50.31 | met |
 | fine_span_all_node | ≥ 1.5 all-node steps | 1.733 | 1.673 | 1.679 | met |
 | ring_sum_law | ≤ 0.2 % | 0.09553 | 0.1114 | 0.1204 | met |
 | fine_span_floor | ≥ 1.5 steps of C | 5.682 | 5.7 | 5.607 | met |
 | ring_fmax_count | ≤ 7.75 GHz | 5.634 | 4.022 | 7.48 | met |
-| model_fit_error | ≤ 1 % | 0.1141 | 0.3479 | 0.0473 | met |
+| model_fit_error | ≤ 1 % | 0.1141 | 0.3479 | 0.0472 | met |
 | droop_overshoot | ≤ 1 % | 0.8606 | 0.8317 | 0.8375 | met |
 | droop_losses | ≤ 0 events | 0 | 0 | 0 | met |
 | retarget_overshoot | ≤ 1 % | 0.2717 | 0.1473 | 0.1518 | met |
@@ -61,15 +61,15 @@ The figures below come from the whole sign-off run of commit 685c70e, `.ci/run` 
 | lock_time_goal | ≤ 10 us | 7.432 | 7.432 | 7.432 | met |
 | bandwidth_low_goal | ≥ 0.6 MHz | 0.9603 | 0.9437 | 0.7544 | met |
 | bandwidth_high_goal | ≤ 1.6 MHz | 1.133 | 1.113 | 1.161 | met |
-| bandwidth_split | ≤ 10 % | 1.992 | 1.613 | 2.934 | met |
-| lock_fine_code_error | ≤ 2 codes | 0.122 | 0.05537 | 0.2134 | met |
-| step_agreement_goal | ≤ 10 % | 1.489 | 3.195 | 3.5 | met |
+| bandwidth_split | ≤ 10 % | 1.992 | 1.531 | 2.934 | met |
+| lock_fine_code_error | ≤ 2 codes | 0.122 | 0.05537 | 0.1955 | met |
+| step_agreement_goal | ≤ 10 % | 1.489 | 3.195 | 1.092 | met |
 | droop_trim_lock | ≤ 25 us | 9.288 |  |  | met |
 | flow_coarse_skew | ≤ 170 ps | 70.8 |  |  | met |
 | ring_fmax | ≥ 3 GHz | 5.634 | 4.022 | 7.48 | met |
 | ring_fmin | ≤ 1.5 GHz | 0.7489 | 0.4696 | 1.16 | met |
 | fine_span | ≥ 1.5 coarse steps | 7.974 | 8.109 | 7.482 | met |
-| lock_frequency_error | ≤ 0.1 % | 0.0007171 | 0.0007059 | 0.0002981 | met |
+| lock_frequency_error | ≤ 0.1 % | 0.0007171 | 0.0007059 | 0.0002929 | met |
 | lock_time | ≤ 25 us | 7.432 | 7.432 | 7.432 | met |
 | bandwidth_low | ≥ 0.5 MHz | 0.9603 | 0.9437 | 0.7544 | met |
 | bandwidth_high | ≤ 2 MHz | 1.133 | 1.113 | 1.161 | met |
@@ -77,10 +77,10 @@ The figures below come from the whole sign-off run of commit 685c70e, `.ci/run` 
 | transistor_lock | ≤ 0 cycles | 0 | 0 | 0 | met |
 | lock_count | ≤ 0 cycles | 0 | 0 | 0 | met |
 | lock_correction_sign | ≤ 0 cycles | 0 | 0 | 0 | met |
-| model_agreement | ≤ 20 % | 1.489 | 3.195 | 3.5 | met |
-| droop_stretch | ≥ 3 % | 9.33 | 9.881 | 8.119 | met |
-| droop_stretch_goal | ≥ 4 % | 9.33 | 9.881 | 8.119 | met (stretch) |
-| duty_low | ≥ 47 % | 48.97 | 48.28 | 49.28 | met |
+| model_agreement | ≤ 20 % | 1.489 | 3.195 | 1.092 | met |
+| droop_stretch | ≥ 3 % | 9.33 | 9.881 | 8.123 | met |
+| droop_stretch_goal | ≥ 4 % | 9.33 | 9.881 | 8.123 | met (stretch) |
+| duty_low | ≥ 47 % | 48.97 | 48.28 | 49.27 | met |
 | duty_high | ≤ 53 % | 51.58 | 51.6 | 51.46 | met |
 | period_jitter | ≤ 1.2 ps | 0.391 |  |  | met |
 | accumulated_jitter | ≤ 2.5 ps | 1.431 |  |  | met (stretch) |
@@ -95,11 +95,11 @@ The figures below come from the whole sign-off run of commit 685c70e, `.ci/run` 
 
 The fine span is judged in steps of C, the step the logic takes, against the largest step of C over the whole code (7.97, 8.11 and 7.48 steps at tt, ss and ff), and fine_span_floor bounds it at every boundary that the ring bench did not run node by node (doc/failures.rst note 58). Read in all-node steps, every node one code up, the same bank spans 1.73, 1.67 and 1.68 steps. Across the staggered and single-node settings the period follows the sum of the node codes within 0.12% at worst, the law that the model and the logic rest on. The top frequency, 7.48 GHz at ff, stays under the 7.75 GHz that the count's 31 edges a reference cycle can read (project row ring_fmax_count, note 68).
 
-The shortest leaf period across a carry of C reads −0.042%, 0.030% and −0.112% at tt, ss and ff, with bits 4 to 7 closing only while their node is low (section 4, doc/failures.rst notes 60 to 62). The step comparison of the loop bench reads 1.49%, 3.2% and 3.5% against 20% and the goal of 10%, with the ring of the refit measured through the bank drivers (notes 55 to 57) and 14 compared cycles (note 65). The logic meets its setup time at the flow's slow library corner with 0.437 ns of slack and its hold time with 0.017 ns.
+The shortest leaf period across a carry of C reads −0.042%, 0.030% and −0.112% at tt, ss and ff, with bits 4 to 7 closing only while their node is low (section 4, doc/failures.rst notes 60 to 62). The step comparison of the loop bench reads 1.49%, 3.2% and 1.09% against 20% and the goal of 10%, with the ring of the refit measured through the bank drivers (notes 55 to 57) and 14 compared cycles (note 65). The logic meets its setup time at the flow's slow library corner with 0.437 ns of slack and its hold time with 0.017 ns.
 
-The loop bench measures the transistor ring through the five bank drivers at three fine codes on the model's lock coarse code and refits the model's offset t0 and fine gain kf through the outer two (design review R18). The model's lock fine code lies 0.122, 0.0554 and 0.213 codes from the transistor ring's at tt, ss and ff.
+The loop bench measures the transistor ring through the five bank drivers at three fine codes on the model's lock coarse code and refits the model's offset t0 and fine gain kf through the outer two (design review R18). The model's lock fine code lies 0.122, 0.0554 and 0.196 codes from the transistor ring's at tt, ss and ff.
 
-The model bench's droops at every target and 16 starts over the phase sweep (`make droop-study`, outside CI) read no loss or carry in 4,608 droops at the three corners on the logic of commit 65e7dff, the logic of this version (model, parameters of single model bench runs, notes 64 and 69).
+The model bench's droops at every target and 16 starts over the phase sweep (`make droop-study`, outside CI) read no loss or carry in 4,608 droops at the three corners on the logic of this version (model, parameters of single model bench runs, note 69).
 
 The wire study (doc/margins.rst, `make wire-study`) ran the ring, counter, droop, carry, spine, model and loop benches at every corner and the jitter and power benches at tt with wire_ff = 0.30 fF on commit 0310cce. With the wires doubled every row is met but three, which stand in signoff/pending as wires_doubled: fine_span_all_node reads 0.358 all-node steps at ss, which by design holds only at the corners' own wires (the span reads 1.66 steps of C there); supply_step_overshoot reads 1.207% at tt after −35 mV at T = 768; and at ss the +35 mV step at T = 384 does not lock again. The last two are the supply walk's, which steps on p's bound and so stops late where the supply moved C little and runs too slowly where it moved C far (doc/failures.rst note 72); their repair is design review R19 and R20, not yet built. The ring reaches 3.445 GHz at code 0 at ss and the count reads no error at any corner with doubled wires.
 
@@ -193,30 +193,30 @@ Every bench is a Python command run by signoff. Its ngspice decks are plain deck
 
 The whole transistor deck costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step with the five driver blocks (loop bench single runs), so a run from presets through lock and the hold window takes more than an hour. The specification lets two runs stand in for such a run, so the loop bench prints its lock figures from the model's settling runs and its count and sign figures from a transistor run started on the lock codes that stops 3.5 ns after the code sample of the last compared cycle (92.5 ns), and says which run each figure came from. The lock detector needs 64 cycles, longer than that run, so its lock flag stays low throughout, and the run gives the count, sign and code checks of its last ten cycles. The d_cosim wrapper (bench/cosim/loop_cosim.sv) drives the bank through five 8-bit output ports in the order of the XSPICE port list, because the Icarus shim keeps a port in one 32-bit word and a 40-bit port never returned (doc/failures.rst note 51). It holds the coarse register on the preset codes from the start of the run, puts TARGET, KP, KI and SPAN straight into the register block 1 ps after reference edge 3 and writes PRESET through the port, so the loop restarts at edge 5 on a bank that has settled on its codes (note 52). The step comparison uses that same transistor run: a phase step of 8 ring cycles (512 units of p) is added to the accumulator four cycles after the restart, toward the wider side of the fine bank, and the ring phase gained against the target over the next 14 cycles, taken from the osc edge times, is compared with the model's. The fine code settles within about 12 cycles of the step, so 14 cycles hold the response (doc/failures.rst notes 57 and 65). The model of the comparison starts from the transistor run's preset fine code with the same p after the step, and its offset and fine gain are fitted through the transistor ring's own periods on the lock code, measured through the five bank drivers as the IP drives them, because the drivers' hold on the open switch gates makes the ring up to 0.66% faster than gates held through 500 ohm (notes 55 and 56). The bench prints the range of the fine code over those cycles on transistors and in the model, so a comparison made with the bank on its rail can be seen.
 
-The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below for the whole sign-off run of commit 685c70e (`.ci/run` on a clean clone with an empty HOME, eight benches at a time on an eight-core host, 24 December) beside the whole run of commit 3d737f0. The ring bench at ff and the loop bench at ss stopped in the run of 685c70e (doc/failures.rst notes 70 and 71), and their figures here come from single runs of commit 0310cce, which mends them. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
+The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below for the whole sign-off run of commit 77f40e7 (`.ci/run` on a clean clone with an empty HOME, eight benches at a time on an eight-core host, 24 December) beside the whole run of commit 3d737f0. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
 
-| Bench | 685c70e, tt (s) | ss (s) | ff (s) | 3d737f0, tt, ss, ff (s) |
+| Bench | 77f40e7, tt (s) | ss (s) | ff (s) | 3d737f0, tt, ss, ff (s) |
 |---|---|---|---|---|
-| ring | 755 | 1131 | 576 (0310cce) | 885, 1329, 622 |
-| counter | 132 | 155 | 150 | 168, 213, 169 |
-| droop | 40 | 42 | 60 | 57, 50, 64 |
-| carry | 177 | 172 | 258 | 210, 203, 220 |
-| model | 357 | 391 | 371 | 356, 369, 366 |
-| loop | 875 | 851 (0310cce) | 914 | 1201, 1191, 1270 |
-| spine | 122 | 113 | 156 | 160, 150, 148 |
-| jitter | 573 | | | 685 |
-| power | 111 | | | 145 |
-| rtl | 17.2 | | | 24.8 |
-| reset | 0.06 | | | 0.07 |
-| flow | 2470 | | | 2373 |
-| Benches | 10,972 | | | 12,631 |
-| Faults check | 1,910 | | | 1,673 |
+| ring | 791 | 1140 | 659 | 885, 1329, 622 |
+| counter | 116 | 129 | 134 | 168, 213, 169 |
+| droop | 47 | 43 | 52 | 57, 50, 64 |
+| carry | 185 | 165 | 182 | 210, 203, 220 |
+| model | 393 | 418 | 380 | 356, 369, 366 |
+| loop | 878 | 875 | 845 | 1201, 1191, 1270 |
+| spine | 133 | 124 | 136 | 160, 150, 148 |
+| jitter | 531 | | | 685 |
+| power | 116 | | | 145 |
+| rtl | 15.5 | | | 24.8 |
+| reset | 0.1 | | | 0.07 |
+| flow | 2332 | | | 2373 |
+| Benches | 10,819 | | | 12,631 |
+| Faults check | 1,752 | | | 1,673 |
 
-Together that is 12,882 CPU-s, 214.7 CPU-minutes, against the 150 of the budget, and cpu_budget stays in signoff/pending (design review R17). The loop bench's 14 compared cycles and 92.5 ns transistor run gave about 300 CPU-s a corner back (doc/failures.rst note 65). The flow, 2470 CPU-s here and 90 CPU-s more in the faults check, is the largest single cost. Earlier recoveries were the ring bench's chosen boundaries (about 545 s over three corners, note 58), the loop bench's lean block tables (note 57), shorter spine and droop runs (about 30 s), and a logic 8% smaller, which gave the flow almost nothing (note 54). Four attempts on the flow's routing gave no time back (note 59).
+Together that is 12,571 CPU-s, 209.5 CPU-minutes, against the 150 of the budget, and cpu_budget stays in signoff/pending (design review R17). The loop bench's 14 compared cycles and 92.5 ns transistor run gave about 300 CPU-s a corner back (doc/failures.rst note 65). The flow, 2332 CPU-s here and about 90 CPU-s more in the faults check, is the largest single cost. Earlier recoveries were the ring bench's chosen boundaries (about 545 s over three corners, note 58), the loop bench's lean block tables (note 57), shorter spine and droop runs (about 30 s), and a logic 8% smaller, which gave the flow almost nothing (note 54). Four attempts on the flow's routing gave no time back (note 59).
 
 The planted faults rerun their rows' benches in a copy: the model bench at three corners with the coarse MSB fault (measuring its own blocks), the counter bench at three corners, the logic bench, and the flow bench, which stops after the floorplan when no derate is in force (90 CPU-s). Most of the flow bench's time goes to detailed routing, whose first pass leaves some 2,200 violations at the cell pins for the later passes (doc/failures.rst note 59).
 
-Four planted faults, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug, stand as [[fault]] entries in signoff/clockgen.toml, and the faults check of `signoff run` applies each to a copy of the project and needs its row to turn from met to missed. They are listed below with the figures of the faults check of the whole run of commit 685c70e, which caught all four.
+Four planted faults, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug, stand as [[fault]] entries in signoff/clockgen.toml, and the faults check of `signoff run` applies each to a copy of the project and needs its row to turn from met to missed. They are listed below with the figures of the faults check of the whole run of commit 77f40e7, which caught all four.
 
 | Fault | Slip | Row that misses | Figure |
 |---|---|---|---|
@@ -231,13 +231,13 @@ The review findings are kept in doc/design_review.rst, and the design failures m
 
 ## 7. Open Items
 
-This version steps one coarse code C over five node codes, with an 8-bit bank and a bank driver block on every ring node, bits 4 to 7 of every node closing only while their node is low, and the fine unit at 2.0 all-node steps. The whole sign-off run of commit 685c70e ended in SIGNOFF FAIL (rc 2 after 68 minutes of wall time; make test passed with 799 pytest tests and 485 ctrl_tb checks; spec 37 of 50 items in 3129 s; faults 4 of 4 in 861 s). No row was missed: 13 items gave no value, because the ring bench stalled at ff on the bare j outputs of the prescaler and the loop bench at ss did not find its restart row when the preset fine code was 16 (doc/failures.rst notes 70 and 71). Commit 0310cce mends both, and the ring bench at every corner and the loop bench at ss then met every row in single runs. The whole run of the final commit is the closing check of this version.
+This version steps one coarse code C over five node codes, with an 8-bit bank and a bank driver block on every ring node, bits 4 to 7 of every node closing only while their node is low, and the fine unit at 2.0 all-node steps. The whole sign-off run of commit 77f40e7 ended in SIGNOFF PASS (rc 0 after 68 minutes of wall time; make test passed with 799 pytest tests and 485 ctrl_tb checks; spec 50 of 50 items in 3110 s; faults 4 of 4 in 791 s). The run of commit 685c70e before it had stopped on the ring bench at ff, stalled on the bare j outputs of the prescaler, and on the loop bench at ss, which did not find its restart row when the preset fine code was 16 (doc/failures.rst notes 70 and 71); commit 0310cce mends both. The rows of the specification are met at every corner; the project's own items below are not.
 
 signoff/pending holds the items below.
 
 | Item | Figure | Limit | Status |
 |---|---|---|---|
 | wires_doubled | Wire study of commit 0310cce: supply_step_overshoot 1.207% at tt after −35 mV at T = 768, no relock at ss after +35 mV at T = 384, fine_span_all_node 0.358 at ss | rows of section 2 | The two supply-step misses are the walk's (note 72), whose repair, design review R19 and R20, is not built yet; fine_span_all_node holds only at the corners' own wires by design |
-| cpu_budget | 214.7 CPU-minutes in the whole run of 685c70e with the ring bench at ff and the loop bench at ss from single runs of 0310cce | ≤ 150 | The flow takes 41 CPU-minutes, the loop bench about 15 a corner (section 6). Recoveries were taken from single runs, and four flow attempts gave nothing (notes 54, 57 to 59 and 65) |
+| cpu_budget | 209.5 CPU-minutes in the whole run of 77f40e7 | ≤ 150 | The flow takes 39 CPU-minutes, the loop bench about 15 a corner (section 6). Recoveries were taken from single runs, and four flow attempts gave nothing (notes 54, 57 to 59 and 65) |
 
 Some points are open or close to their limits and are watched. Design review R21 stays open: the carry bench holds the fine code at 16 and does not step it with C as the logic does, and with bits 4 to 7 closing while their node is low the coarse close now comes 240 to 460 ps after the code edge at tt. The walk can stall between the model bench's supply targets, at T = 385, 403 and 577 (note 49), and the walk decision of design review R19 that would fix it is not built. A code that arrives just before a node rises leaves a low-closing switch gate part-way up for one high half-period, which is the −0.190% of the phase study at tt; a gate latched on the node's falling edge would remove it (note 60). The phase study at ss passed its 30-minute limit before its last carry. The three plots of section 2 were made before the staggered code.
