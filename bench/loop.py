@@ -576,7 +576,7 @@ def model_step(folder, params, gains, coarse, fine, p0, log, first_t):
     deposit, first = p0, None
     while True:
         stepped = modelrun.run(folder, "step_model", params, target=TARGET_WORD,
-                               cycles=PRESET_AT + 6 + STEP_SETTLE + STEP_CYCLES,
+                               cycles=MODEL_RESTART + 1 + STEP_SETTLE + STEP_CYCLES,
                                preset=(coarse, fine, deposit), preset_at=PRESET_AT,
                                phase_at=MODEL_RESTART + STEP_SETTLE, **modelrun.trimmed(gains))
         first_m = restart_row(stepped, MODEL_RESTART, coarse, fine) + STEP_SETTLE
