@@ -30,8 +30,7 @@ module clockgen_ctrl (
     logic                 seq_load, load;
     logic [10:0]          seq_coarse, load_coarse;
     logic [10:0]          code;
-    logic [7:0]           move, walk_move, walk_step;
-    logic                 room;
+    logic [7:0]           move;
     logic [5:0]           steps;
     logic [4:0]           seq_fine, load_fine;
     logic                 cal_write, cal_span_write;
@@ -171,14 +170,11 @@ module clockgen_ctrl (
         .ki_shift    (ki_shift),
         .span        (span),
         .move        (move),
-        .walk_move   (walk_move),
         .carry_up    (carry_up),
         .carry_dn    (carry_dn),
         .pf          (pf),
         .u_int       (u_int),
-        .u           (u),
-        .walk_step   (walk_step),
-        .room        (room)
+        .u           (u)
     );
 
     // fine bank modulator
@@ -199,6 +195,7 @@ module clockgen_ctrl (
         .rst_n         (rst_sync_n),
         .restart       (load),
         .open          (open),
+        .target        (target),
         .locked        (locked),
         .pinned        (pinned),
         .walk_up       (walk_up),
@@ -209,13 +206,10 @@ module clockgen_ctrl (
         .span          (span),
         .u_int         (u_int),
         .pf            (pf),
-        .walk_step     (walk_step),
-        .room          (room),
         .code          (code),
         .coarse        (coarse),
         .move          (move),
         .steps         (steps),
-        .walk_move     (walk_move),
         .carry_up      (carry_up),
         .carry_dn      (carry_dn),
         .carry_fail    (carry_fail)
@@ -228,6 +222,7 @@ module clockgen_ctrl (
         .restart    (load),
         .enable     (!open),
         .target     (target),
+        .c          (c),
         .pf         (pf),
         .pinned     (pinned),
         .at_bound   (at_bound),

@@ -9,6 +9,7 @@ module ctrl_carry #(
     input  logic                 rst_n,
     input  logic                 restart,
     input  logic                 open,
+    input  logic [9:0]           target,
     input  logic                 locked,
     input  logic                 pinned,
     input  logic                 walk_up,
@@ -19,13 +20,10 @@ module ctrl_carry #(
     input  logic [6:0]           span,
     input  logic signed [15:0]   u_int,
     input  logic signed [PW-1:0] pf,
-    input  logic [7:0]           walk_step,
-    input  logic                 room,
     output logic [10:0]          code,
     output logic [39:0]          coarse,
     output logic [7:0]           move,
     output logic [5:0]           steps,
-    output logic [7:0]           walk_move,
     output logic                 carry_up,
     output logic                 carry_dn,
     output logic                 carry_fail
@@ -47,12 +45,9 @@ module ctrl_carry #(
     logic        req_up, req_dn;
     logic        pend_up, pend_dn;
     logic [5:0]  pend_steps;
-    logic [10:0] walk_base;
-    logic        walked;
-    logic        recover, p_back, near_zero;
+    logic        recover, p_back, near_zero, armed, mid;
     logic signed [PW-1:0] push;
     logic [10:0] recover_cnt;
-    logic [5:0]  walk_steps;
     logic        stepped_up, stepped_dn;
     logic [6:0]  span_seen;
     logic        sizing;
@@ -90,10 +85,18 @@ module ctrl_carry #(
     // balance truly past the rail still carries, also when p stays near its
     // bound and touches it now and then. A pin that lasts into the walk is
     // a supply step, and the walk's carries and those after it do not wait.
+    // Only a pin that p reached from within half its bound of zero, as a
+    // droop from lock does, starts the wait. A walk that ends near balance
+    // leaves p riding its bound from inside; at T = 384 a ring 0.18% fast
+    // gains a count edge only every 94 cycles, so p left its bound for more
+    // than 32 cycles, touched it again with the fine code on its rail, and
+    // the wait held the carry for 8 us with the ring 0.18% fast after a
+    // 10 us supply ramp (model, typical, doubled wires).
     // No carry goes while the carry size is worked out after a SPAN change.
     assign ready  = (((calm_cnt == 5'd31) || (!locked && wait_cnt == 7'd127)) && !recover
                      || walking) && !sizing && (span_seen == span);
     assign near_zero = (pf <= PUSH) && (pf >= -PUSH);
+    assign mid       = (pf <= $signed(PW'(target[9:2]))) && (pf >= -$signed(PW'(target[9:2])));
 
     // Requests after 16 cycles at a rail, and only while pf pushes the
     // integrator into that rail by more than a quarter ring cycle. An
@@ -147,37 +150,14 @@ module ctrl_carry #(
         end
     end
 
-    // Walk carry size, the most steps of C whose fine codes stay within one
-    // walk step, at least one and at most the carry size. With
-    // p on its bound at ff and T = 384 the proportional term holds the bank
-    // 26 codes toward its rail, so the integrator cannot take back a full
-    // carry of 14 codes, and each walk step moved the ring by a whole carry
-    // (0.42%) and ran two steps past balance (1.04% at -10 mV). The count
-    // follows the walk step one step a cycle, and the walk begins only
-    // after the hold, so it has settled by then.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            walk_steps <= 6'd1;
-            walk_move  <= '0;
-        end else if (span_seen != span || sizing) begin
-            walk_steps <= 6'd1;
-            walk_move  <= 8'(span);
-        end else if (walk_steps < steps && 9'(walk_move) + 9'(span[6:1]) <= 9'(walk_step)) begin
-            walk_steps <= walk_steps + 6'd1;
-            walk_move  <= walk_move + 8'(span);
-        end else if (walk_steps > steps ||
-                     (walk_steps > 6'd1 && 9'(walk_move) > 9'(walk_step) + 9'(span[6:1]))) begin
-            walk_steps <= walk_steps - 6'd1;
-            walk_move  <= walk_move - 8'(span);
-        end
-    end
-
     // ---- Coarse code -------------------------------------------------------
     // An accepted carry moves the integrator at once and C one cycle later,
     // when the moved integrator reaches the fine code. A carry near an end
     // of C stops at the end.
-    // A walk that ends in a loss did not find the supply, so the code goes
-    // back to where the walk began, and ACQUIRE starts from there.
+    // A walk that ends in a loss keeps the code it reached, and ACQUIRE
+    // starts from there: the walk's steps went the supply's way, and taking
+    // them back left acquisition to carry back one code per 330 cycles,
+    // 16.6 us to lock after a -35 mV step at typical (design review R20).
     assign code_sum = 12'(code) + 12'(pend_steps);
     always_comb begin
         if (restart)
@@ -186,8 +166,6 @@ module ctrl_carry #(
             code_next = (code_sum > 12'(C_MAX)) ? C_MAX : 11'(code_sum);
         else if (pend_dn)
             code_next = (code > 11'(pend_steps)) ? code - 11'(pend_steps) : 11'd0;
-        else if (loss && walked)
-            code_next = walk_base;
         else
             code_next = code;
     end
@@ -215,10 +193,9 @@ module ctrl_carry #(
             pend_steps <= 6'd0;
             code       <= C_HOME;
             coarse     <= {5{8'(C_HOME / 5)}};
-            walk_base  <= C_HOME;
-            walked     <= 1'b0;
             recover     <= 1'b0;
             p_back      <= 1'b0;
+            armed       <= 1'b0;
             recover_cnt <= 11'd0;
             stepped_up  <= 1'b0;
             stepped_dn <= 1'b0;
@@ -232,10 +209,9 @@ module ctrl_carry #(
                 wait_cnt   <= 7'd127;
                 pend_up    <= 1'b0;
                 pend_dn    <= 1'b0;
-                walk_base  <= preset_coarse;
-                walked     <= 1'b0;
                 recover    <= 1'b0;
                 p_back     <= 1'b0;
+                armed      <= 1'b0;
                 stepped_up <= 1'b0;
                 stepped_dn <= 1'b0;
             end else begin
@@ -265,17 +241,20 @@ module ctrl_carry #(
                         wait_cnt <= wait_cnt + 7'd1;
                 end
 
-                // A walk carry that the integrator cannot take back moves C
-                // by one walk step (ctrl_filter).
+                // A walk carry moves C by one step (ctrl_filter).
                 pend_up    <= carry_up;
                 pend_dn    <= carry_dn;
-                pend_steps <= (locked && pinned && !room) ? walk_steps : steps;
+                pend_steps <= (locked && pinned) ? 6'd1 : steps;
 
                 // wait after a short pin, counted in cycles off the bound
                 // and not begun again by a pin inside it
+                if (pinned)
+                    armed <= 1'b0;
+                else if (mid)
+                    armed <= 1'b1;
                 if (loss || !locked || walking)
                     recover <= 1'b0;
-                else if (pinned && !recover) begin
+                else if (pinned && !recover && armed) begin
                     recover     <= 1'b1;
                     p_back      <= 1'b0;
                     recover_cnt <= 11'd0;
@@ -285,12 +264,6 @@ module ctrl_carry #(
                         p_back <= 1'b1;
                     if ((p_back && !int_lo && !int_hi) || recover_cnt == SETTLE)
                         recover <= 1'b0;
-                end
-                if (!walking || loss)
-                    walked <= 1'b0;
-                else if ((walk_up || walk_dn) && !walked) begin
-                    walked    <= 1'b1;
-                    walk_base <= code;
                 end
             end
         end

@@ -23,14 +23,11 @@ module ctrl_filter #(
     input  logic [3:0]           ki_shift,
     input  logic [6:0]           span,
     input  logic [7:0]           move,
-    input  logic [7:0]           walk_move,
     input  logic                 carry_up,
     input  logic                 carry_dn,
     output logic signed [PW-1:0] pf,
     output logic signed [15:0]   u_int,
-    output logic signed [15:0]   u,
-    output logic [7:0]           walk_step,
-    output logic                 room
+    output logic signed [15:0]   u
 );
     localparam int FW = PW + 3;           // pf8 width
     localparam int IW = 5 + 5 + IF + 2;   // integrator, with headroom
@@ -47,7 +44,7 @@ module ctrl_filter #(
     logic signed [AW-1:0]  inc, adj, i_sum, i_clip, w_clip;
     logic signed [PW+6:0]  pk;
     logic signed [AW-1:0]  step, w_sum, c_sum;
-    logic signed [17:0]    base, entry_c, wide, full, full_entry, walk_entry;
+    logic signed [17:0]    base, entry_c, wide, walk_entry;
     logic signed [16:0]    prop_c, prop_size;
     logic signed [16:0]    u_sum;
 
@@ -102,37 +99,32 @@ module ctrl_filter #(
     // fine codes were 0.37% at ss and T = 768 and overshot by 1.2%. A step
     // that would take the bank past its rail puts the integrator on its own
     // rail instead, and the carry follows in the next cycle (ctrl_carry).
-    // A carry in the walk sets the integrator so that the bank itself moves
-    // by the carry size and a quarter of a step of C, beyond the carry's
-    // steps with the bank's DNL, so the ring stays on the bound's side.
-    // Moving the integrator by the carry size alone left the bank short by
-    // the proportional term (1.35% fast at ss and T = 768). The integrator
-    // lands a code inside its rails, so that no carry back follows.
+    // A carry in the walk moves C by one step (ctrl_carry) and sets the
+    // integrator so that the bank itself moves by that step and a quarter
+    // of it, beyond the step with the bank's DNL, so the ring stays on the
+    // bound's side. Moving the integrator by the carry size alone left the
+    // bank short by the proportional term (1.35% fast at ss and T = 768).
+    // The integrator lands a code inside its rails, so that no carry back
+    // follows. Walk carries of several steps crossed one code boundary on
+    // several nodes at once: with doubled wires four steps at T = 768 came
+    // out 0.7% larger than the fine codes given back, and three steps
+    // across 64/63 at T = 512 ran the ring 1.3% fast (model, typical). One
+    // step is one node's carry, which the fine span covers 1.5 times.
     assign prop_size = (prop_c < 0) ? -prop_c : prop_c;
     assign step      = (prop_size < 17'sd32) ? AW'(8) <<< IF : AW'(prop_size >>> 2) <<< IF;
     assign w_sum     = walk_up ? ((u_sum + 17'(step >>> IF) > 17'sd992) ? I_MAX : AW'(integ) + step) :
                        walk_dn ? ((u_sum - 17'(step >>> IF) < 17'sd0)   ? '0    : AW'(integ) - step) :
                        AW'(integ);
     // The entry is the clamped bank less the proportional term, which is
-    // the integrator's own code wherever the bank is not clamped. The full
-    // carry and the walk carry entries are formed side by side.
+    // the integrator's own code wherever the bank is not clamped.
     assign base       = (u_sum < 0)          ? -18'(prop_c) :
                         (u_sum > 17'sd992)   ? 18'sd992 - 18'(prop_c) : 18'(u_int);
-    assign full       = 18'($signed({1'b0, move, 3'd0})) + 18'($signed({1'b0, span[6:2], 3'd0}));
-    assign wide       = 18'($signed({1'b0, walk_move, 3'd0})) + 18'($signed({1'b0, span[6:2], 3'd0}));
-    assign full_entry = carry_dn ? base + full : base - full;
+    assign wide       = 18'($signed({1'b0, span, 3'd0})) + 18'($signed({1'b0, span[6:2], 3'd0}));
     assign walk_entry = carry_dn ? base + wide : base - wide;
-    assign entry_c    = room                   ? full_entry :
-                        (walk_entry < 18'sd32)  ? 18'sd32 :
+    assign entry_c    = (walk_entry < 18'sd32)  ? 18'sd32 :
                         (walk_entry > 18'sd960) ? 18'sd960 : walk_entry;
     assign c_sum      = AW'(entry_c) <<< IF;
 
-    // When the bound's proportional term leaves the integrator too little
-    // room to take back a whole carry, a walk carry moves C by the steps of
-    // one walk step instead (ctrl_carry). walk_step is the walk step in
-    // quarter codes.
-    assign room      = (full_entry >= 18'sd32) && (full_entry <= 18'sd960);
-    assign walk_step = (prop_size > 17'sd8191) ? 8'd255 : 8'(prop_size >>> 5);
     // both sums clamped before the choice
     assign i_clip    = (i_sum < 0) ? AW'(0) : (i_sum > I_MAX) ? I_MAX : i_sum;
     assign w_clip    = (w_sum < 0) ? AW'(0) : (w_sum > I_MAX) ? I_MAX : w_sum;

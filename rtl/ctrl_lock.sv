@@ -10,6 +10,7 @@ module ctrl_lock #(
     input  logic                 restart,
     input  logic                 enable,
     input  logic [9:0]           target,
+    input  logic [4:0]           c,
     input  logic signed [PW-1:0] pf,
     input  logic                 pinned,
     input  logic                 at_bound,
@@ -35,6 +36,9 @@ module ctrl_lock #(
     localparam int LOSS_CYCLES = 2048;
     logic [10:0]          bound_cnt;
     logic                 walk_step, on_bound, bound_q;
+    logic                 seen, seen_now, win_end, slow_win, fast_win;
+    logic [7:0]           csum;
+    logic [10:0]          ring_win;
     logic signed [PW-1:0] near;
     logic                 in_win, steady;
     logic signed [PW-1:0] pf_start, win;
@@ -63,26 +67,37 @@ module ctrl_lock #(
     // codes inside the fast rail, so the hold is 512 cycles. After that the
     // supply has moved for good: p stays bounded, the integrator stops
     // integrating and walks toward the bound's side (ctrl_filter), and
-    // carries at its rails move the coarse code with no wait. The walk ends
-    // when p leaves its bound, which lags balance by the time the ring takes
-    // to gain one count edge (64 units), and p gains that edge half as fast
-    // at T = 384 as at T = 768. A step of about 0.18% of frequency every 8
-    // cycles from T = 576 up and every 16 cycles below therefore overshoots
-    // by under 0.9% at every corner (model bench). Integrating the bounded
+    // carries at its rails move the coarse code with no wait. Integrating the bounded
     // p instead takes about 15 us at ff and T = 384 for a 35 mV step, and
     // releasing the bound lets p wind up (design review R15).
-    // A step is taken only while p is on its bound, and p off its bound for
-    // 32 cycles ends the walk and frees the integrator. Near balance the
-    // phase sweep holds p a few units inside its bound between count edges,
-    // which stalled the walk at T = 384, so pf within 6 units of the bound
-    // also counts, except in the cycle after p was on it: p that leaves by a
-    // count edge moves pf by 8 only one cycle later.
+    // The walk clock runs every 8 cycles. A step is taken at its end when p
+    // was on its bound in any cycle of the window, unless the ring count of
+    // the window shows the ring past the target, on the side away from the
+    // bound: more than T/8 ring cycles in the 8 cycles with p on its low
+    // bound, fewer with p on its high one. Deciding on p in the window's last
+    // cycle alone stalled the walk 1.6% slow on a count pattern of period 8
+    // (five 11s and three 10s), whose bound cycles all fell between the
+    // walk's samples (design review R19). p lags balance until the ring has
+    // gained a count edge, so near balance the count stops the steps that p
+    // would still take once the ring runs a whole count past target in a
+    // window. A count that must show the ring on the bound's side before
+    // each step stalled the walk 0.45% fast at T = 384, where a count in 8
+    // cycles is 2.1% of frequency. Near balance p sweeps a few units inside
+    // its bound between count edges, so pf within 6 units of the bound also
+    // counts, except in the cycle after p was on it: p that leaves by a count
+    // edge moves pf by 8 only one cycle later. p off its bound for 32 cycles
+    // ends the walk and frees the integrator.
     assign int_hold  = locked && pinned;
     assign walking   = locked && pinned && (bound_cnt >= 11'(HOLD_CYCLES));
     assign near      = PW'(target[9:1]) - NEAR;
     assign on_bound  = at_bound || (!bound_q && ((pf >= near) || (pf <= -near)));
-    assign walk_step = enable && walking && on_bound &&
-                       ((target >= 10'd576) ? (bound_cnt[2:0] == 3'd7) : (bound_cnt[3:0] == 4'd15));
+    assign win_end   = (bound_cnt[2:0] == 3'd7);
+    assign seen_now  = seen || on_bound;
+    assign ring_win  = {csum + 8'(c), 3'd0};
+    assign slow_win  = (ring_win < 11'(target));
+    assign fast_win  = (ring_win > 11'(target));
+    assign walk_step = enable && walking && win_end && seen_now &&
+                       !(pf[PW-1] ? fast_win : slow_win);
     assign walk_up   = walk_step && !pf[PW-1];   // fast ring, more fine units
     assign walk_dn   = walk_step && pf[PW-1];
 
@@ -101,8 +116,20 @@ module ctrl_lock #(
             loss_count <= 8'd0;
             pf_start   <= '0;
             bound_q    <= 1'b0;
+            seen       <= 1'b0;
+            csum       <= 8'd0;
         end else begin
             bound_q <= at_bound;
+
+            // ring cycles and bound cycles of the walk clock's window,
+            // which starts with the count of cycles at the bound
+            if (win_end || restart || loss || !locked || !pinned) begin
+                csum <= 8'd0;
+                seen <= 1'b0;
+            end else begin
+                csum <= csum + 8'(c);
+                seen <= seen_now;
+            end
 
             // saturating loss count
             if (loss && loss_count != 8'hff)

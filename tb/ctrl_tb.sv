@@ -464,7 +464,8 @@ module ctrl_tb;
 
     // The newest accepted carry, in a supply walk or not: its direction,
     // whether it came in a walk, C before it and two cycles
-    // later, the integrator before and one cycle later, its size, the
+    // later, the integrator before and one cycle later, its size (the walk
+    // carry's in a walk), the
     // integration of p that came with it and the proportional term's size,
     // in 1/32 codes, and the fine code one, two and three cycles later.
     int cy_count = 0, cy_dir = 0, cy_c0 = 0, cy_c1 = 0, cy_u0 = 0, cy_u1 = 0, cy_prop = 0;
@@ -477,7 +478,7 @@ module ctrl_tb;
             cy_c0    = dut.code;
             cy_u0    = dut.u_int;
             cy_steps = dut.u_carry.steps;
-            cy_move  = dut.move;
+            cy_move  = dut.int_hold ? dut.u_carry.span : dut.move;
             cy_inc   = dut.u_filt.inc >>> 10;
             cy_prop  = dut.u_filt.prop_size;
             fork
@@ -519,13 +520,15 @@ module ctrl_tb;
 
     // ---- Scenarios ---------------------------------------------------------
     logic [15:0] d;
-    int n, unl, l0, l1, kp_keep, ki_keep;
+    int n, unl, l0, l1, l2, kp_keep, ki_keep;
     int cold_targets[4] = '{384, 576, 768, 403};
     int fast_targets[3] = '{384, 403, 768};
     int ret_from[4]     = '{576, 768, 767, 400};
     int ret_to[4]       = '{768, 420, 768, 700};
     bit ret_fast[4]     = '{1'b0, 1'b0, 1'b0, 1'b1};
     int wired_from[4]   = '{767, 704, 512, 384};
+    // ring cycles a reference cycle of a count pattern of period 8 (scenario 34)
+    int pattern8[8]     = '{11, 11, 10, 11, 10, 11, 10, 11};
     int slip_targets[5] = '{384, 406, 485, 562, 440};
     bit slip_fast[5]    = '{1'b1, 1'b1, 1'b1, 1'b1, 1'b0};
     int slip_runs, slip_misses;
@@ -886,20 +889,23 @@ module ctrl_tb;
         $display("scenario 20: droop in lock, no loss, max after %0.3f GHz", f_max_ret);
 
         // 21: a ring step beyond the walk's reach is a loss after 2048
-        // cycles, the code back where the walk began; re-acquire, then a
-        // second loss restarts from WAIT
+        // cycles that keeps the code the walk reached (design review R20);
+        // ACQUIRE carries back to the restored ring, and a second loss
+        // restarts from WAIT
         rd(4'd5, d); l0 = d[15:8];
         l1 = coarse;
         tmin = 1.0 / 4.3 + 0.4;                  // slower than code 0 reaches
         wait_loss(l0, 3000, n);
+        l2 = coarse;
         check(n >= 2048 && n < 2200, $sformatf("loss after %0d cycles at the bound", n));
         cycles(2);
-        check(dut.u_seq.state == 4'd3 && coarse == l1,
-              $sformatf("loss restarts ACQUIRE (%0d) at the code before the walk (%0d, was %0d)",
-                        dut.u_seq.state, coarse, l1));
+        check(dut.u_seq.state == 4'd3 && coarse == l2 && l2 + 50 < l1,
+              $sformatf("loss restarts ACQUIRE (%0d) at the code the walk reached (%0d, %0d at the loss, %0d before the walk)",
+                        dut.u_seq.state, coarse, l2, l1));
         tmin = 1.0 / 4.3;
-        wait_lock(6000, n);
-        check(n >= 0 && dut.loss_count == l0 + 1, $sformatf("re-acquire after a loss (%0d)", n));
+        wait_lock(20000, n);
+        check(n >= 0 && dut.loss_count == l0 + 1 && coarse > l2 + 50,
+              $sformatf("re-acquire after a loss (%0d cycles, C %0d from %0d)", n, coarse, l2));
         tmin = 1.0 / 4.3 + 0.4;
         wait_loss(l0 + 1, 3000, n);
         cycles(2);
@@ -997,8 +1003,9 @@ module ctrl_tb;
         $display("scenario 24: A/B disagreement, %0d counted in 20 cycles, saturates at 63", l0);
 
         // 25: at the slow corner, a ring step that moves balance just past
-        // the fine rail of the lock code is walked with one carry, and the
-        // ring never runs more than 1% above target
+        // the fine rail of the lock code is walked with carries of one walk
+        // step, no more than a re-centring carry in all, and the ring never
+        // runs more than 1% above target
         ring_slow();
         cold_start(768, n);
         check(n >= 0, "lock at T = 768 before the ring step");
@@ -1012,7 +1019,7 @@ module ctrl_tb;
         hold(1500, unl, fm, fe);
         ret_limit = 0.0;
         rd(4'd5, d);
-        check(d[15:8] == l0 && unl == 0 && coarse == l1 - dut.u_carry.steps,
+        check(d[15:8] == l0 && unl == 0 && coarse < l1 && coarse >= l1 - dut.u_carry.steps,
               $sformatf("step past the fine rail: losses %0d, %0d unlocked, coarse %0d -> %0d",
                         d[15:8] - l0, unl, l1, coarse));
         check(ret_over == 0, $sformatf("walk with a carry: %0d cycles above 1.01 x target, max %0.4f GHz",
@@ -1020,7 +1027,7 @@ module ctrl_tb;
         hold(300, unl, fm, fe);
         check(fe < 1000.0 && fe > -1000.0, $sformatf("after the walk with a carry: error %0.1f ppm", fe));
         ring_typical();
-        $display("scenario 25: ring step walked from coarse %0d to %0d with one carry, max %0.4f GHz",
+        $display("scenario 25: ring step walked from coarse %0d to %0d, max %0.4f GHz",
                  l1, coarse, f_max_ret);
 
         // 26: node codes at every C, and PRESET and CODES near the ends and
@@ -1186,8 +1193,9 @@ module ctrl_tb;
             cycles(3);
             check(cy_count == l1 + 1 && cy_dir == dir,
                   $sformatf("drift past the rail: %0d carries, direction %0d, want one %0d", cy_count - l1, cy_dir, dir));
-            check((dir > 0) ? (cy_f2 <= cy_f1 - 8) : (cy_f2 >= cy_f1 + 8),
-                  $sformatf("carry %0d: fine %0d, %0d as C moves, then %0d", dir, cy_f1, cy_f2, cy_f3));
+            check((dir > 0) ? (cy_f2 <= cy_f1 - cy_move / 4 + 1) : (cy_f2 >= cy_f1 + cy_move / 4 - 1),
+                  $sformatf("carry %0d: fine %0d, %0d as C moves, then %0d, carry of %0d quarter codes",
+                            dir, cy_f1, cy_f2, cy_f3, cy_move));
             wait_lock(2000, n);
             cycles(500);
             hold(300, unl, fm, fe);
@@ -1308,6 +1316,48 @@ module ctrl_tb;
                      wired_from[i], n, coarse, f_max_ret);
         end
         ring_typical();
+
+        // 34: a count pattern of period 8 below balance, five 11s and three
+        // 10s a window (10.625 ring cycles a cycle at T = 691, 1.6% slow),
+        // counted by hand from lock: p is on its bound in three cycles of
+        // every window, and the walk steps in every window after the hold,
+        // at each of the eight offsets of the pattern against the walk's
+        // window (design review R19). Ten a cycle pins p first, and the
+        // pattern starts ph cycles after the pin.
+        for (int ph = 0; ph < 8; ph++) begin
+            int steps_seen, windows, align, k0;
+            cold_start(691, n);
+            check(n >= 0, $sformatf("pattern offset %0d: lock at T = 691", ph));
+            @(posedge clk_ref);
+            man_idx  = ridx;
+            man_step = 10;
+            ring_en  = 1'b0;
+            steps_seen = 0;
+            windows    = 0;
+            align      = -1;
+            k0         = -1;
+            for (int k = 1; k < 1800; k++) begin
+                @(posedge clk_ref);
+                if (k0 < 0 && dut.pinned)
+                    k0 = k + ph;
+                if (k0 >= 0 && k >= k0)
+                    man_step = pattern8[(k - k0) & 7];
+                #0.1;
+                if (dut.walking && align < 0)
+                    align = (dut.u_lock.bound_cnt - (k - k0)) & 7;
+                if (dut.walking && dut.u_lock.bound_cnt < 11'd1024) begin
+                    if (dut.u_lock.bound_cnt[2:0] == 3'd7)
+                        windows++;
+                    if (dut.walk_dn)
+                        steps_seen++;
+                end
+            end
+            check(windows == 64 && steps_seen == windows,
+                  $sformatf("pattern offset %0d: walk stepped in %0d of %0d windows", ph, steps_seen, windows));
+            $display("scenario 34: pattern started %0d cycles after the pin (bound count %0d at its start): walk stepped in %0d of %0d windows",
+                     ph, align, steps_seen, windows);
+            ring_en = 1'b1;
+        end
 
         // summary
         $display("ctrl_tb: %0d passed, %0d failed", n_pass, n_fail);
