@@ -233,13 +233,18 @@ module logic_tb;
             if (nodes[8 * i +: 8] !== 8'((u_model.u_ctrl.code + i) / 5))
                 node_bad++;
 
-        // Every carry must land in the middle half of the bank, with a code
-        // of margin: the integrator, or in a supply walk, where the carry
-        // sets the bank itself, the bank.
+        // Every carry outside a supply walk must land the integrator in the
+        // middle half of the bank, with a code of margin (design review
+        // R16). A carry in a supply walk moves C by one step and sets the
+        // bank itself a step and a quarter back from its rail, so it must
+        // be one step and land the bank at least one code inside its rails
+        // (doc/failures.rst note 73).
         if (u_model.u_ctrl.u_carry.pend_up || u_model.u_ctrl.u_carry.pend_dn) begin
             landed = u_model.u_ctrl.int_hold ? u_model.u_ctrl.u : u_model.u_ctrl.u_int;
             carries++;
-            if (landed < 7 * 32 || landed > 25 * 32) begin
+            if (u_model.u_ctrl.int_hold ? (u_model.u_ctrl.u_carry.pend_steps != 1 ||
+                                           landed < 32 || landed > 30 * 32)
+                                        : (landed < 7 * 32 || landed > 25 * 32)) begin
                 carries_off++;
                 $display("info: carry of %0d steps at C = %0d lands the %s on %.2f codes",
                          u_model.u_ctrl.u_carry.pend_steps, u_model.u_ctrl.code,
@@ -712,13 +717,16 @@ module logic_tb;
         end_scenario();
     endtask
 
-    // A ring step beyond the coarse walk's reach: lock is lost after the
-    // 2048 cycles that a loss needs, the coarse code goes back to where the
-    // walk began, and with the ring back the loop locks again in ACQUIRE,
-    // with no new search.
+    // A ring step beyond the coarse walk's reach in the 2048 cycles that a
+    // loss needs, inside the ring's range: lock is lost, the coarse code
+    // keeps what the walk reached (design review R20), and the loop locks
+    // again in ACQUIRE from there, with no new search. At 0.18% a step
+    // every 8 cycles the walk covers about 34% of frequency in the 1536
+    // cycles after the hold, and a ring 1.6 times slower needs 47%.
     task automatic scenario_loss(input string name, input real jump_scale);
         bit ok;
         int at, jump, lost;
+        int code0, code_lost, code_after;
         bit searched;
         real error_pct;
         int unlocked;
@@ -726,21 +734,25 @@ module logic_tb;
         begin_scenario(name);
         ensure_lock(file_typical, 576, ok);
         if (ok) begin
+            code0 = coarse;
             scale = jump_scale;
             u_model.ring_scale = jump_scale;
-            jump     = cycle;
-            lost     = -1;
-            at       = -1;
-            searched = 1'b0;
-            while (cycle - jump < LOCK_MAX) begin
+            jump       = cycle;
+            lost       = -1;
+            at         = -1;
+            code_lost  = -1;
+            code_after = -1;
+            searched   = 1'b0;
+            while (cycle - jump < 2048 + LOCK_MAX) begin
+                if (lost < 0)
+                    code_lost = coarse;
                 tick();
                 if (state == S_SEARCH || state == S_WAIT)
                     searched = 1'b1;
                 if (lost < 0 && !locked) begin
                     lost = cycle - jump;
-                    // the ring back to where the walk can reach it
-                    scale = 1.0;
-                    u_model.ring_scale = 1.0;
+                    tick();
+                    code_after = coarse;
                 end
                 if (lost >= 0 && locked) begin
                     at = cycle - jump;
@@ -748,10 +760,14 @@ module logic_tb;
                 end
             end
             rd(A_STATUS, status);
-            $display("info: ring scale %.2f: lock lost after %0d cycles at coarse %0d, regained %.2f us after the jump, losses %0d",
-                     jump_scale, lost, coarse, at * REF_PS * 1.0e-6, status[15:8]);
+            $display("info: ring scale %.2f: lock lost after %0d cycles, coarse %0d to %0d by the walk, %0d after the loss, regained %.2f us after the jump at coarse %0d, losses %0d",
+                     jump_scale, lost, code0, code_lost, code_after,
+                     at * REF_PS * 1.0e-6, coarse, status[15:8]);
             check(lost >= 2048 && lost < 2200, $sformatf("lock lost after %0d cycles, want 2048 to 2200", lost));
-            check(at > 0, "no relock within 25 us of the jump");
+            check(code_lost <= code0 - 40, $sformatf("the walk moved the coarse code by %0d only", code_lost - code0));
+            check(code_after == code_lost, $sformatf("coarse %0d after the loss, %0d reached by the walk",
+                                                     code_after, code_lost));
+            check(at > 0 && at - lost < LOCK_MAX, "no relock within 25 us of the loss");
             check(!searched, "new search after a single loss");
             check(status[15:8] == 8'd1, $sformatf("loss count %0d, want 1", status[15:8]));
             if (at > 0) begin
@@ -966,16 +982,16 @@ module logic_tb;
     endtask
 
     // Node codes against C over every cycle of the run so far, after a cold
-    // start of its own, and no carry of the run outside the middle half.
+    // start of its own, and no carry of the run outside its landing band.
     task automatic scenario_node_codes();
         bit ok;
         begin_scenario("node_codes");
         cold_start(file_typical, 480, ok);
-        $display("info: node codes checked in %0d cycles, %0d wrong; %0d carries, %0d outside the middle half",
+        $display("info: node codes checked in %0d cycles, %0d wrong; %0d carries, %0d outside their landing band",
                  node_cycles, node_bad, carries, carries_off);
         check(node_cycles > 5000 && node_bad == 0,
               $sformatf("%0d wrong node codes in %0d cycles", node_bad, node_cycles));
-        check(carries_off == 0, $sformatf("%0d of %0d carries outside the middle half", carries_off, carries));
+        check(carries_off == 0, $sformatf("%0d of %0d carries outside their landing band", carries_off, carries));
         end_scenario();
     endtask
 
@@ -999,7 +1015,7 @@ module logic_tb;
         if (wanted("cold_1500"))          scenario_cold("cold_1500", 384);
         if (wanted("retarget_1500_3000")) scenario_retarget("retarget_1500_3000", 384, 768);
         if (wanted("cold_2250"))          scenario_cold("cold_2250", 576);
-        if (wanted("loss_relock"))        scenario_loss("loss_relock", 3.0);
+        if (wanted("loss_relock"))        scenario_loss("loss_relock", 1.6);
         if (wanted("walk_slower"))        scenario_walk("walk_slower", 1.06);
         if (wanted("walk_faster"))        scenario_walk("walk_faster", 0.94);
         if (wanted("cold_3000"))          scenario_cold("cold_3000", 768);

@@ -135,7 +135,7 @@ The loop is a count-based frequency loop on a ring-cycle count. The prescaler is
 
 The logic steps one coarse code C from 0 to 1275. Ring node i (i = 0 to 4) runs on the 8-bit code floor((C + i)/5), from flops that load on the same edge as C, so the five codes sum to C, a step of C moves one node by one code, and a major carry (127 to 128) happens on one node at a time (architecture section 10.3). C = 640, every node on 128, is the start code. The integrator alone requests a carry, after 16 cycles at 0 or 31 codes, and only while pf pushes it into that rail by more than 16 units (a quarter ring cycle), so an integrator that rests on a rail with the ring at balance does not carry away from a lock at the end of the bank. In lock, outside a supply walk, pf must pass 80 units (a count step and a quarter): where T is a multiple of 64 the count moves p only by whole ring cycles, and between count edges the phase sweep takes pf to about 40 units in a lock that rides a few fine codes inside a rail (Design Failures and Their Fixes, note 64). A carry moves C by n steps, the number of steps whose span in fine codes, n·SPAN/4, comes nearest to 15 codes (a tie goes to the larger n, and n lies between 1 and 60). The logic finds n by repeated addition, one step a cycle, after every change of SPAN, and takes no carry until it is found. A carry moves the integrator by n·SPAN quarter codes at once and C one cycle later, when the moved integrator reaches the fine code, so an integrator on its rail comes back to the middle half of the bank (design review R16). The fine code's fall on a carry up therefore reaches the bank on the edge on which C rises, and ctrl_tb scenario 29 checks that edge. Holding that fall for one reference cycle (design review R21) waits for the carry bench to step the fine code with C. A carry near an end of C stops there, and a request down at C = 0 or up at C = 1275 is refused (carry_fail) and counts as a loss of lock.
 
-While locked, p saturates at ±T/2, so the cycles that a droop stretches are forgiven and the proportional term after a droop stays under 0.75% of frequency. While p sits at its bound no carry is taken and the integrator holds for 512 cycles. That covers a 1 µs droop and the time p then takes to come off its bound, up to about 240 cycles at ff and T = 384 from a lock three fine codes inside the fast rail, where the ring at that rail gains a count edge only slowly (note 64). After a pin that ends within the hold, as after a droop, no carry goes until pf has come back within ±16 units and the integrator has then left its rails, so an integrator that the droop's recovery took onto a rail comes back from it first (design review R16). With the fine code clipped at its end, p comes back only as fast as the ring runs there, in about 500 cycles at ff and T = 384 from fine code 3. The wait lasts at most 2048 cycles (8 µs), counted while p is off its bound, so a balance truly past the rail still carries. A pin inside the wait does not start it again, and a walk, a loss, an unlocked loop or a restart ends it. A hold that lasts longer is a persistent supply move (design review R15). p stays bounded, and the held integrator walks toward the bound's side in steps of a quarter of the proportional term at the bound, about 0.18% of frequency at every corner and target, because the trim scales Kp with 1/G. A step is taken every 8 cycles from T = 576 up and every 16 cycles below, while p is on its bound or pf lies within 6 units of it, but not in the cycle after p was on it. A step that would take the bank past its rail puts the integrator on its rail, and the carry follows in the next cycle. A carry in the walk moves C by n steps and the integrator by n·SPAN quarter codes and a quarter of a step of C more, which keeps the ring on the bound's side despite the bank's DNL, and lands it a code inside its rails, so no carry back follows (Design Failures and Their Fixes, note 38). On the bound the proportional term can hold the bank so far toward its rail that the integrator could not take back that carry, its entry lying outside 1 to 30 codes. A walk carry then moves C by the number of steps nearest to one walk step, at least 1 and at most n, and the integrator by those steps and a quarter of a step of C (note 47). That number follows the walk step one step a cycle and has settled before the walk begins. The walk ends when p leaves its bound. 2048 cycles at the bound count as a loss of lock, after which the coarse code goes back to where the walk began.
+While locked, p saturates at ±T/2, so the cycles that a droop stretches are forgiven and the proportional term after a droop stays under 0.75% of frequency. While p sits at its bound no carry is taken and the integrator holds for 512 cycles. That covers a 1 µs droop and the time p then takes to come off its bound, up to about 240 cycles at ff and T = 384 from a lock three fine codes inside the fast rail, where the ring at that rail gains a count edge only slowly (note 64). After a pin that ends within the hold and that p reached from within half its bound, as after a droop from lock, no carry goes until pf has come back within ±16 units and the integrator has then left its rails, so an integrator that the droop's recovery took onto a rail comes back from it first (design review R16). A walk that ends near balance leaves p touching its bound from inside now and then, and such a touch does not start the wait: it held a carry for 8 µs with the ring 0.18% fast after a 10 µs supply ramp at T = 384 (model, typical, doubled wires; note 73). With the fine code clipped at its end, p comes back only as fast as the ring runs there, in about 500 cycles at ff and T = 384 from fine code 3. The wait lasts at most 2048 cycles (8 µs), counted while p is off its bound, so a balance truly past the rail still carries. A pin inside the wait does not start it again, and a walk, a loss, an unlocked loop or a restart ends it. A hold that lasts longer is a persistent supply move (design review R15). p stays bounded, and the held integrator walks toward the bound's side in steps of a quarter of the proportional term at the bound, about 0.18% of frequency at every corner and target, because the trim scales Kp with 1/G. The walk's clock ticks every 8 cycles. At each tick a step is taken if p was on its bound, or pf within 6 units of it (not in the cycle after p was on it), in any cycle of the 8, unless the ring count of those 8 cycles shows the ring past the target on the side away from the bound: more than T/8 ring cycles with p on its low bound, fewer with p on its high one (design review R19). A walk that looked at p in the tick's own cycle alone stalled 1.6% slow on a count pattern of period 8, whose bound cycles all fell between its samples; ctrl_tb scenario 34 runs such a pattern from every phase of the walk clock. A step that would take the bank past its rail puts the integrator on its rail, and the carry follows in the next cycle. A carry in the walk moves C by one step, one node's code, and the integrator by that step's SPAN quarter codes and a quarter of a step of C more, which keeps the ring on the bound's side despite the bank's DNL and lands it a code inside its rails, so no carry back follows (Design Failures and Their Fixes, notes 38 and 73). The walk ends when p has been off its bound for 32 cycles. 2048 cycles at the bound count as a loss of lock, and the coarse code keeps what the walk reached, so acquisition starts from there (design review R20).
 
 The sequencer runs the steps below after reset. The cycle counts are those of the logic of commit 2ad2684 in the model at typical (model/model_run.sv at T = 384 and 768 on that commit's model/params_typical.txt). Its cold start took 1857 reference cycles, 7.43 µs, at every target run on it: the logic bench's cold starts at T = 384, 403, 480, 576 and 768 (rtl bench on the tree of commit 2ad2684), and model runs at T = 384, 403, 480, 576, 672 and 768 on the typical parameter file and on the typical-like and fast-like files of tests/cases. Run C of section 2 was made on the logic before the staggered code. Commit 9fee154 changed the carry rules to those given above, and the model bench on its tree (single-bench runs at tt, ss and ff) reads a cold start of 7.432 µs at every corner.
 
