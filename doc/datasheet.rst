@@ -792,24 +792,35 @@ and no carry is taken. The hold covers a droop of 1 µs and the time p then
 takes to come off its bound, up to about 240 cycles at ff and T = 384 from a
 lock three fine codes inside the fast rail, where the ring at that rail
 gains a count edge only slowly (Design Failures, note 64). After a pin
-that ends within the hold no carry goes until pf has come back within ±16
+that ends within the hold, and that p reached from within half its bound as
+a droop from lock does, no carry goes until pf has come back within ±16
 units and the integrator has then left its rails, so an integrator that a
 droop's recovery took onto a rail comes back from it first (design review
-R16, section 6.5). A pin that lasts longer is a persistent move of the
+R16, section 6.5). A walk that ends near balance leaves p touching its
+bound from inside now and then, and such a touch does not start that wait,
+which held a carry for 8 µs with the ring 0.18% fast after a 10 µs supply
+ramp at T = 384 (model, typical, doubled wires; Design Failures, note 73). A pin that lasts longer is a persistent move of the
 supply (design review R15). p stays bounded and the integrator held, and the
-integrator walks toward the side of the bound until p leaves its bound. A
-walk step is a quarter of the proportional term at the bound, about 0.18% of
-frequency at every corner and target, because the trim scales Kp with 1/G. A
-step is taken every 8 cycles from T = 576 up and every 16 cycles below,
-where p gains a count edge half as fast, while p is on its bound or pf lies
-within 6 units of it. The pf test is skipped in the cycle after p was on its
-bound, because a p that leaves by a count edge moves pf by 8 only one cycle
-later. A step that would take the bank past its rail puts the integrator on
-its rail instead, and the carry follows in the next cycle (section 6.5). p
-leaves its bound only once the ring has gained one count edge, so the walk
-ends a little past balance (Design Failures, note 38, and the figures
-below). After 2048 cycles at the bound the logic declares a loss of lock
-(section 7.4), so a frequency error that lasts is not hidden by the bound.
+integrator walks toward the side of the bound. A walk step is a quarter of
+the proportional term at the bound, about 0.18% of frequency at every
+corner and target, because the trim scales Kp with 1/G. The walk's clock
+ticks every 8 cycles, and at each tick a step is taken if p was on its
+bound in any of the 8 cycles, unless the ring count of those 8 cycles shows
+the ring past the target on the side away from the bound: more than T/8
+ring cycles with p on its low bound, fewer with p on its high one (design
+review R19). pf within 6 units of the bound counts as on it, except in the
+cycle after p was on it, because a p that leaves by a count edge moves pf by
+8 only one cycle later. A walk that looked at p in the tick's own cycle
+alone stalled 1.6% slow at typical on a count pattern of period 8 (five
+counts of 11 and three of 10), whose bound cycles all fell between the
+ticks; ctrl_tb scenario 34 runs such a pattern from every phase of the walk
+clock and reads a step in every window. p lags balance until the ring has
+gained a count edge, and near balance the count stops the steps that p
+alone would still take. A step that would take the bank past its rail puts
+the integrator on its rail instead, and the carry follows in the next cycle
+(section 6.5). The walk ends when p has been off its bound for 32 cycles
+(Design Failures, notes 38 and 73, and the figures below). After 2048
+cycles at the bound the logic declares a loss of lock (section 7.4), so a frequency error that lasts is not hidden by the bound.
 
 In the model bench, 3% and 4% droops held for 50 and 250 reference cycles
 (0.2 and 1 µs) in lock at T = 384 and 768, from the settled fine code and
@@ -896,19 +907,20 @@ coarse code (design review R21), waits for the carry bench to step the fine
 code with C (Design Failures, note 46).
 
 In the supply walk a request is made in the cycle after a walk step put the
-integrator on its rail. A carry there moves C by n steps and the integrator
-by n·SPAN quarter codes and a quarter of a step of C more, which keeps the
-ring on the bound's side despite the bank's DNL, and lands it at least one
-code inside its rails, so no carry back follows (Design Failures, note 38).
-On the bound, the proportional term can hold the bank so far toward its
-rail that the integrator could not take back that carry, the integrator's
-entry for it lying outside 1 to 30 codes. A walk carry then moves C by the
-number of steps nearest to one walk step, at least 1 and at most n, and the
-integrator by those steps and a quarter of a step of C, so each walk carry
-moves the ring by about one walk step (Design Failures, note 47). That
-number follows the walk step one step a cycle and has settled before the
-walk begins after the hold. ctrl_tb scenario 31 walks a 3% ring step each
-way on the fast ring at T = 384 with such carries, the ring staying within
+integrator on its rail. A carry there moves C by one step, one node's code,
+and the integrator by that step's SPAN quarter codes and a quarter of a
+step of C more, which keeps the ring on the bound's side despite the bank's
+DNL, and lands it at least one code inside its rails, so no carry back
+follows (Design Failures, notes 38 and 73). A walk carry of n steps, as
+outside the walk, crossed one code boundary on several nodes at once: with
+the wires doubled four steps at T = 768 came out 0.7% larger than the fine
+codes given back, and three steps across 64/63 at T = 512 ran the ring 1.3%
+fast (model, typical). One step is one node's carry, which the fine span
+covers 1.5 times at the largest step of C. ctrl_tb scenario 31 walks a 3%
+ring step each way on the fast ring at T = 384 with such carries, the ring
+staying within 1% above target. The logic bench checks that every walk
+carry is one step and lands the bank at least one code inside its rails,
+and every other carry lands the integrator in the middle half.
 1% above target. A request down at C = 0 or up at C = 1275 is refused
 (carry_fail) and counts as a loss of lock.
 
@@ -1030,16 +1042,19 @@ at known codes.
 
 Lock is lost when p stays pinned at its bound for 2048 cycles in lock, the
 hold and the longest supply walk, or when a carry is refused at C = 0 or
-1275. A loss clears locked, increments the loss count in STATUS, puts the
-coarse code back where a supply walk began, and restarts acquisition with p
-bounded. A second loss within 25,000 cycles (100 µs) restarts the whole
-sequence from WAIT. Note that locked stays asserted for up to 2048 cycles
-(8.19 µs) after a sudden frequency error. In the logic bench on the tree of
-commit 2ad2684 (rtl bench) a ring scaled by 3.0 in lock at T = 576 lost
-lock after 2052 cycles at C = 281, and lock was regained 8.62 µs after the
-jump with one loss counted (scenario loss_relock). Rings scaled by 1.06 and
-0.94 were walked from C = 281 to 249 and from 281 to 313 with no unlocked
-cycle and no loss (scenarios walk_slower and walk_faster).
+1275. A loss clears locked, increments the loss count in STATUS, keeps the
+coarse code that a supply walk reached, since the walk's steps went the
+supply's way (design review R20), and restarts acquisition with p bounded.
+A second loss within 25,000 cycles (100 µs) restarts the whole sequence
+from WAIT. Note that locked stays asserted for up to 2048 cycles (8.19 µs)
+after a sudden frequency error. In the logic bench on the tree of commit
+8d9634a (rtl bench, tt) a ring scaled by 1.6 in lock at T = 576, beyond
+what the walk covers in 2048 cycles, lost lock after 2053 cycles with C
+walked from 282 to 187. C stayed at 187 after the loss, and lock was
+regained at C = 97 27.70 µs after the jump, 19.5 µs after the loss, with
+one loss counted and no new search (scenario loss_relock). Rings scaled by
+1.06 and 0.94 were walked from C = 282 to 256 and from 282 to 311 with no
+unlocked cycle and no loss (scenarios walk_slower and walk_faster).
 
 7.5 Calibration Failure
 -----------------------

@@ -283,16 +283,15 @@ coarse codes that followed it.
      - Hold of 512 cycles (384 before note 64 of doc/failures.rst), then a
        walk of the held integrator toward the
        bound's side with p bounded. A walk step is a quarter of the
-       proportional term at the bound, about 0.18% of frequency, every 8
-       cycles from T = 576 up and every 16 below, taken while p is on its
-       bound or pf lies within 6 units of it, but not in the cycle after p
-       was on it. A step that would take the bank past its rail puts the
-       integrator on its rail, and the carry follows in the next cycle. A
-       carry in the walk moves the bank by SPAN and a quarter and lands the
+       proportional term at the bound, about 0.18% of frequency, at each
+       tick of an 8-cycle walk clock, on the rules of R19. A step that
+       would take the bank past its rail puts the integrator on its rail,
+       and the carry follows in the next cycle. A carry in the walk moves C
+       by one step and the bank by that step and a quarter, and lands the
        integrator a code inside its rails. Loss after 2048 cycles at the
-       bound, the coarse code back where the walk began (rtl/ctrl_lock.sv,
-       rtl/ctrl_filter.sv, rtl/ctrl_carry.sv; doc/failures.rst notes 32,
-       33 and 38).
+       bound, the coarse code kept where the walk took it (R20;
+       rtl/ctrl_lock.sv, rtl/ctrl_filter.sv, rtl/ctrl_carry.sv;
+       doc/failures.rst notes 32, 33, 38 and 73).
      - model bench project rows supply_step_unlocked_cycles,
        supply_step_relock and supply_step_overshoot at T = 384 and 768, met
        at every corner in run C (overshoot 0.547%, 0.606% and 0.815% at

@@ -218,14 +218,22 @@ module ctrl_carry #(
                 stepped_up <= walk_up;
                 stepped_dn <= walk_dn;
 
-                // rail counters saturate until a request is taken
-                if (!enable || !int_hi || req_up)
+                // Rail counters count the enabled cycles at a rail and
+                // saturate until a request is taken; a pin pauses them. A
+                // lock 0.1% fast with the bank on its rail and p a count
+                // edge inside its bound touched the bound every 40 to 60
+                // cycles, so p stayed pinned but for runs under 16 cycles,
+                // too short for a counter that a pin cleared and too broken
+                // for the walk: the ring stayed 0.099% fast after +35 mV at
+                // T = 385 (model, typical, doubled wires). A short pin that
+                // follows a droop holds the carry through the wait below.
+                if (!int_hi || req_up || open)
                     hi_cnt <= 4'd0;
-                else if (hi_cnt != 4'd15)
+                else if (enable && hi_cnt != 4'd15)
                     hi_cnt <= hi_cnt + 4'd1;
-                if (!enable || !int_lo || req_dn)
+                if (!int_lo || req_dn || open)
                     lo_cnt <= 4'd0;
-                else if (lo_cnt != 4'd15)
+                else if (enable && lo_cnt != 4'd15)
                     lo_cnt <= lo_cnt + 4'd1;
 
                 // settling after a carry

@@ -1359,6 +1359,59 @@ module ctrl_tb;
             ring_en = 1'b1;
         end
 
+        // 35: a lock a little fast with p a count edge inside its bound,
+        // counted by hand at T = 384 (balance 6 edges a cycle). Seven a
+        // cycle pins p for 700 cycles, so the supply walk starts and takes
+        // the integrator to its top rail. Then a pattern of period 44, two
+        // 7s and a 5, takes p to its bound of 192 and back to 128 in every
+        // period whatever the phase sweep adds: p stays pinned for 32
+        // cycles after each touch, so it is never off the bound for 16
+        // cycles running, and never within half its bound of zero, so no
+        // droop wait starts. The rail counter counts the cycles off the
+        // bound, so the integrator still reaches its rail and carries up,
+        // and no carry goes while p is pinned.
+        begin
+            int free_carries, pinned_carries, max_free, free_run;
+            cold_start(384, n);
+            check(n >= 0, "lock at T = 384 before the rail pattern");
+            @(posedge clk_ref);
+            man_idx  = ridx;
+            man_step = 7;
+            ring_en  = 1'b0;
+            cycles(700);
+            #0.1;
+            check(dut.walking, "no supply walk after 700 cycles at 7 edges a cycle");
+            free_carries   = 0;
+            pinned_carries = 0;
+            max_free       = 0;
+            free_run       = 0;
+            for (int k = 0; k < 6000; k++) begin
+                @(posedge clk_ref);
+                man_step = (k % 44 < 2) ? 7 : (k % 44 == 2) ? 5 : 6;
+                #0.1;
+                if (dut.pinned)
+                    free_run = 0;
+                else begin
+                    free_run++;
+                    if (free_run > max_free)
+                        max_free = free_run;
+                end
+                if (!dut.walking && dut.carry_up) begin
+                    if (dut.pinned)
+                        pinned_carries++;
+                    else
+                        free_carries++;
+                end
+            end
+            check(max_free < 16, $sformatf("p was off its bound for %0d cycles running", max_free));
+            check(free_carries >= 1 && pinned_carries == 0,
+                  $sformatf("%0d carries up off the bound, %0d while pinned", free_carries, pinned_carries));
+            check(locked, "lock lost under the rail pattern");
+            $display("scenario 35: p off its bound at most %0d cycles running, %0d carries up off the bound, %0d while pinned",
+                     max_free, free_carries, pinned_carries);
+            ring_en = 1'b1;
+        end
+
         // summary
         $display("ctrl_tb: %0d passed, %0d failed", n_pass, n_fail);
         if (n_fail > 0)
