@@ -395,9 +395,9 @@ coarse codes that followed it.
 
 After the ring-cycle count, the supply walk and the local model fit had
 landed, the design was run through cases that no bench uses, and the plan
-of a per-tile variant was read. The finding on the carry of the staggered
-code is listed below. R19 and R20 concern the supply walk and R22 to R25
-the per-tile variant, and they are taken up with that work.
+of a per-tile variant was read. The findings on the supply walk and on the
+carry of the staggered code are listed below. R22 to R25 concern the
+per-tile variant and are taken up with that work.
 
 .. list-table::
    :header-rows: 1
@@ -408,6 +408,36 @@ the per-tile variant, and they are taken up with that work.
      - Severity
      - Fix
      - Covered by
+   * - R19
+     - A supply walk that steps only in the cycles of its 8-cycle clock in
+       which p is on its bound stalls on a count pattern of period 8 whose
+       bound cycles fall between those cycles: the ring sat 1.6% slow for
+       4 µs with locked set after -35 mV at typical. The walk also stepped
+       on p, which lags the frequency, so it ran on past balance where the
+       supply moved C little (1.207% at tt with the wires doubled).
+     - high
+     - The walk steps at each tick of its clock if p was on its bound in
+       any cycle of the window, unless the window's ring count shows the
+       ring past the target away from the bound; walk carries move C by one
+       step; the rail counters count the cycles off the bound, so a lock
+       with p touching its bound now and then still carries
+       (rtl/ctrl_lock.sv, rtl/ctrl_carry.sv, rtl/ctrl_filter.sv;
+       doc/failures.rst note 73).
+     - ctrl_tb scenario 34 (the pattern of period 8 at all eight phases of
+       the walk clock) and 35 (p touching its bound every 44 cycles with
+       the integrator on its rail); model bench supply-step rows at
+       T = 384 and 768 at every corner (README section 2); the wire study
+       (doc/margins.rst section 1).
+   * - R20
+     - A loss after a walk puts C back where the walk began, from where
+       acquisition carries back one code per 330 cycles: lock returned
+       16.6 µs after the step.
+     - medium
+     - A loss keeps the code the walk reached (rtl/ctrl_carry.sv).
+     - Logic bench scenario loss_relock: a ring 1.6 times slower loses
+       lock after 2053 cycles with C walked from 282 to 187, C stays at
+       187, and lock returns 19.5 µs after the loss with no new search
+       (rtl bench, tt, tree of commit 8d9634a).
    * - R21
      - A carry up lowers the fine code on the edge on which C rises. The
        fine units open within about 20 ps, and bankdrv closes the coarse

@@ -1392,3 +1392,62 @@ little. The repair is that of design review R19 and R20, a walk decision on
 a measure of the frequency and a loss after a walk that keeps the walk's
 code; no attempt was made in this issue, and both stand in
 signoff/pending as wires_doubled.
+
+
+73. Supply Walk on the Window's Count, and a Stall With p Beside Its Bound
+==========================================================================
+
+The two supply-walk misses of note 72, and the stall that design review R19
+describes (a -35 mV step at a target between the bench's targets walked C
+five codes and then held the ring 1.6% slow for 4 µs with locked set, and
+the loss then took C back to where the walk began, R20), had one cause: a
+walk decided on p in one cycle of eight, and p lags the frequency and
+aliases a count pattern of period 8. Three attempts were run through the
+model with the wires doubled, at the bench's step profiles and at ±10 mV
+and ±35 mV ramps of 10 µs, at targets 384, 385, 403, 448, 512, 577, 640,
+691, 704, 767 and 768 (model runs outside the benches, on the parameters of
+single model bench runs at wire_ff = 0.30 fF):
+
+- A step only when the window's ring count showed the ring on the bound's
+  side met both rows of note 72, but stalled the walk 0.45% fast at
+  T = 384, where one count in 8 cycles is 2.1% of frequency.
+- A step when p touched its bound in any cycle of the window, unless the
+  count showed the ring past the target away from the bound, with walk
+  carries of several steps of C: the leaf ran 2.156% fast after -10 mV with
+  a 1 µs edge at T = 512, where a three-step walk carry crossed 64/63 on
+  three nodes at once and came out 1.3% larger than the fine codes given
+  back, and at ss the +35 mV ramp at T = 385 lost lock.
+- The same decision with walk carries of one step of C, one node's carry,
+  which the fine span covers 1.5 times; a loss that keeps the walked code;
+  and the droop's wait after a short pin started only by a pin that p
+  reached from within half its bound. The wait had held a carry for 8 µs
+  with the ring 0.18% fast after a 10 µs ramp at T = 384, because a walk
+  that ends near balance leaves p touching its bound from inside
+  (commit 5aec9d5). The model bench on it met the supply-step rows at
+  every corner, at the corners' own wires and with the wires doubled:
+  overshoot 0.916%, 0.683% and 0.600% at tt, ss and ff, and 0.844%,
+  0.667% and 0.896% with doubled wires, no unlocked cycle after ±10 mV,
+  and no relock time after ±35 mV, which held lock (single model bench
+  runs of commit 5aec9d5).
+
+The runs between targets then found one more stall. After +35 mV at
+T = 385 at typical with doubled wires the walk ended with the ring 0.2%
+fast, the integrator climbed to its top rail, and the ring stayed 0.099%
+fast for the rest of the run with locked set: p rode one count edge inside
+its bound and touched it every 40 to 60 cycles, each touch kept p pinned
+for 32 cycles, and the rail counter, which a pin cleared, never reached the
+16 cycles a carry request needs, while the pins were too short for a walk.
+The rail counters now count the cycles off the bound and a pin only pauses
+them (commit d33caf2); in the same run on it the ring carried up 2,400
+cycles after the step and settled at target.
+ctrl_tb scenario 35 holds p at its bound for two cycles in every 44 by a
+count pattern, fails on the old counter and passes on the new one.
+
+The logic bench's loss_relock scenario stepped the ring 3 times slower and
+back, and expected C to return to where the walk began; under R20 it steps
+the ring 1.6 times slower, beyond what the walk covers in 2048 cycles, and
+checks that C keeps the walked code and that lock returns from there with
+no new search. Its check that every carry lands in the middle half of the
+bank failed on 149 one-step walk carries, which land the bank a step and a
+quarter inside its rail by design; walk carries are now held to one step
+and at least one code inside the rails, other carries to the middle half.

@@ -87,6 +87,15 @@ module ctrl_lock #(
     // counts, except in the cycle after p was on it: p that leaves by a count
     // edge moves pf by 8 only one cycle later. p off its bound for 32 cycles
     // ends the walk and frees the integrator.
+    // The walk steps in every window whose count shows the ring on the
+    // bound's side, and near balance, where the count shows neither side,
+    // only in every other window. With the wires doubled the proportional
+    // term at the bound holds the bank on its rail, so every walk step is a
+    // carry of one step of C rather than a quarter of the proportional
+    // term; stepping in every window near balance ran on for the 40 to 140
+    // cycles that p takes to leave its bound after the ring has passed
+    // balance, and the leaf ran 1.26% fast after -10 mV at T = 448 (model,
+    // typical).
     assign int_hold  = locked && pinned;
     assign walking   = locked && pinned && (bound_cnt >= 11'(HOLD_CYCLES));
     assign near      = PW'(target[9:1]) - NEAR;
@@ -97,7 +106,8 @@ module ctrl_lock #(
     assign slow_win  = (ring_win < 11'(target));
     assign fast_win  = (ring_win > 11'(target));
     assign walk_step = enable && walking && win_end && seen_now &&
-                       !(pf[PW-1] ? fast_win : slow_win);
+                       !(pf[PW-1] ? fast_win : slow_win) &&
+                       ((pf[PW-1] ? slow_win : fast_win) || bound_cnt[3]);
     assign walk_up   = walk_step && !pf[PW-1];   // fast ring, more fine units
     assign walk_dn   = walk_step && pf[PW-1];
 

@@ -1412,6 +1412,50 @@ module ctrl_tb;
             ring_en = 1'b1;
         end
 
+        // 36: the walk's pace, counted by hand at T = 384 (48 edges a
+        // window at balance). Seven a cycle pins p on its high bound, and
+        // then six a cycle, with a seventh edge whenever the phase sweep has
+        // taken p below its bound, keeps it pinned with the count at
+        // balance in most windows and one edge fast in some. The walk must
+        // step in every fast window and, in the windows at balance, only in
+        // those of the second half of each 16 cycles of the bound count.
+        begin
+            int fast_w, fast_s, hi_w, hi_s, lo_w, lo_s;
+            cold_start(384, n);
+            check(n >= 0, "lock at T = 384 before the pace count");
+            @(posedge clk_ref);
+            man_idx  = ridx;
+            man_step = 7;
+            ring_en  = 1'b0;
+            cycles(8);
+            {fast_w, fast_s, hi_w, hi_s, lo_w, lo_s} = '0;
+            for (int k = 0; k < 2000; k++) begin
+                @(posedge clk_ref);
+                man_step = (dut.p < 14'sd192) ? 7 : 6;
+                #0.1;
+                if (dut.walking && dut.u_lock.win_end && dut.u_lock.seen_now) begin
+                    if (dut.u_lock.fast_win) begin
+                        fast_w++;
+                        fast_s += dut.walk_up;
+                    end else if (!dut.u_lock.slow_win) begin
+                        if (dut.u_lock.bound_cnt[3]) begin
+                            hi_w++;
+                            hi_s += dut.walk_up;
+                        end else begin
+                            lo_w++;
+                            lo_s += dut.walk_up;
+                        end
+                    end
+                end
+            end
+            check(fast_w > 10 && fast_s == fast_w && hi_w > 10 && hi_s == hi_w && lo_w > 10 && lo_s == 0,
+                  $sformatf("walk steps: %0d of %0d fast windows, %0d of %0d balanced in the second half, %0d of %0d in the first",
+                            fast_s, fast_w, hi_s, hi_w, lo_s, lo_w));
+            $display("scenario 36: walk steps in %0d of %0d fast windows, %0d of %0d balanced windows of the second half, %0d of %0d of the first",
+                     fast_s, fast_w, hi_s, hi_w, lo_s, lo_w);
+            ring_en = 1'b1;
+        end
+
         // summary
         $display("ctrl_tb: %0d passed, %0d failed", n_pass, n_fail);
         if (n_fail > 0)
