@@ -1402,11 +1402,13 @@ describes (a -35 mV step at a target between the bench's targets walked C
 five codes and then held the ring 1.6% slow for 4 µs with locked set, and
 the loss then took C back to where the walk began, R20), had one cause: a
 walk decided on p in one cycle of eight, and p lags the frequency and
-aliases a count pattern of period 8. Three attempts were run through the
-model with the wires doubled, at the bench's step profiles and at ±10 mV
-and ±35 mV ramps of 10 µs, at targets 384, 385, 403, 448, 512, 577, 640,
-691, 704, 767 and 768 (model runs outside the benches, on the parameters of
-single model bench runs at wire_ff = 0.30 fF):
+aliases a count pattern of period 8. The attempts below were run through
+the model at the bench's step profiles and at ±10 mV and ±35 mV ramps of
+10 µs, at targets 384, 385, 403, 448, 512, 577, 640, 691, 704, 767 and 768
+and, for the earlier attempts, also 3 and 5 cycles after the bench's step
+cycle (model runs outside the benches, on the parameters of single model bench runs of
+commit 5aec9d5 at each corner at both wire estimates; the fit does not
+depend on the logic):
 
 - A step only when the window's ring count showed the ring on the bound's
   side met both rows of note 72, but stalled the walk 0.45% fast at
@@ -1442,6 +1444,38 @@ them (commit d33caf2); in the same run on it the ring carried up 2,400
 cycles after the step and settled at target.
 ctrl_tb scenario 35 holds p at its bound for two cycles in every 44 by a
 count pattern, fails on the old counter and passes on the new one.
+
+With the wires doubled the proportional term at the bound holds the bank on
+its rail, so every walk step is a carry of one step of C, which the ring
+bench with doubled wires reads up to 0.73% at C = 77 (typical, wire study).
+A walk that stepped in every window ran on for the 40 to 140 cycles that p
+takes to leave its bound after the ring has passed balance: 1.26% fast
+after -10 mV at T = 448 at tt and 1.19% after -35 mV at ss. The walk now
+steps in every window whose count shows the ring on the bound's side and in
+every other window near balance (commit f5ecd8e; ctrl_tb scenario 36 checks
+the pace). On it the runs above read no miss at the corners' own wires: 110
+runs a corner, no unlocked cycle after ±10 mV, and overshoot at most
+0.651%, 0.683% and 0.791% at tt, ss and ff. The ±35 mV steps with 1 ns
+edges held lock, but +35 mV with a 10 µs ramp at T = 385, 403 and 577 lost
+lock during the ramp at every corner: the walk follows the ramp with the
+ring 0.5% to 1% fast, p stays on its bound, and after 2048 cycles the loss
+is declared while the walk is still closing in. Lock returned 9.7 to 12.4
+µs after the ramp began. On the walk of commit 50bbbae the same run at tt
+and T = 385 lost lock too, C went back to where the walk began, and the
+ring was still 0.59% fast 20 µs after the ramp began. A loss timer that
+waits while the walk carries is the repair; the bench's relock row, whose
+±35 mV steps have 1 ns edges, is met. With the wires doubled two runs of 10
+µs ramps still miss: 2.158% at tt after -10 mV at T = 512, where integrator
+carries of four steps of C across the 63/64 codes of four nodes move the
+ring by more than the fine span and cycle between C = 316 (0.92% fast, fine
+code 31) and 320 (0.25% slow, fine code 0), and 1.164% at ss after -35 mV
+at T = 577, where the walk's one-step carries near C = 77 pass balance by
+two steps before p leaves its bound. Both stand in signoff/pending as
+supply_step_all_targets. A carry size that halves when carries reverse, and
+a pace that waits for p after each walk carry, are the next steps. After
+every step the leaf came within 0.1% of target, over a 256-cycle window,
+within 11.6, 10.4 and 11.8 µs of the end of the supply's edge at tt, ss and
+ff.
 
 The logic bench's loss_relock scenario stepped the ring 3 times slower and
 back, and expected C to return to where the walk began; under R20 it steps
