@@ -274,6 +274,18 @@ module ctrl_tb;
         wait_lock(12000, n);
     endtask
 
+    // lock at target t, then count by hand at edges a cycle for hold cycles
+    task automatic count_by_hand(input int t, input int edges, input int hold, input string what);
+        int n_lock;
+        cold_start(t, n_lock);
+        check(n_lock >= 0, $sformatf("lock at T = %0d before %s", t, what));
+        @(posedge clk_ref);
+        man_idx  = ridx;
+        man_step = edges;
+        ring_en  = 1'b0;
+        cycles(hold);
+    endtask
+
     // ring settings, typical and fast corner
     task automatic ring_typical();
         wired = 1'b0;
@@ -1372,13 +1384,7 @@ module ctrl_tb;
         // and no carry goes while p is pinned.
         begin
             int free_carries, pinned_carries, max_free, free_run;
-            cold_start(384, n);
-            check(n >= 0, "lock at T = 384 before the rail pattern");
-            @(posedge clk_ref);
-            man_idx  = ridx;
-            man_step = 7;
-            ring_en  = 1'b0;
-            cycles(700);
+            count_by_hand(384, 7, 700, "the rail pattern");
             #0.1;
             check(dut.walking, "no supply walk after 700 cycles at 7 edges a cycle");
             free_carries   = 0;
@@ -1421,13 +1427,7 @@ module ctrl_tb;
         // those of the second half of each 16 cycles of the bound count.
         begin
             int fast_w, fast_s, hi_w, hi_s, lo_w, lo_s;
-            cold_start(384, n);
-            check(n >= 0, "lock at T = 384 before the pace count");
-            @(posedge clk_ref);
-            man_idx  = ridx;
-            man_step = 7;
-            ring_en  = 1'b0;
-            cycles(8);
+            count_by_hand(384, 7, 8, "the pace count");
             {fast_w, fast_s, hi_w, hi_s, lo_w, lo_s} = '0;
             for (int k = 0; k < 2000; k++) begin
                 @(posedge clk_ref);
