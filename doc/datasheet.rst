@@ -163,11 +163,18 @@ names, made on an eight-core host that other runs loaded at the same time.
        outputs, the gate load on ring nodes 1 to 4 and the 2048-cycle phase
        sweep (README, section 2)
      - Section 8
+   * - Run of d870320
+     - The whole sign-off run of commit d870320, on the supply walk of
+       design review R19 and R20; SIGNOFF FAIL, the flow bench not
+       finished within its 55 minutes, every other row met (README,
+       section 7)
+     - supply_step_overshoot in section 8
    * - Wire study
      - Ring, counter, droop, carry, spine, model and loop benches at every
-       corner and jitter and power at tt with wire_ff = 0.30 fF, on commit
-       0310cce (Margins With Wires Doubled and at the Range Crossings,
-       section 1); the earlier study of commit 29b933a where named
+       corner and jitter and power at tt with wire_ff = 0.30 fF, the model
+       and loop benches on commit f5ecd8e and the others on 5aec9d5
+       (Margins With Wires Doubled and at the Range Crossings, section 1);
+       the earlier studies of commits 0310cce and 29b933a where named
      - Doubled-wire column of section 8, section 11.2
    * - Run C
      - The whole sign-off run of commit 1152cdb, on the design before the
@@ -837,17 +844,16 @@ run of commit 3d737f0 the runs from fine code 28 at ff and T = 384 carried
 once after the 250-cycle droops (note 63). A carry request in lock now needs
 the filtered phase beyond 80 units and the hold lasts 512 cycles (note 64),
 and droop_losses reads 0 at every corner in the whole run of commit 77f40e7.
-Persistent
-supply steps of ±10 mV (1 ns and 1 µs edges) and ±35 mV (1 ns edge) at
-T = 384 and 768 were walked in lock with no unlocked cycle at every corner.
-The leaf ran at most 0.5471%, 0.6065% and 0.8146% above target after them at
-tt, ss and ff (run C), after the −10 mV step with a 1 µs edge, the −10 mV
-step with a 1 ns edge and the −35 mV step, all at T = 768 (Design Failures,
-notes 32, 33 and 38). On the logic of commit 9fee154
-supply_step_overshoot_pct reads 0.786%, 0.745% and 0.825% at tt, ss and ff
-and 0.526% at tt with wire_ff = 0.30 fF, where the logic before it read
-1.148%, 0.971%, 1.044% and 1.272% (same runs, Design Failures, notes 46 and
-47).
+Persistent supply steps of ±10 mV (1 ns and 1 µs edges) and ±35 mV (1 ns
+edge) at T = 384 and 768 were walked in lock with no unlocked cycle at
+every corner, and the leaf ran at most 0.530%, 0.559% and 0.374% above
+target after them at tt, ss and ff (whole run of commit d870320), and
+0.320%, 0.380% and 0.544% with wire_ff = 0.30 fF (wire study, section
+11.2). Model runs outside the benches at 11 targets from 384 to 768 met
+these rows at the corners' own wires, but +35 mV with a 10 µs ramp at
+T = 385, 403 and 577 lost lock during the ramp and locked again 9.7 to
+12.4 µs after it began, and two runs with doubled wires overshot by up to
+2.158% (Design Failures, note 73; signoff/pending, supply_step_all_targets).
 
 6.5 Coarse Code and Carry Rules
 -------------------------------
@@ -1078,11 +1084,13 @@ The results are listed in the table below, one row for each limit, at the
 typical (0.70 V, 25 °C), slow (0.665 V, 105 °C, capacitors +10%) and fast
 (0.735 V, 0 °C, capacitors −10%) corners. Every figure comes from the whole
 sign-off run of commit 77f40e7 (``.ci/run`` on a clean clone, README section
-2). Figures and margins are in the unit of the row's
+2), but supply_step_overshoot, from the whole run of commit d870320, which
+ended in SIGNOFF FAIL when the flow bench did not finish within its 55
+minutes and read the figure of 77f40e7 in every other row it ran. Figures and margins are in the unit of the row's
 limit, and the margin is the figure minus the limit, signed so that a
 positive margin lies inside the limit. The doubled-wire column gives the
 worst figure of the three corners with every local wire at 0.30 fF (wire
-study of commit 0310cce, Margins section 1), and "does not apply" for the
+study of section 11.2, Margins section 1), and "does not apply" for the
 logic, reset and flow rows, which no wire estimate changes. The source is the schematic (kit devices, ideal
 capacitors scaled by cap_scale, wire on every local net), the model fitted
 at the corner to block measurements of the schematic made by the same bench
@@ -1456,13 +1464,13 @@ in the typical column.
      - +10, +10, +10
      - no relock at ss after +35 mV at T = 384, missed
      - model, model
-   * - supply_step_overshoot (project), above target after those steps
+   * - supply_step_overshoot (project), above target after those steps (whole run of d870320)
      - ≤ 1%
-     - 0.7056
-     - 0.5862
-     - 0.6976
-     - +0.2944, +0.4138, +0.3024
-     - 1.207 (tt), missed; no figure at ss
+     - 0.5301
+     - 0.559
+     - 0.3744
+     - +0.4699, +0.441, +0.6256
+     - 0.5444 (ff)
      - model, model
    * - lock_time_goal (project), cold start at every target
      - ≤ 10 µs
@@ -1535,13 +1543,9 @@ most 1.93% against 20% and the goal of 10%, with the ring of the refit
 measured through the bank drivers (notes 55 to 57), and the logic meets
 its setup time at the flow's slow library corner (note 53).
 
-With every local wire doubled (Margins section 1) the design misses
-counter_top_frequency at tt and ss (2 count errors), droop_losses at tt and
-ff, retarget_overshoot at ff (1.71%), bandwidth_split at ff (22.7%), the
-3.0 GHz code at ss in the droop and spine benches, and the relock at ss
-after +35 mV. These stand in signoff/pending as wires_doubled. The ring and
-loop benches were not run with the wires doubled on this design, and the
-logic and reset benches do not depend on wires.
+With every local wire doubled (Margins section 1, section 11.2) every row
+is met but fine_span_all_node, which holds only at the corners' own wires
+by design and stands in signoff/pending as wires_doubled.
 
 The figures that the benches print beside the rows are listed below
 (single-bench runs of section 1.1, not the whole run).
@@ -2079,17 +2083,20 @@ and were not rerun since.
 
 The ring, counter, droop, carry, spine, model and loop benches were run
 again at every corner with the wire estimate doubled to 0.30 fF, in place of
-a layout, and the jitter and power benches at tt, on commit 0310cce (Margins
-section 1). Every row is met but three, which stand in signoff/pending as
-wires_doubled (section 8). fine_span_all_node reads 0.358 all-node steps at
-ss, a row that holds only at the corners' own wires by design, while the
-fine span reads 1.66 steps of C. supply_step_overshoot reads 1.207% at tt
-after the -35 mV step at T = 768, and the +35 mV step at T = 384 does not
-lock again at ss: the supply walk steps on p's bound, which lags the
-frequency (Design Failures, note 72; design review R19 and R20, not yet
-built). The count errors, droop carries, retarget overshoot, bandwidth
-split and the 3.0 GHz code at ss that the study of commit 2d479af missed
-are met (Design Failures, notes 64 and 66 to 69).
+a layout, and the jitter and power benches at tt: the model and loop
+benches, which run the logic, on commit f5ecd8e, and the others on commit
+5aec9d5, whose blocks and benches are this version's (Margins section 1).
+Every row is met but fine_span_all_node, which reads 0.358 all-node steps
+at ss, a row that holds only at the corners' own wires by design, while the
+fine span reads 1.66 steps of C; it stands in signoff/pending as
+wires_doubled (section 8). The supply-step rows that the study of commit
+0310cce missed are met on the supply walk of design review R19 and R20:
+supply_step_overshoot reads 0.320%, 0.380% and 0.544% at tt, ss and ff, and
+lock held after every step (Design Failures, note 73). Between the model
+bench's targets, model runs outside the benches find two misses with the
+wires doubled, 2.158% at tt after -10 mV with a 10 µs ramp at T = 512 and
+1.164% at ss after -35 mV with a 10 µs ramp at T = 577 (signoff/pending,
+supply_step_all_targets).
 
 11.3 Planted Faults
 -------------------

@@ -294,9 +294,10 @@ coarse codes that followed it.
        doc/failures.rst notes 32, 33, 38 and 73).
      - model bench project rows supply_step_unlocked_cycles,
        supply_step_relock and supply_step_overshoot at T = 384 and 768, met
-       at every corner in run C (overshoot 0.547%, 0.606% and 0.815% at
-       tt, ss and ff, model); logic bench scenarios walk_slower,
-       walk_faster and loss_relock; ctrl_tb scenarios 8, 21 and 25.
+       at every corner in the whole run of commit d870320 (overshoot
+       0.530%, 0.559% and 0.374% at tt, ss and ff, model); logic bench
+       scenarios walk_slower, walk_faster and loss_relock; ctrl_tb
+       scenarios 8, 21, 25, 34, 35 and 36.
    * - R16
      - With staggered codes a one-step carry leaves the fine code beside its
        rail, and a droop's recovery carries again.

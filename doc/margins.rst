@@ -20,21 +20,22 @@ Every bench whose rows wires can move was run with wire_ff = 0.30 fF: the
 ring, counter, droop, carry, spine, model and loop benches at every corner and
 the jitter and power benches at tt (make wire-study, which calls
 bench/study.py run wires, one ``signoff sim ... --at wire_ff=0.30`` a bench
-and corner). The runs are of commit 0310cce, whose design and benches are those of
-commit 77f40e7. The figures at 0.15 fF are those of README
-section 2, the whole ``signoff run`` of ``.ci/run`` on a clean clone of
-commit 77f40e7. Both come from the schematic, and from
-the model fitted to it for the model bench's rows.
+and corner). The model and loop benches, which run the logic, ran on commit
+f5ecd8e, whose logic is this version's. The other benches ran on commit
+5aec9d5, whose blocks and benches are this version's: the commits after it
+change only the logic, which those benches do not run. The figures at
+0.15 fF are those of the whole ``signoff run`` of ``.ci/run`` on a clean
+clone of commit d870320, whose logic is that of f5ecd8e (README section 7).
+Both come from the schematic, and from the model fitted to it for the model
+bench's rows.
 
 The table below gives each binding and project row at its worst corner at
 either wire estimate, the change of its margin, and whether it is met with
 the wires doubled. It is printed by ``bench/study.py wires`` from the runs'
 values.csv files. "not run" marks a row with no figure at 0.30 fF: the
-logic, reset and flow rows, which no wire estimate changes. A corner that
-printed no figure does not enter its row's worst, so one corner is hidden
-below: the model bench at ss printed no supply_step_relock or
-supply_step_overshoot, because the ring did not lock again after +35 mV at
-T = 384 within the run.
+logic and reset rows, which no wire estimate changes. The flow rows, which
+no wire estimate changes either, are left out: the flow bench of the run of
+commit d870320 did not finish within its 55 minutes and printed no figure.
 
 ===========================  ====================  ==============  ==============  =============  =============
 Row                          Limit                 Wire 0.15 fF    Wire 0.30 fF    Margin change  At 0.30 fF
@@ -56,7 +57,7 @@ droop_losses                 ≤ 0 events            0 (tt)          0 (tt)     
 retarget_overshoot           ≤ 1 %                 0.2717 (tt)     0.1994 (tt)     +0.0723        met
 supply_step_unlocked_cycles  ≤ 0 cycles            0 (tt)          0 (tt)          +0             met
 supply_step_relock           ≤ 10 us               0 (tt)          0 (tt)          +0             met
-supply_step_overshoot        ≤ 1 %                 0.7056 (tt)     1.207 (tt)      -0.501         missed
+supply_step_overshoot        ≤ 1 %                 0.559 (ss)      0.5444 (ff)     +0.0146        met
 lock_time_goal               ≤ 10 us               7.432 (tt)      7.432 (tt)      +0             met
 bandwidth_low_goal           ≥ 0.6 MHz             0.7544 (ff)     0.7426 (tt)     -0.0117        met
 bandwidth_high_goal          ≤ 1.6 MHz             1.161 (ff)      1.219 (tt)      -0.0576        met
@@ -64,7 +65,6 @@ bandwidth_split              ≤ 10 %                2.934 (ff)      6.829 (ff) 
 lock_fine_code_error         ≤ 2 codes             0.1955 (ff)     0.3411 (ff)     -0.146         met
 step_agreement_goal          ≤ 10 %                3.195 (ss)      1.707 (tt)      +1.49          met
 droop_trim_lock              ≤ 25 us               9.288 (tt)      not run
-flow_coarse_skew             ≤ 170 ps              70.8 (tt)       not run
 ring_fmax                    ≥ 3 GHz               4.022 (ss)      3.445 (ss)      -0.577         met
 ring_fmin                    ≤ 1.5 GHz             1.16 (ff)       1.157 (ff)      +0.00286       met
 fine_span                    ≥ 1.5 coarse steps    7.482 (ff)      1.658 (ss)      -5.82          met
@@ -87,29 +87,24 @@ power                        ≤ 3 mW                0.6899 (tt)     0.7151 (tt)
 logic_bench_failures         ≤ 0 checks            0 (tt)          not run
 logic_bench_scenarios        ≥ 6 scenarios         23 (tt)         not run
 reset_unknown_outputs        ≤ 0 outputs           0 (tt)          not run
-flow_route_violations        ≤ 0 violations        0 (tt)          not run
-flow_setup_slack             ≥ 0 ns                0.4368 (tt)     not run
-flow_hold_slack              ≥ 0 ns                0.01713 (tt)    not run
-flow_derate                  ≥ 5 %                 5 (tt)          not run
 ===========================  ====================  ==============  ==============  =============  =============
 
-With the wires doubled every row is met but three. fine_span_all_node reads
+With the wires doubled every row is met but one. fine_span_all_node reads
 0.358 all-node steps at ss (0.360 at tt and ff): the fine unit is sized to
 the largest step of C with the wires doubled, and in all-node steps the row
 holds only at the corners' own wires, as the staggered code asks (the fine
-span in steps of C reads 1.66 at ss). supply_step_overshoot reads 1.207% at
-tt after the -35 mV step at T = 768: the supply walk took C from 151 to 115
-and ended only when p left its bound, by which time C stood about a step
-below the supply's code, so the ring ran fast while the fine code climbed
-to its top rail, where it stayed (failure note 72). And at ss the +35 mV
-step at T = 384 did not lock again: the walk raised C one step every 32
-cycles, from 263 to 311, with p on its bound throughout, the loss timer
-fired 1,556 cycles into the walk, and C went back to where the walk began
-(design review R19 and R20). Both are the supply walk's, whose repair is
-that of design review R19 and R20, and stand in signoff/pending as
-wires_doubled. The counter, droop and spine benches, which missed at tt and
-ss in the study of commit 2d479af, now meet their rows: no count error, and
-3.0 GHz reached at ss with the ring at 3.445 GHz at code 0.
+span in steps of C reads 1.66 at ss). It stands in signoff/pending as
+wires_doubled. The supply-step rows, which the study of commit 0310cce
+missed at tt (1.207%) and ss (no relock after +35 mV at T = 384), are met
+on the supply walk of design review R19 and R20 (failure note 73):
+supply_step_overshoot reads 0.320%, 0.380% and 0.544% at tt, ss and ff,
+and lock held after every step. Between the model bench's targets, model
+runs outside the benches still find two misses with the wires doubled,
+2.158% at tt after -10 mV with a 10 µs ramp at T = 512 and 1.164% at ss
+after -35 mV with a 10 µs ramp at T = 577, which stand in signoff/pending
+as supply_step_all_targets. The counter, droop and spine benches, which
+missed at tt and ss in the study of commit 2d479af, meet their rows: no
+count error, and 3.0 GHz reached at ss with the ring at 3.445 GHz at code 0.
 
 2. Crossings
 ============

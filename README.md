@@ -36,7 +36,7 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-The figures below come from the whole sign-off run of commit 77f40e7, `.ci/run` on a clean clone with an empty HOME on an eight-core host (24 December; SIGNOFF PASS, rc 0 after 68 minutes; spec 50 of 50 items; faults 4 of 4). The table is printed by `bench/study.py results` from that run's values.csv, one row for each limit of signoff/clockgen.toml and its locked limits, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners; the flow, logic and reset rows run once and stand in the tt column. The source of each row is the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made by the same bench run, the logic, or the stock OpenROAD flow. doc/datasheet.rst section 8 gives the same figures with each row's margin, its source and the wire study's figure.
+The figures below come from the whole sign-off run of commit 77f40e7, `.ci/run` on a clean clone with an empty HOME on an eight-core host (24 December; SIGNOFF PASS, rc 0 after 68 minutes; spec 50 of 50 items; faults 4 of 4), but supply_step_overshoot, which comes from the whole run of commit d870320 on the supply walk of design review R19 and R20. That run ended in SIGNOFF FAIL because the flow bench did not finish within its 55 minutes (section 7); every other row it ran read the figure of the run of 77f40e7. The table is printed by `bench/study.py results` from that run's values.csv, one row for each limit of signoff/clockgen.toml and its locked limits, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners; the flow, logic and reset rows run once and stand in the tt column. The source of each row is the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made by the same bench run, the logic, or the stock OpenROAD flow. doc/datasheet.rst section 8 gives the same figures with each row's margin, its source and the wire study's figure.
 
 | Row | Limit | tt | ss | ff | Worst |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The figures below come from the whole sign-off run of commit 77f40e7, `.ci/run` 
 | retarget_overshoot | ≤ 1 % | 0.2717 | 0.1473 | 0.1518 | met |
 | supply_step_unlocked_cycles | ≤ 0 cycles | 0 | 0 | 0 | met |
 | supply_step_relock | ≤ 10 us | 0 | 0 | 0 | met |
-| supply_step_overshoot | ≤ 1 % | 0.7056 | 0.5862 | 0.6976 | met |
+| supply_step_overshoot | ≤ 1 % | 0.5301 | 0.559 | 0.3744 | met |
 | lock_time_goal | ≤ 10 us | 7.432 | 7.432 | 7.432 | met |
 | bandwidth_low_goal | ≥ 0.6 MHz | 0.9603 | 0.9437 | 0.7544 | met |
 | bandwidth_high_goal | ≤ 1.6 MHz | 1.133 | 1.113 | 1.161 | met |
@@ -101,7 +101,7 @@ The loop bench measures the transistor ring through the five bank drivers at thr
 
 The model bench's droops at every target and 16 starts over the phase sweep (`make droop-study`, outside CI) read no loss or carry in 4,608 droops at the three corners on the logic of this version (model, parameters of single model bench runs, note 69).
 
-The wire study (doc/margins.rst, `make wire-study`) ran the ring, counter, droop, carry, spine, model and loop benches at every corner and the jitter and power benches at tt with wire_ff = 0.30 fF on commit 0310cce. With the wires doubled every row is met but three, which stand in signoff/pending as wires_doubled: fine_span_all_node reads 0.358 all-node steps at ss, which by design holds only at the corners' own wires (the span reads 1.66 steps of C there); supply_step_overshoot reads 1.207% at tt after −35 mV at T = 768; and at ss the +35 mV step at T = 384 does not lock again. The last two are the supply walk's, which steps on p's bound and so stops late where the supply moved C little and runs too slowly where it moved C far (doc/failures.rst note 72); their repair is design review R19 and R20, not yet built. The ring reaches 3.445 GHz at code 0 at ss and the count reads no error at any corner with doubled wires.
+The wire study (doc/margins.rst, `make wire-study`) ran the ring, counter, droop, carry, spine, model and loop benches at every corner and the jitter and power benches at tt with wire_ff = 0.30 fF: the model and loop benches, which run the logic, on commit f5ecd8e, and the others on commit 5aec9d5, whose blocks and benches are this version's. With the wires doubled every row is met but fine_span_all_node, which reads 0.358 all-node steps at ss and by design holds only at the corners' own wires (the span reads 1.66 steps of C there); it stands in signoff/pending as wires_doubled. The supply-step rows that the study of commit 0310cce missed are met on the supply walk of design review R19 and R20 (doc/failures.rst note 73): supply_step_overshoot reads 0.320%, 0.380% and 0.544% at tt, ss and ff with the wires doubled, and lock held after every step. Model runs outside the benches at 11 targets from 384 to 768 find two misses between the bench's targets with the wires doubled and a loss of lock during slow +35 mV ramps at the corners' own wires; they stand in signoff/pending as supply_step_all_targets. The ring reaches 3.445 GHz at code 0 at ss and the count reads no error at any corner with doubled wires.
 
 The tuning curves of the first ring bench are plotted in doc/tuning.png. doc/cold_start.png shows a cold start of the model at 3.0 GHz and typical (make cold-start-plot): the search, the two fine-code settings of the trim, and lock. doc/lock_transient.png is the whole transistor deck at typical (make loop-whole, outside CI, on commit d8ae461, before the ring-cycle count and the staggered code, not rerun since): it starts from the model's lock code 31 with fine code 21 and the gains that the model's trim set, with half a prescaled cycle of phase error, locks at reference cycle 73 and holds the 100-cycle window with no unlocked cycle, no count error, no wrong sign and no code error, in 3167 s of CPU. The three plots were made on designs before the staggered code.
 
@@ -231,7 +231,7 @@ The review findings are kept in doc/design_review.rst, and the design failures m
 
 ## 7. Open Items
 
-This version steps one coarse code C over five node codes, with an 8-bit bank and a bank driver block on every ring node, bits 4 to 7 of every node closing only while their node is low, and the fine unit at 2.0 all-node steps. The whole sign-off run of commit 77f40e7 ended in SIGNOFF PASS (rc 0 after 68 minutes of wall time; make test passed with 799 pytest tests and 485 ctrl_tb checks; spec 50 of 50 items in 3110 s; faults 4 of 4 in 791 s). The run of commit 685c70e before it had stopped on the ring bench at ff, stalled on the bare j outputs of the prescaler, and on the loop bench at ss, which did not find its restart row when the preset fine code was 16 (doc/failures.rst notes 70 and 71); commit 0310cce mends both. The rows of the specification are met at every corner; the project's own items below are not.
+This version steps one coarse code C over five node codes, with an 8-bit bank and a bank driver block on every ring node, bits 4 to 7 of every node closing only while their node is low, and the fine unit at 2.0 all-node steps, and its supply walk follows design review R19 and R20 (doc/failures.rst note 73). The whole sign-off run of commit d870320 (`.ci/run` on a clean clone with an empty HOME, 25 December, 111 minutes of wall time) ended in SIGNOFF FAIL: make test passed (799 pytest tests, 508 ctrl_tb checks), spec passed 45 of 50 items in 5274 s and ended in ERROR, as the five flow rows gave no figure, because the flow bench did not finish within its 55 minutes; detailed routing was in its third pass with 325 violations left after the second. The flow's derate fault then could not be told from the flow without it, so faults passed 3 of 4 in 1265 s. Every other row was met, with the figures of the run of 77f40e7 but supply_step_overshoot (section 2). The run shared the host with the wire study's model and loop benches and the model runs of note 73 for its first 50 minutes, and its bench CPU times are inflated by that (the loop bench 1,419 to 1,556 CPU-s a corner against about 870, the ring bench up to 2,082), so the CPU table of section 6 stays that of 77f40e7. The run of 77f40e7 before it ended in SIGNOFF PASS (rc 0 after 68 minutes; spec 50 of 50 items in 3110 s; faults 4 of 4 in 791 s). The rows of the specification are met at every corner in the benches that finished; the flow rows and the project's own items below are open.
 
 signoff/pending holds the items below.
 
