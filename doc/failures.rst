@@ -1485,3 +1485,24 @@ no new search. Its check that every carry lands in the middle half of the
 bank failed on 149 one-step walk carries, which land the bank a step and a
 quarter inside its rail by design; walk carries are now held to one step
 and at least one code inside the rails, other carries to the middle half.
+
+
+74. Flow Bench Past Its 55 Minutes on the Logic of the New Walk
+===============================================================
+
+The whole run of commit d870320 ended in SIGNOFF FAIL: the flow bench did
+not finish within the 55 minutes that signoff/clockgen.toml gives it, so
+the five flow rows printed no figure, and the derate fault could not be
+told from the flow without it. The logic of commit f5ecd8e maps to 11,224
+cells (1,318.5 µm²) after synthesis, against 11,539 cells (1,336.7 µm²)
+before the supply walk of design review R19 and R20, yet detailed routing
+did not converge in time: 2,197 violations after the first pass, as note 59
+found for earlier logic, 325 after the second, and the third pass still
+running when the bench was stopped, about 39 minutes into routing. The
+flow of commit 77f40e7 took 2,332 CPU-s in all, its detailed routing about
+1,480 s. The run shared the host with other runs for its first 50 minutes,
+so the flow bench was run again alone on the same logic (signoff sim of
+the flow bench on commit f5ecd8e): it took the same path, 2,197 violations
+after the first pass, which it reached about 20 minutes into routing, so
+the slow route belongs to the netlist and not to the load. The cause is
+not found yet, and no fix is in the design.
