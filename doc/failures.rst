@@ -1503,6 +1503,7 @@ flow of commit 77f40e7 took 2,332 CPU-s in all, its detailed routing about
 1,480 s. The run shared the host with other runs for its first 50 minutes,
 so the flow bench was run again alone on the same logic (signoff sim of
 the flow bench on commit f5ecd8e): it took the same path, 2,197 violations
-after the first pass, which it reached about 20 minutes into routing, so
-the slow route belongs to the netlist and not to the load. The cause is
+after the first pass, which it reached about 20 minutes into routing, and
+325 after the second, and it too was stopped at 55 minutes in the third
+pass. The slow route belongs to the netlist, not to the load. The cause is
 not found yet, and no fix is in the design.
