@@ -1505,5 +1505,13 @@ so the flow bench was run again alone on the same logic (signoff sim of
 the flow bench on commit f5ecd8e): it took the same path, 2,197 violations
 after the first pass, which it reached about 20 minutes into routing, and
 325 after the second, and it too was stopped at 55 minutes in the third
-pass. The slow route belongs to the netlist, not to the load. The cause is
-not found yet, and no fix is in the design.
+pass. Three flow benches were then run side by side on the same host:
+this logic with placement density 0.42, this logic at 25% core
+utilisation, and the logic of commit 77f40e7 with the flow as it is. All
+three were still in detailed routing after about 54 minutes: 2,364, 2,309
+and 2,363 violations after the first pass and 251, 257 and 206 after the
+second (flow bench runs outside CI, stopped by their 55-minute limit). The
+logic of 77f40e7, whose flow ran in 2,332 CPU-s in its whole run, is
+therefore no faster here now, and the time-out cannot yet be laid on the
+new logic or on the host. No flow change is in the design; a solo run of
+the logic of 77f40e7 is the next measure.
