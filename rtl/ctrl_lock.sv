@@ -37,6 +37,7 @@ module ctrl_lock #(
     logic [10:0]          bound_cnt;
     logic                 walk_step, on_bound, bound_q;
     logic                 seen, seen_now, win_end, slow_win, fast_win;
+    logic                 toward_win, away_win;
     logic [7:0]           csum;
     logic [10:0]          ring_win;
     logic signed [PW-1:0] near;
@@ -105,9 +106,12 @@ module ctrl_lock #(
     assign ring_win  = {csum + 8'(c), 3'd0};
     assign slow_win  = (ring_win < 11'(target));
     assign fast_win  = (ring_win > 11'(target));
-    assign walk_step = enable && walking && win_end && seen_now &&
-                       !(pf[PW-1] ? fast_win : slow_win) &&
-                       ((pf[PW-1] ? slow_win : fast_win) || bound_cnt[3]);
+    // the window's count against the bound's side: the ring off target
+    // toward it, or past target away from it
+    assign toward_win = pf[PW-1] ? slow_win : fast_win;
+    assign away_win   = pf[PW-1] ? fast_win : slow_win;
+    assign walk_step = enable && walking && win_end && seen_now && !away_win &&
+                       (toward_win || bound_cnt[3]);
     assign walk_up   = walk_step && !pf[PW-1];   // fast ring, more fine units
     assign walk_dn   = walk_step && pf[PW-1];
 
