@@ -1529,12 +1529,12 @@ in the typical column.
      - does not apply
      - model, rtl
 
-One row misses at the design's own wire estimate: droop_losses reads 1 at
-ff, where the run of commit 0bcbfcf read 0 (Design Failures, note 63). At
-T = 384 the droop runs from a lock at fine code 28 carried once after the
-3% and 4% droops held 250 cycles, when the integrator's slow wander after
-the droop reached the bank's top. The row is not in signoff/pending, and
-the whole run fails on it.
+Every row is met at the design's own wire estimate. droop_losses, which
+read 1 at ff in the whole run of commit 3d737f0, when the runs from a lock
+at fine code 28 at T = 384 carried once after the 3% and 4% droops held
+250 cycles (Design Failures, note 63), reads 0 at every corner in the whole
+runs of commits 77f40e7 and d870320 with the carry threshold and hold of
+note 64.
 
 carry_period reads at worst −0.087% at ff, now that bits 4 to 7 close only
 while their node is low (Design Failures, notes 60 to 62), and the phase
@@ -1668,16 +1668,20 @@ The loop logic goes through the stock OpenROAD flow of the kit by one script,
 flow/flow.sh, with the configuration flow/config.mk and the constraints
 flow/clockgen_ctrl.sdc. The script appends a derate of 5% to the
 constraints, early 0.95 and late 1.05 on every cell and net delay, and runs
-the flow on one thread, so that the routed block does not depend on the
-host. The design is read by the slang front end from every file of rtl/.
+the flow on four threads, a fixed count, so that the routed block does not
+depend on the host: two flow bench runs of commit 44e45d2 gave the same
+database after global routing and at the end, and the same figures. The design is read by the slang front end from every file of rtl/.
 Synthesis maps to the slow library, and every repair step and the final
 report time both the slow and the fast library corners. Hold is repaired
 with 20 ps of extra margin, so that a path repaired to zero in the flow's
 estimate keeps margin after detailed routing. The floorplan has a core
 utilisation of 30%, aspect ratio 1 and placement density 0.50. The logic
-maps to 11,539 cells (1,336.7 µm²) after synthesis, most of them below
-0.2 µm², and detailed routing takes most of the flow's CPU time (flow bench
-single run of section 1.1).
+maps to 11,288 cells (1,330.5 µm²) after synthesis, most of them below
+0.2 µm², and detailed routing takes most of the flow's CPU time: 3,116 of
+the 4,137 to 4,294 CPU-s of the flow bench, 14 of its 29 minutes (two flow
+bench single runs of commit 44e45d2 on four threads, outside CI). On one
+thread the flow had not finished within the bench's 55 minutes on that
+host (Design Failures, note 74).
 
 The flow bench (bench/flow.py) first runs the flow to the floorplan and
 measures the derate in force there (flow/floorplan_derate.tcl). A flow

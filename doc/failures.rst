@@ -1513,5 +1513,27 @@ and 2,363 violations after the first pass and 251, 257 and 206 after the
 second (flow bench runs outside CI, stopped by their 55-minute limit). The
 logic of 77f40e7, whose flow ran in 2,332 CPU-s in its whole run, is
 therefore no faster here now, and the time-out cannot yet be laid on the
-new logic or on the host. No flow change is in the design; a solo run of
-the logic of 77f40e7 is the next measure.
+new logic or on the host.
+
+Cause: the host. The counter bench, whose netlist and bench have not changed
+since commit 77f40e7, took 219 CPU-s at tt alone on this host (signoff sim
+of the counter bench on commit 44e45d2), against 116 CPU-s in the whole run
+of 77f40e7, where eight benches ran at a time. Every bench of the whole run
+of d870320 took 1.6 to 3.1 times its CPU of the run of 77f40e7, the model
+bench 1.9 times (750 to 789 s a corner against 380 to 418), though that run
+shared the host with other runs for its first 50 minutes. The first pass of detailed routing alone took 15 to 16 minutes
+here on the logic of either commit. The single-thread flow of the logic of
+77f40e7, run alone as a baseline, was stopped after the counter bench had
+shown the host's speed; its figures were not taken.
+
+Fix: flow/flow.sh runs the flow on four threads, a fixed number, so the
+routed block still does not depend on the host. Two flow benches of commit
+44e45d2 on four threads, side by side on an eight-core host, each finished
+in 29 minutes with every flow row met: no routing violation, setup slack
+0.454 ns, hold slack 18.6 ps, coarse skew 62.9 ps and derate 5%, with the
+same figures, the same database hash after global routing and the same
+final database hash in both runs. Detailed routing took 14 minutes and
+3,116 CPU-s, and the bench 4,137 and 4,294 CPU-s. The threads cost CPU
+rather than save it (one detailed-routing pass 18 CPU-minutes on four threads
+against 16 on one), so the flow's part of the CPU budget grows by some
+10%.

@@ -23,11 +23,15 @@ sdc=$work/clockgen_ctrl.sdc
 # an SDC rewritten with the same text would make the flow start again
 if cmp -s "$sdc.new" "$sdc"; then rm "$sdc.new"; else mv "$sdc.new" "$sdc"; fi
 
-# one thread, so the routed block does not depend on the host
+# four threads, a fixed count, so the routed block does not depend on the
+# host: two runs gave the same database after global routing and at the
+# end. On one thread the flow had not finished after the bench's 55 minutes
+# on a host whose benches ran at half the speed of the run of 77f40e7; on
+# four it took 29 (doc/failures.rst note 74)
 make -C "$FLOW_HOME" \
   DESIGN_CONFIG="$root/flow/config.mk" \
   WORK_HOME="$work" \
   PROJECT_ROOT="$root" \
   CLOCKGEN_SDC="$sdc" \
-  NUM_CORES=1 \
+  NUM_CORES=4 \
   "${@:2}"
