@@ -118,9 +118,9 @@ runs of section 1.1.
 --------
 
 Every figure of this datasheet names the run that made it. The results of
-section 8 come from the whole sign-off run of commit 77f40e7 (``.ci/run`` on
-a clean clone with an empty HOME on an eight-core host, 24 December, SIGNOFF
-PASS: spec 50 of 50 items, faults 4 of 4, 12,571 CPU-s). The other
+section 8 come from the whole sign-off run of commit 060dd9d (``.ci/run`` on
+a clean clone with an empty HOME on an eight-core host, 25 December, SIGNOFF
+PASS: spec 50 of 50 items, faults 4 of 4, 19,719 CPU-s). The other
 sections still quote the single-bench runs listed below, each on the tree it
 names, made on an eight-core host that other runs loaded at the same time.
 
@@ -158,17 +158,15 @@ names, made on an eight-core host that other runs loaded at the same time.
        derate fault
      - Sections 8, 9 and 11.3
    * - Whole run
-     - The whole sign-off run of commit 77f40e7, the design with the
-       low-closing cells, the retarget walk's single steps, the three-fin j
-       outputs, the gate load on ring nodes 1 to 4 and the 2048-cycle phase
-       sweep (README, section 2)
+     - The whole sign-off run of commit 060dd9d, the design with the
+       low-closing cells, the three-fin j outputs, the gate load on ring
+       nodes 1 to 4, the 2048-cycle phase sweep, the supply walk of design
+       review R19 and R20, and the flow on four threads (README, section 2)
      - Section 8
-   * - Run of d870320
-     - The whole sign-off run of commit d870320, on the supply walk of
-       design review R19 and R20; SIGNOFF FAIL, the flow bench not
-       finished within its 55 minutes, every other row met (README,
-       section 7)
-     - supply_step_overshoot in section 8
+   * - Run of 77f40e7
+     - The whole sign-off run of commit 77f40e7 before the supply walk of
+       R19 and R20, on a faster host; SIGNOFF PASS (README, section 6)
+     - CPU comparisons
    * - Wire study
      - Ring, counter, droop, carry, spine, model and loop benches at every
        corner and jitter and power at tt with wire_ff = 0.30 fF, the model
@@ -847,7 +845,7 @@ and droop_losses reads 0 at every corner in the whole run of commit 77f40e7.
 Persistent supply steps of ±10 mV (1 ns and 1 µs edges) and ±35 mV (1 ns
 edge) at T = 384 and 768 were walked in lock with no unlocked cycle at
 every corner, and the leaf ran at most 0.530%, 0.559% and 0.374% above
-target after them at tt, ss and ff (whole run of commit d870320), and
+target after them at tt, ss and ff (whole runs of commits d870320 and 060dd9d), and
 0.320%, 0.380% and 0.544% with wire_ff = 0.30 fF (wire study, section
 11.2). Model runs outside the benches at 11 targets from 384 to 768 met
 these rows at the corners' own wires, but +35 mV with a 10 µs ramp at
@@ -1083,10 +1081,8 @@ for a ring too fast (scenarios cal_fail_range and cal_fail_scale).
 The results are listed in the table below, one row for each limit, at the
 typical (0.70 V, 25 °C), slow (0.665 V, 105 °C, capacitors +10%) and fast
 (0.735 V, 0 °C, capacitors −10%) corners. Every figure comes from the whole
-sign-off run of commit 77f40e7 (``.ci/run`` on a clean clone, README section
-2), but supply_step_overshoot, from the whole run of commit d870320, which
-ended in SIGNOFF FAIL when the flow bench did not finish within its 55
-minutes and read the figure of 77f40e7 in every other row it ran. Figures and margins are in the unit of the row's
+sign-off run of commit 060dd9d (``.ci/run`` on a clean clone, README section
+2, SIGNOFF PASS). Figures and margins are in the unit of the row's
 limit, and the margin is the figure minus the limit, signed so that a
 positive margin lies inside the limit. The doubled-wire column gives the
 worst figure of the three corners with every local wire at 0.30 fF (wire
@@ -1338,18 +1334,18 @@ in the typical column.
      - OpenROAD, flow
    * - flow_setup_slack, worst of slow and fast, 5% derate
      - ≥ 0 ns
-     - 0.4368
+     - 0.4537
      - one run
      - one run
-     - +0.4368
+     - +0.4537
      - does not apply
      - OpenROAD, flow
    * - flow_hold_slack, worst of slow and fast, 5% derate
      - ≥ 0 ns
-     - 0.01713
+     - 0.01861
      - one run
      - one run
-     - +0.01713
+     - +0.01861
      - does not apply
      - OpenROAD, flow
    * - flow_derate, early and late
@@ -1362,10 +1358,10 @@ in the typical column.
      - OpenROAD, flow
    * - flow_coarse_skew (project), 40 coarse code outputs, worst of slow and fast
      - ≤ 170 ps
-     - 70.8
+     - 62.85
      - one run
      - one run
-     - +99.2
+     - +107.15
      - does not apply
      - OpenROAD, flow
    * - counter_top_frequency (project), samples in error at the ring's top, four power-up states
@@ -1464,7 +1460,7 @@ in the typical column.
      - +10, +10, +10
      - no relock at ss after +35 mV at T = 384, missed
      - model, model
-   * - supply_step_overshoot (project), above target after those steps (whole run of d870320)
+   * - supply_step_overshoot (project), above target after those steps
      - ≤ 1%
      - 0.5301
      - 0.559
@@ -1533,7 +1529,7 @@ Every row is met at the design's own wire estimate. droop_losses, which
 read 1 at ff in the whole run of commit 3d737f0, when the runs from a lock
 at fine code 28 at T = 384 carried once after the 3% and 4% droops held
 250 cycles (Design Failures, note 63), reads 0 at every corner in the whole
-runs of commits 77f40e7 and d870320 with the carry threshold and hold of
+runs of commits 77f40e7, d870320 and 060dd9d with the carry threshold and hold of
 note 64.
 
 carry_period reads at worst −0.087% at ff, now that bits 4 to 7 close only
@@ -2050,10 +2046,12 @@ other runs loaded.
      - 2314
 
 These single runs are no measure of the whole run. The whole sign-off run
-of commit 77f40e7 took 12,571 CPU-s, 209.5 CPU-minutes, against the 150
-CPU-minutes within which it must stay (design review R17); the flow alone
-took 2,332 CPU-s (README section 6). The item stands in
-signoff/pending as cpu_budget.
+of commit 060dd9d took 19,719 CPU-s, 328.7 CPU-minutes, against the 150
+CPU-minutes within which it must stay (design review R17), on a host that
+ran every bench at about half the speed of the host of the run of commit
+77f40e7, which took 12,571 CPU-s; the flow alone took 3,850 CPU-s on four
+threads (README section 6). The item stands in signoff/pending as
+cpu_budget.
 
 The transistor loop was also run whole at typical from preset codes through
 lock and a 100-cycle hold window (make loop-whole of commit d8ae461, README,

@@ -1537,3 +1537,8 @@ final database hash in both runs. Detailed routing took 14 minutes and
 rather than save it (one detailed-routing pass 18 CPU-minutes on four threads
 against 16 on one), so the flow's part of the CPU budget grows by some
 10%.
+
+In the whole run of commit 060dd9d the flow bench ran beside the other
+benches on an eight-core host, finished after 25 minutes with the same
+figures in 3,850 CPU-s, and the run ended in SIGNOFF PASS after 3766 s
+(README section 7).

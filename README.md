@@ -36,7 +36,7 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-The figures below come from the whole sign-off run of commit 77f40e7, `.ci/run` on a clean clone with an empty HOME on an eight-core host (24 December; SIGNOFF PASS, rc 0 after 68 minutes; spec 50 of 50 items; faults 4 of 4), but supply_step_overshoot, which comes from the whole run of commit d870320 on the supply walk of design review R19 and R20. That run ended in SIGNOFF FAIL because the flow bench did not finish within its 55 minutes (section 7); every other row it ran read the figure of the run of 77f40e7. The table is printed by `bench/study.py results` from that run's values.csv, one row for each limit of signoff/clockgen.toml and its locked limits, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners; the flow, logic and reset rows run once and stand in the tt column. The source of each row is the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made by the same bench run, the logic, or the stock OpenROAD flow. doc/datasheet.rst section 8 gives the same figures with each row's margin, its source and the wire study's figure.
+The figures below come from the whole sign-off run of commit 060dd9d, `.ci/run` on a clean clone with an empty HOME on an eight-core host (25 December; SIGNOFF PASS, rc 0 after 3766 s; spec 50 of 50 items in 2757 s; faults 4 of 4 in 950 s). Its host ran the benches at about half the speed of the host of the run of commit 77f40e7 before it (section 6). Every row but the flow's read the figure of the run of 77f40e7, except supply_step_overshoot, which the supply walk of design review R19 and R20 changed (doc/failures.rst note 73); the flow now runs on four threads (note 74). The table is printed by `bench/study.py results` from that run's values.csv, one row for each limit of signoff/clockgen.toml and its locked limits, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners; the flow, logic and reset rows run once and stand in the tt column. The source of each row is the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made by the same bench run, the logic, or the stock OpenROAD flow. doc/datasheet.rst section 8 gives the same figures with each row's margin, its source and the wire study's figure.
 
 | Row | Limit | tt | ss | ff | Worst |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The figures below come from the whole sign-off run of commit 77f40e7, `.ci/run` 
 | lock_fine_code_error | ≤ 2 codes | 0.122 | 0.05537 | 0.1955 | met |
 | step_agreement_goal | ≤ 10 % | 1.489 | 3.195 | 1.092 | met |
 | droop_trim_lock | ≤ 25 us | 9.288 |  |  | met |
-| flow_coarse_skew | ≤ 170 ps | 70.8 |  |  | met |
+| flow_coarse_skew | ≤ 170 ps | 62.85 |  |  | met |
 | ring_fmax | ≥ 3 GHz | 5.634 | 4.022 | 7.48 | met |
 | ring_fmin | ≤ 1.5 GHz | 0.7489 | 0.4696 | 1.16 | met |
 | fine_span | ≥ 1.5 coarse steps | 7.974 | 8.109 | 7.482 | met |
@@ -89,13 +89,13 @@ The figures below come from the whole sign-off run of commit 77f40e7, `.ci/run` 
 | logic_bench_scenarios | ≥ 6 scenarios | 23 |  |  | met |
 | reset_unknown_outputs | ≤ 0 outputs | 0 |  |  | met |
 | flow_route_violations | ≤ 0 violations | 0 |  |  | met |
-| flow_setup_slack | ≥ 0 ns | 0.4368 |  |  | met |
-| flow_hold_slack | ≥ 0 ns | 0.01713 |  |  | met |
+| flow_setup_slack | ≥ 0 ns | 0.4537 |  |  | met |
+| flow_hold_slack | ≥ 0 ns | 0.01861 |  |  | met |
 | flow_derate | ≥ 5 % | 5 |  |  | met |
 
 The fine span is judged in steps of C, the step the logic takes, against the largest step of C over the whole code (7.97, 8.11 and 7.48 steps at tt, ss and ff), and fine_span_floor bounds it at every boundary that the ring bench did not run node by node (doc/failures.rst note 58). Read in all-node steps, every node one code up, the same bank spans 1.73, 1.67 and 1.68 steps. Across the staggered and single-node settings the period follows the sum of the node codes within 0.12% at worst, the law that the model and the logic rest on. The top frequency, 7.48 GHz at ff, stays under the 7.75 GHz that the count's 31 edges a reference cycle can read (project row ring_fmax_count, note 68).
 
-The shortest leaf period across a carry of C reads −0.042%, 0.030% and −0.112% at tt, ss and ff, with bits 4 to 7 closing only while their node is low (section 4, doc/failures.rst notes 60 to 62). The step comparison of the loop bench reads 1.49%, 3.2% and 1.09% against 20% and the goal of 10%, with the ring of the refit measured through the bank drivers (notes 55 to 57) and 14 compared cycles (note 65). The logic meets its setup time at the flow's slow library corner with 0.437 ns of slack and its hold time with 0.017 ns.
+The shortest leaf period across a carry of C reads −0.042%, 0.030% and −0.112% at tt, ss and ff, with bits 4 to 7 closing only while their node is low (section 4, doc/failures.rst notes 60 to 62). The step comparison of the loop bench reads 1.49%, 3.2% and 1.09% against 20% and the goal of 10%, with the ring of the refit measured through the bank drivers (notes 55 to 57) and 14 compared cycles (note 65). The logic meets its setup time at the flow's slow library corner with 0.454 ns of slack and its hold time with 0.019 ns.
 
 The loop bench measures the transistor ring through the five bank drivers at three fine codes on the model's lock coarse code and refits the model's offset t0 and fine gain kf through the outer two (design review R18). The model's lock fine code lies 0.122, 0.0554 and 0.196 codes from the transistor ring's at tt, ss and ff.
 
@@ -193,37 +193,37 @@ Every bench is a Python command run by signoff. Its ngspice decks are plain deck
 
 The whole transistor deck costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step with the five driver blocks (loop bench single runs), so a run from presets through lock and the hold window takes more than an hour. The specification lets two runs stand in for such a run, so the loop bench prints its lock figures from the model's settling runs and its count and sign figures from a transistor run started on the lock codes that stops 3.5 ns after the code sample of the last compared cycle (92.5 ns), and says which run each figure came from. The lock detector needs 64 cycles, longer than that run, so its lock flag stays low throughout, and the run gives the count, sign and code checks of its last ten cycles. The d_cosim wrapper (bench/cosim/loop_cosim.sv) drives the bank through five 8-bit output ports in the order of the XSPICE port list, because the Icarus shim keeps a port in one 32-bit word and a 40-bit port never returned (doc/failures.rst note 51). It holds the coarse register on the preset codes from the start of the run, puts TARGET, KP, KI and SPAN straight into the register block 1 ps after reference edge 3 and writes PRESET through the port, so the loop restarts at edge 5 on a bank that has settled on its codes (note 52). The step comparison uses that same transistor run: a phase step of 8 ring cycles (512 units of p) is added to the accumulator four cycles after the restart, toward the wider side of the fine bank, and the ring phase gained against the target over the next 14 cycles, taken from the osc edge times, is compared with the model's. The fine code settles within about 12 cycles of the step, so 14 cycles hold the response (doc/failures.rst notes 57 and 65). The model of the comparison starts from the transistor run's preset fine code with the same p after the step, and its offset and fine gain are fitted through the transistor ring's own periods on the lock code, measured through the five bank drivers as the IP drives them, because the drivers' hold on the open switch gates makes the ring up to 0.66% faster than gates held through 500 ohm (notes 55 and 56). The bench prints the range of the fine code over those cycles on transistors and in the model, so a comparison made with the bank on its rail can be seen.
 
-The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below for the whole sign-off run of commit 77f40e7 (`.ci/run` on a clean clone with an empty HOME, eight benches at a time on an eight-core host, 24 December) beside the whole run of commit 3d737f0. The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
+The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below for the whole sign-off run of commit 060dd9d (`.ci/run` on a clean clone with an empty HOME, eight benches at a time on an eight-core host, 25 December) beside the whole run of commit 77f40e7 (24 December, on another eight-core host). The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
 
-| Bench | 77f40e7, tt (s) | ss (s) | ff (s) | 3d737f0, tt, ss, ff (s) |
+| Bench | 060dd9d, tt (s) | ss (s) | ff (s) | 77f40e7, tt, ss, ff (s) |
 |---|---|---|---|---|
-| ring | 791 | 1140 | 659 | 885, 1329, 622 |
-| counter | 116 | 129 | 134 | 168, 213, 169 |
-| droop | 47 | 43 | 52 | 57, 50, 64 |
-| carry | 185 | 165 | 182 | 210, 203, 220 |
-| model | 393 | 418 | 380 | 356, 369, 366 |
-| loop | 878 | 875 | 845 | 1201, 1191, 1270 |
-| spine | 133 | 124 | 136 | 160, 150, 148 |
-| jitter | 531 | | | 685 |
-| power | 116 | | | 145 |
-| rtl | 15.5 | | | 24.8 |
-| reset | 0.1 | | | 0.07 |
-| flow | 2332 | | | 2373 |
-| Benches | 10,819 | | | 12,631 |
-| Faults check | 1,752 | | | 1,673 |
+| ring | 1271 | 1810 | 922 | 791, 1140, 659 |
+| counter | 222 | 252 | 249 | 116, 129, 134 |
+| droop | 63 | 86 | 95 | 47, 43, 52 |
+| carry | 316 | 311 | 302 | 185, 165, 182 |
+| model | 642 | 691 | 691 | 393, 418, 380 |
+| loop | 1400 | 1261 | 1341 | 878, 875, 845 |
+| spine | 192 | 210 | 215 | 133, 124, 136 |
+| jitter | 941 | | | 531 |
+| power | 180 | | | 116 |
+| rtl | 35.1 | | | 15.5 |
+| reset | 0.07 | | | 0.1 |
+| flow | 3850 | | | 2332 |
+| Benches | 17,547 | | | 10,819 |
+| Faults check | 2,172 | | | 1,752 |
 
-Together that is 12,571 CPU-s, 209.5 CPU-minutes, against the 150 of the budget, and cpu_budget stays in signoff/pending (design review R17). The loop bench's 14 compared cycles and 92.5 ns transistor run gave about 300 CPU-s a corner back (doc/failures.rst note 65). The flow, 2332 CPU-s here and about 90 CPU-s more in the faults check, is the largest single cost. Earlier recoveries were the ring bench's chosen boundaries (about 545 s over three corners, note 58), the loop bench's lean block tables (note 57), shorter spine and droop runs (about 30 s), and a logic 8% smaller, which gave the flow almost nothing (note 54). Four attempts on the flow's routing gave no time back (note 59).
+Together that is 19,719 CPU-s, 328.7 CPU-minutes, against the 150 of the budget, and cpu_budget stays in signoff/pending (design review R17). The benches and the logic are those of the run of 77f40e7 but the supply walk, and every bench but the reset test (0.1 s) took 1.3 to 2.3 times its CPU of that run, the model bench, which runs no transistor, 1.6 to 1.8 times; the counter bench alone took 219 CPU-s at tt on this host (doc/failures.rst note 74). The host's speed therefore moves the whole run by more than the budget. The flow, 3,850 CPU-s here on four threads and 130 CPU-s more in the faults check, is the largest single cost; its four threads cost some 10% more CPU than one (note 74). The loop bench's 14 compared cycles and 92.5 ns transistor run gave about 300 CPU-s a corner back (note 65). Earlier recoveries were the ring bench's chosen boundaries (about 545 s over three corners on the host of 77f40e7, note 58), the loop bench's lean block tables (note 57), shorter spine and droop runs (about 30 s), and a logic 8% smaller, which gave the flow almost nothing (note 54). Four attempts on the flow's routing gave no time back (note 59).
 
-The planted faults rerun their rows' benches in a copy: the model bench at three corners with the coarse MSB fault (measuring its own blocks), the counter bench at three corners, the logic bench, and the flow bench, which stops after the floorplan when no derate is in force (90 CPU-s). Most of the flow bench's time goes to detailed routing, whose first pass leaves some 2,200 violations at the cell pins for the later passes (doc/failures.rst note 59).
+The planted faults rerun their rows' benches in a copy: the model bench at three corners with the coarse MSB fault (measuring its own blocks), the counter bench at three corners, the logic bench, and the flow bench, which stops after the floorplan when no derate is in force (130 CPU-s in the run of 060dd9d). Most of the flow bench's time goes to detailed routing, whose first pass leaves some 2,200 violations at the cell pins for the later passes (doc/failures.rst note 59).
 
-Four planted faults, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug, stand as [[fault]] entries in signoff/clockgen.toml, and the faults check of `signoff run` applies each to a copy of the project and needs its row to turn from met to missed. They are listed below with the figures of the faults check of the whole run of commit 77f40e7, which caught all four.
+Four planted faults, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug, stand as [[fault]] entries in signoff/clockgen.toml, and the faults check of `signoff run` applies each to a copy of the project and needs its row to turn from met to missed. They are listed below with the figures of the faults check of the whole run of commit 060dd9d, which caught all four.
 
 | Fault | Slip | Row that misses | Figure |
 |---|---|---|---|
 | fault_coarse_msb | Switch of the coarse MSB cell on ring node 0 one fin wide | model_fit_error (model bench) | 2.90%, 1.98% and 1.95% at tt, ss and ff against 1%; 0.114%, 0.348% and 0.047% without the fault |
 | fault_prescaler_node | div4 chain of the Johnson prescaler driven from ja, the inverted j0, instead of jb, the inverted j1, so A steps and B loads a ring cycle early | counter_top_frequency (counter bench) | 32, 31 and 32 count errors at tt, ss and ff |
-| fault_proportional_sign | Proportional term subtracted in rtl/ctrl_filter.sv | logic_bench_failures (rtl bench) | 28 failed checks in 12 of 23 scenarios |
-| fault_flow_derate | flow/flow.sh without the 5% derate | flow_derate (flow bench) | 0%, block not placed or routed, 90 CPU-s |
+| fault_proportional_sign | Proportional term subtracted in rtl/ctrl_filter.sv | logic_bench_failures (rtl bench) | 25 failed checks in 12 of 23 scenarios |
+| fault_flow_derate | flow/flow.sh without the 5% derate | flow_derate (flow bench) | 0%, block not placed or routed, 130 CPU-s |
 
 The coarse MSB fault sits on node 0's MSB cell alone, which closes only from C = 640 up. The retarget walks of the model bench run below that code at typical, so retarget_overshoot, the row that caught the fault in run C, read 0.252% with it. The fit spreads the faulty cell over every weight, and its held-out error catches it (doc/failures.rst note 41).
 
@@ -231,7 +231,7 @@ The review findings are kept in doc/design_review.rst, and the design failures m
 
 ## 7. Open Items
 
-This version steps one coarse code C over five node codes, with an 8-bit bank and a bank driver block on every ring node, bits 4 to 7 of every node closing only while their node is low, and the fine unit at 2.0 all-node steps, and its supply walk follows design review R19 and R20 (doc/failures.rst note 73). The whole sign-off run of commit d870320 (`.ci/run` on a clean clone with an empty HOME, 25 December, 111 minutes of wall time) ended in SIGNOFF FAIL: make test passed (799 pytest tests, 508 ctrl_tb checks), spec passed 45 of 50 items in 5274 s and ended in ERROR, as the five flow rows gave no figure, because the flow bench did not finish within its 55 minutes; detailed routing was in its third pass with 325 violations left after the second. The flow's derate fault then could not be told from the flow without it, so faults passed 3 of 4 in 1265 s. Every other row was met, with the figures of the run of 77f40e7 but supply_step_overshoot (section 2). The run shared the host with the wire study's model and loop benches and the model runs of note 73 for its first 50 minutes, and its bench CPU times are inflated by that (the loop bench 1,419 to 1,556 CPU-s a corner against about 870, the ring bench up to 2,082), so the CPU table of section 6 stays that of 77f40e7. The run of 77f40e7 before it ended in SIGNOFF PASS (rc 0 after 68 minutes; spec 50 of 50 items in 3110 s; faults 4 of 4 in 791 s). The rows of the specification are met at every corner in the benches that finished; the flow rows and the project's own items below are open.
+This version steps one coarse code C over five node codes, with an 8-bit bank and a bank driver block on every ring node, bits 4 to 7 of every node closing only while their node is low, and the fine unit at 2.0 all-node steps, and its supply walk follows design review R19 and R20 (doc/failures.rst note 73). The whole sign-off run of commit 060dd9d (`.ci/run` on a clean clone with an empty HOME, 25 December) ended in SIGNOFF PASS, rc 0 after 3766 s: make test passed (799 pytest tests, 508 ctrl_tb checks), spec 50 of 50 items in 2757 s, faults 4 of 4 in 950 s. The run of commit d870320 before it had ended in SIGNOFF FAIL, because the flow bench, then on one thread, did not finish within its 55 minutes on a host that ran every bench at about half the speed of the host of the run of 77f40e7; the flow now runs on four threads and took 3,850 CPU-s (note 74). The rows of the specification are met at every corner; the project's own items below are open.
 
 signoff/pending holds the items below.
 
@@ -239,6 +239,6 @@ signoff/pending holds the items below.
 |---|---|---|---|
 | wires_doubled | Wire study with wire_ff = 0.30 fF (model and loop benches on f5ecd8e, the rest on 5aec9d5): fine_span_all_node 0.358 all-node steps at ss | ≥ 1.5 | Every other row is met with the wires doubled; this row holds only at the corners' own wires by design, and the fine span reads 1.66 steps of C there (doc/margins.rst section 1) |
 | supply_step_all_targets | Model runs outside the benches at 11 targets with wire_ff = 0.30 fF: supply_step_overshoot 2.158% at tt after −10 mV with a 10 µs ramp at T = 512, 1.164% at ss after −35 mV with a 10 µs ramp at T = 577 | ≤ 1% | Overshoot is met at every target and corner at the corners' own wires, but +35 mV with a 10 µs ramp at T = 385, 403 and 577 loses lock during the ramp, because the walk follows it with p on its bound for 2048 cycles, and lock returns 9.7 to 12.4 µs after the ramp begins. With doubled wires a carry of C across the 63/64 codes of four nodes at T = 512 is larger than the fine span and cycles between C = 316 and 320, and near C = 77 every walk step is a carry of up to 0.73%; three attempts are in note 73. The model bench runs supply steps at T = 384 and 768 only |
-| cpu_budget | 209.5 CPU-minutes in the whole run of 77f40e7 | ≤ 150 | The flow takes 39 CPU-minutes, the loop bench about 15 a corner (section 6). Recoveries were taken from single runs, and four flow attempts gave nothing (notes 54, 57 to 59 and 65) |
+| cpu_budget | 328.7 CPU-minutes in the whole run of 060dd9d, on a host at about half the speed of that of the run of 77f40e7, which took 209.5 | ≤ 150 | The flow takes 64 CPU-minutes there, the loop bench about 22 a corner and the ring bench 15 to 30 (section 6). Recoveries were taken from single runs, and four flow attempts gave nothing (notes 54, 57 to 59 and 65) |
 
 Some points are open or close to their limits and are watched. Design review R21 stays open: the carry bench holds the fine code at 16 and does not step it with C as the logic does, and with bits 4 to 7 closing while their node is low the coarse close now comes 240 to 460 ps after the code edge at tt. The supply walk decides on the ring count of its 8-cycle window (design review R19), and the model runs of note 73 found no stall at 11 targets from 384 to 768, but a loss during slow +35 mV ramps; the model bench itself steps the supply at T = 384 and 768 only, and after a step the leaf takes up to 12 µs to come within 0.1% of target over 256 cycles. A code that arrives just before a node rises leaves a low-closing switch gate part-way up for one high half-period, which is the −0.190% of the phase study at tt; a gate latched on the node's falling edge would remove it (note 60). The phase study at ss passed its 30-minute limit before its last carry. The three plots of section 2 were made before the staggered code.
