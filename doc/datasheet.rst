@@ -1532,10 +1532,10 @@ at fine code 28 at T = 384 carried once after the 3% and 4% droops held
 runs of commits 77f40e7, d870320 and 060dd9d with the carry threshold and hold of
 note 64.
 
-carry_period reads at worst −0.087% at ff, now that bits 4 to 7 close only
+carry_period reads at worst −0.112% at ff in the whole run of 060dd9d, now that bits 4 to 7 close only
 while their node is low (Design Failures, notes 60 to 62), and the phase
 study read −0.190% at tt in a single run. The step comparison reads at
-most 1.93% against 20% and the goal of 10%, with the ring of the refit
+most 3.20% (ss) against 20% and the goal of 10%, with the ring of the refit
 measured through the bank drivers (notes 55 to 57), and the logic meets
 its setup time at the flow's slow library corner (note 53).
 
