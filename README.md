@@ -212,7 +212,7 @@ The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and 
 | Benches | 17,547 | | | 10,819 |
 | Faults check | 2,172 | | | 1,752 |
 
-Together that is 19,719 CPU-s, 328.7 CPU-minutes, against the 150 of the budget, and cpu_budget stays in signoff/pending (design review R17). The benches and the logic are those of the run of 77f40e7 but the supply walk, and every bench but the reset test (0.1 s) took 1.3 to 2.3 times its CPU of that run, the model bench, which runs no transistor, 1.6 to 1.8 times; the counter bench alone took 219 CPU-s at tt on this host (doc/failures.rst note 74). The host's speed therefore moves the whole run by more than the budget. The flow, 3,850 CPU-s here on four threads and 130 CPU-s more in the faults check, is the largest single cost; its four threads cost some 10% more CPU than one (note 74). The loop bench's 14 compared cycles and 92.5 ns transistor run gave about 300 CPU-s a corner back (note 65). Earlier recoveries were the ring bench's chosen boundaries (about 545 s over three corners on the host of 77f40e7, note 58), the loop bench's lean block tables (note 57), shorter spine and droop runs (about 30 s), and a logic 8% smaller, which gave the flow almost nothing (note 54). Four attempts on the flow's routing gave no time back (note 59).
+Together that is 19,719 CPU-s, 328.7 CPU-minutes, against the 150 of the budget, and cpu_budget stays in signoff/pending (design review R17). The benches and the logic are those of the run of 77f40e7 but the supply walk, and every bench but the reset test (0.1 s) took 1.3 to 2.3 times its CPU of that run, the model bench, which runs no transistor, 1.6 to 1.8 times; the counter bench alone took 219 CPU-s at tt on this host (doc/failures.rst note 74). The host's speed therefore moves the whole run by more than the budget. Short runs outside the run shared the host with it (logic bench, ctrl_tb, model and gate-level runs of a minute or two each), and three carry bench runs of other work in the last 6 minutes of its flow bench, after the other benches had ended, so the flow's figure may be a little high. The flow, 3,850 CPU-s here on four threads and 130 CPU-s more in the faults check, is the largest single cost; its four threads cost some 10% more CPU than one (note 74). The loop bench's 14 compared cycles and 92.5 ns transistor run gave about 300 CPU-s a corner back (note 65). Earlier recoveries were the ring bench's chosen boundaries (about 545 s over three corners on the host of 77f40e7, note 58), the loop bench's lean block tables (note 57), shorter spine and droop runs (about 30 s), and a logic 8% smaller, which gave the flow almost nothing (note 54). Four attempts on the flow's routing gave no time back (note 59).
 
 The planted faults rerun their rows' benches in a copy: the model bench at three corners with the coarse MSB fault (measuring its own blocks), the counter bench at three corners, the logic bench, and the flow bench, which stops after the floorplan when no derate is in force (130 CPU-s in the run of 060dd9d). Most of the flow bench's time goes to detailed routing, whose first pass leaves some 2,200 violations at the cell pins for the later passes (doc/failures.rst note 59).
 
