@@ -102,7 +102,7 @@ droop-study:
 ring droop counter:
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(TYPICAL)
 
-# the stock OpenROAD flow of the logic, about half an hour on one core
+# the stock OpenROAD flow of the logic on four threads, about half an hour
 flow:
 	$(SIGNOFF) sim $(CONFIG) flow
 

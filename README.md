@@ -121,7 +121,7 @@ The tests of the measurement code and the logic testbench run with:
 make test
 ```
 
-`make signoff` prints signoff/pending and runs `signoff run signoff/clockgen.toml` whole, which is what CI does after `make test`. The CI run of commit 0803a26 on a two-core host failed the jitter bench with 'Unknown model', because noise decks started two at a time rewrote .spiceinit in place. bench/sim.py now writes that file once per folder, through a rename (doc/failures.rst note 36). `make loop-whole` runs the whole transistor deck from preset codes through lock and the hold window, which takes about an hour and is left out of CI. `make flow` runs the flow bench alone: the logic through the stock OpenROAD flow by flow/flow.sh, about half an hour on one core.
+`make signoff` prints signoff/pending and runs `signoff run signoff/clockgen.toml` whole, which is what CI does after `make test`. The CI run of commit 0803a26 on a two-core host failed the jitter bench with 'Unknown model', because noise decks started two at a time rewrote .spiceinit in place. bench/sim.py now writes that file once per folder, through a rename (doc/failures.rst note 36). `make loop-whole` runs the whole transistor deck from preset codes through lock and the hold window, which takes about an hour and is left out of CI. `make flow` runs the flow bench alone: the logic through the stock OpenROAD flow by flow/flow.sh on four threads, about half an hour (29 minutes and 69 to 72 CPU-minutes in the flow bench runs of doc/failures.rst note 74).
 
 ## 4. Design
 
