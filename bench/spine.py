@@ -15,6 +15,11 @@ import waves
 TARGET = 3.0e9
 FINE   = 16
 
+# Sixteen chips reach only about two sigma of the chip spread, and their
+# sample deviation can read half the true one, so the three-sigma figures
+# draw on 48 chips. The first mismatch_runs of them give the worst leaves.
+CHIP_SEEDS = 48
+
 # The ring settles within 1 ns of its start. At least four whole periods,
 # the fewest the duty takes, fit between T_SETTLED and T_END at 3 GHz.
 T_SETTLED = 1.5e-9
@@ -68,6 +73,23 @@ def worst(duties):
     return low, high
 
 
+def chip_three_sigma(duties):
+    """Lowest and highest leaf of a chip at three sigma over the seeds.
+
+    Each seed is one chip, and a chip fails on its worst leaf, so the low
+    figure is the mean less three sample standard deviations of each seed's
+    lowest leaf, and the high figure the mean plus three of each seed's
+    highest leaf.
+    """
+    worst(duties)
+    if len(duties) < 2:
+        raise waves.WaveError(f"{len(duties)} seed, a spread needs two")
+    lows = np.array([min(duties[seed]) for seed in sorted(duties)], dtype=float)
+    highs = np.array([max(duties[seed]) for seed in sorted(duties)], dtype=float)
+    return (float(lows.mean() - 3 * lows.std(ddof=1)),
+            float(highs.mean() + 3 * highs.std(ddof=1)))
+
+
 def summary(duties, taps):
     """Figures of all seeds: worst leaves, tap range, leaf mean and rms."""
     (low, low_seed, low_leaf), (high, high_seed, high_leaf) = worst(duties)
@@ -77,16 +99,16 @@ def summary(duties, taps):
     tap = np.array([taps[seed] for seed in sorted(taps)], dtype=float)
     if not np.all(np.isfinite(tap)):
         raise waves.WaveError("tap duty is not finite")
-    return {"duty_min_pct":     low,
-            "duty_min_seed":    low_seed,
-            "duty_min_leaf":    low_leaf,
-            "duty_max_pct":     high,
-            "duty_max_seed":    high_seed,
-            "duty_max_leaf":    high_leaf,
-            "tap_duty_min_pct": float(tap.min()),
-            "tap_duty_max_pct": float(tap.max()),
-            "duty_mean_pct":    float(every.mean()),
-            "duty_rms_pct":     float(every.std())}
+    return {"duty_min_pct":         low,
+            "duty_min_seed":        low_seed,
+            "duty_min_leaf":        low_leaf,
+            "duty_max_pct":         high,
+            "duty_max_seed":        high_seed,
+            "duty_max_leaf":        high_leaf,
+            "tap_duty_min_pct":     float(tap.min()),
+            "tap_duty_max_pct":     float(tap.max()),
+            "duty_mean_pct":        float(every.mean()),
+            "duty_rms_pct":         float(every.std())}
 
 
 # ----------------------------------------------------------------------------
@@ -109,14 +131,17 @@ def main():
     sim.figure("leaf_ghz", tuner.frequency(code, FINE) / 1e9)
 
     duties, taps = {}, {}
-    for seed in range(1, runs + 1):
+    for seed in range(1, max(runs, CHIP_SEEDS) + 1):
         name = f"seed{seed}"
         sim.run(corner.folder, name, seed_deck(corner, name, code, seed))
         taps[seed], duties[seed] = seed_duties(corner.folder, name, corner.vdd)
         print(f"seed {seed}: tap {taps[seed]:.2f} %, leaves "
               f"{min(duties[seed]):.2f} to {max(duties[seed]):.2f} %", flush=True)
 
-    figures = summary(duties, taps)
+    first = range(1, runs + 1)
+    figures = summary({seed: duties[seed] for seed in first}, {seed: taps[seed] for seed in first})
+    figures["duty_low_3sigma_pct"], figures["duty_high_3sigma_pct"] = chip_three_sigma(duties)
+    figures["chip_seeds"] = len(duties)
     print(f"lowest leaf duty: seed {figures['duty_min_seed']} leaf{figures['duty_min_leaf']}")
     print(f"highest leaf duty: seed {figures['duty_max_seed']} leaf{figures['duty_max_leaf']}")
     for name, value in figures.items():

@@ -131,6 +131,38 @@ def test_worst_rejects_bad_input(duties):
         spine.worst(duties)
 
 
+def test_chip_three_sigma_known_answer():
+    # lowest leaves 48 and 50, highest 52 and 51: sample deviations sqrt(2)
+    # and sqrt(0.5)
+    low, high = spine.chip_three_sigma({1: [48.0, 52.0, 49.0], 2: [50.0, 51.0, 50.5]})
+    assert low == pytest.approx(49.0 - 3 * np.sqrt(2.0))
+    assert high == pytest.approx(51.5 + 3 * np.sqrt(0.5))
+
+
+def test_chip_three_sigma_reads_each_chip_worst_leaf():
+    # every chip has one leaf at 47 and one at 53, so the worst leaves do not
+    # spread, while the leaves of all chips together do
+    duties = {seed: [47.0, 50.0 + 0.1 * seed, 53.0] for seed in range(1, 6)}
+    low, high = spine.chip_three_sigma(duties)
+    assert low == pytest.approx(47.0)
+    assert high == pytest.approx(53.0)
+
+
+def test_chip_three_sigma_in_both_orders():
+    forward = {1: [48.0, 52.0], 2: [50.0, 51.0], 3: [49.5, 50.5]}
+    reverse = {3: [50.5, 49.5], 1: [52.0, 48.0], 2: [51.0, 50.0]}
+    assert spine.chip_three_sigma(forward) == pytest.approx(spine.chip_three_sigma(reverse))
+    swapped = {1: [50.0, 51.0], 2: [48.0, 52.0], 3: [49.5, 50.5]}
+    assert spine.chip_three_sigma(swapped) == pytest.approx(spine.chip_three_sigma(forward))
+
+
+@pytest.mark.parametrize("duties", [{}, {1: [50.0, 51.0]}, {1: [50.0], 2: []},
+                                    {1: [50.0], 2: [float("nan")]}])
+def test_chip_three_sigma_rejects_bad_input(duties):
+    with pytest.raises(WaveError):
+        spine.chip_three_sigma(duties)
+
+
 def test_summary_figures():
     duties = {1: [49.0, 51.0], 2: [48.0, 52.0]}
     figures = spine.summary(duties, {1: 50.5, 2: 48.5})
