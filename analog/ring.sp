@@ -97,8 +97,7 @@ Np4_4 n0 n4 vdd vdd pmos_rvt l=20n nfin=2 delvtrand={mismatch*agauss(0,vt_sigma,
 * (7.75 GHz) while the slow corner with doubled wires still reaches 3 GHz.
 * Equal n and p fins hold the load near constant over the swing, and 29 of
 * each put fmax near 7.5 GHz at the fast corner. Node 0 gets none, because
-* its open fine units and the tap buffer already load it more than the gates
-* load the other nodes.
+* its open fine units and the 12-fin tap buffer load it in their place.
 Nl1n vss n1 vss vss nmos_rvt l=20n nfin=29
 Nl1p vdd n1 vdd vdd pmos_rvt l=20n nfin=29
 Nl2n vss n2 vss vss nmos_rvt l=20n nfin=29
@@ -116,13 +115,22 @@ Cw4 n4 vss {wire_ff*1f*cap_scale}
 * ----------------------------------------------------------------------------
 * Tap buffer
 * ----------------------------------------------------------------------------
-* drives the prescaler and spine inputs, small so node 0 stays close to the
-* other nodes. One-fin instances, because the slow ring edge at its input
-* makes the leaf duty sensitive to its offsets.
+* drives the prescaler and spine inputs. The slow ring edge at its input
+* turns each offset here into a shift of every leaf's duty, so the buffer is
+* built of six one-fin instances a side, whose offsets average, rather than
+* sized for its load.
 Nnt_0 osc n0 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
 Nnt_1 osc n0 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nnt_2 osc n0 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nnt_3 osc n0 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nnt_4 osc n0 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Nnt_5 osc n0 vss vss nmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
 Npt_0 osc n0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
 Npt_1 osc n0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Npt_2 osc n0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Npt_3 osc n0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Npt_4 osc n0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
+Npt_5 osc n0 vdd vdd pmos_rvt l=20n nfin=1 delvtrand={mismatch*agauss(0,vt_sigma,1)}
 Cwt osc vss {wire_ff*1f*cap_scale}
 
 * ----------------------------------------------------------------------------

@@ -129,13 +129,13 @@ Cj1 j1 0 {0.3f*cap_scale}
 Cj0 j0 0 {0.3f*cap_scale}
 * clock gates on div4, 27 fins of graycnt and shadow
 Cd4 div4 0 {1.5f*cap_scale}
-Nns1 s1 osc 0 0 nmos_rvt l=20n nfin=1
-Nps1 s1 osc vdd vdd pmos_rvt l=20n nfin=2
-Nns2 s2 s1 0 0 nmos_rvt l=20n nfin=3
-Nps2 s2 s1 vdd vdd pmos_rvt l=20n nfin=9
+Nns1 s1 osc 0 0 nmos_rvt l=20n nfin=4
+Nps1 s1 osc vdd vdd pmos_rvt l=20n nfin=8
+Nns2 s2 s1 0 0 nmos_rvt l=20n nfin=6
+Nps2 s2 s1 vdd vdd pmos_rvt l=20n nfin=14
 Cws1 s1 0 {wire_ff*1f*cap_scale}
-* gate of the spine's third stage, 36 fins
-Cs3 s2 0 {2f*cap_scale}
+* gate of the spine's third stage, 52 fins
+Cs3 s2 0 {2.9f*cap_scale}
 
 .ic v(xr.n0)=0 v(xr.n1)={supply}
 .save v(osc)

@@ -180,9 +180,9 @@ xshd div4 g2 g1 g0 h2 h1 h0 vdd 0 shadow
 xsync clk_ref h2 h1 h0 g2 g1 g0 j1 j0 ch2 ch1 ch0 cg2 cg1 cg0 cj1 cj0 vdd 0 sync2
 
 * spine input stage as load
-Nns1 s1 osc 0 0 nmos_rvt l=20n nfin=1
-Nps1 s1 osc vdd vdd pmos_rvt l=20n nfin=2
-Cs2 s1 0 {0.5f*cap_scale}
+Nns1 s1 osc 0 0 nmos_rvt l=20n nfin=4
+Nps1 s1 osc vdd vdd pmos_rvt l=20n nfin=8
+Cs2 s1 0 {0.8f*cap_scale}
 
 * power-up state of every flop, set by counter.py
 .ic v(xr.n0)=0 v(xr.n1)={vdd}
