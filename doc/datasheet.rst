@@ -2019,9 +2019,11 @@ other runs loaded.
        transistor deck started on the lock codes with a phase step
      - 1000, 990, 1143 (ff with the first form of the wrapper)
    * - spine
-     - all
-     - Ring, spine and 16 leaves over 16 mismatch seeds
-     - 109, 92, 100
+     - all, and ss at 0 °C
+     - Ring, spine and 16 leaves over 48 mismatch seeds, worst leaves over
+       the first 16, lowest and highest leaf of a chip at three sigma over
+       all 48
+     - 468, 373, 485 (commit 596ef19), 460 at ss and 0 °C
    * - jitter
      - typical
      - Its own block table and fit, charge kicks, .noise and the budget by
@@ -2078,7 +2080,10 @@ its windows in that case (Design Failures, note 24). The lowest bandwidth at
 a crossing was 0.6102 MHz and the highest search trial 4.87 GHz. The ring,
 loop, jitter and power benches were not run at the crossings. These runs
 were made on the design before the ring-cycle count and the staggered code
-and were not rerun since.
+and were not rerun since. The spine bench's figures of a chip at three
+sigma are sign-off rows at slow process and 0 °C as well
+(leaf_duty_3sigma_low_slow_cold and _high_slow_cold, section 8), because
+the leaf duty with no mismatch is highest there among the slow cases.
 
 11.2 Wires Doubled
 ------------------

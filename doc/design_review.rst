@@ -396,9 +396,10 @@ coarse codes that followed it.
 
 After the ring-cycle count, the supply walk and the local model fit had
 landed, the design was run through cases that no bench uses, and the plan
-of a per-tile variant was read. The findings on the supply walk and on the
-carry of the staggered code are listed below. R22 to R25 concern the
-per-tile variant and are taken up with that work.
+of a per-tile variant was read. The findings on the supply walk, on the
+carry of the staggered code and on the leaf duty at three sigma are listed
+below. R22 to R25 concern the per-tile variant and are taken up with that
+work.
 
 .. list-table::
    :header-rows: 1
@@ -461,3 +462,9 @@ per-tile variant and are taken up with that work.
        only while their node is low (doc/failures.rst note 60) their close
        comes 240 to 460 ps after the code edge at tt, so the window this
        item names is longer for carries across those bits.
+   * - R26
+     - Sixteen seeds reach two sigma. Over 48 seeds at three sigma the
+       leaves read 46.77% and 53.07% at ss.
+     - low
+     - Upsized tap, taper and leaf drivers (doc/failures.rst note 76).
+     - spine bench, leaf_duty_3sigma rows at every corner and 0 °C.

@@ -1542,3 +1542,71 @@ In the whole run of commit 060dd9d the flow bench ran beside the other
 benches on an eight-core host, finished after 25 minutes with the same
 figures in 3,850 CPU-s, and the run ended in SIGNOFF PASS after 3766 s
 (README section 7).
+
+76. Leaf Duty Outside 47 to 53% at Three Sigma
+==============================================
+
+The spine bench judged the lowest and highest leaf of 16 fixed seeds, and
+16 chips reach only about two standard deviations of the chip spread. The
+project rows leaf_duty_3sigma_low and _high now read each seed as one chip,
+which fails on its worst leaf, and hold the mean less (plus) three sample
+standard deviations of each seed's lowest (highest) leaf to 47% (53%), over
+48 seeds, at every corner and at ss and 0 °C. On the spine before this note
+they read 46.77% and 53.07% at ss and 47.17% and 53.54% at ss and 0 °C
+(spine bench single runs of commit 1e121e2, schematic). The first 16 seeds
+alone gave 47.36% and 52.46% at ss, because their lowest leaves spread by
+0.49% against 0.75% over the 48.
+
+Cause: the spread common to a chip, 0.74% rms at ss, against 0.45% rms
+between the leaves of one chip. Each device's instances were set 15 mV off
+in turn, all other offsets zero, on the bench's 3.0 GHz deck at ss (runs
+outside the benches), which gives each device's share of the rms duty of
+one leaf:
+
+==================  ==========  ==========
+Devices             Before (%)  After (%)
+==================  ==========  ==========
+Ring stages         0.47        0.47
+Tap buffer          0.41        0.23
+s1                  0.32        0.09
+s2                  0.17        0.08
+s3                  0.15        0.11
+Level-1 driver      0.24        0.19
+Leaf driver         0.38        0.24
+==================  ==========  ==========
+
+The tap buffer and s1 were one-fin devices at the slow ring edge, so a few
+offsets moved every leaf. The leaf drivers' own offsets moved one leaf each,
+and the lowest of 16 leaves sits about 1.8 of their standard deviations low.
+
+Fix: the tap buffer is six one-fin instances a side, s1 four n-fins and
+eight p-fins and s2 six n-fins and fourteen p-fins, all one-fin instances,
+s3 24/28 fins in four-fin instances, and the level-1 and leaf drivers 24/30
+fins, each device three 8/10-fin instances in place of two. No device is
+split finer than before, so the offsets average only where fins were added.
+The skew of s2 moved from 3/9 to 6/14 to centre the leaf duty with no
+mismatch, because the stronger tap and s1 lowered it by about 0.4%, and it
+also narrows the spread of that duty over the corners. The chip-wide part
+now reads 0.55% rms at ss and the per-leaf part 0.31%. The ring stages are
+left as they are and set the floor: one-fin ring instances would lower
+their share only by the square root of two, for the 40% more ring
+simulation time of note 19.
+
+With the tap buffer at eight instances a side the spread was about the same,
+but the jitter bench stopped: its osc kick at twice the charge moved the
+leaf 8.3% more than twice the single kick, against the 5% it allows, because
+the faster osc edge left the kick on the steep flank of that node's
+sensitivity. At six a side the check reads 4.85%, the largest on the s1
+kick (jitter bench single run at tt).
+
+On this spine leaf_duty_3sigma_low reads 48.10%, 47.35% and 48.57% at tt,
+ss and ff and 47.54% at ss and 0 °C, and leaf_duty_3sigma_high 52.24%,
+52.37%, 52.10% and 52.65% (spine bench single runs of commit 596ef19). The
+worst leaf of the first 16 seeds at ss reads 47.67% against 48.28% before,
+because every seed draws afresh on the new instances. With no mismatch the
+leaves run at 50.16%, 49.81% and 50.34% (droop bench), against 50.15%,
+49.64% and 50.31%. At tt the power reads 0.737 mW against 0.690 mW and the
+estimated period jitter 0.331 ps against 0.391 ps, since the larger tap and
+taper carry less noise (power and jitter bench single runs). The spine
+bench now runs 48 seeds, 373 to 485 CPU-s a run on a loaded host against
+about 150 for 16.

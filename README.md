@@ -129,7 +129,7 @@ The ring inverters use 8 n-fins and 10 p-fins. Nodes 1 to 4 each carry the gates
 
 The coarse codes reach their bank gates through analog/bankdrv.sp, one block for each ring node. Each bit's first stage pulls up hard and pulls down through two stacked fins into a 55 fF delay capacitor, so a switch opens only after every closing bit has settled. An open cell's bottom plate follows its node up through the capacitor, so a large switch that closed while its node was high would drain that charge out of the node and bring the next edge early, and on one node alone that kick reached −1.7% of a period (close kick, doc/failures.rst notes 50 and 60). Bits 4 to 7 are therefore coarse_low cells, whose switch gate is charged from the driver's output through a PMOS gated by the ring node and pulled down at once through an NMOS, so the switch closes while its node is low and the plate sits near ground, and opens in the order the drivers give. The PMOS adds its channel to the node only while the cell is closed, and the cell's capacitor is made smaller by as much (note 62). Bits 0 to 3 close within about 140 ps of the code edge at tt, bits 4 to 7 within 240 to 460 ps including the wait for a low node, and the opens start about 1.1 ns after the edge at tt and 1.7 ns at ss, later than a close that waits half a ring period on the slowest codes in use (schematic, carry bench figures close_ps, open_ps and margin_ps, single runs on commit c1d31fc). A carry then passes only through larger codes and can only lengthen a period. The fine units move one at a time and keep one kit INVx1 each.
 
-The spine is a three-stage taper, four level-1 drivers and sixteen leaf drivers, five inversions from the ring tap to every leaf. Its second stage is skewed to 3 n-fins and 9 p-fins, built as one-fin instances, which balances the rise and fall delays of the path so the leaves run at 50 ± 0.5% duty with no mismatch (schematic, droop bench, run of section 2).
+The spine is a three-stage taper, four level-1 drivers and sixteen leaf drivers, five inversions from the ring tap to every leaf. An offset in the tap buffer or the taper moves the duty of every leaf of a chip, so these stages carry more fins than their fanout needs: the tap buffer is six n-fins and six p-fins, the first taper stage four and eight and the second six and fourteen, all as one-fin instances. The skew of the second stage balances the rise and fall delays of the path, so the leaves run at 49.81% to 50.34% duty with no mismatch at the three corners (schematic, droop bench single runs on commit 596ef19). The level-1 and leaf drivers have 24 n-fins and 30 p-fins, each device three 8/10-fin instances, and the leaf drivers work at about fanout 7 into 20 fF. The ring stages' own offsets now set most of the spread common to a chip (doc/failures.rst note 76).
 
 The loop is a count-based frequency loop on a ring-cycle count. The prescaler is a Johnson divide-by-4 of two TSPC flops on osc, whose state j steps once per ring cycle in Gray order (00, 01, 11, 10), with div4 = j1. A 3-bit TSPC Gray counter A counts the rises of div4, and a shadow register B of three TSPC flops loads A on the falls of div4, so its offset from A is fixed by construction (design review R14). A static two-flop synchroniser samples all eight bits on clk_ref. The logic decodes the ring-cycle index modulo 32 from j, reading B in the two ring cycles after A moved and A otherwise, so that the counter it reads moved at least two ring cycles before the sample, and counts any disagreement of A and B in the states where both are settled (STATUS[7:2]). Each reference cycle it takes the modulo-32 difference c and accumulates p = p + 64c − T in 1/64 ring cycles, the unit of the prescaled count before, so the count's quantum is 64 units. A proportional path through a first-order IIR (pole near 5 MHz) and an integrator drive a fine code with five fractional bits, and a first-order sigma-delta modulator toggles between adjacent fine codes. The gains are a 6-bit mantissa and a shift each, set by the trim to Kp·G = 0.015 prescaled edges per reference cycle per prescaled cycle of phase, with the integral zero at 0.2 MHz. p takes values on a lattice of gcd(64, T), so in lock the phase the loop holds is swept in a triangle of one lattice step, one unit every 16 cycles, which removes the dead zone at the targets that are multiples of 64 with a frequency swing of 0.008% at T = 768. The triangle lasts 2048 cycles (0.12 MHz), below the loop's tone band, because a 1024-cycle triangle split the bandwidth runs at ff and T = 384 with doubled wires by 22.7% (Design Failures and Their Fixes, note 69).
 
@@ -183,7 +183,7 @@ Every bench is a Python command run by signoff. Its ngspice decks are plain deck
 | carry_phases | all, outside CI | phase_shortest_pct | The carries that close a large bit, with the code edge at eight phases of one ring period (bench/carry.py --phases 8) |
 | model | all | freq_error_pct, lock_time_us, bw_min_mhz, bw_max_mhz, bw_split_pct, max_search_ghz, fit_error_pct, droop_overshoot_pct, droop_losses, retarget_overshoot_pct, supply_step_unlocked_cycles, supply_step_relock_us, supply_step_overshoot_pct | Its own block measurements on all 40 code lines with staggered settings in the fit and held out, fit on the sum of node codes, then the model with the logic from cold at T = 384, 385, 403, 512, 577, 704, 767 and 768, droops in lock from the settled code and from fine codes 3 and 28, persistent supply steps of ±10 and ±35 mV in lock at T = 384 and 768, target changes in lock |
 | loop | all | unlocked_cycles, count_errors, wrong_sign, code_errors, step_agreement_pct, lock_fine_code_error | Its own block table and fit, the model's cold start at 3.0 GHz, the transistor ring through the five bank drivers at three fine codes (four either side of the model's lock fine code and midway), the model's offset and fine gain refitted through the outer two periods and its cold start run again, once more on the new code when the refitted model locks on another coarse code, two settling runs of the refitted model (one near lock, one ten steps of C away that must carry), then the whole transistor deck started on the lock codes at the ring's fine code with a phase step of 8 ring cycles, compared with the model on the same step, and the bank gates checked node by node against the logic's code |
-| spine | all | duty_min_pct, duty_max_pct | Ring, tap buffer, spine and 16 leaves of 20 fF at 3.0 GHz over 16 fixed mismatch seeds, every clock-path device with its own threshold offset |
+| spine | all, and ss at 0 °C | duty_min_pct, duty_max_pct, duty_low_3sigma_pct, duty_high_3sigma_pct | Ring, tap buffer, spine and 16 leaves of 20 fF at 3.0 GHz over 48 fixed mismatch seeds, every clock-path device with its own threshold offset. The worst leaves are read over the first 16 seeds (mismatch_runs), and each seed's lowest and highest leaf over all 48 give the chip at three sigma, mean less and plus three standard deviations (project rows) |
 | jitter | typical | period_rms_ps, acc8_rms_ps, pn_1mhz_dbc_hz, fom_db | 68 charge kicks for the sensitivity of each node, .noise at 20 bias points along the cycle, the budget by source in bench/budget.py, the loop's line from the model fitted to its own block table, model periods on the sum law |
 | power | typical | total_mw and one figure a block | Every transistor block at 3.0 GHz in lock on its codes, the 40 code lines driven, leaves loaded, supply current over whole reference cycles |
 | rtl | none | failures, scenarios, droop_trim_lock_us | Self-checking logic bench tb/logic_tb.sv around the model, 23 scenarios |
