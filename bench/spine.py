@@ -15,9 +15,10 @@ import waves
 TARGET = 3.0e9
 FINE   = 16
 
-# Sixteen chips reach only about two sigma of the chip spread, and their
-# sample deviation can read half the true one, so the three-sigma figures
-# draw on 48 chips. The first mismatch_runs of them give the worst leaves.
+# Sixteen chips reach only about two sigma of the chip spread, and a sample
+# deviation over sixteen is uncertain by about a fifth, so the three-sigma
+# figures draw on 48 chips. The first mismatch_runs of them give the worst
+# leaves.
 CHIP_SEEDS = 48
 
 # The ring settles within 1 ns of its start. At least four whole periods,
@@ -99,16 +100,16 @@ def summary(duties, taps):
     tap = np.array([taps[seed] for seed in sorted(taps)], dtype=float)
     if not np.all(np.isfinite(tap)):
         raise waves.WaveError("tap duty is not finite")
-    return {"duty_min_pct":         low,
-            "duty_min_seed":        low_seed,
-            "duty_min_leaf":        low_leaf,
-            "duty_max_pct":         high,
-            "duty_max_seed":        high_seed,
-            "duty_max_leaf":        high_leaf,
-            "tap_duty_min_pct":     float(tap.min()),
-            "tap_duty_max_pct":     float(tap.max()),
-            "duty_mean_pct":        float(every.mean()),
-            "duty_rms_pct":         float(every.std())}
+    return {"duty_min_pct":     low,
+            "duty_min_seed":    low_seed,
+            "duty_min_leaf":    low_leaf,
+            "duty_max_pct":     high,
+            "duty_max_seed":    high_seed,
+            "duty_max_leaf":    high_leaf,
+            "tap_duty_min_pct": float(tap.min()),
+            "tap_duty_max_pct": float(tap.max()),
+            "duty_mean_pct":    float(every.mean()),
+            "duty_rms_pct":     float(every.std())}
 
 
 # ----------------------------------------------------------------------------

@@ -93,7 +93,8 @@ runs of section 1.1.
      - 8.452% or more
      - schematic
    * - Leaf duty cycle under mismatch
-     - 48.20% to 51.56%
+     - 47.67% to 51.14% over 16 seeds, 47.35% to 52.65% for a chip at
+       three sigma over 48 seeds
      - schematic
    * - Period jitter at 3.0 GHz, typical, estimate
      - 0.394 ps rms
@@ -1275,6 +1276,38 @@ in the typical column.
      - 51.46
      - +1.424, +1.403, +1.543
      - 51.9 (ss)
+     - schematic, spine
+   * - leaf_duty_3sigma_low (project), lowest leaf of a chip at three sigma, 48 seeds
+     - ≥ 47%
+     - 48.1
+     - 47.35
+     - 48.57
+     - +1.102, +0.3503, +1.565
+     - not run
+     - schematic, spine
+   * - leaf_duty_3sigma_high (project), highest leaf of a chip at three sigma, 48 seeds
+     - ≤ 53%
+     - 52.24
+     - 52.37
+     - 52.1
+     - +0.7616, +0.6327, +0.9009
+     - not run
+     - schematic, spine
+   * - leaf_duty_3sigma_low_slow_cold (project), the same at ss and 0 °C
+     - ≥ 47%
+     - slow only
+     - 47.54
+     - slow only
+     - +0.542
+     - not run
+     - schematic, spine
+   * - leaf_duty_3sigma_high_slow_cold (project), the same at ss and 0 °C
+     - ≤ 53%
+     - slow only
+     - 52.65
+     - slow only
+     - +0.3548
+     - not run
      - schematic, spine
    * - period_jitter at 3.0 GHz, estimate
      - ≤ 1.2 ps

@@ -212,3 +212,7 @@ met at every crossing, and the lowest bandwidth, 0.610 MHz at fast_cap_high,
 is above the 0.5 MHz that the fast corner itself misses (signoff/pending).
 The ring bench, whose fmin and fine-span rows need all 256 codes, the loop
 bench and the jitter and power benches were not run at the crossings.
+The spine bench's lowest and highest leaf of a chip at three sigma, which
+the runs above did not print, are sign-off rows at slow_cold
+(leaf_duty_3sigma_low_slow_cold and _high_slow_cold), so that crossing is
+run in every sign-off run.
