@@ -2125,7 +2125,9 @@ The ring, counter, droop, carry, spine, model and loop benches were run
 again at every corner with the wire estimate doubled to 0.30 fF, in place of
 a layout, and the jitter and power benches at tt: the model and loop
 benches, which run the logic, on commit f5ecd8e, and the others on commit
-5aec9d5, whose blocks and benches are this version's (Margins section 1).
+5aec9d5, whose blocks and benches were this version's but for the tap
+buffer and spine of Design Failures note 76, which the study has not run
+(Margins section 1).
 Every row is met but fine_span_all_node, which reads 0.358 all-node steps
 at ss, a row that holds only at the corners' own wires by design, while the
 fine span reads 1.66 steps of C; it stands in signoff/pending as

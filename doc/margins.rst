@@ -22,8 +22,10 @@ the jitter and power benches at tt (make wire-study, which calls
 bench/study.py run wires, one ``signoff sim ... --at wire_ff=0.30`` a bench
 and corner). The model and loop benches, which run the logic, ran on commit
 f5ecd8e, whose logic is this version's. The other benches ran on commit
-5aec9d5, whose blocks and benches are this version's: the commits after it
-change only the logic, which those benches do not run. The figures at
+5aec9d5, whose blocks and benches were this version's but for the tap
+buffer and spine of failure note 76 (commit 596ef19), which the study has
+not run: the other commits after it change only the logic, which those
+benches do not run. The figures at
 0.15 fF are those of the whole ``signoff run`` of ``.ci/run`` on a clean
 clone of commit d870320, whose logic is that of f5ecd8e (README section 7).
 Both come from the schematic, and from the model fitted to it for the model

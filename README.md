@@ -101,7 +101,7 @@ The loop bench measures the transistor ring through the five bank drivers at thr
 
 The model bench's droops at every target and 16 starts over the phase sweep (`make droop-study`, outside CI) read no loss or carry in 4,608 droops at the three corners on the logic of this version (model, parameters of single model bench runs, note 69).
 
-The wire study (doc/margins.rst, `make wire-study`) ran the ring, counter, droop, carry, spine, model and loop benches at every corner and the jitter and power benches at tt with wire_ff = 0.30 fF: the model and loop benches, which run the logic, on commit f5ecd8e, and the others on commit 5aec9d5, whose blocks and benches are this version's. With the wires doubled every row is met but fine_span_all_node, which reads 0.358 all-node steps at ss and by design holds only at the corners' own wires (the span reads 1.66 steps of C there); it stands in signoff/pending as wires_doubled. The supply-step rows that the study of commit 0310cce missed are met on the supply walk of design review R19 and R20 (doc/failures.rst note 73): supply_step_overshoot reads 0.320%, 0.380% and 0.544% at tt, ss and ff with the wires doubled, and lock held after every step. Model runs outside the benches at 11 targets from 384 to 768 find two misses between the bench's targets with the wires doubled and a loss of lock during slow +35 mV ramps at the corners' own wires; they stand in signoff/pending as supply_step_all_targets. The ring reaches 3.445 GHz at code 0 at ss and the count reads no error at any corner with doubled wires.
+The wire study (doc/margins.rst, `make wire-study`) ran the ring, counter, droop, carry, spine, model and loop benches at every corner and the jitter and power benches at tt with wire_ff = 0.30 fF: the model and loop benches, which run the logic, on commit f5ecd8e, and the others on commit 5aec9d5, whose blocks and benches were this version's but for the tap buffer and spine of doc/failures.rst note 76, which the study has not run. With the wires doubled every row is met but fine_span_all_node, which reads 0.358 all-node steps at ss and by design holds only at the corners' own wires (the span reads 1.66 steps of C there); it stands in signoff/pending as wires_doubled. The supply-step rows that the study of commit 0310cce missed are met on the supply walk of design review R19 and R20 (doc/failures.rst note 73): supply_step_overshoot reads 0.320%, 0.380% and 0.544% at tt, ss and ff with the wires doubled, and lock held after every step. Model runs outside the benches at 11 targets from 384 to 768 find two misses between the bench's targets with the wires doubled and a loss of lock during slow +35 mV ramps at the corners' own wires; they stand in signoff/pending as supply_step_all_targets. The ring reaches 3.445 GHz at code 0 at ss and the count reads no error at any corner with doubled wires.
 
 The tuning curves of the first ring bench are plotted in doc/tuning.png. doc/cold_start.png shows a cold start of the model at 3.0 GHz and typical (make cold-start-plot): the search, the two fine-code settings of the trim, and lock. doc/lock_transient.png is the whole transistor deck at typical (make loop-whole, outside CI, on commit d8ae461, before the ring-cycle count and the staggered code, not rerun since): it starts from the model's lock code 31 with fine code 21 and the gains that the model's trim set, with half a prescaled cycle of phase error, locks at reference cycle 73 and holds the 100-cycle window with no unlocked cycle, no count error, no wrong sign and no code error, in 3167 s of CPU. The three plots were made on designs before the staggered code.
 
