@@ -55,8 +55,9 @@ carry rules before 9fee154. Every result of sections 8 to 11 comes from the
 single-bench runs of section 1.1 on this version.
 
 The headline figures are listed below. Each is the worst of the three
-sign-off corners unless a corner is named, and comes from the single-bench
-runs of section 1.1.
+sign-off corners unless a corner is named, and comes from the whole
+sign-off run of commit edee234 (section 1.1), but for the logic area, which
+comes from the flow run of section 1.1.
 
 .. list-table::
    :header-rows: 1
@@ -78,35 +79,35 @@ runs of section 1.1.
      - C from 0 to 1275, node i on floor((C + i)/5)
      - design
    * - Fine span
-     - 7.846 steps of C or more, 1.685 all-node steps
+     - 7.304 steps of C or more, 1.638 all-node steps
      - schematic
    * - Mean frequency error in lock
-     - 0.00080% or less
+     - 0.00092% or less
      - model
    * - Cold start to lock
      - 7.432 µs at every target and corner
      - model
    * - Loop bandwidth after trim
-     - 0.722 to 1.151 MHz
+     - 0.798 to 1.189 MHz
      - model
    * - Leaf period stretch, 35 mV droop with 1 ns fall
-     - 8.452% or more
+     - 8.004% or more
      - schematic
    * - Leaf duty cycle under mismatch
      - 47.67% to 51.14% over 16 seeds, 47.35% to 52.65% for a chip at
        three sigma over 48 seeds
      - schematic
    * - Period jitter at 3.0 GHz, typical, estimate
-     - 0.394 ps rms
+     - 0.331 ps rms
      - schematic and model
    * - 8-cycle accumulated jitter, typical, estimate
-     - 1.53 ps rms, within the 2.5 ps stretch goal
+     - 1.42 ps rms, within the 2.5 ps stretch goal
      - schematic and model
    * - Power at 3.0 GHz, typical, leaf loads included
-     - 0.680 mW
+     - 0.737 mW
      - schematic
    * - Ring figure of merit at 1 MHz offset, typical
-     - −164.0 dB
+     - −163.9 dB
      - schematic, estimate
    * - Leaves
      - 16, 20 fF each
@@ -119,11 +120,13 @@ runs of section 1.1.
 --------
 
 Every figure of this datasheet names the run that made it. The results of
-section 8 come from the whole sign-off run of commit 060dd9d (``.ci/run`` on
-a clean clone with an empty HOME on an eight-core host, 25 December, SIGNOFF
-PASS: spec 50 of 50 items, faults 4 of 4, 19,719 CPU-s). The other
-sections still quote the single-bench runs listed below, each on the tree it
-names, made on an eight-core host that other runs loaded at the same time.
+section 8, the headline figures of section 1 and sections 10.2 and 10.3
+come from the whole sign-off run of commit edee234 (``.ci/run`` on a clean
+clone with an empty HOME on an eight-core host, 25 December, SIGNOFF PASS:
+spec 54 of 54 items, faults 4 of 4, 13,571 CPU-s), on the tap buffer and
+spine of Design Failures note 76. The other sections still quote the
+single-bench runs listed below, each on the tree it names, made on an
+eight-core host that other runs loaded at the same time.
 
 .. list-table::
    :header-rows: 1
@@ -159,11 +162,16 @@ names, made on an eight-core host that other runs loaded at the same time.
        derate fault
      - Sections 8, 9 and 11.3
    * - Whole run
-     - The whole sign-off run of commit 060dd9d, the design with the
+     - The whole sign-off run of commit edee234, the design with the
        low-closing cells, the three-fin j outputs, the gate load on ring
        nodes 1 to 4, the 2048-cycle phase sweep, the supply walk of design
-       review R19 and R20, and the flow on four threads (README, section 2)
-     - Section 8
+       review R19 and R20, the flow on four threads and the tap buffer and
+       spine of Design Failures note 76 (README, section 2)
+     - Sections 1 and 8
+   * - Run of 060dd9d
+     - The whole sign-off run of commit 060dd9d on the spine before note 76,
+       on a slower host; SIGNOFF PASS, 19,719 CPU-s (README, section 6)
+     - CPU comparisons
    * - Run of 77f40e7
      - The whole sign-off run of commit 77f40e7 before the supply walk of
        R19 and R20, on a faster host; SIGNOFF PASS (README, section 6)
@@ -845,8 +853,8 @@ the filtered phase beyond 80 units and the hold lasts 512 cycles (note 64),
 and droop_losses reads 0 at every corner in the whole run of commit 77f40e7.
 Persistent supply steps of ±10 mV (1 ns and 1 µs edges) and ±35 mV (1 ns
 edge) at T = 384 and 768 were walked in lock with no unlocked cycle at
-every corner, and the leaf ran at most 0.530%, 0.559% and 0.374% above
-target after them at tt, ss and ff (whole runs of commits d870320 and 060dd9d), and
+every corner, and the leaf ran at most 0.620%, 0.467% and 0.393% above
+target after them at tt, ss and ff (whole run of commit edee234), and
 0.320%, 0.380% and 0.544% with wire_ff = 0.30 fF (wire study, section
 11.2). Model runs outside the benches at 11 targets from 384 to 768 met
 these rows at the corners' own wires, but +35 mV with a 10 µs ramp at
@@ -1082,12 +1090,15 @@ for a ring too fast (scenarios cal_fail_range and cal_fail_scale).
 The results are listed in the table below, one row for each limit, at the
 typical (0.70 V, 25 °C), slow (0.665 V, 105 °C, capacitors +10%) and fast
 (0.735 V, 0 °C, capacitors −10%) corners. Every figure comes from the whole
-sign-off run of commit 060dd9d (``.ci/run`` on a clean clone, README section
+sign-off run of commit edee234 (``.ci/run`` on a clean clone, README section
 2, SIGNOFF PASS). Figures and margins are in the unit of the row's
 limit, and the margin is the figure minus the limit, signed so that a
 positive margin lies inside the limit. The doubled-wire column gives the
 worst figure of the three corners with every local wire at 0.30 fF (wire
-study of section 11.2, Margins section 1), and "does not apply" for the
+study of section 11.2, Margins section 1, made on the spine before Design
+Failures note 76; for the four rows of a chip at three sigma, a spine bench
+single run at ss with wire_ff = 0.30 fF on commit 6dc715b), and "does not
+apply" for the
 logic, reset and flow rows, which no wire estimate changes. The source is the schematic (kit devices, ideal
 capacitors scaled by cap_scale, wire on every local net), the model fitted
 at the corner to block measurements of the schematic made by the same bench
@@ -1111,74 +1122,74 @@ in the typical column.
      - Source, bench
    * - ring_fmax, ring with every switch open
      - ≥ 3.0 GHz
-     - 5.634
-     - 4.022
-     - 7.48
-     - +2.634, +1.022, +4.48
+     - 5.575
+     - 3.981
+     - 7.391
+     - +2.575, +0.9814, +4.391
      - 3.445 (ss)
      - schematic, ring
    * - ring_fmin, ring with every switch closed
      - ≤ 1.5 GHz
-     - 0.7489
-     - 0.4696
-     - 1.16
-     - +0.7511, +1.03, +0.3399
+     - 0.7478
+     - 0.469
+     - 1.158
+     - +0.7522, +1.031, +0.3421
      - 1.157 (ff)
      - schematic, ring
    * - ring_fmax_count (project), ring with every switch open, under the count's 31 edges a reference cycle
      - ≤ 7.75 GHz
-     - 5.634
-     - 4.022
-     - 7.48
-     - +2.116, +3.728, +0.2702
+     - 5.575
+     - 3.981
+     - 7.391
+     - +2.175, +3.769, +0.3591
      - 6.674 (ff)
      - schematic, ring
    * - fine_span, over the largest step of C
      - ≥ 1.5 steps
-     - 7.974
-     - 8.109
-     - 7.482
-     - +6.474, +6.609, +5.982
+     - 7.695
+     - 7.477
+     - 7.304
+     - +6.195, +5.977, +5.804
      - 1.658 (ss)
      - schematic, ring
    * - fine_span_floor (project), lowest span any code can have, in steps of C
      - ≥ 1.5 steps
-     - 5.682
-     - 5.7
-     - 5.607
-     - +4.182, +4.2, +4.107
+     - 5.671
+     - 5.691
+     - 5.48
+     - +4.171, +4.191, +3.98
      - 1.658 (ss)
      - schematic, ring
    * - fine_span_all_node (project), over the larger adjacent all-node step, worst of 256 codes
      - ≥ 1.5 all-node steps
-     - 1.733
-     - 1.673
-     - 1.679
-     - +0.2335, +0.1733, +0.1786
+     - 1.717
+     - 1.664
+     - 1.638
+     - +0.2171, +0.1636, +0.1379
      - 0.3584 (ss), missed
      - schematic, ring
    * - ring_sum_law (project), staggered and single-node periods against the sum law
      - ≤ 0.2%
-     - 0.09553
-     - 0.1114
-     - 0.1204
-     - +0.1045, +0.08864, +0.07965
+     - 0.07737
+     - 0.113
+     - 0.1002
+     - +0.1226, +0.08699, +0.09976
      - 0.11 (ss)
      - schematic, ring
    * - model_fit_error (project), largest error at the held-out settings
      - ≤ 1%
-     - 0.1141
-     - 0.3479
-     - 0.0472
-     - +0.8859, +0.6521, +0.9528
+     - 0.0953
+     - 0.3418
+     - 0.0447
+     - +0.9047, +0.6582, +0.9553
      - 0.3355 (ss)
      - schematic against model, model
    * - lock_frequency_error, worst of eight targets
      - ≤ 0.1%
-     - 0.0007171
-     - 0.0007059
-     - 0.0002929
-     - +0.09928, +0.09929, +0.09971
+     - 0.0009223
+     - 0.0005309
+     - 0.0006647
+     - +0.09908, +0.09947, +0.09934
      - 0.0009262 (ff)
      - model, model
    * - lock_time, cold start, worst of eight targets
@@ -1191,18 +1202,18 @@ in the typical column.
      - model, model
    * - bandwidth_low, lowest of eight targets
      - ≥ 0.5 MHz
-     - 0.9603
-     - 0.9437
-     - 0.7544
-     - +0.4603, +0.4437, +0.2544
+     - 0.9574
+     - 0.9418
+     - 0.7981
+     - +0.4574, +0.4418, +0.2981
      - 0.7426 (tt)
      - model, model
    * - bandwidth_high, highest of eight targets
      - ≤ 2 MHz
-     - 1.133
-     - 1.113
-     - 1.161
-     - +0.8668, +0.8873, +0.8389
+     - 1.189
+     - 1.167
+     - 1.112
+     - +0.811, +0.8328, +0.8883
      - 1.219 (tt)
      - model, model
    * - transistor_lock_typical, hold-window cycles unlocked
@@ -1239,51 +1250,51 @@ in the typical column.
      - schematic, loop run 2 (in_lock)
    * - model_agreement, ring phase after a phase step
      - ≤ 20%
-     - 1.489
-     - 3.195
-     - 1.092
-     - +18.51, +16.8, +18.91
+     - 0.7953
+     - 3.426
+     - 0.8331
+     - +19.2, +16.57, +19.17
      - 1.707 (tt)
      - schematic against model, loop run 2 and step_model
    * - droop_stretch, leaf period, 35 mV droop with 1 ns fall
      - ≥ 3%
-     - 9.33
-     - 9.881
-     - 8.123
-     - +6.33, +6.881, +5.123
+     - 9.332
+     - 9.832
+     - 8.004
+     - +6.332, +6.832, +5.004
      - 8.108 (ff)
      - schematic, droop
    * - droop_stretch_goal (stretch)
      - ≥ 4%
-     - 9.33
-     - 9.881
-     - 8.123
-     - +5.33, +5.881, +4.123
+     - 9.332
+     - 9.832
+     - 8.004
+     - +5.332, +5.832, +4.004
      - 8.108 (ff)
      - schematic, droop
    * - duty_low, lowest leaf of 16 seeds
      - ≥ 47%
-     - 48.97
-     - 48.28
-     - 49.27
-     - +1.973, +1.275, +2.271
+     - 48.34
+     - 47.67
+     - 48.82
+     - +1.341, +0.6692, +1.82
      - 48.37 (ss)
      - schematic, spine
    * - duty_high, highest leaf of 16 seeds
      - ≤ 53%
-     - 51.58
-     - 51.6
-     - 51.46
-     - +1.424, +1.403, +1.543
+     - 51.09
+     - 51.14
+     - 51.13
+     - +1.906, +1.864, +1.868
      - 51.9 (ss)
      - schematic, spine
    * - leaf_duty_3sigma_low (project), lowest leaf of a chip at three sigma, 48 seeds
      - ≥ 47%
      - 48.1
      - 47.35
-     - 48.57
+     - 48.56
      - +1.102, +0.3503, +1.565
-     - not run
+     - 47.41 (ss only)
      - schematic, spine
    * - leaf_duty_3sigma_high (project), highest leaf of a chip at three sigma, 48 seeds
      - ≤ 53%
@@ -1291,7 +1302,7 @@ in the typical column.
      - 52.37
      - 52.1
      - +0.7616, +0.6327, +0.9009
-     - not run
+     - 52.46 (ss only)
      - schematic, spine
    * - leaf_duty_3sigma_low_slow_cold (project), the same at ss and 0 °C
      - ≥ 47%
@@ -1299,7 +1310,7 @@ in the typical column.
      - 47.54
      - slow only
      - +0.542
-     - not run
+     - 47.57
      - schematic, spine
    * - leaf_duty_3sigma_high_slow_cold (project), the same at ss and 0 °C
      - ≤ 53%
@@ -1307,30 +1318,30 @@ in the typical column.
      - 52.65
      - slow only
      - +0.3548
-     - not run
+     - 52.75
      - schematic, spine
    * - period_jitter at 3.0 GHz, estimate
      - ≤ 1.2 ps
-     - 0.391
+     - 0.3309
      - typical only
      - typical only
-     - +0.809
+     - +0.8691
      - 0.3837 (tt)
      - schematic and model, jitter
    * - accumulated_jitter, 8 cycles, estimate (stretch)
      - ≤ 2.5 ps
-     - 1.431
+     - 1.421
      - typical only
      - typical only
-     - +1.069
+     - +1.079
      - 1.309 (tt)
      - schematic and model, jitter
    * - power at 3.0 GHz
      - ≤ 3.0 mW
-     - 0.6899
+     - 0.7375
      - typical only
      - typical only
-     - +2.31
+     - +2.263
      - 0.7151 (tt)
      - schematic, power
    * - logic_bench_failures
@@ -1394,7 +1405,7 @@ in the typical column.
      - 62.85
      - one run
      - one run
-     - +107.15
+     - +107.2
      - does not apply
      - OpenROAD, flow
    * - counter_top_frequency (project), samples in error at the ring's top, four power-up states
@@ -1423,42 +1434,42 @@ in the typical column.
      - schematic, counter
    * - count_margin (project), counter change after the sampling window
      - ≥ 10 ps
-     - 31.96
-     - 44.66
-     - 20.79
-     - +21.96, +34.66, +10.79
+     - 32.02
+     - 44.58
+     - 20.59
+     - +22.02, +34.58, +10.59
      - 29.55 (ff)
      - schematic, counter
    * - carry_period (project), shortest leaf period across a carry of C
      - ≥ −0.5%
-     - −0.04209
-     - 0.03035
-     - −0.1121
-     - +0.4579, +0.5303, +0.3879
+     - -0.1004
+     - -0.01837
+     - -0.07553
+     - +0.3996, +0.4816, +0.4245
      - −0.1283 (ff)
      - schematic, carry
    * - leaf_duty_systematic_low (project), no mismatch
      - ≥ 49%
-     - 50.15
-     - 49.64
-     - 50.31
-     - +1.148, +0.6416, +1.313
+     - 50.16
+     - 49.81
+     - 50.34
+     - +1.161, +0.812, +1.337
      - 49.87 (ss)
      - schematic, droop
    * - leaf_duty_systematic_high (project), no mismatch
      - ≤ 51%
-     - 50.15
-     - 49.64
-     - 50.31
-     - +0.8519, +1.358, +0.6865
+     - 50.16
+     - 49.81
+     - 50.34
+     - +0.8386, +1.188, +0.663
      - 50.44 (ff)
      - schematic, droop
    * - droop_overshoot (project), leaf frequency above target after a droop
      - ≤ 1%
-     - 0.8606
-     - 0.8317
-     - 0.8375
-     - +0.1394, +0.1683, +0.1625
+     - 0.8551
+     - 0.8274
+     - 0.8022
+     - +0.1449, +0.1726, +0.1978
      - 0.86 (ss)
      - model, model
    * - droop_losses (project), losses and carries after a droop
@@ -1471,10 +1482,10 @@ in the typical column.
      - model, model
    * - retarget_overshoot (project), above the higher target
      - ≤ 1%
-     - 0.2717
-     - 0.1473
-     - 0.1518
-     - +0.7283, +0.8527, +0.8482
+     - 0.247
+     - 0.1458
+     - 0.1892
+     - +0.753, +0.8542, +0.8108
      - 0.1994 (tt)
      - model, model
    * - supply_step_unlocked_cycles (project), ±10 mV steps in lock
@@ -1495,10 +1506,10 @@ in the typical column.
      - model, model
    * - supply_step_overshoot (project), above target after those steps
      - ≤ 1%
-     - 0.5301
-     - 0.559
-     - 0.3744
-     - +0.4699, +0.441, +0.6256
+     - 0.6202
+     - 0.4666
+     - 0.3934
+     - +0.3798, +0.5334, +0.6066
      - 0.5444 (ff)
      - model, model
    * - lock_time_goal (project), cold start at every target
@@ -1511,42 +1522,42 @@ in the typical column.
      - model, model
    * - bandwidth_low_goal (project)
      - ≥ 0.6 MHz
-     - 0.9603
-     - 0.9437
-     - 0.7544
-     - +0.3603, +0.3437, +0.1544
+     - 0.9574
+     - 0.9418
+     - 0.7981
+     - +0.3574, +0.3418, +0.1981
      - 0.7426 (tt)
      - model, model
    * - bandwidth_high_goal (project)
      - ≤ 1.6 MHz
-     - 1.133
-     - 1.113
-     - 1.161
-     - +0.4668, +0.4873, +0.4389
+     - 1.189
+     - 1.167
+     - 1.112
+     - +0.411, +0.4328, +0.4883
      - 1.219 (tt)
      - model, model
    * - bandwidth_split (project), halves of the staggered runs
      - ≤ 10%
-     - 1.992
-     - 1.531
-     - 2.934
-     - +8.008, +8.469, +7.066
+     - 1.321
+     - 1.456
+     - 0.6804
+     - +8.679, +8.544, +9.32
      - 6.829 (ff)
      - model, model
    * - lock_fine_code_error (project), refitted model against transistor ring at 3 GHz
      - ≤ 2 codes
-     - 0.122
-     - 0.05537
-     - 0.1955
-     - +1.878, +1.945, +1.804
+     - 0.1045
+     - 0.05867
+     - 0.1924
+     - +1.896, +1.941, +1.808
      - 0.3411 (ff)
      - schematic against model, loop (three ring settings, the refit through the outer two)
    * - step_agreement_goal (project), ring phase after a phase step
      - ≤ 10%
-     - 1.489
-     - 3.195
-     - 1.092
-     - +8.511, +6.805, +8.908
+     - 0.7953
+     - 3.426
+     - 0.8331
+     - +9.205, +6.574, +9.167
      - 1.707 (tt)
      - schematic against model, loop
    * - droop_trim_lock (project), cold start with a 35 mV droop in the trim
@@ -1562,13 +1573,14 @@ Every row is met at the design's own wire estimate. droop_losses, which
 read 1 at ff in the whole run of commit 3d737f0, when the runs from a lock
 at fine code 28 at T = 384 carried once after the 3% and 4% droops held
 250 cycles (Design Failures, note 63), reads 0 at every corner in the whole
-runs of commits 77f40e7, d870320 and 060dd9d with the carry threshold and hold of
-note 64.
+runs of commits 77f40e7, d870320, 060dd9d and edee234 with the carry
+threshold and hold of note 64.
 
-carry_period reads at worst −0.112% at ff in the whole run of 060dd9d, now that bits 4 to 7 close only
+carry_period reads at worst −0.100% at tt in the whole run of edee234, now
+that bits 4 to 7 close only
 while their node is low (Design Failures, notes 60 to 62), and the phase
 study read −0.190% at tt in a single run. The step comparison reads at
-most 3.20% (ss) against 20% and the goal of 10%, with the ring of the refit
+most 3.43% (ss) against 20% and the goal of 10%, with the ring of the refit
 measured through the bank drivers (notes 55 to 57), and the logic meets
 its setup time at the flow's slow library corner (note 53).
 
@@ -1683,12 +1695,14 @@ well as where the refitted model locks. It still shares its two outer
 settings with the refit. The independent checks are the step agreement and
 the transistor run started on the lock codes.
 
-Some points lie close to their limits. The count margin at ff reads
-17.90 ps against 10 ps. The droop overshoot at ss reads 0.9043% against 1%,
-and the supply-step overshoot at ff 0.825%. The lowest bandwidth at ff,
-0.722 MHz, lies 0.122 MHz above its goal, and 0.687 MHz with doubled wires.
-The largest step of C reads 0.726% at ss with doubled wires, against 0.498%
-at the design's own wires.
+Some points lie close to their limits. The leaf duty of a chip at three
+sigma lies 0.35% inside its limits at ss (47.35%) and at ss and 0 °C
+(52.65%), where the ring stages' own offsets set most of the spread (Design
+Failures, note 76). The droop overshoot at tt reads 0.855% against 1%. The
+count margin at ff reads 20.59 ps against 10 ps. The lowest bandwidth at
+ff, 0.798 MHz, lies 0.198 MHz above its goal, and read 0.687 MHz with
+doubled wires in the wire study. The largest step of C reads 0.726% at ss
+with doubled wires, against 0.498% at the design's own wires (wire study).
 
 9. Logic Implementation
 =======================
@@ -1859,10 +1873,11 @@ FoM at 1 MHz                                    −164.0 dB
 -------------------
 
 The power bench runs every transistor block of the top level at 3.0 GHz on
-its lock codes (C = 160 with every node on 32, fine 16, ring at 2.9933 GHz)
+its lock codes (C = 165 with every node on 33, fine 16, ring at 3.0043 GHz)
 with the 40 code lines and the leaves loaded, and integrates each block's
 supply current over two whole reference cycles. The power by block is
-listed below (power bench at tt_0p70v_25c, single-bench run of section 1.1).
+listed below (power bench at tt_0p70v_25c in the whole run of commit
+edee234).
 
 .. list-table::
    :header-rows: 1
@@ -1872,28 +1887,30 @@ listed below (power bench at tt_0p70v_25c, single-bench run of section 1.1).
      - Power (mW)
      - Share
    * - Ring with banks and tap buffer
-     - 0.1112
-     - 16.4%
+     - 0.1124
+     - 15.2%
    * - Spine and leaf drivers, with the 16 leaf loads
-     - 0.5587
-     - 82.2%
+     - 0.6143
+     - 83.3%
    * - Prescaler, counter A and shadow register B
-     - 0.008198
-     - 1.21%
+     - 0.008720
+     - 1.18%
    * - Synchroniser and reference receiver
-     - 0.001951
-     - 0.29%
+     - 0.001993
+     - 0.27%
    * - Bank drivers and fine-unit inverters
-     - 0.0000061
+     - 0.0000060
      - 0.00%
    * - Total
-     - 0.6801
+     - 0.7375
      - 100%
 
-The leaf loads alone account for 0.4693 mW of the spine's figure (320 fF at
-0.7 V and 2.9933 GHz, C·V²·f). The supply power of the two reference cycles
-was 0.6823 and 0.6778 mW. With every local wire doubled the total reads
-0.6989 mW (wire study).
+The leaf loads alone account for 0.4711 mW of the spine's figure (320 fF at
+0.7 V and 3.0042 GHz, C·V²·f). The supply power of the two reference cycles
+was 0.7377 and 0.7372 mW. The larger tap buffer and spine of Design
+Failures note 76 add about 0.047 mW against the 0.690 mW of the run of
+commit 060dd9d. The wire study read 0.6989 mW with every local wire
+doubled, on the spine before note 76.
 
 10.3 Jitter Budget
 ------------------
@@ -1905,8 +1922,8 @@ lowest loop bandwidth, to f0/2. The loop's part is the deterministic period
 motion from the fine-code changes of the fitted model in lock at T = 768.
 The pattern part is the deterministic period variation of the leaf in a
 noiseless transient. The totals are root sums of squares. The budget is
-listed below in ps rms (jitter bench at tt_0p70v_25c, single-bench run of
-section 1.1).
+listed below in ps rms (jitter bench at tt_0p70v_25c in the whole run of
+commit edee234).
 
 .. list-table::
    :header-rows: 1
@@ -1920,72 +1937,76 @@ section 1.1).
      - 8-cycle, flicker
      - 8-cycle
    * - Ring stages
-     - 0.2474
-     - 0.0174
-     - 0.2480
-     - 0.7092
-     - 0.1183
-     - 0.7190
+     - 0.2487
+     - 0.0173
+     - 0.2493
+     - 0.7091
+     - 0.1177
+     - 0.7188
    * - Tap buffer
-     - 0.1761
-     - 0.0019
-     - 0.1761
-     - 0.1761
-     - 0.0029
-     - 0.1761
-   * - Spine
-     - 0.1712
-     - 0.0030
-     - 0.1712
-     - 0.1712
-     - 0.0045
-     - 0.1713
-   * - Leaf drivers
-     - 0.0347
-     - 0.0006
-     - 0.0348
-     - 0.0348
+     - 0.1064
      - 0.0009
-     - 0.0348
+     - 0.1064
+     - 0.1064
+     - 0.0014
+     - 0.1064
+   * - Spine
+     - 0.0895
+     - 0.0014
+     - 0.0895
+     - 0.0896
+     - 0.0021
+     - 0.0897
+   * - Leaf drivers
+     - 0.0231
+     - 0.0003
+     - 0.0231
+     - 0.0234
+     - 0.0005
+     - 0.0234
    * - Random, total
-     - 0.3504
-     - 0.0177
-     - 0.3508
-     - 0.7514
-     - 0.1184
-     - 0.7606
+     - 0.2859
+     - 0.0173
+     - 0.2864
+     - 0.7230
+     - 0.1177
+     - 0.7326
    * - Loop fine-code motion (model, deterministic)
      -
      -
-     - 0.1772
+     - 0.1641
      -
      -
-     - 1.319
+     - 1.213
    * - Prescaler pattern (noiseless run, deterministic)
      -
      -
-     - 0.0188
+     - 0.0233
      -
      -
-     - 0.0988
+     - 0.1071
    * - Total
      -
      -
-     - 0.3935
+     - 0.3309
      -
      -
-     - 1.526
+     - 1.421
 
-The loop's fine-code motion, 1.319 ps of the 1.526 ps, dominates the
+The loop's fine-code motion, 1.213 ps of the 1.421 ps, dominates the
 accumulated figure, and the random part dominates the period figure. The
 code changes at most once a reference cycle, so the twelve ring periods of
 one reference cycle carry the same offset and eight of them add up in the
 accumulated figure (Design Failures, note 22). The loop's line comes from
 the model that the jitter bench fits to its own block table, locked at
-T = 768 on C = 157 and fine code 18, over 5643 reference cycles from cycle
-2357, with an rms period deviation of 0.177 ps, the model's periods taken
-on the sum law of the node codes. With every local wire doubled the period
-jitter reads 0.3879 ps and the 8-cycle figure 1.407 ps (wire study).
+T = 768 on C = 167 and fine code 12, over 5643 reference cycles from cycle
+2357, with an rms period deviation of 0.164 ps, the model's periods taken
+on the sum law of the node codes. The tap buffer and spine of Design
+Failures note 76 carry less noise than those before them, 0.106 and
+0.090 ps against 0.181 and 0.170 ps in a jitter bench single run of commit
+1e121e2, on the spine before. The wire
+study read 0.3879 ps and 1.407 ps with every local wire doubled, on the
+spine before note 76.
 
 11. Verification
 ================
@@ -2081,12 +2102,12 @@ other runs loaded.
      - 2314
 
 These single runs are no measure of the whole run. The whole sign-off run
-of commit 060dd9d took 19,719 CPU-s, 328.7 CPU-minutes, against the 150
-CPU-minutes within which it must stay (design review R17), on a host that
-ran every bench at about half the speed of the host of the run of commit
-77f40e7, which took 12,571 CPU-s; the flow alone took 3,850 CPU-s on four
-threads (README section 6). The item stands in signoff/pending as
-cpu_budget.
+of commit edee234 took 13,571 CPU-s, 226.2 CPU-minutes, against the 150
+CPU-minutes within which it must stay (design review R17), on a host at
+about the speed of the host of the run of commit 77f40e7, which took
+12,571 CPU-s; the flow alone took 2,457 CPU-s on four threads and the
+spine bench 1,368 CPU-s over its four runs (README section 6). The item
+stands in signoff/pending as cpu_budget.
 
 The transistor loop was also run whole at typical from preset codes through
 lock and a 100-cycle hold window (make loop-whole of commit d8ae461, README,

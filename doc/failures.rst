@@ -1609,4 +1609,8 @@ leaves run at 50.16%, 49.81% and 50.34% (droop bench), against 50.15%,
 estimated period jitter 0.331 ps against 0.391 ps, since the larger tap and
 taper carry less noise (power and jitter bench single runs). The spine
 bench now runs 48 seeds, 373 to 485 CPU-s a run on a loaded host against
-about 150 for 16.
+about 150 for 16. The whole sign-off run of commit edee234 read the same
+spine figures and ended in SIGNOFF PASS, its spine bench taking 328 to
+356 CPU-s a run. With wire_ff = 0.30 fF the four rows read 47.41%, 52.46%,
+47.57% and 52.75% at ss and at ss and 0 °C (spine bench single run of
+commit 6dc715b); the other corners were not run with doubled wires.

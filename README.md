@@ -36,55 +36,59 @@ The blocks are listed in the table below.
 
 ## 2. Results
 
-The figures below come from the whole sign-off run of commit 060dd9d, `.ci/run` on a clean clone with an empty HOME on an eight-core host (25 December; SIGNOFF PASS, rc 0 after 3766 s; spec 50 of 50 items in 2757 s; faults 4 of 4 in 950 s). Its host ran the benches at about half the speed of the host of the run of commit 77f40e7 before it (section 6). Every row but the flow's read the figure of the run of 77f40e7, except supply_step_overshoot, which the supply walk of design review R19 and R20 changed (doc/failures.rst note 73); the flow now runs on four threads (note 74). The table is printed by `bench/study.py results` from that run's values.csv, one row for each limit of signoff/clockgen.toml and its locked limits, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners; the flow, logic and reset rows run once and stand in the tt column. The source of each row is the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made by the same bench run, the logic, or the stock OpenROAD flow. doc/datasheet.rst section 8 gives the same figures with each row's margin, its source and the wire study's figure.
+The figures below come from the whole sign-off run of commit edee234, `.ci/run` on a clean clone with an empty HOME on an eight-core host (25 December; SIGNOFF PASS, rc 0 after 2535 s; spec 54 of 54 items in 1796 s; faults 4 of 4 in 703 s). Against the run of commit 060dd9d before it, the tap buffer and the spine are larger (doc/failures.rst note 76), which moves every row whose bench runs them, and the spine bench adds the rows of a chip at three sigma; the logic and the flow are unchanged, and the flow rows read the figures of that run. The table is printed by `bench/study.py results` from that run's values.csv, one row for each limit of signoff/clockgen.toml and its locked limits, at the typical (0.70 V, 25 °C), slow (0.665 V, 105 °C) and fast (0.735 V, 0 °C) corners; the flow, logic and reset rows run once and stand in the tt column. The source of each row is the schematic (kit devices, ideal capacitors with cap_scale, wire_ff of wire on every local net), the real-number model fitted at the corner to block measurements of the schematic made by the same bench run, the logic, or the stock OpenROAD flow. doc/datasheet.rst section 8 gives the same figures with each row's margin, its source and the wire study's figure.
 
 | Row | Limit | tt | ss | ff | Worst |
 |---|---|---|---|---|---|
 | counter_top_frequency | ≤ 0 samples | 0 | 0 | 0 | met |
 | counter_coverage | ≥ 64 edges | 95 | 94 | 94 | met |
 | counter_phase_coverage | ≤ 0 bins | 0 | 0 | 0 | met |
-| count_margin | ≥ 10 ps | 31.96 | 44.66 | 20.79 | met |
-| carry_period | ≥ -0.5 % | -0.04209 | 0.03035 | -0.1121 | met |
-| leaf_duty_systematic_low | ≥ 49 % | 50.15 | 49.64 | 50.31 | met |
-| leaf_duty_systematic_high | ≤ 51 % | 50.15 | 49.64 | 50.31 | met |
-| fine_span_all_node | ≥ 1.5 all-node steps | 1.733 | 1.673 | 1.679 | met |
-| ring_sum_law | ≤ 0.2 % | 0.09553 | 0.1114 | 0.1204 | met |
-| fine_span_floor | ≥ 1.5 steps of C | 5.682 | 5.7 | 5.607 | met |
-| ring_fmax_count | ≤ 7.75 GHz | 5.634 | 4.022 | 7.48 | met |
-| model_fit_error | ≤ 1 % | 0.1141 | 0.3479 | 0.0472 | met |
-| droop_overshoot | ≤ 1 % | 0.8606 | 0.8317 | 0.8375 | met |
+| count_margin | ≥ 10 ps | 32.02 | 44.58 | 20.59 | met |
+| carry_period | ≥ -0.5 % | -0.1004 | -0.01837 | -0.07553 | met |
+| leaf_duty_systematic_low | ≥ 49 % | 50.16 | 49.81 | 50.34 | met |
+| leaf_duty_systematic_high | ≤ 51 % | 50.16 | 49.81 | 50.34 | met |
+| leaf_duty_3sigma_low | ≥ 47 % | 48.1 | 47.35 | 48.56 | met |
+| leaf_duty_3sigma_high | ≤ 53 % | 52.24 | 52.37 | 52.1 | met |
+| leaf_duty_3sigma_low_slow_cold | ≥ 47 % |  | 47.54 |  | met |
+| leaf_duty_3sigma_high_slow_cold | ≤ 53 % |  | 52.65 |  | met |
+| fine_span_all_node | ≥ 1.5 all-node steps | 1.717 | 1.664 | 1.638 | met |
+| ring_sum_law | ≤ 0.2 % | 0.07737 | 0.113 | 0.1002 | met |
+| fine_span_floor | ≥ 1.5 steps of C | 5.671 | 5.691 | 5.48 | met |
+| ring_fmax_count | ≤ 7.75 GHz | 5.575 | 3.981 | 7.391 | met |
+| model_fit_error | ≤ 1 % | 0.0953 | 0.3418 | 0.0447 | met |
+| droop_overshoot | ≤ 1 % | 0.8551 | 0.8274 | 0.8022 | met |
 | droop_losses | ≤ 0 events | 0 | 0 | 0 | met |
-| retarget_overshoot | ≤ 1 % | 0.2717 | 0.1473 | 0.1518 | met |
+| retarget_overshoot | ≤ 1 % | 0.247 | 0.1458 | 0.1892 | met |
 | supply_step_unlocked_cycles | ≤ 0 cycles | 0 | 0 | 0 | met |
 | supply_step_relock | ≤ 10 us | 0 | 0 | 0 | met |
-| supply_step_overshoot | ≤ 1 % | 0.5301 | 0.559 | 0.3744 | met |
+| supply_step_overshoot | ≤ 1 % | 0.6202 | 0.4666 | 0.3934 | met |
 | lock_time_goal | ≤ 10 us | 7.432 | 7.432 | 7.432 | met |
-| bandwidth_low_goal | ≥ 0.6 MHz | 0.9603 | 0.9437 | 0.7544 | met |
-| bandwidth_high_goal | ≤ 1.6 MHz | 1.133 | 1.113 | 1.161 | met |
-| bandwidth_split | ≤ 10 % | 1.992 | 1.531 | 2.934 | met |
-| lock_fine_code_error | ≤ 2 codes | 0.122 | 0.05537 | 0.1955 | met |
-| step_agreement_goal | ≤ 10 % | 1.489 | 3.195 | 1.092 | met |
+| bandwidth_low_goal | ≥ 0.6 MHz | 0.9574 | 0.9418 | 0.7981 | met |
+| bandwidth_high_goal | ≤ 1.6 MHz | 1.189 | 1.167 | 1.112 | met |
+| bandwidth_split | ≤ 10 % | 1.321 | 1.456 | 0.6804 | met |
+| lock_fine_code_error | ≤ 2 codes | 0.1045 | 0.05867 | 0.1924 | met |
+| step_agreement_goal | ≤ 10 % | 0.7953 | 3.426 | 0.8331 | met |
 | droop_trim_lock | ≤ 25 us | 9.288 |  |  | met |
 | flow_coarse_skew | ≤ 170 ps | 62.85 |  |  | met |
-| ring_fmax | ≥ 3 GHz | 5.634 | 4.022 | 7.48 | met |
-| ring_fmin | ≤ 1.5 GHz | 0.7489 | 0.4696 | 1.16 | met |
-| fine_span | ≥ 1.5 coarse steps | 7.974 | 8.109 | 7.482 | met |
-| lock_frequency_error | ≤ 0.1 % | 0.0007171 | 0.0007059 | 0.0002929 | met |
+| ring_fmax | ≥ 3 GHz | 5.575 | 3.981 | 7.391 | met |
+| ring_fmin | ≤ 1.5 GHz | 0.7478 | 0.469 | 1.158 | met |
+| fine_span | ≥ 1.5 coarse steps | 7.695 | 7.477 | 7.304 | met |
+| lock_frequency_error | ≤ 0.1 % | 0.0009223 | 0.0005309 | 0.0006647 | met |
 | lock_time | ≤ 25 us | 7.432 | 7.432 | 7.432 | met |
-| bandwidth_low | ≥ 0.5 MHz | 0.9603 | 0.9437 | 0.7544 | met |
-| bandwidth_high | ≤ 2 MHz | 1.133 | 1.113 | 1.161 | met |
+| bandwidth_low | ≥ 0.5 MHz | 0.9574 | 0.9418 | 0.7981 | met |
+| bandwidth_high | ≤ 2 MHz | 1.189 | 1.167 | 1.112 | met |
 | transistor_lock_typical | ≤ 0 cycles | 0 |  |  | met |
 | transistor_lock | ≤ 0 cycles | 0 | 0 | 0 | met |
 | lock_count | ≤ 0 cycles | 0 | 0 | 0 | met |
 | lock_correction_sign | ≤ 0 cycles | 0 | 0 | 0 | met |
-| model_agreement | ≤ 20 % | 1.489 | 3.195 | 1.092 | met |
-| droop_stretch | ≥ 3 % | 9.33 | 9.881 | 8.123 | met |
-| droop_stretch_goal | ≥ 4 % | 9.33 | 9.881 | 8.123 | met (stretch) |
-| duty_low | ≥ 47 % | 48.97 | 48.28 | 49.27 | met |
-| duty_high | ≤ 53 % | 51.58 | 51.6 | 51.46 | met |
-| period_jitter | ≤ 1.2 ps | 0.391 |  |  | met |
-| accumulated_jitter | ≤ 2.5 ps | 1.431 |  |  | met (stretch) |
-| power | ≤ 3 mW | 0.6899 |  |  | met |
+| model_agreement | ≤ 20 % | 0.7953 | 3.426 | 0.8331 | met |
+| droop_stretch | ≥ 3 % | 9.332 | 9.832 | 8.004 | met |
+| droop_stretch_goal | ≥ 4 % | 9.332 | 9.832 | 8.004 | met (stretch) |
+| duty_low | ≥ 47 % | 48.34 | 47.67 | 48.82 | met |
+| duty_high | ≤ 53 % | 51.09 | 51.14 | 51.13 | met |
+| period_jitter | ≤ 1.2 ps | 0.3309 |  |  | met |
+| accumulated_jitter | ≤ 2.5 ps | 1.421 |  |  | met (stretch) |
+| power | ≤ 3 mW | 0.7375 |  |  | met |
 | logic_bench_failures | ≤ 0 checks | 0 |  |  | met |
 | logic_bench_scenarios | ≥ 6 scenarios | 23 |  |  | met |
 | reset_unknown_outputs | ≤ 0 outputs | 0 |  |  | met |
@@ -93,11 +97,11 @@ The figures below come from the whole sign-off run of commit 060dd9d, `.ci/run` 
 | flow_hold_slack | ≥ 0 ns | 0.01861 |  |  | met |
 | flow_derate | ≥ 5 % | 5 |  |  | met |
 
-The fine span is judged in steps of C, the step the logic takes, against the largest step of C over the whole code (7.97, 8.11 and 7.48 steps at tt, ss and ff), and fine_span_floor bounds it at every boundary that the ring bench did not run node by node (doc/failures.rst note 58). Read in all-node steps, every node one code up, the same bank spans 1.73, 1.67 and 1.68 steps. Across the staggered and single-node settings the period follows the sum of the node codes within 0.12% at worst, the law that the model and the logic rest on. The top frequency, 7.48 GHz at ff, stays under the 7.75 GHz that the count's 31 edges a reference cycle can read (project row ring_fmax_count, note 68).
+The fine span is judged in steps of C, the step the logic takes, against the largest step of C over the whole code (7.69, 7.48 and 7.30 steps at tt, ss and ff), and fine_span_floor bounds it at every boundary that the ring bench did not run node by node (doc/failures.rst note 58). Read in all-node steps, every node one code up, the same bank spans 1.72, 1.66 and 1.64 steps. Across the staggered and single-node settings the period follows the sum of the node codes within 0.11% at worst, the law that the model and the logic rest on. The top frequency, 7.39 GHz at ff, stays under the 7.75 GHz that the count's 31 edges a reference cycle can read (project row ring_fmax_count, note 68).
 
-The shortest leaf period across a carry of C reads −0.042%, 0.030% and −0.112% at tt, ss and ff, with bits 4 to 7 closing only while their node is low (section 4, doc/failures.rst notes 60 to 62). The step comparison of the loop bench reads 1.49%, 3.2% and 1.09% against 20% and the goal of 10%, with the ring of the refit measured through the bank drivers (notes 55 to 57) and 14 compared cycles (note 65). The logic meets its setup time at the flow's slow library corner with 0.454 ns of slack and its hold time with 0.019 ns.
+The shortest leaf period across a carry of C reads −0.100%, −0.018% and −0.076% at tt, ss and ff, with bits 4 to 7 closing only while their node is low (section 4, doc/failures.rst notes 60 to 62). The step comparison of the loop bench reads 0.80%, 3.43% and 0.83% against 20% and the goal of 10%, with the ring of the refit measured through the bank drivers (notes 55 to 57) and 14 compared cycles (note 65). The logic meets its setup time at the flow's slow library corner with 0.454 ns of slack and its hold time with 0.019 ns.
 
-The loop bench measures the transistor ring through the five bank drivers at three fine codes on the model's lock coarse code and refits the model's offset t0 and fine gain kf through the outer two (design review R18). The model's lock fine code lies 0.122, 0.0554 and 0.196 codes from the transistor ring's at tt, ss and ff.
+The loop bench measures the transistor ring through the five bank drivers at three fine codes on the model's lock coarse code and refits the model's offset t0 and fine gain kf through the outer two (design review R18). The model's lock fine code lies 0.105, 0.0587 and 0.192 codes from the transistor ring's at tt, ss and ff.
 
 The model bench's droops at every target and 16 starts over the phase sweep (`make droop-study`, outside CI) read no loss or carry in 4,608 droops at the three corners on the logic of this version (model, parameters of single model bench runs, note 69).
 
@@ -193,37 +197,37 @@ Every bench is a Python command run by signoff. Its ngspice decks are plain deck
 
 The whole transistor deck costs about 5 s of CPU per simulated nanosecond at its 3.3 ps step with the five driver blocks (loop bench single runs), so a run from presets through lock and the hold window takes more than an hour. The specification lets two runs stand in for such a run, so the loop bench prints its lock figures from the model's settling runs and its count and sign figures from a transistor run started on the lock codes that stops 3.5 ns after the code sample of the last compared cycle (92.5 ns), and says which run each figure came from. The lock detector needs 64 cycles, longer than that run, so its lock flag stays low throughout, and the run gives the count, sign and code checks of its last ten cycles. The d_cosim wrapper (bench/cosim/loop_cosim.sv) drives the bank through five 8-bit output ports in the order of the XSPICE port list, because the Icarus shim keeps a port in one 32-bit word and a 40-bit port never returned (doc/failures.rst note 51). It holds the coarse register on the preset codes from the start of the run, puts TARGET, KP, KI and SPAN straight into the register block 1 ps after reference edge 3 and writes PRESET through the port, so the loop restarts at edge 5 on a bank that has settled on its codes (note 52). The step comparison uses that same transistor run: a phase step of 8 ring cycles (512 units of p) is added to the accumulator four cycles after the restart, toward the wider side of the fine bank, and the ring phase gained against the target over the next 14 cycles, taken from the osc edge times, is compared with the model's. The fine code settles within about 12 cycles of the step, so 14 cycles hold the response (doc/failures.rst notes 57 and 65). The model of the comparison starts from the transistor run's preset fine code with the same p after the step, and its offset and fine gain are fitted through the transistor ring's own periods on the lock code, measured through the five bank drivers as the IP drives them, because the drivers' hold on the open switch gates makes the ring up to 0.66% faster than gates held through 500 ohm (notes 55 and 56). The bench prints the range of the fine code over those cycles on transistors and in the model, so a comparison made with the bank on its rail can be seen.
 
-The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below for the whole sign-off run of commit 060dd9d (`.ci/run` on a clean clone with an empty HOME, eight benches at a time on an eight-core host, 25 December) beside the whole run of commit 77f40e7 (24 December, on another eight-core host). The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
+The CPU time of each bench, as its cpu_s figure printed it (ngspice, Icarus and OpenROAD children included), is listed below for the whole sign-off run of commit edee234 (`.ci/run` on a clean clone with an empty HOME, eight benches at a time on an eight-core host, 25 December) beside the whole run of commit 060dd9d (25 December, on a host at about half the speed). The whole `signoff run` must stay within 150 CPU-minutes, because CI may run on two cores and stops at 120 minutes.
 
-| Bench | 060dd9d, tt (s) | ss (s) | ff (s) | 77f40e7, tt, ss, ff (s) |
+| Bench | edee234, tt (s) | ss (s) | ff (s) | 060dd9d, tt, ss, ff (s) |
 |---|---|---|---|---|
-| ring | 1271 | 1810 | 922 | 791, 1140, 659 |
-| counter | 222 | 252 | 249 | 116, 129, 134 |
-| droop | 63 | 86 | 95 | 47, 43, 52 |
-| carry | 316 | 311 | 302 | 185, 165, 182 |
-| model | 642 | 691 | 691 | 393, 418, 380 |
-| loop | 1400 | 1261 | 1341 | 878, 875, 845 |
-| spine | 192 | 210 | 215 | 133, 124, 136 |
-| jitter | 941 | | | 531 |
-| power | 180 | | | 116 |
-| rtl | 35.1 | | | 15.5 |
-| reset | 0.07 | | | 0.1 |
-| flow | 3850 | | | 2332 |
-| Benches | 17,547 | | | 10,819 |
-| Faults check | 2,172 | | | 1,752 |
+| ring | 723 | 1069 | 573 | 1271, 1810, 922 |
+| counter | 118 | 139 | 126 | 222, 252, 249 |
+| droop | 48 | 48 | 47 | 63, 86, 95 |
+| carry | 192 | 193 | 220 | 316, 311, 302 |
+| model | 396 | 393 | 376 | 642, 691, 691 |
+| loop | 918 | 948 | 902 | 1400, 1261, 1341 |
+| spine | 328 | 338, and 346 at 0 °C | 356 | 192, 210, 215 |
+| jitter | 613 | | | 941 |
+| power | 132 | | | 180 |
+| rtl | 17.3 | | | 35.1 |
+| reset | 0.06 | | | 0.07 |
+| flow | 2457 | | | 3850 |
+| Benches | 12,016 | | | 17,547 |
+| Faults check | 1,555 | | | 2,172 |
 
-Together that is 19,719 CPU-s, 328.7 CPU-minutes, against the 150 of the budget, and cpu_budget stays in signoff/pending (design review R17). The benches and the logic are those of the run of 77f40e7 but the supply walk, and every bench but the reset test (0.1 s) took 1.3 to 2.3 times its CPU of that run, the model bench, which runs no transistor, 1.6 to 1.8 times; the counter bench alone took 219 CPU-s at tt on this host (doc/failures.rst note 74). The host's speed therefore moves the whole run by more than the budget. Short runs outside the run shared the host with it (logic bench, ctrl_tb, model and gate-level runs of a minute or two each), and three carry bench runs of other work in the last 6 minutes of its flow bench, after the other benches had ended, so the flow's figure may be a little high. The flow, 3,850 CPU-s here on four threads and 130 CPU-s more in the faults check, is the largest single cost; its four threads cost some 10% more CPU than one (note 74). The loop bench's 14 compared cycles and 92.5 ns transistor run gave about 300 CPU-s a corner back (note 65). Earlier recoveries were the ring bench's chosen boundaries (about 545 s over three corners on the host of 77f40e7, note 58), the loop bench's lean block tables (note 57), shorter spine and droop runs (about 30 s), and a logic 8% smaller, which gave the flow almost nothing (note 54). Four attempts on the flow's routing gave no time back (note 59).
+Together that is 13,571 CPU-s, 226.2 CPU-minutes, against the 150 of the budget, and cpu_budget stays in signoff/pending (design review R17). The host ran the benches at about the speed of the host of the run of commit 77f40e7, which took 12,571 CPU-s on the spine before doc/failures.rst note 76: the ring bench took 723, 1069 and 573 CPU-s against 791, 1140 and 659 there, and the loop bench 902 to 948 s a corner against 845 to 878. The spine bench now runs 48 seeds, and a fourth time at ss and 0 °C, 1,368 CPU-s in all against 393 for 16 seeds in the run of 77f40e7; its larger tap buffer and spine cost about a quarter more a seed (spine bench single runs). The host's speed moves the whole run by more than the budget (note 74). The flow, 2,457 CPU-s here on four threads and 89 CPU-s more in the faults check, is the largest single cost; its four threads cost some 10% more CPU than one (note 74). The loop bench's 14 compared cycles and 92.5 ns transistor run gave about 300 CPU-s a corner back (note 65). Earlier recoveries were the ring bench's chosen boundaries (about 545 s over three corners on the host of 77f40e7, note 58), the loop bench's lean block tables (note 57), shorter spine and droop runs (about 30 s), and a logic 8% smaller, which gave the flow almost nothing (note 54). Four attempts on the flow's routing gave no time back (note 59).
 
-The planted faults rerun their rows' benches in a copy: the model bench at three corners with the coarse MSB fault (measuring its own blocks), the counter bench at three corners, the logic bench, and the flow bench, which stops after the floorplan when no derate is in force (130 CPU-s in the run of 060dd9d). Most of the flow bench's time goes to detailed routing, whose first pass leaves some 2,200 violations at the cell pins for the later passes (doc/failures.rst note 59).
+The planted faults rerun their rows' benches in a copy: the model bench at three corners with the coarse MSB fault (measuring its own blocks), the counter bench at three corners, the logic bench, and the flow bench, which stops after the floorplan when no derate is in force (89 CPU-s in the run of edee234). Most of the flow bench's time goes to detailed routing, whose first pass leaves some 2,200 violations at the cell pins for the later passes (doc/failures.rst note 59).
 
-Four planted faults, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug, stand as [[fault]] entries in signoff/clockgen.toml, and the faults check of `signoff run` applies each to a copy of the project and needs its row to turn from met to missed. They are listed below with the figures of the faults check of the whole run of commit 060dd9d, which caught all four.
+Four planted faults, each a patch under tests/faults/ whose first lines say that it is a deliberate test bug, stand as [[fault]] entries in signoff/clockgen.toml, and the faults check of `signoff run` applies each to a copy of the project and needs its row to turn from met to missed. They are listed below with the figures of the faults check of the whole run of commit edee234, which caught all four.
 
 | Fault | Slip | Row that misses | Figure |
 |---|---|---|---|
-| fault_coarse_msb | Switch of the coarse MSB cell on ring node 0 one fin wide | model_fit_error (model bench) | 2.90%, 1.98% and 1.95% at tt, ss and ff against 1%; 0.114%, 0.348% and 0.047% without the fault |
-| fault_prescaler_node | div4 chain of the Johnson prescaler driven from ja, the inverted j0, instead of jb, the inverted j1, so A steps and B loads a ring cycle early | counter_top_frequency (counter bench) | 32, 31 and 32 count errors at tt, ss and ff |
+| fault_coarse_msb | Switch of the coarse MSB cell on ring node 0 one fin wide | model_fit_error (model bench) | 2.88%, 2.03% and 1.90% at tt, ss and ff against 1%; 0.095%, 0.342% and 0.045% without the fault |
+| fault_prescaler_node | div4 chain of the Johnson prescaler driven from ja, the inverted j0, instead of jb, the inverted j1, so A steps and B loads a ring cycle early | counter_top_frequency (counter bench) | 31, 31 and 34 count errors at tt, ss and ff |
 | fault_proportional_sign | Proportional term subtracted in rtl/ctrl_filter.sv | logic_bench_failures (rtl bench) | 25 failed checks in 12 of 23 scenarios |
-| fault_flow_derate | flow/flow.sh without the 5% derate | flow_derate (flow bench) | 0%, block not placed or routed, 130 CPU-s |
+| fault_flow_derate | flow/flow.sh without the 5% derate | flow_derate (flow bench) | 0%, block not placed or routed, 89 CPU-s |
 
 The coarse MSB fault sits on node 0's MSB cell alone, which closes only from C = 640 up. The retarget walks of the model bench run below that code at typical, so retarget_overshoot, the row that caught the fault in run C, read 0.252% with it. The fit spreads the faulty cell over every weight, and its held-out error catches it (doc/failures.rst note 41).
 
@@ -231,7 +235,7 @@ The review findings are kept in doc/design_review.rst, and the design failures m
 
 ## 7. Open Items
 
-This version steps one coarse code C over five node codes, with an 8-bit bank and a bank driver block on every ring node, bits 4 to 7 of every node closing only while their node is low, and the fine unit at 2.0 all-node steps, and its supply walk follows design review R19 and R20 (doc/failures.rst note 73). The whole sign-off run of commit 060dd9d (`.ci/run` on a clean clone with an empty HOME, 25 December) ended in SIGNOFF PASS, rc 0 after 3766 s: make test passed (799 pytest tests, 508 ctrl_tb checks), spec 50 of 50 items in 2757 s, faults 4 of 4 in 950 s. The run of commit d870320 before it had ended in SIGNOFF FAIL, because the flow bench, then on one thread, did not finish within its 55 minutes on a host that ran every bench at about half the speed of the host of the run of 77f40e7; the flow now runs on four threads and took 3,850 CPU-s (note 74). The rows of the specification are met at every corner; the project's own items below are open.
+This version steps one coarse code C over five node codes, with an 8-bit bank and a bank driver block on every ring node, bits 4 to 7 of every node closing only while their node is low, and the fine unit at 2.0 all-node steps, its supply walk follows design review R19 and R20 (doc/failures.rst note 73), and its tap buffer and spine are sized for the leaf duty of a chip at three sigma (note 76). The whole sign-off run of commit edee234 (`.ci/run` on a clean clone with an empty HOME, 25 December) ended in SIGNOFF PASS, rc 0 after 2535 s: make test passed (806 pytest tests, 508 ctrl_tb checks), spec 54 of 54 items in 1796 s, faults 4 of 4 in 703 s. The rows of the specification are met at every corner; the project's own items below are open.
 
 signoff/pending holds the items below.
 
@@ -239,6 +243,6 @@ signoff/pending holds the items below.
 |---|---|---|---|
 | wires_doubled | Wire study with wire_ff = 0.30 fF (model and loop benches on f5ecd8e, the rest on 5aec9d5): fine_span_all_node 0.358 all-node steps at ss | ≥ 1.5 | Every other row is met with the wires doubled; this row holds only at the corners' own wires by design, and the fine span reads 1.66 steps of C there (doc/margins.rst section 1) |
 | supply_step_all_targets | Model runs outside the benches at 11 targets with wire_ff = 0.30 fF: supply_step_overshoot 2.158% at tt after −10 mV with a 10 µs ramp at T = 512, 1.164% at ss after −35 mV with a 10 µs ramp at T = 577 | ≤ 1% | Overshoot is met at every target and corner at the corners' own wires, but +35 mV with a 10 µs ramp at T = 385, 403 and 577 loses lock during the ramp, because the walk follows it with p on its bound for 2048 cycles, and lock returns 9.7 to 12.4 µs after the ramp begins. With doubled wires a carry of C across the 63/64 codes of four nodes at T = 512 is larger than the fine span and cycles between C = 316 and 320, and near C = 77 every walk step is a carry of up to 0.73%; three attempts are in note 73. The model bench runs supply steps at T = 384 and 768 only |
-| cpu_budget | 328.7 CPU-minutes in the whole run of 060dd9d, on a host at about half the speed of that of the run of 77f40e7, which took 209.5 | ≤ 150 | The flow takes 64 CPU-minutes there, the loop bench about 22 a corner and the ring bench 15 to 30 (section 6). Recoveries were taken from single runs, and four flow attempts gave nothing (notes 54, 57 to 59 and 65) |
+| cpu_budget | 226.2 CPU-minutes in the whole run of edee234, on a host at about the speed of that of the run of 77f40e7, which took 209.5 | ≤ 150 | The flow takes 41 CPU-minutes there, the loop bench about 15 a corner, the ring bench 10 to 18 and the spine bench 23 over its four runs (section 6). Recoveries were taken from single runs, and four flow attempts gave nothing (notes 54, 57 to 59 and 65) |
 
-Some points are open or close to their limits and are watched. Design review R21 stays open: the carry bench holds the fine code at 16 and does not step it with C as the logic does, and with bits 4 to 7 closing while their node is low the coarse close now comes 240 to 460 ps after the code edge at tt. The supply walk decides on the ring count of its 8-cycle window (design review R19), and the model runs of note 73 found no stall at 11 targets from 384 to 768, but a loss during slow +35 mV ramps; the model bench itself steps the supply at T = 384 and 768 only, and after a step the leaf takes up to 12 µs to come within 0.1% of target over 256 cycles. A code that arrives just before a node rises leaves a low-closing switch gate part-way up for one high half-period, which is the −0.190% of the phase study at tt; a gate latched on the node's falling edge would remove it (note 60). The phase study at ss passed its 30-minute limit before its last carry. The three plots of section 2 were made before the staggered code.
+Some points are open or close to their limits and are watched. The leaf duty of a chip at three sigma lies 0.35% inside its limits at ss and at ss and 0 °C, where the ring stages' own offsets set most of the spread (note 76). Design review R21 stays open: the carry bench holds the fine code at 16 and does not step it with C as the logic does, and with bits 4 to 7 closing while their node is low the coarse close now comes 240 to 460 ps after the code edge at tt. The supply walk decides on the ring count of its 8-cycle window (design review R19), and the model runs of note 73 found no stall at 11 targets from 384 to 768, but a loss during slow +35 mV ramps; the model bench itself steps the supply at T = 384 and 768 only, and after a step the leaf takes up to 12 µs to come within 0.1% of target over 256 cycles. A code that arrives just before a node rises leaves a low-closing switch gate part-way up for one high half-period, which is the −0.190% of the phase study at tt; a gate latched on the node's falling edge would remove it (note 60). The phase study at ss passed its 30-minute limit before its last carry. The three plots of section 2 were made before the staggered code.
