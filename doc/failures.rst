@@ -1614,3 +1614,15 @@ spine figures and ended in SIGNOFF PASS, its spine bench taking 328 to
 356 CPU-s a run. With wire_ff = 0.30 fF the four rows read 47.41%, 52.46%,
 47.57% and 52.75% at ss and at ss and 0 °C (spine bench single run of
 commit 6dc715b); the other corners were not run with doubled wires.
+
+The supply-step cases of signoff/pending item supply_step_all_targets were
+run again through the model fitted to this schematic (model runs outside
+the benches, on the parameters of the model bench of the whole run of
+edee234 and of model bench single runs with wire_ff = 0.30 fF on commit
+d9041fa). A +35 mV step with a 10 µs ramp at T = 385, 403 and 577 still
+lost lock during the ramp at T = 385 at every corner, at 577 at tt and ss
+and at 403 at ff, and lock returned 9.9 to 12.1 µs after the ramp began,
+against 9.7 to 12.4 µs before. With doubled wires the leaf ran 2.204% fast
+after -10 mV with a 10 µs ramp at T = 512 at tt, against 2.158%, and
+0.554% after -35 mV at T = 577 at ss, against 1.164%. The spine therefore
+moves neither listed miss by a tenth.

@@ -242,7 +242,7 @@ signoff/pending holds the items below.
 | Item | Figure | Limit | Status |
 |---|---|---|---|
 | wires_doubled | Wire study with wire_ff = 0.30 fF (model and loop benches on f5ecd8e, the rest on 5aec9d5): fine_span_all_node 0.358 all-node steps at ss | ≥ 1.5 | Every other row is met with the wires doubled; this row holds only at the corners' own wires by design, and the fine span reads 1.66 steps of C there (doc/margins.rst section 1) |
-| supply_step_all_targets | Model runs outside the benches at 11 targets with wire_ff = 0.30 fF: supply_step_overshoot 2.158% at tt after −10 mV with a 10 µs ramp at T = 512, 1.164% at ss after −35 mV with a 10 µs ramp at T = 577 | ≤ 1% | Overshoot is met at every target and corner at the corners' own wires, but +35 mV with a 10 µs ramp at T = 385, 403 and 577 loses lock during the ramp, because the walk follows it with p on its bound for 2048 cycles, and lock returns 9.7 to 12.4 µs after the ramp begins. With doubled wires a carry of C across the 63/64 codes of four nodes at T = 512 is larger than the fine span and cycles between C = 316 and 320, and near C = 77 every walk step is a carry of up to 0.73%; three attempts are in note 73. The model bench runs supply steps at T = 384 and 768 only |
+| supply_step_all_targets | Model runs outside the benches at 11 targets with wire_ff = 0.30 fF: supply_step_overshoot 2.158% at tt after −10 mV with a 10 µs ramp at T = 512, 1.164% at ss after −35 mV with a 10 µs ramp at T = 577 | ≤ 1% | Overshoot is met at every target and corner at the corners' own wires, but +35 mV with a 10 µs ramp at T = 385, 403 and 577 loses lock during the ramp, because the walk follows it with p on its bound for 2048 cycles, and lock returns 9.7 to 12.4 µs after the ramp begins. With doubled wires a carry of C across the 63/64 codes of four nodes at T = 512 is larger than the fine span and cycles between C = 316 and 320, and near C = 77 every walk step is a carry of up to 0.73%; three attempts are in note 73. On the spine of note 76 the tt case reads 2.204% and the ss case 0.554%, and the +35 mV ramps still lose lock (note 76). The model bench runs supply steps at T = 384 and 768 only |
 | cpu_budget | 226.2 CPU-minutes in the whole run of edee234, on a host at about the speed of that of the run of 77f40e7, which took 209.5 | ≤ 150 | The flow takes 41 CPU-minutes there, the loop bench about 15 a corner, the ring bench 10 to 18 and the spine bench 23 over its four runs (section 6). Recoveries were taken from single runs, and four flow attempts gave nothing (notes 54, 57 to 59 and 65) |
 
 Some points are open or close to their limits and are watched. The leaf duty of a chip at three sigma lies 0.35% inside its limits at ss and at ss and 0 °C, where the ring stages' own offsets set most of the spread (note 76). Design review R21 stays open: the carry bench holds the fine code at 16 and does not step it with C as the logic does, and with bits 4 to 7 closing while their node is low the coarse close now comes 240 to 460 ps after the code edge at tt. The supply walk decides on the ring count of its 8-cycle window (design review R19), and the model runs of note 73 found no stall at 11 targets from 384 to 768, but a loss during slow +35 mV ramps; the model bench itself steps the supply at T = 384 and 768 only, and after a step the leaf takes up to 12 µs to come within 0.1% of target over 256 cycles. A code that arrives just before a node rises leaves a low-closing switch gate part-way up for one high half-period, which is the −0.190% of the phase study at tt; a gate latched on the node's falling edge would remove it (note 60). The phase study at ss passed its 30-minute limit before its last carry. The three plots of section 2 were made before the staggered code.
