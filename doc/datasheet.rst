@@ -1907,10 +1907,8 @@ edee234).
 
 The leaf loads alone account for 0.4711 mW of the spine's figure (320 fF at
 0.7 V and 3.0042 GHz, C·V²·f). The supply power of the two reference cycles
-was 0.7377 and 0.7372 mW. The larger tap buffer and spine of Design
-Failures note 76 add about 0.047 mW against the 0.690 mW of the run of
-commit 060dd9d. The wire study read 0.6989 mW with every local wire
-doubled, on the spine before note 76.
+was 0.7377 and 0.7372 mW. The wire study, made on the spine before Design
+Failures note 76, read 0.6989 mW with every local wire doubled.
 
 10.3 Jitter Budget
 ------------------
@@ -2001,12 +1999,9 @@ accumulated figure (Design Failures, note 22). The loop's line comes from
 the model that the jitter bench fits to its own block table, locked at
 T = 768 on C = 167 and fine code 12, over 5643 reference cycles from cycle
 2357, with an rms period deviation of 0.164 ps, the model's periods taken
-on the sum law of the node codes. The tap buffer and spine of Design
-Failures note 76 carry less noise than those before them, 0.106 and
-0.090 ps against 0.181 and 0.170 ps in a jitter bench single run of commit
-1e121e2, on the spine before. The wire
-study read 0.3879 ps and 1.407 ps with every local wire doubled, on the
-spine before note 76.
+on the sum law of the node codes. The wire study, made on the spine before
+Design Failures note 76, read 0.3879 ps and 1.407 ps with every local wire
+doubled.
 
 11. Verification
 ================
