@@ -1619,7 +1619,7 @@ The supply-step cases of signoff/pending item supply_step_all_targets were
 run again through the model fitted to this schematic (model runs outside
 the benches, on the parameters of the model bench of the whole run of
 edee234 and of model bench single runs with wire_ff = 0.30 fF on commit
-d9041fa). A +35 mV step with a 10 µs ramp at T = 385, 403 and 577 still
+d9041fa at tt and ss, which met every row they print). A +35 mV step with a 10 µs ramp at T = 385, 403 and 577 still
 lost lock during the ramp at T = 385 at every corner, at 577 at tt and ss
 and at 403 at ff, and lock returned 9.9 to 12.1 µs after the ramp began,
 against 9.7 to 12.4 µs before. With doubled wires the leaf ran 2.204% fast
