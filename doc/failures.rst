@@ -1589,8 +1589,8 @@ mismatch, because the stronger tap and s1 lowered it by about 0.4%, and it
 also narrows the spread of that duty over the corners. The chip-wide part
 now reads 0.55% rms at ss and the per-leaf part 0.31%. The ring stages are
 left as they are and set the floor: one-fin ring instances would lower
-their share only by the square root of two, for the 40% more ring
-simulation time of note 19.
+their share only by the square root of two, for up to 1.8 times the ring
+bench's simulation time (note 19).
 
 With the tap buffer at eight instances a side the spread was about the same,
 but the jitter bench stopped: its osc kick at twice the charge moved the
@@ -1619,9 +1619,10 @@ The supply-step cases of signoff/pending item supply_step_all_targets were
 run again through the model fitted to this schematic (model runs outside
 the benches, on the parameters of the model bench of the whole run of
 edee234 and of model bench single runs with wire_ff = 0.30 fF on commit
-d9041fa at tt and ss, which met every row they print). A +35 mV step with a 10 µs ramp at T = 385, 403 and 577 still
-lost lock during the ramp at T = 385 at every corner, at 577 at tt and ss
-and at 403 at ff, and lock returned 9.9 to 12.1 µs after the ramp began,
+d9041fa at tt and ss, which met every row they print). A +35 mV step
+with a 10 µs ramp at T = 385, 403 and 577 still lost lock during the ramp
+at T = 385 at every corner, at 577 at tt and ss and at 403 at ff, and lock
+returned 9.9 to 12.1 µs after the ramp began,
 against 9.7 to 12.4 µs before. With doubled wires the leaf ran 2.204% fast
 after -10 mV with a 10 µs ramp at T = 512 at tt, against 2.158%, and
 0.554% after -35 mV at T = 577 at ss, against 1.164%. The spine therefore
