@@ -82,7 +82,7 @@ def chip_three_sigma(duties):
     lowest leaf, and the high figure the mean plus three of each seed's
     highest leaf.
     """
-    worst(duties)
+    worst(duties)  # the input checks of the worst-leaf figures
     if len(duties) < 2:
         raise waves.WaveError(f"{len(duties)} seed, a spread needs two")
     lows = np.array([min(duties[seed]) for seed in sorted(duties)], dtype=float)
